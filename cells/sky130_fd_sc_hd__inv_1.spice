@@ -1,0 +1,6 @@
+* inverter, drive 1, sized as its sky130_fd_sc_hd twin
+
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends

@@ -1,0 +1,56 @@
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import flow, kit, liberty, spice
+
+
+def _library(arguments) -> int:
+    started = time.time()
+    root = Path(arguments.root).resolve()
+    setup = flow.prepare(root, arguments.corner, arguments.build)
+    cells = flow.load_cells(root, arguments.cells or None)
+    results = [flow.characterise(setup, cell) for cell in cells]
+    note = f"written by odspreadbench ({' '.join(sys.argv[1:])}) from its own ngspice {spice.ngspice_version()} runs"
+    path = liberty.write(root / arguments.out, setup.header, setup.corner.name, results, "method a (kit Monte Carlo, seeds 1 to 200)", note)
+    seconds = time.time() - started
+    flow.write_timing(setup.build / "timing.jsonl", seconds, f"lib {arguments.out} {' '.join(cell.name for cell in cells)}")
+    print(f"wrote {path.relative_to(root)} with {len(cells)} cells in {seconds:.0f} s")
+    return 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="odspreadbench")
+    parser.add_argument("--root", default=".")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    lib = commands.add_parser("lib", help="characterise cells and write their Liberty")
+    lib.add_argument("--corner", default="tt_025C_1v80")
+    lib.add_argument("--cells", nargs="*")
+    lib.add_argument("--out", default="lib")
+    lib.add_argument("--build", default="build")
+    lib.set_defaults(handler=_library)
+
+    check = commands.add_parser("check-sigma", help="hold Liberty sigma tables to Monte Carlo at the check points")
+    check.add_argument("libraries", nargs="+")
+    check.add_argument("--points", default="verify/points.toml")
+    check.add_argument("--report", default="build/verify/sigma")
+    check.add_argument("--build", default="build")
+
+    def _check(arguments):
+        from . import verify
+        return verify.main(arguments)
+
+    check.set_defaults(handler=_check)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (kit.KitError, spice.SpiceError, flow.FlowError, ValueError) as error:
+        print(f"odspreadbench: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

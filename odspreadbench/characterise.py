@@ -1,0 +1,221 @@
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+from . import arcs as arcs_module
+from .kit import Header
+
+SUPPLIES = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
+DECK = Path(__file__).resolve().parent.parent / "decks" / "arc.sp"
+
+# seconds of settling after an edge: a floor plus a generous rc of the weakest drive
+SETTLE_FLOOR = 0.3e-9
+SETTLE_PER_FARAD = 60e-9 / 1e-12
+
+# step limit: a fortieth of the slower of the input ramp and a strong driver's output edge.
+# the input crossing needs no steps of its own, because the pulse corners are breakpoints
+STEPS_PER_EDGE = 40
+STRONG_EDGE_PER_FARAD = 2e-9 / 1e-12
+STEP_FLOOR = 0.1e-12
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    output: str
+    function: str
+    ports: tuple[str, ...]
+    devices: tuple[tuple[str, str], ...]
+    netlist: str
+
+    @property
+    def inputs(self) -> list[str]:
+        return [port for port in self.ports if port not in SUPPLIES and port != self.output]
+
+    def arcs(self) -> list[arcs_module.Arc]:
+        return arcs_module.arcs(self.function, self.output, self.inputs)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float
+    load: float
+
+
+@dataclass(frozen=True)
+class Run:
+    tag: str
+    state: arcs_module.SideState
+    point: Point
+    charge: bool = False
+
+
+def read_netlist(path: Path, name: str) -> tuple[tuple[str, ...], tuple[tuple[str, str], ...]]:
+    if not path.is_file():
+        raise CellError(f"netlist {path} is missing")
+    ports = None
+    devices = []
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            ports = tuple(words[2:])
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            if len(words) < 6:
+                raise CellError(f"{path}: device line {line!r} has too few fields")
+            devices.append((words[0].lower(), words[5].lower()))
+    if ports is None:
+        raise CellError(f"{path} has no subcircuit {name}")
+    if not devices:
+        raise CellError(f"{path}: subcircuit {name} has no devices")
+    return ports, tuple(devices)
+
+
+def load_cells(root: Path, names: list[str] | None = None) -> list[Cell]:
+    listing = root / "cells" / "cells.toml"
+    entries = tomllib.loads(listing.read_text()).get("cell", [])
+    known = {entry["name"]: entry for entry in entries}
+    chosen = names if names else list(known)
+    cells = []
+    for name in chosen:
+        if name not in known:
+            raise CellError(f"cell {name} is not in {listing}")
+        entry = known[name]
+        netlist = f"cells/{name}.spice"
+        ports, devices = read_netlist(root / netlist, name)
+        missing = [port for port in SUPPLIES if port not in ports] + ([entry["output"]] if entry["output"] not in ports else [])
+        if missing:
+            raise CellError(f"{netlist}: ports {', '.join(missing)} are missing")
+        cells.append(Cell(name, entry["output"], entry["function"], ports, devices, netlist))
+    return cells
+
+
+def _seconds(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def _edge_times(point: Point, header: Header) -> dict[str, float]:
+    ramp = point.slew * header.time_scale / _slew_share(header)
+    load = point.load * header.capacitance_scale
+    settle = SETTLE_FLOOR + SETTLE_PER_FARAD * load + ramp
+    step = max(STEP_FLOOR, max(ramp, STRONG_EDGE_PER_FARAD * load) / STEPS_PER_EDGE)
+    start = 10e-12
+    second = start + ramp + settle
+    return {"ramp": ramp, "load": load, "start": start, "width": settle, "second": second, "stop": second + ramp + settle, "step": step}
+
+
+def _slew_share(header: Header) -> float:
+    # the input ramp's 20 to 80 percent time is the table slew
+    thresholds = header.thresholds
+    return (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"]) / 100.0
+
+
+def _run_lines(cell: Cell, run: Run, header: Header, vdd: float) -> tuple[list[str], list[str]]:
+    times = _edge_times(run.point, header)
+    thresholds = header.thresholds
+    lines = [f"alter cload = {_seconds(times['load'])}"]
+    for pin in cell.inputs:
+        if pin == run.state.related:
+            wave = [0, vdd, times["start"], times["ramp"], times["ramp"], times["width"], 4 * times["stop"]]
+        else:
+            level = vdd * run.state.values.get(pin, 0)
+            wave = [level, level, 0, 1e-12, 1e-12, 1e-9, 2e-9]
+        lines.append(f"alter @v{pin.lower()}[pulse] = [ {' '.join(_seconds(value) for value in wave)} ]")
+    lines.append(f"tran {_seconds(times['step'])} {_seconds(times['stop'])} 0 {_seconds(times['step'])}")
+
+    expect = []
+    for input_edge in ("rise", "fall"):
+        edge = run.state.output_edge(input_edge)
+        tag = f"{run.tag}{edge[0]}"
+        into = vdd * thresholds[f"input_threshold_pct_{input_edge}"] / 100
+        out = vdd * thresholds[f"output_threshold_pct_{edge}"] / 100
+        lower = vdd * thresholds[f"slew_lower_threshold_pct_{edge}"] / 100
+        upper = vdd * thresholds[f"slew_upper_threshold_pct_{edge}"] / 100
+        first, last = (lower, upper) if edge == "rise" else (upper, lower)
+        lines.append(f"meas tran d{tag} trig v(in_{run.state.related.lower()}) val={into:.6g} {input_edge}=1 targ v(out) val={out:.6g} {edge}=1")
+        lines.append(f"meas tran t{tag} trig v(out) val={first:.6g} {edge}=1 targ v(out) val={last:.6g} {edge}=1")
+        expect += [f"d{tag}", f"t{tag}"]
+    if run.charge:
+        pin = run.state.related.lower()
+        lines.append(f"meas tran q{run.tag}r integ i(v{pin}) from=0 to={_seconds(times['second'])}")
+        lines.append(f"meas tran q{run.tag}f integ i(v{pin}) from={_seconds(times['second'])} to={_seconds(times['stop'])}")
+        expect += [f"q{run.tag}r", f"q{run.tag}f"]
+    return lines, expect
+
+
+def deck(cell: Cell, runs: list[Run], header: Header, corner: Corner, models: str, title: str, seed: int | None = None) -> tuple[str, list[str]]:
+    sources = [f"v{pin.lower()} in_{pin.lower()} 0 pulse(0 0 0 1p 1p 1n 2n)" for pin in cell.inputs]
+    connections = []
+    for port in cell.ports:
+        if port in SUPPLIES:
+            connections.append(SUPPLIES[port])
+        elif port == cell.output:
+            connections.append("out")
+        else:
+            connections.append(f"in_{port.lower()}")
+
+    body = []
+    expect = []
+    for run in runs:
+        lines, names = _run_lines(cell, run, header, corner.vdd)
+        body += lines
+        expect += names
+
+    records = []
+    if seed is not None:
+        for instance, model in cell.devices:
+            records.append(f"let dv_{instance} = @m.xdut.{instance}.m{model}[delvto]")
+            records.append(f"print dv_{instance}")
+            expect.append(f"dv_{instance}")
+
+    text = Template(DECK.read_text()).substitute(
+        cell=cell.name,
+        title=title,
+        models=f"$ROOT/{models}",
+        netlist=f"$ROOT/{cell.netlist}",
+        options=f".option seed={seed}" if seed is not None else "",
+        temp=f"{corner.temp:g}",
+        vdd=f"{corner.vdd:g}",
+        sources="\n".join(sources),
+        connections=" ".join(connections),
+        runs="\n".join(body),
+        records="\n".join(records),
+    )
+    return text, expect
+
+
+def tag(index: int) -> str:
+    return f"p{index}"
+
+
+def state_runs(state: arcs_module.SideState, points: list[Point], first: int = 0, charge: bool = False) -> list[Run]:
+    runs = [Run(tag(first + index), state, point) for index, point in enumerate(points)]
+    if charge:
+        # charge over swing at the smallest load and a mid-table slew
+        middle = sorted(points, key=lambda point: point.slew)[len(points) // 2]
+        smallest = min(point.load for point in points)
+        runs.append(Run(tag(first + len(points)), state, Point(middle.slew, smallest), charge=True))
+    return runs
+
+
+def safe(text: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_]", "_", text)

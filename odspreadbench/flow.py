@@ -1,0 +1,208 @@
+import json
+import math
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import arcs as arcs_module
+from . import kit, spice, stats
+from .characterise import Cell, Corner, Point, deck, load_cells, state_runs  # noqa: F401
+
+SEEDS = tuple(range(1, 201))
+QUANTITIES = ("delay", "transition")
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+@dataclass
+class Setup:
+    root: Path
+    corner: Corner
+    header: kit.Header
+    models: dict[str, str]
+    build: Path
+
+    @property
+    def kit_liberty(self) -> Path:
+        return kit.liberty_path(self.corner.name)
+
+
+def prepare(root: Path, corner_name: str = "tt_025C_1v80", build: str = "build") -> Setup:
+    root = Path(root).resolve()
+    liberty = kit.liberty_path(corner_name)
+    header = kit.read_header(liberty)
+    process = corner_name.split("_")[0]
+    folder = root / "build" / "kit"
+    kit.write_header(folder / f"header_{corner_name}.json", header)
+    written = kit.write_models(folder / "models", process)
+    models = {label: str(path.relative_to(root)) for label, path in written.items()}
+    corner = Corner(corner_name, process, header.voltage, header.temperature)
+    return Setup(root, corner, header, models, root / build)
+
+
+# grids
+
+def twin_grid(setup: Setup, cell: Cell) -> tuple[list[float], list[float]]:
+    return kit.twin_grid(setup.kit_liberty, cell.name)
+
+
+def nldm_grid(setup: Setup, cell: Cell) -> tuple[list[float], list[float]]:
+    slews, loads = twin_grid(setup, cell)
+
+    # geometric midpoints in the upper three slew intervals, where the output edge bends most
+    extra = [math.sqrt(slews[index] * slews[index + 1]) for index in range(len(slews) - 4, len(slews) - 1)]
+    return sorted(slews + [round(value, 7) for value in extra]), loads
+
+
+def points(slews: list[float], loads: list[float]) -> list[Point]:
+    return [Point(slew, load) for slew in slews for load in loads]
+
+
+# runs
+
+def _records(cell: Cell, state: arcs_module.SideState, runs, values: dict[str, float], scale: float, seed: int | None = None) -> list[dict]:
+    rows = []
+    for run in runs:
+        if run.charge:
+            continue
+        for edge in ("rise", "fall"):
+            row = {
+                "related": state.related, "when": state.when(), "edge": edge,
+                "slew": run.point.slew, "load": run.point.load,
+                "delay": values[f"d{run.tag}{edge[0]}"] / scale,
+                "transition": values[f"t{run.tag}{edge[0]}"] / scale,
+            }
+            if seed is not None:
+                row["seed"] = seed
+            rows.append(row)
+    return rows
+
+
+def nominal(setup: Setup, cell: Cell) -> tuple[pd.DataFrame, pd.DataFrame]:
+    slews, loads = nldm_grid(setup, cell)
+    grid = points(slews, loads)
+    jobs, plans = [], []
+    charged = set()
+    for arc in cell.arcs():
+        for state in arc.states:
+            charge = state.related not in charged
+            charged.add(state.related)
+            runs = state_runs(state, grid, charge=charge)
+            text, expect = deck(cell, runs, setup.header, setup.corner, setup.models["nominal"], f"nominal {state.related} {state.when() or '-'}")
+            jobs.append(spice.Job(f"{cell.name} nominal {state.related} when '{state.when()}'", text, (setup.models["nominal"], cell.netlist), tuple(expect)))
+            plans.append((state, runs))
+    results = spice.run(jobs, setup.root)
+
+    scale = setup.header.time_scale
+    rows, capacitance = [], []
+    for (state, runs), values in zip(plans, results):
+        rows += _records(cell, state, runs, values, scale)
+        for run in runs:
+            if run.charge:
+                volts = setup.corner.vdd
+                unit = setup.header.capacitance_scale
+                capacitance.append({
+                    "pin": state.related,
+                    "rise": abs(values[f"q{run.tag}r"]) / volts / unit,
+                    "fall": abs(values[f"q{run.tag}f"]) / volts / unit,
+                })
+    return pd.DataFrame(rows), pd.DataFrame(capacitance)
+
+
+def monte_carlo(setup: Setup, cell: Cell, grid: list[Point], label: str, seeds=SEEDS) -> tuple[pd.DataFrame, pd.DataFrame]:
+    plans = []
+    first = 0
+    for arc in cell.arcs():
+        for state in arc.states:
+            runs = state_runs(state, grid, first=first)
+            first += len(runs)
+            plans.append((state, runs))
+    all_runs = [run for _, runs in plans for run in runs]
+
+    jobs = []
+    for seed in seeds:
+        text, expect = deck(cell, all_runs, setup.header, setup.corner, setup.models["mismatch"], f"{label} seed {seed}", seed=seed)
+        jobs.append(spice.Job(f"{cell.name} {label} seed {seed}", text, (setup.models["mismatch"], cell.netlist), tuple(expect)))
+    results = spice.run(jobs, setup.root)
+
+    scale = setup.header.time_scale
+    rows, draws = [], []
+    for seed, values in zip(seeds, results):
+        for state, runs in plans:
+            rows += _records(cell, state, runs, values, scale, seed)
+        for instance, _ in cell.devices:
+            draws.append({"seed": seed, "instance": instance, "delvto": values[f"dv_{instance}"]})
+    return pd.DataFrame(rows), pd.DataFrame(draws)
+
+
+# sigma
+
+KEYS = ["related", "when", "edge", "slew", "load"]
+
+
+def spreads(samples: pd.DataFrame, centre: pd.DataFrame) -> pd.DataFrame:
+    centre = centre.set_index(KEYS)
+    rows = []
+    for key, group in samples.groupby(KEYS, sort=True):
+        if key not in centre.index:
+            raise FlowError(f"no nominal run at {key}")
+        for quantity in QUANTITIES:
+            values = group[quantity].to_numpy()
+            try:
+                spread = stats.fit_spread(values)
+            except ValueError as error:
+                raise FlowError(f"sigma at {dict(zip(KEYS, key))} {quantity}: {error}") from error
+            middle = float(centre.loc[key, quantity])
+            rows.append(dict(zip(KEYS, key)) | {
+                "quantity": quantity, "nominal": middle, "count": spread.count,
+                "median": spread.median, "mean": spread.mean, "std": spread.std, "skew": spread.skew,
+                "below": spread.below, "above": spread.above,
+                "early": spread.early(middle), "late": spread.late(middle),
+            })
+    return pd.DataFrame(rows)
+
+
+@dataclass
+class CellResult:
+    cell: Cell
+    nldm_grid: tuple[list[float], list[float]]
+    sigma_grid: tuple[list[float], list[float]]
+    nominal: pd.DataFrame
+    capacitance: pd.DataFrame
+    sigma: pd.DataFrame
+    area: float
+    notes: list[str] = field(default_factory=list)
+
+
+def characterise(setup: Setup, cell: Cell, seeds=SEEDS) -> CellResult:
+    started = time.time()
+    folder = setup.build / "cells" / setup.corner.name / cell.name
+    folder.mkdir(parents=True, exist_ok=True)
+
+    print(f"{cell.name}: nominal", file=sys.stderr, flush=True)
+    table, capacitance = nominal(setup, cell)
+    table.to_csv(folder / "nominal.csv", index=False)
+    capacitance.to_csv(folder / "capacitance.csv", index=False)
+
+    sigma_grid = twin_grid(setup, cell)
+    print(f"{cell.name}: monte carlo, {len(seeds)} samples", file=sys.stderr, flush=True)
+    samples, draws = monte_carlo(setup, cell, points(*sigma_grid), "grid", seeds)
+    samples.to_csv(folder / "mc.csv", index=False)
+    draws.to_csv(folder / "delvto.csv", index=False)
+
+    sigma = spreads(samples, table)
+    sigma.to_csv(folder / "sigma_a.csv", index=False)
+    print(f"{cell.name}: done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+    return CellResult(cell, nldm_grid(setup, cell), sigma_grid, table, capacitance, sigma, kit.twin_area(cell.name))
+
+
+def write_timing(path: Path, seconds: float, what: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a") as stream:
+        stream.write(json.dumps({"what": what, "seconds": round(seconds, 1)}) + "\n")

@@ -1,0 +1,219 @@
+import math
+
+import numpy as np
+import pytest
+from scipy import optimize
+from scipy import stats as scipy_stats
+
+from odspreadbench.stats import (
+    MINIMUM_SIDE,
+    bootstrap,
+    fit_spread,
+    relative_half_width,
+)
+
+
+def test_normal_set_matches_known_points():
+    rng = np.random.default_rng(11)
+    samples = rng.normal(1.0, 0.05, 200_000)
+
+    spread = fit_spread(samples)
+
+    assert spread.median == pytest.approx(1.0, abs=0.005 * 0.05)
+    assert spread.low == pytest.approx(0.95, abs=0.01 * 0.05)
+    assert spread.high == pytest.approx(1.05, abs=0.01 * 0.05)
+    assert spread.early(spread.mean) == pytest.approx(0.05, rel=0.01)
+    assert spread.late(spread.mean) == pytest.approx(0.05, rel=0.01)
+
+
+def shifted_lognormal(shift, mu, sigma, count, seed):
+    return shift + np.random.default_rng(seed).lognormal(mu, sigma, count)
+
+
+def test_shifted_lognormal_matches_exact_quantiles():
+    shift, mu, sigma = 0.2, math.log(0.1), 0.25
+    samples = shifted_lognormal(shift, mu, sigma, 200_000, seed=12)
+
+    spread = fit_spread(samples)
+
+    # tolerance is 1 % of the one-sigma width
+    tolerance = 0.01 * math.exp(mu) * sigma
+    assert spread.median == pytest.approx(shift + math.exp(mu), abs=tolerance)
+    assert spread.low == pytest.approx(shift + math.exp(mu - sigma), abs=tolerance)
+    assert spread.high == pytest.approx(shift + math.exp(mu + sigma), abs=tolerance)
+    assert spread.late(spread.median) > 1.2 * spread.early(spread.median)
+
+
+def test_mirrored_lognormal_gives_mirrored_points():
+    shift, mu, sigma = 0.2, math.log(0.1), 0.25
+    samples = shifted_lognormal(shift, mu, sigma, 200_000, seed=13)
+    mirrored = 1.0 - samples
+
+    spread = fit_spread(samples)
+    flipped = fit_spread(mirrored)
+
+    assert flipped.skew < 0
+    assert flipped.median == pytest.approx(1.0 - spread.median, abs=1e-12)
+    assert flipped.low == pytest.approx(1.0 - spread.high, abs=1e-12)
+    assert flipped.high == pytest.approx(1.0 - spread.low, abs=1e-12)
+
+    tolerance = 0.01 * math.exp(mu) * sigma
+    assert flipped.median == pytest.approx(1.0 - shift - math.exp(mu), abs=tolerance)
+    assert flipped.low == pytest.approx(1.0 - shift - math.exp(mu + sigma), abs=tolerance)
+    assert flipped.high == pytest.approx(1.0 - shift - math.exp(mu - sigma), abs=tolerance)
+
+
+def skewed_set(target):
+    # a symmetric set bent by t * z^2 has skewness rising smoothly with t
+    z = np.random.default_rng(14).normal(0.0, 1.0, 1000)
+    base = np.concatenate([z, -z])
+
+    def excess(t):
+        return scipy_stats.skew(base + t * base**2, bias=False) - target
+
+    t = optimize.brentq(excess, 0.0, 0.01, xtol=1e-15)
+    return 10.0 + base + t * base**2
+
+
+@pytest.mark.parametrize("target", [0.00099, -0.00099])
+def test_tiny_skew_falls_back_to_normal(target):
+    samples = skewed_set(target) if target > 0 else 20.0 - skewed_set(-target)
+
+    spread = fit_spread(samples)
+
+    assert spread.skew == pytest.approx(target, rel=1e-6)
+    assert spread.median == spread.mean
+    assert spread.low == spread.mean - spread.std
+    assert spread.high == spread.mean + spread.std
+
+
+def test_skew_just_over_threshold_takes_lognormal_branch():
+    spread = fit_spread(skewed_set(0.00101))
+
+    assert spread.skew == pytest.approx(0.00101, rel=1e-6)
+
+    # for a small skew g the lognormal median sits g/6 standard deviations below the mean
+    assert spread.median < spread.mean
+    assert (spread.mean - spread.median) / spread.std == pytest.approx(0.00101 / 6, rel=0.01)
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_minimum_side_boundary(mirror):
+    # two-point sets: the fitted median falls strictly between 1 and 2, so the
+    # short side holds exactly the samples sitting at the rare value
+    def two_point(rare):
+        samples = np.concatenate([np.full(200 - rare, 1.0), np.full(rare, 2.0)])
+        return 3.0 - samples if mirror else samples
+
+    samples = two_point(MINIMUM_SIDE)
+    spread = fit_spread(samples)
+    assert 1.0 < spread.median < 2.0
+    side_count = np.count_nonzero(samples < spread.median if mirror else samples > spread.median)
+    assert side_count == MINIMUM_SIDE
+
+    side = "below" if mirror else "above"
+    with pytest.raises(ValueError, match=rf"only 19 of 200 samples lie {side}"):
+        fit_spread(two_point(MINIMUM_SIDE - 1))
+
+
+@pytest.mark.parametrize(
+    "samples",
+    [
+        np.r_[np.linspace(1.0, 2.0, 199), np.nan],
+        np.r_[np.linspace(1.0, 2.0, 199), np.inf],
+        "1.5",
+        ["1.0"] * 100 + ["2.0"] * 100,
+        [],
+        np.linspace(1.0, 2.0, 200).reshape(100, 2),
+        np.full(200, 1.5),
+        np.linspace(1.0, 2.0, 39),
+        None,
+    ],
+    ids=["nan", "inf", "string", "strings", "empty", "2d", "zero-spread", "too-few", "none"],
+)
+def test_garbled_input_is_refused(samples):
+    with pytest.raises(ValueError):
+        fit_spread(samples)
+
+
+def test_hand_calculation():
+    samples = np.tile([1.0, 2.0, 4.0], 20)
+
+    # moments of {1, 2, 4} repeated 20 times
+    mean = 7 / 3
+    std = math.sqrt(20 * (16 + 1 + 25) / 9 / 59)  # 1.257744
+    m2 = (16 + 1 + 25) / 9 / 3  # 14/9
+    m3 = (-64 - 1 + 125) / 27 / 3  # 20/27
+    g = m3 / m2**1.5 * math.sqrt(60 * 59) / 58  # 0.381802 * 1.025826 = 0.391662
+
+    # w solves (w + 2) sqrt(w - 1) = g
+    w = 1.01685444
+    assert (w + 2) * math.sqrt(w - 1) == pytest.approx(g, rel=1e-6)
+    sigma = math.sqrt(math.log(w))  # 0.129283
+    scale = std / math.sqrt(w * (w - 1))  # 9.6074
+    shift = mean - scale * math.sqrt(w)  # -7.3547
+    median = shift + scale  # 2.252708
+    low = shift + scale * math.exp(-sigma)  # 1.087577
+    high = shift + scale * math.exp(sigma)  # 3.578641
+
+    spread = fit_spread(samples)
+
+    assert spread.count == 60
+    assert spread.mean == pytest.approx(mean, rel=1e-12)
+    assert spread.std == pytest.approx(std, rel=1e-12)
+    assert spread.skew == pytest.approx(g, rel=1e-12)
+    assert spread.median == pytest.approx(median, rel=1e-5)
+    assert spread.median == pytest.approx(2.252708, abs=1e-6)
+    assert spread.low == pytest.approx(low, rel=1e-5)
+    assert spread.low == pytest.approx(1.087577, abs=1e-6)
+    assert spread.high == pytest.approx(high, rel=1e-5)
+    assert spread.high == pytest.approx(3.578641, abs=1e-6)
+
+    # sample median is 2: ones sit 1 below, fours sit 2 above
+    assert spread.below == pytest.approx(1.0, rel=1e-12)
+    assert spread.above == pytest.approx(2.0, rel=1e-12)
+
+
+def sample_std(resample):
+    return float(np.std(resample, ddof=1))
+
+
+def test_bootstrap_is_repeatable_and_seeded():
+    samples = np.random.default_rng(15).normal(1.0, 0.05, 200)
+
+    first = bootstrap(samples, sample_std, resamples=500, seed=1)
+    again = bootstrap(samples, sample_std, resamples=500, seed=1)
+    other = bootstrap(samples, sample_std, resamples=500, seed=2)
+
+    assert first == again
+    assert first != other
+
+
+def test_bootstrap_interval_brackets_true_std():
+    samples = np.random.default_rng(16).normal(1.0, 0.05, 200)
+
+    lo, hi = bootstrap(samples, sample_std)
+
+    assert lo < 0.05 < hi
+    assert lo < sample_std(samples) < hi
+    assert relative_half_width((lo, hi), 0.05) == pytest.approx((hi - lo) / 0.1)
+
+
+def test_bootstrap_refuses_bad_requests():
+    samples = np.random.default_rng(17).normal(1.0, 0.05, 200)
+
+    def fragile(resample):
+        raise RuntimeError("solver diverged")
+
+    with pytest.raises(ValueError, match="resamples"):
+        bootstrap(samples, sample_std, resamples=0)
+    with pytest.raises(ValueError, match="solver diverged"):
+        bootstrap(samples, fragile, resamples=10)
+    with pytest.raises(ValueError):
+        bootstrap(samples, lambda resample: float("nan"), resamples=10)
+
+
+def test_relative_half_width():
+    assert relative_half_width((0.9, 1.3), -2.0) == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        relative_half_width((0.9, 1.3), 0.0)
