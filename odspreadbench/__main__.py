@@ -35,6 +35,7 @@ def main(argv=None) -> int:
     check = commands.add_parser("check-sigma", help="hold Liberty sigma tables to Monte Carlo at the check points")
     check.add_argument("libraries", nargs="+")
     check.add_argument("--points", default="verify/points.toml")
+    check.add_argument("--corner", default="tt_025C_1v80")
     check.add_argument("--report", default="build/verify/sigma")
     check.add_argument("--build", default="build")
 

@@ -14,11 +14,13 @@ DECK = Path(__file__).resolve().parent.parent / "decks" / "arc.sp"
 SETTLE_FLOOR = 0.3e-9
 SETTLE_PER_FARAD = 60e-9 / 1e-12
 
-# step limit: a fortieth of the slower of the input ramp and a strong driver's output edge.
+# step limit of a first pass: a fortieth of the slower of the input ramp and a strong driver's
+# output edge. later passes take a fortieth of the output edge that the first pass measured,
+# because a slow ramp into a small load gives an output edge far shorter than the ramp.
 # the input crossing needs no steps of its own, because the pulse corners are breakpoints
 STEPS_PER_EDGE = 40
 STRONG_EDGE_PER_FARAD = 2e-9 / 1e-12
-STEP_FLOOR = 0.1e-12
+STEP_FLOOR = 0.05e-12
 
 
 class CellError(ValueError):
@@ -62,6 +64,7 @@ class Run:
     state: arcs_module.SideState
     point: Point
     charge: bool = False
+    step: float | None = None
 
 
 def read_netlist(path: Path, name: str) -> tuple[tuple[str, ...], tuple[tuple[str, str], ...]]:
@@ -113,11 +116,13 @@ def _seconds(value: float) -> str:
     return f"{value:.6g}"
 
 
-def _edge_times(point: Point, header: Header) -> dict[str, float]:
+def _edge_times(point: Point, header: Header, step: float | None = None) -> dict[str, float]:
     ramp = point.slew * header.time_scale / _slew_share(header)
     load = point.load * header.capacitance_scale
     settle = SETTLE_FLOOR + SETTLE_PER_FARAD * load + ramp
-    step = max(STEP_FLOOR, max(ramp, STRONG_EDGE_PER_FARAD * load) / STEPS_PER_EDGE)
+    if step is None:
+        step = max(ramp, STRONG_EDGE_PER_FARAD * load) / STEPS_PER_EDGE
+    step = max(STEP_FLOOR, step)
     start = 10e-12
     second = start + ramp + settle
     return {"ramp": ramp, "load": load, "start": start, "width": settle, "second": second, "stop": second + ramp + settle, "step": step}
@@ -130,7 +135,7 @@ def _slew_share(header: Header) -> float:
 
 
 def _run_lines(cell: Cell, run: Run, header: Header, vdd: float) -> tuple[list[str], list[str]]:
-    times = _edge_times(run.point, header)
+    times = _edge_times(run.point, header, run.step)
     thresholds = header.thresholds
     lines = [f"alter cload = {_seconds(times['load'])}"]
     for pin in cell.inputs:
@@ -207,13 +212,15 @@ def tag(index: int) -> str:
     return f"p{index}"
 
 
-def state_runs(state: arcs_module.SideState, points: list[Point], first: int = 0, charge: bool = False) -> list[Run]:
-    runs = [Run(tag(first + index), state, point) for index, point in enumerate(points)]
+def state_runs(state: arcs_module.SideState, points: list[Point], first: int = 0, charge: bool = False, steps: dict | None = None) -> list[Run]:
+    steps = steps or {}
+    runs = [Run(tag(first + index), state, point, step=steps.get(point)) for index, point in enumerate(points)]
     if charge:
         # charge over swing at the smallest load and a mid-table slew
         middle = sorted(points, key=lambda point: point.slew)[len(points) // 2]
         smallest = min(point.load for point in points)
-        runs.append(Run(tag(first + len(points)), state, Point(middle.slew, smallest), charge=True))
+        charged = Point(middle.slew, smallest)
+        runs.append(Run(tag(first + len(points)), state, charged, charge=True, step=steps.get(charged)))
     return runs
 
 

@@ -10,7 +10,7 @@ import pandas as pd
 
 from . import arcs as arcs_module
 from . import kit, spice, stats
-from .characterise import Cell, Corner, Point, deck, load_cells, state_runs  # noqa: F401
+from .characterise import STEPS_PER_EDGE, Cell, Corner, Point, deck, load_cells, state_runs  # noqa: F401
 
 SEEDS = tuple(range(1, 201))
 QUANTITIES = ("delay", "transition")
@@ -66,7 +66,7 @@ def points(slews: list[float], loads: list[float]) -> list[Point]:
 
 # runs
 
-def _records(cell: Cell, state: arcs_module.SideState, runs, values: dict[str, float], scale: float, seed: int | None = None) -> list[dict]:
+def records(cell: Cell, state: arcs_module.SideState, runs, values: dict[str, float], scale: float, seed: int | None = None) -> list[dict]:
     rows = []
     for run in runs:
         if run.charge:
@@ -84,25 +84,23 @@ def _records(cell: Cell, state: arcs_module.SideState, runs, values: dict[str, f
     return rows
 
 
-def nominal(setup: Setup, cell: Cell) -> tuple[pd.DataFrame, pd.DataFrame]:
-    slews, loads = nldm_grid(setup, cell)
-    grid = points(slews, loads)
+def nominal_pass(setup: Setup, cell: Cell, grid: list[Point], label: str, steps: dict | None = None, charge: bool = True) -> tuple[pd.DataFrame, pd.DataFrame]:
     jobs, plans = [], []
     charged = set()
     for arc in cell.arcs():
         for state in arc.states:
-            charge = state.related not in charged
+            first = charge and state.related not in charged
             charged.add(state.related)
-            runs = state_runs(state, grid, charge=charge)
-            text, expect = deck(cell, runs, setup.header, setup.corner, setup.models["nominal"], f"nominal {state.related} {state.when() or '-'}")
-            jobs.append(spice.Job(f"{cell.name} nominal {state.related} when '{state.when()}'", text, (setup.models["nominal"], cell.netlist), tuple(expect)))
+            runs = state_runs(state, grid, charge=first, steps=steps)
+            text, expect = deck(cell, runs, setup.header, setup.corner, setup.models["nominal"], f"{label} {state.related} {state.when() or '-'}")
+            jobs.append(spice.Job(f"{cell.name} {label} {state.related} when '{state.when()}'", text, (setup.models["nominal"], cell.netlist), tuple(expect)))
             plans.append((state, runs))
-    results = spice.run(jobs, setup.root)
+    results = spice.run(jobs, setup.root, quiet=True)
 
     scale = setup.header.time_scale
     rows, capacitance = [], []
     for (state, runs), values in zip(plans, results):
-        rows += _records(cell, state, runs, values, scale)
+        rows += records(cell, state, runs, values, scale)
         for run in runs:
             if run.charge:
                 volts = setup.corner.vdd
@@ -115,12 +113,24 @@ def nominal(setup: Setup, cell: Cell) -> tuple[pd.DataFrame, pd.DataFrame]:
     return pd.DataFrame(rows), pd.DataFrame(capacitance)
 
 
-def monte_carlo(setup: Setup, cell: Cell, grid: list[Point], label: str, seeds=SEEDS) -> tuple[pd.DataFrame, pd.DataFrame]:
+def output_steps(setup: Setup, table: pd.DataFrame, margin: float = 1.0) -> dict[Point, float]:
+    shortest = table.groupby(["slew", "load"]).transition.min()
+    scale = setup.header.time_scale
+    return {Point(slew, load): margin * value * scale / STEPS_PER_EDGE for (slew, load), value in shortest.items()}
+
+
+def nominal(setup: Setup, cell: Cell, grid: list[Point], label: str = "nominal", charge: bool = True) -> tuple[pd.DataFrame, pd.DataFrame]:
+    # the first pass only measures the output edges that set the second pass's steps
+    coarse, _ = nominal_pass(setup, cell, grid, f"{label} first pass", charge=charge)
+    return nominal_pass(setup, cell, grid, label, output_steps(setup, coarse, margin=0.8), charge=charge)
+
+
+def monte_carlo(setup: Setup, cell: Cell, grid: list[Point], label: str, steps: dict, seeds=SEEDS) -> tuple[pd.DataFrame, pd.DataFrame]:
     plans = []
     first = 0
     for arc in cell.arcs():
         for state in arc.states:
-            runs = state_runs(state, grid, first=first)
+            runs = state_runs(state, grid, first=first, steps=steps)
             first += len(runs)
             plans.append((state, runs))
     all_runs = [run for _, runs in plans for run in runs]
@@ -135,7 +145,7 @@ def monte_carlo(setup: Setup, cell: Cell, grid: list[Point], label: str, seeds=S
     rows, draws = [], []
     for seed, values in zip(seeds, results):
         for state, runs in plans:
-            rows += _records(cell, state, runs, values, scale, seed)
+            rows += records(cell, state, runs, values, scale, seed)
         for instance, _ in cell.devices:
             draws.append({"seed": seed, "instance": instance, "delvto": values[f"dv_{instance}"]})
     return pd.DataFrame(rows), pd.DataFrame(draws)
@@ -159,6 +169,9 @@ def spreads(samples: pd.DataFrame, centre: pd.DataFrame) -> pd.DataFrame:
             except ValueError as error:
                 raise FlowError(f"sigma at {dict(zip(KEYS, key))} {quantity}: {error}") from error
             middle = float(centre.loc[key, quantity])
+            if spread.early(middle) < 0 or spread.late(middle) < 0:
+                raise FlowError(f"sigma at {dict(zip(KEYS, key))} {quantity}: the nominal value {middle:.6g} lies outside "
+                                f"the one-sigma band {spread.low:.6g} to {spread.high:.6g}, so early or late sigma would be negative")
             rows.append(dict(zip(KEYS, key)) | {
                 "quantity": quantity, "nominal": middle, "count": spread.count,
                 "median": spread.median, "mean": spread.mean, "std": spread.std, "skew": spread.skew,
@@ -186,13 +199,13 @@ def characterise(setup: Setup, cell: Cell, seeds=SEEDS) -> CellResult:
     folder.mkdir(parents=True, exist_ok=True)
 
     print(f"{cell.name}: nominal", file=sys.stderr, flush=True)
-    table, capacitance = nominal(setup, cell)
+    table, capacitance = nominal(setup, cell, points(*nldm_grid(setup, cell)))
     table.to_csv(folder / "nominal.csv", index=False)
     capacitance.to_csv(folder / "capacitance.csv", index=False)
 
     sigma_grid = twin_grid(setup, cell)
     print(f"{cell.name}: monte carlo, {len(seeds)} samples", file=sys.stderr, flush=True)
-    samples, draws = monte_carlo(setup, cell, points(*sigma_grid), "grid", seeds)
+    samples, draws = monte_carlo(setup, cell, points(*sigma_grid), "grid", output_steps(setup, table, margin=0.9), seeds)
     samples.to_csv(folder / "mc.csv", index=False)
     draws.to_csv(folder / "delvto.csv", index=False)
 

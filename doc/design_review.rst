@@ -1,0 +1,121 @@
+Design review
+=============
+
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, and rows S1 to S6 from a second review made after sigma was moved to the nominal value. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+
+The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 7 31 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1. Method c overstates the kit's mismatch in saturation.
+     - N_oi is set through Eq. 5a from 200 nfets at 0.65/0.15 (82.8 % sigma of ln I at VG 0.2 V). Eq. 5c then gives 4.92 % at VG 1.8 V in saturation against the kit's 4.16 %, and 5.58 % once B_ISQ takes up the gap in the linear region. A NAND3 point with 15.3 ps of Monte Carlo sigma would get 18 to 34 % too much.
+     - high
+     - The device stage reports Eq. 6 against the kit Monte Carlo in saturation and in the linear region before any cell uses method c. The library of each corner carries the method that meets the sigma bound on the most arcs. Until methods b and c exist it carries method a.
+     - ``spec:device:sweeps``, ``spec:method:choice``
+   * - R2. One N_oi per device type cannot fit the mux's narrow nfets.
+     - The kit's width and length factors give 13.9 mV um at 0.42/0.15 against 10.05 mV um at 0.65/0.15, so an N_oi fitted at 0.65 um is 28 % low for the mux.
+     - high
+     - N_oi is fitted for each device geometry that the cells use, as the paper allows N_oi to absorb short-channel effects (section Mismatch model for drain current). Method b keeps one A_VT per device type, as specified, and its error per geometry is reported.
+     - ``spec:device:fits``, ``spec:device:sweeps``
+   * - R3. Semideviations are too noisy for a 10 % bound.
+     - Over 4,000 normal sets of 200 samples the 95 % half-width of a semideviation is 14 %, and an exact model misses 10 % at 16 % of points (4.5 % for the full-sample standard deviation).
+     - high
+     - Early and late sigma come from a three-parameter lognormal fitted to all samples by mean, standard deviation and skewness. Tables and reference use the same seeds at every point. The bootstrap half-width is printed for each arc class, and a class takes the wider bound only where that half-width exceeds 10 %. The control variate from method b is not built (see S1).
+     - ``tests/test_stats.py`` (``test_normal_set_matches_known_points``, ``test_shifted_lognormal_matches_exact_quantiles``, ``test_hand_calculation``), ``tests/test_verify.py::test_class_bound_widens_only_past_ten_percent``, ``make check-sigma``, ``spec:method-b:control-variate``
+   * - R4. Doubling the length of a NAND3 stack device moves the A to Y sigma too little.
+     - With the bottom device at l = 0.30, at 50 fF and 120 ps, the nominal delay moves 16 % but sigma only 6 to 9 %. The C to Y arc moves 15 to 26 % at 20 fF and above.
+     - medium
+     - The fault is to be aimed at the NAND3 arc and point with the largest sigma change, named in ``verify/points.toml``. The reference takes its own nominal run of the netlist as it stands, and the estimator stops when fewer than 20 samples lie on either side of the fitted median.
+     - Own nominal run: ``make check-sigma``. Side count: ``tests/test_stats.py::test_minimum_side_boundary``. The fault: ``tests/faults/nand3_double_length.patch``, which has no ``[[fault]]`` entry or pending row yet.
+   * - R5. Dropping B_ISQ cannot move a sigma past its bound as planned.
+     - The terms of Eq. 6 add in quadrature, so a term worth 10 % of a sigma moves it by 0.5 %, and a 10 % move needs a share of 44 %. With the figures of R1, dropping B_ISQ even improves the agreement.
+     - medium
+     - The change 1 - sqrt(1 - share^2) is computed at every point from stored results, and the fault is aimed at the largest. Where that change stays inside the bound plus the reference's half-width, the fault stays pending with its change, and a one-point hand calculation of Eq. 6 with a nonzero B_ISQ catches the code change in the unit tests.
+     - ``spec:fault:b-isq-dropped``
+   * - R6. A quadratic delay surrogate misses lognormal delays at the low supply.
+     - At about 0.72 V and 5 fF, one kit sigma on the inv_1 nfet moves the fall delay from 1.438 ns to 2.365 ns and 0.944 ns, and a quadratic in z through those points gives a late sigma 49 % high and an early sigma 31 % low.
+     - high
+     - Method c injects I (exp(z s) - 1). The surrogate fits the logarithm of the output crossing time counted from the start of the input ramp, because a delay can be negative. A device whose logarithm moves by more than 0.1 at z = 1 also gets runs at z = +2 and -2.
+     - ``spec:method-c:cells``, ``spec:corner:low-supply``
+   * - R7. Semideviations fail worse at the low supply.
+     - For a lognormal of shape 0.5 the late semideviation has a 23 % half-width, and an exact model misses 10 % at 40 % of points.
+     - high
+     - As R3.
+     - As R3, and ``spec:corner:low-supply`` for the low corner.
+   * - R8. B_ISQ fits to zero or below and then has no interval.
+     - A pure threshold shift is the N_oi term alone, so B_ISQ^2 only measures where the ACM model and BSIM disagree. One reading gave B_ISQ^2 at -56 % of the N_oi term, and a fit stopped at zero has no Jacobian.
+     - medium
+     - B_ISQ is held at zero or above, as Eq. 6 adds it as a variance, and gets a bootstrap interval over the samples. The unconstrained B_ISQ^2 is reported beside it with its sign, with a note that this kit has no current-factor mismatch.
+     - ``spec:device:fits``
+   * - R9. One N_oi per device type fails at the mux.
+     - As R2, found separately.
+     - high
+     - As R2.
+     - As R2.
+   * - R10. Swapping early and late on NOR2 stays inside the bound at 1.8 V.
+     - With plus and minus one sigma on all four devices the largest gap is 6 % or 0.65 ps (late 11.57 ps against early 10.92 ps at 50 fF and 500 ps). At the low supply late is about twice early.
+     - medium
+     - The fault is aimed at NOR2 at the low supply, which the fix of R6 keeps in the library.
+     - ``spec:fault:early-late-swap``
+   * - R11. ``make lib`` overruns 30 minutes on eight cores.
+     - Method c needs 125 s a point for all cells and side states. That is 25.5 minutes for 49 points at two corners, 36 minutes at 70 points and 54 minutes with method b.
+     - medium
+     - Sigma tables sit on the twin's own grid with a template of their own, method b is kept out of ``make lib``, and the budget is 45 minutes.
+     - The wall time that ``make lib`` appends to ``build/timing.jsonl``. Method c: ``spec:method-c:cells``.
+   * - R12. CI cannot build the full library in 60 minutes on two cores.
+     - Nominal tables and method c for all six cells take 102 to 146 minutes on two cores, 69 of them for the mux.
+     - high
+     - ``make check`` rebuilds a fixed sample (inv_1) under ``build/ci/lib``. The committed full library is judged by ``signoff run`` without a rebuild, and its sigma tables are held to a fresh reference (S3).
+     - ``.ci/run``, which prints its own run time, and ``make check``
+   * - R13. Method c is not ten times cheaper than Monte Carlo for every cell.
+     - At 1 + 4N runs it gains 4.1 times on the mux, 6.1 on inv_4 and 8.0 on NAND3 and AOI21.
+     - low
+     - None to the method, because the gain follows from the device count. The ratio is reported for each cell, B_ISQ runs are made only when its term is nonzero, parallel fingers share their runs, and extra runs are made only where a device is nonlinear.
+     - ``spec:method-c:cells``
+   * - R14. 200 samples cannot hold 10 % at the worst of many check points.
+     - Over 36 independent comparisons an exact model passes all of them with a probability of 0.1 %, and the median worst error is 16.6 %.
+     - high
+     - The check list is short and fixed, with points off the grid in both axes and in the last interval for each arc and edge. Tables and reference share their seeds, the fitted estimator of R3 is used, and the class bound of R3 applies. No more samples are taken, because the specification fixes 200 samples for method a.
+     - ``verify/points.toml``, ``make check-sigma``, ``tests/test_verify.py::test_judge_just_inside_and_just_past_the_bound``
+   * - R15. The B_ISQ fault needs a share of 44 %.
+     - As R5, found separately.
+     - medium
+     - As R5.
+     - As R5.
+   * - S1. The corrected Monte Carlo reference takes on the area-law error of method b.
+     - The inv_1 fall arc depends on the nfet at 0.65/0.15, whose kit sigma_VT is 32.2 mV. A single A_VT over sqrt(WL) gives about 38 mV, 19 % high, and the control variate would carry that error into the exact value of the reference.
+     - high
+     - The exact value of the surrogate must use the kit's own sigma for each instance, width and length factors included, and is tested on both nfet widths. Not built.
+     - ``spec:method-b:control-variate``
+   * - S2. The class bound is doubled for noise that a corrected reference no longer has.
+     - A half-width taken from the plain 200-sample estimate would widen a class whose corrected reference is far inside 10 %.
+     - medium
+     - The widening is decided from the bootstrap interval of the estimate that the check itself uses. Today that is the plain 200-sample estimate, as no control variate exists.
+     - ``tests/test_verify.py::test_class_bound_widens_only_past_ten_percent``, and ``make check-sigma``, which prints the half-width beside each class bound
+   * - S3. No CI check read the sigma tables of the committed full library.
+     - A wrong sigma table of nand3_1, which is outside the CI sample, passed CI, because the sigma tables are the project's to check and only the CI sample went through the sigma check.
+     - high
+     - ``make check-sigma`` reads ``lib/odspreadbench__tt_025C_1v80.lib`` as well as the CI sample, and holds every built cell to a fresh Monte Carlo reference.
+     - ``make check-sigma``, within ``make check`` in ``.ci/run``
+   * - S4. Sigma was measured from the median but OpenSTA applies it to the nominal delay.
+     - Where mismatch moves the median away from the nominal value, OpenSTA's one-sigma arrivals miss the Monte Carlo 15.87 % and 84.13 % points by that shift.
+     - high
+     - Early sigma is the nominal value less the fitted 15.87 % point, and late sigma is the fitted 84.13 % point less the nominal value, in the tables and in the reference alike. The fitted median is written beside the nominal value in ``sigma_a.csv``. The estimate is noisier about the nominal value (8.9 % against 5.8 % standard error in a trial of 3,000 normal sets of 200), and the bootstrap half-width carries that into the class bound.
+     - ``tests/test_stats.py``, ``make check-sigma``. OpenSTA's early and late arrivals against Monte Carlo quantiles of a path: ``spec:sta:timed-paths``.
+   * - S5. OpenSTA adds stage variances as independent and leaves out the slew correlation.
+     - A stage's mismatch also moves its output slew, which moves the next stage's delay the same way, so path sigma can miss 10 % with exact cell tables.
+     - high
+     - Path sigma must carry each stage's slew change into the next stage's delay when OpenSTA's path sigma is held to Monte Carlo of the same path. Not built.
+     - ``spec:sta:timed-paths``
+   * - S6. Method c's injected current also scales the device's capacitive current.
+     - An off device whose drain is ramped carries only capacitive current through its sensed drain, and I (exp(z s) - 1) at z = 1 scales that current as if it were channel current.
+     - high
+     - The injected current must scale only the static channel current, so that an off device with a ramped drain injects practically nothing at z = 1. Not built.
+     - ``spec:method-c:static-current``

@@ -1,0 +1,259 @@
+odspreadbench
+=============
+
+odspreadbench measures the delay and slew spread that local mismatch gives a small set of sky130A standard cells, and writes it as LVF sigma tables (``ocv_sigma``) on plain NLDM tables in a Liberty file that OpenSTA reads. The cells are the project's own SPICE netlists, drawn from ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``, and every table value comes from ngspice runs of those netlists with the PDK's own device models. The nominal tables are run with mismatch off. The early and late sigma tables come from Monte Carlo with the kit's local mismatch switched on (method a).
+
+Each netlist carries the name, port order and device sizes of its ``sky130_fd_sc_hd`` twin, so that ``signoff run`` can compare its nominal tables with the kit's. The twins use ``pfet_01v8_hvt`` where these cells use ``pfet_01v8``, so rise delays differ from the kit's tables. This release holds the following cells at the corner ``tt_025C_1v80``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Devices (W/L in um)
+   * - ``sky130_fd_sc_hd__inv_1``
+     - ``Y = !A``
+     - nfet 0.65/0.15, pfet 1/0.15
+   * - ``sky130_fd_sc_hd__nand3_1``
+     - ``Y = !(A & B & C)``
+     - three parallel pfets 1/0.15, a stack of three nfets 0.65/0.15 with A next to the output
+
+The cell list, with output pins and functions, is ``cells/cells.toml``, and each netlist is ``cells/<cell>.spice``. Every device is a separate instance, so every device draws its own mismatch.
+
+Flow
+----
+
+Data moves in one direction, from the PDK to the written library, and each stage writes its results under ``build/`` before the next stage reads them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Reads
+     - Writes
+   * - kit
+     - the header of ``sky130_fd_sc_hd__tt_025C_1v80.lib``, index grid and LEF size of the twin, model files of the PDK
+     - ``build/kit/header_<corner>.json``, ``build/kit/models/tt_nominal.spice``, ``build/kit/models/tt_mismatch.spice``
+   * - nominal
+     - cell list and netlist, ``decks/arc.sp``, nominal models
+     - ``nominal.csv``, ``capacitance.csv``
+   * - Monte Carlo (method a)
+     - cell list and netlist, ``decks/arc.sp``, mismatch models
+     - ``mc.csv``, ``delvto.csv``
+   * - estimator
+     - ``nominal.csv``, Monte Carlo samples
+     - ``sigma_a.csv``
+   * - Liberty
+     - nominal, capacitance and sigma results of every cell
+     - ``lib/odspreadbench__<corner>.lib`` (or the folder given by ``--out``)
+   * - sigma check
+     - listed Liberty files, ``verify/points.toml``
+     - ``build/verify/sigma.md``, ``.csv`` and ``.json``
+
+The per-cell files are placed in ``build/cells/<corner>/<cell>/``.
+
+Kit stage
+~~~~~~~~~
+
+Thresholds, units and operating conditions are read from the header of the tt Liberty of ``sky130_fd_sc_hd`` and copied into the written library. The only other values taken from a shipped Liberty are the twin's ``index_1`` and ``index_2`` of ``cell_rise``. No table value is copied. The area is the ``SIZE`` of the twin in the LEF of the PDK.
+
+The combined model library of the PDK is slow to parse, so the kit stage writes pruned copies that hold the corner's parameter files, ``models_global.spice`` and only the ``nfet_01v8`` and ``pfet_01v8`` subcircuits, with ``MC_MM_SWITCH`` at 0 (nominal) or 1 (mismatch). Each instance draws its ``delvto`` when it is instantiated, so the pruned and the full library give the same draw for a given seed. ``tests/test_kit.py`` holds the two to equal operating points and draws at two seeds.
+
+Runs
+~~~~
+
+Every simulation is a job with one deck and one ngspice process, run in the folder of its worker (``build/runs/worker-<pid>/``). Each run folder contains a ``.spiceinit`` holding ``set num_threads=1``. The installed ngspice ignores ``OMP_NUM_THREADS``, and parallel workers slow down badly without this line.
+
+The job key is the SHA-256 of the ngspice version, the deck text and the files that the deck includes. A finished job's parsed measurements are kept under ``build/cache/`` by that key, written to a temporary name and renamed, so an interrupted run loses nothing that finished. A stage runs only the jobs whose results are missing. A measurement that is missing or not a number stops the stage with the job's label (cell, stage and seed) and the end of the ngspice log. No failed measurement is replaced by a default.
+
+Nominal NLDM tables
+~~~~~~~~~~~~~~~~~~~
+
+Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. At each table entry the Liberty arc carries the side state with the largest nominal delay, with the transition and sigma of that same state.
+
+The input is a straight ramp whose time between the header's lower and upper slew thresholds equals the table slew. The load is an ideal capacitor. Delays are measured between the header's input and output thresholds, and slews between its slew thresholds.
+
+The NLDM grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals, where the output edge bends most, to keep the tables accurate between grid points. Pin capacitance is the charge drawn from the input source over a rising and a falling input edge, divided by the supply, at the smallest load and a mid-table slew. ``rise_capacitance`` and ``fall_capacitance`` are written with ``capacitance`` as their mean.
+
+Method a: Monte Carlo
+~~~~~~~~~~~~~~~~~~~~~
+
+A sample is one ngspice process with one seed from the fixed list 1 to 200. Its deck holds one cell and every arc, side state and point of the sigma grid, which is the twin's own grid. The source ramps and the load are changed with ``alter`` between transient runs. ``alter`` keeps the instance parameters, so every measurement of a sample sees the same mismatch draw. The deck also prints the drawn ``delvto`` of every instance, which is kept in ``delvto.csv``.
+
+Estimator
+~~~~~~~~~
+
+For each side state, output edge, point and quantity (delay or transition), the samples are fitted with a three-parameter lognormal matched to their mean, standard deviation and skewness. A negatively skewed set is fitted mirrored, and a skewness below 0.001 in magnitude takes the normal distribution.
+
+Early sigma is the nominal value less the fitted 15.87 % point, and late sigma is the fitted 84.13 % point less the nominal value. The nominal value is the run with mismatch off. Sigma is measured from the nominal value and not from the fitted median, because OpenSTA applies it around the nominal table value. A sigma measured about the median would put OpenSTA's one-sigma arrivals off the Monte Carlo quantiles wherever mismatch shifts the median. The fitted median is written beside the nominal value, and their difference is the shift that mismatch causes.
+
+The fit fails, and the stage stops, when fewer than 20 samples lie on either side of the fitted median.
+
+Liberty writer
+~~~~~~~~~~~~~~
+
+One file is written for each corner. It contains the header values of the kit, ``pg_pin`` groups for VPWR, VGND, VPB and VNB, and for each cell its function, area, input capacitances and one ``timing`` group for each related pin (``timing_type`` combinational). Each timing group has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` on the NLDM grid, and for each of them two ``ocv_sigma_*`` tables with ``sigma_type`` early and late on the sigma grid. All templates are ``lu_table_template`` groups (``nldm_<rows>x<columns>`` and ``lvf_<rows>x<columns>``), because OpenSTA looks LVF templates up there. The opening comments name the command, the ngspice version and the method. A copy of each cell group is written to ``lib/cells/<corner>/<cell>.lib``.
+
+Sigma check
+-----------
+
+``make check-sigma`` holds the sigma tables of every listed Liberty to a fresh Monte Carlo reference at the fixed check points of ``verify/points.toml``. The nominal tables are judged by ``signoff run`` (see ``signoff help models``). The sigma tables are the project's own to check.
+
+.. list-table:: Fields of a check point
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - ``cell``
+     - cell name
+   * - ``related``
+     - related input pin
+   * - ``edge``
+     - output edge, ``rise`` or ``fall``
+   * - ``slew``
+     - input slew (ns)
+   * - ``load``
+     - output load (pF)
+   * - ``why``
+     - where the point lies on the grid
+
+Each point lies between sigma grid points in both axes, or in the last interval of both axes, and is used to build no table. The rules are:
+
+#. Every cell of a listed Liberty must have check points.
+#. The reference is run on the netlist as it stands, with its own nominal run and a Monte Carlo with the seeds of the tables. Its side state is the one with the largest nominal delay at the point, and its early and late sigma come from the estimator, about its own nominal value.
+#. The Liberty value is the ``ocv_sigma`` table interpolated by the bilinear rule of OpenSTA, extrapolated from the last interval outside the grid (``odspreadbench/interp.py``).
+#. A comparison passes when the Liberty value lies within 10 % of the reference or 1 ps, whichever is larger.
+#. The comparisons fall into four classes: delay or transition, early or late. For each comparison the 95 % bootstrap interval of the reference is taken over 2,000 resamples with a fixed seed, each resample going through the same estimator about the same nominal value. The median relative half-width of a class is taken over the comparisons of all listed libraries. Where it exceeds 10 %, that class takes 20 % or 1 ps. No other bound is widened, and no bound is set for a single point.
+#. The check fails on any miss. It also fails when a Liberty, a sigma table, the point list or a field of a point is missing or garbled, when a measurement fails, or when the estimator finds too few samples on a side.
+
+The report prints each class with its measured half-width beside its bound, then one row for each comparison with the Liberty value, the reference, the error and the result. A miss is printed again on a line of its own starting ``MISS``, and the command exits with 1.
+
+Commands
+--------
+
+The commands are run from the project's root. ``$PDK_ROOT`` must name the folder that holds ``sky130A``, and ngspice 45 must be on the path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it runs
+   * - ``make lib``
+     - characterises every cell of ``cells/cells.toml`` at ``CORNER`` and writes ``lib/odspreadbench__<corner>.lib``, then appends the wall time to ``build/timing.jsonl``
+   * - ``make deps``
+     - installs the package with pip in editable mode
+   * - ``make test``
+     - the unit tests in ``tests/``
+   * - ``make ci-lib``
+     - rebuilds the CI sample (inv_1) with the same code into ``build/ci/lib``
+   * - ``make check-sigma``
+     - the sigma check on the committed ``lib/odspreadbench__<corner>.lib`` and on the CI sample in ``build/ci/lib``
+   * - ``make signoff``
+     - ``signoff run signoff/odspreadbench.toml`` on the committed library
+   * - ``make check``
+     - ``ci-lib``, ``check-sigma`` and ``signoff``, in that order
+   * - ``make lock``
+     - copies the locked limits file into ``signoff/``, leaving ``signoff/pending`` alone
+   * - ``make clean``
+     - removes ``build/``
+
+.. list-table:: Make variables
+   :header-rows: 1
+
+   * - Variable
+     - Default
+     - Use
+   * - ``CORNER``
+     - ``tt_025C_1v80``
+     - corner of ``lib``, ``ci-lib`` and ``check-sigma``
+   * - ``WORKERS``
+     - number of cores
+     - ngspice processes run at once
+   * - ``PYTHON``
+     - ``python3``
+     - interpreter that runs the package
+
+``make check-sigma`` reads the CI sample, so it needs ``make ci-lib`` first. ``make check`` runs them in order.
+
+CI runs ``.ci/run``. It fails at once when ngspice, ``sta``, ``yosys``, ``signoff`` or ``make`` is missing or ``$PDK_ROOT`` does not hold ``sky130A``. It then runs ``make deps``, ``make test`` and ``make check``, prints ``signoff/pending``, and fails when a pending row key contains ``:reference``, ``:arcs``, ``spec:sigma-bound`` or ``spec:paths``, because those rows name an accuracy check. Its last line gives its run time.
+
+Results
+-------
+
+Nothing under ``build/`` is committed. Figures measured by a run (run times, half-widths, errors) are left to that run's output and are not repeated here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Contents
+     - Written by
+   * - ``build/kit/``
+     - kit header as JSON, pruned nominal and mismatch models
+     - every command that runs ngspice
+   * - ``build/cells/<corner>/<cell>/nominal.csv``
+     - nominal delay and transition for each side state, edge and NLDM grid point
+     - ``make lib``, ``make ci-lib``
+   * - ``build/cells/<corner>/<cell>/capacitance.csv``
+     - rise and fall capacitance of each input pin
+     - ``make lib``, ``make ci-lib``
+   * - ``build/cells/<corner>/<cell>/mc.csv``
+     - delay and transition of every sample at every sigma grid point
+     - ``make lib``, ``make ci-lib``
+   * - ``build/cells/<corner>/<cell>/delvto.csv``
+     - drawn ``delvto`` of every instance and seed
+     - ``make lib``, ``make ci-lib``
+   * - ``build/cells/<corner>/<cell>/sigma_a.csv``
+     - for each point and quantity: nominal value, fitted median, mean, standard deviation, skewness, semideviations below and above the sample median, early and late sigma
+     - ``make lib``, ``make ci-lib``
+   * - ``build/ci/lib/``
+     - the CI sample library
+     - ``make ci-lib``
+   * - ``build/verify/sigma.md``
+     - class table and comparison table of the sigma check
+     - ``make check-sigma``
+   * - ``build/verify/sigma.csv``
+     - every comparison with all its columns
+     - ``make check-sigma``
+   * - ``build/verify/sigma.json``
+     - libraries, number of comparisons and misses, worst error, class bounds
+     - ``make check-sigma``
+   * - ``build/signoff/odspreadbench/report.json``
+     - verdict and figures of ``signoff run``
+     - ``make signoff``
+   * - ``build/timing.jsonl``
+     - wall time of each library build
+     - ``make lib``, ``make ci-lib``
+   * - ``build/cache/``, ``build/runs/``
+     - parsed results of finished jobs, the last deck and log of each worker
+     - every command that runs ngspice
+
+``make ci-lib`` shares ``build/cells/`` and ``build/cache/`` with ``make lib``, so it overwrites the inv_1 results of a full build and reuses its finished jobs. On a clean clone, as in CI, everything is run afresh.
+
+Committed files
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Contents
+   * - ``lib/odspreadbench__tt_025C_1v80.lib``
+     - the full library of every built cell
+   * - ``lib/cells/tt_025C_1v80/<cell>.lib``
+     - one cell group each, as written with the library
+   * - ``verify/points.toml``
+     - check points of the sigma check
+   * - ``signoff/odspreadbench.toml``
+     - signoff configuration with the cells and their netlists
+   * - ``signoff/odspreadbench.limits.toml``
+     - the locked part from the specification, with kind, kit, corner and library
+   * - ``signoff/pending``
+     - one row for each item that is not built or not met, with its reason
+
+Items not built
+---------------
+
+The parts of the specification that are not built yet stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are the device layer, methods b and c and the choice between methods, the other four cells, the low supply, the error histograms, the LVF-aware ``report_checks`` in OpenSTA, the timed paths, the CharLib peer check, Yosys mapping and the items of the next release. Until method c exists the library carries method a, and the opening comments of the Liberty say so.
+
+Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand in ``signoff/pending``. The patches of the other two (variance written where sigma belongs, the bottom NAND3 stack device at double length) are in ``tests/faults/``, and neither has a ``[[fault]]`` entry or a pending row yet.

@@ -1,0 +1,45 @@
+import numpy as np
+import pandas as pd
+import pytest
+
+from odspreadbench import flow, stats
+
+KEY = {"related": "A", "when": "", "edge": "fall", "slew": 0.1, "load": 0.01}
+
+
+def _samples(values):
+    return pd.DataFrame([KEY | {"delay": value, "transition": 2 * value, "seed": seed} for seed, value in enumerate(values, 1)])
+
+
+def test_sigma_is_measured_from_the_nominal_value():
+    values = np.random.default_rng(3).normal(0.050, 0.002, 200)
+    spread = stats.fit_spread(values)
+    nominal = pd.DataFrame([KEY | {"delay": 0.0505, "transition": 0.101}])
+    table = flow.spreads(_samples(values), nominal).set_index("quantity")
+    assert table.loc["delay", "early"] == pytest.approx(0.0505 - spread.low)
+    assert table.loc["delay", "late"] == pytest.approx(spread.high - 0.0505)
+
+    # a quarter sigma above the mean, so early is about 1.25 and late about 0.75 sigma
+    assert table.loc["delay", "early"] / table.loc["delay", "late"] == pytest.approx(1.25 / 0.75, rel=0.2)
+    assert table.loc["delay", "median"] == pytest.approx(spread.median)
+
+
+def test_nominal_outside_the_band_fails():
+    values = np.random.default_rng(3).normal(0.050, 0.002, 200)
+    nominal = pd.DataFrame([KEY | {"delay": 0.0530, "transition": 0.1}])
+    with pytest.raises(flow.FlowError, match="negative"):
+        flow.spreads(_samples(values), nominal)
+
+
+def test_missing_nominal_run_fails():
+    values = np.random.default_rng(3).normal(0.050, 0.002, 200)
+    nominal = pd.DataFrame([KEY | {"slew": 0.2, "delay": 0.05, "transition": 0.1}])
+    with pytest.raises(flow.FlowError, match="no nominal run"):
+        flow.spreads(_samples(values), nominal)
+
+
+def test_output_steps_take_the_shortest_edge():
+    setup = type("Setup", (), {"header": type("Header", (), {"time_scale": 1e-9})()})()
+    table = pd.DataFrame([KEY | {"transition": 0.4}, KEY | {"edge": "rise", "transition": 0.2}])
+    steps = flow.output_steps(setup, table, margin=0.5)
+    assert steps == {flow.Point(0.1, 0.01): pytest.approx(0.5 * 0.2e-9 / 40)}

@@ -1,0 +1,78 @@
+import numpy as np
+import pandas as pd
+import pytest
+from liberty.parser import parse_liberty
+
+from odspreadbench import kit, liberty
+from odspreadbench.characterise import Cell
+from odspreadbench.flow import CellResult
+
+SLEWS = [0.01, 0.1]
+LOADS = [0.001, 0.01]
+CELL = Cell("nokit_a21oi", "Y", "(!((A1&A2)|B1))", ("A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"),
+            (("xn", "nfet"),), "cells/nokit_a21oi.spice")
+
+# b1 side states: x slower at the first entries, y at the last, z never
+DELAY = {
+    "!A1&!A2": [[0.030, 0.050], [0.040, 0.060]],
+    "!A1&A2": [[0.020, 0.055], [0.045, 0.080]],
+    "A1&!A2": [[0.010, 0.020], [0.030, 0.040]],
+}
+
+
+def _result() -> CellResult:
+    nominal, sigma = [], []
+    for related in ("A1", "A2", "B1"):
+        states = DELAY if related == "B1" else {("A2&!B1" if related == "A1" else "A1&!B1"): DELAY["!A1&!A2"]}
+        for number, (when, table) in enumerate(states.items()):
+            for i, slew in enumerate(SLEWS):
+                for j, load in enumerate(LOADS):
+                    for edge in ("rise", "fall"):
+                        delay = table[i][j]
+                        nominal.append({"related": related, "when": when, "edge": edge, "slew": slew, "load": load,
+                                        "delay": delay, "transition": 2 * delay})
+                        for quantity, scale in (("delay", 1), ("transition", 2)):
+                            sigma.append({"related": related, "when": when, "edge": edge, "slew": slew, "load": load,
+                                          "quantity": quantity, "early": scale * (0.001 + number * 1e-4),
+                                          "late": scale * (0.002 + number * 1e-4)})
+    capacitance = pd.DataFrame([{"pin": pin, "rise": 0.002, "fall": 0.0022} for pin in ("A1", "A2", "B1")])
+    return CellResult(CELL, (SLEWS, LOADS), (SLEWS, LOADS), pd.DataFrame(nominal), capacitance, pd.DataFrame(sigma), 4.5)
+
+
+def test_slowest_state_at_each_entry_in_both_orders():
+    result = _result()
+    arc = [arc for arc in CELL.arcs() if arc.related == "B1"][0]
+    tables = liberty.slowest_tables(result, arc, "rise")
+    assert np.allclose(tables["delay"], [[0.030, 0.055], [0.045, 0.080]])
+    assert np.allclose(tables["transition"], 2 * np.array([[0.030, 0.055], [0.045, 0.080]]))
+
+    # sigma follows the state that was picked: first state 0.001, second 0.0011
+    assert np.allclose(tables[("delay", "early")], [[0.001, 0.0011], [0.0011, 0.0011]])
+    assert np.allclose(tables[("delay", "late")], [[0.002, 0.0021], [0.0021, 0.0021]])
+    assert np.allclose(tables[("transition", "late")], [[0.004, 0.0042], [0.0042, 0.0042]])
+
+
+def test_library_reads_back_with_its_tables():
+    header = kit.read_header(kit.liberty_path())
+    text = liberty.library(header, "tt_025C_1v80", [_result()], "method a", "test library")
+    library = parse_liberty(text)
+    cell = library.get_group("cell", "nokit_a21oi")
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    assert set(pins) == {"A1", "A2", "B1", "Y"}
+    assert float(pins["A1"]["rise_capacitance"]) == pytest.approx(0.002)
+    timing = [group for group in pins["Y"].get_groups("timing") if str(group["related_pin"]).strip('"') == "B1"][0]
+    assert str(timing["timing_sense"]).strip('"') == "negative_unate"
+    late = [group for group in timing.get_groups("ocv_sigma_cell_fall") if str(group["sigma_type"]).strip('"') == "late"][0]
+    assert np.allclose(late.get_array("values"), [[0.002, 0.0021], [0.0021, 0.0021]])
+    assert np.allclose(timing.get_group("cell_fall").get_array("values"), [[0.030, 0.055], [0.045, 0.080]])
+    assert float(library.get_group("operating_conditions", "tt_025C_1v80")["voltage"]) == pytest.approx(1.8)
+
+
+def test_missing_sigma_row_fails():
+    result = _result()
+    sigma = result.sigma
+    result.sigma = sigma[~((sigma.related == "B1") & (sigma["when"] == "!A1&A2") & (sigma.slew == 0.1) & (sigma.load == 0.01)
+                           & (sigma.edge == "rise") & (sigma.quantity == "delay"))]
+    arc = [arc for arc in CELL.arcs() if arc.related == "B1"][0]
+    with pytest.raises(ValueError, match="sigma rows"):
+        liberty.slowest_tables(result, arc, "rise")
