@@ -4,7 +4,7 @@ CORNER ?= tt_025C_1v80
 LIBRARY = odspreadbench__$(CORNER).lib
 ODS = ODS_WORKERS=$(WORKERS) $(PYTHON) -m odspreadbench
 
-.PHONY: deps lib test check ci-lib check-sigma signoff lock clean
+.PHONY: deps lib test check ci-lib check-sigma map signoff lock clean
 
 deps: build/.deps
 
@@ -26,10 +26,13 @@ ci-lib: deps
 check-sigma: ci-lib
 	$(ODS) check-sigma lib/$(LIBRARY) build/ci/lib/$(LIBRARY)
 
+map: ci-lib
+	$(ODS) map lib/$(LIBRARY) build/ci/lib/$(LIBRARY)
+
 signoff: deps
 	signoff run signoff/odspreadbench.toml
 
-check: ci-lib check-sigma signoff
+check: ci-lib check-sigma map signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -45,6 +45,32 @@ def main(argv=None) -> int:
 
     check.set_defaults(handler=_check)
 
+    mapping = commands.add_parser("map", help="map the small design onto each Liberty with Yosys")
+    mapping.add_argument("libraries", nargs="+")
+    mapping.add_argument("--out", default="build/map")
+
+    def _map(arguments):
+        from . import mapping as mapping_module
+        return mapping_module.main(arguments)
+
+    mapping.set_defaults(handler=_map)
+
+    summary = commands.add_parser("report", help="write the short sign-off report from the last make check")
+    summary.add_argument("--corner", default="tt_025C_1v80")
+    summary.add_argument("--out", default="reports/signoff_tt_025C_1v80.md")
+
+    def _report(arguments):
+        from . import report
+        root = Path(arguments.root).resolve()
+        try:
+            print(report.write(root, arguments.corner, root / arguments.out))
+        except report.ReportError as error:
+            print(f"report: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    summary.set_defaults(handler=_report)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)

@@ -6,6 +6,12 @@ from pathlib import Path
 
 SCRIPT = "synth/map.ys"
 
+# each design, its top, the generic gates abc may use and the cells that those become
+DESIGNS = (
+    ("designs/small.v", "small", "NAND", {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1"}),
+    ("designs/chain.v", "chain", "NAND", {"sky130_fd_sc_hd__inv_1"}),
+)
+
 
 class MappingError(RuntimeError):
     pass
@@ -17,31 +23,30 @@ def library_cells(path: Path) -> set[str]:
 
 def netlist_cells(path: Path) -> dict[str, int]:
     counts: dict[str, int] = {}
-    body = re.sub(r"//.*", "", path.read_text())
-    for cell in re.findall(r"^\s*(\\?\S+)\s+\\?\S+\s*\(", body, re.MULTILINE):
-        if cell in ("module", "input", "output", "wire", "assign", "endmodule"):
-            continue
-        counts[cell] = counts.get(cell, 0) + 1
+    for line in path.read_text().splitlines():
+        match = re.match(r"[ \t]*(\\?[\w$.]+)[ \t]+(\\?\S+)[ \t]*\([ \t]*$", line)
+        if match and match.group(1) not in ("module",):
+            counts[match.group(1)] = counts.get(match.group(1), 0) + 1
     return counts
 
 
-def map_design(root: Path, liberty: Path, out: Path) -> dict[str, int]:
+def map_design(root: Path, liberty: Path, design: str, top: str, gates: str, out: Path) -> dict[str, int]:
     if not liberty.is_file():
         raise MappingError(f"Liberty {liberty} is missing")
     out.parent.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, LIBERTY=str(liberty), NETLIST=str(out), TMPDIR="/tmp")
+    environment = dict(os.environ, LIBERTY=str(liberty), NETLIST=str(out), DESIGN=design, TOP=top, GATES=gates, TMPDIR="/tmp")
     result = subprocess.run(["yosys", "-q", "-c", "/dev/stdin"], input=_tcl(root), cwd=root, env=environment,
                             capture_output=True, text=True, check=False)
     (out.with_suffix(".yosys.txt")).write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not out.is_file():
-        raise MappingError(f"yosys could not map onto {liberty.name}: {(result.stdout + result.stderr).strip()[-800:]}")
+        raise MappingError(f"yosys could not map {design} onto {liberty.name}: {(result.stdout + result.stderr).strip()[-800:]}")
     counts = netlist_cells(out)
     known = library_cells(liberty)
     unmapped = sorted(cell for cell in counts if cell not in known)
     if unmapped:
-        raise MappingError(f"{liberty.name}: cells left unmapped: {', '.join(unmapped)}")
+        raise MappingError(f"{design} on {liberty.name}: cells left unmapped: {', '.join(unmapped)}")
     if not counts:
-        raise MappingError(f"{liberty.name}: the mapped netlist holds no cell")
+        raise MappingError(f"{design} on {liberty.name}: the mapped netlist holds no cell")
     return counts
 
 
@@ -55,12 +60,23 @@ def main(arguments) -> int:
     failed = 0
     for name in arguments.libraries:
         liberty = root / name
-        out = root / arguments.out / f"{liberty.stem}.v"
-        try:
-            counts = map_design(root, liberty, out)
-        except MappingError as error:
-            print(f"mapping: {error}", file=sys.stderr)
+        if not liberty.is_file():
+            print(f"mapping: Liberty {name} is missing", file=sys.stderr)
             failed += 1
             continue
-        print(f"mapping: {liberty.name}: {', '.join(f'{count} {cell}' for cell, count in sorted(counts.items()))}")
+        present = library_cells(liberty)
+        chosen = [entry for entry in DESIGNS if entry[3] <= present]
+        if not chosen:
+            print(f"mapping: no design maps onto the cells of {name}", file=sys.stderr)
+            failed += 1
+            continue
+        for design, top, gates, _ in chosen:
+            out = root / arguments.out / f"{liberty.stem}.{top}.v"
+            try:
+                counts = map_design(root, liberty, design, top, gates, out)
+            except MappingError as error:
+                print(f"mapping: {error}", file=sys.stderr)
+                failed += 1
+                continue
+            print(f"mapping: {design} on {name}: {', '.join(f'{count} {cell}' for cell, count in sorted(counts.items()))}")
     return 1 if failed else 0

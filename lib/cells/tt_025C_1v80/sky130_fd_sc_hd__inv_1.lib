@@ -23,9 +23,9 @@ pg_pin ("VPWR") {
 }
 pin ("A") {
   direction : "input";
-  capacitance : 0.002149014;
-  rise_capacitance : 0.002157489;
-  fall_capacitance : 0.002140539;
+  capacitance : 0.002142428;
+  rise_capacitance : 0.002142739;
+  fall_capacitance : 0.002142117;
   max_transition : 1.500000000;
   related_power_pin : "VPWR";
   related_ground_pin : "VGND";
@@ -43,154 +43,154 @@ pin ("Y") {
     cell_rise ("nldm_10x7") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.067888300, 0.181284000");
-      values ("0.013167720, 0.018411550, 0.031567620, 0.065013720, 0.152839000, 0.386517900, 1.010109000", \
-        "0.018176070, 0.023243130, 0.036128350, 0.069704600, 0.157765900, 0.391635500, 1.015344000", \
-        "0.024960710, 0.033139450, 0.047862260, 0.081086120, 0.169259000, 0.403346300, 1.027312000", \
-        "0.033873400, 0.046524210, 0.069731520, 0.108732600, 0.196354300, 0.430458600, 1.054631000", \
-        "0.039532000, 0.054836630, 0.083662480, 0.132392200, 0.221660700, 0.455463000, 1.079640000", \
-        "0.046621920, 0.064813260, 0.099964440, 0.160823900, 0.260674700, 0.493724900, 1.117679000", \
-        "0.055681850, 0.076899050, 0.118968400, 0.194334400, 0.317811200, 0.552370100, 1.175646000", \
-        "0.067900200, 0.092305240, 0.141712500, 0.233653500, 0.387859800, 0.642349100, 1.264125000", \
-        "0.083438640, 0.112019500, 0.169693100, 0.279620200, 0.471022100, 0.778711600, 1.399462000", \
-        "0.105836200, 0.137710600, 0.205112500, 0.334830300, 0.568165800, 0.953039700, 1.606667000");
+      values ("0.013167690, 0.018411700, 0.031567910, 0.065009850, 0.152809500, 0.386345800, 1.010184000", \
+        "0.018174080, 0.023240150, 0.036129620, 0.069705130, 0.157753400, 0.391539600, 1.014862000", \
+        "0.024969310, 0.033147430, 0.047859440, 0.081089310, 0.169260400, 0.403309000, 1.027023000", \
+        "0.033877090, 0.046556120, 0.069745940, 0.108726600, 0.196366300, 0.430455100, 1.054515000", \
+        "0.039569580, 0.054882730, 0.083703010, 0.132419000, 0.221667400, 0.455472900, 1.079566000", \
+        "0.046674850, 0.064780990, 0.099959070, 0.160859100, 0.260649100, 0.493738700, 1.117644000", \
+        "0.055780340, 0.076943890, 0.119007900, 0.194445200, 0.317854500, 0.552371800, 1.175652000", \
+        "0.067677730, 0.092286340, 0.141836300, 0.233720200, 0.387956400, 0.642333400, 1.264175000", \
+        "0.083584230, 0.112026600, 0.169948200, 0.279815900, 0.471096600, 0.778810800, 1.399484000", \
+        "0.105445900, 0.137961200, 0.205345900, 0.334932700, 0.568597100, 0.953276700, 1.606661000");
     }
     rise_transition ("nldm_10x7") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.067888300, 0.181284000");
-      values ("0.008651164, 0.015492460, 0.033723060, 0.082368080, 0.212239600, 0.559025200, 1.485058000", \
-        "0.010874220, 0.016215480, 0.033725620, 0.082367720, 0.212239600, 0.559028000, 1.485053000", \
-        "0.018042720, 0.023917830, 0.036957190, 0.082375290, 0.212242800, 0.559028200, 1.485061000", \
-        "0.028868700, 0.038041940, 0.054566360, 0.090272520, 0.212245300, 0.559028400, 1.485060000", \
-        "0.036546640, 0.048362050, 0.068905570, 0.104450300, 0.215050000, 0.559028100, 1.485054000", \
-        "0.047320850, 0.061203680, 0.087076270, 0.130067300, 0.227962600, 0.559035700, 1.485068000", \
-        "0.061590590, 0.077707090, 0.109715700, 0.164312000, 0.258467000, 0.562490900, 1.485088000", \
-        "0.083113830, 0.100227200, 0.138328400, 0.207601800, 0.316117300, 0.586915600, 1.485136000", \
-        "0.110247300, 0.133063300, 0.177686200, 0.262127400, 0.399077300, 0.650389700, 1.487522000", \
-        "0.158525700, 0.175585200, 0.230416300, 0.330324200, 0.504299200, 0.776192300, 1.529217000");
+      values ("0.008651254, 0.015491430, 0.033723190, 0.082368910, 0.212242700, 0.559034200, 1.485070000", \
+        "0.010855500, 0.016195320, 0.033723530, 0.082369170, 0.212240800, 0.559033200, 1.485044000", \
+        "0.017918940, 0.023880540, 0.036920180, 0.082368860, 0.212243000, 0.559035700, 1.485074000", \
+        "0.028523740, 0.037798390, 0.054348890, 0.090168710, 0.212242200, 0.559030600, 1.485075000", \
+        "0.036053190, 0.047728490, 0.068451320, 0.104272700, 0.214999500, 0.559034200, 1.485081000", \
+        "0.045940580, 0.060166540, 0.086463640, 0.129583700, 0.227792500, 0.559034000, 1.485076000", \
+        "0.059568600, 0.076224370, 0.108956400, 0.163342600, 0.258016400, 0.562361700, 1.485069000", \
+        "0.079012310, 0.097903990, 0.137227100, 0.206245100, 0.315284600, 0.586504200, 1.485074000", \
+        "0.107437300, 0.128316500, 0.173966700, 0.259793800, 0.397033500, 0.649283300, 1.487193000", \
+        "0.149819300, 0.172148300, 0.223731900, 0.326950100, 0.501332100, 0.774385000, 1.528443000");
     }
     ocv_sigma_cell_rise ("lvf_7x7") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.282311000, 0.650743000, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.067888300, 0.181284000");
-      values ("0.000196121, 0.000306346, 0.000567038, 0.001235368, 0.002999717, 0.007700179, 0.020245538", \
-        "0.000292643, 0.000332071, 0.000601806, 0.001278750, 0.003048784, 0.007752966, 0.020304666", \
-        "0.000579956, 0.000609504, 0.000685424, 0.001373164, 0.003156590, 0.007869157, 0.020423328", \
-        "0.001363913, 0.001311484, 0.001370817, 0.001592467, 0.003389847, 0.008127573, 0.020695334", \
-        "0.003810438, 0.003447173, 0.003113977, 0.003151400, 0.003928164, 0.008700717, 0.021305709", \
-        "0.010632872, 0.009555383, 0.008050424, 0.007105848, 0.007358594, 0.009952854, 0.022631466", \
-        "0.026530933, 0.024652604, 0.022172328, 0.018617085, 0.016247854, 0.017146230, 0.025572697");
+      values ("0.000196726, 0.000306236, 0.000567228, 0.001236824, 0.003012804, 0.007746456, 0.020274340", \
+        "0.000292439, 0.000332414, 0.000602545, 0.001279226, 0.003053171, 0.007788532, 0.020262148", \
+        "0.000578783, 0.000612161, 0.000685196, 0.001374610, 0.003159539, 0.007884971, 0.020532564", \
+        "0.001359017, 0.001314530, 0.001372443, 0.001593732, 0.003396000, 0.008134315, 0.020747439", \
+        "0.003842165, 0.003388847, 0.003062912, 0.003155908, 0.003927313, 0.008699120, 0.021317123", \
+        "0.010426535, 0.009488683, 0.008057111, 0.007085941, 0.007330631, 0.009952731, 0.022645231", \
+        "0.026331539, 0.024886272, 0.022246963, 0.018495425, 0.016304665, 0.017114381, 0.025572535");
     }
     ocv_sigma_rise_transition ("lvf_7x7") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.282311000, 0.650743000, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.067888300, 0.181284000");
-      values ("0.000128324, 0.000261333, 0.000611371, 0.001547338, 0.004045164, 0.010714001, 0.028531882", \
-        "0.000022617, 0.000183262, 0.000611248, 0.001545885, 0.004045172, 0.010716706, 0.028524334", \
-        "0.000136363, 0.000058866, 0.000398025, 0.001546239, 0.004046351, 0.010716938, 0.028532473", \
-        "0.000647412, 0.000573458, 0.000423388, 0.001078797, 0.004032846, 0.010713605, 0.028531289", \
-        "0.001477529, 0.001792962, 0.001664809, 0.001149875, 0.002957175, 0.010694253, 0.028534480", \
-        "0.002721890, 0.002558993, 0.003415168, 0.004083704, 0.002562191, 0.008521802, 0.028548310", \
-        "0.002396220, 0.000251887, 0.006936781, 0.008886569, 0.009466708, 0.006185045, 0.024138165");
+      values ("0.000130338, 0.000261430, 0.000611544, 0.001547121, 0.004045632, 0.010715333, 0.028521293", \
+        "0.000021432, 0.000177339, 0.000611882, 0.001547235, 0.004043363, 0.010714023, 0.028496644", \
+        "0.000131218, 0.000066391, 0.000399422, 0.001546943, 0.004045926, 0.010716545, 0.028527490", \
+        "0.000688557, 0.000595724, 0.000390408, 0.001067744, 0.004044408, 0.010712122, 0.028525625", \
+        "0.001306908, 0.001745037, 0.001700332, 0.001065002, 0.003002971, 0.010715390, 0.028528186", \
+        "0.001478627, 0.002611983, 0.004122496, 0.004123128, 0.002520294, 0.008512251, 0.028525543", \
+        "0.001026761, 0.002707229, 0.005891799, 0.009855402, 0.009435188, 0.005914981, 0.024147242");
     }
     ocv_sigma_cell_rise ("lvf_7x7") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.282311000, 0.650743000, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.067888300, 0.181284000");
-      values ("0.000151739, 0.000234846, 0.000440693, 0.000973553, 0.002371106, 0.006084283, 0.015989380", \
-        "0.000231065, 0.000260341, 0.000470072, 0.001003697, 0.002405054, 0.006122169, 0.016028624", \
-        "0.000499235, 0.000502029, 0.000549965, 0.001083232, 0.002487958, 0.006209170, 0.016124604", \
-        "0.001342513, 0.001213991, 0.001145755, 0.001283858, 0.002689632, 0.006412305, 0.016331740", \
-        "0.004150383, 0.003466640, 0.002840507, 0.002649961, 0.003157984, 0.006878779, 0.016808723", \
-        "0.011148342, 0.010206379, 0.008496784, 0.006611599, 0.006168790, 0.008012980, 0.017926906", \
-        "0.028524955, 0.027407091, 0.024206852, 0.019303110, 0.015259469, 0.014284512, 0.020514522");
+      values ("0.000151324, 0.000235015, 0.000440519, 0.000972001, 0.002357327, 0.006031545, 0.015961905", \
+        "0.000231272, 0.000261451, 0.000469601, 0.001003266, 0.002400440, 0.006084453, 0.016049477", \
+        "0.000495709, 0.000500768, 0.000547782, 0.001082281, 0.002484918, 0.006192607, 0.016002742", \
+        "0.001351171, 0.001202419, 0.001149503, 0.001283975, 0.002684198, 0.006405216, 0.016277616", \
+        "0.004126987, 0.003515450, 0.002878391, 0.002659407, 0.003168454, 0.006882780, 0.016796446", \
+        "0.011349663, 0.010254957, 0.008428428, 0.006654688, 0.006143703, 0.008009841, 0.017914045", \
+        "0.028737053, 0.027104698, 0.024064132, 0.019289553, 0.015114912, 0.014210868, 0.020515279");
     }
     ocv_sigma_rise_transition ("lvf_7x7") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.282311000, 0.650743000, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.067888300, 0.181284000");
-      values ("0.000105094, 0.000207447, 0.000484761, 0.001224340, 0.003200813, 0.008480024, 0.022568663", \
-        "0.000023444, 0.000140032, 0.000484925, 0.001225708, 0.003200932, 0.008477525, 0.022575122", \
-        "0.000073674, 0.000047265, 0.000323168, 0.001224719, 0.003199692, 0.008477408, 0.022568333", \
-        "0.000561781, 0.000457950, 0.000240901, 0.000831981, 0.003210076, 0.008480126, 0.022569288", \
-        "0.000845804, 0.001244493, 0.001263230, 0.000683632, 0.002374621, 0.008495624, 0.022565752", \
-        "0.000574229, 0.002494283, 0.004031772, 0.003094195, 0.001594875, 0.006789012, 0.022549833", \
-        "0.000099676, 0.006773686, 0.004257376, 0.008587553, 0.006827883, 0.004201159, 0.019293504");
+      values ("0.000103435, 0.000207367, 0.000484583, 0.001224576, 0.003200329, 0.008478521, 0.022577520", \
+        "0.000019957, 0.000145076, 0.000484229, 0.001224265, 0.003202353, 0.008479113, 0.022602774", \
+        "0.000082161, 0.000041031, 0.000318272, 0.001224631, 0.003200196, 0.008476727, 0.022572905", \
+        "0.000527000, 0.000422059, 0.000254712, 0.000840783, 0.003201072, 0.008481792, 0.022572928", \
+        "0.001170322, 0.001440088, 0.001253873, 0.000715781, 0.002371156, 0.008478398, 0.022571881", \
+        "0.001464591, 0.002419477, 0.003460725, 0.003077226, 0.001693740, 0.006780971, 0.022574533", \
+        "0.001265985, 0.002767967, 0.005501453, 0.008219709, 0.006966819, 0.004223693, 0.019222298");
     }
     cell_fall ("nldm_10x7") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.067888300, 0.181284000");
-      values ("0.010194570, 0.013289320, 0.020897200, 0.040291020, 0.091461600, 0.227770700, 0.591749100", \
-        "0.013756810, 0.017775350, 0.025569250, 0.045095990, 0.096369390, 0.232779100, 0.596679800", \
-        "0.017879850, 0.024204990, 0.035758510, 0.056357470, 0.107715800, 0.244214400, 0.608279700", \
-        "0.021943310, 0.031679400, 0.049742240, 0.080368910, 0.134126100, 0.270601700, 0.634755700", \
-        "0.023408630, 0.035432890, 0.057813510, 0.096077730, 0.158574900, 0.294849400, 0.658972400", \
-        "0.023942290, 0.038634350, 0.066295460, 0.113871900, 0.191731900, 0.331840900, 0.695773800", \
-        "0.022886640, 0.040813680, 0.074649130, 0.133317500, 0.230540300, 0.388389200, 0.751781700", \
-        "0.018841800, 0.040814020, 0.081600440, 0.154133400, 0.274837700, 0.469859100, 0.837150100", \
-        "0.010218440, 0.036387870, 0.086456670, 0.174853500, 0.324405800, 0.567096200, 0.967464600", \
-        "-0.005655444, 0.025674360, 0.085920830, 0.193572700, 0.377316900, 0.679126800, 1.163500000");
+      values ("0.010194710, 0.013289240, 0.020897410, 0.040287130, 0.091433970, 0.227656800, 0.591718600", \
+        "0.013761490, 0.017776150, 0.025570600, 0.045096120, 0.096357630, 0.232691700, 0.596439900", \
+        "0.017904640, 0.024226340, 0.035772840, 0.056362040, 0.107716500, 0.244177300, 0.608017800", \
+        "0.021999560, 0.031742720, 0.049786700, 0.080399850, 0.134134200, 0.270597000, 0.634644400", \
+        "0.023525730, 0.035523380, 0.057867230, 0.096107460, 0.158588200, 0.294857900, 0.658904600", \
+        "0.024109120, 0.038841050, 0.066356500, 0.113909000, 0.191818900, 0.331857200, 0.695747800", \
+        "0.022972860, 0.040986830, 0.074753260, 0.133537400, 0.230664900, 0.388409700, 0.751792100", \
+        "0.018952450, 0.040812590, 0.082109390, 0.154414500, 0.275121100, 0.469989800, 0.837191500", \
+        "0.010301040, 0.036538640, 0.086783850, 0.175422000, 0.324673700, 0.567366700, 0.967549200", \
+        "-0.005552017, 0.025468160, 0.086139220, 0.194417900, 0.378101200, 0.679783300, 1.163867000");
     }
     fall_transition ("nldm_10x7") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.067888300, 0.181284000");
-      values ("0.004377734, 0.007877769, 0.017295020, 0.042452670, 0.109627600, 0.289014000, 0.768013800", \
-        "0.006819352, 0.009438543, 0.017532830, 0.042455000, 0.109629800, 0.289010300, 0.768027900", \
-        "0.011398320, 0.015522580, 0.022984620, 0.043618260, 0.109637900, 0.289010600, 0.768013500", \
-        "0.019973710, 0.025924590, 0.037402150, 0.057009560, 0.112219800, 0.289023700, 0.768028500", \
-        "0.026814210, 0.034209660, 0.048006920, 0.072021730, 0.121367200, 0.289061600, 0.768025500", \
-        "0.036278750, 0.045608290, 0.061998030, 0.091681030, 0.141992900, 0.293082400, 0.768048400", \
-        "0.050907740, 0.060722940, 0.080916060, 0.117115000, 0.177864600, 0.311459500, 0.768107900", \
-        "0.071279600, 0.083694830, 0.107457100, 0.150176200, 0.224855900, 0.355686200, 0.772562600", \
-        "0.099631390, 0.115253600, 0.142533500, 0.196112100, 0.285451000, 0.439230000, 0.806780900", \
-        "0.144690500, 0.163099500, 0.195736800, 0.257313600, 0.367564700, 0.554104800, 0.897923100");
+      values ("0.004368871, 0.007873091, 0.017295770, 0.042453730, 0.109633400, 0.289023800, 0.768074600", \
+        "0.006770512, 0.009404749, 0.017517970, 0.042454870, 0.109637500, 0.289022900, 0.768065900", \
+        "0.011309960, 0.015387370, 0.022941620, 0.043579620, 0.109633900, 0.289027900, 0.768049400", \
+        "0.019520240, 0.025770460, 0.037132740, 0.056936650, 0.112139600, 0.289032300, 0.768054000", \
+        "0.026060230, 0.033662970, 0.047641000, 0.071739950, 0.121203700, 0.289034100, 0.768030400", \
+        "0.035250480, 0.044432160, 0.061452580, 0.091027650, 0.141723800, 0.292967200, 0.768056200", \
+        "0.048316660, 0.059332270, 0.079917640, 0.116129000, 0.177196200, 0.311203400, 0.768052200", \
+        "0.067114660, 0.080192320, 0.105039800, 0.149022900, 0.223848000, 0.354826900, 0.772379900", \
+        "0.094608590, 0.109768700, 0.139650800, 0.192856400, 0.284447700, 0.437438900, 0.806319200", \
+        "0.135650000, 0.152402400, 0.187920200, 0.252273100, 0.363595000, 0.550847700, 0.896151800");
     }
     ocv_sigma_cell_fall ("lvf_7x7") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.282311000, 0.650743000, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.067888300, 0.181284000");
-      values ("0.000398664, 0.000554702, 0.000915351, 0.001814416, 0.004179826, 0.010482703, 0.027302515", \
-        "0.000819663, 0.000853854, 0.001093572, 0.002010137, 0.004384189, 0.010690817, 0.027526782", \
-        "0.001769214, 0.001837859, 0.001923506, 0.002450874, 0.004849112, 0.011167358, 0.027998124", \
-        "0.003713932, 0.003909475, 0.004177506, 0.004411575, 0.005899831, 0.012253717, 0.029102683", \
-        "0.007693991, 0.008105167, 0.008918631, 0.009643925, 0.010157468, 0.014710129, 0.031621985", \
-        "0.016396450, 0.017530256, 0.018342155, 0.020358617, 0.022084560, 0.023599719, 0.037333080", \
-        "0.034767215, 0.037218998, 0.039742955, 0.042762608, 0.047100896, 0.051282743, 0.054827663");
+      values ("0.000399430, 0.000554537, 0.000915451, 0.001815581, 0.004190394, 0.010554293, 0.027296251", \
+        "0.000819491, 0.000851233, 0.001094131, 0.002010218, 0.004387972, 0.010715211, 0.027533263", \
+        "0.001777276, 0.001843113, 0.001927052, 0.002452929, 0.004851367, 0.011177930, 0.028063926", \
+        "0.003716451, 0.003924011, 0.004178720, 0.004411657, 0.005901578, 0.012258472, 0.029140322", \
+        "0.007743520, 0.008180035, 0.008847391, 0.009580760, 0.010180149, 0.014710649, 0.031638391", \
+        "0.016351141, 0.017198408, 0.018531398, 0.020336385, 0.022157099, 0.023594375, 0.037337101", \
+        "0.035162454, 0.036701932, 0.039193758, 0.042743598, 0.047248996, 0.051460786, 0.054861126");
     }
     ocv_sigma_fall_transition ("lvf_7x7") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.282311000, 0.650743000, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.067888300, 0.181284000");
-      values ("0.000111828, 0.000346660, 0.000781563, 0.001950341, 0.005065194, 0.013392005, 0.035608018", \
-        "0.000033449, 0.000060150, 0.000632637, 0.001949339, 0.005067424, 0.013388337, 0.035622456", \
-        "0.000023482, 0.000108535, 0.000056435, 0.001528246, 0.005069042, 0.013388437, 0.035607223", \
-        "0.000265075, 0.000042886, 0.000259022, 0.000230764, 0.004120673, 0.013391166, 0.035623570", \
-        "0.000254531, 0.000741367, 0.000380371, 0.000788733, 0.001176652, 0.011523368, 0.035625983", \
-        "0.001810647, 0.001867191, 0.001453436, 0.000994856, 0.001431171, 0.004840692, 0.032343105", \
-        "0.001701128, 0.004635236, 0.003791505, 0.002707797, 0.004287476, 0.004661999, 0.016699320");
+      values ("0.000112972, 0.000345577, 0.000782458, 0.001947869, 0.005062541, 0.013378771, 0.035606565", \
+        "0.000030745, 0.000053455, 0.000631782, 0.001949065, 0.005066124, 0.013378161, 0.035597483", \
+        "0.000065165, 0.000071212, 0.000066210, 0.001521827, 0.005063134, 0.013383630, 0.035583222", \
+        "0.000096852, 0.000179601, 0.000222470, 0.000291036, 0.004110125, 0.013387831, 0.035586331", \
+        "0.000007701, 0.000175730, 0.000467035, 0.000624196, 0.001178805, 0.011519689, 0.035589879", \
+        "0.000190781, 0.000014484, 0.000450228, 0.001224226, 0.001583090, 0.004672805, 0.032376573", \
+        "0.001050450, 0.000420122, 0.000081192, 0.001253445, 0.003138259, 0.003849902, 0.016494714");
     }
     ocv_sigma_cell_fall ("lvf_7x7") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.282311000, 0.650743000, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.067888300, 0.181284000");
-      values ("0.000368286, 0.000513488, 0.000853758, 0.001700295, 0.003925326, 0.009853322, 0.025665589", \
-        "0.000719786, 0.000743377, 0.001007012, 0.001868242, 0.004101503, 0.010030940, 0.025854800", \
-        "0.001576685, 0.001624888, 0.001689811, 0.002251966, 0.004503867, 0.010443402, 0.026268080", \
-        "0.003338356, 0.003503169, 0.003683449, 0.003863989, 0.005415249, 0.011384458, 0.027225460", \
-        "0.007061768, 0.007435519, 0.007830524, 0.008366821, 0.008914216, 0.013516942, 0.029409396", \
-        "0.014837928, 0.015304315, 0.016881959, 0.018156414, 0.019530248, 0.020593034, 0.034362696", \
-        "0.032545595, 0.032985880, 0.035068962, 0.038584073, 0.042184448, 0.045337068, 0.048121792");
+      values ("0.000367754, 0.000513758, 0.000853670, 0.001698673, 0.003910832, 0.009764455, 0.025677053", \
+        "0.000720406, 0.000745320, 0.001006763, 0.001868136, 0.004096384, 0.009996312, 0.025793416", \
+        "0.001569777, 0.001618286, 0.001687344, 0.002250751, 0.004501519, 0.010428334, 0.026163204", \
+        "0.003338570, 0.003494767, 0.003676832, 0.003859564, 0.005415761, 0.011378265, 0.027174095", \
+        "0.007021942, 0.007380214, 0.007902728, 0.008432009, 0.008897235, 0.013520708, 0.029388087", \
+        "0.014917711, 0.015631242, 0.016735974, 0.018165122, 0.019487524, 0.020614265, 0.034364236", \
+        "0.032204587, 0.033529202, 0.035637655, 0.038590358, 0.042121962, 0.045204461, 0.047995149");
     }
     ocv_sigma_fall_transition ("lvf_7x7") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.282311000, 0.650743000, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.067888300, 0.181284000");
-      values ("0.000139653, 0.000324897, 0.000738736, 0.001836544, 0.004774042, 0.012610068, 0.033553190", \
-        "0.000022617, 0.000078419, 0.000626846, 0.001837468, 0.004771978, 0.012613678, 0.033539212", \
-        "0.000119174, 0.000045498, 0.000119105, 0.001499213, 0.004769875, 0.012613100, 0.033554169", \
-        "0.000074259, 0.000304368, 0.000145596, 0.000410165, 0.004020578, 0.012609033, 0.033539308", \
-        "0.000413873, -0.000027995, 0.000480840, 0.000372305, 0.001467852, 0.011222787, 0.033533029", \
-        "0.000104964, -0.000092947, 0.000212128, 0.001348711, 0.001406583, 0.005043081, 0.031399756", \
-        "0.002018474, -0.000659477, -0.000127559, 0.000897847, 0.001783235, 0.002518522, 0.017027680");
+      values ("0.000141764, 0.000326123, 0.000737731, 0.001838525, 0.004775853, 0.012619911, 0.033547770", \
+        "0.000026141, 0.000080757, 0.000628828, 0.001837451, 0.004772394, 0.012621012, 0.033556839", \
+        "0.000052385, 0.000060140, 0.000105101, 0.001507889, 0.004775448, 0.012615619, 0.033572758", \
+        "0.000101280, 0.000151792, 0.000179827, 0.000366009, 0.004047219, 0.012612314, 0.033565978", \
+        "0.000076634, 0.000208056, 0.000415649, 0.000507698, 0.001406891, 0.011220109, 0.033563897", \
+        "0.000408445, 0.000189085, 0.000541296, 0.001091152, 0.001308270, 0.005147779, 0.031400752", \
+        "0.001626256, 0.000954910, 0.000467079, 0.001453169, 0.002743411, 0.003192877, 0.017331273");
     }
   }
 }
