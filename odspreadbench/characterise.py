@@ -16,7 +16,8 @@ SETTLE_PER_FARAD = 60e-9 / 1e-12
 
 # step limit of a first pass: a fortieth of the slower of the input ramp and a strong driver's
 # output edge. later passes take a fortieth of the output edge that the first pass measured,
-# because a slow ramp into a small load gives an output edge far shorter than the ramp.
+# because a slow ramp into a small load gives an output edge far shorter than the ramp, and
+# settle for the delay plus eight output edges, which leaves under 0.1 % of the swing.
 # the input crossing needs no steps of its own, because the pulse corners are breakpoints
 STEPS_PER_EDGE = 40
 STRONG_EDGE_PER_FARAD = 2e-9 / 1e-12
@@ -65,6 +66,7 @@ class Run:
     point: Point
     charge: bool = False
     step: float | None = None
+    settle: float | None = None
 
 
 def read_netlist(path: Path, name: str) -> tuple[tuple[str, ...], tuple[tuple[str, str], ...]]:
@@ -116,10 +118,12 @@ def _seconds(value: float) -> str:
     return f"{value:.6g}"
 
 
-def _edge_times(point: Point, header: Header, step: float | None = None) -> dict[str, float]:
+def _edge_times(point: Point, header: Header, step: float | None = None, settle: float | None = None) -> dict[str, float]:
     ramp = point.slew * header.time_scale / _slew_share(header)
     load = point.load * header.capacitance_scale
-    settle = SETTLE_FLOOR + SETTLE_PER_FARAD * load + ramp
+    if settle is None:
+        settle = SETTLE_FLOOR + SETTLE_PER_FARAD * load
+    settle += ramp
     if step is None:
         step = max(ramp, STRONG_EDGE_PER_FARAD * load) / STEPS_PER_EDGE
     step = max(STEP_FLOOR, step)
@@ -135,7 +139,7 @@ def _slew_share(header: Header) -> float:
 
 
 def _run_lines(cell: Cell, run: Run, header: Header, vdd: float) -> tuple[list[str], list[str]]:
-    times = _edge_times(run.point, header, run.step)
+    times = _edge_times(run.point, header, run.step, run.settle)
     thresholds = header.thresholds
     lines = [f"alter cload = {_seconds(times['load'])}"]
     for pin in cell.inputs:
@@ -212,15 +216,19 @@ def tag(index: int) -> str:
     return f"p{index}"
 
 
-def state_runs(state: arcs_module.SideState, points: list[Point], first: int = 0, charge: bool = False, steps: dict | None = None) -> list[Run]:
-    steps = steps or {}
-    runs = [Run(tag(first + index), state, point, step=steps.get(point)) for index, point in enumerate(points)]
+def state_runs(state: arcs_module.SideState, points: list[Point], first: int = 0, charge: bool = False, pacing: dict | None = None) -> list[Run]:
+    pacing = pacing or {}
+    runs = []
+    for index, point in enumerate(points):
+        step, settle = pacing.get(point, (None, None))
+        runs.append(Run(tag(first + index), state, point, step=step, settle=settle))
     if charge:
         # charge over swing at the smallest load and a mid-table slew
         middle = sorted(points, key=lambda point: point.slew)[len(points) // 2]
         smallest = min(point.load for point in points)
         charged = Point(middle.slew, smallest)
-        runs.append(Run(tag(first + len(points)), state, charged, charge=True, step=steps.get(charged)))
+        step, settle = pacing.get(charged, (None, None))
+        runs.append(Run(tag(first + len(points)), state, charged, charge=True, step=step, settle=settle))
     return runs
 
 

@@ -52,12 +52,16 @@ def twin_grid(setup: Setup, cell: Cell) -> tuple[list[float], list[float]]:
     return kit.twin_grid(setup.kit_liberty, cell.name)
 
 
-def nldm_grid(setup: Setup, cell: Cell) -> tuple[list[float], list[float]]:
+def _midpoints(axis: list[float], count: int) -> list[float]:
+    return [round(math.sqrt(axis[index] * axis[index + 1]), 7) for index in range(len(axis) - count - 1, len(axis) - 1)]
+
+
+def table_grid(setup: Setup, cell: Cell) -> tuple[list[float], list[float]]:
     slews, loads = twin_grid(setup, cell)
 
-    # geometric midpoints in the upper three slew intervals, where the output edge bends most
-    extra = [math.sqrt(slews[index] * slews[index + 1]) for index in range(len(slews) - 4, len(slews) - 1)]
-    return sorted(slews + [round(value, 7) for value in extra]), loads
+    # geometric midpoints in the upper three slew and upper two load intervals, where the
+    # output edge turns from following the input ramp to charging the load
+    return sorted(slews + _midpoints(slews, 3)), sorted(loads + _midpoints(loads, 2))
 
 
 def points(slews: list[float], loads: list[float]) -> list[Point]:
@@ -84,14 +88,14 @@ def records(cell: Cell, state: arcs_module.SideState, runs, values: dict[str, fl
     return rows
 
 
-def nominal_pass(setup: Setup, cell: Cell, grid: list[Point], label: str, steps: dict | None = None, charge: bool = True) -> tuple[pd.DataFrame, pd.DataFrame]:
+def nominal_pass(setup: Setup, cell: Cell, grid: list[Point], label: str, pacing: dict | None = None, charge: bool = True) -> tuple[pd.DataFrame, pd.DataFrame]:
     jobs, plans = [], []
     charged = set()
     for arc in cell.arcs():
         for state in arc.states:
             first = charge and state.related not in charged
             charged.add(state.related)
-            runs = state_runs(state, grid, charge=first, steps=steps)
+            runs = state_runs(state, grid, charge=first, pacing=pacing)
             text, expect = deck(cell, runs, setup.header, setup.corner, setup.models["nominal"], f"{label} {state.related} {state.when() or '-'}")
             jobs.append(spice.Job(f"{cell.name} {label} {state.related} when '{state.when()}'", text, (setup.models["nominal"], cell.netlist), tuple(expect)))
             plans.append((state, runs))
@@ -113,24 +117,38 @@ def nominal_pass(setup: Setup, cell: Cell, grid: list[Point], label: str, steps:
     return pd.DataFrame(rows), pd.DataFrame(capacitance)
 
 
-def output_steps(setup: Setup, table: pd.DataFrame, margin: float = 1.0) -> dict[Point, float]:
-    shortest = table.groupby(["slew", "load"]).transition.min()
+SETTLE_EDGES = 8
+SETTLE_DELAYS = 1.5
+SETTLE_MARGIN = 10e-12
+
+
+def pacing(setup: Setup, table: pd.DataFrame, margin: float = 1.0) -> dict[Point, tuple[float, float]]:
     scale = setup.header.time_scale
-    return {Point(slew, load): margin * value * scale / STEPS_PER_EDGE for (slew, load), value in shortest.items()}
+    grouped = table.groupby(["slew", "load"])
+    shortest = grouped.transition.min()
+    longest = grouped.transition.max()
+    slowest = grouped.delay.max().clip(lower=0)
+    return {
+        Point(slew, load): (
+            margin * shortest[(slew, load)] * scale / STEPS_PER_EDGE,
+            (SETTLE_DELAYS * slowest[(slew, load)] + SETTLE_EDGES * longest[(slew, load)]) * scale / margin + SETTLE_MARGIN,
+        )
+        for slew, load in shortest.index
+    }
 
 
 def nominal(setup: Setup, cell: Cell, grid: list[Point], label: str = "nominal", charge: bool = True) -> tuple[pd.DataFrame, pd.DataFrame]:
     # the first pass only measures the output edges that set the second pass's steps
     coarse, _ = nominal_pass(setup, cell, grid, f"{label} first pass", charge=charge)
-    return nominal_pass(setup, cell, grid, label, output_steps(setup, coarse, margin=0.8), charge=charge)
+    return nominal_pass(setup, cell, grid, label, pacing(setup, coarse, margin=0.8), charge=charge)
 
 
-def monte_carlo(setup: Setup, cell: Cell, grid: list[Point], label: str, steps: dict, seeds=SEEDS) -> tuple[pd.DataFrame, pd.DataFrame]:
+def monte_carlo(setup: Setup, cell: Cell, grid: list[Point], label: str, paces: dict, seeds=SEEDS) -> tuple[pd.DataFrame, pd.DataFrame]:
     plans = []
     first = 0
     for arc in cell.arcs():
         for state in arc.states:
-            runs = state_runs(state, grid, first=first, steps=steps)
+            runs = state_runs(state, grid, first=first, pacing=paces)
             first += len(runs)
             plans.append((state, runs))
     all_runs = [run for _, runs in plans for run in runs]
@@ -199,20 +217,20 @@ def characterise(setup: Setup, cell: Cell, seeds=SEEDS) -> CellResult:
     folder.mkdir(parents=True, exist_ok=True)
 
     print(f"{cell.name}: nominal", file=sys.stderr, flush=True)
-    table, capacitance = nominal(setup, cell, points(*nldm_grid(setup, cell)))
+    table, capacitance = nominal(setup, cell, points(*table_grid(setup, cell)))
     table.to_csv(folder / "nominal.csv", index=False)
     capacitance.to_csv(folder / "capacitance.csv", index=False)
 
-    sigma_grid = twin_grid(setup, cell)
+    sigma_grid = table_grid(setup, cell)
     print(f"{cell.name}: monte carlo, {len(seeds)} samples", file=sys.stderr, flush=True)
-    samples, draws = monte_carlo(setup, cell, points(*sigma_grid), "grid", output_steps(setup, table, margin=0.9), seeds)
+    samples, draws = monte_carlo(setup, cell, points(*sigma_grid), "grid", pacing(setup, table, margin=0.9), seeds)
     samples.to_csv(folder / "mc.csv", index=False)
     draws.to_csv(folder / "delvto.csv", index=False)
 
     sigma = spreads(samples, table)
     sigma.to_csv(folder / "sigma_a.csv", index=False)
     print(f"{cell.name}: done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
-    return CellResult(cell, nldm_grid(setup, cell), sigma_grid, table, capacitance, sigma, kit.twin_area(cell.name))
+    return CellResult(cell, table_grid(setup, cell), sigma_grid, table, capacitance, sigma, kit.twin_area(cell.name))
 
 
 def write_timing(path: Path, seconds: float, what: str) -> None:

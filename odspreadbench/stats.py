@@ -147,6 +147,50 @@ def bootstrap(samples, statistic, resamples=2000, seed=20261219, level=0.95):
     return float(lo), float(hi)
 
 
+def fit_points_many(mean, std, skew):
+    """fit_points over arrays of moments."""
+    mean, std, skew = (np.asarray(value, dtype=float) for value in (mean, std, skew))
+    g = np.maximum(np.abs(skew), NORMAL_SKEW)
+    b = (g + np.sqrt(g * g + 4.0)) / 2.0
+    root = np.cbrt(b)
+    w_minus_one = (root - 1.0 / root) ** 2
+    log_w = np.log1p(w_minus_one)
+    sigma = np.sqrt(log_w)
+    scale = std / np.sqrt((1.0 + w_minus_one) * w_minus_one)
+    root_w_minus_one = np.expm1(log_w / 2.0)
+    median = -scale * root_w_minus_one
+    low = scale * (np.expm1(-sigma) - root_w_minus_one)
+    high = scale * (np.expm1(sigma) - root_w_minus_one)
+
+    normal = np.abs(skew) < NORMAL_SKEW
+    positive = skew > 0
+    median = np.where(normal, mean, np.where(positive, mean + median, mean - median))
+    low, high = (
+        np.where(normal, mean - std, np.where(positive, mean + low, mean - high)),
+        np.where(normal, mean + std, np.where(positive, mean + high, mean - low)),
+    )
+    return median, low, high
+
+
+def bootstrap_early_late(samples, centre, resamples=2000, seed=20261219, level=0.95):
+    """Percentile intervals of early and late about centre, all resamples at once."""
+    array = _finite_vector(samples)
+    if resamples < 1:
+        raise ValueError(f"resamples must be at least 1, got {resamples}")
+    rng = np.random.default_rng(seed)
+    drawn = array[rng.integers(0, array.size, (resamples, array.size))]
+    mean = drawn.mean(axis=1)
+    std = drawn.std(axis=1, ddof=1)
+    if not np.all(std > 0):
+        raise ValueError("a resample has zero spread")
+    skew = scipy_stats.skew(drawn, axis=1, bias=False)
+    _, low, high = fit_points_many(mean, std, skew)
+    tail = (1.0 - level) / 2.0
+    early = np.quantile(centre - low, [tail, 1.0 - tail])
+    late = np.quantile(high - centre, [tail, 1.0 - tail])
+    return (float(early[0]), float(early[1])), (float(late[0]), float(late[1]))
+
+
 def relative_half_width(interval, estimate) -> float:
     lo, hi = interval
     if estimate == 0 or not math.isfinite(estimate):

@@ -95,7 +95,7 @@ def library_cells(library) -> list[str]:
 def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flow.SEEDS) -> pd.DataFrame:
     grid = sorted({Point(point.slew, point.load) for point in points}, key=lambda point: (point.slew, point.load))
     nominal, _ = flow.nominal(setup, cell, grid, "check points nominal", charge=False)
-    samples, _ = flow.monte_carlo(setup, cell, grid, "check points", flow.output_steps(setup, nominal, margin=0.9), seeds)
+    samples, _ = flow.monte_carlo(setup, cell, grid, "check points", flow.pacing(setup, nominal, margin=0.9), seeds)
 
     rows = []
     for point in points:
@@ -111,12 +111,10 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
             values = chosen[quantity].to_numpy()
             spread = stats.fit_spread(values)
             middle = float(centre[quantity])
+            intervals = dict(zip(("early", "late"), stats.bootstrap_early_late(values, middle)))
             for sigma_type in ("early", "late"):
-                def measure(sample, sigma_type=sigma_type, middle=middle):
-                    fitted = stats.fit_spread(sample)
-                    return fitted.early(middle) if sigma_type == "early" else fitted.late(middle)
-                estimate = measure(values)
-                interval = stats.bootstrap(values, measure)
+                estimate = spread.early(middle) if sigma_type == "early" else spread.late(middle)
+                interval = intervals[sigma_type]
                 rows.append({
                     "cell": cell.name, "related": point.related, "when": when, "edge": point.edge,
                     "slew": point.slew, "load": point.load, "why": point.why,

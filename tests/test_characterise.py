@@ -73,3 +73,10 @@ def test_charge_run_added_once(header, nand3):
     runs = characterise.state_runs(arc.states[0], [Point(0.01, 0.001), Point(0.1, 0.01), Point(1.0, 0.1)], charge=True)
     charged = [run for run in runs if run.charge]
     assert len(charged) == 1 and charged[0].point == Point(0.1, 0.001)
+
+
+def test_pacing_reaches_the_runs():
+    state = characterise.load_cells(ROOT, ["sky130_fd_sc_hd__inv_1"])[0].arcs()[0].states[0]
+    points = [Point(0.01, 0.001), Point(0.1, 0.01)]
+    runs = characterise.state_runs(state, points, charge=True, pacing={Point(0.1, 0.001): (1e-12, 2e-10), Point(0.01, 0.001): (3e-13, 1e-10)})
+    assert [(run.charge, run.step, run.settle) for run in runs] == [(False, 3e-13, 1e-10), (False, None, None), (True, 1e-12, 2e-10)]

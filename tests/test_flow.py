@@ -38,8 +38,11 @@ def test_missing_nominal_run_fails():
         flow.spreads(_samples(values), nominal)
 
 
-def test_output_steps_take_the_shortest_edge():
+def test_pacing_takes_the_shortest_edge_and_the_slowest_settling():
     setup = type("Setup", (), {"header": type("Header", (), {"time_scale": 1e-9})()})()
-    table = pd.DataFrame([KEY | {"transition": 0.4}, KEY | {"edge": "rise", "transition": 0.2}])
-    steps = flow.output_steps(setup, table, margin=0.5)
-    assert steps == {flow.Point(0.1, 0.01): pytest.approx(0.5 * 0.2e-9 / 40)}
+    table = pd.DataFrame([KEY | {"delay": 0.3, "transition": 0.4}, KEY | {"edge": "rise", "delay": 0.5, "transition": 0.2}])
+    step, settle = flow.pacing(setup, table, margin=0.5)[flow.Point(0.1, 0.01)]
+    assert step == pytest.approx(0.5 * 0.2e-9 / 40)
+
+    # 1.5 times the slower delay and eight of the longer edges, over the margin, plus 10 ps
+    assert settle == pytest.approx((1.5 * 0.5e-9 + 8 * 0.4e-9) / 0.5 + 10e-12)

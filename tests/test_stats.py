@@ -5,6 +5,7 @@ import pytest
 from scipy import optimize
 from scipy import stats as scipy_stats
 
+from odspreadbench import stats
 from odspreadbench.stats import (
     MINIMUM_SIDE,
     bootstrap,
@@ -217,3 +218,20 @@ def test_relative_half_width():
     assert relative_half_width((0.9, 1.3), -2.0) == pytest.approx(0.1)
     with pytest.raises(ValueError):
         relative_half_width((0.9, 1.3), 0.0)
+
+
+def test_vectorised_fit_points_match_the_scalar_ones():
+    for mean, std, skew in ((1.0, 0.1, 0.0), (1.0, 0.1, 0.0005), (1.0, 0.1, 0.4), (2.0, 0.3, -0.7), (0.5, 0.01, 1.9)):
+        scalar = stats.fit_points(mean, std, skew)
+        many = stats.fit_points_many([mean], [std], [skew])
+        assert [float(value[0]) for value in many] == pytest.approx(scalar, rel=1e-12, abs=1e-15)
+
+
+def test_vectorised_bootstrap_matches_the_loop():
+    values = np.random.default_rng(11).lognormal(0.0, 0.3, 200) + 1.0
+    centre = 2.0
+    early, late = stats.bootstrap_early_late(values, centre, resamples=400, seed=5)
+    loop_early = stats.bootstrap(values, lambda x: stats.fit_spread(x).early(centre), resamples=400, seed=5)
+    loop_late = stats.bootstrap(values, lambda x: stats.fit_spread(x).late(centre), resamples=400, seed=5)
+    assert early == pytest.approx(loop_early, rel=1e-9)
+    assert late == pytest.approx(loop_late, rel=1e-9)
