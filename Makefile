@@ -4,7 +4,7 @@ CORNER ?= tt_025C_1v80
 LIBRARY = odspreadbench__$(CORNER).lib
 ODS = ODS_WORKERS=$(WORKERS) $(PYTHON) -m odspreadbench
 
-.PHONY: deps lib test check ci-lib check-sigma map signoff lock clean
+.PHONY: deps lib test check ci-lib check-sigma map check-paths signoff report lock clean
 
 deps: build/.deps
 
@@ -29,10 +29,16 @@ check-sigma: ci-lib
 map: ci-lib
 	$(ODS) map lib/$(LIBRARY) build/ci/lib/$(LIBRARY)
 
+check-paths: map
+	$(ODS) check-paths lib/$(LIBRARY) build/ci/lib/$(LIBRARY) --monte-carlo
+
 signoff: deps
 	signoff run signoff/odspreadbench.toml
 
-check: ci-lib check-sigma map signoff
+check: ci-lib check-sigma map check-paths signoff
+
+report:
+	$(ODS) report
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

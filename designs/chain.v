@@ -1,8 +1,6 @@
 module chain (
     input  wire a,
-    output wire y,
-    output wire z
+    output wire y
 );
     assign y = ~a;
-    assign z = a;
 endmodule

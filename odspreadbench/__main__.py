@@ -55,6 +55,20 @@ def main(argv=None) -> int:
 
     mapping.set_defaults(handler=_map)
 
+    timed = commands.add_parser("check-paths", help="OpenSTA path delays against transistor-level runs of the mapped design")
+    timed.add_argument("libraries", nargs="+")
+    timed.add_argument("--mapped", default="build/map")
+    timed.add_argument("--slew", type=float, default=0.08)
+    timed.add_argument("--load", type=float, default=0.006)
+    timed.add_argument("--monte-carlo", action="store_true")
+    timed.add_argument("--report", default="build/verify/paths")
+
+    def _paths(arguments):
+        from . import paths
+        return paths.main(arguments)
+
+    timed.set_defaults(handler=_paths)
+
     summary = commands.add_parser("report", help="write the short sign-off report from the last make check")
     summary.add_argument("--corner", default="tt_025C_1v80")
     summary.add_argument("--out", default="reports/signoff_tt_025C_1v80.md")

@@ -17,6 +17,12 @@ class MappingError(RuntimeError):
     pass
 
 
+def mapped_name(root: Path, liberty: Path, top: str) -> str:
+    # libraries of one corner share a file name, so the folder goes into the name too
+    relative = liberty.resolve().relative_to(root.resolve()) if liberty.resolve().is_relative_to(root.resolve()) else Path(liberty.name)
+    return re.sub(r"[^\w.]+", "_", str(relative.with_suffix(""))) + f".{top}.v"
+
+
 def library_cells(path: Path) -> set[str]:
     return set(re.findall(r"^\s*cell\s*\(\s*\"?([\w$]+)\"?\s*\)", path.read_text(), re.MULTILINE))
 
@@ -71,7 +77,7 @@ def main(arguments) -> int:
             failed += 1
             continue
         for design, top, gates, _ in chosen:
-            out = root / arguments.out / f"{liberty.stem}.{top}.v"
+            out = root / arguments.out / mapped_name(root, liberty, top)
             try:
                 counts = map_design(root, liberty, design, top, gates, out)
             except MappingError as error:

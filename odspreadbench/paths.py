@@ -1,0 +1,299 @@
+import json
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from itertools import product
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import arcs as arcs_module
+from . import flow, spice, stats
+from .characterise import SUPPLIES, Cell, load_cells
+
+BOUND_PCT = 10.0
+SIGMA_BOUND_PCT = 10.0
+SIGMA_BOUND_PS = 1.0
+SCRIPT = "sta/paths.tcl"
+STEP = 0.5e-12
+SEEDS = flow.SEEDS
+
+
+class PathError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Stage:
+    pin: str
+    edge: str
+    arrival: float
+    cell: str | None
+
+
+@dataclass
+class Netlist:
+    top: str
+    inputs: list[str]
+    outputs: list[str]
+    instances: dict[str, tuple[str, dict[str, str]]]
+
+
+# mapped netlist
+
+def read_netlist(path: Path) -> Netlist:
+    if not path.is_file():
+        raise PathError(f"mapped netlist {path} is missing")
+    text = re.sub(r"/\*.*?\*/|//[^\n]*", "", path.read_text(), flags=re.DOTALL)
+    module = re.search(r"module\s+\\?(\w+)\s*\(", text)
+    if not module:
+        raise PathError(f"{path} holds no module")
+    inputs = re.findall(r"^\s*input\s+(\w+)\s*;", text, re.MULTILINE)
+    outputs = re.findall(r"^\s*output\s+(\w+)\s*;", text, re.MULTILINE)
+    instances = {}
+    for cell, name, body in re.findall(r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\);", text, re.MULTILINE | re.DOTALL):
+        if cell in ("module", "input", "output", "wire", "assign"):
+            continue
+        pins = dict(re.findall(r"\.(\w+)\(\s*([^)\s]+)\s*\)", body))
+        instances[name] = (cell, pins)
+    if not instances or not inputs or not outputs:
+        raise PathError(f"{path}: no instances, inputs or outputs found")
+    return Netlist(module.group(1), inputs, outputs, instances)
+
+
+def _level(net: str, values: dict[str, int]) -> int:
+    if net in ("1'h1", "1'b1"):
+        return 1
+    if net in ("1'h0", "1'b0"):
+        return 0
+    if net not in values:
+        raise PathError(f"net {net} has no value")
+    return values[net]
+
+
+def evaluate(netlist: Netlist, cells: dict[str, Cell], inputs: dict[str, int]) -> dict[str, int]:
+    values = dict(inputs)
+    pending = dict(netlist.instances)
+    while pending:
+        progress = False
+        for name, (cell, pins) in list(pending.items()):
+            model = cells[cell]
+            sources = [pins[pin] for pin in model.inputs]
+            if all(net in values or net.startswith("1'") for net in sources):
+                function = arcs_module.parse(model.function)
+                values[pins[model.output]] = function({pin: _level(pins[pin], values) for pin in model.inputs})
+                del pending[name]
+                progress = True
+        if not progress:
+            raise PathError(f"netlist {netlist.top} has a loop or an undriven net at {', '.join(pending)}")
+    return values
+
+
+# opensta
+
+def _sta(root: Path, liberty: Path, netlist: Path, top: str, slew: float, load: float, mode: str, commands: list[str]) -> str:
+    environment = dict(os.environ, LIBERTY=str(liberty), NETLIST=str(netlist), TOP=top, SLEW=f"{slew:g}", LOAD=f"{load:g}", MODE=mode)
+    script = f"source {SCRIPT}\n" + "\n".join(commands) + "\n"
+    result = subprocess.run(["sta", "-no_init", "-exit", "/dev/stdin"], input=script, cwd=root, env=environment, capture_output=True, text=True, check=False)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^(Error|Warning)", output, re.MULTILINE):
+        raise PathError(f"OpenSTA failed or warned on {netlist.name}:\n{output[-1500:]}")
+    return output
+
+
+def sta_paths(root: Path, liberty: Path, netlist: Path, top: str, slew: float, load: float, mode: str) -> dict[str, list[Stage]]:
+    return parse_report(_sta(root, liberty, netlist, top, slew, load, mode, ["report_worst"]), netlist.name)
+
+
+def sta_same_path(root: Path, liberty: Path, netlist: Path, top: str, slew: float, load: float, stages: list[Stage], delay: str, mode: str) -> list[Stage]:
+    inner = [stage for stage in stages if stage.cell]
+    start, end = stages[0], stages[-1]
+    command = (f"report_path_through {delay} {start.pin} {start.edge} {{{' '.join(stage.pin for stage in inner)}}} "
+               f"{{{' '.join(stage.edge for stage in inner)}}} {end.pin} {end.edge}")
+    found = parse_report(_sta(root, liberty, netlist, top, slew, load, mode, [command]), netlist.name)
+    same = found.get(end.pin)
+    if same is None or [stage.pin for stage in same] != [stage.pin for stage in stages] or [stage.edge for stage in same] != [stage.edge for stage in stages]:
+        raise PathError(f"OpenSTA gave another path than {' '.join(stage.pin for stage in stages)} for the {delay} report")
+    return same
+
+
+def parse_report(output: str, name: str) -> dict[str, list[Stage]]:
+    paths: dict[str, list[Stage]] = {}
+    for block in output.split("Startpoint:")[1:]:
+        stages = []
+        for line in block.splitlines():
+            match = re.match(r"^\s*(?:[-\d.]+\s+)*?([-\d.]+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$", line)
+            if match:
+                kind = match.group(4)
+                stages.append(Stage(match.group(3), "rise" if match.group(2) == "^" else "fall", float(match.group(1)), None if kind in ("in", "out") else kind))
+        if len(stages) < 3 or stages[-1].cell is not None or stages[0].cell is not None:
+            raise PathError(f"OpenSTA path could not be read:\nStartpoint:{block[:800]}")
+        paths[stages[-1].pin] = stages
+    if not paths:
+        raise PathError(f"OpenSTA reported no path on {name}:\n{output[-800:]}")
+    return paths
+
+
+# transistor-level deck
+
+def sensitise(netlist: Netlist, cells: dict[str, Cell], stages: list[Stage]) -> dict[str, int]:
+    start = stages[0]
+    others = [name for name in netlist.inputs if name != start.pin]
+    nets = {stage.pin: stage for stage in stages}
+    for levels in product((0, 1), repeat=len(others)):
+        side = dict(zip(others, levels))
+        before = evaluate(netlist, cells, side | {start.pin: 0 if start.edge == "rise" else 1})
+        after = evaluate(netlist, cells, side | {start.pin: 1 if start.edge == "rise" else 0})
+        ok = True
+        for stage in stages[1:]:
+            if "/" not in stage.pin and stage.pin not in netlist.outputs:
+                continue
+            net = stage.pin if "/" not in stage.pin else _net_of(netlist, stage.pin)
+            if stage.cell is not None and not _is_output_pin(cells, stage):
+                continue
+            want = (0, 1) if stage.edge == "rise" else (1, 0)
+            if (before[net], after[net]) != want:
+                ok = False
+                break
+        if ok:
+            return side
+    raise PathError(f"no input vector sensitises the path from {start.pin} to {stages[-1].pin}")
+
+
+def _net_of(netlist: Netlist, pin: str) -> str:
+    instance, port = pin.split("/")
+    return netlist.instances[instance][1][port]
+
+
+def _is_output_pin(cells: dict[str, Cell], stage: Stage) -> bool:
+    return stage.pin.split("/")[1] == cells[stage.cell].output
+
+
+def path_deck(setup: flow.Setup, netlist: Netlist, cells: dict[str, Cell], stages: list[Stage], side: dict[str, int],
+              slew: float, load: float, models: str, seed: int | None) -> tuple[str, list[str]]:
+    vdd = setup.corner.vdd
+    ramp = slew * setup.header.time_scale / 0.6
+    start, end = stages[0], stages[-1]
+    lines = [f"* odspreadbench timed path {start.pin} to {end.pin} of {netlist.top}", f'.include "$ROOT/{models}"']
+    for name in sorted({cell for cell, _ in netlist.instances.values()}):
+        lines.append(f'.include "$ROOT/{cells[name].netlist}"')
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".temp {setup.corner.temp:g}", f"vpwr vpwr 0 {vdd:g}", "vgnd vgnd 0 0"]
+    for name in netlist.inputs:
+        if name == start.pin:
+            low, high = (0, vdd) if start.edge == "rise" else (vdd, 0)
+            lines.append(f"v_{name} n_{name} 0 pwl(0 {low:g} 10p {low:g} {10e-12 + ramp:.6g} {high:g})")
+        else:
+            lines.append(f"v_{name} n_{name} 0 {vdd * side[name]:g}")
+    for name, (cell, pins) in sorted(netlist.instances.items()):
+        nodes = []
+        for port in cells[cell].ports:
+            if port in SUPPLIES:
+                nodes.append(SUPPLIES[port])
+            else:
+                net = pins[port]
+                nodes.append("vpwr" if net in ("1'h1", "1'b1") else "vgnd" if net in ("1'h0", "1'b0") else f"n_{net}")
+        lines.append(f"x{name.strip(chr(92))} {' '.join(nodes)} {cell}")
+    for name in netlist.outputs:
+        lines.append(f"c_{name} n_{name} 0 {load * setup.header.capacitance_scale:.6g}")
+    stop = 10e-12 + ramp + 4 * max(stages[-1].arrival, 0.05) * setup.header.time_scale + 0.3e-9
+    half = 0.5 * vdd
+    lines += [
+        ".control",
+        f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
+        f"meas tran path trig v(n_{start.pin}) val={half:g} {start.edge}=1 targ v(n_{end.pin}) val={half:g} {end.edge}=1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["path"]
+
+
+def judge_paths(rows: pd.DataFrame, time_scale_ps: float = 1000.0) -> pd.DataFrame:
+    rows = rows.copy()
+    rows["error_pct"] = 100 * (rows.sta_ns - rows.spice_ns).abs() / rows.spice_ns.abs()
+    rows["passed"] = rows.error_pct <= BOUND_PCT
+    for sigma_type in ("late", "early"):
+        if f"mc_{sigma_type}_ns" in rows:
+            error = (rows[f"sta_{sigma_type}_ns"] - rows[f"mc_{sigma_type}_ns"]).abs()
+            allowed = np.maximum(SIGMA_BOUND_PCT / 100 * rows[f"mc_{sigma_type}_ns"].abs(), SIGMA_BOUND_PS / time_scale_ps)
+            rows[f"{sigma_type}_error_pct"] = 100 * error / rows[f"mc_{sigma_type}_ns"].abs()
+            rows["passed"] &= error <= allowed
+    return rows
+
+
+def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, monte_carlo: bool) -> pd.DataFrame:
+    setup = flow.prepare(root)
+    netlist = read_netlist(mapped)
+    cells = {cell.name: cell for cell in load_cells(root)}
+    missing = sorted({cell for cell, _ in netlist.instances.values()} - set(cells))
+    if missing:
+        raise PathError(f"{mapped.name} uses cells without a netlist: {', '.join(missing)}")
+    nominal_paths = sta_paths(root, liberty, mapped, netlist.top, slew, load, "scalar")
+    rows = []
+    for output, stages in sorted(nominal_paths.items()):
+        side = sensitise(netlist, cells, stages)
+        text, expect = path_deck(setup, netlist, cells, stages, side, slew, load, setup.models["nominal"], None)
+        files = (setup.models["nominal"],) + tuple(sorted({cells[cell].netlist for cell, _ in netlist.instances.values()}))
+        value = spice.run([spice.Job(f"path to {output} nominal", text, files, tuple(expect))], root, quiet=True)[0]["path"]
+        scale = setup.header.time_scale
+        row = {"liberty": str(liberty.relative_to(root)) if liberty.is_relative_to(root) else liberty.name,
+               "design": netlist.top, "start": stages[0].pin, "start_edge": stages[0].edge,
+               "end": output, "end_edge": stages[-1].edge, "stages": sum(1 for stage in stages if stage.cell),
+               "side": " ".join(f"{name}={level}" for name, level in sorted(side.items())),
+               "sta_ns": stages[-1].arrival, "spice_ns": value / scale}
+        if monte_carlo:
+            jobs = []
+            for seed in SEEDS:
+                text, expect = path_deck(setup, netlist, cells, stages, side, slew, load, setup.models["mismatch"], seed)
+                jobs.append(spice.Job(f"path to {output} seed {seed}", text, (setup.models["mismatch"],) + files[1:], tuple(expect)))
+            samples = [result["path"] / scale for result in spice.run(jobs, root, quiet=True)]
+            spread = stats.fit_spread(samples)
+
+            # a min report merges the faster slews of every arc into a net, so the early sigma is
+            # taken against the same path's own scalar min arrival, never against the max one
+            arrival = {}
+            for delay, mode in (("max", "scalar"), ("max", "lvf"), ("min", "scalar"), ("min", "lvf")):
+                arrival[(delay, mode)] = sta_same_path(root, liberty, mapped, netlist.top, slew, load, stages, delay, mode)[-1].arrival
+            row |= {"sta_late_ns": arrival[("max", "lvf")] - arrival[("max", "scalar")], "mc_late_ns": spread.late(row["spice_ns"]),
+                    "sta_early_ns": arrival[("min", "scalar")] - arrival[("min", "lvf")], "mc_early_ns": spread.early(row["spice_ns"]),
+                    "sta_min_ns": arrival[("min", "scalar")]}
+        rows.append(row)
+    return judge_paths(pd.DataFrame(rows))
+
+
+def main(arguments) -> int:
+    from .mapping import DESIGNS, mapped_name
+
+    root = Path(arguments.root).resolve()
+    tables = []
+    try:
+        for name in arguments.libraries:
+            liberty = root / name
+            mapped = [root / arguments.mapped / mapped_name(root, liberty, top) for _, top, _, _ in DESIGNS]
+            mapped = [path for path in mapped if path.is_file()]
+            if not mapped:
+                raise PathError(f"no mapped design for {name} under {arguments.mapped}; run the mapping first")
+            for path in mapped:
+                tables.append(check(root, liberty, path, arguments.slew, arguments.load, arguments.monte_carlo))
+    except (PathError, spice.SpiceError, ValueError) as error:
+        print(f"paths: {error}", file=sys.stderr)
+        return 1
+    table = pd.concat(tables, ignore_index=True)
+    out = root / arguments.report
+    out.parent.mkdir(parents=True, exist_ok=True)
+    table.to_csv(out.with_suffix(".csv"), index=False)
+    columns = ["liberty", "start", "start_edge", "end", "end_edge", "stages", "sta_ns", "spice_ns", "error_pct", "passed"]
+    if "mc_late_ns" in table:
+        columns[-1:-1] = ["sta_late_ns", "mc_late_ns", "late_error_pct", "sta_early_ns", "mc_early_ns", "early_error_pct"]
+    print(table[columns].to_string(index=False))
+    out.with_suffix(".json").write_text(json.dumps({"paths": int(len(table)), "misses": int((~table.passed).sum()),
+                                                    "worst_error_pct": float(table.error_pct.max())}, indent=1) + "\n")
+    if not table.passed.all():
+        print(f"path check failed: {int((~table.passed).sum())} of {len(table)} paths miss {BOUND_PCT:g} % in delay or {SIGMA_BOUND_PCT:g} % or {SIGMA_BOUND_PS:g} ps in sigma")
+        return 1
+    print(f"path check passed: {len(table)} paths, worst error {table.error_pct.max():.1f} %")
+    return 0

@@ -1,0 +1,56 @@
+from pathlib import Path
+
+import pandas as pd
+import pytest
+
+from odspreadbench import paths
+from odspreadbench.characterise import load_cells
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return {cell.name: cell for cell in load_cells(ROOT)}
+
+
+def test_report_reads_every_stage():
+    stages = paths.parse_report((CASES / "sta_path_report.txt").read_text(), "small")["z"]
+    assert [stage.pin for stage in stages] == ["b", "_11_/Y", "_12_/Y", "_13_/Y", "_07_/Y", "_08_/Y", "z"]
+    assert [stage.edge for stage in stages][:3] == ["rise", "fall", "rise"]
+    assert stages[-1].arrival == pytest.approx(0.245502)
+    assert stages[2].cell == "sky130_fd_sc_hd__inv_1"
+
+
+def test_garbled_or_empty_report_fails():
+    with pytest.raises(paths.PathError, match="no path"):
+        paths.parse_report("No paths found.\n", "small")
+    with pytest.raises(paths.PathError, match="could not be read"):
+        paths.parse_report("Startpoint: b (input port)\n   0.1 0.1 ^ b (in)\n", "small")
+
+
+def test_netlist_logic_and_sensitising_vector(cells):
+    netlist = paths.read_netlist(CASES / "small_mapped.v")
+    assert netlist.inputs == ["a", "b", "c", "d"] and netlist.outputs == ["y", "z"]
+
+    # y = !(a & b & c & d) and z = !a & !(b & c & d), as designs/small.v says
+    for a in (0, 1):
+        for b in (0, 1):
+            values = paths.evaluate(netlist, cells, {"a": a, "b": b, "c": 1, "d": 1})
+            assert values["y"] == int(not (a and b))
+            assert values["z"] == int((not a) and not b)
+
+    stages = paths.parse_report((CASES / "sta_path_report.txt").read_text(), "small")["z"]
+    side = paths.sensitise(netlist, cells, stages)
+    assert side == {"a": 0, "c": 1, "d": 1}
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(paths.PathError, match="missing"):
+        paths.read_netlist(tmp_path / "absent.v")
+
+
+def test_path_bound_just_inside_and_just_past():
+    rows = pd.DataFrame({"sta_ns": [0.1099, 0.1101, 0.0901, 0.0899], "spice_ns": [0.1] * 4})
+    assert list(paths.judge_paths(rows).passed) == [True, False, True, False]
