@@ -32,8 +32,8 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - R4. Doubling the length of a NAND3 stack device moves the A to Y sigma too little.
      - With the bottom device at l = 0.30, at 50 fF and 120 ps, the nominal delay moves 16 % but sigma only 6 to 9 %. The C to Y arc moves 15 to 26 % at 20 fF and above.
      - medium
-     - The fault is to be aimed at the NAND3 arc and point with the largest sigma change, named in ``verify/points.toml``. The reference takes its own nominal run of the netlist as it stands, and the estimator stops when fewer than 20 samples lie on either side of the fitted median.
-     - Own nominal run: ``make check-sigma``. Side count: ``tests/test_stats.py::test_minimum_side_boundary``. The fault: ``tests/faults/nand3_double_length.patch``, which has no ``[[fault]]`` entry or pending row yet.
+     - The fault doubles the bottom nfet (driven by C). A probe over six points of every nand3 arc found the largest change on C to Y fall, where the early delay sigma drops 24.5 % at 0.08 ns and 0.006 pF and 22.7 % at 1.0 ns and 0.12 pF. Both check points of that arc are in ``verify/points.toml``. The reference takes its own nominal run of the netlist as it stands, and the estimator stops when fewer than 20 samples lie on either side of the fitted median.
+     - The ``[[fault]]`` entry ``nand3_double_length`` of ``signoff/odspreadbench.toml``, caught in ``make check``. Side count: ``tests/test_stats.py::test_minimum_side_boundary``.
    * - R5. Dropping B_ISQ cannot move a sigma past its bound as planned.
      - The terms of Eq. 6 add in quadrature, so a term worth 10 % of a sigma moves it by 0.5 %, and a 10 % move needs a share of 44 %. With the figures of R1, dropping B_ISQ even improves the agreement.
      - medium
@@ -67,8 +67,8 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - R11. ``make lib`` overruns 30 minutes on eight cores.
      - Method c needs 125 s a point for all cells and side states. That is 25.5 minutes for 49 points at two corners, 36 minutes at 70 points and 54 minutes with method b.
      - medium
-     - Sigma tables sit on the twin's own grid with a template of their own, method b is kept out of ``make lib``, and the budget is 45 minutes.
-     - The wall time that ``make lib`` appends to ``build/timing.jsonl``. Method c: ``spec:method-c:cells``.
+     - Method b is kept out of ``make lib``, and the budget is 45 minutes. The sigma tables later gained the upper midpoints of F1, which raises the Monte Carlo cost of a cell by 1.8 times.
+     - The wall time that ``make lib`` appends to ``build/timing.jsonl`` and ``reports/signoff_tt_025C_1v80.md`` prints. Method c: ``spec:method-c:cells``.
    * - R12. CI cannot build the full library in 60 minutes on two cores.
      - Nominal tables and method c for all six cells take 102 to 146 minutes on two cores, 69 of them for the mux.
      - high
@@ -108,12 +108,12 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - Where mismatch moves the median away from the nominal value, OpenSTA's one-sigma arrivals miss the Monte Carlo 15.87 % and 84.13 % points by that shift.
      - high
      - Early sigma is the nominal value less the fitted 15.87 % point, and late sigma is the fitted 84.13 % point less the nominal value, in the tables and in the reference alike. The fitted median is written beside the nominal value in ``sigma_a.csv``. The estimate is noisier about the nominal value (8.9 % against 5.8 % standard error in a trial of 3,000 normal sets of 200), and the bootstrap half-width carries that into the class bound.
-     - ``tests/test_stats.py``, ``make check-sigma``. OpenSTA's early and late arrivals against Monte Carlo quantiles of a path: ``spec:sta:timed-paths``.
+     - ``tests/test_flow.py::test_sigma_is_measured_from_the_nominal_value``, ``make check-sigma``. OpenSTA's early and late path sigma against Monte Carlo of the same path: ``make check-paths``.
    * - S5. OpenSTA adds stage variances as independent and leaves out the slew correlation.
      - A stage's mismatch also moves its output slew, which moves the next stage's delay the same way, so path sigma can miss 10 % with exact cell tables.
      - high
-     - Path sigma must carry each stage's slew change into the next stage's delay when OpenSTA's path sigma is held to Monte Carlo of the same path. Not built.
-     - ``spec:sta:timed-paths``
+     - OpenSTA's path sigma is held to Monte Carlo of the same path at the sigma bound of 10 % or 1 ps. On the two 5-stage paths of ``designs/small.v`` the late sigma is 7 % high and the early sigma 17 to 22 % (0.74 to 0.95 ps) low, so the paths pass on the 1 ps floor only. A path sigma that carries each stage's slew change into the next stage's delay is not built.
+     - ``make check-paths``, ``spec:sta:path-sigma-slew``
    * - S6. Method c's injected current also scales the device's capacitive current.
      - An off device whose drain is ramped carries only capacitive current through its sensed drain, and I (exp(z s) - 1) at z = 1 scales that current as if it were channel current.
      - high

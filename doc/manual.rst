@@ -49,6 +49,12 @@ Data moves in one direction, from the PDK to the written library, and each stage
    * - sigma check
      - listed Liberty files, ``verify/points.toml``
      - ``build/verify/sigma.md``, ``.csv`` and ``.json``
+   * - mapping
+     - listed Liberty files, ``designs/``, ``synth/``
+     - ``build/map/<library>.<design>.v``
+   * - timed paths
+     - listed Liberty files, mapped designs, ``sta/paths.tcl``
+     - ``build/verify/paths.csv`` and ``.json``
 
 The per-cell files are placed in ``build/cells/<corner>/<cell>/``.
 
@@ -66,6 +72,8 @@ Every simulation is a job with one deck and one ngspice process, run in the fold
 
 The job key is the SHA-256 of the ngspice version, the deck text and the files that the deck includes. A finished job's parsed measurements are kept under ``build/cache/`` by that key, written to a temporary name and renamed, so an interrupted run loses nothing that finished. A stage runs only the jobs whose results are missing. A measurement that is missing or not a number stops the stage with the job's label (cell, stage and seed) and the end of the ngspice log. No failed measurement is replaced by a default.
 
+Each transient run holds one rising and one falling input edge. The step limit and the settling time after each edge are set in two passes. A first nominal pass uses a step of a fortieth of the slower of the input ramp and 2 ns/pF times the load, and settles for 0.3 ns plus 60 ns/pF times the load. The second nominal pass and every Monte Carlo run then take a step of a fortieth of the shortest output transition that the pass before measured at that point (times 0.8 or 0.9), and settle for 1.5 delays plus eight of the longest output transitions. A slow ramp into a small load gives an output edge far shorter than the ramp, and a step set by the ramp alone put 10 ps of error into such a transition in a trial against a run at 0.1 ps steps. The pulse corners are breakpoints, so the input crossing needs no steps of its own.
+
 Nominal NLDM tables
 ~~~~~~~~~~~~~~~~~~~
 
@@ -73,12 +81,12 @@ Arcs are enumerated from the function string. For each related pin, every assign
 
 The input is a straight ramp whose time between the header's lower and upper slew thresholds equals the table slew. The load is an ideal capacitor. Delays are measured between the header's input and output thresholds, and slews between its slew thresholds.
 
-The NLDM grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals, where the output edge bends most, to keep the tables accurate between grid points. Pin capacitance is the charge drawn from the input source over a rising and a falling input edge, divided by the supply, at the smallest load and a mid-table slew. ``rise_capacitance`` and ``fall_capacitance`` are written with ``capacitance`` as their mean.
+The table grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals and the upper two load intervals (10 by 9 for both cells). The NLDM and the sigma tables share it. In these intervals the output edge turns from following the input ramp to charging the load, and the sigma of the transition changes by a factor of 7 across one twin interval. On the twin's 7 by 7 grid the interpolated fall transition sigma of inv_1 missed the reference by 31 % at 1.0 ns and 0.12 pF. Pin capacitance is the charge drawn from the input source over a rising and a falling input edge, divided by the supply, at the smallest load and a mid-table slew. ``rise_capacitance`` and ``fall_capacitance`` are written with ``capacitance`` as their mean.
 
 Method a: Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~
 
-A sample is one ngspice process with one seed from the fixed list 1 to 200. Its deck holds one cell and every arc, side state and point of the sigma grid, which is the twin's own grid. The source ramps and the load are changed with ``alter`` between transient runs. ``alter`` keeps the instance parameters, so every measurement of a sample sees the same mismatch draw. The deck also prints the drawn ``delvto`` of every instance, which is kept in ``delvto.csv``.
+A sample is one ngspice process with one seed from the fixed list 1 to 200. Its deck holds one cell and every arc, side state and point of the table grid. The source ramps and the load are changed with ``alter`` between transient runs. ``alter`` keeps the instance parameters, so every measurement of a sample sees the same mismatch draw. The deck also prints the drawn ``delvto`` of every instance, which is kept in ``delvto.csv``.
 
 Estimator
 ~~~~~~~~~
@@ -92,7 +100,7 @@ The fit fails, and the stage stops, when fewer than 20 samples lie on either sid
 Liberty writer
 ~~~~~~~~~~~~~~
 
-One file is written for each corner. It contains the header values of the kit, ``pg_pin`` groups for VPWR, VGND, VPB and VNB, and for each cell its function, area, input capacitances and one ``timing`` group for each related pin (``timing_type`` combinational). Each timing group has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` on the NLDM grid, and for each of them two ``ocv_sigma_*`` tables with ``sigma_type`` early and late on the sigma grid. All templates are ``lu_table_template`` groups (``nldm_<rows>x<columns>`` and ``lvf_<rows>x<columns>``), because OpenSTA looks LVF templates up there. The opening comments name the command, the ngspice version and the method. A copy of each cell group is written to ``lib/cells/<corner>/<cell>.lib``.
+One file is written for each corner. It contains the header values of the kit, ``pg_pin`` groups for VPWR, VGND, VPB and VNB, and for each cell its function, area, input capacitances and one ``timing`` group for each related pin (``timing_type`` combinational). Each timing group has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` on the table grid, and for each of them two ``ocv_sigma_*`` tables with ``sigma_type`` early and late on the same grid. All templates are ``lu_table_template`` groups (``nldm_<rows>x<columns>`` and ``lvf_<rows>x<columns>``), because OpenSTA looks LVF templates up there. The opening comments name the command, the ngspice version and the method. A copy of each cell group is written to ``lib/cells/<corner>/<cell>.lib``.
 
 Sigma check
 -----------
@@ -117,7 +125,7 @@ Sigma check
    * - ``why``
      - where the point lies on the grid
 
-Each point lies between sigma grid points in both axes, or in the last interval of both axes, and is used to build no table. The rules are:
+Each point lies between table grid points in both axes, or in the last interval of both axes, and is used to build no table. The rules are:
 
 #. Every cell of a listed Liberty must have check points.
 #. The reference is run on the netlist as it stands, with its own nominal run and a Monte Carlo with the seeds of the tables. Its side state is the one with the largest nominal delay at the point, and its early and late sigma come from the estimator, about its own nominal value.
@@ -127,6 +135,18 @@ Each point lies between sigma grid points in both axes, or in the last interval 
 #. The check fails on any miss. It also fails when a Liberty, a sigma table, the point list or a field of a point is missing or garbled, when a measurement fails, or when the estimator finds too few samples on a side.
 
 The report prints each class with its measured half-width beside its bound, then one row for each comparison with the Liberty value, the reference, the error and the result. A miss is printed again on a line of its own starting ``MISS``, and the command exits with 1.
+
+Mapping
+-------
+
+``make map`` maps each design of ``designs/`` onto each listed Liberty with Yosys (``synth/map.ys``). ABC refuses a Liberty of fewer than three cell classes, so ``abc -g NAND`` maps onto generic two-input nand and inverter gates, and ``synth/cells.v`` places them as ``sky130_fd_sc_hd__inv_1`` and ``sky130_fd_sc_hd__nand3_1`` with C tied high. ``designs/small.v`` needs both cells and ``designs/chain.v`` the inverter alone. Each Liberty maps every design whose cells it holds. The mapping fails when Yosys fails, when a mapped cell is not in the Liberty, when the netlist holds no cell, or when no design fits the Liberty.
+
+Timed paths
+-----------
+
+``make check-paths`` reads each mapped design into OpenSTA with an input slew of 0.08 ns and an output load of 0.006 pF (``sta/paths.tcl``), and reports the worst max path to each output. The same mapped netlist is then run in ngspice with the project's cell netlists. The path's start input is ramped, and the other inputs are held at the first vector, in binary order, under which every net of the path switches in the reported direction. The path delay of ngspice and of OpenSTA must agree within 10 %.
+
+With ``--monte-carlo`` the path is also run with seeds 1 to 200, and its early and late sigma, taken from the estimator about the nominal ngspice delay, are compared with OpenSTA's. OpenSTA reports LVF-aware arrivals in ``pocv`` mode ``normal`` at a quantile of 1, where a max arrival is the mean plus one late sigma and a min arrival the mean less one early sigma. The late sigma is the difference of the same path's max arrivals in that mode and in the scalar mode, and the early sigma that of its min arrivals, because a min report merges the faster slews of every arc into a net. The sigma bound is 10 % or 1 ps. OpenSTA adds the stage variances as independent, and the measured error of this rule is in the report.
 
 Commands
 --------
@@ -148,10 +168,16 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
      - rebuilds the CI sample (inv_1) with the same code into ``build/ci/lib``
    * - ``make check-sigma``
      - the sigma check on the committed ``lib/odspreadbench__<corner>.lib`` and on the CI sample in ``build/ci/lib``
+   * - ``make map``
+     - the mapping of ``designs/`` onto the committed library and the CI sample
+   * - ``make check-paths``
+     - the timed-path check with Monte Carlo on both
    * - ``make signoff``
      - ``signoff run signoff/odspreadbench.toml`` on the committed library
    * - ``make check``
-     - ``ci-lib``, ``check-sigma`` and ``signoff``, in that order
+     - ``ci-lib``, ``check-sigma``, ``map``, ``check-paths`` and ``signoff``, in that order
+   * - ``make report``
+     - writes ``reports/signoff_tt_025C_1v80.md`` from the results of the last ``make check``
    * - ``make lock``
      - copies the locked limits file into ``signoff/``, leaving ``signoff/pending`` alone
    * - ``make clean``
@@ -173,7 +199,7 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
      - ``python3``
      - interpreter that runs the package
 
-``make check-sigma`` reads the CI sample, so it needs ``make ci-lib`` first. ``make check`` runs them in order.
+``make check-sigma`` and ``make map`` depend on ``make ci-lib``, and ``make check-paths`` on ``make map``.
 
 CI runs ``.ci/run``. It fails at once when ngspice, ``sta``, ``yosys``, ``signoff`` or ``make`` is missing or ``$PDK_ROOT`` does not hold ``sky130A``. It then runs ``make deps``, ``make test`` and ``make check``, prints ``signoff/pending``, and fails when a pending row key contains ``:reference``, ``:arcs``, ``spec:sigma-bound`` or ``spec:paths``, because those rows name an accuracy check. Its last line gives its run time.
 
@@ -192,13 +218,13 @@ Nothing under ``build/`` is committed. Figures measured by a run (run times, hal
      - kit header as JSON, pruned nominal and mismatch models
      - every command that runs ngspice
    * - ``build/cells/<corner>/<cell>/nominal.csv``
-     - nominal delay and transition for each side state, edge and NLDM grid point
+     - nominal delay and transition for each side state, edge and table grid point
      - ``make lib``, ``make ci-lib``
    * - ``build/cells/<corner>/<cell>/capacitance.csv``
      - rise and fall capacitance of each input pin
      - ``make lib``, ``make ci-lib``
    * - ``build/cells/<corner>/<cell>/mc.csv``
-     - delay and transition of every sample at every sigma grid point
+     - delay and transition of every sample at every table grid point
      - ``make lib``, ``make ci-lib``
    * - ``build/cells/<corner>/<cell>/delvto.csv``
      - drawn ``delvto`` of every instance and seed
@@ -218,6 +244,12 @@ Nothing under ``build/`` is committed. Figures measured by a run (run times, hal
    * - ``build/verify/sigma.json``
      - libraries, number of comparisons and misses, worst error, class bounds
      - ``make check-sigma``
+   * - ``build/map/``
+     - mapped netlists and Yosys logs
+     - ``make map``
+   * - ``build/verify/paths.csv``
+     - each timed path with OpenSTA and ngspice delays, sigma and errors
+     - ``make check-paths``
    * - ``build/signoff/odspreadbench/report.json``
      - verdict and figures of ``signoff run``
      - ``make signoff``
@@ -250,10 +282,34 @@ Committed files
      - the locked part from the specification, with kind, kit, corner and library
    * - ``signoff/pending``
      - one row for each item that is not built or not met, with its reason
+   * - ``reports/signoff_tt_025C_1v80.md``
+     - the figures of one ``make check`` run, written by ``make report``
+   * - ``designs/``, ``synth/``, ``sta/``
+     - the small designs, the Yosys script and techmap, the OpenSTA script
+   * - ``tests/faults/``
+     - the planted faults, each a patch whose first lines say it is a deliberate test bug
+
+Planted faults
+--------------
+
+Each fault is a ``[[fault]]`` entry of ``signoff/odspreadbench.toml``. ``signoff run`` applies its patch to a copy of the project and its build, runs ``make check-sigma`` there, and requires it to fail with ``sigma check failed``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Where it is caught
+   * - variance written where sigma belongs
+     - ``tests/faults/variance_for_sigma.patch`` (Liberty writer)
+     - the rebuilt CI sample, at every check point where the sigma exceeds 1 ps
+   * - one nand3 stack device at double length
+     - ``tests/faults/nand3_double_length.patch`` (the bottom nfet, driven by C)
+     - the committed library's C to Y fall early delay sigma, against a reference run on the patched netlist at (0.08 ns, 0.006 pF) and at the last-interval point
+
+A probe of the doubled device over six points of each nand3 arc found the largest sigma change on the C to Y fall arc (early delay sigma 24.5 % lower at 0.08 ns and 0.006 pF, 22.7 % lower at 1.0 ns and 0.12 pF), and both points of that arc are check points.
 
 Items not built
 ---------------
 
-The parts of the specification that are not built yet stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are the device layer, methods b and c and the choice between methods, the other four cells, the low supply, the error histograms, the LVF-aware ``report_checks`` in OpenSTA, the timed paths, the CharLib peer check, Yosys mapping and the items of the next release. Until method c exists the library carries method a, and the opening comments of the Liberty say so.
-
-Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand in ``signoff/pending``. The patches of the other two (variance written where sigma belongs, the bottom NAND3 stack device at double length) are in ``tests/faults/``, and neither has a ``[[fault]]`` entry or a pending row yet.
+The parts of the specification that are not built yet stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are the device layer, methods b and c and the choice between methods, the other four cells, the low supply, the error histograms, the slew-correlated path sigma, the CharLib peer check and the items of the next release. Until method c exists the library carries method a, and the opening comments of the Liberty say so. Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand there too, because the parts they are planted in are not built.

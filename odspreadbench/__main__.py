@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import flow, kit, liberty, spice
+from . import flow, kit, liberty, mapping, paths, report, spice, verify
 
 
 def _library(arguments) -> int:
@@ -17,6 +17,16 @@ def _library(arguments) -> int:
     seconds = time.time() - started
     flow.write_timing(setup.build / "timing.jsonl", seconds, f"lib {arguments.out} {' '.join(cell.name for cell in cells)}")
     print(f"wrote {path.relative_to(root)} with {len(cells)} cells in {seconds:.0f} s")
+    return 0
+
+
+def _report(arguments) -> int:
+    root = Path(arguments.root).resolve()
+    try:
+        print(report.write(root, arguments.corner, root / arguments.out))
+    except report.ReportError as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -38,51 +48,25 @@ def main(argv=None) -> int:
     check.add_argument("--corner", default="tt_025C_1v80")
     check.add_argument("--report", default="build/verify/sigma")
     check.add_argument("--build", default="build")
+    check.set_defaults(handler=verify.main)
 
-    def _check(arguments):
-        from . import verify
-        return verify.main(arguments)
+    mapped = commands.add_parser("map", help="map the small designs onto each Liberty with Yosys")
+    mapped.add_argument("libraries", nargs="+")
+    mapped.add_argument("--out", default="build/map")
+    mapped.set_defaults(handler=mapping.main)
 
-    check.set_defaults(handler=_check)
-
-    mapping = commands.add_parser("map", help="map the small design onto each Liberty with Yosys")
-    mapping.add_argument("libraries", nargs="+")
-    mapping.add_argument("--out", default="build/map")
-
-    def _map(arguments):
-        from . import mapping as mapping_module
-        return mapping_module.main(arguments)
-
-    mapping.set_defaults(handler=_map)
-
-    timed = commands.add_parser("check-paths", help="OpenSTA path delays against transistor-level runs of the mapped design")
+    timed = commands.add_parser("check-paths", help="OpenSTA path delays against transistor-level runs of the mapped designs")
     timed.add_argument("libraries", nargs="+")
     timed.add_argument("--mapped", default="build/map")
     timed.add_argument("--slew", type=float, default=0.08)
     timed.add_argument("--load", type=float, default=0.006)
     timed.add_argument("--monte-carlo", action="store_true")
     timed.add_argument("--report", default="build/verify/paths")
-
-    def _paths(arguments):
-        from . import paths
-        return paths.main(arguments)
-
-    timed.set_defaults(handler=_paths)
+    timed.set_defaults(handler=paths.main)
 
     summary = commands.add_parser("report", help="write the short sign-off report from the last make check")
     summary.add_argument("--corner", default="tt_025C_1v80")
     summary.add_argument("--out", default="reports/signoff_tt_025C_1v80.md")
-
-    def _report(arguments):
-        from . import report
-        root = Path(arguments.root).resolve()
-        try:
-            print(report.write(root, arguments.corner, root / arguments.out))
-        except report.ReportError as error:
-            print(f"report: {error}", file=sys.stderr)
-            return 1
-        return 0
-
     summary.set_defaults(handler=_report)
 
     arguments = parser.parse_args(argv)

@@ -220,7 +220,7 @@ def judge_paths(rows: pd.DataFrame, time_scale_ps: float = 1000.0) -> pd.DataFra
         if f"mc_{sigma_type}_ns" in rows:
             error = (rows[f"sta_{sigma_type}_ns"] - rows[f"mc_{sigma_type}_ns"]).abs()
             allowed = np.maximum(SIGMA_BOUND_PCT / 100 * rows[f"mc_{sigma_type}_ns"].abs(), SIGMA_BOUND_PS / time_scale_ps)
-            rows[f"{sigma_type}_error_pct"] = 100 * error / rows[f"mc_{sigma_type}_ns"].abs()
+            rows[f"{sigma_type}_error_pct"] = 100 * (rows[f"sta_{sigma_type}_ns"] - rows[f"mc_{sigma_type}_ns"]) / rows[f"mc_{sigma_type}_ns"].abs()
             rows["passed"] &= error <= allowed
     return rows
 

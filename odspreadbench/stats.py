@@ -44,28 +44,8 @@ def _finite_vector(samples, what="samples"):
 
 def fit_points(mean, std, skew):
     """Median, 15.87 % and 84.13 % points of the moment-matched shifted lognormal."""
-    if abs(skew) < NORMAL_SKEW:
-        return mean, mean - std, mean + std
-
-    # fit the mirrored set for negative skew, then mirror back
-    g = abs(skew)
-    b = (g + math.sqrt(g * g + 4.0)) / 2.0
-    # w - 1 = (b^(1/3) - b^(-1/3))^2 keeps its precision when the skew is tiny
-    root = b ** (1.0 / 3.0)
-    w_minus_one = (root - 1.0 / root) ** 2
-    log_w = math.log1p(w_minus_one)
-    sigma = math.sqrt(log_w)
-    scale = std / math.sqrt((1.0 + w_minus_one) * w_minus_one)
-
-    # offsets from the mean: scale * (exp(z sigma) - sqrt(w))
-    root_w_minus_one = math.expm1(log_w / 2.0)
-    median = -scale * root_w_minus_one
-    low = scale * (math.expm1(-sigma) - root_w_minus_one)
-    high = scale * (math.expm1(sigma) - root_w_minus_one)
-
-    if skew > 0:
-        return mean + median, mean + low, mean + high
-    return mean - median, mean - high, mean - low
+    median, low, high = fit_points_many([mean], [std], [skew])
+    return float(median[0]), float(low[0]), float(high[0])
 
 
 def _semideviations(array):
@@ -148,15 +128,20 @@ def bootstrap(samples, statistic, resamples=2000, seed=20261219, level=0.95):
 
 
 def fit_points_many(mean, std, skew):
-    """fit_points over arrays of moments."""
     mean, std, skew = (np.asarray(value, dtype=float) for value in (mean, std, skew))
+
+    # fit the mirrored set for negative skew, then mirror back
     g = np.maximum(np.abs(skew), NORMAL_SKEW)
     b = (g + np.sqrt(g * g + 4.0)) / 2.0
+
+    # w - 1 = (b^(1/3) - b^(-1/3))^2 keeps its precision when the skew is tiny
     root = np.cbrt(b)
     w_minus_one = (root - 1.0 / root) ** 2
     log_w = np.log1p(w_minus_one)
     sigma = np.sqrt(log_w)
     scale = std / np.sqrt((1.0 + w_minus_one) * w_minus_one)
+
+    # offsets from the mean: scale * (exp(z sigma) - sqrt(w))
     root_w_minus_one = np.expm1(log_w / 2.0)
     median = -scale * root_w_minus_one
     low = scale * (np.expm1(-sigma) - root_w_minus_one)

@@ -152,6 +152,8 @@ def judge(table: pd.DataFrame, bounds: pd.DataFrame, time_scale_ps: float) -> pd
     allowed = np.maximum(merged.bound_pct / 100 * merged.reference.abs(), merged.bound_ps / time_scale_ps)
     merged["error_pct"] = 100 * error / merged.reference.abs()
     merged["error_ps"] = error * time_scale_ps
+    merged["share_of_bound"] = error / allowed
+    merged["percent_governs"] = merged.bound_pct / 100 * merged.reference.abs() >= merged.bound_ps / time_scale_ps
     merged["passed"] = error <= allowed
     return merged
 
@@ -213,6 +215,9 @@ def main(arguments) -> int:
     summary = {
         "libraries": arguments.libraries, "points": int(len(judged)), "misses": int((~judged.passed).sum()),
         "worst_error_pct": float(judged.error_pct.max()),
+        "worst_share_of_bound": float(judged.share_of_bound.max()),
+        "worst_error_pct_where_percent_governs": float(judged[judged.percent_governs].error_pct.max()) if judged.percent_governs.any() else None,
+        "worst_error_ps_where_floor_governs": float(judged[~judged.percent_governs].error_ps.max()) if (~judged.percent_governs).any() else None,
         "classes": bounds.to_dict(orient="records"),
     }
     out.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
@@ -224,5 +229,5 @@ def main(arguments) -> int:
                   f"{1000 * row.liberty:.3f} ps against {1000 * row.reference:.3f} ps ({row.error_pct:.1f} %)")
         print(f"sigma check failed: {len(misses)} of {len(judged)} comparisons miss their bound")
         return 1
-    print(f"sigma check passed: {len(judged)} comparisons, worst error {judged.error_pct.max():.1f} %")
+    print(f"sigma check passed: {len(judged)} comparisons, the worst at {100 * judged.share_of_bound.max():.0f} % of its bound")
     return 0

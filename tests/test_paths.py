@@ -54,3 +54,14 @@ def test_missing_netlist_fails(tmp_path):
 def test_path_bound_just_inside_and_just_past():
     rows = pd.DataFrame({"sta_ns": [0.1099, 0.1101, 0.0901, 0.0899], "spice_ns": [0.1] * 4})
     assert list(paths.judge_paths(rows).passed) == [True, False, True, False]
+
+
+def test_path_sigma_bound_in_both_senses_and_at_the_floor():
+    rows = pd.DataFrame({
+        "sta_ns": [0.1] * 4, "spice_ns": [0.1] * 4,
+        "sta_late_ns": [0.0219, 0.0221, 0.0181, 0.0179], "mc_late_ns": [0.02] * 4,
+        "sta_early_ns": [0.0059, 0.0061, 0.0041, 0.0039], "mc_early_ns": [0.005] * 4,
+    })
+    judged = paths.judge_paths(rows)
+    assert list(judged.passed) == [True, False, True, False]
+    assert judged.late_error_pct.iloc[3] == pytest.approx(-10.5)
