@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, and rows S1 to S6 from a second review made after sigma was moved to the nominal value. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, and rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -104,11 +104,11 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - high
      - ``make check-sigma`` reads ``lib/odspreadbench__tt_025C_1v80.lib`` as well as the CI sample, and holds every built cell to a fresh Monte Carlo reference.
      - ``make check-sigma``, within ``make check`` in ``.ci/run``
-   * - S4. Sigma was measured from the median but OpenSTA applies it to the nominal delay.
-     - Where mismatch moves the median away from the nominal value, OpenSTA's one-sigma arrivals miss the Monte Carlo 15.87 % and 84.13 % points by that shift.
-     - high
-     - Early sigma is the nominal value less the fitted 15.87 % point, and late sigma is the fitted 84.13 % point less the nominal value, in the tables and in the reference alike. The fitted median is written beside the nominal value in ``sigma_a.csv``. The estimate is noisier about the nominal value (8.9 % against 5.8 % standard error in a trial of 3,000 normal sets of 200), and the bootstrap half-width carries that into the class bound.
-     - ``tests/test_flow.py::test_sigma_is_measured_from_the_nominal_value``, ``make check-sigma``. OpenSTA's early and late path sigma against Monte Carlo of the same path: ``make check-paths``.
+   * - S4. Sigma is measured from the median but OpenSTA applies it to the nominal delay.
+     - Where mismatch moves the median away from the nominal value, OpenSTA's one-sigma arrivals miss the Monte Carlo 15.87 % and 84.13 % points by that shift. The case named inv_4 at the low supply, where the median moves by about a third of a sigma.
+     - medium
+     - Measuring early and late about the nominal value was built and then taken back (F1), because it wrote the draw-mean error of seeds 1 to 200 into every table. Early and late stay about the fitted median, and the median is reported beside the nominal value. The shift belongs in ``ocv_mean_shift`` tables, which OpenSTA 3.1 reads. Still open.
+     - ``spec:lvf:mean-shift``, ``tests/test_flow.py::test_sigma_is_measured_from_the_fitted_median``
    * - S5. OpenSTA adds stage variances as independent and leaves out the slew correlation.
      - A stage's mismatch also moves its output slew, which moves the next stage's delay the same way, so path sigma can miss 10 % with exact cell tables.
      - high
@@ -119,3 +119,23 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - high
      - The injected current must scale only the static channel current, so that an off device with a ramped drain injects practically nothing at z = 1. Not built.
      - ``spec:method-c:static-current``
+   * - F1. Early and late measured about the nominal value carry the draw-mean error of the fixed seeds.
+     - Over seeds 1 to 200 the drawn shift of inv_1's pfet averages +0.137 sigma and nand3's middle nfet +0.136 sigma. With early and late about the nominal value, an independent Monte Carlo (seeds 201 to 400) at 0.1225 ns and 0.0095 pF found nand3 A and B fall late sigma 21 to 22 % (1.0 to 1.1 ps) above the table. The sigma check could not see it, because its reference draws the same seeds on the same instances.
+     - high
+     - Early and late are taken about the fitted median again, in the tables, the reference and the bootstrap, as the plan had them. The shift of the median is reported and left to S4.
+     - ``tests/test_flow.py::test_sigma_is_measured_from_the_fitted_median``, ``tests/test_stats.py::test_vectorised_bootstrap_matches_the_loop``
+   * - F2. The timed-path sigma bound fails by chance once path sigma exceeds 10 ps.
+     - With 200 samples the early or late sigma of a path has a standard error of about 8.6 %, so an exact OpenSTA path sigma misses 10 % with a probability of about 0.24 per figure. The present paths (0.8 to 5.4 ps) pass on the 1 ps floor. The 17 to 22 % early error first measured was taken about the nominal value and shares the cause of F1.
+     - medium
+     - Path sigma takes the class rule of the sigma check: 20 % or 1 ps where the median bootstrap half-width of the path references exceeds 10 %, printed beside the result.
+     - ``tests/test_paths.py::test_path_sigma_bound_in_both_senses_and_at_the_floor``, ``make check-paths``
+   * - F3. Splitting the upper load intervals once still leaves a 34 % miss.
+     - With 10 slews by 9 loads, inv_1's fall transition early sigma at 1.5 ns and 0.14 pF interpolated to 9.34 ps against 6.95 ps from Monte Carlo with the same seeds, a pure interpolation error at the kink where the output edge stops following the ramp.
+     - high
+     - The upper two load intervals are split twice (11 loads), and each arc and edge gains a check point at the last slew of the grid in the last load interval.
+     - ``verify/points.toml``, ``make check-sigma``
+   * - F4. The first pass's settle time only fits the nominal supply.
+     - At 0.72 V the inv_1 delay at 0.5 ns and 5 fF is 1.60 ns, longer than the first pass's settle of 0.3 ns + 60 ns/pF, and at 0.05 ns and 5 fF every measurement fails.
+     - medium
+     - None yet, because the low supply is not built. The settle time must scale with the corner's drive before that corner is run.
+     - ``spec:corner:low-supply``

@@ -81,7 +81,7 @@ Arcs are enumerated from the function string. For each related pin, every assign
 
 The input is a straight ramp whose time between the header's lower and upper slew thresholds equals the table slew. The load is an ideal capacitor. Delays are measured between the header's input and output thresholds, and slews between its slew thresholds.
 
-The table grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals and the upper two load intervals (10 by 9 for both cells). The NLDM and the sigma tables share it. In these intervals the output edge turns from following the input ramp to charging the load, and the sigma of the transition changes by a factor of 7 across one twin interval. On the twin's 7 by 7 grid the interpolated fall transition sigma of inv_1 missed the reference by 31 % at 1.0 ns and 0.12 pF. Pin capacitance is the charge drawn from the input source over a rising and a falling input edge, divided by the supply, at the smallest load and a mid-table slew. ``rise_capacitance`` and ``fall_capacitance`` are written with ``capacitance`` as their mean.
+The table grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals, and with geometric midpoints added twice over in the upper two load intervals (10 slews by 11 loads for both cells). The NLDM and the sigma tables share it. In these intervals the output edge turns from following the input ramp to charging the load, and the sigma of the transition changes by a factor of 7 across one twin interval. On the twin's 7 by 7 grid the interpolated fall transition sigma of inv_1 missed the reference by 31 % at 1.0 ns and 0.12 pF, and with the load intervals split once it still missed by 34 % at 1.5 ns and 0.14 pF.
 
 Method a: Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~
@@ -93,7 +93,7 @@ Estimator
 
 For each side state, output edge, point and quantity (delay or transition), the samples are fitted with a three-parameter lognormal matched to their mean, standard deviation and skewness. A negatively skewed set is fitted mirrored, and a skewness below 0.001 in magnitude takes the normal distribution.
 
-Early sigma is the nominal value less the fitted 15.87 % point, and late sigma is the fitted 84.13 % point less the nominal value. The nominal value is the run with mismatch off. Sigma is measured from the nominal value and not from the fitted median, because OpenSTA applies it around the nominal table value. A sigma measured about the median would put OpenSTA's one-sigma arrivals off the Monte Carlo quantiles wherever mismatch shifts the median. The fitted median is written beside the nominal value, and their difference is the shift that mismatch causes.
+Early sigma is the fitted median less the fitted 15.87 % point, and late sigma is the fitted 84.13 % point less the fitted median. Seeds 1 to 200 draw each device's shift with a sample mean that is off zero by up to 0.14 sigma, which moves the whole distribution of a cell. Taken about the median, early and late leave that error out. Taken about the nominal value, they carried it into the tables, where an independent Monte Carlo with seeds 201 to 400 found nand3 fall late sigma 21 to 22 % high. The fitted median is written beside the nominal value in ``sigma_a.csv``. OpenSTA applies the sigma around the nominal table value, so the shift of the median is not in the arrivals it reports, and writing it as ``ocv_mean_shift`` is not built (``spec:lvf:mean-shift``).
 
 The fit fails, and the stage stops, when fewer than 20 samples lie on either side of the fitted median.
 
@@ -125,13 +125,13 @@ Sigma check
    * - ``why``
      - where the point lies on the grid
 
-Each point lies between table grid points in both axes, or in the last interval of both axes, and is used to build no table. The rules are:
+Each arc and output edge has three points: one between table grid points in both axes, one in the last interval of both axes, and one at the last slew of the grid in the last load interval. No point is used to build a table. The rules are:
 
 #. Every cell of a listed Liberty must have check points.
-#. The reference is run on the netlist as it stands, with its own nominal run and a Monte Carlo with the seeds of the tables. Its side state is the one with the largest nominal delay at the point, and its early and late sigma come from the estimator, about its own nominal value.
+#. The reference is run on the netlist as it stands, with its own nominal run and a Monte Carlo with the seeds of the tables. Its side state is the one with the largest nominal delay at the point, and its early and late sigma come from the estimator, about the reference's own fitted median.
 #. The Liberty value is the ``ocv_sigma`` table interpolated by the bilinear rule of OpenSTA, extrapolated from the last interval outside the grid (``odspreadbench/interp.py``).
 #. A comparison passes when the Liberty value lies within 10 % of the reference or 1 ps, whichever is larger.
-#. The comparisons fall into four classes: delay or transition, early or late. For each comparison the 95 % bootstrap interval of the reference is taken over 2,000 resamples with a fixed seed, each resample going through the same estimator about the same nominal value. The median relative half-width of a class is taken over the comparisons of all listed libraries. Where it exceeds 10 %, that class takes 20 % or 1 ps. No other bound is widened, and no bound is set for a single point.
+#. The comparisons fall into four classes: delay or transition, early or late. For each comparison the 95 % bootstrap interval of the reference is taken over 2,000 resamples with a fixed seed, each resample going through the same estimator about its own fitted median. The median relative half-width of a class is taken over the comparisons of all listed libraries. Where it exceeds 10 %, that class takes 20 % or 1 ps. No other bound is widened, and no bound is set for a single point.
 #. The check fails on any miss. It also fails when a Liberty, a sigma table, the point list or a field of a point is missing or garbled, when a measurement fails, or when the estimator finds too few samples on a side.
 
 The report prints each class with its measured half-width beside its bound, then one row for each comparison with the Liberty value, the reference, the error and the result. A miss is printed again on a line of its own starting ``MISS``, and the command exits with 1.
@@ -146,7 +146,7 @@ Timed paths
 
 ``make check-paths`` reads each mapped design into OpenSTA with an input slew of 0.08 ns and an output load of 0.006 pF (``sta/paths.tcl``), and reports the worst max path to each output. The same mapped netlist is then run in ngspice with the project's cell netlists. The path's start input is ramped, and the other inputs are held at the first vector, in binary order, under which every net of the path switches in the reported direction. The path delay of ngspice and of OpenSTA must agree within 10 %.
 
-With ``--monte-carlo`` the path is also run with seeds 1 to 200, and its early and late sigma, taken from the estimator about the nominal ngspice delay, are compared with OpenSTA's. OpenSTA reports LVF-aware arrivals in ``pocv`` mode ``normal`` at a quantile of 1, where a max arrival is the mean plus one late sigma and a min arrival the mean less one early sigma. The late sigma is the difference of the same path's max arrivals in that mode and in the scalar mode, and the early sigma that of its min arrivals, because a min report merges the faster slews of every arc into a net. The sigma bound is 10 % or 1 ps. OpenSTA adds the stage variances as independent, and the measured error of this rule is in the report.
+With ``--monte-carlo`` the path is also run with seeds 1 to 200, and its early and late sigma, taken from the estimator, are compared with OpenSTA's. OpenSTA reports LVF-aware arrivals in ``pocv`` mode ``normal`` at a quantile of 1, where a max arrival is the mean plus one late sigma and a min arrival the mean less one early sigma. The late sigma is the difference of the same path's max arrivals in that mode and in the scalar mode, and the early sigma that of its min arrivals, because a min report merges the faster slews of every arc into a net. The sigma bound is 10 % or 1 ps, and a sigma type takes 20 % or 1 ps where the median bootstrap half-width of its path references exceeds 10 %, as in the sigma check. OpenSTA adds the stage variances as independent, and the measured error of this rule is in the report.
 
 Commands
 --------

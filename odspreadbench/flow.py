@@ -59,8 +59,10 @@ def _midpoints(axis: list[float], count: int) -> list[float]:
 def table_grid(setup: Setup, cell: Cell) -> tuple[list[float], list[float]]:
     slews, loads = twin_grid(setup, cell)
 
-    # geometric midpoints in the upper three slew and upper two load intervals, where the
-    # output edge turns from following the input ramp to charging the load
+    # geometric midpoints in the upper three slew intervals and, twice over, in the upper two
+    # load intervals, where the output edge turns from following the input ramp to charging the
+    # load and the transition sigma bends sharply
+    loads = sorted(loads + _midpoints(loads, 2))
     return sorted(slews + _midpoints(slews, 3)), sorted(loads + _midpoints(loads, 2))
 
 
@@ -186,15 +188,11 @@ def spreads(samples: pd.DataFrame, centre: pd.DataFrame) -> pd.DataFrame:
                 spread = stats.fit_spread(values)
             except ValueError as error:
                 raise FlowError(f"sigma at {dict(zip(KEYS, key))} {quantity}: {error}") from error
-            middle = float(centre.loc[key, quantity])
-            if spread.early(middle) < 0 or spread.late(middle) < 0:
-                raise FlowError(f"sigma at {dict(zip(KEYS, key))} {quantity}: the nominal value {middle:.6g} lies outside "
-                                f"the one-sigma band {spread.low:.6g} to {spread.high:.6g}, so early or late sigma would be negative")
             rows.append(dict(zip(KEYS, key)) | {
-                "quantity": quantity, "nominal": middle, "count": spread.count,
+                "quantity": quantity, "nominal": float(centre.loc[key, quantity]), "count": spread.count,
                 "median": spread.median, "mean": spread.mean, "std": spread.std, "skew": spread.skew,
                 "below": spread.below, "above": spread.above,
-                "early": spread.early(middle), "late": spread.late(middle),
+                "early": spread.early, "late": spread.late,
             })
     return pd.DataFrame(rows)
 

@@ -17,6 +17,8 @@ from .characterise import SUPPLIES, Cell, load_cells
 BOUND_PCT = 10.0
 SIGMA_BOUND_PCT = 10.0
 SIGMA_BOUND_PS = 1.0
+WIDE_SIGMA_PCT = 20.0
+HALF_WIDTH_LIMIT_PCT = 10.0
 SCRIPT = "sta/paths.tcl"
 STEP = 0.5e-12
 SEEDS = flow.SEEDS
@@ -217,11 +219,17 @@ def judge_paths(rows: pd.DataFrame, time_scale_ps: float = 1000.0) -> pd.DataFra
     rows["error_pct"] = 100 * (rows.sta_ns - rows.spice_ns).abs() / rows.spice_ns.abs()
     rows["passed"] = rows.error_pct <= BOUND_PCT
     for sigma_type in ("late", "early"):
-        if f"mc_{sigma_type}_ns" in rows:
-            error = (rows[f"sta_{sigma_type}_ns"] - rows[f"mc_{sigma_type}_ns"]).abs()
-            allowed = np.maximum(SIGMA_BOUND_PCT / 100 * rows[f"mc_{sigma_type}_ns"].abs(), SIGMA_BOUND_PS / time_scale_ps)
-            rows[f"{sigma_type}_error_pct"] = 100 * (rows[f"sta_{sigma_type}_ns"] - rows[f"mc_{sigma_type}_ns"]) / rows[f"mc_{sigma_type}_ns"].abs()
-            rows["passed"] &= error <= allowed
+        if f"mc_{sigma_type}_ns" not in rows:
+            continue
+
+        # the sigma check's class rule: 20 % only where the median half-width of the reference passes 10 %
+        half = float(np.median(rows[f"{sigma_type}_half_width_pct"]))
+        bound_pct = WIDE_SIGMA_PCT if half > HALF_WIDTH_LIMIT_PCT else SIGMA_BOUND_PCT
+        error = (rows[f"sta_{sigma_type}_ns"] - rows[f"mc_{sigma_type}_ns"]).abs()
+        allowed = np.maximum(bound_pct / 100 * rows[f"mc_{sigma_type}_ns"].abs(), SIGMA_BOUND_PS / time_scale_ps)
+        rows[f"{sigma_type}_error_pct"] = 100 * (rows[f"sta_{sigma_type}_ns"] - rows[f"mc_{sigma_type}_ns"]) / rows[f"mc_{sigma_type}_ns"].abs()
+        rows[f"{sigma_type}_bound_pct"] = bound_pct
+        rows["passed"] &= error <= allowed
     return rows
 
 
@@ -258,8 +266,11 @@ def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, mon
             arrival = {}
             for delay, mode in (("max", "scalar"), ("max", "lvf"), ("min", "scalar"), ("min", "lvf")):
                 arrival[(delay, mode)] = sta_same_path(root, liberty, mapped, netlist.top, slew, load, stages, delay, mode)[-1].arrival
-            row |= {"sta_late_ns": arrival[("max", "lvf")] - arrival[("max", "scalar")], "mc_late_ns": spread.late(row["spice_ns"]),
-                    "sta_early_ns": arrival[("min", "scalar")] - arrival[("min", "lvf")], "mc_early_ns": spread.early(row["spice_ns"]),
+            early_interval, late_interval = stats.bootstrap_early_late(samples)
+            row |= {"late_half_width_pct": 100 * stats.relative_half_width(late_interval, spread.late),
+                    "early_half_width_pct": 100 * stats.relative_half_width(early_interval, spread.early)}
+            row |= {"sta_late_ns": arrival[("max", "lvf")] - arrival[("max", "scalar")], "mc_late_ns": spread.late,
+                    "sta_early_ns": arrival[("min", "scalar")] - arrival[("min", "lvf")], "mc_early_ns": spread.early,
                     "sta_min_ns": arrival[("min", "scalar")]}
         rows.append(row)
     return judge_paths(pd.DataFrame(rows))

@@ -20,11 +20,13 @@ class Spread:
     below: float
     above: float
 
-    def early(self, centre: float) -> float:
-        return centre - self.low
+    @property
+    def early(self) -> float:
+        return self.median - self.low
 
-    def late(self, centre: float) -> float:
-        return self.high - centre
+    @property
+    def late(self) -> float:
+        return self.high - self.median
 
 
 def _finite_vector(samples, what="samples"):
@@ -157,8 +159,8 @@ def fit_points_many(mean, std, skew):
     return median, low, high
 
 
-def bootstrap_early_late(samples, centre, resamples=2000, seed=20261219, level=0.95):
-    """Percentile intervals of early and late about centre, all resamples at once."""
+def bootstrap_early_late(samples, resamples=2000, seed=20261219, level=0.95):
+    """Percentile intervals of early and late, each resample about its own fitted median."""
     array = _finite_vector(samples)
     if resamples < 1:
         raise ValueError(f"resamples must be at least 1, got {resamples}")
@@ -169,10 +171,10 @@ def bootstrap_early_late(samples, centre, resamples=2000, seed=20261219, level=0
     if not np.all(std > 0):
         raise ValueError("a resample has zero spread")
     skew = scipy_stats.skew(drawn, axis=1, bias=False)
-    _, low, high = fit_points_many(mean, std, skew)
+    median, low, high = fit_points_many(mean, std, skew)
     tail = (1.0 - level) / 2.0
-    early = np.quantile(centre - low, [tail, 1.0 - tail])
-    late = np.quantile(high - centre, [tail, 1.0 - tail])
+    early = np.quantile(median - low, [tail, 1.0 - tail])
+    late = np.quantile(high - median, [tail, 1.0 - tail])
     return (float(early[0]), float(early[1])), (float(late[0]), float(late[1]))
 
 

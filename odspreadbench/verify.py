@@ -110,15 +110,14 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
         for quantity in flow.QUANTITIES:
             values = chosen[quantity].to_numpy()
             spread = stats.fit_spread(values)
-            middle = float(centre[quantity])
-            intervals = dict(zip(("early", "late"), stats.bootstrap_early_late(values, middle)))
+            intervals = dict(zip(("early", "late"), stats.bootstrap_early_late(values)))
             for sigma_type in ("early", "late"):
-                estimate = spread.early(middle) if sigma_type == "early" else spread.late(middle)
+                estimate = spread.early if sigma_type == "early" else spread.late
                 interval = intervals[sigma_type]
                 rows.append({
                     "cell": cell.name, "related": point.related, "when": when, "edge": point.edge,
                     "slew": point.slew, "load": point.load, "why": point.why,
-                    "quantity": quantity, "sigma_type": sigma_type, "nominal": middle, "median": spread.median,
+                    "quantity": quantity, "sigma_type": sigma_type, "nominal": float(centre[quantity]), "median": spread.median,
                     "std": spread.std, "reference": estimate, "low": interval[0], "high": interval[1],
                     "half_width_pct": 100 * stats.relative_half_width(interval, estimate),
                 })

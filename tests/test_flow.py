@@ -11,24 +11,18 @@ def _samples(values):
     return pd.DataFrame([KEY | {"delay": value, "transition": 2 * value, "seed": seed} for seed, value in enumerate(values, 1)])
 
 
-def test_sigma_is_measured_from_the_nominal_value():
+def test_sigma_is_measured_from_the_fitted_median():
     values = np.random.default_rng(3).normal(0.050, 0.002, 200)
     spread = stats.fit_spread(values)
+
+    # a nominal value a quarter sigma off the mean must not move early or late
     nominal = pd.DataFrame([KEY | {"delay": 0.0505, "transition": 0.101}])
     table = flow.spreads(_samples(values), nominal).set_index("quantity")
-    assert table.loc["delay", "early"] == pytest.approx(0.0505 - spread.low)
-    assert table.loc["delay", "late"] == pytest.approx(spread.high - 0.0505)
-
-    # a quarter sigma above the mean, so early is about 1.25 and late about 0.75 sigma
-    assert table.loc["delay", "early"] / table.loc["delay", "late"] == pytest.approx(1.25 / 0.75, rel=0.2)
+    assert table.loc["delay", "early"] == pytest.approx(spread.median - spread.low)
+    assert table.loc["delay", "late"] == pytest.approx(spread.high - spread.median)
+    assert table.loc["delay", "early"] / table.loc["delay", "late"] == pytest.approx(1.0, abs=0.1)
+    assert table.loc["delay", "nominal"] == 0.0505
     assert table.loc["delay", "median"] == pytest.approx(spread.median)
-
-
-def test_nominal_outside_the_band_fails():
-    values = np.random.default_rng(3).normal(0.050, 0.002, 200)
-    nominal = pd.DataFrame([KEY | {"delay": 0.0530, "transition": 0.1}])
-    with pytest.raises(flow.FlowError, match="negative"):
-        flow.spreads(_samples(values), nominal)
 
 
 def test_missing_nominal_run_fails():

@@ -61,7 +61,13 @@ def test_path_sigma_bound_in_both_senses_and_at_the_floor():
         "sta_ns": [0.1] * 4, "spice_ns": [0.1] * 4,
         "sta_late_ns": [0.0219, 0.0221, 0.0181, 0.0179], "mc_late_ns": [0.02] * 4,
         "sta_early_ns": [0.0059, 0.0061, 0.0041, 0.0039], "mc_early_ns": [0.005] * 4,
+        "late_half_width_pct": [9.0, 10.0, 30.0, 8.0], "early_half_width_pct": [9.0] * 4,
     })
     judged = paths.judge_paths(rows)
     assert list(judged.passed) == [True, False, True, False]
     assert judged.late_error_pct.iloc[3] == pytest.approx(-10.5)
+
+    # a median half-width just past 10 % takes 20 %
+    wide = paths.judge_paths(rows.assign(late_half_width_pct=[9.0, 10.01, 30.0, 10.02], sta_early_ns=[0.005] * 4))
+    assert list(wide.late_bound_pct) == [20.0] * 4
+    assert list(wide.passed) == [True, True, True, True]

@@ -23,8 +23,8 @@ def test_normal_set_matches_known_points():
     assert spread.median == pytest.approx(1.0, abs=0.005 * 0.05)
     assert spread.low == pytest.approx(0.95, abs=0.01 * 0.05)
     assert spread.high == pytest.approx(1.05, abs=0.01 * 0.05)
-    assert spread.early(spread.mean) == pytest.approx(0.05, rel=0.01)
-    assert spread.late(spread.mean) == pytest.approx(0.05, rel=0.01)
+    assert spread.early == pytest.approx(0.05, rel=0.01)
+    assert spread.late == pytest.approx(0.05, rel=0.01)
 
 
 def shifted_lognormal(shift, mu, sigma, count, seed):
@@ -42,7 +42,7 @@ def test_shifted_lognormal_matches_exact_quantiles():
     assert spread.median == pytest.approx(shift + math.exp(mu), abs=tolerance)
     assert spread.low == pytest.approx(shift + math.exp(mu - sigma), abs=tolerance)
     assert spread.high == pytest.approx(shift + math.exp(mu + sigma), abs=tolerance)
-    assert spread.late(spread.median) > 1.2 * spread.early(spread.median)
+    assert spread.late > 1.2 * spread.early
 
 
 def test_mirrored_lognormal_gives_mirrored_points():
@@ -229,9 +229,8 @@ def test_vectorised_fit_points_match_the_scalar_ones():
 
 def test_vectorised_bootstrap_matches_the_loop():
     values = np.random.default_rng(11).lognormal(0.0, 0.3, 200) + 1.0
-    centre = 2.0
-    early, late = stats.bootstrap_early_late(values, centre, resamples=400, seed=5)
-    loop_early = stats.bootstrap(values, lambda x: stats.fit_spread(x).early(centre), resamples=400, seed=5)
-    loop_late = stats.bootstrap(values, lambda x: stats.fit_spread(x).late(centre), resamples=400, seed=5)
+    early, late = stats.bootstrap_early_late(values, resamples=400, seed=5)
+    loop_early = stats.bootstrap(values, lambda x: stats.fit_spread(x).early, resamples=400, seed=5)
+    loop_late = stats.bootstrap(values, lambda x: stats.fit_spread(x).late, resamples=400, seed=5)
     assert early == pytest.approx(loop_early, rel=1e-9)
     assert late == pytest.approx(loop_late, rel=1e-9)
