@@ -40,181 +40,181 @@ pin ("Y") {
     related_pin : "A";
     timing_sense : "negative_unate";
     timing_type : "combinational";
-    cell_rise ("nldm_10x9") {
+    cell_rise ("nldm_10x11") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.110937200, 0.181284000");
-      values ("0.013167690, 0.018411700, 0.031567910, 0.065009850, 0.152809500, 0.241514600, 0.386345800, 0.623019300, 1.010184000", \
-        "0.018174080, 0.023240150, 0.036129620, 0.069705130, 0.157753400, 0.246584000, 0.391539600, 0.628240500, 1.014862000", \
-        "0.024969310, 0.033147430, 0.047859440, 0.081089310, 0.169260400, 0.258211300, 0.403309000, 0.640183500, 1.027023000", \
-        "0.033877090, 0.046556120, 0.069745940, 0.108726600, 0.196366300, 0.285291900, 0.430455100, 0.667454400, 1.054515000", \
-        "0.039569580, 0.054882860, 0.083703010, 0.132419000, 0.221667400, 0.310397500, 0.455472900, 0.692460800, 1.079566000", \
-        "0.046674850, 0.064780850, 0.099959070, 0.160859100, 0.260649100, 0.348943700, 0.493738700, 0.730581200, 1.117644000", \
-        "0.055780340, 0.076943890, 0.119007900, 0.194445200, 0.317854500, 0.408181800, 0.552372200, 0.788812900, 1.175652000", \
-        "0.067677730, 0.092286340, 0.141836300, 0.233720200, 0.387956400, 0.496770600, 0.642333400, 0.877911200, 1.264175000", \
-        "0.083584230, 0.112026600, 0.169948200, 0.279815900, 0.471096600, 0.607301500, 0.778810800, 1.014461000, 1.399484000", \
-        "0.105445900, 0.137961200, 0.205345900, 0.334932700, 0.568597100, 0.738692300, 0.953276700, 1.223343000, 1.606661000");
+      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.013167690, 0.018411700, 0.031567910, 0.065009850, 0.152809500, 0.241514600, 0.386345800, 0.490272900, 0.623019300, 0.792893900, 1.010184000", \
+        "0.018174080, 0.023240150, 0.036129620, 0.069705130, 0.157753400, 0.246584000, 0.391539600, 0.495443200, 0.628240500, 0.797961700, 1.014862000", \
+        "0.024969310, 0.033147430, 0.047859440, 0.081089310, 0.169260400, 0.258211300, 0.403309000, 0.507299100, 0.640183500, 0.810004800, 1.027023000", \
+        "0.033877090, 0.046556120, 0.069745940, 0.108726600, 0.196366300, 0.285291900, 0.430455100, 0.534498000, 0.667454400, 0.837366200, 1.054515000", \
+        "0.039569580, 0.054882860, 0.083703010, 0.132419000, 0.221667400, 0.310397500, 0.455472900, 0.559504500, 0.692460800, 0.862388600, 1.079566000", \
+        "0.046674850, 0.064780850, 0.099959070, 0.160859100, 0.260649100, 0.348943700, 0.493738700, 0.597685400, 0.730581200, 0.900479600, 1.117644000", \
+        "0.055780340, 0.076943890, 0.119007900, 0.194445200, 0.317854500, 0.408181800, 0.552372200, 0.656092400, 0.788812900, 0.958583700, 1.175652000", \
+        "0.067677730, 0.092286340, 0.141836300, 0.233720200, 0.387956400, 0.496770600, 0.642333400, 0.745587200, 0.877911200, 1.047359000, 1.264175000", \
+        "0.083584230, 0.112026600, 0.169948200, 0.279815900, 0.471096600, 0.607301500, 0.778810800, 0.882856900, 1.014461000, 1.183238000, 1.399484000", \
+        "0.105445900, 0.137961200, 0.205345900, 0.334932700, 0.568597100, 0.738692300, 0.953276700, 1.080459000, 1.223343000, 1.391475000, 1.606661000");
     }
-    rise_transition ("nldm_10x9") {
+    rise_transition ("nldm_10x11") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.110937200, 0.181284000");
-      values ("0.008651254, 0.015491430, 0.033723190, 0.082368910, 0.212242700, 0.343892200, 0.559034200, 0.910593900, 1.485070000", \
-        "0.010855500, 0.016195320, 0.033723530, 0.082369170, 0.212240800, 0.343897400, 0.559033200, 0.910574600, 1.485044000", \
-        "0.017918940, 0.023880540, 0.036920180, 0.082368860, 0.212243000, 0.343897900, 0.559035700, 0.910593600, 1.485074000", \
-        "0.028523740, 0.037798390, 0.054348890, 0.090168710, 0.212242200, 0.343892200, 0.559030600, 0.910590800, 1.485075000", \
-        "0.036053190, 0.047729780, 0.068451320, 0.104272700, 0.214999500, 0.343897000, 0.559034200, 0.910591700, 1.485081000", \
-        "0.045940580, 0.060169840, 0.086463640, 0.129583700, 0.227792500, 0.347085100, 0.559034000, 0.910580300, 1.485076000", \
-        "0.059568600, 0.076224370, 0.108956400, 0.163342600, 0.258016400, 0.364844300, 0.562370400, 0.910585900, 1.485069000", \
-        "0.079012310, 0.097903990, 0.137227100, 0.206245100, 0.315284600, 0.408584800, 0.586504200, 0.913608700, 1.485074000", \
-        "0.107437300, 0.128316500, 0.173966700, 0.259793800, 0.397033500, 0.493496900, 0.649283300, 0.945634300, 1.487193000", \
-        "0.149819300, 0.172148300, 0.223731900, 0.326950100, 0.501332100, 0.620969500, 0.774385000, 1.034997000, 1.528443000");
+      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.008651254, 0.015491430, 0.033723190, 0.082368910, 0.212242700, 0.343892200, 0.559034200, 0.713342100, 0.910593900, 1.162739000, 1.485070000", \
+        "0.010855500, 0.016195320, 0.033723530, 0.082369170, 0.212240800, 0.343897400, 0.559033200, 0.713332400, 0.910574600, 1.162732000, 1.485044000", \
+        "0.017918940, 0.023880540, 0.036920180, 0.082368860, 0.212243000, 0.343897900, 0.559035700, 0.713332900, 0.910593600, 1.162727000, 1.485074000", \
+        "0.028523740, 0.037798390, 0.054348890, 0.090168710, 0.212242200, 0.343892200, 0.559030600, 0.713329100, 0.910590800, 1.162749000, 1.485075000", \
+        "0.036053190, 0.047729780, 0.068451320, 0.104272700, 0.214999500, 0.343897000, 0.559034200, 0.713335300, 0.910591700, 1.162736000, 1.485081000", \
+        "0.045940580, 0.060169840, 0.086463640, 0.129583700, 0.227792500, 0.347085100, 0.559034000, 0.713339300, 0.910580300, 1.162751000, 1.485076000", \
+        "0.059568600, 0.076224370, 0.108956400, 0.163342600, 0.258016400, 0.364844300, 0.562370400, 0.713382000, 0.910585900, 1.162742000, 1.485069000", \
+        "0.079012310, 0.097903990, 0.137227100, 0.206245100, 0.315284600, 0.408584800, 0.586504200, 0.726188600, 0.913608700, 1.162736000, 1.485074000", \
+        "0.107437300, 0.128316500, 0.173966700, 0.259793800, 0.397033500, 0.493496900, 0.649283300, 0.774424200, 0.945634300, 1.177220000, 1.487193000", \
+        "0.149819300, 0.172148300, 0.223731900, 0.326950100, 0.501332100, 0.620969500, 0.774385000, 0.883602500, 1.034997000, 1.243765000, 1.528443000");
     }
-    ocv_sigma_cell_rise ("lvf_10x9") {
+    ocv_sigma_cell_rise ("lvf_10x11") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.110937200, 0.181284000");
-      values ("0.000196726, 0.000306236, 0.000567228, 0.001236824, 0.003012804, 0.004804092, 0.007746456, 0.012552527, 0.020274339", \
-        "0.000292439, 0.000332414, 0.000602545, 0.001279226, 0.003053111, 0.004849258, 0.007788532, 0.012609439, 0.020354429", \
-        "0.000578783, 0.000612161, 0.000685196, 0.001374610, 0.003159539, 0.004954160, 0.007884971, 0.012678873, 0.020532564", \
-        "0.001359017, 0.001314530, 0.001372443, 0.001593732, 0.003396000, 0.005198622, 0.008134315, 0.012921753, 0.020747439", \
-        "0.002268917, 0.002057396, 0.002015231, 0.002191556, 0.003604304, 0.005419336, 0.008362215, 0.013152168, 0.020970114", \
-        "0.003842165, 0.003388707, 0.003062912, 0.003155908, 0.003927313, 0.005743332, 0.008699120, 0.013496257, 0.021317123", \
-        "0.006400108, 0.005696179, 0.004874029, 0.004656938, 0.005093219, 0.006235563, 0.009197393, 0.014014580, 0.021847984", \
-        "0.010426535, 0.009488683, 0.008057111, 0.007085941, 0.007330631, 0.007792844, 0.009952731, 0.014777929, 0.022645231", \
-        "0.016679097, 0.015501041, 0.013462517, 0.011241646, 0.010782133, 0.011198847, 0.011946406, 0.015934615, 0.023818273", \
-        "0.026331539, 0.024886272, 0.022246963, 0.018495425, 0.016304665, 0.016421445, 0.017114381, 0.018334891, 0.025572535");
+      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.000166396, 0.000258493, 0.000480151, 0.001051523, 0.002555582, 0.004075178, 0.006555669, 0.008334932, 0.010609935, 0.013522984, 0.017240661", \
+        "0.000251356, 0.000283252, 0.000511178, 0.001087075, 0.002595872, 0.004117696, 0.006601555, 0.008380555, 0.010656984, 0.013562330, 0.017278256", \
+        "0.000518857, 0.000535253, 0.000588214, 0.001170894, 0.002687856, 0.004213290, 0.006700283, 0.008481783, 0.010759186, 0.013668751, 0.017384930", \
+        "0.001336541, 0.001226900, 0.001216242, 0.001373567, 0.002897327, 0.004429768, 0.006922778, 0.008707758, 0.010987013, 0.013899296, 0.017621234", \
+        "0.002316078, 0.002010929, 0.001840253, 0.001912200, 0.003088395, 0.004624911, 0.007123581, 0.008910608, 0.011192380, 0.014107378, 0.017830186", \
+        "0.004008138, 0.003437338, 0.002911570, 0.002807959, 0.003386925, 0.004919761, 0.007424093, 0.009214958, 0.011500575, 0.014419050, 0.018145471", \
+        "0.006762911, 0.005914607, 0.004827511, 0.004262666, 0.004442225, 0.005376128, 0.007876562, 0.009671248, 0.011962048, 0.014885172, 0.018617150", \
+        "0.011109018, 0.009992422, 0.008233743, 0.006738316, 0.006504620, 0.006788937, 0.008571252, 0.010361265, 0.012654110, 0.015583277, 0.019321960", \
+        "0.017869858, 0.016474276, 0.014031615, 0.011119207, 0.009819181, 0.009910096, 0.010389967, 0.011440116, 0.013711070, 0.016635758, 0.020379447", \
+        "0.028319751, 0.026610298, 0.023478514, 0.018869257, 0.015382506, 0.014897644, 0.015109658, 0.015438166, 0.015919896, 0.018265661, 0.021984268");
     }
-    ocv_sigma_rise_transition ("lvf_10x9") {
+    ocv_sigma_rise_transition ("lvf_10x11") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.110937200, 0.181284000");
-      values ("0.000130338, 0.000261430, 0.000611544, 0.001547121, 0.004045632, 0.006572733, 0.010715333, 0.017482194, 0.028521293", \
-        "0.000021432, 0.000177339, 0.000611882, 0.001547235, 0.004043363, 0.006578289, 0.010714023, 0.017462293, 0.028496484", \
-        "0.000131218, 0.000066391, 0.000399422, 0.001546943, 0.004045926, 0.006578512, 0.010716545, 0.017480479, 0.028527490", \
-        "0.000688557, 0.000595724, 0.000390408, 0.001067744, 0.004044408, 0.006573076, 0.010712122, 0.017477852, 0.028525625", \
-        "0.001045794, 0.001136348, 0.000853709, 0.000775888, 0.003631444, 0.006577152, 0.010715363, 0.017479947, 0.028532904", \
-        "0.001306908, 0.001748337, 0.001700332, 0.001065002, 0.003002971, 0.006013285, 0.010715390, 0.017468521, 0.028528186", \
-        "0.001449165, 0.002268700, 0.002865439, 0.002176405, 0.002279931, 0.005052239, 0.009996577, 0.017473910, 0.028519470", \
-        "0.001478627, 0.002611983, 0.004122496, 0.004123128, 0.002520294, 0.003908281, 0.008512251, 0.016615374, 0.028525543", \
-        "0.001368621, 0.002772905, 0.005188395, 0.006840376, 0.004973194, 0.003768561, 0.006669214, 0.014340854, 0.027582727", \
-        "0.001026761, 0.002707229, 0.005891799, 0.009855402, 0.009435188, 0.007357182, 0.005914981, 0.011394366, 0.024147242");
+      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.000110898, 0.000222587, 0.000520712, 0.001316939, 0.003443146, 0.005598508, 0.009120782, 0.011647177, 0.014877042, 0.019004590, 0.024281799", \
+        "0.000022232, 0.000151429, 0.000520686, 0.001316864, 0.003442985, 0.005598947, 0.009120398, 0.011646763, 0.014876312, 0.019004780, 0.024282269", \
+        "0.000115720, 0.000060668, 0.000337015, 0.001316887, 0.003443216, 0.005598483, 0.009120486, 0.011647409, 0.014876083, 0.019005582, 0.024283379", \
+        "0.000606254, 0.000528456, 0.000340050, 0.000898860, 0.003442833, 0.005598839, 0.009120892, 0.011647485, 0.014876177, 0.019004423, 0.024282356", \
+        "0.000909126, 0.000999005, 0.000754603, 0.000646555, 0.003085251, 0.005598539, 0.009120797, 0.011647063, 0.014876456, 0.019004247, 0.024282264", \
+        "0.001120847, 0.001523172, 0.001498420, 0.000932158, 0.002535454, 0.005116037, 0.009120729, 0.011647174, 0.014876424, 0.019005298, 0.024283198", \
+        "0.001223263, 0.001952218, 0.002513169, 0.001922994, 0.001907608, 0.004279511, 0.008498492, 0.011537371, 0.014877258, 0.019004518, 0.024281441", \
+        "0.001227963, 0.002217782, 0.003582249, 0.003635675, 0.002195711, 0.003262040, 0.007222168, 0.010243203, 0.014125376, 0.018997145, 0.024282816", \
+        "0.001116351, 0.002322543, 0.004450141, 0.005989030, 0.004389452, 0.003303674, 0.005578879, 0.008373034, 0.012179126, 0.017123728, 0.023468855", \
+        "0.000841385, 0.002233075, 0.004996719, 0.008556512, 0.008309259, 0.006501572, 0.005143622, 0.006474221, 0.009562781, 0.014243632, 0.020499907");
     }
-    ocv_sigma_cell_rise ("lvf_10x9") {
+    ocv_sigma_cell_rise ("lvf_10x11") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.110937200, 0.181284000");
-      values ("0.000151324, 0.000235015, 0.000440519, 0.000972000, 0.002357327, 0.003759932, 0.006031545, 0.009746474, 0.015961905", \
-        "0.000231272, 0.000261451, 0.000469601, 0.001003266, 0.002400494, 0.003803000, 0.006084453, 0.009787554, 0.015959814", \
-        "0.000495709, 0.000500768, 0.000547782, 0.001082281, 0.002484918, 0.003896342, 0.006192607, 0.009929843, 0.016002742", \
-        "0.001351171, 0.001202419, 0.001149503, 0.001283975, 0.002684198, 0.004101713, 0.006405216, 0.010159717, 0.016277616", \
-        "0.002378731, 0.002022197, 0.001776336, 0.001781766, 0.002873315, 0.004286964, 0.006594604, 0.010355696, 0.016488642", \
-        "0.004126987, 0.003515590, 0.002878391, 0.002659407, 0.003168454, 0.004576044, 0.006882780, 0.010652179, 0.016796446", \
-        "0.006939297, 0.006081026, 0.004877006, 0.004115630, 0.004135915, 0.005029085, 0.007325359, 0.011093377, 0.017245473", \
-        "0.011349663, 0.010254957, 0.008428428, 0.006654688, 0.006143703, 0.006313496, 0.008009841, 0.011769142, 0.017914045", \
-        "0.018184848, 0.016842041, 0.014409728, 0.011213508, 0.009445036, 0.009337933, 0.009645970, 0.012803918, 0.018939752", \
-        "0.028737053, 0.027104698, 0.024064132, 0.019289553, 0.015114912, 0.014292635, 0.014210868, 0.014762100, 0.020515279");
+      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.000181654, 0.000282758, 0.000527596, 0.001157301, 0.002814549, 0.004488846, 0.007222332, 0.009182318, 0.011689067, 0.014899297, 0.018995583", \
+        "0.000272355, 0.000310613, 0.000560969, 0.001195416, 0.002857732, 0.004534562, 0.007271430, 0.009231559, 0.011740009, 0.014941815, 0.019035986", \
+        "0.000555634, 0.000577676, 0.000644765, 0.001285996, 0.002956601, 0.004637212, 0.007377295, 0.009340283, 0.011849530, 0.015055804, 0.019150376", \
+        "0.001373647, 0.001290050, 0.001305704, 0.001504140, 0.003182871, 0.004870567, 0.007616752, 0.009583190, 0.012094457, 0.015303224, 0.019403822", \
+        "0.002331570, 0.002068665, 0.001951314, 0.002061122, 0.003389224, 0.005081389, 0.007833238, 0.009801795, 0.012315484, 0.015526834, 0.019628570", \
+        "0.003961014, 0.003466959, 0.003029733, 0.003007356, 0.003708842, 0.005399615, 0.008157808, 0.010130196, 0.012647860, 0.015862704, 0.019968099", \
+        "0.006576494, 0.005862598, 0.004923524, 0.004509902, 0.004786910, 0.005888519, 0.008646190, 0.010623105, 0.013145909, 0.016365683, 0.020476307", \
+        "0.010667180, 0.009751218, 0.008251795, 0.007002313, 0.006969713, 0.007317403, 0.009391320, 0.011366204, 0.013892961, 0.017119400, 0.021237316", \
+        "0.016994087, 0.015868806, 0.013840630, 0.011335947, 0.010407988, 0.010626684, 0.011202409, 0.012517039, 0.015027463, 0.018253555, 0.022378578", \
+        "0.026748842, 0.025380672, 0.022832581, 0.018915721, 0.016037071, 0.015816436, 0.016215590, 0.016618489, 0.017177095, 0.019995392, 0.024103546");
     }
-    ocv_sigma_rise_transition ("lvf_10x9") {
+    ocv_sigma_rise_transition ("lvf_10x11") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.110937200, 0.181284000");
-      values ("0.000103435, 0.000207367, 0.000484583, 0.001224576, 0.003200329, 0.005209059, 0.008478521, 0.013824931, 0.022577520", \
-        "0.000019957, 0.000145076, 0.000484229, 0.001224265, 0.003202352, 0.005204064, 0.008479113, 0.013843757, 0.022602754", \
-        "0.000082161, 0.000041031, 0.000318272, 0.001224631, 0.003200196, 0.005203147, 0.008476727, 0.013824897, 0.022572905", \
-        "0.000527000, 0.000422059, 0.000254712, 0.000840783, 0.003201072, 0.005209091, 0.008481792, 0.013827709, 0.022572928", \
-        "0.000871104, 0.000866360, 0.000590101, 0.000566958, 0.002890592, 0.005204356, 0.008478369, 0.013826115, 0.022566313", \
-        "0.001170322, 0.001436788, 0.001253873, 0.000715781, 0.002371156, 0.004797044, 0.008478398, 0.013837650, 0.022571881", \
-        "0.001369715, 0.001990140, 0.002260508, 0.001535432, 0.001715729, 0.004012950, 0.007955096, 0.013833379, 0.022578328", \
-        "0.001464591, 0.002419477, 0.003460725, 0.003077226, 0.001693740, 0.002952410, 0.006780971, 0.013212297, 0.022574533", \
-        "0.001439429, 0.002687175, 0.004596318, 0.005385228, 0.003503006, 0.002634194, 0.005107518, 0.011433596, 0.021954816", \
-        "0.001265985, 0.002767967, 0.005501453, 0.008219709, 0.006966819, 0.005182924, 0.004223693, 0.008830891, 0.019222298");
+      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.000122875, 0.000246209, 0.000575415, 0.001454758, 0.003802815, 0.006183284, 0.010073072, 0.012863080, 0.016430084, 0.020988873, 0.026817014", \
+        "0.000019157, 0.000170987, 0.000575425, 0.001454637, 0.003802730, 0.006183406, 0.010072737, 0.012863010, 0.016429738, 0.020989035, 0.026816969", \
+        "0.000097660, 0.000046754, 0.000380680, 0.001454687, 0.003802905, 0.006183176, 0.010072786, 0.012863191, 0.016429293, 0.020988925, 0.026817016", \
+        "0.000609303, 0.000489327, 0.000305071, 0.001009667, 0.003802647, 0.006183329, 0.010073023, 0.012862981, 0.016429384, 0.020988518, 0.026816198", \
+        "0.001007771, 0.001003703, 0.000689206, 0.000696291, 0.003436785, 0.006182969, 0.010072935, 0.012863222, 0.016429606, 0.020988384, 0.026816953", \
+        "0.001356384, 0.001661953, 0.001455785, 0.000848625, 0.002838674, 0.005694292, 0.010073059, 0.012863135, 0.016429747, 0.020988450, 0.026816869", \
+        "0.001595617, 0.002306621, 0.002612778, 0.001788843, 0.002088053, 0.004785678, 0.009453181, 0.012800097, 0.016430031, 0.020988240, 0.026816357", \
+        "0.001715256, 0.002813678, 0.004000972, 0.003564679, 0.002018324, 0.003598651, 0.008071054, 0.011412401, 0.015702295, 0.020986897, 0.026817260", \
+        "0.001691699, 0.003137537, 0.005334571, 0.006236573, 0.004086748, 0.003099081, 0.006197853, 0.009366284, 0.013595324, 0.019064041, 0.026068687", \
+        "0.001451361, 0.003242121, 0.006396533, 0.009518600, 0.008092748, 0.006038534, 0.004995052, 0.006974620, 0.010662476, 0.015926885, 0.022869633");
     }
-    cell_fall ("nldm_10x9") {
+    cell_fall ("nldm_10x11") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.110937200, 0.181284000");
-      values ("0.010194710, 0.013289240, 0.020897410, 0.040287130, 0.091433970, 0.143147800, 0.227656800, 0.365848500, 0.591718600", \
-        "0.013761490, 0.017776150, 0.025570600, 0.045096120, 0.096357630, 0.148148400, 0.232691700, 0.370743300, 0.596439900", \
-        "0.017904640, 0.024226340, 0.035772840, 0.056362040, 0.107716500, 0.159559800, 0.244177300, 0.382356700, 0.608017800", \
-        "0.021999560, 0.031742720, 0.049786700, 0.080399850, 0.134134200, 0.185959900, 0.270597000, 0.408831200, 0.634644400", \
-        "0.023525730, 0.035523380, 0.057867230, 0.096107460, 0.158588200, 0.210286000, 0.294857900, 0.433069600, 0.658904600", \
-        "0.024109120, 0.038841050, 0.066356500, 0.113909000, 0.191818900, 0.247496000, 0.331857200, 0.469961600, 0.695747800", \
-        "0.022972860, 0.040986830, 0.074753260, 0.133537400, 0.230664900, 0.299646500, 0.388409700, 0.526189800, 0.751792100", \
-        "0.018952450, 0.040812590, 0.082109390, 0.154414500, 0.275121100, 0.361100400, 0.469989800, 0.612068100, 0.837191500", \
-        "0.010301040, 0.036538640, 0.086783850, 0.175422000, 0.324673700, 0.431742500, 0.567366700, 0.739025700, 0.967549200", \
-        "-0.005552017, 0.025468160, 0.086139220, 0.194417900, 0.378101200, 0.510897900, 0.679783300, 0.893481500, 1.163867000");
+      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.010194710, 0.013289240, 0.020897410, 0.040287130, 0.091433970, 0.143147800, 0.227656800, 0.288184000, 0.365848500, 0.464978100, 0.591718600", \
+        "0.013761490, 0.017776150, 0.025570600, 0.045096120, 0.096357630, 0.148148400, 0.232691700, 0.293294700, 0.370743300, 0.469762900, 0.596439900", \
+        "0.017904640, 0.024226340, 0.035772840, 0.056362040, 0.107716500, 0.159559800, 0.244177300, 0.304837100, 0.382356700, 0.481416100, 0.608017800", \
+        "0.021999560, 0.031742720, 0.049786700, 0.080399850, 0.134134200, 0.185959900, 0.270597000, 0.331279600, 0.408831200, 0.507957800, 0.634644400", \
+        "0.023525730, 0.035523380, 0.057867230, 0.096107460, 0.158588200, 0.210286000, 0.294857900, 0.355524500, 0.433069600, 0.532198600, 0.658904600", \
+        "0.024109120, 0.038841050, 0.066356500, 0.113909000, 0.191818900, 0.247496000, 0.331857200, 0.392459200, 0.469961600, 0.569057500, 0.695747800", \
+        "0.022972860, 0.040986830, 0.074753260, 0.133537400, 0.230664900, 0.299646500, 0.388409700, 0.448829000, 0.526189800, 0.625181000, 0.751792100", \
+        "0.018952450, 0.040812590, 0.082109390, 0.154414500, 0.275121100, 0.361100400, 0.469989800, 0.534958300, 0.612068100, 0.710787100, 0.837191500", \
+        "0.010301040, 0.036538640, 0.086783850, 0.175422000, 0.324673700, 0.431742500, 0.567366700, 0.648125100, 0.739025700, 0.841638200, 0.967549200", \
+        "-0.005552017, 0.025468160, 0.086139220, 0.194417900, 0.378101200, 0.510897900, 0.679783300, 0.780372800, 0.893481500, 1.020691000, 1.163867000");
     }
-    fall_transition ("nldm_10x9") {
+    fall_transition ("nldm_10x11") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.110937200, 0.181284000");
-      values ("0.004368871, 0.007873091, 0.017295770, 0.042453730, 0.109633400, 0.177736200, 0.289023800, 0.470880000, 0.768074600", \
-        "0.006770512, 0.009404749, 0.017517970, 0.042454870, 0.109637500, 0.177742700, 0.289022900, 0.470895600, 0.768065900", \
-        "0.011309960, 0.015387370, 0.022941620, 0.043579620, 0.109633900, 0.177741800, 0.289027900, 0.470873700, 0.768049400", \
-        "0.019520240, 0.025770460, 0.037132740, 0.056936650, 0.112139600, 0.177739200, 0.289032300, 0.470886600, 0.768054000", \
-        "0.026060230, 0.033662970, 0.047641000, 0.071739950, 0.121203700, 0.180997200, 0.289034100, 0.470889400, 0.768030400", \
-        "0.035250480, 0.044432160, 0.061452580, 0.091027650, 0.141723800, 0.193986600, 0.292967200, 0.470875500, 0.768056200", \
-        "0.048316660, 0.059332270, 0.079917640, 0.116129000, 0.177196200, 0.224020100, 0.311203400, 0.475248900, 0.768052200", \
-        "0.067114660, 0.080192320, 0.105039800, 0.149022900, 0.223848000, 0.278406700, 0.354826900, 0.500417600, 0.772379900", \
-        "0.094608590, 0.109768700, 0.139650800, 0.192856400, 0.284447700, 0.351133300, 0.437438900, 0.563227900, 0.806319200", \
-        "0.135650000, 0.152402400, 0.187920200, 0.252273100, 0.363595000, 0.445515600, 0.550847700, 0.687307900, 0.896151800");
+      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.004368871, 0.007873091, 0.017295770, 0.042453730, 0.109633400, 0.177736200, 0.289023800, 0.368843000, 0.470880000, 0.601335000, 0.768074600", \
+        "0.006770512, 0.009404749, 0.017517970, 0.042454870, 0.109637500, 0.177742700, 0.289022900, 0.368854700, 0.470895600, 0.601333400, 0.768065900", \
+        "0.011309960, 0.015387370, 0.022941620, 0.043579620, 0.109633900, 0.177741800, 0.289027900, 0.368857000, 0.470873700, 0.601337000, 0.768049400", \
+        "0.019520240, 0.025770460, 0.037132740, 0.056936650, 0.112139600, 0.177739200, 0.289032300, 0.368851500, 0.470886600, 0.601306000, 0.768054000", \
+        "0.026060230, 0.033662970, 0.047641000, 0.071739950, 0.121203700, 0.180997200, 0.289034100, 0.368855600, 0.470889400, 0.601336700, 0.768030400", \
+        "0.035250480, 0.044432160, 0.061452580, 0.091027650, 0.141723800, 0.193986600, 0.292967200, 0.369445600, 0.470875500, 0.601305900, 0.768056200", \
+        "0.048316660, 0.059332270, 0.079917640, 0.116129000, 0.177196200, 0.224020100, 0.311203400, 0.380915000, 0.475248900, 0.601652000, 0.768052200", \
+        "0.067114660, 0.080192320, 0.105039800, 0.149022900, 0.223848000, 0.278406700, 0.354826900, 0.415731900, 0.500417600, 0.616118200, 0.772379900", \
+        "0.094608590, 0.109768700, 0.139650800, 0.192856400, 0.284447700, 0.351133300, 0.437438900, 0.490856400, 0.563227900, 0.665198700, 0.806319200", \
+        "0.135650000, 0.152402400, 0.187920200, 0.252273100, 0.363595000, 0.445515600, 0.550847700, 0.614571500, 0.687307900, 0.774377400, 0.896151800");
     }
-    ocv_sigma_cell_fall ("lvf_10x9") {
+    ocv_sigma_cell_fall ("lvf_10x11") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.110937200, 0.181284000");
-      values ("0.000399430, 0.000554537, 0.000915451, 0.001815581, 0.004190394, 0.006588641, 0.010554293, 0.016885987, 0.027296251", \
-        "0.000819491, 0.000851233, 0.001094131, 0.002010218, 0.004387972, 0.006790928, 0.010715211, 0.017192344, 0.027533263", \
-        "0.001777276, 0.001843113, 0.001927052, 0.002452929, 0.004851367, 0.007255071, 0.011177930, 0.017595202, 0.028063926", \
-        "0.003716451, 0.003924011, 0.004178720, 0.004411657, 0.005901578, 0.008324534, 0.012258472, 0.018666547, 0.029140322", \
-        "0.005356921, 0.005666078, 0.006103713, 0.006510672, 0.006952622, 0.009290018, 0.013239641, 0.019656199, 0.030132349", \
-        "0.007743520, 0.008180035, 0.008847391, 0.009580760, 0.010180149, 0.010777173, 0.014710649, 0.021155040, 0.031638391", \
-        "0.011228772, 0.011839890, 0.012794522, 0.014004985, 0.015036007, 0.015491222, 0.016922187, 0.023400806, 0.033911592", \
-        "0.016351141, 0.017198408, 0.018531398, 0.020336385, 0.022157099, 0.022892559, 0.023594375, 0.026763982, 0.037337101", \
-        "0.023925928, 0.025075983, 0.026908523, 0.029470213, 0.032458885, 0.033758853, 0.034872185, 0.035959823, 0.042461873", \
-        "0.035162454, 0.036701932, 0.039193758, 0.042743598, 0.047248996, 0.049514355, 0.051460786, 0.053165074, 0.054861126");
+      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.000354907, 0.000491922, 0.000810339, 0.001602505, 0.003683846, 0.005780522, 0.009225573, 0.011685220, 0.014851825, 0.018886834, 0.024044820", \
+        "0.000734068, 0.000764390, 0.000969867, 0.001777323, 0.003867893, 0.005976258, 0.009417791, 0.011884091, 0.015053920, 0.019079136, 0.024220710", \
+        "0.001592622, 0.001649996, 0.001724378, 0.002173205, 0.004284429, 0.006399131, 0.009845593, 0.012315112, 0.015470622, 0.019496933, 0.024653672", \
+        "0.003339405, 0.003519021, 0.003740921, 0.003946956, 0.005225834, 0.007359192, 0.010818926, 0.013293957, 0.016454095, 0.020491324, 0.025649169", \
+        "0.004824068, 0.005089510, 0.005468224, 0.005825777, 0.006182794, 0.008223767, 0.011699585, 0.014180572, 0.017346291, 0.021387592, 0.026550292", \
+        "0.006991735, 0.007363659, 0.007938806, 0.008576619, 0.009104778, 0.009567977, 0.013020073, 0.015513079, 0.018688270, 0.022738595, 0.027907771", \
+        "0.010168880, 0.010686644, 0.011503084, 0.012548520, 0.013453564, 0.013855175, 0.015001058, 0.017508318, 0.020702576, 0.024769258, 0.029951961", \
+        "0.014852120, 0.015566006, 0.016696493, 0.018251058, 0.019835323, 0.020480547, 0.021101255, 0.021358436, 0.023716275, 0.027812402, 0.033021973", \
+        "0.021794905, 0.022761389, 0.024307719, 0.026494392, 0.029084270, 0.030217888, 0.031200190, 0.031672676, 0.032140530, 0.032849606, 0.037615061", \
+        "0.032120324, 0.033409898, 0.035502220, 0.038512155, 0.042385080, 0.044357990, 0.046062727, 0.046821121, 0.047549308, 0.048273426, 0.048927535");
     }
-    ocv_sigma_fall_transition ("lvf_10x9") {
+    ocv_sigma_fall_transition ("lvf_10x11") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.110937200, 0.181284000");
-      values ("0.000112972, 0.000345577, 0.000782458, 0.001947869, 0.005062541, 0.008219576, 0.013378771, 0.021810846, 0.035606565", \
-        "0.000030745, 0.000053455, 0.000631782, 0.001949065, 0.005066124, 0.008225744, 0.013378161, 0.021825786, 0.035597483", \
-        "0.000065165, 0.000071212, 0.000066210, 0.001521827, 0.005063134, 0.008225616, 0.013383630, 0.021804476, 0.035583222", \
-        "0.000096852, 0.000179601, 0.000222470, 0.000291036, 0.004110125, 0.008088765, 0.013387831, 0.021816504, 0.035586331", \
-        "0.000061294, 0.000202845, 0.000348164, 0.000414316, 0.002894356, 0.006863945, 0.013307260, 0.021819585, 0.035563460", \
-        "0.000007701, 0.000175730, 0.000467035, 0.000624196, 0.001178805, 0.005027786, 0.011519689, 0.021778822, 0.035589879", \
-        "0.000042921, 0.000098075, 0.000507359, 0.000935229, 0.001095481, 0.002369178, 0.008721137, 0.019318695, 0.035584856", \
-        "0.000190781, 0.000014484, 0.000450228, 0.001224226, 0.001583090, 0.001716162, 0.004672805, 0.015107342, 0.032376573", \
-        "0.000490946, 0.000093676, 0.000290521, 0.001343359, 0.002349230, 0.002479248, 0.002723238, 0.008882252, 0.025944851", \
-        "0.001050450, 0.000420122, 0.000081192, 0.001253445, 0.003138259, 0.003682117, 0.003849902, 0.004295961, 0.016494714");
+      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.000101168, 0.000304249, 0.000688783, 0.001715864, 0.004458710, 0.007238674, 0.011781897, 0.015040601, 0.019206470, 0.024536867, 0.031344152", \
+        "0.000028281, 0.000046695, 0.000547855, 0.001715873, 0.004458816, 0.007239448, 0.011782634, 0.015043297, 0.019210426, 0.024535820, 0.031344234", \
+        "0.000058075, 0.000063567, 0.000056491, 0.001326659, 0.004458830, 0.007239422, 0.011783430, 0.015042359, 0.019208558, 0.024534596, 0.031340920", \
+        "0.000084822, 0.000157914, 0.000197948, 0.000241375, 0.003592357, 0.007118827, 0.011783555, 0.015042167, 0.019207686, 0.024534421, 0.031340687", \
+        "0.000055826, 0.000176737, 0.000309808, 0.000369956, 0.002509333, 0.006003176, 0.011700111, 0.015043476, 0.019209311, 0.024534104, 0.031342530", \
+        "0.000025928, 0.000151991, 0.000410407, 0.000555525, 0.000996877, 0.004366914, 0.010065409, 0.014194390, 0.019178455, 0.024533115, 0.031341538", \
+        "0.000080040, 0.000097200, 0.000440294, 0.000827506, 0.000973312, 0.002024222, 0.007587398, 0.011665871, 0.016894081, 0.023673736, 0.031340594", \
+        "0.000248500, 0.000063450, 0.000390724, 0.001074799, 0.001415326, 0.001538354, 0.003988819, 0.007952741, 0.013131912, 0.019796992, 0.028352934", \
+        "0.000597435, 0.000188113, 0.000278137, 0.001170570, 0.002080179, 0.002213796, 0.002386349, 0.003022329, 0.007610446, 0.014152165, 0.022624327", \
+        "0.001234694, 0.000564658, 0.000167772, 0.001085011, 0.002755661, 0.003250674, 0.003436398, 0.003560915, 0.003589489, 0.006205648, 0.014186249");
     }
-    ocv_sigma_cell_fall ("lvf_10x9") {
+    ocv_sigma_cell_fall ("lvf_10x11") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.110937200, 0.181284000");
-      values ("0.000367754, 0.000513758, 0.000853670, 0.001698673, 0.003910832, 0.006136237, 0.009764455, 0.015829495, 0.025677053", \
-        "0.000720406, 0.000745320, 0.001006763, 0.001868136, 0.004096384, 0.006339457, 0.009996312, 0.015943067, 0.025793416", \
-        "0.001569777, 0.001618286, 0.001687344, 0.002250751, 0.004501519, 0.006757140, 0.010428334, 0.016406349, 0.026163204", \
-        "0.003338570, 0.003494767, 0.003676832, 0.003859564, 0.005415761, 0.007690457, 0.011378265, 0.017386620, 0.027174095", \
-        "0.004838515, 0.005083761, 0.005406500, 0.005706569, 0.006274466, 0.008529931, 0.012234751, 0.018257993, 0.028061938", \
-        "0.007021942, 0.007380214, 0.007902728, 0.008432009, 0.008897235, 0.009805989, 0.013520708, 0.019559901, 0.029388087", \
-        "0.010217616, 0.010727054, 0.011504173, 0.012409321, 0.013172280, 0.013537760, 0.015441002, 0.021519563, 0.031381134", \
-        "0.014917711, 0.015631242, 0.016735974, 0.018165122, 0.019487524, 0.020043985, 0.020614265, 0.024450318, 0.034364236", \
-        "0.021870776, 0.022852309, 0.024391298, 0.026483252, 0.028731140, 0.029670520, 0.030529158, 0.031430293, 0.038832440", \
-        "0.032204587, 0.033529202, 0.035637655, 0.038590358, 0.042121962, 0.043780697, 0.045204461, 0.046493564, 0.047995149");
+      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.000412277, 0.000576373, 0.000958782, 0.001911750, 0.004417380, 0.006944357, 0.011093174, 0.014036649, 0.017863657, 0.022720616, 0.028928485", \
+        "0.000805829, 0.000832163, 0.001131027, 0.002101032, 0.004616463, 0.007154127, 0.011293732, 0.014258186, 0.018081491, 0.022922316, 0.029105969", \
+        "0.001754431, 0.001811403, 0.001890017, 0.002530475, 0.005068457, 0.007613080, 0.011760672, 0.014733005, 0.018530928, 0.023380229, 0.029573458", \
+        "0.003715616, 0.003899756, 0.004114631, 0.004324265, 0.006091505, 0.008655800, 0.012817810, 0.015795782, 0.019599072, 0.024457689, 0.030665248", \
+        "0.005371368, 0.005660329, 0.006041989, 0.006391465, 0.007044294, 0.009596182, 0.013774807, 0.016759083, 0.020567901, 0.025431323, 0.031643995", \
+        "0.007773727, 0.008196590, 0.008811313, 0.009436149, 0.009972607, 0.011015185, 0.015211284, 0.018207827, 0.022026671, 0.026899108, 0.033118707", \
+        "0.011277508, 0.011880300, 0.012795612, 0.013865786, 0.014754723, 0.015173807, 0.017362131, 0.020379211, 0.024217793, 0.029106710, 0.035340765", \
+        "0.016416732, 0.017263644, 0.018570878, 0.020250449, 0.021809299, 0.022455998, 0.023107385, 0.023988672, 0.027498025, 0.032417997, 0.038679364", \
+        "0.024001799, 0.025166903, 0.026992102, 0.029459073, 0.032105756, 0.033211485, 0.034201153, 0.034693819, 0.035249586, 0.037511020, 0.043679252", \
+        "0.035246717, 0.036821236, 0.039329192, 0.042821802, 0.046985878, 0.048937062, 0.050602520, 0.051364096, 0.052109330, 0.052868748, 0.053928740");
     }
-    ocv_sigma_fall_transition ("lvf_10x9") {
+    ocv_sigma_fall_transition ("lvf_10x11") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.110937200, 0.181284000");
-      values ("0.000141764, 0.000326123, 0.000737731, 0.001838525, 0.004775853, 0.007753671, 0.012619911, 0.020571000, 0.033547770", \
-        "0.000026141, 0.000080757, 0.000628828, 0.001837451, 0.004772394, 0.007747829, 0.012621012, 0.020557061, 0.033556839", \
-        "0.000052385, 0.000060140, 0.000105101, 0.001507889, 0.004775448, 0.007748150, 0.012615619, 0.020577713, 0.033572758", \
-        "0.000101280, 0.000151792, 0.000179827, 0.000366009, 0.004047219, 0.007714614, 0.012612314, 0.020564704, 0.033565978", \
-        "0.000091265, 0.000198187, 0.000287014, 0.000350587, 0.002975379, 0.006730500, 0.012579814, 0.020563871, 0.033591941", \
-        "0.000076634, 0.000208056, 0.000415649, 0.000507698, 0.001406891, 0.005113785, 0.011220109, 0.020565697, 0.033563897", \
-        "0.000169118, 0.000186743, 0.000510729, 0.000771553, 0.000917664, 0.002735863, 0.008793854, 0.018764709, 0.033568312", \
-        "0.000408445, 0.000189085, 0.000541296, 0.001091152, 0.001308270, 0.001486402, 0.005147779, 0.015049656, 0.031400752", \
-        "0.000859978, 0.000406619, 0.000509921, 0.001346743, 0.001934290, 0.002051714, 0.002373721, 0.009528784, 0.025779662", \
-        "0.001626256, 0.000954910, 0.000467079, 0.001453169, 0.002743411, 0.003001290, 0.003192877, 0.003843114, 0.017331273");
+      index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.000153567, 0.000367451, 0.000831405, 0.002070531, 0.005379684, 0.008734573, 0.014216785, 0.018148831, 0.023175376, 0.029598404, 0.037810183", \
+        "0.000028605, 0.000087517, 0.000712755, 0.002070643, 0.005379702, 0.008734124, 0.014216539, 0.018147527, 0.023172421, 0.029596789, 0.037810087", \
+        "0.000059475, 0.000067784, 0.000114820, 0.001703057, 0.005379752, 0.008734344, 0.014215819, 0.018148081, 0.023173630, 0.029597449, 0.037815059", \
+        "0.000113310, 0.000173479, 0.000204349, 0.000415671, 0.004564988, 0.008684552, 0.014216590, 0.018147405, 0.023173522, 0.029598528, 0.037811622", \
+        "0.000096733, 0.000224295, 0.000325370, 0.000394946, 0.003360401, 0.007591270, 0.014186963, 0.018147485, 0.023174145, 0.029598980, 0.037812872", \
+        "0.000058407, 0.000231796, 0.000472277, 0.000576369, 0.001588819, 0.005774657, 0.012674389, 0.017586274, 0.023166065, 0.029599650, 0.037812238", \
+        "0.000131999, 0.000187619, 0.000577794, 0.000879276, 0.001039833, 0.003080819, 0.009927592, 0.014867304, 0.021189322, 0.029111530, 0.037812574", \
+        "0.000350725, 0.000140120, 0.000600800, 0.001240579, 0.001476033, 0.001664210, 0.005831765, 0.010730938, 0.017025086, 0.025094043, 0.035424390", \
+        "0.000753489, 0.000312183, 0.000522305, 0.001519532, 0.002203341, 0.002317166, 0.002710610, 0.004826768, 0.010800589, 0.018812812, 0.029100187", \
+        "0.001442012, 0.000810374, 0.000380499, 0.001621603, 0.003126009, 0.003432734, 0.003606381, 0.003794548, 0.004549586, 0.009580156, 0.019639738");
     }
   }
 }
