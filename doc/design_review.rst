@@ -32,7 +32,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - R4. Doubling the length of a NAND3 stack device moves the A to Y sigma too little.
      - With the bottom device at l = 0.30, at 50 fF and 120 ps, the nominal delay moves 16 % but sigma only 6 to 9 %. The C to Y arc moves 15 to 26 % at 20 fF and above.
      - medium
-     - The fault doubles the bottom nfet (driven by C). A probe over six points of every nand3 arc found the largest change on C to Y fall, where the early delay sigma drops 24.5 % at 0.08 ns and 0.006 pF and 22.7 % at 1.0 ns and 0.12 pF. Both check points of that arc are in ``verify/points.toml``. The reference takes its own nominal run of the netlist as it stands, and the estimator stops when fewer than 20 samples lie on either side of the fitted median.
+     - The fault doubles the bottom nfet (driven by C). A probe over six points of every nand3 arc found the largest change on C to Y fall, so every check point of that arc is in ``verify/points.toml``. In the last ``make check`` the fault moved the C to Y fall delay sigma by 23 to 46 % at the last-interval and last-slew points. The reference takes its own nominal run of the netlist as it stands, and the estimator stops when fewer than 20 samples lie on either side of the fitted median.
      - The ``[[fault]]`` entry ``nand3_double_length`` of ``signoff/odspreadbench.toml``, caught in ``make check``. Side count: ``tests/test_stats.py::test_minimum_side_boundary``.
    * - R5. Dropping B_ISQ cannot move a sigma past its bound as planned.
      - The terms of Eq. 6 add in quadrature, so a term worth 10 % of a sigma moves it by 0.5 %, and a 10 % move needs a share of 44 %. With the figures of R1, dropping B_ISQ even improves the agreement.
@@ -112,7 +112,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - S5. OpenSTA adds stage variances as independent and leaves out the slew correlation.
      - A stage's mismatch also moves its output slew, which moves the next stage's delay the same way, so path sigma can miss 10 % with exact cell tables.
      - high
-     - OpenSTA's path sigma is held to Monte Carlo of the same path at the sigma bound of 10 % or 1 ps. On the two 5-stage paths of ``designs/small.v`` the late sigma is 7 % high and the early sigma 17 to 22 % (0.74 to 0.95 ps) low, so the paths pass on the 1 ps floor only. A path sigma that carries each stage's slew change into the next stage's delay is not built.
+     - OpenSTA's path sigma is held to Monte Carlo of the same path at the sigma bound, with the class rule of F2. In the last ``make check`` the two 5-stage paths of ``designs/small.v`` gave late sigma 1.2 and 3.1 % low and early sigma 7.2 and 12.5 % low. A path sigma that carries each stage's slew change into the next stage's delay is not built. Still open.
      - ``make check-paths``, ``spec:sta:path-sigma-slew``
    * - S6. Method c's injected current also scales the device's capacitive current.
      - An off device whose drain is ramped carries only capacitive current through its sensed drain, and I (exp(z s) - 1) at z = 1 scales that current as if it were channel current.
@@ -125,7 +125,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - Early and late are taken about the fitted median again, in the tables, the reference and the bootstrap, as the plan had them. The shift of the median is reported and left to S4.
      - ``tests/test_flow.py::test_sigma_is_measured_from_the_fitted_median``, ``tests/test_stats.py::test_vectorised_bootstrap_matches_the_loop``
    * - F2. The timed-path sigma bound fails by chance once path sigma exceeds 10 ps.
-     - With 200 samples the early or late sigma of a path has a standard error of about 8.6 %, so an exact OpenSTA path sigma misses 10 % with a probability of about 0.24 per figure. The present paths (0.8 to 5.4 ps) pass on the 1 ps floor. The 17 to 22 % early error first measured was taken about the nominal value and shares the cause of F1.
+     - With 200 samples the early or late sigma of a path has a standard error of about 8.6 %, so an exact OpenSTA path sigma misses 10 % with a probability of about 0.24 per figure. The paths then measured (0.8 to 5.4 ps) passed on the 1 ps floor only. Their 17 to 22 % early error was taken about the nominal value and shares the cause of F1.
      - medium
      - Path sigma takes the class rule of the sigma check: 20 % or 1 ps where the median bootstrap half-width of the path references exceeds 10 %, printed beside the result.
      - ``tests/test_paths.py::test_path_sigma_bound_in_both_senses_and_at_the_floor``, ``make check-paths``

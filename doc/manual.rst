@@ -305,9 +305,9 @@ Each fault is a ``[[fault]]`` entry of ``signoff/odspreadbench.toml``. ``signoff
      - the rebuilt CI sample, at every check point where the sigma exceeds 1 ps
    * - one nand3 stack device at double length
      - ``tests/faults/nand3_double_length.patch`` (the bottom nfet, driven by C)
-     - the committed library's C to Y fall early delay sigma, against a reference run on the patched netlist at (0.08 ns, 0.006 pF) and at the last-interval point
+     - the committed library's C to Y fall delay sigma, against a reference run on the patched netlist, at the last-interval and the last-slew check points (23 to 46 % off in the last ``make check``)
 
-A probe of the doubled device over six points of each nand3 arc found the largest sigma change on the C to Y fall arc (early delay sigma 24.5 % lower at 0.08 ns and 0.006 pF, 22.7 % lower at 1.0 ns and 0.12 pF), and both points of that arc are check points.
+A probe of the doubled device over six points of each nand3 arc, with early and late then taken about the nominal value, found the largest sigma change on the C to Y fall arc, and every check point of that arc stays in ``verify/points.toml``.
 
 Items not built
 ---------------

@@ -222,8 +222,11 @@ def judge_paths(rows: pd.DataFrame, time_scale_ps: float = 1000.0) -> pd.DataFra
         if f"mc_{sigma_type}_ns" not in rows:
             continue
 
-        # the sigma check's class rule: 20 % only where the median half-width of the reference passes 10 %
-        half = float(np.median(rows[f"{sigma_type}_half_width_pct"]))
+        # the sigma check's class rule: 20 % only where the median half-width of the reference passes
+        # 10 %, with a path that two libraries share counted once
+        keys = [key for key in ("design", "start", "start_edge", "end", "end_edge") if key in rows]
+        unique = rows.drop_duplicates(subset=keys) if keys else rows
+        half = float(np.median(unique[f"{sigma_type}_half_width_pct"]))
         bound_pct = WIDE_SIGMA_PCT if half > HALF_WIDTH_LIMIT_PCT else SIGMA_BOUND_PCT
         error = (rows[f"sta_{sigma_type}_ns"] - rows[f"mc_{sigma_type}_ns"]).abs()
         allowed = np.maximum(bound_pct / 100 * rows[f"mc_{sigma_type}_ns"].abs(), SIGMA_BOUND_PS / time_scale_ps)
