@@ -1,6 +1,6 @@
 # Sign-off figures at tt_025C_1v80
 
-These figures come from `make check` on commit 3ca7896, run on 2026-12-20. The signoff verdict of that run was: PASS. This file is written by `python -m odspreadbench report` from `build/verify/sigma.json` and the signoff report.
+These figures come from `make check` on commit 09f5739, run on 2026-12-20. The signoff verdict of that run was: PASS. This file is written by `python -m odspreadbench report` from `build/verify/sigma.json` and the signoff report.
 
 | figure | value | bound |
 | --- | --- | --- |
@@ -37,5 +37,5 @@ These figures come from `make check` on commit 3ca7896, run on 2026-12-20. The s
 
 | library build, last run | cells | workers | seconds |
 | --- | --- | --- | --- |
-| build/ci/lib | 1 | 8 | 10 |
+| build/ci/lib | 1 | 8 | 11 |
 | lib | 2 | 8 | 1584 |
