@@ -122,7 +122,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - F1. Early and late measured about the nominal value carry the draw-mean error of the fixed seeds.
      - Over seeds 1 to 200 the drawn shift of inv_1's pfet averages +0.137 sigma and nand3's middle nfet +0.136 sigma. With early and late about the nominal value, an independent Monte Carlo (seeds 201 to 400) at 0.1225 ns and 0.0095 pF found nand3 A and B fall late sigma 21 to 22 % (1.0 to 1.1 ps) above the table. The sigma check could not see it, because its reference draws the same seeds on the same instances.
      - high
-     - Early and late are taken about the fitted median again, in the tables, the reference and the bootstrap, as the plan had them. The shift of the median is reported and left to S4.
+     - Early and late are taken about the fitted median again, in the tables, the reference and the bootstrap, as the plan had them. The shift of the median is reported and left to S4. A scratch probe after the fix, with seeds 201 to 400 at 0.1225 ns and 0.0095 pF on every arc and edge of both cells (32 figures), found the committed tables within 15.0 % of it (median 5.1 %), the largest on nand3 C fall transition late. That probe is not part of ``make check``, whose reference shares the seeds of the tables.
      - ``tests/test_flow.py::test_sigma_is_measured_from_the_fitted_median``, ``tests/test_stats.py::test_vectorised_bootstrap_matches_the_loop``
    * - F2. The timed-path sigma bound fails by chance once path sigma exceeds 10 ps.
      - With 200 samples the early or late sigma of a path has a standard error of about 8.6 %, so an exact OpenSTA path sigma misses 10 % with a probability of about 0.24 per figure. The paths then measured (0.8 to 5.4 ps) passed on the 1 ps floor only. Their 17 to 22 % early error was taken about the nominal value and shares the cause of F1.
