@@ -119,7 +119,7 @@ def _seconds(value: float) -> str:
 
 
 def _edge_times(point: Point, header: Header, step: float | None = None, settle: float | None = None) -> dict[str, float]:
-    ramp = point.slew * header.time_scale / _slew_share(header)
+    ramp = point.slew * header.time_scale / slew_share(header)
     load = point.load * header.capacitance_scale
     if settle is None:
         settle = SETTLE_FLOOR + SETTLE_PER_FARAD * load
@@ -132,7 +132,7 @@ def _edge_times(point: Point, header: Header, step: float | None = None, settle:
     return {"ramp": ramp, "load": load, "start": start, "width": settle, "second": second, "stop": second + ramp + settle, "step": step}
 
 
-def _slew_share(header: Header) -> float:
+def slew_share(header: Header) -> float:
     # the input ramp's 20 to 80 percent time is the table slew
     thresholds = header.thresholds
     return (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"]) / 100.0

@@ -12,7 +12,7 @@ import pandas as pd
 
 from . import arcs as arcs_module
 from . import flow, spice, stats
-from .characterise import SUPPLIES, Cell, load_cells
+from .characterise import SUPPLIES, Cell, load_cells, slew_share
 
 BOUND_PCT = 10.0
 SIGMA_BOUND_PCT = 10.0
@@ -144,7 +144,6 @@ def parse_report(output: str, name: str) -> dict[str, list[Stage]]:
 def sensitise(netlist: Netlist, cells: dict[str, Cell], stages: list[Stage]) -> dict[str, int]:
     start = stages[0]
     others = [name for name in netlist.inputs if name != start.pin]
-    nets = {stage.pin: stage for stage in stages}
     for levels in product((0, 1), repeat=len(others)):
         side = dict(zip(others, levels))
         before = evaluate(netlist, cells, side | {start.pin: 0 if start.edge == "rise" else 1})
@@ -177,7 +176,7 @@ def _is_output_pin(cells: dict[str, Cell], stage: Stage) -> bool:
 def path_deck(setup: flow.Setup, netlist: Netlist, cells: dict[str, Cell], stages: list[Stage], side: dict[str, int],
               slew: float, load: float, models: str, seed: int | None) -> tuple[str, list[str]]:
     vdd = setup.corner.vdd
-    ramp = slew * setup.header.time_scale / 0.6
+    ramp = slew * setup.header.time_scale / slew_share(setup.header)
     start, end = stages[0], stages[-1]
     lines = [f"* odspreadbench timed path {start.pin} to {end.pin} of {netlist.top}", f'.include "$ROOT/{models}"']
     for name in sorted({cell for cell, _ in netlist.instances.values()}):

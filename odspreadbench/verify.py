@@ -99,8 +99,7 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
 
     rows = []
     for point in points:
-        arc = [arc for arc in cell.arcs() if arc.related == point.related]
-        if not arc:
+        if not any(arc.related == point.related for arc in cell.arcs()):
             raise CheckError(f"{cell.name} has no arc from {point.related}")
         at = nominal[(nominal.related == point.related) & (nominal.edge == point.edge) & (nominal.slew == point.slew) & (nominal.load == point.load)]
         delays = {row["when"] if isinstance(row["when"], str) else "": np.array(row["delay"]) for _, row in at.iterrows()}
@@ -194,10 +193,10 @@ def report(judged: pd.DataFrame, bounds: pd.DataFrame) -> str:
 
 def main(arguments) -> int:
     root = Path(arguments.root).resolve()
-    points = read_points(root / arguments.points)
     setup = flow.prepare(root, arguments.corner, arguments.build)
     time_scale_ps = setup.header.time_scale / 1e-12
     try:
+        points = read_points(root / arguments.points)
         judged_parts = [check_library(setup, root / name, points) for name in arguments.libraries]
     except CheckError as error:
         print(f"sigma check: {error}", file=sys.stderr)

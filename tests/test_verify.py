@@ -105,3 +105,12 @@ def test_a_cell_in_two_libraries_counts_once():
     row = {"cell": "c", "related": "A", "edge": "rise", "slew": 0.08, "load": 0.006, "quantity": "delay", "sigma_type": "late"}
     twice = pd.DataFrame([row | {"half_width_pct": 15.0}] * 2 + [row | {"cell": "d", "half_width_pct": 5.0}, row | {"cell": "e", "half_width_pct": 6.0}])
     assert verify.class_bounds(twice).bound_pct.iloc[0] == 10.0
+
+
+def test_command_fails_on_a_missing_points_file(tmp_path, capsys):
+    from types import SimpleNamespace
+    root = Path(__file__).resolve().parent.parent
+    arguments = SimpleNamespace(root=str(root), points=str(tmp_path / "absent.toml"), corner="tt_025C_1v80",
+                                build="build", libraries=["lib/odspreadbench__tt_025C_1v80.lib"], report=str(tmp_path / "sigma"))
+    assert verify.main(arguments) == 1
+    assert "missing" in capsys.readouterr().err
