@@ -4,13 +4,14 @@ import time
 from pathlib import Path
 
 from . import flow, kit, liberty, mapping, paths, report, spice, verify
+from .characterise import load_cells
 
 
 def _library(arguments) -> int:
     started = time.time()
     root = Path(arguments.root).resolve()
     setup = flow.prepare(root, arguments.corner, arguments.build)
-    cells = flow.load_cells(root, arguments.cells or None)
+    cells = load_cells(root, arguments.cells or None)
     results = [flow.characterise(setup, cell) for cell in cells]
     note = f"written by odspreadbench ({' '.join(sys.argv[1:])}) from its own ngspice {spice.ngspice_version()} runs"
     path = liberty.write(root / arguments.out, setup.header, setup.corner.name, results, "method a (kit Monte Carlo, seeds 1 to 200)", note)

@@ -5,12 +5,11 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
 import pandas as pd
 
 from . import arcs as arcs_module
 from . import kit, spice, stats
-from .characterise import STEPS_PER_EDGE, Cell, Corner, Point, deck, load_cells, state_runs  # noqa: F401
+from .characterise import STEPS_PER_EDGE, Cell, Corner, Point, deck, state_runs
 
 SEEDS = tuple(range(1, 201))
 QUANTITIES = ("delay", "transition")

@@ -1,7 +1,6 @@
 from pathlib import Path
 
 import numpy as np
-import pandas as pd
 
 from . import arcs as arcs_module
 from .flow import CellResult

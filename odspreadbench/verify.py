@@ -10,7 +10,7 @@ from liberty.parser import parse_liberty
 
 from . import arcs as arcs_module
 from . import flow, interp, stats
-from .characterise import Cell, Point
+from .characterise import Cell, Point, load_cells
 
 BOUND_PCT = 10.0
 BOUND_PS = 1.0
@@ -156,18 +156,21 @@ def judge(table: pd.DataFrame, bounds: pd.DataFrame, time_scale_ps: float) -> pd
     return merged
 
 
-def check_library(setup: flow.Setup, path: Path, points: list[CheckPoint]) -> pd.DataFrame:
+def check_library(setup: flow.Setup, path: Path, points: list[CheckPoint], references: dict[str, pd.DataFrame]) -> pd.DataFrame:
     library = read_library(path)
     names = library_cells(library)
     if not names:
         raise CheckError(f"Liberty {path} holds no cell")
-    cells = {cell.name: cell for cell in flow.load_cells(setup.root, names)}
+    cells = {cell.name: cell for cell in load_cells(setup.root, names)}
     tables = []
     for name in names:
         mine = [point for point in points if point.cell == name]
         if not mine:
             raise CheckError(f"{path}: cell {name} has no check points")
-        reference_table = reference(setup, cells[name], mine)
+        # a cell in two libraries shares one reference, measured once
+        if name not in references:
+            references[name] = reference(setup, cells[name], mine)
+        reference_table = references[name].copy()
         values = []
         for _, row in reference_table.iterrows():
             index_1, index_2, grid = sigma_table(library, name, row.related, row.quantity, row.edge, row.sigma_type)
@@ -197,7 +200,8 @@ def main(arguments) -> int:
     time_scale_ps = setup.header.time_scale / 1e-12
     try:
         points = read_points(root / arguments.points)
-        judged_parts = [check_library(setup, root / name, points) for name in arguments.libraries]
+        references: dict[str, pd.DataFrame] = {}
+        judged_parts = [check_library(setup, root / name, points, references) for name in arguments.libraries]
     except CheckError as error:
         print(f"sigma check: {error}", file=sys.stderr)
         return 1

@@ -39,8 +39,8 @@ def _delays(tmp_path: Path) -> dict[str, float]:
     for name, device, shift in (("base", "xn", 0), ("np", "xn", STEP), ("nm", "xn", -STEP), ("pp", "xp", STEP), ("pm", "xp", -STEP)):
         model = "nfet" if device == "xn" else "pfet"
         runs += [
-            f"alter @m.xdut.xn.msky130_fd_pr__nfet_01v8[delvto] = 0",
-            f"alter @m.xdut.xp.msky130_fd_pr__pfet_01v8[delvto] = 0",
+            "alter @m.xdut.xn.msky130_fd_pr__nfet_01v8[delvto] = 0",
+            "alter @m.xdut.xp.msky130_fd_pr__pfet_01v8[delvto] = 0",
             f"alter @m.xdut.{device}.msky130_fd_pr__{model}_01v8[delvto] = {shift}",
             "tran 0.02p 4.5n 0 0.1p",
             f"meas tran f_{name} trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1",
