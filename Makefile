@@ -1,20 +1,29 @@
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 WORKERS ?= $(shell nproc)
 CORNER ?= tt_025C_1v80
 LIBRARY = odspreadbench__$(CORNER).lib
 ODS = ODS_WORKERS=$(WORKERS) $(PYTHON) -m odspreadbench
 
-.PHONY: deps lib test check ci-lib check-sigma map check-paths signoff report lock clean
+.PHONY: deps lib test check check-start ci-lib check-sigma check-seeds map check-paths signoff report lock clean
 
-deps: build/.deps
+deps: $(VENV)/.deps
 
-build/.deps: pyproject.toml
+# every target runs in the project's own environment, never in the first python on PATH
+$(VENV)/.deps: pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install -q -e .
-	mkdir -p build && touch $@
+	touch $@
 
-# full library of every listed cell
+# full library of every listed cell, then the score against seeds the tables never saw
 lib: deps
 	$(ODS) lib --corner $(CORNER) --out lib
+	$(MAKE) check-seeds
+
+# sigma tables against a monte carlo with seeds 201 to 400; a score, not a gate
+check-seeds: deps
+	$(ODS) check-sigma lib/$(LIBRARY) --seeds 201-400 --score --report build/verify/sigma_seeds
 
 test: deps
 	$(PYTHON) -m pytest -q
@@ -35,9 +44,13 @@ check-paths: map
 signoff: deps
 	signoff run signoff/odspreadbench.toml
 
-check: ci-lib check-sigma map check-paths signoff
+# the stamp lets the report refuse figures that an earlier run left behind
+check-start:
+	mkdir -p build/verify && touch build/verify/check.started
 
-report:
+check: check-start ci-lib check-sigma map check-paths signoff
+
+report: deps
 	$(ODS) report
 
 lock:

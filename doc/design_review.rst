@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, and rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, and rows F5 to F8 from a review of main after that work. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -32,7 +32,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - R4. Doubling the length of a NAND3 stack device moves the A to Y sigma too little.
      - With the bottom device at l = 0.30, at 50 fF and 120 ps, the nominal delay moves 16 % but sigma only 6 to 9 %. The C to Y arc moves 15 to 26 % at 20 fF and above.
      - medium
-     - The fault doubles the bottom nfet (driven by C). A probe over six points of every nand3 arc found the largest change on C to Y fall, so every check point of that arc is in ``verify/points.toml``. In the last ``make check`` the fault moved the C to Y fall delay sigma by 23 to 46 % at the last-interval and last-slew points. The reference takes its own nominal run of the netlist as it stands, and the estimator stops when fewer than 20 samples lie on either side of the fitted median.
+     - The fault doubles the bottom nfet (driven by C), whose C to Y arc the failing case names, so every check point of that arc is in ``verify/points.toml``. The reference takes its own nominal run of the netlist as it stands, and the estimator stops when fewer than 20 samples lie on either side of the fitted median.
      - The ``[[fault]]`` entry ``nand3_double_length`` of ``signoff/odspreadbench.toml``, caught in ``make check``. Side count: ``tests/test_stats.py::test_minimum_side_boundary``.
    * - R5. Dropping B_ISQ cannot move a sigma past its bound as planned.
      - The terms of Eq. 6 add in quadrature, so a term worth 10 % of a sigma moves it by 0.5 %, and a 10 % move needs a share of 44 %. With the figures of R1, dropping B_ISQ even improves the agreement.
@@ -120,22 +120,42 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - The injected current must scale only the static channel current, so that an off device with a ramped drain injects practically nothing at z = 1. Not built.
      - ``spec:method-c:static-current``
    * - F1. Early and late measured about the nominal value carry the draw-mean error of the fixed seeds.
-     - Over seeds 1 to 200 the drawn shift of inv_1's pfet averages +0.137 sigma and nand3's middle nfet +0.136 sigma. With early and late about the nominal value, an independent Monte Carlo (seeds 201 to 400) at 0.1225 ns and 0.0095 pF found nand3 A and B fall late sigma 21 to 22 % (1.0 to 1.1 ps) above the table. The sigma check could not see it, because its reference draws the same seeds on the same instances.
+     - The drawn shifts of a device over seeds 1 to 200 have a sample mean off zero. With early and late about the nominal value, that offset moves every table, and the sigma check cannot see it, because its reference draws the same seeds on the same instances.
      - high
-     - Early and late are taken about the fitted median again, in the tables, the reference and the bootstrap, as the plan had them. The shift of the median is reported and left to S4. A scratch probe after the fix, with seeds 201 to 400 at 0.1225 ns and 0.0095 pF on every arc and edge of both cells (32 figures), found the committed tables within 15.0 % of it (median 5.1 %), the largest on nand3 C fall transition late. That probe is not part of ``make check``, whose reference shares the seeds of the tables.
-     - ``tests/test_flow.py::test_sigma_is_measured_from_the_fitted_median``, ``tests/test_stats.py::test_vectorised_bootstrap_matches_the_loop``
+     - Early and late are taken about the fitted median again, in the tables, the reference and the bootstrap, as the plan had them. The shift of the median is reported and left to S4. ``make check-seeds`` compares the committed tables with seeds 201 to 400 at the check points (F5).
+     - ``tests/test_flow.py::test_sigma_is_measured_from_the_fitted_median``, ``make check-seeds``
    * - F2. The timed-path sigma bound fails by chance once path sigma exceeds 10 ps.
      - With 200 samples the early or late sigma of a path has a standard error of about 8.6 %, so an exact OpenSTA path sigma misses 10 % with a probability of about 0.24 per figure. The paths then measured (0.8 to 5.4 ps) passed on the 1 ps floor only. Their 17 to 22 % early error was taken about the nominal value and shares the cause of F1.
      - medium
      - Path sigma takes the class rule of the sigma check: 20 % or 1 ps where the median bootstrap half-width of the path references exceeds 10 %, printed beside the result.
      - ``tests/test_paths.py::test_path_sigma_bound_in_both_senses_and_at_the_floor``, ``make check-paths``
    * - F3. Splitting the upper load intervals once still leaves a 34 % miss.
-     - With 10 slews by 9 loads, inv_1's fall transition early sigma at 1.5 ns and 0.14 pF interpolated to 9.34 ps against 6.95 ps from Monte Carlo with the same seeds, a pure interpolation error at the kink where the output edge stops following the ramp.
+     - With 10 slews by 9 loads, inv_1's fall transition early sigma at 1.5 ns and 0.14 pF interpolated far above the Monte Carlo with the same seeds, a pure interpolation error at the kink where the output edge stops following the ramp.
      - high
-     - The upper two load intervals are split twice (11 loads), and each arc and edge gains a check point at the last slew of the grid in the last load interval.
-     - ``verify/points.toml``, ``make check-sigma``
+     - The upper two load intervals are split twice (11 loads), and each arc and edge gains a check point at the last slew of the grid in the last load interval. The points where the 7 by 7 grid and the 10 by 9 grid missed (1.0 ns with 0.12 pF, and 1.5 ns with 0.14 pF) are back in the list on both edges of every arc.
+     - ``verify/points.toml``, ``make check-sigma``, the restored points in the sign-off report
    * - F4. The first pass's settle time only fits the nominal supply.
      - At 0.72 V the inv_1 delay at 0.5 ns and 5 fF is 1.60 ns, longer than the first pass's settle of 0.3 ns + 60 ns/pF, and at 0.05 ns and 5 fF every measurement fails.
      - medium
      - None yet, because the low supply is not built. The settle time must scale with the corner's drive before that corner is run.
      - ``spec:corner:low-supply``
+   * - F5. No committed run compared the tables with draws that they never saw.
+     - The gated reference shares seeds 1 to 200 with the tables, so the sampling error of the tables cancels in the sigma check. A draw with seeds 201 to 400 at off-grid points was only a scratch probe.
+     - medium
+     - ``make check-seeds`` runs seeds 201 to 400 at the check points after every ``make lib``, reports the error per arc class beside the gated one with the bootstrap half-width of the difference, and is a score, not a gate. A comparison outside its class bound stands in ``signoff/pending`` under ``spec:sigma-seeds``, and the command fails when the list disagrees.
+     - ``make check-seeds``, ``tests/test_inputs.py::test_score_needs_every_outside_point_on_the_pending_list``
+   * - F6. A check point beyond the table judged an extrapolation.
+     - A point at 3 ns and 0.4 pF on a table that ends at 1.5 ns and 0.181 pF was simulated, and the extrapolated Liberty value read as a sigma miss.
+     - low
+     - Every point must lie within the index range of its tables, and one that does not is refused before any run.
+     - ``tests/test_inputs.py::test_command_refuses_an_outside_point_before_any_run``
+   * - F7. A report could print a failed check's predecessor as a pass.
+     - After a failed ``make check-sigma``, the report took the figures of the previous run from ``build/verify/sigma.json`` and printed 0 misses.
+     - medium
+     - Each check deletes its figures when it starts, ``make check`` stamps its start, and the report refuses a figure file older than that stamp, or a score older than the committed library.
+     - ``tests/test_inputs.py::test_report_refuses_figures_older_than_the_last_check``
+   * - F8. A missing mapped design passed the path check.
+     - With the mapped ``small`` netlist deleted, ``check-paths`` passed on ``chain`` alone.
+     - medium
+     - Every design whose cells the library holds must have its mapped netlist, and a missing one fails the check.
+     - ``tests/test_inputs.py::test_command_fails_on_a_missing_mapped_design``

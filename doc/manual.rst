@@ -70,9 +70,9 @@ Runs
 
 Every simulation is a job with one deck and one ngspice process, run in the folder of its worker (``build/runs/worker-<pid>/``). Each run folder contains a ``.spiceinit`` holding ``set num_threads=1``. The installed ngspice ignores ``OMP_NUM_THREADS``, and parallel workers slow down badly without this line.
 
-The job key is the SHA-256 of the ngspice version, the deck text and the files that the deck includes. A finished job's parsed measurements are kept under ``build/cache/`` by that key, written to a temporary name and renamed, so an interrupted run loses nothing that finished. A stage runs only the jobs whose results are missing. A measurement that is missing or not a number stops the stage with the job's label (cell, stage and seed) and the end of the ngspice log. No failed measurement is replaced by a default.
+The job key is the SHA-256 of the ngspice version, the deck text and the files that the deck includes. A finished job's parsed measurements are kept under ``build/cache/`` by that key, written to a temporary name and renamed, so an interrupted run loses nothing that finished. A stage runs only the jobs whose results are missing. A deck that ngspice rejects, or a measurement that is missing or not a number, stops the stage with the job's label (cell, stage and seed), the first error line of the ngspice log and the path of a copy of the deck and its log under ``build/runs/failed/``. No failed measurement is replaced by a default.
 
-Each transient run holds one rising and one falling input edge. The step limit and the settling time after each edge are set in two passes. A first nominal pass uses a step of a fortieth of the slower of the input ramp and 2 ns/pF times the load, and settles for 0.3 ns plus 60 ns/pF times the load. The second nominal pass and every Monte Carlo run then take a step of a fortieth of the shortest output transition that the pass before measured at that point (times 0.8 or 0.9), and settle for 1.5 delays plus eight of the longest output transitions. A slow ramp into a small load gives an output edge far shorter than the ramp, and a step set by the ramp alone put 10 ps of error into such a transition in a trial against a run at 0.1 ps steps. The pulse corners are breakpoints, so the input crossing needs no steps of its own.
+Each transient run holds one rising and one falling input edge. The step limit and the settling time after each edge are set in two passes. A first nominal pass uses a step of a fortieth of the slower of the input ramp and 2 ns/pF times the load, and settles for 0.3 ns plus 60 ns/pF times the load. The second nominal pass and every Monte Carlo run then take a step of a fortieth of the shortest output transition that the pass before measured at that point (times 0.8 or 0.9), and settle for 1.5 delays plus eight of the longest output transitions. A slow ramp into a small load gives an output edge far shorter than the ramp, so a step set by the ramp alone is too coarse for that edge. The pulse corners are breakpoints, so the input crossing needs no steps of its own.
 
 Nominal NLDM tables
 ~~~~~~~~~~~~~~~~~~~
@@ -81,7 +81,7 @@ Arcs are enumerated from the function string. For each related pin, every assign
 
 The input is a straight ramp whose time between the header's lower and upper slew thresholds equals the table slew. The load is an ideal capacitor. Delays are measured between the header's input and output thresholds, and slews between its slew thresholds.
 
-The table grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals, and with geometric midpoints added twice over in the upper two load intervals (10 slews by 11 loads for both cells). The NLDM and the sigma tables share it. In these intervals the output edge turns from following the input ramp to charging the load, and the sigma of the transition changes by a factor of 7 across one twin interval. On the twin's 7 by 7 grid the interpolated fall transition sigma of inv_1 missed the reference by 31 % at 1.0 ns and 0.12 pF, and with the load intervals split once it still missed by 34 % at 1.5 ns and 0.14 pF.
+The table grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals, and with geometric midpoints added twice over in the upper two load intervals (10 slews by 11 loads for both cells). The NLDM and the sigma tables share it. In these intervals the output edge turns from following the input ramp to charging the load, and the sigma of the transition bends sharply. The two points where coarser grids missed (1.0 ns with 0.12 pF, and 1.5 ns with 0.14 pF) stay in the check list on both edges of every arc, and their errors on this grid are in the sign-off report.
 
 Method a: Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~
@@ -93,14 +93,14 @@ Estimator
 
 For each side state, output edge, point and quantity (delay or transition), the samples are fitted with a three-parameter lognormal matched to their mean, standard deviation and skewness. A negatively skewed set is fitted mirrored, and a skewness below 0.001 in magnitude takes the normal distribution.
 
-Early sigma is the fitted median less the fitted 15.87 % point, and late sigma is the fitted 84.13 % point less the fitted median. Seeds 1 to 200 draw each device's shift with a sample mean that is off zero by up to 0.14 sigma, which moves the whole distribution of a cell. Taken about the median, early and late leave that error out. Taken about the nominal value, they carried it into the tables, where an independent Monte Carlo with seeds 201 to 400 found nand3 fall late sigma 21 to 22 % high. The fitted median is written beside the nominal value in ``sigma_a.csv``. OpenSTA applies the sigma around the nominal table value, so the shift of the median is not in the arrivals it reports, and writing it as ``ocv_mean_shift`` is not built (``spec:lvf:mean-shift``).
+Early sigma is the fitted median less the fitted 15.87 % point, and late sigma is the fitted 84.13 % point less the fitted median. The drawn shifts of a device over seeds 1 to 200 have a sample mean off zero, which moves the whole distribution of a cell. Taken about the median, early and late leave that error out. Taken about the nominal value, they carried it into the tables (review row F1). The fitted median is written beside the nominal value in ``sigma_a.csv``. OpenSTA applies the sigma around the nominal table value, so the shift of the median is not in the arrivals it reports, and writing it as ``ocv_mean_shift`` is not built (``spec:lvf:mean-shift``).
 
 The fit fails, and the stage stops, when fewer than 20 samples lie on either side of the fitted median.
 
 Liberty writer
 ~~~~~~~~~~~~~~
 
-One file is written for each corner. It contains the header values of the kit, ``pg_pin`` groups for VPWR, VGND, VPB and VNB, and for each cell its function, area, input capacitances and one ``timing`` group for each related pin (``timing_type`` combinational). Each timing group has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` on the table grid, and for each of them two ``ocv_sigma_*`` tables with ``sigma_type`` early and late on the same grid. All templates are ``lu_table_template`` groups (``nldm_<rows>x<columns>`` and ``lvf_<rows>x<columns>``), because OpenSTA looks LVF templates up there. The opening comments name the command, the ngspice version and the method. A copy of each cell group is written to ``lib/cells/<corner>/<cell>.lib``.
+One file is written for each corner. It contains the header values of the kit, ``pg_pin`` groups for VPWR, VGND, VPB and VNB, and for each cell its function, area, input capacitances and one ``timing`` group for each related pin (``timing_type`` combinational). Each timing group has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` on the table grid, and for each of them two ``ocv_sigma_*`` tables with ``sigma_type`` early and late on the same grid. All templates are ``lu_table_template`` groups (``nldm_<rows>x<columns>`` and ``lvf_<rows>x<columns>``), because OpenSTA looks LVF templates up there. The opening comments name the command, the ngspice version and the method, and say that the sigma is taken about the fitted Monte Carlo median. A copy of each cell group is written to ``lib/cells/<corner>/<cell>.lib``. Every file is written to a temporary name and renamed, so a killed build leaves the previous library whole.
 
 Sigma check
 -----------
@@ -125,16 +125,23 @@ Sigma check
    * - ``why``
      - where the point lies on the grid
 
-Each arc and output edge has three points: one between table grid points in both axes, one in the last interval of both axes, and one at the last slew of the grid in the last load interval. No point is used to build a table. The rules are:
+Each arc and output edge has five points: one between table grid points in both axes, one in the last interval of both axes, one at the last slew of the grid in the last load interval, and the two points where coarser grids once missed (1.0 ns with 0.12 pF, and 1.5 ns with 0.14 pF). A point that misses stays in the list. No point is used to build a table. The rules are:
 
-#. Every cell of a listed Liberty must have check points.
+#. Every cell of a listed Liberty must have check points, and every point must lie within the index range of its tables. A point beyond the table is refused before any run, because its Liberty value would be an extrapolation.
 #. The reference is run on the netlist as it stands, with its own nominal run and a Monte Carlo with the seeds of the tables. Its side state is the one with the largest nominal delay at the point, and its early and late sigma come from the estimator, about the reference's own fitted median.
 #. The Liberty value is the ``ocv_sigma`` table interpolated by the bilinear rule of OpenSTA, extrapolated from the last interval outside the grid (``odspreadbench/interp.py``).
 #. A comparison passes when the Liberty value lies within 10 % of the reference or 1 ps, whichever is larger.
 #. The comparisons fall into four classes: delay or transition, early or late. For each comparison the 95 % bootstrap interval of the reference is taken over 2,000 resamples with a fixed seed, each resample going through the same estimator about its own fitted median. The median relative half-width of a class is taken over the comparisons of all listed libraries. Where it exceeds 10 %, that class takes 20 % or 1 ps. No other bound is widened, and no bound is set for a single point.
 #. The check fails on any miss. It also fails when a Liberty, a sigma table, the point list or a field of a point is missing or garbled, when a measurement fails, or when the estimator finds too few samples on a side.
 
-The report prints each class with its measured half-width beside its bound, then one row for each comparison with the Liberty value, the reference, the error and the result. A miss is printed again on a line of its own starting ``MISS``, and the command exits with 1.
+The report prints each class with its measured half-width beside its bound, then one row for each comparison with the Liberty value, the reference, the error and the result. A miss is printed again on a line of its own starting ``MISS``, and the command exits with 1. Each run first deletes the figures of the run before, so a failed check leaves none behind.
+
+Score against unseen seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gated reference draws seeds 1 to 200 on the same instances as the tables, so the draws cancel and the check measures the tables and their interpolation. ``make check-seeds`` compares the committed library at the same check points with a Monte Carlo of seeds 201 to 400, which no table saw, and runs after every ``make lib``. Its error contains the sampling error of both seed sets. For each comparison the 95 % interval of the difference is bootstrapped from both sets at once, and the report prints its median half-width for each class beside the class bound, which follows the rule of the gated check on the half-widths of the unseen-seed reference.
+
+The score is not a gate. Every comparison outside its class bound stands in ``signoff/pending`` under ``spec:sigma-seeds:<cell>/<pin>/<edge>/<quantity>/<sigma type>/<slew>ns/<load>pF`` with its error, and the command fails when the list and the score disagree in either direction.
 
 Mapping
 -------
@@ -159,9 +166,11 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
    * - Command
      - What it runs
    * - ``make lib``
-     - characterises every cell of ``cells/cells.toml`` at ``CORNER`` and writes ``lib/odspreadbench__<corner>.lib``, then appends the wall time to ``build/timing.jsonl``
+     - characterises every cell of ``cells/cells.toml`` at ``CORNER``, overwrites ``lib/odspreadbench__<corner>.lib`` and ``lib/cells/``, appends the wall time and run counts to ``build/timing.jsonl``, then runs ``make check-seeds``
+   * - ``make check-seeds``
+     - the score of the committed library against seeds 201 to 400 at the check points
    * - ``make deps``
-     - installs the package with pip in editable mode
+     - makes the virtual environment ``.venv`` in the project and installs the package and its dependencies there in editable mode; every other target runs its Python
    * - ``make test``
      - the unit tests in ``tests/``
    * - ``make ci-lib``
@@ -175,9 +184,9 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
    * - ``make signoff``
      - ``signoff run signoff/odspreadbench.toml`` on the committed library
    * - ``make check``
-     - ``ci-lib``, ``check-sigma``, ``map``, ``check-paths`` and ``signoff``, in that order
+     - stamps ``build/verify/check.started``, then runs ``ci-lib``, ``check-sigma``, ``map``, ``check-paths`` and ``signoff``, in that order
    * - ``make report``
-     - writes ``reports/signoff_tt_025C_1v80.md`` from the results of the last ``make check``
+     - writes ``reports/signoff_tt_025C_1v80.md`` from the results of the last ``make check`` and ``make check-seeds``; it refuses a figure file older than the stamp of the last check, or a score older than the committed library
    * - ``make lock``
      - copies the locked limits file into ``signoff/``, leaving ``signoff/pending`` alone
    * - ``make clean``
@@ -195,9 +204,9 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
    * - ``WORKERS``
      - number of cores
      - ngspice processes run at once
-   * - ``PYTHON``
+   * - ``SYSTEM_PYTHON``
      - ``python3``
-     - interpreter that runs the package
+     - interpreter that makes ``.venv``
 
 ``make check-sigma`` and ``make map`` depend on ``make ci-lib``, and ``make check-paths`` on ``make map``.
 
@@ -242,8 +251,11 @@ Nothing under ``build/`` is committed. Figures measured by a run (run times, hal
      - every comparison with all its columns
      - ``make check-sigma``
    * - ``build/verify/sigma.json``
-     - libraries, number of comparisons and misses, worst error, class bounds
+     - libraries, seeds, number of comparisons and misses, worst error, class bounds, the restored points
      - ``make check-sigma``
+   * - ``build/verify/sigma_seeds.md``, ``.csv`` and ``.json``
+     - the score against seeds 201 to 400, with the half-width of the difference and the comparisons outside their bound
+     - ``make check-seeds``
    * - ``build/map/``
      - mapped netlists and Yosys logs
      - ``make map``
@@ -257,7 +269,7 @@ Nothing under ``build/`` is committed. Figures measured by a run (run times, hal
      - wall time of each library build
      - ``make lib``, ``make ci-lib``
    * - ``build/cache/``, ``build/runs/``
-     - parsed results of finished jobs, the last deck and log of each worker
+     - parsed results of finished jobs, the last deck and log of each worker, and under ``build/runs/failed/`` the deck and log of every failed job
      - every command that runs ngspice
 
 ``make ci-lib`` shares ``build/cells/`` and ``build/cache/`` with ``make lib``, so it overwrites the inv_1 results of a full build and reuses its finished jobs. On a clean clone, as in CI, everything is run afresh.
@@ -305,9 +317,9 @@ Each fault is a ``[[fault]]`` entry of ``signoff/odspreadbench.toml``. ``signoff
      - the rebuilt CI sample, at every check point where the sigma exceeds 1 ps
    * - one nand3 stack device at double length
      - ``tests/faults/nand3_double_length.patch`` (the bottom nfet, driven by C)
-     - the committed library's C to Y fall delay sigma, against a reference run on the patched netlist, at the last-interval and the last-slew check points (23 to 46 % off in the last ``make check``)
+     - the committed library's C to Y fall delay sigma, against a reference run on the patched netlist
 
-A probe of the doubled device over six points of each nand3 arc, with early and late then taken about the nominal value, found the largest sigma change on the C to Y fall arc, and every check point of that arc stays in ``verify/points.toml``.
+Review row R4 names the C to Y arc as the one that the doubled device moves most, and every check point of that arc stays in ``verify/points.toml``. How far the fault moves each sigma is not recorded, because ``signoff run`` keeps only the verdict of a fault's command.
 
 Items not built
 ---------------

@@ -49,6 +49,8 @@ def main(argv=None) -> int:
     check.add_argument("--corner", default="tt_025C_1v80")
     check.add_argument("--report", default="build/verify/sigma")
     check.add_argument("--build", default="build")
+    check.add_argument("--seeds", default="1-200", help="Monte Carlo seeds of the reference, FIRST-LAST")
+    check.add_argument("--score", action="store_true", help="report against fresh seeds without gating; every point outside its bound must be in signoff/pending")
     check.set_defaults(handler=verify.main)
 
     mapped = commands.add_parser("map", help="map the small designs onto each Liberty with Yosys")

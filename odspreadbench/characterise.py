@@ -14,11 +14,7 @@ DECK = Path(__file__).resolve().parent.parent / "decks" / "arc.sp"
 SETTLE_FLOOR = 0.3e-9
 SETTLE_PER_FARAD = 60e-9 / 1e-12
 
-# step limit of a first pass: a fortieth of the slower of the input ramp and a strong driver's
-# output edge. later passes take a fortieth of the output edge that the first pass measured,
-# because a slow ramp into a small load gives an output edge far shorter than the ramp, and
-# settle for the delay plus eight output edges, which leaves under 0.1 % of the swing.
-# the input crossing needs no steps of its own, because the pulse corners are breakpoints
+# first-pass step: a fortieth of the slower of the ramp and a strong driver's edge
 STEPS_PER_EDGE = 40
 STRONG_EDGE_PER_FARAD = 2e-9 / 1e-12
 STEP_FLOOR = 0.05e-12

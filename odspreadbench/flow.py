@@ -233,4 +233,5 @@ def characterise(setup: Setup, cell: Cell, seeds=SEEDS) -> CellResult:
 def write_timing(path: Path, seconds: float, what: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "a") as stream:
-        stream.write(json.dumps({"what": what, "seconds": round(seconds, 1), "workers": spice.default_workers()}) + "\n")
+        stream.write(json.dumps({"what": what, "seconds": round(seconds, 1), "workers": spice.default_workers(),
+                                 "runs": spice.COUNTS["run"], "cached": spice.COUNTS["cached"]}) + "\n")

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import numpy as np
@@ -148,7 +149,7 @@ def library(header: Header, corner_name: str, results: list[CellResult], method:
     value, unit = header.capacitive_load_unit
     lines = [
         f"/* {note} */",
-        f"/* ocv_sigma tables: early and late one-sigma distances from the nominal value, by {method} */",
+        f"/* ocv_sigma tables: early and late one-sigma distances from the median of the fitted Monte Carlo distribution, by {method} */",
         f'library ("odspreadbench__{corner_name}") {{',
         '  technology ("cmos");',
         '  delay_model : "table_lookup";',
@@ -179,12 +180,21 @@ def library(header: Header, corner_name: str, results: list[CellResult], method:
     return text + "}\n"
 
 
+def _replace(path: Path, text: str) -> None:
+    # written beside the target and renamed, so a killed run never leaves half a library
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    temporary.write_text(text)
+    temporary.replace(path)
+
+
 def write(folder: Path, header: Header, corner_name: str, results: list[CellResult], method: str, note: str) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"odspreadbench__{corner_name}.lib"
-    path.write_text(library(header, corner_name, results, method, note))
     cells = folder / "cells" / corner_name
     cells.mkdir(parents=True, exist_ok=True)
+    texts = {path: library(header, corner_name, results, method, note)}
     for result in results:
-        (cells / f"{result.cell.name}.lib").write_text(f"/* {note} */\n" + cell_group(result, method, indent=""))
+        texts[cells / f"{result.cell.name}.lib"] = f"/* {note} */\n" + cell_group(result, method, indent="")
+    for target, text in texts.items():
+        _replace(target, text)
     return path

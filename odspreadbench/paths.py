@@ -278,19 +278,28 @@ def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, mon
     return judge_paths(pd.DataFrame(rows))
 
 
-def main(arguments) -> int:
-    from .mapping import DESIGNS, mapped_name
+def expected_designs(root: Path, liberty: Path, folder: Path) -> list[Path]:
+    from .mapping import DESIGNS, library_cells, mapped_name
 
+    if not liberty.is_file():
+        raise PathError(f"Liberty {liberty} is missing")
+    present = library_cells(liberty)
+    wanted = [folder / mapped_name(root, liberty, top) for _, top, _, needs in DESIGNS if needs <= present]
+    if not wanted:
+        raise PathError(f"no design of the mapping fits the cells of {liberty.name}")
+    missing = [path for path in wanted if not path.is_file()]
+    if missing:
+        raise PathError(f"mapped design {', '.join(str(path.relative_to(root)) if path.is_relative_to(root) else str(path) for path in missing)} "
+                        f"is missing for {liberty.name}; run the mapping first")
+    return wanted
+
+
+def main(arguments) -> int:
     root = Path(arguments.root).resolve()
     tables = []
     try:
         for name in arguments.libraries:
-            liberty = root / name
-            mapped = [root / arguments.mapped / mapped_name(root, liberty, top) for _, top, _, _ in DESIGNS]
-            mapped = [path for path in mapped if path.is_file()]
-            if not mapped:
-                raise PathError(f"no mapped design for {name} under {arguments.mapped}; run the mapping first")
-            for path in mapped:
+            for path in expected_designs(root, root / name, root / arguments.mapped):
                 tables.append(check(root, liberty, path, arguments.slew, arguments.load, arguments.monte_carlo))
     except (PathError, spice.SpiceError, ValueError) as error:
         print(f"paths: {error}", file=sys.stderr)

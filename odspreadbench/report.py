@@ -1,9 +1,11 @@
 import json
 import subprocess
-from datetime import date
+from datetime import datetime, timezone
 from pathlib import Path
 
 import pandas as pd
+
+STAMP = Path("build/verify/check.started")
 
 
 class ReportError(RuntimeError):
@@ -13,7 +15,10 @@ class ReportError(RuntimeError):
 def _load(path: Path) -> dict:
     if not path.is_file():
         raise ReportError(f"{path} is missing; run make check first")
-    return json.loads(path.read_text())
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path} does not parse: {error}") from error
 
 
 def _commit(root: Path) -> str:
@@ -26,60 +31,128 @@ def _figure(value, unit: str, digits: int = 1) -> str:
     return "none" if value is None else f"{value:.{digits}f} {unit}"
 
 
+def _day(path: Path) -> str:
+    return datetime.fromtimestamp(path.stat().st_mtime, timezone.utc).date().isoformat()
+
+
+def fresh(root: Path, files: list[Path], after: Path, what: str) -> None:
+    # figures older than the run they belong to come from an earlier run that this one did not replace
+    if not after.is_file():
+        raise ReportError(f"{after} is missing; {what}")
+    for path in files:
+        if not path.is_file():
+            raise ReportError(f"{path} is missing; {what}")
+        if path.stat().st_mtime < after.stat().st_mtime:
+            raise ReportError(f"{path} is older than {after}; the last run failed or stopped before writing it, so its figures are stale")
+
+
+def _sigma_classes(gated: dict, score: dict) -> list[str]:
+    seeds = score["seeds"]
+    lines = [f"| arc class | gated comparisons | gated worst share of the bound | gated bound | seeds {seeds[0]} to {seeds[1]}: comparisons | median error | worst share of the bound "
+             f"| median half-width of the difference | outside the bound | bound |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    scored = {(row["quantity"], row["sigma_type"]): row for row in score["classes"]}
+    for row in gated["classes"]:
+        other = scored.get((row["quantity"], row["sigma_type"]))
+        if other is None:
+            raise ReportError(f"the seeds {seeds[0]} to {seeds[1]} score has no class {row['quantity']} {row['sigma_type']}")
+        lines.append(f"| {row['quantity']} {row['sigma_type']} | {row['points']} | {100 * row['worst_share_of_bound']:.0f} % | {row['bound_pct']:g} % or {row['bound_ps']:g} ps "
+                     f"| {other['points']} | {other['median_error_pct']:.1f} % | {100 * other['worst_share_of_bound']:.0f} % | {other['median_difference_half_width_pct']:.1f} % "
+                     f"| {other['outside']} | {other['bound_pct']:g} % or {other['bound_ps']:g} ps |")
+    return lines
+
+
+def _class_worst(table: pd.DataFrame, classes: list[dict]) -> list[dict]:
+    rows = []
+    for row in classes:
+        group = table[(table.quantity == row["quantity"]) & (table.sigma_type == row["sigma_type"])]
+        rows.append(row | {"worst_share_of_bound": float(group.share_of_bound.max())})
+    return rows
+
+
 def write(root: Path, corner: str, out: Path) -> str:
-    sigma = _load(root / "build" / "verify" / "sigma.json")
-    signoff = _load(root / "build" / "signoff" / "odspreadbench" / "report.json")
+    verify = root / "build" / "verify"
+    signoff_path = root / "build" / "signoff" / "odspreadbench" / "report.json"
+    fresh(root, [verify / "sigma.json", verify / "sigma.csv", verify / "paths.json", verify / "paths.csv", signoff_path],
+          root / STAMP, "run make check first")
+    library = root / "lib" / f"odspreadbench__{corner}.lib"
+    fresh(root, [verify / "sigma_seeds.json"], library, "run make check-seeds on the committed library first")
+
+    sigma = _load(verify / "sigma.json")
+    score = _load(verify / "sigma_seeds.json")
+    signoff = _load(signoff_path)
     figure = signoff.get("figures", {}).get(f"kit_median_error_{corner}_plain_pct")
     if figure is None:
         raise ReportError(f"the signoff report holds no kit median error for {corner}")
     median = figure["value"] if isinstance(figure, dict) else figure
     checks = signoff.get("checks", {})
-    timings = []
-    timing_path = root / "build" / "timing.jsonl"
-    if timing_path.is_file():
-        timings = [json.loads(line) for line in timing_path.read_text().splitlines() if line.strip()]
+    if not checks:
+        raise ReportError("the signoff report lists no checks")
+    table = pd.read_csv(verify / "sigma.csv")
+    gated_classes = _class_worst(table, sigma["classes"])
 
     lines = [
         f"# Sign-off figures at {corner}",
         "",
-        f"These figures come from `make check` on commit {_commit(root)}, run on {date.today().isoformat()}. "
+        f"These figures come from `make check` on commit {_commit(root)}, finished on {_day(signoff_path)}, and from `make check-seeds` "
+        f"on the committed library, finished on {_day(verify / 'sigma_seeds.json')}. "
         f"The signoff verdict of that run was: {signoff.get('verdict', 'not given')}. "
-        f"This file is written by `python -m odspreadbench report` from `build/verify/sigma.json` and the signoff report.",
+        f"This file is written by `python -m odspreadbench report` from `build/verify/` and the signoff report.",
         "",
         "| figure | value | bound |",
         "| --- | --- | --- |",
         f"| kit median error of delays and slews, plain netlists (signoff reference) | {median:.1f} % | 25 % |",
         f"| sigma comparisons at the check points ({sigma['points']}, in {' and '.join(sigma['libraries'])}) that miss their bound | {sigma['misses']} | 0 |",
-        f"| worst sigma error where the percentage governs (reference of 10 ps or more) | {_figure(sigma.get('worst_error_pct_where_percent_governs'), '%')} | by class, below |",
+        f"| worst sigma error where the percentage bound lies above the 1 ps floor | {_figure(sigma.get('worst_error_pct_where_percent_governs'), '%')} | by class, below |",
         f"| worst sigma error where the 1 ps floor governs | {_figure(sigma.get('worst_error_ps_where_floor_governs'), 'ps', 3)} | 1 ps |",
         f"| worst sigma error as a share of its bound | {100 * sigma['worst_share_of_bound']:.0f} % | 100 % |",
         "",
-        "| arc class | comparisons | median bootstrap half-width of the reference | bound |",
-        "| --- | --- | --- | --- |",
+        f"The gated comparison draws seeds 1 to 200, as the tables do. The score draws seeds {score['seeds'][0]} to {score['seeds'][1]}, which no table saw, "
+        "at the same check points of the committed library. It is not a gate, and each of its comparisons outside the class bound stands in `signoff/pending`.",
+        "",
     ]
+    lines += _sigma_classes({"classes": gated_classes}, score)
+    lines += ["", "| gated class | median bootstrap half-width of the reference | bound |", "| --- | --- | --- |"]
     for row in sigma["classes"]:
-        lines.append(f"| {row['quantity']} {row['sigma_type']} | {row['points']} | {row['median_half_width_pct']:.1f} % | {row['bound_pct']:g} % or {row['bound_ps']:g} ps |")
+        lines.append(f"| {row['quantity']} {row['sigma_type']} | {row['median_half_width_pct']:.1f} % | {row['bound_pct']:g} % or {row['bound_ps']:g} ps |")
+
+    restored = sigma.get("restored")
+    if not restored:
+        raise ReportError("build/verify/sigma.json lists no restored check point")
+    worst = {}
+    for row in restored:
+        key = (row["cell"], row["related"], row["edge"], row["slew"], row["load"])
+        if key not in worst or row["error_pct"] > worst[key]["error_pct"]:
+            worst[key] = row
+    lines += ["", "| restored check point | slew (ns) | load (pF) | worst of its eight comparisons | Liberty and reference (ps) | result |", "| --- | --- | --- | --- | --- | --- |"]
+    for (cell, related, edge, slew, load), row in sorted(worst.items()):
+        lines.append(f"| {cell} {related} {edge} | {slew:g} | {load:g} | {row['quantity']} {row['sigma_type']}, {row['error_pct']:.1f} % "
+                     f"| {1000 * row['liberty']:.2f} and {1000 * row['reference']:.2f} | {'pass' if row['passed'] else 'MISS'} |")
+
     lines += ["", "| signoff check | result |", "| --- | --- |"]
     for name, check in checks.items():
         lines.append(f"| {name} | {check.get('status', '?')} |")
-    paths_path = root / "build" / "verify" / "paths.csv"
-    if not paths_path.is_file():
-        raise ReportError(f"{paths_path} is missing; run make check first")
-    table = pd.read_csv(paths_path)
+
+    paths = pd.read_csv(verify / "paths.csv")
     lines += ["", "| timed path | stages | OpenSTA (ps) | ngspice (ps) | error | late sigma, OpenSTA and Monte Carlo (ps) | early sigma, OpenSTA and Monte Carlo (ps) |",
               "| --- | --- | --- | --- | --- | --- | --- |"]
-    for _, row in table.drop_duplicates(subset=["design", "start", "end"]).iterrows():
+    for _, row in paths.drop_duplicates(subset=["design", "start", "end"]).iterrows():
         lines.append(f"| {row.design}: {row.start} {row.start_edge} to {row.end} {row.end_edge} | {row.stages} | {1000 * row.sta_ns:.1f} | {1000 * row.spice_ns:.1f} | {row.error_pct:.1f} % "
                      f"| {1000 * row.sta_late_ns:.2f} and {1000 * row.mc_late_ns:.2f} ({row.late_error_pct:+.1f} %) | {1000 * row.sta_early_ns:.2f} and {1000 * row.mc_early_ns:.2f} ({row.early_error_pct:+.1f} %) |")
+
+    timing_path = root / "build" / "timing.jsonl"
+    timings = [json.loads(line) for line in timing_path.read_text().splitlines() if line.strip()] if timing_path.is_file() else []
     builds = {}
     for entry in timings:
         folder = entry["what"].split()[1]
         if folder in ("lib", "build/ci/lib"):
             builds[folder] = entry
     if builds:
-        lines += ["", "| library build, last run | cells | workers | seconds |", "| --- | --- | --- | --- |"]
+        lines += ["", "| library build, last run | cells | workers | seconds | ngspice runs made | taken from the cache |", "| --- | --- | --- | --- | --- | --- |"]
         for folder, entry in sorted(builds.items()):
-            lines.append(f"| {folder} | {len(entry['what'].split()) - 2} | {entry.get('workers', 'not recorded')} | {entry['seconds']:.0f} |")
+            lines.append(f"| {folder} | {len(entry['what'].split()) - 2} | {entry.get('workers', 'not recorded')} | {entry['seconds']:.0f} "
+                         f"| {entry.get('runs', 'not recorded')} | {entry.get('cached', 'not recorded')} |")
+        lines += ["", "A build whose runs were taken from the cache times the reading of the cache and the writing of the library, not the simulation."]
     text = "\n".join(lines) + "\n"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

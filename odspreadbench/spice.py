@@ -60,6 +60,27 @@ def parse_output(text: str) -> dict[str, float]:
     return values
 
 
+ERROR_LINE = re.compile(r"error|misplaced|undefined|unknown|cannot|can't|not found|no such|failed", re.IGNORECASE)
+
+
+def first_error(output: str) -> str:
+    lines = [line.strip() for line in output.splitlines()]
+    for index, line in enumerate(lines):
+        if ERROR_LINE.search(line):
+            start = index - 1 if index and lines[index - 1].startswith("Netlist line") else index
+            return " | ".join(line for line in lines[start:index + 4] if line)
+    return "ngspice printed no error line"
+
+
+def _keep_failed(folder: Path, root: Path, key: str) -> Path:
+    # the worker's folder is reused by its next job, so a failed deck and its log are copied aside
+    kept = root / "build" / "runs" / "failed" / key[:16]
+    kept.mkdir(parents=True, exist_ok=True)
+    for name in ("deck.sp", "deck.log"):
+        (kept / name).write_bytes((folder / name).read_bytes())
+    return kept / "deck.log"
+
+
 def _run(job: Job, root: Path, key: str) -> dict[str, float]:
     folder = root / "build" / "runs" / f"worker-{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -72,17 +93,19 @@ def _run(job: Job, root: Path, key: str) -> dict[str, float]:
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, check=False)
     output = result.stdout + "\n" + result.stderr
     (folder / "deck.log").write_text(output)
-    tail = "\n".join(line for line in output.splitlines()[-12:] if line.strip())
     if result.returncode != 0:
-        raise SpiceError(f"{job.label}: ngspice exited with {result.returncode}\n{tail}")
+        log = _keep_failed(folder, root, key)
+        raise SpiceError(f"{job.label}: ngspice exited with {result.returncode}; first error: {first_error(output)}\nlog: {log}")
 
     values = parse_output(output)
     missing = [name for name in job.expect if name.lower() not in values]
     if missing:
-        raise SpiceError(f"{job.label}: measurement {', '.join(missing[:6])} failed or missing\n{tail}")
+        log = _keep_failed(folder, root, key)
+        raise SpiceError(f"{job.label}: measurement {', '.join(missing[:6])} failed or missing; first error: {first_error(output)}\nlog: {log}")
     bad = [name for name in job.expect if not math.isfinite(values[name.lower()])]
     if bad:
-        raise SpiceError(f"{job.label}: measurement {', '.join(bad[:6])} is not a number")
+        log = _keep_failed(folder, root, key)
+        raise SpiceError(f"{job.label}: measurement {', '.join(bad[:6])} is not a number\nlog: {log}")
     return {name: values[name.lower()] for name in job.expect} if job.expect else values
 
 
@@ -104,6 +127,10 @@ def default_workers() -> int:
     return int(os.environ.get("ODS_WORKERS", os.cpu_count() or 1))
 
 
+# jobs of this process, run or taken from the cache, for the timing record
+COUNTS = {"run": 0, "cached": 0}
+
+
 def run(jobs: list[Job], root: Path, workers: int | None = None, executor=None, quiet: bool = False) -> list[dict[str, float]]:
     root = Path(root).resolve()
     keys = [job_key(job, root) for job in jobs]
@@ -115,6 +142,8 @@ def run(jobs: list[Job], root: Path, workers: int | None = None, executor=None, 
             results[index] = json.loads(path.read_text())
         else:
             todo.append(index)
+    COUNTS["cached"] += len(jobs) - len(todo)
+    COUNTS["run"] += len(todo)
     if not todo:
         return results
 

@@ -159,12 +159,7 @@ def fit_points_many(mean, std, skew):
     return median, low, high
 
 
-def bootstrap_early_late(samples, resamples=2000, seed=20261219, level=0.95):
-    """Percentile intervals of early and late, each resample about its own fitted median."""
-    array = _finite_vector(samples)
-    if resamples < 1:
-        raise ValueError(f"resamples must be at least 1, got {resamples}")
-    rng = np.random.default_rng(seed)
+def _resampled_early_late(array, rng, resamples):
     drawn = array[rng.integers(0, array.size, (resamples, array.size))]
     mean = drawn.mean(axis=1)
     std = drawn.std(axis=1, ddof=1)
@@ -172,10 +167,37 @@ def bootstrap_early_late(samples, resamples=2000, seed=20261219, level=0.95):
         raise ValueError("a resample has zero spread")
     skew = scipy_stats.skew(drawn, axis=1, bias=False)
     median, low, high = fit_points_many(mean, std, skew)
+    return median - low, high - median
+
+
+def _intervals(early, late, level):
+    if not 0.0 < level < 1.0:
+        raise ValueError(f"level must lie between 0 and 1, got {level}")
     tail = (1.0 - level) / 2.0
-    early = np.quantile(median - low, [tail, 1.0 - tail])
-    late = np.quantile(high - median, [tail, 1.0 - tail])
+    early = np.quantile(early, [tail, 1.0 - tail])
+    late = np.quantile(late, [tail, 1.0 - tail])
     return (float(early[0]), float(early[1])), (float(late[0]), float(late[1]))
+
+
+def bootstrap_early_late(samples, resamples=2000, seed=20261219, level=0.95):
+    """Percentile intervals of early and late, each resample about its own fitted median."""
+    array = _finite_vector(samples)
+    if resamples < 1:
+        raise ValueError(f"resamples must be at least 1, got {resamples}")
+    early, late = _resampled_early_late(array, np.random.default_rng(seed), resamples)
+    return _intervals(early, late, level)
+
+
+def bootstrap_difference(first, second, resamples=2000, seed=20261219, level=0.95):
+    """Percentile intervals of early and late of the first set less those of the second, resampled independently."""
+    first = _finite_vector(first, "first samples")
+    second = _finite_vector(second, "second samples")
+    if resamples < 1:
+        raise ValueError(f"resamples must be at least 1, got {resamples}")
+    rng = np.random.default_rng(seed)
+    early_1, late_1 = _resampled_early_late(first, rng, resamples)
+    early_2, late_2 = _resampled_early_late(second, rng, resamples)
+    return _intervals(early_1 - early_2, late_1 - late_2, level)
 
 
 def relative_half_width(interval, estimate) -> float:

@@ -92,19 +92,27 @@ def library_cells(library) -> list[str]:
 
 # monte carlo side
 
-def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flow.SEEDS) -> pd.DataFrame:
+def choose_state(nominal: pd.DataFrame, related: str, edge: str, slew: float, load: float) -> str:
+    at = nominal[(nominal.related == related) & (nominal.edge == edge) & (nominal.slew == slew) & (nominal.load == load)]
+    if at.empty:
+        raise CheckError(f"no nominal run of {related} {edge} at {slew} ns, {load} pF")
+    delays = {row["when"] if isinstance(row["when"], str) else "": np.array(row["delay"]) for _, row in at.iterrows()}
+    return str(arcs_module.slowest(delays)[()])
+
+
+def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flow.SEEDS, keep_samples: bool = False) -> pd.DataFrame:
     grid = sorted({Point(point.slew, point.load) for point in points}, key=lambda point: (point.slew, point.load))
     nominal, _ = flow.nominal(setup, cell, grid, "check points nominal", charge=False)
-    samples, _ = flow.monte_carlo(setup, cell, grid, "check points", flow.pacing(setup, nominal, margin=0.9), seeds)
+    label = "check points" if tuple(seeds) == flow.SEEDS else f"check points, seeds {seeds[0]} to {seeds[-1]}"
+    samples, _ = flow.monte_carlo(setup, cell, grid, label, flow.pacing(setup, nominal, margin=0.9), seeds)
 
     rows = []
     for point in points:
         if not any(arc.related == point.related for arc in cell.arcs()):
             raise CheckError(f"{cell.name} has no arc from {point.related}")
-        at = nominal[(nominal.related == point.related) & (nominal.edge == point.edge) & (nominal.slew == point.slew) & (nominal.load == point.load)]
-        delays = {row["when"] if isinstance(row["when"], str) else "": np.array(row["delay"]) for _, row in at.iterrows()}
-        when = str(arcs_module.slowest(delays)[()])
-        centre = at[at["when"].fillna("") == when].iloc[0]
+        when = choose_state(nominal, point.related, point.edge, point.slew, point.load)
+        centre = nominal[(nominal.related == point.related) & (nominal["when"].fillna("") == when) & (nominal.edge == point.edge)
+                         & (nominal.slew == point.slew) & (nominal.load == point.load)].iloc[0]
         chosen = samples[(samples.related == point.related) & (samples["when"].fillna("") == when) & (samples.edge == point.edge) & (samples.slew == point.slew) & (samples.load == point.load)]
         for quantity in flow.QUANTITIES:
             values = chosen[quantity].to_numpy()
@@ -113,13 +121,16 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
             for sigma_type in ("early", "late"):
                 estimate = spread.early if sigma_type == "early" else spread.late
                 interval = intervals[sigma_type]
-                rows.append({
+                row = {
                     "cell": cell.name, "related": point.related, "when": when, "edge": point.edge,
                     "slew": point.slew, "load": point.load, "why": point.why,
                     "quantity": quantity, "sigma_type": sigma_type, "nominal": float(centre[quantity]), "median": spread.median,
                     "std": spread.std, "reference": estimate, "low": interval[0], "high": interval[1],
                     "half_width_pct": 100 * stats.relative_half_width(interval, estimate),
-                })
+                }
+                if keep_samples:
+                    row["samples"] = values
+                rows.append(row)
     return pd.DataFrame(rows)
 
 
@@ -156,20 +167,37 @@ def judge(table: pd.DataFrame, bounds: pd.DataFrame, time_scale_ps: float) -> pd
     return merged
 
 
-def check_library(setup: flow.Setup, path: Path, points: list[CheckPoint], references: dict[str, pd.DataFrame]) -> pd.DataFrame:
+def library_points(path: Path, points: list[CheckPoint]) -> tuple[object, dict[str, list[CheckPoint]]]:
     library = read_library(path)
     names = library_cells(library)
     if not names:
         raise CheckError(f"Liberty {path} holds no cell")
-    cells = {cell.name: cell for cell in load_cells(setup.root, names)}
-    tables = []
+    chosen = {}
     for name in names:
         mine = [point for point in points if point.cell == name]
         if not mine:
             raise CheckError(f"{path}: cell {name} has no check points")
+
+        # a point beyond the table would judge extrapolation, not the table
+        for point in mine:
+            for quantity in flow.QUANTITIES:
+                for sigma_type in ("early", "late"):
+                    index_1, index_2, _ = sigma_table(library, name, point.related, quantity, point.edge, sigma_type)
+                    if not (index_1[0] <= point.slew <= index_1[-1] and index_2[0] <= point.load <= index_2[-1]):
+                        raise CheckError(
+                            f"{path}: check point {name} {point.related} {point.edge} at {point.slew:g} ns, {point.load:g} pF lies outside "
+                            f"the {TABLES[(quantity, point.edge)]} table ({index_1[0]:g} to {index_1[-1]:g} ns, {index_2[0]:g} to {index_2[-1]:g} pF)")
+        chosen[name] = mine
+    return library, chosen
+
+
+def check_library(setup: flow.Setup, path: Path, library, chosen: dict[str, list[CheckPoint]], references: dict[str, pd.DataFrame], seeds=flow.SEEDS) -> pd.DataFrame:
+    cells = {cell.name: cell for cell in load_cells(setup.root, list(chosen))}
+    tables = []
+    for name, mine in chosen.items():
         # a cell in two libraries shares one reference, measured once
         if name not in references:
-            references[name] = reference(setup, cells[name], mine)
+            references[name] = reference(setup, cells[name], mine, seeds)
         reference_table = references[name].copy()
         values = []
         for _, row in reference_table.iterrows():
@@ -182,9 +210,16 @@ def check_library(setup: flow.Setup, path: Path, points: list[CheckPoint], refer
 
 
 def report(judged: pd.DataFrame, bounds: pd.DataFrame) -> str:
-    lines = ["| class | points | median bootstrap half-width | bound |", "| --- | --- | --- | --- |"]
-    for _, row in bounds.iterrows():
-        lines.append(f"| {row.quantity} {row.sigma_type} | {row.points} | {row.median_half_width_pct:.1f} % | {row.bound_pct:g} % or {row.bound_ps:g} ps |")
+    if "median_difference_half_width_pct" in bounds:
+        lines = ["| class | points | median bootstrap half-width | median half-width of the difference | median error | worst share of the bound | outside | bound |",
+                 "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+        for _, row in bounds.iterrows():
+            lines.append(f"| {row.quantity} {row.sigma_type} | {row.points} | {row.median_half_width_pct:.1f} % | {row.median_difference_half_width_pct:.1f} % | "
+                         f"{row.median_error_pct:.1f} % | {100 * row.worst_share_of_bound:.0f} % | {row.outside} | {row.bound_pct:g} % or {row.bound_ps:g} ps |")
+    else:
+        lines = ["| class | points | median bootstrap half-width | bound |", "| --- | --- | --- | --- |"]
+        for _, row in bounds.iterrows():
+            lines.append(f"| {row.quantity} {row.sigma_type} | {row.points} | {row.median_half_width_pct:.1f} % | {row.bound_pct:g} % or {row.bound_ps:g} ps |")
     lines += ["", "| library | cell | arc | edge | slew (ns) | load (pF) | quantity | sigma | Liberty (ps) | reference (ps) | error | result |",
               "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for _, row in judged.iterrows():
@@ -194,37 +229,123 @@ def report(judged: pd.DataFrame, bounds: pd.DataFrame) -> str:
     return "\n".join(lines) + "\n"
 
 
+SCORE_KEY = "spec:sigma-seeds"
+OUTPUTS = (".json", ".md", ".csv")
+
+
+def parse_seeds(text: str) -> tuple[int, ...]:
+    try:
+        first, last = (int(part) for part in text.split("-"))
+    except ValueError as error:
+        raise CheckError(f"seeds {text!r} are not of the form FIRST-LAST") from error
+    if not 1 <= first <= last:
+        raise CheckError(f"seeds {text!r} do not run upwards from 1 or more")
+    return tuple(range(first, last + 1))
+
+
+def score_key(row) -> str:
+    return f"{SCORE_KEY}:{row.cell}/{row.related}/{row.edge}/{row.quantity}/{row.sigma_type}/{row.slew:g}ns/{row.load:g}pF"
+
+
+def pending_rows(path: Path, prefix: str) -> dict[str, str]:
+    if not path.is_file():
+        raise CheckError(f"pending list {path} is missing")
+    rows = {}
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and not words[0].startswith("#") and words[0].startswith(prefix + ":"):
+            rows[words[0]] = words[1] if len(words) > 1 else ""
+    return rows
+
+
+def difference_half_widths(table: pd.DataFrame, gated: pd.DataFrame) -> list[float]:
+    # the tables carry the sampling error of seeds 1 to 200 and the score that of its own seeds,
+    # so the difference is resampled from both sets at once
+    keys = ["cell", "related", "edge", "slew", "load", "quantity"]
+    own = {tuple(row[key] for key in keys): row.samples for _, row in gated.iterrows()}
+    cache = {}
+    widths = []
+    for _, row in table.iterrows():
+        key = tuple(row[key] for key in keys)
+        if key not in own:
+            raise CheckError(f"no seeds 1 to 200 reference at {key}")
+        if key not in cache:
+            cache[key] = dict(zip(("early", "late"), stats.bootstrap_difference(own[key], row.samples)))
+        low, high = cache[key][row.sigma_type]
+        widths.append(100 * (high - low) / 2 / abs(row.reference))
+    return widths
+
+
+def score_classes(judged: pd.DataFrame, bounds: pd.DataFrame) -> pd.DataFrame:
+    rows = []
+    for _, bound in bounds.iterrows():
+        group = judged[(judged.quantity == bound.quantity) & (judged.sigma_type == bound.sigma_type)]
+        rows.append(bound.to_dict() | {
+            "median_difference_half_width_pct": float(np.median(group.difference_half_width_pct)),
+            "median_error_pct": float(np.median(group.error_pct)), "worst_error_pct": float(group.error_pct.max()),
+            "worst_share_of_bound": float(group.share_of_bound.max()), "outside": int((~group.passed).sum()),
+        })
+    return pd.DataFrame(rows)
+
+
+def _clear(out: Path) -> None:
+    # a failed run must leave no figures of an earlier one behind
+    for suffix in OUTPUTS:
+        out.with_suffix(suffix).unlink(missing_ok=True)
+
+
 def main(arguments) -> int:
     root = Path(arguments.root).resolve()
+    out = root / arguments.report
+    _clear(out)
     setup = flow.prepare(root, arguments.corner, arguments.build)
     time_scale_ps = setup.header.time_scale / 1e-12
+    score = getattr(arguments, "score", False)
     try:
+        seeds = parse_seeds(getattr(arguments, "seeds", None) or f"{flow.SEEDS[0]}-{flow.SEEDS[-1]}")
         points = read_points(root / arguments.points)
+        prepared = [(root / name, *library_points(root / name, points)) for name in arguments.libraries]
         references: dict[str, pd.DataFrame] = {}
-        judged_parts = [check_library(setup, root / name, points, references) for name in arguments.libraries]
+        if score:
+            cells = {cell.name: cell for cell in load_cells(root, sorted({name for _, _, chosen in prepared for name in chosen}))}
+            references = {name: reference(setup, cell, [point for point in points if point.cell == name], seeds, keep_samples=True)
+                          for name, cell in cells.items()}
+            gated = pd.concat([reference(setup, cell, [point for point in points if point.cell == name], keep_samples=True)
+                               for name, cell in cells.items()], ignore_index=True)
+        judged_parts = [check_library(setup, path, library, chosen, references, seeds) for path, library, chosen in prepared]
+        table = pd.concat(judged_parts, ignore_index=True)
+        if score:
+            table["difference_half_width_pct"] = difference_half_widths(table, gated)
+            table = table.drop(columns="samples")
+            listed = pending_rows(root / "signoff" / "pending", SCORE_KEY)
     except CheckError as error:
         print(f"sigma check: {error}", file=sys.stderr)
         return 1
-    table = pd.concat(judged_parts, ignore_index=True)
     bounds = class_bounds(table)
     judged = judge(table, bounds, time_scale_ps)
 
-    out = root / arguments.report
     out.parent.mkdir(parents=True, exist_ok=True)
     judged.to_csv(out.with_suffix(".csv"), index=False)
-    text = report(judged, bounds)
+    classes = score_classes(judged, bounds) if score else bounds
+    text = report(judged, classes)
     out.with_suffix(".md").write_text(text)
     summary = {
-        "libraries": arguments.libraries, "points": int(len(judged)), "misses": int((~judged.passed).sum()),
+        "libraries": arguments.libraries, "seeds": [seeds[0], seeds[-1]], "score": score,
+        "points": int(len(judged)), "misses": int((~judged.passed).sum()),
         "worst_error_pct": float(judged.error_pct.max()),
         "worst_share_of_bound": float(judged.share_of_bound.max()),
         "worst_error_pct_where_percent_governs": float(judged[judged.percent_governs].error_pct.max()) if judged.percent_governs.any() else None,
         "worst_error_ps_where_floor_governs": float(judged[~judged.percent_governs].error_ps.max()) if (~judged.percent_governs).any() else None,
-        "classes": bounds.to_dict(orient="records"),
+        "classes": classes.to_dict(orient="records"),
+        "restored": judged[judged.why.str.startswith("restored")][["cell", "related", "edge", "slew", "load", "quantity", "sigma_type", "liberty", "reference", "error_pct", "passed"]].to_dict(orient="records"),
     }
+    misses = judged[~judged.passed]
+    if score:
+        summary["outside"] = [{"key": score_key(row), "error_pct": float(row.error_pct), "error_ps": float(row.error_ps)} for _, row in misses.iterrows()]
     out.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
     print(text)
-    misses = judged[~judged.passed]
+    if score:
+        return _score_verdict(misses, listed, seeds)
     if len(misses):
         for _, row in misses.iterrows():
             print(f"sigma check: MISS {row.cell} {row.related} {row.edge} {row.quantity} {row.sigma_type} at {row.slew:g} ns, {row.load:g} pF: "
@@ -232,4 +353,22 @@ def main(arguments) -> int:
         print(f"sigma check failed: {len(misses)} of {len(judged)} comparisons miss their bound")
         return 1
     print(f"sigma check passed: {len(judged)} comparisons, the worst at {100 * judged.share_of_bound.max():.0f} % of its bound")
+    return 0
+
+
+def _score_verdict(misses: pd.DataFrame, listed: dict[str, str], seeds) -> int:
+    # a score, not a gate: every point outside its class bound must stand on the pending list, and no row may stand for one inside
+    outside = {score_key(row): row for _, row in misses.iterrows()}
+    unlisted = [key for key in outside if key not in listed]
+    stale = [key for key in listed if key not in outside]
+    for key, row in outside.items():
+        print(f"{key}  {row.error_pct:.1f} % ({row.error_ps:.3f} ps) off seeds {seeds[0]} to {seeds[-1]}, outside {row.bound_pct:g} % or {row.bound_ps:g} ps")
+    if unlisted or stale:
+        for key in unlisted:
+            print(f"sigma score: {key} is outside its class bound but not in signoff/pending")
+        for key in stale:
+            print(f"sigma score: {key} stands in signoff/pending but is inside its class bound")
+        print("sigma score: signoff/pending does not match the score")
+        return 1
+    print(f"sigma score: {len(outside)} comparisons outside their class bound, each listed in signoff/pending")
     return 0

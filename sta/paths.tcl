@@ -1,4 +1,4 @@
-# mapped design and its boundary; LIBERTY, NETLIST, TOP, SLEW, LOAD and MODE come from the environment
+# design and boundary
 read_liberty $::env(LIBERTY)
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)

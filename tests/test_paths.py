@@ -71,3 +71,68 @@ def test_path_sigma_bound_in_both_senses_and_at_the_floor():
     wide = paths.judge_paths(rows.assign(late_half_width_pct=[9.0, 10.01, 30.0, 10.02], sta_early_ns=[0.005] * 4))
     assert list(wide.late_bound_pct) == [20.0] * 4
     assert list(wide.passed) == [True, True, True, True]
+
+
+def _sigma_rows(count, half_width=5.0, reference=0.02):
+    return pd.DataFrame({
+        "sta_ns": [0.1] * count, "spice_ns": [0.1] * count,
+        "sta_late_ns": [reference] * count, "mc_late_ns": [reference] * count,
+        "sta_early_ns": [reference] * count, "mc_early_ns": [reference] * count,
+        "late_half_width_pct": [half_width] * count, "early_half_width_pct": [half_width] * count,
+    })
+
+
+@pytest.mark.parametrize("sigma_type", ["early", "late"])
+def test_a_miss_in_one_sigma_alone_fails_the_path(sigma_type):
+    rows = _sigma_rows(4)
+    rows[f"sta_{sigma_type}_ns"] = [0.02, 0.023, 0.017, 0.0219]
+    assert list(paths.judge_paths(rows).passed) == [True, False, False, True]
+
+
+@pytest.mark.parametrize("sigma_type", ["early", "late"])
+def test_sigma_floor_below_ten_picoseconds(sigma_type):
+    # 10 % of 5 ps is 0.5 ps, so only the 1 ps floor decides
+    rows = _sigma_rows(6, reference=0.005)
+    rows[f"sta_{sigma_type}_ns"] = [0.00599, 0.00401, 0.00601, 0.00399, 0.0061, 0.0039]
+    judged = paths.judge_paths(rows)
+    assert list(judged.passed) == [True, True, False, False, False, False]
+    assert judged[f"{sigma_type}_bound_pct"].iloc[0] == 10.0
+
+
+@pytest.mark.parametrize("sigma_type", ["early", "late"])
+def test_class_just_under_the_half_width_limit_keeps_ten_percent(sigma_type):
+    rows = _sigma_rows(2)
+    rows[f"{sigma_type}_half_width_pct"] = [9.0, 10.0]
+    rows[f"sta_{sigma_type}_ns"] = [0.023, 0.02]
+    judged = paths.judge_paths(rows)
+    assert judged[f"{sigma_type}_bound_pct"].iloc[0] == 10.0
+    assert list(judged.passed) == [False, True]
+
+
+@pytest.mark.parametrize("half_widths, bound, passed", [
+    ([5.0, 6.0, 40.0], 10.0, False),
+    ([0.5, 11.0, 12.0], 20.0, True),
+])
+def test_class_bound_follows_the_median_half_width_not_the_mean(half_widths, bound, passed):
+    rows = _sigma_rows(3)
+    rows["late_half_width_pct"] = half_widths
+    rows["sta_late_ns"] = [0.023, 0.02, 0.02]
+    judged = paths.judge_paths(rows)
+    assert judged.late_bound_pct.iloc[0] == bound
+    assert bool(judged.passed.iloc[0]) is passed
+
+
+@pytest.mark.parametrize("shared, others, bound, passed", [
+    (15.0, [5.0, 8.0], 10.0, False),
+    (5.0, [15.0, 12.0], 20.0, True),
+])
+def test_a_path_in_two_libraries_counts_once_in_the_class(shared, others, bound, passed):
+    path = {"design": "small", "start": "b", "start_edge": "rise", "end": "z", "end_edge": "fall"}
+    keys = [path | {"liberty": "lib/first.lib"}, path | {"liberty": "lib/second.lib"},
+            path | {"liberty": "lib/first.lib", "end": "y"}, path | {"liberty": "lib/first.lib", "start": "a"}]
+    rows = pd.concat([pd.DataFrame(keys), _sigma_rows(4)], axis=1)
+    rows["late_half_width_pct"] = [shared, shared] + others
+    rows["sta_late_ns"] = [0.02, 0.02, 0.023, 0.02]
+    judged = paths.judge_paths(rows)
+    assert judged.late_bound_pct.iloc[0] == bound
+    assert list(judged.passed) == [True, True, passed, True]

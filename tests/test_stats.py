@@ -200,6 +200,35 @@ def test_bootstrap_interval_brackets_true_std():
     assert relative_half_width((lo, hi), 0.05) == pytest.approx((hi - lo) / 0.1)
 
 
+def test_bootstrap_default_level_is_95_percent():
+    samples = np.random.default_rng(18).normal(1.0, 0.05, 200)
+
+    # a standard deviation from n normal values has a relative standard error of 1 / sqrt(2 (n - 1)):
+    # 1.96 / sqrt(398) = 9.82 %
+    expected = 1.96 / math.sqrt(2 * 199)
+    interval = bootstrap(samples, sample_std)
+
+    # the drawn set's own kurtosis moves a bootstrap figure by some 7 %; a 68 % level gives about half
+    assert relative_half_width(interval, sample_std(samples)) == pytest.approx(expected, rel=0.2)
+
+
+def test_early_late_default_level_is_95_percent():
+    samples = np.random.default_rng(19).normal(1.0, 0.05, 200)
+    spread = fit_spread(samples)
+
+    # near the normal the fitted median sits g/6 standard deviations below the mean and the 15.87 and 84.13 %
+    # points stay one standard deviation off it, so early and late are s (1 -+ g/6); s and g are
+    # uncorrelated for normal data, with var(s)/s^2 = 1/398 = 0.002513 and var(g)/36 = 0.02956/36 = 0.000821,
+    # so the relative standard error is sqrt(0.003334) = 5.77 % and 1.96 times that is 11.3 %
+    expected = 1.96 * math.sqrt(1 / (2 * 199) + 6 * 200 * 199 / (198 * 201 * 203) / 36)
+    assert expected == pytest.approx(0.1132, abs=1e-4)
+
+    # the drawn set's own kurtosis moves a bootstrap figure by some 10 %; a 68 % level gives about half
+    early, late = stats.bootstrap_early_late(samples)
+    assert relative_half_width(early, spread.early) == pytest.approx(expected, rel=0.25)
+    assert relative_half_width(late, spread.late) == pytest.approx(expected, rel=0.25)
+
+
 def test_bootstrap_refuses_bad_requests():
     samples = np.random.default_rng(17).normal(1.0, 0.05, 200)
 
@@ -220,11 +249,64 @@ def test_relative_half_width():
         relative_half_width((0.9, 1.3), 0.0)
 
 
-def test_vectorised_fit_points_match_the_scalar_ones():
-    for mean, std, skew in ((1.0, 0.1, 0.0), (1.0, 0.1, 0.0005), (1.0, 0.1, 0.4), (2.0, 0.3, -0.7), (0.5, 0.01, 1.9)):
-        scalar = stats.fit_points(mean, std, skew)
-        many = stats.fit_points_many([mean], [std], [skew])
-        assert [float(value[0]) for value in many] == pytest.approx(scalar, rel=1e-12, abs=1e-15)
+SIGMA_POINTS = scipy_stats.norm.cdf([0.0, -1.0, 1.0])
+
+
+def lognormal_case(shape, location, scale, mirror):
+    mean, variance, skew = (float(value) for value in scipy_stats.lognorm.stats(shape, location, scale, moments="mvs"))
+    median, low, high = scipy_stats.lognorm.ppf(SIGMA_POINTS, shape, location, scale)
+    if mirror:
+        return (-mean, math.sqrt(variance), -skew), (-median, -high, -low)
+    return (mean, math.sqrt(variance), skew), (median, low, high)
+
+
+def shape_for_skew(skew):
+    return optimize.brentq(lambda shape: float(scipy_stats.lognorm.stats(shape, moments="s")) - skew, 1e-6, 0.1, xtol=1e-15)
+
+
+LOGNORMALS = [(0.25, 0.2, 0.1), (0.05, -1.0, 2.0), (0.6, 0.03, 0.01), (1.2, 5.0, 0.5)]
+
+
+@pytest.mark.parametrize("mirror", [False, True], ids=["positive", "mirrored"])
+@pytest.mark.parametrize("shape, location, scale", LOGNORMALS)
+def test_fit_points_are_the_lognormal_quantiles(shape, location, scale, mirror):
+    (mean, std, skew), expected = lognormal_case(shape, location, scale, mirror)
+    assert (skew < 0) is mirror
+
+    scalar = stats.fit_points(mean, std, skew)
+    many = stats.fit_points_many([mean], [std], [skew])
+
+    assert scalar == pytest.approx(expected, rel=0, abs=1e-9 * std)
+    assert [float(value[0]) for value in many] == pytest.approx(expected, rel=0, abs=1e-9 * std)
+
+
+def test_fit_points_many_keeps_each_set_apart():
+    cases = [lognormal_case(*case, mirror) for case in LOGNORMALS for mirror in (False, True)]
+    mean, std, skew = (np.array(values) for values in zip(*(moments for moments, _ in cases)))
+
+    median, low, high = stats.fit_points_many(mean, std, skew)
+
+    for index, (_, expected) in enumerate(cases):
+        got = (median[index], low[index], high[index])
+        assert got == pytest.approx(expected, rel=0, abs=1e-9 * std[index]), index
+
+
+@pytest.mark.parametrize("mirror", [False, True], ids=["positive", "mirrored"])
+@pytest.mark.parametrize("skew, normal", [(0.00099, True), (0.00101, False)])
+def test_fit_points_on_both_sides_of_the_normal_cut(skew, normal, mirror):
+    shape = shape_for_skew(skew)
+    (mean, std, fitted_skew), lognormal = lognormal_case(shape, 1.0, 0.1 / shape, mirror)
+    assert abs(fitted_skew) == pytest.approx(skew, rel=1e-6)
+    gaussian = (mean, mean - std, mean + std)
+
+    # the two answers sit skew / 6 standard deviations apart at the median
+    assert abs(lognormal[0] - gaussian[0]) == pytest.approx(skew / 6 * std, rel=0.01)
+
+    expected = gaussian if normal else lognormal
+    scalar = stats.fit_points(mean, std, fitted_skew)
+    many = stats.fit_points_many([mean], [std], [fitted_skew])
+    assert scalar == pytest.approx(expected, rel=0, abs=1e-9 * std)
+    assert [float(value[0]) for value in many] == pytest.approx(expected, rel=0, abs=1e-9 * std)
 
 
 def test_vectorised_bootstrap_matches_the_loop():

@@ -62,6 +62,17 @@ def test_judge_just_inside_and_just_past_the_bound():
     assert list(verify.judge(rows, bounds, 1000.0).passed) == [True, False]
 
 
+def test_floor_governs_a_wide_class_below_five_picoseconds():
+    bounds = verify.class_bounds(_table([15.0]))
+    assert bounds.bound_pct.iloc[0] == 20.0
+
+    # 20 % of 4 ps is 0.8 ps, under the 1 ps floor
+    rows = _table([15.0] * 4).assign(reference=0.004, liberty=[0.00499, 0.00301, 0.00501, 0.00299])
+    judged = verify.judge(rows, bounds, 1000.0)
+    assert list(judged.passed) == [True, True, False, False]
+    assert not judged.percent_governs.any()
+
+
 SMALL = """library (nokit) {
   cell ("c") {
     pin ("Y") {
@@ -114,3 +125,88 @@ def test_command_fails_on_a_missing_points_file(tmp_path, capsys):
                                 build="build", libraries=["lib/odspreadbench__tt_025C_1v80.lib"], report=str(tmp_path / "sigma"))
     assert verify.main(arguments) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def _cell(name):
+    tables = []
+    for table in verify.TABLES.values():
+        for sigma_type in ("early", "late"):
+            tables.append(f'''        {table} ("lvf") {{
+          sigma_type : "{sigma_type}";
+          index_1 ("0.1, 0.2");
+          index_2 ("0.01, 0.02");
+          values ("1, 2", "3, 4");
+        }}''')
+    body = "\n".join(tables)
+    return f'''  cell ("{name}") {{
+    pin ("Y") {{
+      timing () {{
+        related_pin : "A";
+{body}
+      }}
+    }}
+  }}'''
+
+
+def _point(cell, slew=0.15, load=0.015, edge="rise"):
+    return verify.CheckPoint(cell, "A", edge, slew, load, "inside the table")
+
+
+@pytest.fixture
+def two_cells(tmp_path):
+    path = tmp_path / "two.lib"
+    path.write_text("library (nokit) {\n" + _cell("c") + "\n" + _cell("d") + "\n}\n")
+    return path
+
+
+def test_library_points_take_every_cell(two_cells):
+    points = [_point("c"), _point("d", edge="fall"), _point("e")]
+    _, chosen = verify.library_points(two_cells, points)
+    assert chosen == {"c": [points[0]], "d": [points[1]]}
+
+
+def test_a_cell_without_check_points_fails(two_cells):
+    with pytest.raises(verify.CheckError, match="cell d has no check points"):
+        verify.library_points(two_cells, [_point("c"), _point("e")])
+
+
+@pytest.mark.parametrize("slew, load, inside", [
+    (0.1, 0.01, True), (0.2, 0.02, True),
+    (0.0999, 0.015, False), (0.2001, 0.015, False), (0.15, 0.00999, False), (0.15, 0.02001, False),
+])
+def test_a_check_point_beyond_the_table_fails(two_cells, slew, load, inside):
+    points = [_point("c", slew, load), _point("d")]
+    if inside:
+        verify.library_points(two_cells, points)
+    else:
+        with pytest.raises(verify.CheckError, match="lies outside"):
+            verify.library_points(two_cells, points)
+
+
+def _nominal(first, second):
+    rows = [{"related": "A", "edge": "rise", "slew": 0.1, "load": 0.01, "when": "B", "delay": first},
+            {"related": "A", "edge": "rise", "slew": 0.1, "load": 0.01, "when": "!B", "delay": second}]
+
+    # slower runs at other points must not decide this one
+    rows += [{"related": "A", "edge": "fall", "slew": 0.1, "load": 0.01, "when": "B", "delay": 9.0},
+             {"related": "A", "edge": "rise", "slew": 0.2, "load": 0.01, "when": "!B", "delay": 9.0},
+             {"related": "A", "edge": "rise", "slew": 0.1, "load": 0.02, "when": "B", "delay": 9.0},
+             {"related": "C", "edge": "rise", "slew": 0.1, "load": 0.01, "when": "!B", "delay": 9.0}]
+    return pd.DataFrame(rows)
+
+
+@pytest.mark.parametrize("first, second, slowest", [(0.051, 0.05, "B"), (0.05, 0.051, "!B")])
+def test_reference_takes_the_slowest_side_state(first, second, slowest):
+    assert verify.choose_state(_nominal(first, second), "A", "rise", 0.1, 0.01) == slowest
+
+
+def test_reference_side_state_without_a_when():
+    nominal = _nominal(0.05, 0.04).assign(when=[None, "!B", None, None, None, None])
+    assert verify.choose_state(nominal, "A", "rise", 0.1, 0.01) == ""
+    assert verify.choose_state(nominal.assign(delay=[0.04, 0.05, 9, 9, 9, 9]), "A", "rise", 0.1, 0.01) == "!B"
+
+
+@pytest.mark.parametrize("related, edge, slew, load", [("A", "rise", 0.15, 0.01), ("A", "rise", 0.1, 0.015), ("B", "rise", 0.1, 0.01)])
+def test_reference_side_state_of_a_missing_point_fails(related, edge, slew, load):
+    with pytest.raises(verify.CheckError, match="no nominal run"):
+        verify.choose_state(_nominal(0.05, 0.06), related, edge, slew, load)

@@ -1,4 +1,4 @@
-/* written by odspreadbench (lib) from its own ngspice 45 runs */
+/* written by odspreadbench (lib --corner tt_025C_1v80 --out lib) from its own ngspice 45 runs */
 cell ("sky130_fd_sc_hd__inv_1") {
 area : 3.7536;
 pg_pin ("VGND") {

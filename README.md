@@ -8,14 +8,21 @@ Today the library holds `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand3_1` 
 
 | command | what it does |
 | --- | --- |
-| `make lib` | installs the Python packages it needs, then characterises every cell of `cells/cells.toml` and writes `lib/odspreadbench__tt_025C_1v80.lib` and one cell-group file a cell under `lib/cells/` |
-| `make test` | installs the Python packages it needs, then runs the unit tests (`pytest`) |
+| `make deps` | makes the virtual environment `.venv` inside the project and installs the package and its Python dependencies there from PyPI; every other target depends on it and runs that environment's Python |
+| `make test` | the unit tests (`pytest`) |
+| `make lib` | characterises every cell of `cells/cells.toml`, overwrites the committed `lib/odspreadbench__tt_025C_1v80.lib` and `lib/cells/`, then runs `make check-seeds` |
+| `make check-seeds` | the score of the committed library against a Monte Carlo with seeds 201 to 400 at the check points; every comparison outside its class bound must stand in `signoff/pending` |
 | `make check` | rebuilds the CI sample (inv_1) under `build/ci/lib`, runs the sigma check on it and on the committed library, maps the small designs with Yosys, holds OpenSTA's timed paths to ngspice and Monte Carlo, and runs `signoff run signoff/odspreadbench.toml` |
 | `make check-sigma` | the sigma check alone, against fresh Monte Carlo at the points of `verify/points.toml` |
-| `make report` | writes `reports/signoff_tt_025C_1v80.md` from the last `make check` |
+| `make report` | writes `reports/signoff_tt_025C_1v80.md` from the last `make check` and `make check-seeds`, and refuses figures that those runs did not write |
 | `make lock` | copies the locked sign-off limits into `signoff/` |
+| `bash .ci/run` | what CI runs on a fresh clone: checks that the tools are on PATH, then `make deps`, `make test` and `make check`, prints `signoff/pending` and fails when an accuracy check stands on it |
 
-`WORKERS=N` sets the number of parallel ngspice runs (default: every core). Each run is one ngspice process with one thread. Results of finished runs are kept under `build/cache/`, so an interrupted build loses nothing that finished.
+`WORKERS=N` sets the number of parallel ngspice runs (default: every core). Each run is one ngspice process with one thread. `make lib` took 1584 s for both cells on 8 workers in the run recorded in `reports/signoff_tt_025C_1v80.md` of commit 2b7c685; the sign-off report of each `make report` gives the time of the last build. A clean-clone `.ci/run` on 2 workers took 1440 s at commit fd7ecaa.
+
+## Results and logs
+
+Everything a run writes goes under `build/`, which is not committed. Per-cell results are in `build/cells/<corner>/<cell>/`, the checks' figures in `build/verify/`, signoff's report and tool logs in `build/signoff/`, and parsed results of finished ngspice runs in `build/cache/`, so an interrupted build loses nothing that finished. Each worker runs its decks in `build/runs/worker-<pid>/`, and a failed run leaves its deck and log in `build/runs/failed/`, whose path the error message prints.
 
 ## Requirements
 
@@ -25,9 +32,9 @@ Today the library holds `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand3_1` 
 | sky130A under `$PDK_ROOT` | device models, the tt Liberty header, the twins' index grids and LEF sizes |
 | OpenSTA (`sta`) and Yosys | read the written Liberty through `signoff`, map the small designs and time their paths |
 | `signoff` | the project's sign-off, installed on the machine; only a last line of `SIGNOFF PASS` is signed off |
-| Python 3.11 | numpy, scipy, pandas, matplotlib, lmfit, pytest, liberty-parser and sympy, installed from PyPI by `make deps` |
+| Python 3.11 | with `venv`; `make deps` installs numpy, scipy, pandas, matplotlib, lmfit, pytest, liberty-parser and sympy from PyPI |
 
-Every package that the specification names is served by PyPI and used under its own name.
+Every package that the specification names is served by PyPI under its own name. numpy, scipy, pandas, pytest and liberty-parser are used today. lmfit, sympy and matplotlib are installed for the device layer and the plots, which are not built yet, and nothing imports them so far.
 
 ## Documents
 
