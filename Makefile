@@ -46,7 +46,7 @@ signoff: deps
 
 # the stamp lets the report refuse figures that an earlier run left behind
 check-start:
-	mkdir -p build/verify && touch build/verify/check.started
+	mkdir -p build/verify && (git describe --always --dirty 2>/dev/null || echo unknown) > build/verify/check.started
 
 check: check-start ci-lib check-sigma map check-paths signoff
 

@@ -299,7 +299,8 @@ def main(arguments) -> int:
     tables = []
     try:
         for name in arguments.libraries:
-            for path in expected_designs(root, root / name, root / arguments.mapped):
+            liberty = root / name
+            for path in expected_designs(root, liberty, root / arguments.mapped):
                 tables.append(check(root, liberty, path, arguments.slew, arguments.load, arguments.monte_carlo))
     except (PathError, spice.SpiceError, ValueError) as error:
         print(f"paths: {error}", file=sys.stderr)

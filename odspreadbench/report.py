@@ -1,5 +1,4 @@
 import json
-import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -21,10 +20,12 @@ def _load(path: Path) -> dict:
         raise ReportError(f"{path} does not parse: {error}") from error
 
 
-def _commit(root: Path) -> str:
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=False)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True, check=False)
-    return result.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+def _commit(stamp: Path) -> str:
+    # make check writes the commit it ran on into its stamp
+    text = stamp.read_text().strip() if stamp.is_file() else ""
+    if not text:
+        raise ReportError(f"{stamp} does not name the commit of the last check")
+    return text.replace("-dirty", " with uncommitted changes")
 
 
 def _figure(value, unit: str, digits: int = 1) -> str:
@@ -94,7 +95,7 @@ def write(root: Path, corner: str, out: Path) -> str:
     lines = [
         f"# Sign-off figures at {corner}",
         "",
-        f"These figures come from `make check` on commit {_commit(root)}, finished on {_day(signoff_path)}, and from `make check-seeds` "
+        f"These figures come from `make check` on commit {_commit(root / STAMP)}, finished on {_day(signoff_path)}, and from `make check-seeds` "
         f"on the committed library, finished on {_day(verify / 'sigma_seeds.json')}. "
         f"The signoff verdict of that run was: {signoff.get('verdict', 'not given')}. "
         f"This file is written by `python -m odspreadbench report` from `build/verify/` and the signoff report.",
@@ -124,7 +125,7 @@ def write(root: Path, corner: str, out: Path) -> str:
         key = (row["cell"], row["related"], row["edge"], row["slew"], row["load"])
         if key not in worst or row["error_pct"] > worst[key]["error_pct"]:
             worst[key] = row
-    lines += ["", "| restored check point | slew (ns) | load (pF) | worst of its eight comparisons | Liberty and reference (ps) | result |", "| --- | --- | --- | --- | --- | --- |"]
+    lines += ["", "| restored check point | slew (ns) | load (pF) | worst of its comparisons | Liberty and reference (ps) | result |", "| --- | --- | --- | --- | --- | --- |"]
     for (cell, related, edge, slew, load), row in sorted(worst.items()):
         lines.append(f"| {cell} {related} {edge} | {slew:g} | {load:g} | {row['quantity']} {row['sigma_type']}, {row['error_pct']:.1f} % "
                      f"| {1000 * row['liberty']:.2f} and {1000 * row['reference']:.2f} | {'pass' if row['passed'] else 'MISS'} |")

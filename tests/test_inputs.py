@@ -243,3 +243,24 @@ def test_opensta_reporting_another_path_fails(monkeypatch):
     other = [paths.Stage("b", "fall", 0.0, None)] + stages[1:]
     with pytest.raises(paths.PathError, match="another path"):
         paths.sta_same_path(ROOT, LIBRARY, CASES / "small_mapped.v", "small", 0.08, 0.006, other, "max", "scalar")
+
+
+def test_command_times_every_mapped_design(tmp_path):
+    from odspreadbench import mapping
+
+    library = str(LIBRARY.relative_to(ROOT))
+    assert mapping.main(SimpleNamespace(root=str(ROOT), libraries=[library], out=str(tmp_path))) == 0
+    arguments = SimpleNamespace(root=str(ROOT), libraries=[library], mapped=str(tmp_path),
+                                slew=0.08, load=0.006, monte_carlo=False, report=str(tmp_path / "paths"))
+    assert paths.main(arguments) == 0
+    table = pd.read_csv(tmp_path / "paths.csv")
+    assert set(table.design) == {"small", "chain"}
+
+
+def test_report_names_the_commit_of_the_check(tmp_path):
+    stamp = tmp_path / "check.started"
+    stamp.write_text("a1b2d79-dirty\n")
+    assert report._commit(stamp) == "a1b2d79 with uncommitted changes"
+    stamp.write_text("")
+    with pytest.raises(report.ReportError, match="does not name the commit"):
+        report._commit(stamp)
