@@ -6,7 +6,7 @@ CORNER ?= tt_025C_1v80
 LIBRARY = odspreadbench__$(CORNER).lib
 ODS = ODS_WORKERS=$(WORKERS) $(PYTHON) -m odspreadbench
 
-.PHONY: deps lib test check check-start ci-lib check-sigma check-seeds map check-paths signoff report lock clean
+.PHONY: deps lib device ci-device test check check-start ci-lib check-sigma check-seeds map check-paths signoff report lock clean
 
 deps: $(VENV)/.deps
 
@@ -24,6 +24,14 @@ lib: deps
 # sigma tables against a monte carlo with seeds 201 to 400; a score, not a gate
 check-seeds: deps
 	$(ODS) check-sigma lib/$(LIBRARY) --seeds 201-400 --score --report build/verify/sigma_seeds
+
+# single-device sweeps, acm parameters, monte carlo and fits, with reports/device.md
+device: deps
+	$(ODS) device --out reports/device.md
+
+# one geometry a type at three levels
+ci-device: deps
+	$(ODS) device --subset ci
 
 test: deps
 	$(PYTHON) -m pytest -q
@@ -48,7 +56,7 @@ signoff: deps
 check-start:
 	mkdir -p build/verify && (git describe --always --dirty 2>/dev/null || echo unknown) > build/verify/check.started
 
-check: check-start ci-lib check-sigma map check-paths signoff
+check: check-start ci-device ci-lib check-sigma map check-paths signoff
 
 report: deps
 	$(ODS) report

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, and rows F5 to F8 from a review of main after that work. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, and rows D1 and D2 from the first runs of the device stage. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -17,13 +17,13 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - R1. Method c overstates the kit's mismatch in saturation.
      - N_oi is set through Eq. 5a from 200 nfets at 0.65/0.15 (82.8 % sigma of ln I at VG 0.2 V). Eq. 5c then gives 4.92 % at VG 1.8 V in saturation against the kit's 4.16 %, and 5.58 % once B_ISQ takes up the gap in the linear region. A NAND3 point with 15.3 ps of Monte Carlo sigma would get 18 to 34 % too much.
      - high
-     - The device stage reports Eq. 6 against the kit Monte Carlo in saturation and in the linear region before any cell uses method c. The library of each corner carries the method that meets the sigma bound on the most arcs. Until methods b and c exist it carries method a.
-     - ``spec:device:sweeps``, ``spec:method:choice``
+     - The device stage reports Eq. 6 against the kit Monte Carlo in saturation and in the linear region at every inversion level of the sweep, before any cell uses method c, and lists each point outside the Monte Carlo interval as a miss. The library of each corner carries the method that meets the sigma bound on the most arcs. Until methods b and c exist it carries method a.
+     - The Eq. 6 table of ``reports/device.md`` (``make device``), ``tests/test_device_fits.py::test_point_outside_the_interval_is_a_listed_miss``, ``spec:method:choice``
    * - R2. One N_oi per device type cannot fit the mux's narrow nfets.
      - The kit's width and length factors give 13.9 mV um at 0.42/0.15 against 10.05 mV um at 0.65/0.15, so an N_oi fitted at 0.65 um is 28 % low for the mux.
      - high
      - N_oi is fitted for each device geometry that the cells use, as the paper allows N_oi to absorb short-channel effects (section Mismatch model for drain current). Method b keeps one A_VT per device type, as specified, and its error per geometry is reported.
-     - ``spec:device:fits``, ``spec:device:sweeps``
+     - The N_oi and A_VT tables of ``reports/device.md``, ``tests/test_device_fits.py::test_kit_law_breaks_the_area_law_and_is_reported``, ``tests/test_device_sweeps.py`` (drawn delvto at both nfet widths against the kit expression)
    * - R3. Semideviations are too noisy for a 10 % bound.
      - Over 4,000 normal sets of 200 samples the 95 % half-width of a semideviation is 14 %, and an exact model misses 10 % at 16 % of points (4.5 % for the full-sample standard deviation).
      - high
@@ -38,7 +38,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - The terms of Eq. 6 add in quadrature, so a term worth 10 % of a sigma moves it by 0.5 %, and a 10 % move needs a share of 44 %. With the figures of R1, dropping B_ISQ even improves the agreement.
      - medium
      - The change 1 - sqrt(1 - share^2) is computed at every point from stored results, and the fault is aimed at the largest. Where that change stays inside the bound plus the reference's half-width, the fault stays pending with its change, and a one-point hand calculation of Eq. 6 with a nonzero B_ISQ catches the code change in the unit tests.
-     - ``spec:fault:b-isq-dropped``
+     - ``tests/test_device_acm.py::test_eq_6_by_hand`` (the one-point hand calculation), ``spec:fault:b-isq-dropped``
    * - R6. A quadratic delay surrogate misses lognormal delays at the low supply.
      - At about 0.72 V and 5 fF, one kit sigma on the inv_1 nfet moves the fall delay from 1.438 ns to 2.365 ns and 0.944 ns, and a quadratic in z through those points gives a late sigma 49 % high and an early sigma 31 % low.
      - high
@@ -53,7 +53,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - A pure threshold shift is the N_oi term alone, so B_ISQ^2 only measures where the ACM model and BSIM disagree. One reading gave B_ISQ^2 at -56 % of the N_oi term, and a fit stopped at zero has no Jacobian.
      - medium
      - B_ISQ is held at zero or above, as Eq. 6 adds it as a variance, and gets a bootstrap interval over the samples. The unconstrained B_ISQ^2 is reported beside it with its sign, with a note that this kit has no current-factor mismatch.
-     - ``spec:device:fits``
+     - ``tests/test_device_fits.py::test_current_factor_zero_lands_at_zero``, ``tests/test_device_fits.py::test_negative_current_factor_is_held_at_zero_and_reported_signed``, the B_ISQ table of ``reports/device.md``
    * - R9. One N_oi per device type fails at the mux.
      - As R2, found separately.
      - high
@@ -159,3 +159,13 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - medium
      - Every design whose cells the library holds must have its mapped netlist, and a missing one fails the check.
      - ``tests/test_inputs.py::test_command_fails_on_a_missing_mapped_design``
+   * - D1. A threshold taken at 1.8 V biases the linear-region sweep far below its target level.
+     - V_T0 of the short nfets extracted from the saturation sweep carries drain-induced lowering. In the first run of ``python -m odspreadbench device``, on the device stage before this fix, nfet 0.65/0.15 biased with it at 20 mV read back an i_f of 2.1 at a target of 10 from its own drain current, and the pfet cell geometries had no linear point at i_f of 10 or more for the B_ISQ fit.
+     - high
+     - Each region gets its own V_T0, n and I_S. In the linear region the gm/I_D crossing of i_f = 3 lies at 2 / (2 + sqrt(1 + i_r)) of the plateau, with i_r taken from the unified relation at -V_DS/phi_t, and I_S = I_D / (3 - i_r).
+     - ``tests/test_device_extract.py::test_linear_curve_gives_back_its_parameters``, ``tests/test_device_extract.py::test_linear_crossing_share_by_hand``
+   * - D2. The kit's pfets show a second gm/I_D hump far below moderate inversion.
+     - Taking the highest gm/I_D as the weak-inversion plateau put the i_f = 3 crossing of pfet 5/4 in the dip between the humps and gave an I_S of 5e-10 A.
+     - medium
+     - The plateau is the last local maximum of gm/I_D before its final fall, and the slope factor from the highest value is kept beside it in ``parameters.json``.
+     - ``tests/test_device_extract.py::test_later_plateau_sets_the_slope_whichever_hump_is_higher``

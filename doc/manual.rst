@@ -102,6 +102,49 @@ Liberty writer
 
 One file is written for each corner. It contains the header values of the kit, ``pg_pin`` groups for VPWR, VGND, VPB and VNB, and for each cell its function, area, input capacitances and one ``timing`` group for each related pin (``timing_type`` combinational). Each timing group has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` on the table grid, and for each of them two ``ocv_sigma_*`` tables with ``sigma_type`` early and late on the same grid. All templates are ``lu_table_template`` groups (``nldm_<rows>x<columns>`` and ``lvf_<rows>x<columns>``), because OpenSTA looks LVF templates up there. The opening comments name the command, the ngspice version and the method, and say that the sigma is taken about the fitted Monte Carlo median. A copy of each cell group is written to ``lib/cells/<corner>/<cell>.lib``. Every file is written to a temporary name and renamed, so a killed build leaves the previous library whole.
 
+Device layer
+------------
+
+``make device`` characterises single ``nfet_01v8`` and ``pfet_01v8`` devices and fits the mismatch parameters of methods b and c (``odspreadbench/device/``). The equations are those of "MOSFET Mismatch Modeling: A New Approach": Eq. 1 with the unified current-charge relation, Eq. 4a to 4c in its section Mismatch model for drain current, Eq. 5a to 5c in its section Interpreting the mismatch model for particular operating regions, and Eq. 6 in its section Measurements (``acm.py``). The inverse of the unified relation is written through the Lambert W function, and for ngspice as three Newton steps on q + ln q = v + 1, each an auxiliary behavioural node, which method c will use.
+
+.. list-table:: Geometries (W/L in um)
+   :header-rows: 1
+
+   * - Device
+     - Large
+     - Medium
+     - Used by the cells
+   * - ``nfet_01v8``
+     - 5/4
+     - 2/1
+     - 0.42/0.15, 0.65/0.15
+   * - ``pfet_01v8``
+     - 5/4
+     - 2/1
+     - 0.42/0.15, 1.0/0.15
+
+Each geometry is swept in gate voltage from 0 to 1.8 V at a drain voltage of 20 mV (linear) and 1.8 V (saturation), with the source and bulk at 0 V and the pfet's gate and drain negative. V_T0, n and I_S are extracted in each region by the gm/I_D method. The slope factor comes from the weak-inversion plateau of gm/I_D, which is its last local maximum, because the kit's pfets show a higher hump at currents far below it. The i_f = 3 point, where V_P equals V_S, lies where gm/I_D falls to 2 / (sqrt(4) + sqrt(1 + i_r)) of the plateau, with i_r zero in saturation and taken from the drain potential in the linear region. There V_T0 is the gate voltage and I_S = I_D / (3 - i_r). The linear region needs its own figures, because the short devices' threshold at 1.8 V carries drain-induced lowering. N* follows from Eq. 4b with C'ox from the ``toxe`` and ``epsrox`` of the model bin.
+
+The Monte Carlo of a geometry is one deck of 200 instances with a fixed seed, each instance a sample that draws its own ``delvto``. The gate is set at the nominal gate voltage of each target inversion level from 1e-3 to 1000, and a level above 1.8 V is recorded as unreachable. Both regions use the same seed, so the same 200 devices are measured twice, and the flow checks that the draws agree. At each point the sigma of ln I_D is taken, because the ACM mismatch model is a small-signal figure, with its 95 % bootstrap interval and the ratio of standard deviation to mean beside it. The threshold shift of each instance is extracted from its weak-inversion current in saturation and compared with its drawn ``delvto``.
+
+The fits use lmfit on the relative residual of the variance. A_VT is fitted for each device type over the cells' geometries, as method b specifies, and its residual is reported at every geometry. N_oi is fitted for each geometry from the points at a target level of 0.1 or below through Eq. 5a. B_ISQ is fitted for each device type from the linear points at a target level of 10 or above through Eq. 6, held at zero or above, with the unconstrained B_ISQ^2 beside it. Every interval is a bootstrap over the 200 instances. The report then holds Eq. 6 against the Monte Carlo at every point, in both regions, and lists each point outside the Monte Carlo interval as a miss.
+
+``make device`` writes ``reports/device.md`` and two plots beside it, and its data under ``build/device/``. ``make ci-device``, part of ``make check``, runs nfet 0.65/0.15 and pfet 1.0/0.15 at three levels into ``build/ci/device/``. Both fail when the drawn ``delvto`` sigma of a geometry lies more than four standard errors of a 200-sample standard deviation (20 %) from the kit's own expression, which catches a draw switched off, a wrong multiplier or a swapped geometry.
+
+.. list-table:: Files of the device stage
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``parameters.json``
+     - V_T0, n, I_S, I_SQ, C'ox and N* of each geometry, the saturation figures at the top level and both regions under ``regions``
+   * - ``points.csv``
+     - each geometry, region and target level with its gate voltage, i_f and i_r, sigma of ln I_D with its interval, and reachability
+   * - ``shifts.csv``, ``shift_summary.csv``
+     - drawn and extracted threshold shift of every instance, and their comparison per geometry
+   * - ``mc.csv``
+     - every instance's current at every point
+
 Sigma check
 -----------
 
@@ -169,6 +212,10 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
      - characterises every cell of ``cells/cells.toml`` at ``CORNER``, overwrites ``lib/odspreadbench__<corner>.lib`` and ``lib/cells/``, appends the wall time and run counts to ``build/timing.jsonl``, then runs ``make check-seeds``
    * - ``make check-seeds``
      - the score of the committed library against seeds 201 to 400 at the check points
+   * - ``make device``
+     - the device stage with every geometry and level, writing ``reports/device.md``
+   * - ``make ci-device``
+     - the device stage's CI subset
    * - ``make deps``
      - makes the virtual environment ``.venv`` in the project and installs the package and its dependencies there in editable mode; every other target runs its Python
    * - ``make test``
@@ -184,7 +231,7 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
    * - ``make signoff``
      - ``signoff run signoff/odspreadbench.toml`` on the committed library
    * - ``make check``
-     - stamps ``build/verify/check.started``, then runs ``ci-lib``, ``check-sigma``, ``map``, ``check-paths`` and ``signoff``, in that order
+     - stamps ``build/verify/check.started``, then runs ``ci-device``, ``ci-lib``, ``check-sigma``, ``map``, ``check-paths`` and ``signoff``, in that order
    * - ``make report``
      - writes ``reports/signoff_tt_025C_1v80.md`` from the results of the last ``make check`` and ``make check-seeds``; it refuses a figure file older than the stamp of the last check, or a score older than the committed library
    * - ``make lock``
@@ -324,4 +371,4 @@ Review row R4 names the C to Y arc as the one that the doubled device moves most
 Items not built
 ---------------
 
-The parts of the specification that are not built yet stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are the device layer, methods b and c and the choice between methods, the other four cells, the low supply, the error histograms, the slew-correlated path sigma, the CharLib peer check and the items of the next release. Until method c exists the library carries method a, and the opening comments of the Liberty say so. Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand there too, because the parts they are planted in are not built.
+The parts of the specification that are not built yet stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are the series-consistency test of the device layer, methods b and c at the cells and the choice between methods, the other four cells, the low supply, the error histograms, the slew-correlated path sigma, the CharLib peer check and the items of the next release. Until method c exists the library carries method a, and the opening comments of the Liberty say so. Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand there too, because the parts they are planted in are not built.

@@ -1,10 +1,12 @@
 import argparse
+import subprocess
 import sys
 import time
 from pathlib import Path
 
 from . import flow, kit, liberty, mapping, paths, report, spice, verify
 from .characterise import load_cells
+from .device import flow as device_flow
 
 
 def _library(arguments) -> int:
@@ -27,6 +29,26 @@ def _report(arguments) -> int:
         print(report.write(root, arguments.corner, root / arguments.out))
     except report.ReportError as error:
         print(f"report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _device(arguments) -> int:
+    started = time.time()
+    root = Path(arguments.root).resolve()
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True, text=True, check=False).stdout.strip() or "unknown"
+    command = f"python -m odspreadbench {' '.join(sys.argv[1:])} on commit {commit.replace('-dirty', ' with uncommitted changes')}"
+    outcome = device_flow.run(root, arguments.subset, spice.default_workers(), arguments.out, command)
+    seconds = time.time() - started
+    flow.write_timing(root / "build" / "timing.jsonl", seconds, f"device {arguments.subset}")
+    for path in outcome["paths"].values():
+        print(f"wrote {path.relative_to(root)}")
+    print(outcome["report"])
+    print(f"device stage, {arguments.subset} subset, in {seconds:.0f} s")
+    for failure in outcome["failures"]:
+        print(f"device check: {failure}", file=sys.stderr)
+    if outcome["failures"]:
+        print(f"device check failed: {len(outcome['failures'])} geometries draw another delvto sigma than the kit expression", file=sys.stderr)
         return 1
     return 0
 
@@ -71,6 +93,11 @@ def main(argv=None) -> int:
     summary.add_argument("--corner", default="tt_025C_1v80")
     summary.add_argument("--out", default="reports/signoff_tt_025C_1v80.md")
     summary.set_defaults(handler=_report)
+
+    device = commands.add_parser("device", help="nominal sweeps, ACM parameters and single-device Monte Carlo")
+    device.add_argument("--subset", choices=sorted(device_flow.SUBSETS), default="full")
+    device.add_argument("--out", help="report path; reports/device.md for the full subset, build/ci/device/device.md for ci")
+    device.set_defaults(handler=_device)
 
     arguments = parser.parse_args(argv)
     try:

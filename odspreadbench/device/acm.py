@@ -1,0 +1,216 @@
+import re
+from pathlib import Path
+from string import Template
+
+import numpy as np
+from scipy import constants, integrate
+from scipy.special import lambertw, wrightomega
+
+DECK = Path(__file__).resolve().parent.parent.parent / "decks" / "acm_inverse.sp"
+
+CELSIUS_ZERO = 273.15
+CLAMP_LOW = -40.0
+CLAMP_HIGH = 1e4
+LOG_FLOOR = 1e-30
+SERIES_BELOW = 1e-6
+OMEGA_ABOVE = 700.0
+NODE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def _values(name, value, lower=None, above=False):
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not a number: {value!r}") from error
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} is not finite: {value!r}")
+    if lower is not None:
+        bad = array <= lower if above else array < lower
+        if np.any(bad):
+            relation = "above" if above else "at least"
+            raise ValueError(f"{name} must be {relation} {lower:g}, got {array[bad].ravel()[0]:g}")
+    return array
+
+
+def _steps(steps):
+    if isinstance(steps, bool) or not isinstance(steps, (int, np.integer)) or steps < 1:
+        raise ValueError(f"steps must be a whole number of at least 1, got {steps!r}")
+    return int(steps)
+
+
+def thermal_voltage(temperature_c):
+    kelvin = _values("temperature", temperature_c, -CELSIUS_ZERO, above=True) + CELSIUS_ZERO
+    return (constants.k * kelvin / constants.e)[()]
+
+
+# unified current-charge relation
+def potential_from_level(level):
+    level = _values("inversion level", level, 0.0, above=True)
+
+    # q = sqrt(1 + i) - 1 written without the cancellation at small i
+    charge = level / (1.0 + np.sqrt(1.0 + level))
+    return (charge - 1.0 + np.log(charge))[()]
+
+
+def level_from_potential(potential):
+    x = _values("potential", potential) + 1.0
+
+    # exp(v + 1) overflows above v = 708, so large potentials go through the
+    # wright omega function, which is W(exp(x)) without forming exp(x)
+    high = x > OMEGA_ABOVE
+    charge = np.empty_like(x)
+    charge[~high] = lambertw(np.exp(x[~high])).real
+    charge[high] = wrightomega(x[high]).real
+    return (charge * (charge + 2.0))[()]
+
+
+def _newton_start(x):
+    # softplus ln(1 + exp(x)) as max(x, 0) + ln(1 + y), y = exp(-|x|); ngspice has no
+    # log1p and ln(1 + y) rounds to zero below y = 1e-16, which would start deep weak
+    # inversion at q = 0, so ln(1 + y) is taken as the rational y (6 + y) / (6 + 4 y)
+    y = np.exp(-np.abs(x))
+    return np.maximum(x, 0.0) + y * (6.0 + y) / (6.0 + 4.0 * y)
+
+
+def level_newton(potential, steps=3):
+    steps = _steps(steps)
+    v = np.clip(_values("potential", potential), CLAMP_LOW, CLAMP_HIGH)
+
+    # newton on q + ln q = v + 1, one line for each ngspice node
+    charge = _newton_start(v + 1.0)
+    for _ in range(steps):
+        charge = charge * (2.0 + v - np.log(np.maximum(charge, LOG_FLOOR))) / (1.0 + charge)
+    return (charge * (charge + 2.0))[()]
+
+
+def level_node(name):
+    return f"{name}_level"
+
+
+def newton_node_lines(name, potential_node, steps=3):
+    steps = _steps(steps)
+    for label, text in (("name", name), ("potential node", potential_node)):
+        if not isinstance(text, str) or not NODE_NAME.fullmatch(text):
+            raise ValueError(f"{label} is not a node name: {text!r}")
+
+    # each expression drives 1 A per unit into 1 ohm, so its node voltage is the value
+    def node(suffix, expression):
+        return [f"b{name}_{suffix} 0 {name}_{suffix} i = {expression}", f"r{name}_{suffix} {name}_{suffix} 0 1"]
+
+    v = f"v({name}_v)"
+    y = f"exp(-abs({v} + 1))"
+    lines = node("v", f"max(min(v({potential_node}), {CLAMP_HIGH:g}), {CLAMP_LOW:g})")
+    lines += node("q0", f"max({v} + 1, 0) + {y} * (6 + {y}) / (6 + 4 * {y})")
+    for step in range(1, steps + 1):
+        q = f"v({name}_q{step - 1})"
+        lines += node(f"q{step}", f"{q} * (2 + {v} - ln(max({q}, {LOG_FLOOR:g}))) / (1 + {q})")
+
+    # i = (1 + q)^2 - 1 as q (q + 2), which keeps small levels
+    q = f"v({name}_q{steps})"
+    lines += node("level", f"{q} * ({q} + 2)")
+    return lines
+
+
+def inverse_deck(potentials, steps=3):
+    potentials = np.atleast_1d(_values("potential", potentials))
+    runs = []
+    names = []
+    for index, potential in enumerate(potentials):
+        names.append(f"level_{index}")
+        runs += [f"alter vpotential dc = {potential:.17g}", "op", f"let level_{index} = v({level_node('acm')})", f"print level_{index}"]
+    text = Template(DECK.read_text()).substitute(
+        steps=steps,
+        lines="\n".join(newton_node_lines("acm", "potential", steps)),
+        runs="\n".join(runs),
+    )
+    return text, tuple(names)
+
+
+# eq. 1
+def inversion_levels(vg, vs, vd, vt0, slope, phi_t):
+    slope = _values("slope factor", slope, 0.0, above=True)
+    phi_t = _values("thermal voltage", phi_t, 0.0, above=True)
+    pinch_off = (_values("gate voltage", vg) - _values("threshold voltage", vt0)) / slope
+    forward = level_from_potential((pinch_off - _values("source voltage", vs)) / phi_t)
+    reverse = level_from_potential((pinch_off - _values("drain voltage", vd)) / phi_t)
+    return forward, reverse
+
+
+def drain_current(vg, vs, vd, vt0, slope, specific_current, phi_t):
+    specific_current = _values("specific current", specific_current, 0.0, above=True)
+    forward, reverse = inversion_levels(vg, vs, vd, vt0, slope, phi_t)
+    return (specific_current * (forward - reverse))[()]
+
+
+# eq. 4b and 4c
+def oxide_capacitance(toxe, epsrox=3.9):
+    toxe = _values("oxide thickness", toxe, 0.0, above=True)
+    epsrox = _values("oxide permittivity", epsrox, 0.0, above=True)
+    return (constants.epsilon_0 * epsrox / toxe)[()]
+
+
+def n_star(slope, cox, phi_t):
+    slope = _values("slope factor", slope, 0.0, above=True)
+    cox = _values("oxide capacitance", cox, 0.0, above=True)
+    phi_t = _values("thermal voltage", phi_t, 0.0, above=True)
+    return (slope * cox * phi_t / constants.e)[()]
+
+
+def impurity_integral(profile, depth):
+    depth = float(_values("depletion depth", depth, 0.0, above=True))
+    if not callable(profile):
+        raise ValueError(f"impurity profile is not a function of depth: {profile!r}")
+
+    def density(y):
+        value = float(profile(y))
+        if not np.isfinite(value) or value < 0.0:
+            raise ValueError(f"impurity profile gives {value!r} at depth {y:g} m")
+        return value * (1.0 - y / depth) ** 2
+
+    total, _ = integrate.quad(density, 0.0, depth)
+    return total
+
+
+# eq. 4a to 6
+def _bracket(forward, reverse):
+    # ln((1 + i_f)/(1 + i_r))/(i_f - i_r) as log1p(d)/d/(1 + i_r), d = (i_f - i_r)/(1 + i_r), which keeps
+    # its digits when the levels are close; log1p(d)/d is 0/0 at d = 0, so a series takes over below 1e-6
+    forward, reverse = np.broadcast_arrays(forward, reverse)
+    d = (forward - reverse) / (1.0 + reverse)
+    small = np.abs(d) < SERIES_BELOW
+    safe = np.where(small, 1.0, d)
+    ratio = np.where(small, 1.0 - d / 2.0 + d * d / 3.0 - d ** 3 / 4.0, np.log1p(safe) / safe)
+    return ratio / (1.0 + reverse)
+
+
+def _weak(area, n_oi, n_star_value):
+    area = _values("gate area", area, 0.0, above=True)
+    n_oi = _values("N_oi", n_oi, 0.0, above=True)
+    n_star_value = _values("N*", n_star_value, 0.0, above=True)
+    return n_oi / (area * n_star_value ** 2)
+
+
+def relative_variance(i_f, i_r, area, n_oi, n_star):
+    forward = _values("forward level", i_f, 0.0)
+    reverse = _values("reverse level", i_r, 0.0)
+    return (_weak(area, n_oi, n_star) * _bracket(forward, reverse))[()]
+
+
+def relative_variance_weak(area, n_oi, n_star):
+    return _weak(area, n_oi, n_star)[()]
+
+
+def relative_variance_linear(i_f, area, n_oi, n_star):
+    forward = _values("forward level", i_f, 0.0)
+    return (_weak(area, n_oi, n_star) / (1.0 + forward))[()]
+
+
+def relative_variance_saturation(i_f, area, n_oi, n_star):
+    forward = _values("forward level", i_f, 0.0)
+    return (_weak(area, n_oi, n_star) * _bracket(forward, 0.0))[()]
+
+
+def relative_variance_total(i_f, i_r, area, n_oi, n_star, b_isq):
+    b_isq = _values("B_ISQ", b_isq, 0.0)
+    area = _values("gate area", area, 0.0, above=True)
+    return (relative_variance(i_f, i_r, area, n_oi, n_star) + b_isq ** 2 / area)[()]

@@ -1,0 +1,193 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from .. import spice
+
+DECKS = Path(__file__).resolve().parent.parent.parent / "decks"
+SWEEP_DECK = DECKS / "device_sweep.sp"
+MC_DECK = DECKS / "device_mc.sp"
+
+TEMPERATURE = 25.0
+SUPPLY = 1.8
+STEP = 0.005
+REGIONS = {"linear": 0.02, "saturation": 1.8}
+INSTANCES = 200
+GATE_DIGITS = 6
+
+
+class SweepError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    polarity: int
+
+
+DEVICES = {
+    "nfet_01v8": Device("nfet_01v8", "sky130_fd_pr__nfet_01v8", 1),
+    "pfet_01v8": Device("pfet_01v8", "sky130_fd_pr__pfet_01v8", -1),
+}
+
+
+@dataclass(frozen=True)
+class Geometry:
+    device: str
+    w: float
+    l: float
+    seed: int
+
+    @property
+    def label(self) -> str:
+        return f"{self.device} {self.w:g}/{self.l:g}"
+
+    @property
+    def key(self) -> str:
+        return f"{self.device} {self.w:g}x{self.l:g}"
+
+    @property
+    def area(self) -> float:
+        return self.w * self.l * 1e-12
+
+    @property
+    def model(self) -> str:
+        return DEVICES[self.device].model
+
+    @property
+    def polarity(self) -> int:
+        return DEVICES[self.device].polarity
+
+
+# w and l in um as the kit's instance parameters take them
+GEOMETRIES = (
+    Geometry("nfet_01v8", 5.0, 4.0, 1001),
+    Geometry("nfet_01v8", 2.0, 1.0, 1002),
+    Geometry("nfet_01v8", 0.42, 0.15, 1003),
+    Geometry("nfet_01v8", 0.65, 0.15, 1004),
+    Geometry("pfet_01v8", 5.0, 4.0, 2001),
+    Geometry("pfet_01v8", 2.0, 1.0, 2002),
+    Geometry("pfet_01v8", 0.42, 0.15, 2003),
+    Geometry("pfet_01v8", 1.0, 0.15, 2004),
+)
+
+
+def sweep_points(stop: float = SUPPLY, step: float = STEP) -> int:
+    return int(round(stop / step)) + 1
+
+
+# nominal sweeps
+
+def sweep_job(geometry: Geometry, models: str) -> spice.Job:
+    # a pfet keeps source and bulk at 0 V and takes negative gate and drain voltages
+    sign = geometry.polarity
+    text = Template(SWEEP_DECK.read_text()).substitute(
+        title=f"{geometry.label}, gate 0 to {SUPPLY:g} V in {STEP * 1e3:g} mV steps",
+        models=f"$ROOT/{models}",
+        temp=f"{TEMPERATURE:g}",
+        model=geometry.model,
+        w=f"{geometry.w:g}",
+        l=f"{geometry.l:g}",
+        polarity=f"{sign:d}",
+        linear=f"{sign * REGIONS['linear']:g}",
+        saturation=f"{sign * REGIONS['saturation']:g}",
+        stop=f"{sign * SUPPLY:g}",
+        step=f"{sign * STEP:g}",
+    )
+    count = sweep_points()
+    expect = [f"points_{region}" for region in REGIONS]
+    expect += [f"{region}_{index}" for region in REGIONS for index in range(count)]
+    return spice.Job(f"{SWEEP_DECK.name} {geometry.label}", text, (models,), tuple(expect))
+
+
+def read_sweep(values: dict[str, float], geometry: Geometry, deck: str = SWEEP_DECK.name) -> dict[str, tuple[np.ndarray, np.ndarray]]:
+    count = sweep_points()
+    gate = np.round(np.arange(count) * STEP, 9)
+    curves = {}
+    for region in REGIONS:
+        points = values.get(f"points_{region}")
+        if points is None or not math.isfinite(points) or int(points) != count:
+            raise SweepError(f"{deck} {geometry.label}: {region} sweep has {points} points, expected {count}")
+        missing = [index for index in range(count) if f"{region}_{index}" not in values]
+        if missing:
+            raise SweepError(f"{deck} {geometry.label}: {region} current missing at {len(missing)} points, first at index {missing[0]}")
+        current = np.array([values[f"{region}_{index}"] for index in range(count)], dtype=float)
+        if not np.all(np.isfinite(current)):
+            raise SweepError(f"{deck} {geometry.label}: {region} current is not finite")
+        curves[region] = (gate.copy(), current)
+    return curves
+
+
+# monte carlo and nominal runs at fixed gate voltages
+
+def gate_text(gate: float) -> str:
+    return f"{gate:.{GATE_DIGITS}f}"
+
+
+def current_name(level_index: int, instance: int) -> str:
+    return f"current_{level_index}_{instance}"
+
+
+def delvto_name(instance: int) -> str:
+    return f"delvto_{instance}"
+
+
+def mc_job(geometry: Geometry, region: str, gates: list[float], models: str, instances: int = INSTANCES, seed: int | None = None, label: str = "monte carlo") -> spice.Job:
+    if region not in REGIONS:
+        raise SweepError(f"region {region!r} is not one of {', '.join(REGIONS)}")
+    if not gates:
+        raise SweepError(f"{MC_DECK.name} {geometry.label} {region}: no gate voltage to run")
+    if instances < 1:
+        raise SweepError(f"{MC_DECK.name} {geometry.label} {region}: {instances} instances")
+    sign = geometry.polarity
+
+    # one subcircuit instance each, so each draws its own delvto, with its own drain sense
+    lines = []
+    for instance in range(1, instances + 1):
+        lines.append(f"vsense{instance} d d{instance} 0")
+        lines.append(f"x{instance} d{instance} g 0 0 {geometry.model} w={geometry.w:g} l={geometry.l:g}")
+
+    runs, expect = [], []
+    for index, gate in enumerate(gates):
+        runs += [f"alter vg dc = {gate_text(sign * gate)}", "op"]
+        if index == 0:
+            for instance in range(1, instances + 1):
+                runs.append(f"let {delvto_name(instance)} = @m.x{instance}.m{geometry.model}[delvto]")
+                runs.append(f"print {delvto_name(instance)}")
+                expect.append(delvto_name(instance))
+        for instance in range(1, instances + 1):
+            name = current_name(index, instance)
+            runs.append(f"let {name} = {sign:d} * i(vsense{instance})")
+            runs.append(f"print {name}")
+            expect.append(name)
+
+    text = Template(MC_DECK.read_text()).substitute(
+        title=f"{geometry.label}, {region}, {instances} instances, {label}",
+        models=f"$ROOT/{models}",
+        options=f".option seed={seed:d}" if seed is not None else "",
+        temp=f"{TEMPERATURE:g}",
+        drain=f"{sign * REGIONS[region]:g}",
+        instances="\n".join(lines),
+        runs="\n".join(runs),
+    )
+    seed_text = f" seed {seed}" if seed is not None else ""
+    return spice.Job(f"{MC_DECK.name} {geometry.label} {region} {label}{seed_text}", text, (models,), tuple(expect))
+
+
+def read_mc(values: dict[str, float], job: spice.Job, levels: int, instances: int) -> tuple[np.ndarray, np.ndarray]:
+    names = [delvto_name(instance) for instance in range(1, instances + 1)]
+    names += [current_name(index, instance) for index in range(levels) for instance in range(1, instances + 1)]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SweepError(f"{job.label}: {len(missing)} values missing, first {missing[0]}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise SweepError(f"{job.label}: {len(bad)} values are not finite, first {bad[0]}")
+    delvto = np.array([values[delvto_name(instance)] for instance in range(1, instances + 1)])
+    currents = np.array([[values[current_name(index, instance)] for instance in range(1, instances + 1)] for index in range(levels)])
+    return currents, delvto

@@ -1,0 +1,31 @@
+import numpy as np
+import pytest
+
+from odspreadbench.device import flow
+
+BOUND = 4.0 / np.sqrt(2.0 * 199)
+
+
+def _row(ratio, geometry="nfet_01v8 0.65x0.15"):
+    return {"geometry": geometry, "drawn": 0.0322 * ratio, "kit": 0.0322}
+
+
+def test_kit_check_just_inside_and_just_past_the_bound():
+    assert flow.kit_check([_row(1 + BOUND - 1e-6), _row(1 - BOUND + 1e-6)]) == []
+    assert len(flow.kit_check([_row(1 + BOUND + 1e-6)])) == 1
+    assert len(flow.kit_check([_row(1 - BOUND - 1e-6)])) == 1
+    assert BOUND == pytest.approx(0.2005, abs=1e-4)
+
+
+def test_kit_check_names_the_failing_geometry_in_either_order():
+    rows = [_row(1.0, "pfet_01v8 1x0.15"), _row(0.5, "nfet_01v8 0.42x0.15")]
+    for order in (rows, rows[::-1]):
+        failures = flow.kit_check(order)
+        assert len(failures) == 1 and failures[0].startswith("nfet_01v8 0.42x0.15")
+
+
+def test_kit_check_refuses_missing_figures():
+    with pytest.raises(flow.DeviceError):
+        flow.kit_check([])
+    with pytest.raises(flow.DeviceError, match="no drawn"):
+        flow.kit_check([{"geometry": "nfet_01v8 0.65x0.15", "drawn": None, "kit": 0.0322}])

@@ -1,0 +1,255 @@
+import json
+import math
+import re
+import subprocess
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from odspreadbench import kit, spice
+from odspreadbench.device import extract, flow, sweeps
+
+MODELS = "build/kit/models/tt_nominal.spice"
+NFET = next(geometry for geometry in sweeps.GEOMETRIES if geometry.key == "nfet_01v8 0.65x0.15")
+NARROW = next(geometry for geometry in sweeps.GEOMETRIES if geometry.key == "nfet_01v8 0.42x0.15")
+PFET = next(geometry for geometry in sweeps.GEOMETRIES if geometry.key == "pfet_01v8 1x0.15")
+LEVELS = (1e-2, 1.0, 100.0)
+
+
+# decks
+
+def test_sweep_deck_of_a_pfet_takes_negative_gate_and_drain():
+    job = sweeps.sweep_job(PFET, MODELS)
+    assert "xdut dk g 0 0 sky130_fd_pr__pfet_01v8 w=1 l=0.15" in job.deck
+    assert "alter vd dc = -0.02" in job.deck and "alter vd dc = -1.8" in job.deck
+    assert job.deck.count("dc vg 0 -1.8 -0.005") == 2
+    assert "let current = -1 * i(vsense)" in job.deck
+    assert len(job.expect) == 2 + 2 * 361
+    assert job.expect[-1] == "saturation_360"
+
+    nfet = sweeps.sweep_job(NFET, MODELS)
+    assert "alter vd dc = 0.02" in nfet.deck and nfet.deck.count("dc vg 0 1.8 0.005") == 2
+    assert "let current = 1 * i(vsense)" in nfet.deck
+
+
+def test_monte_carlo_deck_senses_every_instance_and_prints_each_draw_once():
+    job = sweeps.mc_job(NFET, "saturation", [0.3, 0.6], "build/kit/models/tt_mismatch.spice", 3, 1004)
+    assert ".option seed=1004" in job.deck
+    assert "vsense3 d d3 0" in job.deck and "x3 d3 g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in job.deck
+    assert "vd d 0 1.8" in job.deck
+    assert job.deck.count("[delvto]") == 3
+    assert job.deck.count("\nop\n") == 2
+    assert "alter vg dc = 0.600000" in job.deck
+    assert set(job.expect) == {f"delvto_{k}" for k in (1, 2, 3)} | {f"current_{i}_{k}" for i in (0, 1) for k in (1, 2, 3)}
+    assert "device_mc.sp" in job.label and "seed 1004" in job.label
+
+    nominal = sweeps.mc_job(PFET, "linear", [0.3], MODELS, 1, None, "nominal")
+    assert ".option seed" not in nominal.deck
+    assert "vd d 0 -0.02" in nominal.deck and "alter vg dc = -0.300000" in nominal.deck
+
+
+@pytest.mark.parametrize("region, gates, instances, message", [
+    ("triode", [0.3], 3, "region"),
+    ("linear", [], 3, "no gate voltage"),
+    ("linear", [0.3], 0, "0 instances"),
+])
+def test_monte_carlo_deck_refuses_bad_requests(region, gates, instances, message):
+    with pytest.raises(sweeps.SweepError, match=message):
+        sweeps.mc_job(NFET, region, gates, MODELS, instances, 1)
+
+
+# reading printed values
+
+def sweep_values():
+    lines = []
+    for region in sweeps.REGIONS:
+        lines.append(f"points_{region} = 3.610000000000e+02")
+        lines += [f"{region}_{k} = {1e-12 * math.exp(k / 20):.12e}" for k in range(361)]
+    return spice.parse_output("\n".join(lines))
+
+
+def test_sweep_values_read_back():
+    curves = sweeps.read_sweep(sweep_values(), NFET)
+    gate, current = curves["saturation"]
+    assert gate[-1] == pytest.approx(1.8) and gate.size == 361
+    assert current[20] == pytest.approx(1e-12 * math.e, rel=1e-11)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda values: values.pop("linear_200"), "missing at 1 points, first at index 200"),
+    (lambda values: values.update(points_saturation=360.0), "360.0 points, expected 361"),
+    (lambda values: values.pop("points_linear"), "None points"),
+    (lambda values: values.update(saturation_7=math.nan), "not finite"),
+])
+def test_garbled_sweep_values_fail_with_the_deck_named(change, message):
+    values = sweep_values()
+    change(values)
+    with pytest.raises(sweeps.SweepError, match=message) as caught:
+        sweeps.read_sweep(values, NFET)
+    assert "device_sweep.sp nfet_01v8 0.65/0.15" in str(caught.value)
+
+
+def test_missing_monte_carlo_value_stops_with_the_deck_named():
+    job = sweeps.mc_job(NFET, "linear", [0.3, 0.6], MODELS, 2, 1004)
+    values = {name: 1e-9 for name in job.expect}
+    currents, delvto = sweeps.read_mc(values, job, 2, 2)
+    assert currents.shape == (2, 2) and delvto.shape == (2,)
+    del values["current_1_2"]
+    with pytest.raises(sweeps.SweepError, match=r"device_mc.sp nfet_01v8 0.65/0.15 linear .* first current_1_2"):
+        sweeps.read_mc(values, job, 2, 2)
+    values["current_1_2"] = math.inf
+    with pytest.raises(sweeps.SweepError, match="not finite"):
+        sweeps.read_mc(values, job, 2, 2)
+
+
+# bias plan and picks
+
+def test_level_above_the_supply_is_unreachable_with_its_gate_voltage():
+    entry = {"phi_t": 0.0256926, "regions": {"saturation": {"vt0": 0.6764, "slope": 1.459}, "linear": {"vt0": 0.75, "slope": 1.40}}}
+    plan = flow.bias_plan(entry, "saturation", (1e-3, 1000.0))
+    assert plan[0]["reachable"] and plan[0]["vg"] == pytest.approx(0.354, abs=1e-3)
+    assert not plan[1]["reachable"]
+
+    # 1 + 1000 under the root: 31.6386 - 2 + ln(30.6386) = 33.0608
+    assert plan[1]["vg"] == pytest.approx(0.6764 + 33.0608 * 1.459 * 0.0256926, abs=1e-4)
+
+    # the linear region biases with its own parameters
+    linear = flow.bias_plan(entry, "linear", (1000.0,))
+    assert linear[0]["vg"] == pytest.approx(0.75 + 33.0608 * 1.40 * 0.0256926, abs=1e-4)
+
+
+def test_lowest_weak_level_in_both_orders():
+    assert flow.lowest_weak_level([1e-2, 1e-3, 1.0]) == 1e-3
+    assert flow.lowest_weak_level([1e-3, 1e-2, 1.0]) == 1e-3
+    assert flow.lowest_weak_level([100.0, 0.5]) == 0.5
+    with pytest.raises(flow.DeviceError, match="no reachable weak-inversion level"):
+        flow.lowest_weak_level([1.0, 10.0])
+
+
+# kit model bins
+
+def test_every_geometry_sits_in_a_model_bin(tmp_path):
+    models = kit.write_models(tmp_path / "models")["nominal"]
+    lines = [f"* bins\n.include \"{models}\"", "vd d 0 0", "vg g 0 0"]
+    for index, geometry in enumerate(sweeps.GEOMETRIES):
+        lines.append(f"x{index} d g 0 0 {geometry.model} w={geometry.w:g} l={geometry.l:g}")
+    lines += [".control", "op"]
+    lines += [f"showmod m.x{index}.m{geometry.model} : lmin lmax wmin wmax toxe" for index, geometry in enumerate(sweeps.GEOMETRIES)]
+    lines += [".endc", ".end"]
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "bins.sp").write_text("\n".join(lines) + "\n")
+    output = subprocess.run(["ngspice", "-b", "bins.sp"], cwd=tmp_path, capture_output=True, text=True, check=True).stdout
+
+    shown = re.findall(r"model\s+x(\d+):(\S+)\s+lmin\s+(\S+)\s+lmax\s+(\S+)\s+wmin\s+(\S+)\s+wmax\s+(\S+)\s+toxe\s+(\S+)", output)
+    assert len(shown) == len(sweeps.GEOMETRIES), output[-2000:]
+    for index, name, lmin, lmax, wmin, wmax, toxe in shown:
+        geometry = sweeps.GEOMETRIES[int(index)]
+        width, length = geometry.w * 1e-6, geometry.l * 1e-6
+        assert float(lmin) * 0.999999 <= length <= float(lmax) * 1.000001, name
+        assert float(wmin) * 0.999999 <= width <= float(wmax) * 1.000001, name
+        assert float(toxe) == extract.oxide(models, geometry.model, geometry.w, geometry.l)[0]
+
+
+# the kit's own monte carlo at three geometries
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    root = tmp_path_factory.mktemp("device")
+    return root, flow.measure(root, (NFET, NARROW, PFET), LEVELS, workers=3)
+
+
+def summary_row(measured, geometry):
+    _, result = measured
+    return result.summary[(result.summary.device == geometry.device) & (result.summary.w == geometry.w) & (result.summary.l == geometry.l)].iloc[0]
+
+
+def kit_sigma(geometry):
+    w, l = geometry.w, geometry.l
+    if geometry.device == "nfet_01v8":
+        return 3.356e-3 / math.sqrt(w * l) * (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+    return 5.856e-3 / math.sqrt(w * l)
+
+
+@pytest.mark.parametrize("geometry, hand", [(NFET, 32.2e-3), (NARROW, 55.4e-3), (PFET, 15.12e-3)])
+def test_drawn_delvto_follows_the_kit_expression(measured, geometry, hand):
+    assert kit_sigma(geometry) == pytest.approx(hand, rel=2e-3)
+
+    # 200 samples give sigma within 1.96 / sqrt(2 * 199) = 9.8 % at 95 %
+    row = summary_row(measured, geometry)
+    assert row.instances == 200
+    assert abs(row.sigma_drawn / hand - 1) < 0.098
+
+
+@pytest.mark.parametrize("geometry", [
+    NFET,
+    NARROW,
+    pytest.param(PFET, marks=pytest.mark.xfail(strict=True, reason="measured fit slope 0.90 and sigma ratio 0.90 at i_f = 0.01")),
+])
+def test_extracted_shifts_agree_with_the_drawn_ones(measured, geometry):
+    row = summary_row(measured, geometry)
+    assert row.correlation > 0.999
+    assert abs(row.fit_slope - 1) < 0.03
+    assert abs(row.sigma_extracted / row.sigma_drawn - 1) < 0.03
+
+
+def test_weak_inversion_sigma_by_hand(measured):
+    _, result = measured
+    point = result.points[(result.points.device == "nfet_01v8") & (result.points.w == 0.65) & (result.points.region == "saturation")
+                          & (result.points.target_level == 1e-2)].iloc[0]
+    row = summary_row(measured, NFET)
+
+    # a threshold shift of sigma_VT moves ln I_D by sigma_VT / (n phi_t) in weak inversion
+    assert point.sigma_ln == pytest.approx(row.sigma_drawn / (row.local_slope * 0.0256926), rel=0.03)
+    assert point.sigma_ln_low < point.sigma_ln < point.sigma_ln_high
+    assert point.ratio_std_mean > point.sigma_ln
+
+
+def test_nominal_current_matches_the_sweep(measured, tmp_path):
+    root, result = measured
+    values = spice.run([sweeps.sweep_job(NFET, MODELS)], root, workers=1, quiet=True)[0]
+    gate, current = sweeps.read_sweep(values, NFET)["saturation"]
+    rows = result.points[(result.points.device == "nfet_01v8") & (result.points.w == 0.65) & (result.points.region == "saturation")]
+    for row in rows.itertuples():
+        assert row.nominal_current == pytest.approx(math.exp(np.interp(row.vg, gate, np.log(current))), rel=1e-3)
+
+
+def test_saturation_levels_near_their_targets(measured):
+    _, result = measured
+    entry = result.parameters[NFET.key]
+    rows = result.points[(result.points.device == "nfet_01v8") & (result.points.w == 0.65) & (result.points.region == "saturation")]
+    for row in rows.itertuples():
+        assert row.nominal_current == pytest.approx(entry["specific_current"] * (row.level_forward - row.level_reverse), rel=1e-9)
+        if row.target_level >= 1:
+            assert row.level_forward == pytest.approx(row.target_level, rel=0.1)
+
+
+def test_written_files_hold_every_field(measured, tmp_path):
+    _, result = measured
+    paths = flow.write(tmp_path, result)
+    parameters = json.loads(paths["parameters.json"].read_text())
+    assert set(parameters) == {NFET.key, NARROW.key, PFET.key}
+    for field in ("w", "l", "vt0", "slope", "specific_current", "sheet_current", "phi_t", "toxe", "epsrox", "cox", "n_star", "step", "deck"):
+        assert field in parameters[NFET.key]
+    assert parameters[NFET.key]["deck"] == "decks/device_sweep.sp" and parameters[NFET.key]["step"] == 0.005
+    assert parameters[PFET.key]["toxe"] == 4.23e-9
+
+    points = pd.read_csv(paths["points.csv"])
+    assert len(points) == 3 * 2 * len(LEVELS) and points.reachable.all()
+    shifts = pd.read_csv(paths["shifts.csv"])
+    assert list(shifts.columns[:7]) == ["device", "w", "l", "instance", "seed", "drawn_delvto", "extracted_shift"]
+    assert len(shifts) == 3 * 200
+    mc = pd.read_csv(paths["mc.csv"])
+    assert list(mc.columns) == ["device", "w", "l", "region", "target_level", "vg", "vds", "instance", "seed", "current"]
+    assert len(mc) == 3 * 2 * len(LEVELS) * 200 and (mc.current > 0).all()
+
+
+def test_run_writes_files_report_and_kit_check(measured, tmp_path, monkeypatch):
+    _, result = measured
+    monkeypatch.setattr(flow, "measure", lambda *arguments, **options: result)
+    outcome = flow.run(tmp_path, "ci", workers=1)
+    assert outcome["report"] and outcome["failures"] == []
+    assert (tmp_path / "build" / "ci" / "device" / "points.csv").is_file()
+    assert (tmp_path / "build" / "ci" / "device" / "device.md").is_file()
+    with pytest.raises(flow.DeviceError, match="subset 'nokit'"):
+        flow.run(tmp_path, "nokit")
