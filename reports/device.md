@@ -1,25 +1,25 @@
 # Device mismatch of nfet_01v8 and pfet_01v8
 
-Written by `python -m odspreadbench device` into `reports/device.md`.
+Written by `python -m odspreadbench device --out reports/device.md on commit dc2b14d` into `reports/device.md`.
 
 Single nfet_01v8 and pfet_01v8 devices are swept over inversion level in the linear region and in saturation with the kit's own local mismatch switched on. Method b fits one A_VT for each device type to the threshold shifts, and method c fits N_oi for each geometry through Eq. 5a and one B_ISQ for each device type through Eq. 6 of "MOSFET Mismatch Modeling: A New Approach". The sigma of the drain current is the standard deviation of ln I_D over the instances, and the ratio std/mean is given beside it.
 
 In this kit local mismatch is a threshold shift only, because each instance draws delvto and nothing else. B_ISQ therefore has no physical counterpart here and measures only where Eq. 6 departs from the kit's BSIM model in strong inversion. The paper's 0.35-micron values of N_oi and B_ISQ belong to another process and are not compared.
 
-All fits are made with lmfit on the relative residual of the variance (model over measured, less one). The bootstrap refits each resample with the closed-form least-squares solution of the same objective, which is checked against lmfit on the full set. N_oi is fitted to the points whose target level is 0.1 or below, in both regions. B_ISQ is fitted to the linear-region points whose target level is 10 or above, with N_oi held at its fitted value and B_ISQ held at zero or above, and the unconstrained B_ISQ^2 is given beside it. The target level is the i_f that the gate voltage gives by Eq. 1 with the ACM parameters of the geometry. The i_f and i_r in the tables are read back from each point's nominal drain current, and in the linear region they can lie well below the target, so the N_oi and B_ISQ tables give the range of i_f at the points that were fitted. A_VT and B_ISQ of a device type are fitted at the geometries that the cells use (nfet_01v8 0.42x0.15, nfet_01v8 0.65x0.15, pfet_01v8 0.42x0.15, pfet_01v8 1x0.15). Each interval is a 95 % bootstrap interval over the instances, with N_oi fitted again on each resample; a fit that stops at B_ISQ = 0 has no Jacobian, so no interval comes from lmfit. Eq. 4a lies 4.7 % below Eq. 5a at i_f = 0.1 in saturation, so N_oi from points up to that level reads low by a few percent, and B_ISQ^2 takes up that share in strong inversion.
+All fits are made with lmfit on the relative residual of the variance (model over measured, less one). The bootstrap refits each resample with the closed-form least-squares solution of the same objective, which is checked against lmfit on the full set. N_oi is fitted to the points whose target level is 0.1 or below, in both regions. B_ISQ is fitted to the linear-region points whose target level is 10 or above, with N_oi held at its fitted value and B_ISQ held at zero or above, and the unconstrained B_ISQ^2 is given beside it. The target level is the i_f that the gate voltage gives by Eq. 1 with the ACM parameters of the geometry in that region. The i_f and i_r in the tables are read back from each point's nominal drain current, and the N_oi and B_ISQ tables give the range of i_f at the points that were fitted. A_VT and B_ISQ of a device type are fitted at the geometries that the cells use (nfet_01v8 0.42x0.15, nfet_01v8 0.65x0.15, pfet_01v8 0.42x0.15, pfet_01v8 1x0.15). Each interval is a 95 % bootstrap interval over the instances, with N_oi fitted again on each resample; a fit that stops at B_ISQ = 0 has no Jacobian, so no interval comes from lmfit. Eq. 4a lies 4.7 % below Eq. 5a at i_f = 0.1 in saturation, so N_oi from points up to that level reads low by a few percent, and B_ISQ^2 takes up that share in strong inversion.
 
 ## ACM parameters
 
-| geometry (W x L, um) | used by the cells | V_T0 (V) | n | I_S (A) | I_SQ (A) | N* (m^-2) |
-| --- | --- | --- | --- | --- | --- | --- |
-| nfet_01v8 5x4 | no | 0.5978 | 1.394 | 3.021e-07 | 2.417e-07 | 1.8605e+15 |
-| nfet_01v8 2x1 | no | 0.6016 | 1.326 | 2.634e-07 | 1.317e-07 | 1.7699e+15 |
-| nfet_01v8 0.42x0.15 | yes | 0.6773 | 1.400 | 3.909e-07 | 1.396e-07 | 1.8688e+15 |
-| nfet_01v8 0.65x0.15 | yes | 0.6764 | 1.459 | 6.837e-07 | 1.578e-07 | 1.9481e+15 |
-| pfet_01v8 5x4 | no | 1.1643 | 2.239 | 3.148e-07 | 2.518e-07 | 2.9312e+15 |
-| pfet_01v8 2x1 | no | 1.1099 | 2.224 | 4.988e-07 | 2.494e-07 | 2.9120e+15 |
-| pfet_01v8 0.42x0.15 | yes | 0.8132 | 2.820 | 8.610e-07 | 3.075e-07 | 3.6919e+15 |
-| pfet_01v8 1x0.15 | yes | 0.6573 | 2.561 | 1.229e-06 | 1.843e-07 | 3.3529e+15 |
+| geometry (W x L, um) | used by the cells | V_T0 (V) | n | I_S (A) | I_SQ (A) | N* (m^-2) | linear V_T0 (V) | linear n | linear I_S (A) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| nfet_01v8 5x4 | no | 0.5978 | 1.394 | 3.021e-07 | 2.417e-07 | 1.8605e+15 | 0.5874 | 1.400 | 2.068e-07 |
+| nfet_01v8 2x1 | no | 0.6016 | 1.326 | 2.634e-07 | 1.317e-07 | 1.7699e+15 | 0.6080 | 1.333 | 2.200e-07 |
+| nfet_01v8 0.42x0.15 | yes | 0.6773 | 1.400 | 3.909e-07 | 1.396e-07 | 1.8688e+15 | 0.7392 | 1.350 | 2.315e-07 |
+| nfet_01v8 0.65x0.15 | yes | 0.6764 | 1.459 | 6.837e-07 | 1.578e-07 | 1.9481e+15 | 0.7383 | 1.406 | 3.911e-07 |
+| pfet_01v8 5x4 | no | 1.1643 | 2.239 | 3.148e-07 | 2.518e-07 | 2.9312e+15 | 1.0296 | 1.575 | 4.425e-08 |
+| pfet_01v8 2x1 | no | 1.1099 | 2.224 | 4.988e-07 | 2.494e-07 | 2.9120e+15 | 0.9536 | 1.478 | 4.641e-08 |
+| pfet_01v8 0.42x0.15 | yes | 0.8132 | 2.820 | 8.610e-07 | 3.075e-07 | 3.6919e+15 | 0.7967 | 2.638 | 1.648e-07 |
+| pfet_01v8 1x0.15 | yes | 0.6573 | 2.561 | 1.229e-06 | 1.843e-07 | 3.3529e+15 | 0.8051 | 2.422 | 3.527e-07 |
 
 ## Threshold mismatch (method b)
 
