@@ -19,7 +19,7 @@ Today the library holds `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand3_1` 
 | `make lock` | copies the locked sign-off limits into `signoff/` |
 | `bash .ci/run` | what CI runs on a fresh clone: checks that the tools are on PATH, then `make deps`, `make test` and `make check`, prints `signoff/pending` and fails when an accuracy check stands on it |
 
-`WORKERS=N` sets the number of parallel ngspice runs (default: every core). Each run is one ngspice process with one thread. `make lib` took 1584 s for both cells on 8 workers in the run recorded in `reports/signoff_tt_025C_1v80.md` of commit 2b7c685; the sign-off report of each `make report` gives the time of the last build. A clean-clone `.ci/run` on 2 workers took 1440 s at commit fd7ecaa.
+`WORKERS=N` sets the number of parallel ngspice runs (default: every core). Each run is one ngspice process with one thread. A cold build of both cells (`python -m odspreadbench lib`, the simulation part of `make lib`) took 1066 s on 7 workers, on the working tree that became commit a1b2d79, and `make check-seeds` adds about 3 minutes. A clean-clone `.ci/run` of commit 3f91964 took 733 s on 8 workers. The sign-off report gives the time of the last CI sample build.
 
 ## Results and logs
 
