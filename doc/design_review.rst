@@ -117,8 +117,8 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - S6. Method c's injected current also scales the device's capacitive current.
      - An off device whose drain is ramped carries only capacitive current through its sensed drain, and I (exp(z s) - 1) at z = 1 scales that current as if it were channel current.
      - high
-     - The injected current must scale only the static channel current, so that an off device with a ramped drain injects practically nothing at z = 1. Not built.
-     - ``spec:method-c:static-current``
+     - The injected current must scale only the static channel current, so that an off device with a ramped drain injects practically nothing at z = 1. The injection built so far scales the sensed drain current and does not meet this.
+     - ``tests/test_methods_injection.py::test_off_device_injects_practically_nothing`` (a listed miss), ``spec:method-c:static-current``
    * - F1. Early and late measured about the nominal value carry the draw-mean error of the fixed seeds.
      - The drawn shifts of a device over seeds 1 to 200 have a sample mean off zero. With early and late about the nominal value, that offset moves every table, and the sigma check cannot see it, because its reference draws the same seeds on the same instances.
      - high
