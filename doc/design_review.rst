@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, and rows D1 and D2 from the first runs of the device stage. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, and rows D1 to D3 from the first runs of the device stage. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -169,3 +169,8 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - medium
      - The plateau is the last local maximum of gm/I_D before its final fall, and the slope factor from the highest value is kept beside it in ``parameters.json``.
      - ``tests/test_device_extract.py::test_later_plateau_sets_the_slope_whichever_hump_is_higher``
+   * - D3. The fitted parameters do not give the plan's low supply.
+     - The plan's first estimate was 0.70 to 0.72 V. With the saturation-region parameters of nfet 0.65/0.15 and pfet 1.0/0.15 the nfet reaches i_f = 10 at 0.757 V, so the rule gives 0.75 V. A direct run with the drain at the supply puts both devices far lower (nfet 5.1 and pfet 2.1 at 0.75 V), because the parameters carry the drain-induced lowering of a 1.8 V drain.
+     - medium
+     - The rule stays as specified, on the fitted parameters, which is the conservative side here. The corner is tt_025C_0v75, and both the fitted and the direct levels at the supply and at the next 10 mV step are reported. The failing cases of R6 and R10 were worked at about 0.72 V and stay valid in kind.
+     - The low supply section of ``reports/device.md`` (``make device``), ``tests/test_device_supply.py``

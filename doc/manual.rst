@@ -125,11 +125,21 @@ Device layer
 
 Each geometry is swept in gate voltage from 0 to 1.8 V at a drain voltage of 20 mV (linear) and 1.8 V (saturation), with the source and bulk at 0 V and the pfet's gate and drain negative. V_T0, n and I_S are extracted in each region by the gm/I_D method. The slope factor comes from the weak-inversion plateau of gm/I_D, which is its last local maximum, because the kit's pfets show a higher hump at currents far below it. The i_f = 3 point, where V_P equals V_S, lies where gm/I_D falls to 2 / (sqrt(4) + sqrt(1 + i_r)) of the plateau, with i_r zero in saturation and taken from the drain potential in the linear region. There V_T0 is the gate voltage and I_S = I_D / (3 - i_r). The linear region needs its own figures, because the short devices' threshold at 1.8 V carries drain-induced lowering. N* follows from Eq. 4b with C'ox from the ``toxe`` and ``epsrox`` of the model bin.
 
-The Monte Carlo of a geometry is one deck of 200 instances with a fixed seed, each instance a sample that draws its own ``delvto``. The gate is set at the nominal gate voltage of each target inversion level from 1e-3 to 1000, and a level above 1.8 V is recorded as unreachable. Both regions use the same seed, so the same 200 devices are measured twice, and the flow checks that the draws agree. At each point the sigma of ln I_D is taken, because the ACM mismatch model is a small-signal figure, with its 95 % bootstrap interval and the ratio of standard deviation to mean beside it. The threshold shift of each instance is extracted from its weak-inversion current in saturation and compared with its drawn ``delvto``.
+The Monte Carlo of a geometry is one deck of 200 instances with a fixed seed, each instance a sample that draws its own ``delvto``. The gate is set at the nominal gate voltage of each target inversion level from 1e-4 to 1000, and a level whose gate voltage lies above 1.8 V is recorded as unreachable (i_f = 1000 at the short geometries and every pfet geometry). Both regions use the same seed, so the same 200 devices are measured twice, and the flow checks that the draws agree. At each point the sigma of ln I_D is taken, because the ACM mismatch model is a small-signal figure, with its 95 % bootstrap interval and the ratio of standard deviation to mean beside it. The threshold shift of each instance is extracted from its weak-inversion current in saturation and compared with its drawn ``delvto``.
 
 The fits use lmfit on the relative residual of the variance. A_VT is fitted for each device type over the cells' geometries, as method b specifies, and its residual is reported at every geometry. N_oi is fitted for each geometry from the points at a target level of 0.1 or below through Eq. 5a. B_ISQ is fitted for each device type from the linear points at a target level of 10 or above through Eq. 6, held at zero or above, with the unconstrained B_ISQ^2 beside it. Every interval is a bootstrap over the 200 instances. The report then holds Eq. 6 against the Monte Carlo at every point, in both regions, and lists each point outside the Monte Carlo interval as a miss.
 
 ``make device`` writes ``reports/device.md`` and two plots beside it, and its data under ``build/device/``. ``make ci-device``, part of ``make check``, runs nfet 0.65/0.15 and pfet 1.0/0.15 at three levels into ``build/ci/device/``. Both fail when the drawn ``delvto`` sigma of a geometry lies more than four standard errors of a 200-sample standard deviation (20 %) from the kit's own expression, which catches a draw switched off, a wrong multiplier or a swapped geometry.
+
+Series consistency
+~~~~~~~~~~~~~~~~~~
+
+``make device`` also tests the paper's claim that its model is consistent for devices in series. A pair of equal W/L devices in series is compared with one device of the same width at double length, for both device types at the cells' geometries (nfet 0.65/0.15, pfet 1.0/0.15) and at 5/1, where short-channel effects are small. Both circuits take the same gate and terminal voltages, set by the ACM parameters of the W/2L device at each target level, in both regions. The kit Monte Carlo runs 200 pairs and 200 long devices. Method b shifts each device's ``delvto`` by plus and minus A_VT / sqrt(W L) in nominal runs and adds the sensitivities in quadrature. Method c runs each device with the current injection of ``odspreadbench/methods/injection.py`` at z = +1 and -1 for each term of Eq. 6, with i_f and i_r from the device's own node voltages, which is the injection the cells will use. ``reports/series.md`` gives each method's ratio of pair to long device beside the kit's, with the kit's nominal current ratio, and states where each method is consistent (its ratio within 1 % of 1) and where it follows the kit Monte Carlo within the kit's interval. A weak-inversion hand check holds method c's pair to the long device's Eq. 5a sigma, because each device adds through a sensitivity of one half.
+
+Low supply
+~~~~~~~~~~
+
+``make device`` then runs ``python -m odspreadbench supply``, which chooses the low supply from the saturation-region parameters of the inverter's own devices (nfet 0.65/0.15 and pfet 1.0/0.15). It is the highest multiple of 10 mV at which both stay below i_f = 10 with a gate-source voltage equal to the supply. A direct ngspice run of each device at that supply and at the next step, with i_f taken from its drain current and the fitted I_S, confirms the choice, and where it does not, the supply steps down. The corner is written to ``cells/corners.toml`` with its own slew axis, the 1.8 V twin axis scaled by the ratio of inv_1's mean delay at the two supplies at the middle of its twin grid, and the section Low supply is appended to ``reports/device.md``. The delays are measured with the arc deck and a settle of 100 ns, and a check that the output ends within 0.1 % of its rail stops the run where the settle is too short.
 
 .. list-table:: Files of the device stage
    :header-rows: 1
@@ -144,6 +154,8 @@ The fits use lmfit on the relative residual of the variance. A_VT is fitted for 
      - drawn and extracted threshold shift of every instance, and their comparison per geometry
    * - ``mc.csv``
      - every instance's current at every point
+   * - ``supply.json``
+     - the chosen supply, the fitted and direct levels, the delay ratio and the corner entry
 
 Sigma check
 -----------
@@ -371,4 +383,4 @@ Review row R4 names the C to Y arc as the one that the doubled device moves most
 Items not built
 ---------------
 
-The parts of the specification that are not built yet stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are the series-consistency test of the device layer, methods b and c at the cells and the choice between methods, the other four cells, the low supply, the error histograms, the slew-correlated path sigma, the CharLib peer check and the items of the next release. Until method c exists the library carries method a, and the opening comments of the Liberty say so. Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand there too, because the parts they are planted in are not built.
+The parts of the specification that are not built yet stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are the level i_f = 1000, which the supply cannot reach on most geometries, methods b and c at the cells and the choice between methods, the other four cells, the low supply, the error histograms, the slew-correlated path sigma, the CharLib peer check and the items of the next release. Until method c exists the library carries method a, and the opening comments of the Liberty say so. Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand there too, because the parts they are planted in are not built.

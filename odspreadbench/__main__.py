@@ -1,4 +1,5 @@
 import argparse
+import json
 import subprocess
 import sys
 import time
@@ -7,6 +8,7 @@ from pathlib import Path
 from . import flow, kit, liberty, mapping, paths, report, spice, verify
 from .characterise import load_cells
 from .device import flow as device_flow
+from .device import supply
 
 
 def _library(arguments) -> int:
@@ -44,12 +46,37 @@ def _device(arguments) -> int:
     for path in outcome["paths"].values():
         print(f"wrote {path.relative_to(root)}")
     print(outcome["report"])
+    print(f"wrote {Path(outcome['series']['out']).relative_to(root) if Path(outcome['series']['out']).is_relative_to(root) else outcome['series']['out']}")
     print(f"device stage, {arguments.subset} subset, in {seconds:.0f} s")
     for failure in outcome["failures"]:
         print(f"device check: {failure}", file=sys.stderr)
     if outcome["failures"]:
         print(f"device check failed: {len(outcome['failures'])} geometries draw another delvto sigma than the kit expression", file=sys.stderr)
         return 1
+    return 0
+
+
+SECTION = "## Low supply"
+
+
+def _supply(arguments) -> int:
+    root = Path(arguments.root).resolve()
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True, text=True, check=False).stdout.strip() or "unknown"
+    command = f"python -m odspreadbench {' '.join(sys.argv[1:])} on commit {commit.replace('-dirty', ' with uncommitted changes')}"
+    code = supply.main(root, spice.default_workers(), command)
+    if code:
+        return code
+    section = supply.report_section(json.loads((root / supply.RESULT).read_text()))
+
+    # the section replaces its own earlier copy, so a rerun does not stack them
+    report = root / arguments.report
+    if not report.is_file():
+        raise supply.SupplyError(f"{arguments.report} is missing; make device writes it")
+    text = report.read_text()
+    if SECTION in text:
+        text = text[:text.index(SECTION)].rstrip("\n") + "\n"
+    report.write_text(text + "\n" + section.strip("\n") + "\n")
+    print(f"appended the low supply to {arguments.report}")
     return 0
 
 
@@ -88,6 +115,10 @@ def main(argv=None) -> int:
     timed.add_argument("--monte-carlo", action="store_true")
     timed.add_argument("--report", default="build/verify/paths")
     timed.set_defaults(handler=paths.main)
+
+    low = commands.add_parser("supply", help="choose the low supply from the fitted ACM parameters and write the corner list")
+    low.add_argument("--report", default="reports/device.md")
+    low.set_defaults(handler=_supply)
 
     summary = commands.add_parser("report", help="write the short sign-off report from the last make check")
     summary.add_argument("--corner", default="tt_025C_1v80")

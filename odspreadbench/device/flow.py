@@ -9,7 +9,7 @@ from .. import kit, spice, stats
 from . import acm, extract, fits, report, sweeps
 from .sweeps import GEOMETRIES, INSTANCES, REGIONS, SUPPLY, Geometry
 
-LEVELS = (1e-3, 1e-2, 1e-1, 1.0, 10.0, 100.0, 1000.0)
+LEVELS = (1e-4, 1e-3, 1e-2, 1e-1, 1.0, 10.0, 100.0, 1000.0)
 WEAK_INVERSION = 1.0
 
 SUBSETS = {
@@ -281,6 +281,18 @@ def kit_check(sigma_rows: list[dict], instances: int = INSTANCES) -> list[str]:
     return failures
 
 
+def fit(measured: Measurement, subset: str) -> dict:
+    if subset not in SUBSETS:
+        raise DeviceError(f"subset {subset!r} is not one of {', '.join(SUBSETS)}")
+    geometries, _ = SUBSETS[subset]
+
+    # the ci subset holds only its own cell geometries
+    options = {"samples": measured.mc}
+    if subset != "full":
+        options["cell_geometries"] = tuple(cell for cell in fits.CELL_GEOMETRIES if cell in {(geometry.device, geometry.w, geometry.l) for geometry in geometries})
+    return fits.fit_all(measured.points, measured.shifts, measured.parameters, **options)
+
+
 def run(root, subset: str = "full", workers: int = 3, out=None, run_name: str | None = None) -> dict:
     if subset not in SUBSETS:
         raise DeviceError(f"subset {subset!r} is not one of {', '.join(SUBSETS)}")
@@ -290,14 +302,15 @@ def run(root, subset: str = "full", workers: int = 3, out=None, run_name: str | 
     paths = write(output_folder(root, subset), measured)
     outcome = {"paths": paths, "measured": measured, "report": None}
 
-    # the ci subset holds only its own cell geometries
-    options = {"samples": measured.mc}
-    if subset != "full":
-        options["cell_geometries"] = tuple(cell for cell in fits.CELL_GEOMETRIES if cell in {(geometry.device, geometry.w, geometry.l) for geometry in geometries})
-    fitted = fits.fit_all(measured.points, measured.shifts, measured.parameters, **options)
+    fitted = fit(measured, subset)
+    outcome["fitted"] = fitted
     if out is None:
         out = root / "reports" / "device.md" if subset == "full" else output_folder(root, subset) / "device.md"
     out = root / out
     outcome["failures"] = kit_check(fitted["sigma_vt"])
     outcome["report"] = report.write(root, measured.points, measured.shifts, measured.parameters, fitted, out, run_name or f"odspreadbench device --subset {subset}")
+
+    # series consistency on the same fits; the series module builds on this one, so it is imported here
+    from . import series
+    outcome["series"] = series.run(root, subset, workers, fitted=fitted, run_name=run_name or f"odspreadbench device --subset {subset}")
     return outcome

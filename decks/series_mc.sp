@@ -1,0 +1,18 @@
+* odspreadbench series monte carlo: $title
+.include "$models"
+$options
+.temp $temp
+
+* the default gmin of 1 pS carries 1.8 pA at 1.8 V, up to 2 % of the weakest
+* currents measured here, so it is lowered for every device run
+.option gmin=1e-15
+
+vd d 0 $drain
+vg g 0 0
+$circuits
+
+.control
+set numdgt=12
+$runs
+.endc
+.end
