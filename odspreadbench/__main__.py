@@ -35,11 +35,21 @@ def _report(arguments) -> int:
     return 0
 
 
+# files that the device stage itself rewrites, which do not make its own run one of uncommitted code
+GENERATED = ("reports", "cells/corners.toml", "lib")
+
+
+def _run_name(root: Path) -> str:
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=False).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + [f":!{path}" for path in GENERATED],
+                             cwd=root, capture_output=True, text=True, check=False).stdout.strip()
+    return f"python -m odspreadbench {' '.join(sys.argv[1:])} on commit {commit}" + (" with uncommitted changes" if changed else "")
+
+
 def _device(arguments) -> int:
     started = time.time()
     root = Path(arguments.root).resolve()
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True, text=True, check=False).stdout.strip() or "unknown"
-    command = f"python -m odspreadbench {' '.join(sys.argv[1:])} on commit {commit.replace('-dirty', ' with uncommitted changes')}"
+    command = _run_name(root)
     outcome = device_flow.run(root, arguments.subset, spice.default_workers(), arguments.out, command)
     seconds = time.time() - started
     flow.write_timing(root / "build" / "timing.jsonl", seconds, f"device {arguments.subset}")
@@ -61,9 +71,7 @@ SECTION = "## Low supply"
 
 def _supply(arguments) -> int:
     root = Path(arguments.root).resolve()
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True, text=True, check=False).stdout.strip() or "unknown"
-    command = f"python -m odspreadbench {' '.join(sys.argv[1:])} on commit {commit.replace('-dirty', ' with uncommitted changes')}"
-    code = supply.main(root, spice.default_workers(), command)
+    code = supply.main(root, spice.default_workers(), _run_name(root))
     if code:
         return code
     section = supply.report_section(json.loads((root / supply.RESULT).read_text()))
