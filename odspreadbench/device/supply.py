@@ -29,7 +29,7 @@ PARAMETERS = Path("build") / "device" / "parameters.json"
 CORNERS = Path("cells") / "corners.toml"
 RESULT = Path("build") / "device" / "supply.json"
 TWIN = "twin"
-RERUN = ".venv/bin/python -c \"from odspreadbench.device import supply; supply.main('.', 2)\""
+RERUN = "python -m odspreadbench supply"
 RELEASE = "its cells are characterised in release 2"
 
 
@@ -337,8 +337,8 @@ def _toml(value) -> str:
 def write_corners(path: Path, corners: list[dict], notes: dict[str, list[str]] | None = None, command: str = RERUN) -> Path:
     notes = notes or {}
     lines = [
-        "# written by odspreadbench.device.supply from build/device/parameters.json and its own ngspice runs",
-        f"# rerun with {command}",
+        "# written by odspreadbench.device.supply from build/device/parameters.json and its own ngspice runs; make device rewrites it",
+        f"# last written by {command}",
         "# times in ns and loads in pF, as in the kit Liberty",
         f"# an axis given as \"{TWIN}\" is each cell's own axis from its twin in the kit Liberty",
     ]
