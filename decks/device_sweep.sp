@@ -6,6 +6,10 @@
 * currents measured here, so it is lowered for every device run
 .option gmin=1e-15
 
+* the default tolerances leave solver noise in gm/I_D that the plateau search takes for a
+* peak, moving n by 10 % and I_S by half with the sweep step
+.option reltol=1e-6 abstol=1e-16 vntol=1e-10
+
 vd d 0 0
 vg g 0 0
 vsense d dk 0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, and rows D1 to D3 from the first runs of the device stage. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, and rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -170,7 +170,62 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - The plateau is the last local maximum of gm/I_D before its final fall, and the slope factor from the highest value is kept beside it in ``parameters.json``.
      - ``tests/test_device_extract.py::test_later_plateau_sets_the_slope_whichever_hump_is_higher``
    * - D3. The fitted parameters do not give the plan's low supply.
-     - The plan's first estimate was 0.70 to 0.72 V. With the saturation-region parameters of nfet 0.65/0.15 and pfet 1.0/0.15 the nfet reaches i_f = 10 at 0.757 V, so the rule gives 0.75 V. A direct run with the drain at the supply puts both devices far lower (nfet 5.1 and pfet 2.1 at 0.75 V), because the parameters carry the drain-induced lowering of a 1.8 V drain.
+     - The plan's first estimate was 0.70 to 0.72 V. With the saturation-region parameters of nfet 0.65/0.15 and pfet 1.0/0.15 (``make device``, with the solver tolerances of V8) the nfet's fitted level is 9.04 at 0.76 V and 10.21 at 0.77 V, so the rule gives 0.76 V. A direct run with the drain at the supply puts both devices far lower (nfet 5.14 and pfet 2.40 at 0.76 V), because the parameters carry the drain-induced lowering of a 1.8 V drain.
      - medium
-     - The rule stays as specified, on the fitted parameters, which is the conservative side here. The corner is tt_025C_0v75, and both the fitted and the direct levels at the supply and at the next 10 mV step are reported. The failing cases of R6 and R10 were worked at about 0.72 V and stay valid in kind.
+     - The rule stays as specified, on the fitted parameters, which is the conservative side here. The corner is tt_025C_0v76, and both the fitted and the direct levels at the supply and at the next 10 mV step are reported. The failing cases of R6 and R10 were worked at about 0.72 V and stay valid in kind.
      - The low supply section of ``reports/device.md`` (``make device``), ``tests/test_device_supply.py``
+   * - V1. The last local maximum of gm/I_D has no answer for the kit's pfets at 20 mV.
+     - At |V_DS| = 20 mV the gm/I_D of pfet 1.0/0.15 falls steadily from V_G = 0, with no interior maximum, and on pfet 5/4 the last maximum is the low-current hump. Separate linear and saturation slope factors then gave linear I_S far from the saturation one and false Eq. 6 misses on the points that fit the pfet B_ISQ.
+     - high
+     - The linear region takes the saturation slope factor, and only V_T0 and I_S are extracted at 20 mV, at the last point where gm/I_D falls through its share of that plateau. The nfets' own linear plateaus agreed with saturation to 4 %. The long devices still give linear I_S below the saturation one (nfet 5/4 at 0.64 of it in ``make device`` with this fix), which the report shows.
+     - ``tests/test_device_extract.py::test_linear_curve_gives_back_its_parameters``, the ACM parameter table of ``reports/device.md``
+   * - V2. The sampling error of 200 draws enters A_VT and N_oi.
+     - The drawn delvto sigma of a geometry lies 0.93 to 1.07 of the kit expression in ``make device``, and methods b and c would start from that error against the cell Monte Carlo, which draws other seeds.
+     - high
+     - Not built. Because this kit's mismatch is a threshold shift only, each geometry's figures can be corrected by the kit expression over the drawn sample sigma, or regressed on each instance's drawn delvto, before methods b and c use them. The control variate of method a takes the kit expression as its exact value, as S1 requires.
+     - ``spec:device:draw-correction``
+   * - V3. In saturation the short pairs' devices do not share the sensitivity equally.
+     - With the full drain voltage the upper device of the nfet 0.65/0.15 pair, with drain-induced lowering, carries 0.71 to 0.87 of the pair's sensitivity, so even a model that is consistent device by device gives a pair-to-long ratio away from 1 in weak inversion.
+     - high
+     - The hand check of the pair is held in the linear region at 20 mV, where both devices carry one half. The series report lists each device's sensitivity beside the ratios, so the share that BSIM's drain-induced lowering causes is not read as a model's inconsistency.
+     - The weak-inversion hand check and the parameter table of ``reports/series.md``, ``tests/test_device_series.py``
+   * - V4. The pair and the long device at the same gate voltage sit at different inversion levels.
+     - At equal V_G and 1.8 V the nfet 0.65/0.15 pair carries 0.09 to 0.21 of the long device's current, and even 5/1 against 5/2 carries 0.51 to 0.64 of it.
+     - medium
+     - None to the bias, because the issue asks for the same gate and terminal voltages. The kit's nominal current ratio stands beside every sigma ratio in the report.
+     - The summary table of ``reports/series.md``
+   * - V5. Method c's i_f and i_r depend on which region's parameters are used.
+     - At the pair's middle node the lower nfet 0.65/0.15 device gets i_f = 7.4 with the linear set and 13.8 with the saturation set, 1.41 times apart in Eq. 6 sigma.
+     - medium
+     - The series test uses the linear set for the lower device, whose drain is the middle node, and the region's set for the others, and says so. The rule for cell devices, whose V_DS sweeps from 0 to the supply, is open until method c reaches the cells.
+     - ``spec:method-c:cells``
+   * - V6. The double-length devices have no N_oi of their own, and the verdict turns on the choice.
+     - The kit's nfet factors give 15.8 mV at 0.65/0.30 where the area law gives 22.8 mV, so the kit's own pair-to-long ratio is about 1.44. With each geometry's own N_oi method c follows the kit, and with the pair's N_oi it is consistent by construction.
+     - medium
+     - The long device takes the N_oi and N* of the W/L geometry, which tests the model's consistency, and the report lists the N_oi used and the factor that the long device's own N* would give.
+     - The constants table of ``reports/series.md``
+   * - V7. The low supply is judged with parameters fitted at a 1.8 V drain.
+     - With the drain at the supply the devices sit far lower (nfet 5.1 and pfet 2.4 at 0.76 V in ``make device``), and the confirmation only steps down, so it cannot see a supply chosen too low.
+     - medium
+     - The rule stays as the plan states it, on the fitted parameters, which is the conservative side here. The report gives the fitted and the direct levels at the supply and at the next step, with the drain at the supply and at 1.8 V (D3).
+     - The low supply section of ``reports/device.md``
+   * - V8. Solver noise in gm/I_D moves the extracted parameters with the sweep step.
+     - With ngspice's default tolerances a 2 mV step gave nfet 0.65/0.15 a slope factor of 1.67 against 1.51 and I_S 57 % high, which moved the low supply from 0.76 V to 0.80 V.
+     - medium
+     - Every device and series deck sets reltol 1e-6, abstol 1e-16 and vntol 1e-10. With them ``make device`` moved the low supply from 0.75 V to 0.76 V.
+     - ``make device``, the low supply section of ``reports/device.md``
+   * - V9. The scaled slew axis of the low corner covers about half of its output slews.
+     - At 0.76 V inv_1 into the largest twin load gives output transitions near twice the top of the scaled slew axis, and a settle of 100 ns is too short at the top corner of the grid.
+     - medium
+     - None yet, because the axis follows the issue's rule (the delay ratio at a middle point) and the low corner's cells come in release 2. That release must widen the axis to the output slews and scale the settle with each point.
+     - ``spec:corner:low-supply``
+   * - V10. N_oi fitted through Eq. 5a up to i_f = 0.1 reads low by construction.
+     - Eq. 4a at i_f = 0.1 is 0.953 (linear) and 0.976 (saturation) of Eq. 5a in sigma.
+     - low
+     - None to the equation, because the specification names Eq. 5a. The sweeps now start at i_f = 1e-4, so the points below 0.1 outweigh it, and the report states the bias.
+     - The N_oi table of ``reports/device.md``
+   * - V11. Method b's sensitivities taken on I_D rather than ln I_D would miss the 1 % rule.
+     - At x = 0.47 the error sinh(x)/x is 3.8 %.
+     - low
+     - Method b takes the central difference of ln I_D in delvto.
+     - ``tests/test_device_series.py``

@@ -333,7 +333,7 @@ def test_method_c_long_device_through_the_injection_against_eq_6(measured, pairi
 
 @pytest.mark.parametrize("pairing", [
     NFET,
-    pytest.param(PFET, marks=pytest.mark.xfail(strict=True, reason="measured 0.2448 against 0.2500 from the sweep, -2.1 %; the pfet's delvto is not exactly a gate offset")),
+    PFET,
 ])
 def test_method_b_long_device_against_the_nominal_sweep(measured, pairing):
     root, result = measured
@@ -350,7 +350,7 @@ def test_method_b_long_device_against_the_nominal_sweep(measured, pairing):
 
 @pytest.mark.parametrize("pairing", [
     NFET,
-    pytest.param(PFET, marks=pytest.mark.xfail(strict=True, reason="measured 0.2706 against 0.2798 from the drawn delvto and gm/I_D, -3.3 %")),
+    PFET,
 ])
 def test_kit_long_device_sigma_from_its_drawn_threshold(measured, pairing):
     root, result = measured

@@ -74,7 +74,7 @@ def plateau_index(ratio) -> int:
     return index
 
 
-def extract(gate, current, phi_t, drain: float | None = None) -> Extraction:
+def extract(gate, current, phi_t, drain: float | None = None, slope: float | None = None) -> Extraction:
     gate, current = _sweep(gate, current)
     log_current = np.log(current)
     ratio = np.gradient(log_current, gate, edge_order=2)
@@ -82,20 +82,28 @@ def extract(gate, current, phi_t, drain: float | None = None) -> Extraction:
         raise ExtractionError(f"thermal voltage must be positive, got {phi_t}")
     share_of_plateau, reverse = crossing(drain, phi_t)
 
-    # slope factor from the plateau
+    # slope factor from the plateau, unless the saturation sweep gave it: at 20 mV the kit's
+    # pfets show no plateau of their own, only the tail of the low-current hump
     plateau = plateau_index(ratio)
-    peak = ratio[plateau]
-    if not peak > 0:
-        raise ExtractionError(f"gm/I_D never rises above zero; plateau {peak:g} 1/V at gate {gate[plateau]:g} V")
-    slope = 1.0 / (phi_t * peak)
+    own_plateau = slope is None
+    if own_plateau:
+        peak = ratio[plateau]
+        if not peak > 0:
+            raise ExtractionError(f"gm/I_D never rises above zero; plateau {peak:g} 1/V at gate {gate[plateau]:g} V")
+        slope = 1.0 / (phi_t * peak)
+    elif not slope > 0:
+        raise ExtractionError(f"slope factor must be positive, got {slope}")
+    peak = 1.0 / (phi_t * slope)
 
-    # i_f = 3 where gm/I_D has fallen to its share of the plateau
+    # i_f = 3 where gm/I_D last falls through its share of the plateau
     target = share_of_plateau * peak
-    below = np.nonzero(ratio[plateau:] <= target)[0]
-    if below.size == 0:
+    above = np.nonzero(ratio > target)[0]
+    if above.size == 0:
+        raise ExtractionError(f"gm/I_D never rises above {share_of_plateau:.3f} of its plateau {peak:.4g} 1/V")
+    before = int(above[-1])
+    after = before + 1
+    if after >= gate.size:
         raise ExtractionError(f"gm/I_D never falls to {share_of_plateau:.3f} of its plateau {peak:.4g} 1/V by gate {gate[-1]:g} V")
-    after = plateau + int(below[0])
-    before = after - 1
     share = (ratio[before] - target) / (ratio[before] - ratio[after])
     step = gate[after] - gate[before]
     vt0 = gate[before] + share * step
@@ -112,7 +120,7 @@ def extract(gate, current, phi_t, drain: float | None = None) -> Extraction:
 
     # plateau well below moderate inversion
     decades = math.log10(crossing_current / current[plateau])
-    if decades < PLATEAU_DECADES:
+    if own_plateau and decades < PLATEAU_DECADES:
         raise ExtractionError(
             f"gm/I_D falls to {share_of_plateau:.3f} of its plateau within {decades:.2f} decades of current "
             f"(plateau at gate {gate[plateau]:g} V); the sweep holds no weak-inversion plateau"

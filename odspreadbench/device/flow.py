@@ -58,10 +58,13 @@ def parameters(root: Path, geometries, models: dict[str, str], workers: int) -> 
         # each region gets its own parameters, because the short devices' threshold at 1.8 V
         # carries drain-induced lowering that the 20 mV bias does not have
         regions = {}
-        for region, drain in REGIONS.items():
+        for region in ("saturation", "linear"):
             gate, current = curve[region]
             try:
-                regions[region] = extract.extract(gate, current, phi_t, None if region == "saturation" else drain)
+                if region == "saturation":
+                    regions[region] = extract.extract(gate, current, phi_t)
+                else:
+                    regions[region] = extract.extract(gate, current, phi_t, REGIONS[region], regions["saturation"].slope)
             except extract.ExtractionError as error:
                 raise DeviceError(f"{job.label} {region}: {error}") from error
         found = regions["saturation"]
