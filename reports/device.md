@@ -1,6 +1,6 @@
 # Device mismatch of nfet_01v8 and pfet_01v8
 
-Written by `python -m odspreadbench device --out reports/device.md on commit 3a5c64d with uncommitted changes` into `reports/device.md`.
+Written by `python -m odspreadbench device --out reports/device.md on commit 31ce45d` into `reports/device.md`.
 
 Single nfet_01v8 and pfet_01v8 devices are swept over inversion level in the linear region and in saturation with the kit's own local mismatch switched on. Method b fits one A_VT for each device type to the threshold shifts, and method c fits N_oi for each geometry through Eq. 5a and one B_ISQ for each device type through Eq. 6 of "MOSFET Mismatch Modeling: A New Approach". The sigma of the drain current is the standard deviation of ln I_D over the instances, and the ratio std/mean is given beside it.
 
@@ -315,7 +315,7 @@ The largest departure of Eq. 6 from the Monte Carlo, by device type and region:
 
 The low supply is the highest multiple of 10 mV at which both devices of sky130_fd_sc_hd__inv_1, nfet_01v8 0.65/0.15 and pfet_01v8 1/0.15, stay below inversion level 10 with the gate-source voltage at the supply and the source at 0 V. The fitted level is i_f from Eq. 1 of "MOSFET Mismatch Modeling: A New Approach" with each device's saturation-region V_T0, n and I_S, because the inverter's devices switch with the drain far from the source. The direct level is the drain current of a nominal ngspice run of the device alone at 25 C, with the gate at the supply, over the fitted I_S, once with the drain at the supply as in the inverter and once at 1.8 V, the drain of the sweep that the parameters were fitted to. In saturation i_r is negligible (at most 5.4e-12 by the fit at these biases), so I_D / I_S is i_f.
 
-Written by `python -m odspreadbench supply --report reports/device.md on commit 3a5c64d with uncommitted changes` into `build/device/supply.json` and `cells/corners.toml` in 1 s, with 3 ngspice runs and 1 taken from the cache.
+Written by `python -m odspreadbench supply --report reports/device.md on commit 31ce45d` into `build/device/supply.json` and `cells/corners.toml` in 0 s, with 0 ngspice runs and 4 taken from the cache.
 
 The fit gives 0.76 V and the direct runs with the drain at the supply confirm it. The fitted level of nfet_01v8 0.65/0.15 reaches 10 at 0.77 V.
 

@@ -1,6 +1,6 @@
 # Series consistency of the mismatch models
 
-Written by `python -m odspreadbench device --out reports/device.md on commit 3a5c64d with uncommitted changes` into `reports/series.md`.
+Written by `python -m odspreadbench device --out reports/device.md on commit 31ce45d` into `reports/series.md`.
 
 Two equal devices in series, each W/L with the middle node internal to the pair, are compared with one device of the same width at double length, W/2L. "MOSFET Mismatch Modeling: A New Approach" states in its section on the mismatch model for drain current and in its closing section that its model is consistent for the series association of devices, and this test measures whether methods b and c are. Both circuits get the same gate and drain voltages with source and bulk at 0 V (a pfet takes negative gate and drain voltages), at |V_DS| = 20 mV and 1.8 V. The gate voltage of each target level is the one that gives the pair that forward level by Eq. 1 with the ACM parameters of the W/2L device in that region, because the W/2L device is the pair's effective device. A gate voltage above the 1.8 V supply is not run and is listed.
 
