@@ -49,6 +49,21 @@ def test_linear_curve_gives_back_its_parameters(vt0, slope, specific_current):
     assert abs(wrong.vt0 - vt0) > 0.01 or abs(wrong.specific_current / specific_current - 1) > 0.2
 
 
+def test_linear_curve_on_the_saturation_slope_factor():
+    current = acm.drain_current(GATE, 0.0, 0.02, 1.20, 2.30, 3.1e-7, PHI_T)
+    found = extract.extract(GATE, current, PHI_T, drain=0.02, slope=2.30)
+    assert abs(found.vt0 - 1.20) < 1e-4
+    assert found.slope == 2.30
+    assert found.specific_current == pytest.approx(3.1e-7, rel=1e-3)
+
+    # a slope factor 10 % off moves the crossing, and so V_T0 and I_S
+    off = extract.extract(GATE, current, PHI_T, drain=0.02, slope=2.53)
+    assert abs(off.vt0 - 1.20) > 5e-3
+    for slope in (0.0, -1.4):
+        with pytest.raises(extract.ExtractionError, match="slope factor"):
+            extract.extract(GATE, current, PHI_T, drain=0.02, slope=slope)
+
+
 def test_linear_crossing_share_by_hand():
     # v_r = -0.02 / 0.025693 = -0.7784, so q + ln q = 0.2216 gives q = 0.6509, i_r = q (q + 2) = 1.7255
     # and the share 2 / (2 + sqrt(2.7255)) = 0.5478

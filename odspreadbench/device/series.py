@@ -171,19 +171,8 @@ def mc_job(pairing: Pairing, group: str, region: str, gates: list[float], models
         circuits.append(f"vsense{k} d d{k} 0")
         circuits += [_instance(pairing, role, k, _terminals(role, f"d{k}", f"m{k}")) for role in ROLES[group]]
 
-    runs, expect = [], []
-    for index, gate in enumerate(gates):
-        runs += [f"alter vg dc = {sweeps.gate_text(sign * gate)}", "op"]
-        if index == 0:
-            for k in range(1, instances + 1):
-                for role in ROLES[group]:
-                    name = delvto_name(role, k)
-                    runs += [f"let {name} = {delvto_path(pairing, role, k)}", f"print {name}"]
-                    expect.append(name)
-        for k in range(1, instances + 1):
-            name = current_name(index, k)
-            runs += [f"let {name} = {sign:d} * i(vsense{k})", f"print {name}"]
-            expect.append(name)
+    draws = [(delvto_name(role, k), delvto_path(pairing, role, k)) for k in range(1, instances + 1) for role in ROLES[group]]
+    runs, expect = sweeps.operating_runs(gates, sign, instances, draws, current_name)
 
     text = Template(MC_DECK.read_text()).substitute(
         title=f"{pairing.label}, {group}, {region}, {instances} instances, {label}",

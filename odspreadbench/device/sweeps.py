@@ -137,6 +137,22 @@ def delvto_name(instance: int) -> str:
     return f"delvto_{instance}"
 
 
+def operating_runs(gates, sign: int, instances: int, draws: list[tuple[str, str]], current) -> tuple[list[str], list[str]]:
+    # one op per gate voltage; the draws are printed once, and each instance's sensed drain current at every gate
+    runs, expect = [], []
+    for index, gate in enumerate(gates):
+        runs += [f"alter vg dc = {gate_text(sign * gate)}", "op"]
+        if index == 0:
+            for name, path in draws:
+                runs += [f"let {name} = {path}", f"print {name}"]
+                expect.append(name)
+        for instance in range(1, instances + 1):
+            name = current(index, instance)
+            runs += [f"let {name} = {sign:d} * i(vsense{instance})", f"print {name}"]
+            expect.append(name)
+    return runs, expect
+
+
 def mc_job(geometry: Geometry, region: str, gates: list[float], models: str, instances: int = INSTANCES, seed: int | None = None, label: str = "monte carlo") -> spice.Job:
     if region not in REGIONS:
         raise SweepError(f"region {region!r} is not one of {', '.join(REGIONS)}")
@@ -152,19 +168,8 @@ def mc_job(geometry: Geometry, region: str, gates: list[float], models: str, ins
         lines.append(f"vsense{instance} d d{instance} 0")
         lines.append(f"x{instance} d{instance} g 0 0 {geometry.model} w={geometry.w:g} l={geometry.l:g}")
 
-    runs, expect = [], []
-    for index, gate in enumerate(gates):
-        runs += [f"alter vg dc = {gate_text(sign * gate)}", "op"]
-        if index == 0:
-            for instance in range(1, instances + 1):
-                runs.append(f"let {delvto_name(instance)} = @m.x{instance}.m{geometry.model}[delvto]")
-                runs.append(f"print {delvto_name(instance)}")
-                expect.append(delvto_name(instance))
-        for instance in range(1, instances + 1):
-            name = current_name(index, instance)
-            runs.append(f"let {name} = {sign:d} * i(vsense{instance})")
-            runs.append(f"print {name}")
-            expect.append(name)
+    draws = [(delvto_name(instance), f"@m.x{instance}.m{geometry.model}[delvto]") for instance in range(1, instances + 1)]
+    runs, expect = operating_runs(gates, sign, instances, draws, current_name)
 
     text = Template(MC_DECK.read_text()).substitute(
         title=f"{geometry.label}, {region}, {instances} instances, {label}",
