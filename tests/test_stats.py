@@ -316,3 +316,30 @@ def test_vectorised_bootstrap_matches_the_loop():
     loop_late = stats.bootstrap(values, lambda x: stats.fit_spread(x).late, resamples=400, seed=5)
     assert early == pytest.approx(loop_early, rel=1e-9)
     assert late == pytest.approx(loop_late, rel=1e-9)
+
+
+def test_bootstrap_difference_adds_two_independent_widths():
+    rng = np.random.default_rng(11)
+    first, second = rng.normal(1.0, 0.1, 200), rng.normal(1.0, 0.1, 200)
+    difference = stats.bootstrap_difference(first, second)
+    one, other = stats.bootstrap_early_late(first), stats.bootstrap_early_late(second)
+
+    # independent estimates: the difference's width is the root sum of squares of the two widths
+    for index in (0, 1):
+        low, high = difference[index]
+        widths = [interval[index][1] - interval[index][0] for interval in (one, other)]
+        assert low < 0 < high
+        assert high - low == pytest.approx(np.hypot(*widths), rel=0.1)
+
+    # a second set with twice the spread shifts the difference below zero
+    (low, high), _ = stats.bootstrap_difference(first, rng.normal(1.0, 0.2, 200))
+    assert high < 0
+    (low, high), _ = stats.bootstrap_difference(rng.normal(1.0, 0.2, 200), first)
+    assert low > 0
+
+
+def test_bootstrap_difference_refuses_bad_input():
+    with pytest.raises(ValueError):
+        stats.bootstrap_difference([], np.ones(50))
+    with pytest.raises(ValueError):
+        stats.bootstrap_difference(np.arange(50.0), [np.nan] * 50)
