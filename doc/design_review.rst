@@ -220,7 +220,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - None yet, because the axis follows the issue's rule (the delay ratio at a middle point) and the low corner's cells come in release 2. That release must widen the axis to the output slews and scale the settle with each point.
      - ``spec:corner:low-supply``
    * - V10. N_oi fitted through Eq. 5a up to i_f = 0.1 reads low by construction.
-     - Eq. 4a at i_f = 0.1 is 0.953 (linear) and 0.976 (saturation) of Eq. 5a in sigma.
+     - In sigma, Eq. 4a at i_f = 0.1 is 0.965 of Eq. 5a in the linear region (V_DS = 20 mV, i_r = 0.047) and 0.976 in saturation. In variance the saturation figure is ln(1.1)/0.1 = 0.953.
      - low
      - None to the equation, because the specification names Eq. 5a. The sweeps now start at i_f = 1e-4, so the points below 0.1 outweigh it, and the report states the bias.
      - The N_oi table of ``reports/device.md``
