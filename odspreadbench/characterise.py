@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 from dataclasses import dataclass
@@ -18,6 +19,10 @@ SETTLE_PER_FARAD = 60e-9 / 1e-12
 STEPS_PER_EDGE = 40
 STRONG_EDGE_PER_FARAD = 2e-9 / 1e-12
 STEP_FLOOR = 0.05e-12
+
+
+# instance parameters that the cell netlists use; ngspice takes its default for a missing one
+DEVICE_PARAMETERS = ("w", "l")
 
 
 class CellError(ValueError):
@@ -65,6 +70,27 @@ class Run:
     settle: float | None = None
 
 
+def device_parameters(path: Path, line: str, fields: list[str]) -> dict[str, float]:
+    values = {}
+    for field in fields:
+        key, sign, text = field.partition("=")
+        key = key.lower()
+        if not sign or key not in DEVICE_PARAMETERS:
+            raise CellError(f"{path}: device line {line!r} has {field!r}, not one of {', '.join(f'{known}=' for known in DEVICE_PARAMETERS)}")
+        if key in values:
+            raise CellError(f"{path}: device line {line!r} gives {key} twice")
+        try:
+            values[key] = float(text)
+        except ValueError:
+            values[key] = math.nan
+        if not values[key] > 0 or not math.isfinite(values[key]):
+            raise CellError(f"{path}: device line {line!r} has {field!r}, not a positive number")
+    missing = [key for key in DEVICE_PARAMETERS if key not in values]
+    if missing:
+        raise CellError(f"{path}: device line {line!r} gives no {' and no '.join(missing)}")
+    return values
+
+
 def read_netlist(path: Path, name: str) -> tuple[tuple[str, ...], tuple[tuple[str, str], ...]]:
     if not path.is_file():
         raise CellError(f"netlist {path} is missing")
@@ -81,9 +107,13 @@ def read_netlist(path: Path, name: str) -> tuple[tuple[str, ...], tuple[tuple[st
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and words[0][0] in "xX":
-            if len(words) < 6:
+            if len(words) < 6 or "=" in words[5]:
                 raise CellError(f"{path}: device line {line!r} has too few fields")
+            device_parameters(path, line, words[6:])
             devices.append((words[0].lower(), words[5].lower()))
+        elif inside:
+            # a continuation or any other element would reach ngspice unchecked
+            raise CellError(f"{path}: line {line!r} is not a device instance on one line")
     if ports is None:
         raise CellError(f"{path} has no subcircuit {name}")
     if not devices:

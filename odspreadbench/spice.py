@@ -124,7 +124,29 @@ def _work(job: Job, root: Path, key: str) -> dict[str, float]:
 
 
 def default_workers() -> int:
-    return int(os.environ.get("ODS_WORKERS", os.cpu_count() or 1))
+    text = os.environ.get("ODS_WORKERS")
+    if text is None:
+        return os.cpu_count() or 1
+    try:
+        workers = int(text)
+    except ValueError:
+        workers = 0
+    if workers < 1:
+        raise SpiceError(f"ODS_WORKERS (WORKERS in make) is {text!r}, not a whole number of workers of 1 or more")
+    return workers
+
+
+def _cached(path: Path, job: Job) -> dict[str, float]:
+    try:
+        values = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise SpiceError(f"{job.label}: cache entry {path} does not read ({error}); delete it to run the job again") from error
+    if not isinstance(values, dict) or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in values.values()):
+        raise SpiceError(f"{job.label}: cache entry {path} is not a table of numbers; delete it to run the job again")
+    missing = [name for name in job.expect if name not in values]
+    if missing:
+        raise SpiceError(f"{job.label}: cache entry {path} lacks {', '.join(missing[:6])}; delete it to run the job again")
+    return values
 
 
 # jobs of this process, run or taken from the cache, for the timing record
@@ -139,7 +161,7 @@ def run(jobs: list[Job], root: Path, workers: int | None = None, executor=None, 
     for index, key in enumerate(keys):
         path = _cache_path(root, key)
         if path.is_file():
-            results[index] = json.loads(path.read_text())
+            results[index] = _cached(path, jobs[index])
         else:
             todo.append(index)
     COUNTS["cached"] += len(jobs) - len(todo)

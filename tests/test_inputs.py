@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pandas as pd
 import pytest
 
-from odspreadbench import kit, liberty, paths, report, spice, verify
+from odspreadbench import characterise, kit, liberty, paths, report, spice, verify
 from odspreadbench.characterise import load_cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -264,3 +264,98 @@ def test_report_names_the_commit_of_the_check(tmp_path):
     stamp.write_text("")
     with pytest.raises(report.ReportError, match="does not name the commit"):
         report._commit(stamp)
+
+
+# cell netlist fields
+
+INVERTER_NETLIST = ROOT / "cells" / "sky130_fd_sc_hd__inv_1.spice"
+
+
+def _netlist(tmp_path, old, new):
+    path = tmp_path / "sky130_fd_sc_hd__inv_1.spice"
+    text = INVERTER_NETLIST.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_committed_netlists_read():
+    for cell in load_cells(ROOT):
+        assert cell.devices
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w=0.65 l=0.15", "w=0.65 i=0.15", "'i=0.15', not one of w=, l="),
+    ("w=0.65 l=0.15", "w=0.65", "gives no l"),
+    ("w=1 l=0.15", "l=0.15", "gives no w"),
+    ("w=1 l=0.15", "w=1 l=0.15 m=2", "'m=2', not one of"),
+    ("w=0.65 l=0.15", "w=0.65 l=0.15 l=0.3", "gives l twice"),
+    ("w=0.65 l=0.15", "w=0.65 l 0.15", "'l', not one of"),
+    ("w=0.65 l=0.15", "w=0.6.5 l=0.15", "'w=0.6.5', not a positive number"),
+    ("w=0.65 l=0.15", "w=0.65 l=0", "'l=0', not a positive number"),
+    ("w=1 l=0.15", "w=1 l=0.15\n+ m=2", "'\\+ m=2' is not a device instance"),
+    ("XN Y A VGND VNB sky130_fd_pr__nfet_01v8", "MN Y A VGND VNB sky130_fd_pr__nfet_01v8", "'MN Y A .*' is not a device instance"),
+])
+def test_netlist_device_fields_are_refused(tmp_path, old, new, message):
+    path = _netlist(tmp_path, old, new)
+    with pytest.raises(characterise.CellError, match=message) as caught:
+        characterise.read_netlist(path, "sky130_fd_sc_hd__inv_1")
+    assert str(path) in str(caught.value)
+
+
+def test_netlist_with_other_sizes_reads(tmp_path):
+    # the planted fault doubles a length, which must still read
+    path = _netlist(tmp_path, "w=0.65 l=0.15", "W=0.65 L=0.3")
+    ports, devices = characterise.read_netlist(path, "sky130_fd_sc_hd__inv_1")
+    assert devices == (("xn", "sky130_fd_pr__nfet_01v8"), ("xp", "sky130_fd_pr__pfet_01v8"))
+    assert characterise.device_parameters(path, "", ["W=0.65", "L=0.3"]) == {"w": 0.65, "l": 0.3}
+
+
+# errors that name their input
+
+def test_corrupt_cache_entry_is_named(tmp_path):
+    from tests.test_spice import DECK
+
+    job = spice.Job("divider", DECK.format(volts=1, extra=""), (), ("current",))
+    spice.run([job], tmp_path, workers=1, quiet=True)
+    [entry] = (tmp_path / "build" / "cache").rglob("*.json")
+    for text, message in (('{"current": 1e-3', "does not read"), ("[1, 2]", "not a table of numbers"),
+                          ('{"current": "x"}', "not a table of numbers"), ('{"other": 1.0}', "lacks current")):
+        entry.write_text(text)
+        with pytest.raises(spice.SpiceError, match=message) as caught:
+            spice.run([job], tmp_path, workers=1, quiet=True)
+        assert str(entry) in str(caught.value) and "divider" in str(caught.value)
+
+
+@pytest.mark.parametrize("text", ["abc", "0", "-2", "2.5", ""])
+def test_bad_worker_count_names_the_variable(monkeypatch, text):
+    monkeypatch.setenv("ODS_WORKERS", text)
+    with pytest.raises(spice.SpiceError, match=f"ODS_WORKERS .* is {text!r}"):
+        spice.default_workers()
+
+
+def test_worker_count_from_the_environment(monkeypatch):
+    monkeypatch.setenv("ODS_WORKERS", "3")
+    assert spice.default_workers() == 3
+    monkeypatch.delenv("ODS_WORKERS")
+    assert spice.default_workers() == (os.cpu_count() or 1)
+
+
+def test_level_without_mismatch_names_geometry_and_level():
+    import numpy as np
+
+    from odspreadbench.device import flow as device_flow
+    from odspreadbench.device import sweeps
+
+    [geometry] = [geometry for geometry in sweeps.GEOMETRIES if geometry.key == "nfet_01v8 0.65x0.15"]
+    entry = {"phi_t": 0.025693, "regions": {"saturation": {"vt0": 0.676, "slope": 1.46, "specific_current": 6.8e-7}}}
+    plan = [{"target_level": 1e-30, "vg": -2.043, "reachable": True}, {"target_level": 1.0, "vg": 0.629, "reachable": True}]
+    nominal = np.array([[1.179785e-14], [8.2e-7]])
+    drawn = np.random.default_rng(1).normal(8.2e-7, 5e-8, 200)
+
+    # at level 1e-30 the devices sit on the leakage floor, and every instance gives 1.18e-14 A
+    flat = [np.full(200, 1.179785e-14), drawn]
+    with pytest.raises(device_flow.DeviceError, match="nfet_01v8 0.65/0.15 saturation: every instance draws 1.18e-14 A at level 1e-30"):
+        device_flow.region_points(geometry, entry, "saturation", plan, flat, nominal)
+    rows, _ = device_flow.region_points(geometry, entry, "saturation", plan, [drawn * 1e-8, drawn], nominal)
+    assert [row["count"] for row in rows] == [200, 200]

@@ -191,6 +191,8 @@ def region_points(geometry: Geometry, entry: dict, region: str, plan: list[dict]
         sample, reference = currents[index], float(nominal[index, 0])
         if np.any(sample <= 0) or not reference > 0:
             raise DeviceError(f"{sweeps.MC_DECK.name} {geometry.label} {region}: drain current not positive at level {row['target_level']:g}")
+        if np.ptp(sample) == 0:
+            raise DeviceError(f"{sweeps.MC_DECK.name} {geometry.label} {region}: every instance draws {sample[0]:.4g} A at level {row['target_level']:g}, so the level shows no mismatch")
         logs = np.log(sample)
         low, high = stats.bootstrap(logs, _log_sigma)
         own = entry["regions"][region]
