@@ -42,7 +42,7 @@ ci-lib: deps
 	$(ODS) lib --corner $(CORNER) --cells sky130_fd_sc_hd__inv_1 --out build/ci/lib
 
 check-sigma: ci-lib
-	$(ODS) check-sigma lib/$(LIBRARY) build/ci/lib/$(LIBRARY)
+	$(ODS) check-sigma lib/$(LIBRARY) --sample build/ci/lib/$(LIBRARY)
 
 map: ci-lib
 	$(ODS) map lib/$(LIBRARY) build/ci/lib/$(LIBRARY)

@@ -101,7 +101,8 @@ def main(argv=None) -> int:
     lib.set_defaults(handler=_library)
 
     check = commands.add_parser("check-sigma", help="hold Liberty sigma tables to Monte Carlo at the check points")
-    check.add_argument("libraries", nargs="+")
+    check.add_argument("libraries", nargs="+", help="full libraries, each holding every cell that the points name")
+    check.add_argument("--sample", nargs="+", default=[], help="sample libraries, checked on the cells they hold")
     check.add_argument("--points", default="verify/points.toml")
     check.add_argument("--corner", default="tt_025C_1v80")
     check.add_argument("--report", default="build/verify/sigma")

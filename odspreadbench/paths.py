@@ -1,4 +1,3 @@
-import json
 import os
 import re
 import subprocess
@@ -11,7 +10,7 @@ import numpy as np
 import pandas as pd
 
 from . import arcs as arcs_module
-from . import flow, spice, stats
+from . import flow, spice, stats, verdict
 from .characterise import SUPPLIES, Cell, load_cells, slew_share
 
 BOUND_PCT = 10.0
@@ -296,6 +295,10 @@ def expected_designs(root: Path, liberty: Path, folder: Path) -> list[Path]:
 
 def main(arguments) -> int:
     root = Path(arguments.root).resolve()
+    out = root / arguments.report
+    for suffix in (".csv", ".json"):
+        out.with_suffix(suffix).unlink(missing_ok=True)
+    record = {"libraries": list(arguments.libraries), "library_sha256": verdict.library_hashes(root, arguments.libraries)}
     tables = []
     try:
         for name in arguments.libraries:
@@ -304,19 +307,23 @@ def main(arguments) -> int:
                 tables.append(check(root, liberty, path, arguments.slew, arguments.load, arguments.monte_carlo))
     except (PathError, spice.SpiceError, ValueError) as error:
         print(f"paths: {error}", file=sys.stderr)
+        verdict.write_json(out.with_suffix(".json"), record | {"verdict": verdict.verdict(False, str(error))})
         return 1
     table = pd.concat(tables, ignore_index=True)
-    out = root / arguments.report
     out.parent.mkdir(parents=True, exist_ok=True)
     table.to_csv(out.with_suffix(".csv"), index=False)
     columns = ["liberty", "start", "start_edge", "end", "end_edge", "stages", "sta_ns", "spice_ns", "error_pct", "passed"]
     if "mc_late_ns" in table:
         columns[-1:-1] = ["sta_late_ns", "mc_late_ns", "late_error_pct", "sta_early_ns", "mc_early_ns", "early_error_pct"]
     print(table[columns].to_string(index=False))
-    out.with_suffix(".json").write_text(json.dumps({"paths": int(len(table)), "misses": int((~table.passed).sum()),
-                                                    "worst_error_pct": float(table.error_pct.max())}, indent=1) + "\n")
-    if not table.passed.all():
-        print(f"path check failed: {int((~table.passed).sum())} of {len(table)} paths miss {BOUND_PCT:g} % in delay or {SIGMA_BOUND_PCT:g} % or {SIGMA_BOUND_PS:g} ps in sigma")
+    misses = int((~table.passed).sum())
+    passed = misses == 0
+    reason = (f"{len(table)} paths, each within its bound" if passed else
+              f"{misses} of {len(table)} paths miss {BOUND_PCT:g} % in delay or {SIGMA_BOUND_PCT:g} % or {SIGMA_BOUND_PS:g} ps in sigma")
+    verdict.write_json(out.with_suffix(".json"), record | {"verdict": verdict.verdict(passed, reason), "paths": int(len(table)), "misses": misses,
+                                                           "worst_error_pct": float(table.error_pct.max())})
+    if not passed:
+        print(f"path check failed: {reason}")
         return 1
     print(f"path check passed: {len(table)} paths, worst error {table.error_pct.max():.1f} %")
     return 0

@@ -4,16 +4,19 @@ from pathlib import Path
 
 import pandas as pd
 
+from . import verdict
+
 STAMP = Path("build/verify/check.started")
+SIGNOFF_PASSED = ("PASS", "OPEN")
 
 
 class ReportError(RuntimeError):
     pass
 
 
-def _load(path: Path) -> dict:
+def _load(path: Path, run: str = "make check") -> dict:
     if not path.is_file():
-        raise ReportError(f"{path} is missing; run make check first")
+        raise ReportError(f"{path} is missing; run {run} first")
     try:
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
@@ -47,6 +50,32 @@ def fresh(root: Path, files: list[Path], after: Path, what: str) -> None:
             raise ReportError(f"{path} is older than {after}; the last run failed or stopped before writing it, so its figures are stale")
 
 
+def accepted(root: Path, path: Path, data: dict, library: str) -> None:
+    # a check records its verdict and the hash of each library it read, failed or not
+    result = data.get("verdict")
+    if not isinstance(result, dict) or not isinstance(result.get("passed"), bool):
+        raise ReportError(f"{path} records no verdict; rerun the check that writes it")
+    if not result["passed"]:
+        raise ReportError(f"{path} records a failed check ({result.get('reason') or 'no reason given'}), so its figures are not reported")
+    hashes = data.get("library_sha256")
+    if not isinstance(hashes, dict) or library not in hashes:
+        raise ReportError(f"{path} records no SHA-256 of {library}")
+    for name, recorded in hashes.items():
+        checked = root / name
+        if not checked.is_file():
+            raise ReportError(f"{path} was made from {name}, which is missing now")
+        now = verdict.sha256(checked)
+        if now != recorded:
+            raise ReportError(f"{path} was made from another {name} (SHA-256 {str(recorded)[:16]}, now {now[:16]}); rerun the check on this library")
+
+
+def _signoff_verdict(path: Path, signoff: dict) -> str:
+    text = str(signoff.get("verdict", "")).strip()
+    if text.removeprefix("SIGNOFF ").strip() not in SIGNOFF_PASSED:
+        raise ReportError(f"{path} gives the signoff verdict {text or 'none'}, not {' or '.join(SIGNOFF_PASSED)}")
+    return text
+
+
 def _sigma_classes(gated: dict, score: dict) -> list[str]:
     seeds = score["seeds"]
     lines = [f"| arc class | gated comparisons | gated worst share of the bound | gated bound | seeds {seeds[0]} to {seeds[1]}: comparisons | median error | worst share of the bound "
@@ -76,12 +105,16 @@ def write(root: Path, corner: str, out: Path) -> str:
     signoff_path = root / "build" / "signoff" / "odspreadbench" / "report.json"
     fresh(root, [verify / "sigma.json", verify / "sigma.csv", verify / "paths.json", verify / "paths.csv", signoff_path],
           root / STAMP, "run make check first")
-    library = root / "lib" / f"odspreadbench__{corner}.lib"
-    fresh(root, [verify / "sigma_seeds.json"], library, "run make check-seeds on the committed library first")
+    library = f"lib/odspreadbench__{corner}.lib"
+    if not (root / library).is_file():
+        raise ReportError(f"{library} is missing")
 
     sigma = _load(verify / "sigma.json")
-    score = _load(verify / "sigma_seeds.json")
+    score = _load(verify / "sigma_seeds.json", "make check-seeds")
+    for path, data in ((verify / "sigma.json", sigma), (verify / "sigma_seeds.json", score), (verify / "paths.json", _load(verify / "paths.json"))):
+        accepted(root, path, data, library)
     signoff = _load(signoff_path)
+    signoff_verdict = _signoff_verdict(signoff_path, signoff)
     figure = signoff.get("figures", {}).get(f"kit_median_error_{corner}_plain_pct")
     if figure is None:
         raise ReportError(f"the signoff report holds no kit median error for {corner}")
@@ -97,7 +130,7 @@ def write(root: Path, corner: str, out: Path) -> str:
         "",
         f"These figures come from `make check` on commit {_commit(root / STAMP)}, finished on {_day(signoff_path)}, and from `make check-seeds` "
         f"on the committed library, finished on {_day(verify / 'sigma_seeds.json')}. "
-        f"The signoff verdict of that run was: {signoff.get('verdict', 'not given')}. "
+        f"The signoff verdict of that run was: {signoff_verdict}. "
         f"This file is written by `python -m odspreadbench report` from `build/verify/` and the signoff report.",
         "",
         "| figure | value | bound |",
@@ -156,5 +189,7 @@ def write(root: Path, corner: str, out: Path) -> str:
         lines += ["", "A build whose runs were taken from the cache times the reading of the cache and the writing of the library, not the simulation."]
     text = "\n".join(lines) + "\n"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    temporary = out.with_name(f"{out.name}.tmp")
+    temporary.write_text(text)
+    temporary.replace(out)
     return text

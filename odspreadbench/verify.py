@@ -1,4 +1,3 @@
-import json
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -9,8 +8,8 @@ import pandas as pd
 from liberty.parser import parse_liberty
 
 from . import arcs as arcs_module
-from . import flow, interp, stats
-from .characterise import Cell, Point, load_cells
+from . import flow, interp, stats, verdict
+from .characterise import Cell, CellError, Point, load_cells
 
 BOUND_PCT = 10.0
 BOUND_PS = 1.0
@@ -167,11 +166,22 @@ def judge(table: pd.DataFrame, bounds: pd.DataFrame, time_scale_ps: float) -> pd
     return merged
 
 
-def library_points(path: Path, points: list[CheckPoint]) -> tuple[object, dict[str, list[CheckPoint]]]:
+def known_cells(points: list[CheckPoint], known: set[str], path: Path) -> None:
+    unknown = sorted({point.cell for point in points} - known)
+    if unknown:
+        raise CheckError(f"{path}: check points name cell {', '.join(unknown)}, which is not in cells/cells.toml")
+
+
+def library_points(path: Path, points: list[CheckPoint], sample: bool = False) -> tuple[object, dict[str, list[CheckPoint]]]:
     library = read_library(path)
     names = library_cells(library)
     if not names:
         raise CheckError(f"Liberty {path} holds no cell")
+
+    # a sample library holds some of the cells, a full one every cell that the points name
+    absent = sorted({point.cell for point in points} - set(names))
+    if absent and not sample:
+        raise CheckError(f"Liberty {path} has no cell {', '.join(absent)}, which the check points name")
     chosen = {}
     for name in names:
         mine = [point for point in points if point.cell == name]
@@ -294,17 +304,27 @@ def _clear(out: Path) -> None:
         out.with_suffix(suffix).unlink(missing_ok=True)
 
 
+def unlisted_and_stale(misses: pd.DataFrame, listed: dict[str, str]) -> tuple[list[str], list[str]]:
+    outside = {score_key(row) for _, row in misses.iterrows()}
+    return sorted(outside - set(listed)), sorted(set(listed) - outside)
+
+
 def main(arguments) -> int:
     root = Path(arguments.root).resolve()
     out = root / arguments.report
     _clear(out)
-    setup = flow.prepare(root, arguments.corner, arguments.build)
-    time_scale_ps = setup.header.time_scale / 1e-12
+    samples = list(getattr(arguments, "sample", None) or [])
+    names = list(arguments.libraries) + samples
     score = getattr(arguments, "score", False)
+    record = {"libraries": names, "samples": samples, "score": score, "library_sha256": verdict.library_hashes(root, names)}
     try:
+        setup = flow.prepare(root, arguments.corner, arguments.build)
+        time_scale_ps = setup.header.time_scale / 1e-12
         seeds = parse_seeds(getattr(arguments, "seeds", None) or f"{flow.SEEDS[0]}-{flow.SEEDS[-1]}")
+        record["seeds"] = [seeds[0], seeds[-1]]
         points = read_points(root / arguments.points)
-        prepared = [(root / name, *library_points(root / name, points)) for name in arguments.libraries]
+        known_cells(points, {cell.name for cell in load_cells(root)}, root / arguments.points)
+        prepared = [(root / name, *library_points(root / name, points, name in samples)) for name in names]
         references: dict[str, pd.DataFrame] = {}
         if score:
             cells = {cell.name: cell for cell in load_cells(root, sorted({name for _, _, chosen in prepared for name in chosen}))}
@@ -318,9 +338,13 @@ def main(arguments) -> int:
             table["difference_half_width_pct"] = difference_half_widths(table, gated)
             table = table.drop(columns="samples")
             listed = pending_rows(root / "signoff" / "pending", SCORE_KEY)
-    except CheckError as error:
+    except (CheckError, CellError) as error:
         print(f"sigma check: {error}", file=sys.stderr)
+        verdict.write_json(out.with_suffix(".json"), record | {"verdict": verdict.verdict(False, str(error))})
         return 1
+    except Exception as error:
+        verdict.write_json(out.with_suffix(".json"), record | {"verdict": verdict.verdict(False, f"stopped: {error}")})
+        raise
     bounds = class_bounds(table)
     judged = judge(table, bounds, time_scale_ps)
 
@@ -329,8 +353,17 @@ def main(arguments) -> int:
     classes = score_classes(judged, bounds) if score else bounds
     text = report(judged, classes)
     out.with_suffix(".md").write_text(text)
-    summary = {
-        "libraries": arguments.libraries, "seeds": [seeds[0], seeds[-1]], "score": score,
+    misses = judged[~judged.passed]
+    if score:
+        unlisted, stale = unlisted_and_stale(misses, listed)
+        passed = not unlisted and not stale
+        reason = (f"{len(misses)} comparisons outside their class bound, each listed in signoff/pending" if passed else
+                  f"{len(unlisted)} comparisons outside their class bound are not in signoff/pending and {len(stale)} rows of it stand for comparisons inside")
+    else:
+        passed = misses.empty
+        reason = (f"{len(judged)} comparisons, each within its bound" if passed else f"{len(misses)} of {len(judged)} comparisons miss their bound")
+    summary = record | {
+        "verdict": verdict.verdict(passed, reason),
         "points": int(len(judged)), "misses": int((~judged.passed).sum()),
         "worst_error_pct": float(judged.error_pct.max()),
         "worst_share_of_bound": float(judged.share_of_bound.max()),
@@ -339,10 +372,9 @@ def main(arguments) -> int:
         "classes": classes.to_dict(orient="records"),
         "restored": judged[judged.why.str.startswith("restored")][["cell", "related", "edge", "slew", "load", "quantity", "sigma_type", "liberty", "reference", "error_pct", "passed"]].to_dict(orient="records"),
     }
-    misses = judged[~judged.passed]
     if score:
         summary["outside"] = [{"key": score_key(row), "error_pct": float(row.error_pct), "error_ps": float(row.error_ps)} for _, row in misses.iterrows()]
-    out.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
+    verdict.write_json(out.with_suffix(".json"), summary)
     print(text)
     if score:
         return _score_verdict(misses, listed, seeds)
@@ -359,8 +391,7 @@ def main(arguments) -> int:
 def _score_verdict(misses: pd.DataFrame, listed: dict[str, str], seeds) -> int:
     # a score, not a gate: every point outside its class bound must stand on the pending list, and no row may stand for one inside
     outside = {score_key(row): row for _, row in misses.iterrows()}
-    unlisted = [key for key in outside if key not in listed]
-    stale = [key for key in listed if key not in outside]
+    unlisted, stale = unlisted_and_stale(misses, listed)
     for key, row in outside.items():
         print(f"{key}  {row.error_pct:.1f} % ({row.error_ps:.3f} ps) off seeds {seeds[0]} to {seeds[-1]}, outside {row.bound_pct:g} % or {row.bound_ps:g} ps")
     if unlisted or stale:

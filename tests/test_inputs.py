@@ -1,3 +1,5 @@
+import hashlib
+import json
 import os
 import time
 from pathlib import Path
@@ -55,7 +57,58 @@ def test_command_refuses_an_outside_point_before_any_run(tmp_path, inverter_libr
                                 libraries=[str(cell)], report=str(tmp_path / "sigma"))
     assert verify.main(arguments) == 1
     assert "lies outside" in capsys.readouterr().err
-    assert not (tmp_path / "sigma.json").exists()
+    recorded = json.loads((tmp_path / "sigma.json").read_text())
+    assert recorded["verdict"]["passed"] is False and "lies outside" in recorded["verdict"]["reason"]
+    assert not (tmp_path / "sigma.md").exists() and not (tmp_path / "sigma.csv").exists()
+
+
+# cells that the points name
+
+def test_point_naming_an_unknown_cell_fails():
+    known = {cell.name for cell in load_cells(ROOT)}
+    points = verify.read_points(ROOT / "verify" / "points.toml")
+    verify.known_cells(points, known, Path("points.toml"))
+    typo = points[:-1] + [verify.CheckPoint("sky130_fd_sc_hd__inv_l", "A", "fall", 0.08, 0.006, "typo")]
+    with pytest.raises(verify.CheckError, match="points.toml: check points name cell sky130_fd_sc_hd__inv_l, which is not in cells/cells.toml"):
+        verify.known_cells(typo, known, Path("points.toml"))
+
+
+def test_full_library_must_hold_every_cell_of_the_points(inverter_library):
+    points = verify.read_points(ROOT / "verify" / "points.toml")
+    with pytest.raises(verify.CheckError, match="inv.lib has no cell sky130_fd_sc_hd__nand3_1, which the check points name"):
+        verify.library_points(inverter_library, points)
+
+    # a sample is checked on the cells it holds
+    _, chosen = verify.library_points(inverter_library, points, sample=True)
+    assert list(chosen) == ["sky130_fd_sc_hd__inv_1"]
+    assert len(chosen["sky130_fd_sc_hd__inv_1"]) == sum(point.cell == "sky130_fd_sc_hd__inv_1" for point in points)
+
+    _, chosen = verify.library_points(LIBRARY, points)
+    assert sum(len(mine) for mine in chosen.values()) == len(points) == 40
+
+
+def _command(tmp_path, points, libraries, samples=()):
+    return SimpleNamespace(root=str(ROOT), points=str(points), corner="tt_025C_1v80", build="build",
+                           libraries=[str(name) for name in libraries], sample=[str(name) for name in samples], report=str(tmp_path / "sigma"))
+
+
+def test_command_fails_on_a_cell_missing_from_the_library(tmp_path, inverter_library, monkeypatch, capsys):
+    def reached(*arguments, **keywords):
+        raise verify.CheckError("reached the runs")
+
+    monkeypatch.setattr(verify, "reference", reached)
+    points = ROOT / "verify" / "points.toml"
+    assert verify.main(_command(tmp_path, points, [inverter_library])) == 1
+    assert "has no cell sky130_fd_sc_hd__nand3_1" in capsys.readouterr().err
+    assert verify.main(_command(tmp_path, points, [LIBRARY], [inverter_library])) == 1
+    assert "reached the runs" in capsys.readouterr().err
+
+    typo = tmp_path / "points.toml"
+    typo.write_text(points.read_text().replace('cell = "sky130_fd_sc_hd__inv_1"', 'cell = "sky130_fd_sc_hd__inv_l"', 1))
+    assert verify.main(_command(tmp_path, typo, [LIBRARY])) == 1
+    recorded = json.loads((tmp_path / "sigma.json").read_text())
+    assert "name cell sky130_fd_sc_hd__inv_l" in recorded["verdict"]["reason"] and not recorded["verdict"]["passed"]
+    assert recorded["library_sha256"] == {str(LIBRARY.relative_to(ROOT)): hashlib.sha256(LIBRARY.read_bytes()).hexdigest()}
 
 
 def test_seed_ranges():
@@ -132,16 +185,123 @@ def test_report_refuses_a_missing_stamp_or_figure(tmp_path):
         report.write(tmp_path, "tt_025C_1v80", tmp_path / "out.md")
 
 
-def test_report_refuses_a_score_older_than_the_library(tmp_path):
-    _figures(tmp_path)
-    _stamp(tmp_path)
-    (tmp_path / "build" / "verify" / "sigma_seeds.json").write_text("{}\n")
-    past = time.time() - 60
-    os.utime(tmp_path / "build" / "verify" / "sigma_seeds.json", (past, past))
-    (tmp_path / "lib").mkdir()
-    (tmp_path / "lib" / "odspreadbench__tt_025C_1v80.lib").write_text("library (x) {}\n")
-    with pytest.raises(report.ReportError, match="sigma_seeds.json is older"):
-        report.write(tmp_path, "tt_025C_1v80", tmp_path / "out.md")
+# report from checks that record their verdict and library
+
+COMMITTED = "lib/odspreadbench__tt_025C_1v80.lib"
+SAMPLE = "build/ci/lib/odspreadbench__tt_025C_1v80.lib"
+CLASS = {"quantity": "delay", "sigma_type": "late", "points": 8, "median_half_width_pct": 6.5, "bound_pct": 10.0, "bound_ps": 1.0}
+
+
+def _write_json(path: Path, data: dict) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+
+
+def _passed_check(root: Path) -> Path:
+    hashes = {}
+    for name, text in ((COMMITTED, "library (committed) {}\n"), (SAMPLE, "library (sample) {}\n")):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(text)
+        hashes[name] = hashlib.sha256(text.encode()).hexdigest()
+    (root / report.STAMP).parent.mkdir(parents=True, exist_ok=True)
+    (root / report.STAMP).write_text("a1b2d79\n")
+    past = time.time() - 120
+    os.utime(root / report.STAMP, (past, past))
+
+    folder = root / "build" / "verify"
+    passed = {"passed": True, "reason": "each within its bound"}
+    restored = [{"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "edge": "fall", "slew": 1.0, "load": 0.12, "quantity": "delay",
+                 "sigma_type": "late", "liberty": 0.00412, "reference": 0.0040, "error_pct": 3.0, "passed": True}]
+    _write_json(folder / "sigma.json", {"verdict": passed, "library_sha256": hashes, "libraries": [COMMITTED, SAMPLE], "points": 16, "misses": 0,
+                                        "worst_error_pct_where_percent_governs": 3.0, "worst_error_ps_where_floor_governs": 0.2,
+                                        "worst_share_of_bound": 0.3, "classes": [CLASS], "restored": restored})
+    pd.DataFrame([{"quantity": "delay", "sigma_type": "late", "share_of_bound": 0.3}]).to_csv(folder / "sigma.csv", index=False)
+    score_class = CLASS | {"median_error_pct": 4.0, "worst_share_of_bound": 0.8, "median_difference_half_width_pct": 7.0, "outside": 0}
+    _write_json(folder / "sigma_seeds.json", {"verdict": passed, "library_sha256": {COMMITTED: hashes[COMMITTED]}, "seeds": [201, 400],
+                                              "classes": [score_class]})
+    _write_json(folder / "paths.json", {"verdict": passed, "library_sha256": hashes, "paths": 1, "misses": 0})
+    pd.DataFrame([{"design": "chain", "start": "a", "start_edge": "rise", "end": "y", "end_edge": "fall", "stages": 4, "sta_ns": 0.1,
+                   "spice_ns": 0.1, "error_pct": 1.0, "sta_late_ns": 0.002, "mc_late_ns": 0.002, "late_error_pct": 1.0, "sta_early_ns": 0.002,
+                   "mc_early_ns": 0.002, "early_error_pct": 1.0}]).to_csv(folder / "paths.csv", index=False)
+    _write_json(root / "build" / "signoff" / "odspreadbench" / "report.json",
+                {"verdict": "PASS", "figures": {"kit_median_error_tt_025C_1v80_plain_pct": {"value": 12.3}}, "checks": {"liberty": {"status": "pass"}}})
+    out = root / "reports" / "signoff_tt_025C_1v80.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("earlier report\n")
+    return out
+
+
+def _change(root: Path, name: str, change) -> None:
+    path = root / "build" / "verify" / name
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+def test_report_from_passed_checks_is_written(tmp_path):
+    out = _passed_check(tmp_path)
+    text = report.write(tmp_path, "tt_025C_1v80", out)
+    assert out.read_text() == text
+    assert "The signoff verdict of that run was: PASS." in text and "| 12.3 % | 25 % |" in text
+    assert not list(out.parent.glob("*.tmp"))
+
+
+@pytest.mark.parametrize("name", ["sigma.json", "sigma_seeds.json", "paths.json"])
+def test_report_refuses_a_failed_check(tmp_path, name):
+    out = _passed_check(tmp_path)
+    _change(tmp_path, name, lambda data: data.update(verdict={"passed": False, "reason": "4 comparisons outside their class bound are not in signoff/pending"}))
+    with pytest.raises(report.ReportError, match=f"{name} records a failed check \\(4 comparisons outside"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+    assert out.read_text() == "earlier report\n"
+
+
+@pytest.mark.parametrize("name", ["sigma.json", "sigma_seeds.json", "paths.json"])
+def test_report_refuses_a_check_without_a_verdict(tmp_path, name):
+    out = _passed_check(tmp_path)
+    _change(tmp_path, name, lambda data: data.pop("verdict"))
+    with pytest.raises(report.ReportError, match=f"{name} records no verdict"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+    _change(tmp_path, name, lambda data: data.update(verdict={"reason": "no passed field"}))
+    with pytest.raises(report.ReportError, match=f"{name} records no verdict"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+    assert out.read_text() == "earlier report\n"
+
+
+def test_report_refuses_a_check_of_another_library(tmp_path):
+    out = _passed_check(tmp_path)
+
+    # the committed library changed after the score was run
+    (tmp_path / COMMITTED).write_text("library (rebuilt) {}\n")
+    with pytest.raises(report.ReportError, match="sigma.json was made from another lib/odspreadbench__tt_025C_1v80.lib"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+    assert out.read_text() == "earlier report\n"
+
+    # a score of the sample alone, or with no hash of the committed library
+    out = _passed_check(tmp_path)
+    _change(tmp_path, "sigma_seeds.json", lambda data: data.update(library_sha256={SAMPLE: data["library_sha256"][COMMITTED]}))
+    with pytest.raises(report.ReportError, match="sigma_seeds.json records no SHA-256 of lib/odspreadbench__tt_025C_1v80.lib"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+
+    out = _passed_check(tmp_path)
+    (tmp_path / SAMPLE).write_text("library (other sample) {}\n")
+    with pytest.raises(report.ReportError, match="was made from another build/ci/lib"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+    assert out.read_text() == "earlier report\n"
+
+
+@pytest.mark.parametrize("verdict_text, passes", [("PASS", True), ("SIGNOFF OPEN", True), ("FAIL", False), ("PARTIAL", False), (None, False)])
+def test_report_needs_a_passed_signoff_run(tmp_path, verdict_text, passes):
+    out = _passed_check(tmp_path)
+    path = tmp_path / "build" / "signoff" / "odspreadbench" / "report.json"
+    data = json.loads(path.read_text())
+    data["verdict"] = verdict_text
+    path.write_text(json.dumps(data))
+    if passes:
+        report.write(tmp_path, "tt_025C_1v80", out)
+        return
+    with pytest.raises(report.ReportError, match="report.json gives the signoff verdict"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+    assert out.read_text() == "earlier report\n"
 
 
 # a netlist with a syntax error
@@ -208,6 +368,9 @@ def test_command_fails_on_a_missing_mapped_design(tmp_path, capsys):
                                 slew=0.08, load=0.006, monte_carlo=False, report=str(tmp_path / "paths"))
     assert paths.main(arguments) == 1
     assert "is missing" in capsys.readouterr().err
+    recorded = json.loads((tmp_path / "paths.json").read_text())
+    assert recorded["verdict"]["passed"] is False and "small.v is missing" in recorded["verdict"]["reason"]
+    assert recorded["library_sha256"] == {str(LIBRARY.relative_to(ROOT)): hashlib.sha256(LIBRARY.read_bytes()).hexdigest()}
 
 
 def test_garbled_mapped_netlist_fails(tmp_path):
@@ -255,6 +418,8 @@ def test_command_times_every_mapped_design(tmp_path):
     assert paths.main(arguments) == 0
     table = pd.read_csv(tmp_path / "paths.csv")
     assert set(table.design) == {"small", "chain"}
+    recorded = json.loads((tmp_path / "paths.json").read_text())
+    assert recorded["verdict"]["passed"] is True and recorded["paths"] == len(table)
 
 
 def test_report_names_the_commit_of_the_check(tmp_path):
@@ -359,3 +524,47 @@ def test_level_without_mismatch_names_geometry_and_level():
         device_flow.region_points(geometry, entry, "saturation", plan, flat, nominal)
     rows, _ = device_flow.region_points(geometry, entry, "saturation", plan, [drawn * 1e-8, drawn], nominal)
     assert [row["count"] for row in rows] == [200, 200]
+
+
+# verdict and library hash of the sigma check
+
+def _judged_table(library, errors):
+    rows = []
+    for index, error in enumerate(errors):
+        rows.append({"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "when": "", "edge": "fall", "slew": 0.08 + index, "load": 0.006,
+                     "why": "restored" if index == 0 else "test", "quantity": "delay", "sigma_type": "late", "nominal": 0.05, "median": 0.05,
+                     "std": 0.004, "reference": 0.004, "low": 0.0038, "high": 0.0042, "half_width_pct": 5.0,
+                     "liberty": 0.004 * (1 + error), "library": str(library)})
+    return pd.DataFrame(rows)
+
+
+@pytest.mark.parametrize("errors, code, reason", [
+    ((0.05, -0.3), 1, "1 of 2 comparisons miss their bound"),
+    ((0.05, -0.05), 0, "2 comparisons, each within its bound"),
+])
+def test_sigma_check_records_its_verdict_and_library(tmp_path, monkeypatch, errors, code, reason):
+    # a 30 % error on 4 ps is 1.2 ps, past both 10 % and 1 ps
+    monkeypatch.setattr(verify, "check_library", lambda setup, path, *rest: _judged_table(path, errors))
+    assert verify.main(_command(tmp_path, ROOT / "verify" / "points.toml", [LIBRARY])) == code
+    recorded = json.loads((tmp_path / "sigma.json").read_text())
+    assert recorded["verdict"] == {"passed": code == 0, "reason": reason}
+    assert recorded["library_sha256"] == {"lib/odspreadbench__tt_025C_1v80.lib": hashlib.sha256(LIBRARY.read_bytes()).hexdigest()}
+    assert recorded["misses"] == (1 if code else 0)
+
+
+@pytest.mark.parametrize("listed, code", [(True, 0), (False, 1)])
+def test_score_records_its_verdict(tmp_path, monkeypatch, listed, code):
+    table = _judged_table(LIBRARY, (0.05, -0.3))
+    key = "spec:sigma-seeds:sky130_fd_sc_hd__inv_1/A/fall/delay/late/1.08ns/0.006pF"
+    monkeypatch.setattr(verify, "reference", lambda *arguments, **keywords: table.assign(samples=[None] * len(table)))
+    monkeypatch.setattr(verify, "check_library", lambda setup, path, *rest: table.assign(samples=[None] * len(table)))
+    monkeypatch.setattr(verify, "difference_half_widths", lambda table, gated: [4.0] * len(table))
+    monkeypatch.setattr(verify, "pending_rows", lambda path, prefix: {key: "30 %"} if listed else {})
+    arguments = _command(tmp_path, ROOT / "verify" / "points.toml", [LIBRARY])
+    arguments.score, arguments.seeds = True, "201-400"
+    assert verify.main(arguments) == code
+    recorded = json.loads((tmp_path / "sigma.json").read_text())
+    assert recorded["verdict"]["passed"] is (code == 0)
+    assert recorded["seeds"] == [201, 400] and recorded["outside"][0]["key"] == key
+    if not listed:
+        assert recorded["verdict"]["reason"].startswith("1 comparisons outside their class bound are not in signoff/pending")

@@ -160,14 +160,22 @@ def two_cells(tmp_path):
 
 
 def test_library_points_take_every_cell(two_cells):
-    points = [_point("c"), _point("d", edge="fall"), _point("e")]
+    points = [_point("c"), _point("d", edge="fall")]
     _, chosen = verify.library_points(two_cells, points)
+    assert chosen == {"c": [points[0]], "d": [points[1]]}
+
+    # a point of a cell that the library lacks fails, unless the library is a sample
+    with pytest.raises(verify.CheckError, match="two.lib has no cell e, which the check points name"):
+        verify.library_points(two_cells, points + [_point("e")])
+    _, chosen = verify.library_points(two_cells, points + [_point("e")], sample=True)
     assert chosen == {"c": [points[0]], "d": [points[1]]}
 
 
 def test_a_cell_without_check_points_fails(two_cells):
     with pytest.raises(verify.CheckError, match="cell d has no check points"):
-        verify.library_points(two_cells, [_point("c"), _point("e")])
+        verify.library_points(two_cells, [_point("c")])
+    with pytest.raises(verify.CheckError, match="cell d has no check points"):
+        verify.library_points(two_cells, [_point("c"), _point("e")], sample=True)
 
 
 @pytest.mark.parametrize("slew, load, inside", [

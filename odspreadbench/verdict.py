@@ -1,0 +1,34 @@
+import hashlib
+import json
+import os
+from pathlib import Path
+
+
+def sha256(path: Path) -> str:
+    digest = hashlib.sha256()
+    with open(path, "rb") as stream:
+        for block in iter(lambda: stream.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def library_name(root: Path, path: Path) -> str:
+    path = (root / path).resolve()
+    return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+
+
+def library_hashes(root: Path, names: list[str]) -> dict[str, str]:
+    root = Path(root).resolve()
+    return {library_name(root, Path(name)): sha256(root / name) for name in names if (root / name).is_file()}
+
+
+def verdict(passed: bool, reason: str) -> dict:
+    return {"passed": bool(passed), "reason": reason}
+
+
+def write_json(path: Path, data: dict) -> None:
+    # the record is renamed into place, so a reader never sees half of it
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f"{path.name}.{os.getpid()}.tmp")
+    temporary.write_text(json.dumps(data, indent=1) + "\n")
+    temporary.replace(path)
