@@ -1,5 +1,4 @@
 import argparse
-import json
 import subprocess
 import sys
 import time
@@ -66,26 +65,9 @@ def _device(arguments) -> int:
     return 0
 
 
-SECTION = "## Low supply"
-
-
 def _supply(arguments) -> int:
     root = Path(arguments.root).resolve()
-    code = supply.main(root, spice.default_workers(), _run_name(root))
-    if code:
-        return code
-    section = supply.report_section(json.loads((root / supply.RESULT).read_text()))
-
-    # the section replaces its own earlier copy, so a rerun does not stack them
-    report = root / arguments.report
-    if not report.is_file():
-        raise supply.SupplyError(f"{arguments.report} is missing; make device writes it")
-    text = report.read_text()
-    if SECTION in text:
-        text = text[:text.index(SECTION)].rstrip("\n") + "\n"
-    report.write_text(text + "\n" + section.strip("\n") + "\n")
-    print(f"appended the low supply to {arguments.report}")
-    return 0
+    return supply.main(root, spice.default_workers(), _run_name(root), Path(arguments.report), arguments.replace_supply)
 
 
 def main(argv=None) -> int:
@@ -127,6 +109,7 @@ def main(argv=None) -> int:
 
     low = commands.add_parser("supply", help="choose the low supply from the fitted ACM parameters and write the corner list")
     low.add_argument("--report", default="reports/device.md")
+    low.add_argument("--replace-supply", action="store_true", help="write a low supply other than the one in cells/corners.toml")
     low.set_defaults(handler=_supply)
 
     summary = commands.add_parser("report", help="write the short sign-off report from the last make check")

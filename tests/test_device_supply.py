@@ -121,13 +121,33 @@ def test_garbled_or_missing_parameters_fail(path, value, message):
         supply.choose_supply(mutate(path, value))
 
 
+@pytest.mark.parametrize("field, value, message", [
+    ("vt0", 5.0, "vt0 of 5 V lies outside the supply range"),
+    ("vt0", 1.8, "vt0 of 1.8 V lies outside the supply range"),
+    ("vt0", 0.0, "vt0 of 0 V lies outside the supply range"),
+    ("vt0", -0.4, "vt0 of -0.4 V lies outside the supply range"),
+    ("slope", 0.9999, "slope factor 0.9999 is below 1"),
+])
+def test_implausible_parameters_fail(field, value, message):
+    for key in (NFET, PFET):
+        with pytest.raises(supply.SupplyError, match=f"parameters of {key}: saturation {message}"):
+            supply.choose_supply(mutate((key, "regions", "saturation", field), value))
+
+
+def test_parameters_just_inside_their_bounds_read():
+    assert supply.device_parameters(mutate((NFET, "regions", "saturation", "vt0"), 1.7999), NFET)["vt0"] == 1.7999
+    assert supply.device_parameters(mutate((PFET, "regions", "saturation", "slope"), 1.0), PFET)["slope"] == 1.0
+
+
 def test_other_garbled_input_fails():
     with pytest.raises(supply.SupplyError, match="must be the dict"):
         supply.choose_supply([made_up()])
     with pytest.raises(supply.SupplyError, match="limit must be positive"):
         supply.choose_supply(made_up(), limit=0.0)
-    with pytest.raises(supply.SupplyError, match="no supply"):
-        supply.choose_supply(made_up(nfet=(at_boundary(0.005, 1.5), 1.5)))
+
+    # a threshold above 0 V and n of 1 or more put level 10 above 0.054 V, so only a coarse step finds no supply
+    with pytest.raises(supply.SupplyError, match="no supply of at least 1 V"):
+        supply.choose_supply(made_up(), step=1.0)
 
 
 def test_inverter_netlist_holds_the_devices():
@@ -277,10 +297,15 @@ def test_committed_corner_file_scales_the_twin_slews():
     assert nominal["built"] and nominal["kit_liberty"] and nominal["vdd"] == 1.8 and nominal["slews"] == "twin"
     [low] = listed.values()
     assert not low["built"] and "release 2" in low["reason"] and low["loads"] == "twin"
-    assert low["delay_ratio"] == pytest.approx(low["delay"] / low["delay_1v80"], rel=1e-12)
+
+    # the file of make device on 31ce45d: 1.594078 ns / 0.09455075 ns = 16.8595, and the middle
+    # twin slew 0.122474 ns x 16.8595 = 2.06485 ns
+    assert low["vdd"] == 0.76
+    assert low["delay"] == pytest.approx(1.594078, rel=1e-6) and low["delay_1v80"] == pytest.approx(0.09455075, rel=1e-6)
+    assert low["delay_ratio"] == pytest.approx(16.8595, rel=1e-5)
+    assert low["slews"][3] == pytest.approx(2.06485, rel=1e-5)
     slews, _ = kit.twin_grid(kit.liberty_path(), supply.INVERTER)
-    assert low["slews"] == pytest.approx([value * low["delay_ratio"] for value in slews], rel=1e-5)
-    assert low["slews"][3] == pytest.approx(0.122474 * low["delay_ratio"], rel=1e-5)
+    assert low["slews"] == pytest.approx([value * 16.8595 for value in slews], rel=1e-5)
 
 
 # arc runs
@@ -361,22 +386,139 @@ def test_settle_check_just_inside_and_just_past(bench):
 
 # stage
 
+REPORT = Path("reports") / "device.md"
+OUTPUTS = (supply.CORNERS, supply.RESULT, REPORT)
+
+
+def _outputs(root):
+    return {name: (root / name).read_bytes() if (root / name).is_file() else None for name in OUTPUTS}
+
+
+def _leftovers(root):
+    return [path for name in OUTPUTS for path in (root / name).parent.glob("*.tmp")]
+
+
 @pytest.fixture(scope="module")
-def staged(bench):
+def staged_root(bench):
     root, _, _ = bench
     (root / "build" / "device").mkdir(parents=True, exist_ok=True)
     (root / supply.PARAMETERS).write_text(json.dumps(fitted()))
-    assert supply.main(root, 2) == 0
+    (root / "reports").mkdir(exist_ok=True)
+    (root / REPORT).write_text("# Device report\n\n## Low supply\n\nan earlier section\n")
+    return root
+
+
+@pytest.fixture(scope="module")
+def staged(staged_root):
+    # the fixture's parameters, from an earlier fit, give 0.75 V where the committed file holds 0.76 V
+    root = staged_root
+    assert supply.main(root, 2, report=REPORT, replace=True) == 0
     return root, json.loads((root / supply.RESULT).read_text())
 
 
-def test_main_writes_the_corner_file_and_the_result(staged):
+def _copy(staged_root, tmp_path):
+    root = tmp_path / "copy"
+    shutil.copytree(staged_root, root, symlinks=True)
+    shutil.copy(ROOT / supply.CORNERS, root / supply.CORNERS)
+    return root
+
+
+def test_changed_supply_fails_and_leaves_every_file(staged_root, tmp_path, capsys):
+    root = _copy(staged_root, tmp_path)
+    assert supply.committed_supply(root / supply.CORNERS) == 0.76
+    before = _outputs(root)
+    with pytest.raises(supply.SupplyError, match="would change from 0.76 V in cells/corners.toml to 0.75 V"):
+        supply.main(root, 2, report=REPORT)
+    assert _outputs(root) == before and not _leftovers(root)
+
+    # the same run with the option writes every file and says so
+    assert supply.main(root, 2, report=REPORT, replace=True) == 0
+    assert "replaced the low supply of 0.76 V by 0.75 V in cells/corners.toml" in capsys.readouterr().out
+    assert supply.committed_supply(root / supply.CORNERS) == 0.75 and not _leftovers(root)
+    assert all(_outputs(root)[name] != before[name] for name in OUTPUTS)
+
+
+def test_missing_corner_file_needs_the_option(staged_root, tmp_path):
+    root = _copy(staged_root, tmp_path)
+    (root / supply.CORNERS).unlink()
+    before = _outputs(root)
+    with pytest.raises(supply.SupplyError, match="corners.toml is missing, so the low supply of 0.75 V has nothing to be compared with"):
+        supply.main(root, 2, report=REPORT)
+    assert _outputs(root) == before
+
+
+def test_implausible_parameter_fails_before_any_file_changes(staged_root, tmp_path):
+    root = _copy(staged_root, tmp_path)
+    parameters = fitted()
+    parameters[NFET]["regions"]["saturation"]["vt0"] = 5.0
+    (root / supply.PARAMETERS).write_text(json.dumps(parameters))
+    before = _outputs(root)
+    with pytest.raises(supply.SupplyError, match="vt0 of 5 V lies outside the supply range of 0 to 1.8 V"):
+        supply.main(root, 2, report=REPORT, replace=True)
+    assert _outputs(root) == before
+
+
+def test_corner_file_that_does_not_read_back_changes_nothing(staged_root, tmp_path, monkeypatch):
+    root = _copy(staged_root, tmp_path)
+    before = _outputs(root)
+    monkeypatch.setattr(supply, "corner_text", lambda *arguments: "[[corner]\n")
+    with pytest.raises(supply.SupplyError, match="corners.toml.tmp"):
+        supply.main(root, 2, report=REPORT, replace=True)
+    assert _outputs(root) == before and not _leftovers(root)
+
+
+def test_missing_report_fails_before_any_run(staged_root, tmp_path, monkeypatch):
+    root = _copy(staged_root, tmp_path)
+    monkeypatch.setattr(supply, "confirm", lambda *arguments: pytest.fail("ran the devices"))
+    with pytest.raises(supply.SupplyError, match="reports/absent.md is missing"):
+        supply.main(root, 2, report=Path("reports") / "absent.md", replace=True)
+
+
+def test_replaced_supply_is_recorded(staged):
+    root, result = staged
+    assert result["replaced"] == 0.76
+    text = (root / REPORT).read_text()
+    assert text.startswith("# Device report\n") and text.count("## Low supply") == 1 and "an earlier section" not in text
+
+
+def test_section_says_what_the_direct_runs_show(staged):
+    _, result = staged
+    section = supply.report_section(result)
+    direct = result["confirmed"]["direct"]
+    assert "confirm" not in section
+
+    # with the drain at the supply the nfet runs near 0.56 of its fitted level, about 5.1 at 0.75 V
+    assert 4.0 < direct[NFET]["supply"]["level"] < direct[NFET]["next"]["level"] < 10.0
+    assert (f"With the drain at the supply the direct runs give {direct[NFET]['supply']['level']:.2f} for nfet_01v8 0.65/0.15 and "
+            f"{direct[PFET]['supply']['level']:.2f} for pfet_01v8 1/0.15 at 0.75 V, and {direct[NFET]['next']['level']:.2f} and "
+            f"{direct[PFET]['next']['level']:.2f} at 0.76 V, against the limit of 10.") in section
+    assert "not that 0.75 V is the highest such supply" in section
+
+    # a next step at the limit is the one case where the direct runs place the supply
+    reached = copy.deepcopy(result)
+    reached["confirmed"]["direct"][PFET]["next"]["level"] = 10.0
+    assert "highest such supply" not in supply.report_section(reached)
+
+
+def test_main_writes_the_corner_file_and_the_result(staged, bench):
     root, result = staged
     listed = supply.read_corners(root / supply.CORNERS)
     assert [corner["name"] for corner in listed] == ["tt_025C_1v80", supply.corner_name(result["confirmed"]["supply"])]
     assert listed[1] == result["corner"]
-    assert result["choice"]["supply"] == supply.choose_supply(fitted())["supply"]
-    assert result["ratio"]["ratio"] == pytest.approx(result["ratio"]["mean"]["low"] / result["ratio"]["mean"]["1v80"])
+
+    # by Eq. 1 the fixture's nfet reaches level 10 at 0.676426 + 1.459296 x 0.0256926 x 2.156735 = 0.757289 V
+    # (9.13 at 0.75 V and 10.34 at 0.76 V) and its pfet at 0.657298 + 2.561242 x 0.0256926 x 2.156735 = 0.799222 V
+    assert result["choice"]["supply"] == 0.75 and result["choice"]["deciding"] == [NFET]
+    assert result["choice"]["levels"][NFET]["supply"] == pytest.approx(9.1255, rel=1e-4)
+    assert result["choice"]["levels"][NFET]["next"] == pytest.approx(10.3387, rel=1e-4)
+    assert result["choice"]["levels"][PFET]["supply"] == pytest.approx(6.9157, rel=1e-4)
+
+    # the ratio against the committed library at 1.8 V and a finer-paced run at 0.75 V
+    ramp = MIDDLE.slew * 1e-9 / 0.6
+    fine = measure(bench, LOW, 2 * supply.SETTLE, ramp / 80)
+    library = (library_delay("cell_rise") + library_delay("cell_fall")) / 2
+    assert result["ratio"]["mean"]["1v80"] == pytest.approx(library, rel=2e-3)
+    assert result["ratio"]["ratio"] == pytest.approx((fine["rise"] + fine["fall"]) / 2 / library, rel=5e-3)
 
     section = supply.report_section(result)
     assert section.startswith("## Low supply\n")

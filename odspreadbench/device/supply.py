@@ -60,12 +60,20 @@ def device_parameters(parameters: dict, key: str) -> dict:
     temperature = _number(key, "temperature", entry.get("temperature"), positive=False)
     if temperature != TEMPERATURE:
         raise SupplyError(f"parameters of {key} were fitted at {temperature:g} C, the supply rule needs {TEMPERATURE:g} C")
-    return {
+    device = {
         "vt0": _number(key, f"{REGION} vt0", own.get("vt0"), positive=False),
         "slope": _number(key, f"{REGION} slope", own.get("slope")),
         "specific_current": _number(key, f"{REGION} specific_current", own.get("specific_current")),
         "phi_t": _number(key, "phi_t", entry.get("phi_t")),
     }
+
+    # the magnitude of a threshold lies inside the swept supply range, and n = 1 + C_dep / C_ox is at least 1
+    if not 0 < device["vt0"] < sweeps.SUPPLY:
+        raise SupplyError(f"parameters of {key}: {REGION} vt0 of {device['vt0']:g} V lies outside the supply range of 0 to {sweeps.SUPPLY:g} V, "
+                          f"so it is no threshold of this device")
+    if device["slope"] < 1:
+        raise SupplyError(f"parameters of {key}: {REGION} slope factor {device['slope']:g} is below 1")
+    return device
 
 
 def forward_level(device: dict, supply: float) -> float:
@@ -334,7 +342,7 @@ def _toml(value) -> str:
     raise SupplyError(f"no toml form for {value!r}")
 
 
-def write_corners(path: Path, corners: list[dict], notes: dict[str, list[str]] | None = None, command: str = RERUN) -> Path:
+def corner_text(corners: list[dict], notes: dict[str, list[str]] | None = None, command: str = RERUN) -> str:
     notes = notes or {}
     lines = [
         "# written by odspreadbench.device.supply from build/device/parameters.json and its own ngspice runs; make device rewrites it",
@@ -347,12 +355,37 @@ def write_corners(path: Path, corners: list[dict], notes: dict[str, list[str]] |
         for field, value in corner.items():
             lines += [f"# {line}" for line in notes.get(f"{corner.get('name')}.{field}", [])]
             lines.append(f"{field} = {_toml(value)}")
+    return "\n".join(lines) + "\n"
+
+
+def write_corners(path: Path, corners: list[dict], notes: dict[str, list[str]] | None = None, command: str = RERUN) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(".tmp")
-    temporary.write_text("\n".join(lines) + "\n")
+    temporary.write_text(corner_text(corners, notes, command))
     temporary.replace(path)
     return path
+
+
+def committed_supply(path: Path) -> float:
+    low = [corner for corner in read_corners(path) if corner["name"] != NOMINAL]
+    if len(low) != 1:
+        raise SupplyError(f"{path} lists {len(low)} corners besides {NOMINAL}, not one low corner")
+    return float(low[0]["vdd"])
+
+
+def changed_supply(root: Path, supply: float, replace: bool) -> float | None:
+    path = root / CORNERS
+    if not path.is_file():
+        if replace:
+            return None
+        raise SupplyError(f"{CORNERS} is missing, so the low supply of {supply:.2f} V has nothing to be compared with; "
+                          f"give --replace-supply to write it")
+    earlier = committed_supply(path)
+    if earlier != supply and not replace:
+        raise SupplyError(f"the low supply would change from {earlier:.2f} V in {CORNERS} to {supply:.2f} V, which signoff/pending and the reports "
+                          f"do not name; check the fitted parameters, and give --replace-supply to write it. No file was changed.")
+    return earlier
 
 
 def _has_liberty(name: str) -> bool:
@@ -385,6 +418,7 @@ def corner_entries(setup: flow.Setup, supply: float, ratio: dict, slews: list[fl
 # report
 
 AGREE = 0.1
+SECTION = "## Low supply"
 
 
 def _level(value: float) -> str:
@@ -413,7 +447,7 @@ def report_section(result: dict) -> str:
         raise SupplyError(f"supply result lacks {error}") from error
 
     lines = [
-        "## Low supply",
+        SECTION,
         "",
         f"The low supply is the highest multiple of {1000 * step:g} mV at which both devices of {INVERTER}, "
         f"{' and '.join(_name(key) for key in DEVICES)}, stay below inversion level {limit:g} with the gate-source voltage at the supply "
@@ -427,7 +461,7 @@ def report_section(result: dict) -> str:
         "",
     ]
     if supply == choice["supply"]:
-        opening = f"The fit gives {supply:.2f} V and the direct runs with the drain at the supply confirm it."
+        opening = f"The fit gives {supply:.2f} V."
     else:
         opening = (f"The fit gives {choice['supply']:.2f} V, but the direct runs with the drain at the supply put a device at or above level {limit:g} there, "
                    f"so the supply steps down to {supply:.2f} V.")
@@ -438,6 +472,13 @@ def report_section(result: dict) -> str:
         opening += f" The fitted level of {' and '.join(deciding)} reaches {limit:g} at {above:.2f} V."
     else:
         opening += f" No fitted level reaches {limit:g} at {above:.2f} V, because the supply stepped down."
+
+    # the direct runs only step down, so a pass at the next step means they cannot place the supply
+    opening += (f" With the drain at the supply the direct runs give " + " and ".join(f"{_level(direct[key]['supply']['level'])} for {_name(key)}" for key in DEVICES)
+                + f" at {supply:.2f} V, and " + " and ".join(_level(direct[key]["next"]["level"]) for key in DEVICES) + f" at {above:.2f} V, against the limit of {limit:g}.")
+    if all(direct[key]["next"]["level"] < limit for key in DEVICES):
+        opening += (f" Both steps lie below the limit, so these runs show that the devices stay below it at {supply:.2f} V, "
+                    f"not that {supply:.2f} V is the highest such supply. The choice rests on the fitted levels.")
     lines += [
         opening,
         "",
@@ -475,7 +516,14 @@ def report_section(result: dict) -> str:
 
 # stage
 
-def main(root, workers: int = 2, command: str = RERUN) -> int:
+def _replace_section(text: str, section: str) -> str:
+    # the section replaces its own earlier copy, so a rerun does not stack them
+    if SECTION in text:
+        text = text[:text.index(SECTION)].rstrip("\n") + "\n"
+    return text + "\n" + section.strip("\n") + "\n"
+
+
+def main(root, workers: int = 2, command: str = RERUN, report: Path | None = None, replace: bool = False) -> int:
     started = time.time()
     root = Path(root).resolve()
     path = root / PARAMETERS
@@ -485,24 +533,48 @@ def main(root, workers: int = 2, command: str = RERUN) -> int:
         parameters = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise SupplyError(f"{PARAMETERS}: {error}") from error
+    if report is not None and not (root / report).is_file():
+        raise SupplyError(f"{report} is missing; make device writes it")
 
     counts = dict(spice.COUNTS)
     setup = flow.prepare(root, NOMINAL)
     choice = choose_supply(parameters)
     confirmed = confirm(root, parameters, choice, setup.models["nominal"], workers)
+    earlier = changed_supply(root, confirmed["supply"], replace)
     ratio = delay_ratio(root, setup, confirmed["supply"], workers)
     slews = shared_slews(setup, root)
     corners, notes = corner_entries(setup, confirmed["supply"], ratio, slews)
-    write_corners(root / CORNERS, corners, notes, command)
-    if read_corners(root / CORNERS) != corners:
-        raise SupplyError(f"{CORNERS} does not read back as written")
 
     result = {"command": command, "ngspice": spice.ngspice_version(), "parameters": str(PARAMETERS), "choice": choice, "confirmed": confirmed,
               "ratio": ratio, "slews": slews, "corner": corners[1], "seconds": round(time.time() - started, 1),
               "runs": {name: spice.COUNTS[name] - counts[name] for name in counts}}
-    report_section(result)
-    (root / RESULT).parent.mkdir(parents=True, exist_ok=True)
-    (root / RESULT).write_text(json.dumps(result, indent=1) + "\n")
+    if earlier != confirmed["supply"]:
+        result["replaced"] = earlier
+    section = report_section(result)
+
+    # every output goes to a temporary name first, and none is renamed before all of them are written and read back
+    outputs = {root / CORNERS: corner_text(corners, notes, command), root / RESULT: json.dumps(result, indent=1) + "\n"}
+    if report is not None:
+        outputs[root / report] = _replace_section((root / report).read_text(), section)
+    temporaries = {}
+    try:
+        for target, text in outputs.items():
+            target.parent.mkdir(parents=True, exist_ok=True)
+            temporaries[target] = target.with_name(f"{target.name}.tmp")
+            temporaries[target].write_text(text)
+        if read_corners(temporaries[root / CORNERS]) != corners:
+            raise SupplyError(f"{CORNERS} does not read back as written")
+    except BaseException:
+        for temporary in temporaries.values():
+            temporary.unlink(missing_ok=True)
+        raise
+    for target, temporary in temporaries.items():
+        temporary.replace(target)
+
+    if "replaced" in result:
+        print(f"replaced the low supply of {earlier:.2f} V by {confirmed['supply']:.2f} V in {CORNERS}, as --replace-supply asked"
+              if earlier is not None else f"wrote a new {CORNERS}, as --replace-supply asked")
     print(f"low supply {confirmed['supply']:.2f} V, corner {corners[1]['name']}, delay ratio {ratio['ratio']:.3f}, "
-          f"wrote {CORNERS} and {RESULT} in {result['seconds']:.0f} s")
+          f"wrote {CORNERS} and {RESULT}" + (f" and the section {SECTION[3:]} of {report}" if report is not None else "")
+          + f" in {result['seconds']:.0f} s")
     return 0
