@@ -20,6 +20,8 @@ Each netlist carries the name, port order and device sizes of its ``sky130_fd_sc
 
 The cell list, with output pins and functions, is ``cells/cells.toml``, and each netlist is ``cells/<cell>.spice``. Every device is a separate instance, so every device draws its own mismatch.
 
+Each device is a subcircuit instance of the kit device on one line, with its width ``w`` and length ``l`` in um and no other instance parameter. The netlist reader refuses a device without both, with any other parameter, or with a continuation line, and it refuses any other element inside the cell. A missing length is not an error in ngspice, which takes the model's default instead. In ``tests/test_inputs.py`` the typo ``i=0.15`` for ``l=0.15`` on the nfet of inv_1 raises its fall delay at the middle of the twin grid from 80.4 ps to 194.6 ps, with no word from ngspice.
+
 Flow
 ----
 
@@ -70,7 +72,7 @@ Runs
 
 Every simulation is a job with one deck and one ngspice process, run in the folder of its worker (``build/runs/worker-<pid>/``). Each run folder contains a ``.spiceinit`` holding ``set num_threads=1``. The installed ngspice ignores ``OMP_NUM_THREADS``, and parallel workers slow down badly without this line.
 
-The job key is the SHA-256 of the ngspice version, the deck text and the files that the deck includes. A finished job's parsed measurements are kept under ``build/cache/`` by that key, written to a temporary name and renamed, so an interrupted run loses nothing that finished. A stage runs only the jobs whose results are missing. A deck that ngspice rejects, or a measurement that is missing or not a number, stops the stage with the job's label (cell, stage and seed), the first error line of the ngspice log and the path of a copy of the deck and its log under ``build/runs/failed/``. No failed measurement is replaced by a default.
+The job key is the SHA-256 of the ngspice version, the deck text and the files that the deck includes. A finished job's parsed measurements are kept under ``build/cache/`` by that key, written to a temporary name and renamed, so an interrupted run loses nothing that finished. A stage runs only the jobs whose results are missing. A cache entry that does not read as a table of the job's measurements stops the stage with its path, and deleting it runs the job again. A deck that ngspice rejects, or a measurement that is missing or not a number, stops the stage with the job's label (cell, stage and seed), the first error line of the ngspice log and the path of a copy of the deck and its log under ``build/runs/failed/``. No failed measurement is replaced by a default.
 
 Each transient run holds one rising and one falling input edge. The step limit and the settling time after each edge are set in two passes. A first nominal pass uses a step of a fortieth of the slower of the input ramp and 2 ns/pF times the load, and settles for 0.3 ns plus 60 ns/pF times the load. The second nominal pass and every Monte Carlo run then take a step of a fortieth of the shortest output transition that the pass before measured at that point (times 0.8 or 0.9), and settle for 1.5 delays plus eight of the longest output transitions. A slow ramp into a small load gives an output edge far shorter than the ramp, so a step set by the ramp alone is too coarse for that edge. The pulse corners are breakpoints, so the input crossing needs no steps of its own.
 
@@ -139,7 +141,9 @@ Series consistency
 Low supply
 ~~~~~~~~~~
 
-``make device`` then runs ``python -m odspreadbench supply``, which chooses the low supply from the saturation-region parameters of the inverter's own devices (nfet 0.65/0.15 and pfet 1.0/0.15). It is the highest multiple of 10 mV at which both stay below i_f = 10 with a gate-source voltage equal to the supply. A direct ngspice run of each device at that supply and at the next step, with i_f taken from its drain current and the fitted I_S, confirms the choice, and where it does not, the supply steps down. The corner is written to ``cells/corners.toml`` with its own slew axis, the 1.8 V twin axis scaled by the ratio of inv_1's mean delay at the two supplies at the middle of its twin grid, and the section Low supply is appended to ``reports/device.md``. The delays are measured with the arc deck and a settle of 100 ns, and a check that the output ends within 0.1 % of its rail stops the run where the settle is too short.
+``make device`` then runs ``python -m odspreadbench supply``, which chooses the low supply from the saturation-region parameters of the inverter's own devices (nfet 0.65/0.15 and pfet 1.0/0.15). It is the highest multiple of 10 mV at which both stay below i_f = 10 with a gate-source voltage equal to the supply. A direct ngspice run of each device at that supply and at the next step, with i_f taken from its drain current and the fitted I_S, is reported beside the fitted level. Where the direct run puts a device at or above i_f = 10, the supply steps down. The direct runs never raise the supply, so a direct level below the limit at both steps shows that the devices stay below it at the chosen supply, not that this supply is the highest one. The corner is written to ``cells/corners.toml`` with its own slew axis, the 1.8 V twin axis scaled by the ratio of inv_1's mean delay at the two supplies at the middle of its twin grid, and the section Low supply is appended to ``reports/device.md``. The delays are measured with the arc deck and a settle of 100 ns, and a check that the output ends within 0.1 % of its rail stops the run where the settle is too short.
+
+The command refuses fitted parameters that describe no device: a saturation-region V_T0 outside 0 to 1.8 V, or a slope factor n below 1. It also fails when the chosen supply differs from the low corner in ``cells/corners.toml``, naming both values, because ``signoff/pending`` and the reports name the committed one. ``--replace-supply`` writes the new supply and says so in the output and in ``supply.json``. The corner file, ``supply.json`` and the report are written to temporary names and renamed only after every check has passed, so a failed run leaves all three as they were.
 
 .. list-table:: Files of the device stage
    :header-rows: 1
@@ -182,14 +186,15 @@ Sigma check
 
 Each arc and output edge has five points: one between table grid points in both axes, one in the last interval of both axes, one at the last slew of the grid in the last load interval, and the two points where coarser grids once missed (1.0 ns with 0.12 pF, and 1.5 ns with 0.14 pF). A point that misses stays in the list. No point is used to build a table. The rules are:
 
-#. Every cell of a listed Liberty must have check points, and every point must lie within the index range of its tables. A point beyond the table is refused before any run, because its Liberty value would be an extrapolation.
+#. Every point must name a cell of ``cells/cells.toml``. Every cell of a listed Liberty must have check points, and a full library must hold every cell that the points name. A sample library, listed after ``--sample`` (the CI sample in ``make check-sigma``), is checked on the cells it holds.
+#. Every point must lie within the index range of its tables. A point beyond the table is refused before any run, because its Liberty value would be an extrapolation.
 #. The reference is run on the netlist as it stands, with its own nominal run and a Monte Carlo with the seeds of the tables. Its side state is the one with the largest nominal delay at the point, and its early and late sigma come from the estimator, about the reference's own fitted median.
 #. The Liberty value is the ``ocv_sigma`` table interpolated by the bilinear rule of OpenSTA, extrapolated from the last interval outside the grid (``odspreadbench/interp.py``).
 #. A comparison passes when the Liberty value lies within 10 % of the reference or 1 ps, whichever is larger.
 #. The comparisons fall into four classes: delay or transition, early or late. For each comparison the 95 % bootstrap interval of the reference is taken over 2,000 resamples with a fixed seed, each resample going through the same estimator about its own fitted median. The median relative half-width of a class is taken over the comparisons of all listed libraries. Where it exceeds 10 %, that class takes 20 % or 1 ps. No other bound is widened, and no bound is set for a single point.
 #. The check fails on any miss. It also fails when a Liberty, a sigma table, the point list or a field of a point is missing or garbled, when a measurement fails, or when the estimator finds too few samples on a side.
 
-The report prints each class with its measured half-width beside its bound, then one row for each comparison with the Liberty value, the reference, the error and the result. A miss is printed again on a line of its own starting ``MISS``, and the command exits with 1. Each run first deletes the figures of the run before, so a failed check leaves none behind.
+The report prints each class with its measured half-width beside its bound, then one row for each comparison with the Liberty value, the reference, the error and the result. A miss is printed again on a line of its own starting ``MISS``, and the command exits with 1. Each run first deletes the figures of the run before. Its JSON record holds the verdict (passed or failed, with the reason) and the SHA-256 of every library it read, and it is written for a failed run as well, so that the failure is on record. The timed-path check writes the same two fields.
 
 Score against unseen seeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -235,7 +240,7 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
    * - ``make ci-lib``
      - rebuilds the CI sample (inv_1) with the same code into ``build/ci/lib``
    * - ``make check-sigma``
-     - the sigma check on the committed ``lib/odspreadbench__<corner>.lib`` and on the CI sample in ``build/ci/lib``
+     - the sigma check on the committed ``lib/odspreadbench__<corner>.lib`` and, as a sample, on the CI sample in ``build/ci/lib``
    * - ``make map``
      - the mapping of ``designs/`` onto the committed library and the CI sample
    * - ``make check-paths``
@@ -245,7 +250,7 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
    * - ``make check``
      - stamps ``build/verify/check.started``, then runs ``ci-device``, ``ci-lib``, ``check-sigma``, ``map``, ``check-paths`` and ``signoff``, in that order
    * - ``make report``
-     - writes ``reports/signoff_tt_025C_1v80.md`` from the results of the last ``make check`` and ``make check-seeds``; it refuses a figure file older than the stamp of the last check, or a score older than the committed library
+     - writes ``reports/signoff_tt_025C_1v80.md`` from the results of the last ``make check`` and ``make check-seeds``, through a temporary name
    * - ``make lock``
      - copies the locked limits file into ``signoff/``, leaving ``signoff/pending`` alone
    * - ``make clean``
@@ -262,12 +267,14 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
      - corner of ``lib``, ``ci-lib`` and ``check-sigma``
    * - ``WORKERS``
      - number of cores
-     - ngspice processes run at once
+     - ngspice processes run at once, passed to Python as ``ODS_WORKERS``, which must be a whole number of 1 or more
    * - ``SYSTEM_PYTHON``
      - ``python3``
      - interpreter that makes ``.venv``
 
 ``make check-sigma`` and ``make map`` depend on ``make ci-lib``, and ``make check-paths`` on ``make map``.
+
+``make report`` writes nothing unless every input holds. The figure files of ``make check`` must be newer than its stamp. The sigma check, the score and the timed-path check must each record a passed verdict and the SHA-256 of the committed library, and every library that such a record names must still have that SHA-256. The signoff verdict must be PASS or OPEN. A refusal names the file and the reason, and leaves the committed report as it was.
 
 CI runs ``.ci/run``. It fails at once when ngspice, ``sta``, ``yosys``, ``signoff`` or ``make`` is missing or ``$PDK_ROOT`` does not hold ``sky130A``. It then runs ``make deps``, ``make test`` and ``make check``, prints ``signoff/pending``, and fails when a pending row key contains ``:reference``, ``:arcs``, ``spec:sigma-bound`` or ``spec:paths``, because those rows name an accuracy check. Its last line gives its run time.
 

@@ -568,3 +568,29 @@ def test_score_records_its_verdict(tmp_path, monkeypatch, listed, code):
     assert recorded["seeds"] == [201, 400] and recorded["outside"][0]["key"] == key
     if not listed:
         assert recorded["verdict"]["reason"].startswith("1 comparisons outside their class bound are not in signoff/pending")
+
+
+def test_length_typo_passes_ngspice_without_an_error(tmp_path):
+    # the hazard that the reader stops: ngspice takes the default length and says nothing
+    # (measured 80.4 ps and 194.6 ps fall delay at the middle of the twin grid)
+    import shutil
+
+    from odspreadbench import flow
+    from odspreadbench.device import supply
+
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    kit.write_models(tmp_path / "models", "tt")
+    setup = flow.prepare(ROOT)
+    [cell] = load_cells(ROOT, [supply.INVERTER])
+    point = supply.middle_point(*kit.twin_grid(setup.kit_liberty, cell.name))
+    delays = {}
+    for label in ("l=0.15", "i=0.15"):
+        path = tmp_path / cell.netlist
+        path.write_text(path.read_text().replace("w=0.65 l=0.15", f"w=0.65 {label}"))
+        job, run, times = supply.arc_job(cell, setup.header, setup.corner, point, "models/tt_nominal.spice")
+        [values] = spice.run([job], tmp_path, workers=1, quiet=True)
+        delays[label] = supply.read_delays(values, job, run, setup.header, setup.corner, times)["fall"]
+    assert delays["l=0.15"] == pytest.approx(0.0804, rel=0.01)
+    assert delays["i=0.15"] > 2 * delays["l=0.15"]
+    with pytest.raises(characterise.CellError, match="i=0.15"):
+        characterise.read_netlist(path, cell.name)

@@ -10,16 +10,16 @@ Today the library holds `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand3_1` 
 | --- | --- |
 | `make deps` | makes the virtual environment `.venv` inside the project and installs the package and its Python dependencies there from PyPI; every other target depends on it and runs that environment's Python |
 | `make test` | the unit tests (`pytest`) |
-| `make device` | single-device sweeps, ACM parameters, Monte Carlo and fits of A_VT, N_oi and B_ISQ, the series-consistency test and the choice of the low supply, written to `reports/device.md`, `reports/series.md` and `cells/corners.toml` |
+| `make device` | single-device sweeps, ACM parameters, Monte Carlo and fits of A_VT, N_oi and B_ISQ, the series-consistency test and the choice of the low supply, written to `reports/device.md`, `reports/series.md` and `cells/corners.toml`; a low supply other than the one in `cells/corners.toml` stops the run unless `python -m odspreadbench supply --replace-supply` is run |
 | `make lib` | characterises every cell of `cells/cells.toml`, overwrites the committed `lib/odspreadbench__tt_025C_1v80.lib` and `lib/cells/`, then runs `make check-seeds` |
 | `make check-seeds` | the score of the committed library against a Monte Carlo with seeds 201 to 400 at the check points; every comparison outside its class bound must stand in `signoff/pending` |
 | `make check` | runs the device stage's CI subset, rebuilds the CI sample (inv_1) under `build/ci/lib`, runs the sigma check on it and on the committed library, maps the small designs with Yosys, holds OpenSTA's timed paths to ngspice and Monte Carlo, and runs `signoff run signoff/odspreadbench.toml` |
-| `make check-sigma` | the sigma check alone, against fresh Monte Carlo at the points of `verify/points.toml` |
-| `make report` | writes `reports/signoff_tt_025C_1v80.md` from the last `make check` and `make check-seeds`, and refuses figures that those runs did not write |
+| `make check-sigma` | the sigma check alone, against fresh Monte Carlo at the points of `verify/points.toml`, on the committed library and on the CI sample |
+| `make report` | writes `reports/signoff_tt_025C_1v80.md` from the last `make check` and `make check-seeds`, and refuses a check that failed or that was run on another library than the committed one |
 | `make lock` | copies the locked sign-off limits into `signoff/` |
 | `bash .ci/run` | what CI runs on a fresh clone: checks that the tools are on PATH, then `make deps`, `make test` and `make check`, prints `signoff/pending` and fails when an accuracy check stands on it |
 
-`WORKERS=N` sets the number of parallel ngspice runs (default: every core). Each run is one ngspice process with one thread. A cold build of both cells (`python -m odspreadbench lib`, the simulation part of `make lib`) took 1066 s on 7 workers, on the working tree that became commit a1b2d79, and `make check-seeds` adds about 3 minutes. A clean-clone `.ci/run` of commit 3f91964 took 733 s on 8 workers. The sign-off report gives the time of the last CI sample build.
+`WORKERS=N` sets the number of parallel ngspice runs (default: every core). Make passes it on as `ODS_WORKERS`, which a direct `python -m odspreadbench` run reads and which must be a whole number of 1 or more. Each run is one ngspice process with one thread. A cold build of both cells (`python -m odspreadbench lib`, the simulation part of `make lib`) took 1066 s on 7 workers, on the working tree that became commit a1b2d79, and `make check-seeds` adds about 3 minutes. A clean-clone `.ci/run` of commit 3f91964 took 733 s on 8 workers. The sign-off report gives the time of the last CI sample build.
 
 ## Results and logs
 
@@ -36,6 +36,8 @@ Everything a run writes goes under `build/`, which is not committed. Per-cell re
 | Python 3.11 | with `venv`; `make deps` installs numpy, scipy, pandas, matplotlib, lmfit, pytest, liberty-parser and sympy from PyPI |
 
 Every package that the specification names is served by PyPI under its own name and is used: lmfit and matplotlib by the device layer, sympy by its tests.
+
+Every target writes under `build/`, which must be writable. `signoff run`, the last step of `make check`, includes the lock check, which compares the locked files of `signoff/` with `../shared/lock`, and `make lock` copies them from there. These two, and `.ci/run` through `make check`, need the shared folder `../shared` beside the checkout. No other target reads it.
 
 ## Documents
 
