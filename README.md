@@ -37,7 +37,7 @@ Everything a run writes goes under `build/`, which is not committed. Per-cell re
 
 Every package that the specification names is served by PyPI under its own name and is used: lmfit and matplotlib by the device layer, sympy by its tests.
 
-Every target writes under `build/`, which must be writable. `signoff run`, the last step of `make check`, includes the lock check, which compares the locked files of `signoff/` with `../shared/lock`, and `make lock` copies them from there. These two, and `.ci/run` through `make check`, need the shared folder `../shared` beside the checkout. No other target reads it.
+Every target writes under `build/`, which must be writable. `signoff run`, the last step of `make check`, includes the lock check, which compares the project's copies of the locked files with `../shared/lock`, and `make lock` copies them from there. These two, and `.ci/run` through `make check`, need the shared folder `../shared` beside the checkout. No other target reads it.
 
 ## Documents
 
