@@ -383,8 +383,8 @@ def changed_supply(root: Path, supply: float, replace: bool) -> float | None:
                           f"give --replace-supply to write it")
     earlier = committed_supply(path)
     if earlier != supply and not replace:
-        raise SupplyError(f"the low supply would change from {earlier:.2f} V in {CORNERS} to {supply:.2f} V, which signoff/pending and the reports "
-                          f"do not name; check the fitted parameters, and give --replace-supply to write it. No file was changed.")
+        raise SupplyError(f"the low supply would change from {earlier:.2f} V in {CORNERS} to {supply:.2f} V, and signoff/pending and the reports "
+                          f"name the committed one. Check the fitted parameters, and give --replace-supply to write it. No file was changed.")
     return earlier
 
 
