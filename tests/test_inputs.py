@@ -1,3 +1,5 @@
+import hashlib
+import json
 import os
 import time
 from pathlib import Path
@@ -6,7 +8,7 @@ from types import SimpleNamespace
 import pandas as pd
 import pytest
 
-from odspreadbench import kit, liberty, paths, report, spice, verify
+from odspreadbench import characterise, kit, liberty, paths, report, spice, verify
 from odspreadbench.characterise import load_cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,7 +57,58 @@ def test_command_refuses_an_outside_point_before_any_run(tmp_path, inverter_libr
                                 libraries=[str(cell)], report=str(tmp_path / "sigma"))
     assert verify.main(arguments) == 1
     assert "lies outside" in capsys.readouterr().err
-    assert not (tmp_path / "sigma.json").exists()
+    recorded = json.loads((tmp_path / "sigma.json").read_text())
+    assert recorded["verdict"]["passed"] is False and "lies outside" in recorded["verdict"]["reason"]
+    assert not (tmp_path / "sigma.md").exists() and not (tmp_path / "sigma.csv").exists()
+
+
+# cells that the points name
+
+def test_point_naming_an_unknown_cell_fails():
+    known = {cell.name for cell in load_cells(ROOT)}
+    points = verify.read_points(ROOT / "verify" / "points.toml")
+    verify.known_cells(points, known, Path("points.toml"))
+    typo = points[:-1] + [verify.CheckPoint("sky130_fd_sc_hd__inv_l", "A", "fall", 0.08, 0.006, "typo")]
+    with pytest.raises(verify.CheckError, match="points.toml: check points name cell sky130_fd_sc_hd__inv_l, which is not in cells/cells.toml"):
+        verify.known_cells(typo, known, Path("points.toml"))
+
+
+def test_full_library_must_hold_every_cell_of_the_points(inverter_library):
+    points = verify.read_points(ROOT / "verify" / "points.toml")
+    with pytest.raises(verify.CheckError, match="inv.lib has no cell sky130_fd_sc_hd__nand3_1, which the check points name"):
+        verify.library_points(inverter_library, points)
+
+    # a sample is checked on the cells it holds
+    _, chosen = verify.library_points(inverter_library, points, sample=True)
+    assert list(chosen) == ["sky130_fd_sc_hd__inv_1"]
+    assert len(chosen["sky130_fd_sc_hd__inv_1"]) == sum(point.cell == "sky130_fd_sc_hd__inv_1" for point in points)
+
+    _, chosen = verify.library_points(LIBRARY, points)
+    assert sum(len(mine) for mine in chosen.values()) == len(points) == 40
+
+
+def _command(tmp_path, points, libraries, samples=()):
+    return SimpleNamespace(root=str(ROOT), points=str(points), corner="tt_025C_1v80", build="build",
+                           libraries=[str(name) for name in libraries], sample=[str(name) for name in samples], report=str(tmp_path / "sigma"))
+
+
+def test_command_fails_on_a_cell_missing_from_the_library(tmp_path, inverter_library, monkeypatch, capsys):
+    def reached(*arguments, **keywords):
+        raise verify.CheckError("reached the runs")
+
+    monkeypatch.setattr(verify, "reference", reached)
+    points = ROOT / "verify" / "points.toml"
+    assert verify.main(_command(tmp_path, points, [inverter_library])) == 1
+    assert "has no cell sky130_fd_sc_hd__nand3_1" in capsys.readouterr().err
+    assert verify.main(_command(tmp_path, points, [LIBRARY], [inverter_library])) == 1
+    assert "reached the runs" in capsys.readouterr().err
+
+    typo = tmp_path / "points.toml"
+    typo.write_text(points.read_text().replace('cell = "sky130_fd_sc_hd__inv_1"', 'cell = "sky130_fd_sc_hd__inv_l"', 1))
+    assert verify.main(_command(tmp_path, typo, [LIBRARY])) == 1
+    recorded = json.loads((tmp_path / "sigma.json").read_text())
+    assert "name cell sky130_fd_sc_hd__inv_l" in recorded["verdict"]["reason"] and not recorded["verdict"]["passed"]
+    assert recorded["library_sha256"] == {str(LIBRARY.relative_to(ROOT)): hashlib.sha256(LIBRARY.read_bytes()).hexdigest()}
 
 
 def test_seed_ranges():
@@ -132,16 +185,123 @@ def test_report_refuses_a_missing_stamp_or_figure(tmp_path):
         report.write(tmp_path, "tt_025C_1v80", tmp_path / "out.md")
 
 
-def test_report_refuses_a_score_older_than_the_library(tmp_path):
-    _figures(tmp_path)
-    _stamp(tmp_path)
-    (tmp_path / "build" / "verify" / "sigma_seeds.json").write_text("{}\n")
-    past = time.time() - 60
-    os.utime(tmp_path / "build" / "verify" / "sigma_seeds.json", (past, past))
-    (tmp_path / "lib").mkdir()
-    (tmp_path / "lib" / "odspreadbench__tt_025C_1v80.lib").write_text("library (x) {}\n")
-    with pytest.raises(report.ReportError, match="sigma_seeds.json is older"):
-        report.write(tmp_path, "tt_025C_1v80", tmp_path / "out.md")
+# report from checks that record their verdict and library
+
+COMMITTED = "lib/odspreadbench__tt_025C_1v80.lib"
+SAMPLE = "build/ci/lib/odspreadbench__tt_025C_1v80.lib"
+CLASS = {"quantity": "delay", "sigma_type": "late", "points": 8, "median_half_width_pct": 6.5, "bound_pct": 10.0, "bound_ps": 1.0}
+
+
+def _write_json(path: Path, data: dict) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+
+
+def _passed_check(root: Path) -> Path:
+    hashes = {}
+    for name, text in ((COMMITTED, "library (committed) {}\n"), (SAMPLE, "library (sample) {}\n")):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(text)
+        hashes[name] = hashlib.sha256(text.encode()).hexdigest()
+    (root / report.STAMP).parent.mkdir(parents=True, exist_ok=True)
+    (root / report.STAMP).write_text("a1b2d79\n")
+    past = time.time() - 120
+    os.utime(root / report.STAMP, (past, past))
+
+    folder = root / "build" / "verify"
+    passed = {"passed": True, "reason": "each within its bound"}
+    restored = [{"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "edge": "fall", "slew": 1.0, "load": 0.12, "quantity": "delay",
+                 "sigma_type": "late", "liberty": 0.00412, "reference": 0.0040, "error_pct": 3.0, "passed": True}]
+    _write_json(folder / "sigma.json", {"verdict": passed, "library_sha256": hashes, "libraries": [COMMITTED, SAMPLE], "points": 16, "misses": 0,
+                                        "worst_error_pct_where_percent_governs": 3.0, "worst_error_ps_where_floor_governs": 0.2,
+                                        "worst_share_of_bound": 0.3, "classes": [CLASS], "restored": restored})
+    pd.DataFrame([{"quantity": "delay", "sigma_type": "late", "share_of_bound": 0.3}]).to_csv(folder / "sigma.csv", index=False)
+    score_class = CLASS | {"median_error_pct": 4.0, "worst_share_of_bound": 0.8, "median_difference_half_width_pct": 7.0, "outside": 0}
+    _write_json(folder / "sigma_seeds.json", {"verdict": passed, "library_sha256": {COMMITTED: hashes[COMMITTED]}, "seeds": [201, 400],
+                                              "classes": [score_class]})
+    _write_json(folder / "paths.json", {"verdict": passed, "library_sha256": hashes, "paths": 1, "misses": 0})
+    pd.DataFrame([{"design": "chain", "start": "a", "start_edge": "rise", "end": "y", "end_edge": "fall", "stages": 4, "sta_ns": 0.1,
+                   "spice_ns": 0.1, "error_pct": 1.0, "sta_late_ns": 0.002, "mc_late_ns": 0.002, "late_error_pct": 1.0, "sta_early_ns": 0.002,
+                   "mc_early_ns": 0.002, "early_error_pct": 1.0}]).to_csv(folder / "paths.csv", index=False)
+    _write_json(root / "build" / "signoff" / "odspreadbench" / "report.json",
+                {"verdict": "PASS", "figures": {"kit_median_error_tt_025C_1v80_plain_pct": {"value": 12.3}}, "checks": {"liberty": {"status": "pass"}}})
+    out = root / "reports" / "signoff_tt_025C_1v80.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("earlier report\n")
+    return out
+
+
+def _change(root: Path, name: str, change) -> None:
+    path = root / "build" / "verify" / name
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+def test_report_from_passed_checks_is_written(tmp_path):
+    out = _passed_check(tmp_path)
+    text = report.write(tmp_path, "tt_025C_1v80", out)
+    assert out.read_text() == text
+    assert "The signoff verdict of that run was: PASS." in text and "| 12.3 % | 25 % |" in text
+    assert not list(out.parent.glob("*.tmp"))
+
+
+@pytest.mark.parametrize("name", ["sigma.json", "sigma_seeds.json", "paths.json"])
+def test_report_refuses_a_failed_check(tmp_path, name):
+    out = _passed_check(tmp_path)
+    _change(tmp_path, name, lambda data: data.update(verdict={"passed": False, "reason": "4 comparisons outside their class bound are not in signoff/pending"}))
+    with pytest.raises(report.ReportError, match=f"{name} records a failed check \\(4 comparisons outside"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+    assert out.read_text() == "earlier report\n"
+
+
+@pytest.mark.parametrize("name", ["sigma.json", "sigma_seeds.json", "paths.json"])
+def test_report_refuses_a_check_without_a_verdict(tmp_path, name):
+    out = _passed_check(tmp_path)
+    _change(tmp_path, name, lambda data: data.pop("verdict"))
+    with pytest.raises(report.ReportError, match=f"{name} records no verdict"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+    _change(tmp_path, name, lambda data: data.update(verdict={"reason": "no passed field"}))
+    with pytest.raises(report.ReportError, match=f"{name} records no verdict"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+    assert out.read_text() == "earlier report\n"
+
+
+def test_report_refuses_a_check_of_another_library(tmp_path):
+    out = _passed_check(tmp_path)
+
+    # the committed library changed after the score was run
+    (tmp_path / COMMITTED).write_text("library (rebuilt) {}\n")
+    with pytest.raises(report.ReportError, match="sigma.json was made from another lib/odspreadbench__tt_025C_1v80.lib"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+    assert out.read_text() == "earlier report\n"
+
+    # a score of the sample alone, or with no hash of the committed library
+    out = _passed_check(tmp_path)
+    _change(tmp_path, "sigma_seeds.json", lambda data: data.update(library_sha256={SAMPLE: data["library_sha256"][COMMITTED]}))
+    with pytest.raises(report.ReportError, match="sigma_seeds.json records no SHA-256 of lib/odspreadbench__tt_025C_1v80.lib"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+
+    out = _passed_check(tmp_path)
+    (tmp_path / SAMPLE).write_text("library (other sample) {}\n")
+    with pytest.raises(report.ReportError, match="was made from another build/ci/lib"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+    assert out.read_text() == "earlier report\n"
+
+
+@pytest.mark.parametrize("verdict_text, passes", [("PASS", True), ("SIGNOFF OPEN", True), ("FAIL", False), ("PARTIAL", False), (None, False)])
+def test_report_needs_a_passed_signoff_run(tmp_path, verdict_text, passes):
+    out = _passed_check(tmp_path)
+    path = tmp_path / "build" / "signoff" / "odspreadbench" / "report.json"
+    data = json.loads(path.read_text())
+    data["verdict"] = verdict_text
+    path.write_text(json.dumps(data))
+    if passes:
+        report.write(tmp_path, "tt_025C_1v80", out)
+        return
+    with pytest.raises(report.ReportError, match="report.json gives the signoff verdict"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+    assert out.read_text() == "earlier report\n"
 
 
 # a netlist with a syntax error
@@ -208,6 +368,9 @@ def test_command_fails_on_a_missing_mapped_design(tmp_path, capsys):
                                 slew=0.08, load=0.006, monte_carlo=False, report=str(tmp_path / "paths"))
     assert paths.main(arguments) == 1
     assert "is missing" in capsys.readouterr().err
+    recorded = json.loads((tmp_path / "paths.json").read_text())
+    assert recorded["verdict"]["passed"] is False and "small.v is missing" in recorded["verdict"]["reason"]
+    assert recorded["library_sha256"] == {str(LIBRARY.relative_to(ROOT)): hashlib.sha256(LIBRARY.read_bytes()).hexdigest()}
 
 
 def test_garbled_mapped_netlist_fails(tmp_path):
@@ -255,6 +418,8 @@ def test_command_times_every_mapped_design(tmp_path):
     assert paths.main(arguments) == 0
     table = pd.read_csv(tmp_path / "paths.csv")
     assert set(table.design) == {"small", "chain"}
+    recorded = json.loads((tmp_path / "paths.json").read_text())
+    assert recorded["verdict"]["passed"] is True and recorded["paths"] == len(table)
 
 
 def test_report_names_the_commit_of_the_check(tmp_path):
@@ -264,3 +429,168 @@ def test_report_names_the_commit_of_the_check(tmp_path):
     stamp.write_text("")
     with pytest.raises(report.ReportError, match="does not name the commit"):
         report._commit(stamp)
+
+
+# cell netlist fields
+
+INVERTER_NETLIST = ROOT / "cells" / "sky130_fd_sc_hd__inv_1.spice"
+
+
+def _netlist(tmp_path, old, new):
+    path = tmp_path / "sky130_fd_sc_hd__inv_1.spice"
+    text = INVERTER_NETLIST.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_committed_netlists_read():
+    for cell in load_cells(ROOT):
+        assert cell.devices
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w=0.65 l=0.15", "w=0.65 i=0.15", "'i=0.15', not one of w=, l="),
+    ("w=0.65 l=0.15", "w=0.65", "gives no l"),
+    ("w=1 l=0.15", "l=0.15", "gives no w"),
+    ("w=1 l=0.15", "w=1 l=0.15 m=2", "'m=2', not one of"),
+    ("w=0.65 l=0.15", "w=0.65 l=0.15 l=0.3", "gives l twice"),
+    ("w=0.65 l=0.15", "w=0.65 l 0.15", "'l', not one of"),
+    ("w=0.65 l=0.15", "w=0.6.5 l=0.15", "'w=0.6.5', not a positive number"),
+    ("w=0.65 l=0.15", "w=0.65 l=0", "'l=0', not a positive number"),
+    ("w=1 l=0.15", "w=1 l=0.15\n+ m=2", "'\\+ m=2' is not a device instance"),
+    ("XN Y A VGND VNB sky130_fd_pr__nfet_01v8", "MN Y A VGND VNB sky130_fd_pr__nfet_01v8", "'MN Y A .*' is not a device instance"),
+])
+def test_netlist_device_fields_are_refused(tmp_path, old, new, message):
+    path = _netlist(tmp_path, old, new)
+    with pytest.raises(characterise.CellError, match=message) as caught:
+        characterise.read_netlist(path, "sky130_fd_sc_hd__inv_1")
+    assert str(path) in str(caught.value)
+
+
+def test_netlist_with_other_sizes_reads(tmp_path):
+    # the planted fault doubles a length, which must still read
+    path = _netlist(tmp_path, "w=0.65 l=0.15", "W=0.65 L=0.3")
+    ports, devices = characterise.read_netlist(path, "sky130_fd_sc_hd__inv_1")
+    assert devices == (("xn", "sky130_fd_pr__nfet_01v8"), ("xp", "sky130_fd_pr__pfet_01v8"))
+    assert characterise.device_parameters(path, "", ["W=0.65", "L=0.3"]) == {"w": 0.65, "l": 0.3}
+
+
+# errors that name their input
+
+def test_corrupt_cache_entry_is_named(tmp_path):
+    from tests.test_spice import DECK
+
+    job = spice.Job("divider", DECK.format(volts=1, extra=""), (), ("current",))
+    spice.run([job], tmp_path, workers=1, quiet=True)
+    [entry] = (tmp_path / "build" / "cache").rglob("*.json")
+    for text, message in (('{"current": 1e-3', "does not read"), ("[1, 2]", "not a table of numbers"),
+                          ('{"current": "x"}', "not a table of numbers"), ('{"other": 1.0}', "lacks current")):
+        entry.write_text(text)
+        with pytest.raises(spice.SpiceError, match=message) as caught:
+            spice.run([job], tmp_path, workers=1, quiet=True)
+        assert str(entry) in str(caught.value) and "divider" in str(caught.value)
+
+
+@pytest.mark.parametrize("text", ["abc", "0", "-2", "2.5", ""])
+def test_bad_worker_count_names_the_variable(monkeypatch, text):
+    monkeypatch.setenv("ODS_WORKERS", text)
+    with pytest.raises(spice.SpiceError, match=f"ODS_WORKERS .* is {text!r}"):
+        spice.default_workers()
+
+
+def test_worker_count_from_the_environment(monkeypatch):
+    monkeypatch.setenv("ODS_WORKERS", "3")
+    assert spice.default_workers() == 3
+    monkeypatch.delenv("ODS_WORKERS")
+    assert spice.default_workers() == (os.cpu_count() or 1)
+
+
+def test_level_without_mismatch_names_geometry_and_level():
+    import numpy as np
+
+    from odspreadbench.device import flow as device_flow
+    from odspreadbench.device import sweeps
+
+    [geometry] = [geometry for geometry in sweeps.GEOMETRIES if geometry.key == "nfet_01v8 0.65x0.15"]
+    entry = {"phi_t": 0.025693, "regions": {"saturation": {"vt0": 0.676, "slope": 1.46, "specific_current": 6.8e-7}}}
+    plan = [{"target_level": 1e-30, "vg": -2.043, "reachable": True}, {"target_level": 1.0, "vg": 0.629, "reachable": True}]
+    nominal = np.array([[1.179785e-14], [8.2e-7]])
+    drawn = np.random.default_rng(1).normal(8.2e-7, 5e-8, 200)
+
+    # at level 1e-30 the devices sit on the leakage floor, and every instance gives 1.18e-14 A
+    flat = [np.full(200, 1.179785e-14), drawn]
+    with pytest.raises(device_flow.DeviceError, match="nfet_01v8 0.65/0.15 saturation: every instance draws 1.18e-14 A at level 1e-30"):
+        device_flow.region_points(geometry, entry, "saturation", plan, flat, nominal)
+    rows, _ = device_flow.region_points(geometry, entry, "saturation", plan, [drawn * 1e-8, drawn], nominal)
+    assert [row["count"] for row in rows] == [200, 200]
+
+
+# verdict and library hash of the sigma check
+
+def _judged_table(library, errors):
+    rows = []
+    for index, error in enumerate(errors):
+        rows.append({"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "when": "", "edge": "fall", "slew": 0.08 + index, "load": 0.006,
+                     "why": "restored" if index == 0 else "test", "quantity": "delay", "sigma_type": "late", "nominal": 0.05, "median": 0.05,
+                     "std": 0.004, "reference": 0.004, "low": 0.0038, "high": 0.0042, "half_width_pct": 5.0,
+                     "liberty": 0.004 * (1 + error), "library": str(library)})
+    return pd.DataFrame(rows)
+
+
+@pytest.mark.parametrize("errors, code, reason", [
+    ((0.05, -0.3), 1, "1 of 2 comparisons miss their bound"),
+    ((0.05, -0.05), 0, "2 comparisons, each within its bound"),
+])
+def test_sigma_check_records_its_verdict_and_library(tmp_path, monkeypatch, errors, code, reason):
+    # a 30 % error on 4 ps is 1.2 ps, past both 10 % and 1 ps
+    monkeypatch.setattr(verify, "check_library", lambda setup, path, *rest: _judged_table(path, errors))
+    assert verify.main(_command(tmp_path, ROOT / "verify" / "points.toml", [LIBRARY])) == code
+    recorded = json.loads((tmp_path / "sigma.json").read_text())
+    assert recorded["verdict"] == {"passed": code == 0, "reason": reason}
+    assert recorded["library_sha256"] == {"lib/odspreadbench__tt_025C_1v80.lib": hashlib.sha256(LIBRARY.read_bytes()).hexdigest()}
+    assert recorded["misses"] == (1 if code else 0)
+
+
+@pytest.mark.parametrize("listed, code", [(True, 0), (False, 1)])
+def test_score_records_its_verdict(tmp_path, monkeypatch, listed, code):
+    table = _judged_table(LIBRARY, (0.05, -0.3))
+    key = "spec:sigma-seeds:sky130_fd_sc_hd__inv_1/A/fall/delay/late/1.08ns/0.006pF"
+    monkeypatch.setattr(verify, "reference", lambda *arguments, **keywords: table.assign(samples=[None] * len(table)))
+    monkeypatch.setattr(verify, "check_library", lambda setup, path, *rest: table.assign(samples=[None] * len(table)))
+    monkeypatch.setattr(verify, "difference_half_widths", lambda table, gated: [4.0] * len(table))
+    monkeypatch.setattr(verify, "pending_rows", lambda path, prefix: {key: "30 %"} if listed else {})
+    arguments = _command(tmp_path, ROOT / "verify" / "points.toml", [LIBRARY])
+    arguments.score, arguments.seeds = True, "201-400"
+    assert verify.main(arguments) == code
+    recorded = json.loads((tmp_path / "sigma.json").read_text())
+    assert recorded["verdict"]["passed"] is (code == 0)
+    assert recorded["seeds"] == [201, 400] and recorded["outside"][0]["key"] == key
+    if not listed:
+        assert recorded["verdict"]["reason"].startswith("1 comparisons outside their class bound are not in signoff/pending")
+
+
+def test_length_typo_passes_ngspice_without_an_error(tmp_path):
+    # the hazard that the reader stops: ngspice takes the default length and says nothing
+    # (measured 80.4 ps and 194.6 ps fall delay at the middle of the twin grid)
+    import shutil
+
+    from odspreadbench import flow
+    from odspreadbench.device import supply
+
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    kit.write_models(tmp_path / "models", "tt")
+    setup = flow.prepare(ROOT)
+    [cell] = load_cells(ROOT, [supply.INVERTER])
+    point = supply.middle_point(*kit.twin_grid(setup.kit_liberty, cell.name))
+    delays = {}
+    for label in ("l=0.15", "i=0.15"):
+        path = tmp_path / cell.netlist
+        path.write_text(path.read_text().replace("w=0.65 l=0.15", f"w=0.65 {label}"))
+        job, run, times = supply.arc_job(cell, setup.header, setup.corner, point, "models/tt_nominal.spice")
+        [values] = spice.run([job], tmp_path, workers=1, quiet=True)
+        delays[label] = supply.read_delays(values, job, run, setup.header, setup.corner, times)["fall"]
+    assert delays["l=0.15"] == pytest.approx(0.0804, rel=0.01)
+    assert delays["i=0.15"] > 2 * delays["l=0.15"]
+    with pytest.raises(characterise.CellError, match="i=0.15"):
+        characterise.read_netlist(path, cell.name)
