@@ -1,0 +1,164 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from .. import spice, stats
+from . import extract, sweeps
+from .nominal import DeviceError, bias_plan, parameters, write_models
+from .sweeps import INSTANCES, REGIONS, SUPPLY, Geometry
+
+WEAK_INVERSION = 1.0
+
+
+@dataclass
+class Measurement:
+    parameters: dict[str, dict]
+    points: pd.DataFrame
+    shifts: pd.DataFrame
+    mc: pd.DataFrame
+    summary: pd.DataFrame
+
+
+def lowest_weak_level(levels) -> float:
+    weak = [level for level in levels if level < WEAK_INVERSION]
+    if not weak:
+        raise DeviceError(f"no reachable weak-inversion level among {sorted(levels)}")
+    return min(weak)
+
+
+def local_slope(curve, gate: float, phi_t: float) -> float:
+    sweep_gate, current = curve
+    ratio = extract.transconductance_ratio(sweep_gate, current)
+    return float(1.0 / (phi_t * np.interp(gate, sweep_gate, ratio)))
+
+
+def _log_sigma(values):
+    return float(np.std(values, ddof=1))
+
+
+def measure(root: Path, geometries, levels, workers: int = 3) -> Measurement:
+    root = Path(root).resolve()
+    models = write_models(root)
+    entries, curves = parameters(root, geometries, models, workers)
+
+    plans, jobs, keys = {}, [], []
+    for geometry in geometries:
+        for region in REGIONS:
+            plan = bias_plan(entries[geometry.key], region, levels)
+            plans[(geometry, region)] = plan
+            gates = [row["vg"] for row in plan if row["reachable"]]
+            if not gates:
+                raise DeviceError(f"{geometry.label} {region}: no target level is reachable below {SUPPLY:g} V")
+            jobs.append(sweeps.mc_job(geometry, region, gates, models["mismatch"], INSTANCES, geometry.seed, "monte carlo"))
+            keys.append((geometry, region, "mc"))
+            jobs.append(sweeps.mc_job(geometry, region, gates, models["nominal"], 1, None, "nominal"))
+            keys.append((geometry, region, "nominal"))
+    results = spice.run(jobs, root, workers=workers, quiet=True)
+
+    read = {}
+    for key, job, values in zip(keys, jobs, results):
+        geometry, region = key[0], key[1]
+        count = sum(row["reachable"] for row in plans[(geometry, region)])
+        read[key] = sweeps.read_mc(values, job, count, INSTANCES if key[2] == "mc" else 1)
+
+    points, shifts, mc, summary = [], [], [], []
+    for geometry in geometries:
+        entry = entries[geometry.key]
+
+        # the same seed in both regions must give the same devices
+        first, *others = REGIONS
+        for region in others:
+            if not np.array_equal(read[(geometry, first, "mc")][1], read[(geometry, region, "mc")][1]):
+                raise DeviceError(f"{sweeps.MC_DECK.name} {geometry.label} seed {geometry.seed}: {region} drew other delvto values than {first}")
+
+        for region in REGIONS:
+            rows, samples = region_points(geometry, entry, region, plans[(geometry, region)], read[(geometry, region, "mc")][0], read[(geometry, region, "nominal")][0])
+            points += rows
+            mc += samples
+        rows, row = threshold_shifts(geometry, entry, plans[(geometry, "saturation")], curves[geometry]["saturation"], read[(geometry, "saturation", "mc")], read[(geometry, "saturation", "nominal")])
+        shifts += rows
+        summary.append(row)
+
+    return Measurement(entries, pd.DataFrame(points), pd.DataFrame(shifts), pd.DataFrame(mc), pd.DataFrame(summary))
+
+
+def region_points(geometry: Geometry, entry: dict, region: str, plan: list[dict], currents, nominal) -> tuple[list[dict], list[dict]]:
+    drain = REGIONS[region]
+    reachable = [row["target_level"] for row in plan if row["reachable"]]
+    points, samples = [], []
+    for row in plan:
+        record = {
+            "device": geometry.device, "w": geometry.w, "l": geometry.l, "area": geometry.area,
+            "region": region, "vds": drain, "target_level": row["target_level"], "vg": row["vg"],
+            "reachable": row["reachable"], "count": 0, "seed": geometry.seed,
+        }
+        points.append(record)
+        if not row["reachable"]:
+            continue
+
+        index = reachable.index(row["target_level"])
+        sample, reference = currents[index], float(nominal[index, 0])
+        if np.any(sample <= 0) or not reference > 0:
+            raise DeviceError(f"{sweeps.MC_DECK.name} {geometry.label} {region}: drain current not positive at level {row['target_level']:g}")
+        logs = np.log(sample)
+        low, high = stats.bootstrap(logs, _log_sigma)
+        own = entry["regions"][region]
+        forward, reverse = extract.measured_levels(reference, drain, own["vt0"], own["slope"], own["specific_current"], entry["phi_t"])
+        record.update({
+            "count": sample.size,
+            "nominal_current": reference,
+            "mean_current": float(np.mean(sample)),
+            "sigma_ln": _log_sigma(logs),
+            "sigma_ln_low": low,
+            "sigma_ln_high": high,
+            "ratio_std_mean": float(np.std(sample, ddof=1) / np.mean(sample)),
+            "level_forward": forward,
+            "level_reverse": reverse,
+        })
+        for instance, value in enumerate(sample, start=1):
+            samples.append({
+                "device": geometry.device, "w": geometry.w, "l": geometry.l, "region": region,
+                "target_level": row["target_level"], "vg": row["vg"], "vds": drain,
+                "instance": instance, "seed": geometry.seed, "current": float(value),
+            })
+    return points, samples
+
+
+def threshold_shifts(geometry: Geometry, entry: dict, plan: list[dict], curve, drawn, nominal) -> tuple[list[dict], dict]:
+    reachable = [row for row in plan if row["reachable"]]
+    level = lowest_weak_level([row["target_level"] for row in reachable])
+    index = [row["target_level"] for row in reachable].index(level)
+    gate = reachable[index]["vg"]
+    currents, delvto = drawn
+    sample, reference = currents[index], float(nominal[0][index, 0])
+
+    # gm/I_D at this bias differs from the plateau's, by a third for the large pfets, so the
+    # shift uses the nominal sweep's own gm/I_D here and the plateau figure is kept beside it
+    here = local_slope(curve, gate, entry["phi_t"])
+    extracted = extract.threshold_shift(sample, reference, here, entry["phi_t"], geometry.polarity)
+    plateau = extract.threshold_shift(sample, reference, entry["slope"], entry["phi_t"], geometry.polarity)
+    shifted = delvto - nominal[1][0]
+
+    rows = [{
+        "device": geometry.device, "w": geometry.w, "l": geometry.l, "instance": instance + 1, "seed": geometry.seed,
+        "drawn_delvto": float(shifted[instance]), "extracted_shift": float(extracted[instance]),
+        "plateau_shift": float(plateau[instance]), "target_level": level, "vg": gate,
+    } for instance in range(sample.size)]
+    return rows, compare_shifts(geometry, level, gate, here, entry["slope"], shifted, extracted, plateau)
+
+
+def compare_shifts(geometry: Geometry, level: float, gate: float, local: float, slope: float, drawn, extracted, plateau) -> dict:
+    drawn, extracted, plateau = (np.asarray(values, dtype=float) for values in (drawn, extracted, plateau))
+    fit = np.polyfit(drawn, extracted, 1)
+    return {
+        "device": geometry.device, "w": geometry.w, "l": geometry.l, "seed": geometry.seed, "instances": drawn.size,
+        "target_level": level, "vg": gate, "local_slope": local, "slope_factor": slope,
+        "sigma_drawn": float(np.std(drawn, ddof=1)),
+        "sigma_extracted": float(np.std(extracted, ddof=1)),
+        "sigma_plateau": float(np.std(plateau, ddof=1)),
+        "fit_slope": float(fit[0]),
+        "fit_offset": float(fit[1]),
+        "correlation": float(np.corrcoef(drawn, extracted)[0, 1]),
+    }
