@@ -9,6 +9,7 @@ from . import flow, kit, liberty, mapping, paths, report, spice, verify
 from .characterise import load_cells
 from .device import flow as device_flow
 from .device import supply
+from .series import study as series_study
 
 
 def _library(arguments) -> int:
@@ -50,19 +51,27 @@ def _device(arguments) -> int:
     started = time.time()
     root = Path(arguments.root).resolve()
     command = _run_name(root)
-    outcome = device_flow.run(root, arguments.subset, spice.default_workers(), arguments.out, command)
-    seconds = time.time() - started
-    flow.write_timing(root / "build" / "timing.jsonl", seconds, f"device {arguments.subset}")
+    workers = spice.default_workers()
+    outcome = device_flow.run(root, arguments.subset, workers, arguments.out, command)
     for path in outcome["paths"].values():
         print(f"wrote {path.relative_to(root)}")
     print(outcome["report"])
-    print(f"wrote {Path(outcome['series']['out']).relative_to(root) if Path(outcome['series']['out']).is_relative_to(root) else outcome['series']['out']}")
-    print(f"device stage, {arguments.subset} subset, in {seconds:.0f} s")
     for failure in outcome["failures"]:
         print(f"device check: {failure}", file=sys.stderr)
     if outcome["failures"]:
-        print(f"device check failed: {len(outcome['failures'])} geometries draw another delvto sigma than the kit expression", file=sys.stderr)
+        print(f"device check failed: {len(outcome['failures'])} geometries draw another delvto sigma than the kit expression; "
+              "the series study was not run", file=sys.stderr)
         return 1
+    device_seconds = time.time() - started
+
+    # the series study takes the device fits, so it runs only on a device stage that passed
+    series = series_study.run(root, arguments.subset, workers, fitted=outcome["fitted"], run_name=command)
+    seconds = time.time() - started
+    flow.write_timing(root / "build" / "timing.jsonl", seconds, f"device {arguments.subset}")
+    for path in series["paths"].values():
+        print(f"wrote {path.relative_to(root)}")
+    print(f"wrote {series['out'].relative_to(root) if series['out'].is_relative_to(root) else series['out']}")
+    print(f"device stage, {arguments.subset} subset, in {device_seconds:.0f} s, series study in {seconds - device_seconds:.0f} s")
     return 0
 
 

@@ -7,9 +7,10 @@ import pytest
 from matplotlib import image
 
 from odspreadbench import spice
-from odspreadbench.device import acm, flow, series
+from odspreadbench.device import acm, flow, nominal
+from odspreadbench.series import decks, report, rules, study
 
-NFET, PFET = series.PAIRINGS[0], series.PAIRINGS[1]
+NFET, PFET = decks.PAIRINGS[0], decks.PAIRINGS[1]
 LEVELS = (1e-3, 1.0, 100.0)
 MODELS = "build/kit/models/tt_nominal.spice"
 RUN = "python -m odspreadbench.device.series at commit 0000000"
@@ -27,45 +28,45 @@ PARAMETERS = {"vt0": 0.7383, "slope": 1.406, "phi_t": 0.0256926, "n_star": 1.948
 # limits and picks
 
 def test_consistency_just_inside_and_just_past_one_percent():
-    assert series.consistent(1.0099) and series.consistent(0.9901)
-    assert not series.consistent(1.0101)
-    assert not series.consistent(0.9899)
+    assert rules.consistent(1.0099) and rules.consistent(0.9901)
+    assert not rules.consistent(1.0101)
+    assert not rules.consistent(0.9899)
     for garbled in (None, math.nan, 0.0, -1.0):
-        with pytest.raises(series.SeriesError):
-            series.consistent(garbled)
+        with pytest.raises(rules.SeriesError):
+            rules.consistent(garbled)
 
 
 def test_inside_holds_its_ends_and_refuses_a_backwards_interval():
-    assert series.inside(0.2, 0.2, 0.3) and series.inside(0.3, 0.2, 0.3)
-    assert not series.inside(0.1999, 0.2, 0.3) and not series.inside(0.3001, 0.2, 0.3)
-    with pytest.raises(series.SeriesError, match="backwards"):
-        series.inside(0.25, 0.3, 0.2)
-    with pytest.raises(series.SeriesError, match="not a finite"):
-        series.inside(math.nan, 0.2, 0.3)
+    assert rules.inside(0.2, 0.2, 0.3) and rules.inside(0.3, 0.2, 0.3)
+    assert not rules.inside(0.1999, 0.2, 0.3) and not rules.inside(0.3001, 0.2, 0.3)
+    with pytest.raises(rules.SeriesError, match="backwards"):
+        rules.inside(0.25, 0.3, 0.2)
+    with pytest.raises(rules.SeriesError, match="not a finite"):
+        rules.inside(math.nan, 0.2, 0.3)
 
 
 def test_furthest_from_one_in_both_orders():
     rows = [{"ratio": 0.5, "name": "low"}, {"ratio": 1.9, "name": "high"}, {"ratio": 1.0, "name": "even"}]
     for order in (rows, rows[::-1]):
-        assert series.furthest_from_one(order, "ratio")["name"] == "low"
+        assert rules.furthest_from_one(order, "ratio")["name"] == "low"
 
     # 2.1 lies further from one than 0.5 on a log scale
     rows[1]["ratio"] = 2.1
     for order in (rows, rows[::-1]):
-        assert series.furthest_from_one(order, "ratio")["name"] == "high"
-    with pytest.raises(series.SeriesError):
-        series.furthest_from_one([], "ratio")
-    with pytest.raises(series.SeriesError, match="not a positive number"):
-        series.furthest_from_one([{"ratio": None}], "ratio")
+        assert rules.furthest_from_one(order, "ratio")["name"] == "high"
+    with pytest.raises(rules.SeriesError):
+        rules.furthest_from_one([], "ratio")
+    with pytest.raises(rules.SeriesError, match="not a positive number"):
+        rules.furthest_from_one([{"ratio": None}], "ratio")
 
 
 def test_ratio_range_in_both_orders():
-    assert series.ratio_range([0.8, 1.3, 1.01]) == (0.8, 1.3)
-    assert series.ratio_range([1.01, 1.3, 0.8]) == (0.8, 1.3)
-    with pytest.raises(series.SeriesError):
-        series.ratio_range([])
-    with pytest.raises(series.SeriesError, match="not finite"):
-        series.ratio_range([1.0, math.inf])
+    assert rules.ratio_range([0.8, 1.3, 1.01]) == (0.8, 1.3)
+    assert rules.ratio_range([1.01, 1.3, 0.8]) == (0.8, 1.3)
+    with pytest.raises(rules.SeriesError):
+        rules.ratio_range([])
+    with pytest.raises(rules.SeriesError, match="not finite"):
+        rules.ratio_range([1.0, math.inf])
 
 
 # propagation and hand figures
@@ -73,76 +74,76 @@ def test_ratio_range_in_both_orders():
 def test_propagation_by_hand():
     currents = {"upper_plus": np.array([math.exp(0.1)]), "upper_minus": np.array([math.exp(-0.1)]),
                 "lower_plus": np.array([2.0 * math.exp(-0.3)]), "lower_minus": np.array([2.0 * math.exp(0.3)])}
-    shares, total = series.propagate(currents, ("upper", "lower"))
+    shares, total = decks.propagate(currents, ("upper", "lower"))
     assert shares["upper"][0] == pytest.approx(0.1, rel=1e-12)
     assert shares["lower"][0] == pytest.approx(-0.3, rel=1e-12)
     assert total[0] == pytest.approx(math.sqrt(0.1), rel=1e-12)
 
 
 def test_propagation_refuses_a_missing_or_garbled_run():
-    with pytest.raises(series.SeriesError, match="no minus run of lower"):
-        series.propagate({"lower_plus": np.array([1.0])}, ("lower",))
-    with pytest.raises(series.SeriesError, match="not a positive number"):
-        series.propagate({"lower_plus": np.array([1.0]), "lower_minus": np.array([-1.0])}, ("lower",))
-    with pytest.raises(series.SeriesError, match="nothing"):
-        series.propagate({}, ())
+    with pytest.raises(rules.SeriesError, match="no minus run of lower"):
+        decks.propagate({"lower_plus": np.array([1.0])}, ("lower",))
+    with pytest.raises(rules.SeriesError, match="not a positive number"):
+        decks.propagate({"lower_plus": np.array([1.0]), "lower_minus": np.array([-1.0])}, ("lower",))
+    with pytest.raises(rules.SeriesError, match="nothing"):
+        decks.propagate({}, ())
 
 
 def test_sensitivity_needs_a_sigma_above_the_floor():
-    assert series.sensitivity(0.5e-6, 1.01e-6) == pytest.approx(0.5e-6 / 1.01e-6, rel=1e-12)
-    assert math.isnan(series.sensitivity(0.5e-6, 0.99e-6))
-    assert math.isnan(series.sensitivity(0.0, 0.0))
-    with pytest.raises(series.SeriesError, match="negative"):
-        series.sensitivity(0.1, -0.2)
-    with pytest.raises(series.SeriesError, match="not a finite"):
-        series.sensitivity(math.nan, 0.2)
+    assert rules.sensitivity(0.5e-6, 1.01e-6) == pytest.approx(0.5e-6 / 1.01e-6, rel=1e-12)
+    assert math.isnan(rules.sensitivity(0.5e-6, 0.99e-6))
+    assert math.isnan(rules.sensitivity(0.0, 0.0))
+    with pytest.raises(rules.SeriesError, match="negative"):
+        rules.sensitivity(0.1, -0.2)
+    with pytest.raises(rules.SeriesError, match="not a finite"):
+        rules.sensitivity(math.nan, 0.2)
 
 
 def test_weak_pair_by_hand_equals_the_long_device():
     # N_oi / N*^2 = 2.72e17 / 1.948e15^2 = 7.1678e-14 m^2, over 2 W L = 1.95e-13 m^2 is 0.36758
-    assert series.weak_pair(0.65, 0.15, 2.72e17, 1.948e15, 0.0) == pytest.approx(math.sqrt(0.36758), rel=1e-4)
+    assert report.weak_pair(0.65, 0.15, 2.72e17, 1.948e15, 0.0) == pytest.approx(math.sqrt(0.36758), rel=1e-4)
 
     # with B_ISQ = 2.5e-8 m the square adds 6.25e-16 / 1.95e-13 = 3.205e-3
-    assert series.weak_pair(0.65, 0.15, 2.72e17, 1.948e15, 2.5e-8) == pytest.approx(math.sqrt(0.36758 + 3.205e-3), rel=1e-4)
+    assert report.weak_pair(0.65, 0.15, 2.72e17, 1.948e15, 2.5e-8) == pytest.approx(math.sqrt(0.36758 + 3.205e-3), rel=1e-4)
     long = acm.relative_variance_total(1e-9, 1e-9, 0.65 * 0.30e-12, 2.72e17, 1.948e15, 2.5e-8)
-    assert series.weak_pair(0.65, 0.15, 2.72e17, 1.948e15, 2.5e-8) == pytest.approx(math.sqrt(long), rel=1e-6)
-    with pytest.raises(series.SeriesError, match="N_oi"):
-        series.weak_pair(0.65, 0.15, 0.0, 1.948e15, 0.0)
-    with pytest.raises(series.SeriesError, match="B_ISQ"):
-        series.weak_pair(0.65, 0.15, 2.72e17, 1.948e15, -1e-9)
+    assert report.weak_pair(0.65, 0.15, 2.72e17, 1.948e15, 2.5e-8) == pytest.approx(math.sqrt(long), rel=1e-6)
+    with pytest.raises(rules.SeriesError, match="N_oi"):
+        report.weak_pair(0.65, 0.15, 0.0, 1.948e15, 0.0)
+    with pytest.raises(rules.SeriesError, match="B_ISQ"):
+        report.weak_pair(0.65, 0.15, 2.72e17, 1.948e15, -1e-9)
 
 
 def test_kit_sigma_by_hand():
     logs = np.log(1e-9) + np.array([-0.2, -0.1, 0.0, 0.1, 0.2] * 8)
-    found = series.kit_sigma(np.exp(logs))
+    found = rules.kit_sigma(np.exp(logs))
 
     # sum of squares 8 (0.04 + 0.01 + 0 + 0.01 + 0.04) = 0.8 over 39
     assert found["sigma"] == pytest.approx(math.sqrt(0.8 / 39), rel=1e-12)
     assert found["low"] < found["sigma"] < found["high"] and found["count"] == 40
-    with pytest.raises(series.SeriesError, match="not a positive number"):
-        series.kit_sigma([1e-9, 0.0, 2e-9])
-    with pytest.raises(series.SeriesError, match="at least two"):
-        series.kit_sigma([1e-9])
+    with pytest.raises(rules.SeriesError, match="not a positive number"):
+        rules.kit_sigma([1e-9, 0.0, 2e-9])
+    with pytest.raises(rules.SeriesError, match="at least two"):
+        rules.kit_sigma([1e-9])
 
 
 # pairings and decks
 
 def test_pairings_and_subsets():
-    assert [(pairing.key, pairing.long.key) for pairing in series.PAIRINGS] == [
+    assert [(pairing.key, pairing.long.key) for pairing in decks.PAIRINGS] == [
         ("nfet_01v8 0.65x0.15", "nfet_01v8 0.65x0.3"), ("pfet_01v8 1x0.15", "pfet_01v8 1x0.3"),
         ("nfet_01v8 5x1", "nfet_01v8 5x2"), ("pfet_01v8 5x1", "pfet_01v8 5x2")]
-    seeds = [seed for pairing in series.PAIRINGS for seed in (pairing.unit.seed, pairing.long.seed, pairing.single.seed)]
+    seeds = [seed for pairing in decks.PAIRINGS for seed in (pairing.unit.seed, pairing.long.seed, pairing.single.seed)]
     assert len(set(seeds)) == len(seeds)
     assert not set(seeds) & {geometry.seed for geometry in flow.SUBSETS["full"][0]}
-    pairings, levels = series.SUBSETS["ci"]
+    pairings, levels = study.SUBSETS["ci"]
     assert [pairing.key for pairing in pairings] == ["nfet_01v8 0.65x0.15", "pfet_01v8 1x0.15"] and levels == (1e-2, 1.0, 100.0)
-    assert series.SUBSETS["full"][1] == flow.LEVELS
-    assert series.device_regions("pair", "saturation") == {"upper": "saturation", "lower": "linear"}
-    assert series.device_regions("long", "saturation") == {"long": "saturation"}
+    assert study.SUBSETS["full"][1] == flow.LEVELS
+    assert decks.device_regions("pair", "saturation") == {"upper": "saturation", "lower": "linear"}
+    assert decks.device_regions("long", "saturation") == {"long": "saturation"}
 
 
 def test_monte_carlo_deck_of_a_pfet_pair():
-    job = series.mc_job(PFET, "pair", "saturation", [0.3, 0.6], "build/kit/models/tt_mismatch.spice", 3, 3011)
+    job = decks.mc_job(PFET, "pair", "saturation", [0.3, 0.6], "build/kit/models/tt_mismatch.spice", 3, 3011)
     assert ".option seed=3011" in job.deck and "vd d 0 -1.8" in job.deck
     assert "xupper3 d3 g m3 0 sky130_fd_pr__pfet_01v8 w=1 l=0.15" in job.deck
     assert "xlower3 m3 g 0 0 sky130_fd_pr__pfet_01v8 w=1 l=0.15" in job.deck
@@ -150,7 +151,7 @@ def test_monte_carlo_deck_of_a_pfet_pair():
     assert job.deck.count("[delvto]") == 6 and job.deck.count("\nop\n") == 2
     assert "series_mc.sp pfet_01v8 1/0.15 pair against 1/0.3 pair saturation" in job.label
 
-    long = series.mc_job(NFET, "long", "linear", [0.3], "build/kit/models/tt_mismatch.spice", 2, 3002)
+    long = decks.mc_job(NFET, "long", "linear", [0.3], "build/kit/models/tt_mismatch.spice", 2, 3002)
     assert "xlong2 d2 g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.3" in long.deck and "vd d 0 0.02" in long.deck
     assert set(long.expect) == {"delvto_long_1", "delvto_long_2", "current_0_1", "current_0_2"}
 
@@ -162,19 +163,19 @@ def test_monte_carlo_deck_of_a_pfet_pair():
     ("pair", "linear", [0.3], 0, "0 instances"),
 ])
 def test_monte_carlo_deck_refuses_bad_requests(group, region, gates, instances, message):
-    with pytest.raises(series.SeriesError, match=message):
-        series.mc_job(NFET, group, region, gates, MODELS, instances, 1)
+    with pytest.raises(rules.SeriesError, match=message):
+        decks.mc_job(NFET, group, region, gates, MODELS, instances, 1)
 
 
 def _nominal(group="pair", pairing=NFET, gates=(0.3, 0.6)):
     shifts = {"upper": 0.037, "lower": 0.037, "long": 0.026}
-    parameters = {role: PARAMETERS for role in series.ROLES[group]}
-    return series.nominal_job(pairing, group, "saturation", list(gates), MODELS, shifts, parameters, 2.72e17, 2.5e-8), shifts
+    parameters = {role: PARAMETERS for role in decks.ROLES[group]}
+    return decks.nominal_job(pairing, group, "saturation", list(gates), MODELS, shifts, parameters, 2.72e17, 2.5e-8), shifts
 
 
 def test_nominal_deck_holds_every_copy_once():
     job, _ = _nominal()
-    names = [copy.name for copy in series.copies("pair")]
+    names = [copy.name for copy in decks.copies("pair")]
     assert len(names) == 14 and len(set(names)) == 14
     assert "alter @m.xupper1.msky130_fd_pr__nfet_01v8[delvto] = 0.037" in job.deck
     assert "alter @m.xlower4.msky130_fd_pr__nfet_01v8[delvto] = -0.037" in job.deck
@@ -187,99 +188,99 @@ def test_nominal_deck_holds_every_copy_once():
     assert "let middle_1 = 1 * v(m0)" in job.deck and "current_1_lower_current_minus" in job.expect
 
     long, _ = _nominal("long")
-    assert len(series.copies("long")) == 8 and long.deck.count("_mismatch ") == 4
+    assert len(decks.copies("long")) == 8 and long.deck.count("_mismatch ") == 4
     assert "xlong0 d0 g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.3" in long.deck
 
 
 def test_nominal_deck_refuses_a_missing_shift_or_parameter():
     parameters = {"upper": PARAMETERS, "lower": PARAMETERS}
-    with pytest.raises(series.SeriesError, match="sigma_VT for the lower"):
-        series.nominal_job(NFET, "pair", "linear", [0.3], MODELS, {"upper": 0.03}, parameters, 2.7e17, 0.0)
-    with pytest.raises(series.SeriesError, match="ACM parameters for the lower"):
-        series.nominal_job(NFET, "pair", "linear", [0.3], MODELS, {"upper": 0.03, "lower": 0.03}, {"upper": PARAMETERS}, 2.7e17, 0.0)
+    with pytest.raises(rules.SeriesError, match="sigma_VT for the lower"):
+        decks.nominal_job(NFET, "pair", "linear", [0.3], MODELS, {"upper": 0.03}, parameters, 2.7e17, 0.0)
+    with pytest.raises(rules.SeriesError, match="ACM parameters for the lower"):
+        decks.nominal_job(NFET, "pair", "linear", [0.3], MODELS, {"upper": 0.03, "lower": 0.03}, {"upper": PARAMETERS}, 2.7e17, 0.0)
 
 
 def _printed(job, shifts, group="pair"):
     values = {name: 1e-6 for name in job.expect}
-    for copy in series.copies(group):
+    for copy in decks.copies(group):
         if copy.method != "injection":
-            for role in series.ROLES[group]:
+            for role in decks.ROLES[group]:
                 values[f"delvto_{copy.name}_{role}"] = copy.sign * shifts[role] if copy.role == role else 0.0
     return values
 
 
 def test_nominal_values_read_back_and_garbled_ones_fail():
     job, shifts = _nominal()
-    found = series.read_nominal(_printed(job, shifts), job, "pair", 2, shifts)
+    found = decks.read_nominal(_printed(job, shifts), job, "pair", 2, shifts)
     assert found.currents["lower_current_plus"].shape == (2,) and found.middle.shape == (2,)
 
     values = _printed(job, shifts)
     del values["current_1_upper_minus"]
-    with pytest.raises(series.SeriesError, match="values missing, first current_1_upper_minus"):
-        series.read_nominal(values, job, "pair", 2, shifts)
+    with pytest.raises(rules.SeriesError, match="values missing, first current_1_upper_minus"):
+        decks.read_nominal(values, job, "pair", 2, shifts)
     values = _printed(job, shifts)
     values["delvto_upper_plus_upper"] = 0.0
-    with pytest.raises(series.SeriesError, match="reads delvto 0 V, expected 0.037 V"):
-        series.read_nominal(values, job, "pair", 2, shifts)
+    with pytest.raises(rules.SeriesError, match="reads delvto 0 V, expected 0.037 V"):
+        decks.read_nominal(values, job, "pair", 2, shifts)
     values = _printed(job, shifts)
     values["current_0_injected"] = 1.001e-6
-    with pytest.raises(series.SeriesError, match="z = 0 injection moves"):
-        series.read_nominal(values, job, "pair", 2, shifts)
+    with pytest.raises(rules.SeriesError, match="z = 0 injection moves"):
+        decks.read_nominal(values, job, "pair", 2, shifts)
     values = _printed(job, shifts)
     values["current_0_lower_plus"] = math.nan
-    with pytest.raises(series.SeriesError, match="not finite"):
-        series.read_nominal(values, job, "pair", 2, shifts)
+    with pytest.raises(rules.SeriesError, match="not finite"):
+        decks.read_nominal(values, job, "pair", 2, shifts)
 
 
 def test_monte_carlo_values_read_back_and_garbled_ones_fail():
-    job = series.mc_job(NFET, "pair", "linear", [0.3, 0.6], MODELS, 2, 3001)
+    job = decks.mc_job(NFET, "pair", "linear", [0.3, 0.6], MODELS, 2, 3001)
     values = {name: 1e-9 for name in job.expect}
-    currents, drawn = series.read_mc(values, job, "pair", 2, 2)
+    currents, drawn = decks.read_mc(values, job, "pair", 2, 2)
     assert currents.shape == (2, 2) and set(drawn) == {"upper", "lower"}
     del values["delvto_lower_2"]
-    with pytest.raises(series.SeriesError, match="first delvto_lower_2"):
-        series.read_mc(values, job, "pair", 2, 2)
+    with pytest.raises(rules.SeriesError, match="first delvto_lower_2"):
+        decks.read_mc(values, job, "pair", 2, 2)
     values["delvto_lower_2"] = 0.0
     values["current_1_1"] = -1e-9
-    with pytest.raises(series.SeriesError, match="not positive"):
-        series.read_mc(values, job, "pair", 2, 2)
+    with pytest.raises(rules.SeriesError, match="not positive"):
+        decks.read_mc(values, job, "pair", 2, 2)
 
 
 def test_draws_of_both_regions_must_agree():
     drawn = {"upper": np.array([0.01, -0.01, 0.03]), "lower": np.array([0.0, 0.01, -0.01])}
     read = {(NFET, "linear", "pair", "mc"): (None, drawn), (NFET, "saturation", "pair", "mc"): (None, {key: value.copy() for key, value in drawn.items()})}
-    rows = series.draw_rows(NFET, read)
+    rows = study.draw_rows(NFET, read)
     assert [row["role"] for row in rows] == ["upper", "lower"]
     assert rows[0]["drawn"] == pytest.approx(0.02, rel=1e-12)
     read[(NFET, "saturation", "pair", "mc")][1]["lower"][2] = 0.02
-    with pytest.raises(series.SeriesError, match="other delvto values"):
-        series.draw_rows(NFET, read)
+    with pytest.raises(rules.SeriesError, match="other delvto values"):
+        study.draw_rows(NFET, read)
 
 
 def test_a_region_with_no_reachable_level_is_recorded_not_run():
     plan = [{"target_level": 1000.0, "vg": 1.9213, "reachable": False}]
-    points, devices, samples = series.region_points(NFET, "linear", plan, {NFET.long.key: {}}, {}, {}, {})
+    points, devices, samples = study.region_points(NFET, "linear", plan, {NFET.long.key: {}}, {}, {}, {})
     assert devices == [] and samples == []
     assert points == [{"device": "nfet_01v8", "w": 0.65, "l": 0.15, "long_l": 0.3, "region": "linear", "vds": 0.02, "target_level": 1000.0,
                        "vg": 1.9213, "reachable": False, "reason": "gate voltage 1.9213 V lies above the 1.8 V supply"}]
 
 
 def test_constants_need_every_fitted_figure():
-    table = series.constants(FITTED, [NFET], {})
+    table = study.constants(FITTED, [NFET], {})
     assert table[NFET.key]["n_oi"] == 2.72e17 and table[NFET.key]["n_oi_source"] == "device stage"
     own = {"nfet_01v8 5x1": {"n_oi": 3.0e16, "low": 2.5e16, "high": 3.5e16, "source": "own weak-inversion Monte Carlo"}}
-    assert series.constants(FITTED, [series.PAIRINGS[2]], own)["nfet_01v8 5x1"]["n_oi"] == 3.0e16
-    with pytest.raises(series.SeriesError, match="no N_oi for nfet_01v8 5x1"):
-        series.constants(FITTED, [series.PAIRINGS[2]], {})
-    with pytest.raises(series.SeriesError, match="no impurities"):
-        series.constants({key: value for key, value in FITTED.items() if key != "impurities"}, [NFET], {})
-    with pytest.raises(series.SeriesError, match="no A_VT for pfet_01v8"):
-        series.constants(FITTED | {"threshold": {"nfet_01v8": FITTED["threshold"]["nfet_01v8"]}}, [PFET], {})
+    assert study.constants(FITTED, [decks.PAIRINGS[2]], own)["nfet_01v8 5x1"]["n_oi"] == 3.0e16
+    with pytest.raises(rules.SeriesError, match="no N_oi for nfet_01v8 5x1"):
+        study.constants(FITTED, [decks.PAIRINGS[2]], {})
+    with pytest.raises(rules.SeriesError, match="no impurities"):
+        study.constants({key: value for key, value in FITTED.items() if key != "impurities"}, [NFET], {})
+    with pytest.raises(rules.SeriesError, match="no A_VT for pfet_01v8"):
+        study.constants(FITTED | {"threshold": {"nfet_01v8": FITTED["threshold"]["nfet_01v8"]}}, [PFET], {})
 
 
 def test_run_refuses_an_unknown_subset(tmp_path):
-    with pytest.raises(series.SeriesError, match="subset 'nokit'"):
-        series.run(tmp_path, "nokit", fitted=FITTED)
+    with pytest.raises(rules.SeriesError, match="subset 'nokit'"):
+        study.run(tmp_path, "nokit", fitted=FITTED)
 
 
 # one pair of each type in ngspice
@@ -287,7 +288,7 @@ def test_run_refuses_an_unknown_subset(tmp_path):
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     root = tmp_path_factory.mktemp("series")
-    return root, series.measure(root, (NFET, PFET), LEVELS, FITTED, workers=3)
+    return root, study.measure(root, (NFET, PFET), LEVELS, FITTED, workers=3)
 
 
 def _point(measured, pairing, region, level):
@@ -302,7 +303,7 @@ def test_method_c_pair_by_hand_in_weak_inversion(measured, pairing):
     row = _point(measured, pairing, "linear", 1e-3)
     values = result.parameters["constants"][pairing.key]
     entry = result.parameters["geometries"][pairing.unit.key]
-    hand = series.weak_pair(pairing.w, pairing.l, values["n_oi"], entry["n_star"], values["b_isq"])
+    hand = report.weak_pair(pairing.w, pairing.l, values["n_oi"], entry["n_star"], values["b_isq"])
 
     # one sensitivity of one half, not one or one quarter, puts the pair within 5 % of the hand figure
     assert row.c_pair == pytest.approx(hand, rel=0.05)
@@ -338,8 +339,8 @@ def test_method_c_long_device_through_the_injection_against_eq_6(measured, pairi
 def test_method_b_long_device_against_the_nominal_sweep(measured, pairing):
     root, result = measured
     row = _point(measured, pairing, "linear", 1e-3)
-    models = flow.write_models(root)
-    _, curves = flow.parameters(root, [pairing.long], models, 1)
+    models = nominal.write_models(root)
+    _, curves = nominal.parameters(root, [pairing.long], models, 1)
     gate, current = curves[pairing.long]["linear"]
     shift = result.parameters["constants"][pairing.key]["a_vt"] / math.sqrt(pairing.w * pairing.long.l * 1e-12)
 
@@ -355,8 +356,8 @@ def test_method_b_long_device_against_the_nominal_sweep(measured, pairing):
 def test_kit_long_device_sigma_from_its_drawn_threshold(measured, pairing):
     root, result = measured
     row = _point(measured, pairing, "linear", 1e-3)
-    models = flow.write_models(root)
-    _, curves = flow.parameters(root, [pairing.long], models, 1)
+    models = nominal.write_models(root)
+    _, curves = nominal.parameters(root, [pairing.long], models, 1)
     gate, current = curves[pairing.long]["linear"]
     ratio = np.interp(row.vg, gate, np.gradient(np.log(current), gate))
     samples = result.samples
@@ -378,13 +379,13 @@ def test_kit_pair_currents_match_nominal_pairs_at_their_drawn_thresholds(measure
     for k in range(1, 4):
         circuits += [f"vsense{k} d d{k} 0", f"xupper{k} d{k} g m{k} 0 sky130_fd_pr__pfet_01v8 w=1 l=0.15", f"xlower{k} m{k} g 0 0 sky130_fd_pr__pfet_01v8 w=1 l=0.15"]
         first = drawn[(drawn.instance == k)].iloc[0]
-        runs += [f"alter {series.delvto_path(PFET, role, k)} = {first[f'delvto_{role}']:.12g}" for role in ("upper", "lower")]
+        runs += [f"alter {decks.delvto_path(PFET, role, k)} = {first[f'delvto_{role}']:.12g}" for role in ("upper", "lower")]
     for index, gate in enumerate(gates):
         runs += [f"alter vg dc = {-gate:.6f}", "op"]
         for k in range(1, 4):
             runs += [f"let current_{index}_{k} = -1 * i(vsense{k})", f"print current_{index}_{k}"]
             expect.append(f"current_{index}_{k}")
-    text = Template(series.MC_DECK.read_text()).substitute(title="pairs rebuilt", models=f"$ROOT/{MODELS}", options="", temp="25", drain="-1.8",
+    text = Template(decks.MC_DECK.read_text()).substitute(title="pairs rebuilt", models=f"$ROOT/{MODELS}", options="", temp="25", drain="-1.8",
                                                           circuits="\n".join(circuits), runs="\n".join(runs))
     [values] = spice.run([spice.Job("series pairs rebuilt", text, (MODELS,), tuple(expect))], root, workers=1, quiet=True)
     for index, gate in enumerate(gates):
@@ -395,10 +396,10 @@ def test_kit_pair_currents_match_nominal_pairs_at_their_drawn_thresholds(measure
 
 def test_every_point_is_reached_and_flagged(measured):
     _, result = measured
-    points = series.check_points(result.points)
+    points = report.check_points(result.points)
     assert len(points) == 2 * 2 * len(LEVELS) and points.reachable.all()
     for method in ("b", "c"):
-        expected = [series.consistent(value) for value in points[f"{method}_ratio"]]
+        expected = [rules.consistent(value) for value in points[f"{method}_ratio"]]
         assert points[f"{method}_consistent"].tolist() == expected
     assert (points.kit_pair_count == 200).all() and (points.kit_long_count == 200).all()
     assert (points.current_ratio == points.pair_current / points.long_current).all()
@@ -422,7 +423,7 @@ def test_every_point_is_reached_and_flagged(measured):
 def test_report_names_its_run_and_holds_every_table(measured, tmp_path):
     _, result = measured
     out = tmp_path / "reports" / "series.md"
-    text = series.write_report(tmp_path, result, out, RUN)
+    text = report.write_report(tmp_path, result, out, RUN)
     assert out.read_text() == text
     lines = text.splitlines()
     assert lines[0].startswith("# ") and RUN in lines[2] and "reports/series.md" in lines[2]
@@ -441,26 +442,26 @@ def test_report_lists_an_unreached_point_and_refuses_garbled_points(measured, tm
     _, result = measured
     extra = {"device": "nfet_01v8", "w": 0.65, "l": 0.15, "long_l": 0.3, "region": "linear", "vds": 0.02, "target_level": 1000.0, "vg": 1.9213,
              "reachable": False, "reason": "gate voltage 1.9213 V lies above the 1.8 V supply"}
-    changed = series.Measurement(result.parameters, pd.concat([result.points, pd.DataFrame([extra])], ignore_index=True), result.devices, result.samples,
+    changed = study.Measurement(result.parameters, pd.concat([result.points, pd.DataFrame([extra])], ignore_index=True), result.devices, result.samples,
                                  result.draws)
-    text = series.write_report(tmp_path, changed, tmp_path / "series.md", RUN)
+    text = report.write_report(tmp_path, changed, tmp_path / "series.md", RUN)
     assert "- nfet_01v8 0.65/0.15 pair against 0.65/0.3, linear, target level 1000: gate voltage 1.9213 V lies above the 1.8 V supply" in text
     assert "| nfet_01v8 0.65/0.15 pair against 0.65/0.3 | linear | 1000 | 1.9213 | not run (gate voltage" in text
 
     silent = changed.points.copy()
     silent.loc[silent.index[-1], "reason"] = None
-    with pytest.raises(series.SeriesError, match="carries no reason"):
-        series.check_points(silent)
-    with pytest.raises(series.SeriesError, match="lack b_ratio"):
-        series.check_points(result.points.drop(columns=["b_ratio"]))
-    with pytest.raises(series.SeriesError, match="appears twice"):
-        series.check_points(pd.concat([result.points, result.points.iloc[:1]], ignore_index=True))
+    with pytest.raises(rules.SeriesError, match="carries no reason"):
+        report.check_points(silent)
+    with pytest.raises(rules.SeriesError, match="lack b_ratio"):
+        report.check_points(result.points.drop(columns=["b_ratio"]))
+    with pytest.raises(rules.SeriesError, match="appears twice"):
+        report.check_points(pd.concat([result.points, result.points.iloc[:1]], ignore_index=True))
     garbled = result.points.copy()
     garbled.loc[garbled.index[0], "c_pair"] = math.nan
-    with pytest.raises(series.SeriesError, match="c_pair is not a finite number"):
-        series.check_points(garbled)
-    with pytest.raises(series.SeriesError, match="name of the run"):
-        series.write_report(tmp_path, result, tmp_path / "series.md", " ")
+    with pytest.raises(rules.SeriesError, match="c_pair is not a finite number"):
+        report.check_points(garbled)
+    with pytest.raises(rules.SeriesError, match="name of the run"):
+        report.write_report(tmp_path, result, tmp_path / "series.md", " ")
 
 
 def test_statements_name_where_a_method_holds(measured):
@@ -468,8 +469,8 @@ def test_statements_name_where_a_method_holds(measured):
     points = result.points.copy()
     points["b_consistent"] = False
     points.loc[points.index[0], "b_consistent"] = True
-    lines = series.statements(points, "b")
-    first = series.check_points(points).iloc[0]
+    lines = report.statements(points, "b")
+    first = report.check_points(points).iloc[0]
     assert lines[0] == f"Method b is consistent at 1 of {len(points)} points: {first['name']}, {first['region']}, at level {first['target_level']:g}."
     points["c_follows"] = False
-    assert series.statements(points, "c")[1] == "Method c follows the kit Monte Carlo at no point."
+    assert report.statements(points, "c")[1] == "Method c follows the kit Monte Carlo at no point."

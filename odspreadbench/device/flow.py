@@ -5,7 +5,7 @@ import numpy as np
 
 from . import fits, report
 from .montecarlo import Measurement, lowest_weak_level, measure
-from .nominal import DeviceError, bias_plan, parameters, write_models
+from .nominal import DeviceError, bias_plan
 from .sweeps import GEOMETRIES, INSTANCES
 
 LEVELS = (1e-4, 1e-3, 1e-2, 1e-1, 1.0, 10.0, 100.0, 1000.0)
@@ -83,8 +83,4 @@ def run(root, subset: str = "full", workers: int = 3, out=None, run_name: str | 
     out = root / out
     outcome["failures"] = kit_check(fitted["sigma_vt"])
     outcome["report"] = report.write(root, measured.points, measured.shifts, measured.parameters, fitted, out, run_name or f"odspreadbench device --subset {subset}")
-
-    # series consistency on the same fits; the series module builds on this one, so it is imported here
-    from . import series
-    outcome["series"] = series.run(root, subset, workers, fitted=fitted, run_name=run_name or f"odspreadbench device --subset {subset}")
     return outcome

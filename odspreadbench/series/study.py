@@ -1,0 +1,319 @@
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from .. import spice
+from ..device import acm, extract, fits, flow, montecarlo, nominal
+from ..device.sweeps import REGIONS, SUPPLY
+from ..methods import injection
+from . import report
+from .decks import (GROUPS, INSTANCES, MC_DECK, NOMINAL_DECK, PAIRINGS, ROLES, TERMS, Pairing, acm_values, device_regions, mc_job,
+                    nominal_job, propagate, read_mc, read_nominal)
+from .rules import CONSISTENT, SeriesError, consistent, inside, kit_sigma, sensitivity
+
+WEAK_LEVELS = (1e-3, 1e-2, 1e-1)
+
+SUBSETS = {
+    "full": (PAIRINGS, flow.LEVELS),
+    "ci": (PAIRINGS[:2], (1e-2, 1.0, 100.0)),
+}
+
+
+def output_folder(root: Path, subset: str) -> Path:
+    return flow.output_folder(root, subset) / "series"
+
+
+# fitted constants
+
+def constants(fitted: dict, pairings, own: dict[str, dict]) -> dict[str, dict]:
+    for section in ("threshold", "impurities", "current_factor"):
+        if not isinstance(fitted, dict) or section not in fitted:
+            raise SeriesError(f"the device fits hold no {section}")
+    impurities = {row["geometry"]: row for row in fitted["impurities"]}
+    table = {}
+    for pairing in pairings:
+        threshold = fitted["threshold"].get(pairing.device, {}).get("extracted", {}).get("a_vt")
+        current = fitted["current_factor"]["types"].get(pairing.device, {}).get("b_isq")
+        if threshold is None or not threshold > 0:
+            raise SeriesError(f"the device fits hold no A_VT for {pairing.device}")
+        if current is None or not current >= 0:
+            raise SeriesError(f"the device fits hold no B_ISQ for {pairing.device}")
+        if pairing.key in impurities and impurities[pairing.key].get("n_oi"):
+            row = impurities[pairing.key]
+            n_oi = {"n_oi": row["n_oi"], "low": row["low"], "high": row["high"], "source": "device stage"}
+        elif pairing.key in own:
+            n_oi = own[pairing.key]
+        else:
+            raise SeriesError(f"no N_oi for {pairing.key}: the device fits hold none and no own fit was made")
+        if not n_oi["n_oi"] > 0:
+            raise SeriesError(f"N_oi of {pairing.key} is {n_oi['n_oi']}, not positive")
+        table[pairing.key] = {"a_vt": float(threshold), "b_isq": float(current), "n_oi": float(n_oi["n_oi"]), "n_oi_low": n_oi["low"],
+                              "n_oi_high": n_oi["high"], "n_oi_source": n_oi["source"]}
+    return table
+
+
+def own_impurities(root: Path, pairings, workers: int) -> dict[str, dict]:
+    # w/l geometries that the device stage does not sweep get n_oi from their own
+    # single-device weak-inversion monte carlo, through the same fit as the device stage
+    geometries = [pairing.single for pairing in pairings]
+    if not geometries:
+        return {}
+    measured = montecarlo.measure(root, geometries, WEAK_LEVELS, workers)
+    table = {}
+    for geometry in geometries:
+        entry = measured.parameters[geometry.key]
+        points = measured.points
+        weak = points[(points.device == geometry.device) & (points.w == geometry.w) & (points.l == geometry.l) & points.reachable
+                      & (points.target_level <= fits.WEAK_LEVEL)]
+        if weak.empty:
+            raise SeriesError(f"{geometry.label}: no reachable weak-inversion point for an own N_oi fit")
+        value = fits.fit_impurities(entry["area"], entry["n_star"], weak.sigma_ln)
+        low = fits.fit_impurities(entry["area"], entry["n_star"], weak.sigma_ln_low)
+        high = fits.fit_impurities(entry["area"], entry["n_star"], weak.sigma_ln_high)
+        table[geometry.key] = {"n_oi": value, "low": low, "high": high, "points": int(len(weak)), "seed": geometry.seed,
+                               "source": f"own weak-inversion Monte Carlo, {len(weak)} points, seed {geometry.seed}"}
+    return table
+
+
+def device_fits(root: Path, subset: str, workers: int) -> dict:
+    geometries, levels = flow.SUBSETS[subset]
+    return flow.fit(montecarlo.measure(root, geometries, levels, workers), subset)
+
+
+# measurement
+
+@dataclass
+class Measurement:
+    parameters: dict
+    points: pd.DataFrame
+    devices: pd.DataFrame
+    samples: pd.DataFrame
+    draws: pd.DataFrame
+
+
+def _plans(entries: dict, pairings, levels) -> dict:
+    plans = {}
+    for pairing in pairings:
+        for region in REGIONS:
+            plans[(pairing, region)] = nominal.bias_plan(entries[pairing.long.key], region, levels)
+    return plans
+
+
+def measure(root: Path, pairings, levels, fitted: dict, workers: int = 3) -> Measurement:
+    root = Path(root).resolve()
+    models = nominal.write_models(root)
+    geometries = [geometry for pairing in pairings for geometry in (pairing.unit, pairing.long)]
+    entries, _ = nominal.parameters(root, geometries, models, workers)
+    impurities = {row["geometry"] for row in fitted.get("impurities", [])} if isinstance(fitted, dict) else set()
+    own = own_impurities(root, [pairing for pairing in pairings if pairing.key not in impurities], workers)
+    table = constants(fitted, pairings, own)
+
+    plans = _plans(entries, pairings, levels)
+    jobs, keys, settings = [], [], {}
+    for pairing in pairings:
+        unit, long = entries[pairing.unit.key], entries[pairing.long.key]
+        values = table[pairing.key]
+        shifts = {"upper": values["a_vt"] / math.sqrt(unit["area"]), "lower": values["a_vt"] / math.sqrt(unit["area"]),
+                  "long": values["a_vt"] / math.sqrt(long["area"])}
+        for region in REGIONS:
+            gates = [row["vg"] for row in plans[(pairing, region)] if row["reachable"]]
+            if not gates:
+                continue
+            for group in GROUPS:
+                seed = pairing.unit.seed if group == "pair" else pairing.long.seed
+                jobs.append(mc_job(pairing, group, region, gates, models["mismatch"], INSTANCES, seed))
+                keys.append((pairing, region, group, "mc"))
+                # the weak-inversion fit fixes N_oi / N*^2, so the long device keeps the W/L device's N* beside its N_oi
+                parameters = {role: acm_values(long if role == "long" else unit, own_region, unit["n_star"])
+                              for role, own_region in device_regions(group, region).items()}
+                settings[(pairing, region, group)] = (shifts, parameters)
+                jobs.append(nominal_job(pairing, group, region, gates, models["nominal"], shifts, parameters, values["n_oi"], values["b_isq"]))
+                keys.append((pairing, region, group, "nominal"))
+    results = spice.run(jobs, root, workers=workers, quiet=True)
+
+    read = {}
+    for key, job, values in zip(keys, jobs, results):
+        pairing, region, group, kind = key
+        count = sum(row["reachable"] for row in plans[(pairing, region)])
+        if kind == "mc":
+            read[key] = read_mc(values, job, group, count, INSTANCES)
+        else:
+            read[key] = read_nominal(values, job, group, count, settings[(pairing, region, group)][0])
+
+    points, devices, samples, draws = [], [], [], []
+    for pairing in pairings:
+        draws += draw_rows(pairing, read)
+        for region in REGIONS:
+            rows, device_rows, sample_rows = region_points(pairing, region, plans[(pairing, region)], entries, table[pairing.key], read, settings)
+            points += rows
+            devices += device_rows
+            samples += sample_rows
+
+    parameters = {
+        "geometries": entries,
+        "constants": table,
+        "pairings": {pairing.key: {"label": pairing.label, "unit": pairing.unit.key, "long": pairing.long.key, "pair_seed": pairing.unit.seed,
+                                   "long_seed": pairing.long.seed, "device_regions": {region: {group: device_regions(group, region) for group in GROUPS}
+                                                                                      for region in REGIONS}}
+                     for pairing in pairings},
+        "instances": INSTANCES,
+        "consistent": CONSISTENT,
+        "decks": [f"decks/{MC_DECK.name}", f"decks/{NOMINAL_DECK.name}"],
+        "models": models,
+    }
+    return Measurement(parameters, pd.DataFrame(points), pd.DataFrame(devices), pd.DataFrame(samples), pd.DataFrame(draws))
+
+
+def draw_rows(pairing: Pairing, read: dict) -> list[dict]:
+    rows = []
+    for group in GROUPS:
+        found = [read[key][1] for key in read if key[0] == pairing and key[2] == group and key[3] == "mc"]
+        if not found:
+            continue
+
+        # the same seed in both regions must give the same devices
+        first = found[0]
+        for other in found[1:]:
+            if any(not np.array_equal(first[role], other[role]) for role in ROLES[group]):
+                raise SeriesError(f"{MC_DECK.name} {pairing.label} {group}: the regions drew other delvto values from the same seed")
+        for role in ROLES[group]:
+            geometry = pairing.geometry(role)
+            drawn = float(np.std(first[role], ddof=1))
+            kit = float(fits.kit_sigma_vt(pairing.device, geometry.w, geometry.l))
+            rows.append({"device": pairing.device, "w": pairing.w, "l": pairing.l, "group": group, "role": role, "geometry": geometry.key,
+                         "seed": pairing.unit.seed if group == "pair" else pairing.long.seed, "instances": int(first[role].size),
+                         "drawn": drawn, "kit": kit, "drawn_over_kit": drawn / kit})
+    return rows
+
+
+def record_unreached(pairing: Pairing, region: str, row: dict) -> dict:
+    return {"device": pairing.device, "w": pairing.w, "l": pairing.l, "long_l": pairing.long.l, "region": region, "vds": REGIONS[region],
+            "target_level": row["target_level"], "vg": row["vg"], "reachable": False,
+            "reason": f"gate voltage {row['vg']:.4f} V lies above the {SUPPLY:g} V supply"}
+
+
+def region_points(pairing: Pairing, region: str, plan: list[dict], entries: dict, values: dict, read: dict, settings: dict):
+    drain = REGIONS[region]
+    long = entries[pairing.long.key]
+    reachable = [row["target_level"] for row in plan if row["reachable"]]
+    points, devices, samples = [], [], []
+    if not reachable:
+        return [record_unreached(pairing, region, row) for row in plan], devices, samples
+
+    # shares of every level at once
+    pair, single = read[(pairing, region, "pair", "nominal")], read[(pairing, region, "long", "nominal")]
+    labels = {group: [f"{role}_{term}" for role in ROLES[group] for term in TERMS] for group in GROUPS}
+    b_pair_shares, b_pair = propagate(pair.currents, ROLES["pair"])
+    b_long_shares, b_long = propagate(single.currents, ROLES["long"])
+    c_pair_shares, c_pair = propagate(pair.currents, labels["pair"])
+    c_long_shares, c_long = propagate(single.currents, labels["long"])
+
+    for row in plan:
+        if not row["reachable"]:
+            points.append(record_unreached(pairing, region, row))
+            continue
+        record = {"device": pairing.device, "w": pairing.w, "l": pairing.l, "long_l": pairing.long.l, "region": region, "vds": drain,
+                  "target_level": row["target_level"], "vg": row["vg"], "reachable": True}
+        index = reachable.index(row["target_level"])
+        gate = row["vg"]
+
+        # kit monte carlo
+        for group in GROUPS:
+            currents, drawn = read[(pairing, region, group, "mc")]
+            found = kit_sigma(currents[index])
+            record |= {f"kit_{group}": found["sigma"], f"kit_{group}_low": found["low"], f"kit_{group}_high": found["high"],
+                       f"kit_{group}_std_mean": found["std_mean"], f"kit_{group}_count": found["count"]}
+            seed = pairing.unit.seed if group == "pair" else pairing.long.seed
+            samples += [{"device": pairing.device, "w": pairing.w, "l": pairing.l, "group": group, "region": region, "target_level": row["target_level"],
+                         "vg": gate, "vds": drain, "instance": k, "seed": seed, "current": float(value)}
+                        | {f"delvto_{role}": float(drawn[role][k - 1]) for role in ROLES[group]}
+                        for k, value in enumerate(currents[index], start=1)]
+        record["kit_ratio"] = record["kit_pair"] / record["kit_long"]
+
+        # nominal currents and levels
+        pair_current, long_current = float(pair.currents["nominal"][index]), float(single.currents["nominal"][index])
+        middle = float(pair.middle[index])
+        own = long["regions"][region]
+        pair_forward, pair_reverse = extract.measured_levels(pair_current, drain, own["vt0"], own["slope"], own["specific_current"], long["phi_t"])
+        long_forward, long_reverse = extract.measured_levels(long_current, drain, own["vt0"], own["slope"], own["specific_current"], long["phi_t"])
+        record |= {"pair_current": pair_current, "long_current": long_current, "current_ratio": pair_current / long_current, "middle": middle,
+                   "pair_forward": pair_forward, "pair_reverse": pair_reverse, "long_forward": long_forward, "long_reverse": long_reverse}
+
+        # methods b and c
+        record |= {"b_pair": float(b_pair[index]), "b_long": float(b_long[index]), "b_ratio": float(b_pair[index] / b_long[index])}
+        long_parameters = settings[(pairing, region, "long")][1]["long"]
+        forward, reverse = acm.inversion_levels(gate, 0.0, drain, long_parameters["vt0"], long_parameters["slope"], long_parameters["phi_t"])
+        impurity, current = injection.relative_sigma(forward, reverse, pairing.w, pairing.long.l, values["n_oi"], long_parameters["n_star"], values["b_isq"])
+        equation = math.hypot(float(impurity), float(current))
+        record |= {"c_pair": float(c_pair[index]), "c_long": float(c_long[index]), "c_long_equation": equation,
+                   "c_ratio": float(c_pair[index] / c_long[index]), "c_ratio_equation": float(c_pair[index] / equation)}
+
+        for method in ("b", "c"):
+            record[f"{method}_consistent"] = consistent(record[f"{method}_ratio"])
+            for group in GROUPS:
+                record[f"{method}_{group}_inside"] = inside(record[f"{method}_{group}"], record[f"kit_{group}_low"], record[f"kit_{group}_high"])
+            record[f"{method}_follows"] = record[f"{method}_pair_inside"] and record[f"{method}_long_inside"]
+
+        # each device's levels, eq. 6 and shares
+        forward_levels = {}
+        shares = {"pair": (pair, b_pair_shares, c_pair_shares), "long": (single, b_long_shares, c_long_shares)}
+        for group in GROUPS:
+            nominal, threshold_shares, injection_shares = shares[group]
+            shifts, parameters = settings[(pairing, region, group)]
+            for role in ROLES[group]:
+                acm_parameters = parameters[role]
+                source, top = {"upper": (middle, drain), "lower": (0.0, middle), "long": (0.0, drain)}[role]
+                forward, reverse = acm.inversion_levels(gate, source, top, acm_parameters["vt0"], acm_parameters["slope"], acm_parameters["phi_t"])
+                geometry = pairing.geometry(role)
+                impurity, current = injection.relative_sigma(forward, reverse, geometry.w, geometry.l, values["n_oi"], acm_parameters["n_star"], values["b_isq"])
+                simulated = nominal.impurity.get(role)
+                device = {"device": pairing.device, "w": pairing.w, "l": pairing.l, "region": region, "target_level": row["target_level"], "vg": gate,
+                          "group": group, "role": role, "geometry": geometry.key, "acm_region": device_regions(group, region)[role],
+                          "source": source, "drain": top, "level_forward": float(forward), "level_reverse": float(reverse),
+                          "sigma_vt": shifts[role], "b_share": float(threshold_shares[role][index]),
+                          "s_impurity": float(impurity), "s_current": float(current),
+                          "s_impurity_simulated": float(simulated[index]) if simulated is not None else math.nan}
+                for term, s in (("impurity", float(impurity)), ("current", float(current))):
+                    share = float(injection_shares[f"{role}_{term}"][index])
+                    device[f"c_share_{term}"] = share
+                    device[f"c_sensitivity_{term}"] = sensitivity(share, s)
+                devices.append(device)
+                forward_levels[role] = float(forward)
+
+        # two geometries whose parameters describe one channel give the lower device the long device's i_f
+        record["level_ratio"] = forward_levels["lower"] / forward_levels["long"]
+        points.append(record)
+    return points, devices, samples
+
+
+# files
+
+def write(folder: Path, measured: Measurement) -> dict[str, Path]:
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = {name: folder / name for name in ("parameters.json", "points.csv", "devices.csv", "mc.csv", "draws.csv")}
+    paths["parameters.json"].write_text(json.dumps(fits._clean(measured.parameters), indent=1) + "\n")
+    measured.points.to_csv(paths["points.csv"], index=False)
+    measured.devices.to_csv(paths["devices.csv"], index=False)
+    measured.samples.to_csv(paths["mc.csv"], index=False)
+    measured.draws.to_csv(paths["draws.csv"], index=False)
+    return paths
+
+
+def run(root, subset: str = "full", workers: int = 3, fitted: dict | None = None, out=None, run_name: str | None = None) -> dict:
+    if subset not in SUBSETS:
+        raise SeriesError(f"subset {subset!r} is not one of {', '.join(SUBSETS)}")
+    root = Path(root).resolve()
+    pairings, levels = SUBSETS[subset]
+    if fitted is None:
+        fitted = device_fits(root, subset, workers)
+    measured = measure(root, pairings, levels, fitted, workers)
+    paths = write(output_folder(root, subset), measured)
+    if out is None:
+        out = root / "reports" / "series.md" if subset == "full" else output_folder(root, subset) / "series.md"
+    text = report.write_report(root, measured, root / out, run_name or f"python -m odspreadbench device --subset {subset}")
+    return {"paths": paths, "measured": measured, "report": text, "out": root / out}
+
