@@ -8,16 +8,32 @@ from .. import spice
 from ..device import sweeps
 from ..device.sweeps import REGIONS, TEMPERATURE, Geometry
 from ..methods import injection
-from .rules import SeriesError
+from .rules import SeriesError, central_slope, step_error
 
 MC_DECK = sweeps.DECKS / "series_mc.sp"
 NOMINAL_DECK = sweeps.DECKS / "series_nominal.sp"
 
-INSTANCES = sweeps.INSTANCES
+# the pair over long ratio of two independent sets carries about +-1.96/sqrt(N) of itself at 95 %,
+# so this count puts the kit ratio's interval near +-6 %
+INSTANCES = 1000
+
+# ngspice's time grows with the square of the instances in one deck (11 s for 200 pairs,
+# 204 s for 800), so the Monte Carlo is split into decks of this many, each with its own seed
+CHUNK = 200
 GROUPS = ("pair", "long")
 ROLES = {"pair": ("upper", "lower"), "long": ("long",)}
 TERMS = ("impurity", "current")
 SIGNS = (("plus", 1), ("minus", -1))
+
+# method b's threshold copies sit at +-h with h a twentieth of sigma_VT, because a step of sigma_VT
+# itself carried 2.3 to 2.8 % of error in the slope at the short nfet and h^2 shrinks that by 400
+STEP_SHARE = 0.05
+STEPS = (("plus", 1), ("minus", -1))
+STEP_ERROR = 1e-3
+
+# the copies at +-2h that measure the step error run in a deck of their own: beside the injected
+# copies they moved the z = 0 copy's weakest current by 2.6e-9 of itself
+TWICE = (("plus_twice", 2), ("minus_twice", -2))
 
 # a z = 0 injection leaves the plain instance and a zero-volt sense, so its current
 # must match the plain copy's to the solver's last digits
@@ -81,12 +97,14 @@ class Copy:
     sign: int = 0
 
 
-def copies(group: str) -> list[Copy]:
+def copies(group: str, twice: bool = False) -> list[Copy]:
     if group not in GROUPS:
         raise SeriesError(f"group {group!r} is not one of {', '.join(GROUPS)}")
     listed = [Copy("nominal", "nominal")]
     for role in ROLES[group]:
-        listed += [Copy(f"{role}_{name}", "threshold", role, None, sign) for name, sign in SIGNS]
+        listed += [Copy(f"{role}_{name}", "threshold", role, None, sign) for name, sign in (TWICE if twice else STEPS)]
+    if twice:
+        return listed
     listed.append(Copy("injected", "injection"))
     for role in ROLES[group]:
         for term in TERMS:
@@ -117,6 +135,14 @@ def delvto_path(pairing: Pairing, role: str, index: int) -> str:
 
 
 # kit monte carlo
+
+def chunks(seed: int, instances: int = INSTANCES) -> list[tuple[int, int]]:
+    """Seed and instance count of each Monte Carlo deck of one circuit."""
+    if isinstance(instances, bool) or not isinstance(instances, int) or instances < 1:
+        raise SeriesError(f"instances must be a whole number of at least 1, got {instances!r}")
+    sizes = [CHUNK] * (instances // CHUNK) + ([instances % CHUNK] if instances % CHUNK else [])
+    return [(seed * 1000 + index, size) for index, size in enumerate(sizes)]
+
 
 def current_name(level_index: int, instance: int) -> str:
     return f"current_{level_index}_{instance}"
@@ -188,22 +214,22 @@ def device_regions(group: str, region: str) -> dict[str, str]:
     return {role: ("linear" if role == "lower" else region) for role in ROLES[group]}
 
 
-def nominal_job(pairing: Pairing, group: str, region: str, gates: list[float], models: str, shifts: dict[str, float],
-                acm_parameters: dict[str, dict], n_oi: float, b_isq: float) -> spice.Job:
+def nominal_job(pairing: Pairing, group: str, region: str, gates: list[float], models: str, steps: dict[str, float],
+                acm_parameters: dict[str, dict], n_oi: float, b_isq: float, twice: bool = False) -> spice.Job:
     _region(region)
     if group not in GROUPS:
         raise SeriesError(f"group {group!r} is not one of {', '.join(GROUPS)}")
     if not gates:
         raise SeriesError(f"{NOMINAL_DECK.name} {pairing.label} {group} {region}: no gate voltage to run")
     for role in ROLES[group]:
-        if role not in shifts or not shifts[role] > 0:
-            raise SeriesError(f"{NOMINAL_DECK.name} {pairing.label} {group}: no positive sigma_VT for the {role} device")
+        if role not in steps or not steps[role] > 0:
+            raise SeriesError(f"{NOMINAL_DECK.name} {pairing.label} {group}: no positive threshold step for the {role} device")
         if role not in acm_parameters:
             raise SeriesError(f"{NOMINAL_DECK.name} {pairing.label} {group}: no ACM parameters for the {role} device")
     sign = pairing.polarity
 
     circuits, altered, runs, expect = [], [], [], []
-    listed = copies(group)
+    listed = copies(group, twice)
     for index, copy in enumerate(listed):
         top, middle = f"d{index}", f"m{index}"
         circuits.append(f"* {copy.name}")
@@ -218,7 +244,7 @@ def nominal_job(pairing: Pairing, group: str, region: str, gates: list[float], m
             else:
                 circuits.append(_instance(pairing, role, index, nodes))
         if copy.method == "threshold":
-            altered.append(f"alter {delvto_path(pairing, copy.role, index)} = {copy.sign * shifts[copy.role]:.9g}")
+            altered.append(f"alter {delvto_path(pairing, copy.role, index)} = {copy.sign * steps[copy.role]:.9g}")
 
     for level, gate in enumerate(gates):
         runs += [f"alter vg dc = {sweeps.gate_text(sign * gate)}", "op"]
@@ -251,7 +277,8 @@ def nominal_job(pairing: Pairing, group: str, region: str, gates: list[float], m
         shifts="\n".join(altered),
         runs="\n".join(runs),
     )
-    return spice.Job(f"{NOMINAL_DECK.name} {pairing.label} {group} {region}", text, (models,), tuple(expect))
+    label = f"{NOMINAL_DECK.name} {pairing.label} {group} {region}" + (" at twice the threshold step" if twice else "")
+    return spice.Job(label, text, (models,), tuple(expect))
 
 
 @dataclass
@@ -262,7 +289,7 @@ class Nominal:
     delvto: dict[str, float]
 
 
-def read_nominal(values: dict[str, float], job: spice.Job, group: str, levels: int, shifts: dict[str, float]) -> Nominal:
+def read_nominal(values: dict[str, float], job: spice.Job, group: str, levels: int, steps: dict[str, float], twice: bool = False) -> Nominal:
     missing = [name for name in job.expect if name not in values]
     if missing or not job.expect:
         raise SeriesError(f"{job.label}: {len(missing)} values missing, first {missing[0] if missing else 'all'}")
@@ -270,7 +297,7 @@ def read_nominal(values: dict[str, float], job: spice.Job, group: str, levels: i
     if bad:
         raise SeriesError(f"{job.label}: {len(bad)} values are not finite, first {bad[0]}")
 
-    listed = copies(group)
+    listed = copies(group, twice)
     currents = {}
     for copy in listed:
         names = [f"current_{level}_{copy.name}" for level in range(levels)]
@@ -289,12 +316,12 @@ def read_nominal(values: dict[str, float], job: spice.Job, group: str, levels: i
             name = f"delvto_{copy.name}_{role}"
             if name not in values:
                 raise SeriesError(f"{job.label}: no delvto of the {role} device in the {copy.name} copy")
-            wanted = copy.sign * shifts[role] if copy.role == role else 0.0
+            wanted = copy.sign * steps[role] if copy.role == role else 0.0
             if abs(values[name] - wanted) > 1e-9 * max(1.0, abs(wanted)):
                 raise SeriesError(f"{job.label}: the {role} device of the {copy.name} copy reads delvto {values[name]:.6g} V, expected {wanted:.6g} V")
             delvto[name] = values[name]
 
-    difference = np.abs(currents["injected"] / currents["nominal"] - 1.0)
+    difference = np.abs(currents["injected"] / currents["nominal"] - 1.0) if "injected" in currents else np.zeros(levels)
     if np.any(difference > INJECTED_NOMINAL):
         raise SeriesError(f"{job.label}: the z = 0 injection moves the current by {difference.max():.3g} of the plain copy's")
 
@@ -329,3 +356,31 @@ def propagate(currents: dict[str, np.ndarray], labels) -> tuple[dict[str, np.nda
         shares[label] = (np.log(pair[0]) - np.log(pair[1])) / 2.0
     total = np.sqrt(sum(share ** 2 for share in shares.values()))
     return shares, total
+
+
+def _positive(currents: dict[str, np.ndarray], key: str) -> np.ndarray:
+    if key not in currents:
+        raise SeriesError(f"no {key} run")
+    value = np.asarray(currents[key], dtype=float)
+    if not np.all(np.isfinite(value)) or np.any(value <= 0):
+        raise SeriesError(f"the {key} run gives a current that is not a positive number")
+    return value
+
+
+def threshold_shares(currents: dict[str, np.ndarray], roles, steps: dict[str, float], sigmas: dict[str, float]):
+    """Each device's d ln I / d V_T times its sigma_VT, their quadrature sum, and each slope's step error."""
+    roles = list(roles)
+    if not roles:
+        raise SeriesError("no device to take a threshold slope of")
+    shares, errors = {}, {}
+    for role in roles:
+        for name, value in (("threshold step", steps.get(role)), ("sigma_VT", sigmas.get(role))):
+            if value is None or not math.isfinite(value) or not value > 0:
+                raise SeriesError(f"the {role} device has no positive {name}")
+        runs = {name: _positive(currents, f"{role}_{name}") for name, _ in STEPS + TWICE}
+        slope = central_slope(runs["plus"], runs["minus"], steps[role])
+        twice = central_slope(runs["plus_twice"], runs["minus_twice"], 2.0 * steps[role])
+        shares[role] = slope * sigmas[role]
+        errors[role] = step_error(slope, twice)
+    total = np.sqrt(sum(share ** 2 for share in shares.values()))
+    return shares, total, errors

@@ -4,7 +4,10 @@ import numpy as np
 
 from .. import stats
 
-CONSISTENT = 0.01
+CONSISTENT = 1e-3
+RESAMPLES = 2000
+SEED = 20261219
+LEVEL = 0.95
 
 # a term whose relative sigma is below this moves the current by less than the
 # solver resolves, so no sensitivity is read from it
@@ -13,7 +16,6 @@ SENSITIVITY_FLOOR = 1e-6
 
 class SeriesError(ValueError):
     pass
-
 
 
 def sensitivity(share: float, sigma: float) -> float:
@@ -39,6 +41,11 @@ def inside(value: float, low: float, high: float) -> bool:
     if low > high:
         raise SeriesError(f"interval {low:g} to {high:g} runs backwards")
     return low <= value <= high
+
+
+def follows(pair: float, long: float, pair_interval: tuple[float, float], long_interval: tuple[float, float]) -> bool:
+    """Both circuits' sigma inside the kit's interval of the same circuit."""
+    return inside(pair, *pair_interval) and inside(long, *long_interval)
 
 
 def ratio_range(values) -> tuple[float, float]:
@@ -74,3 +81,42 @@ def kit_sigma(currents) -> dict[str, float]:
     low, high = stats.bootstrap(logs, _log_sigma)
     return {"sigma": _log_sigma(logs), "low": low, "high": high, "std_mean": float(np.std(currents, ddof=1) / np.mean(currents)),
             "count": int(currents.size)}
+
+
+def _logs(currents, what: str) -> np.ndarray:
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 1 or currents.size < 2:
+        raise SeriesError(f"the {what} need at least two currents, got shape {currents.shape}")
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise SeriesError(f"a current of the {what} is not a positive number")
+    return np.log(currents)
+
+
+def ratio_interval(pair_currents, long_currents, resamples: int = RESAMPLES, seed: int = SEED, level: float = LEVEL) -> tuple[float, float]:
+    """Percentile interval of sigma(ln I) of the pairs over that of the long devices, each set resampled on its own."""
+    pair, long = _logs(pair_currents, "pairs"), _logs(long_currents, "long devices")
+    if resamples < 1:
+        raise SeriesError(f"resamples must be at least 1, got {resamples}")
+    if not 0.0 < level < 1.0:
+        raise SeriesError(f"level must lie between 0 and 1, got {level}")
+    rng = np.random.default_rng(seed)
+    pair_sigma = np.std(pair[rng.integers(0, pair.size, (resamples, pair.size))], axis=1, ddof=1)
+    long_sigma = np.std(long[rng.integers(0, long.size, (resamples, long.size))], axis=1, ddof=1)
+    if np.any(long_sigma <= 0):
+        raise SeriesError("a resample of the long devices has no spread")
+    tail = (1.0 - level) / 2.0
+    low, high = np.quantile(pair_sigma / long_sigma, [tail, 1.0 - tail])
+    return float(low), float(high)
+
+
+def central_slope(plus, minus, step: float) -> np.ndarray:
+    plus, minus = np.asarray(plus, dtype=float), np.asarray(minus, dtype=float)
+    return (np.log(plus) - np.log(minus)) / (2.0 * step)
+
+
+def step_error(slope, slope_twice) -> np.ndarray:
+    """Relative error of a central difference over +-h, from the one over +-2h; the h^2 term grows by four."""
+    slope, slope_twice = np.asarray(slope, dtype=float), np.asarray(slope_twice, dtype=float)
+    if np.any(slope == 0):
+        raise SeriesError("a threshold slope is zero, so its step error is not defined")
+    return np.abs((slope_twice - slope) / 3.0 / slope)

@@ -10,10 +10,10 @@ from .. import spice
 from ..device import acm, extract, fits, flow, montecarlo, nominal
 from ..device.sweeps import REGIONS, SUPPLY
 from ..methods import injection
-from . import report
-from .decks import (GROUPS, INSTANCES, MC_DECK, NOMINAL_DECK, PAIRINGS, ROLES, TERMS, Pairing, acm_values, device_regions, mc_job,
-                    nominal_job, propagate, read_mc, read_nominal)
-from .rules import CONSISTENT, SeriesError, consistent, inside, kit_sigma, sensitivity
+from . import channel, report
+from .decks import (GROUPS, INSTANCES, MC_DECK, NOMINAL_DECK, PAIRINGS, ROLES, STEP_ERROR, STEP_SHARE, TERMS, Pairing, acm_values, chunks,
+                    device_regions, mc_job, nominal_job, propagate, read_mc, read_nominal, threshold_shares)
+from .rules import CONSISTENT, SeriesError, follows, inside, kit_sigma, ratio_interval, sensitivity
 
 WEAK_LEVELS = (1e-3, 1e-2, 1e-1)
 
@@ -93,6 +93,7 @@ class Measurement:
     devices: pd.DataFrame
     samples: pd.DataFrame
     draws: pd.DataFrame
+    world: pd.DataFrame
 
 
 def _plans(entries: dict, pairings, levels) -> dict:
@@ -103,7 +104,7 @@ def _plans(entries: dict, pairings, levels) -> dict:
     return plans
 
 
-def measure(root: Path, pairings, levels, fitted: dict, workers: int = 3) -> Measurement:
+def measure(root: Path, pairings, levels, fitted: dict, workers: int = 3, instances: int = INSTANCES) -> Measurement:
     root = Path(root).resolve()
     models = nominal.write_models(root)
     geometries = [geometry for pairing in pairings for geometry in (pairing.unit, pairing.long)]
@@ -117,32 +118,39 @@ def measure(root: Path, pairings, levels, fitted: dict, workers: int = 3) -> Mea
     for pairing in pairings:
         unit, long = entries[pairing.unit.key], entries[pairing.long.key]
         values = table[pairing.key]
-        shifts = {"upper": values["a_vt"] / math.sqrt(unit["area"]), "lower": values["a_vt"] / math.sqrt(unit["area"]),
+        sigmas = {"upper": values["a_vt"] / math.sqrt(unit["area"]), "lower": values["a_vt"] / math.sqrt(unit["area"]),
                   "long": values["a_vt"] / math.sqrt(long["area"])}
+        steps = {role: STEP_SHARE * sigma for role, sigma in sigmas.items()}
         for region in REGIONS:
             gates = [row["vg"] for row in plans[(pairing, region)] if row["reachable"]]
             if not gates:
                 continue
             for group in GROUPS:
-                seed = pairing.unit.seed if group == "pair" else pairing.long.seed
-                jobs.append(mc_job(pairing, group, region, gates, models["mismatch"], INSTANCES, seed))
-                keys.append((pairing, region, group, "mc"))
+                for index, (seed, count) in enumerate(chunks(seed_of(pairing, group), instances)):
+                    jobs.append(mc_job(pairing, group, region, gates, models["mismatch"], count, seed))
+                    keys.append((pairing, region, group, "mc", index, seed, count))
                 # the weak-inversion fit fixes N_oi / N*^2, so the long device keeps the W/L device's N* beside its N_oi
                 parameters = {role: acm_values(long if role == "long" else unit, own_region, unit["n_star"])
                               for role, own_region in device_regions(group, region).items()}
-                settings[(pairing, region, group)] = (shifts, parameters)
-                jobs.append(nominal_job(pairing, group, region, gates, models["nominal"], shifts, parameters, values["n_oi"], values["b_isq"]))
-                keys.append((pairing, region, group, "nominal"))
+                settings[(pairing, region, group)] = {"sigmas": sigmas, "steps": steps, "parameters": parameters}
+                for twice in (False, True):
+                    jobs.append(nominal_job(pairing, group, region, gates, models["nominal"], steps, parameters, values["n_oi"], values["b_isq"], twice))
+                    keys.append((pairing, region, group, "twice" if twice else "nominal"))
     results = spice.run(jobs, root, workers=workers, quiet=True)
 
-    read = {}
+    read, parts = {}, {}
     for key, job, values in zip(keys, jobs, results):
-        pairing, region, group, kind = key
+        pairing, region, group, kind = key[:4]
         count = sum(row["reachable"] for row in plans[(pairing, region)])
         if kind == "mc":
-            read[key] = read_mc(values, job, group, count, INSTANCES)
+            parts.setdefault(key[:4], []).append(read_mc(values, job, group, count, key[6]) + (np.full(key[6], key[5]),))
         else:
-            read[key] = read_nominal(values, job, group, count, settings[(pairing, region, group)][0])
+            read[key] = read_nominal(values, job, group, count, settings[(pairing, region, group)]["steps"], kind == "twice")
+
+    # chunks of one circuit joined in seed order
+    for key, found in parts.items():
+        read[key] = (np.concatenate([part[0] for part in found], axis=1), {role: np.concatenate([part[1][role] for part in found])
+                                                                           for role in ROLES[key[2]]}, np.concatenate([part[2] for part in found]))
 
     points, devices, samples, draws = [], [], [], []
     for pairing in pairings:
@@ -160,12 +168,33 @@ def measure(root: Path, pairings, levels, fitted: dict, workers: int = 3) -> Mea
                                    "long_seed": pairing.long.seed, "device_regions": {region: {group: device_regions(group, region) for group in GROUPS}
                                                                                       for region in REGIONS}}
                      for pairing in pairings},
-        "instances": INSTANCES,
+        "instances": instances,
         "consistent": CONSISTENT,
+        "threshold_step": STEP_SHARE,
+        "step_error": STEP_ERROR,
         "decks": [f"decks/{MC_DECK.name}", f"decks/{NOMINAL_DECK.name}"],
         "models": models,
     }
-    return Measurement(parameters, pd.DataFrame(points), pd.DataFrame(devices), pd.DataFrame(samples), pd.DataFrame(draws))
+    world = own_world(pairings, entries, table, levels)
+    return Measurement(parameters, pd.DataFrame(points), pd.DataFrame(devices), pd.DataFrame(samples), pd.DataFrame(draws), pd.DataFrame(world))
+
+
+def own_world(pairings, entries: dict, table: dict, levels) -> list[dict]:
+    # one parameter set for all three devices, the W/L device's own in each region
+    rows = []
+    for pairing in pairings:
+        unit, values = entries[pairing.unit.key], table[pairing.key]
+        for region, drain in REGIONS.items():
+            own = unit["regions"][region]
+            parameters = {"vt0": own["vt0"], "slope": own["slope"], "phi_t": unit["phi_t"], "specific_current": own["specific_current"]}
+            for level in levels:
+                found = channel.point(level, drain, parameters, pairing.w, pairing.l, values["a_vt"], values["n_oi"], unit["n_star"], values["b_isq"])
+                rows.append({"device": pairing.device, "w": pairing.w, "l": pairing.l, "long_l": pairing.long.l, "region": region} | found)
+    return rows
+
+
+def seed_of(pairing: Pairing, group: str) -> int:
+    return pairing.unit.seed if group == "pair" else pairing.long.seed
 
 
 def draw_rows(pairing: Pairing, read: dict) -> list[dict]:
@@ -174,6 +203,7 @@ def draw_rows(pairing: Pairing, read: dict) -> list[dict]:
         found = [read[key][1] for key in read if key[0] == pairing and key[2] == group and key[3] == "mc"]
         if not found:
             continue
+        seeds = next(read[key][2] for key in read if key[0] == pairing and key[2] == group and key[3] == "mc")
 
         # the same seed in both regions must give the same devices
         first = found[0]
@@ -185,7 +215,7 @@ def draw_rows(pairing: Pairing, read: dict) -> list[dict]:
             drawn = float(np.std(first[role], ddof=1))
             kit = float(fits.kit_sigma_vt(pairing.device, geometry.w, geometry.l))
             rows.append({"device": pairing.device, "w": pairing.w, "l": pairing.l, "group": group, "role": role, "geometry": geometry.key,
-                         "seed": pairing.unit.seed if group == "pair" else pairing.long.seed, "instances": int(first[role].size),
+                         "seed": f"{seeds.min():d} to {seeds.max():d}", "instances": int(first[role].size),
                          "drawn": drawn, "kit": kit, "drawn_over_kit": drawn / kit})
     return rows
 
@@ -206,11 +236,15 @@ def region_points(pairing: Pairing, region: str, plan: list[dict], entries: dict
 
     # shares of every level at once
     pair, single = read[(pairing, region, "pair", "nominal")], read[(pairing, region, "long", "nominal")]
+    stepped = {group: read[(pairing, region, group, "nominal")].currents | {name: value for name, value in read[(pairing, region, group, "twice")].currents.items()
+                                                                           if name != "nominal"} for group in GROUPS}
+    own = {group: settings[(pairing, region, group)] for group in GROUPS}
     labels = {group: [f"{role}_{term}" for role in ROLES[group] for term in TERMS] for group in GROUPS}
-    b_pair_shares, b_pair = propagate(pair.currents, ROLES["pair"])
-    b_long_shares, b_long = propagate(single.currents, ROLES["long"])
+    b_pair_shares, b_pair, b_pair_errors = threshold_shares(stepped["pair"], ROLES["pair"], own["pair"]["steps"], own["pair"]["sigmas"])
+    b_long_shares, b_long, b_long_errors = threshold_shares(stepped["long"], ROLES["long"], own["long"]["steps"], own["long"]["sigmas"])
     c_pair_shares, c_pair = propagate(pair.currents, labels["pair"])
     c_long_shares, c_long = propagate(single.currents, labels["long"])
+    step_errors = np.max([errors for found in (b_pair_errors, b_long_errors) for errors in found.values()], axis=0)
 
     for row in plan:
         if not row["reachable"]:
@@ -220,32 +254,40 @@ def region_points(pairing: Pairing, region: str, plan: list[dict], entries: dict
                   "target_level": row["target_level"], "vg": row["vg"], "reachable": True}
         index = reachable.index(row["target_level"])
         gate = row["vg"]
+        if not step_errors[index] < STEP_ERROR:
+            raise SeriesError(f"{pairing.label} {region} level {row['target_level']:g}: method b's threshold slope carries a step error of "
+                              f"{100 * step_errors[index]:.3f} %, not below {100 * STEP_ERROR:g} %")
 
         # kit monte carlo
+        drawn_currents = {}
         for group in GROUPS:
-            currents, drawn = read[(pairing, region, group, "mc")]
+            currents, drawn, seeds = read[(pairing, region, group, "mc")]
+            drawn_currents[group] = currents[index]
             found = kit_sigma(currents[index])
             record |= {f"kit_{group}": found["sigma"], f"kit_{group}_low": found["low"], f"kit_{group}_high": found["high"],
                        f"kit_{group}_std_mean": found["std_mean"], f"kit_{group}_count": found["count"]}
-            seed = pairing.unit.seed if group == "pair" else pairing.long.seed
             samples += [{"device": pairing.device, "w": pairing.w, "l": pairing.l, "group": group, "region": region, "target_level": row["target_level"],
-                         "vg": gate, "vds": drain, "instance": k, "seed": seed, "current": float(value)}
+                         "vg": gate, "vds": drain, "instance": k, "seed": int(seeds[k - 1]), "current": float(value)}
                         | {f"delvto_{role}": float(drawn[role][k - 1]) for role in ROLES[group]}
                         for k, value in enumerate(currents[index], start=1)]
         record["kit_ratio"] = record["kit_pair"] / record["kit_long"]
+        record["kit_ratio_low"], record["kit_ratio_high"] = ratio_interval(drawn_currents["pair"], drawn_currents["long"])
 
         # nominal currents and levels
         pair_current, long_current = float(pair.currents["nominal"][index]), float(single.currents["nominal"][index])
         middle = float(pair.middle[index])
-        own = long["regions"][region]
-        pair_forward, pair_reverse = extract.measured_levels(pair_current, drain, own["vt0"], own["slope"], own["specific_current"], long["phi_t"])
-        long_forward, long_reverse = extract.measured_levels(long_current, drain, own["vt0"], own["slope"], own["specific_current"], long["phi_t"])
+        region_parameters = long["regions"][region]
+        pair_forward, pair_reverse = extract.measured_levels(pair_current, drain, region_parameters["vt0"], region_parameters["slope"],
+                                                             region_parameters["specific_current"], long["phi_t"])
+        long_forward, long_reverse = extract.measured_levels(long_current, drain, region_parameters["vt0"], region_parameters["slope"],
+                                                             region_parameters["specific_current"], long["phi_t"])
         record |= {"pair_current": pair_current, "long_current": long_current, "current_ratio": pair_current / long_current, "middle": middle,
                    "pair_forward": pair_forward, "pair_reverse": pair_reverse, "long_forward": long_forward, "long_reverse": long_reverse}
 
         # methods b and c
-        record |= {"b_pair": float(b_pair[index]), "b_long": float(b_long[index]), "b_ratio": float(b_pair[index] / b_long[index])}
-        long_parameters = settings[(pairing, region, "long")][1]["long"]
+        record |= {"b_pair": float(b_pair[index]), "b_long": float(b_long[index]), "b_ratio": float(b_pair[index] / b_long[index]),
+                   "b_step_error": float(step_errors[index])}
+        long_parameters = own["long"]["parameters"]["long"]
         forward, reverse = acm.inversion_levels(gate, 0.0, drain, long_parameters["vt0"], long_parameters["slope"], long_parameters["phi_t"])
         impurity, current = injection.relative_sigma(forward, reverse, pairing.w, pairing.long.l, values["n_oi"], long_parameters["n_star"], values["b_isq"])
         equation = math.hypot(float(impurity), float(current))
@@ -253,32 +295,33 @@ def region_points(pairing: Pairing, region: str, plan: list[dict], entries: dict
                    "c_ratio": float(c_pair[index] / c_long[index]), "c_ratio_equation": float(c_pair[index] / equation)}
 
         for method in ("b", "c"):
-            record[f"{method}_consistent"] = consistent(record[f"{method}_ratio"])
+            record[f"{method}_over_kit"] = record[f"{method}_ratio"] / record["kit_ratio"]
+            record[f"{method}_ratio_inside"] = inside(record[f"{method}_ratio"], record["kit_ratio_low"], record["kit_ratio_high"])
             for group in GROUPS:
                 record[f"{method}_{group}_inside"] = inside(record[f"{method}_{group}"], record[f"kit_{group}_low"], record[f"kit_{group}_high"])
-            record[f"{method}_follows"] = record[f"{method}_pair_inside"] and record[f"{method}_long_inside"]
+            record[f"{method}_follows"] = follows(record[f"{method}_pair"], record[f"{method}_long"], (record["kit_pair_low"], record["kit_pair_high"]),
+                                                 (record["kit_long_low"], record["kit_long_high"]))
 
         # each device's levels, eq. 6 and shares
         forward_levels = {}
         shares = {"pair": (pair, b_pair_shares, c_pair_shares), "long": (single, b_long_shares, c_long_shares)}
         for group in GROUPS:
-            nominal, threshold_shares, injection_shares = shares[group]
-            shifts, parameters = settings[(pairing, region, group)]
+            nominal_run, threshold, injected = shares[group]
             for role in ROLES[group]:
-                acm_parameters = parameters[role]
+                acm_parameters = own[group]["parameters"][role]
                 source, top = {"upper": (middle, drain), "lower": (0.0, middle), "long": (0.0, drain)}[role]
                 forward, reverse = acm.inversion_levels(gate, source, top, acm_parameters["vt0"], acm_parameters["slope"], acm_parameters["phi_t"])
                 geometry = pairing.geometry(role)
                 impurity, current = injection.relative_sigma(forward, reverse, geometry.w, geometry.l, values["n_oi"], acm_parameters["n_star"], values["b_isq"])
-                simulated = nominal.impurity.get(role)
+                simulated = nominal_run.impurity.get(role)
                 device = {"device": pairing.device, "w": pairing.w, "l": pairing.l, "region": region, "target_level": row["target_level"], "vg": gate,
                           "group": group, "role": role, "geometry": geometry.key, "acm_region": device_regions(group, region)[role],
                           "source": source, "drain": top, "level_forward": float(forward), "level_reverse": float(reverse),
-                          "sigma_vt": shifts[role], "b_share": float(threshold_shares[role][index]),
+                          "sigma_vt": own[group]["sigmas"][role], "b_share": float(threshold[role][index]),
                           "s_impurity": float(impurity), "s_current": float(current),
                           "s_impurity_simulated": float(simulated[index]) if simulated is not None else math.nan}
                 for term, s in (("impurity", float(impurity)), ("current", float(current))):
-                    share = float(injection_shares[f"{role}_{term}"][index])
+                    share = float(injected[f"{role}_{term}"][index])
                     device[f"c_share_{term}"] = share
                     device[f"c_sensitivity_{term}"] = sensitivity(share, s)
                 devices.append(device)
@@ -294,12 +337,13 @@ def region_points(pairing: Pairing, region: str, plan: list[dict], entries: dict
 
 def write(folder: Path, measured: Measurement) -> dict[str, Path]:
     folder.mkdir(parents=True, exist_ok=True)
-    paths = {name: folder / name for name in ("parameters.json", "points.csv", "devices.csv", "mc.csv", "draws.csv")}
+    paths = {name: folder / name for name in ("parameters.json", "points.csv", "devices.csv", "mc.csv", "draws.csv", "world.csv")}
     paths["parameters.json"].write_text(json.dumps(fits._clean(measured.parameters), indent=1) + "\n")
     measured.points.to_csv(paths["points.csv"], index=False)
     measured.devices.to_csv(paths["devices.csv"], index=False)
     measured.samples.to_csv(paths["mc.csv"], index=False)
     measured.draws.to_csv(paths["draws.csv"], index=False)
+    measured.world.to_csv(paths["world.csv"], index=False)
     return paths
 
 
