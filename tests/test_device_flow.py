@@ -1,3 +1,6 @@
+import ast
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -29,3 +32,22 @@ def test_kit_check_refuses_missing_figures():
         flow.kit_check([])
     with pytest.raises(flow.DeviceError, match="no drawn"):
         flow.kit_check([{"geometry": "nfet_01v8 0.65x0.15", "drawn": None, "kit": 0.0322}])
+
+
+def _imports(path: Path) -> set[str]:
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.ImportFrom):
+            found.add("." * node.level + (node.module or ""))
+            found.update("." * node.level + (node.module + "." if node.module else "") + alias.name for alias in node.names)
+        elif isinstance(node, ast.Import):
+            found.update(alias.name for alias in node.names)
+    return found
+
+
+def test_device_modules_import_nothing_above_them():
+    package = Path(flow.__file__).parent
+    for path in sorted(package.glob("*.py")):
+        above = [name for name in _imports(path) if name.startswith(("..methods", "..series", "odspreadbench.methods", "odspreadbench.series"))
+                 or name in {".series", "..series"}]
+        assert not above, f"{path.name} imports {above}"

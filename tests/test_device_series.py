@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 from string import Template
 
 import numpy as np
@@ -8,12 +10,13 @@ from matplotlib import image
 
 from odspreadbench import spice
 from odspreadbench.device import acm, flow, nominal
-from odspreadbench.series import decks, report, rules, study
+from odspreadbench.series import channel, decks, report, rules, study
 
 NFET, PFET = decks.PAIRINGS[0], decks.PAIRINGS[1]
 LEVELS = (1e-3, 1.0, 100.0)
 MODELS = "build/kit/models/tt_nominal.spice"
-RUN = "python -m odspreadbench.device.series at commit 0000000"
+RUN = "python -m odspreadbench device --subset ci on commit 0000000"
+CASE = Path(__file__).parent / "cases" / "series_report"
 
 # device-stage figures of the two types, a_vt in V m, n_oi in m^-2, b_isq in m
 FITTED = {
@@ -23,14 +26,15 @@ FITTED = {
     "current_factor": {"types": {"nfet_01v8": {"b_isq": 2.5e-8}, "pfet_01v8": {"b_isq": 0.0}}},
 }
 PARAMETERS = {"vt0": 0.7383, "slope": 1.406, "phi_t": 0.0256926, "n_star": 1.948e15}
+CHANNEL = {"vt0": 0.7383, "slope": 1.406, "phi_t": 0.0256926, "specific_current": 4.9e-7}
 
 
 # limits and picks
 
-def test_consistency_just_inside_and_just_past_one_percent():
-    assert rules.consistent(1.0099) and rules.consistent(0.9901)
-    assert not rules.consistent(1.0101)
-    assert not rules.consistent(0.9899)
+def test_consistency_just_inside_and_just_past_a_thousandth():
+    assert rules.consistent(1.00099) and rules.consistent(0.99901)
+    assert not rules.consistent(1.00101)
+    assert not rules.consistent(0.99899)
     for garbled in (None, math.nan, 0.0, -1.0):
         with pytest.raises(rules.SeriesError):
             rules.consistent(garbled)
@@ -43,6 +47,82 @@ def test_inside_holds_its_ends_and_refuses_a_backwards_interval():
         rules.inside(0.25, 0.3, 0.2)
     with pytest.raises(rules.SeriesError, match="not a finite"):
         rules.inside(math.nan, 0.2, 0.3)
+
+
+def test_follows_needs_each_circuit_inside_its_own_interval():
+    pair, long = (0.2, 0.3), (0.5, 0.6)
+    assert rules.follows(0.25, 0.55, pair, long)
+
+    # pair inside and long outside, and the reverse
+    assert not rules.follows(0.25, 0.65, pair, long)
+    assert not rules.follows(0.35, 0.55, pair, long)
+    assert not rules.follows(0.15, 0.45, pair, long)
+
+    # each value lies inside the other circuit's interval only
+    assert not rules.follows(0.55, 0.25, pair, long)
+    with pytest.raises(rules.SeriesError, match="backwards"):
+        rules.follows(0.25, 0.55, pair, (0.6, 0.5))
+
+
+def test_ratio_interval_around_a_hand_ratio():
+    draws = np.random.default_rng(7).standard_normal((2, 1000))
+    pair, long = np.exp(-20 + 0.2 * draws[0]), np.exp(-21 + 0.1 * draws[1])
+    low, high = rules.ratio_interval(pair, long)
+    ratio = np.std(np.log(pair), ddof=1) / np.std(np.log(long), ddof=1)
+    assert low < ratio < high and ratio == pytest.approx(2.0, rel=0.1)
+
+    # two independent sets of 1000 normal draws put +-1.96 / sqrt(999) = 6.2 % of the ratio at 95 %
+    assert (high - low) / 2 / ratio == pytest.approx(1.96 / math.sqrt(999), rel=0.2)
+
+
+def test_ratio_interval_resamples_each_set_on_its_own():
+    # the pairs are the long devices' own logarithms doubled, so a shared resample would give exactly 2 every time
+    logs = 0.1 * np.random.default_rng(11).standard_normal(1000)
+    low, high = rules.ratio_interval(np.exp(2 * logs), np.exp(logs))
+    assert low < 2.0 < high and (high - low) / 2 / 2.0 == pytest.approx(1.96 / math.sqrt(999), rel=0.2)
+
+
+def test_ratio_interval_names_a_garbled_set():
+    good = np.exp(np.linspace(-1, 1, 50))
+    with pytest.raises(rules.SeriesError, match="current of the pairs is not a positive number"):
+        rules.ratio_interval(np.append(good, -1e-9), good)
+    with pytest.raises(rules.SeriesError, match="current of the long devices is not a positive number"):
+        rules.ratio_interval(good, np.append(good, math.nan))
+    with pytest.raises(rules.SeriesError, match="the long devices need at least two currents"):
+        rules.ratio_interval(good, good[:1])
+
+
+def test_central_slope_and_step_error_by_hand():
+    # ln I = 30 v + 2000 v^3: the difference over +-h gives 30 + 2000 h^2, over +-2h 30 + 8000 h^2
+    h = 1e-3
+    def current(v):
+        return np.exp(30 * v + 2000 * v ** 3)
+    slope = rules.central_slope(current(h), current(-h), h)
+    twice = rules.central_slope(current(2 * h), current(-2 * h), 2 * h)
+    assert slope == pytest.approx(30.002, rel=1e-9) and twice == pytest.approx(30.008, rel=1e-9)
+    assert rules.step_error(slope, twice) == pytest.approx(0.002 / 30.002, rel=1e-6)
+    with pytest.raises(rules.SeriesError, match="zero"):
+        rules.step_error(0.0, 1.0)
+
+
+def test_threshold_shares_by_hand():
+    # ln I = ln 1e-6 - 20 dV for the upper device and -10 dV + 500 dV^2 for the lower one, h = 2 mV and sigma_VT = 40 mV
+    steps, sigmas = {"upper": 0.002, "lower": 0.002}, {"upper": 0.04, "lower": 0.04}
+    currents = {"nominal": np.array([1e-6])}
+    for name, multiple in decks.STEPS + decks.TWICE:
+        shift = multiple * 0.002
+        currents[f"upper_{name}"] = np.array([1e-6 * math.exp(-20 * shift)])
+        currents[f"lower_{name}"] = np.array([1e-6 * math.exp(-10 * shift + 500 * shift ** 2)])
+    shares, total, errors = decks.threshold_shares(currents, ("upper", "lower"), steps, sigmas)
+    assert shares["upper"][0] == pytest.approx(-0.8, rel=1e-9) and shares["lower"][0] == pytest.approx(-0.4, rel=1e-9)
+    assert total[0] == pytest.approx(math.sqrt(0.8), rel=1e-9)
+    assert errors["upper"][0] == pytest.approx(0.0, abs=1e-12) and errors["lower"][0] == pytest.approx(0.0, abs=1e-9)
+
+    del currents["lower_minus_twice"]
+    with pytest.raises(rules.SeriesError, match="no lower_minus_twice run"):
+        decks.threshold_shares(currents, ("upper", "lower"), steps, sigmas)
+    with pytest.raises(rules.SeriesError, match="the upper device has no positive sigma_VT"):
+        decks.threshold_shares(currents, ("upper",), steps, {"upper": 0.0})
 
 
 def test_furthest_from_one_in_both_orders():
@@ -126,6 +206,54 @@ def test_kit_sigma_by_hand():
         rules.kit_sigma([1e-9])
 
 
+# both models on one acm channel
+
+@pytest.mark.parametrize("drain", [0.02, 1.8])
+def test_acm_pair_equals_its_long_device(drain):
+    for level in (1e-3, 1e-2, 1e-1, 1.0, 10.0, 100.0):
+        found = channel.point(level, drain, CHANNEL, 0.65, 0.15, 11.6e-9, 2.72e17, 1.948e15, 2.5e-8)
+        assert found["acm_ratio"] == pytest.approx(1.0, abs=1e-6)
+        assert found["current_ratio"] == pytest.approx(1.0, abs=1e-9)
+        assert found["sensitivity_lower"] == pytest.approx(0.5, abs=1e-6) and found["sensitivity_upper"] == pytest.approx(0.5, abs=1e-6)
+        assert found["acm_consistent"]
+
+
+# a = sqrt(1 + i_f), m = sqrt(1 + i_f / 2), r = 1, ratio^2 = (a + r)^2 / 2 (1/(a + m)^2 + 1/(m + r)^2); at i_f = 1000
+# that is 532.6386 (3.426632e-4 + 1.828929e-3) = 1.156674, a ratio of 1.07549, which rounds to 1.075
+@pytest.mark.parametrize("level, hand", [(10.0, 1.0311), (100.0, 1.0619), (1000.0, 1.0755)])
+def test_lumped_model_in_saturation_by_hand(level, hand):
+    found = channel.point(level, 1.8, CHANNEL, 0.65, 0.15, 11.6e-9, 2.72e17, 1.948e15, 2.5e-8)
+    assert found["lumped_ratio"] == pytest.approx(hand, abs=1e-4)
+    assert found["level_middle"] == pytest.approx(level / 2, rel=1e-6)
+    assert not found["lumped_consistent"]
+
+
+def test_lumped_model_holds_to_first_order_in_weak_inversion_and_the_linear_region():
+    for level in (1e-4, 1e-3, 1e-2):
+        for drain in (0.02, 1.8):
+            assert channel.point(level, drain, CHANNEL, 0.65, 0.15, 11.6e-9, 2.72e17, 1.948e15, 0.0)["lumped_consistent"]
+
+    # at i_f = 10 and 20 mV, i_r = 6.8059 and i_m = 8.4030 by hand, and the ratio is 1.000910
+    found = channel.point(10.0, 0.02, CHANNEL, 0.65, 0.15, 11.6e-9, 2.72e17, 1.948e15, 0.0)
+    assert found["level_reverse"] == pytest.approx(6.8059, rel=1e-4)
+    assert found["lumped_ratio"] == pytest.approx(1.000910, abs=2e-6) and found["lumped_consistent"]
+
+
+def test_long_device_threshold_slope_by_hand():
+    # -2 / (n phi_t (sqrt(1 + i_f) + sqrt(1 + i_r))) = -2 / (1.406 * 0.0256926 * 4.31662) = -12.8261 per volt at i_f = 10 in saturation
+    gate = 0.7383 + 1.406 * 0.0256926 * acm.potential_from_level(10.0)
+    assert channel.threshold_slopes(gate, 1.8, CHANNEL)["long"] == pytest.approx(-12.8261, rel=1e-4)
+
+
+def test_channel_refuses_a_missing_parameter_or_drain():
+    with pytest.raises(rules.SeriesError, match="specific_current"):
+        channel.pair(0.8, 0.02, {key: value for key, value in CHANNEL.items() if key != "specific_current"})
+    with pytest.raises(rules.SeriesError, match="drain voltage"):
+        channel.pair(0.8, 0.0, CHANNEL)
+    with pytest.raises(rules.SeriesError, match="A_VT"):
+        channel.point(1.0, 0.02, CHANNEL, 0.65, 0.15, 0.0, 2.72e17, 1.948e15, 0.0)
+
+
 # pairings and decks
 
 def test_pairings_and_subsets():
@@ -135,6 +263,10 @@ def test_pairings_and_subsets():
     seeds = [seed for pairing in decks.PAIRINGS for seed in (pairing.unit.seed, pairing.long.seed, pairing.single.seed)]
     assert len(set(seeds)) == len(seeds)
     assert not set(seeds) & {geometry.seed for geometry in flow.SUBSETS["full"][0]}
+    assert decks.chunks(3001, 1000) == [(3001000 + index, 200) for index in range(5)]
+    assert decks.chunks(3001, 450) == [(3001000, 200), (3001001, 200), (3001002, 50)]
+    with pytest.raises(rules.SeriesError, match="instances"):
+        decks.chunks(3001, 0)
     pairings, levels = study.SUBSETS["ci"]
     assert [pairing.key for pairing in pairings] == ["nfet_01v8 0.65x0.15", "pfet_01v8 1x0.15"] and levels == (1e-2, 1.0, 100.0)
     assert study.SUBSETS["full"][1] == flow.LEVELS
@@ -167,19 +299,26 @@ def test_monte_carlo_deck_refuses_bad_requests(group, region, gates, instances, 
         decks.mc_job(NFET, group, region, gates, MODELS, instances, 1)
 
 
-def _nominal(group="pair", pairing=NFET, gates=(0.3, 0.6)):
-    shifts = {"upper": 0.037, "lower": 0.037, "long": 0.026}
+def _nominal(group="pair", pairing=NFET, gates=(0.3, 0.6), twice=False):
+    steps = {"upper": 0.0037, "lower": 0.0037, "long": 0.0026}
     parameters = {role: PARAMETERS for role in decks.ROLES[group]}
-    return decks.nominal_job(pairing, group, "saturation", list(gates), MODELS, shifts, parameters, 2.72e17, 2.5e-8), shifts
+    return decks.nominal_job(pairing, group, "saturation", list(gates), MODELS, steps, parameters, 2.72e17, 2.5e-8, twice), steps
 
 
 def test_nominal_deck_holds_every_copy_once():
     job, _ = _nominal()
     names = [copy.name for copy in decks.copies("pair")]
     assert len(names) == 14 and len(set(names)) == 14
-    assert "alter @m.xupper1.msky130_fd_pr__nfet_01v8[delvto] = 0.037" in job.deck
-    assert "alter @m.xlower4.msky130_fd_pr__nfet_01v8[delvto] = -0.037" in job.deck
+    assert "alter @m.xupper1.msky130_fd_pr__nfet_01v8[delvto] = 0.0037" in job.deck
+    assert "alter @m.xlower4.msky130_fd_pr__nfet_01v8[delvto] = -0.0037" in job.deck
     assert job.deck.count("alter @m.") == 4
+
+    # the copies at twice the step run in their own deck
+    twice, _ = _nominal(twice=True)
+    assert [copy.name for copy in decks.copies("pair", twice=True)] == ["nominal", "upper_plus_twice", "upper_minus_twice", "lower_plus_twice",
+                                                                        "lower_minus_twice"]
+    assert "alter @m.xlower4.msky130_fd_pr__nfet_01v8[delvto] = -0.0074" in twice.deck and "_mismatch" not in twice.deck
+    assert twice.label.endswith("at twice the threshold step")
 
     # each injected copy moves one device and one term; the z = 0 copy injects nothing
     assert job.deck.count("_mismatch ") == 8
@@ -194,15 +333,15 @@ def test_nominal_deck_holds_every_copy_once():
 
 def test_nominal_deck_refuses_a_missing_shift_or_parameter():
     parameters = {"upper": PARAMETERS, "lower": PARAMETERS}
-    with pytest.raises(rules.SeriesError, match="sigma_VT for the lower"):
+    with pytest.raises(rules.SeriesError, match="threshold step for the lower"):
         decks.nominal_job(NFET, "pair", "linear", [0.3], MODELS, {"upper": 0.03}, parameters, 2.7e17, 0.0)
     with pytest.raises(rules.SeriesError, match="ACM parameters for the lower"):
         decks.nominal_job(NFET, "pair", "linear", [0.3], MODELS, {"upper": 0.03, "lower": 0.03}, {"upper": PARAMETERS}, 2.7e17, 0.0)
 
 
-def _printed(job, shifts, group="pair"):
+def _printed(job, shifts, group="pair", twice=False):
     values = {name: 1e-6 for name in job.expect}
-    for copy in decks.copies(group):
+    for copy in decks.copies(group, twice):
         if copy.method != "injection":
             for role in decks.ROLES[group]:
                 values[f"delvto_{copy.name}_{role}"] = copy.sign * shifts[role] if copy.role == role else 0.0
@@ -220,7 +359,7 @@ def test_nominal_values_read_back_and_garbled_ones_fail():
         decks.read_nominal(values, job, "pair", 2, shifts)
     values = _printed(job, shifts)
     values["delvto_upper_plus_upper"] = 0.0
-    with pytest.raises(rules.SeriesError, match="reads delvto 0 V, expected 0.037 V"):
+    with pytest.raises(rules.SeriesError, match="reads delvto 0 V, expected 0.0037 V"):
         decks.read_nominal(values, job, "pair", 2, shifts)
     values = _printed(job, shifts)
     values["current_0_injected"] = 1.001e-6
@@ -230,6 +369,14 @@ def test_nominal_values_read_back_and_garbled_ones_fail():
     values["current_0_lower_plus"] = math.nan
     with pytest.raises(rules.SeriesError, match="not finite"):
         decks.read_nominal(values, job, "pair", 2, shifts)
+
+    twice, _ = _nominal(twice=True)
+    values = _printed(twice, shifts, twice=True)
+    assert set(decks.read_nominal(values, twice, "pair", 2, shifts, twice=True).currents) == {"nominal", "upper_plus_twice", "upper_minus_twice",
+                                                                                            "lower_plus_twice", "lower_minus_twice"}
+    values["delvto_lower_minus_twice_lower"] = -0.0037
+    with pytest.raises(rules.SeriesError, match="reads delvto -0.0037 V, expected -0.0074 V"):
+        decks.read_nominal(values, twice, "pair", 2, shifts, twice=True)
 
 
 def test_monte_carlo_values_read_back_and_garbled_ones_fail():
@@ -248,10 +395,11 @@ def test_monte_carlo_values_read_back_and_garbled_ones_fail():
 
 def test_draws_of_both_regions_must_agree():
     drawn = {"upper": np.array([0.01, -0.01, 0.03]), "lower": np.array([0.0, 0.01, -0.01])}
-    read = {(NFET, "linear", "pair", "mc"): (None, drawn), (NFET, "saturation", "pair", "mc"): (None, {key: value.copy() for key, value in drawn.items()})}
+    seeds = np.array([3001000, 3001000, 3001001])
+    read = {(NFET, "linear", "pair", "mc"): (None, drawn, seeds), (NFET, "saturation", "pair", "mc"): (None, {key: value.copy() for key, value in drawn.items()}, seeds)}
     rows = study.draw_rows(NFET, read)
     assert [row["role"] for row in rows] == ["upper", "lower"]
-    assert rows[0]["drawn"] == pytest.approx(0.02, rel=1e-12)
+    assert rows[0]["drawn"] == pytest.approx(0.02, rel=1e-12) and rows[0]["seed"] == "3001000 to 3001001"
     read[(NFET, "saturation", "pair", "mc")][1]["lower"][2] = 0.02
     with pytest.raises(rules.SeriesError, match="other delvto values"):
         study.draw_rows(NFET, read)
@@ -288,7 +436,7 @@ def test_run_refuses_an_unknown_subset(tmp_path):
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     root = tmp_path_factory.mktemp("series")
-    return root, study.measure(root, (NFET, PFET), LEVELS, FITTED, workers=3)
+    return root, study.measure(root, (NFET, PFET), LEVELS, FITTED, workers=2, instances=200)
 
 
 def _point(measured, pairing, region, level):
@@ -345,8 +493,8 @@ def test_method_b_long_device_against_the_nominal_sweep(measured, pairing):
     shift = result.parameters["constants"][pairing.key]["a_vt"] / math.sqrt(pairing.w * pairing.long.l * 1e-12)
 
     # delvto shifts the threshold, which the sweep shows as a gate offset of the opposite sense
-    low, high = (np.interp(row.vg + offset, gate, np.log(current)) for offset in (-shift, shift))
-    assert row.b_long == pytest.approx(abs(high - low) / 2, rel=0.01)
+    slope = np.interp(row.vg, gate, np.gradient(np.log(current), gate))
+    assert row.b_long == pytest.approx(slope * shift, rel=0.01)
 
 
 @pytest.mark.parametrize("pairing", [
@@ -394,28 +542,56 @@ def test_kit_pair_currents_match_nominal_pairs_at_their_drawn_thresholds(measure
             assert values[f"current_{index}_{k}"] == pytest.approx(kit, rel=1e-6)
 
 
+def _level(gate, source, vt0, slope, phi_t):
+    # eq. 1 inverted by bisection on q + ln q = v + 1, with i = q (q + 2)
+    v = ((gate - vt0) / slope - source) / phi_t
+    low, high = 1e-30, 1e6
+    for _ in range(200):
+        q = math.sqrt(low * high)
+        low, high = (q, high) if q + math.log(q) < v + 1 else (low, q)
+    return q * (q + 2)
+
+
 def test_every_point_is_reached_and_flagged(measured):
     _, result = measured
     points = report.check_points(result.points)
     assert len(points) == 2 * 2 * len(LEVELS) and points.reachable.all()
-    for method in ("b", "c"):
-        expected = [rules.consistent(value) for value in points[f"{method}_ratio"]]
-        assert points[f"{method}_consistent"].tolist() == expected
     assert (points.kit_pair_count == 200).all() and (points.kit_long_count == 200).all()
-    assert (points.current_ratio == points.pair_current / points.long_current).all()
+    assert ((points.b_step_error > 0) & (points.b_step_error < 1e-3)).all()
 
-    # the lower device's i_f over the long device's, from the device rows
-    devices = result.devices
+    # the kit ratio from the raw currents, and its interval near +-1.96 / sqrt(199) of it
+    samples = result.samples
     row = _point(measured, NFET, "saturation", 1.0)
-    own = devices[(devices.device == "nfet_01v8") & (devices.region == "saturation") & (devices.target_level == 1.0)].set_index("role")
-    assert row.level_ratio == pytest.approx(own.level_forward["lower"] / own.level_forward["long"], rel=1e-12)
+    chosen = samples[(samples.device == "nfet_01v8") & (samples.region == "saturation") & (samples.target_level == 1.0)]
+    spread = {group: np.std(np.log(chosen[chosen.group == group].current), ddof=1) for group in ("pair", "long")}
+    assert row.kit_ratio == pytest.approx(spread["pair"] / spread["long"], rel=1e-9)
+    assert (row.kit_ratio_high - row.kit_ratio_low) / 2 / row.kit_ratio == pytest.approx(1.96 / math.sqrt(199), rel=0.3)
 
-    # the gate voltage is rounded to 1 uV, which moves i_f by about 1e-5
-    assert own.level_forward["long"] == pytest.approx(1.0, rel=1e-4)
+    # each method is judged against the kit ratio's interval, not the pair's or the long device's
+    for method in ("b", "c"):
+        assert points[f"{method}_ratio_inside"].tolist() == [bool(low <= value <= high) for value, low, high
+                                                             in zip(points[f"{method}_ratio"], points.kit_ratio_low, points.kit_ratio_high)]
+
+    # the lower device's i_f and the long device's by hand, both with the source at ground, on their own parameters
+    entries = result.parameters["geometries"]
+    lower, long = entries[NFET.unit.key], entries[NFET.long.key]
+    hand_lower = _level(row.vg, 0.0, lower["regions"]["linear"]["vt0"], lower["regions"]["linear"]["slope"], lower["phi_t"])
+    hand_long = _level(row.vg, 0.0, long["regions"]["saturation"]["vt0"], long["regions"]["saturation"]["slope"], long["phi_t"])
+    assert hand_long == pytest.approx(1.0, rel=1e-4)
+    assert row.level_ratio == pytest.approx(hand_lower / hand_long, rel=1e-6)
 
     # the pfet has no B_ISQ term here, so its plus and minus copies differ only by the solver's last digits
+    devices = result.devices
     pfet = devices[devices.device == "pfet_01v8"]
     assert (pfet.s_current == 0).all() and pfet.c_sensitivity_current.isna().all() and (pfet.c_share_current.abs() < 1e-9).all()
+
+
+def test_own_world_rows_of_each_pairing_and_region(measured):
+    _, result = measured
+    world = report.check_world(result.world)
+    assert len(world) == 2 * 2 * len(LEVELS) and world.acm_consistent.all()
+    saturation = world[(world.region == "saturation") & (world.target_level == 100.0)]
+    assert saturation.lumped_ratio.to_numpy() == pytest.approx([1.062, 1.062], abs=5e-4)
 
 
 # report
@@ -427,10 +603,9 @@ def test_report_names_its_run_and_holds_every_table(measured, tmp_path):
     assert out.read_text() == text
     lines = text.splitlines()
     assert lines[0].startswith("# ") and RUN in lines[2] and "reports/series.md" in lines[2]
-    assert lines[4].startswith("Two equal devices in series")
-    for heading in ("## Summary", "## Weak-inversion hand check", "## Parameters", "## Kit Monte Carlo and nominal currents", "## Methods b and c",
-                    "## Devices of method c", "## Points not run"):
-        assert heading in text
+    assert lines[4].startswith("Two equal devices in series") and not list(tmp_path.glob("reports/.*.tmp"))
+    for heading in report.HEADINGS:
+        assert f"\n{heading}\n" in text
     for pairing in (NFET, PFET):
         for region in ("linear", "saturation"):
             assert f"| {pairing.device} | {pairing.label} | {region} | {len(LEVELS)} |" in text
@@ -443,7 +618,7 @@ def test_report_lists_an_unreached_point_and_refuses_garbled_points(measured, tm
     extra = {"device": "nfet_01v8", "w": 0.65, "l": 0.15, "long_l": 0.3, "region": "linear", "vds": 0.02, "target_level": 1000.0, "vg": 1.9213,
              "reachable": False, "reason": "gate voltage 1.9213 V lies above the 1.8 V supply"}
     changed = study.Measurement(result.parameters, pd.concat([result.points, pd.DataFrame([extra])], ignore_index=True), result.devices, result.samples,
-                                 result.draws)
+                                 result.draws, result.world)
     text = report.write_report(tmp_path, changed, tmp_path / "series.md", RUN)
     assert "- nfet_01v8 0.65/0.15 pair against 0.65/0.3, linear, target level 1000: gate voltage 1.9213 V lies above the 1.8 V supply" in text
     assert "| nfet_01v8 0.65/0.15 pair against 0.65/0.3 | linear | 1000 | 1.9213 | not run (gate voltage" in text
@@ -467,10 +642,74 @@ def test_report_lists_an_unreached_point_and_refuses_garbled_points(measured, tm
 def test_statements_name_where_a_method_holds(measured):
     _, result = measured
     points = result.points.copy()
-    points["b_consistent"] = False
-    points.loc[points.index[0], "b_consistent"] = True
+    points["b_ratio_inside"] = False
+    points.loc[points.index[0], "b_ratio_inside"] = True
     lines = report.statements(points, "b")
     first = report.check_points(points).iloc[0]
-    assert lines[0] == f"Method b is consistent at 1 of {len(points)} points: {first['name']}, {first['region']}, at level {first['target_level']:g}."
+    assert lines[0] == (f"Method b lies inside the kit ratio's interval at 1 of {len(points)} points: {first['name']}, {first['region']}, "
+                        f"at level {first['target_level']:g}.")
     points["c_follows"] = False
     assert report.statements(points, "c")[1] == "Method c follows the kit Monte Carlo at no point."
+
+
+# report from a small fixture
+
+def _case() -> study.Measurement:
+    frames = {name: pd.read_csv(CASE / f"{name}.csv") for name in ("points", "devices", "draws", "world")}
+    parameters = json.loads((CASE / "parameters.json").read_text())
+    return study.Measurement(parameters, frames["points"], frames["devices"], pd.DataFrame(), frames["draws"], frames["world"])
+
+
+def test_report_figures_of_a_fixture_by_hand(tmp_path):
+    text = report.write_report(tmp_path, _case(), tmp_path / "series.md", RUN)
+    assert RUN in text.splitlines()[2]
+
+    # one figure of each kind
+    assert "Eq. 6 in the saturation region is consistent at all 2 points, with ratios from 1.000000 to 1.000000." in text
+    assert ("The lumped threshold model in the saturation region is consistent at 1 of 2 points, with ratios from 1.0000 to 1.0311. "
+            "It misses the limit at level 10.") in text
+    assert "| linear | 10 | 6.81 | 0.8403 | 0.500000 | 1.000000 | 1.0009 | 1.000000 |" in text
+    assert "| linear | 1 | 1.250 to 1.250 | 0.800 to 0.800 | 1.400 to 1.400 | 1 of 1 | 1 of 1 | 1.000 to 1.000 | 1.000 to 1.000 | 0 of 1 | 0 of 1 |" in text
+    assert "The largest step error reached is 0.0250 %" in text
+
+    # 11.6 mV um over sqrt(0.0975 um^2) is 37.15 mV and over sqrt(0.195 um^2) 26.27 mV; 2.72e17 m^-2 is 2.72e13 cm^-2; 2.5e-8 m is 2.5 % um
+    assert "| nfet_01v8 0.65x0.15 | 11.60 | 37.15 | 26.27 | 2.720e+13 | 2.220e+13 to 3.260e+13 | device stage | 2.500 | 1.000 |" in text
+
+    # sqrt(0.36758 + 3.205e-3) = 60.89 %, and 60 % over it is 0.985
+    assert "| 0.001 | 0.00098 | 60.89 | 60.00 | 0.985 |" in text
+    assert "| 10.00 (9.00 to 11.00) | 10.05 | 8.00 (7.20 to 8.80) | 8.01 | 1.250 (1.100 to 1.420) | 2.0000e-09 | 2.5000e-09 | 0.800 |" in text
+    assert "| 10.50 | 7.50 | 1.400 | 0.0250 | yes | yes, yes | 60.00 | 60.00 | 60.00 | 1.000 | 1.000 | no | no, no | 0.5 |" in text
+
+    # 0.5 over 20 mV is 25 per volt, 0.025 per mV
+    assert "| linear | 0.001 | lower | linear | 0.00098 | 0.00045 | 80.00 | 8.00 | 0.500 | 0.500 | 0.025 |" in text
+    assert "- nfet_01v8 0.65/0.15 pair against 0.65/0.3, linear, target level 1000: gate voltage 1.9213 V lies above the 1.8 V supply" in text
+
+
+def test_a_failed_report_leaves_the_last_one_as_it_was(tmp_path, monkeypatch):
+    out = tmp_path / "series.md"
+    out.write_text("last report\n")
+    out.with_suffix(".png").write_bytes(b"last plot")
+
+    def broken(points, path):
+        raise RuntimeError("plot failed")
+    monkeypatch.setattr(report, "plot", broken)
+    with pytest.raises(RuntimeError, match="plot failed"):
+        report.write_report(tmp_path, _case(), out, RUN)
+    assert out.read_text() == "last report\n" and out.with_suffix(".png").read_bytes() == b"last plot"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["series.md", "series.png"]
+
+
+def test_a_report_with_a_figure_that_is_not_a_number_is_not_written(tmp_path):
+    case = _case()
+    case.devices.loc[0, "s_impurity"] = math.nan
+    out = tmp_path / "series.md"
+    with pytest.raises(rules.SeriesError, match="not a number"):
+        report.write_report(tmp_path, case, out, RUN)
+    assert not out.exists() and not out.with_suffix(".png").exists() and not list(tmp_path.iterdir())
+
+
+def test_a_report_without_its_world_rows_fails(tmp_path):
+    case = _case()
+    case.world = case.world.drop(columns=["lumped_ratio"])
+    with pytest.raises(rules.SeriesError, match="lack lumped_ratio"):
+        report.write_report(tmp_path, case, tmp_path / "series.md", RUN)
