@@ -134,7 +134,11 @@ The fits use lmfit on the relative residual of the variance. A_VT is fitted for 
 Series consistency
 ~~~~~~~~~~~~~~~~~~
 
-``make device`` also tests the paper's claim that its model is consistent for devices in series. A pair of equal W/L devices in series is compared with one device of the same width at double length, for both device types at the cells' geometries (nfet 0.65/0.15, pfet 1.0/0.15) and at 5/1, where short-channel effects are small. Both circuits take the same gate and terminal voltages, set by the ACM parameters of the W/2L device at each target level, in both regions. The kit Monte Carlo runs 200 pairs and 200 long devices. Method b shifts each device's ``delvto`` by plus and minus A_VT / sqrt(W L) in nominal runs and adds the sensitivities in quadrature. Method c runs each device with the current injection of ``odspreadbench/methods/injection.py`` at z = +1 and -1 for each term of Eq. 6, with i_f and i_r from the device's own node voltages, which is the injection the cells will use. ``reports/series.md`` gives each method's ratio of pair to long device beside the kit's, with the kit's nominal current ratio, and states where each method is consistent (its ratio within 1 % of 1) and where it follows the kit Monte Carlo within the kit's interval. A weak-inversion hand check holds method c's pair to the long device's Eq. 5a sigma, because each device adds through a sensitivity of one half.
+``make device`` also tests the paper's claim that its model is consistent for devices in series. The study lives in ``odspreadbench/series/`` and runs after the device stage has passed, on its fits. A pair of equal W/L devices in series is compared with one device of the same width at double length, for both device types at the cells' geometries (nfet 0.65/0.15, pfet 1.0/0.15) and at 5/1, where short-channel effects are small.
+
+Each model is first judged on one ACM channel in Python, with one parameter set for all three devices, the long device at half the specific current and the middle node solved from current continuity. Eq. 6 reaches the pair through each device's current sensitivity, and the lumped threshold model through each device's d ln I_D / d V_T. A model is consistent where its pair over long ratio lies within 1e-3 of 1. Eq. 6 meets that everywhere, because each device carries a sensitivity of exactly one half and the logarithms of Eq. 4a add. The lumped model meets it in weak inversion and, to first order, in the linear region, and gives 1.031, 1.062 and 1.075 at i_f = 10, 100 and 1000 in saturation.
+
+The kit circuits then take the same gate and drain voltages, set by the ACM parameters of the W/2L device at each target level, in both regions. The kit Monte Carlo runs 1000 pairs and 1000 long devices in decks of 200, and the kit ratio of pair to long-device sigma carries a 95 % bootstrap interval with each set resampled on its own. Method b takes each device's d ln I_D / d V_T from nominal runs with its ``delvto`` at plus and minus a twentieth of sigma_VT, and the runs at twice that step show the step error, which must stay below 0.1 %. Method c runs each device with the current injection of ``odspreadbench/methods/injection.py`` at z = +1 and -1 for each term of Eq. 6, with i_f and i_r from the device's own node voltages, which is the injection the cells will use. ``reports/series.md`` states where each method's ratio lies inside the kit ratio's interval, and where its pair and long-device sigma lie inside the kit's intervals of the same circuits. A weak-inversion hand check holds method c's pair to the long device's Eq. 5a sigma. The report and its plot are written to temporary names and renamed once their checks have passed.
 
 Low supply
 ~~~~~~~~~~

@@ -356,7 +356,7 @@ def write_report(root, measured, out, run_name: str) -> str:
               "current with a sensitivity of exactly one half, and the middle level is (i_f + i_r)/2, so the logarithms of Eq. 4a add. The lumped "
               "model's ratio depends on the levels alone. With a = sqrt(1 + i_f), m = sqrt(1 + i_m) and r = sqrt(1 + i_r), its square is "
               "(a + r)^2 / 2 (1/(a + m)^2 + 1/(m + r)^2). This is 1 where a = m = r, in weak inversion, and to first order in the linear region. "
-              "In saturation it gives 1.031, 1.062 and 1.076 at i_f = 10, 100 and 1000.",
+              "In saturation it gives 1.031, 1.062 and 1.075 at i_f = 10, 100 and 1000.",
               "",
               "Each cell below gives the range over the pairings, or one figure where they agree to the digits shown. The middle level is given "
               "over i_f.",
