@@ -125,6 +125,14 @@ def test_threshold_shares_by_hand():
         decks.threshold_shares(currents, ("upper",), steps, {"upper": 0.0})
 
 
+def test_step_error_just_below_and_just_past_its_limit():
+    decks.check_step(0.00099, "nfet_01v8 0.65/0.15 saturation level 1")
+    with pytest.raises(rules.SeriesError, match="nfet_01v8 0.65/0.15 saturation level 1: .* step error of 0.1010 %, not below 0.1 %"):
+        decks.check_step(0.00101, "nfet_01v8 0.65/0.15 saturation level 1")
+    with pytest.raises(rules.SeriesError, match="not a number"):
+        decks.check_step(math.nan, "pfet_01v8 1/0.15 linear level 1")
+
+
 def test_furthest_from_one_in_both_orders():
     rows = [{"ratio": 0.5, "name": "low"}, {"ratio": 1.9, "name": "high"}, {"ratio": 1.0, "name": "even"}]
     for order in (rows, rows[::-1]):

@@ -384,3 +384,10 @@ def threshold_shares(currents: dict[str, np.ndarray], roles, steps: dict[str, fl
         errors[role] = step_error(slope, twice)
     total = np.sqrt(sum(share ** 2 for share in shares.values()))
     return shares, total, errors
+
+
+def check_step(error: float, where: str, limit: float = STEP_ERROR) -> None:
+    if error is None or not math.isfinite(error):
+        raise SeriesError(f"{where}: method b's step error {error!r} is not a number")
+    if not error < limit:
+        raise SeriesError(f"{where}: method b's threshold slope carries a step error of {100 * error:.4f} %, not below {100 * limit:g} %")

@@ -11,8 +11,8 @@ from ..device import acm, extract, fits, flow, montecarlo, nominal
 from ..device.sweeps import REGIONS, SUPPLY
 from ..methods import injection
 from . import channel, report
-from .decks import (GROUPS, INSTANCES, MC_DECK, NOMINAL_DECK, PAIRINGS, ROLES, STEP_ERROR, STEP_SHARE, TERMS, Pairing, acm_values, chunks,
-                    device_regions, mc_job, nominal_job, propagate, read_mc, read_nominal, threshold_shares)
+from .decks import (GROUPS, INSTANCES, MC_DECK, NOMINAL_DECK, PAIRINGS, ROLES, STEP_ERROR, STEP_SHARE, TERMS, Pairing, acm_values, check_step,
+                    chunks, device_regions, mc_job, nominal_job, propagate, read_mc, read_nominal, threshold_shares)
 from .rules import CONSISTENT, SeriesError, follows, inside, kit_sigma, ratio_interval, sensitivity
 
 WEAK_LEVELS = (1e-3, 1e-2, 1e-1)
@@ -254,9 +254,7 @@ def region_points(pairing: Pairing, region: str, plan: list[dict], entries: dict
                   "target_level": row["target_level"], "vg": row["vg"], "reachable": True}
         index = reachable.index(row["target_level"])
         gate = row["vg"]
-        if not step_errors[index] < STEP_ERROR:
-            raise SeriesError(f"{pairing.label} {region} level {row['target_level']:g}: method b's threshold slope carries a step error of "
-                              f"{100 * step_errors[index]:.3f} %, not below {100 * STEP_ERROR:g} %")
+        check_step(step_errors[index], f"{pairing.label} {region} level {row['target_level']:g}")
 
         # kit monte carlo
         drawn_currents = {}
