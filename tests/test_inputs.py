@@ -509,8 +509,8 @@ def test_worker_count_from_the_environment(monkeypatch):
 def test_level_without_mismatch_names_geometry_and_level():
     import numpy as np
 
-    from odspreadbench.device import flow as device_flow
-    from odspreadbench.device import sweeps
+    from odspreadbench.device import montecarlo, sweeps
+    from odspreadbench.device.nominal import DeviceError
 
     [geometry] = [geometry for geometry in sweeps.GEOMETRIES if geometry.key == "nfet_01v8 0.65x0.15"]
     entry = {"phi_t": 0.025693, "regions": {"saturation": {"vt0": 0.676, "slope": 1.46, "specific_current": 6.8e-7}}}
@@ -520,9 +520,9 @@ def test_level_without_mismatch_names_geometry_and_level():
 
     # at level 1e-30 the devices sit on the leakage floor, and every instance gives 1.18e-14 A
     flat = [np.full(200, 1.179785e-14), drawn]
-    with pytest.raises(device_flow.DeviceError, match="nfet_01v8 0.65/0.15 saturation: every instance draws 1.18e-14 A at level 1e-30"):
-        device_flow.region_points(geometry, entry, "saturation", plan, flat, nominal)
-    rows, _ = device_flow.region_points(geometry, entry, "saturation", plan, [drawn * 1e-8, drawn], nominal)
+    with pytest.raises(DeviceError, match="nfet_01v8 0.65/0.15 saturation: every instance draws 1.18e-14 A at level 1e-30"):
+        montecarlo.region_points(geometry, entry, "saturation", plan, flat, nominal)
+    rows, _ = montecarlo.region_points(geometry, entry, "saturation", plan, [drawn * 1e-8, drawn], nominal)
     assert [row["count"] for row in rows] == [200, 200]
 
 
