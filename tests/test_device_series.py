@@ -387,6 +387,29 @@ def test_nominal_values_read_back_and_garbled_ones_fail():
         decks.read_nominal(values, twice, "pair", 2, shifts, twice=True)
 
 
+@pytest.mark.parametrize("plain, moved, passes", [
+    (1e-6, 1e-6 * (1 + 0.9e-9), True),
+    (1e-6, 1e-6 * (1 + 1.2e-9), False),
+    (2.7e-10, 2.7e-10 + 0.9e-16, True),
+    (2.7e-10, 2.7e-10 + 1.2e-16, False),
+    (2.7e-10, 2.7e-10 - 1.2e-16, False),
+])
+def test_zero_injection_limit_is_relative_above_the_solver_abstol(plain, moved, passes):
+    job, shifts = _nominal()
+    values = _printed(job, shifts)
+    values["current_0_nominal"], values["current_0_injected"] = plain, moved
+    if passes:
+        decks.read_nominal(values, job, "pair", 2, shifts)
+    else:
+        with pytest.raises(rules.SeriesError, match="z = 0 injection moves"):
+            decks.read_nominal(values, job, "pair", 2, shifts)
+
+
+def test_solver_abstol_is_the_decks_own():
+    for deck in (decks.NOMINAL_DECK, decks.MC_DECK):
+        assert f"abstol={decks.SOLVER_ABSTOL:g}" in deck.read_text()
+
+
 def test_monte_carlo_values_read_back_and_garbled_ones_fail():
     job = decks.mc_job(NFET, "pair", "linear", [0.3, 0.6], MODELS, 2, 3001)
     values = {name: 1e-9 for name in job.expect}

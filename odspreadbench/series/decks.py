@@ -35,9 +35,11 @@ STEP_ERROR = 1e-3
 # copies they moved the z = 0 copy's weakest current by 2.6e-9 of itself
 TWICE = (("plus_twice", 2), ("minus_twice", -2))
 
-# a z = 0 injection leaves the plain instance and a zero-volt sense, so its current
-# must match the plain copy's to the solver's last digits
+# a z = 0 injection leaves the plain instance and a zero-volt sense, so its current must match
+# the plain copy's to 1e-9 of itself, or to the decks' abstol where that is larger: at 0.27 nA the
+# two copies of a full run differed by 8.6e-19 A whatever the solver tolerances
 INJECTED_NOMINAL = 1e-9
+SOLVER_ABSTOL = 1e-16
 
 
 @dataclass(frozen=True)
@@ -321,9 +323,13 @@ def read_nominal(values: dict[str, float], job: spice.Job, group: str, levels: i
                 raise SeriesError(f"{job.label}: the {role} device of the {copy.name} copy reads delvto {values[name]:.6g} V, expected {wanted:.6g} V")
             delvto[name] = values[name]
 
-    difference = np.abs(currents["injected"] / currents["nominal"] - 1.0) if "injected" in currents else np.zeros(levels)
-    if np.any(difference > INJECTED_NOMINAL):
-        raise SeriesError(f"{job.label}: the z = 0 injection moves the current by {difference.max():.3g} of the plain copy's")
+    if "injected" in currents:
+        difference = np.abs(currents["injected"] - currents["nominal"])
+        limit = INJECTED_NOMINAL * np.abs(currents["nominal"]) + SOLVER_ABSTOL
+        if np.any(difference > limit):
+            worst = int(np.argmax(difference / limit))
+            raise SeriesError(f"{job.label}: the z = 0 injection moves the current by {difference[worst]:.3g} A of the plain copy's "
+                              f"{currents['nominal'][worst]:.4g} A, past {limit[worst]:.3g} A")
 
     impurity = {role: np.array([values[f"impurity_{level}_{role}"] for level in range(levels)])
                 for role in ROLES[group] if f"impurity_0_{role}" in values}
