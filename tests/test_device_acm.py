@@ -58,6 +58,12 @@ def test_eq_4a_matches_sympy(forward, reverse):
     assert acm.relative_variance(forward, reverse, 1.0, 1.0, 1.0) == pytest.approx(exact_bracket(forward, reverse), rel=1e-13, abs=0)
 
 
+def test_eq_4a_at_an_interior_point_by_hand():
+    # ln((1 + 8)/(1 + 3)) / (8 - 3) = ln(9/4) / 5 = 0.162186, and N_oi / (W L N*^2) = 2e16 / (1e-12 * 1e28) = 2
+    assert acm.relative_variance(8.0, 3.0, 1.0, 1.0, 1.0) == pytest.approx(0.162186, abs=5e-7)
+    assert acm.relative_variance(8.0, 3.0, 1e-12, 2e16, 1e14) == pytest.approx(2 * 0.162186, abs=1e-6)
+
+
 @pytest.mark.parametrize("level", [0.0, 1e-3, 1.0, 1e4])
 def test_eq_5_forms_match_sympy(level):
     assert acm.relative_variance_weak(1.0, 1.0, 1.0) == 1.0
