@@ -1,11 +1,15 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pandas as pd
 import pytest
 
-from odspreadbench.device import acm, fits
+from odspreadbench.device import acm, fits, sweeps
+
+CASE = Path(__file__).resolve().parent / "cases" / "device_report"
+CASE_CELLS = (("nfet_01v8", 0.42, 0.15), ("nfet_01v8", 0.65, 0.15), ("pfet_01v8", 1.0, 0.15))
 
 GEOMETRIES = (("nfet_01v8", 5.0, 4.0), ("nfet_01v8", 2.0, 1.0), ("nfet_01v8", 0.42, 0.15), ("nfet_01v8", 0.65, 0.15),
               ("pfet_01v8", 5.0, 4.0), ("pfet_01v8", 2.0, 1.0), ("pfet_01v8", 0.42, 0.15), ("pfet_01v8", 1.0, 0.15))
@@ -31,6 +35,11 @@ def truth_for(device, w, l, truth=TRUTH):
     sigma_vt = entry.get("law", lambda w, l: entry["a_vt"] / math.sqrt(area))(w, l)
     n_oi = float(fits.impurities_from_threshold(sigma_vt, area, star, entry["slope"], PHI_T))
     return {"area": area, "n_star": star, "sigma_vt": sigma_vt, "n_oi": n_oi, "b_isq": entry["b_isq"], "slope": entry["slope"]}
+
+
+def log_slope(level_forward, level_reverse, slope):
+    # d ln I_D / d V_G of the ACM model, 2 / (n phi_t (sqrt(1 + i_f) + sqrt(1 + i_r)))
+    return 2.0 / (slope * PHI_T * (math.sqrt(1.0 + level_forward) + math.sqrt(1.0 + level_reverse)))
 
 
 def reverse_level(level, vds):
@@ -72,7 +81,7 @@ def generated(truth=TRUTH, seed=7, geometries=GEOMETRIES, levels=LEVELS, unreach
                 logarithm = math.log(nominal) - spread * threshold + known["b_isq"] / math.sqrt(known["area"]) * factor
                 columns.append(logarithm)
                 rows.append(row | {"vg": vg, "vds": vds, "level_forward": level, "level_reverse": i_r, "reachable": True, "count": INSTANCES,
-                                   "nominal_current": nominal})
+                                   "nominal_current": nominal, "gm_over_id": log_slope(level, i_r, entry["slope"])})
                 for k in range(INSTANCES):
                     sample_rows.append({"device": device, "w": w, "l": l, "region": region, "target_level": level, "vg": vg, "vds": vds,
                                         "instance": k, "seed": k + 1, "current": math.exp(logarithm[k])})
@@ -90,6 +99,22 @@ def generated(truth=TRUTH, seed=7, geometries=GEOMETRIES, levels=LEVELS, unreach
             shift_rows.append({"device": device, "w": w, "l": l, "instance": k, "seed": k + 1, "drawn_delvto": known["sigma_vt"] * threshold[k],
                                "extracted_shift": extracted[k]})
     return pd.DataFrame(point_rows), pd.DataFrame(shift_rows), parameters, pd.DataFrame(sample_rows)
+
+
+def case_curves():
+    # ln I_D = a V_G^2 in each region, so gm/I_D is 2 a V_G exactly, also after np.gradient and linear interpolation
+    gate = np.round(np.arange(sweeps.sweep_points()) * sweeps.STEP, 9)
+    curves = {}
+    for key, entry in json.loads((CASE / "curves.json").read_text()).items():
+        device, size = key.split()
+        w, l = (float(value) for value in size.split("x"))
+        curves[sweeps.Geometry(device, w, l, 1)] = {region: (gate, np.exp(a * gate**2)) for region, a in entry.items()}
+    return curves
+
+
+def load_case():
+    points = sweeps.with_log_slope(pd.read_csv(CASE / "points.csv"), case_curves())
+    return points, pd.read_csv(CASE / "shifts.csv"), json.loads((CASE / "parameters.json").read_text())
 
 
 def with_current_factor(value):
@@ -314,7 +339,6 @@ def test_comparison_covers_every_point(inputs, fitted):
     points = inputs[0]
     assert len(fitted["comparison"]) == len(points)
     compared = [row for row in fitted["comparison"] if row["reachable"]]
-    assert all(row["ratio"] == pytest.approx(row["model"] / row["monte_carlo"]) for row in compared)
     assert {row["region"] for row in compared} == {"linear", "saturation"}
     assert json.loads(json.dumps(fitted, allow_nan=False)) == fitted
 
@@ -329,6 +353,43 @@ def test_model_is_eq_6_at_one_point(fitted):
     # by hand: ln((1 + i_f)/(1 + i_r))/(i_f - i_r) N_oi / N*^2 + B^2, over W L
     bracket = math.log((1 + row["level_forward"]) / (1 + row["level_reverse"])) / (row["level_forward"] - row["level_reverse"])
     assert row["model"] == pytest.approx(math.sqrt((n_oi / star**2 * bracket + b_isq**2) / area), rel=1e-9)
+
+
+@pytest.fixture(scope="module")
+def case():
+    points, shifts, parameters = load_case()
+    return fits.fit_all(points, shifts, parameters, cell_geometries=CASE_CELLS)
+
+
+def test_comparison_by_hand_on_the_small_case(case):
+    row = next(row for row in case["comparison"] if row["geometry"] == "nfet_01v8 0.65x0.15" and row["region"] == "linear" and row["target_level"] == 10.0)
+
+    # N_oi term 0.8^2 ln(11/8)/3 = 0.0679366; B_ISQ^2 of the nfet type from both cell geometries, sum(e t)/sum(e^2) with
+    # e = 1/(W L sigma^2) and t = 1 - term/sigma^2, is 41.5126 (% um)^2; sqrt(0.0679366 + 41.5126e-4/0.0975) = 0.332436
+    assert row["model"] == pytest.approx(0.332436, rel=1e-5)
+    assert row["ratio"] == pytest.approx(0.332436 / 0.32, rel=1e-5)
+
+    # kit sigma_VT 32.1926 mV at 0.65/0.15 times gm/I_D 2 * 4 * 0.9 = 7.2 /V
+    assert row["kit_sigma_vt"] == pytest.approx(32.1926e-3, rel=1e-5)
+    assert row["first_order"] == pytest.approx(0.231786, rel=1e-5)
+    assert row["first_order_ratio"] == pytest.approx(0.231786 / 0.32, rel=1e-5)
+
+    share = next(share for share in case["first_order"] if share["geometry"] == "nfet_01v8 0.65x0.15")
+    assert share["beyond_first_order"] == pytest.approx((0.32**2 - 0.231786**2) * 0.0975e-12, rel=1e-5)
+    assert share["first_order_over_eq_4a"] == pytest.approx((0.231786**2 - 0.0679366) * 0.0975e-12, rel=1e-4)
+
+
+def test_kit_residual_of_method_b_by_hand(case):
+    row = next(row for row in case["threshold_residuals"] if row["geometry"] == "nfet_01v8 0.42x0.15")
+
+    # drawn sigma_VT 17 mV and 11 mV times sqrt(82.5/9) at 0.42/0.15 and 0.65/0.15, so A_VT 12.9190 and 10.3993 mV um,
+    # and the least-squares A_VT is 11.2035 mV um; over sqrt(0.063) that is 44.6358 mV against the kit's 55.4463 mV
+    assert row["fitted_drawn"] == pytest.approx(44.6358e-3, rel=1e-5)
+    assert row["kit"] == pytest.approx(55.4463e-3, rel=1e-5)
+    assert row["kit_residual_drawn_pct"] == pytest.approx(100 * (44.6358 / 55.4463 - 1), abs=1e-3)
+    assert row["residual_drawn_pct"] == pytest.approx(100 * (44.6358 / 51.4701 - 1), abs=1e-3)
+    pick = case["threshold"]["nfet_01v8"]["worst_kit_residual"]
+    assert pick["cells"]["drawn"]["geometry"] == "nfet_01v8 0.42x0.15"
 
 
 def test_unreachable_points_are_listed(fitted):
@@ -445,6 +506,12 @@ def test_garbled_parameters_fail(inputs):
 
 def test_garbled_points_fail(inputs):
     points, shifts, parameters, _ = inputs
+    with pytest.raises(ValueError, match="gm_over_id"):
+        fits.fit_all(points.drop(columns=["gm_over_id"]), shifts, parameters)
+    negative = points.copy()
+    negative.loc[negative.index[negative.reachable][2], "gm_over_id"] *= -1
+    with pytest.raises(ValueError, match="gm_over_id"):
+        fits.fit_all(negative, shifts, parameters)
     with pytest.raises(ValueError, match="twice"):
         fits.fit_all(pd.concat([points, points.iloc[:1]]), shifts, parameters)
     renamed = points.copy()

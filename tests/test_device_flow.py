@@ -3,7 +3,7 @@ import pytest
 
 from odspreadbench.device import flow
 
-BOUND = 4.0 / np.sqrt(2.0 * 199)
+BOUND = 4.0 / np.sqrt(2.0 * 1499)
 
 
 def _row(ratio, geometry="nfet_01v8 0.65x0.15"):
@@ -14,7 +14,7 @@ def test_kit_check_just_inside_and_just_past_the_bound():
     assert flow.kit_check([_row(1 + BOUND - 1e-6), _row(1 - BOUND + 1e-6)]) == []
     assert len(flow.kit_check([_row(1 + BOUND + 1e-6)])) == 1
     assert len(flow.kit_check([_row(1 - BOUND - 1e-6)])) == 1
-    assert BOUND == pytest.approx(0.2005, abs=1e-4)
+    assert BOUND == pytest.approx(0.0731, abs=1e-4)
 
 
 def test_kit_check_names_the_failing_geometry_in_either_order():

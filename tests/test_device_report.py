@@ -1,11 +1,12 @@
 import copy
 
 import numpy as np
+import pandas as pd
 import pytest
 from matplotlib import image
 
-from odspreadbench.device import fits, report
-from test_device_fits import generated
+from odspreadbench.device import fits, flow, report, series
+from test_device_fits import CASE_CELLS, generated, load_case
 
 GEOMETRIES = (("nfet_01v8", 5.0, 4.0), ("nfet_01v8", 0.42, 0.15), ("nfet_01v8", 0.65, 0.15), ("pfet_01v8", 0.42, 0.15), ("pfet_01v8", 1.0, 0.15))
 RUN = "python -m odspreadbench device at commit 0000000"
@@ -21,8 +22,9 @@ def inputs():
 def written(inputs, tmp_path_factory):
     folder = tmp_path_factory.mktemp("root")
     out = folder / "reports" / "device.md"
-    text = report.write(folder, *inputs, out, RUN)
-    return text, out
+    written = report.write(folder, *inputs, out, RUN)
+    report.publish(written)
+    return written.text, out
 
 
 def test_report_names_its_run_and_design_first(written):
@@ -37,15 +39,16 @@ def test_report_names_its_run_and_design_first(written):
 def test_report_holds_every_table(written):
     text, _ = written
     for heading in ("## ACM parameters", "## Threshold mismatch (method b)", "## sigma_VT against the kit expression", "## N_oi (method c)",
-                    "## B_ISQ (method c)", "## Eq. 6 against the kit Monte Carlo", "## Unreachable levels", "## Misses"):
+                    "## B_ISQ (method c)", "### What B_ISQ measures in this kit", "## Eq. 6 against the kit Monte Carlo", "## Unreachable levels", "## Misses"):
         assert heading in text
     for header in ("| geometry (W x L, um) | used by the cells | V_T0 (V) | n | I_S (A) | I_SQ (A) | N* (m^-2) |",
                    "| device type | fitted at | A_VT from drawn delvto (mV um) | 95 % interval |",
-                   "| geometry | in the fit | sigma_VT of drawn delvto (mV) |",
+                   "| geometry | in the fit | kit expression (mV) | sigma_VT of drawn delvto (mV) | A_VT / sqrt(W L), drawn (mV) | residual, drawn |",
                    "| geometry | instances | drawn delvto (mV) | extracted shift (mV) | 95 % interval (mV) | kit expression (mV) |",
                    "| geometry | weak-inversion points | their i_f | N_oi (cm^-2) | 95 % interval (cm^-2) |",
                    "| device type | fitted at | strong-inversion linear points | their i_f | B_ISQ (% um) | 95 % interval (% um) | unconstrained B_ISQ^2 ((% um)^2) |",
                    "| geometry | strong-inversion linear points | their i_f | B_ISQ (% um) |",
+                   "| geometry | target level | i_f | sigma_VT / (n phi_t) | Monte Carlo (%) | first-order threshold (%) | Eq. 4a alone (%) |",
                    "| geometry | region | target level | i_f | i_r |"):
         assert header in text
     for geometry in GEOMETRIES:
@@ -70,13 +73,15 @@ def test_unreachable_level_is_not_computed_never_zero(written):
     text, _ = written
     assert "| nfet_01v8 5x4 | saturation | 1000 | not computed (level not reachable) | not computed |" in text
     assert "- nfet_01v8 5x4, saturation, target level 1000: level not reachable" in text
+    assert "The specification's six decades of inversion level are 0.0001 to 100, of which this run sweeps 0.001 to 100." in text
+    assert "The level 1000 lies above them, a further decade" in text
 
 
 def test_geometry_without_shifts_is_not_computed(inputs, tmp_path):
     points, shifts, parameters, _ = inputs
     shifts = shifts[~((shifts.device == "nfet_01v8") & (shifts.w == 5.0))]
     fitted = fits.fit_all(points, shifts, parameters)
-    text = report.write(tmp_path, points, shifts, parameters, fitted, tmp_path / "device.md", RUN)
+    text = report.write(tmp_path, points, shifts, parameters, fitted, tmp_path / "device.md", RUN).text
     assert "| nfet_01v8 5x4 | no | not computed (no threshold shifts at this geometry) |" in text
 
 
@@ -86,7 +91,7 @@ def test_misses_are_listed(inputs, tmp_path):
     chosen = (points.device == "pfet_01v8") & (points.w == 1.0) & (points.region == "saturation") & (points.target_level == 1.0)
     points.loc[chosen, ["sigma_ln", "sigma_ln_low", "sigma_ln_high"]] *= 2.0
     fitted = fits.fit_all(points, shifts, parameters)
-    text = report.write(tmp_path, points, shifts, parameters, fitted, tmp_path / "device.md", RUN)
+    text = report.write(tmp_path, points, shifts, parameters, fitted, tmp_path / "device.md", RUN).text
     assert "- pfet_01v8 1x0.15, saturation, target level 1: Eq. 6 gives" in text
     assert "| MISS |" in text
 
@@ -134,3 +139,143 @@ def test_plotted_curve_passes_through_eq_6_at_the_points(inputs):
         level, model = report._curve(group, fitted["geometries"][geometry], n_oi, b_isq)
         expected = [row["model"] for row in fitted["comparison"] if row["geometry"] == geometry and row["region"] == region]
         assert np.interp(np.log(sorted(group.level_forward)), np.log(level), model) == pytest.approx(expected, rel=1e-3)
+
+
+# figures of a report written from the small case, each against a hand value
+
+def table_row(text: str, header: str, *key: str) -> dict[str, str]:
+    """The cells, by the first column of each name, of the row that starts with key in the first table whose header starts with header."""
+    lines = text.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith(f"| {header}"))
+    names = [cell.strip() for cell in lines[start].strip("|").split("|")]
+    prefix = "| " + " | ".join(key) + " |"
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        if line.startswith(prefix):
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            return {name: cell for name, cell in reversed(list(zip(names, cells)))}
+    raise AssertionError(f"no row {key} under {header}")
+
+
+@pytest.fixture(scope="module")
+def case(tmp_path_factory):
+    points, shifts, parameters = load_case()
+    fitted = fits.fit_all(points, shifts, parameters, cell_geometries=CASE_CELLS)
+    folder = tmp_path_factory.mktemp("case")
+    written = report.write(folder, points, shifts, parameters, fitted, folder / "device.md", RUN)
+    report.publish(written)
+    return (folder / "device.md").read_text()
+
+
+def test_case_acm_parameters(case):
+    # N* = n C_ox phi_t / q = 1.5 * 8e-3 * 0.025 / 1.602177e-19; I_SQ = I_S L / W = 6e-7 * 0.15 / 0.65
+    row = table_row(case, "geometry (W x L, um)", "nfet_01v8 0.65x0.15")
+    assert row["N* (m^-2)"] == "1.8725e+15"
+    assert row["I_SQ (A)"] == "1.385e-07"
+
+
+def test_case_threshold_mismatch(case):
+    # A_VT^2 = (1/A1^2 + 1/A2^2) / (1/A1^4 + 1/A2^4) with A1 = 51.4701 mV * sqrt(0.063 um^2) and A2 = 33.3042 mV * sqrt(0.0975 um^2)
+    assert table_row(case, "device type | fitted at | A_VT", "nfet_01v8")["A_VT from drawn delvto (mV um)"] == "11.20"
+
+    # 11.2035 / sqrt(0.063) = 44.636 mV, over the sample's 51.470 mV and over the kit's 55.446 mV
+    row = table_row(case, "geometry | in the fit", "nfet_01v8 0.42x0.15")
+    assert row["A_VT / sqrt(W L), drawn (mV)"] == "44.64"
+    assert row["residual, drawn"] == "-13.3 %"
+    assert row["against the kit, drawn"] == "-19.5 %"
+    assert "Against the kit expression it is -19.5 % at nfet_01v8 0.42x0.15 among the cell geometries" in case
+
+
+def test_case_sigma_vt_against_the_kit(case):
+    # 11 mV * sqrt(82.5/9) = 33.304 mV against 3.356 / sqrt(0.0975) * 1.41867 * 1.34192 * 1.57336 = 32.193 mV
+    row = table_row(case, "geometry | instances", "nfet_01v8 0.65x0.15")
+    assert (row["drawn delvto (mV)"], row["kit expression (mV)"], row["drawn over kit"]) == ("33.30", "32.19", "1.035")
+
+
+def test_case_impurities_in_per_square_centimetre(case):
+    # 0.8^2 * 0.0975e-12 m^2 * (1.872453e15 m^-2)^2 = 2.1878e17 m^-2 = 2.1878e13 cm^-2
+    assert table_row(case, "geometry | weak-inversion points", "nfet_01v8 0.65x0.15")["N_oi (cm^-2)"] == "2.188e+13"
+
+
+def test_case_current_factor(case):
+    # one geometry: (0.32^2 - 0.8^2 ln(11/8)/3) * 0.0975 um^2 = 0.0033601 um^2, B_ISQ = 5.797 % um
+    assert table_row(case, "geometry | strong-inversion linear points", "nfet_01v8 0.65x0.15")["B_ISQ (% um)"] == "5.797"
+    assert table_row(case, "device type | fitted at | strong-inversion", "nfet_01v8")["B_ISQ (% um)"] == "6.443"
+
+
+def test_case_comparison_columns(case):
+    row = table_row(case, "geometry | region", "nfet_01v8 0.65x0.15", "linear", "10")
+    assert row["Monte Carlo sigma of ln I_D (%)"] == "32.00"
+
+    # sqrt(0.0679366 + 41.5126e-4 / 0.0975) = 33.24 %, and 32.1926 mV * 2 * 4 V^-2 * 0.9 V = 23.18 %
+    assert row["Eq. 6 (%)"] == "33.24"
+    assert row["Eq. 6 over Monte Carlo"] == "1.039"
+    assert row["first-order threshold (%)"] == "23.18"
+    assert row["first-order over Monte Carlo"] == "0.724"
+
+    # saturation has its own curve, 2 * 5 V^-2 * 0.85 V
+    assert table_row(case, "geometry | region", "nfet_01v8 0.65x0.15", "saturation", "10")["first-order threshold (%)"] == "27.36"
+
+
+def test_case_first_order_split(case):
+    # (0.32^2 - 0.231786^2) * 0.0975 um^2 and (0.231786^2 - 0.0679366) * 0.0975 um^2, in (% um)^2
+    row = table_row(case, "geometry | target level | i_f | sigma_VT", "nfet_01v8 0.65x0.15", "10")
+    assert row["(Monte Carlo^2 less first-order^2) W L ((% um)^2)"] == "47.5"
+    assert row["(first-order^2 less Eq. 4a^2) W L ((% um)^2)"] == "-13.9"
+    assert row["sigma_VT / (n phi_t)"] == "0.86"
+    assert "It lies furthest from the Monte Carlo at nfet_01v8 0.42x0.15, target level 10" in case
+
+
+def test_case_names_the_seventh_decade(case):
+    assert "- nfet_01v8 0.42x0.15, saturation, target level 1000: level not reachable, which needs V_G = 2.1000 V" in case
+    assert "The specification's six decades of inversion level are 0.0001 to 100, of which this run sweeps 0.01 to 10." in case
+    assert "The level 1000 lies above them" in case
+    assert "every series pairing" not in case
+
+
+# a failed kit check leaves committed files as they were
+
+@pytest.fixture
+def staged_run(tmp_path, monkeypatch):
+    points, shifts, parameters = load_case()
+    reports = tmp_path / "reports"
+    reports.mkdir()
+    committed = {name: f"committed {name}\n".encode() for name in ("device.md", "device_nfet_01v8.png", "device_pfet_01v8.png")}
+    for name, content in committed.items():
+        (reports / name).write_bytes(content)
+
+    def run(scale):
+        drawn = shifts.copy()
+        chosen = drawn.w == 0.65
+        drawn.loc[chosen, "drawn_delvto"] *= scale
+        measured = flow.Measurement(parameters, points, drawn, pd.DataFrame(), pd.DataFrame())
+        monkeypatch.setattr(flow, "measure", lambda *arguments: measured)
+        monkeypatch.setattr(flow, "fit", lambda measured, subset: fits.fit_all(measured.points, measured.shifts, measured.parameters, cell_geometries=CASE_CELLS))
+        monkeypatch.setattr(series, "run", lambda *arguments, **options: {"out": str(tmp_path / "series.md")})
+        return flow.run(tmp_path, "ci", workers=1, out="reports/device.md", run_name=RUN)
+
+    return run, reports, committed
+
+
+def test_failed_kit_check_leaves_the_committed_report_and_plots(staged_run):
+    run, reports, committed = staged_run
+
+    # drawn sigma_VT at 0.65/0.15 lifted to 1.2 of 1.0345 times the kit's, well past the 7.3 % bound
+    outcome = run(1.2)
+    assert len(outcome["failures"]) == 1 and outcome["failures"][0].startswith("nfet_01v8 0.65x0.15")
+    for name, content in committed.items():
+        assert (reports / name).read_bytes() == content
+        assert (reports / f".{name}.tmp").is_file()
+    assert outcome["report"] == (reports / ".device.md.tmp").read_text()
+
+
+def test_passed_kit_check_renames_the_report_and_plots(staged_run):
+    run, reports, committed = staged_run
+    outcome = run(1.0)
+    assert outcome["failures"] == []
+    assert (reports / "device.md").read_text() == outcome["report"]
+    for name in committed:
+        assert (reports / name).read_bytes() != committed[name]
+        assert not (reports / f".{name}.tmp").exists()
+    assert image.imread(reports / "device_nfet_01v8.png").shape[2] in (3, 4)

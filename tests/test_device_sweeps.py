@@ -151,6 +151,37 @@ def test_every_geometry_sits_in_a_model_bin(tmp_path):
         assert float(toxe) == extract.oxide(models, geometry.model, geometry.w, geometry.l)[0]
 
 
+# gm/I_D of the nominal sweep at the planned gates
+
+def _curves(a_linear, a_saturation, geometry=NFET):
+    gate = np.round(np.arange(sweeps.sweep_points()) * sweeps.STEP, 9)
+    return {geometry: {"linear": (gate, np.exp(a_linear * gate**2)), "saturation": (gate, np.exp(a_saturation * gate**2))}}
+
+
+def _points(*rows):
+    return pd.DataFrame([{"device": "nfet_01v8", "w": 0.65, "l": 0.15, "region": region, "vg": gate, "reachable": reachable}
+                         for region, gate, reachable in rows])
+
+
+def test_log_slope_by_hand_between_sweep_points():
+    # ln I_D = a V_G^2 gives gm/I_D = 2 a V_G: 2 * 4 * 0.9025 and 2 * 5 * 0.3
+    result = sweeps.with_log_slope(_points(("linear", 0.9025, True), ("saturation", 0.3, True), ("saturation", 2.1, False)), _curves(4.0, 5.0))
+    assert result.gm_over_id.iloc[0] == pytest.approx(7.22, rel=1e-9)
+    assert result.gm_over_id.iloc[1] == pytest.approx(3.0, rel=1e-9)
+    assert math.isnan(result.gm_over_id.iloc[2])
+
+
+@pytest.mark.parametrize("curves, rows, message", [
+    (_curves(4.0, 5.0, PFET), [("linear", 0.9, True)], "no nominal linear sweep of nfet_01v8 0.65x0.15"),
+    (_curves(4.0, 5.0), [("linear", 1.85, True)], "gate 1.85 V lies outside the nominal sweep"),
+    (_curves(4.0, -5.0), [("saturation", 0.9, True)], "gm/I_D of the nominal sweep is"),
+    ({NFET: {"linear": (np.linspace(0, 1.8, 361), np.linspace(-1, 1, 361))}}, [("linear", 0.9, True)], "nominal linear sweep of nfet_01v8 0.65x0.15: drain current"),
+])
+def test_log_slope_refuses_a_missing_or_garbled_sweep(curves, rows, message):
+    with pytest.raises(sweeps.SweepError, match=message):
+        sweeps.with_log_slope(_points(*rows), curves)
+
+
 # the kit's own monte carlo at three geometries
 
 @pytest.fixture(scope="module")
@@ -175,10 +206,10 @@ def kit_sigma(geometry):
 def test_drawn_delvto_follows_the_kit_expression(measured, geometry, hand):
     assert kit_sigma(geometry) == pytest.approx(hand, rel=2e-3)
 
-    # 200 samples give sigma within 1.96 / sqrt(2 * 199) = 9.8 % at 95 %
+    # 1,500 samples give sigma within 1.96 / sqrt(2 * 1499) = 3.6 % at 95 %
     row = summary_row(measured, geometry)
-    assert row.instances == 200
-    assert abs(row.sigma_drawn / hand - 1) < 0.098
+    assert row.instances == 1500
+    assert abs(row.sigma_drawn / hand - 1) < 0.036
 
 
 @pytest.mark.parametrize("geometry", [
@@ -238,10 +269,10 @@ def test_written_files_hold_every_field(measured, tmp_path):
     assert len(points) == 3 * 2 * len(LEVELS) and points.reachable.all()
     shifts = pd.read_csv(paths["shifts.csv"])
     assert list(shifts.columns[:7]) == ["device", "w", "l", "instance", "seed", "drawn_delvto", "extracted_shift"]
-    assert len(shifts) == 3 * 200
+    assert len(shifts) == 3 * 1500
     mc = pd.read_csv(paths["mc.csv"])
     assert list(mc.columns) == ["device", "w", "l", "region", "target_level", "vg", "vds", "instance", "seed", "current"]
-    assert len(mc) == 3 * 2 * len(LEVELS) * 200 and (mc.current > 0).all()
+    assert len(mc) == 3 * 2 * len(LEVELS) * 1500 and (mc.current > 0).all()
 
 
 def test_run_writes_files_report_and_kit_check(measured, tmp_path, monkeypatch):

@@ -26,9 +26,9 @@ PERCENT_UM = 1e-8
 AGREEMENT = 1e-4
 
 POINT_COLUMNS = ("device", "w", "l", "region", "target_level", "vg", "vds", "level_forward", "level_reverse", "reachable", "count",
-                 "sigma_ln", "ratio_std_mean", "sigma_ln_low", "sigma_ln_high", "nominal_current")
+                 "sigma_ln", "ratio_std_mean", "sigma_ln_low", "sigma_ln_high", "nominal_current", "gm_over_id")
 MEASURED_COLUMNS = ("vg", "vds", "level_forward", "level_reverse", "count", "sigma_ln", "ratio_std_mean", "sigma_ln_low", "sigma_ln_high",
-                    "nominal_current")
+                    "nominal_current", "gm_over_id")
 SHIFT_COLUMNS = ("device", "w", "l", "instance", "seed", "drawn_delvto", "extracted_shift")
 SAMPLE_COLUMNS = ("device", "w", "l", "region", "target_level", "vg", "vds", "instance", "seed", "current")
 PARAMETER_FIELDS = ("w", "l", "vt0", "slope", "specific_current", "sheet_current", "phi_t", "toxe", "epsrox", "cox", "n_star")
@@ -132,6 +132,8 @@ def _check_points(points: pd.DataFrame) -> pd.DataFrame:
     for column in ("sigma_ln", "sigma_ln_low", "sigma_ln_high", "nominal_current"):
         if not (reachable[column].abs() > 0).all():
             raise ValueError(f"points: {column} is zero in a reachable row")
+    if not (reachable.gm_over_id > 0).all():
+        raise ValueError("points: gm_over_id is zero or negative in a reachable row")
     if (reachable.sigma_ln_low > reachable.sigma_ln_high).any():
         raise ValueError("points: sigma_ln_low lies above sigma_ln_high")
     if (reachable.level_forward < 0).any() or (reachable.level_reverse < 0).any():
@@ -366,15 +368,22 @@ def _threshold(shifts: pd.DataFrame, geometries: dict, cells: list[str]) -> tupl
         if geometry not in measured:
             residuals.append(row | {"reason": "no threshold shifts at this geometry"})
             continue
+        kit = measured[geometry]["kit"]
+        row["kit"] = kit
         for name in ("drawn", "extracted"):
             fitted = types[entry["device"]][name]["a_vt"] / math.sqrt(entry["area"])
             row |= {f"sigma_{name}": measured[geometry][name], f"fitted_{name}": fitted,
-                    f"residual_{name}_pct": 100.0 * (fitted / measured[geometry][name] - 1.0)}
+                    f"residual_{name}_pct": 100.0 * (fitted / measured[geometry][name] - 1.0), f"kit_residual_{name}_pct": 100.0 * (fitted / kit - 1.0)}
         residuals.append(row)
     for device in types:
         rows = [row for row in residuals if row["device"] == device and "reason" not in row]
+        cells_only = [row for row in rows if row["cell"]]
         types[device]["worst_residual"] = {name: {field: worst(rows, f"residual_{name}_pct")[field] for field in ("geometry", f"residual_{name}_pct")}
                                            for name in ("drawn", "extracted")}
+        types[device]["worst_kit_residual"] = {
+            scope: {name: {field: worst(chosen, f"kit_residual_{name}_pct")[field] for field in ("geometry", f"kit_residual_{name}_pct")}
+                    for name in ("drawn", "extracted")}
+            for scope, chosen in (("cells", cells_only), ("all", rows))}
     return types, residuals, sigma_rows
 
 
@@ -488,7 +497,8 @@ def _comparison(points: pd.DataFrame, geometries: dict, impurity_rows: list[dict
         row = {"geometry": point.geometry, "device": point.device, "w": float(point.w), "l": float(point.l), "cell": entry["cell"],
                "region": point.region, "target_level": float(point.target_level), "reachable": bool(point.reachable)}
         if not point.reachable:
-            rows.append(row | {"reason": "level not reachable"})
+            gate = {"vg": float(point.vg)} if math.isfinite(point.vg) else {}
+            rows.append(row | gate | {"reason": "level not reachable"})
             continue
         if point.device not in types:
             rows.append(row | {"reason": f"no B_ISQ for {point.device}, which has no cell geometry"})
@@ -500,7 +510,35 @@ def _comparison(points: pd.DataFrame, geometries: dict, impurity_rows: list[dict
                 "ratio_std_mean": float(point.ratio_std_mean), "ratio": model / float(point.sigma_ln),
                 "inside": bool(point.sigma_ln_low <= model <= point.sigma_ln_high)}
         row["log_ratio"] = math.log(row["ratio"])
+        row |= first_order(point, entry, n_oi[point.geometry])
         rows.append(row)
+    return rows
+
+
+def first_order(point, entry: dict, n_oi: float) -> dict:
+    """The kit's sigma_VT times gm/I_D of the nominal sweep, beside Eq. 4a alone, at one reachable point."""
+    sigma_vt = float(kit_sigma_vt(point.device, point.w, point.l))
+    figure = sigma_vt * float(point.gm_over_id)
+    impurity = math.sqrt(float(acm.relative_variance(point.level_forward, point.level_reverse, entry["area"], n_oi, entry["n_star"])))
+    return {"kit_sigma_vt": sigma_vt, "gm_over_id": float(point.gm_over_id), "first_order": figure, "first_order_ratio": figure / float(point.sigma_ln),
+            "impurity_only": impurity, "impurity_over_first_order": impurity / figure,
+            "spread_over_slope": sigma_vt / (entry["slope"] * entry["phi_t"])}
+
+
+def _first_order_shares(comparison: list[dict], geometries: dict, per_geometry: list[dict]) -> list[dict]:
+    """B_ISQ^2 at each linear point of its fit, split into the Monte Carlo's excess over first order and first order's over Eq. 4a."""
+    b_isq = {row["geometry"]: row.get("b_isq") for row in per_geometry}
+    rows = []
+    for row in comparison:
+        if "first_order" not in row or row["region"] != "linear" or row["target_level"] < STRONG_LEVEL:
+            continue
+        area = geometries[row["geometry"]]["area"]
+        rows.append({field: row[field] for field in ("geometry", "device", "cell", "target_level", "level_forward", "monte_carlo", "first_order",
+                                                     "impurity_only", "first_order_ratio", "impurity_over_first_order", "spread_over_slope")}
+                    | {"log_first_order_ratio": math.log(row["first_order_ratio"]),
+                       "beyond_first_order": (row["monte_carlo"] ** 2 - row["first_order"] ** 2) * area,
+                       "first_order_over_eq_4a": (row["first_order"] ** 2 - row["impurity_only"] ** 2) * area,
+                       "b_isq": b_isq.get(row["geometry"])})
     return rows
 
 
@@ -535,6 +573,7 @@ def fit_all(points: pd.DataFrame, shifts: pd.DataFrame, parameters: dict, sample
     impurity_rows, boot_noi = _impurities(points, geometries, resampled, sigma_rows)
     current_types, current_rows = _current_factor(points, geometries, impurity_rows, resampled, boot_noi, cells)
     comparison = _comparison(points, geometries, impurity_rows, current_types)
+    shares = _first_order_shares(comparison, geometries, current_rows)
 
     compared = [row for row in comparison if "model" in row]
     worst_rows = []
@@ -554,6 +593,7 @@ def fit_all(points: pd.DataFrame, shifts: pd.DataFrame, parameters: dict, sample
         "sigma_vt": sigma_rows,
         "impurities": impurity_rows,
         "current_factor": {"types": current_types, "geometries": current_rows},
+        "first_order": shares,
         "comparison": comparison,
         "misses": [row for row in compared if not row["inside"]],
         "unreachable": [row for row in comparison if not row["reachable"]],

@@ -7,7 +7,7 @@ import pandas as pd
 
 from .. import kit, spice, stats
 from . import acm, extract, fits, report, sweeps
-from .sweeps import GEOMETRIES, INSTANCES, REGIONS, SUPPLY, Geometry
+from .sweeps import DEVICE_INSTANCES as INSTANCES, GEOMETRIES, REGIONS, SUPPLY, Geometry
 
 LEVELS = (1e-4, 1e-3, 1e-2, 1e-1, 1.0, 10.0, 100.0, 1000.0)
 WEAK_INVERSION = 1.0
@@ -170,7 +170,8 @@ def measure(root: Path, geometries, levels, workers: int = 3) -> Measurement:
         shifts += rows
         summary.append(row)
 
-    return Measurement(entries, pd.DataFrame(points), pd.DataFrame(shifts), pd.DataFrame(mc), pd.DataFrame(summary))
+    points = sweeps.with_log_slope(pd.DataFrame(points), curves)
+    return Measurement(entries, points, pd.DataFrame(shifts), pd.DataFrame(mc), pd.DataFrame(summary))
 
 
 def region_points(geometry: Geometry, entry: dict, region: str, plan: list[dict], currents, nominal) -> tuple[list[dict], list[dict]]:
@@ -267,7 +268,7 @@ def write(folder: Path, measured: Measurement) -> dict[str, Path]:
 
 
 def kit_check(sigma_rows: list[dict], instances: int = INSTANCES) -> list[str]:
-    # four standard errors of a standard deviation from this many samples, about 20 % at 200;
+    # four standard errors of a standard deviation from this many samples, 7.3 % at 1,500;
     # a draw switched off, a wrong multiplier or a swapped geometry moves it far further
     bound = 4.0 / np.sqrt(2.0 * (instances - 1))
     if not sigma_rows:
@@ -311,7 +312,12 @@ def run(root, subset: str = "full", workers: int = 3, out=None, run_name: str | 
         out = root / "reports" / "device.md" if subset == "full" else output_folder(root, subset) / "device.md"
     out = root / out
     outcome["failures"] = kit_check(fitted["sigma_vt"])
-    outcome["report"] = report.write(root, measured.points, measured.shifts, measured.parameters, fitted, out, run_name or f"odspreadbench device --subset {subset}")
+    written = report.write(root, measured.points, measured.shifts, measured.parameters, fitted, out, run_name or f"odspreadbench device --subset {subset}")
+    outcome["report"] = written.text
+
+    # a failed kit check leaves the report and plots under their temporary names
+    if not outcome["failures"]:
+        report.publish(written)
 
     # series consistency on the same fits; the series module builds on this one, so it is imported here
     from . import series

@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -9,8 +10,26 @@ from . import acm, fits
 
 DPI = 100
 COLOURS = {"linear": "tab:blue", "saturation": "tab:red"}
-SECTIONS = ("settings", "geometries", "threshold", "threshold_residuals", "sigma_vt", "impurities", "current_factor", "comparison", "misses",
-            "unreachable", "worst")
+SECTIONS = ("settings", "geometries", "threshold", "threshold_residuals", "sigma_vt", "impurities", "current_factor", "first_order", "comparison",
+            "misses", "unreachable", "worst")
+LOWEST_SPECIFIED = 1e-4
+HIGHEST_SPECIFIED = 100.0
+
+
+@dataclass
+class Written:
+    text: str
+    moves: dict[Path, Path]
+
+
+def temporary(path: Path) -> Path:
+    return path.with_name(f".{path.name}.tmp")
+
+
+def publish(written: Written) -> None:
+    """Rename the staged report and plots onto their own names."""
+    for staged, final in written.moves.items():
+        staged.replace(final)
 
 
 def _missing(row: dict) -> str:
@@ -112,7 +131,7 @@ def _plot(device: str, points, fitted: dict, path: Path) -> None:
         axis.grid(True, which="both", alpha=0.3)
     axes.flat[0].legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
+    figure.savefig(path, dpi=DPI, format="png")
 
 
 def _parameters(fitted: dict, parameters: dict) -> list[str]:
@@ -135,16 +154,22 @@ def _threshold(fitted: dict) -> list[str]:
     lines = _table(["device type", "fitted at", "A_VT from drawn delvto (mV um)", "95 % interval", "A_VT from extracted shift (mV um)", "95 % interval"], rows)
     rows = []
     for row in fitted["threshold_residuals"]:
-        rows.append([row["geometry"], "yes" if row["cell"] else "no", _format(row, "sigma_drawn", 1e3, ".2f"), _format(row, "fitted_drawn", 1e3, ".2f"),
-                     _percent(row, "residual_drawn_pct"), _format(row, "sigma_extracted", 1e3, ".2f"), _format(row, "fitted_extracted", 1e3, ".2f"),
-                     _percent(row, "residual_extracted_pct")])
-    lines += ["", "The residual is the fitted sigma_VT over the measured one, less one. Every geometry of the sweep is listed, including those that the fit did not use.", ""]
-    lines += _table(["geometry", "in the fit", "sigma_VT of drawn delvto (mV)", "A_VT / sqrt(W L) (mV)", "residual", "sigma_VT of extracted shift (mV)",
-                     "A_VT / sqrt(W L) (mV)", "residual"], rows)
+        rows.append([row["geometry"], "yes" if row["cell"] else "no", _format(row, "kit", 1e3, ".2f"),
+                     _format(row, "sigma_drawn", 1e3, ".2f"), _format(row, "fitted_drawn", 1e3, ".2f"), _percent(row, "residual_drawn_pct"),
+                     _percent(row, "kit_residual_drawn_pct"), _format(row, "sigma_extracted", 1e3, ".2f"), _format(row, "fitted_extracted", 1e3, ".2f"),
+                     _percent(row, "residual_extracted_pct"), _percent(row, "kit_residual_extracted_pct")])
+    lines += ["", "The residual is the fitted sigma_VT over the sample's own sigma_VT, less one, and the residual against the kit is the fitted sigma_VT "
+              "over the kit expression, less one. Every geometry of the sweep is listed, including those that the fit did not use.", ""]
+    lines += _table(["geometry", "in the fit", "kit expression (mV)", "sigma_VT of drawn delvto (mV)", "A_VT / sqrt(W L), drawn (mV)", "residual, drawn",
+                     "against the kit, drawn", "sigma_VT of extracted shift (mV)", "A_VT / sqrt(W L), extracted (mV)", "residual, extracted",
+                     "against the kit, extracted"], rows)
     lines += [""]
     for device, entry in fitted["threshold"].items():
         pick = entry["worst_residual"]["drawn"]
-        lines.append(f"The largest residual of the {device} fit to the drawn delvto is {pick['residual_drawn_pct']:+.1f} % at {pick['geometry']}.")
+        cells, every = entry["worst_kit_residual"]["cells"]["drawn"], entry["worst_kit_residual"]["all"]["drawn"]
+        lines.append(f"The largest residual of the {device} fit to the drawn delvto is {pick['residual_drawn_pct']:+.1f} % at {pick['geometry']}. "
+                     f"Against the kit expression it is {cells['kit_residual_drawn_pct']:+.1f} % at {cells['geometry']} among the cell geometries "
+                     f"and {every['kit_residual_drawn_pct']:+.1f} % at {every['geometry']} over every geometry.")
     return lines
 
 
@@ -184,18 +209,97 @@ def _current_factor(fitted: dict) -> list[str]:
     return lines
 
 
+def _first_order(fitted: dict) -> list[str]:
+    rows = fitted["first_order"]
+    if not rows:
+        raise ValueError(f"fitted holds no linear point at level {fitted['settings']['strong_level']:g} or above for the first-order split")
+    table = []
+    for row in rows:
+        table.append([row["geometry"], f"{row['target_level']:g}", f"{row['level_forward']:.4g}", f"{row['spread_over_slope']:.2f}",
+                      f"{100 * row['monte_carlo']:.2f}", f"{100 * row['first_order']:.2f}", f"{100 * row['impurity_only']:.2f}",
+                      f"{row['first_order_ratio']:.3f}", f"{row['impurity_over_first_order']:.3f}", f"{1e16 * row['beyond_first_order']:#.3g}",
+                      f"{1e16 * row['first_order_over_eq_4a']:#.3g}", _format(row, "b_isq", 1e8, ".3f")])
+    lines = [
+        "In a kit whose mismatch is a threshold shift only, Eq. 4a in the linear region equals the first-order threshold model, the sigma_VT of "
+        "the kit expression times gm/I_D. B_ISQ then comes out 0 only where the kit also follows the ACM model and the spread of ln I_D is first "
+        "order in the shift. The table splits B_ISQ^2 at each linear point of its fit, (Monte Carlo^2 less Eq. 4a^2) W L, into the Monte Carlo's "
+        "excess over the first-order figure and the first-order figure's excess over Eq. 4a alone (N_oi term, B_ISQ = 0).",
+        "",
+    ]
+    lines += _table(["geometry", "target level", "i_f", "sigma_VT / (n phi_t)", "Monte Carlo (%)", "first-order threshold (%)", "Eq. 4a alone (%)",
+                     "first-order over Monte Carlo", "Eq. 4a over first-order", "(Monte Carlo^2 less first-order^2) W L ((% um)^2)",
+                     "(first-order^2 less Eq. 4a^2) W L ((% um)^2)", "B_ISQ of the geometry (% um)"], table)
+
+    beyond = [row["geometry"] for row in rows if abs(row["beyond_first_order"]) >= abs(row["first_order_over_eq_4a"])]
+    model = [row["geometry"] for row in rows if abs(row["beyond_first_order"]) < abs(row["first_order_over_eq_4a"])]
+    far = fits.worst(rows, "log_first_order_ratio")
+    ratio = [row["first_order_ratio"] for row in rows]
+    share = [row["impurity_over_first_order"] for row in rows]
+    lines += ["", f"At these points Eq. 4a alone gives {min(share):.3f} to {max(share):.3f} of the first-order figure, and the first-order figure gives "
+              f"{min(ratio):.3f} to {max(ratio):.3f} of the Monte Carlo. It lies furthest from the Monte Carlo at {far['geometry']}, target level "
+              f"{far['target_level']:g}, where the kit's sigma_VT is {far['spread_over_slope']:.2f} times n phi_t."]
+    lines.append("")
+    parts = []
+    if beyond:
+        parts.append(f"the Monte Carlo's departure from first order is the larger part in magnitude at {_points(beyond)}")
+    if model:
+        parts.append(f"the departure of Eq. 4a from the first-order figure is the larger part at {_points(model)}")
+    lines.append(f"Of the fitted B_ISQ^2, {', and '.join(parts)}. B_ISQ in this kit therefore measures these two departures of the kit's BSIM "
+                 "model from a first-order threshold shift in the ACM model, not a current-factor mismatch, which the kit does not draw.")
+    return lines
+
+
+def _points(geometries: list[str]) -> str:
+    counts = {geometry: geometries.count(geometry) for geometry in dict.fromkeys(geometries)}
+    named = [geometry if count == 1 else f"{geometry} ({count} points)" for geometry, count in counts.items()]
+    return named[0] if len(named) == 1 else ", ".join(named[:-1]) + " and " + named[-1]
+
+
+def _unreachable(fitted: dict) -> list[str]:
+    rows = fitted["unreachable"]
+    swept = sorted({row["target_level"] for row in fitted["comparison"] if row["target_level"] <= HIGHEST_SPECIFIED})
+    if swept and swept[0] <= LOWEST_SPECIFIED:
+        covered = "which the sweep covers"
+    elif swept:
+        covered = f"of which this run sweeps {swept[0]:g} to {swept[-1]:g}"
+    else:
+        covered = "of which this run sweeps none"
+    specification = f"The specification's six decades of inversion level are {LOWEST_SPECIFIED:g} to {HIGHEST_SPECIFIED:g}, {covered}."
+    if not rows:
+        return [f"Every level of the sweep was reached. {specification}"]
+
+    lines = []
+    for row in rows:
+        gate = f", which needs V_G = {row['vg']:.4f} V" if row.get("vg") is not None else ""
+        lines.append(f"- {row['geometry']}, {row['region']}, target level {row['target_level']:g}: {row['reason']}{gate}")
+    inside = sorted({row["target_level"] for row in rows if row["target_level"] <= HIGHEST_SPECIFIED})
+    above = sorted({row["target_level"] for row in rows if row["target_level"] > HIGHEST_SPECIFIED})
+    lines += ["", specification]
+    if inside:
+        lines.append(f"Of these, the level {', '.join(f'{level:g}' for level in inside)} lies inside the six decades and was not reached at the "
+                     "geometries listed.")
+    else:
+        lines.append("Every geometry reaches every swept level of the six decades in both regions.")
+    if above:
+        lines.append(f"The level {', '.join(f'{level:g}' for level in above)} lies above them, a further decade that the sweep runs wherever "
+                     "the gate stays at or below the supply.")
+    return lines
+
+
 def _comparison(fitted: dict) -> list[str]:
     rows = []
     for row in fitted["comparison"]:
         head = [row["geometry"], row["region"], f"{row['target_level']:g}"]
         if "model" not in row:
-            rows.append(head + [_missing(row)] + ["not computed"] * 9)
+            rows.append(head + [_missing(row)] + ["not computed"] * 11)
             continue
         rows.append(head + [f"{row['level_forward']:.4g}", f"{row['level_reverse']:.4g}", f"{row['vg']:.4f}", f"{row['vds']:.4g}",
                             f"{100 * row['monte_carlo']:.2f}", f"{100 * row['low']:.2f} to {100 * row['high']:.2f}", f"{100 * row['ratio_std_mean']:.2f}",
-                            f"{100 * row['model']:.2f}", f"{row['ratio']:.3f}", "yes" if row["inside"] else "MISS"])
+                            f"{100 * row['model']:.2f}", f"{row['ratio']:.3f}", "yes" if row["inside"] else "MISS",
+                            f"{100 * row['first_order']:.2f}", f"{row['first_order_ratio']:.3f}"])
     lines = _table(["geometry", "region", "target level", "i_f", "i_r", "V_G (V)", "V_DS (V)", "Monte Carlo sigma of ln I_D (%)", "95 % interval (%)",
-                    "std/mean (%)", "Eq. 6 (%)", "Eq. 6 over Monte Carlo", "inside the interval"], rows)
+                    "std/mean (%)", "Eq. 6 (%)", "Eq. 6 over Monte Carlo", "inside the interval", "first-order threshold (%)",
+                    "first-order over Monte Carlo"], rows)
     lines += ["", "The largest departure of Eq. 6 from the Monte Carlo, by device type and region:", ""]
     lines += _table(["device type", "region", "geometry", "target level", "Eq. 6 over Monte Carlo", "inside the interval"],
                     [[row["device"], row["region"], row["geometry"], f"{row['target_level']:g}", f"{row['ratio']:.3f}", "yes" if row["inside"] else "no"]
@@ -203,7 +307,20 @@ def _comparison(fitted: dict) -> list[str]:
     return lines
 
 
-def write(root, points, shifts, parameters, fitted, out, run_name) -> str:
+def _sampling(fitted: dict) -> str:
+    counts = sorted({row["instances"] for row in fitted["sigma_vt"]})
+    if not counts:
+        raise ValueError("fitted holds no sigma_VT row")
+    errors = [100 / math.sqrt(2 * (count - 1)) for count in counts]
+    if len(counts) == 1:
+        return (f"Each geometry draws {counts[0]} instances, so each sigma_VT carries a sampling error of 1/sqrt(2 (N - 1)) = {errors[0]:.1f} %, "
+                f"and the kit check holds each drawn sigma_VT within four such errors ({4 * errors[0]:.1f} %) of the kit expression.")
+    return (f"The geometries draw {counts[0]} to {counts[-1]} instances, so each sigma_VT carries a sampling error of 1/sqrt(2 (N - 1)) = "
+            f"{errors[-1]:.1f} to {errors[0]:.1f} %, and the kit check holds each drawn sigma_VT within four such errors of the kit expression.")
+
+
+def write(root, points, shifts, parameters, fitted, out, run_name) -> Written:
+    """Write the report and its plots to temporary names beside out; publish renames them."""
     root, out = Path(root), Path(out)
     points, _ = _check(points, shifts, parameters, fitted, run_name)
     settings = fitted["settings"]
@@ -252,7 +369,8 @@ def write(root, points, shifts, parameters, fitted, out, run_name) -> str:
     lines += _threshold(fitted)
     lines += ["", "## sigma_VT against the kit expression", "",
               "The kit expression is 3.356 mV um / sqrt(W L) times (0.064/L + 0.992) (0.245/W + 0.965) (0.056/(W L) + 0.999) for the nfet and "
-              "5.856 mV um / sqrt(W L) for the pfet, with W and L in um. The interval is a 95 % bootstrap interval over instances.", ""]
+              "5.856 mV um / sqrt(W L) for the pfet, with W and L in um. The interval is a 95 % bootstrap interval over instances. "
+              + _sampling(fitted), ""]
     lines += _sigma_vt(fitted)
     lines += ["", "## N_oi (method c)", "",
               "N_oi follows from Eq. 5a, sigma^2 = N_oi / (W L N*^2). The last two columns check it against the weak-inversion relation "
@@ -260,21 +378,25 @@ def write(root, points, shifts, parameters, fitted, out, run_name) -> str:
     lines += _impurities(fitted)
     lines += ["", "## B_ISQ (method c)", ""]
     lines += _current_factor(fitted)
+    lines += ["", "### What B_ISQ measures in this kit", ""]
+    lines += _first_order(fitted)
     lines += ["", "## Eq. 6 against the kit Monte Carlo", "",
               "Eq. 6 is evaluated with the N_oi of each geometry and the B_ISQ of its device type at the i_f and i_r of each point. A point whose Monte Carlo "
-              "interval does not hold Eq. 6 is a miss and is listed below.", ""]
+              "interval does not hold Eq. 6 is a miss and is listed below. The first-order threshold figure is the kit expression's sigma_VT of the "
+              "geometry times |d ln I_D / d V_T|, which is gm/I_D of the nominal sweep at the point's gate voltage and drain because delvto shifts "
+              "the threshold alone.", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
+    moves = {}
     for device in devices:
         name = f"{out.stem}_{device}.png"
-        _plot(device, points, fitted, out.parent / name)
+        staged = temporary(out.parent / name)
+        _plot(device, points, fitted, staged)
+        moves[staged] = out.parent / name
         lines += [f"![{device}: sigma of ln I_D against inversion level]({name})", ""]
     lines += _comparison(fitted)
 
     lines += ["", "## Unreachable levels", ""]
-    if fitted["unreachable"]:
-        lines += [f"- {row['geometry']}, {row['region']}, target level {row['target_level']:g}: {row['reason']}" for row in fitted["unreachable"]]
-    else:
-        lines.append("Every level of the sweep was reached.")
+    lines += _unreachable(fitted)
 
     lines += ["", "## Misses", ""]
     if fitted["misses"]:
@@ -285,5 +407,6 @@ def write(root, points, shifts, parameters, fitted, out, run_name) -> str:
         lines.append("Eq. 6 lies inside the Monte Carlo interval at every reachable point.")
 
     text = "\n".join(lines) + "\n"
-    out.write_text(text)
-    return text
+    temporary(out).write_text(text)
+    moves[temporary(out)] = out
+    return Written(text, moves)

@@ -6,6 +6,7 @@ from string import Template
 import numpy as np
 
 from .. import spice
+from . import extract
 
 DECKS = Path(__file__).resolve().parent.parent.parent / "decks"
 SWEEP_DECK = DECKS / "device_sweep.sp"
@@ -15,6 +16,10 @@ TEMPERATURE = 25.0
 SUPPLY = 1.8
 STEP = 0.005
 REGIONS = {"linear": 0.02, "saturation": 1.8}
+
+# single-device monte carlo, enough for each sigma_VT to carry below 2 % sampling error, 1/sqrt(2 (N - 1));
+# the series pairs still read the older INSTANCES
+DEVICE_INSTANCES = 1500
 INSTANCES = 200
 GATE_DIGITS = 6
 
@@ -123,6 +128,34 @@ def read_sweep(values: dict[str, float], geometry: Geometry, deck: str = SWEEP_D
     return curves
 
 
+def with_log_slope(points, curves: dict):
+    """points with gm_over_id, |d ln I_D / d V_G| of the nominal sweep at each reachable point's gate voltage, in 1/V."""
+    ratios = {}
+    for geometry, curve in curves.items():
+        for region, (gate, current) in curve.items():
+            try:
+                ratios[(geometry.key, region)] = (np.asarray(gate, dtype=float), extract.transconductance_ratio(gate, current))
+            except extract.ExtractionError as error:
+                raise SweepError(f"nominal {region} sweep of {geometry.key}: {error}") from error
+
+    values = []
+    for row in points.itertuples():
+        if not row.reachable:
+            values.append(math.nan)
+            continue
+        key = f"{row.device} {row.w:g}x{row.l:g}"
+        if (key, row.region) not in ratios:
+            raise SweepError(f"no nominal {row.region} sweep of {key} for gm/I_D at {row.vg:g} V")
+        gate, ratio = ratios[(key, row.region)]
+        if not gate[0] <= row.vg <= gate[-1]:
+            raise SweepError(f"{key} {row.region}: gate {row.vg:g} V lies outside the nominal sweep, {gate[0]:g} to {gate[-1]:g} V")
+        value = float(np.interp(row.vg, gate, ratio))
+        if not value > 0:
+            raise SweepError(f"{key} {row.region}: gm/I_D of the nominal sweep is {value:g} at {row.vg:g} V")
+        values.append(value)
+    return points.assign(gm_over_id=values)
+
+
 # monte carlo and nominal runs at fixed gate voltages
 
 def gate_text(gate: float) -> str:
@@ -153,7 +186,7 @@ def operating_runs(gates, sign: int, instances: int, draws: list[tuple[str, str]
     return runs, expect
 
 
-def mc_job(geometry: Geometry, region: str, gates: list[float], models: str, instances: int = INSTANCES, seed: int | None = None, label: str = "monte carlo") -> spice.Job:
+def mc_job(geometry: Geometry, region: str, gates: list[float], models: str, instances: int = DEVICE_INSTANCES, seed: int | None = None, label: str = "monte carlo") -> spice.Job:
     if region not in REGIONS:
         raise SweepError(f"region {region!r} is not one of {', '.join(REGIONS)}")
     if not gates:
