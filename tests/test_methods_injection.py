@@ -259,13 +259,24 @@ def test_garbled_sigma_input_is_refused(arguments, message):
 
 # inverter transient
 
-def inverter_job(root, z_nfet, z_pfet, plain=False):
+def hand_sigma(case, gate, drain):
+    # sqrt(N_oi / (W L N*^2) ln((1 + i_f)/(1 + i_r)) / (i_f - i_r)), transcribed here apart from acm and injection
+    forward, reverse = (float(level) for level in levels_of(case, gate, drain))
+    weak = case.n_oi / (case.area * case.parameters["n_star"] ** 2)
+    return math.sqrt(weak * math.log((1 + forward) / (1 + reverse)) / (forward - reverse))
+
+
+def inverter_job(root, z_nfet, z_pfet, plain=False, scale=None):
     if plain:
         netlist = [f'.include "{CELL}"']
         cell = "sky130_fd_sc_hd__inv_1"
     else:
         lines = injection.device_lines("N", NFET.device, NFET.w, NFET.l, ("Y", "A", "VGND", "VNB"), NFET.parameters, NFET.n_oi, 0.0, z_nfet, 0.0)
         lines += injection.device_lines("P", PFET.device, PFET.w, PFET.l, ("Y", "A", "VPWR", "VPB"), PFET.parameters, PFET.n_oi, 0.0, z_pfet, 0.0)
+
+        # a constant factor on the nfet's current, by a current-controlled source beside it
+        if scale is not None:
+            lines.append(f"fn_scale Y VGND vN_sense {scale - 1:.12g}")
         netlist = [".subckt inverter A VGND VNB VPB VPWR Y", *lines, ".ends"]
         cell = "inverter"
 
@@ -303,13 +314,21 @@ def inverter_job(root, z_nfet, z_pfet, plain=False):
         ".endc",
         ".end",
     ])
-    return spice.Job(f"injection inverter {z_nfet:g} {z_pfet:g}{' plain' if plain else ''}", text, (str(CELL),), tuple(expect))
+    label = f"injection inverter {z_nfet:g} {z_pfet:g}{' plain' if plain else ''}{f' scale {scale:.6g}' if scale is not None else ''}"
+    return spice.Job(label, text, (str(CELL),), tuple(expect))
+
+
+# the output falls from 1.7 V to 0.9 V while the nfet's gate rises from 1.30 V (measured 1.296 V) to 1.8 V
+BOUNDS = {"lower": (1.8, 0.9), "upper": (1.3, 1.7)}
 
 
 @pytest.fixture(scope="module")
 def inverter(root):
-    jobs = {"plain": inverter_job(root, 0.0, 0.0, plain=True), "zero": inverter_job(root, 0.0, 0.0), "up": inverter_job(root, 1.0, 1.0)}
-    return dict(zip(jobs, spice.run(list(jobs.values()), root, workers=3, quiet=True)))
+    jobs = {"plain": inverter_job(root, 0.0, 0.0, plain=True), "zero": inverter_job(root, 0.0, 0.0), "up": inverter_job(root, 1.0, 1.0),
+            "nfet_up": inverter_job(root, 1.0, 0.0)}
+    for name, (gate, drain) in BOUNDS.items():
+        jobs[name] = inverter_job(root, 0.0, 0.0, scale=math.exp(hand_sigma(NFET, gate, drain)))
+    return dict(zip(jobs, spice.run(list(jobs.values()), root, workers=2, quiet=True)))
 
 
 def test_inverter_at_zero_has_the_plain_delays(inverter):
@@ -321,6 +340,16 @@ def test_inverter_at_zero_has_the_plain_delays(inverter):
 def test_inverter_with_injection_finishes_and_speeds_the_on_device(inverter):
     # the nfet at z = +1 pulls the output down sooner; measured 60.52 to 57.55 ps
     assert inverter["up"]["fall"] < inverter["plain"]["fall"] - 1e-12
+
+
+def test_inverter_speed_up_lies_between_constant_factors_at_the_ends_of_the_fall(inverter):
+    # s by hand is 0.0774 with the gate at 1.8 V and the drain at 0.9 V, and 0.126 at 1.3 V and 1.7 V
+    assert hand_sigma(NFET, *BOUNDS["lower"]) == pytest.approx(0.0774, abs=5e-4)
+    assert hand_sigma(NFET, *BOUNDS["upper"]) == pytest.approx(0.126, abs=1e-3)
+
+    # measured 2.60, 3.24 and 4.16 ps; s doubled gives 6.11 ps and s halved 1.66 ps
+    speed_up = {name: inverter["zero"]["fall"] - inverter[name]["fall"] for name in ("lower", "nfet_up", "upper")}
+    assert speed_up["lower"] < speed_up["nfet_up"] < speed_up["upper"]
 
 
 @pytest.mark.xfail(strict=True, reason="measured 3.3 %: the off nfet injects 4.6 uA of capacitive drain current against the pfet's 140 uA at the output rise crossing")
