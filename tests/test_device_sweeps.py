@@ -49,6 +49,37 @@ def test_monte_carlo_deck_senses_every_instance_and_prints_each_draw_once():
     assert "vd d 0 -0.02" in nominal.deck and "alter vg dc = -0.300000" in nominal.deck
 
 
+def test_large_monte_carlo_is_split_into_decks_with_their_own_seeds():
+    jobs = sweeps.mc_jobs(NFET, "saturation", [0.3], "build/kit/models/tt_mismatch.spice", 250, 1004)
+    assert [job.deck.count("[delvto]") for job in jobs] == [100, 100, 50]
+    assert [".option seed=1004001" in jobs[0].deck, ".option seed=1004002" in jobs[1].deck, ".option seed=1004003" in jobs[2].deck] == [True] * 3
+    assert "part 3 of 3 seed 1004003" in jobs[2].label
+    assert len(sweeps.mc_jobs(NFET, "saturation", [0.3], MODELS, 100, 1004)) == 1
+    assert len(sweeps.mc_jobs(NFET, "saturation", [0.3], MODELS, 1, None, "nominal")) == 1
+
+
+def _values(first: int, count: int, levels: int) -> dict[str, float]:
+    values = {sweeps.delvto_name(k): float(first + k) for k in range(1, count + 1)}
+    values |= {sweeps.current_name(i, k): float(1000 * i + first + k) for i in range(levels) for k in range(1, count + 1)}
+    return values
+
+
+def test_decks_are_read_back_in_order():
+    jobs = sweeps.mc_jobs(NFET, "linear", [0.3, 0.6], MODELS, 150, 1004)
+    currents, delvto = sweeps.read_mc_parts([_values(0, 100, 2), _values(100, 50, 2)], jobs, 2, 150)
+    assert list(delvto) == [float(k) for k in range(1, 151)]
+    assert currents.shape == (2, 150) and currents[1, 120] == 1121.0
+
+    with pytest.raises(sweeps.SweepError, match="2 results for 1 monte carlo decks"):
+        sweeps.read_mc_parts([_values(0, 100, 2), _values(100, 50, 2)], jobs[:1], 2, 150)
+    with pytest.raises(sweeps.SweepError, match="2 decks for 250 instances, expected 3"):
+        sweeps.read_mc_parts([_values(0, 100, 2), _values(100, 50, 2)], jobs, 2, 250)
+    with pytest.raises(sweeps.SweepError, match="part 2 of 2 seed 1004002: 1 values missing, first current_1_50"):
+        broken = _values(100, 50, 2)
+        del broken["current_1_50"]
+        sweeps.read_mc_parts([_values(0, 100, 2), broken], jobs, 2, 150)
+
+
 @pytest.mark.parametrize("region, gates, instances, message", [
     ("triode", [0.3], 3, "region"),
     ("linear", [], 3, "no gate voltage"),
@@ -187,7 +218,7 @@ def test_log_slope_refuses_a_missing_or_garbled_sweep(curves, rows, message):
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     root = tmp_path_factory.mktemp("device")
-    return root, flow.measure(root, (NFET, NARROW, PFET), LEVELS, workers=3)
+    return root, flow.measure(root, (NFET, NARROW, PFET), LEVELS, workers=spice.default_workers())
 
 
 def summary_row(measured, geometry):

@@ -140,17 +140,19 @@ def measure(root: Path, geometries, levels, workers: int = 3) -> Measurement:
             gates = [row["vg"] for row in plan if row["reachable"]]
             if not gates:
                 raise DeviceError(f"{geometry.label} {region}: no target level is reachable below {SUPPLY:g} V")
-            jobs.append(sweeps.mc_job(geometry, region, gates, models["mismatch"], INSTANCES, geometry.seed, "monte carlo"))
-            keys.append((geometry, region, "mc"))
+            parts = sweeps.mc_jobs(geometry, region, gates, models["mismatch"], INSTANCES, geometry.seed, "monte carlo")
+            jobs += parts
+            keys += [(geometry, region, "mc")] * len(parts)
             jobs.append(sweeps.mc_job(geometry, region, gates, models["nominal"], 1, None, "nominal"))
             keys.append((geometry, region, "nominal"))
     results = spice.run(jobs, root, workers=workers, quiet=True)
 
     read = {}
-    for key, job, values in zip(keys, jobs, results):
+    for key in dict.fromkeys(keys):
         geometry, region = key[0], key[1]
         count = sum(row["reachable"] for row in plans[(geometry, region)])
-        read[key] = sweeps.read_mc(values, job, count, INSTANCES if key[2] == "mc" else 1)
+        chosen = [index for index, other in enumerate(keys) if other == key]
+        read[key] = sweeps.read_mc_parts([results[index] for index in chosen], [jobs[index] for index in chosen], count, INSTANCES if key[2] == "mc" else 1)
 
     points, shifts, mc, summary = [], [], [], []
     for geometry in geometries:

@@ -21,6 +21,10 @@ REGIONS = {"linear": 0.02, "saturation": 1.8}
 # the series pairs still read the older INSTANCES
 DEVICE_INSTANCES = 1500
 INSTANCES = 200
+
+# each instance carries its own mismatch model, and a deck's run time grows with the square of its instances
+# (200 in 3.3 s, 1,500 in 179 s), so a large monte carlo is split into decks of this many, each with its own seed
+PART = 100
 GATE_DIGITS = 6
 
 
@@ -215,6 +219,33 @@ def mc_job(geometry: Geometry, region: str, gates: list[float], models: str, ins
     )
     seed_text = f" seed {seed}" if seed is not None else ""
     return spice.Job(f"{MC_DECK.name} {geometry.label} {region} {label}{seed_text}", text, (models,), tuple(expect))
+
+
+def part_seed(seed: int, index: int) -> int:
+    return seed * 1000 + index
+
+
+def mc_jobs(geometry: Geometry, region: str, gates: list[float], models: str, instances: int = DEVICE_INSTANCES, seed: int | None = None,
+            label: str = "monte carlo") -> list[spice.Job]:
+    """One deck, or decks of PART instances with seeds part_seed(seed, 1), part_seed(seed, 2) and so on."""
+    if seed is None or instances <= PART:
+        return [mc_job(geometry, region, gates, models, instances, seed, label)]
+    sizes = [PART] * (instances // PART) + ([instances % PART] if instances % PART else [])
+    return [mc_job(geometry, region, gates, models, size, part_seed(seed, index), f"{label} part {index} of {len(sizes)}")
+            for index, size in enumerate(sizes, start=1)]
+
+
+def read_mc_parts(results: list[dict[str, float]], jobs: list[spice.Job], levels: int, instances: int) -> tuple[np.ndarray, np.ndarray]:
+    """read_mc over the decks of mc_jobs, with the instances in deck order."""
+    if not jobs or len(results) != len(jobs):
+        raise SweepError(f"{len(results)} results for {len(jobs)} monte carlo decks")
+    if len(jobs) == 1:
+        return read_mc(results[0], jobs[0], levels, instances)
+    sizes = [PART] * (instances // PART) + ([instances % PART] if instances % PART else [])
+    if len(sizes) != len(jobs):
+        raise SweepError(f"{jobs[0].label}: {len(jobs)} decks for {instances} instances, expected {len(sizes)}")
+    parts = [read_mc(values, job, levels, size) for values, job, size in zip(results, jobs, sizes)]
+    return np.concatenate([currents for currents, _ in parts], axis=1), np.concatenate([delvto for _, delvto in parts])
 
 
 def read_mc(values: dict[str, float], job: spice.Job, levels: int, instances: int) -> tuple[np.ndarray, np.ndarray]:
