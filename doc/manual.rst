@@ -125,11 +125,11 @@ Device layer
 
 Each geometry is swept in gate voltage from 0 to 1.8 V at a drain voltage of 20 mV (linear) and 1.8 V (saturation), with the source and bulk at 0 V and the pfet's gate and drain negative. V_T0, n and I_S are extracted in each region by the gm/I_D method. The slope factor comes from the weak-inversion plateau of gm/I_D, which is its last local maximum, because the kit's pfets show a higher hump at currents far below it. The i_f = 3 point, where V_P equals V_S, lies where gm/I_D falls to 2 / (sqrt(4) + sqrt(1 + i_r)) of the plateau, with i_r zero in saturation and taken from the drain potential in the linear region. There V_T0 is the gate voltage and I_S = I_D / (3 - i_r). The linear region needs its own figures, because the short devices' threshold at 1.8 V carries drain-induced lowering. N* follows from Eq. 4b with C'ox from the ``toxe`` and ``epsrox`` of the model bin.
 
-The Monte Carlo of a geometry is one deck of 200 instances with a fixed seed, each instance a sample that draws its own ``delvto``. The gate is set at the nominal gate voltage of each target inversion level from 1e-4 to 1000, and a level whose gate voltage lies above 1.8 V is recorded as unreachable (i_f = 1000 at the short geometries and every pfet geometry). Both regions use the same seed, so the same 200 devices are measured twice, and the flow checks that the draws agree. At each point the sigma of ln I_D is taken, because the ACM mismatch model is a small-signal figure, with its 95 % bootstrap interval and the ratio of standard deviation to mean beside it. The threshold shift of each instance is extracted from its weak-inversion current in saturation and compared with its drawn ``delvto``.
+The Monte Carlo of a geometry holds 1,500 instances, so that its sigma_VT carries less than 2 % sampling error, each instance a sample that draws its own ``delvto``. The instances are split into decks of 100, each with its own fixed seed, because the run time of one deck grows with the square of its instances. The gate is set at the nominal gate voltage of each target inversion level from 1e-4 to 1000, and a level whose gate voltage lies above 1.8 V is recorded as unreachable (i_f = 1000 at the short geometries and every pfet geometry). Both regions use the same seeds, so the same devices are measured twice, and the flow checks that the draws agree. At each point the sigma of ln I_D is taken, because the ACM mismatch model is a small-signal figure, with its 95 % bootstrap interval and the ratio of standard deviation to mean beside it. The threshold shift of each instance is extracted from its weak-inversion current in saturation and compared with its drawn ``delvto``.
 
-The fits use lmfit on the relative residual of the variance. A_VT is fitted for each device type over the cells' geometries, as method b specifies, and its residual is reported at every geometry. N_oi is fitted for each geometry from the points at a target level of 0.1 or below through Eq. 5a. B_ISQ is fitted for each device type from the linear points at a target level of 10 or above through Eq. 6, held at zero or above, with the unconstrained B_ISQ^2 beside it. Every interval is a bootstrap over the 200 instances. The report then holds Eq. 6 against the Monte Carlo at every point, in both regions, and lists each point outside the Monte Carlo interval as a miss.
+The fits use lmfit on the relative residual of the variance. A_VT is fitted for each device type over the cells' geometries, as method b specifies, and its residual is reported at every geometry. N_oi is fitted for each geometry from the points at a target level of 0.1 or below through Eq. 5a. B_ISQ is fitted for each device type from the linear points at a target level of 10 or above through Eq. 6, held at zero or above, with the unconstrained B_ISQ^2 beside it. Every interval is a bootstrap over the instances. Method b's sigma_VT is compared both with the sample's own sigma_VT and with the kit expression. The report then holds Eq. 6 against the Monte Carlo at every point, in both regions, and lists each point outside the Monte Carlo interval as a miss. Beside it stands the first-order threshold figure, the kit expression's sigma_VT times gm/I_D of the nominal sweep at the point's bias, and at the linear points of the B_ISQ fit the report splits B_ISQ^2 into the Monte Carlo's excess over that figure and the figure's excess over Eq. 4a.
 
-``make device`` writes ``reports/device.md`` and two plots beside it, and its data under ``build/device/``. ``make ci-device``, part of ``make check``, runs nfet 0.65/0.15 and pfet 1.0/0.15 at three levels into ``build/ci/device/``. Both fail when the drawn ``delvto`` sigma of a geometry lies more than four standard errors of a 200-sample standard deviation (20 %) from the kit's own expression, which catches a draw switched off, a wrong multiplier or a swapped geometry.
+``make device`` writes ``reports/device.md`` and two plots beside it, and its data under ``build/device/``. ``make ci-device``, part of ``make check``, runs nfet 0.65/0.15 and pfet 1.0/0.15 at three levels into ``build/ci/device/``. Both fail when the drawn ``delvto`` sigma of a geometry lies more than four standard errors of a 1,500-sample standard deviation (7.3 %) from the kit's own expression, which catches a draw switched off, a wrong multiplier or a swapped geometry. The report and its plots are written to temporary names and renamed only when this check passes, so a failed run leaves the committed files as they were.
 
 Series consistency
 ~~~~~~~~~~~~~~~~~~
