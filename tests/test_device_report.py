@@ -279,3 +279,38 @@ def test_passed_kit_check_renames_the_report_and_plots(staged_run):
         assert (reports / name).read_bytes() != committed[name]
         assert not (reports / f".{name}.tmp").exists()
     assert image.imread(reports / "device_nfet_01v8.png").shape[2] in (3, 4)
+
+
+def _share(geometry, beyond, model, ratio=0.9):
+    return {"geometry": geometry, "target_level": 10.0, "level_forward": 10.5, "spread_over_slope": 0.5, "monte_carlo": 0.3, "first_order": 0.27,
+            "impurity_only": 0.25, "first_order_ratio": ratio, "impurity_over_first_order": 0.93, "log_first_order_ratio": float(np.log(ratio)),
+            "beyond_first_order": beyond, "first_order_over_eq_4a": model, "b_isq": 1e-8}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_order_split_names_the_smaller_group_in_either_order(order):
+    rows = [_share("nfet_01v8 0.42x0.15", 2e-16, 1e-16, 0.8), _share("nfet_01v8 0.65x0.15", 1e-16, -3e-16, 1.05), _share("nfet_01v8 2x1", 0.5e-16, 1e-16)]
+    text = "\n".join(report._first_order({"first_order": rows[::order], "settings": {"strong_level": 10.0}}))
+    assert "the Monte Carlo's departure from first order is the larger part in magnitude at nfet_01v8 0.42x0.15 (i_f = 10.5), " \
+           "and the departure of Eq. 4a from the first-order figure at the other 2 points" in text
+    assert "furthest from the Monte Carlo at nfet_01v8 0.42x0.15" in text
+
+    flipped = [row | {"beyond_first_order": row["first_order_over_eq_4a"], "first_order_over_eq_4a": row["beyond_first_order"]} for row in rows]
+    text = "\n".join(report._first_order({"first_order": flipped[::order], "settings": {"strong_level": 10.0}}))
+    assert "the departure of Eq. 4a from the first-order figure is the larger part in magnitude at nfet_01v8 0.42x0.15 (i_f = 10.5), " \
+           "and the Monte Carlo's departure from first order at the other 2 points" in text
+
+
+def test_first_order_split_refuses_an_empty_table():
+    with pytest.raises(ValueError, match="first-order split"):
+        report._first_order({"first_order": [], "settings": {"strong_level": 10.0}})
+
+
+def test_unreached_level_inside_the_six_decades_is_named():
+    fitted = {"comparison": [{"target_level": level} for level in (1e-4, 10.0, 100.0, 1000.0)],
+              "unreachable": [{"geometry": "pfet_01v8 5x4", "region": region, "target_level": level, "reason": "level not reachable", "vg": 1.9}
+                              for region, level in (("linear", 100.0), ("saturation", 10.0), ("linear", 1000.0))]}
+    text = "\n".join(report._unreachable(fitted))
+    assert "which the sweep covers" in text
+    assert "Of these, the levels 10 and 100 lie inside the six decades and were not reached at the geometries listed." in text
+    assert "The level 1000 lies above them, a further decade" in text

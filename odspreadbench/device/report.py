@@ -230,28 +230,28 @@ def _first_order(fitted: dict) -> list[str]:
                      "first-order over Monte Carlo", "Eq. 4a over first-order", "(Monte Carlo^2 less first-order^2) W L ((% um)^2)",
                      "(first-order^2 less Eq. 4a^2) W L ((% um)^2)", "B_ISQ of the geometry (% um)"], table)
 
-    beyond = [row["geometry"] for row in rows if abs(row["beyond_first_order"]) >= abs(row["first_order_over_eq_4a"])]
-    model = [row["geometry"] for row in rows if abs(row["beyond_first_order"]) < abs(row["first_order_over_eq_4a"])]
+    beyond = [row for row in rows if abs(row["beyond_first_order"]) >= abs(row["first_order_over_eq_4a"])]
+    model = [row for row in rows if abs(row["beyond_first_order"]) < abs(row["first_order_over_eq_4a"])]
     far = fits.worst(rows, "log_first_order_ratio")
     ratio = [row["first_order_ratio"] for row in rows]
     share = [row["impurity_over_first_order"] for row in rows]
     lines += ["", f"At these points Eq. 4a alone gives {min(share):.3f} to {max(share):.3f} of the first-order figure, and the first-order figure gives "
               f"{min(ratio):.3f} to {max(ratio):.3f} of the Monte Carlo. It lies furthest from the Monte Carlo at {far['geometry']}, target level "
-              f"{far['target_level']:g}, where the kit's sigma_VT is {far['spread_over_slope']:.2f} times n phi_t."]
-    lines.append("")
-    parts = []
-    if beyond:
-        parts.append(f"the Monte Carlo's departure from first order is the larger part in magnitude at {_points(beyond)}")
-    if model:
-        parts.append(f"the departure of Eq. 4a from the first-order figure is the larger part at {_points(model)}")
-    lines.append(f"Of the fitted B_ISQ^2, {', and '.join(parts)}. B_ISQ in this kit therefore measures these two departures of the kit's BSIM "
+              f"{far['target_level']:g}, where the kit's sigma_VT is {far['spread_over_slope']:.2f} times n phi_t.", ""]
+    groups = {"the Monte Carlo's departure from first order": beyond, "the departure of Eq. 4a from the first-order figure": model}
+    named, other = sorted(groups, key=lambda name: len(groups[name]))
+    if not groups[named]:
+        where = f"{other} is the larger part in magnitude at every point"
+    else:
+        where = (f"{named} is the larger part in magnitude at {_points(groups[named])}, and {other} at the other "
+                 f"{len(groups[other])} point{'s' if len(groups[other]) != 1 else ''}")
+    lines.append(f"Of the fitted B_ISQ^2, {where}. B_ISQ in this kit therefore measures these two departures of the kit's BSIM "
                  "model from a first-order threshold shift in the ACM model, not a current-factor mismatch, which the kit does not draw.")
     return lines
 
 
-def _points(geometries: list[str]) -> str:
-    counts = {geometry: geometries.count(geometry) for geometry in dict.fromkeys(geometries)}
-    named = [geometry if count == 1 else f"{geometry} ({count} points)" for geometry, count in counts.items()]
+def _points(rows: list[dict]) -> str:
+    named = [f"{row['geometry']} (i_f = {row['level_forward']:.4g})" for row in rows]
     return named[0] if len(named) == 1 else ", ".join(named[:-1]) + " and " + named[-1]
 
 
@@ -276,14 +276,19 @@ def _unreachable(fitted: dict) -> list[str]:
     above = sorted({row["target_level"] for row in rows if row["target_level"] > HIGHEST_SPECIFIED})
     lines += ["", specification]
     if inside:
-        lines.append(f"Of these, the level {', '.join(f'{level:g}' for level in inside)} lies inside the six decades and was not reached at the "
-                     "geometries listed.")
+        lines.append(f"Of these, {_levels(inside)} inside the six decades and {'was' if len(inside) == 1 else 'were'} not reached at the geometries listed.")
     else:
         lines.append("Every geometry reaches every swept level of the six decades in both regions.")
     if above:
-        lines.append(f"The level {', '.join(f'{level:g}' for level in above)} lies above them, a further decade that the sweep runs wherever "
-                     "the gate stays at or below the supply.")
+        lines.append(f"{_levels(above).capitalize()} above them, {'a further decade' if len(above) == 1 else 'further decades'} that the sweep "
+                     "runs wherever the gate stays at or below the supply.")
     return lines
+
+
+def _levels(levels: list[float]) -> str:
+    if len(levels) == 1:
+        return f"the level {levels[0]:g} lies"
+    return f"the levels {', '.join(f'{level:g}' for level in levels[:-1])} and {levels[-1]:g} lie"
 
 
 def _comparison(fitted: dict) -> list[str]:
