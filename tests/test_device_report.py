@@ -228,7 +228,7 @@ def test_case_first_order_split(case):
 
 
 def test_case_names_the_seventh_decade(case):
-    assert "- nfet_01v8 0.42x0.15, saturation, target level 1000: level not reachable, which needs V_G = 2.1000 V" in case
+    assert "- nfet_01v8 0.42x0.15, saturation, target level 1000: level not reachable, where Eq. 1 puts the gate at 2.1000 V" in case
     assert "The specification's six decades of inversion level are 0.0001 to 100, of which this run sweeps 0.01 to 10." in case
     assert "The level 1000 lies above them" in case
     assert "every series pairing" not in case

@@ -270,7 +270,7 @@ def _unreachable(fitted: dict) -> list[str]:
 
     lines = []
     for row in rows:
-        gate = f", which needs V_G = {row['vg']:.4f} V" if row.get("vg") is not None else ""
+        gate = f", where Eq. 1 puts the gate at {row['vg']:.4f} V" if row.get("vg") is not None else ""
         lines.append(f"- {row['geometry']}, {row['region']}, target level {row['target_level']:g}: {row['reason']}{gate}")
     inside = sorted({row["target_level"] for row in rows if row["target_level"] <= HIGHEST_SPECIFIED})
     above = sorted({row["target_level"] for row in rows if row["target_level"] > HIGHEST_SPECIFIED})
