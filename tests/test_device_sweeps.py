@@ -49,6 +49,37 @@ def test_monte_carlo_deck_senses_every_instance_and_prints_each_draw_once():
     assert "vd d 0 -0.02" in nominal.deck and "alter vg dc = -0.300000" in nominal.deck
 
 
+def test_large_monte_carlo_is_split_into_decks_with_their_own_seeds():
+    jobs = sweeps.mc_jobs(NFET, "saturation", [0.3], "build/kit/models/tt_mismatch.spice", 250, 1004)
+    assert [job.deck.count("[delvto]") for job in jobs] == [100, 100, 50]
+    assert [".option seed=1004001" in jobs[0].deck, ".option seed=1004002" in jobs[1].deck, ".option seed=1004003" in jobs[2].deck] == [True] * 3
+    assert "part 3 of 3 seed 1004003" in jobs[2].label
+    assert len(sweeps.mc_jobs(NFET, "saturation", [0.3], MODELS, 100, 1004)) == 1
+    assert len(sweeps.mc_jobs(NFET, "saturation", [0.3], MODELS, 1, None, "nominal")) == 1
+
+
+def _values(first: int, count: int, levels: int) -> dict[str, float]:
+    values = {sweeps.delvto_name(k): float(first + k) for k in range(1, count + 1)}
+    values |= {sweeps.current_name(i, k): float(1000 * i + first + k) for i in range(levels) for k in range(1, count + 1)}
+    return values
+
+
+def test_decks_are_read_back_in_order():
+    jobs = sweeps.mc_jobs(NFET, "linear", [0.3, 0.6], MODELS, 150, 1004)
+    currents, delvto = sweeps.read_mc_parts([_values(0, 100, 2), _values(100, 50, 2)], jobs, 2, 150)
+    assert list(delvto) == [float(k) for k in range(1, 151)]
+    assert currents.shape == (2, 150) and currents[1, 120] == 1121.0
+
+    with pytest.raises(sweeps.SweepError, match="2 results for 1 monte carlo decks"):
+        sweeps.read_mc_parts([_values(0, 100, 2), _values(100, 50, 2)], jobs[:1], 2, 150)
+    with pytest.raises(sweeps.SweepError, match="2 decks for 250 instances, expected 3"):
+        sweeps.read_mc_parts([_values(0, 100, 2), _values(100, 50, 2)], jobs, 2, 250)
+    with pytest.raises(sweeps.SweepError, match="part 2 of 2 seed 1004002: 1 values missing, first current_1_50"):
+        broken = _values(100, 50, 2)
+        del broken["current_1_50"]
+        sweeps.read_mc_parts([_values(0, 100, 2), broken], jobs, 2, 150)
+
+
 @pytest.mark.parametrize("region, gates, instances, message", [
     ("triode", [0.3], 3, "region"),
     ("linear", [], 3, "no gate voltage"),
@@ -151,12 +182,43 @@ def test_every_geometry_sits_in_a_model_bin(tmp_path):
         assert float(toxe) == extract.oxide(models, geometry.model, geometry.w, geometry.l)[0]
 
 
+# gm/I_D of the nominal sweep at the planned gates
+
+def _curves(a_linear, a_saturation, geometry=NFET):
+    gate = np.round(np.arange(sweeps.sweep_points()) * sweeps.STEP, 9)
+    return {geometry: {"linear": (gate, np.exp(a_linear * gate**2)), "saturation": (gate, np.exp(a_saturation * gate**2))}}
+
+
+def _points(*rows):
+    return pd.DataFrame([{"device": "nfet_01v8", "w": 0.65, "l": 0.15, "region": region, "vg": gate, "reachable": reachable}
+                         for region, gate, reachable in rows])
+
+
+def test_log_slope_by_hand_between_sweep_points():
+    # ln I_D = a V_G^2 gives gm/I_D = 2 a V_G: 2 * 4 * 0.9025 and 2 * 5 * 0.3
+    result = sweeps.with_log_slope(_points(("linear", 0.9025, True), ("saturation", 0.3, True), ("saturation", 2.1, False)), _curves(4.0, 5.0))
+    assert result.gm_over_id.iloc[0] == pytest.approx(7.22, rel=1e-9)
+    assert result.gm_over_id.iloc[1] == pytest.approx(3.0, rel=1e-9)
+    assert math.isnan(result.gm_over_id.iloc[2])
+
+
+@pytest.mark.parametrize("curves, rows, message", [
+    (_curves(4.0, 5.0, PFET), [("linear", 0.9, True)], "no nominal linear sweep of nfet_01v8 0.65x0.15"),
+    (_curves(4.0, 5.0), [("linear", 1.85, True)], "gate 1.85 V lies outside the nominal sweep"),
+    (_curves(4.0, -5.0), [("saturation", 0.9, True)], "gm/I_D of the nominal sweep is"),
+    ({NFET: {"linear": (np.linspace(0, 1.8, 361), np.linspace(-1, 1, 361))}}, [("linear", 0.9, True)], "nominal linear sweep of nfet_01v8 0.65x0.15: drain current"),
+])
+def test_log_slope_refuses_a_missing_or_garbled_sweep(curves, rows, message):
+    with pytest.raises(sweeps.SweepError, match=message):
+        sweeps.with_log_slope(_points(*rows), curves)
+
+
 # the kit's own monte carlo at three geometries
 
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     root = tmp_path_factory.mktemp("device")
-    return root, flow.measure(root, (NFET, NARROW, PFET), LEVELS, workers=3)
+    return root, flow.measure(root, (NFET, NARROW, PFET), LEVELS, workers=spice.default_workers())
 
 
 def summary_row(measured, geometry):
@@ -175,10 +237,10 @@ def kit_sigma(geometry):
 def test_drawn_delvto_follows_the_kit_expression(measured, geometry, hand):
     assert kit_sigma(geometry) == pytest.approx(hand, rel=2e-3)
 
-    # 200 samples give sigma within 1.96 / sqrt(2 * 199) = 9.8 % at 95 %
+    # 1,500 samples give sigma within 1.96 / sqrt(2 * 1499) = 3.6 % at 95 %
     row = summary_row(measured, geometry)
-    assert row.instances == 200
-    assert abs(row.sigma_drawn / hand - 1) < 0.098
+    assert row.instances == 1500
+    assert abs(row.sigma_drawn / hand - 1) < 0.036
 
 
 @pytest.mark.parametrize("geometry", [
@@ -238,10 +300,10 @@ def test_written_files_hold_every_field(measured, tmp_path):
     assert len(points) == 3 * 2 * len(LEVELS) and points.reachable.all()
     shifts = pd.read_csv(paths["shifts.csv"])
     assert list(shifts.columns[:7]) == ["device", "w", "l", "instance", "seed", "drawn_delvto", "extracted_shift"]
-    assert len(shifts) == 3 * 200
+    assert len(shifts) == 3 * 1500
     mc = pd.read_csv(paths["mc.csv"])
     assert list(mc.columns) == ["device", "w", "l", "region", "target_level", "vg", "vds", "instance", "seed", "current"]
-    assert len(mc) == 3 * 2 * len(LEVELS) * 200 and (mc.current > 0).all()
+    assert len(mc) == 3 * 2 * len(LEVELS) * 1500 and (mc.current > 0).all()
 
 
 def test_run_writes_files_report_and_kit_check(measured, tmp_path, monkeypatch):

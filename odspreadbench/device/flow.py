@@ -6,7 +6,7 @@ import numpy as np
 from . import fits, report
 from .montecarlo import Measurement, lowest_weak_level, measure
 from .nominal import DeviceError, bias_plan
-from .sweeps import GEOMETRIES, INSTANCES
+from .sweeps import DEVICE_INSTANCES as INSTANCES, GEOMETRIES
 
 LEVELS = (1e-4, 1e-3, 1e-2, 1e-1, 1.0, 10.0, 100.0, 1000.0)
 
@@ -38,7 +38,7 @@ def write(folder: Path, measured: Measurement) -> dict[str, Path]:
 
 
 def kit_check(sigma_rows: list[dict], instances: int = INSTANCES) -> list[str]:
-    # four standard errors of a standard deviation from this many samples, about 20 % at 200;
+    # four standard errors of a standard deviation from this many samples, 7.3 % at 1,500;
     # a draw switched off, a wrong multiplier or a swapped geometry moves it far further
     bound = 4.0 / np.sqrt(2.0 * (instances - 1))
     if not sigma_rows:
@@ -67,7 +67,7 @@ def fit(measured: Measurement, subset: str) -> dict:
     return fits.fit_all(measured.points, measured.shifts, measured.parameters, **options)
 
 
-def run(root, subset: str = "full", workers: int = 3, out=None, run_name: str | None = None) -> dict:
+def run(root, subset: str = "full", workers: int = 3, out=None, run_name: str | None = None, publish: bool = True) -> dict:
     if subset not in SUBSETS:
         raise DeviceError(f"subset {subset!r} is not one of {', '.join(SUBSETS)}")
     root = Path(root).resolve()
@@ -82,5 +82,11 @@ def run(root, subset: str = "full", workers: int = 3, out=None, run_name: str | 
         out = root / "reports" / "device.md" if subset == "full" else output_folder(root, subset) / "device.md"
     out = root / out
     outcome["failures"] = kit_check(fitted["sigma_vt"])
-    outcome["report"] = report.write(root, measured.points, measured.shifts, measured.parameters, fitted, out, run_name or f"odspreadbench device --subset {subset}")
+    written = report.write(root, measured.points, measured.shifts, measured.parameters, fitted, out, run_name or f"odspreadbench device --subset {subset}")
+    outcome["report"], outcome["written"] = written.text, written
+
+    # a failed kit check leaves the report and plots under their temporary names
+    if publish and not outcome["failures"]:
+        report.publish(written)
+
     return outcome

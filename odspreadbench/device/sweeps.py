@@ -6,6 +6,7 @@ from string import Template
 import numpy as np
 
 from .. import spice
+from . import extract
 
 DECKS = Path(__file__).resolve().parent.parent.parent / "decks"
 SWEEP_DECK = DECKS / "device_sweep.sp"
@@ -15,7 +16,15 @@ TEMPERATURE = 25.0
 SUPPLY = 1.8
 STEP = 0.005
 REGIONS = {"linear": 0.02, "saturation": 1.8}
+
+# single-device monte carlo, enough for each sigma_VT to carry below 2 % sampling error, 1/sqrt(2 (N - 1));
+# the series pairs still read the older INSTANCES
+DEVICE_INSTANCES = 1500
 INSTANCES = 200
+
+# each instance carries its own mismatch model, and a deck's run time grows with the square of its instances
+# (200 in 3.3 s, 1,500 in 179 s), so a large monte carlo is split into decks of this many, each with its own seed
+PART = 100
 GATE_DIGITS = 6
 
 
@@ -123,6 +132,34 @@ def read_sweep(values: dict[str, float], geometry: Geometry, deck: str = SWEEP_D
     return curves
 
 
+def with_log_slope(points, curves: dict):
+    """points with gm_over_id, |d ln I_D / d V_G| of the nominal sweep at each reachable point's gate voltage, in 1/V."""
+    ratios = {}
+    for geometry, curve in curves.items():
+        for region, (gate, current) in curve.items():
+            try:
+                ratios[(geometry.key, region)] = (np.asarray(gate, dtype=float), extract.transconductance_ratio(gate, current))
+            except extract.ExtractionError as error:
+                raise SweepError(f"nominal {region} sweep of {geometry.key}: {error}") from error
+
+    values = []
+    for row in points.itertuples():
+        if not row.reachable:
+            values.append(math.nan)
+            continue
+        key = f"{row.device} {row.w:g}x{row.l:g}"
+        if (key, row.region) not in ratios:
+            raise SweepError(f"no nominal {row.region} sweep of {key} for gm/I_D at {row.vg:g} V")
+        gate, ratio = ratios[(key, row.region)]
+        if not gate[0] <= row.vg <= gate[-1]:
+            raise SweepError(f"{key} {row.region}: gate {row.vg:g} V lies outside the nominal sweep, {gate[0]:g} to {gate[-1]:g} V")
+        value = float(np.interp(row.vg, gate, ratio))
+        if not value > 0:
+            raise SweepError(f"{key} {row.region}: gm/I_D of the nominal sweep is {value:g} at {row.vg:g} V")
+        values.append(value)
+    return points.assign(gm_over_id=values)
+
+
 # monte carlo and nominal runs at fixed gate voltages
 
 def gate_text(gate: float) -> str:
@@ -153,7 +190,7 @@ def operating_runs(gates, sign: int, instances: int, draws: list[tuple[str, str]
     return runs, expect
 
 
-def mc_job(geometry: Geometry, region: str, gates: list[float], models: str, instances: int = INSTANCES, seed: int | None = None, label: str = "monte carlo") -> spice.Job:
+def mc_job(geometry: Geometry, region: str, gates: list[float], models: str, instances: int = DEVICE_INSTANCES, seed: int | None = None, label: str = "monte carlo") -> spice.Job:
     if region not in REGIONS:
         raise SweepError(f"region {region!r} is not one of {', '.join(REGIONS)}")
     if not gates:
@@ -182,6 +219,33 @@ def mc_job(geometry: Geometry, region: str, gates: list[float], models: str, ins
     )
     seed_text = f" seed {seed}" if seed is not None else ""
     return spice.Job(f"{MC_DECK.name} {geometry.label} {region} {label}{seed_text}", text, (models,), tuple(expect))
+
+
+def part_seed(seed: int, index: int) -> int:
+    return seed * 1000 + index
+
+
+def mc_jobs(geometry: Geometry, region: str, gates: list[float], models: str, instances: int = DEVICE_INSTANCES, seed: int | None = None,
+            label: str = "monte carlo") -> list[spice.Job]:
+    """One deck, or decks of PART instances with seeds part_seed(seed, 1), part_seed(seed, 2) and so on."""
+    if seed is None or instances <= PART:
+        return [mc_job(geometry, region, gates, models, instances, seed, label)]
+    sizes = [PART] * (instances // PART) + ([instances % PART] if instances % PART else [])
+    return [mc_job(geometry, region, gates, models, size, part_seed(seed, index), f"{label} part {index} of {len(sizes)}")
+            for index, size in enumerate(sizes, start=1)]
+
+
+def read_mc_parts(results: list[dict[str, float]], jobs: list[spice.Job], levels: int, instances: int) -> tuple[np.ndarray, np.ndarray]:
+    """read_mc over the decks of mc_jobs, with the instances in deck order."""
+    if not jobs or len(results) != len(jobs):
+        raise SweepError(f"{len(results)} results for {len(jobs)} monte carlo decks")
+    if len(jobs) == 1:
+        return read_mc(results[0], jobs[0], levels, instances)
+    sizes = [PART] * (instances // PART) + ([instances % PART] if instances % PART else [])
+    if len(sizes) != len(jobs):
+        raise SweepError(f"{jobs[0].label}: {len(jobs)} decks for {instances} instances, expected {len(sizes)}")
+    parts = [read_mc(values, job, levels, size) for values, job, size in zip(results, jobs, sizes)]
+    return np.concatenate([currents for currents, _ in parts], axis=1), np.concatenate([delvto for _, delvto in parts])
 
 
 def read_mc(values: dict[str, float], job: spice.Job, levels: int, instances: int) -> tuple[np.ndarray, np.ndarray]:
