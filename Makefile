@@ -25,10 +25,9 @@ lib: deps
 check-seeds: deps
 	$(ODS) check-sigma lib/$(LIBRARY) --seeds 201-400 --score --report build/verify/sigma_seeds
 
-# single-device sweeps, acm parameters, monte carlo, fits and series pairs, then the low supply
+# single-device sweeps, acm parameters, monte carlo, fits, series pairs and the low supply; nothing is renamed into place unless all pass
 device: deps
 	$(ODS) device --out reports/device.md
-	$(ODS) supply --report reports/device.md
 
 # one geometry a type at three levels
 ci-device: deps

@@ -131,7 +131,7 @@ The Monte Carlo of a geometry holds 1,500 instances, so that its sigma_VT carrie
 
 The fits use lmfit on the relative residual of the variance. A_VT is fitted for each device type over the cells' geometries, as method b specifies, and its residual is reported at every geometry. N_oi is fitted for each geometry from the points at a target level of 0.1 or below through Eq. 5a. B_ISQ is fitted for each device type from the linear points at a target level of 10 or above through Eq. 6, held at zero or above, with the unconstrained B_ISQ^2 beside it. Every interval is a bootstrap over the instances. Method b's sigma_VT is compared both with the sample's own sigma_VT and with the kit expression. The report then holds Eq. 6 against the Monte Carlo at every point, in both regions, and lists each point outside the Monte Carlo interval as a miss. Beside it stands the first-order threshold figure, the kit expression's sigma_VT times gm/I_D of the nominal sweep at the point's bias, and at the linear points of the B_ISQ fit the report splits B_ISQ^2 into the Monte Carlo's excess over that figure and the figure's excess over Eq. 4a.
 
-``make device`` writes ``reports/device.md`` and two plots beside it, and its data under ``build/device/``. ``make ci-device``, part of ``make check``, runs nfet 0.65/0.15 and pfet 1.0/0.15 at three levels into ``build/ci/device/``. Both fail when the drawn ``delvto`` sigma of a geometry lies more than four standard errors of a 1,500-sample standard deviation (7.3 %) from the kit's own expression, which catches a draw switched off, a wrong multiplier or a swapped geometry. The report and its plots are written to temporary names and renamed only when this check passes, so a failed run leaves the committed files as they were.
+``make device`` writes ``reports/device.md`` and two plots beside it, and its data under ``build/device/``. ``make ci-device``, part of ``make check``, runs nfet 0.65/0.15 and pfet 1.0/0.15 at three levels into ``build/ci/device/``. Both fail when the drawn ``delvto`` sigma of a geometry lies more than four standard errors of a 1,500-sample standard deviation (7.3 %) from the kit's own expression, which catches a draw switched off, a wrong multiplier or a swapped geometry. The device report, the series report, their plots and the corner file are written to temporary names and renamed only when this check, the series study and the low supply have all passed, so a failed run leaves the committed files as they were.
 
 Series consistency
 ~~~~~~~~~~~~~~~~~~
@@ -145,7 +145,7 @@ The kit circuits then take the same gate and drain voltages, set by the ACM para
 Low supply
 ~~~~~~~~~~
 
-``make device`` then runs ``python -m odspreadbench supply``, which chooses the low supply from the saturation-region parameters of the inverter's own devices (nfet 0.65/0.15 and pfet 1.0/0.15). It is the highest multiple of 10 mV at which both stay below i_f = 10 with a gate-source voltage equal to the supply. A direct ngspice run of each device at that supply and at the next step, with i_f taken from its drain current and the fitted I_S, is reported beside the fitted level. Where the direct run puts a device at or above i_f = 10, the supply steps down. The direct runs never raise the supply, so a direct level below the limit at both steps shows that the devices stay below it at the chosen supply, not that this supply is the highest one. The corner is written to ``cells/corners.toml`` with its own slew axis, the 1.8 V twin axis scaled by the ratio of inv_1's mean delay at the two supplies at the middle of its twin grid, and the section Low supply is appended to ``reports/device.md``. The delays are measured with the arc deck and a settle of 100 ns, and a check that the output ends within 0.1 % of its rail stops the run where the settle is too short.
+``make device`` then chooses the low supply (the step that ``python -m odspreadbench supply`` also runs alone) from the saturation-region parameters of the inverter's own devices (nfet 0.65/0.15 and pfet 1.0/0.15). It is the highest multiple of 10 mV at which both stay below i_f = 10 with a gate-source voltage equal to the supply. A direct ngspice run of each device at that supply and at the next step, with i_f taken from its drain current and the fitted I_S, is reported beside the fitted level. Where the direct run puts a device at or above i_f = 10, the supply steps down. The direct runs never raise the supply, so a direct level below the limit at both steps shows that the devices stay below it at the chosen supply, not that this supply is the highest one. The corner is written to ``cells/corners.toml`` with its own slew axis, the 1.8 V twin axis scaled by the ratio of inv_1's mean delay at the two supplies at the middle of its twin grid, and the section Low supply is appended to ``reports/device.md``. The delays are measured with the arc deck and a settle of 100 ns, and a check that the output ends within 0.1 % of its rail stops the run where the settle is too short.
 
 The command refuses fitted parameters that describe no device: a saturation-region V_T0 outside 0 to 1.8 V, or a slope factor n below 1. It also fails when the chosen supply differs from the low corner in ``cells/corners.toml``, naming both values, because ``signoff/pending`` and the reports name the committed one. ``--replace-supply`` writes the new supply and says so in the output and in ``supply.json``. The corner file, ``supply.json`` and the report are written to temporary names and renamed only after every check has passed, so a failed run leaves all three as they were.
 

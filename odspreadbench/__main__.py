@@ -7,7 +7,9 @@ from pathlib import Path
 from . import flow, kit, liberty, mapping, paths, report, spice, verify
 from .characterise import load_cells
 from .device import flow as device_flow
+from .device import report as device_report
 from .device import supply
+from .series import report as series_report
 from .series import study as series_study
 
 
@@ -51,7 +53,7 @@ def _device(arguments) -> int:
     root = Path(arguments.root).resolve()
     command = _run_name(root)
     workers = spice.default_workers()
-    outcome = device_flow.run(root, arguments.subset, workers, arguments.out, command)
+    outcome = device_flow.run(root, arguments.subset, workers, arguments.out, command, publish=False)
     for path in outcome["paths"].values():
         print(f"wrote {path.relative_to(root)}")
     print(outcome["report"])
@@ -64,7 +66,17 @@ def _device(arguments) -> int:
     device_seconds = time.time() - started
 
     # the series study takes the device fits, so it runs only on a device stage that passed
-    series = series_study.run(root, arguments.subset, workers, fitted=outcome["fitted"], run_name=command)
+    series = series_study.run(root, arguments.subset, workers, fitted=outcome["fitted"], run_name=command, publish=False)
+
+    # the low supply comes from the full subset's fits and adds its section to the staged device report
+    if arguments.subset == "full":
+        code = supply.main(root, workers, command, outcome["written"].draft, arguments.replace_supply)
+        if code:
+            return code
+
+    # nothing is renamed into place before every step above passed
+    device_report.publish(outcome["written"])
+    series_report.publish_drafts(series["out"])
     seconds = time.time() - started
     flow.write_timing(root / "build" / "timing.jsonl", seconds, f"device {arguments.subset}")
     for path in series["paths"].values():
@@ -129,6 +141,7 @@ def main(argv=None) -> int:
     device = commands.add_parser("device", help="nominal sweeps, ACM parameters and single-device Monte Carlo")
     device.add_argument("--subset", choices=sorted(device_flow.SUBSETS), default="full")
     device.add_argument("--out", help="report path; reports/device.md for the full subset, build/ci/device/device.md for ci")
+    device.add_argument("--replace-supply", action="store_true", help="full subset: write a low supply other than the one in cells/corners.toml")
     device.set_defaults(handler=_device)
 
     arguments = parser.parse_args(argv)

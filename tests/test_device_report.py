@@ -5,7 +5,7 @@ import pandas as pd
 import pytest
 from matplotlib import image
 
-from odspreadbench.device import fits, flow, report, series
+from odspreadbench.device import fits, flow, report
 from test_device_fits import CASE_CELLS, generated, load_case
 
 GEOMETRIES = (("nfet_01v8", 5.0, 4.0), ("nfet_01v8", 0.42, 0.15), ("nfet_01v8", 0.65, 0.15), ("pfet_01v8", 0.42, 0.15), ("pfet_01v8", 1.0, 0.15))
@@ -245,15 +245,14 @@ def staged_run(tmp_path, monkeypatch):
     for name, content in committed.items():
         (reports / name).write_bytes(content)
 
-    def run(scale):
+    def run(scale, publish=True):
         drawn = shifts.copy()
         chosen = drawn.w == 0.65
         drawn.loc[chosen, "drawn_delvto"] *= scale
         measured = flow.Measurement(parameters, points, drawn, pd.DataFrame(), pd.DataFrame())
         monkeypatch.setattr(flow, "measure", lambda *arguments: measured)
         monkeypatch.setattr(flow, "fit", lambda measured, subset: fits.fit_all(measured.points, measured.shifts, measured.parameters, cell_geometries=CASE_CELLS))
-        monkeypatch.setattr(series, "run", lambda *arguments, **options: {"out": str(tmp_path / "series.md")})
-        return flow.run(tmp_path, "ci", workers=1, out="reports/device.md", run_name=RUN)
+        return flow.run(tmp_path, "ci", workers=1, out="reports/device.md", run_name=RUN, publish=publish)
 
     return run, reports, committed
 
@@ -314,3 +313,47 @@ def test_unreached_level_inside_the_six_decades_is_named():
     assert "which the sweep covers" in text
     assert "Of these, the levels 10 and 100 lie inside the six decades and were not reached at the geometries listed." in text
     assert "The level 1000 lies above them, a further decade" in text
+
+
+
+@pytest.fixture
+def command_run(staged_run, tmp_path, monkeypatch):
+    from odspreadbench import __main__ as command
+    from odspreadbench.series import report as series_report
+
+    run, reports, committed = staged_run
+    committed = committed | {"series.md": b"committed series.md\n", "series.png": b"committed series.png\n"}
+    for name in ("series.md", "series.png"):
+        (reports / name).write_bytes(committed[name])
+
+    def series_run(root, subset, workers, fitted=None, run_name=None, publish=True):
+        assert publish is False
+        for draft, text in zip(series_report.drafts(reports / "series.md"), (b"new series.png\n", b"new series.md\n")):
+            draft.write_bytes(text)
+        return {"paths": {}, "out": reports / "series.md"}
+
+    # one staged run puts the case's measurement and fits in place of the ngspice stages
+    for staged in run(1.0, publish=False)["written"].moves:
+        staged.unlink()
+    monkeypatch.setattr(command.series_study, "run", series_run)
+    return command, reports, committed
+
+
+def test_command_leaves_every_report_when_the_supply_step_fails(command_run, monkeypatch):
+    command, reports, committed = command_run
+    monkeypatch.setattr(command.supply, "main", lambda *arguments: 1)
+    assert command.main(["--root", str(reports.parent), "device", "--out", "reports/device.md"]) == 1
+    for name, content in committed.items():
+        assert (reports / name).read_bytes() == content
+
+
+def test_command_renames_every_report_once_all_steps_passed(command_run, monkeypatch):
+    command, reports, committed = command_run
+    seen = []
+    monkeypatch.setattr(command.supply, "main", lambda root, workers, name, draft, replace: seen.append(draft) or 0)
+    assert command.main(["--root", str(reports.parent), "device", "--out", "reports/device.md"]) == 0
+    assert seen == [reports / ".device.md.tmp"]
+    assert (reports / "series.md").read_bytes() == b"new series.md\n"
+    for name in committed:
+        assert (reports / name).read_bytes() != committed[name]
+        assert not (reports / f".{name}.tmp").exists()

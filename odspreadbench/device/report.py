@@ -21,6 +21,11 @@ class Written:
     text: str
     moves: dict[Path, Path]
 
+    @property
+    def draft(self) -> Path:
+        [path] = [staged for staged, final in self.moves.items() if final.suffix == ".md"]
+        return path
+
 
 def temporary(path: Path) -> Path:
     return path.with_name(f".{path.name}.tmp")

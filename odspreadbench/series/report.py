@@ -310,7 +310,7 @@ def _check_written(text: str, image_path: Path, run_name: str) -> None:
         raise SeriesError(f"the series plot {image_path.name} has shape {picture.shape}")
 
 
-def write_report(root, measured, out, run_name: str) -> str:
+def write_report(root, measured, out, run_name: str, publish: bool = True) -> str:
     if not isinstance(run_name, str) or not run_name.strip():
         raise SeriesError("the report needs the name of the run that made it")
     root, out = Path(root), Path(out)
@@ -481,7 +481,7 @@ def write_report(root, measured, out, run_name: str) -> str:
 
     # both files go to temporary names first, so a failed check leaves the last report and plot as they were
     out.parent.mkdir(parents=True, exist_ok=True)
-    draft, draft_image = out.with_name(f".{out.name}.tmp"), out.with_name(f".{image_path.name}.tmp")
+    draft_image, draft = drafts(out)
     try:
         plot(points, draft_image)
         draft.write_text(text)
@@ -490,6 +490,18 @@ def write_report(root, measured, out, run_name: str) -> str:
         for path in (draft, draft_image):
             path.unlink(missing_ok=True)
         raise
-    os.replace(draft_image, image_path)
-    os.replace(draft, out)
+    if publish:
+        publish_drafts(out)
     return text
+
+
+def drafts(out: Path) -> tuple[Path, Path]:
+    out = Path(out)
+    return out.with_name(f".{out.with_suffix('.png').name}.tmp"), out.with_name(f".{out.name}.tmp")
+
+
+def publish_drafts(out: Path) -> None:
+    out = Path(out)
+    draft_image, draft = drafts(out)
+    os.replace(draft_image, out.with_suffix(".png"))
+    os.replace(draft, out)

@@ -345,7 +345,8 @@ def write(folder: Path, measured: Measurement) -> dict[str, Path]:
     return paths
 
 
-def run(root, subset: str = "full", workers: int = 3, fitted: dict | None = None, out=None, run_name: str | None = None) -> dict:
+def run(root, subset: str = "full", workers: int = 3, fitted: dict | None = None, out=None, run_name: str | None = None,
+        publish: bool = True) -> dict:
     if subset not in SUBSETS:
         raise SeriesError(f"subset {subset!r} is not one of {', '.join(SUBSETS)}")
     root = Path(root).resolve()
@@ -356,6 +357,6 @@ def run(root, subset: str = "full", workers: int = 3, fitted: dict | None = None
     paths = write(output_folder(root, subset), measured)
     if out is None:
         out = root / "reports" / "series.md" if subset == "full" else output_folder(root, subset) / "series.md"
-    text = report.write_report(root, measured, root / out, run_name or f"python -m odspreadbench device --subset {subset}")
+    text = report.write_report(root, measured, root / out, run_name or f"python -m odspreadbench device --subset {subset}", publish)
     return {"paths": paths, "measured": measured, "report": text, "out": root / out}
 

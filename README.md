@@ -10,7 +10,7 @@ Today the library holds `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand3_1` 
 | --- | --- |
 | `make deps` | makes the virtual environment `.venv` inside the project and installs the package and its Python dependencies there from PyPI; every other target depends on it and runs that environment's Python |
 | `make test` | the unit tests (`pytest`) |
-| `make device` | single-device sweeps, ACM parameters, Monte Carlo and fits of A_VT, N_oi and B_ISQ, the series-consistency test and the choice of the low supply, written to `reports/device.md`, `reports/series.md` and `cells/corners.toml`; a low supply other than the one in `cells/corners.toml` stops the run unless `python -m odspreadbench supply --replace-supply` is run |
+| `make device` | single-device sweeps, ACM parameters, Monte Carlo and fits of A_VT, N_oi and B_ISQ, the series-consistency test and the choice of the low supply, written to `reports/device.md`, `reports/series.md` and `cells/corners.toml`; nothing is renamed into place unless every step passed, and a low supply other than the one in `cells/corners.toml` stops the run unless `python -m odspreadbench device --replace-supply` is run |
 | `make lib` | characterises every cell of `cells/cells.toml`, overwrites the committed `lib/odspreadbench__tt_025C_1v80.lib` and `lib/cells/`, then runs `make check-seeds` |
 | `make check-seeds` | the score of the committed library against a Monte Carlo with seeds 201 to 400 at the check points; every comparison outside its class bound must stand in `signoff/pending` |
 | `make check` | runs the device stage's CI subset, rebuilds the CI sample (inv_1) under `build/ci/lib`, runs the sigma check on it and on the committed library, maps the small designs with Yosys, holds OpenSTA's timed paths to ngspice and Monte Carlo, and runs `signoff run signoff/odspreadbench.toml` |
