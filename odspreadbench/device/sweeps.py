@@ -17,10 +17,8 @@ SUPPLY = 1.8
 STEP = 0.005
 REGIONS = {"linear": 0.02, "saturation": 1.8}
 
-# single-device monte carlo, enough for each sigma_VT to carry below 2 % sampling error, 1/sqrt(2 (N - 1));
-# the series pairs still read the older INSTANCES
+# single-device monte carlo, enough for each sigma_VT to carry below 2 % sampling error, 1/sqrt(2 (N - 1))
 DEVICE_INSTANCES = 1500
-INSTANCES = 200
 
 # each instance carries its own mismatch model, and a deck's run time grows with the square of its instances
 # (200 in 3.3 s, 1,500 in 179 s), so a large monte carlo is split into decks of this many, each with its own seed
