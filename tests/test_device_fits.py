@@ -81,7 +81,8 @@ def generated(truth=TRUTH, seed=7, geometries=GEOMETRIES, levels=LEVELS, unreach
                 logarithm = math.log(nominal) - spread * threshold + known["b_isq"] / math.sqrt(known["area"]) * factor
                 columns.append(logarithm)
                 rows.append(row | {"vg": vg, "vds": vds, "level_forward": level, "level_reverse": i_r, "reachable": True, "count": INSTANCES,
-                                   "nominal_current": nominal, "gm_over_id": log_slope(level, i_r, entry["slope"])})
+                                   "nominal_current": nominal, "gm_over_id": log_slope(level, i_r, entry["slope"]),
+                                   "threshold_slope": 1.1 * log_slope(level, i_r, entry["slope"]), "threshold_slope_error": 1e-5})
                 for k in range(INSTANCES):
                     sample_rows.append({"device": device, "w": w, "l": l, "region": region, "target_level": level, "vg": vg, "vds": vds,
                                         "instance": k, "seed": k + 1, "current": math.exp(logarithm[k])})
@@ -369,14 +370,15 @@ def test_comparison_by_hand_on_the_small_case(case):
     assert row["model"] == pytest.approx(0.332436, rel=1e-5)
     assert row["ratio"] == pytest.approx(0.332436 / 0.32, rel=1e-5)
 
-    # kit sigma_VT 32.1926 mV at 0.65/0.15 times gm/I_D 2 * 4 * 0.9 = 7.2 /V
+    # kit sigma_VT 32.1926 mV at 0.65/0.15 times the case's threshold slope of 9 /V, not its gm/I_D of 2 * 4 * 0.9 = 7.2 /V
     assert row["kit_sigma_vt"] == pytest.approx(32.1926e-3, rel=1e-5)
-    assert row["first_order"] == pytest.approx(0.231786, rel=1e-5)
-    assert row["first_order_ratio"] == pytest.approx(0.231786 / 0.32, rel=1e-5)
+    assert row["gm_over_id"] == pytest.approx(7.2, rel=1e-9)
+    assert row["first_order"] == pytest.approx(0.289733, rel=1e-5)
+    assert row["first_order_ratio"] == pytest.approx(0.289733 / 0.32, rel=1e-5)
 
     share = next(share for share in case["first_order"] if share["geometry"] == "nfet_01v8 0.65x0.15")
-    assert share["beyond_first_order"] == pytest.approx((0.32**2 - 0.231786**2) * 0.0975e-12, rel=1e-5)
-    assert share["first_order_over_eq_4a"] == pytest.approx((0.231786**2 - 0.0679366) * 0.0975e-12, rel=1e-4)
+    assert share["beyond_first_order"] == pytest.approx((0.32**2 - 0.289733**2) * 0.0975e-12, rel=1e-5)
+    assert share["first_order_over_eq_4a"] == pytest.approx((0.289733**2 - 0.0679366) * 0.0975e-12, rel=1e-4)
 
 
 def test_kit_residual_of_method_b_by_hand(case):

@@ -208,21 +208,24 @@ def test_case_comparison_columns(case):
     row = table_row(case, "geometry | region", "nfet_01v8 0.65x0.15", "linear", "10")
     assert row["Monte Carlo sigma of ln I_D (%)"] == "32.00"
 
-    # sqrt(0.0679366 + 41.5126e-4 / 0.0975) = 33.24 %, and 32.1926 mV * 2 * 4 V^-2 * 0.9 V = 23.18 %
+    # sqrt(0.0679366 + 41.5126e-4 / 0.0975) = 33.24 %, and 32.1926 mV times the case's threshold slope of 9 /V = 28.97 %;
+    # gm/I_D of the case's curve, 2 * 4 V^-2 * 0.9 V = 7.2 /V, stands beside it
     assert row["Eq. 6 (%)"] == "33.24"
     assert row["Eq. 6 over Monte Carlo"] == "1.039"
-    assert row["first-order threshold (%)"] == "23.18"
-    assert row["first-order over Monte Carlo"] == "0.724"
+    assert row["gm/I_D (1/V)"] == "7.200"
+    assert row["threshold slope (1/V)"] == "9.000"
+    assert row["first-order threshold (%)"] == "28.97"
+    assert row["first-order over Monte Carlo"] == "0.905"
 
-    # saturation has its own curve, 2 * 5 V^-2 * 0.85 V
-    assert table_row(case, "geometry | region", "nfet_01v8 0.65x0.15", "saturation", "10")["first-order threshold (%)"] == "27.36"
+    # saturation has its own slope, 10.625 /V
+    assert table_row(case, "geometry | region", "nfet_01v8 0.65x0.15", "saturation", "10")["first-order threshold (%)"] == "34.20"
 
 
 def test_case_first_order_split(case):
-    # (0.32^2 - 0.231786^2) * 0.0975 um^2 and (0.231786^2 - 0.0679366) * 0.0975 um^2, in (% um)^2
+    # (0.32^2 - 0.289733^2) * 0.0975 um^2 and (0.289733^2 - 0.0679366) * 0.0975 um^2, in (% um)^2
     row = table_row(case, "geometry | target level | i_f | sigma_VT", "nfet_01v8 0.65x0.15", "10")
-    assert row["(Monte Carlo^2 less first-order^2) W L ((% um)^2)"] == "47.5"
-    assert row["(first-order^2 less Eq. 4a^2) W L ((% um)^2)"] == "-13.9"
+    assert row["(Monte Carlo^2 less first-order^2) W L ((% um)^2)"] == "18.0"
+    assert row["(first-order^2 less Eq. 4a^2) W L ((% um)^2)"] == "15.6"
     assert row["sigma_VT / (n phi_t)"] == "0.86"
     assert "It lies furthest from the Monte Carlo at nfet_01v8 0.42x0.15, target level 10" in case
 

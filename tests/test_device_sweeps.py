@@ -202,6 +202,84 @@ def test_log_slope_by_hand_between_sweep_points():
     assert math.isnan(result.gm_over_id.iloc[2])
 
 
+# threshold slope from delvto steps
+
+def test_threshold_slope_deck_steps_each_copy_before_the_first_op():
+    job = sweeps.slope_job(NARROW, "linear", [0.6, 1.1337], MODELS)
+    assert ".option seed" not in job.deck and job.deck.count("\nvsense") == 5
+    steps = re.findall(r"alter @m\.x(\d)\.msky130_fd_pr__nfet_01v8\[delvto\] = (\S+)", job.deck)
+    assert steps == [("2", "0.001"), ("3", "-0.001"), ("4", "0.002"), ("5", "-0.002")]
+    assert job.deck.index("[delvto] = -0.002") < job.deck.index("\nop\n")
+    with pytest.raises(sweeps.SweepError, match="threshold step"):
+        sweeps.slope_job(NARROW, "linear", [0.6], MODELS, 0.0)
+
+
+def _slope_values(job, polarity, slope, cubic, step=1e-3, levels=1):
+    # ln I = ln 1e-6 + polarity * (-slope d + cubic d^3), so the h and 2h differences carry cubic h^2 and 4 cubic h^2
+    values = {}
+    for instance, multiple in enumerate(sweeps.THRESHOLD_STEPS, start=1):
+        shift = multiple * step
+        values[f"delvto_{instance}"] = shift
+        for level in range(levels):
+            values[f"current_{level}_{instance}"] = 1e-6 * math.exp(polarity * (-slope * shift + cubic * shift ** 3))
+    return values
+
+
+@pytest.mark.parametrize("geometry", [NARROW, PFET])
+def test_threshold_slope_by_hand_in_both_senses(geometry):
+    job = sweeps.slope_job(geometry, "linear", [0.6], MODELS)
+    slope, error = sweeps.read_slope(_slope_values(job, geometry.polarity, 20.0, 1e4), job, 1, geometry.polarity)
+
+    # the blend (4 near - far)/3 cancels the h^2 term exactly; the estimate (far - near)/3 = 1e4 * 1e-6 = 0.01 of 20 /V
+    assert slope[0] == pytest.approx(20.0, rel=1e-6)
+    assert error[0] == pytest.approx(5e-4, rel=1e-4)
+
+
+def test_threshold_slope_refuses_a_wrong_sign_or_garbled_runs():
+    job = sweeps.slope_job(NARROW, "linear", [0.6], MODELS)
+    with pytest.raises(sweeps.SweepError, match="wrong sign for polarity"):
+        sweeps.read_slope(_slope_values(job, -1, 20.0, 0.0), job, 1, 1)
+    values = _slope_values(job, 1, 20.0, 0.0)
+    values["delvto_3"] = 0.0
+    with pytest.raises(sweeps.SweepError, match="delvto reads back"):
+        sweeps.read_slope(values, job, 1, 1)
+    values = _slope_values(job, 1, 20.0, 0.0)
+    del values["current_0_4"]
+    with pytest.raises(sweeps.SweepError, match="values missing"):
+        sweeps.read_slope(values, job, 1, 1)
+    values = _slope_values(job, 1, 20.0, 0.0)
+    values["current_0_5"] = 0.0
+    with pytest.raises(sweeps.SweepError, match="not positive"):
+        sweeps.read_slope(values, job, 1, 1)
+
+
+def test_threshold_slope_of_ngspice_against_a_second_deck(tmp_path):
+    root = tmp_path
+    kit.write_models(root / "build" / "kit" / "models", "tt")
+    gate = 1.1337
+    job = sweeps.slope_job(NARROW, "linear", [gate], MODELS)
+    sweep = sweeps.sweep_job(NARROW, MODELS)
+
+    # a second deck of the test's own: two copies at delvto of +-0.25 mV, a plain central difference
+    second = "\n".join([
+        "* threshold slope, second deck", f'.include "$ROOT/{MODELS}"', ".temp 25", ".option gmin=1e-15 reltol=1e-6 abstol=1e-16 vntol=1e-10",
+        "vd d 0 0.02", f"vg g 0 {gate}", "vsense1 d d1 0", "x1 d1 g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "vsense2 d d2 0", "x2 d2 g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        ".control", "set numdgt=12", "alter @m.x1.msky130_fd_pr__nfet_01v8[delvto] = 0.00025",
+        "alter @m.x2.msky130_fd_pr__nfet_01v8[delvto] = -0.00025", "op", "let up = i(vsense1)", "print up", "let down = i(vsense2)", "print down",
+        ".endc", ".end"])
+    results = spice.run([job, sweep, spice.Job("threshold slope second deck", second, (MODELS,), ("up", "down"))], root, workers=2, quiet=True)
+    slope, error = sweeps.read_slope(results[0], job, 1, 1)
+    central = -(math.log(results[2]["up"]) - math.log(results[2]["down"])) / 5e-4
+    assert slope[0] == pytest.approx(central, rel=2e-3)
+    assert error[0] < 1e-3
+
+    # BSIM's strong-inversion slope is not gm/I_D of the sweep here: measured 2.82 against 2.30 /V
+    gates, current = sweeps.read_sweep(results[1], NARROW)["linear"]
+    ratio = float(np.interp(gate, gates, extract.transconductance_ratio(gates, current)))
+    assert slope[0] / ratio > 1.15
+
+
 @pytest.mark.parametrize("curves, rows, message", [
     (_curves(4.0, 5.0, PFET), [("linear", 0.9, True)], "no nominal linear sweep of nfet_01v8 0.65x0.15"),
     (_curves(4.0, 5.0), [("linear", 1.85, True)], "gate 1.85 V lies outside the nominal sweep"),
@@ -243,11 +321,9 @@ def test_drawn_delvto_follows_the_kit_expression(measured, geometry, hand):
     assert abs(row.sigma_drawn / hand - 1) < 0.036
 
 
-@pytest.mark.parametrize("geometry", [
-    NFET,
-    NARROW,
-    pytest.param(PFET, marks=pytest.mark.xfail(strict=True, reason="measured fit slope 0.90 and sigma ratio 0.90 at i_f = 0.01")),
-])
+# the shifts are extracted with the threshold slope of delvto steps; with gm/I_D of the sweep the pfet
+# 1/0.15 gave a fit slope and sigma ratio of 0.90
+@pytest.mark.parametrize("geometry", [NFET, NARROW, PFET])
 def test_extracted_shifts_agree_with_the_drawn_ones(measured, geometry):
     row = summary_row(measured, geometry)
     assert row.correlation > 0.999

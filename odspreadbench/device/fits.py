@@ -26,9 +26,9 @@ PERCENT_UM = 1e-8
 AGREEMENT = 1e-4
 
 POINT_COLUMNS = ("device", "w", "l", "region", "target_level", "vg", "vds", "level_forward", "level_reverse", "reachable", "count",
-                 "sigma_ln", "ratio_std_mean", "sigma_ln_low", "sigma_ln_high", "nominal_current", "gm_over_id")
+                 "sigma_ln", "ratio_std_mean", "sigma_ln_low", "sigma_ln_high", "nominal_current", "gm_over_id", "threshold_slope", "threshold_slope_error")
 MEASURED_COLUMNS = ("vg", "vds", "level_forward", "level_reverse", "count", "sigma_ln", "ratio_std_mean", "sigma_ln_low", "sigma_ln_high",
-                    "nominal_current", "gm_over_id")
+                    "nominal_current", "gm_over_id", "threshold_slope", "threshold_slope_error")
 SHIFT_COLUMNS = ("device", "w", "l", "instance", "seed", "drawn_delvto", "extracted_shift")
 SAMPLE_COLUMNS = ("device", "w", "l", "region", "target_level", "vg", "vds", "instance", "seed", "current")
 PARAMETER_FIELDS = ("w", "l", "vt0", "slope", "specific_current", "sheet_current", "phi_t", "toxe", "epsrox", "cox", "n_star")
@@ -132,8 +132,9 @@ def _check_points(points: pd.DataFrame) -> pd.DataFrame:
     for column in ("sigma_ln", "sigma_ln_low", "sigma_ln_high", "nominal_current"):
         if not (reachable[column].abs() > 0).all():
             raise ValueError(f"points: {column} is zero in a reachable row")
-    if not (reachable.gm_over_id > 0).all():
-        raise ValueError("points: gm_over_id is zero or negative in a reachable row")
+    for column in ("gm_over_id", "threshold_slope"):
+        if not (reachable[column] > 0).all():
+            raise ValueError(f"points: {column} is zero or negative in a reachable row")
     if (reachable.sigma_ln_low > reachable.sigma_ln_high).any():
         raise ValueError("points: sigma_ln_low lies above sigma_ln_high")
     if (reachable.level_forward < 0).any() or (reachable.level_reverse < 0).any():
@@ -516,11 +517,12 @@ def _comparison(points: pd.DataFrame, geometries: dict, impurity_rows: list[dict
 
 
 def first_order(point, entry: dict, n_oi: float) -> dict:
-    """The kit's sigma_VT times gm/I_D of the nominal sweep, beside Eq. 4a alone, at one reachable point."""
+    """The kit's sigma_VT times |d ln I_D / d delvto| of the threshold-slope runs, beside Eq. 4a alone, at one reachable point."""
     sigma_vt = float(kit_sigma_vt(point.device, point.w, point.l))
-    figure = sigma_vt * float(point.gm_over_id)
+    figure = sigma_vt * float(point.threshold_slope)
     impurity = math.sqrt(float(acm.relative_variance(point.level_forward, point.level_reverse, entry["area"], n_oi, entry["n_star"])))
-    return {"kit_sigma_vt": sigma_vt, "gm_over_id": float(point.gm_over_id), "first_order": figure, "first_order_ratio": figure / float(point.sigma_ln),
+    return {"kit_sigma_vt": sigma_vt, "gm_over_id": float(point.gm_over_id), "threshold_slope": float(point.threshold_slope),
+            "threshold_slope_error": float(point.threshold_slope_error), "first_order": figure, "first_order_ratio": figure / float(point.sigma_ln),
             "impurity_only": impurity, "impurity_over_first_order": impurity / figure,
             "spread_over_slope": sigma_vt / (entry["slope"] * entry["phi_t"])}
 

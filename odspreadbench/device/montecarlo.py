@@ -56,10 +56,18 @@ def measure(root: Path, geometries, levels, workers: int = 3) -> Measurement:
             keys += [(geometry, region, "mc")] * len(parts)
             jobs.append(sweeps.mc_job(geometry, region, gates, models["nominal"], 1, None, "nominal"))
             keys.append((geometry, region, "nominal"))
+            jobs.append(sweeps.slope_job(geometry, region, gates, models["nominal"]))
+            keys.append((geometry, region, "slope"))
     results = spice.run(jobs, root, workers=workers, quiet=True)
 
-    read = {}
+    read, slopes = {}, {}
     for key in dict.fromkeys(keys):
+        if key[2] == "slope":
+            geometry, region = key[0], key[1]
+            index = keys.index(key)
+            gates = [row["vg"] for row in plans[(geometry, region)] if row["reachable"]]
+            slopes[(geometry.key, region)] = (gates, *sweeps.read_slope(results[index], jobs[index], len(gates), geometry.polarity))
+            continue
         geometry, region = key[0], key[1]
         count = sum(row["reachable"] for row in plans[(geometry, region)])
         chosen = [index for index, other in enumerate(keys) if other == key]
@@ -79,11 +87,12 @@ def measure(root: Path, geometries, levels, workers: int = 3) -> Measurement:
             rows, samples = region_points(geometry, entry, region, plans[(geometry, region)], read[(geometry, region, "mc")][0], read[(geometry, region, "nominal")][0])
             points += rows
             mc += samples
-        rows, row = threshold_shifts(geometry, entry, plans[(geometry, "saturation")], curves[geometry]["saturation"], read[(geometry, "saturation", "mc")], read[(geometry, "saturation", "nominal")])
+        rows, row = threshold_shifts(geometry, entry, plans[(geometry, "saturation")], curves[geometry]["saturation"], read[(geometry, "saturation", "mc")],
+                                     read[(geometry, "saturation", "nominal")], slopes[(geometry.key, "saturation")])
         shifts += rows
         summary.append(row)
 
-    points = sweeps.with_log_slope(pd.DataFrame(points), curves)
+    points = sweeps.with_threshold_slope(sweeps.with_log_slope(pd.DataFrame(points), curves), slopes)
     return Measurement(entries, points, pd.DataFrame(shifts), pd.DataFrame(mc), pd.DataFrame(summary))
 
 
@@ -131,7 +140,7 @@ def region_points(geometry: Geometry, entry: dict, region: str, plan: list[dict]
     return points, samples
 
 
-def threshold_shifts(geometry: Geometry, entry: dict, plan: list[dict], curve, drawn, nominal) -> tuple[list[dict], dict]:
+def threshold_shifts(geometry: Geometry, entry: dict, plan: list[dict], curve, drawn, nominal, slopes) -> tuple[list[dict], dict]:
     reachable = [row for row in plan if row["reachable"]]
     level = lowest_weak_level([row["target_level"] for row in reachable])
     index = [row["target_level"] for row in reachable].index(level)
@@ -139,9 +148,13 @@ def threshold_shifts(geometry: Geometry, entry: dict, plan: list[dict], curve, d
     currents, delvto = drawn
     sample, reference = currents[index], float(nominal[0][index, 0])
 
-    # gm/I_D at this bias differs from the plateau's, by a third for the large pfets, so the
-    # shift uses the nominal sweep's own gm/I_D here and the plateau figure is kept beside it
-    here = local_slope(curve, gate, entry["phi_t"])
+    # the shift takes d ln I_D / d delvto of the threshold-slope runs at this bias, which differs from gm/I_D
+    # of the sweep (by a tenth for pfet 1/0.15) and from the plateau's (by a third for the large pfets)
+    gates, threshold_slope, _ = slopes
+    if gate not in gates:
+        raise DeviceError(f"{geometry.label}: no threshold-slope run at {gate:g} V")
+    here = 1.0 / (entry["phi_t"] * float(threshold_slope[gates.index(gate)]))
+    sweep = local_slope(curve, gate, entry["phi_t"])
     extracted = extract.threshold_shift(sample, reference, here, entry["phi_t"], geometry.polarity)
     plateau = extract.threshold_shift(sample, reference, entry["slope"], entry["phi_t"], geometry.polarity)
     shifted = delvto - nominal[1][0]
@@ -151,7 +164,7 @@ def threshold_shifts(geometry: Geometry, entry: dict, plan: list[dict], curve, d
         "drawn_delvto": float(shifted[instance]), "extracted_shift": float(extracted[instance]),
         "plateau_shift": float(plateau[instance]), "target_level": level, "vg": gate,
     } for instance in range(sample.size)]
-    return rows, compare_shifts(geometry, level, gate, here, entry["slope"], shifted, extracted, plateau)
+    return rows, compare_shifts(geometry, level, gate, here, entry["slope"], shifted, extracted, plateau) | {"sweep_slope": sweep}
 
 
 def compare_shifts(geometry: Geometry, level: float, gate: float, local: float, slope: float, drawn, extracted, plateau) -> dict:

@@ -6,7 +6,7 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from . import acm, fits
+from . import acm, fits, sweeps
 
 DPI = 100
 COLOURS = {"linear": "tab:blue", "saturation": "tab:red"}
@@ -226,7 +226,7 @@ def _first_order(fitted: dict) -> list[str]:
                       f"{1e16 * row['first_order_over_eq_4a']:#.3g}", _format(row, "b_isq", 1e8, ".3f")])
     lines = [
         "In a kit whose mismatch is a threshold shift only, Eq. 4a in the linear region equals the first-order threshold model, the sigma_VT of "
-        "the kit expression times gm/I_D. B_ISQ then comes out 0 only where the kit also follows the ACM model and the spread of ln I_D is first "
+        "the kit expression times |d ln I_D / d V_T|. B_ISQ then comes out 0 only where the kit also follows the ACM model and the spread of ln I_D is first "
         "order in the shift. The table splits B_ISQ^2 at each linear point of its fit, (Monte Carlo^2 less Eq. 4a^2) W L, into the Monte Carlo's "
         "excess over the first-order figure and the first-order figure's excess over Eq. 4a alone (N_oi term, B_ISQ = 0).",
         "",
@@ -301,20 +301,27 @@ def _comparison(fitted: dict) -> list[str]:
     for row in fitted["comparison"]:
         head = [row["geometry"], row["region"], f"{row['target_level']:g}"]
         if "model" not in row:
-            rows.append(head + [_missing(row)] + ["not computed"] * 11)
+            rows.append(head + [_missing(row)] + ["not computed"] * 13)
             continue
         rows.append(head + [f"{row['level_forward']:.4g}", f"{row['level_reverse']:.4g}", f"{row['vg']:.4f}", f"{row['vds']:.4g}",
                             f"{100 * row['monte_carlo']:.2f}", f"{100 * row['low']:.2f} to {100 * row['high']:.2f}", f"{100 * row['ratio_std_mean']:.2f}",
                             f"{100 * row['model']:.2f}", f"{row['ratio']:.3f}", "yes" if row["inside"] else "MISS",
-                            f"{100 * row['first_order']:.2f}", f"{row['first_order_ratio']:.3f}"])
+                            f"{row['gm_over_id']:.3f}", f"{row['threshold_slope']:.3f}", f"{100 * row['first_order']:.2f}", f"{row['first_order_ratio']:.3f}"])
     lines = _table(["geometry", "region", "target level", "i_f", "i_r", "V_G (V)", "V_DS (V)", "Monte Carlo sigma of ln I_D (%)", "95 % interval (%)",
-                    "std/mean (%)", "Eq. 6 (%)", "Eq. 6 over Monte Carlo", "inside the interval", "first-order threshold (%)",
-                    "first-order over Monte Carlo"], rows)
+                    "std/mean (%)", "Eq. 6 (%)", "Eq. 6 over Monte Carlo", "inside the interval", "gm/I_D (1/V)", "threshold slope (1/V)",
+                    "first-order threshold (%)", "first-order over Monte Carlo"], rows)
     lines += ["", "The largest departure of Eq. 6 from the Monte Carlo, by device type and region:", ""]
     lines += _table(["device type", "region", "geometry", "target level", "Eq. 6 over Monte Carlo", "inside the interval"],
                     [[row["device"], row["region"], row["geometry"], f"{row['target_level']:g}", f"{row['ratio']:.3f}", "yes" if row["inside"] else "no"]
                      for row in fitted["worst"]])
     return lines
+
+
+def _slope_error(fitted: dict) -> str:
+    errors = [row["threshold_slope_error"] for row in fitted["comparison"] if "threshold_slope_error" in row]
+    if not errors or not all(math.isfinite(error) for error in errors):
+        raise ValueError("the comparison holds no finite error of the threshold slope")
+    return f"{100 * max(errors):.2g} %"
 
 
 def _sampling(fitted: dict) -> str:
@@ -393,8 +400,11 @@ def write(root, points, shifts, parameters, fitted, out, run_name) -> Written:
     lines += ["", "## Eq. 6 against the kit Monte Carlo", "",
               "Eq. 6 is evaluated with the N_oi of each geometry and the B_ISQ of its device type at the i_f and i_r of each point. A point whose Monte Carlo "
               "interval does not hold Eq. 6 is a miss and is listed below. The first-order threshold figure is the kit expression's sigma_VT of the "
-              "geometry times |d ln I_D / d V_T|, which is gm/I_D of the nominal sweep at the point's gate voltage and drain because delvto shifts "
-              "the threshold alone.", ""]
+              "geometry times the threshold slope |d ln I_D / d V_T|, taken at the point's gate voltage and drain from nominal runs with the device's delvto at "
+              f"0, ±{sweeps.THRESHOLD_STEP * 1e3:g} and ±{2 * sweeps.THRESHOLD_STEP * 1e3:g} mV (the two central differences blended to fourth order). "
+              "It is not gm/I_D of the sweep, because BSIM's mobility and drain terms see V_G and V_T apart in strong inversion, and both are "
+              "given. The largest estimated error of the blend at any point is "
+              f"{_slope_error(fitted)}.", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     moves = {}
     for device in devices:

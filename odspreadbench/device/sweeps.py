@@ -20,6 +20,11 @@ REGIONS = {"linear": 0.02, "saturation": 1.8}
 # single-device monte carlo, enough for each sigma_VT to carry below 2 % sampling error, 1/sqrt(2 (N - 1))
 DEVICE_INSTANCES = 1500
 
+# delvto steps of the threshold-slope runs; BSIM's d ln I_D / d delvto departs from gm/I_D by up to a fifth
+# in strong inversion, so the first-order figure and the extracted shifts take it from these runs
+THRESHOLD_STEP = 1e-3
+THRESHOLD_STEPS = (0.0, 1.0, -1.0, 2.0, -2.0)
+
 # each instance carries its own mismatch model, and a deck's run time grows with the square of its instances
 # (200 in 3.3 s, 1,500 in 179 s), so a large monte carlo is split into decks of this many, each with its own seed
 PART = 100
@@ -258,3 +263,56 @@ def read_mc(values: dict[str, float], job: spice.Job, levels: int, instances: in
     delvto = np.array([values[delvto_name(instance)] for instance in range(1, instances + 1)])
     currents = np.array([[values[current_name(index, instance)] for instance in range(1, instances + 1)] for index in range(levels)])
     return currents, delvto
+
+
+def slope_job(geometry: Geometry, region: str, gates: list[float], models: str, step: float = THRESHOLD_STEP) -> spice.Job:
+    """Nominal copies with delvto at 0, +h, -h, +2h and -2h, each at every gate voltage."""
+    if not step > 0:
+        raise SweepError(f"{geometry.label} {region}: threshold step {step!r} is not positive")
+    job = mc_job(geometry, region, gates, models, len(THRESHOLD_STEPS), None, "threshold slope")
+    altered = [f"alter @m.x{instance}.m{geometry.model}[delvto] = {multiple * step:.9g}"
+               for instance, multiple in enumerate(THRESHOLD_STEPS, start=1) if multiple]
+    text = job.deck.replace("set numdgt=12\n", "set numdgt=12\n" + "\n".join(altered) + "\n", 1)
+    if text == job.deck:
+        raise SweepError(f"{MC_DECK.name} has no 'set numdgt=12' line to place the delvto steps after")
+    return spice.Job(f"{MC_DECK.name} {geometry.label} {region} threshold slope, step {step * 1e3:g} mV", text, job.files, job.expect)
+
+
+def read_slope(values: dict[str, float], job: spice.Job, levels: int, polarity: int, step: float = THRESHOLD_STEP) -> tuple[np.ndarray, np.ndarray]:
+    """|d ln I_D / d delvto| at each level in 1/V, from the Richardson blend of the h and 2h central differences, with its estimated error."""
+    currents, delvto = read_mc(values, job, levels, len(THRESHOLD_STEPS))
+    wanted = np.array(THRESHOLD_STEPS) * step
+    if not np.allclose(delvto, wanted, rtol=0.0, atol=1e-12):
+        raise SweepError(f"{job.label}: delvto reads back {delvto.tolist()} V, not {wanted.tolist()} V")
+    if np.any(currents <= 0):
+        raise SweepError(f"{job.label}: a drain current is not positive")
+    logs = np.log(currents)
+    near = (logs[:, 1] - logs[:, 2]) / (2.0 * step)
+    far = (logs[:, 3] - logs[:, 4]) / (4.0 * step)
+    slope = (4.0 * near - far) / 3.0
+
+    # a raised threshold takes current from an nfet and gives it to a pfet, whose vth0 is negative
+    if np.any(polarity * slope >= 0):
+        raise SweepError(f"{job.label}: d ln I_D / d delvto has the wrong sign for polarity {polarity:+d}: {slope.tolist()}")
+    error = np.abs(far - near) / 3.0 / np.abs(slope)
+    return np.abs(slope), error
+
+
+def with_threshold_slope(points, slopes: dict):
+    """points with threshold_slope and its estimated error at each reachable point, from slopes[(key, region)] = (gates, slope, error)."""
+    values, errors = [], []
+    for _, row in points.iterrows():
+        if not row.reachable:
+            values.append(math.nan)
+            errors.append(math.nan)
+            continue
+        key = f"{row.device} {row.w:g}x{row.l:g}"
+        if (key, row.region) not in slopes:
+            raise SweepError(f"no threshold-slope run of {key} {row.region}")
+        gates, slope, error = slopes[(key, row.region)]
+        found = [index for index, gate in enumerate(gates) if abs(gate - row.vg) <= 0.5 * 10 ** -GATE_DIGITS]
+        if len(found) != 1:
+            raise SweepError(f"{key} {row.region}: no threshold-slope run at {row.vg:g} V")
+        values.append(float(slope[found[0]]))
+        errors.append(float(error[found[0]]))
+    return points.assign(threshold_slope=values, threshold_slope_error=errors)
