@@ -23,6 +23,7 @@ STEP_FLOOR = 0.05e-12
 
 # instance parameters that the cell netlists use; ngspice takes its default for a missing one
 DEVICE_PARAMETERS = ("w", "l")
+DEVICE_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 
 
 class CellError(ValueError):
@@ -109,11 +110,16 @@ def read_netlist(path: Path, name: str) -> tuple[tuple[str, ...], tuple[tuple[st
         elif inside and words[0][0] in "xX":
             if len(words) < 6 or "=" in words[5]:
                 raise CellError(f"{path}: device line {line!r} has too few fields")
+            if words[5].lower() not in DEVICE_MODELS:
+                raise CellError(f"{path}: device line {line!r} uses {words[5]}, not one of {', '.join(DEVICE_MODELS)}")
             device_parameters(path, line, words[6:])
             devices.append((words[0].lower(), words[5].lower()))
         elif inside:
             # a continuation or any other element would reach ngspice unchecked
             raise CellError(f"{path}: line {line!r} is not a device instance on one line")
+        else:
+            # the whole file is included in every deck, so nothing may stand outside the cell
+            raise CellError(f"{path}: line {line!r} stands outside the subcircuit {name}")
     if ports is None:
         raise CellError(f"{path} has no subcircuit {name}")
     if not devices:

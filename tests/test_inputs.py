@@ -460,6 +460,9 @@ def test_committed_netlists_read():
     ("w=0.65 l=0.15", "w=0.65 l=0", "'l=0', not a positive number"),
     ("w=1 l=0.15", "w=1 l=0.15\n+ m=2", "'\\+ m=2' is not a device instance"),
     ("XN Y A VGND VNB sky130_fd_pr__nfet_01v8", "MN Y A VGND VNB sky130_fd_pr__nfet_01v8", "'MN Y A .*' is not a device instance"),
+    ("XN Y A VGND VNB sky130_fd_pr__nfet_01v8", "XN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt", "uses sky130_fd_pr__nfet_01v8_lvt, not one of"),
+    ("w=0.65 l=0.15\n", "w=0.65 l=0.15\n.ends\n.option scale=2\n", "'.option scale=2' stands outside the subcircuit"),
+    (".subckt sky130_fd_sc_hd__inv_1", "XQ Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.subckt sky130_fd_sc_hd__inv_1", "'XQ Y A .*' stands outside the subcircuit"),
 ])
 def test_netlist_device_fields_are_refused(tmp_path, old, new, message):
     path = _netlist(tmp_path, old, new)
