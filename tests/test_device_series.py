@@ -236,6 +236,25 @@ def test_lumped_model_in_saturation_by_hand(level, hand):
     assert not found["lumped_consistent"]
 
 
+def test_eq_6_pair_and_long_device_by_hand():
+    # (N_oi / N*^2) / (2 W L) = 2.72e17 / 1.948e15^2 / 1.95e-13 m^2 = 0.367584 and B_ISQ^2 / (2 W L) = 3.20513e-3;
+    # saturation at i_f = 10: 0.367584 ln(11)/10 + 3.20513e-3 = 0.0913479, a sigma of 30.224 %;
+    # 20 mV with i_r = 6.8059: 0.367584 ln(11/7.8059)/3.1941 + 3.20513e-3 = 0.0426801, a sigma of 20.659 %
+    for drain, hand in ((1.8, 0.302238), (0.02, 0.206592)):
+        found = channel.point(10.0, drain, CHANNEL, 0.65, 0.15, 11.6e-9, 2.72e17, 1.948e15, 2.5e-8)
+        assert found["acm_long"] == pytest.approx(hand, rel=2e-5)
+        assert found["acm_pair"] == pytest.approx(hand, rel=2e-5)
+
+
+def test_lumped_model_departs_between_the_sweep_levels_at_20_mv():
+    # i_r = 2.32423 and i_m = 3.11211 at i_f = 3.9 by the unified relation, and the closed form gives 1.001163, past the 1e-3 rule
+    found = channel.point(3.9, 0.02, CHANNEL, 0.65, 0.15, 11.6e-9, 2.72e17, 1.948e15, 0.0)
+    assert found["level_reverse"] == pytest.approx(2.32423, rel=1e-4)
+    assert found["lumped_ratio"] == pytest.approx(1.001163, abs=2e-6)
+    assert not found["lumped_consistent"]
+    assert 3.9 == pytest.approx(min(study.SCAN_LEVELS, key=lambda level: abs(math.log(level / 3.9))), rel=0.08)
+
+
 def test_lumped_model_holds_to_first_order_in_weak_inversion_and_the_linear_region():
     for level in (1e-4, 1e-3, 1e-2):
         for drain in (0.02, 1.8):
@@ -620,8 +639,9 @@ def test_every_point_is_reached_and_flagged(measured):
 def test_own_world_rows_of_each_pairing_and_region(measured):
     _, result = measured
     world = report.check_world(result.world)
-    assert len(world) == 2 * 2 * len(LEVELS) and world.acm_consistent.all()
-    saturation = world[(world.region == "saturation") & (world.target_level == 100.0)]
+    assert len(world) == 2 * 2 * (len(LEVELS) + len(study.SCAN_LEVELS)) and world.acm_consistent.all()
+    assert (~world.scan).sum() == 2 * 2 * len(LEVELS)
+    saturation = world[(world.region == "saturation") & (world.target_level == 100.0) & ~world.scan]
     assert saturation.lumped_ratio.to_numpy() == pytest.approx([1.062, 1.062], abs=5e-4)
 
 
@@ -696,9 +716,16 @@ def test_report_figures_of_a_fixture_by_hand(tmp_path):
     assert RUN in text.splitlines()[2]
 
     # one figure of each kind
-    assert "Eq. 6 in the saturation region is consistent at all 2 points, with ratios from 1.000000 to 1.000000." in text
-    assert ("The lumped threshold model in the saturation region is consistent at 1 of 2 points, with ratios from 1.0000 to 1.0311. "
-            "It misses the limit at level 10.") in text
+    assert ("Eq. 6 in the saturation region is consistent at all 2 levels of the sweep, with ratios from 1.000000 to 1.000000. "
+            "The scan holds the limit at all 2 levels, and departs furthest at i_f = 0.01 (1.000000).") in text
+    assert ("The lumped threshold model in the saturation region is consistent at 1 of 2 levels of the sweep, with ratios from 1.0000 to 1.0311. "
+            "It misses the limit at level 10. The scan misses the limit at 1 of its 2 levels, from i_f = 1e+03 to 1e+03, "
+            "and departs furthest at i_f = 1e+03 (1.0755).") in text
+
+    # the scan's departure between the sweep's levels 1 and 10 of the linear region
+    assert ("The lumped threshold model in the linear region is consistent at all 2 levels of the sweep, with ratios from 1.0000 to 1.0009. "
+            "The scan misses the limit at 1 of its 2 levels, from i_f = 3.9 to 3.9, and departs furthest at i_f = 3.9 (1.0012).") in text
+    assert "| linear | 3.9 |" not in text
     assert "| linear | 10 | 6.81 | 0.8403 | 0.500000 | 1.000000 | 1.0009 | 1.000000 |" in text
     assert "| linear | 1 | 1.250 to 1.250 | 0.800 to 0.800 | 1.400 to 1.400 | 1 of 1 | 1 of 1 | 1.000 to 1.000 | 1.000 to 1.000 | 0 of 1 | 0 of 1 |" in text
     assert "The largest step error reached is 0.0250 %" in text

@@ -27,7 +27,7 @@ MEASURED_FIELDS = ("kit_pair", "kit_pair_low", "kit_pair_high", "kit_pair_std_me
                    "c_ratio_equation", "c_over_kit", "level_ratio")
 FLAGS = ("b_ratio_inside", "b_follows", "b_pair_inside", "b_long_inside", "c_ratio_inside", "c_follows", "c_pair_inside", "c_long_inside")
 WORLD_FIELDS = ("device", "w", "l", "long_l", "region", "target_level", "level_forward", "level_reverse", "level_middle", "current_ratio",
-                "sensitivity_lower", "sensitivity_upper", "acm_ratio", "lumped_ratio", "acm_consistent", "lumped_consistent")
+                "sensitivity_lower", "sensitivity_upper", "acm_ratio", "lumped_ratio", "acm_consistent", "lumped_consistent", "scan")
 HEADINGS = ("## Models on one ACM channel", "## Kit circuits", "### Summary", "### Weak-inversion hand check", "### Parameters",
             "### Kit Monte Carlo and nominal currents", "### Methods b and c", "### Devices of method c", "### Points not run")
 
@@ -109,13 +109,21 @@ def summary(points: pd.DataFrame) -> list[dict]:
 
 def world_summary(world: pd.DataFrame) -> list[dict]:
     world = check_world(world)
+    scanned = world.scan.astype(bool)
+    if not scanned.any() or scanned.all():
+        raise SeriesError("the models on one ACM channel need both the sweep's levels and the scan")
     rows = []
     for model in MODELS:
         for region, group in world.groupby("region", sort=False):
             flags = group[f"{model}_consistent"].astype(bool)
-            rows.append({"model": model, "region": region, "points": int(len(group)), "consistent": int(flags.sum()),
-                         "ratio": ratio_range(group[f"{model}_ratio"]),
-                         "missed": sorted({float(level) for level in group.target_level[~flags]})})
+            sweep, scan = ~group.scan.astype(bool), group.scan.astype(bool)
+            worst = furthest_from_one(group[scan].to_dict("records"), f"{model}_ratio")
+            rows.append({"model": model, "region": region, "points": int(sweep.sum()), "consistent": int((flags & sweep).sum()),
+                         "ratio": ratio_range(group[f"{model}_ratio"][sweep]),
+                         "missed": sorted({float(level) for level in group.target_level[~flags & sweep]}),
+                         "scan_points": int(scan.sum()), "scan_consistent": int((flags & scan).sum()),
+                         "scan_missed": sorted({float(level) for level in group.target_level[~flags & scan]}),
+                         "scan_worst": (float(worst["target_level"]), float(worst[f"{model}_ratio"]))})
     return rows
 
 
@@ -126,10 +134,18 @@ def world_statements(world: pd.DataFrame) -> list[str]:
         digits = 6 if row["model"] == "acm" else 4
         where = f"{MODELS[row['model']]} in the {row['region']} region"
         if row["consistent"] == row["points"]:
-            lines.append(f"{where} is consistent at all {row['points']} points, with ratios from {low:.{digits}f} to {high:.{digits}f}.")
+            text = f"{where} is consistent at all {row['points']} levels of the sweep, with ratios from {low:.{digits}f} to {high:.{digits}f}."
         else:
-            lines.append(f"{where} is consistent at {row['consistent']} of {row['points']} points, with ratios from {low:.{digits}f} to "
-                         f"{high:.{digits}f}. It misses the limit at level {_levels(row['missed'])}.")
+            text = (f"{where} is consistent at {row['consistent']} of {row['points']} levels of the sweep, with ratios from {low:.{digits}f} to "
+                    f"{high:.{digits}f}. It misses the limit at level {_levels(row['missed'])}.")
+        level, ratio = row["scan_worst"]
+        if row["scan_consistent"] == row["scan_points"]:
+            text += f" The scan holds the limit at all {row['scan_points']} levels, and departs furthest at i_f = {level:.3g} ({ratio:.{digits}f})."
+        else:
+            missed = row["scan_missed"]
+            text += (f" The scan misses the limit at {row['scan_points'] - row['scan_consistent']} of its {row['scan_points']} levels, "
+                     f"from i_f = {missed[0]:.3g} to {missed[-1]:.3g}, and departs furthest at i_f = {level:.3g} ({ratio:.{digits}f}).")
+        lines.append(text)
     return lines
 
 
@@ -290,7 +306,7 @@ def _span(values, spec: str) -> str:
 
 def _world_rows(world: pd.DataFrame) -> list[list[str]]:
     rows = []
-    for (region, level), group in world.groupby(["region", "target_level"], sort=False):
+    for (region, level), group in world[~world.scan.astype(bool)].groupby(["region", "target_level"], sort=False):
         sensitivities = pd.concat([group.sensitivity_lower, group.sensitivity_upper])
         rows.append([region, f"{level:g}", _span(group.level_reverse, ".3g"), _span(group.level_middle / group.level_forward, ".4f"),
                      _span(sensitivities, ".6f"), _span(group.acm_ratio, ".6f"), _span(group.lumped_ratio, ".4f"), _span(group.current_ratio, ".6f")])
@@ -347,7 +363,8 @@ def write_report(root, measured, out, run_name: str, publish: bool = True) -> st
         "and reaches the pair current through d ln I_D / d ln I_k, the derivative with respect to that device's current factor. The lumped threshold "
         "model gives each device of the pair sigma_VT = A_VT / sqrt(W L) and the long device A_VT / sqrt(2 W L), each through its own "
         "d ln I_D / d V_T on the same channel. Both derivatives are central differences of the solved pair over 1 uV and 1e-6 in ln I_k. "
-        f"A model is consistent at a point when its pair over long ratio lies within {CONSISTENT:g} of 1.",
+        f"A model is consistent at a point when its pair over long ratio lies within {CONSISTENT:g} of 1. Beside the sweep's levels each model "
+        "is judged on a scan of eight levels a decade from i_f = 1e-4 to 1000, so that a departure between the sweep's levels is not missed.",
         "",
     ]
     lines += world_statements(world)

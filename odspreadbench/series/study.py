@@ -179,6 +179,11 @@ def measure(root: Path, pairings, levels, fitted: dict, workers: int = 3, instan
     return Measurement(parameters, pd.DataFrame(points), pd.DataFrame(devices), pd.DataFrame(samples), pd.DataFrame(draws), pd.DataFrame(world))
 
 
+# the sweep's levels alone can step over a departure between them, as the lumped model's 1.0012 near
+# i_f = 3.9 at 20 mV, so each model is also judged on this scan
+SCAN_LEVELS = tuple(float(level) for level in np.logspace(-4.0, 3.0, 57))
+
+
 def own_world(pairings, entries: dict, table: dict, levels) -> list[dict]:
     # one parameter set for all three devices, the W/L device's own in each region
     rows = []
@@ -187,9 +192,10 @@ def own_world(pairings, entries: dict, table: dict, levels) -> list[dict]:
         for region, drain in REGIONS.items():
             own = unit["regions"][region]
             parameters = {"vt0": own["vt0"], "slope": own["slope"], "phi_t": unit["phi_t"], "specific_current": own["specific_current"]}
-            for level in levels:
-                found = channel.point(level, drain, parameters, pairing.w, pairing.l, values["a_vt"], values["n_oi"], unit["n_star"], values["b_isq"])
-                rows.append({"device": pairing.device, "w": pairing.w, "l": pairing.l, "long_l": pairing.long.l, "region": region} | found)
+            for scan, chosen in ((False, levels), (True, SCAN_LEVELS)):
+                for level in chosen:
+                    found = channel.point(level, drain, parameters, pairing.w, pairing.l, values["a_vt"], values["n_oi"], unit["n_star"], values["b_isq"])
+                    rows.append({"device": pairing.device, "w": pairing.w, "l": pairing.l, "long_l": pairing.long.l, "region": region, "scan": scan} | found)
     return rows
 
 
