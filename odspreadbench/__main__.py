@@ -69,14 +69,22 @@ def _device(arguments) -> int:
     series = series_study.run(root, arguments.subset, workers, fitted=outcome["fitted"], run_name=command, publish=False)
 
     # the low supply comes from the full subset's fits and adds its section to the staged device report
+    staged = {}
     if arguments.subset == "full":
-        code = supply.main(root, workers, command, outcome["written"].draft, arguments.replace_supply)
+        code = supply.main(root, workers, command, outcome["written"].draft, arguments.replace_supply, staged)
         if code:
             return code
 
-    # nothing is renamed into place before every step above passed
+    # nothing is renamed into place before every step above passed; the supply's report section goes into the staged device report first
+    draft = outcome["written"].draft
+    for temporary, target in staged.items():
+        if target == draft:
+            temporary.replace(target)
     device_report.publish(outcome["written"])
     series_report.publish_drafts(series["out"])
+    for temporary, target in staged.items():
+        if target != draft:
+            temporary.replace(target)
     seconds = time.time() - started
     flow.write_timing(root / "build" / "timing.jsonl", seconds, f"device {arguments.subset}")
     for path in series["paths"].values():

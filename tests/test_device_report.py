@@ -350,13 +350,41 @@ def test_command_leaves_every_report_when_the_supply_step_fails(command_run, mon
         assert (reports / name).read_bytes() == content
 
 
+def _staged_supply(seen):
+    def main(root, workers, name, draft, replace, staged):
+        seen.append(draft)
+        corners = root / "cells" / "corners.toml"
+        corners.parent.mkdir(exist_ok=True)
+        corners.with_name("corners.toml.tmp").write_text("new corners\n")
+        draft.with_name(f"{draft.name}.tmp").write_text(draft.read_text() + "\n## Low supply\n")
+        staged |= {corners.with_name("corners.toml.tmp"): corners, draft.with_name(f"{draft.name}.tmp"): draft}
+        return 0
+    return main
+
+
 def test_command_renames_every_report_once_all_steps_passed(command_run, monkeypatch):
     command, reports, committed = command_run
     seen = []
-    monkeypatch.setattr(command.supply, "main", lambda root, workers, name, draft, replace: seen.append(draft) or 0)
+    corners = reports.parent / "cells" / "corners.toml"
+    monkeypatch.setattr(command.supply, "main", _staged_supply(seen))
     assert command.main(["--root", str(reports.parent), "device", "--out", "reports/device.md"]) == 0
     assert seen == [reports / ".device.md.tmp"]
     assert (reports / "series.md").read_bytes() == b"new series.md\n"
+    assert (reports / "device.md").read_text().endswith("\n## Low supply\n") and corners.read_text() == "new corners\n"
     for name in committed:
         assert (reports / name).read_bytes() != committed[name]
         assert not (reports / f".{name}.tmp").exists()
+
+
+def test_command_keeps_the_corner_file_when_a_report_cannot_be_renamed(command_run, monkeypatch):
+    command, reports, committed = command_run
+    corners = reports.parent / "cells" / "corners.toml"
+    corners.parent.mkdir()
+    corners.write_text("committed corners\n")
+    (reports / "series.png").unlink()
+    (reports / "series.png").mkdir()
+    (reports / "series.png" / "blocker").write_text("")
+    monkeypatch.setattr(command.supply, "main", _staged_supply([]))
+    with pytest.raises(OSError):
+        command.main(["--root", str(reports.parent), "device", "--out", "reports/device.md"])
+    assert corners.read_text() == "committed corners\n"

@@ -523,7 +523,8 @@ def _replace_section(text: str, section: str) -> str:
     return text + "\n" + section.strip("\n") + "\n"
 
 
-def main(root, workers: int = 2, command: str = RERUN, report: Path | None = None, replace: bool = False) -> int:
+def main(root, workers: int = 2, command: str = RERUN, report: Path | None = None, replace: bool = False, staged: dict | None = None) -> int:
+    """Choose, run and write the low supply; with staged, the written files stay under temporary names, listed there by their final names."""
     started = time.time()
     root = Path(root).resolve()
     path = root / PARAMETERS
@@ -568,8 +569,11 @@ def main(root, workers: int = 2, command: str = RERUN, report: Path | None = Non
         for temporary in temporaries.values():
             temporary.unlink(missing_ok=True)
         raise
-    for target, temporary in temporaries.items():
-        temporary.replace(target)
+    if staged is not None:
+        staged |= {temporary: target for target, temporary in temporaries.items()}
+    else:
+        for target, temporary in temporaries.items():
+            temporary.replace(target)
 
     if "replaced" in result:
         print(f"replaced the low supply of {earlier:.2f} V by {confirmed['supply']:.2f} V in {CORNERS}, as --replace-supply asked"
