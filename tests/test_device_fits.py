@@ -506,6 +506,16 @@ def test_garbled_parameters_fail(inputs):
         fits.fit_all(points, shifts, broken)
 
 
+def test_gm_over_id_outside_the_sweep_is_shown_and_never_used(inputs):
+    points, shifts, parameters, _ = inputs
+    outside = points.copy()
+    outside.loc[outside.index[outside.reachable][0], "gm_over_id"] = math.nan
+    found = [row for row in fits.fit_all(outside, shifts, parameters)["comparison"] if "first_order" in row]
+    plain = [row for row in fits.fit_all(points, shifts, parameters)["comparison"] if "first_order" in row]
+    assert [row["first_order"] for row in found] == [row["first_order"] for row in plain]
+    assert sum(row["gm_over_id"] is None for row in found) == 1
+
+
 def test_garbled_points_fail(inputs):
     points, shifts, parameters, _ = inputs
     with pytest.raises(ValueError, match="gm_over_id"):
@@ -514,6 +524,13 @@ def test_garbled_points_fail(inputs):
     negative.loc[negative.index[negative.reachable][2], "gm_over_id"] *= -1
     with pytest.raises(ValueError, match="gm_over_id"):
         fits.fit_all(negative, shifts, parameters)
+    with pytest.raises(ValueError, match="threshold_slope"):
+        fits.fit_all(points.drop(columns=["threshold_slope"]), shifts, parameters)
+    for garbled in (math.nan, -1.0):
+        broken = points.copy()
+        broken.loc[broken.index[broken.reachable][2], "threshold_slope"] = garbled
+        with pytest.raises(ValueError, match="threshold_slope"):
+            fits.fit_all(broken, shifts, parameters)
     with pytest.raises(ValueError, match="twice"):
         fits.fit_all(pd.concat([points, points.iloc[:1]]), shifts, parameters)
     renamed = points.copy()

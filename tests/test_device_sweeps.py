@@ -282,13 +282,29 @@ def test_threshold_slope_of_ngspice_against_a_second_deck(tmp_path):
 
 @pytest.mark.parametrize("curves, rows, message", [
     (_curves(4.0, 5.0, PFET), [("linear", 0.9, True)], "no nominal linear sweep of nfet_01v8 0.65x0.15"),
-    (_curves(4.0, 5.0), [("linear", 1.85, True)], "gate 1.85 V lies outside the nominal sweep"),
     (_curves(4.0, -5.0), [("saturation", 0.9, True)], "gm/I_D of the nominal sweep is"),
     ({NFET: {"linear": (np.linspace(0, 1.8, 361), np.linspace(-1, 1, 361))}}, [("linear", 0.9, True)], "nominal linear sweep of nfet_01v8 0.65x0.15: drain current"),
 ])
 def test_log_slope_refuses_a_missing_or_garbled_sweep(curves, rows, message):
     with pytest.raises(sweeps.SweepError, match=message):
         sweeps.with_log_slope(_points(*rows), curves)
+
+
+def test_log_slope_outside_the_sweep_is_not_a_number():
+    # the weakest pfet 1/0.15 level of a full run sits at -0.06 V, below the sweep's 0 V
+    found = sweeps.with_log_slope(_points(("linear", 1.85, True), ("linear", -0.06, True), ("linear", 0.9, True)), _curves(4.0, 5.0))
+    assert math.isnan(found.gm_over_id.iloc[0]) and math.isnan(found.gm_over_id.iloc[1]) and found.gm_over_id.iloc[2] > 0
+
+
+def test_threshold_slope_is_placed_at_its_own_gate_or_refused():
+    points = _points(("linear", 0.9, True), ("linear", 0.3, False))
+    slopes = {(NFET.key, "linear"): ([0.5, 0.9], np.array([20.0, 7.0]), np.array([1e-5, 2e-5]))}
+    found = sweeps.with_threshold_slope(points, slopes)
+    assert found.threshold_slope.iloc[0] == 7.0 and found.threshold_slope_error.iloc[0] == 2e-5 and math.isnan(found.threshold_slope.iloc[1])
+    with pytest.raises(sweeps.SweepError, match="no threshold-slope run of nfet_01v8 0.65x0.15 linear"):
+        sweeps.with_threshold_slope(points, {(NFET.key, "saturation"): slopes[(NFET.key, "linear")]})
+    with pytest.raises(sweeps.SweepError, match="no threshold-slope run at 0.9 V"):
+        sweeps.with_threshold_slope(points, {(NFET.key, "linear"): ([0.5, 0.91], np.array([20.0, 7.0]), np.array([1e-5, 2e-5]))})
 
 
 # the kit's own monte carlo at three geometries

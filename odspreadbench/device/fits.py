@@ -28,7 +28,7 @@ AGREEMENT = 1e-4
 POINT_COLUMNS = ("device", "w", "l", "region", "target_level", "vg", "vds", "level_forward", "level_reverse", "reachable", "count",
                  "sigma_ln", "ratio_std_mean", "sigma_ln_low", "sigma_ln_high", "nominal_current", "gm_over_id", "threshold_slope", "threshold_slope_error")
 MEASURED_COLUMNS = ("vg", "vds", "level_forward", "level_reverse", "count", "sigma_ln", "ratio_std_mean", "sigma_ln_low", "sigma_ln_high",
-                    "nominal_current", "gm_over_id", "threshold_slope", "threshold_slope_error")
+                    "nominal_current", "threshold_slope", "threshold_slope_error")
 SHIFT_COLUMNS = ("device", "w", "l", "instance", "seed", "drawn_delvto", "extracted_shift")
 SAMPLE_COLUMNS = ("device", "w", "l", "region", "target_level", "vg", "vds", "instance", "seed", "current")
 PARAMETER_FIELDS = ("w", "l", "vt0", "slope", "specific_current", "sheet_current", "phi_t", "toxe", "epsrox", "cox", "n_star")
@@ -132,9 +132,10 @@ def _check_points(points: pd.DataFrame) -> pd.DataFrame:
     for column in ("sigma_ln", "sigma_ln_low", "sigma_ln_high", "nominal_current"):
         if not (reachable[column].abs() > 0).all():
             raise ValueError(f"points: {column} is zero in a reachable row")
-    for column in ("gm_over_id", "threshold_slope"):
-        if not (reachable[column] > 0).all():
-            raise ValueError(f"points: {column} is zero or negative in a reachable row")
+    if not (reachable.threshold_slope > 0).all():
+        raise ValueError("points: threshold_slope is zero or negative in a reachable row")
+    if not ((reachable.gm_over_id > 0) | reachable.gm_over_id.isna()).all():
+        raise ValueError("points: gm_over_id is zero or negative in a reachable row")
     if (reachable.sigma_ln_low > reachable.sigma_ln_high).any():
         raise ValueError("points: sigma_ln_low lies above sigma_ln_high")
     if (reachable.level_forward < 0).any() or (reachable.level_reverse < 0).any():

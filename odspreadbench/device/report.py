@@ -306,7 +306,7 @@ def _comparison(fitted: dict) -> list[str]:
         rows.append(head + [f"{row['level_forward']:.4g}", f"{row['level_reverse']:.4g}", f"{row['vg']:.4f}", f"{row['vds']:.4g}",
                             f"{100 * row['monte_carlo']:.2f}", f"{100 * row['low']:.2f} to {100 * row['high']:.2f}", f"{100 * row['ratio_std_mean']:.2f}",
                             f"{100 * row['model']:.2f}", f"{row['ratio']:.3f}", "yes" if row["inside"] else "MISS",
-                            f"{row['gm_over_id']:.3f}", f"{row['threshold_slope']:.3f}", f"{100 * row['first_order']:.2f}", f"{row['first_order_ratio']:.3f}"])
+                            f"{row['gm_over_id']:.3f}" if row.get("gm_over_id") is not None and math.isfinite(row["gm_over_id"]) else "gate outside the sweep", f"{row['threshold_slope']:.3f}", f"{100 * row['first_order']:.2f}", f"{row['first_order_ratio']:.3f}"])
     lines = _table(["geometry", "region", "target level", "i_f", "i_r", "V_G (V)", "V_DS (V)", "Monte Carlo sigma of ln I_D (%)", "95 % interval (%)",
                     "std/mean (%)", "Eq. 6 (%)", "Eq. 6 over Monte Carlo", "inside the interval", "gm/I_D (1/V)", "threshold slope (1/V)",
                     "first-order threshold (%)", "first-order over Monte Carlo"], rows)

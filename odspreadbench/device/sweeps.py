@@ -136,7 +136,7 @@ def read_sweep(values: dict[str, float], geometry: Geometry, deck: str = SWEEP_D
 
 
 def with_log_slope(points, curves: dict):
-    """points with gm_over_id, |d ln I_D / d V_G| of the nominal sweep at each reachable point's gate voltage, in 1/V."""
+    """points with gm_over_id, |d ln I_D / d V_G| of the nominal sweep at each reachable point's gate voltage, in 1/V, and nan for a gate outside the sweep."""
     ratios = {}
     for geometry, curve in curves.items():
         for region, (gate, current) in curve.items():
@@ -154,8 +154,10 @@ def with_log_slope(points, curves: dict):
         if (key, row.region) not in ratios:
             raise SweepError(f"no nominal {row.region} sweep of {key} for gm/I_D at {row.vg:g} V")
         gate, ratio = ratios[(key, row.region)]
+        # the weakest pfet levels sit at a gate just below 0 V, where the sweep has no figure; gm/I_D is shown, never used there
         if not gate[0] <= row.vg <= gate[-1]:
-            raise SweepError(f"{key} {row.region}: gate {row.vg:g} V lies outside the nominal sweep, {gate[0]:g} to {gate[-1]:g} V")
+            values.append(math.nan)
+            continue
         value = float(np.interp(row.vg, gate, ratio))
         if not value > 0:
             raise SweepError(f"{key} {row.region}: gm/I_D of the nominal sweep is {value:g} at {row.vg:g} V")
