@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, and rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, and rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -174,16 +174,21 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - medium
      - The rule stays as specified, on the fitted parameters, which is the conservative side here. The corner is tt_025C_0v76, and both the fitted and the direct levels at the supply and at the next 10 mV step are reported. The failing cases of R6 and R10 were worked at about 0.72 V and stay valid in kind.
      - The low supply section of ``reports/device.md`` (``make device``), ``tests/test_device_supply.py``
+   * - D4. The z = 0 injection check of the series decks asked for a resolution below the solver's.
+     - On the first full run after the repair, the z = 0 copy of the pfet 1/0.15 pair in saturation differed from the plain copy by 3.2e-9 of its 0.27 nA, that is 8.6e-19 A, and the series study stopped. The figure did not move with reltol 1e-8, abstol 1e-20 or vntol 1e-12, and moved with the layout of the deck.
+     - low
+     - The check holds the difference to 1e-9 of the plain copy's current or to the decks' abstol of 1e-16 A, whichever is larger, and a test holds the abstol to the decks' own option line. A real error of the injection moves the current by orders more.
+     - ``tests/test_device_series.py::test_zero_injection_limit_is_relative_above_the_solver_abstol``, ``tests/test_device_series.py::test_solver_abstol_is_the_decks_own``
    * - V1. The last local maximum of gm/I_D has no answer for the kit's pfets at 20 mV.
-     - At |V_DS| = 20 mV the gm/I_D of pfet 1.0/0.15 falls steadily from V_G = 0, with no interior maximum, and on pfet 5/4 the last maximum is the low-current hump. Separate linear and saturation slope factors then gave linear I_S far from the saturation one and false Eq. 6 misses on the points that fit the pfet B_ISQ.
+     - At a drain-source voltage of 20 mV in magnitude the gm/I_D of pfet 1.0/0.15 falls steadily from V_G = 0, with no interior maximum, and on pfet 5/4 the last maximum is the low-current hump. Separate linear and saturation slope factors then gave linear I_S far from the saturation one and false Eq. 6 misses on the points that fit the pfet B_ISQ.
      - high
      - The linear region takes the saturation slope factor, and only V_T0 and I_S are extracted at 20 mV, at the last point where gm/I_D falls through its share of that plateau. The nfets' own linear plateaus agreed with saturation to 4 %. The long devices still give linear I_S below the saturation one (nfet 5/4 at 0.64 of it in ``make device`` with this fix), which the report shows.
      - ``tests/test_device_extract.py::test_linear_curve_gives_back_its_parameters``, the ACM parameter table of ``reports/device.md``
    * - V2. The sampling error of 200 draws enters A_VT and N_oi.
      - The drawn delvto sigma of a geometry lies 0.93 to 1.07 of the kit expression in ``make device``, and methods b and c would start from that error against the cell Monte Carlo, which draws other seeds.
      - high
-     - Not built. Because this kit's mismatch is a threshold shift only, each geometry's figures can be corrected by the kit expression over the drawn sample sigma, or regressed on each instance's drawn delvto, before methods b and c use them. The control variate of method a takes the kit expression as its exact value, as S1 requires.
-     - ``spec:device:draw-correction``
+     - The correction was dropped, because a fit corrected by the kit's own expression is no longer a fit to Monte Carlo (W3). The device stage draws 1,500 instances a geometry instead, in decks of 100 with seeds of their own, so that each sigma_VT carries 1.8 % sampling error, and the kit check holds the drawn sigma within four standard errors (7.3 %) of the kit expression. The control variate of method a takes the kit expression as its exact value, as S1 requires.
+     - ``tests/test_device_sweeps.py::test_drawn_delvto_follows_the_kit_expression``, ``tests/test_device_flow.py``, the sigma_VT table of ``reports/device.md``
    * - V3. In saturation the short pairs' devices do not share the sensitivity equally.
      - With the full drain voltage the upper device of the nfet 0.65/0.15 pair, with drain-induced lowering, carries 0.71 to 0.87 of the pair's sensitivity, so even a model that is consistent device by device gives a pair-to-long ratio away from 1 in weak inversion.
      - high
@@ -227,5 +232,80 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - V11. Method b's sensitivities taken on I_D rather than ln I_D would miss the 1 % rule.
      - At x = 0.47 the error sinh(x)/x is 3.8 %.
      - low
-     - Method b takes the central difference of ln I_D in delvto.
-     - ``tests/test_device_series.py``
+     - Method b takes the derivative of ln I_D in delvto, at a step of sigma_VT/20 with its step error from a second deck at twice the step held below 0.1 % (W1).
+     - ``tests/test_device_series.py::test_central_slope_and_step_error_by_hand``, ``tests/test_device_series.py::test_step_error_just_below_and_just_past_its_limit``
+   * - W1. The series test judged two BSIM circuits, not the models.
+     - Worked by hand, each device of a pair carries a sensitivity of exactly 1/2 in weak inversion, the lower device's drain conductance equals the upper device's source conductance in the linear region, and Eq. 4a's logarithms add in saturation, so Eq. 4a is consistent everywhere. The lumped model is consistent to first order except in saturation (1.031, 1.062 and 1.075 at i_f = 10, 100 and 1000). The report's verdicts came from the kit's own pair over long ratio (0.48 to 2.16), parameter sets that do not describe one channel, and a plus and minus one sigma step worth 2.3 to 2.8 %.
+     - high
+     - Each model is judged on one ACM channel (the long device at I_S/2 with the same N_oi and N*, the middle node from current continuity) with a rule of 1e-3, at the sweep's levels and on a scan of eight levels a decade. On the kit circuits each method's pair over long ratio is judged against the 95 % bootstrap interval of the kit's own ratio, pairs and long devices resampled each on their own. Method b takes a derivative at sigma_VT/20, not a one-sigma difference.
+     - ``tests/test_device_series.py::test_acm_pair_equals_its_long_device``, ``::test_eq_6_pair_and_long_device_by_hand``, ``::test_lumped_model_in_saturation_by_hand``, ``::test_follows_needs_each_circuit_inside_its_own_interval``, ``::test_ratio_interval_resamples_each_set_on_its_own``, ``reports/series.md`` (``make device``)
+   * - W2. B_ISQ does not follow Eq. 6's area law in this kit.
+     - Fitted one geometry at a time the nfet's B_ISQ falls with size (2.16, 1.00, 0.26 and 0 % um), while a threshold-only kit should give 0 wherever Eq. 4a equals the first-order threshold model.
+     - medium
+     - The device report gives, at every point, the first-order threshold figure (the kit expression's sigma_VT times the threshold slope) beside the Monte Carlo and Eq. 6, and splits B_ISQ^2 at each linear point of its fit into the Monte Carlo's excess over first order and first order's excess over Eq. 4a. The B_ISQ that method c uses on the cells is chosen in the method c work from these figures.
+     - ``tests/test_device_fits.py::test_comparison_by_hand_on_the_small_case``, ``tests/test_device_report.py::test_case_first_order_split``, ``spec:method-c:cells``
+   * - W3. Method b's error against the kit was understated, and the planned draw correction would stop the fit being a fit.
+     - The residual table compared A_VT / sqrt(W L) with the 200-draw sample (-11.0 % and +6.9 % at the cell nfets). Against the kit's own expression it is -17.4 % at 0.42/0.15, +14.4 % at 0.65/0.15 and +3.5 % for the pfet.
+     - high
+     - The residual against the kit expression is printed beside the sample residual. The draw correction is replaced by 1,500 instances a geometry (V2).
+     - ``tests/test_device_fits.py::test_kit_residual_of_method_b_by_hand``, the method b table of ``reports/device.md``
+   * - W4. No test read the reported figures.
+     - A device report with N_oi in m^-2 under a cm^-2 heading, or with the Monte Carlo sigma in the Eq. 6 column, passed every test. Several tests compared the code with itself, the sympy limit tests ran on the test's own transcription of Eq. 4a, and the injection test passed with s doubled.
+     - medium
+     - Both reports are written from small cases in ``tests/cases/`` and one figure of each kind is held to a hand value. The self-comparisons are replaced by hand values, Eq. 4a gets the hand figure ln(9/4)/5 = 0.162186 at i_f = 8 and i_r = 3, and the injection speed-up is held between two runs with constant current factors.
+     - ``tests/test_device_report.py`` (``test_case_*``), ``tests/test_device_series.py::test_report_figures_of_a_fixture_by_hand``, ``tests/test_device_acm.py::test_eq_4a_at_an_interior_point_by_hand``, ``tests/test_methods_injection.py::test_inverter_speed_up_lies_between_constant_factors_at_the_ends_of_the_fall``
+   * - W5. A failed run rewrote committed files.
+     - After a failed ``make check-seeds`` the sign-off report printed PASS with an earlier library's figures. A failed ``make device`` rewrote ``reports/device.md`` and both plots. The supply with a wrong vt0 moved ``cells/corners.toml`` to 0.79 V while ``signoff/pending`` named 0.76 V.
+     - high
+     - Every check records its verdict and the SHA-256 of each library it read, and the report refuses a failed check or another library. The device command stages the device report, the series report, the plots and the low supply, and renames them only after all passed. A low supply other than the committed one stops the run unless ``--replace-supply`` is given, and implausible fitted parameters are refused.
+     - ``tests/test_inputs.py::test_report_refuses_a_failed_check``, ``::test_report_refuses_a_check_of_another_library``, ``tests/test_device_report.py::test_command_leaves_every_report_when_the_supply_step_fails``, ``tests/test_device_supply.py::test_changed_supply_fails_and_leaves_every_file``, ``::test_implausible_parameter_fails_before_any_file_changes``
+   * - W6. Bad input narrowed a check or changed a result without a word.
+     - A check point naming ``inv_l`` was dropped, a Liberty without a cell of the points was checked on the rest, a netlist with ``i=0.15`` for ``l=0.15`` ran at ngspice's default length, and a corrupt cache entry, a level of 1e-30 and ``ODS_WORKERS=abc`` failed without naming their input.
+     - medium
+     - Each fails with an error that names its input. The netlist reader accepts only w and l on nfet_01v8 and pfet_01v8 device lines, and nothing outside the cell's subcircuit (X6).
+     - ``tests/test_inputs.py::test_point_naming_an_unknown_cell_fails``, ``::test_full_library_must_hold_every_cell_of_the_points``, ``::test_netlist_device_fields_are_refused``, ``::test_corrupt_cache_entry_is_named``, ``::test_level_without_mismatch_names_geometry_and_level``, ``::test_bad_worker_count_names_the_variable``
+   * - W7. Documents said more than the runs showed.
+     - The row on level 1000 named every series pairing, while the pfet 1/0.15 saturation pairing reached it, and the specification's six decades (1e-4 to 100) are reached by every geometry. The direct runs at the low supply were said to confirm it, although they would accept a higher supply too. Row V10 gave 0.953 for the linear region. The pfet extracted-shift miss stood in no list.
+     - low
+     - The level-1000 row is dropped and the device report names level 1000 as a seventh decade. The supply section says what the direct runs show. V10 gives the linear and saturation figures in sigma. The pfet miss was traced to its cause (X1) and now passes.
+     - ``tests/test_device_report.py::test_case_names_the_seventh_decade``, ``tests/test_device_supply.py::test_section_says_what_the_direct_runs_show``
+   * - W8. The device package and the series study imported each other.
+     - The device flow took the series run, the series module took the device flow's functions, and the device package imported the methods above it. The series module held decks, Monte Carlo, both methods and the report in 1,100 lines.
+     - low
+     - The device layer (``odspreadbench/device/``) imports nothing above it, method c's injection (``odspreadbench/methods/``) sits above it, and the series study (``odspreadbench/series/``) above both, split into decks, rules, the ACM channel, the study and the report. The device command runs the device stage and then the series study.
+     - ``tests/test_device_flow.py::test_device_modules_import_nothing_above_them``
+   * - X1. The first-order column took gm/I_D of the sweep as the threshold slope.
+     - In BSIM d ln I_D / d delvto is not gm/I_D in strong inversion: nfet 0.42/0.15 at i_f = 100 and 20 mV gives 2.816 /V against 2.296 /V, and pfet 1/0.15 at i_f = 10 gives 3.828 against 4.668 /V. The pfet extracted shifts, taken with the same slope, followed the drawn ones with a ratio of 0.90.
+     - high
+     - The threshold slope comes from nominal runs with delvto at 0, ±1 and ±2 mV (the two central differences blended to fourth order, with the estimated error printed), and the first-order figure and the extracted shifts take it. gm/I_D of the sweep is shown beside it. The pfet extracted shifts now follow the drawn ones.
+     - ``tests/test_device_sweeps.py::test_threshold_slope_of_ngspice_against_a_second_deck``, ``::test_threshold_slope_by_hand_in_both_senses``, ``::test_extracted_shifts_agree_with_the_drawn_ones``
+   * - X2. The committed reports predated the repair.
+     - ``reports/series.md`` still judged against 1 ± 1 % and ``reports/device.md`` had no first-order column.
+     - medium
+     - Both reports and the corner file are written again by ``make device`` on the repaired code.
+     - ``reports/device.md`` and ``reports/series.md``, each naming its run
+   * - X3. The Eq. 4a channel test could not catch a wrong Eq. 4a.
+     - Any bracket of the form (G(i_f) - G(i_r))/(i_f - i_r) is exactly series-consistent, so a square-root form in place of the logarithm kept the ratio at 1.0000000.
+     - low
+     - The pair's and the long device's Eq. 6 sigma are held to hand values, 30.224 % in saturation and 20.659 % at 20 mV at i_f = 10.
+     - ``tests/test_device_series.py::test_eq_6_pair_and_long_device_by_hand``
+   * - X4. The lumped model's verdict in the linear region depended on the level grid.
+     - At 20 mV the lumped ratio peaks at 1.00116 near i_f = 3.9, past the 1e-3 rule, between the sweep's levels 1 and 10.
+     - low
+     - Each model is also judged on a scan of eight levels a decade from i_f = 1e-4 to 1000, and the report gives the scan's misses and its largest departure.
+     - ``tests/test_device_series.py::test_lumped_model_departs_between_the_sweep_levels_at_20_mv``, ``::test_report_figures_of_a_fixture_by_hand``
+   * - X5. The corner file was renamed before the reports.
+     - A failure in renaming either report left a new ``cells/corners.toml`` beside the old reports.
+     - low
+     - The supply's files stay staged until both reports are renamed, and are renamed last.
+     - ``tests/test_device_report.py::test_command_keeps_the_corner_file_when_a_report_cannot_be_renamed``
+   * - X6. Lines outside the cell's subcircuit reached every deck unchecked.
+     - An inverter file with ``.ends`` one line early and ``.option scale=2`` after it read as a cell of one device.
+     - low
+     - Any line outside the subcircuit, and any device model other than nfet_01v8 and pfet_01v8, is refused.
+     - ``tests/test_inputs.py::test_netlist_device_fields_are_refused``
+   * - X7. The device sweeps kept an instance count that nothing read.
+     - ``sweeps.INSTANCES`` of 200 stayed beside the device stage's 1,500 with a comment that named the series study, which has its own count.
+     - low
+     - Removed.
+     - None needed
