@@ -127,9 +127,9 @@ Device layer
 
 Each geometry is swept in gate voltage from 0 to 1.8 V at a drain voltage of 20 mV (linear) and 1.8 V (saturation), with the source and bulk at 0 V and the pfet's gate and drain negative. V_T0, n and I_S are extracted in each region by the gm/I_D method. The slope factor comes from the weak-inversion plateau of gm/I_D, which is its last local maximum, because the kit's pfets show a higher hump at currents far below it. The i_f = 3 point, where V_P equals V_S, lies where gm/I_D falls to 2 / (sqrt(4) + sqrt(1 + i_r)) of the plateau, with i_r zero in saturation and taken from the drain potential in the linear region. There V_T0 is the gate voltage and I_S = I_D / (3 - i_r). The linear region needs its own figures, because the short devices' threshold at 1.8 V carries drain-induced lowering. N* follows from Eq. 4b with C'ox from the ``toxe`` and ``epsrox`` of the model bin.
 
-The Monte Carlo of a geometry holds 1,500 instances, so that its sigma_VT carries less than 2 % sampling error, each instance a sample that draws its own ``delvto``. The instances are split into decks of 100, each with its own fixed seed, because the run time of one deck grows with the square of its instances. The gate is set at the nominal gate voltage of each target inversion level from 1e-4 to 1000, and a level whose gate voltage lies above 1.8 V is recorded as unreachable (i_f = 1000 at the short geometries and every pfet geometry). Both regions use the same seeds, so the same devices are measured twice, and the flow checks that the draws agree. At each point the sigma of ln I_D is taken, because the ACM mismatch model is a small-signal figure, with its 95 % bootstrap interval and the ratio of standard deviation to mean beside it. The threshold shift of each instance is extracted from its weak-inversion current in saturation and compared with its drawn ``delvto``.
+The Monte Carlo of a geometry holds 1,500 instances, so that its sigma_VT carries less than 2 % sampling error, each instance a sample that draws its own ``delvto``. The instances are split into decks of 100, each with its own fixed seed, because the run time of one deck grows with the square of its instances. The gate is set at the nominal gate voltage of each target inversion level from 1e-4 to 1000, and a level whose gate voltage lies above 1.8 V is recorded as unreachable (i_f = 1000 at every geometry but nfet 2/1 in the last ``make device``). The specification's six decades, 1e-4 to 100, are reached at every geometry, and i_f = 1000 is a further decade. Both regions use the same seeds, so the same devices are measured twice, and the flow checks that the draws agree. At each point the sigma of ln I_D is taken, because the ACM mismatch model is a small-signal figure, with its 95 % bootstrap interval and the ratio of standard deviation to mean beside it. The threshold shift of each instance is extracted from its weak-inversion current in saturation through the threshold slope and compared with its drawn ``delvto``. The threshold slope, d ln I_D / d V_T at each point, comes from nominal runs with the device's ``delvto`` at 0, ±1 and ±2 mV, with the two central differences blended to fourth order. It is not gm/I_D of the sweep, because BSIM's mobility and drain terms see V_G and V_T apart in strong inversion (2.82 against 2.30 per volt for nfet 0.42/0.15 at i_f = 100 and 20 mV, ``tests/test_device_sweeps.py``).
 
-The fits use lmfit on the relative residual of the variance. A_VT is fitted for each device type over the cells' geometries, as method b specifies, and its residual is reported at every geometry. N_oi is fitted for each geometry from the points at a target level of 0.1 or below through Eq. 5a. B_ISQ is fitted for each device type from the linear points at a target level of 10 or above through Eq. 6, held at zero or above, with the unconstrained B_ISQ^2 beside it. Every interval is a bootstrap over the instances. Method b's sigma_VT is compared both with the sample's own sigma_VT and with the kit expression. The report then holds Eq. 6 against the Monte Carlo at every point, in both regions, and lists each point outside the Monte Carlo interval as a miss. Beside it stands the first-order threshold figure, the kit expression's sigma_VT times gm/I_D of the nominal sweep at the point's bias, and at the linear points of the B_ISQ fit the report splits B_ISQ^2 into the Monte Carlo's excess over that figure and the figure's excess over Eq. 4a.
+The fits use lmfit on the relative residual of the variance. A_VT is fitted for each device type over the cells' geometries, as method b specifies, and its residual is reported at every geometry. N_oi is fitted for each geometry from the points at a target level of 0.1 or below through Eq. 5a. B_ISQ is fitted for each device type from the linear points at a target level of 10 or above through Eq. 6, held at zero or above, with the unconstrained B_ISQ^2 beside it. Every interval is a bootstrap over the instances. Method b's sigma_VT is compared both with the sample's own sigma_VT and with the kit expression. The report then holds Eq. 6 against the Monte Carlo at every point, in both regions, and lists each point outside the Monte Carlo interval as a miss. Beside it stands the first-order threshold figure, the kit expression's sigma_VT times the threshold slope at the point's bias, and at the linear points of the B_ISQ fit the report splits B_ISQ^2 into the Monte Carlo's excess over that figure and the figure's excess over Eq. 4a.
 
 ``make device`` writes ``reports/device.md`` and two plots beside it, and its data under ``build/device/``. ``make ci-device``, part of ``make check``, runs nfet 0.65/0.15 and pfet 1.0/0.15 at three levels into ``build/ci/device/``. Both fail when the drawn ``delvto`` sigma of a geometry lies more than four standard errors of a 1,500-sample standard deviation (7.3 %) from the kit's own expression, which catches a draw switched off, a wrong multiplier or a swapped geometry. The device report, the series report, their plots and the corner file are written to temporary names and renamed only when this check, the series study and the low supply have all passed, so a failed run leaves the committed files as they were.
 
@@ -138,7 +138,7 @@ Series consistency
 
 ``make device`` also tests the paper's claim that its model is consistent for devices in series. The study lives in ``odspreadbench/series/`` and runs after the device stage has passed, on its fits. A pair of equal W/L devices in series is compared with one device of the same width at double length, for both device types at the cells' geometries (nfet 0.65/0.15, pfet 1.0/0.15) and at 5/1, where short-channel effects are small.
 
-Each model is first judged on one ACM channel in Python, with one parameter set for all three devices, the long device at half the specific current and the middle node solved from current continuity. Eq. 6 reaches the pair through each device's current sensitivity, and the lumped threshold model through each device's d ln I_D / d V_T. A model is consistent where its pair over long ratio lies within 1e-3 of 1. Eq. 6 meets that everywhere, because each device carries a sensitivity of exactly one half and the logarithms of Eq. 4a add. The lumped model meets it in weak inversion and, to first order, in the linear region, and gives 1.031, 1.062 and 1.075 at i_f = 10, 100 and 1000 in saturation.
+Each model is first judged on one ACM channel in Python, with one parameter set for all three devices, the long device at half the specific current and the middle node solved from current continuity. Eq. 6 reaches the pair through each device's current sensitivity, and the lumped threshold model through each device's d ln I_D / d V_T. A model is consistent where its pair over long ratio lies within 1e-3 of 1. Eq. 6 meets that everywhere, because each device carries a sensitivity of exactly one half and the logarithms of Eq. 4a add. The lumped model meets it in weak inversion and, to first order, in the linear region, and gives 1.031, 1.062 and 1.075 at i_f = 10, 100 and 1000 in saturation. Beside the sweep's levels each model is judged on a scan of eight levels a decade, which finds the lumped model's 1.0012 near i_f = 4 at 20 mV, between the sweep's levels 1 and 10.
 
 The kit circuits then take the same gate and drain voltages, set by the ACM parameters of the W/2L device at each target level, in both regions. The kit Monte Carlo runs 1000 pairs and 1000 long devices in decks of 200, and the kit ratio of pair to long-device sigma carries a 95 % bootstrap interval with each set resampled on its own. Method b takes each device's d ln I_D / d V_T from nominal runs with its ``delvto`` at plus and minus a twentieth of sigma_VT, and the runs at twice that step show the step error, which must stay below 0.1 %. Method c runs each device with the current injection of ``odspreadbench/methods/injection.py`` at z = +1 and -1 for each term of Eq. 6, with i_f and i_r from the device's own node voltages, which is the injection the cells will use. ``reports/series.md`` states where each method's ratio lies inside the kit ratio's interval, and where its pair and long-device sigma lie inside the kit's intervals of the same circuits. A weak-inversion hand check holds method c's pair to the long device's Eq. 5a sigma. The report and its plot are written to temporary names and renamed once their checks have passed.
 
@@ -394,4 +394,4 @@ Review row R4 names the C to Y arc as the one that the doubled device moves most
 Items not built
 ---------------
 
-The parts of the specification that are not built yet stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are the level i_f = 1000, which the supply cannot reach on most geometries, methods b and c at the cells and the choice between methods, the other four cells, the low supply, the error histograms, the slew-correlated path sigma, the CharLib peer check and the items of the next release. Until method c exists the library carries method a, and the opening comments of the Liberty say so. Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand there too, because the parts they are planted in are not built.
+The parts of the specification that are not built yet stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are methods b and c at the cells and the choice between methods, the other four cells, the low supply, the error histograms, the slew-correlated path sigma, the CharLib peer check and the items of the next release. Until method c exists the library carries method a, and the opening comments of the Liberty say so. Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand there too, because the parts they are planted in are not built.

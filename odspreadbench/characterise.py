@@ -98,7 +98,10 @@ def read_netlist(path: Path, name: str) -> tuple[tuple[str, ...], tuple[tuple[st
     ports = None
     devices = []
     inside = False
-    for line in path.read_text().splitlines():
+    lines = path.read_text().splitlines()
+    if not any(len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name for words in (line.split() for line in lines)):
+        raise CellError(f"{path} has no subcircuit {name}")
+    for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
