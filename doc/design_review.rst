@@ -173,7 +173,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - The plan's first estimate was 0.70 to 0.72 V. With the saturation-region parameters of nfet 0.65/0.15 and pfet 1.0/0.15 (``make device``, with the solver tolerances of V8) the nfet's fitted level is 9.04 at 0.76 V and 10.21 at 0.77 V, so the rule gives 0.76 V. A direct run with the drain at the supply puts both devices far lower (nfet 5.14 and pfet 2.40 at 0.76 V), because the parameters carry the drain-induced lowering of a 1.8 V drain.
      - medium
      - The rule stays as specified, on the fitted parameters, which is the conservative side here. The corner is tt_025C_0v76, and both the fitted and the direct levels at the supply and at the next 10 mV step are reported. The failing cases of R6 and R10 were worked at about 0.72 V and stay valid in kind.
-     - The low supply section of ``reports/device.md`` (``make device``), ``tests/test_device_supply.py``
+     - The low supply section of ``reports/device.md`` (``make device``), ``tests/test_corners_supply.py``
    * - D4. The z = 0 injection check of the series decks asked for a resolution below the solver's.
      - On the first full run after the repair, the z = 0 copy of the pfet 1/0.15 pair in saturation differed from the plain copy by 3.2e-9 of its 0.27 nA, that is 8.6e-19 A, and the series study stopped. The figure did not move with reltol 1e-8, abstol 1e-20 or vntol 1e-12, and moved with the layout of the deck.
      - low
@@ -258,7 +258,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - After a failed ``make check-seeds`` the sign-off report printed PASS with an earlier library's figures. A failed ``make device`` rewrote ``reports/device.md`` and both plots. The supply with a wrong vt0 moved ``cells/corners.toml`` to 0.79 V while ``signoff/pending`` named 0.76 V.
      - high
      - Every check records its verdict and the SHA-256 of each library it read, and the report refuses a failed check or another library. The device command stages the device report, the series report, the plots and the low supply, and renames them only after all passed. A low supply other than the committed one stops the run unless ``--replace-supply`` is given, and implausible fitted parameters are refused.
-     - ``tests/test_inputs.py::test_report_refuses_a_failed_check``, ``::test_report_refuses_a_check_of_another_library``, ``tests/test_device_report.py::test_command_leaves_every_report_when_the_supply_step_fails``, ``tests/test_device_supply.py::test_changed_supply_fails_and_leaves_every_file``, ``::test_implausible_parameter_fails_before_any_file_changes``
+     - ``tests/test_inputs.py::test_report_refuses_a_failed_check``, ``::test_report_refuses_a_check_of_another_library``, ``tests/test_device_report.py::test_command_leaves_every_report_when_the_supply_step_fails``, ``tests/test_corners_supply.py::test_changed_supply_fails_and_leaves_every_file``, ``::test_implausible_parameter_fails_before_any_file_changes``
    * - W6. Bad input narrowed a check or changed a result without a word.
      - A check point naming ``inv_l`` was dropped, a Liberty without a cell of the points was checked on the rest, a netlist with ``i=0.15`` for ``l=0.15`` ran at ngspice's default length, and a corrupt cache entry, a level of 1e-30 and ``ODS_WORKERS=abc`` failed without naming their input.
      - medium
@@ -268,7 +268,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - The row on level 1000 named every series pairing, while the pfet 1/0.15 saturation pairing reached it, and the specification's six decades (1e-4 to 100) are reached by every geometry. The direct runs at the low supply were said to confirm it, although they would accept a higher supply too. Row V10 gave 0.953 for the linear region. The pfet extracted-shift miss stood in no list.
      - low
      - The level-1000 row is dropped and the device report names level 1000 as a seventh decade. The supply section says what the direct runs show. V10 gives the linear and saturation figures in sigma. The pfet miss was traced to its cause (X1) and now passes.
-     - ``tests/test_device_report.py::test_case_names_the_seventh_decade``, ``tests/test_device_supply.py::test_section_says_what_the_direct_runs_show``
+     - ``tests/test_device_report.py::test_case_names_the_seventh_decade``, ``tests/test_corners_supply.py::test_section_says_what_the_direct_runs_show``
    * - W8. The device package and the series study imported each other.
      - The device flow took the series run, the series module took the device flow's functions, and the device package imported the methods above it. The series module held decks, Monte Carlo, both methods and the report in 1,100 lines.
      - low

@@ -145,7 +145,7 @@ The kit circuits then take the same gate and drain voltages, set by the ACM para
 Low supply
 ~~~~~~~~~~
 
-``make device`` then chooses the low supply (the step that ``python -m odspreadbench supply`` also runs alone) from the saturation-region parameters of the inverter's own devices (nfet 0.65/0.15 and pfet 1.0/0.15). It is the highest multiple of 10 mV at which both stay below i_f = 10 with a gate-source voltage equal to the supply. A direct ngspice run of each device at that supply and at the next step, with i_f taken from its drain current and the fitted I_S, is reported beside the fitted level. Where the direct run puts a device at or above i_f = 10, the supply steps down. The direct runs never raise the supply, so a direct level below the limit at both steps shows that the devices stay below it at the chosen supply, not that this supply is the highest one. The corner is written to ``cells/corners.toml`` with its own slew axis, the 1.8 V twin axis scaled by the ratio of inv_1's mean delay at the two supplies at the middle of its twin grid, and the section Low supply is appended to ``reports/device.md``. The delays are measured with the arc deck and a settle of 100 ns, and a check that the output ends within 0.1 % of its rail stops the run where the settle is too short.
+``make device`` then chooses the low supply in ``odspreadbench/corners/``, which sits above both the device layer and the cell flow (the step that ``python -m odspreadbench supply`` also runs alone), from the saturation-region parameters of the inverter's own devices (nfet 0.65/0.15 and pfet 1.0/0.15). It is the highest multiple of 10 mV at which both stay below i_f = 10 with a gate-source voltage equal to the supply. A direct ngspice run of each device at that supply and at the next step, with i_f taken from its drain current and the fitted I_S, is reported beside the fitted level. Where the direct run puts a device at or above i_f = 10, the supply steps down. The direct runs never raise the supply, so a direct level below the limit at both steps shows that the devices stay below it at the chosen supply, not that this supply is the highest one. The corner is written to ``cells/corners.toml`` with its own slew axis, the 1.8 V twin axis scaled by the ratio of inv_1's mean delay at the two supplies at the middle of its twin grid, and the section Low supply is appended to ``reports/device.md``. The delays are measured with the arc deck and a settle of 100 ns, and a check that the output ends within 0.1 % of its rail stops the run where the settle is too short.
 
 The command refuses fitted parameters that describe no device: a saturation-region V_T0 outside 0 to 1.8 V, or a slope factor n below 1. It also fails when the chosen supply differs from the low corner in ``cells/corners.toml``, naming both values, because ``signoff/pending`` and the reports name the committed one. ``--replace-supply`` writes the new supply and says so in the output and in ``supply.json``. The corner file, ``supply.json`` and the report are written to temporary names and renamed only after every check has passed, so a failed run leaves all three as they were.
 

@@ -8,7 +8,7 @@ from . import flow, kit, liberty, mapping, paths, report, spice, verify
 from .characterise import load_cells
 from .device import flow as device_flow
 from .device import report as device_report
-from .device import supply
+from .corners import supply
 from .series import report as series_report
 from .series import study as series_study
 

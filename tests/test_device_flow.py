@@ -45,9 +45,22 @@ def _imports(path: Path) -> set[str]:
     return found
 
 
+# the device layer takes only the kit reader, the ngspice runner and the statistics from the package
+BELOW_DEVICE = {"..", "..kit", "..spice", "..stats"}
+
+
 def test_device_modules_import_nothing_above_them():
     package = Path(flow.__file__).parent
     for path in sorted(package.glob("*.py")):
-        above = [name for name in _imports(path) if name.startswith(("..methods", "..series", "odspreadbench.methods", "odspreadbench.series"))
-                 or name in {".series", "..series"}]
+        above = [name for name in _imports(path) if name.startswith("odspreadbench")
+                 or (name.startswith("..") and name not in BELOW_DEVICE)
+                 or name in {".series", ".supply"}]
         assert not above, f"{path.name} imports {above}"
+
+
+def test_import_rule_catches_an_upward_import(tmp_path):
+    for line in ("from ..series import study", "from .. import flow", "from ..corners import supply", "import odspreadbench.methods.injection"):
+        path = tmp_path / "probe.py"
+        path.write_text(line + "\n")
+        found = _imports(path)
+        assert any(name.startswith("odspreadbench") or (name.startswith("..") and name not in BELOW_DEVICE) for name in found), line

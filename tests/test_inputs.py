@@ -579,7 +579,7 @@ def test_length_typo_passes_ngspice_without_an_error(tmp_path):
     import shutil
 
     from odspreadbench import flow
-    from odspreadbench.device import supply
+    from odspreadbench.corners import supply
 
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     kit.write_models(tmp_path / "models", "tt")

@@ -7,7 +7,7 @@ from string import Template
 
 from .. import characterise, flow, kit, spice
 from ..characterise import Corner, Point, Run
-from . import acm, sweeps
+from ..device import acm, sweeps
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
 DEVICES = ("nfet_01v8 0.65x0.15", "pfet_01v8 1x0.15")
@@ -345,7 +345,7 @@ def _toml(value) -> str:
 def corner_text(corners: list[dict], notes: dict[str, list[str]] | None = None, command: str = RERUN) -> str:
     notes = notes or {}
     lines = [
-        "# written by odspreadbench.device.supply from build/device/parameters.json and its own ngspice runs; make device rewrites it",
+        "# written by odspreadbench.corners.supply from build/device/parameters.json and its own ngspice runs; make device rewrites it",
         f"# last written by {command}",
         "# times in ns and loads in pF, as in the kit Liberty",
         f"# an axis given as \"{TWIN}\" is each cell's own axis from its twin in the kit Liberty",

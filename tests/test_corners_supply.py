@@ -8,7 +8,8 @@ import pytest
 
 from odspreadbench import characterise, flow, kit, spice, verify
 from odspreadbench.characterise import Corner, Point
-from odspreadbench.device import acm, extract, supply
+from odspreadbench.corners import supply
+from odspreadbench.device import acm, extract
 
 ROOT = Path(__file__).resolve().parent.parent
 NFET, PFET = supply.DEVICES
@@ -246,7 +247,7 @@ def test_corner_file_round_trips(tmp_path):
     path = supply.write_corners(tmp_path / "corners.toml", written, {"tt_025C_0v72.slews": ["the 1.8 V axis times delay_ratio"]})
     assert supply.read_corners(path) == written
     text = path.read_text()
-    assert text.startswith("# written by odspreadbench.device.supply")
+    assert text.startswith("# written by odspreadbench.corners.supply")
     assert "# the 1.8 V axis times delay_ratio\nslews = [0.19, 2.3, 28.5]" in text
 
 
