@@ -4,6 +4,8 @@ odspreadbench measures how much timing margin local transistor mismatch takes in
 
 Today the library holds `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand3_1` at `tt_025C_1v80`, with sigma by kit Monte Carlo (method a). The device layer fits the mismatch parameters of both other methods on single devices: A_VT of the lumped threshold model (method b), and N_oi and B_ISQ of the ACM current-mismatch model (method c), reported in `reports/device.md`, and tests both methods for the series association of devices in `reports/series.md`. Everything of the specification that is not built yet stands in `signoff/pending`, one row each.
 
+The package follows the data from the kit to the library. `odspreadbench/device/` holds the single-device sweeps, Monte Carlo and fits and imports only the kit reader, the ngspice runner and the statistics. `odspreadbench/methods/` holds method c's current injection on top of it, `odspreadbench/series/` the series study on top of both, and `odspreadbench/corners/` the choice of the low supply, which also needs the cell flow. The cell flow, the Liberty writer and the checks are the modules at the top of the package.
+
 ## Use
 
 | command | what it does |
@@ -19,7 +21,7 @@ Today the library holds `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand3_1` 
 | `make lock` | copies the locked sign-off limits into `signoff/` |
 | `bash .ci/run` | what CI runs on a fresh clone: checks that the tools are on PATH, then `make deps`, `make test` and `make check`, prints `signoff/pending` and fails when an accuracy check stands on it |
 
-`WORKERS=N` sets the number of parallel ngspice runs (default: every core). Make passes it on as `ODS_WORKERS`, which a direct `python -m odspreadbench` run reads and which must be a whole number of 1 or more. Each run is one ngspice process with one thread. A cold build of both cells (`python -m odspreadbench lib`, the simulation part of `make lib`) took 1066 s on 7 workers, on the working tree that became commit a1b2d79, and `make check-seeds` adds about 3 minutes. A clean-clone `.ci/run` of commit 3f91964 took 733 s on 8 workers. The sign-off report gives the time of the last CI sample build.
+`WORKERS=N` sets the number of parallel ngspice runs (default: every core). Make passes it on as `ODS_WORKERS`, which a direct `python -m odspreadbench` run reads and which must be a whole number of 1 or more. Each run is one ngspice process with one thread. A cold build of both cells (`python -m odspreadbench lib`, the simulation part of `make lib`) took 1066 s on 7 workers, on the working tree that became commit a1b2d79, and `make check-seeds` adds about 3 minutes. `make device` on e6e5b53 took 268 s on 8 workers, with the device stage's Monte Carlo decks taken from the cache of an earlier attempt that stopped after them. A clean-clone `.ci/run` of commit 7153a65 took 1454 s on 8 workers, with other ngspice runs sharing the machine for part of it (the run of 3f91964, alone, took 733 s). The sign-off report gives the time of the last CI sample build.
 
 ## Results and logs
 
