@@ -9,7 +9,7 @@ import pytest
 from matplotlib import image
 
 from odspreadbench import spice
-from odspreadbench.device import acm, flow, nominal
+from odspreadbench.device import acm, extract, flow, nominal
 from odspreadbench.series import channel, decks, report, rules, study
 
 NFET, PFET = decks.PAIRINGS[0], decks.PAIRINGS[1]
@@ -101,7 +101,7 @@ def test_central_slope_and_step_error_by_hand():
     twice = rules.central_slope(current(2 * h), current(-2 * h), 2 * h)
     assert slope == pytest.approx(30.002, rel=1e-9) and twice == pytest.approx(30.008, rel=1e-9)
     assert rules.step_error(slope, twice) == pytest.approx(0.002 / 30.002, rel=1e-6)
-    with pytest.raises(rules.SeriesError, match="zero"):
+    with pytest.raises(extract.ExtractionError, match="zero"):
         rules.step_error(0.0, 1.0)
 
 

@@ -230,9 +230,10 @@ def test_threshold_slope_by_hand_in_both_senses(geometry):
     job = sweeps.slope_job(geometry, "linear", [0.6], MODELS)
     slope, error = sweeps.read_slope(_slope_values(job, geometry.polarity, 20.0, 1e4), job, 1, geometry.polarity)
 
-    # the blend (4 near - far)/3 cancels the h^2 term exactly; the estimate (far - near)/3 = 1e4 * 1e-6 = 0.01 of 20 /V
+    # the h difference is 20 - 1e4 * 1e-6 = 19.99 /V and the 2h one 19.96 /V in magnitude, so the blend (4 near - far)/3 is 20 /V
+    # exactly and the step error of the h difference is 0.03 / 3 / 19.99 = 5.0025e-4
     assert slope[0] == pytest.approx(20.0, rel=1e-6)
-    assert error[0] == pytest.approx(5e-4, rel=1e-4)
+    assert error[0] == pytest.approx(5.0025e-4, rel=1e-4)
 
 
 def test_threshold_slope_refuses_a_wrong_sign_or_garbled_runs():

@@ -229,3 +229,18 @@ def oxide(models: Path, subcircuit: str, w: float, l: float) -> tuple[float, flo
     if len(values) != 1:
         raise ExtractionError(f"model bins {', '.join(model['name'] for model in held)} of {subcircuit} disagree on toxe and epsrox: {sorted(values)}")
     return values.pop()
+
+
+# threshold slopes by central differences
+
+def central_slope(plus, minus, step: float) -> np.ndarray:
+    plus, minus = np.asarray(plus, dtype=float), np.asarray(minus, dtype=float)
+    return (np.log(plus) - np.log(minus)) / (2.0 * step)
+
+
+def step_error(slope, slope_twice) -> np.ndarray:
+    """Relative error of a central difference over +-h, from the one over +-2h; the h^2 term grows by four."""
+    slope, slope_twice = np.asarray(slope, dtype=float), np.asarray(slope_twice, dtype=float)
+    if np.any(slope == 0):
+        raise ExtractionError("a threshold slope is zero, so its step error is not defined")
+    return np.abs((slope_twice - slope) / 3.0 / slope)

@@ -403,7 +403,7 @@ def write(root, points, shifts, parameters, fitted, out, run_name) -> Written:
               "geometry times the threshold slope |d ln I_D / d V_T|, taken at the point's gate voltage and drain from nominal runs with the device's delvto at "
               f"0, ±{sweeps.THRESHOLD_STEP * 1e3:g} and ±{2 * sweeps.THRESHOLD_STEP * 1e3:g} mV (the two central differences blended to fourth order). "
               "It is not gm/I_D of the sweep, because BSIM's mobility and drain terms see V_G and V_T apart in strong inversion, and both are "
-              "given. The largest estimated error of the blend at any point is "
+              "given. The largest step error of the 1 mV difference at any point, an upper estimate of the blend's own error, is "
               f"{_slope_error(fitted)}.", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     moves = {}

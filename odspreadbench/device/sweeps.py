@@ -281,23 +281,21 @@ def slope_job(geometry: Geometry, region: str, gates: list[float], models: str, 
 
 
 def read_slope(values: dict[str, float], job: spice.Job, levels: int, polarity: int, step: float = THRESHOLD_STEP) -> tuple[np.ndarray, np.ndarray]:
-    """|d ln I_D / d delvto| at each level in 1/V, from the Richardson blend of the h and 2h central differences, with its estimated error."""
+    """|d ln I_D / d delvto| at each level in 1/V, from the Richardson blend of the h and 2h central differences, with the step error of the h difference."""
     currents, delvto = read_mc(values, job, levels, len(THRESHOLD_STEPS))
     wanted = np.array(THRESHOLD_STEPS) * step
     if not np.allclose(delvto, wanted, rtol=0.0, atol=1e-12):
         raise SweepError(f"{job.label}: delvto reads back {delvto.tolist()} V, not {wanted.tolist()} V")
     if np.any(currents <= 0):
         raise SweepError(f"{job.label}: a drain current is not positive")
-    logs = np.log(currents)
-    near = (logs[:, 1] - logs[:, 2]) / (2.0 * step)
-    far = (logs[:, 3] - logs[:, 4]) / (4.0 * step)
+    near = extract.central_slope(currents[:, 1], currents[:, 2], step)
+    far = extract.central_slope(currents[:, 3], currents[:, 4], 2.0 * step)
     slope = (4.0 * near - far) / 3.0
 
     # a raised threshold takes current from an nfet and gives it to a pfet, whose vth0 is negative
-    if np.any(polarity * slope >= 0):
+    if np.any(polarity * slope >= 0) or np.any(polarity * near >= 0):
         raise SweepError(f"{job.label}: d ln I_D / d delvto has the wrong sign for polarity {polarity:+d}: {slope.tolist()}")
-    error = np.abs(far - near) / 3.0 / np.abs(slope)
-    return np.abs(slope), error
+    return np.abs(slope), extract.step_error(near, far)
 
 
 def with_threshold_slope(points, slopes: dict):

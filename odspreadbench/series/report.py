@@ -44,12 +44,16 @@ def _yes(flag) -> str:
     return "yes" if flag else "no"
 
 
-def check_points(points: pd.DataFrame) -> pd.DataFrame:
-    if not isinstance(points, pd.DataFrame) or points.empty:
-        raise SeriesError("the series points are missing or empty")
-    missing = [field for field in POINT_FIELDS if field not in points.columns]
+def _require(frame: pd.DataFrame, fields, what: str) -> None:
+    if not isinstance(frame, pd.DataFrame) or frame.empty:
+        raise SeriesError(f"{what} are missing or empty")
+    missing = [field for field in fields if field not in frame.columns]
     if missing:
-        raise SeriesError(f"the series points lack {', '.join(missing)}")
+        raise SeriesError(f"{what} lack {', '.join(missing)}")
+
+
+def check_points(points: pd.DataFrame) -> pd.DataFrame:
+    _require(points, POINT_FIELDS, "the series points")
     points = points.copy()
     if points.reachable.isna().any() or not points.reachable.isin([True, False]).all():
         raise SeriesError("reachable must be true or false in every point")
@@ -62,9 +66,7 @@ def check_points(points: pd.DataFrame) -> pd.DataFrame:
     reached = points[points.reachable]
     if reached.empty:
         raise SeriesError("no series point was reachable")
-    missing = [field for field in MEASURED_FIELDS + FLAGS if field not in points.columns]
-    if missing:
-        raise SeriesError(f"the series points lack {', '.join(missing)}")
+    _require(points, MEASURED_FIELDS + FLAGS, "the series points")
     for field in MEASURED_FIELDS:
         values = pd.to_numeric(reached[field], errors="coerce").to_numpy(dtype=float)
         if not np.all(np.isfinite(values)):
@@ -76,11 +78,7 @@ def check_points(points: pd.DataFrame) -> pd.DataFrame:
 
 
 def check_world(world: pd.DataFrame) -> pd.DataFrame:
-    if not isinstance(world, pd.DataFrame) or world.empty:
-        raise SeriesError("the rows of the models on one ACM channel are missing or empty")
-    missing = [field for field in WORLD_FIELDS if field not in world.columns]
-    if missing:
-        raise SeriesError(f"the rows of the models on one ACM channel lack {', '.join(missing)}")
+    _require(world, WORLD_FIELDS, "the rows of the models on one ACM channel")
     for field in WORLD_FIELDS[5:14]:
         values = pd.to_numeric(world[field], errors="coerce").to_numpy(dtype=float)
         if not np.all(np.isfinite(values)):

@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from .. import stats
+from ..device.extract import central_slope, step_error
 
 CONSISTENT = 1e-3
 RESAMPLES = 2000
@@ -72,12 +73,8 @@ def _log_sigma(values):
 
 
 def kit_sigma(currents) -> dict[str, float]:
+    logs = _logs(currents, "kit devices")
     currents = np.asarray(currents, dtype=float)
-    if currents.ndim != 1 or currents.size < 2:
-        raise SeriesError(f"a kit sigma needs at least two currents, got shape {currents.shape}")
-    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
-        raise SeriesError("a kit current is not a positive number")
-    logs = np.log(currents)
     low, high = stats.bootstrap(logs, _log_sigma)
     return {"sigma": _log_sigma(logs), "low": low, "high": high, "std_mean": float(np.std(currents, ddof=1) / np.mean(currents)),
             "count": int(currents.size)}
@@ -107,16 +104,3 @@ def ratio_interval(pair_currents, long_currents, resamples: int = RESAMPLES, see
     tail = (1.0 - level) / 2.0
     low, high = np.quantile(pair_sigma / long_sigma, [tail, 1.0 - tail])
     return float(low), float(high)
-
-
-def central_slope(plus, minus, step: float) -> np.ndarray:
-    plus, minus = np.asarray(plus, dtype=float), np.asarray(minus, dtype=float)
-    return (np.log(plus) - np.log(minus)) / (2.0 * step)
-
-
-def step_error(slope, slope_twice) -> np.ndarray:
-    """Relative error of a central difference over +-h, from the one over +-2h; the h^2 term grows by four."""
-    slope, slope_twice = np.asarray(slope, dtype=float), np.asarray(slope_twice, dtype=float)
-    if np.any(slope == 0):
-        raise SeriesError("a threshold slope is zero, so its step error is not defined")
-    return np.abs((slope_twice - slope) / 3.0 / slope)
