@@ -71,6 +71,10 @@ def _device(arguments) -> int:
     # the low supply comes from the full subset's fits and adds its section to the staged device report
     staged = {}
     if arguments.subset == "full":
+        mismatch = root / device_flow.MISMATCH
+        draft = mismatch.with_name(mismatch.name + ".tmp")
+        draft.write_text(device_flow.mismatch_text(outcome["fitted"], command))
+        staged[draft] = mismatch
         code = supply.main(root, workers, command, outcome["written"].draft, arguments.replace_supply, staged)
         if code:
             return code

@@ -38,6 +38,14 @@ class Cell:
     ports: tuple[str, ...]
     devices: tuple[tuple[str, str], ...]
     netlist: str
+    sizes: tuple[tuple[float, float], ...] = ()
+
+    def size(self, instance: str) -> tuple[float, float]:
+        """Drawn w and l of an instance in um."""
+        for (name, _), size in zip(self.devices, self.sizes):
+            if name == instance:
+                return size
+        raise CellError(f"{self.name} has no device {instance} with a size")
 
     @property
     def inputs(self) -> list[str]:
@@ -69,6 +77,7 @@ class Run:
     charge: bool = False
     step: float | None = None
     settle: float | None = None
+    shifts: tuple[tuple[str, str, float], ...] = ()
 
 
 def device_parameters(path: Path, line: str, fields: list[str]) -> dict[str, float]:
@@ -93,10 +102,16 @@ def device_parameters(path: Path, line: str, fields: list[str]) -> dict[str, flo
 
 
 def read_netlist(path: Path, name: str) -> tuple[tuple[str, ...], tuple[tuple[str, str], ...]]:
+    ports, devices, _ = read_sized_netlist(path, name)
+    return ports, devices
+
+
+def read_sized_netlist(path: Path, name: str) -> tuple[tuple[str, ...], tuple[tuple[str, str], ...], tuple[tuple[float, float], ...]]:
     if not path.is_file():
         raise CellError(f"netlist {path} is missing")
     ports = None
     devices = []
+    sizes = []
     inside = False
     lines = path.read_text().splitlines()
     if not any(len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name for words in (line.split() for line in lines)):
@@ -115,8 +130,9 @@ def read_netlist(path: Path, name: str) -> tuple[tuple[str, ...], tuple[tuple[st
                 raise CellError(f"{path}: device line {line!r} has too few fields")
             if words[5].lower() not in DEVICE_MODELS:
                 raise CellError(f"{path}: device line {line!r} uses {words[5]}, not one of {', '.join(DEVICE_MODELS)}")
-            device_parameters(path, line, words[6:])
+            values = device_parameters(path, line, words[6:])
             devices.append((words[0].lower(), words[5].lower()))
+            sizes.append((values["w"], values["l"]))
         elif inside:
             # a continuation or any other element would reach ngspice unchecked
             raise CellError(f"{path}: line {line!r} is not a device instance on one line")
@@ -127,7 +143,7 @@ def read_netlist(path: Path, name: str) -> tuple[tuple[str, ...], tuple[tuple[st
         raise CellError(f"{path} has no subcircuit {name}")
     if not devices:
         raise CellError(f"{path}: subcircuit {name} has no devices")
-    return ports, tuple(devices)
+    return ports, tuple(devices), tuple(sizes)
 
 
 def load_cells(root: Path, names: list[str] | None = None) -> list[Cell]:
@@ -141,11 +157,11 @@ def load_cells(root: Path, names: list[str] | None = None) -> list[Cell]:
             raise CellError(f"cell {name} is not in {listing}")
         entry = known[name]
         netlist = f"cells/{name}.spice"
-        ports, devices = read_netlist(root / netlist, name)
+        ports, devices, sizes = read_sized_netlist(root / netlist, name)
         missing = [port for port in SUPPLIES if port not in ports] + ([entry["output"]] if entry["output"] not in ports else [])
         if missing:
             raise CellError(f"{netlist}: ports {', '.join(missing)} are missing")
-        cells.append(Cell(name, entry["output"], entry["function"], ports, devices, netlist))
+        cells.append(Cell(name, entry["output"], entry["function"], ports, devices, netlist, sizes))
     return cells
 
 
@@ -177,6 +193,10 @@ def _run_lines(cell: Cell, run: Run, header: Header, vdd: float) -> tuple[list[s
     times = _edge_times(run.point, header, run.step, run.settle)
     thresholds = header.thresholds
     lines = [f"alter cload = {_seconds(times['load'])}"]
+
+    # alter keeps an instance parameter for later runs, so a shifted run names every device
+    for instance, model, value in run.shifts:
+        lines.append(f"alter @m.xdut.{instance}.m{model}[delvto] = {value:.9g}")
     for pin in cell.inputs:
         if pin == run.state.related:
             wave = [0, vdd, times["start"], times["ramp"], times["ramp"], times["width"], 4 * times["stop"]]

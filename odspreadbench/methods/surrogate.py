@@ -1,0 +1,167 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+import pandas as pd
+
+from .. import stats
+from ..kit import Header
+
+KEYS = ["related", "when", "edge", "slew", "load"]
+QUANTITIES = ("delay", "transition")
+WIDE_MOVE = 0.1
+DRAWS = 100_000
+DRAW_SEED = 20261220
+
+
+class SurrogateError(ValueError):
+    pass
+
+
+def input_offset(header: Header, input_edge: str, slew: float) -> float:
+    """Time from the start of the input ramp to its delay threshold, in the library's time unit."""
+    thresholds = header.thresholds
+    share = (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"]) / 100.0
+    ramp = slew / share
+    if input_edge == "rise":
+        return ramp * thresholds["input_threshold_pct_rise"] / 100.0
+    if input_edge == "fall":
+        return ramp * (1.0 - thresholds["input_threshold_pct_fall"] / 100.0)
+    raise SurrogateError(f"unknown input edge {input_edge!r}")
+
+
+def fit_moves(moves: dict[float, float]) -> tuple[float, float]:
+    """Linear and quadratic terms of a log value against z, through the z = 0 run exactly."""
+    if 0.0 not in moves:
+        raise SurrogateError("no z = 0 run")
+    needed = {1.0, -1.0}
+    missing = sorted(needed - set(moves))
+    if missing:
+        raise SurrogateError(f"no run at z = {', '.join(f'{value:+g}' for value in missing)}")
+    extra = sorted(set(moves) - {0.0, 1.0, -1.0, 2.0, -2.0})
+    if extra:
+        raise SurrogateError(f"unexpected run at z = {', '.join(f'{value:+g}' for value in extra)}")
+    if (2.0 in moves) != (-2.0 in moves):
+        raise SurrogateError("a run at z = 2 needs its partner at z = -2")
+    values = np.array(list(moves.values()), dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise SurrogateError(f"log values {values.tolist()} are not all finite")
+
+    # least squares with the intercept held at the nominal run, which every device shares
+    z = np.array([value for value in moves if value != 0.0])
+    y = np.array([moves[value] - moves[0.0] for value in z])
+    design = np.column_stack([z, z * z])
+    (linear, quadratic), *_ = np.linalg.lstsq(design, y, rcond=None)
+    return float(linear), float(quadratic)
+
+
+def needs_wide(moves: dict[float, float], limit: float = WIDE_MOVE) -> bool:
+    """True where the log value moves by more than the limit at z = +1 or -1."""
+    return max(abs(moves[1.0] - moves[0.0]), abs(moves[-1.0] - moves[0.0])) > limit
+
+
+@dataclass(frozen=True)
+class Surrogate:
+    keys: pd.DataFrame
+    devices: tuple[str, ...]
+    centre: np.ndarray
+    linear: np.ndarray
+    quadratic: np.ndarray
+    offset: np.ndarray
+
+    def values(self, z: np.ndarray) -> np.ndarray:
+        """Delay or transition at each key (rows) for each row of z (columns), z in units of the lumped sigma."""
+        z = np.asarray(z, dtype=float)
+        if z.ndim != 2 or z.shape[1] != len(self.devices):
+            raise SurrogateError(f"z has shape {z.shape}, expected (draws, {len(self.devices)})")
+        if not np.all(np.isfinite(z)):
+            raise SurrogateError("z holds values that are not finite")
+        log = self.centre[:, None] + self.linear @ z.T + self.quadratic @ (z * z).T
+        return np.exp(log) - self.offset[:, None]
+
+    def select(self, mask) -> "Surrogate":
+        mask = np.asarray(mask, dtype=bool)
+        return Surrogate(self.keys[mask].reset_index(drop=True), self.devices, self.centre[mask], self.linear[mask], self.quadratic[mask], self.offset[mask])
+
+
+def fit(runs: pd.DataFrame, header: Header, devices: tuple[str, ...]) -> Surrogate:
+    """Surrogate of each key and quantity from runs with columns KEYS, input_edge, device, z, delay and transition.
+
+    The nominal run has device "" and z = 0.
+    """
+    columns = KEYS + ["input_edge", "device", "z", "delay", "transition"]
+    missing = [column for column in columns if column not in runs.columns]
+    if missing:
+        raise SurrogateError(f"sensitivity runs have no column {', '.join(missing)}")
+    runs = runs.copy()
+    runs["when"] = runs["when"].fillna("")
+    runs["device"] = runs["device"].fillna("")
+    unknown = sorted(set(runs.device) - set(devices) - {""})
+    if unknown:
+        raise SurrogateError(f"sensitivity runs name devices {', '.join(unknown)}, which the cell does not have")
+
+    keys, centre, linear, quadratic, offset = [], [], [], [], []
+    for key, group in runs.groupby(KEYS, sort=True):
+        edges = set(group.input_edge)
+        if len(edges) != 1:
+            raise SurrogateError(f"runs at {dict(zip(KEYS, key))} mix input edges {sorted(edges)}")
+        shift = input_offset(header, edges.pop(), float(key[KEYS.index("slew")]))
+        nominal = group[group.device == ""]
+        if len(nominal) != 1 or float(nominal.z.iloc[0]) != 0.0:
+            raise SurrogateError(f"{len(nominal)} nominal runs at {dict(zip(KEYS, key))}, expected one at z = 0")
+        for quantity in QUANTITIES:
+            added = shift if quantity == "delay" else 0.0
+            base = float(nominal[quantity].iloc[0]) + added
+            if not base > 0 or not math.isfinite(base):
+                raise SurrogateError(f"nominal {quantity} at {dict(zip(KEYS, key))} gives {base:g} from the ramp start, not a positive time")
+            row_linear, row_quadratic = [], []
+            for device in devices:
+                mine = group[group.device == device]
+                moves = {0.0: math.log(base)}
+                for _, run in mine.iterrows():
+                    value = float(run[quantity]) + added
+                    if not value > 0 or not math.isfinite(value):
+                        raise SurrogateError(f"{device} at z = {run.z:+g}, {dict(zip(KEYS, key))}: {quantity} gives {value:g} from the ramp start")
+                    z = float(run.z)
+                    if z in moves:
+                        raise SurrogateError(f"{device} has two runs at z = {z:+g} at {dict(zip(KEYS, key))}")
+                    moves[z] = math.log(value)
+                try:
+                    first, second = fit_moves(moves)
+                except SurrogateError as error:
+                    raise SurrogateError(f"{device} at {dict(zip(KEYS, key))}, {quantity}: {error}") from error
+                row_linear.append(first)
+                row_quadratic.append(second)
+            keys.append(dict(zip(KEYS, key)) | {"quantity": quantity, "nominal": float(nominal[quantity].iloc[0])})
+            centre.append(math.log(base))
+            linear.append(row_linear)
+            quadratic.append(row_quadratic)
+            offset.append(added)
+    if not keys:
+        raise SurrogateError("no sensitivity runs")
+    return Surrogate(pd.DataFrame(keys), tuple(devices), np.array(centre), np.array(linear, dtype=float).reshape(len(keys), len(devices)),
+                     np.array(quadratic, dtype=float).reshape(len(keys), len(devices)), np.array(offset))
+
+
+def normal_draws(scales, count: int = DRAWS, seed: int = DRAW_SEED) -> np.ndarray:
+    """Independent normal z of each device with the given standard deviations, from a fixed seed."""
+    scales = np.asarray(scales, dtype=float)
+    if scales.ndim != 1 or not np.all(np.isfinite(scales)) or not np.all(scales > 0):
+        raise SurrogateError(f"draw scales {scales.tolist()} must be positive and finite")
+    return np.random.default_rng(seed).standard_normal((count, scales.size)) * scales
+
+
+def spreads(surrogate: Surrogate, z: np.ndarray) -> pd.DataFrame:
+    """The project's estimator applied to the surrogate at each row of z, one row a key and quantity."""
+    values = surrogate.values(z)
+    rows = []
+    for index, key in surrogate.keys.iterrows():
+        try:
+            spread = stats.fit_spread(values[index])
+        except ValueError as error:
+            raise SurrogateError(f"surrogate at {key.to_dict()}: {error}") from error
+        rows.append(key.to_dict() | {
+            "count": spread.count, "median": spread.median, "mean": spread.mean, "std": spread.std, "skew": spread.skew,
+            "below": spread.below, "above": spread.above, "early": spread.early, "late": spread.late,
+        })
+    return pd.DataFrame(rows)
