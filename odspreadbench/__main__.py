@@ -73,6 +73,7 @@ def _device(arguments) -> int:
     if arguments.subset == "full":
         mismatch = root / device_flow.MISMATCH
         draft = mismatch.with_name(mismatch.name + ".tmp")
+        draft.parent.mkdir(parents=True, exist_ok=True)
         draft.write_text(device_flow.mismatch_text(outcome["fitted"], command))
         staged[draft] = mismatch
         code = supply.main(root, workers, command, outcome["written"].draft, arguments.replace_supply, staged)

@@ -280,6 +280,8 @@ def test_passed_kit_check_renames_the_report_and_plots(staged_run):
     for name in committed:
         assert (reports / name).read_bytes() != committed[name]
         assert not (reports / f".{name}.tmp").exists()
+    mismatch = reports.parent / "cells" / "mismatch.toml"
+    assert "[[threshold]]" in mismatch.read_text() and not mismatch.with_name("mismatch.toml.tmp").exists()
     assert image.imread(reports / "device_nfet_01v8.png").shape[2] in (3, 4)
 
 
@@ -348,6 +350,7 @@ def test_command_leaves_every_report_when_the_supply_step_fails(command_run, mon
     assert command.main(["--root", str(reports.parent), "device", "--out", "reports/device.md"]) == 1
     for name, content in committed.items():
         assert (reports / name).read_bytes() == content
+    assert not (reports.parent / "cells" / "mismatch.toml").exists()
 
 
 def _staged_supply(seen):
