@@ -12,6 +12,7 @@ QUANTITIES = ("delay", "transition")
 WIDE_MOVE = 0.1
 DRAWS = 100_000
 DRAW_SEED = 20261220
+BLOCK = 64
 
 
 class SurrogateError(ValueError):
@@ -153,15 +154,19 @@ def normal_draws(scales, count: int = DRAWS, seed: int = DRAW_SEED) -> np.ndarra
 
 def spreads(surrogate: Surrogate, z: np.ndarray) -> pd.DataFrame:
     """The project's estimator applied to the surrogate at each row of z, one row a key and quantity."""
-    values = surrogate.values(z)
     rows = []
-    for index, key in surrogate.keys.iterrows():
-        try:
-            spread = stats.fit_spread(values[index])
-        except ValueError as error:
-            raise SurrogateError(f"surrogate at {key.to_dict()}: {error}") from error
-        rows.append(key.to_dict() | {
-            "count": spread.count, "median": spread.median, "mean": spread.mean, "std": spread.std, "skew": spread.skew,
-            "below": spread.below, "above": spread.above, "early": spread.early, "late": spread.late,
-        })
+    positions = np.arange(len(surrogate.keys))
+    for start in range(0, len(positions), BLOCK):
+        # keys in blocks, because a whole cell's values at 100,000 draws need gigabytes
+        block = surrogate.select((positions >= start) & (positions < start + BLOCK))
+        values = block.values(z)
+        for index, key in block.keys.iterrows():
+            try:
+                spread = stats.fit_spread(values[index])
+            except ValueError as error:
+                raise SurrogateError(f"surrogate at {key.to_dict()}: {error}") from error
+            rows.append(key.to_dict() | {
+                "count": spread.count, "median": spread.median, "mean": spread.mean, "std": spread.std, "skew": spread.skew,
+                "below": spread.below, "above": spread.above, "early": spread.early, "late": spread.late,
+            })
     return pd.DataFrame(rows)
