@@ -1,0 +1,330 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from odspreadbench import characterise, flow
+from odspreadbench.characterise import Point
+from odspreadbench.methods import lumped, surrogate
+from odspreadbench.methods.parameters import read_threshold
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+INVERTER = "sky130_fd_sc_hd__inv_1"
+NAND3 = "sky130_fd_sc_hd__nand3_1"
+VDD = 1.8
+
+# a_vt of the case file over sqrt(w l): nfet 0.65/0.15, pfet 1/0.15
+SIGMA_N = 10.98e-3 / math.sqrt(0.65 * 0.15)
+SIGMA_P = 5.78e-3 / math.sqrt(1.0 * 0.15)
+
+# grid points of inv_1: a middle one and the slowest ramp into the smallest load
+MIDDLE = Point(0.0531329, 0.00952062)
+CORNER = Point(1.5, 0.0005)
+
+# the delay's skew moves the surrogate's one-sigma points to either side of the hand's linear
+# figure (early 3.0 % below and late 2.7 % above it for the fall delay at the middle point), but
+# to second order their mean is the linear figure
+TOLERANCE = 0.05
+MEAN_TOLERANCE = 0.01
+
+THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0, "output_threshold_pct_rise": 50.0,
+              "output_threshold_pct_fall": 50.0, "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0}
+
+
+def _header(**changes):
+    return SimpleNamespace(thresholds=THRESHOLDS | changes)
+
+
+def _cell(name):
+    return characterise.load_cells(ROOT, [name])[0]
+
+
+# surrogate pieces
+
+def test_fit_moves_with_unequal_moves_in_both_orders():
+    linear, quadratic = surrogate.fit_moves({0.0: 0.5, 1.0: 0.53, -1.0: 0.49})
+    assert (linear, quadratic) == pytest.approx((0.02, 0.01))
+
+    linear, quadratic = surrogate.fit_moves({0.0: 0.5, 1.0: 0.49, -1.0: 0.53})
+    assert (linear, quadratic) == pytest.approx((-0.02, 0.01))
+
+
+def test_fit_moves_through_five_runs():
+    # y = 0.02 z + 0.01 z^2 + 0.001 z^3: the cubic leaks 0.001 * 34 / 10 into the linear term only
+    moves = {z: 0.7 + 0.02 * z + 0.01 * z**2 + 0.001 * z**3 for z in (0.0, 1.0, -1.0, 2.0, -2.0)}
+    linear, quadratic = surrogate.fit_moves(moves)
+    assert linear == pytest.approx(0.0234)
+    assert quadratic == pytest.approx(0.01)
+
+
+def test_wide_rule_just_below_and_just_past_the_limit():
+    assert not surrogate.needs_wide({0.0: 1.0, 1.0: 1.0999, -1.0: 0.95})
+    assert surrogate.needs_wide({0.0: 1.0, 1.0: 1.1001, -1.0: 0.95})
+    assert not surrogate.needs_wide({0.0: 1.0, 1.0: 1.05, -1.0: 0.9001})
+    assert surrogate.needs_wide({0.0: 1.0, 1.0: 1.05, -1.0: 0.8999})
+
+
+def test_input_offset_by_hand():
+    header = _header(slew_lower_threshold_pct_rise=10.0, slew_upper_threshold_pct_rise=90.0,
+                     input_threshold_pct_rise=40.0, input_threshold_pct_fall=70.0)
+
+    # slew 0.2 over 80 % of the swing is a 0.25 ramp; a rising input reaches 40 % after 0.1, a falling one 70 % after 0.075
+    assert surrogate.input_offset(header, "rise", 0.2) == pytest.approx(0.1)
+    assert surrogate.input_offset(header, "fall", 0.2) == pytest.approx(0.075)
+    with pytest.raises(surrogate.SurrogateError, match="unknown input edge 'up'"):
+        surrogate.input_offset(header, "up", 0.2)
+
+
+def _key_rows(values: dict[tuple[str, float], float], edge="fall", input_edge="rise", slew=0.1, load=0.005):
+    return [{"related": "A", "when": "", "edge": edge, "input_edge": input_edge, "slew": slew, "load": load,
+             "device": device, "z": z, "delay": delay, "transition": 0.04 * (1 + 0.01 * z)} for (device, z), delay in values.items()]
+
+
+def test_fit_counts_delay_from_the_ramp_start():
+    # slew 0.1 over 60 % is a 1/6 ramp, so the input crosses half swing 1/12 after the ramp starts
+    offset = 0.1 / 0.6 / 2
+    crossing = {("", 0.0): 0.15, ("xn", 1.0): 0.15 * math.exp(0.05), ("xn", -1.0): 0.15 * math.exp(-0.03)}
+    runs = pd.DataFrame(_key_rows({key: value - offset for key, value in crossing.items()}))
+    fitted = surrogate.fit(runs, _header(), ("xn",))
+
+    delay = fitted.keys.quantity == "delay"
+    assert fitted.centre[delay][0] == pytest.approx(math.log(0.15))
+    assert fitted.linear[delay][0, 0] == pytest.approx(0.04)
+    assert fitted.quadratic[delay][0, 0] == pytest.approx(0.01)
+    assert fitted.select(delay).values(np.zeros((1, 1)))[0, 0] == pytest.approx(0.15 - offset)
+
+
+def test_fit_names_a_device_without_its_run():
+    values = {("", 0.0): 0.05, ("xn", 1.0): 0.052, ("xn", -1.0): 0.048, ("xp", 1.0): 0.0501}
+    with pytest.raises(surrogate.SurrogateError, match=r"xp .*no run at z = -1"):
+        surrogate.fit(pd.DataFrame(_key_rows(values)), _header(), ("xn", "xp"))
+
+
+def test_spreads_in_blocks_keep_each_key_its_own_values():
+    # exp(c + a z) - offset is a shifted lognormal, whose one-sigma points are known exactly; a
+    # and the offset alternate from key to key, so a block that slips by one key is caught
+    count = surrogate.BLOCK + 3
+    slopes = np.where(np.arange(count) % 2 == 0, 0.05, 0.12)
+    centres = np.log(np.linspace(0.05, 0.5, count))
+    offsets = np.where(np.arange(count) % 2 == 0, 0.02, 0.0)
+    keys = pd.DataFrame([{"related": "A", "when": "", "edge": "fall", "slew": index, "load": 0.005, "quantity": "delay",
+                          "nominal": 0.0} for index in range(count)])
+    fitted = surrogate.Surrogate(keys, ("xn",), centres, slopes[:, None], np.zeros((count, 1)), offsets)
+    table = surrogate.spreads(fitted, surrogate.normal_draws(np.ones(1)))
+
+    early = np.exp(centres) - np.exp(centres - slopes)
+    late = np.exp(centres + slopes) - np.exp(centres)
+    assert table.slew.tolist() == list(range(count))
+    assert table.early.to_numpy() == pytest.approx(early, rel=0.01)
+    assert table.late.to_numpy() == pytest.approx(late, rel=0.01)
+    assert table["median"].to_numpy() == pytest.approx(np.exp(centres) - offsets, rel=0.01)
+
+
+# sigma_VT and inputs
+
+def test_lumped_sigmas_by_hand():
+    a_vt = read_threshold(CASES, Path("lumped_mismatch.toml"))
+    assert lumped.lumped_sigmas(_cell(INVERTER), a_vt) == pytest.approx({"xn": SIGMA_N, "xp": SIGMA_P})
+
+    # nand3 uses the inverter's two geometries
+    nand3 = lumped.lumped_sigmas(_cell(NAND3), a_vt)
+    assert nand3 == pytest.approx({"xpa": SIGMA_P, "xpb": SIGMA_P, "xpc": SIGMA_P, "xna": SIGMA_N, "xnb": SIGMA_N, "xnc": SIGMA_N})
+    assert (SIGMA_N, SIGMA_P) == pytest.approx((35.16e-3, 14.92e-3), abs=0.01e-3)
+
+
+def test_lumped_sigmas_without_a_device_type():
+    with pytest.raises(lumped.LumpedError, match="no A_VT for pfet_01v8, the type of xp"):
+        lumped.lumped_sigmas(_cell(INVERTER), {"nfet_01v8": 10.98e-3})
+
+
+PACES = {MIDDLE: (1e-12, 1e-9), CORNER: (1e-12, 1e-9)}
+
+
+@pytest.mark.parametrize("sigmas, paces, message", [
+    ({"xn": SIGMA_N}, PACES, "no sigma_VT for xp"),
+    ({"xn": SIGMA_N, "xp": SIGMA_P, "xq": SIGMA_P}, PACES, "given for xq, which the cell does not have"),
+    ({"xn": SIGMA_N, "xp": 0.0}, PACES, "sigma_VT of xp is 0.0"),
+    ({"xn": math.nan, "xp": SIGMA_P}, PACES, "sigma_VT of xn is nan"),
+    ({"xn": SIGMA_N, "xp": SIGMA_P}, {MIDDLE: (1e-12, 1e-9)}, "no pacing for slew 1.5, load 0.0005"),
+])
+def test_inputs_are_checked_before_any_run(sigmas, paces, message):
+    with pytest.raises(lumped.LumpedError, match=re.escape(message)):
+        lumped.sensitivity_runs(None, _cell(INVERTER), [MIDDLE, CORNER], paces, sigmas, "sensitivity")
+
+
+def _wide_rows(device="xn", z=1.0, crossing=0.15, transition=0.04, edge="fall"):
+    # every run crosses 0.15 after the ramp start with a 0.04 edge, but the one moved
+    offset = 0.1 / 0.6 / 2
+    rows = []
+    for output, input_edge in (("fall", "rise"), ("rise", "fall")):
+        for key in (("", 0.0), ("xn", 1.0), ("xn", -1.0), ("xp", 1.0), ("xp", -1.0)):
+            moved = key == (device, z) and output == edge
+            rows += _key_rows({key: (crossing if moved else 0.15) - offset}, edge=output, input_edge=input_edge)
+            rows[-1]["transition"] = transition if moved else 0.04
+    return pd.DataFrame(rows)
+
+
+def test_wide_cases_just_below_and_just_past_the_limit():
+    header = _header()
+    assert lumped.wide_cases(header, _wide_rows("xp", -1.0, crossing=0.15 * math.exp(-0.1001))) == {(0.1, 0.005, "A", "", "xp")}
+    assert lumped.wide_cases(header, _wide_rows("xp", -1.0, crossing=0.15 * math.exp(-0.0999))) == set()
+    assert lumped.wide_cases(header, _wide_rows("xn", 1.0, transition=0.04 * math.exp(0.1001), edge="rise")) == {(0.1, 0.005, "A", "", "xn")}
+    assert lumped.wide_cases(header, _wide_rows("xn", 1.0, transition=0.04 * math.exp(0.0999), edge="rise")) == set()
+
+
+def test_wide_cases_count_the_crossing_from_the_ramp_start():
+    header = _header()
+    assert lumped.wide_cases(header, _wide_rows("xn", 1.0, crossing=0.15 * math.exp(0.1001))) == {(0.1, 0.005, "A", "", "xn")}
+
+    # the delay itself moves from 0.0667 to 0.0824, a log move of 0.21, but the crossing only by 0.0999
+    assert lumped.wide_cases(header, _wide_rows("xn", 1.0, crossing=0.15 * math.exp(0.0999))) == set()
+
+
+def test_wide_cases_need_both_narrow_runs():
+    rows = _wide_rows()
+    rows = rows[~((rows.device == "xp") & (rows.z == -1.0))]
+    with pytest.raises(lumped.LumpedError, match=r"xp has no run at z = -1"):
+        lumped.wide_cases(_header(), rows)
+
+
+def test_method_a_runs_for_the_same_table():
+    grid = [Point(slew, load) for slew in range(10) for load in range(11)]
+    assert lumped.monte_carlo_runs(_cell(INVERTER), grid) == 200 * 110
+
+    # nand3 has one side state for each input, with the other two high
+    assert lumped.monte_carlo_runs(_cell(NAND3), grid) == 200 * 3 * 110
+    line = lumped.count_line(_cell(INVERTER), grid, {"decks": 110, "runs": 550})
+    assert "method b 550 transient runs in 110 decks" in line and "method a 22000" in line and "ratio 40.0" in line
+
+
+# sensitivity runs on inv_1
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    root = tmp_path_factory.mktemp("lumped")
+    shutil.copytree(ROOT / "cells", root / "cells")
+    setup = flow.prepare(root)
+    cell = characterise.load_cells(root, [INVERTER])[0]
+    table, _ = flow.nominal(setup, cell, [MIDDLE, CORNER], charge=False)
+    return setup, cell, flow.pacing(setup, table, margin=0.9)
+
+
+HAND_DECK = """* inv_1 delays against delvto
+.include "{models}"
+.include "{netlist}"
+.temp 25
+vpwr vpwr 0 {vdd}
+vin in 0 pulse(0 {vdd} 10p {ramp} {ramp} 2n 5n)
+xdut in 0 0 vpwr vpwr out sky130_fd_sc_hd__inv_1
+cload out 0 {load}
+.control
+{runs}
+.endc
+.end
+"""
+
+
+def _hand_delays(setup, point: Point) -> dict[str, float]:
+    runs = []
+    for name, shift_n, shift_p in (("np", SIGMA_N, 0), ("nm", -SIGMA_N, 0), ("pp", 0, SIGMA_P), ("pm", 0, -SIGMA_P)):
+        runs += [
+            f"alter @m.xdut.xn.msky130_fd_pr__nfet_01v8[delvto] = {shift_n}",
+            f"alter @m.xdut.xp.msky130_fd_pr__pfet_01v8[delvto] = {shift_p}",
+            "tran 0.05p 4.5n 0 0.05p",
+            f"meas tran fall_{name} trig v(in) val={VDD / 2} rise=1 targ v(out) val={VDD / 2} fall=1",
+            f"meas tran rise_{name} trig v(in) val={VDD / 2} fall=1 targ v(out) val={VDD / 2} rise=1",
+        ]
+    text = HAND_DECK.format(models=setup.root / setup.models["nominal"], netlist=setup.root / "cells" / f"{INVERTER}.spice",
+                            vdd=VDD, ramp=f"{point.slew / 0.6:.6g}n", load=f"{point.load:.6g}p", runs="\n".join(runs))
+    folder = setup.root / "hand"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.sp").write_text(text)
+    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True).stdout
+    values = {name: float(value) / 1e-9 for name, value in re.findall(r"^((?:rise|fall)_\w+)\s*=\s*(\S+)", output, re.MULTILINE)}
+    assert len(values) == 8, output[-2000:]
+    return values
+
+
+def test_hand_check_of_the_delay_sigma(bench):
+    """Early and late delay sigma of the surrogate against central differences from a second simulation."""
+    setup, cell, paces = bench
+    sigmas = lumped.lumped_sigmas(cell, read_threshold(CASES, Path("lumped_mismatch.toml")))
+    result = lumped.run(setup, cell, [MIDDLE], paces, sigmas, "hand check")
+    measured = _hand_delays(setup, MIDDLE)
+
+    hand = {edge: math.hypot((measured[f"{edge}_np"] - measured[f"{edge}_nm"]) / 2, (measured[f"{edge}_pp"] - measured[f"{edge}_pm"]) / 2)
+            for edge in ("rise", "fall")}
+    table = result.sigma.set_index(["edge", "quantity"])
+    for edge in ("rise", "fall"):
+        early, late = table.loc[(edge, "delay"), "early"], table.loc[(edge, "delay"), "late"]
+        assert early == pytest.approx(hand[edge], rel=TOLERANCE), (edge, early, hand)
+        assert late == pytest.approx(hand[edge], rel=TOLERANCE), (edge, late, hand)
+        assert (early + late) / 2 == pytest.approx(hand[edge], rel=MEAN_TOLERANCE), (edge, early, late, hand)
+
+    # the fall edge leans on the nfet, so a swapped edge would miss by far more than the tolerance
+    assert hand["fall"] > (1 + 3 * TOLERANCE) * hand["rise"]
+    assert result.counts == {"decks": 1, "runs": 5, "wide": 0, "wide_points": 0}
+
+
+def test_sigma_table_has_method_a_columns(bench):
+    setup, cell, paces = bench
+    sigmas = lumped.lumped_sigmas(cell, read_threshold(CASES, Path("lumped_mismatch.toml")))
+    result = lumped.run(setup, cell, [MIDDLE], paces, sigmas, "hand check")
+    samples = result.runs[result.runs.device == ""].drop(columns=["input_edge", "device", "z"])
+    spread = [1 + 0.01 * np.sin(seed) for seed in range(1, 201)]
+    sampled = pd.concat([samples.assign(delay=samples.delay * move, transition=samples.transition * move) for move in spread])
+    assert result.sigma.columns.tolist() == flow.spreads(sampled, samples).columns.tolist()
+
+
+# large sigmas reach the z = 2 rule at both points
+WIDE_SIGMAS = {"xn": 0.2, "xp": 0.015}
+
+
+def _hand_wide(runs: pd.DataFrame) -> set[tuple[float, float, str]]:
+    chosen = set()
+    for (slew, load, edge), group in runs[runs.z.abs() <= 1].groupby(["slew", "load", "edge"]):
+        ramp_start = slew / 0.6 / 2
+        nominal = group[group.device == ""].iloc[0]
+        for _, row in group[group.device != ""].iterrows():
+            moved = [math.log((row.delay + ramp_start) / (nominal.delay + ramp_start)), math.log(row.transition / nominal.transition)]
+            if max(abs(value) for value in moved) > 0.1:
+                chosen.add((slew, load, row.device))
+    return chosen
+
+
+def test_sensitivity_runs_on_two_points(bench):
+    setup, cell, paces = bench
+    runs, counts = lumped.sensitivity_runs(setup, cell, [MIDDLE, CORNER], paces, WIDE_SIGMAS, "sensitivity")
+
+    # each run gives both output edges: nominal and two runs a device, plus two for each wide device
+    wide = _hand_wide(runs)
+    assert wide == {(MIDDLE.slew, MIDDLE.load, "xn"), (CORNER.slew, CORNER.load, "xn")}
+    assert len(runs) == 2 * (2 * (1 + 2 * 2) + 2 * len(wide))
+    assert counts == {"decks": 4, "runs": 14, "wide": 2, "wide_points": 2}
+    assert {(row.slew, row.load, row.device) for row in runs[runs.z.abs() == 2].itertuples()} == wide
+    assert sorted(runs[runs.device == "xn"].z.unique()) == [-2.0, -1.0, 1.0, 2.0]
+
+    # a plain nominal pass at the same pacing, with no delvto named
+    plain, _ = flow.nominal_pass(setup, cell, [MIDDLE, CORNER], "plain", paces, charge=False)
+    nominal = runs[runs.device == ""].merge(plain, on=["related", "when", "edge", "slew", "load"], suffixes=("", "_plain"))
+    assert len(nominal) == 4
+    assert nominal.delay.to_numpy() == pytest.approx(nominal.delay_plain.to_numpy(), rel=1e-9)
+    assert nominal.transition.to_numpy() == pytest.approx(nominal.transition_plain.to_numpy(), rel=1e-9)
+
+    # the falling output follows its input's rise
+    assert set(zip(runs.edge, runs.input_edge)) == {("fall", "rise"), ("rise", "fall")}
+
+
+def test_failed_measurement_names_the_device_and_z(bench):
+    # an nfet 2 V above its threshold never pulls the output down
+    setup, cell, paces = bench
+    with pytest.raises(lumped.LumpedError, match=r"inv_1 sensitivity, slew 0.0531329, load 0.00952062: xn at z = \+1, A when ''"):
+        lumped.sensitivity_runs(setup, cell, [MIDDLE], paces, {"xn": 2.0, "xp": SIGMA_P}, "sensitivity")
