@@ -196,11 +196,11 @@ def test_wide_cases_need_both_narrow_runs():
 
 def test_method_a_runs_for_the_same_table():
     grid = [Point(slew, load) for slew in range(10) for load in range(11)]
-    assert lumped.monte_carlo_runs(_cell(INVERTER), grid) == 200 * 110
+    assert lumped.monte_carlo_runs(_cell(INVERTER), grid, range(1, 201)) == 200 * 110
 
     # nand3 has one side state for each input, with the other two high
-    assert lumped.monte_carlo_runs(_cell(NAND3), grid) == 200 * 3 * 110
-    line = lumped.count_line(_cell(INVERTER), grid, {"decks": 110, "runs": 550})
+    assert lumped.monte_carlo_runs(_cell(NAND3), grid, range(1, 201)) == 200 * 3 * 110
+    line = lumped.count_line(_cell(INVERTER), grid, {"decks": 110, "runs": 550}, range(1, 201))
     assert "method b 550 transient runs in 110 decks" in line and "method a 22000" in line and "ratio 40.0" in line
 
 

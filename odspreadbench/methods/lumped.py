@@ -8,7 +8,6 @@ import pandas as pd
 from .. import spice
 from ..arcs import SideState
 from ..characterise import Cell, Point, Run, deck, tag
-from ..flow import SEEDS
 from . import surrogate
 from .parameters import ParameterError, device_type
 
@@ -213,13 +212,13 @@ def run(setup, cell: Cell, points: list[Point], paces: dict, sigmas: dict[str, f
     return Result(fitted, runs, sigma, counts)
 
 
-def monte_carlo_runs(cell: Cell, points: list[Point], seeds=SEEDS) -> int:
+def monte_carlo_runs(cell: Cell, points: list[Point], seeds) -> int:
     """Transient runs of method a on the same table: one a seed, side state and point."""
     states = sum(len(arc.states) for arc in cell.arcs())
     return len(seeds) * states * len(points)
 
 
-def count_line(cell: Cell, points: list[Point], counts: dict[str, int], seeds=SEEDS) -> str:
+def count_line(cell: Cell, points: list[Point], counts: dict[str, int], seeds) -> str:
     sampled = monte_carlo_runs(cell, points, seeds)
     return (f"{cell.name}: method b {counts['runs']} transient runs in {counts['decks']} decks, "
             f"method a {sampled} in {len(seeds)} decks, ratio {sampled / counts['runs']:.1f}")
