@@ -1,14 +1,15 @@
 import argparse
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import flow, kit, liberty, mapping, paths, report, spice, verify
+from . import flow, kit, liberty, mapping, paths, report, spice, tables, verdict, verify
 from .characterise import load_cells
 from .device import flow as device_flow
 from .device import report as device_report
 from .corners import supply
+from .methods import parameters
+from .methods import report as methods_report
 from .series import report as series_report
 from .series import study as series_study
 
@@ -18,9 +19,10 @@ def _library(arguments) -> int:
     root = Path(arguments.root).resolve()
     setup = flow.prepare(root, arguments.corner, arguments.build)
     cells = load_cells(root, arguments.cells or None)
-    results = [flow.characterise(setup, cell) for cell in cells]
+    command = verdict.run_name(root)
+    results = [tables.characterise(setup, cell, source=arguments.sigma, run=command) for cell in cells]
     note = f"written by odspreadbench ({' '.join(sys.argv[1:])}) from its own ngspice {spice.ngspice_version()} runs"
-    path = liberty.write(root / arguments.out, setup.header, setup.corner.name, results, "method a (kit Monte Carlo, seeds 1 to 200)", note)
+    path = liberty.write(root / arguments.out, setup.header, setup.corner.name, results, tables.SOURCES[arguments.sigma], note)
     seconds = time.time() - started
     flow.write_timing(setup.build / "timing.jsonl", seconds, f"lib {arguments.out} {' '.join(cell.name for cell in cells)}")
     print(f"wrote {path.relative_to(root)} with {len(cells)} cells in {seconds:.0f} s")
@@ -37,21 +39,23 @@ def _report(arguments) -> int:
     return 0
 
 
-# files that the device stage itself rewrites, which do not make its own run one of uncommitted code
-GENERATED = ("reports", "cells/corners.toml", "lib")
-
-
-def _run_name(root: Path) -> str:
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=False).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + [f":!{path}" for path in GENERATED],
-                             cwd=root, capture_output=True, text=True, check=False).stdout.strip()
-    return f"python -m odspreadbench {' '.join(sys.argv[1:])} on commit {commit}" + (" with uncommitted changes" if changed else "")
+def _methods(arguments) -> int:
+    root = Path(arguments.root).resolve()
+    setup = flow.prepare(root, arguments.corner)
+    out = root / (arguments.out or f"reports/methods_{arguments.corner}.md")
+    try:
+        text = methods_report.write(root, arguments.corner, load_cells(root), parameters.read_threshold(root), setup.header.time_scale / 1e-12, out)
+    except (methods_report.MethodsReportError, parameters.ParameterError) as error:
+        print(f"methods report: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0
 
 
 def _device(arguments) -> int:
     started = time.time()
     root = Path(arguments.root).resolve()
-    command = _run_name(root)
+    command = verdict.run_name(root)
     workers = spice.default_workers()
     outcome = device_flow.run(root, arguments.subset, workers, arguments.out, command, publish=False)
     for path in outcome["paths"].values():
@@ -101,7 +105,7 @@ def _device(arguments) -> int:
 
 def _supply(arguments) -> int:
     root = Path(arguments.root).resolve()
-    return supply.main(root, spice.default_workers(), _run_name(root), Path(arguments.report), arguments.replace_supply)
+    return supply.main(root, spice.default_workers(), verdict.run_name(root), Path(arguments.report), arguments.replace_supply)
 
 
 def main(argv=None) -> int:
@@ -114,6 +118,7 @@ def main(argv=None) -> int:
     lib.add_argument("--cells", nargs="*")
     lib.add_argument("--out", default="lib")
     lib.add_argument("--build", default="build")
+    lib.add_argument("--sigma", choices=sorted(tables.SOURCES), default="corrected", help="plain method a, or method a with method b's control variate")
     lib.set_defaults(handler=_library)
 
     check = commands.add_parser("check-sigma", help="hold Liberty sigma tables to Monte Carlo at the check points")
@@ -151,6 +156,11 @@ def main(argv=None) -> int:
     summary.add_argument("--out", default="reports/signoff_tt_025C_1v80.md")
     summary.set_defaults(handler=_report)
 
+    compared = commands.add_parser("methods", help="method b against corrected method a at the table and check points, from the last make lib and make check-sigma")
+    compared.add_argument("--corner", default="tt_025C_1v80")
+    compared.add_argument("--out", help="report path, reports/methods_<corner>.md by default")
+    compared.set_defaults(handler=_methods)
+
     device = commands.add_parser("device", help="nominal sweeps, ACM parameters and single-device Monte Carlo")
     device.add_argument("--subset", choices=sorted(device_flow.SUBSETS), default="full")
     device.add_argument("--out", help="report path; reports/device.md for the full subset, build/ci/device/device.md for ci")
@@ -160,7 +170,7 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (kit.KitError, spice.SpiceError, flow.FlowError, ValueError) as error:
+    except (kit.KitError, spice.SpiceError, flow.FlowError, tables.TableError, ValueError) as error:
         print(f"odspreadbench: {error}", file=sys.stderr)
         return 1
 

@@ -1,7 +1,5 @@
 import json
 import math
-import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -206,28 +204,6 @@ class CellResult:
     sigma: pd.DataFrame
     area: float
     notes: list[str] = field(default_factory=list)
-
-
-def characterise(setup: Setup, cell: Cell, seeds=SEEDS) -> CellResult:
-    started = time.time()
-    folder = setup.build / "cells" / setup.corner.name / cell.name
-    folder.mkdir(parents=True, exist_ok=True)
-
-    print(f"{cell.name}: nominal", file=sys.stderr, flush=True)
-    table, capacitance = nominal(setup, cell, points(*table_grid(setup, cell)))
-    table.to_csv(folder / "nominal.csv", index=False)
-    capacitance.to_csv(folder / "capacitance.csv", index=False)
-
-    sigma_grid = table_grid(setup, cell)
-    print(f"{cell.name}: monte carlo, {len(seeds)} samples", file=sys.stderr, flush=True)
-    samples, draws = monte_carlo(setup, cell, points(*sigma_grid), "grid", pacing(setup, table, margin=0.9), seeds)
-    samples.to_csv(folder / "mc.csv", index=False)
-    draws.to_csv(folder / "delvto.csv", index=False)
-
-    sigma = spreads(samples, table)
-    sigma.to_csv(folder / "sigma_a.csv", index=False)
-    print(f"{cell.name}: done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
-    return CellResult(cell, table_grid(setup, cell), sigma_grid, table, capacitance, sigma, kit.twin_area(cell.name))
 
 
 def write_timing(path: Path, seconds: float, what: str) -> None:

@@ -78,17 +78,18 @@ def _signoff_verdict(path: Path, signoff: dict) -> str:
 
 def _sigma_classes(gated: dict, score: dict) -> list[str]:
     seeds = score["seeds"]
-    lines = [f"| arc class | gated comparisons | gated worst share of the bound | gated bound | seeds {seeds[0]} to {seeds[1]}: comparisons | median error | worst share of the bound "
+    lines = [f"| arc class | gated comparisons | gated worst share of the bound | gated bound | seeds {seeds[0]} to {seeds[1]}: comparisons "
+             f"| median error against the corrected reference | median error against the plain reference | worst share of the bound "
              f"| median half-width of the difference | outside the bound | bound |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     scored = {(row["quantity"], row["sigma_type"]): row for row in score["classes"]}
     for row in gated["classes"]:
         other = scored.get((row["quantity"], row["sigma_type"]))
         if other is None:
             raise ReportError(f"the seeds {seeds[0]} to {seeds[1]} score has no class {row['quantity']} {row['sigma_type']}")
         lines.append(f"| {row['quantity']} {row['sigma_type']} | {row['points']} | {100 * row['worst_share_of_bound']:.0f} % | {row['bound_pct']:g} % or {row['bound_ps']:g} ps "
-                     f"| {other['points']} | {other['median_error_pct']:.1f} % | {100 * other['worst_share_of_bound']:.0f} % | {other['median_difference_half_width_pct']:.1f} % "
-                     f"| {other['outside']} | {other['bound_pct']:g} % or {other['bound_ps']:g} ps |")
+                     f"| {other['points']} | {other['median_error_pct']:.1f} % | {other['median_plain_error_pct']:.1f} % | {100 * other['worst_share_of_bound']:.0f} % "
+                     f"| {other['median_difference_half_width_pct']:.1f} % | {other['outside']} | {other['bound_pct']:g} % or {other['bound_ps']:g} ps |")
     return lines
 
 
@@ -142,13 +143,17 @@ def write(root: Path, corner: str, out: Path) -> str:
         f"| worst sigma error as a share of its bound | {100 * sigma['worst_share_of_bound']:.0f} % | 100 % |",
         "",
         f"The gated comparison draws seeds 1 to 200, as the tables do. The score draws seeds {score['seeds'][0]} to {score['seeds'][1]}, which no table saw, "
-        "at the same check points of the committed library. It is not a gate, and each of its comparisons outside the class bound stands in `signoff/pending`.",
+        "at the same check points of the committed library. It is not a gate, and each of its comparisons outside the class bound stands in `signoff/pending`. "
+        "Both references carry method b's control variate: the sample estimate, less method b's surrogate estimated over the same draws, plus the "
+        "surrogate's value under the kit's own sigma of each instance. The error against the plain sample estimate, which holds no surrogate, is given beside it.",
         "",
     ]
     lines += _sigma_classes({"classes": gated_classes}, score)
-    lines += ["", "| gated class | median bootstrap half-width of the reference | bound |", "| --- | --- | --- |"]
+    lines += ["", "| gated class | median bootstrap half-width of the plain reference | median bootstrap half-width of the corrected reference | bound |",
+              "| --- | --- | --- | --- |"]
     for row in sigma["classes"]:
-        lines.append(f"| {row['quantity']} {row['sigma_type']} | {row['median_half_width_pct']:.1f} % | {row['bound_pct']:g} % or {row['bound_ps']:g} ps |")
+        lines.append(f"| {row['quantity']} {row['sigma_type']} | {row['median_plain_half_width_pct']:.1f} % | {row['median_half_width_pct']:.1f} % "
+                     f"| {row['bound_pct']:g} % or {row['bound_ps']:g} ps |")
 
     restored = sigma.get("restored")
     if not restored:

@@ -1,6 +1,8 @@
 import hashlib
 import json
 import os
+import subprocess
+import sys
 from pathlib import Path
 
 
@@ -32,3 +34,14 @@ def write_json(path: Path, data: dict) -> None:
     temporary = path.with_name(f"{path.name}.{os.getpid()}.tmp")
     temporary.write_text(json.dumps(data, indent=1) + "\n")
     temporary.replace(path)
+
+
+# files that the device stage itself rewrites, which do not make its own run one of uncommitted code
+GENERATED = ("reports", "cells/corners.toml", "cells/mismatch.toml", "lib")
+
+
+def run_name(root: Path) -> str:
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=False).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + [f":!{path}" for path in GENERATED],
+                             cwd=root, capture_output=True, text=True, check=False).stdout.strip()
+    return f"python -m odspreadbench {' '.join(sys.argv[1:])} on commit {commit}" + (" with uncommitted changes" if changed else "")

@@ -9,6 +9,7 @@ from liberty.parser import parse_liberty
 
 from . import arcs as arcs_module
 from . import flow, interp, stats, verdict
+from .methods import control, lumped, parameters
 from .characterise import Cell, CellError, Point, load_cells
 
 BOUND_PCT = 10.0
@@ -16,6 +17,7 @@ BOUND_PS = 1.0
 WIDE_PCT = 20.0
 WIDE_PS = 1.0
 HALF_WIDTH_LIMIT_PCT = 10.0
+SIGMA_KEYS = ["related", "when", "edge", "slew", "load", "quantity"]
 TABLES = {("delay", "rise"): "ocv_sigma_cell_rise", ("delay", "fall"): "ocv_sigma_cell_fall",
           ("transition", "rise"): "ocv_sigma_rise_transition", ("transition", "fall"): "ocv_sigma_fall_transition"}
 
@@ -103,7 +105,19 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
     grid = sorted({Point(point.slew, point.load) for point in points}, key=lambda point: (point.slew, point.load))
     nominal, _ = flow.nominal(setup, cell, grid, "check points nominal", charge=False)
     label = "check points" if tuple(seeds) == flow.SEEDS else f"check points, seeds {seeds[0]} to {seeds[-1]}"
-    samples, _ = flow.monte_carlo(setup, cell, grid, label, flow.pacing(setup, nominal, margin=0.9), seeds)
+    paces = flow.pacing(setup, nominal, margin=0.9)
+    samples, draws = flow.monte_carlo(setup, cell, grid, label, paces, seeds)
+
+    # method b at the same points and pacing, for its own sigma and the control variate
+    sigmas = control.instance_sigmas(cell, parameters.read_threshold(setup.root))
+    method_b = lumped.run(setup, cell, grid, paces, dict(zip(sigmas.instance, sigmas.lumped)), "check points")
+    corrected = control.correct_table(samples, draws, method_b.surrogate, sigmas, seeds)
+    lumped_sigma = method_b.sigma.assign(when=method_b.sigma["when"].fillna("")).set_index(SIGMA_KEYS)
+    corrected = corrected.assign(when=corrected["when"].fillna("")).set_index(SIGMA_KEYS)
+    if keep_samples:
+        index = {tuple(row[key] for key in SIGMA_KEYS): position for position, (_, row) in enumerate(method_b.surrogate.keys.assign(
+            when=method_b.surrogate.keys["when"].fillna("")).iterrows())}
+        at_draws = method_b.surrogate.values(control.draw_matrix(draws, seeds, cell, dict(zip(sigmas.instance, sigmas.lumped))))
 
     rows = []
     for point in points:
@@ -114,21 +128,27 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
                          & (nominal.slew == point.slew) & (nominal.load == point.load)].iloc[0]
         chosen = samples[(samples.related == point.related) & (samples["when"].fillna("") == when) & (samples.edge == point.edge) & (samples.slew == point.slew) & (samples.load == point.load)]
         for quantity in flow.QUANTITIES:
-            values = chosen[quantity].to_numpy()
-            spread = stats.fit_spread(values)
-            intervals = dict(zip(("early", "late"), stats.bootstrap_early_late(values)))
+            key = (point.related, when, point.edge, point.slew, point.load, quantity)
+            if key not in corrected.index or key not in lumped_sigma.index:
+                raise CheckError(f"no corrected reference or method b sigma at {dict(zip(SIGMA_KEYS, key))}")
+            estimate = corrected.loc[key]
             for sigma_type in ("early", "late"):
-                estimate = spread.early if sigma_type == "early" else spread.late
-                interval = intervals[sigma_type]
                 row = {
                     "cell": cell.name, "related": point.related, "when": when, "edge": point.edge,
                     "slew": point.slew, "load": point.load, "why": point.why,
-                    "quantity": quantity, "sigma_type": sigma_type, "nominal": float(centre[quantity]), "median": spread.median,
-                    "std": spread.std, "reference": estimate, "low": interval[0], "high": interval[1],
-                    "half_width_pct": 100 * stats.relative_half_width(interval, estimate),
+                    "quantity": quantity, "sigma_type": sigma_type, "nominal": float(centre[quantity]),
+                    "reference": float(estimate[sigma_type]), "low": float(estimate[f"{sigma_type}_low"]), "high": float(estimate[f"{sigma_type}_high"]),
+                    "half_width_pct": 100 * stats.relative_half_width((estimate[f"{sigma_type}_low"], estimate[f"{sigma_type}_high"]), estimate[sigma_type]),
+                    "plain": float(estimate[f"plain_{sigma_type}"]), "plain_low": float(estimate[f"plain_{sigma_type}_low"]),
+                    "plain_high": float(estimate[f"plain_{sigma_type}_high"]),
+                    "plain_half_width_pct": 100 * stats.relative_half_width((estimate[f"plain_{sigma_type}_low"], estimate[f"plain_{sigma_type}_high"]),
+                                                                          estimate[f"plain_{sigma_type}"]),
+                    "surrogate": float(estimate[f"surrogate_{sigma_type}"]), "exact": float(estimate[f"exact_{sigma_type}"]),
+                    "method_b": float(lumped_sigma.loc[key, sigma_type]),
                 }
                 if keep_samples:
-                    row["samples"] = values
+                    row["samples"] = chosen.set_index("seed").loc[list(seeds), quantity].to_numpy(dtype=float)
+                    row["at_draws"] = at_draws[index[key]]
                 rows.append(row)
     return pd.DataFrame(rows)
 
@@ -148,7 +168,7 @@ def class_bounds(table: pd.DataFrame) -> pd.DataFrame:
         wide = half > HALF_WIDTH_LIMIT_PCT
         rows.append({
             "quantity": quantity, "sigma_type": sigma_type, "points": len(group),
-            "median_half_width_pct": half,
+            "median_half_width_pct": half, "median_plain_half_width_pct": float(np.median(group.plain_half_width_pct)),
             "bound_pct": WIDE_PCT if wide else BOUND_PCT, "bound_ps": WIDE_PS if wide else BOUND_PS,
         })
     return pd.DataFrame(rows)
@@ -221,21 +241,27 @@ def check_library(setup: flow.Setup, path: Path, library, chosen: dict[str, list
 
 def report(judged: pd.DataFrame, bounds: pd.DataFrame) -> str:
     if "median_difference_half_width_pct" in bounds:
-        lines = ["| class | points | median bootstrap half-width | median half-width of the difference | median error | worst share of the bound | outside | bound |",
-                 "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+        lines = ["| class | points | median half-width, plain | median half-width, corrected | median half-width of the difference | median error "
+                 "| median error against the plain reference | worst share of the bound | outside | bound |",
+                 "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
         for _, row in bounds.iterrows():
-            lines.append(f"| {row.quantity} {row.sigma_type} | {row.points} | {row.median_half_width_pct:.1f} % | {row.median_difference_half_width_pct:.1f} % | "
-                         f"{row.median_error_pct:.1f} % | {100 * row.worst_share_of_bound:.0f} % | {row.outside} | {row.bound_pct:g} % or {row.bound_ps:g} ps |")
+            lines.append(f"| {row.quantity} {row.sigma_type} | {row.points} | {row.median_plain_half_width_pct:.1f} % | {row.median_half_width_pct:.1f} % "
+                         f"| {row.median_difference_half_width_pct:.1f} % | {row.median_error_pct:.1f} % | {row.median_plain_error_pct:.1f} % "
+                         f"| {100 * row.worst_share_of_bound:.0f} % | {row.outside} | {row.bound_pct:g} % or {row.bound_ps:g} ps |")
     else:
-        lines = ["| class | points | median bootstrap half-width | bound |", "| --- | --- | --- | --- |"]
+        lines = ["| class | points | median half-width, plain | median half-width, corrected | bound |", "| --- | --- | --- | --- | --- |"]
         for _, row in bounds.iterrows():
-            lines.append(f"| {row.quantity} {row.sigma_type} | {row.points} | {row.median_half_width_pct:.1f} % | {row.bound_pct:g} % or {row.bound_ps:g} ps |")
-    lines += ["", "| library | cell | arc | edge | slew (ns) | load (pF) | quantity | sigma | Liberty (ps) | reference (ps) | error | result |",
-              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+            lines.append(f"| {row.quantity} {row.sigma_type} | {row.points} | {row.median_plain_half_width_pct:.1f} % | {row.median_half_width_pct:.1f} % "
+                         f"| {row.bound_pct:g} % or {row.bound_ps:g} ps |")
+    lines += ["", "| library | cell | arc | edge | slew (ns) | load (pF) | quantity | sigma | Liberty (ps) | plain reference (ps) | corrected reference (ps) "
+              "| method b (ps) | error | result |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for _, row in judged.iterrows():
         lines.append(
             f"| {Path(row.library).name} | {row.cell} | {row.related} | {row.edge} | {row.slew:.4g} | {row.load:.4g} | {row.quantity} | {row.sigma_type} | "
-            f"{1000 * row.liberty:.3f} | {1000 * row.reference:.3f} | {row.error_pct:.1f} % ({row.error_ps:.3f} ps) | {'pass' if row.passed else 'MISS'} |")
+            f"{1000 * row.liberty:.3f} | {1000 * row.plain:.3f} ({1000 * row.plain_low:.3f} to {1000 * row.plain_high:.3f}) "
+            f"| {1000 * row.reference:.3f} ({1000 * row.low:.3f} to {1000 * row.high:.3f}) | {1000 * row.method_b:.3f} "
+            f"| {row.error_pct:.1f} % ({row.error_ps:.3f} ps) | {'pass' if row.passed else 'MISS'} |")
     return "\n".join(lines) + "\n"
 
 
@@ -269,10 +295,11 @@ def pending_rows(path: Path, prefix: str) -> dict[str, str]:
 
 
 def difference_half_widths(table: pd.DataFrame, gated: pd.DataFrame) -> list[float]:
-    # the tables carry the sampling error of seeds 1 to 200 and the score that of its own seeds,
-    # so the difference is resampled from both sets at once
+    # the tables carry the sampling error of seeds 1 to 200 and the score that of its own seeds, so the
+    # difference of the two corrected estimates is resampled from both sets at once
     keys = ["cell", "related", "edge", "slew", "load", "quantity"]
-    own = {tuple(row[key] for key in keys): row.samples for _, row in gated.iterrows()}
+    own = {tuple(row[key] for key in keys): row for _, row in gated.iterrows()}
+    exact = {(tuple(row[key] for key in keys), row.sigma_type): row.exact for _, row in gated.iterrows()}
     cache = {}
     widths = []
     for _, row in table.iterrows():
@@ -280,7 +307,9 @@ def difference_half_widths(table: pd.DataFrame, gated: pd.DataFrame) -> list[flo
         if key not in own:
             raise CheckError(f"no seeds 1 to 200 reference at {key}")
         if key not in cache:
-            cache[key] = dict(zip(("early", "late"), stats.bootstrap_difference(own[key], row.samples)))
+            first = own[key]
+            found = control.difference(first.samples, first.at_draws, row.samples, row.at_draws, exact[(key, "early")], exact[(key, "late")])
+            cache[key] = {"early": found.early_interval, "late": found.late_interval}
         low, high = cache[key][row.sigma_type]
         widths.append(100 * (high - low) / 2 / abs(row.reference))
     return widths
@@ -293,6 +322,7 @@ def score_classes(judged: pd.DataFrame, bounds: pd.DataFrame) -> pd.DataFrame:
         rows.append(bound.to_dict() | {
             "median_difference_half_width_pct": float(np.median(group.difference_half_width_pct)),
             "median_error_pct": float(np.median(group.error_pct)), "worst_error_pct": float(group.error_pct.max()),
+            "median_plain_error_pct": float(np.median(100 * (group.liberty - group.plain).abs() / group.plain.abs())),
             "worst_share_of_bound": float(group.share_of_bound.max()), "outside": int((~group.passed).sum()),
         })
     return pd.DataFrame(rows)
@@ -316,7 +346,7 @@ def main(arguments) -> int:
     samples = list(getattr(arguments, "sample", None) or [])
     names = list(arguments.libraries) + samples
     score = getattr(arguments, "score", False)
-    record = {"libraries": names, "samples": samples, "score": score, "library_sha256": verdict.library_hashes(root, names)}
+    record = {"libraries": names, "samples": samples, "score": score, "library_sha256": verdict.library_hashes(root, names), "run": verdict.run_name(root)}
     try:
         setup = flow.prepare(root, arguments.corner, arguments.build)
         time_scale_ps = setup.header.time_scale / 1e-12
@@ -336,7 +366,7 @@ def main(arguments) -> int:
         table = pd.concat(judged_parts, ignore_index=True)
         if score:
             table["difference_half_width_pct"] = difference_half_widths(table, gated)
-            table = table.drop(columns="samples")
+            table = table.drop(columns=["samples", "at_draws"])
             listed = pending_rows(root / "signoff" / "pending", SCORE_KEY)
     except (CheckError, CellError) as error:
         print(f"sigma check: {error}", file=sys.stderr)

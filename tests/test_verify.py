@@ -36,8 +36,16 @@ def test_missing_points_file_fails(tmp_path):
         verify.read_points(tmp_path / "absent.toml")
 
 
-def _table(half_widths, quantity="delay", sigma_type="late"):
-    return pd.DataFrame({"quantity": quantity, "sigma_type": sigma_type, "half_width_pct": half_widths})
+def _table(half_widths, quantity="delay", sigma_type="late", plain=None):
+    plain = half_widths if plain is None else plain
+    return pd.DataFrame({"quantity": quantity, "sigma_type": sigma_type, "half_width_pct": half_widths, "plain_half_width_pct": plain})
+
+
+@pytest.mark.parametrize("corrected, plain, bound", [(5.0, 15.0, 10.0), (15.0, 5.0, 20.0)])
+def test_class_bound_follows_the_corrected_half_width(corrected, plain, bound):
+    bounds = verify.class_bounds(_table([corrected], plain=[plain]))
+    assert bounds.bound_pct.iloc[0] == bound
+    assert bounds.median_plain_half_width_pct.iloc[0] == plain
 
 
 def test_class_bound_widens_only_past_ten_percent():
@@ -114,6 +122,7 @@ def test_unreadable_liberty_fails(tmp_path):
 
 def test_a_cell_in_two_libraries_counts_once():
     row = {"cell": "c", "related": "A", "edge": "rise", "slew": 0.08, "load": 0.006, "quantity": "delay", "sigma_type": "late"}
+    row |= {"plain_half_width_pct": 12.0}
     twice = pd.DataFrame([row | {"half_width_pct": 15.0}] * 2 + [row | {"cell": "d", "half_width_pct": 5.0}, row | {"cell": "e", "half_width_pct": 6.0}])
     assert verify.class_bounds(twice).bound_pct.iloc[0] == 10.0
 

@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -104,3 +105,133 @@ def histogram(methods: dict[str, pd.DataFrame], path: Path) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=DPI, format="png")
     return path
+
+
+def _table(header: list[str], rows: list[list[str]]) -> list[str]:
+    return ["| " + " | ".join(header) + " |", "| " + " | ".join("---" for _ in header) + " |"] + ["| " + " | ".join(row) + " |" for row in rows]
+
+
+def half_widths(corrected: pd.DataFrame) -> pd.DataFrame:
+    rows = []
+    for quantity, kind in CLASSES:
+        group = corrected[corrected.quantity == quantity]
+        if group.empty:
+            raise MethodsReportError(f"no corrected {quantity} estimates")
+        rows.append({"quantity": quantity, "sigma_type": kind, "points": len(group),
+                     "plain_pct": float(np.median(100 * group[f"plain_{kind}_half"])), "corrected_pct": float(np.median(100 * group[f"{kind}_half"])),
+                     "shift_pct": float(np.median(100 * (group[kind] / group[f"plain_{kind}"] - 1)))})
+    return pd.DataFrame(rows)
+
+
+def text(corner: str, compared: pd.DataFrame, geometries: pd.DataFrame, widths: pd.DataFrame, counts: list[dict], runs: dict[str, str], image: str) -> str:
+    classes = summary(compared)
+    lines = [f"# Methods at {corner}", "",
+             "Method b takes one A_VT for each device type from the device stage and gives each device sigma_VT = A_VT / sqrt(W L). "
+             "At every table point and side state the cell is run with mismatch off, once at nominal and once with each device's `delvto` at plus "
+             "and minus its sigma_VT, with runs at twice that where a logarithm moves by more than 0.1. The logarithm of the output crossing time "
+             "from the start of the input ramp, and of each slew, is fitted as a quadratic in the device's shift, the devices add independently, and "
+             "100,000 draws of that surrogate go through the same estimator as the Monte Carlo.",
+             "",
+             "Method a is the kit Monte Carlo of seeds 1 to 200 with method b's control variate: the sample estimate, less the surrogate's estimate over "
+             "the drawn `delvto` of the same samples, plus the surrogate's value under the kit's own sigma of each instance. Errors below are method b's "
+             "early or late sigma over that corrected estimate, less one, and a comparison lies outside where it differs by more than 10 % or 1 ps.",
+             "",
+             f"The table points come from `{runs['grid']}` and the check points from `{runs['check']}`. "
+             f"This file and `{image}` are written by `python -m odspreadbench methods` from those runs.",
+             "", "## Method b against method a", ""]
+    lines += _table(["arc class", "comparisons (table, check)", "median error", "median magnitude", "worst error", "worst at", "outside 10 % or 1 ps"],
+                    [[f"{row.quantity} {row.sigma_type}", f"{row.points} ({row.grid}, {row.check})", f"{row.median_error_pct:+.1f} %",
+                      f"{row.median_magnitude_pct:.1f} %", f"{row.worst_error_pct:+.1f} %", row.worst_at, str(row.outside)] for row in classes.itertuples()])
+    lines += ["", f"![Errors of method b against corrected method a]({image})", "",
+              "## Method b against the kit's own sigma", "",
+              "The kit draws each device's `delvto` with a sigma that carries width and length factors for the nfet, which the area law of method b "
+              "does not follow, so its sigma_VT is off by the amounts below at the cell geometries. These errors are the expected cause of most of "
+              "the difference above.", ""]
+    lines += _table(["geometry", "A_VT / sqrt(W L) (mV)", "kit expression (mV)", "method b against the kit"],
+                    [[row.geometry, f"{row.lumped_mv:.2f}", f"{row.kit_mv:.2f}", f"{row.error_pct:+.1f} %"] for row in geometries.itertuples()])
+    lines += ["", "## Plain and corrected Monte Carlo", "",
+              "The median relative half-width of the 95 % bootstrap interval at the table points, and the median change that the control variate makes.", ""]
+    lines += _table(["arc class", "estimates", "plain half-width", "corrected half-width", "corrected over plain, less one"],
+                    [[f"{row.quantity} {row.sigma_type}", str(row.points), f"{row.plain_pct:.1f} %", f"{row.corrected_pct:.1f} %", f"{row.shift_pct:+.1f} %"]
+                     for row in widths.itertuples()])
+    lines += ["", "## Transient runs", ""]
+    lines += _table(["cell", "table points", "method a runs (decks)", "method b runs (decks)", "method a over method b", "device and state sets with runs at twice sigma"],
+                    [[entry["cell"], str(entry["points"]), f"{entry['method_a_runs']} ({entry['method_a_decks']})",
+                      f"{entry['method_b_runs']} ({entry['method_b_decks']})", f"{entry['method_a_runs'] / entry['method_b_runs']:.1f}", str(entry["wide"])]
+                     for entry in counts])
+    return "\n".join(lines) + "\n"
+
+
+SIGMA_KEYS = ["related", "when", "edge", "slew", "load", "quantity"]
+CHECK_KEYS = ["cell", "related", "edge", "slew", "load", "quantity", "sigma_type"]
+
+
+def _read_csv(path: Path) -> pd.DataFrame:
+    if not path.is_file():
+        raise MethodsReportError(f"{path} is missing; run make lib and make check-sigma first")
+    table = pd.read_csv(path)
+    if "when" in table:
+        table["when"] = table["when"].fillna("")
+    return table
+
+
+def _read_json(path: Path) -> dict:
+    if not path.is_file():
+        raise MethodsReportError(f"{path} is missing; run make lib and make check-sigma first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MethodsReportError(f"{path} does not parse: {error}") from error
+
+
+def grid_rows(cell: str, corrected: pd.DataFrame, lumped: pd.DataFrame) -> pd.DataFrame:
+    merged = corrected.merge(lumped, on=SIGMA_KEYS, suffixes=("", "_b"), validate="one_to_one")
+    if len(merged) != len(corrected) or len(merged) != len(lumped):
+        raise MethodsReportError(f"{cell}: {len(corrected)} corrected estimates, {len(lumped)} method b estimates and {len(merged)} shared keys")
+    rows = []
+    for kind in ("early", "late"):
+        rows.append(merged[SIGMA_KEYS].assign(cell=cell, sigma_type=kind, where="grid", method_a=merged[kind], method=merged[f"{kind}_b"]))
+    return pd.concat(rows, ignore_index=True)
+
+
+def check_rows(table: pd.DataFrame) -> pd.DataFrame:
+    missing = [column for column in CHECK_KEYS + ["when", "reference", "method_b"] if column not in table.columns]
+    if missing:
+        raise MethodsReportError(f"the sigma check table has no column {', '.join(missing)}")
+    table = table.drop_duplicates(subset=CHECK_KEYS)
+    return table[CHECK_KEYS + ["when"]].assign(where="check", method_a=table.reference, method=table.method_b)
+
+
+def write(root: Path, corner: str, cells, a_vt: dict[str, float], time_scale_ps: float, out: Path) -> str:
+    root = Path(root)
+    folder = root / "build" / "cells" / corner
+    grids, corrected_tables, counts, grid_runs = [], [], [], set()
+    for cell in cells:
+        mine = folder / cell.name
+        corrected = _read_csv(mine / "sigma_a_corrected.csv")
+        grids.append(grid_rows(cell.name, corrected, _read_csv(mine / "sigma_b.csv")))
+        corrected_tables.append(corrected)
+        entry = _read_json(mine / "runs.json")
+        counts.append(entry)
+        grid_runs.add(entry.get("run") or "an unrecorded run")
+
+    verify = root / "build" / "verify"
+    record = _read_json(verify / "sigma.json")
+    if record.get("score") or record.get("seeds") != [1, 200]:
+        raise MethodsReportError(f"{verify / 'sigma.json'} is not the gated check of seeds 1 to 200")
+    if not record.get("verdict", {}).get("passed"):
+        raise MethodsReportError(f"{verify / 'sigma.json'} records a failed check, so its reference is not reported")
+    checked = check_rows(_read_csv(verify / "sigma.csv"))
+    checked = checked[checked.cell.isin([cell.name for cell in cells])]
+
+    compared = errors(pd.concat(grids + [checked], ignore_index=True), time_scale_ps)
+    image = out.with_suffix(".png")
+    temporary_image = image.with_name(f".{image.name}.tmp")
+    histogram({"b": compared}, temporary_image)
+    body = text(corner, compared, geometry_errors(cells, a_vt), half_widths(pd.concat(corrected_tables, ignore_index=True)), counts,
+                {"grid": " and ".join(sorted(grid_runs)), "check": record.get("run") or "an unrecorded run"}, image.name)
+    temporary = out.with_name(f".{out.name}.tmp")
+    temporary.write_text(body)
+    temporary_image.replace(image)
+    temporary.replace(out)
+    return body

@@ -1,0 +1,69 @@
+import json
+import sys
+import time
+
+import pandas as pd
+
+from . import kit
+from .characterise import Cell
+from .flow import SEEDS, CellResult, Setup, monte_carlo, nominal, pacing, points, spreads, table_grid
+from .methods import control, lumped, parameters
+
+SOURCES = {
+    "corrected": "method a with method b's control variate (kit Monte Carlo, seeds 1 to 200, less method b's surrogate at the same draws, "
+                 "plus the surrogate's value under the kit's own sigma of each instance)",
+    "plain": "method a (kit Monte Carlo, seeds 1 to 200)",
+}
+
+
+class TableError(RuntimeError):
+    pass
+
+
+def sigma_columns(corrected: pd.DataFrame, source: str) -> pd.DataFrame:
+    """The early and late columns that the Liberty carries, from the plain or the corrected estimate."""
+    if source not in SOURCES:
+        raise TableError(f"sigma source {source!r} is not one of {', '.join(SOURCES)}")
+    table = corrected.copy()
+    if source == "plain":
+        table["early"], table["late"] = table.plain_early, table.plain_late
+    return table
+
+
+def characterise(setup: Setup, cell: Cell, seeds=SEEDS, source: str = "corrected", run: str = "") -> CellResult:
+    started = time.time()
+    folder = setup.build / "cells" / setup.corner.name / cell.name
+    folder.mkdir(parents=True, exist_ok=True)
+
+    print(f"{cell.name}: nominal", file=sys.stderr, flush=True)
+    table, capacitance = nominal(setup, cell, points(*table_grid(setup, cell)))
+    table.to_csv(folder / "nominal.csv", index=False)
+    capacitance.to_csv(folder / "capacitance.csv", index=False)
+
+    # method a
+    sigma_grid = table_grid(setup, cell)
+    grid = points(*sigma_grid)
+    paces = pacing(setup, table, margin=0.9)
+    print(f"{cell.name}: monte carlo, {len(seeds)} samples", file=sys.stderr, flush=True)
+    samples, draws = monte_carlo(setup, cell, grid, "grid", paces, seeds)
+    samples.to_csv(folder / "mc.csv", index=False)
+    draws.to_csv(folder / "delvto.csv", index=False)
+    spreads(samples, table).to_csv(folder / "sigma_a.csv", index=False)
+
+    # method b at the same pacing
+    print(f"{cell.name}: method b sensitivities", file=sys.stderr, flush=True)
+    sigmas = control.instance_sigmas(cell, parameters.read_threshold(setup.root))
+    method_b = lumped.run(setup, cell, grid, paces, dict(zip(sigmas.instance, sigmas.lumped)), "grid")
+    method_b.sigma.to_csv(folder / "sigma_b.csv", index=False)
+    sigmas.to_csv(folder / "instances.csv", index=False)
+
+    # control variate of method a
+    corrected = control.correct_table(samples, draws, method_b.surrogate, sigmas, seeds)
+    corrected.to_csv(folder / "sigma_a_corrected.csv", index=False)
+    counts = {"cell": cell.name, "run": run, "sigma": source, "points": len(grid), "method_a_runs": lumped.monte_carlo_runs(cell, grid, seeds), "method_a_decks": len(seeds),
+              "method_b_runs": method_b.counts["runs"], "method_b_decks": method_b.counts["decks"], "wide": method_b.counts["wide"]}
+    (folder / "runs.json").write_text(json.dumps(counts, indent=1) + "\n")
+    print(lumped.count_line(cell, grid, method_b.counts, seeds), file=sys.stderr, flush=True)
+
+    print(f"{cell.name}: done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+    return CellResult(cell, table_grid(setup, cell), sigma_grid, table, capacitance, sigma_columns(corrected, source), kit.twin_area(cell.name))
