@@ -1,0 +1,2 @@
+[[threshold]]
+a_vt = 10.98
