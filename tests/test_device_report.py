@@ -280,8 +280,6 @@ def test_passed_kit_check_renames_the_report_and_plots(staged_run):
     for name in committed:
         assert (reports / name).read_bytes() != committed[name]
         assert not (reports / f".{name}.tmp").exists()
-    mismatch = reports.parent / "cells" / "mismatch.toml"
-    assert "[[threshold]]" in mismatch.read_text() and not mismatch.with_name("mismatch.toml.tmp").exists()
     assert image.imread(reports / "device_nfet_01v8.png").shape[2] in (3, 4)
 
 
@@ -377,6 +375,8 @@ def test_command_renames_every_report_once_all_steps_passed(command_run, monkeyp
     for name in committed:
         assert (reports / name).read_bytes() != committed[name]
         assert not (reports / f".{name}.tmp").exists()
+    mismatch = reports.parent / "cells" / "mismatch.toml"
+    assert "[[threshold]]" in mismatch.read_text() and not mismatch.with_name("mismatch.toml.tmp").exists()
 
 
 def test_command_keeps_the_corner_file_when_a_report_cannot_be_renamed(command_run, monkeypatch):

@@ -314,6 +314,7 @@ def test_lumped_sigma_in_the_exact_value_is_caught_at_the_narrow_nfet(recorded, 
     model = surrogate([instance for instance, _ in narrow.devices], [0.03, 0.03, 0.03, 0.03, 0.0], [0.0] * 5)
     right = direct(narrow, draws, model)[2]
 
+    # deliberate test bug: the exact value draws with the lumped sigma in place of the kit's
     monkeypatch.setattr(control, "exact_sigma", lambda sigmas: sigmas.set_index("instance")["lumped"])
     _, (early, late), wrong = direct(narrow, draws, model)
     assert wrong.early / right.early - 1 == pytest.approx(-0.211, abs=0.01)
