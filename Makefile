@@ -6,7 +6,7 @@ CORNER ?= tt_025C_1v80
 LIBRARY = odspreadbench__$(CORNER).lib
 ODS = ODS_WORKERS=$(WORKERS) $(PYTHON) -m odspreadbench
 
-.PHONY: deps lib device ci-device test check check-start ci-lib check-sigma check-seeds map check-paths signoff report lock clean
+.PHONY: deps lib device ci-device test check check-start ci-lib check-sigma check-seeds methods map check-paths signoff report lock clean
 
 deps: $(VENV)/.deps
 
@@ -24,6 +24,10 @@ lib: deps
 # sigma tables against a monte carlo with seeds 201 to 400; a score, not a gate
 check-seeds: deps
 	$(ODS) check-sigma lib/$(LIBRARY) --seeds 201-400 --score --report build/verify/sigma_seeds
+
+# method b against corrected method a, from the last make lib and make check-sigma
+methods: deps
+	$(ODS) methods --corner $(CORNER)
 
 # single-device sweeps, acm parameters, monte carlo, fits, series pairs and the low supply; nothing is renamed into place unless all pass
 device: deps

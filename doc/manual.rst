@@ -1,7 +1,7 @@
 odspreadbench
 =============
 
-odspreadbench measures the delay and slew spread that local mismatch gives a small set of sky130A standard cells, and writes it as LVF sigma tables (``ocv_sigma``) on plain NLDM tables in a Liberty file that OpenSTA reads. The cells are the project's own SPICE netlists, drawn from ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``, and every table value comes from ngspice runs of those netlists with the PDK's own device models. The nominal tables are run with mismatch off. The early and late sigma tables come from Monte Carlo with the kit's local mismatch switched on (method a).
+odspreadbench measures the delay and slew spread that local mismatch gives a small set of sky130A standard cells, and writes it as LVF sigma tables (``ocv_sigma``) on plain NLDM tables in a Liberty file that OpenSTA reads. The cells are the project's own SPICE netlists, drawn from ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``, and every table value comes from ngspice runs of those netlists with the PDK's own device models. The nominal tables are run with mismatch off. The early and late sigma tables come from Monte Carlo with the kit's local mismatch switched on (method a), with the sampling error taken out by a control variate built from method b, the lumped threshold model.
 
 Each netlist carries the name, port order and device sizes of its ``sky130_fd_sc_hd`` twin, so that ``signoff run`` can compare its nominal tables with the kit's. The twins use ``pfet_01v8_hvt`` where these cells use ``pfet_01v8``, so rise delays differ from the kit's tables. This release holds the following cells at the corner ``tt_025C_1v80``:
 
@@ -45,6 +45,12 @@ Data moves in one direction, from the PDK to the written library, and each stage
    * - estimator
      - ``nominal.csv``, Monte Carlo samples
      - ``sigma_a.csv``
+   * - method b
+     - cell list and netlist, ``decks/arc.sp``, nominal models, ``cells/mismatch.toml``
+     - ``sigma_b.csv``, ``instances.csv``, ``runs.json``
+   * - control variate
+     - Monte Carlo samples, ``delvto.csv``, method b's surrogate
+     - ``sigma_a_corrected.csv``
    * - Liberty
      - nominal, capacitance and sigma results of every cell
      - ``lib/odspreadbench__<corner>.lib`` (or the folder given by ``--out``)
@@ -89,6 +95,22 @@ Method a: Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~
 
 A sample is one ngspice process with one seed from the fixed list 1 to 200. Its deck holds one cell and every arc, side state and point of the table grid. The source ramps and the load are changed with ``alter`` between transient runs. ``alter`` keeps the instance parameters, so every measurement of a sample sees the same mismatch draw. The deck also prints the drawn ``delvto`` of every instance, which is kept in ``delvto.csv``.
+
+Method b: lumped threshold mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each device gets sigma_VT = A_VT / sqrt(W L), with the A_VT of its device type from ``cells/mismatch.toml``, which ``make device`` writes from its fit to the extracted threshold shifts. At every point, one deck with the nominal models holds, for each arc and side state, a nominal run (z = 0) and one run for each device with its ``delvto`` altered to z sigma_VT at z = +1 and -1. ``alter`` keeps an instance parameter for the later runs of a deck, so every run sets the ``delvto`` of every device. Where the logarithm of a crossing time or slew moves by more than 0.1 at z = +1 or -1, the device gets runs at z = +2 and -2 in a second deck for that point. Method b runs at the same step and settling time as method a at each point.
+
+For each arc, side state, edge, point and quantity, the logarithm of the output crossing time counted from the start of the input ramp, and of the slew, is fitted as a quadratic in z for each device, through the nominal run and by least squares over the other runs. The crossing time is used because a delay can be negative. The devices add independently. Early and late sigma come from the estimator below applied to 100,000 draws of this surrogate with a fixed seed, and are written to ``sigma_b.csv``. The build prints the transient runs of method b and of method a for the same table, with their ratio, and keeps them in ``runs.json``.
+
+Control variate
+~~~~~~~~~~~~~~~
+
+The kit's mismatch is a threshold shift of each device, and each Monte Carlo sample records its drawn ``delvto``. The surrogate of method b is evaluated at each sample's own draws, in units of its sigma_VT. The corrected estimate of early or late sigma is the sample estimate, less the surrogate's estimate over the same 200 draws, plus the surrogate's exact value. The exact value is the estimator applied to 100,000 draws of the surrogate in which each device's shift has the kit's own sigma of that instance, the kit expression with the nfet's width and length factors (``odspreadbench/device/fits.py``), never A_VT / sqrt(W L). The 95 % interval comes from 2,000 bootstrap resamples that take each sample together with its surrogate value. The surrogate's own error shows up as the variance of the sample less the surrogate, so a poor surrogate widens the interval and does not bias the estimate.
+
+Tables and references that both carry the correction share the exact value, so an error in it would cancel. The exact value is held by itself in two ways. The drawn ``delvto`` of every geometry of the cells, over seeds 1 to 400 and every instance, with repeated values dropped (the kit draws the same value in two cells of the same seed), must lie within three standard errors of the sigma that the exact value uses. A unit test holds the exact value to the surrogate evaluated directly on recorded draws.
+
+The Liberty carries the corrected estimate (``lib --sigma corrected``, the default). The plain estimate missed the specification's bound against the corrected reference at one check point (``python -m odspreadbench check-sigma`` on commit 6ccddb9 with the plain library of the earlier ``make lib``, 12.1 % at the inv_1 fall delay late at 1.22 ns, 0.16 pF). ``lib --sigma plain`` writes the plain estimate, and the opening comments of the Liberty name the method that the tables carry. Both estimates are kept in ``sigma_a_corrected.csv``.
 
 Estimator
 ~~~~~~~~~
@@ -192,10 +214,10 @@ Each arc and output edge has five points: one between table grid points in both 
 
 #. Every point must name a cell of ``cells/cells.toml``. Every cell of a listed Liberty must have check points, and a full library must hold every cell that the points name. A sample library, listed after ``--sample`` (the CI sample in ``make check-sigma``), is checked on the cells it holds.
 #. Every point must lie within the index range of its tables. A point beyond the table is refused before any run, because its Liberty value would be an extrapolation.
-#. The reference is run on the netlist as it stands, with its own nominal run and a Monte Carlo with the seeds of the tables. Its side state is the one with the largest nominal delay at the point, and its early and late sigma come from the estimator, about the reference's own fitted median.
+#. The reference is run on the netlist as it stands, with its own nominal run, a Monte Carlo with the seeds of the tables and method b's runs at the check points. Its side state is the one with the largest nominal delay at the point, and its early and late sigma are the corrected estimates of the control variate. The plain estimate, its interval and method b's own sigma are printed beside it.
 #. The Liberty value is the ``ocv_sigma`` table interpolated by the bilinear rule of OpenSTA, extrapolated from the last interval outside the grid (``odspreadbench/interp.py``).
 #. A comparison passes when the Liberty value lies within 10 % of the reference or 1 ps, whichever is larger.
-#. The comparisons fall into four classes: delay or transition, early or late. For each comparison the 95 % bootstrap interval of the reference is taken over 2,000 resamples with a fixed seed, each resample going through the same estimator about its own fitted median. The median relative half-width of a class is taken over the comparisons of all listed libraries. Where it exceeds 10 %, that class takes 20 % or 1 ps. No other bound is widened, and no bound is set for a single point.
+#. The comparisons fall into four classes: delay or transition, early or late. For each comparison the 95 % bootstrap interval of the corrected reference is taken over 2,000 resamples with a fixed seed, each resample taking the samples with their surrogate values. The median relative half-width of a class is taken over the comparisons of all listed libraries. Where it exceeds 10 %, that class takes 20 % or 1 ps. No other bound is widened, and no bound is set for a single point. The median half-width of the plain reference is printed beside it.
 #. The check fails on any miss. It also fails when a Liberty, a sigma table, the point list or a field of a point is missing or garbled, when a measurement fails, or when the estimator finds too few samples on a side.
 
 The report prints each class with its measured half-width beside its bound, then one row for each comparison with the Liberty value, the reference, the error and the result. A miss is printed again on a line of its own starting ``MISS``, and the command exits with 1. Each run first deletes the figures of the run before. Its JSON record holds the verdict (passed or failed, with the reason) and the SHA-256 of every library it read, and it is written for a failed run as well, so that the failure is on record. The timed-path check writes the same two fields.
@@ -203,7 +225,7 @@ The report prints each class with its measured half-width beside its bound, then
 Score against unseen seeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gated reference draws seeds 1 to 200 on the same instances as the tables, so the draws cancel and the check measures the tables and their interpolation. ``make check-seeds`` compares the committed library at the same check points with a Monte Carlo of seeds 201 to 400, which no table saw, and runs after every ``make lib``. Its error contains the sampling error of both seed sets. For each comparison the 95 % interval of the difference is bootstrapped from both sets at once, and the report prints its median half-width for each class beside the class bound, which follows the rule of the gated check on the half-widths of the unseen-seed reference.
+The gated reference draws seeds 1 to 200 on the same instances as the tables, so the draws cancel and the check measures the tables and their interpolation. ``make check-seeds`` compares the committed library at the same check points with a Monte Carlo of seeds 201 to 400, which no table saw, and runs after every ``make lib``. Both sides carry the control variate, and the error against the plain estimate of seeds 201 to 400, which holds no surrogate, is printed beside the error against the corrected one. The error contains what is left of the sampling error of both seed sets. For each comparison the 95 % interval of the difference of the two corrected estimates is bootstrapped from both sets at once, and the report prints its median half-width for each class beside the class bound, which follows the rule of the gated check on the half-widths of the unseen-seed reference.
 
 The score is not a gate. Every comparison outside its class bound stands in ``signoff/pending`` under ``spec:sigma-seeds:<cell>/<pin>/<edge>/<quantity>/<sigma type>/<slew>ns/<load>pF`` with its error, and the command fails when the list and the score disagree in either direction.
 
@@ -233,6 +255,8 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
      - characterises every cell of ``cells/cells.toml`` at ``CORNER``, overwrites ``lib/odspreadbench__<corner>.lib`` and ``lib/cells/``, appends the wall time and run counts to ``build/timing.jsonl``, then runs ``make check-seeds``
    * - ``make check-seeds``
      - the score of the committed library against seeds 201 to 400 at the check points
+   * - ``make methods``
+     - writes ``reports/methods_<corner>.md`` and its histogram from the last ``make lib`` and ``make check-sigma``
    * - ``make device``
      - the device stage with every geometry and level, writing ``reports/device.md``
    * - ``make ci-device``
@@ -311,6 +335,15 @@ Nothing under ``build/`` is committed. Figures measured by a run (run times, hal
    * - ``build/cells/<corner>/<cell>/sigma_a.csv``
      - for each point and quantity: nominal value, fitted median, mean, standard deviation, skewness, semideviations below and above the sample median, early and late sigma
      - ``make lib``, ``make ci-lib``
+   * - ``build/cells/<corner>/<cell>/sigma_b.csv``
+     - method b's early and late sigma at every side state, edge, point and quantity, in the columns of ``sigma_a.csv``
+     - ``make lib``, ``make ci-lib``
+   * - ``build/cells/<corner>/<cell>/sigma_a_corrected.csv``
+     - plain and corrected early and late with their 95 % intervals and relative half-widths, the surrogate's estimate over the samples and its exact value
+     - ``make lib``, ``make ci-lib``
+   * - ``build/cells/<corner>/<cell>/instances.csv``, ``runs.json``
+     - kit and lumped sigma_VT of every instance, and the transient runs of methods a and b with the command that ran them
+     - ``make lib``, ``make ci-lib``
    * - ``build/ci/lib/``
      - the CI sample library
      - ``make ci-lib``
@@ -356,6 +389,10 @@ Committed files
      - the full library of every built cell
    * - ``lib/cells/tt_025C_1v80/<cell>.lib``
      - one cell group each, as written with the library
+   * - ``cells/mismatch.toml``
+     - A_VT and B_ISQ of each device type and N_oi of each cell geometry, written by ``make device``
+   * - ``reports/methods_tt_025C_1v80.md`` and ``.png``
+     - method b against corrected method a, written by ``make methods``
    * - ``verify/points.toml``
      - check points of the sigma check
    * - ``signoff/odspreadbench.toml``
@@ -394,4 +431,4 @@ Review row R4 names the C to Y arc as the one that the doubled device moves most
 Items not built
 ---------------
 
-The parts of the specification that are not built yet stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are methods b and c at the cells and the choice between methods, the other four cells, the low supply, the error histograms, the slew-correlated path sigma, the CharLib peer check and the items of the next release. Until method c exists the library carries method a, and the opening comments of the Liberty say so. Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand there too, because the parts they are planted in are not built.
+The parts of the specification that are not built yet stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are method c at the cells and the choice between methods, the other four cells, the low supply, the error histograms of method c, the slew-correlated path sigma, the CharLib peer check and the items of the next release. Until the choice is built the library carries method a with method b's control variate, and the opening comments of the Liberty say so. Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand there too, because the parts they are planted in are not built.
