@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, and rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -309,3 +309,53 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - low
      - Removed.
      - None needed
+   * - Y1. A run without shifts keeps the last ``delvto`` of its deck.
+     - ``alter`` keeps an instance parameter, so a nominal run after a shifted one inherits the shift. A deck [xn at +sigma_VT, nominal] gave 1067.2 ps for both runs at inv_1 fall, 1.5 ns, 0.14 pF, against 1013.6 ps for the nominal run alone. In a NAND3 deck of all three side states, method b's C fall delay late at 1.5 ns, 0.13 pF would read 257.2 ps for 63.2 ps.
+     - high
+     - Method b's runs name every device, the nominal run with zeros, and a deck that mixes runs with and without shifts, or names only some devices, is refused.
+     - ``tests/test_characterise.py::test_deck_with_shifted_runs_sets_every_device_in_every_run``, ``tests/test_methods_lumped.py`` (nominal rows equal a plain nominal pass)
+   * - Y2. A control variate taken from the committed build would hide the NAND3 double-length fault.
+     - With the fault applied, the corrected reference at three C fall points moves -21 to -30 % with sensitivity runs and sizes from the netlist as it stands, but only +5.8 to +9.5 % with runs and sizes from the committed build, inside 10 %.
+     - high
+     - The check runs method b and reads each instance's size from the netlist as it stands, in the same run as its own Monte Carlo and nominal runs.
+     - the ``nand3_double_length`` fault of ``signoff run``
+   * - Y3. The planned guards of the exact value could not tell the kit's sigma from A_VT / sqrt(W L) at the cells' nfet.
+     - At nfet 0.65/0.15 the wrong exact value is 9.2 % high. A direct evaluation on the recorded draws of seeds 1 to 400 sat +9.9 % from the right value and +0.6 % from the wrong one, and inv_1 alone gives the pooled draw test a z of -1.3 against the wrong sigma. No built cell has a 0.42 um nfet.
+     - high
+     - A unit test holds the exact value of one device with a small linear slope to the kit sigma over the lumped one, computed by hand, at nfet 0.42/0.15 (1.2675), 0.65/0.15 (0.9155) and pfet 1/0.15 (1.0127) within 0.5 %. The pooled draw test takes both cells' draws of seeds 1 to 400 (z of -4.0 against the wrong sigma) and a test cell with 0.42 um nfets.
+     - ``tests/test_methods_control.py::test_exact_value_of_one_device_is_its_kit_sigma_over_the_lumped_one``, ``::test_draw_check_holds_the_nfet_geometry``, ``::test_lumped_sigma_in_the_exact_value_is_caught_at_the_narrow_nfet``
+   * - Y4. Corrected tables make method a's score a measure of interpolation alone.
+     - The corrected estimates of seeds 1 to 200 and 201 to 400 agree within 0.4 % at check points above 1 ps, so method a with the control variate would win a choice scored on seeds 201 to 400 by construction, as it would on seeds 1 to 200 without it.
+     - medium
+     - The choice of method, built with method c, scores method a by its plain tables of seeds 1 to 200 against the corrected reference of seeds 201 to 400, and reports the corrected tables as method a with method b's control variate, not as a method of their own.
+     - ``spec:method:choice``
+   * - Y5. The corrected interval left out the exact value's own error.
+     - The bootstrap half-width of the corrected reference is 0.17 % (median) at check points above 1 ps, while the exact value from 100,000 draws varies by 0.21 to 0.44 % over draw seeds, so the 95 % interval covered its target in 2 to 90 % of cases.
+     - medium
+     - The exact value's standard error is taken from twenty batches of its draws, and each bootstrap resample adds a normal draw of that size. A test with the surrogate equal to the sample holds the width to 1.96 times that error, and to zero when the error is zero.
+     - ``tests/test_methods_control.py::test_exact_value_error_widens_the_interval_by_its_own_size``, ``::test_batch_errors_match_the_spread_of_independent_draws``
+   * - Y6. The score's difference half-width resampled the plain samples.
+     - Beside corrected comparisons with a joint half-width near 0.3 %, it would print the plain 16.2 to 18.8 %.
+     - medium
+     - The difference of the two corrected estimates is resampled, each seed set taking its samples with their surrogate values.
+     - ``tests/test_verify.py::test_score_difference_takes_the_corrected_estimates_of_both_sets``
+   * - Y7. Whether the tables needed the correction was left to the seeds.
+     - Plain seeds 1 to 200 against the corrected reference reached 90 % of the 10 % bound before interpolation at NAND3 C fall transition late, and interpolation adds about 4.6 % at inv_1 fall delay late at 1.22 ns, 0.16 pF. The plan's half-widths (7 % plain, 2 to 4 % corrected) were also off: 12.0 % and 0.17 % were measured.
+     - medium
+     - The tables of every cell carry the correction, named in the Liberty's opening comments. The committed plain library missed at inv_1 fall delay late at 1.22 ns, 0.16 pF (12.1 %). The manual says that with both sides corrected the sigma check measures interpolation and the surrogate's change between points.
+     - ``make check-sigma``, ``doc/manual.rst`` section Control variate
+   * - Y8. The kit draws the same values in different cells for the same seed.
+     - inv_1's xp equals NAND3's xpb at all 400 seeds, and inv_1's xn and NAND3's xpa share one normal draw, so the pooled pfet 1/0.15 set holds 1,200 distinct draws of 1,600 and errors of the two cells are correlated (-0.998 between inv_1 fall delay and NAND3 A rise delay).
+     - low
+     - The draw test drops repeated values and reports the pfet geometry as too few for a 2 % error, a listed miss until more cells draw it. Seeds stay 1 to 200 for every cell, because the corrected estimate leaves about 0.2 % of sampling error to correlate.
+     - ``tests/test_methods_control.py::test_draw_check_on_inv_1_and_nand3`` (listed miss)
+   * - Y9. The quadratic can turn back inside the draws.
+     - The z = ±2 rule never fires at 1.8 V (largest log move 0.049 at z = 1), but four small transitions have their turning point within |z| < 2.4, and there method b is up to 10.8 % off a spline through runs at z = ±0.5 to ±3 (inv_1 fall transition early at 0.08 ns, 6 fF, 0.145 against 0.163 ps).
+     - low
+     - A device also gets runs at z = ±2 where its quadratic turns within |z| < 3 and it moves by more than 0.001 in the logarithm.
+     - ``tests/test_methods_lumped.py::test_wide_rule_where_the_quadratic_turns``
+   * - Y10. The corrected reference was described at 24 check points.
+     - ``verify/points.toml`` holds 40 points (16 of them restored points), and class medians would mix plain and corrected references if only some were corrected.
+     - low
+     - Every check point takes the corrected reference.
+     - ``odspreadbench/verify.py`` reference, ``build/verify/sigma.csv``

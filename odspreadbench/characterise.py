@@ -237,6 +237,16 @@ def deck(cell: Cell, runs: list[Run], header: Header, corner: Corner, models: st
         else:
             connections.append(f"in_{port.lower()}")
 
+    # alter keeps delvto for later runs, so a deck that shifts any device names every device in every run
+    shifted = [run for run in runs if run.shifts]
+    if shifted:
+        devices = sorted((instance, model) for instance, model in cell.devices)
+        for run in runs:
+            named = sorted((instance, model) for instance, model, _ in run.shifts)
+            if named != devices:
+                raise CellError(f"{cell.name} {title}: run {run.tag} sets delvto of {', '.join(name for name, _ in named) or 'no device'}, "
+                                f"but a deck with shifted runs must set every device ({', '.join(name for name, _ in devices)}) in every run")
+
     body = []
     expect = []
     for run in runs:

@@ -80,3 +80,24 @@ def test_pacing_reaches_the_runs():
     points = [Point(0.01, 0.001), Point(0.1, 0.01)]
     runs = characterise.state_runs(state, points, charge=True, pacing={Point(0.1, 0.001): (1e-12, 2e-10), Point(0.01, 0.001): (3e-13, 1e-10)})
     assert [(run.charge, run.step, run.settle) for run in runs] == [(False, 3e-13, 1e-10), (False, None, None), (True, 1e-12, 2e-10)]
+
+
+def _shifted_runs(cell, first, second):
+    state = cell.arcs()[0].states[0]
+    point = Point(0.1, 0.005)
+    return [characterise.Run("p0", state, point, shifts=first), characterise.Run("p1", state, point, shifts=second)]
+
+
+def test_deck_with_shifted_runs_sets_every_device_in_every_run(header):
+    cell = characterise.load_cells(ROOT, ["sky130_fd_sc_hd__inv_1"])[0]
+    corner = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+    moved = (("xn", "sky130_fd_pr__nfet_01v8", 0.035), ("xp", "sky130_fd_pr__pfet_01v8", 0.0))
+    zero = (("xn", "sky130_fd_pr__nfet_01v8", 0.0), ("xp", "sky130_fd_pr__pfet_01v8", 0.0))
+
+    # a nominal run after a shifted one would keep the shift without its own zeros
+    text, _ = characterise.deck(cell, _shifted_runs(cell, moved, zero), header, corner, "models.spice", "shifts")
+    lines = [line for line in text.splitlines() if "[delvto]" in line]
+    assert lines[2:] == ["alter @m.xdut.xn.msky130_fd_pr__nfet_01v8[delvto] = 0", "alter @m.xdut.xp.msky130_fd_pr__pfet_01v8[delvto] = 0"]
+    for first, second in ((moved, ()), ((), moved), (moved, moved[:1])):
+        with pytest.raises(characterise.CellError, match="every device"):
+            characterise.deck(cell, _shifted_runs(cell, first, second), header, corner, "models.spice", "shifts")

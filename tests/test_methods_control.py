@@ -9,6 +9,7 @@ from odspreadbench import spice, stats
 from odspreadbench.characterise import Cell, load_cells, read_sized_netlist
 from odspreadbench.device.fits import kit_sigma_vt
 from odspreadbench.methods import control, parameters
+from odspreadbench.methods import surrogate as surrogate_module
 from odspreadbench.methods.surrogate import Surrogate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,6 +47,31 @@ def test_surrogate_equal_to_the_sample_gives_the_exact_value():
     assert (result.early, result.late) == (0.004, 0.005)
     assert result.early_interval == (0.004, 0.004) and result.late_interval == (0.005, 0.005)
     assert result.plain_early_interval[1] > result.plain_early_interval[0]
+
+
+def test_exact_value_error_widens_the_interval_by_its_own_size():
+    # with the surrogate equal to the sample only the exact value's own error is left: 1.96 of it either side
+    sample = np.exp(np.random.default_rng(1).normal(-3.0, 0.1, 200))
+    result = control.correct(sample, sample, 0.004, 0.005, exact_errors=(1e-5, 2e-5))
+    assert (result.early_interval[1] - result.early_interval[0]) / 2 == pytest.approx(1.96e-5, rel=0.1)
+    assert (result.late_interval[1] - result.late_interval[0]) / 2 == pytest.approx(3.92e-5, rel=0.1)
+    for garbled in ((1e-5,), (-1e-5, 0.0), (math.nan, 0.0)):
+        with pytest.raises(control.ControlError, match="exact errors"):
+            control.correct(sample, sample, 0.004, 0.005, exact_errors=garbled)
+
+
+def test_batch_errors_match_the_spread_of_independent_draws():
+    # twenty independent sets of 100,000 lognormal values against the batch estimate of one
+    rng = np.random.default_rng(7)
+    estimates = []
+    for _ in range(20):
+        spread = stats.fit_spread(np.exp(rng.normal(0.0, 0.3, 100_000)))
+        estimates.append((spread.early, spread.late))
+    early_error, late_error = surrogate_module.batch_errors(np.exp(rng.normal(0.0, 0.3, 100_000)))
+    spread = np.std(np.array(estimates), axis=0, ddof=1)
+    assert early_error == pytest.approx(spread[0], rel=0.5) and late_error == pytest.approx(spread[1], rel=0.5)
+    with pytest.raises(surrogate_module.SurrogateError, match="too few"):
+        surrogate_module.batch_errors(np.ones(500))
 
 
 def test_unrelated_surrogate_does_not_narrow_the_interval():
@@ -321,3 +347,29 @@ def test_lumped_sigma_in_the_exact_value_is_caught_at_the_narrow_nfet(recorded, 
     assert not inside(wrong.early, early) and not inside(wrong.late, late)
     table = control.draw_check(ROOT, [narrow], a_vt=a_vt()).table.set_index("device")
     assert (table.loc["nfet_01v8", "distinct"], table.loc["nfet_01v8", "status"]) == (1600, "fail")
+
+
+@pytest.mark.parametrize("instance, ratio", [("xnarrow", 1.2675), ("xwide", 0.9155), ("xp", 1.0127)])
+def test_exact_value_of_one_device_is_its_kit_sigma_over_the_lumped_one(instance, ratio):
+    # by hand: nfet 3.356 mV um / sqrt(W L) times (0.064/L + 0.992) (0.245/W + 0.965) (0.056/(W L) + 0.999),
+    # pfet 5.856 mV um / sqrt(W L), against A_VT / sqrt(W L) with 10.98 and 5.78 mV um
+    sizes = {"xnarrow": (0.42, 0.15), "xwide": (0.65, 0.15), "xp": (1.0, 0.15)}
+    w, l = sizes[instance]
+    if instance == "xp":
+        kit, lumped = 5.856 / math.sqrt(w * l), 5.78 / math.sqrt(w * l)
+    else:
+        kit = 3.356 / math.sqrt(w * l) * (0.064 / l + 0.992) * (0.245 / w + 0.965) * (0.056 / (w * l) + 0.999)
+        lumped = 10.98 / math.sqrt(w * l)
+    assert kit / lumped == pytest.approx(ratio, abs=5e-4)
+
+    cell = Cell("nokit_three", "Y", "(!A)", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
+                (("xnarrow", "sky130_fd_pr__nfet_01v8"), ("xwide", "sky130_fd_pr__nfet_01v8"), ("xp", "sky130_fd_pr__pfet_01v8")),
+                "cells/nokit_three.spice", tuple(sizes.values()))
+    sigmas = control.instance_sigmas(cell, {"nfet_01v8": 10.98e-3, "pfet_01v8": 5.78e-3})
+    devices = [name for name, _ in cell.devices]
+
+    # a slope of 1e-3 in the log keeps the value linear in z to 0.1 %, so early and late are slope times value times scale
+    model = surrogate(devices, [1e-3 if name == instance else 0.0 for name in devices], [0.0] * 3, centre=0.0)
+    exact = control.exact_spreads(model, control.exact_scales(sigmas, model.devices)).iloc[0]
+    assert exact.early / 1e-3 == pytest.approx(kit / lumped, rel=5e-3)
+    assert exact.late / 1e-3 == pytest.approx(kit / lumped, rel=5e-3)

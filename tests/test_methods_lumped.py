@@ -65,10 +65,23 @@ def test_fit_moves_through_five_runs():
 
 
 def test_wide_rule_just_below_and_just_past_the_limit():
-    assert not surrogate.needs_wide({0.0: 1.0, 1.0: 1.0999, -1.0: 0.95})
-    assert surrogate.needs_wide({0.0: 1.0, 1.0: 1.1001, -1.0: 0.95})
-    assert not surrogate.needs_wide({0.0: 1.0, 1.0: 1.05, -1.0: 0.9001})
-    assert surrogate.needs_wide({0.0: 1.0, 1.0: 1.05, -1.0: 0.8999})
+    assert not surrogate.needs_wide({0.0: 1.0, 1.0: 1.0999, -1.0: 0.91})
+    assert surrogate.needs_wide({0.0: 1.0, 1.0: 1.1001, -1.0: 0.91})
+    assert not surrogate.needs_wide({0.0: 1.0, 1.0: 1.09, -1.0: 0.9001})
+    assert surrogate.needs_wide({0.0: 1.0, 1.0: 1.09, -1.0: 0.8999})
+
+
+@pytest.mark.parametrize("linear, quadratic, wide", [
+    (0.0057, 0.0016, True),     # turns at z = -1.78, inside the draws
+    (-0.0057, 0.0016, True),    # the same turn mirrored to z = +1.78
+    (0.0057, 0.00096, True),    # turns at z = -2.97
+    (0.0057, 0.00094, False),   # turns at z = -3.03
+    (0.0003, 0.0004, False),    # turns at z = -0.38, but moves less than the floor of 0.001
+    (0.03, 0.0, False),         # a straight line never turns
+])
+def test_wide_rule_where_the_quadratic_turns(linear, quadratic, wide):
+    moves = {0.0: 0.0, 1.0: linear + quadratic, -1.0: -linear + quadratic}
+    assert surrogate.needs_wide(moves) is wide
 
 
 def test_input_offset_by_hand():
@@ -159,15 +172,17 @@ def test_inputs_are_checked_before_any_run(sigmas, paces, message):
         lumped.sensitivity_runs(None, _cell(INVERTER), [MIDDLE, CORNER], paces, sigmas, "sensitivity")
 
 
-def _wide_rows(device="xn", z=1.0, crossing=0.15, transition=0.04, edge="fall"):
-    # every run crosses 0.15 after the ramp start with a 0.04 edge, but the one moved
+def _wide_rows(device="xn", z=1.0, crossing=0.15, transition=0.04, edge="fall", partner=-0.9):
+    # every run crosses 0.15 after the ramp start with a 0.04 edge, but the one moved and, by partner times its
+    # log move, its mirror run, so that the quadratic turns far outside the draws
     offset = 0.1 / 0.6 / 2
     rows = []
     for output, input_edge in (("fall", "rise"), ("rise", "fall")):
         for key in (("", 0.0), ("xn", 1.0), ("xn", -1.0), ("xp", 1.0), ("xp", -1.0)):
-            moved = key == (device, z) and output == edge
-            rows += _key_rows({key: (crossing if moved else 0.15) - offset}, edge=output, input_edge=input_edge)
-            rows[-1]["transition"] = transition if moved else 0.04
+            share = 1.0 if key == (device, z) else partner if key == (device, -z) else 0.0
+            share = share if output == edge else 0.0
+            rows += _key_rows({key: 0.15 * (crossing / 0.15) ** share - offset}, edge=output, input_edge=input_edge)
+            rows[-1]["transition"] = 0.04 * (transition / 0.04) ** share
     return pd.DataFrame(rows)
 
 

@@ -227,3 +227,23 @@ def test_reference_side_state_without_a_when():
 def test_reference_side_state_of_a_missing_point_fails(related, edge, slew, load):
     with pytest.raises(verify.CheckError, match="no nominal run"):
         verify.choose_state(_nominal(0.05, 0.06), related, edge, slew, load)
+
+
+def _scored(samples, at_draws, reference=0.01):
+    row = {"cell": "c", "related": "A", "edge": "rise", "slew": 0.08, "load": 0.006, "quantity": "delay", "exact": reference, "reference": reference}
+    return pd.DataFrame([row | {"sigma_type": kind, "samples": samples, "at_draws": at_draws} for kind in ("early", "late")])
+
+
+def test_score_difference_takes_the_corrected_estimates_of_both_sets():
+    rng = np.random.default_rng(5)
+    first, second = np.exp(rng.normal(-4.6, 0.1, 200)), np.exp(rng.normal(-4.6, 0.1, 200))
+
+    # a surrogate that follows each sample to a 0.5 % residual, a twentieth of its spread, leaves a tenth or less of the plain width
+    close = [verify.difference_half_widths(_scored(second, second * (1 + 0.005 * rng.standard_normal(200))),
+                                           _scored(first, first * (1 + 0.005 * rng.standard_normal(200))))]
+    plain = [verify.difference_half_widths(_scored(second, np.full(200, 0.01) + 1e-4 * rng.standard_normal(200)),
+                                           _scored(first, np.full(200, 0.01) + 1e-4 * rng.standard_normal(200)))]
+    assert max(close[0]) < 0.1 * min(plain[0])
+
+    with pytest.raises(verify.CheckError, match="no seeds 1 to 200 reference"):
+        verify.difference_half_widths(_scored(second, second).assign(slew=0.1), _scored(first, first))

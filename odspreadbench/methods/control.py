@@ -229,8 +229,12 @@ class Corrected:
         return stats.relative_half_width(self.late_interval, self.late)
 
 
-def correct(samples, at_draws, exact_early, exact_late, resamples=RESAMPLES, seed=SEED, level=LEVEL) -> Corrected:
-    """Sample early and late less the surrogate's over the same draws plus its exact value, with bootstrap intervals."""
+def correct(samples, at_draws, exact_early, exact_late, resamples=RESAMPLES, seed=SEED, level=LEVEL, exact_errors=(0.0, 0.0)) -> Corrected:
+    """Sample early and late less the surrogate's over the same draws plus its exact value, with bootstrap intervals.
+
+    exact_errors are the standard errors of the exact early and late from their own finite draws; each resample
+    takes a normal draw of that size, so the interval holds them too.
+    """
     sample = _vector(samples, "samples")
     surrogate = _vector(at_draws, "surrogate values")
     if sample.size != surrogate.size:
@@ -239,6 +243,9 @@ def correct(samples, at_draws, exact_early, exact_late, resamples=RESAMPLES, see
         raise ControlError(f"resamples must be at least 1, got {resamples}")
     exact_early = _positive("exact early", exact_early)
     exact_late = _positive("exact late", exact_late)
+    errors = [float(value) for value in exact_errors]
+    if len(errors) != 2 or not all(math.isfinite(value) and value >= 0 for value in errors):
+        raise ControlError(f"exact errors {exact_errors!r} must be two numbers of 0 or more")
     plain = _spread(sample, "samples")
     own = _spread(surrogate, "surrogate values")
     early = plain.early - own.early + exact_early
@@ -247,9 +254,12 @@ def correct(samples, at_draws, exact_early, exact_late, resamples=RESAMPLES, see
         raise ControlError(f"corrected early {early:g} and late {late:g} must both be positive")
 
     # one index vector for the sample and its surrogate value keeps each pair together
-    index = np.random.default_rng(seed).integers(0, sample.size, (resamples, sample.size))
+    rng = np.random.default_rng(seed)
+    index = rng.integers(0, sample.size, (resamples, sample.size))
     plain_early, plain_late = _early_late(sample[index])
     own_early, own_late = _early_late(surrogate[index])
+    exact_early_drawn = exact_early + errors[0] * rng.standard_normal(resamples)
+    exact_late_drawn = exact_late + errors[1] * rng.standard_normal(resamples)
     return Corrected(
         count=sample.size,
         plain_early=plain.early, plain_late=plain.late,
@@ -257,8 +267,8 @@ def correct(samples, at_draws, exact_early, exact_late, resamples=RESAMPLES, see
         surrogate_early=own.early, surrogate_late=own.late,
         exact_early=exact_early, exact_late=exact_late,
         early=early, late=late,
-        early_interval=_interval(plain_early - own_early + exact_early, level),
-        late_interval=_interval(plain_late - own_late + exact_late, level),
+        early_interval=_interval(plain_early - own_early + exact_early_drawn, level),
+        late_interval=_interval(plain_late - own_late + exact_late_drawn, level),
     )
 
 
@@ -342,7 +352,8 @@ def correct_table(samples: pd.DataFrame, draws: pd.DataFrame, surrogate: Surroga
         quantity = row["quantity"]
         try:
             result = correct(group.loc[seeds, quantity].to_numpy(dtype=float), at_draws[index],
-                             exact.early.iloc[index], exact.late.iloc[index], resamples, seed, level)
+                             exact.early.iloc[index], exact.late.iloc[index], resamples, seed, level,
+                             (exact.early_error.iloc[index], exact.late_error.iloc[index]))
         except ControlError as error:
             raise ControlError(f"{quantity} at {dict(zip(KEYS, key))}: {error}") from error
         rows.append(dict(zip(KEYS, key)) | {
@@ -357,6 +368,7 @@ def correct_table(samples: pd.DataFrame, draws: pd.DataFrame, surrogate: Surroga
             "late_half": result.late_half,
             "surrogate_early": result.surrogate_early, "surrogate_late": result.surrogate_late,
             "exact_early": result.exact_early, "exact_late": result.exact_late,
+            "exact_early_error": float(exact.early_error.iloc[index]), "exact_late_error": float(exact.late_error.iloc[index]),
         })
     return pd.DataFrame(rows)
 

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 import pandas as pd
+from scipy import stats as scipy_stats
 
 from .. import stats
 from ..kit import Header
@@ -10,8 +11,11 @@ from ..kit import Header
 KEYS = ["related", "when", "edge", "slew", "load"]
 QUANTITIES = ("delay", "transition")
 WIDE_MOVE = 0.1
+FOLD_REACH = 3.0
+FOLD_FLOOR = 1e-3
 DRAWS = 100_000
 DRAW_SEED = 20261220
+BATCHES = 20
 BLOCK = 64
 
 
@@ -57,8 +61,15 @@ def fit_moves(moves: dict[float, float]) -> tuple[float, float]:
 
 
 def needs_wide(moves: dict[float, float], limit: float = WIDE_MOVE) -> bool:
-    """True where the log value moves by more than the limit at z = +1 or -1."""
-    return max(abs(moves[1.0] - moves[0.0]), abs(moves[-1.0] - moves[0.0])) > limit
+    """True where the log value moves by more than the limit at z = +1 or -1, or where its quadratic turns within the draws' reach."""
+    up, down = moves[1.0] - moves[0.0], moves[-1.0] - moves[0.0]
+    largest = max(abs(up), abs(down))
+    if largest > limit:
+        return True
+
+    # a turning point inside |z| < 3 folds the surrogate back on itself, so five runs must place it
+    linear, quadratic = (up - down) / 2.0, (up + down) / 2.0
+    return largest > FOLD_FLOOR and quadratic != 0.0 and abs(linear / (2.0 * quadratic)) < FOLD_REACH
 
 
 @dataclass(frozen=True)
@@ -152,6 +163,17 @@ def normal_draws(scales, count: int = DRAWS, seed: int = DRAW_SEED) -> np.ndarra
     return np.random.default_rng(seed).standard_normal((count, scales.size)) * scales
 
 
+def batch_errors(values: np.ndarray, batches: int = BATCHES) -> tuple[float, float]:
+    """Standard errors of early and late from the spread of the estimator over equal batches of the draws."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < batches * 2 * stats.MINIMUM_SIDE:
+        raise SurrogateError(f"{values.size} draws are too few for {batches} batches")
+    parts = values[: values.size - values.size % batches].reshape(batches, -1)
+    median, low, high = stats.fit_points_many(parts.mean(axis=1), parts.std(axis=1, ddof=1), scipy_stats.skew(parts, axis=1, bias=False))
+    scale = 1.0 / math.sqrt(batches)
+    return float(np.std(median - low, ddof=1) * scale), float(np.std(high - median, ddof=1) * scale)
+
+
 def spreads(surrogate: Surrogate, z: np.ndarray) -> pd.DataFrame:
     """The project's estimator applied to the surrogate at each row of z, one row a key and quantity."""
     rows = []
@@ -165,8 +187,10 @@ def spreads(surrogate: Surrogate, z: np.ndarray) -> pd.DataFrame:
                 spread = stats.fit_spread(values[index])
             except ValueError as error:
                 raise SurrogateError(f"surrogate at {key.to_dict()}: {error}") from error
+            early_error, late_error = batch_errors(values[index])
             rows.append(key.to_dict() | {
                 "count": spread.count, "median": spread.median, "mean": spread.mean, "std": spread.std, "skew": spread.skew,
                 "below": spread.below, "above": spread.above, "early": spread.early, "late": spread.late,
+                "early_error": early_error, "late_error": late_error,
             })
     return pd.DataFrame(rows)
