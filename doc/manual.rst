@@ -110,7 +110,7 @@ The kit's mismatch is a threshold shift of each device, and each Monte Carlo sam
 
 Tables and references that both carry the correction share the exact value, so an error in it would cancel. The exact value is held by itself in two ways. The drawn ``delvto`` of every geometry of the cells, over seeds 1 to 400 and every instance, with repeated values dropped (the kit draws the same value in two cells of the same seed), must lie within three standard errors of the sigma that the exact value uses. A unit test holds the exact value to the surrogate evaluated directly on recorded draws.
 
-The Liberty carries the corrected estimate (``lib --sigma corrected``, the default). The plain estimate missed the specification's bound against the corrected reference at one check point (``python -m odspreadbench check-sigma`` on commit 6ccddb9 with the plain library of the earlier ``make lib``, 12.1 % at the inv_1 fall delay late at 1.22 ns, 0.16 pF). ``lib --sigma plain`` writes the plain estimate, and the opening comments of the Liberty name the method that the tables carry. Both estimates are kept in ``sigma_a_corrected.csv``.
+The Liberty carries the corrected estimate (``lib --sigma corrected``, the default). The plain estimate missed the specification's bound against the corrected reference at one check point (``python -m odspreadbench check-sigma`` on commit 6ccddb9 with the plain library of the earlier ``make lib``, 12.1 % at the inv_1 fall delay late at 1.22 ns, 0.16 pF). ``lib --sigma plain`` writes the plain estimate, and the opening comments of the Liberty name the method that the tables carry. Both estimates are kept in ``sigma_a_corrected.csv``. With the tables and the reference both corrected on seeds 1 to 200, the sigma check measures the interpolation of the tables and the change of the surrogate between points, not the sampling error, so the score against seeds 201 to 400 prints the error against the plain estimate of those seeds beside it.
 
 Estimator
 ~~~~~~~~~
