@@ -1,10 +1,10 @@
 # odspreadbench
 
-odspreadbench measures how much timing margin local transistor mismatch takes in a small sky130A cell set, and which mismatch model predicts it. The cells are its own SPICE netlists, drawn from `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` and sized like their `sky130_fd_sc_hd` twins. Every number comes from its own ngspice runs. The nominal run gives the NLDM tables, and the kit's own local mismatch, sampled with seeds 1 to 200, gives early and late sigma, which are written as LVF `ocv_sigma_*` tables that OpenSTA reads.
+odspreadbench measures how much timing margin local transistor mismatch takes in a small sky130A cell set, and which mismatch model predicts it. The cells are its own SPICE netlists, drawn from `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` and sized like their `sky130_fd_sc_hd` twins. Every number comes from its own ngspice runs. The nominal run gives the NLDM tables, and the kit's own local mismatch, sampled with seeds 1 to 200, gives early and late sigma, which are written as LVF `ocv_sigma_*` tables that OpenSTA reads. The sampling error of those 200 samples is taken out with a control variate from the lumped threshold model (method b).
 
-Today the library holds `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand3_1` at `tt_025C_1v80`, with sigma by kit Monte Carlo (method a). The device layer fits the mismatch parameters of both other methods on single devices: A_VT of the lumped threshold model (method b), and N_oi and B_ISQ of the ACM current-mismatch model (method c), reported in `reports/device.md`, and tests both methods for the series association of devices in `reports/series.md`. Everything of the specification that is not built yet stands in `signoff/pending`, one row each.
+Today the library holds `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand3_1` at `tt_025C_1v80`, with sigma by kit Monte Carlo (method a) corrected by method b's control variate. Method b's own sigma is compared with it in `reports/methods_tt_025C_1v80.md`. The device layer fits the mismatch parameters of both other methods on single devices: A_VT of the lumped threshold model (method b), and N_oi and B_ISQ of the ACM current-mismatch model (method c), reported in `reports/device.md`, and tests both methods for the series association of devices in `reports/series.md`. Everything of the specification that is not built yet stands in `signoff/pending`, one row each.
 
-The package follows the data from the kit to the library. `odspreadbench/device/` holds the single-device sweeps, Monte Carlo and fits and imports only the kit reader, the ngspice runner and the statistics. `odspreadbench/methods/` holds method c's current injection on top of it, `odspreadbench/series/` the series study on top of both, and `odspreadbench/corners/` the choice of the low supply, which also needs the cell flow. The cell flow, the Liberty writer and the checks are the modules at the top of the package.
+The package follows the data from the kit to the library. `odspreadbench/device/` holds the single-device sweeps, Monte Carlo and fits and imports only the kit reader, the ngspice runner and the statistics. `odspreadbench/methods/` holds the cell methods on top of it: method b's sensitivity runs and surrogate, the control variate and method c's current injection, `odspreadbench/series/` the series study on top of both, and `odspreadbench/corners/` the choice of the low supply, which also needs the cell flow. The cell flow (method a in `flow.py`, the per-cell tables with methods a and b in `tables.py`), the Liberty writer and the checks are the modules at the top of the package.
 
 ## Use
 
@@ -12,8 +12,9 @@ The package follows the data from the kit to the library. `odspreadbench/device/
 | --- | --- |
 | `make deps` | makes the virtual environment `.venv` inside the project and installs the package and its Python dependencies there from PyPI; every other target depends on it and runs that environment's Python |
 | `make test` | the unit tests (`pytest`) |
-| `make device` | single-device sweeps, ACM parameters, Monte Carlo and fits of A_VT, N_oi and B_ISQ, the series-consistency test and the choice of the low supply, written to `reports/device.md`, `reports/series.md` and `cells/corners.toml`; nothing is renamed into place unless every step passed, and a low supply other than the one in `cells/corners.toml` stops the run unless `python -m odspreadbench device --replace-supply` is run |
+| `make device` | single-device sweeps, ACM parameters, Monte Carlo and fits of A_VT, N_oi and B_ISQ, the series-consistency test and the choice of the low supply, written to `reports/device.md`, `reports/series.md`, `cells/corners.toml` and `cells/mismatch.toml` (the parameters that the cell methods read); nothing is renamed into place unless every step passed, and a low supply other than the one in `cells/corners.toml` stops the run unless `python -m odspreadbench device --replace-supply` is run |
 | `make lib` | characterises every cell of `cells/cells.toml`, overwrites the committed `lib/odspreadbench__tt_025C_1v80.lib` and `lib/cells/`, then runs `make check-seeds` |
+| `make methods` | writes `reports/methods_tt_025C_1v80.md` and its histogram, method b against corrected method a, from the last `make lib` and `make check-sigma` |
 | `make check-seeds` | the score of the committed library against a Monte Carlo with seeds 201 to 400 at the check points; every comparison outside its class bound must stand in `signoff/pending` |
 | `make check` | runs the device stage's CI subset, rebuilds the CI sample (inv_1) under `build/ci/lib`, runs the sigma check on it and on the committed library, maps the small designs with Yosys, holds OpenSTA's timed paths to ngspice and Monte Carlo, and runs `signoff run signoff/odspreadbench.toml` |
 | `make check-sigma` | the sigma check alone, against fresh Monte Carlo at the points of `verify/points.toml`, on the committed library and on the CI sample |
