@@ -101,7 +101,7 @@ Method b: lumped threshold mismatch
 
 Each device gets sigma_VT = A_VT / sqrt(W L), with the A_VT of its device type from ``cells/mismatch.toml``, which ``make device`` writes from its fit to the extracted threshold shifts. At every point, one deck with the nominal models holds, for each arc and side state, a nominal run (z = 0) and one run for each device with its ``delvto`` altered to z sigma_VT at z = +1 and -1. ``alter`` keeps an instance parameter for the later runs of a deck, so every run sets the ``delvto`` of every device. Where the logarithm of a crossing time or slew moves by more than 0.1 at z = +1 or -1, the device gets runs at z = +2 and -2 in a second deck for that point. Method b runs at the same step and settling time as method a at each point.
 
-For each arc, side state, edge, point and quantity, the logarithm of the output crossing time counted from the start of the input ramp, and of the slew, is fitted as a quadratic in z for each device, through the nominal run and by least squares over the other runs. The crossing time is used because a delay can be negative. The devices add independently. Early and late sigma come from the estimator below applied to 100,000 draws of this surrogate with a fixed seed, and are written to ``sigma_b.csv``. The build prints the transient runs of method b and of method a for the same table, with their ratio, and keeps them in ``runs.json``.
+For each arc, side state, edge, point and quantity, the logarithm of the output crossing time counted from the start of the input ramp, and of the slew, is fitted as a quadratic in z for each device, through the nominal run and by least squares over the other runs. The crossing time is used because a delay can be negative. The devices add independently. Early and late sigma come from the estimator below applied to 100,000 draws of this surrogate with a fixed seed, and are written to ``sigma_b.csv``, and the sigma check writes method b's sigma at the check points to ``build/verify/sigma_b.csv``. The build prints the transient runs of method b and of method a for the same table, with their ratio, and keeps them in ``runs.json``.
 
 Control variate
 ~~~~~~~~~~~~~~~
@@ -352,6 +352,9 @@ Nothing under ``build/`` is committed. Figures measured by a run (run times, hal
      - ``make check-sigma``
    * - ``build/verify/sigma.csv``
      - every comparison with all its columns
+     - ``make check-sigma``
+   * - ``build/verify/sigma_b.csv``
+     - method b's early and late sigma at every check point, in the side state of the reference
      - ``make check-sigma``
    * - ``build/verify/sigma.json``
      - libraries, seeds, number of comparisons and misses, worst error, class bounds, the restored points

@@ -332,6 +332,11 @@ def _clear(out: Path) -> None:
     # a failed run must leave no figures of an earlier one behind
     for suffix in OUTPUTS:
         out.with_suffix(suffix).unlink(missing_ok=True)
+    lumped_table(out).unlink(missing_ok=True)
+
+
+def lumped_table(out: Path) -> Path:
+    return out.with_name(f"{out.name}_b.csv")
 
 
 def unlisted_and_stale(misses: pd.DataFrame, listed: dict[str, str]) -> tuple[list[str], list[str]]:
@@ -380,6 +385,7 @@ def main(arguments) -> int:
 
     out.parent.mkdir(parents=True, exist_ok=True)
     judged.to_csv(out.with_suffix(".csv"), index=False)
+    judged.drop_duplicates(subset=REFERENCE_KEYS)[REFERENCE_KEYS + ["when", "method_b"]].to_csv(lumped_table(out), index=False)
     classes = score_classes(judged, bounds) if score else bounds
     text = report(judged, classes)
     out.with_suffix(".md").write_text(text)
