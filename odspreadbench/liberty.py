@@ -144,12 +144,15 @@ def _templates(results: list[CellResult]) -> list[str]:
     return lines
 
 
+SIGMA_NOTE = "ocv_sigma tables: early and late one-sigma distances from the median of the fitted Monte Carlo distribution, by "
+
+
 def library(header: Header, corner_name: str, results: list[CellResult], method: str, note: str) -> str:
     thresholds = header.thresholds
     value, unit = header.capacitive_load_unit
     lines = [
         f"/* {note} */",
-        f"/* ocv_sigma tables: early and late one-sigma distances from the median of the fitted Monte Carlo distribution, by {method} */",
+        f"/* {SIGMA_NOTE}{method} */",
         f'library ("odspreadbench__{corner_name}") {{',
         '  technology ("cmos");',
         '  delay_model : "table_lookup";',

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import verdict
+from . import liberty, verdict
 
 STAMP = Path("build/verify/check.started")
 SIGNOFF_PASSED = ("PASS", "OPEN")
@@ -69,6 +69,13 @@ def accepted(root: Path, path: Path, data: dict, library: str) -> None:
             raise ReportError(f"{path} was made from another {name} (SHA-256 {str(recorded)[:16]}, now {now[:16]}); rerun the check on this library")
 
 
+def sigma_method(path: Path) -> str:
+    for line in path.read_text().splitlines()[:5]:
+        if line.startswith("/* " + liberty.SIGMA_NOTE) and line.endswith(" */"):
+            return line[len("/* " + liberty.SIGMA_NOTE):-3]
+    raise ReportError(f"{path} does not name the method of its sigma tables in its opening comments")
+
+
 def _signoff_verdict(path: Path, signoff: dict) -> str:
     text = str(signoff.get("verdict", "")).strip()
     if text.removeprefix("SIGNOFF ").strip() not in SIGNOFF_PASSED:
@@ -110,6 +117,7 @@ def write(root: Path, corner: str, out: Path) -> str:
     if not (root / library).is_file():
         raise ReportError(f"{library} is missing")
 
+    method = sigma_method(root / library)
     sigma = _load(verify / "sigma.json")
     score = _load(verify / "sigma_seeds.json", "make check-seeds")
     for path, data in ((verify / "sigma.json", sigma), (verify / "sigma_seeds.json", score), (verify / "paths.json", _load(verify / "paths.json"))):
@@ -142,6 +150,7 @@ def write(root: Path, corner: str, out: Path) -> str:
         f"| worst sigma error where the 1 ps floor governs | {_figure(sigma.get('worst_error_ps_where_floor_governs'), 'ps', 3)} | 1 ps |",
         f"| worst sigma error as a share of its bound | {100 * sigma['worst_share_of_bound']:.0f} % | 100 % |",
         "",
+        f"The sigma tables of the library are by {method}, as its opening comments say. "
         f"The gated comparison draws seeds 1 to 200, as the tables do. The score draws seeds {score['seeds'][0]} to {score['seeds'][1]}, which no table saw, "
         "at the same check points of the committed library. It is not a gate, and each of its comparisons outside the class bound stands in `signoff/pending`. "
         "Both references carry method b's control variate: the sample estimate, less method b's surrogate estimated over the same draws, plus the "

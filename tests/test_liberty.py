@@ -76,3 +76,16 @@ def test_missing_sigma_row_fails():
     arc = [arc for arc in CELL.arcs() if arc.related == "B1"][0]
     with pytest.raises(ValueError, match="sigma rows"):
         liberty.slowest_tables(result, arc, "rise")
+
+
+def test_sign_off_report_reads_the_method_from_the_opening_comments(tmp_path):
+    from odspreadbench import report, tables
+    header = kit.read_header(kit.liberty_path())
+    path = tmp_path / "written.lib"
+    path.write_text(liberty.library(header, "tt_025C_1v80", [_result()], tables.SOURCES["corrected"], "test library"))
+    assert report.sigma_method(path) == tables.SOURCES["corrected"]
+    assert "control variate" in report.sigma_method(path)
+
+    path.write_text("/* test library */\nlibrary (x) { }\n")
+    with pytest.raises(report.ReportError, match="does not name the method"):
+        report.sigma_method(path)
