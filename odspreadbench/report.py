@@ -117,7 +117,6 @@ def write(root: Path, corner: str, out: Path) -> str:
     if not (root / library).is_file():
         raise ReportError(f"{library} is missing")
 
-    method = sigma_method(root / library)
     sigma = _load(verify / "sigma.json")
     score = _load(verify / "sigma_seeds.json", "make check-seeds")
     for path, data in ((verify / "sigma.json", sigma), (verify / "sigma_seeds.json", score), (verify / "paths.json", _load(verify / "paths.json"))):
@@ -131,6 +130,7 @@ def write(root: Path, corner: str, out: Path) -> str:
     checks = signoff.get("checks", {})
     if not checks:
         raise ReportError("the signoff report lists no checks")
+    method = sigma_method(root / library)
     table = pd.read_csv(verify / "sigma.csv")
     gated_classes = _class_worst(table, sigma["classes"])
 

@@ -189,7 +189,7 @@ def test_report_refuses_a_missing_stamp_or_figure(tmp_path):
 
 COMMITTED = "lib/odspreadbench__tt_025C_1v80.lib"
 SAMPLE = "build/ci/lib/odspreadbench__tt_025C_1v80.lib"
-CLASS = {"quantity": "delay", "sigma_type": "late", "points": 8, "median_half_width_pct": 6.5, "bound_pct": 10.0, "bound_ps": 1.0}
+CLASS = {"quantity": "delay", "sigma_type": "late", "points": 8, "median_half_width_pct": 0.5, "median_plain_half_width_pct": 6.5, "bound_pct": 10.0, "bound_ps": 1.0}
 
 
 def _write_json(path: Path, data: dict) -> None:
@@ -199,7 +199,8 @@ def _write_json(path: Path, data: dict) -> None:
 
 def _passed_check(root: Path) -> Path:
     hashes = {}
-    for name, text in ((COMMITTED, "library (committed) {}\n"), (SAMPLE, "library (sample) {}\n")):
+    committed = f"/* test library */\n/* {liberty.SIGMA_NOTE}method a with method b's control variate */\nlibrary (committed) {{}}\n"
+    for name, text in ((COMMITTED, committed), (SAMPLE, "library (sample) {}\n")):
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         (root / name).write_text(text)
         hashes[name] = hashlib.sha256(text.encode()).hexdigest()
@@ -216,7 +217,7 @@ def _passed_check(root: Path) -> Path:
                                         "worst_error_pct_where_percent_governs": 3.0, "worst_error_ps_where_floor_governs": 0.2,
                                         "worst_share_of_bound": 0.3, "classes": [CLASS], "restored": restored})
     pd.DataFrame([{"quantity": "delay", "sigma_type": "late", "share_of_bound": 0.3}]).to_csv(folder / "sigma.csv", index=False)
-    score_class = CLASS | {"median_error_pct": 4.0, "worst_share_of_bound": 0.8, "median_difference_half_width_pct": 7.0, "outside": 0}
+    score_class = CLASS | {"median_error_pct": 4.0, "median_plain_error_pct": 5.0, "worst_share_of_bound": 0.8, "median_difference_half_width_pct": 7.0, "outside": 0}
     _write_json(folder / "sigma_seeds.json", {"verdict": passed, "library_sha256": {COMMITTED: hashes[COMMITTED]}, "seeds": [201, 400],
                                               "classes": [score_class]})
     _write_json(folder / "paths.json", {"verdict": passed, "library_sha256": hashes, "paths": 1, "misses": 0})
@@ -243,6 +244,9 @@ def test_report_from_passed_checks_is_written(tmp_path):
     text = report.write(tmp_path, "tt_025C_1v80", out)
     assert out.read_text() == text
     assert "The signoff verdict of that run was: PASS." in text and "| 12.3 % | 25 % |" in text
+    assert "are by method a with method b's control variate" in text
+    assert "| delay late | 6.5 % | 0.5 % | 10 % or 1 ps |" in text
+    assert "| 4.0 % | 5.0 % |" in text
     assert not list(out.parent.glob("*.tmp"))
 
 
