@@ -72,61 +72,61 @@ pin ("Y") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000166396, 0.000258493, 0.000480151, 0.001051523, 0.002555582, 0.004075178, 0.006555669, 0.008334932, 0.010609935, 0.013522984, 0.017240661", \
-        "0.000251356, 0.000283252, 0.000511178, 0.001087075, 0.002595872, 0.004117696, 0.006601555, 0.008380555, 0.010656984, 0.013562330, 0.017278256", \
-        "0.000518857, 0.000535253, 0.000588214, 0.001170894, 0.002687856, 0.004213290, 0.006700283, 0.008481783, 0.010759186, 0.013668751, 0.017384930", \
-        "0.001336541, 0.001226900, 0.001216242, 0.001373567, 0.002897327, 0.004429768, 0.006922778, 0.008707758, 0.010987013, 0.013899296, 0.017621234", \
-        "0.002316078, 0.002010929, 0.001840253, 0.001912200, 0.003088395, 0.004624911, 0.007123581, 0.008910608, 0.011192380, 0.014107378, 0.017830186", \
-        "0.004008138, 0.003437338, 0.002911570, 0.002807959, 0.003386925, 0.004919761, 0.007424093, 0.009214958, 0.011500575, 0.014419050, 0.018145471", \
-        "0.006762911, 0.005914607, 0.004827511, 0.004262666, 0.004442225, 0.005376128, 0.007876562, 0.009671248, 0.011962048, 0.014885172, 0.018617150", \
-        "0.011109018, 0.009992422, 0.008233743, 0.006738316, 0.006504620, 0.006788937, 0.008571252, 0.010361265, 0.012654110, 0.015583277, 0.019321960", \
-        "0.017869858, 0.016474276, 0.014031615, 0.011119207, 0.009819181, 0.009910096, 0.010389967, 0.011440116, 0.013711070, 0.016635758, 0.020379447", \
-        "0.028319751, 0.026610298, 0.023478514, 0.018869257, 0.015382506, 0.014897644, 0.015109658, 0.015438166, 0.015919896, 0.018265661, 0.021984268");
+      values ("0.000179888, 0.000279725, 0.000519122, 0.001134209, 0.002756414, 0.004396080, 0.007073256, 0.008993538, 0.011449164, 0.014593171, 0.018605595", \
+        "0.000271507, 0.000306502, 0.000552951, 0.001173868, 0.002800638, 0.004442648, 0.007123020, 0.009043002, 0.011500150, 0.014636239, 0.018646962", \
+        "0.000550541, 0.000574049, 0.000634718, 0.001264506, 0.002900870, 0.004546606, 0.007230025, 0.009152816, 0.011610421, 0.014751049, 0.018761910", \
+        "0.001336472, 0.001271239, 0.001294692, 0.001478333, 0.003125677, 0.004779772, 0.007470353, 0.009396408, 0.011856157, 0.014999230, 0.019016356", \
+        "0.002237392, 0.002016864, 0.001928074, 0.002046967, 0.003328524, 0.004988205, 0.007685524, 0.009614647, 0.012077434, 0.015223109, 0.019241971", \
+        "0.003788280, 0.003336421, 0.002974595, 0.002979515, 0.003642053, 0.005301116, 0.008006470, 0.009940555, 0.012407886, 0.015557752, 0.019579995", \
+        "0.006319871, 0.005611609, 0.004779349, 0.004453741, 0.004753089, 0.005780898, 0.008486909, 0.010426287, 0.012900451, 0.016056933, 0.020085510", \
+        "0.010322611, 0.009360364, 0.007924387, 0.006873588, 0.006906183, 0.007266054, 0.009218211, 0.011156128, 0.013635433, 0.016800612, 0.020838864", \
+        "0.016551060, 0.015329953, 0.013259132, 0.011010915, 0.010283362, 0.010532041, 0.011125152, 0.012285736, 0.014748799, 0.017914200, 0.021962040", \
+        "0.026193802, 0.024674746, 0.021954010, 0.018181734, 0.015764510, 0.015632352, 0.016075510, 0.016491691, 0.017055427, 0.019624453, 0.023655033");
     }
     ocv_sigma_rise_transition ("lvf_10x11") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000110898, 0.000222587, 0.000520712, 0.001316939, 0.003443146, 0.005598508, 0.009120782, 0.011647177, 0.014877042, 0.019004590, 0.024281799", \
-        "0.000022232, 0.000151429, 0.000520686, 0.001316864, 0.003442985, 0.005598947, 0.009120398, 0.011646763, 0.014876312, 0.019004780, 0.024282269", \
-        "0.000115720, 0.000060668, 0.000337015, 0.001316887, 0.003443216, 0.005598483, 0.009120486, 0.011647409, 0.014876083, 0.019005582, 0.024283379", \
-        "0.000606254, 0.000528456, 0.000340050, 0.000898860, 0.003442833, 0.005598839, 0.009120892, 0.011647485, 0.014876177, 0.019004423, 0.024282356", \
-        "0.000909126, 0.000999005, 0.000754603, 0.000646555, 0.003085251, 0.005598539, 0.009120797, 0.011647063, 0.014876456, 0.019004247, 0.024282264", \
-        "0.001120847, 0.001523172, 0.001498420, 0.000932158, 0.002535454, 0.005116037, 0.009120729, 0.011647174, 0.014876424, 0.019005298, 0.024283198", \
-        "0.001223263, 0.001952218, 0.002513169, 0.001922994, 0.001907608, 0.004279511, 0.008498492, 0.011537371, 0.014877258, 0.019004518, 0.024281441", \
-        "0.001227963, 0.002217782, 0.003582249, 0.003635675, 0.002195711, 0.003262040, 0.007222168, 0.010243203, 0.014125376, 0.018997145, 0.024282816", \
-        "0.001116351, 0.002322543, 0.004450141, 0.005989030, 0.004389452, 0.003303674, 0.005578879, 0.008373034, 0.012179126, 0.017123728, 0.023468855", \
-        "0.000841385, 0.002233075, 0.004996719, 0.008556512, 0.008309259, 0.006501572, 0.005143622, 0.006474221, 0.009562781, 0.014243632, 0.020499907");
+      values ("0.000119746, 0.000240338, 0.000562174, 0.001421736, 0.003717059, 0.006043988, 0.009846313, 0.012573563, 0.016060189, 0.020516590, 0.026213642", \
+        "0.000020286, 0.000162676, 0.000562124, 0.001421646, 0.003716945, 0.006044203, 0.009846014, 0.012573488, 0.016059947, 0.020516761, 0.026214055", \
+        "0.000117759, 0.000058798, 0.000364264, 0.001421649, 0.003717095, 0.006043860, 0.009846100, 0.012573765, 0.016059581, 0.020517372, 0.026214765", \
+        "0.000613731, 0.000532718, 0.000349701, 0.000973282, 0.003716777, 0.006044276, 0.009846456, 0.012574053, 0.016059872, 0.020516556, 0.026213779", \
+        "0.000935482, 0.001011615, 0.000761426, 0.000696086, 0.003334041, 0.006043790, 0.009846525, 0.012573228, 0.016059561, 0.020516366, 0.026214141", \
+        "0.001173196, 0.001562292, 0.001513514, 0.000954219, 0.002745458, 0.005527363, 0.009845987, 0.012573423, 0.016059323, 0.020517293, 0.026214774", \
+        "0.001301716, 0.002032817, 0.002558098, 0.001944435, 0.002062325, 0.004632132, 0.009181188, 0.012460359, 0.016060863, 0.020516456, 0.026213479", \
+        "0.001329426, 0.002345157, 0.003688915, 0.003675550, 0.002254213, 0.003530319, 0.007815681, 0.011071608, 0.015259114, 0.020509284, 0.026214137", \
+        "0.001234458, 0.002491179, 0.004647567, 0.006096846, 0.004441640, 0.003413391, 0.006048708, 0.009070357, 0.013173018, 0.018506211, 0.025349034", \
+        "0.000980288, 0.002444758, 0.005293301, 0.008801451, 0.008399117, 0.006591112, 0.005358020, 0.006974021, 0.010369210, 0.015422116, 0.022171132");
     }
     ocv_sigma_cell_rise ("lvf_10x11") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000181654, 0.000282758, 0.000527596, 0.001157301, 0.002814549, 0.004488846, 0.007222332, 0.009182318, 0.011689067, 0.014899297, 0.018995583", \
-        "0.000272355, 0.000310613, 0.000560969, 0.001195416, 0.002857732, 0.004534562, 0.007271430, 0.009231559, 0.011740009, 0.014941815, 0.019035986", \
-        "0.000555634, 0.000577676, 0.000644765, 0.001285996, 0.002956601, 0.004637212, 0.007377295, 0.009340283, 0.011849530, 0.015055804, 0.019150376", \
-        "0.001373647, 0.001290050, 0.001305704, 0.001504140, 0.003182871, 0.004870567, 0.007616752, 0.009583190, 0.012094457, 0.015303224, 0.019403822", \
-        "0.002331570, 0.002068665, 0.001951314, 0.002061122, 0.003389224, 0.005081389, 0.007833238, 0.009801795, 0.012315484, 0.015526834, 0.019628570", \
-        "0.003961014, 0.003466959, 0.003029733, 0.003007356, 0.003708842, 0.005399615, 0.008157808, 0.010130196, 0.012647860, 0.015862704, 0.019968099", \
-        "0.006576494, 0.005862598, 0.004923524, 0.004509902, 0.004786910, 0.005888519, 0.008646190, 0.010623105, 0.013145909, 0.016365683, 0.020476307", \
-        "0.010667180, 0.009751218, 0.008251795, 0.007002313, 0.006969713, 0.007317403, 0.009391320, 0.011366204, 0.013892961, 0.017119400, 0.021237316", \
-        "0.016994087, 0.015868806, 0.013840630, 0.011335947, 0.010407988, 0.010626684, 0.011202409, 0.012517039, 0.015027463, 0.018253555, 0.022378578", \
-        "0.026748842, 0.025380672, 0.022832581, 0.018915721, 0.016037071, 0.015816436, 0.016215590, 0.016618489, 0.017177095, 0.019995392, 0.024103546");
+      values ("0.000185756, 0.000288830, 0.000536758, 0.001174261, 0.002855773, 0.004555188, 0.007330462, 0.009320312, 0.011865644, 0.015125054, 0.019283847", \
+        "0.000276177, 0.000316283, 0.000571029, 0.001214135, 0.002900114, 0.004602077, 0.007380418, 0.009370380, 0.011917955, 0.015168852, 0.019325482", \
+        "0.000554986, 0.000581044, 0.000653611, 0.001306048, 0.003001089, 0.004707228, 0.007488004, 0.009481018, 0.012028306, 0.015283987, 0.019441203", \
+        "0.001348576, 0.001276412, 0.001306822, 0.001521123, 0.003228762, 0.004942218, 0.007731234, 0.009726536, 0.012276093, 0.015533870, 0.019697187", \
+        "0.002284454, 0.002032181, 0.001938352, 0.002071256, 0.003434030, 0.005153100, 0.007947793, 0.009946790, 0.012499084, 0.015759306, 0.019926224", \
+        "0.003889916, 0.003397265, 0.002986964, 0.003004878, 0.003748517, 0.005469367, 0.008272376, 0.010276770, 0.012832910, 0.016097223, 0.020265723", \
+        "0.006481750, 0.005753941, 0.004829848, 0.004476419, 0.004809329, 0.005951869, 0.008758008, 0.010767559, 0.013331809, 0.016603170, 0.020776844", \
+        "0.010547131, 0.009601875, 0.008087654, 0.006901557, 0.006967589, 0.007353575, 0.009495375, 0.011504312, 0.014074014, 0.017355680, 0.021540251", \
+        "0.016846848, 0.015676429, 0.013595720, 0.011121485, 0.010339586, 0.010630303, 0.011262001, 0.012637678, 0.015195944, 0.018478585, 0.022673222", \
+        "0.026563002, 0.025138103, 0.022500373, 0.018539700, 0.015824874, 0.015723285, 0.016231734, 0.016676480, 0.017275871, 0.020196517, 0.024380619");
     }
     ocv_sigma_rise_transition ("lvf_10x11") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000122875, 0.000246209, 0.000575415, 0.001454758, 0.003802815, 0.006183284, 0.010073072, 0.012863080, 0.016430084, 0.020988873, 0.026817014", \
-        "0.000019157, 0.000170987, 0.000575425, 0.001454637, 0.003802730, 0.006183406, 0.010072737, 0.012863010, 0.016429738, 0.020989035, 0.026816969", \
-        "0.000097660, 0.000046754, 0.000380680, 0.001454687, 0.003802905, 0.006183176, 0.010072786, 0.012863191, 0.016429293, 0.020988925, 0.026817016", \
-        "0.000609303, 0.000489327, 0.000305071, 0.001009667, 0.003802647, 0.006183329, 0.010073023, 0.012862981, 0.016429384, 0.020988518, 0.026816198", \
-        "0.001007771, 0.001003703, 0.000689206, 0.000696291, 0.003436785, 0.006182969, 0.010072935, 0.012863222, 0.016429606, 0.020988384, 0.026816953", \
-        "0.001356384, 0.001661953, 0.001455785, 0.000848625, 0.002838674, 0.005694292, 0.010073059, 0.012863135, 0.016429747, 0.020988450, 0.026816869", \
-        "0.001595617, 0.002306621, 0.002612778, 0.001788843, 0.002088053, 0.004785678, 0.009453181, 0.012800097, 0.016430031, 0.020988240, 0.026816357", \
-        "0.001715256, 0.002813678, 0.004000972, 0.003564679, 0.002018324, 0.003598651, 0.008071054, 0.011412401, 0.015702295, 0.020986897, 0.026817260", \
-        "0.001691699, 0.003137537, 0.005334571, 0.006236573, 0.004086748, 0.003099081, 0.006197853, 0.009366284, 0.013595324, 0.019064041, 0.026068687", \
-        "0.001451361, 0.003242121, 0.006396533, 0.009518600, 0.008092748, 0.006038534, 0.004995052, 0.006974620, 0.010662476, 0.015926885, 0.022869633");
+      values ("0.000124861, 0.000250149, 0.000584582, 0.001477807, 0.003862417, 0.006281156, 0.010232459, 0.013066345, 0.016689456, 0.021321022, 0.027241342", \
+        "0.000020427, 0.000173652, 0.000584603, 0.001477648, 0.003863044, 0.006280781, 0.010232293, 0.013066528, 0.016688979, 0.021319307, 0.027238223", \
+        "0.000097590, 0.000044114, 0.000388562, 0.001477619, 0.003862547, 0.006280527, 0.010232428, 0.013064169, 0.016689636, 0.021317144, 0.027238579", \
+        "0.000585213, 0.000474629, 0.000307243, 0.001031429, 0.003862878, 0.006280697, 0.010231742, 0.013066460, 0.016689651, 0.021321025, 0.027240135", \
+        "0.000960758, 0.000963719, 0.000674272, 0.000716366, 0.003497953, 0.006279814, 0.010232605, 0.013064109, 0.016686436, 0.021321377, 0.027240093", \
+        "0.001288025, 0.001585472, 0.001403736, 0.000848124, 0.002899627, 0.005792814, 0.010230775, 0.013064916, 0.016686340, 0.021320769, 0.027240483", \
+        "0.001514029, 0.002191423, 0.002498424, 0.001742604, 0.002148326, 0.004883911, 0.009616718, 0.013010620, 0.016688968, 0.021320041, 0.027241391", \
+        "0.001630410, 0.002669403, 0.003806792, 0.003434407, 0.002022872, 0.003693731, 0.008229870, 0.011616144, 0.015973370, 0.021319210, 0.027238226", \
+        "0.001615665, 0.002978143, 0.005065043, 0.005964268, 0.003992209, 0.003118142, 0.006366366, 0.009571443, 0.013855651, 0.019400353, 0.026498917", \
+        "0.001400138, 0.003086968, 0.006066915, 0.009058595, 0.007804662, 0.005910150, 0.005071521, 0.007179835, 0.010930634, 0.016260383, 0.023300240");
     }
     cell_fall ("nldm_10x11") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
@@ -160,61 +160,61 @@ pin ("Y") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000354907, 0.000491922, 0.000810339, 0.001602505, 0.003683846, 0.005780522, 0.009225573, 0.011685220, 0.014851825, 0.018886834, 0.024044820", \
-        "0.000734068, 0.000764390, 0.000969867, 0.001777323, 0.003867893, 0.005976258, 0.009417791, 0.011884091, 0.015053920, 0.019079136, 0.024220710", \
-        "0.001592622, 0.001649996, 0.001724378, 0.002173205, 0.004284429, 0.006399131, 0.009845593, 0.012315112, 0.015470622, 0.019496933, 0.024653672", \
-        "0.003339405, 0.003519021, 0.003740921, 0.003946956, 0.005225834, 0.007359192, 0.010818926, 0.013293957, 0.016454095, 0.020491324, 0.025649169", \
-        "0.004824068, 0.005089510, 0.005468224, 0.005825777, 0.006182794, 0.008223767, 0.011699585, 0.014180572, 0.017346291, 0.021387592, 0.026550292", \
-        "0.006991735, 0.007363659, 0.007938806, 0.008576619, 0.009104778, 0.009567977, 0.013020073, 0.015513079, 0.018688270, 0.022738595, 0.027907771", \
-        "0.010168880, 0.010686644, 0.011503084, 0.012548520, 0.013453564, 0.013855175, 0.015001058, 0.017508318, 0.020702576, 0.024769258, 0.029951961", \
-        "0.014852120, 0.015566006, 0.016696493, 0.018251058, 0.019835323, 0.020480547, 0.021101255, 0.021358436, 0.023716275, 0.027812402, 0.033021973", \
-        "0.021794905, 0.022761389, 0.024307719, 0.026494392, 0.029084270, 0.030217888, 0.031200190, 0.031672676, 0.032140530, 0.032849606, 0.037615061", \
-        "0.032120324, 0.033409898, 0.035502220, 0.038512155, 0.042385080, 0.044357990, 0.046062727, 0.046821121, 0.047549308, 0.048273426, 0.048927535");
+      values ("0.000361063, 0.000501329, 0.000827687, 0.001640189, 0.003776210, 0.005928365, 0.009464603, 0.011984972, 0.015237605, 0.019378389, 0.024676278", \
+        "0.000739176, 0.000769096, 0.000987843, 0.001815627, 0.003960478, 0.006124075, 0.009654745, 0.012184529, 0.015441336, 0.019572281, 0.024849911", \
+        "0.001604682, 0.001661860, 0.001736551, 0.002213388, 0.004378649, 0.006548301, 0.010084836, 0.012620170, 0.015856892, 0.019991181, 0.025280763", \
+        "0.003367975, 0.003549201, 0.003769186, 0.003974706, 0.005323991, 0.007511915, 0.011061415, 0.013601197, 0.016843386, 0.020986178, 0.026278990", \
+        "0.004862523, 0.005132899, 0.005512642, 0.005867862, 0.006273232, 0.008380834, 0.011945812, 0.014490437, 0.017738270, 0.021885454, 0.027182170", \
+        "0.007040386, 0.007422679, 0.008007393, 0.008640968, 0.009169040, 0.009730369, 0.013271811, 0.015828538, 0.019085515, 0.023241800, 0.028545710", \
+        "0.010227742, 0.010762013, 0.011599539, 0.012651660, 0.013549108, 0.013952676, 0.015263747, 0.017833026, 0.021108510, 0.025280174, 0.030597094", \
+        "0.014919205, 0.015658414, 0.016824066, 0.018406417, 0.019984113, 0.020627830, 0.021249682, 0.021549792, 0.024136724, 0.028335763, 0.033679187", \
+        "0.021864836, 0.022869069, 0.024468407, 0.026714508, 0.029318330, 0.030441847, 0.031424995, 0.031896841, 0.032367302, 0.033348452, 0.038292264", \
+        "0.032187789, 0.033529364, 0.035699238, 0.038800427, 0.042740345, 0.044711160, 0.046403507, 0.047161357, 0.047890607, 0.048613022, 0.049272977");
     }
     ocv_sigma_fall_transition ("lvf_10x11") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000101168, 0.000304249, 0.000688783, 0.001715864, 0.004458710, 0.007238674, 0.011781897, 0.015040601, 0.019206470, 0.024536867, 0.031344152", \
-        "0.000028281, 0.000046695, 0.000547855, 0.001715873, 0.004458816, 0.007239448, 0.011782634, 0.015043297, 0.019210426, 0.024535820, 0.031344234", \
-        "0.000058075, 0.000063567, 0.000056491, 0.001326659, 0.004458830, 0.007239422, 0.011783430, 0.015042359, 0.019208558, 0.024534596, 0.031340920", \
-        "0.000084822, 0.000157914, 0.000197948, 0.000241375, 0.003592357, 0.007118827, 0.011783555, 0.015042167, 0.019207686, 0.024534421, 0.031340687", \
-        "0.000055826, 0.000176737, 0.000309808, 0.000369956, 0.002509333, 0.006003176, 0.011700111, 0.015043476, 0.019209311, 0.024534104, 0.031342530", \
-        "0.000025928, 0.000151991, 0.000410407, 0.000555525, 0.000996877, 0.004366914, 0.010065409, 0.014194390, 0.019178455, 0.024533115, 0.031341538", \
-        "0.000080040, 0.000097200, 0.000440294, 0.000827506, 0.000973312, 0.002024222, 0.007587398, 0.011665871, 0.016894081, 0.023673736, 0.031340594", \
-        "0.000248500, 0.000063450, 0.000390724, 0.001074799, 0.001415326, 0.001538354, 0.003988819, 0.007952741, 0.013131912, 0.019796992, 0.028352934", \
-        "0.000597435, 0.000188113, 0.000278137, 0.001170570, 0.002080179, 0.002213796, 0.002386349, 0.003022329, 0.007610446, 0.014152165, 0.022624327", \
-        "0.001234694, 0.000564658, 0.000167772, 0.001085011, 0.002755661, 0.003250674, 0.003436398, 0.003560915, 0.003589489, 0.006205648, 0.014186249");
+      values ("0.000111733, 0.000312382, 0.000707445, 0.001761332, 0.004579555, 0.007436060, 0.012104056, 0.015455053, 0.019735327, 0.025190072, 0.032170167", \
+        "0.000028851, 0.000053856, 0.000571881, 0.001761441, 0.004577783, 0.007432418, 0.012103334, 0.015446945, 0.019721264, 0.025184512, 0.032170242", \
+        "0.000058265, 0.000063816, 0.000065685, 0.001384018, 0.004579731, 0.007436627, 0.012102911, 0.015441313, 0.019728548, 0.025184948, 0.032186386", \
+        "0.000090884, 0.000160481, 0.000198058, 0.000267451, 0.003731515, 0.007338130, 0.012103221, 0.015439503, 0.019728232, 0.025197191, 0.032193354", \
+        "0.000064014, 0.000186929, 0.000312840, 0.000371712, 0.002635596, 0.006232753, 0.012021188, 0.015447245, 0.019723307, 0.025201148, 0.032182507", \
+        "0.000029335, 0.000167986, 0.000422941, 0.000558137, 0.001094700, 0.004586514, 0.010424642, 0.014683137, 0.019693098, 0.025187523, 0.032168896", \
+        "0.000071197, 0.000113126, 0.000468531, 0.000835178, 0.000981161, 0.002204754, 0.007952667, 0.012132373, 0.017516757, 0.024470056, 0.032191812", \
+        "0.000239420, 0.000070663, 0.000432035, 0.001108658, 0.001424218, 0.001548997, 0.004277661, 0.008392332, 0.013732023, 0.020563053, 0.029357813", \
+        "0.000577145, 0.000165793, 0.000322576, 0.001237978, 0.002100979, 0.002225306, 0.002399466, 0.003314265, 0.008137737, 0.014881466, 0.023606349", \
+        "0.001184810, 0.000540884, 0.000192308, 0.001188833, 0.002824994, 0.003275017, 0.003448599, 0.003577207, 0.003605041, 0.006790643, 0.015047680");
     }
     ocv_sigma_cell_fall ("lvf_10x11") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000412277, 0.000576373, 0.000958782, 0.001911750, 0.004417380, 0.006944357, 0.011093174, 0.014036649, 0.017863657, 0.022720616, 0.028928485", \
-        "0.000805829, 0.000832163, 0.001131027, 0.002101032, 0.004616463, 0.007154127, 0.011293732, 0.014258186, 0.018081491, 0.022922316, 0.029105969", \
-        "0.001754431, 0.001811403, 0.001890017, 0.002530475, 0.005068457, 0.007613080, 0.011760672, 0.014733005, 0.018530928, 0.023380229, 0.029573458", \
-        "0.003715616, 0.003899756, 0.004114631, 0.004324265, 0.006091505, 0.008655800, 0.012817810, 0.015795782, 0.019599072, 0.024457689, 0.030665248", \
-        "0.005371368, 0.005660329, 0.006041989, 0.006391465, 0.007044294, 0.009596182, 0.013774807, 0.016759083, 0.020567901, 0.025431323, 0.031643995", \
-        "0.007773727, 0.008196590, 0.008811313, 0.009436149, 0.009972607, 0.011015185, 0.015211284, 0.018207827, 0.022026671, 0.026899108, 0.033118707", \
-        "0.011277508, 0.011880300, 0.012795612, 0.013865786, 0.014754723, 0.015173807, 0.017362131, 0.020379211, 0.024217793, 0.029106710, 0.035340765", \
-        "0.016416732, 0.017263644, 0.018570878, 0.020250449, 0.021809299, 0.022455998, 0.023107385, 0.023988672, 0.027498025, 0.032417997, 0.038679364", \
-        "0.024001799, 0.025166903, 0.026992102, 0.029459073, 0.032105756, 0.033211485, 0.034201153, 0.034693819, 0.035249586, 0.037511020, 0.043679252", \
-        "0.035246717, 0.036821236, 0.039329192, 0.042821802, 0.046985878, 0.048937062, 0.050602520, 0.051364096, 0.052109330, 0.052868748, 0.053928740");
+      values ("0.000380104, 0.000531417, 0.000883832, 0.001762452, 0.004073141, 0.006403661, 0.010229793, 0.012944749, 0.016474143, 0.020953219, 0.026677731", \
+        "0.000744110, 0.000768705, 0.001043356, 0.001937749, 0.004257412, 0.006597717, 0.010415740, 0.013149767, 0.016675029, 0.021139453, 0.026842080", \
+        "0.001619530, 0.001673023, 0.001746109, 0.002334925, 0.004675607, 0.007022461, 0.010847716, 0.013588647, 0.017091660, 0.021563552, 0.027275731", \
+        "0.003424698, 0.003597344, 0.003799826, 0.003995520, 0.005621406, 0.007986695, 0.011825402, 0.014572059, 0.018079773, 0.022560752, 0.028286080", \
+        "0.004947489, 0.005217739, 0.005576322, 0.005904550, 0.006505342, 0.008855681, 0.012710030, 0.015462770, 0.018975700, 0.023461329, 0.029191126", \
+        "0.007156713, 0.007550505, 0.008125554, 0.008714237, 0.009214853, 0.010167926, 0.014037648, 0.016801910, 0.020324437, 0.024818422, 0.030555051", \
+        "0.010378733, 0.010938372, 0.011791866, 0.012796190, 0.013631749, 0.014021155, 0.016024749, 0.018808245, 0.022349345, 0.026858955, 0.032609214", \
+        "0.015105479, 0.015889085, 0.017105068, 0.018674840, 0.020141365, 0.020746682, 0.021352869, 0.022183651, 0.025380255, 0.029919462, 0.035695016", \
+        "0.022085914, 0.023158109, 0.024849514, 0.027148726, 0.029632454, 0.030673698, 0.031598239, 0.032057659, 0.032576853, 0.034638696, 0.040315035", \
+        "0.032431929, 0.033879084, 0.036195793, 0.039444176, 0.043336617, 0.045171736, 0.046738732, 0.047450089, 0.048145552, 0.048853383, 0.049855719");
     }
     ocv_sigma_fall_transition ("lvf_10x11") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000153567, 0.000367451, 0.000831405, 0.002070531, 0.005379684, 0.008734573, 0.014216785, 0.018148831, 0.023175376, 0.029598404, 0.037810183", \
-        "0.000028605, 0.000087517, 0.000712755, 0.002070643, 0.005379702, 0.008734124, 0.014216539, 0.018147527, 0.023172421, 0.029596789, 0.037810087", \
-        "0.000059475, 0.000067784, 0.000114820, 0.001703057, 0.005379752, 0.008734344, 0.014215819, 0.018148081, 0.023173630, 0.029597449, 0.037815059", \
-        "0.000113310, 0.000173479, 0.000204349, 0.000415671, 0.004564988, 0.008684552, 0.014216590, 0.018147405, 0.023173522, 0.029598528, 0.037811622", \
-        "0.000096733, 0.000224295, 0.000325370, 0.000394946, 0.003360401, 0.007591270, 0.014186963, 0.018147485, 0.023174145, 0.029598980, 0.037812872", \
-        "0.000058407, 0.000231796, 0.000472277, 0.000576369, 0.001588819, 0.005774657, 0.012674389, 0.017586274, 0.023166065, 0.029599650, 0.037812238", \
-        "0.000131999, 0.000187619, 0.000577794, 0.000879276, 0.001039833, 0.003080819, 0.009927592, 0.014867304, 0.021189322, 0.029111530, 0.037812574", \
-        "0.000350725, 0.000140120, 0.000600800, 0.001240579, 0.001476033, 0.001664210, 0.005831765, 0.010730938, 0.017025086, 0.025094043, 0.035424390", \
-        "0.000753489, 0.000312183, 0.000522305, 0.001519532, 0.002203341, 0.002317166, 0.002710610, 0.004826768, 0.010800589, 0.018812812, 0.029100187", \
-        "0.001442012, 0.000810374, 0.000380499, 0.001621603, 0.003126009, 0.003432734, 0.003606381, 0.003794548, 0.004549586, 0.009580156, 0.019639738");
+      values ("0.000143795, 0.000338968, 0.000766784, 0.001909745, 0.004961290, 0.008055010, 0.013110465, 0.016736219, 0.021371618, 0.027298071, 0.034869920", \
+        "0.000026307, 0.000083818, 0.000658272, 0.001909791, 0.004961473, 0.008055067, 0.013111048, 0.016736901, 0.021371182, 0.027295831, 0.034870013", \
+        "0.000055866, 0.000062967, 0.000108390, 0.001572203, 0.004960984, 0.008054625, 0.013110218, 0.016736949, 0.021371923, 0.027296273, 0.034873003", \
+        "0.000106152, 0.000162471, 0.000191021, 0.000388938, 0.004212731, 0.008004805, 0.013110218, 0.016737173, 0.021370911, 0.027296684, 0.034871114", \
+        "0.000092626, 0.000209538, 0.000304414, 0.000367323, 0.003109060, 0.007004208, 0.013082624, 0.016736294, 0.021372374, 0.027295929, 0.034872696", \
+        "0.000054935, 0.000218815, 0.000441167, 0.000538559, 0.001493751, 0.005339983, 0.011694204, 0.016214847, 0.021364122, 0.027298385, 0.034874245", \
+        "0.000127287, 0.000180630, 0.000540174, 0.000823749, 0.000965904, 0.002885622, 0.009175145, 0.013720546, 0.019545108, 0.026832454, 0.034868142", \
+        "0.000348352, 0.000130710, 0.000566425, 0.001159323, 0.001377674, 0.001547368, 0.005430533, 0.009937030, 0.015726089, 0.023154076, 0.032668990", \
+        "0.000748337, 0.000299332, 0.000501710, 0.001420336, 0.002063000, 0.002163033, 0.002524478, 0.004517755, 0.010042676, 0.017403393, 0.026867407", \
+        "0.001434946, 0.000801822, 0.000361088, 0.001525352, 0.002923805, 0.003218716, 0.003367431, 0.003532712, 0.004260233, 0.008994113, 0.018217097");
     }
   }
 }
