@@ -22,8 +22,10 @@ SIGMA = {"n": SIGMA_N, "p": SIGMA_P}
 STEP = 5e-3
 SHIFTS = (("base", "n", 0), ("np", "n", STEP), ("nm", "n", -STEP), ("pp", "p", STEP), ("pm", "p", -STEP))
 
-# the written values are 200-seed estimates with a standard error near 6 % each
-TOLERANCE = 0.15
+# the written values carry method b's control variate, which leaves a few tenths of a percent of
+# sampling error; 2 % also covers the hand figure's own second-order skew term, and still catches
+# the lumped sigma in place of the kit's (9 % at the nfet)
+TOLERANCE = 0.02
 
 TABLES = {("delay", "rise"): "ocv_sigma_cell_rise", ("delay", "fall"): "ocv_sigma_cell_fall",
           ("transition", "rise"): "ocv_sigma_rise_transition", ("transition", "fall"): "ocv_sigma_fall_transition"}
