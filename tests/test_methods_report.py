@@ -97,3 +97,11 @@ def test_histogram_is_written(tmp_path):
     compared = report.errors(_every_class([(0.02, 0.021), (0.02, 0.018)]), SCALE_PS)
     path = report.histogram({"b": compared}, tmp_path / "methods.png")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_median_by_cell_and_edge():
+    table = pd.concat([_every_class([(0.020, 0.022), (0.020, 0.024), (0.020, 0.023)]),
+                       _every_class([(0.020, 0.0198)]).assign(edge="rise")], ignore_index=True)
+    found = report.by_edge(report.errors(table, SCALE_PS))
+    assert found.loc[("c", "fall"), "delay late"] == pytest.approx(15.0)
+    assert found.loc[("c", "rise"), "transition early"] == pytest.approx(-1.0)

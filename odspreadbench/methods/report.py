@@ -87,8 +87,10 @@ def geometry_errors(cells, a_vt: dict[str, float]) -> pd.DataFrame:
 def histogram(methods: dict[str, pd.DataFrame], path: Path) -> Path:
     figure = Figure(figsize=(9.0, 5.6))
     FigureCanvasAgg(figure)
-    span = max(float(frame.error_pct.abs().max()) for frame in methods.values())
-    edges = np.linspace(-span, span, 31) if span > 0 else np.linspace(-1, 1, 31)
+    # bins of one percent over every method's errors and both bound lines
+    low = min([-BOUND_PCT] + [float(frame.error_pct.min()) for frame in methods.values()])
+    high = max([BOUND_PCT] + [float(frame.error_pct.max()) for frame in methods.values()])
+    edges = np.arange(math.floor(low) - 1.0, math.ceil(high) + 2.0, 1.0)
     for index, (quantity, kind) in enumerate(CLASSES):
         axis = figure.add_subplot(2, 2, index + 1)
         for name, frame in methods.items():
@@ -109,6 +111,13 @@ def histogram(methods: dict[str, pd.DataFrame], path: Path) -> Path:
 
 def _table(header: list[str], rows: list[list[str]]) -> list[str]:
     return ["| " + " | ".join(header) + " |", "| " + " | ".join("---" for _ in header) + " |"] + ["| " + " | ".join(row) + " |" for row in rows]
+
+
+def by_edge(table: pd.DataFrame) -> pd.DataFrame:
+    """Median error of each cell and output edge, one column an arc class."""
+    columns = {f"{quantity} {kind}": table[(table.quantity == quantity) & (table.sigma_type == kind)].groupby(["cell", "edge"]).error_pct.median()
+               for quantity, kind in CLASSES}
+    return pd.DataFrame(columns)[[f"{quantity} {kind}" for quantity, kind in CLASSES]]
 
 
 def half_widths(corrected: pd.DataFrame) -> pd.DataFrame:
@@ -142,6 +151,11 @@ def text(corner: str, compared: pd.DataFrame, geometries: pd.DataFrame, widths: 
     lines += _table(["arc class", "comparisons (table, check)", "median error", "median magnitude", "worst error", "worst at", "outside 10 % or 1 ps"],
                     [[f"{row.quantity} {row.sigma_type}", f"{row.points} ({row.grid}, {row.check})", f"{row.median_error_pct:+.1f} %",
                       f"{row.median_magnitude_pct:.1f} %", f"{row.worst_error_pct:+.1f} %", row.worst_at, str(row.outside)] for row in classes.itertuples()])
+    lines += ["", "The median error of each cell and output edge shows where it comes from. A falling output of these cells is pulled down by "
+              "nfets and a rising one by pfets, so method b over method a should be near the nfet's and the pfet's sigma_VT over the kit's, "
+              "in the next section.", ""]
+    lines += _table(["cell", "output edge"] + [f"{quantity} {kind}" for quantity, kind in CLASSES],
+                    [[cell, edge] + [f"{value:+.1f} %" for value in row] for (cell, edge), row in by_edge(compared).iterrows()])
     lines += ["", f"![Errors of method b against corrected method a]({image})", "",
               "## Method b against the kit's own sigma", "",
               "The kit draws each device's `delvto` with a sigma that carries width and length factors for the nfet, which the area law of method b "
