@@ -541,7 +541,8 @@ def _judged_table(library, errors):
         rows.append({"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "when": "", "edge": "fall", "slew": 0.08 + index, "load": 0.006,
                      "why": "restored" if index == 0 else "test", "quantity": "delay", "sigma_type": "late", "nominal": 0.05, "median": 0.05,
                      "std": 0.004, "reference": 0.004, "low": 0.0038, "high": 0.0042, "half_width_pct": 5.0,
-                     "liberty": 0.004 * (1 + error), "library": str(library)})
+                     "plain": 0.0041, "plain_low": 0.0037, "plain_high": 0.0045, "plain_half_width_pct": 9.8, "surrogate": 0.0042,
+                     "exact": 0.0041, "method_b": 0.0044, "liberty": 0.004 * (1 + error), "library": str(library)})
     return pd.DataFrame(rows)
 
 
@@ -563,8 +564,8 @@ def test_sigma_check_records_its_verdict_and_library(tmp_path, monkeypatch, erro
 def test_score_records_its_verdict(tmp_path, monkeypatch, listed, code):
     table = _judged_table(LIBRARY, (0.05, -0.3))
     key = "spec:sigma-seeds:sky130_fd_sc_hd__inv_1/A/fall/delay/late/1.08ns/0.006pF"
-    monkeypatch.setattr(verify, "reference", lambda *arguments, **keywords: table.assign(samples=[None] * len(table)))
-    monkeypatch.setattr(verify, "check_library", lambda setup, path, *rest: table.assign(samples=[None] * len(table)))
+    monkeypatch.setattr(verify, "reference", lambda *arguments, **keywords: table.assign(samples=[None] * len(table), at_draws=[None] * len(table)))
+    monkeypatch.setattr(verify, "check_library", lambda setup, path, *rest: table.assign(samples=[None] * len(table), at_draws=[None] * len(table)))
     monkeypatch.setattr(verify, "difference_half_widths", lambda table, gated: [4.0] * len(table))
     monkeypatch.setattr(verify, "pending_rows", lambda path, prefix: {key: "30 %"} if listed else {})
     arguments = _command(tmp_path, ROOT / "verify" / "points.toml", [LIBRARY])
