@@ -296,7 +296,8 @@ def test_sigma_table_has_method_a_columns(bench):
     samples = result.runs[result.runs.device == ""].drop(columns=["input_edge", "device", "z"])
     spread = [1 + 0.01 * np.sin(seed) for seed in range(1, 201)]
     sampled = pd.concat([samples.assign(delay=samples.delay * move, transition=samples.transition * move) for move in spread])
-    assert result.sigma.columns.tolist() == flow.spreads(sampled, samples).columns.tolist()
+    # method a's columns, then the standard errors of early and late from the surrogate's own draws
+    assert result.sigma.columns.tolist() == flow.spreads(sampled, samples).columns.tolist() + ["early_error", "late_error"]
 
 
 # large sigmas reach the z = 2 rule at both points
