@@ -209,6 +209,18 @@ def test_wide_cases_need_both_narrow_runs():
         lumped.wide_cases(_header(), rows)
 
 
+@pytest.mark.parametrize("device, z, crossing", [("", 0.0, -0.01), ("xn", 1.0, -0.01), ("xp", -1.0, 0.0), ("xp", 1.0, math.nan)])
+def test_a_crossing_before_the_ramp_start_fails(device, z, crossing):
+    # the input reaches half swing 1/12 after the ramp starts, so a delay of -1/12 - 0.01 crosses before it
+    offset = 0.1 / 0.6 / 2
+    rows = _wide_rows()
+    moved = (rows.device == device) & (rows.z == z) & (rows.edge == "fall")
+    rows.loc[moved, "delay"] = crossing - offset
+    for run in (lambda: lumped.wide_cases(_header(), rows), lambda: surrogate.fit(rows, _header(), ("xn", "xp"))):
+        with pytest.raises(surrogate.SurrogateError, match="not a positive time"):
+            run()
+
+
 def test_method_a_runs_for_the_same_table():
     grid = [Point(slew, load) for slew in range(10) for load in range(11)]
     assert lumped.monte_carlo_runs(_cell(INVERTER), grid, range(1, 201)) == 200 * 110

@@ -140,39 +140,22 @@ def _simulate(setup, cell: Cell, wanted: dict[Point, list[Case]], paces: dict, s
     return rows, len(plans), sum(len(plan.runs) for plan in plans)
 
 
-def _log_value(header, row, quantity: str) -> float:
-    added = surrogate.input_offset(header, row.input_edge, row.slew) if quantity == "delay" else 0.0
-    value = row[quantity] + added
-    if not value > 0 or not math.isfinite(value):
-        raise LumpedError(f"{row.device or 'nominal run'} at z = {row.z:+g}, {row.related} when '{row.when}', slew {row.slew:g}, load {row.load:g}, "
-                          f"{row.edge} {quantity}: {value:g} from the ramp start is not a positive time")
-    return math.log(value)
-
-
 def wide_cases(header, runs: pd.DataFrame) -> set[tuple[float, float, str, str, str]]:
     """Slew, load, related pin, side state and device that need runs at z = +2 and -2.
 
     A device needs them where any log value (crossing time from the ramp start, or transition) of either
-    output edge moves by more than the surrogate's limit at z = +1 or -1.
+    output edge moves by more than the surrogate's limit at z = +1 or -1, or where its quadratic turns
+    within the draws' reach.
     """
-    runs = runs.copy()
-    runs["when"] = runs["when"].fillna("")
-    runs["device"] = runs["device"].fillna("")
     chosen = set()
-    for (slew, load, related, when, edge), group in runs.groupby(["slew", "load", "related", "when", "edge"], sort=True):
-        nominal = group[group.device == ""]
-        if len(nominal) != 1 or float(nominal.z.iloc[0]) != 0.0:
-            raise LumpedError(f"{len(nominal)} nominal runs at {related} when '{when}', slew {slew:g}, load {load:g}, {edge}; expected one at z = 0")
-        for device, mine in group[group.device != ""].groupby("device", sort=True):
-            for quantity in surrogate.QUANTITIES:
-                moves = {0.0: _log_value(header, nominal.iloc[0], quantity)}
-                for _, row in mine.iterrows():
-                    moves[float(row.z)] = _log_value(header, row, quantity)
-                missing = [z for z in NARROW if z not in moves]
-                if missing:
-                    raise LumpedError(f"{device} has no run at z = {missing[0]:+g} at {related} when '{when}', slew {slew:g}, load {load:g}")
-                if surrogate.needs_wide(moves):
-                    chosen.add((slew, load, related, when, device))
+    for where, _, _, _, moves in surrogate.log_moves(runs, header):
+        for device, mine in moves.items():
+            missing = [z for z in NARROW if z not in mine]
+            if missing:
+                raise LumpedError(f"{device} has no run at z = {missing[0]:+g} at {where['related']} when '{where['when']}', "
+                                  f"slew {where['slew']:g}, load {where['load']:g}")
+            if surrogate.needs_wide(mine):
+                chosen.add((where["slew"], where["load"], where["related"], where["when"], device))
     return chosen
 
 

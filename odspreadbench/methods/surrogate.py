@@ -96,10 +96,18 @@ class Surrogate:
         return Surrogate(self.keys[mask].reset_index(drop=True), self.devices, self.centre[mask], self.linear[mask], self.quadratic[mask], self.offset[mask])
 
 
-def fit(runs: pd.DataFrame, header: Header, devices: tuple[str, ...]) -> Surrogate:
-    """Surrogate of each key and quantity from runs with columns KEYS, input_edge, device, z, delay and transition.
+def _log_time(value: float, where: str) -> float:
+    if not value > 0 or not math.isfinite(value):
+        raise SurrogateError(f"{where} gives {value:g} from the ramp start, not a positive time")
+    return math.log(value)
 
-    The nominal run has device "" and z = 0.
+
+def log_moves(runs: pd.DataFrame, header: Header, devices: tuple[str, ...] | None = None):
+    """Log of the crossing time from the ramp start, and of the slew, at every run, by key and quantity.
+
+    Runs hold the columns KEYS, input_edge, device, z, delay and transition, with the nominal run as device ""
+    at z = 0. Each item is the key, the quantity, the time added to a delay, the nominal value and the moves of
+    each device (every device given, or every device that has runs), z = 0 holding the nominal run.
     """
     columns = KEYS + ["input_edge", "device", "z", "delay", "transition"]
     missing = [column for column in columns if column not in runs.columns]
@@ -108,49 +116,56 @@ def fit(runs: pd.DataFrame, header: Header, devices: tuple[str, ...]) -> Surroga
     runs = runs.copy()
     runs["when"] = runs["when"].fillna("")
     runs["device"] = runs["device"].fillna("")
-    unknown = sorted(set(runs.device) - set(devices) - {""})
-    if unknown:
-        raise SurrogateError(f"sensitivity runs name devices {', '.join(unknown)}, which the cell does not have")
+    if devices is not None:
+        unknown = sorted(set(runs.device) - set(devices) - {""})
+        if unknown:
+            raise SurrogateError(f"sensitivity runs name devices {', '.join(unknown)}, which the cell does not have")
+    if runs.empty:
+        raise SurrogateError("no sensitivity runs")
 
-    keys, centre, linear, quadratic, offset = [], [], [], [], []
     for key, group in runs.groupby(KEYS, sort=True):
+        where = dict(zip(KEYS, key))
         edges = set(group.input_edge)
         if len(edges) != 1:
-            raise SurrogateError(f"runs at {dict(zip(KEYS, key))} mix input edges {sorted(edges)}")
-        shift = input_offset(header, edges.pop(), float(key[KEYS.index("slew")]))
+            raise SurrogateError(f"runs at {where} mix input edges {sorted(edges)}")
+        shift = input_offset(header, edges.pop(), float(where["slew"]))
         nominal = group[group.device == ""]
         if len(nominal) != 1 or float(nominal.z.iloc[0]) != 0.0:
-            raise SurrogateError(f"{len(nominal)} nominal runs at {dict(zip(KEYS, key))}, expected one at z = 0")
+            raise SurrogateError(f"{len(nominal)} nominal runs at {where}, expected one at z = 0")
+        chosen = devices if devices is not None else tuple(sorted(set(group.device) - {""}))
         for quantity in QUANTITIES:
             added = shift if quantity == "delay" else 0.0
-            base = float(nominal[quantity].iloc[0]) + added
-            if not base > 0 or not math.isfinite(base):
-                raise SurrogateError(f"nominal {quantity} at {dict(zip(KEYS, key))} gives {base:g} from the ramp start, not a positive time")
-            row_linear, row_quadratic = [], []
-            for device in devices:
-                mine = group[group.device == device]
-                moves = {0.0: math.log(base)}
-                for _, run in mine.iterrows():
-                    value = float(run[quantity]) + added
-                    if not value > 0 or not math.isfinite(value):
-                        raise SurrogateError(f"{device} at z = {run.z:+g}, {dict(zip(KEYS, key))}: {quantity} gives {value:g} from the ramp start")
+            value = float(nominal[quantity].iloc[0])
+            centre = _log_time(value + added, f"nominal {quantity} at {where}")
+            moves = {}
+            for device in chosen:
+                mine = {0.0: centre}
+                for run in group[group.device == device].itertuples():
                     z = float(run.z)
-                    if z in moves:
-                        raise SurrogateError(f"{device} has two runs at z = {z:+g} at {dict(zip(KEYS, key))}")
-                    moves[z] = math.log(value)
-                try:
-                    first, second = fit_moves(moves)
-                except SurrogateError as error:
-                    raise SurrogateError(f"{device} at {dict(zip(KEYS, key))}, {quantity}: {error}") from error
-                row_linear.append(first)
-                row_quadratic.append(second)
-            keys.append(dict(zip(KEYS, key)) | {"quantity": quantity, "nominal": float(nominal[quantity].iloc[0])})
-            centre.append(math.log(base))
-            linear.append(row_linear)
-            quadratic.append(row_quadratic)
-            offset.append(added)
-    if not keys:
-        raise SurrogateError("no sensitivity runs")
+                    if z in mine:
+                        raise SurrogateError(f"{device} has two runs at z = {z:+g} at {where}")
+                    mine[z] = _log_time(float(getattr(run, quantity)) + added, f"{device} at z = {z:+g}, {where}: {quantity}")
+                moves[device] = mine
+            yield where, quantity, added, value, moves
+
+
+def fit(runs: pd.DataFrame, header: Header, devices: tuple[str, ...]) -> Surrogate:
+    """Surrogate of each key and quantity from sensitivity runs, as log_moves reads them."""
+    keys, centre, linear, quadratic, offset = [], [], [], [], []
+    for where, quantity, added, nominal, moves in log_moves(runs, header, devices):
+        row_linear, row_quadratic = [], []
+        for device in devices:
+            try:
+                first, second = fit_moves(moves[device])
+            except SurrogateError as error:
+                raise SurrogateError(f"{device} at {where}, {quantity}: {error}") from error
+            row_linear.append(first)
+            row_quadratic.append(second)
+        keys.append(where | {"quantity": quantity, "nominal": nominal})
+        centre.append(math.log(nominal + added))
+        linear.append(row_linear)
+        quadratic.append(row_quadratic)
+        offset.append(added)
     return Surrogate(pd.DataFrame(keys), tuple(devices), np.array(centre), np.array(linear, dtype=float).reshape(len(keys), len(devices)),
                      np.array(quadratic, dtype=float).reshape(len(keys), len(devices)), np.array(offset))
 
