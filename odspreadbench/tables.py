@@ -30,6 +30,16 @@ def sigma_columns(corrected: pd.DataFrame, source: str) -> pd.DataFrame:
     return table
 
 
+def with_method_b(setup: Setup, cell: Cell, grid, paces: dict, samples: pd.DataFrame, draws: pd.DataFrame, seeds, label: str):
+    """Method b at the Monte Carlo's own points and pacing, and the Monte Carlo corrected by its control variate.
+
+    The sizes and sigmas come from the netlist as it stands, so a changed netlist moves the correction too.
+    """
+    sigmas = control.instance_sigmas(cell, parameters.read_threshold(setup.root))
+    method_b = lumped.run(setup, cell, grid, paces, dict(zip(sigmas.instance, sigmas.lumped)), label)
+    return sigmas, method_b, control.correct_table(samples, draws, method_b.surrogate, sigmas, seeds)
+
+
 def characterise(setup: Setup, cell: Cell, seeds=SEEDS, source: str = "corrected", run: str = "") -> CellResult:
     started = time.time()
     folder = setup.build / "cells" / setup.corner.name / cell.name
@@ -50,15 +60,10 @@ def characterise(setup: Setup, cell: Cell, seeds=SEEDS, source: str = "corrected
     draws.to_csv(folder / "delvto.csv", index=False)
     spreads(samples, table).to_csv(folder / "sigma_a.csv", index=False)
 
-    # method b at the same pacing
     print(f"{cell.name}: method b sensitivities", file=sys.stderr, flush=True)
-    sigmas = control.instance_sigmas(cell, parameters.read_threshold(setup.root))
-    method_b = lumped.run(setup, cell, grid, paces, dict(zip(sigmas.instance, sigmas.lumped)), "grid")
+    sigmas, method_b, corrected = with_method_b(setup, cell, grid, paces, samples, draws, seeds, "grid")
     method_b.sigma.to_csv(folder / "sigma_b.csv", index=False)
     sigmas.to_csv(folder / "instances.csv", index=False)
-
-    # control variate of method a
-    corrected = control.correct_table(samples, draws, method_b.surrogate, sigmas, seeds)
     corrected.to_csv(folder / "sigma_a_corrected.csv", index=False)
     counts = {"cell": cell.name, "run": run, "sigma": source, "points": len(grid), "method_a_runs": lumped.monte_carlo_runs(cell, grid, seeds), "method_a_decks": len(seeds),
               "method_b_runs": method_b.counts["runs"], "method_b_decks": method_b.counts["decks"], "wide": method_b.counts["wide"]}

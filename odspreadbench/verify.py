@@ -8,8 +8,8 @@ import pandas as pd
 from liberty.parser import parse_liberty
 
 from . import arcs as arcs_module
-from . import flow, interp, stats, verdict
-from .methods import control, lumped, parameters
+from . import flow, interp, stats, tables, verdict
+from .methods import control
 from .characterise import Cell, CellError, Point, load_cells
 
 BOUND_PCT = 10.0
@@ -108,16 +108,13 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
     paces = flow.pacing(setup, nominal, margin=0.9)
     samples, draws = flow.monte_carlo(setup, cell, grid, label, paces, seeds)
 
-    # method b at the same points and pacing, for its own sigma and the control variate
-    sigmas = control.instance_sigmas(cell, parameters.read_threshold(setup.root))
-    method_b = lumped.run(setup, cell, grid, paces, dict(zip(sigmas.instance, sigmas.lumped)), "check points")
-    corrected = control.correct_table(samples, draws, method_b.surrogate, sigmas, seeds)
+    sigmas, method_b, corrected = tables.with_method_b(setup, cell, grid, paces, samples, draws, seeds, "check points")
     lumped_sigma = method_b.sigma.assign(when=method_b.sigma["when"].fillna("")).set_index(SIGMA_KEYS)
     corrected = corrected.assign(when=corrected["when"].fillna("")).set_index(SIGMA_KEYS)
     if keep_samples:
         index = {tuple(row[key] for key in SIGMA_KEYS): position for position, (_, row) in enumerate(method_b.surrogate.keys.assign(
             when=method_b.surrogate.keys["when"].fillna("")).iterrows())}
-        at_draws = method_b.surrogate.values(control.draw_matrix(draws, seeds, cell, dict(zip(sigmas.instance, sigmas.lumped))))
+        at_draws = control.surrogate_at_draws(method_b.surrogate, draws, seeds, sigmas)
 
     rows = []
     for point in points:

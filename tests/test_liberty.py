@@ -89,3 +89,13 @@ def test_sign_off_report_reads_the_method_from_the_opening_comments(tmp_path):
     path.write_text("/* test library */\nlibrary (x) { }\n")
     with pytest.raises(report.ReportError, match="does not name the method"):
         report.sigma_method(path)
+
+
+def test_liberty_sigma_columns_take_the_chosen_estimate():
+    from odspreadbench import tables
+    corrected = pd.DataFrame([{"early": 0.010, "late": 0.012, "plain_early": 0.011, "plain_late": 0.009}])
+    assert tables.sigma_columns(corrected, "corrected")[["early", "late"]].iloc[0].tolist() == [0.010, 0.012]
+    assert tables.sigma_columns(corrected, "plain")[["early", "late"]].iloc[0].tolist() == [0.011, 0.009]
+    assert corrected.early.iloc[0] == 0.010
+    with pytest.raises(tables.TableError, match="nokit"):
+        tables.sigma_columns(corrected, "nokit")

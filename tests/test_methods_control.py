@@ -61,15 +61,16 @@ def test_exact_value_error_widens_the_interval_by_its_own_size():
 
 
 def test_batch_errors_match_the_spread_of_independent_draws():
-    # twenty independent sets of 100,000 lognormal values against the batch estimate of one
+    # forty independent sets of 100,000 lognormal values against the batch estimate of ten further sets;
+    # 30 % leaves room for both sampling errors and still catches a factor of 2 either way
     rng = np.random.default_rng(7)
     estimates = []
-    for _ in range(20):
+    for _ in range(40):
         spread = stats.fit_spread(np.exp(rng.normal(0.0, 0.3, 100_000)))
         estimates.append((spread.early, spread.late))
-    early_error, late_error = surrogate_module.batch_errors(np.exp(rng.normal(0.0, 0.3, 100_000)))
     spread = np.std(np.array(estimates), axis=0, ddof=1)
-    assert early_error == pytest.approx(spread[0], rel=0.5) and late_error == pytest.approx(spread[1], rel=0.5)
+    batches = np.mean([surrogate_module.batch_errors(np.exp(rng.normal(0.0, 0.3, 100_000))) for _ in range(10)], axis=0)
+    assert batches[0] == pytest.approx(spread[0], rel=0.3) and batches[1] == pytest.approx(spread[1], rel=0.3)
     with pytest.raises(surrogate_module.SurrogateError, match="too few"):
         surrogate_module.batch_errors(np.ones(500))
 

@@ -1,7 +1,6 @@
 import math
 import re
 import shutil
-import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -13,6 +12,8 @@ from odspreadbench import characterise, flow
 from odspreadbench.characterise import Point
 from odspreadbench.methods import lumped, surrogate
 from odspreadbench.methods.parameters import read_threshold
+
+from hand_deck import run_inverter
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -243,21 +244,6 @@ def bench(tmp_path_factory):
     return setup, cell, flow.pacing(setup, table, margin=0.9)
 
 
-HAND_DECK = """* inv_1 delays against delvto
-.include "{models}"
-.include "{netlist}"
-.temp 25
-vpwr vpwr 0 {vdd}
-vin in 0 pulse(0 {vdd} 10p {ramp} {ramp} 2n 5n)
-xdut in 0 0 vpwr vpwr out sky130_fd_sc_hd__inv_1
-cload out 0 {load}
-.control
-{runs}
-.endc
-.end
-"""
-
-
 def _hand_delays(setup, point: Point) -> dict[str, float]:
     runs = []
     for name, shift_n, shift_p in (("np", SIGMA_N, 0), ("nm", -SIGMA_N, 0), ("pp", 0, SIGMA_P), ("pm", 0, -SIGMA_P)):
@@ -268,13 +254,8 @@ def _hand_delays(setup, point: Point) -> dict[str, float]:
             f"meas tran fall_{name} trig v(in) val={VDD / 2} rise=1 targ v(out) val={VDD / 2} fall=1",
             f"meas tran rise_{name} trig v(in) val={VDD / 2} fall=1 targ v(out) val={VDD / 2} rise=1",
         ]
-    text = HAND_DECK.format(models=setup.root / setup.models["nominal"], netlist=setup.root / "cells" / f"{INVERTER}.spice",
-                            vdd=VDD, ramp=f"{point.slew / 0.6:.6g}n", load=f"{point.load:.6g}p", runs="\n".join(runs))
-    folder = setup.root / "hand"
-    folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(text)
-    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True).stdout
+    output = run_inverter(setup.root / "hand", setup.root / setup.models["nominal"], VDD, point.slew, point.load, runs, "delays",
+                          setup.root / "cells" / f"{INVERTER}.spice")
     values = {name: float(value) / 1e-9 for name, value in re.findall(r"^((?:rise|fall)_\w+)\s*=\s*(\S+)", output, re.MULTILINE)}
     assert len(values) == 8, output[-2000:]
     return values

@@ -1,5 +1,4 @@
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +6,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from odspreadbench import kit
+
+from hand_deck import run_inverter
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "lib" / "odspreadbench__tt_025C_1v80.lib"
@@ -30,21 +31,6 @@ TOLERANCE = 0.02
 TABLES = {("delay", "rise"): "ocv_sigma_cell_rise", ("delay", "fall"): "ocv_sigma_cell_fall",
           ("transition", "rise"): "ocv_sigma_rise_transition", ("transition", "fall"): "ocv_sigma_fall_transition"}
 CASES = [(quantity, edge, point) for quantity, edge in TABLES for point in LOADS]
-
-DECK = """* inv_1 delay and transition against delvto
-.include "{models}"
-.include "{netlist}"
-.temp 25
-vpwr vpwr 0 {vdd}
-vin in 0 pulse(0 {vdd} 10p {ramp} {ramp} 2n 5n)
-xdut in 0 0 vpwr vpwr out sky130_fd_sc_hd__inv_1
-cload out 0 1f
-.control
-{runs}
-.endc
-.end
-"""
-
 
 def _measures(name: str) -> list[str]:
     half, lower, upper = 0.5 * VDD, 0.2 * VDD, 0.8 * VDD
@@ -71,11 +57,7 @@ def measured(tmp_path_factory) -> dict[str, float]:
                 f"alter @m.xdut.x{device}.msky130_fd_pr__{model}_01v8[delvto] = {shift}",
                 "tran 0.02p 4.5n 0 0.1p",
             ] + _measures(f"{name}_{point}")
-    text = DECK.format(models=models, netlist=ROOT / "cells" / "sky130_fd_sc_hd__inv_1.spice",
-                       vdd=VDD, ramp=f"{SLEW / 0.6:.6g}n", runs="\n".join(runs))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(text)
-    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True).stdout
+    output = run_inverter(folder, models, VDD, SLEW, 0.001, runs, "delay and transition")
     values = {name: float(value) for name, value in re.findall(r"^((?:delay|transition)_\w+)\s*=\s*(\S+)", output, re.MULTILINE)}
     assert len(values) == 4 * len(SHIFTS) * len(LOADS), output[-2000:]
     return values

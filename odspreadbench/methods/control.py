@@ -311,6 +311,11 @@ def difference(first, first_at, second, second_at, exact_early, exact_late, resa
     )
 
 
+def surrogate_at_draws(surrogate: Surrogate, draws: pd.DataFrame, seeds, sigmas: pd.DataFrame) -> np.ndarray:
+    """The surrogate at each sample's own drawn delvto: keys in rows, seeds in columns."""
+    return surrogate.values(_draw_matrix(draws, seeds, surrogate.devices, sigmas.set_index("instance")["lumped"]))
+
+
 def _key(row) -> tuple:
     return tuple(row[column] for column in KEYS)
 
@@ -339,8 +344,7 @@ def correct_table(samples: pd.DataFrame, draws: pd.DataFrame, surrogate: Surroga
     if lacking:
         raise ControlError(f"surrogate key {dict(zip(KEYS, lacking[0]))} has no samples at seeds {seeds[0]} to {seeds[-1]}")
 
-    z = _draw_matrix(draws, seeds, surrogate.devices, sigmas.set_index("instance")["lumped"])
-    at_draws = surrogate.values(z)
+    at_draws = surrogate_at_draws(surrogate, draws, seeds, sigmas)
     exact = exact_spreads(surrogate, exact_scales(sigmas, surrogate.devices))
 
     rows = []
