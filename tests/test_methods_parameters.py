@@ -42,7 +42,7 @@ def test_written_parameters_read_back(tmp_path):
     values = parameters.read_threshold(tmp_path, Path("mismatch.toml"))
     assert values["nfet_01v8"] == pytest.approx(0.01098, rel=1e-9)
     assert values["pfet_01v8"] == pytest.approx(0.00578, rel=1e-9)
-    assert "b_isq = 1.2\n" in text and "\nw = 5\n" not in text
+    assert '[[current_factor]]\ndevice = "nfet_01v8"\nb_isq = 1.2\n' in text and "\nw = 5\n" not in text
 
 
 def test_device_type_refuses_a_foreign_model():

@@ -101,11 +101,11 @@ def mismatch_text(fitted: dict, run_name: str) -> str:
              "# a_vt in mV um from the extracted threshold shifts, n_oi in cm^-2 for each cell geometry, b_isq in percent um", ""]
     for device, entry in sorted(fitted["threshold"].items()):
         extracted = entry["extracted"]
-        b_isq = fitted["current_factor"]["types"][device]["b_isq"]
         lines += ["[[threshold]]", f'device = "{device}"', f"a_vt = {1e9 * extracted['a_vt']:.6g}",
                   f"a_vt_low = {1e9 * extracted['low']:.6g}", f"a_vt_high = {1e9 * extracted['high']:.6g}",
-                  f"fitted_at = [{', '.join(f'{chr(34)}{key}{chr(34)}' for key in entry['geometries'])}]",
-                  f"b_isq = {100 * 1e6 * b_isq:.6g}", ""]
+                  f"fitted_at = [{', '.join(f'{chr(34)}{key}{chr(34)}' for key in entry['geometries'])}]", ""]
+    for device, entry in sorted(fitted["current_factor"]["types"].items()):
+        lines += ["[[current_factor]]", f'device = "{device}"', f"b_isq = {100 * 1e6 * entry['b_isq']:.6g}", ""]
     for row in (row for row in fitted["impurities"] if row["cell"]):
         device, size = row["geometry"].split()
         w, l = (float(part) for part in size.split("x"))
