@@ -1,6 +1,6 @@
 # Device mismatch of nfet_01v8 and pfet_01v8
 
-Written by `python -m odspreadbench device --out reports/device.md on commit 2f777a0` into `reports/device.md`.
+Written by `python -m odspreadbench device --out reports/device.md on commit 2c60dc7` into `reports/device.md`.
 
 Single nfet_01v8 and pfet_01v8 devices are swept over inversion level in the linear region and in saturation with the kit's own local mismatch switched on. Method b fits one A_VT for each device type to the threshold shifts, and method c fits N_oi for each geometry through Eq. 5a and one B_ISQ for each device type through Eq. 6 of "MOSFET Mismatch Modeling: A New Approach". The sigma of the drain current is the standard deviation of ln I_D over the instances, and the ratio std/mean is given beside it.
 
@@ -386,7 +386,7 @@ The level 1000 lies above them, a further decade that the sweep runs wherever th
 
 The low supply is the highest multiple of 10 mV at which both devices of sky130_fd_sc_hd__inv_1, nfet_01v8 0.65/0.15 and pfet_01v8 1/0.15, stay below inversion level 10 with the gate-source voltage at the supply and the source at 0 V. The fitted level is i_f from Eq. 1 of "MOSFET Mismatch Modeling: A New Approach" with each device's saturation-region V_T0, n and I_S, because the inverter's devices switch with the drain far from the source. The direct level is the drain current of a nominal ngspice run of the device alone at 25 C, with the gate at the supply, over the fitted I_S, once with the drain at the supply as in the inverter and once at 1.8 V, the drain of the sweep that the parameters were fitted to. In saturation i_r is negligible (at most 5.4e-12 by the fit at these biases), so I_D / I_S is i_f.
 
-Written by `python -m odspreadbench device --out reports/device.md on commit 2f777a0` into `build/device/supply.json` and `cells/corners.toml` in 0 s, with 0 ngspice runs and 4 taken from the cache.
+Written by `python -m odspreadbench device --out reports/device.md on commit 2c60dc7` into `build/device/supply.json` and `cells/corners.toml` in 0 s, with 0 ngspice runs and 4 taken from the cache.
 
 The fit gives 0.76 V. The fitted level of nfet_01v8 0.65/0.15 reaches 10 at 0.77 V. With the drain at the supply the direct runs give 5.14 for nfet_01v8 0.65/0.15 and 2.40 for pfet_01v8 1/0.15 at 0.76 V, and 5.96 and 2.71 at 0.77 V, against the limit of 10. Both steps lie below the limit, so these runs show that the devices stay below it at 0.76 V, not that 0.76 V is the highest such supply. The choice rests on the fitted levels.
 

@@ -1,6 +1,6 @@
 # Series consistency of the mismatch models
 
-Written by `python -m odspreadbench device --out reports/device.md on commit 2f777a0` into `reports/series.md`.
+Written by `python -m odspreadbench device --out reports/device.md on commit 2c60dc7` into `reports/series.md`.
 
 Two equal devices in series, each W/L with the middle node internal to the pair, are compared with one device of the same width at double length (W/2L). "MOSFET Mismatch Modeling: A New Approach" states in its section on the mismatch model for drain current and in its closing section that its model is consistent for the series association of devices. Each mismatch model is judged first on one ACM channel, where the two circuits differ in nothing but their topology, and then on the kit's BSIM circuits against the kit Monte Carlo.
 
