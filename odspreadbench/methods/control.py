@@ -11,12 +11,12 @@ from .. import flow, spice, stats
 from ..characterise import Cell, deck
 from ..device.fits import kit_sigma_vt
 from . import parameters
-from .surrogate import KEYS, Surrogate, normal_draws, spreads
+from . import surrogate as surrogate_module
+from .surrogate import KEYS, Surrogate
 
 RESAMPLES = 2000
 SEED = 20261219
 LEVEL = 0.95
-CHUNK = 32
 
 DRAW_SEEDS = tuple(range(1, 401))
 TARGET_ERROR = 0.02
@@ -135,19 +135,13 @@ def draw_matrix(draws: pd.DataFrame, seeds, cell: Cell, lumped) -> np.ndarray:
 # exact value
 
 def exact_spreads(surrogate: Surrogate, scales) -> pd.DataFrame:
-    """Estimator values of the surrogate under normal z with the given standard deviation per device."""
+    """Estimator values of the surrogate under normal z with the given standard deviation per device, in closed form."""
     if np.size(scales) != len(surrogate.devices):
         raise ControlError(f"{np.size(scales)} scales for {len(surrogate.devices)} devices")
-    z = normal_draws(scales)
-
-    # in blocks of keys, so that a large table never holds every value at once
-    parts = []
-    rows = len(surrogate.keys)
-    for start in range(0, rows, CHUNK):
-        mask = np.zeros(rows, dtype=bool)
-        mask[start:start + CHUNK] = True
-        parts.append(spreads(surrogate.select(mask), z))
-    return pd.concat(parts, ignore_index=True)
+    try:
+        return surrogate_module.exact_spreads(surrogate, scales)
+    except surrogate_module.SurrogateError as error:
+        raise ControlError(f"exact value: {error}") from error
 
 
 # corrected estimate
@@ -211,6 +205,8 @@ class Corrected:
     late: float
     early_interval: tuple[float, float]
     late_interval: tuple[float, float]
+    early_residual_interval: tuple[float, float]
+    late_residual_interval: tuple[float, float]
 
     @property
     def plain_early_half(self) -> float:
@@ -227,6 +223,14 @@ class Corrected:
     @property
     def late_half(self) -> float:
         return stats.relative_half_width(self.late_interval, self.late)
+
+    @property
+    def early_residual_half(self) -> float:
+        return stats.relative_half_width(self.early_residual_interval, self.early)
+
+    @property
+    def late_residual_half(self) -> float:
+        return stats.relative_half_width(self.late_residual_interval, self.late)
 
 
 def correct(samples, at_draws, exact_early, exact_late, resamples=RESAMPLES, seed=SEED, level=LEVEL, exact_errors=(0.0, 0.0)) -> Corrected:
@@ -260,6 +264,7 @@ def correct(samples, at_draws, exact_early, exact_late, resamples=RESAMPLES, see
     own_early, own_late = _early_late(surrogate[index])
     exact_early_drawn = exact_early + errors[0] * rng.standard_normal(resamples)
     exact_late_drawn = exact_late + errors[1] * rng.standard_normal(resamples)
+    residual_early, residual_late = plain_early - own_early, plain_late - own_late
     return Corrected(
         count=sample.size,
         plain_early=plain.early, plain_late=plain.late,
@@ -267,8 +272,10 @@ def correct(samples, at_draws, exact_early, exact_late, resamples=RESAMPLES, see
         surrogate_early=own.early, surrogate_late=own.late,
         exact_early=exact_early, exact_late=exact_late,
         early=early, late=late,
-        early_interval=_interval(plain_early - own_early + exact_early_drawn, level),
-        late_interval=_interval(plain_late - own_late + exact_late_drawn, level),
+        early_interval=_interval(residual_early + exact_early_drawn, level),
+        late_interval=_interval(residual_late + exact_late_drawn, level),
+        early_residual_interval=_interval(residual_early + exact_early, level),
+        late_residual_interval=_interval(residual_late + exact_late, level),
     )
 
 
@@ -346,6 +353,7 @@ def correct_table(samples: pd.DataFrame, draws: pd.DataFrame, surrogate: Surroga
 
     at_draws = surrogate_at_draws(surrogate, draws, seeds, sigmas)
     exact = exact_spreads(surrogate, exact_scales(sigmas, surrogate.devices))
+    spread = float(scipy_stats.norm.ppf(0.5 + level / 2))
 
     rows = []
     for index, (_, row) in enumerate(keys.iterrows()):
@@ -370,9 +378,12 @@ def correct_table(samples: pd.DataFrame, draws: pd.DataFrame, surrogate: Surroga
             "early_half": result.early_half,
             "late": result.late, "late_low": result.late_interval[0], "late_high": result.late_interval[1],
             "late_half": result.late_half,
+            "early_residual_half": result.early_residual_half, "late_residual_half": result.late_residual_half,
             "surrogate_early": result.surrogate_early, "surrogate_late": result.surrogate_late,
             "exact_early": result.exact_early, "exact_late": result.exact_late,
             "exact_early_error": float(exact.early_error.iloc[index]), "exact_late_error": float(exact.late_error.iloc[index]),
+            "early_exact_half": spread * float(exact.early_error.iloc[index]) / abs(result.early),
+            "late_exact_half": spread * float(exact.late_error.iloc[index]) / abs(result.late),
         })
     return pd.DataFrame(rows)
 

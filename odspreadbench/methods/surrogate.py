@@ -178,6 +178,66 @@ def normal_draws(scales, count: int = DRAWS, seed: int = DRAW_SEED) -> np.ndarra
     return np.random.default_rng(seed).standard_normal((count, scales.size)) * scales
 
 
+def log_cumulant_differences(linear: np.ndarray, quadratic: np.ndarray, order: int) -> np.ndarray:
+    """K(order) - order K(1) of the log value's cumulant function, one per row, for z of unit variance.
+
+    The log value less its centre is a sum of a u + b u^2 over independent unit normals u, whose
+    moment function is (1 - 2 t b)^(-1/2) exp(t^2 a^2 / (2 (1 - 2 t b))). The difference is summed in a
+    form without the cancellation of K(order) and order K(1), because the spreads are tiny against the value.
+    """
+    first = 1.0 - 2.0 * quadratic
+    higher = 1.0 - 2.0 * order * quadratic
+    logs = -0.5 * np.log1p(-2.0 * order * quadratic) + 0.5 * order * np.log1p(-2.0 * quadratic)
+    squares = linear * linear * order * (order - 1) / (2.0 * higher * first)
+    return np.sum(logs + squares, axis=1)
+
+
+def moments(surrogate: Surrogate, scales) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Mean, standard deviation and skewness of each key's value under normal z with the given standard deviations.
+
+    These are the limits that the estimator's sample moments reach as the draws grow, so the exact
+    value carries no draw error.
+    """
+    scales = np.asarray(scales, dtype=float)
+    if scales.ndim != 1 or scales.size != len(surrogate.devices) or not np.all(np.isfinite(scales)) or not np.all(scales > 0):
+        raise SurrogateError(f"scales {scales.tolist()} must be {len(surrogate.devices)} positive finite numbers")
+    linear = surrogate.linear * scales
+    quadratic = surrogate.quadratic * scales * scales
+
+    # the third moment of exp(b u^2) is finite only for b below 1/6
+    reach = quadratic >= 1.0 / (2.0 * 3)
+    if np.any(reach):
+        row, column = (int(index[0]) for index in np.nonzero(reach))
+        raise SurrogateError(f"{surrogate.devices[column]} at {surrogate.keys.iloc[row].to_dict()}: quadratic term "
+                             f"{quadratic[row, column]:.4g} in units of its sigma leaves the value without a third moment (limit 1/6)")
+
+    log_mean = surrogate.centre + np.sum(-0.5 * np.log1p(-2.0 * quadratic) + linear * linear / (2.0 * (1.0 - 2.0 * quadratic)), axis=1)
+    with np.errstate(over="ignore"):
+        second = np.expm1(log_cumulant_differences(linear, quadratic, 2))
+        third = np.expm1(log_cumulant_differences(linear, quadratic, 3))
+    if not np.all(second > 0):
+        row = int(np.nonzero(~(second > 0))[0][0])
+        raise SurrogateError(f"surrogate at {surrogate.keys.iloc[row].to_dict()} has no spread")
+    scale = np.exp(log_mean)
+    return scale - surrogate.offset, scale * np.sqrt(second), (third - 3.0 * second) / second ** 1.5
+
+
+def exact_spreads(surrogate: Surrogate, scales) -> pd.DataFrame:
+    """The estimator's limit for infinitely many draws of the surrogate, one row a key and quantity."""
+    mean, std, skew = moments(surrogate, scales)
+    with np.errstate(all="ignore"):
+        median, low, high = stats.fit_points_many(mean, std, skew)
+    finite = np.isfinite(skew) & np.isfinite(low) & np.isfinite(high)
+    if not np.all(finite):
+        row = int(np.nonzero(~finite)[0][0])
+        raise SurrogateError(f"surrogate at {surrogate.keys.iloc[row].to_dict()} gives a skewness of {skew[row]:g}, beyond the estimator's reach")
+    table = surrogate.keys.copy()
+    table["mean"], table["std"], table["skew"], table["median"] = mean, std, skew, median
+    table["early"], table["late"] = median - low, high - median
+    table["early_error"], table["late_error"] = 0.0, 0.0
+    return table
+
+
 def batch_errors(values: np.ndarray, batches: int = BATCHES) -> tuple[float, float]:
     """Standard errors of early and late from the spread of the estimator over equal batches of the draws."""
     values = np.asarray(values, dtype=float)
