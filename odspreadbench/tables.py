@@ -61,11 +61,13 @@ def characterise(setup: Setup, cell: Cell, seeds=SEEDS, source: str = "corrected
     spreads(samples, table).to_csv(folder / "sigma_a.csv", index=False)
 
     print(f"{cell.name}: method b sensitivities", file=sys.stderr, flush=True)
+    mismatch = parameters.mismatch_sha256(setup.root)
     sigmas, method_b, corrected = with_method_b(setup, cell, grid, paces, samples, draws, seeds, "grid")
     method_b.sigma.to_csv(folder / "sigma_b.csv", index=False)
     sigmas.to_csv(folder / "instances.csv", index=False)
     corrected.to_csv(folder / "sigma_a_corrected.csv", index=False)
-    counts = {"cell": cell.name, "run": run, "sigma": source, "points": len(grid), "method_a_runs": lumped.monte_carlo_runs(cell, grid, seeds), "method_a_decks": len(seeds),
+    counts = {"cell": cell.name, "run": run, "sigma": source, "mismatch_sha256": mismatch, "points": len(grid),
+              "method_a_runs": lumped.monte_carlo_runs(cell, grid, seeds), "method_a_decks": len(seeds),
               "method_b_runs": method_b.counts["runs"], "method_b_decks": method_b.counts["decks"], "wide": method_b.counts["wide"]}
     (folder / "runs.json").write_text(json.dumps(counts, indent=1) + "\n")
     print(lumped.count_line(cell, grid, method_b.counts, seeds), file=sys.stderr, flush=True)

@@ -36,12 +36,19 @@ def write_json(path: Path, data: dict) -> None:
     temporary.replace(path)
 
 
-# files that the device stage itself rewrites, which do not make its own run one of uncommitted code
-GENERATED = ("reports", "cells/corners.toml", "cells/mismatch.toml", "lib")
+# files that a command writes and that do not make its run one of uncommitted changes; the
+# device stage rewrites both parameter files, which every other command reads as inputs
+OUTPUTS = ("reports", "lib")
+DEVICE_OUTPUTS = OUTPUTS + ("cells/corners.toml", "cells/mismatch.toml")
 
 
-def run_name(root: Path) -> str:
+def run_name(root: Path, generated: tuple[str, ...] = OUTPUTS) -> str:
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=False).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + [f":!{path}" for path in GENERATED],
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + [f":!{path}" for path in generated],
                              cwd=root, capture_output=True, text=True, check=False).stdout.strip()
     return f"python -m odspreadbench {' '.join(sys.argv[1:])} on commit {commit}" + (" with uncommitted changes" if changed else "")
+
+
+def one_line(error) -> str:
+    """An error message on one line, its own line breaks turned into semicolons."""
+    return "; ".join(line.strip() for line in str(error).splitlines() if line.strip())

@@ -9,7 +9,7 @@ from liberty.parser import parse_liberty
 
 from . import arcs as arcs_module
 from . import flow, interp, stats, tables, verdict
-from .methods import control
+from .methods import control, parameters
 from .characterise import Cell, CellError, Point, load_cells
 
 BOUND_PCT = 10.0
@@ -350,6 +350,9 @@ def main(arguments) -> int:
     score = getattr(arguments, "score", False)
     record = {"libraries": names, "samples": samples, "score": score, "library_sha256": verdict.library_hashes(root, names), "run": verdict.run_name(root)}
     try:
+        # method b's parameters are read before the first run, and their hash goes into the record
+        record["mismatch_sha256"] = parameters.mismatch_sha256(root)
+        parameters.read_threshold(root)
         setup = flow.prepare(root, arguments.corner, arguments.build)
         time_scale_ps = setup.header.time_scale / 1e-12
         seeds = parse_seeds(getattr(arguments, "seeds", None) or f"{flow.SEEDS[0]}-{flow.SEEDS[-1]}")
@@ -370,8 +373,8 @@ def main(arguments) -> int:
             table["difference_half_width_pct"] = difference_half_widths(table, gated)
             table = table.drop(columns=["samples", "at_draws"])
             listed = pending_rows(root / "signoff" / "pending", SCORE_KEY)
-    except (CheckError, CellError) as error:
-        print(f"sigma check: {error}", file=sys.stderr)
+    except (CheckError, CellError, parameters.ParameterError) as error:
+        print(f"odspreadbench: sigma check: {verdict.one_line(error)}", file=sys.stderr)
         verdict.write_json(out.with_suffix(".json"), record | {"verdict": verdict.verdict(False, str(error))})
         return 1
     except Exception as error:
