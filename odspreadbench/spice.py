@@ -147,6 +147,11 @@ def _cached(path: Path, job: Job) -> dict[str, float]:
     missing = [name for name in job.expect if name not in values]
     if missing:
         raise SpiceError(f"{job.label}: cache entry {path} lacks {', '.join(missing[:6])}; delete it to run the job again")
+
+    # json reads NaN and Infinity, which a finished run never stores
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise SpiceError(f"{job.label}: cache entry {path}: {bad[0]} is {values[bad[0]]}, not a finite number; delete it to run the job again")
     return values
 
 

@@ -26,9 +26,10 @@ class Case:
     device: str
     z: float
 
-    def describe(self) -> str:
+    def describe(self, sigmas: dict[str, float] | None = None) -> str:
         moved = f"{self.device} at z = {self.z:+g}" if self.device else "nominal run"
-        return f"{moved}, {self.state.related} when '{self.state.when()}'"
+        shift = f", delvto {self.z * sigmas[self.device]:+.4g} V" if self.device and sigmas and self.device in sigmas else ""
+        return f"{moved}, {self.state.related} when '{self.state.when()}'{shift}"
 
 
 @dataclass
@@ -101,18 +102,21 @@ def _plan(setup, cell: Cell, point: Point, cases: list[Case], pace: tuple[float,
     return Plan(point, job, runs, names)
 
 
-def _blame(error: spice.SpiceError, cell: Cell, label: str, plans: list[Plan]) -> LumpedError:
+def _blame(error: spice.SpiceError, cell: Cell, label: str, plans: list[Plan], sigmas: dict[str, float] | None = None) -> LumpedError:
     text = str(error)
     for plan in plans:
         if not text.startswith(plan.job.label + ":"):
             continue
         where = f"{cell.name} {label}, slew {plan.point.slew:g}, load {plan.point.load:g}"
 
+        # a bad cache entry is no failed run, so no run is blamed for it
         head = text.split("\nlog:")[0]
+        if f"{plan.job.label}: cache entry " in head:
+            return LumpedError(f"{where}: {text}")
         named = [case for name, case in plan.names.items() if re.search(rf"\b{name}\b", head)]
         if not named:
             return LumpedError(f"{where}: the deck failed before any single run could be named: {text}")
-        blamed = "; ".join(dict.fromkeys(case.describe() for case in named))
+        blamed = "; ".join(dict.fromkeys(case.describe(sigmas) for case in named))
         return LumpedError(f"{where}: {blamed}: {text}")
     return LumpedError(f"{cell.name} {label}: {text}")
 
@@ -124,7 +128,7 @@ def _simulate(setup, cell: Cell, wanted: dict[Point, list[Case]], paces: dict, s
     try:
         results = spice.run([plan.job for plan in plans], setup.root, workers=workers, quiet=True)
     except spice.SpiceError as error:
-        raise _blame(error, cell, label, plans) from error
+        raise _blame(error, cell, label, plans, sigmas) from error
 
     scale = setup.header.time_scale
     rows = []
