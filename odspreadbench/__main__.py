@@ -4,21 +4,49 @@ import time
 from pathlib import Path
 
 from . import flow, kit, liberty, mapping, paths, report, spice, tables, verdict, verify
-from .characterise import load_cells
+from .characterise import CellError, load_cells, read_cell_list
+from .corners import supply
+from .device import extract, nominal, sweeps
 from .device import flow as device_flow
 from .device import report as device_report
-from .corners import supply
-from .methods import parameters
+from .methods import control, lumped, parameters, surrogate
 from .methods import report as methods_report
 from .series import report as series_report
+from .series import rules as series_rules
 from .series import study as series_study
+
+COMMITTED_LIBRARY = Path("lib")
+
+# the project's own errors, each of which names its input; anything else keeps its traceback
+ERRORS = (kit.KitError, spice.SpiceError, flow.FlowError, tables.TableError, CellError, verify.CheckError, paths.PathError,
+          mapping.MappingError, report.ReportError, parameters.ParameterError, lumped.LumpedError, surrogate.SurrogateError,
+          control.ControlError, methods_report.MethodsReportError, supply.SupplyError, series_rules.SeriesError,
+          nominal.DeviceError, extract.ExtractionError, sweeps.SweepError, ValueError)
+
+
+def chosen_cells(root: Path, names: list[str] | None, out: str) -> list:
+    """The cells of a lib run, refused where they would cut the committed library down."""
+    if names is not None and not names:
+        raise CellError("lib --cells names no cell; name cells of cells/cells.toml, or leave --cells out to build all of them")
+    repeated = sorted({name for name in names or [] if names.count(name) > 1})
+    if repeated:
+        raise CellError(f"lib --cells names {', '.join(repeated)} more than once")
+    cells = load_cells(root, names)
+    left_out = [name for name in read_cell_list(root / "cells" / "cells.toml") if name not in {cell.name for cell in cells}]
+    if left_out and (root / out).resolve() == (root / COMMITTED_LIBRARY).resolve():
+        raise CellError(f"lib --out {out} is the committed library folder, which holds every cell of cells/cells.toml, and --cells leaves out "
+                        f"{', '.join(left_out)}; write a subset elsewhere, as make ci-lib does into build/ci/lib")
+    return cells
 
 
 def _library(arguments) -> int:
     started = time.time()
     root = Path(arguments.root).resolve()
+
+    # every input is read before the first run
+    cells = chosen_cells(root, arguments.cells, arguments.out)
+    parameters.read_threshold(root)
     setup = flow.prepare(root, arguments.corner, arguments.build)
-    cells = load_cells(root, arguments.cells or None)
     command = verdict.run_name(root)
     results = [tables.characterise(setup, cell, source=arguments.sigma, run=command) for cell in cells]
     note = f"written by odspreadbench ({' '.join(sys.argv[1:])}) from its own ngspice {spice.ngspice_version()} runs"
@@ -34,7 +62,7 @@ def _report(arguments) -> int:
     try:
         print(report.write(root, arguments.corner, root / arguments.out))
     except report.ReportError as error:
-        print(f"report: {error}", file=sys.stderr)
+        print(f"odspreadbench: report: {verdict.one_line(error)}", file=sys.stderr)
         return 1
     return 0
 
@@ -46,7 +74,7 @@ def _methods(arguments) -> int:
     try:
         text = methods_report.write(root, arguments.corner, load_cells(root), parameters.read_threshold(root), setup.header.time_scale / 1e-12, out)
     except (methods_report.MethodsReportError, parameters.ParameterError) as error:
-        print(f"methods report: {error}", file=sys.stderr)
+        print(f"odspreadbench: methods report: {verdict.one_line(error)}", file=sys.stderr)
         return 1
     print(text)
     return 0
@@ -55,7 +83,7 @@ def _methods(arguments) -> int:
 def _device(arguments) -> int:
     started = time.time()
     root = Path(arguments.root).resolve()
-    command = verdict.run_name(root)
+    command = verdict.run_name(root, verdict.DEVICE_OUTPUTS)
     workers = spice.default_workers()
     outcome = device_flow.run(root, arguments.subset, workers, arguments.out, command, publish=False)
     for path in outcome["paths"].values():
@@ -105,7 +133,7 @@ def _device(arguments) -> int:
 
 def _supply(arguments) -> int:
     root = Path(arguments.root).resolve()
-    return supply.main(root, spice.default_workers(), verdict.run_name(root), Path(arguments.report), arguments.replace_supply)
+    return supply.main(root, spice.default_workers(), verdict.run_name(root, verdict.DEVICE_OUTPUTS), Path(arguments.report), arguments.replace_supply)
 
 
 def main(argv=None) -> int:
@@ -119,7 +147,7 @@ def main(argv=None) -> int:
     lib.add_argument("--out", default="lib")
     lib.add_argument("--build", default="build")
     lib.add_argument("--sigma", choices=sorted(tables.SOURCES), default="corrected", help="plain method a, or method a with method b's control variate")
-    lib.set_defaults(handler=_library)
+    lib.set_defaults(handler=_library, ngspice=True)
 
     check = commands.add_parser("check-sigma", help="hold Liberty sigma tables to Monte Carlo at the check points")
     check.add_argument("libraries", nargs="+", help="full libraries, each holding every cell that the points name")
@@ -130,7 +158,7 @@ def main(argv=None) -> int:
     check.add_argument("--build", default="build")
     check.add_argument("--seeds", default="1-200", help="Monte Carlo seeds of the reference, FIRST-LAST")
     check.add_argument("--score", action="store_true", help="report against fresh seeds without gating; every point outside its bound must be in signoff/pending")
-    check.set_defaults(handler=verify.main)
+    check.set_defaults(handler=verify.main, ngspice=True)
 
     mapped = commands.add_parser("map", help="map the small designs onto each Liberty with Yosys")
     mapped.add_argument("libraries", nargs="+")
@@ -140,16 +168,16 @@ def main(argv=None) -> int:
     timed = commands.add_parser("check-paths", help="OpenSTA path delays against transistor-level runs of the mapped designs")
     timed.add_argument("libraries", nargs="+")
     timed.add_argument("--mapped", default="build/map")
-    timed.add_argument("--slew", type=float, default=0.08)
-    timed.add_argument("--load", type=float, default=0.006)
+    timed.add_argument("--slew", type=float, default=0.08, help="input slew in ns, inside the slew index of every library")
+    timed.add_argument("--load", type=float, default=0.006, help="output load in pF, inside the load index of every library")
     timed.add_argument("--monte-carlo", action="store_true")
     timed.add_argument("--report", default="build/verify/paths")
-    timed.set_defaults(handler=paths.main)
+    timed.set_defaults(handler=paths.main, ngspice=True)
 
     low = commands.add_parser("supply", help="choose the low supply from the fitted ACM parameters and write the corner list")
     low.add_argument("--report", default="reports/device.md")
     low.add_argument("--replace-supply", action="store_true", help="write a low supply other than the one in cells/corners.toml")
-    low.set_defaults(handler=_supply)
+    low.set_defaults(handler=_supply, ngspice=True)
 
     summary = commands.add_parser("report", help="write the short sign-off report from the last make check")
     summary.add_argument("--corner", default="tt_025C_1v80")
@@ -165,13 +193,16 @@ def main(argv=None) -> int:
     device.add_argument("--subset", choices=sorted(device_flow.SUBSETS), default="full")
     device.add_argument("--out", help="report path; reports/device.md for the full subset, build/ci/device/device.md for ci")
     device.add_argument("--replace-supply", action="store_true", help="full subset: write a low supply other than the one in cells/corners.toml")
-    device.set_defaults(handler=_device)
+    device.set_defaults(handler=_device, ngspice=True)
 
     arguments = parser.parse_args(argv)
     try:
+        # a command whose runs are all cached never asks for the worker count, so it is checked here
+        if getattr(arguments, "ngspice", False):
+            spice.default_workers()
         return arguments.handler(arguments)
-    except (kit.KitError, spice.SpiceError, flow.FlowError, tables.TableError, ValueError) as error:
-        print(f"odspreadbench: {error}", file=sys.stderr)
+    except ERRORS as error:
+        print(f"odspreadbench: {verdict.one_line(error)}", file=sys.stderr)
         return 1
 
 

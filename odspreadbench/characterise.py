@@ -146,10 +146,32 @@ def read_sized_netlist(path: Path, name: str) -> tuple[tuple[str, ...], tuple[tu
     return ports, tuple(devices), tuple(sizes)
 
 
+CELL_FIELDS = ("name", "output", "function")
+
+
+def read_cell_list(listing: Path) -> dict[str, dict]:
+    if not listing.is_file():
+        raise CellError(f"cell list {listing} is missing")
+    try:
+        entries = tomllib.loads(listing.read_text()).get("cell", [])
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CellError(f"cell list {listing} does not read: {error}") from error
+    if not isinstance(entries, list) or not entries:
+        raise CellError(f"cell list {listing} lists no cell; every command needs at least one [[cell]] entry")
+    known = {}
+    for number, entry in enumerate(entries, start=1):
+        for field in CELL_FIELDS:
+            if not isinstance(entry, dict) or not isinstance(entry.get(field), str) or not entry[field].strip():
+                raise CellError(f"{listing}: cell {number} gives no {field}")
+        if entry["name"] in known:
+            raise CellError(f"{listing}: cell {entry['name']} is listed twice")
+        known[entry["name"]] = entry
+    return known
+
+
 def load_cells(root: Path, names: list[str] | None = None) -> list[Cell]:
     listing = root / "cells" / "cells.toml"
-    entries = tomllib.loads(listing.read_text()).get("cell", [])
-    known = {entry["name"]: entry for entry in entries}
+    known = read_cell_list(listing)
     chosen = names if names else list(known)
     cells = []
     for name in chosen:

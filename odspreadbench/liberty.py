@@ -191,6 +191,8 @@ def _replace(path: Path, text: str) -> None:
 
 
 def write(folder: Path, header: Header, corner_name: str, results: list[CellResult], method: str, note: str) -> Path:
+    if not results:
+        raise ValueError(f"no cell to write into {folder}")
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"odspreadbench__{corner_name}.lib"
     cells = folder / "cells" / corner_name
