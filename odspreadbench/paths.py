@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pandas as pd
+from liberty.parser import parse_liberty
 
 from . import arcs as arcs_module
 from . import flow, spice, stats, verdict
@@ -19,6 +20,7 @@ SIGMA_BOUND_PS = 1.0
 WIDE_SIGMA_PCT = 20.0
 HALF_WIDTH_LIMIT_PCT = 10.0
 SCRIPT = "sta/paths.tcl"
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 STEP = 0.5e-12
 SEEDS = flow.SEEDS
 
@@ -277,6 +279,42 @@ def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, mon
     return judge_paths(pd.DataFrame(rows))
 
 
+def index_range(liberty: Path) -> tuple[tuple[float, float], tuple[float, float]]:
+    """Slews and loads that every delay and transition table of the library covers."""
+    if not liberty.is_file():
+        raise PathError(f"Liberty {liberty} is missing")
+    try:
+        library = parse_liberty(liberty.read_text())
+    except Exception as error:
+        raise PathError(f"Liberty {liberty} does not parse: {error}") from error
+    slews, loads = [], []
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for name in TIMING_TABLES:
+                    for table in timing.get_groups(name):
+                        index_1, index_2 = table.get_array("index_1")[0], table.get_array("index_2")[0]
+                        slews.append((float(min(index_1)), float(max(index_1))))
+                        loads.append((float(min(index_2)), float(max(index_2))))
+    if not slews:
+        raise PathError(f"Liberty {liberty} holds no delay or transition table")
+    slew_range = (max(low for low, _ in slews), min(high for _, high in slews))
+    load_range = (max(low for low, _ in loads), min(high for _, high in loads))
+    if slew_range[0] > slew_range[1] or load_range[0] > load_range[1]:
+        raise PathError(f"the tables of {liberty} share no slew and load")
+    return slew_range, load_range
+
+
+def operating_point(liberty: Path, slew: float, load: float, shown: str | None = None) -> None:
+    """Refuses an input slew or output load that OpenSTA would extrapolate to on some table."""
+    (slew_low, slew_high), (load_low, load_high) = index_range(liberty)
+    shown = shown or str(liberty)
+    if not slew_low <= slew <= slew_high:
+        raise PathError(f"--slew {slew:g} ns lies outside the slew index of {shown} ({slew_low:g} to {slew_high:g} ns)")
+    if not load_low <= load <= load_high:
+        raise PathError(f"--load {load:g} pF lies outside the load index of {shown} ({load_low:g} to {load_high:g} pF)")
+
+
 def expected_designs(root: Path, liberty: Path, folder: Path) -> list[Path]:
     from .mapping import DESIGNS, library_cells, mapped_name
 
@@ -298,15 +336,23 @@ def main(arguments) -> int:
     out = root / arguments.report
     for suffix in (".csv", ".json"):
         out.with_suffix(suffix).unlink(missing_ok=True)
-    record = {"libraries": list(arguments.libraries), "library_sha256": verdict.library_hashes(root, arguments.libraries)}
+    record = {"libraries": list(arguments.libraries), "library_sha256": verdict.library_hashes(root, arguments.libraries), "run": verdict.run_name(root)}
     tables = []
     try:
+        # every library, operating point and mapped design is read before the first run
+        planned = []
         for name in arguments.libraries:
             liberty = root / name
-            for path in expected_designs(root, liberty, root / arguments.mapped):
+            designs = expected_designs(root, liberty, root / arguments.mapped)
+            operating_point(liberty, arguments.slew, arguments.load, name)
+            for path in designs:
+                read_netlist(path)
+            planned.append((liberty, designs))
+        for liberty, designs in planned:
+            for path in designs:
                 tables.append(check(root, liberty, path, arguments.slew, arguments.load, arguments.monte_carlo))
     except (PathError, spice.SpiceError, ValueError) as error:
-        print(f"paths: {error}", file=sys.stderr)
+        print(f"odspreadbench: paths: {verdict.one_line(error)}", file=sys.stderr)
         verdict.write_json(out.with_suffix(".json"), record | {"verdict": verdict.verdict(False, str(error))})
         return 1
     table = pd.concat(tables, ignore_index=True)
