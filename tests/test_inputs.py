@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import os
 import time
 from pathlib import Path
@@ -602,3 +603,355 @@ def test_length_typo_passes_ngspice_without_an_error(tmp_path):
     assert delays["i=0.15"] > 2 * delays["l=0.15"]
     with pytest.raises(characterise.CellError, match="i=0.15"):
         characterise.read_netlist(path, cell.name)
+
+
+# commands stop on their inputs before any run
+
+CELL_LIST = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1"]
+
+
+def _project(tmp_path) -> Path:
+    import shutil
+
+    for name in ("cells", "lib", "verify"):
+        shutil.copytree(ROOT / name, tmp_path / name)
+    return tmp_path
+
+
+def _files(folder: Path) -> dict[str, bytes]:
+    return {str(path.relative_to(folder)): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+@pytest.fixture
+def characterised(monkeypatch):
+    # the ngspice stages of one cell, replaced by a finished result; the list records every cell asked for
+    from odspreadbench import tables
+    from tests.test_liberty import _result
+
+    asked = []
+
+    def characterise(setup, cell, **keywords):
+        asked.append(cell.name)
+        return _result()
+
+    monkeypatch.setattr(tables, "characterise", characterise)
+    return asked
+
+
+def _main(*words) -> int:
+    from odspreadbench.__main__ import main
+
+    return main([str(word) for word in words])
+
+
+def _one_line(capsys) -> str:
+    error = capsys.readouterr().err.strip()
+    assert error.startswith("odspreadbench: ") and "\n" not in error and "Traceback" not in error
+    return error
+
+
+def test_bad_worker_count_stops_lib_before_the_library_is_written(tmp_path, monkeypatch, capsys, characterised):
+    root = _project(tmp_path)
+    before = _files(root / "lib")
+    monkeypatch.setenv("ODS_WORKERS", "abc")
+    assert _main("--root", root, "lib", "--cells", "sky130_fd_sc_hd__inv_1") == 1
+    assert "ODS_WORKERS (WORKERS in make) is 'abc'" in _one_line(capsys)
+    assert characterised == [] and _files(root / "lib") == before
+
+
+@pytest.mark.parametrize("text", ["abc", "0"])
+@pytest.mark.parametrize("command, handler", [
+    (["check-sigma", "lib/odspreadbench__tt_025C_1v80.lib"], "verify.main"),
+    (["check-sigma", "lib/odspreadbench__tt_025C_1v80.lib", "--seeds", "201-400", "--score"], "verify.main"),
+    (["check-paths", "lib/odspreadbench__tt_025C_1v80.lib"], "paths.main"),
+    (["device", "--subset", "ci"], "_device"),
+    (["supply"], "_supply"),
+])
+def test_bad_worker_count_fails_a_command_whose_runs_are_cached(tmp_path, monkeypatch, capsys, text, command, handler):
+    # the handler stands for a run whose jobs are all in the cache, which never asks for the worker count
+    import odspreadbench.__main__ as command_line
+
+    owner, name = handler.split(".") if "." in handler else ("", handler)
+    called = []
+    monkeypatch.setattr({"verify": verify, "paths": paths, "": command_line}[owner], name, lambda arguments: called.append(name) or 0)
+    monkeypatch.setenv("ODS_WORKERS", text)
+    assert _main("--root", _project(tmp_path), *command) == 1
+    assert f"ODS_WORKERS (WORKERS in make) is {text!r}" in _one_line(capsys)
+    assert called == []
+
+
+@pytest.mark.parametrize("out", ["lib", "lib/", "./lib", "build/../lib", "{root}/lib"])
+def test_cell_subset_never_replaces_the_committed_library(tmp_path, capsys, characterised, out):
+    root = _project(tmp_path)
+    before = _files(root / "lib")
+    assert _main("--root", root, "lib", "--cells", "sky130_fd_sc_hd__inv_1", "--out", out.format(root=root)) == 1
+    error = _one_line(capsys)
+    assert "--out" in error and "cells/cells.toml" in error and "sky130_fd_sc_hd__nand3_1" in error
+    assert characterised == [] and _files(root / "lib") == before
+
+
+def test_cell_subset_goes_to_the_ci_sample_folder(tmp_path, capsys, characterised):
+    root = _project(tmp_path)
+    before = _files(root / "lib")
+    assert _main("--root", root, "lib", "--cells", "sky130_fd_sc_hd__inv_1", "--out", "build/ci/lib") == 0
+    assert characterised == ["sky130_fd_sc_hd__inv_1"]
+    assert (root / "build" / "ci" / "lib" / "odspreadbench__tt_025C_1v80.lib").is_file() and _files(root / "lib") == before
+
+    # every cell of the list may replace the committed library
+    assert _main("--root", root, "lib", "--cells", *CELL_LIST) == 0
+    assert characterised[1:] == CELL_LIST
+
+
+def test_cells_option_without_names_is_refused(tmp_path, capsys, characterised):
+    root = _project(tmp_path)
+    before = _files(root / "lib")
+    assert _main("--root", root, "lib", "--cells") == 1
+    assert "--cells names no cell" in _one_line(capsys)
+    assert characterised == [] and _files(root / "lib") == before
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "lists no cell"),
+    ("# cells characterised so far\n", "lists no cell"),
+    ('[[cell]]\nname = "sky130_fd_sc_hd__inv_1\n', "does not read"),
+    ('[[cell]]\nname = "sky130_fd_sc_hd__inv_1"\nfunction = "(!A)"\n', "cell 1 gives no output"),
+    ('cell = "sky130_fd_sc_hd__inv_1"\n', "lists no cell"),
+])
+def test_cell_list_that_names_no_cell_is_refused(tmp_path, capsys, characterised, text, message):
+    root = _project(tmp_path)
+    before = _files(root / "lib")
+    (root / "cells" / "cells.toml").write_text(text)
+    with pytest.raises(characterise.CellError, match=message) as caught:
+        load_cells(root)
+    assert str(root / "cells" / "cells.toml") in str(caught.value)
+    assert _main("--root", root, "lib") == 1
+    assert "cells.toml" in _one_line(capsys)
+    assert characterised == [] and _files(root / "lib") == before
+
+
+def test_missing_cell_list_is_named(tmp_path):
+    with pytest.raises(characterise.CellError, match="cells.toml is missing"):
+        load_cells(tmp_path)
+
+
+# mismatch parameters
+
+MISMATCH = ROOT / "cells" / "mismatch.toml"
+
+
+def _mismatch(root: Path, old: str, new: str) -> Path:
+    path = root / "cells" / "mismatch.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = MISMATCH.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("a_vt = 10.9801", "a_vt = true", "a_vt of nfet_01v8 is not a number: True"),
+    ("a_vt = 10.9801", 'a_vt = "10.9801"', "a_vt of nfet_01v8 is not a number: '10.9801'"),
+    ("a_vt = 10.9801", "a_vt = 10980.1", "a_vt of nfet_01v8 is 10980.1 mV um, outside 1 to 100 mV um"),
+    ("a_vt = 10.9801", "a_vt = 100.01", "a_vt of nfet_01v8 is 100.01 mV um, outside 1 to 100 mV um"),
+    ("a_vt = 10.9801", "a_vt = 0.99", "a_vt of nfet_01v8 is 0.99 mV um, outside 1 to 100 mV um"),
+    ("a_vt = 10.9801", "a_vt = nan", "a_vt of nfet_01v8 must be a positive number"),
+    ('device = "nfet_01v8"', 'device = "nfet_01v9"', "threshold entry 1 names device nfet_01v9, not one of nfet_01v8, pfet_01v8"),
+    ('device = "pfet_01v8"', 'device = "nfet_01v8"', "device nfet_01v8 has two threshold entries"),
+    ('device = "pfet_01v8"\na_vt = 5.78269', 'device = "pfet_01v8"\nkind = 1', "a_vt of pfet_01v8 is not a number: None"),
+    ("[[threshold]]\ndevice = \"pfet_01v8\"", "[[other]]\ndevice = \"pfet_01v8\"", "holds no threshold entry for pfet_01v8"),
+])
+def test_bad_threshold_entry_names_file_and_entry(tmp_path, old, new, message):
+    from odspreadbench.methods import parameters
+
+    path = _mismatch(tmp_path, old, new)
+    with pytest.raises(parameters.ParameterError, match=message) as caught:
+        parameters.read_threshold(tmp_path)
+    assert str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("value", ["1.0", "100.0", "1", "100"])
+def test_threshold_at_its_limits_reads(tmp_path, value):
+    from odspreadbench.methods import parameters
+
+    _mismatch(tmp_path, "a_vt = 10.9801", f"a_vt = {value}")
+    assert parameters.read_threshold(tmp_path)["nfet_01v8"] == pytest.approx(1e-3 * float(value))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("a_vt = 10.9801", "a_vt = true", "a_vt of nfet_01v8 is not a number"),
+    ("a_vt = 10.9801", "a_vt = 10980.1", "a_vt of nfet_01v8 is 10980.1 mV um"),
+    ('device = "nfet_01v8"', 'device = "nfet_01v9"', "names device nfet_01v9"),
+    ("a_vt = 10.9801", "a_vt = 10.98.01", "mismatch.toml: "),
+])
+def test_lib_reads_the_mismatch_file_before_any_run(tmp_path, capsys, characterised, old, new, message):
+    root = _project(tmp_path)
+    before = _files(root / "lib")
+    _mismatch(root, old, new)
+    assert _main("--root", root, "lib", "--out", "build/ci/lib") == 1
+    error = _one_line(capsys)
+    assert message in error and str(root / "cells" / "mismatch.toml") in error
+    assert characterised == [] and _files(root / "lib") == before and not (root / "build" / "ci").exists()
+
+
+def test_sigma_check_reads_the_mismatch_file_before_any_run(tmp_path, monkeypatch, capsys):
+    root = _project(tmp_path)
+    _mismatch(root, "a_vt = 10.9801", "a_vt = true")
+
+    def reached(*arguments, **keywords):
+        raise AssertionError("a reference was simulated")
+
+    monkeypatch.setattr(verify, "reference", reached)
+    assert _main("--root", root, "check-sigma", "lib/odspreadbench__tt_025C_1v80.lib") == 1
+    assert "a_vt of nfet_01v8 is not a number" in capsys.readouterr().err
+    recorded = json.loads((root / "build" / "verify" / "sigma.json").read_text())
+    assert recorded["verdict"]["passed"] is False and "mismatch.toml" in recorded["verdict"]["reason"]
+
+
+def test_mismatch_hash_is_recorded_with_the_cell_runs(tmp_path, monkeypatch):
+    from odspreadbench import flow, tables
+    from odspreadbench.methods import parameters
+
+    root = _project(tmp_path)
+    expected = hashlib.sha256((root / "cells" / "mismatch.toml").read_bytes()).hexdigest()
+    assert parameters.mismatch_sha256(root) == expected
+
+    # every stage that runs ngspice gives an empty table
+    empty = pd.DataFrame()
+    lumped = SimpleNamespace(sigma=empty, counts={"runs": 5, "decks": 1, "wide": 0})
+    monkeypatch.setattr(tables, "table_grid", lambda setup, cell: ([0.08], [0.006]))
+    monkeypatch.setattr(tables, "nominal", lambda *arguments: (empty, empty))
+    monkeypatch.setattr(tables, "pacing", lambda *arguments, **keywords: {})
+    monkeypatch.setattr(tables, "monte_carlo", lambda *arguments: (empty, empty))
+    monkeypatch.setattr(tables, "spreads", lambda *arguments: empty)
+    monkeypatch.setattr(tables, "with_method_b", lambda *arguments: (empty, lumped, empty))
+    setup = SimpleNamespace(root=root, build=root / "build", corner=SimpleNamespace(name="tt_025C_1v80"))
+    [cell] = load_cells(root, ["sky130_fd_sc_hd__inv_1"])
+    tables.characterise(setup, cell, seeds=flow.SEEDS, run="a test")
+    recorded = json.loads((root / "build" / "cells" / "tt_025C_1v80" / cell.name / "runs.json").read_text())
+    assert recorded["mismatch_sha256"] == expected and recorded["run"] == "a test"
+
+
+def test_mismatch_hash_is_recorded_by_the_sigma_check(tmp_path, monkeypatch):
+    monkeypatch.setattr(verify, "check_library", lambda setup, path, *rest: _judged_table(path, (0.05, -0.05)))
+    assert verify.main(_command(tmp_path, ROOT / "verify" / "points.toml", [LIBRARY])) == 0
+    recorded = json.loads((tmp_path / "sigma.json").read_text())
+    assert recorded["mismatch_sha256"] == hashlib.sha256(MISMATCH.read_bytes()).hexdigest()
+
+
+def _git(root: Path, *words) -> None:
+    import subprocess
+
+    subprocess.run(["git", "-c", "user.name=odspreadbench tests", "-c", "user.email=tests@localhost", *words], cwd=root, check=True, capture_output=True)
+
+
+def test_edited_mismatch_file_shows_in_the_run_name(tmp_path):
+    from odspreadbench import verdict
+
+    for name in ("cells/mismatch.toml", "cells/corners.toml", "lib/odspreadbench__tt_025C_1v80.lib", "reports/device.md", "odspreadbench/code.py"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("committed\n")
+    _git(tmp_path, "init", "-q")
+    _git(tmp_path, "add", ".")
+    _git(tmp_path, "commit", "-q", "-m", "test tree")
+    assert not verdict.run_name(tmp_path).endswith("with uncommitted changes")
+
+    # the device stage rewrites both parameter files, so only its own runs leave them out
+    for name in ("cells/mismatch.toml", "cells/corners.toml"):
+        (tmp_path / name).write_text("edited\n")
+        assert verdict.run_name(tmp_path).endswith("with uncommitted changes")
+        assert not verdict.run_name(tmp_path, verdict.DEVICE_OUTPUTS).endswith("with uncommitted changes")
+        _git(tmp_path, "checkout", "--", name)
+
+    # a library or report that a command writes is not an uncommitted input
+    for name in ("lib/odspreadbench__tt_025C_1v80.lib", "reports/device.md"):
+        (tmp_path / name).write_text("rewritten\n")
+    assert not verdict.run_name(tmp_path).endswith("with uncommitted changes")
+    (tmp_path / "odspreadbench/code.py").write_text("edited\n")
+    assert verdict.run_name(tmp_path, verdict.DEVICE_OUTPUTS).endswith("with uncommitted changes")
+
+
+# method b cache entries
+
+INVERTER_POINT = characterise.Point(0.08, 0.006)
+
+
+@pytest.fixture(scope="module")
+def method_b_entry(tmp_path_factory):
+    # the one deck of method b at one point of inv_1; its cache entry is faked, never run
+    import shutil
+
+    from odspreadbench import flow
+    from odspreadbench.methods import lumped, parameters
+
+    root = tmp_path_factory.mktemp("method_b")
+    shutil.copytree(ROOT / "cells", root / "cells")
+    setup = flow.prepare(root)
+    [cell] = load_cells(root, ["sky130_fd_sc_hd__inv_1"])
+    sigmas = lumped.lumped_sigmas(cell, parameters.read_threshold(root))
+    paces = {INVERTER_POINT: (0.5e-12, 1e-9)}
+    states = [state for arc in cell.arcs() for state in arc.states]
+    cases = [lumped.Case(state, "", 0.0) for state in states]
+    cases += [lumped.Case(state, device, z) for state in states for device, _ in cell.devices for z in lumped.NARROW]
+    plan = lumped._plan(setup, cell, INVERTER_POINT, cases, paces[INVERTER_POINT], sigmas, "grid")
+    path = spice._cache_path(root, spice.job_key(plan.job, root))
+    return SimpleNamespace(root=root, path=path, expect=plan.job.expect, paces=paces, sigmas=sigmas)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda values: json.dumps(values)[:40], "does not read"),
+    (lambda values: json.dumps({name: value for name, value in values.items() if name != "dp2r"}), "lacks dp2r"),
+    (lambda values: json.dumps(values | {"dp2r": "0.1n"}), "is not a table of numbers"),
+    (lambda values: json.dumps(values | {"dp2r": math.nan}), "dp2r is nan, not a finite number"),
+])
+def test_bad_method_b_cache_entry_is_named(method_b_entry, monkeypatch, capsys, change, message):
+    from odspreadbench import tables
+    from odspreadbench.methods import lumped
+
+    def characterise(setup, cell, **keywords):
+        return lumped.run(setup, cell, [INVERTER_POINT], method_b_entry.paces, method_b_entry.sigmas, "grid")
+
+    monkeypatch.setattr(tables, "characterise", characterise)
+    values = {name: 1e-10 for name in method_b_entry.expect}
+    method_b_entry.path.parent.mkdir(parents=True, exist_ok=True)
+    method_b_entry.path.write_text(change(values))
+    assert _main("--root", method_b_entry.root, "lib", "--cells", "sky130_fd_sc_hd__inv_1", "--out", "build/ci/lib") == 1
+    error = _one_line(capsys)
+    assert message in error and str(method_b_entry.path) in error
+    assert not (method_b_entry.root / "build" / "ci").exists()
+
+
+# operating point of the path check
+
+@pytest.mark.parametrize("option, value, message", [
+    ("load", 1000.0, "--load 1000 pF lies outside the load index of lib/odspreadbench__tt_025C_1v80.lib (0.0005 to 0.146494 pF)"),
+    ("load", -0.006, "--load -0.006 pF lies outside"),
+    ("load", 0.146495, "--load 0.146495 pF lies outside"),
+    ("load", 0.000499, "--load 0.000499 pF lies outside"),
+    ("slew", 1.51, "--slew 1.51 ns lies outside the slew index of lib/odspreadbench__tt_025C_1v80.lib (0.01 to 1.5 ns)"),
+    ("slew", math.nan, "--slew nan ns lies outside"),
+])
+def test_path_check_refuses_a_point_outside_the_index(tmp_path, monkeypatch, capsys, option, value, message):
+    from odspreadbench.mapping import mapped_name
+
+    for top in ("small", "chain"):
+        (tmp_path / mapped_name(ROOT, LIBRARY, top)).write_text((CASES / "small_mapped.v").read_text())
+
+    def reached(*arguments, **keywords):
+        raise AssertionError("a path was timed")
+
+    monkeypatch.setattr(paths, "check", reached)
+    arguments = SimpleNamespace(root=str(ROOT), libraries=[str(LIBRARY.relative_to(ROOT))], mapped=str(tmp_path),
+                                slew=0.08, load=0.006, monte_carlo=True, report=str(tmp_path / "paths"))
+    setattr(arguments, option, value)
+    assert paths.main(arguments) == 1
+    error = capsys.readouterr().err.strip()
+    assert message in error and "\n" not in error
+    recorded = json.loads((tmp_path / "paths.json").read_text())
+    assert recorded["verdict"]["passed"] is False and f"--{option}" in recorded["verdict"]["reason"]
+
+
+def test_path_check_index_edges_are_inside():
+    slews, loads = paths.index_range(LIBRARY)
+    assert slews == (0.01, 1.5) and loads == (0.0005, 0.146494)
+    paths.operating_point(LIBRARY, 1.5, 0.146494)
+    paths.operating_point(LIBRARY, 0.01, 0.0005)
