@@ -106,7 +106,9 @@ For each arc, side state, edge, point and quantity, the logarithm of the output 
 Control variate
 ~~~~~~~~~~~~~~~
 
-The kit's mismatch is a threshold shift of each device, and each Monte Carlo sample records its drawn ``delvto``. The surrogate of method b is evaluated at each sample's own draws, in units of its sigma_VT. The corrected estimate of early or late sigma is the sample estimate, less the surrogate's estimate over the same 200 draws, plus the surrogate's exact value. The exact value is the estimator applied to 100,000 draws of the surrogate in which each device's shift has the kit's own sigma of that instance, the kit expression with the nfet's width and length factors (``odspreadbench/device/fits.py``), never A_VT / sqrt(W L). The 95 % interval comes from 2,000 bootstrap resamples that take each sample together with its surrogate value. The surrogate's own error shows up as the variance of the sample less the surrogate, so a poor surrogate widens the interval and does not bias the estimate.
+The kit's mismatch is a threshold shift of each device, and each Monte Carlo sample records its drawn ``delvto``. The surrogate of method b is evaluated at each sample's own draws, in units of its sigma_VT. The corrected estimate of early or late sigma is the sample estimate, less the surrogate's estimate over the same 200 draws, plus the surrogate's exact value. The exact value is the surrogate's value under a device shift with the kit's own sigma of each instance, the kit expression with the nfet's width and length factors (``odspreadbench/device/fits.py``), never A_VT / sqrt(W L). It is the estimator's limit for infinitely many draws, computed in closed form. The logarithm of the surrogate is a sum of a u + b u^2 over independent unit normals u, whose moment function is (1 - 2 t b)^(-1/2) exp(t^2 a^2 / (2 (1 - 2 t b))), so the mean, standard deviation and skewness of the value follow exactly and go through the same lognormal fit as the samples. The third moment exists only while every b is below 1/6, and a key beyond that stops the stage with its device named. The 95 % interval comes from 2,000 bootstrap resamples that take each sample together with its surrogate value. The surrogate's own error shows up as the variance of the sample less the surrogate, so a poor surrogate widens the interval and does not bias the estimate.
+
+The exact value was first the estimator applied to 100,000 draws with one fixed seed. That draw error is common to every table point and to the reference, so the sigma check cannot see it, and at an inv_1 point (0.0531 ns, 3.57 fF) it made up 0.45 of the 0.47 % median half-width of the fall delay early and 0.59 of the 0.60 % of the late, against about 0.04 % from the Monte Carlo residual (a review of commit c05628f). Raising the draws past the residual part needs about 13 million a key, which ``make lib`` cannot afford, so the closed form replaced them. ``tests/test_methods_exact.py`` holds it to hand figures for a lognormal and to 2,000,000 draws through the estimator. The methods report gives the residual part and the exact-value part of each median half-width side by side.
 
 Tables and references that both carry the correction share the exact value, so an error in it would cancel. The exact value is held by itself in two ways. The drawn ``delvto`` of every geometry of the cells, over seeds 1 to 400 and every instance, with repeated values dropped (the kit draws the same value in two cells of the same seed), must lie within three standard errors of the sigma that the exact value uses. A unit test holds the exact value to the surrogate evaluated directly on recorded draws.
 
@@ -120,6 +122,15 @@ For each side state, output edge, point and quantity (delay or transition), the 
 Early sigma is the fitted median less the fitted 15.87 % point, and late sigma is the fitted 84.13 % point less the fitted median. The drawn shifts of a device over seeds 1 to 200 have a sample mean off zero, which moves the whole distribution of a cell. Taken about the median, early and late leave that error out. Taken about the nominal value, they carried it into the tables (review row F1). The fitted median is written beside the nominal value in ``sigma_a.csv``. OpenSTA applies the sigma around the nominal table value, so the shift of the median is not in the arrivals it reports, and writing it as ``ocv_mean_shift`` is not built (``spec:lvf:mean-shift``).
 
 The fit fails, and the stage stops, when fewer than 20 samples lie on either side of the fitted median.
+
+The fit is moment-matched, so a skewed set of 200 carries a small-sample bias in early and late. At the low supply it is large (plain early sigma 10 to 20 % high in numpy trials of the design review). At 1.8 V it is small but measurable on the skewed inv_1 fall transition at 0.0531 ns and 3.57 fF, where the corrected early sigma of seeds 1 to 200 was 3.9 % (0.003 ps, about 2.5 standard errors) above that of a plain 4,000-seed Monte Carlo of seeds 30001 to 34000 (a review of commit c05628f).
+
+Methods report
+~~~~~~~~~~~~~~
+
+``make methods`` compares method b with corrected method a at every table point of ``build/cells/<corner>`` and at every check point of the last gated sigma check, which is whatever the last ``make lib`` and ``make check-sigma`` left there (the CI sample's inv_1 included). Each comparison is split in two. The propagation error is the surrogate's exact value under the kit's own sigma of each instance against corrected method a. It measures the quadratic surrogate with independent devices, and every method that shares the surrogate shares it. The model error is the method's sigma against that exact value, which for method b measures the lumped sigma_VT against the kit's. For every arc class, and for every cell and output edge, the report gives the median and worst of each error and the count outside 10 % or 1 ps, and its sentence on cause is written from those figures.
+
+A class that the propagation error alone puts outside 10 % or 1 ps at any point must stand in ``signoff/pending`` as ``spec:propagation:<quantity>-<early or late>`` with its figures, and ``make methods`` stops, printing the rows it needs, when the list and the figures disagree. The runs record the SHA-256 of ``cells/mismatch.toml`` in each cell's ``runs.json`` and in the sigma check's record, and the report refuses runs of another mismatch file.
 
 Liberty writer
 ~~~~~~~~~~~~~~

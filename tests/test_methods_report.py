@@ -11,9 +11,13 @@ SCALE_PS = 1000.0
 
 
 def _rows(pairs, quantity="delay", sigma_type="late", where="grid"):
-    return pd.DataFrame([{"cell": "c", "related": "A", "when": "", "edge": "fall", "slew": 0.1 * (index + 1), "load": 0.005,
-                          "quantity": quantity, "sigma_type": sigma_type, "where": where, "method_a": a, "method": b}
-                         for index, (a, b) in enumerate(pairs)])
+    # a pair is method a and the method, with the exact value at method a; a triple names the exact value between them
+    rows = []
+    for index, pair in enumerate(pairs):
+        a, exact, b = pair if len(pair) == 3 else (pair[0], pair[0], pair[1])
+        rows.append({"cell": "c", "related": "A", "when": "", "edge": "fall", "slew": 0.1 * (index + 1), "load": 0.005,
+                     "quantity": quantity, "sigma_type": sigma_type, "where": where, "method_a": a, "exact": exact, "method": b})
+    return pd.DataFrame(rows)
 
 
 def _every_class(pairs):
@@ -45,7 +49,75 @@ def test_summary_needs_every_class():
         report.summary(report.errors(pd.concat([_rows([(0.02, 0.02)], q, k) for q, k in report.CLASSES[:3]]), SCALE_PS))
 
 
-@pytest.mark.parametrize("change", ["drop", "nan", "zero", "class", "repeat"])
+def test_exactly_ten_percent_lies_inside():
+    # 0.0625 ns off 0.625 ns is 10.0 % to the last bit; more than 10 % is outside
+    table = report.errors(_rows([(0.625, 0.6875), (0.625, 0.6875 + 1e-9)]), SCALE_PS)
+    assert table.error_pct.tolist()[0] == 10.0
+    assert table.outside.tolist() == [False, True]
+    assert report.summary(report.errors(_every_class([(0.625, 0.6875)]), SCALE_PS)).outside.tolist() == [0] * 4
+
+
+def test_propagation_and_model_errors_by_hand():
+    # exact value 5 % over method a, method 10 % over the exact value: 15.5 % in all
+    table = report.errors(_rows([(0.020, 0.021, 0.0231)]), SCALE_PS).iloc[0]
+    assert table.propagation_error_pct == pytest.approx(5.0)
+    assert table.model_error_pct == pytest.approx(10.0)
+    assert table.error_pct == pytest.approx(15.5)
+    assert (table.propagation_outside, table.model_outside, table.outside) == (False, False, True)
+
+    # the model's reference is the exact value, so its floor and percentage follow the exact value
+    table = report.errors(_rows([(0.020, 0.030, 0.0329), (0.020, 0.030, 0.0331)]), SCALE_PS)
+    assert table.model_outside.tolist() == [False, True]
+    assert table.propagation_outside.tolist() == [True, True]
+
+
+@pytest.mark.parametrize("propagation, model, larger", [(0.0201, 0.0230, "model"), (0.0230, 0.0232, "propagation")])
+def test_cause_names_the_larger_part_in_either_order(propagation, model, larger):
+    table = report.errors(_every_class([(0.020, propagation, model)]), SCALE_PS)
+    sentence = report.cause(report.summary(table, "model_"), report.summary(table, "propagation_"), report.by_edge(table, "model_"),
+                            pd.DataFrame([{"geometry": "nfet_01v8 0.65/0.15", "error_pct": 9.2}]))
+    assert sentence.startswith(f"The {larger}'s error is the larger part of the median error in every class.")
+    assert "On falling outputs the model's median error lies between" in sentence and "nfet's sigma_VT error of +9.2 %" in sentence
+
+
+def test_model_error_of_a_one_device_delay_is_its_geometry_error():
+    # by hand: a delay that only the nfet moves, linearly, scales its sigma with the nfet's sigma_VT, so method b drawing
+    # with the lumped sigma over the exact value drawing with the kit's is 35.16 / 32.19 - 1 = +9.2 %
+    from odspreadbench.methods import control, surrogate
+
+    keys = pd.DataFrame([{"related": "A", "when": "", "edge": "fall", "slew": 0.1, "load": 0.01, "quantity": "delay", "nominal": 0.05}])
+    model = surrogate.Surrogate(keys, ("xn", "xp"), np.array([math.log(0.05)]), np.array([[0.02, 0.0]]), np.zeros((1, 2)), np.array([0.0]))
+    method_b = surrogate.spreads(model, surrogate.normal_draws(np.ones(2))).iloc[0]
+    exact = control.exact_spreads(model, [32.19 / 35.16, 1.0]).iloc[0]
+    for kind in ("early", "late"):
+        assert 100 * (method_b[kind] / exact[kind] - 1) == pytest.approx(100 * (35.16 / 32.19 - 1), abs=0.5)
+
+
+@pytest.mark.parametrize("outside", [False, True])
+def test_pending_row_for_a_class_that_the_propagation_error_puts_outside(outside):
+    exact = 0.0221 if outside else 0.0219
+    table = report.errors(_every_class([(0.020, exact, exact)]), SCALE_PS)
+    rows = report.pending_rows(report.summary(table, "propagation_"))
+    assert sorted(rows) == (sorted(f"spec:propagation:{quantity}-{kind}" for quantity, kind in report.CLASSES) if outside else [])
+    if outside:
+        assert "+10.5 %" in rows["spec:propagation:delay-late"] and "1 of 1 points" in rows["spec:propagation:delay-late"]
+
+
+def test_pending_list_must_match_the_propagation_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# rows\nspec:propagation:delay-late  old figure\nspec:other:row  kept\n")
+    listed = report.listed_rows(pending)
+    assert listed == {"spec:propagation:delay-late": "old figure"}
+    report.check_pending({"spec:propagation:delay-late": "new figure"}, listed, pending)
+    with pytest.raises(report.MethodsReportError, match="spec:propagation:delay-early"):
+        report.check_pending({"spec:propagation:delay-late": "x", "spec:propagation:delay-early": "y"}, listed, pending)
+    with pytest.raises(report.MethodsReportError, match="delay-late stands in the list but its class is inside"):
+        report.check_pending({}, listed, pending)
+    with pytest.raises(report.MethodsReportError, match="is missing"):
+        report.listed_rows(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("change", ["drop", "nan", "zero", "class", "repeat", "exact"])
 def test_garbled_method_table_fails(change):
     table = _every_class([(0.020, 0.021)])
     if change == "drop":
@@ -56,6 +128,8 @@ def test_garbled_method_table_fails(change):
         table.loc[0, "method_a"] = 0.0
     elif change == "class":
         table.loc[0, "sigma_type"] = "middle"
+    elif change == "exact":
+        table.loc[0, "exact"] = -0.001
     else:
         table = pd.concat([table, table.iloc[[0]]])
     with pytest.raises(report.MethodsReportError):
@@ -84,11 +158,12 @@ def test_geometry_without_a_vt_fails():
 
 def test_grid_rows_need_the_same_keys():
     keys = {"related": "A", "when": "", "edge": "fall", "slew": 0.1, "load": 0.005, "quantity": "delay"}
-    corrected = pd.DataFrame([keys | {"early": 0.020, "late": 0.021}])
+    corrected = pd.DataFrame([keys | {"early": 0.020, "late": 0.021, "exact_early": 0.0205, "exact_late": 0.0215}])
     lumped = pd.DataFrame([keys | {"early": 0.019, "late": 0.023}])
     rows = report.grid_rows("c", corrected, lumped).set_index("sigma_type")
     assert rows.loc["late", "method_a"] == 0.021 and rows.loc["late", "method"] == 0.023
     assert rows.loc["early", "method_a"] == 0.020 and rows.loc["early", "method"] == 0.019
+    assert rows.loc["early", "exact"] == 0.0205 and rows.loc["late", "exact"] == 0.0215
     with pytest.raises(report.MethodsReportError):
         report.grid_rows("c", corrected, pd.concat([lumped, lumped.assign(slew=0.2)]))
 
