@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -180,3 +181,101 @@ def test_median_by_cell_and_edge():
     found = report.by_edge(report.errors(table, SCALE_PS))
     assert found.loc[("c", "fall"), "delay late"] == pytest.approx(15.0)
     assert found.loc[("c", "rise"), "transition early"] == pytest.approx(-1.0)
+
+
+# the command's inputs
+
+CORNER = "tt_025C_1v80"
+
+
+def _inverter():
+    return Cell("nokit_inv", "Y", "(!A)", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
+                (("xn", "sky130_fd_pr__nfet_01v8"), ("xp", "sky130_fd_pr__pfet_01v8")), "cells/nokit_inv.spice", ((0.65, 0.15), (1.0, 0.15)))
+
+
+def _project(tmp_path, mismatch="[[threshold]]\ndevice = \"nfet_01v8\"\na_vt = 10.98\n"):
+    from odspreadbench import verdict
+    from odspreadbench.methods import parameters
+
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "mismatch.toml").write_text(mismatch)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("# rows\n")
+    digest = parameters.mismatch_sha256(tmp_path)
+    folder = tmp_path / "build" / "cells" / CORNER / "nokit_inv"
+    folder.mkdir(parents=True)
+    corrected, lumped, checked = [], [], []
+    for quantity in ("delay", "transition"):
+        for edge in ("rise", "fall"):
+            key = {"related": "A", "when": "", "edge": edge, "slew": 0.1, "load": 0.005, "quantity": quantity}
+            corrected.append(key | {"early": 0.020, "late": 0.022, "exact_early": 0.0201, "exact_late": 0.0221, "plain_early": 0.021,
+                                    "plain_late": 0.023, "early_half": 0.006, "late_half": 0.007, "plain_early_half": 0.11, "plain_late_half": 0.12,
+                                    "early_residual_half": 0.006, "late_residual_half": 0.007, "early_exact_half": 0.0, "late_exact_half": 0.0})
+            lumped.append(key | {"early": 0.0215, "late": 0.0235})
+            for kind in ("early", "late"):
+                checked.append({"cell": "nokit_inv", "related": "A", "when": "", "edge": edge, "slew": 0.2, "load": 0.007,
+                                "quantity": quantity, "sigma_type": kind, "reference": 0.020, "exact": 0.0201, "method_b": 0.0215})
+    pd.DataFrame(corrected).to_csv(folder / "sigma_a_corrected.csv", index=False)
+    pd.DataFrame(lumped).to_csv(folder / "sigma_b.csv", index=False)
+    counts = {"cell": "nokit_inv", "run": "a test run", "points": 1, "method_a_runs": 200, "method_a_decks": 200,
+              "method_b_runs": 5, "method_b_decks": 1, "wide": 0, "mismatch_sha256": digest}
+    (folder / "runs.json").write_text(json.dumps(counts))
+    verify = tmp_path / "build" / "verify"
+    verify.mkdir(parents=True)
+    pd.DataFrame(checked).to_csv(verify / "sigma.csv", index=False)
+    record = {"seeds": [1, 200], "score": False, "run": "a test check", "mismatch_sha256": digest, "verdict": verdict.verdict(True, "passed")}
+    verdict.write_json(verify / "sigma.json", record)
+    return tmp_path
+
+
+def _write(root):
+    return report.write(root, CORNER, [_inverter()], {"nfet_01v8": 10.98e-3, "pfet_01v8": 5.78e-3}, SCALE_PS, root / "reports" / "methods.md")
+
+
+def test_report_from_passed_runs_is_written(tmp_path):
+    root = _project(tmp_path)
+    (root / "reports").mkdir()
+    body = _write(root)
+    assert (root / "reports" / "methods.md").read_text() == body
+    assert "## Propagation error" in body and "## Model error" in body and "## Cause" in body
+    assert "| delay early | 4 (2, 2) |" in body
+
+
+def test_report_refuses_a_failed_sigma_check(tmp_path):
+    from odspreadbench import verdict
+
+    root = _project(tmp_path)
+    path = root / "build" / "verify" / "sigma.json"
+    record = json.loads(path.read_text()) | {"verdict": verdict.verdict(False, "2 of 40 comparisons miss their bound")}
+    path.write_text(json.dumps(record))
+    with pytest.raises(report.MethodsReportError, match=r"sigma\.json records a failed check"):
+        _write(root)
+    assert not (root / "reports").exists()
+
+
+@pytest.mark.parametrize("where", ["runs", "check"])
+def test_report_refuses_runs_of_another_mismatch_file(tmp_path, where):
+    root = _project(tmp_path)
+    path = root / "build" / "cells" / CORNER / "nokit_inv" / "runs.json" if where == "runs" else root / "build" / "verify" / "sigma.json"
+    record = json.loads(path.read_text())
+    record["mismatch_sha256"] = "0" * 64
+    path.write_text(json.dumps(record))
+    with pytest.raises(report.MethodsReportError, match=r"another cells/mismatch.toml"):
+        _write(root)
+
+
+def test_report_refuses_an_edited_mismatch_file(tmp_path):
+    root = _project(tmp_path)
+    (root / "cells" / "mismatch.toml").write_text("[[threshold]]\ndevice = \"nfet_01v8\"\na_vt = 13.0\n")
+    with pytest.raises(report.MethodsReportError, match=r"runs.json was run with another cells/mismatch.toml"):
+        _write(root)
+
+
+def test_report_refuses_a_pending_list_without_the_propagation_rows(tmp_path):
+    root = _project(tmp_path)
+    folder = root / "build" / "cells" / CORNER / "nokit_inv"
+    table = pd.read_csv(folder / "sigma_a_corrected.csv")
+    table["exact_late"] = 0.030
+    table.to_csv(folder / "sigma_a_corrected.csv", index=False)
+    with pytest.raises(report.MethodsReportError, match=r"spec:propagation:delay-late .* \+36\.4 %"):
+        _write(root)

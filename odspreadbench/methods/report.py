@@ -196,7 +196,7 @@ def cause(model: pd.DataFrame, propagation: pd.DataFrame, edges: pd.DataFrame, g
                  f"and the propagation's in {_names(larger['propagation'])}.")
 
     sentences = [first]
-    for edge, device, word in (("fall", "nfet_01v8", "nfet"), ("rise", "pfet_01v8", "pfet")):
+    for edge, device, word, moving in (("fall", "nfet_01v8", "nfet", "falling"), ("rise", "pfet_01v8", "pfet", "rising")):
         if edge not in edges.index.get_level_values("edge"):
             continue
         values = edges.xs(edge, level="edge").to_numpy(dtype=float)
@@ -204,7 +204,7 @@ def cause(model: pd.DataFrame, propagation: pd.DataFrame, edges: pd.DataFrame, g
         if geometry.empty:
             continue
         span = (f"{geometry.min():+.1f} %" if geometry.min() == geometry.max() else f"{geometry.min():+.1f} to {geometry.max():+.1f} %")
-        sentences.append(f"On {edge}ing outputs the model's median error lies between {np.nanmin(values):+.1f} and {np.nanmax(values):+.1f} % "
+        sentences.append(f"On {moving} outputs the model's median error lies between {np.nanmin(values):+.1f} and {np.nanmax(values):+.1f} % "
                          f"against the {word}'s sigma_VT error of {span} at the cells' geometries.")
     return " ".join(sentences)
 
@@ -301,7 +301,7 @@ CHECK_KEYS = ["cell", "related", "edge", "slew", "load", "quantity", "sigma_type
 def _read_csv(path: Path) -> pd.DataFrame:
     if not path.is_file():
         raise MethodsReportError(f"{path} is missing; run make lib and make check-sigma first")
-    table = pd.read_csv(path)
+    table = pd.read_csv(path, dtype={"when": str})
     if "when" in table:
         table["when"] = table["when"].fillna("")
     return table
