@@ -894,7 +894,7 @@ def method_b_entry(tmp_path_factory):
     cases += [lumped.Case(state, device, z) for state in states for device, _ in cell.devices for z in lumped.NARROW]
     plan = lumped._plan(setup, cell, INVERTER_POINT, cases, paces[INVERTER_POINT], sigmas, "grid")
     path = spice._cache_path(root, spice.job_key(plan.job, root))
-    return SimpleNamespace(root=root, path=path, expect=plan.job.expect, paces=paces, sigmas=sigmas)
+    return SimpleNamespace(root=root, path=path, expect=plan.job.expect, paces=paces, sigmas=sigmas, plan=plan, cell=cell)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -918,6 +918,16 @@ def test_bad_method_b_cache_entry_is_named(method_b_entry, monkeypatch, capsys, 
     error = _one_line(capsys)
     assert message in error and str(method_b_entry.path) in error
     assert not (method_b_entry.root / "build" / "ci").exists()
+
+
+def test_failed_method_b_run_names_its_delvto(method_b_entry):
+    from odspreadbench.methods import lumped
+
+    # run p1 of the deck is xn at z = +1, and 10.98 mV um over sqrt(0.65 x 0.15 um2) is 35.16 mV
+    plan = method_b_entry.plan
+    failed = spice.SpiceError(f"{plan.job.label}: measurement dp1f failed or missing; first error: none\nlog: deck.log")
+    message = str(lumped._blame(failed, method_b_entry.cell, "grid", [plan], method_b_entry.sigmas))
+    assert "xn at z = +1, A when '', delvto +0.03516 V" in message
 
 
 # operating point of the path check

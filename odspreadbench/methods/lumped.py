@@ -112,7 +112,7 @@ def _blame(error: spice.SpiceError, cell: Cell, label: str, plans: list[Plan], s
         # a bad cache entry is no failed run, so no run is blamed for it
         head = text.split("\nlog:")[0]
         if f"{plan.job.label}: cache entry " in head:
-            return LumpedError(f"{where}: {text}")
+            return LumpedError(text)
         named = [case for name, case in plan.names.items() if re.search(rf"\b{name}\b", head)]
         if not named:
             return LumpedError(f"{where}: the deck failed before any single run could be named: {text}")
