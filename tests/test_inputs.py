@@ -965,3 +965,31 @@ def test_path_check_index_edges_are_inside():
     assert slews == (0.01, 1.5) and loads == (0.0005, 0.146494)
     paths.operating_point(LIBRARY, 1.5, 0.146494)
     paths.operating_point(LIBRARY, 0.01, 0.0005)
+
+
+def _timing_library(path: Path, ranges) -> Path:
+    cells = []
+    for number, ((slew_low, slew_high), (load_low, load_high)) in enumerate(ranges):
+        cells.append(f'  cell ("c{number}") {{\n    pin ("Y") {{\n      timing () {{\n        cell_rise ("t") {{\n'
+                     f'          index_1 ("{slew_low}, {slew_high}");\n          index_2 ("{load_low}, {load_high}");\n'
+                     f'          values ("1, 2", "3, 4");\n        }}\n      }}\n    }}\n  }}\n')
+    path.write_text("library (test) {\n" + "".join(cells) + "}\n")
+    return path
+
+
+def test_path_check_index_is_the_range_every_table_covers(tmp_path):
+    first, second = ((0.01, 1.5), (0.001, 0.2)), ((0.02, 1.2), (0.0005, 0.15))
+    for order in ((first, second), (second, first)):
+        assert paths.index_range(_timing_library(tmp_path / "two.lib", order)) == ((0.02, 1.2), (0.001, 0.15))
+
+    # no shared load, no table, a garbled file and a missing one
+    with pytest.raises(paths.PathError, match="share no slew and load"):
+        paths.index_range(_timing_library(tmp_path / "apart.lib", (first, ((0.02, 1.2), (0.3, 0.4)))))
+    (tmp_path / "empty.lib").write_text('library (test) {\n  cell ("c0") {\n    area : 1;\n  }\n}\n')
+    with pytest.raises(paths.PathError, match="holds no delay or transition table"):
+        paths.index_range(tmp_path / "empty.lib")
+    (tmp_path / "garbled.lib").write_text('library (test) {\n  cell ("c0") {\n')
+    with pytest.raises(paths.PathError, match="does not parse"):
+        paths.index_range(tmp_path / "garbled.lib")
+    with pytest.raises(paths.PathError, match="absent.lib is missing"):
+        paths.index_range(tmp_path / "absent.lib")
