@@ -9,7 +9,7 @@ from .corners import supply
 from .device import extract, nominal, sweeps
 from .device import flow as device_flow
 from .device import report as device_report
-from .methods import control, lumped, parameters, surrogate
+from .methods import control, lumped, parameters, propagation, surrogate
 from .methods import report as methods_report
 from .series import report as series_report
 from .series import rules as series_rules
@@ -188,6 +188,12 @@ def main(argv=None) -> int:
     compared.add_argument("--corner", default="tt_025C_1v80")
     compared.add_argument("--out", help="report path, reports/methods_<corner>.md by default")
     compared.set_defaults(handler=_methods)
+
+    variants = commands.add_parser("propagation", help="surrogate variants against a Monte Carlo of one point on the same draws")
+    variants.add_argument("--point", action="append", required=True, help="CELL,RELATED,EDGE,SLEW,LOAD; may be given more than once")
+    variants.add_argument("--corner", default="tt_025C_1v80")
+    variants.add_argument("--out", default="reports/propagation_tt_025C_1v80.md")
+    variants.set_defaults(handler=propagation.main, ngspice=True)
 
     device = commands.add_parser("device", help="nominal sweeps, ACM parameters and single-device Monte Carlo")
     device.add_argument("--subset", choices=sorted(device_flow.SUBSETS), default="full")
