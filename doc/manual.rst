@@ -132,6 +132,8 @@ Methods report
 
 A class that the propagation error alone puts outside 10 % or 1 ps at any point must stand in ``signoff/pending`` as ``spec:propagation:<quantity>-<early or late>`` with its figures, and ``make methods`` stops, printing the rows it needs, when the list and the figures disagree. The runs record the SHA-256 of ``cells/mismatch.toml`` in each cell's ``runs.json`` and in the sigma check's record, and the report refuses runs of another mismatch file.
 
+``python -m odspreadbench propagation --point CELL,RELATED,EDGE,SLEW,LOAD`` measures at one point whether a richer surrogate would mend the propagation error. The cell is run at the point with every device alone at z = ±1, ±2 and ±3 and every pair of devices at (±1, ±1), and a Monte Carlo of the point alone gives seeds 1 to 200 with their drawn ``delvto``. Four surrogates are fitted (the project's quadratic, a cubic in each device, and each of those with a cross term for every pair) and evaluated at the drawn shifts, so that each is compared with the Monte Carlo on the same draws, with a paired bootstrap interval of the difference. The report is ``reports/propagation_<corner>.md``.
+
 Liberty writer
 ~~~~~~~~~~~~~~
 
@@ -313,6 +315,8 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
 
 ``make check-sigma`` and ``make map`` depend on ``make ci-lib``, and ``make check-paths`` on ``make map``.
 
+Every command reads and checks its inputs before its first ngspice run, and a refusal is one line that starts with ``odspreadbench:`` and names the input. The worker count is checked first, also where every run is cached. ``cells/cells.toml`` must list at least one cell, and ``lib --cells`` must name at least one. A subset of the cells is never written into the committed ``lib`` folder, so the CI sample goes to ``build/ci/lib``. ``cells/mismatch.toml`` is read before the first run of ``lib`` and of the sigma check. It must give one A_VT for each of ``nfet_01v8`` and ``pfet_01v8`` as a number from 1 to 100 mV um, which refuses a value written in V um or uV um. The path check refuses a ``--slew`` or ``--load`` outside the index that every table of the libraries covers. A cache entry that is truncated, lacks a measurement, or holds a string or a value that is not finite stops the stage with its path. An edited ``cells/mismatch.toml`` or ``cells/corners.toml`` makes the run name of ``lib``, the sigma check and the path check say "with uncommitted changes", while the device stage, which writes both, leaves them out.
+
 ``make report`` writes nothing unless every input holds. The figure files of ``make check`` must be newer than its stamp. The sigma check, the score and the timed-path check must each record a passed verdict and the SHA-256 of the committed library, and every library that such a record names must still have that SHA-256. The signoff verdict must be PASS or OPEN. A refusal names the file and the reason, and leaves the committed report as it was.
 
 CI runs ``.ci/run``. It fails at once when ngspice, ``sta``, ``yosys``, ``signoff`` or ``make`` is missing or ``$PDK_ROOT`` does not hold ``sky130A``. It then runs ``make deps``, ``make test`` and ``make check``, prints ``signoff/pending``, and fails when a pending row key contains ``:reference``, ``:arcs``, ``spec:sigma-bound`` or ``spec:paths``, because those rows name an accuracy check. Its last line gives its run time.
@@ -406,7 +410,9 @@ Committed files
    * - ``cells/mismatch.toml``
      - A_VT and B_ISQ of each device type and N_oi of each cell geometry, written by ``make device``
    * - ``reports/methods_tt_025C_1v80.md`` and ``.png``
-     - method b against corrected method a, written by ``make methods``
+     - method b against corrected method a, with the propagation and model errors apart, written by ``make methods``
+   * - ``reports/propagation_tt_025C_1v80.md``
+     - surrogate variants against a Monte Carlo of one point on the same draws, written by ``python -m odspreadbench propagation``
    * - ``verify/points.toml``
      - check points of the sigma check
    * - ``signoff/odspreadbench.toml``
