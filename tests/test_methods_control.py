@@ -7,7 +7,6 @@ import pytest
 
 from odspreadbench import spice, stats
 from odspreadbench.characterise import Cell, load_cells, read_sized_netlist
-from odspreadbench.device.fits import kit_sigma_vt
 from odspreadbench.methods import control, parameters
 from odspreadbench.methods import surrogate as surrogate_module
 from odspreadbench.methods.surrogate import Surrogate
@@ -61,18 +60,29 @@ def test_exact_value_error_widens_the_interval_by_its_own_size():
 
 
 def test_batch_errors_match_the_spread_of_independent_draws():
-    # forty independent sets of 100,000 lognormal values against the batch estimate of ten further sets;
-    # 30 % leaves room for both sampling errors and still catches a factor of 2 either way
+    # 300 independent sets of 100,000 lognormal values against the mean batch estimate of 30 further sets;
+    # the two carry about 4 % and 3 % sampling error, and late's error is 1.22 times early's, so 10 %
+    # catches a factor of 2 either way and early and late swapped
     rng = np.random.default_rng(7)
     estimates = []
-    for _ in range(40):
+    for _ in range(300):
         spread = stats.fit_spread(np.exp(rng.normal(0.0, 0.3, 100_000)))
         estimates.append((spread.early, spread.late))
     spread = np.std(np.array(estimates), axis=0, ddof=1)
-    batches = np.mean([surrogate_module.batch_errors(np.exp(rng.normal(0.0, 0.3, 100_000))) for _ in range(10)], axis=0)
-    assert batches[0] == pytest.approx(spread[0], rel=0.3) and batches[1] == pytest.approx(spread[1], rel=0.3)
+    batches = np.mean([surrogate_module.batch_errors(np.exp(rng.normal(0.0, 0.3, 100_000))) for _ in range(30)], axis=0)
+    assert batches[0] == pytest.approx(spread[0], rel=0.1) and batches[1] == pytest.approx(spread[1], rel=0.1)
+    assert spread[1] > 1.1 * spread[0] and batches[1] > 1.1 * batches[0]
     with pytest.raises(surrogate_module.SurrogateError, match="too few"):
         surrogate_module.batch_errors(np.ones(500))
+
+
+def test_batch_errors_of_a_mirrored_sample_trade_sides():
+    # the mirror of a sample has its late where the sample has its early, draw for draw
+    values = np.exp(np.random.default_rng(7).normal(0.0, 0.6, 100_000))
+    early, late = surrogate_module.batch_errors(values)
+    assert surrogate_module.batch_errors(-values) == pytest.approx((late, early), rel=1e-9)
+    assert abs(late / early - 1) > 0.05
+    assert (early, late) == pytest.approx((3.608e-3, 3.831e-3), rel=1e-3)
 
 
 def test_unrelated_surrogate_does_not_narrow_the_interval():
@@ -156,13 +166,34 @@ def test_correct_refuses_bad_inputs(sample, at_draws, exact, message):
 
 # sigma of each instance
 
+def kit_by_hand(device, w, l):
+    """Kit sigma of delvto in mV: sw_mm_vth0 over sqrt(W L), with the nfet's length, width and area factors."""
+    if device == "pfet_01v8":
+        return 5.856 / math.sqrt(w * l)
+    return 3.356 / math.sqrt(w * l) * (0.064 / l + 0.992) * (0.245 / w + 0.965) * (0.056 / (w * l) + 0.999)
+
+
 def test_instance_sigmas_at_both_nfet_widths():
-    table = pd.concat([control.instance_sigmas(cell, a_vt()) for cell in (narrow_cell(), inverter())]).set_index("instance")
+    # sizes from the netlists, and A_VT of 10.98 and 5.78 mV um from the case file
+    sizes = {("narrow_nfet", "xn1"): ("nfet_01v8", 0.42), ("narrow_nfet", "xn2"): ("nfet_01v8", 0.42), ("narrow_nfet", "xn3"): ("nfet_01v8", 0.42),
+             ("narrow_nfet", "xn4"): ("nfet_01v8", 0.42), ("narrow_nfet", "xp"): ("pfet_01v8", 0.42),
+             ("sky130_fd_sc_hd__inv_1", "xn"): ("nfet_01v8", 0.65), ("sky130_fd_sc_hd__inv_1", "xp"): ("pfet_01v8", 1.0)}
+    area_constant = {"nfet_01v8": 10.98, "pfet_01v8": 5.78}
+    parts = [control.instance_sigmas(cell, a_vt()).assign(cell=cell.name) for cell in (narrow_cell(), inverter())]
+    table = pd.concat(parts, ignore_index=True)
+    assert sorted(zip(table.cell, table.instance)) == sorted(sizes)
     for _, row in table.iterrows():
-        assert row.kit == kit_sigma_vt(row.device, row.w, row.l)
+        device, w = sizes[(row.cell, row.instance)]
+        assert (row.device, row.w, row.l) == (device, w, 0.15)
+        assert 1e3 * row.kit == pytest.approx(kit_by_hand(device, w, 0.15), rel=1e-9), (row.cell, row.instance)
+        assert 1e3 * row.lumped == pytest.approx(area_constant[device] / math.sqrt(w * 0.15), rel=1e-9), (row.cell, row.instance)
+
+    # the kit expression gives 55.4 mV at 0.42/0.15 and 32.2 mV at 0.65/0.15
+    table = table.set_index("instance")
+    narrow, wide = table.loc["xn1"], table.loc["xn"]
+    assert 1e3 * narrow.kit == pytest.approx(55.4, abs=0.05) and 1e3 * wide.kit == pytest.approx(32.2, abs=0.05)
 
     # kit expression and A_VT / sqrt(W L) in mV, as the device report gives them for make device on 4f2c3db
-    narrow, wide = table.loc["xn1"], table.loc["xn"]
     assert (narrow.w, wide.w) == (0.42, 0.65)
     assert 1e3 * narrow.kit == pytest.approx(55.45, abs=0.005) and 1e3 * wide.kit == pytest.approx(32.19, abs=0.005)
     assert 1e3 * narrow.lumped == pytest.approx(10.98 / math.sqrt(0.42 * 0.15), rel=1e-12)
@@ -231,16 +262,41 @@ def table_case(seeds=range(1, 201)):
 
 
 def test_table_row_by_hand():
-    samples, draws, model, sigmas, z, values = table_case()
-    table = control.correct_table(samples, draws, model, sigmas, range(1, 201)).set_index("quantity")
-    exact = control.exact_spreads(model, [1.1, 1.0])
-    at_draws = model.values(z)
-    for row, quantity in enumerate(("delay", "transition")):
-        plain, own = stats.fit_spread(values[row]), stats.fit_spread(at_draws[row])
-        assert table.loc[quantity, "early"] == pytest.approx(plain.early - own.early + exact.early[row], rel=1e-9)
-        assert table.loc[quantity, "late"] == pytest.approx(plain.late - own.late + exact.late[row], rel=1e-9)
-        assert table.loc[quantity, "plain_late"] == pytest.approx(plain.late, rel=1e-12)
-        assert table.loc[quantity, "early_half"] < table.loc[quantity, "plain_early_half"]
+    # one device with a log linear in z: exp(c + l z) with z ~ N(0, s^2) is exactly lognormal, so the exact value is
+    # early = e^c (1 - e^(-l s)) and late = e^c (e^(l s) - 1); s = 33 / 30 is the kit sigma over the lumped one
+    seeds = list(range(1, 201))
+    centres, spreads = {"delay": 0.05, "transition": 0.04}, {"delay": 0.3, "transition": 0.2}
+    scale = 0.033 / 0.030
+    keys = pd.DataFrame([KEY | {"quantity": quantity, "nominal": centres[quantity]} for quantity in centres])
+    slopes = np.array([[spreads[quantity] / scale] for quantity in centres])
+    model = Surrogate(keys, ("xn",), np.log(list(centres.values())), slopes, np.zeros((2, 1)), np.zeros(2))
+    sigmas = pd.DataFrame([{"instance": "xn", "kit": 0.033, "lumped": 0.030}])
+    delvto = 0.033 * np.random.default_rng(8).standard_normal(len(seeds))
+    draws = pd.DataFrame({"seed": seeds, "instance": "xn", "delvto": delvto})
+
+    # the delay samples are the surrogate at their own drawn delvto, the transition samples 1.5 times it
+    delay = centres["delay"] * np.exp(spreads["delay"] / scale * delvto / 0.030)
+    transition = 1.5 * centres["transition"] * np.exp(spreads["transition"] / scale * delvto / 0.030)
+    samples = pd.DataFrame([KEY | {"seed": seed, "delay": delay[row], "transition": transition[row]} for row, seed in enumerate(seeds)])
+    table = control.correct_table(samples, draws, model, sigmas, seeds).set_index("quantity")
+
+    for quantity in centres:
+        early = centres[quantity] * (1 - math.exp(-spreads[quantity]))
+        late = centres[quantity] * (math.exp(spreads[quantity]) - 1)
+        row = table.loc[quantity]
+        assert row.exact_early == pytest.approx(early, rel=0.01) and row.exact_late == pytest.approx(late, rel=0.01)
+        assert late / early - 1 > 0.2
+        assert row.early_half < row.plain_early_half and row.late_half < row.plain_late_half
+
+    # a sample equal to the surrogate leaves the exact value, and 1.5 times it adds half the surrogate's own estimate
+    delay_row, transition_row = table.loc["delay"], table.loc["transition"]
+    assert delay_row.early == pytest.approx(0.05 * (1 - math.exp(-0.3)), rel=0.01)
+    assert delay_row.late == pytest.approx(0.05 * (math.exp(0.3) - 1), rel=0.01)
+    assert delay_row.plain_early == pytest.approx(delay_row.surrogate_early, rel=1e-9)
+    assert transition_row.plain_early == pytest.approx(1.5 * transition_row.surrogate_early, rel=1e-9)
+    assert transition_row.plain_late == pytest.approx(1.5 * transition_row.surrogate_late, rel=1e-9)
+    assert transition_row.early == pytest.approx(transition_row.exact_early + 0.5 * transition_row.surrogate_early, rel=1e-9)
+    assert transition_row.late == pytest.approx(transition_row.exact_late + 0.5 * transition_row.surrogate_late, rel=1e-9)
 
 
 def test_table_refuses_a_sample_without_draws():
@@ -310,6 +366,16 @@ def recorded():
 def test_draw_check_on_inv_1_and_nand3(recorded):
     cells, _ = recorded
     assert control.draw_check(ROOT, cells[:2], a_vt=a_vt()).passed
+
+
+@pytest.mark.parametrize("statuses, passed", [
+    (("pass", "pass"), True),
+    (("pass", "fail"), False), (("fail", "pass"), False),
+    (("pass", "too few"), False), (("too few", "pass"), False),
+])
+def test_draw_check_passes_only_when_every_geometry_passes(statuses, passed):
+    table = pd.DataFrame({"device": ["nfet_01v8", "pfet_01v8"], "w": [0.65, 1.0], "l": [0.15, 0.15], "status": list(statuses)})
+    assert control.DrawCheck(table).passed is passed
 
 
 def test_draw_check_holds_the_nfet_geometry(recorded):

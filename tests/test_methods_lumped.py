@@ -29,11 +29,10 @@ SIGMA_P = 5.78e-3 / math.sqrt(1.0 * 0.15)
 MIDDLE = Point(0.0531329, 0.00952062)
 CORNER = Point(1.5, 0.0005)
 
-# the delay's skew moves the surrogate's one-sigma points to either side of the hand's linear
-# figure (early 3.0 % below and late 2.7 % above it for the fall delay at the middle point), but
-# to second order their mean is the linear figure
-TOLERANCE = 0.05
-MEAN_TOLERANCE = 0.01
+# the surrogate is quadratic in the log of the crossing time and the hand figure quadratic in the delay,
+# which parts them by 0.1 to 0.5 % at the middle point; with the surrogate's quadratic term dropped,
+# the rise early and the fall late sigma moved by +1.2 % and -2.2 %
+TOLERANCE = 0.01
 
 THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0, "output_threshold_pct_rise": 50.0,
               "output_threshold_pct_fall": 50.0, "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0}
@@ -65,6 +64,12 @@ def test_fit_moves_through_five_runs():
     assert quadratic == pytest.approx(0.01)
 
 
+def test_wide_rule_at_exactly_the_limit():
+    # 0.1 - 0 is exactly 0.1, and a move equal to the limit is not past it
+    assert surrogate.needs_wide({0: 0.0, 1: 0.1, -1: -0.1}) is False
+    assert surrogate.needs_wide({0: 0.0, 1: 0.1, -1: -0.1}, limit=0.0999) is True
+
+
 def test_wide_rule_just_below_and_just_past_the_limit():
     assert not surrogate.needs_wide({0.0: 1.0, 1.0: 1.0999, -1.0: 0.91})
     assert surrogate.needs_wide({0.0: 1.0, 1.0: 1.1001, -1.0: 0.91})
@@ -83,6 +88,16 @@ def test_wide_rule_just_below_and_just_past_the_limit():
 def test_wide_rule_where_the_quadratic_turns(linear, quadratic, wide):
     moves = {0.0: 0.0, 1.0: linear + quadratic, -1.0: -linear + quadratic}
     assert surrogate.needs_wide(moves) is wide
+
+
+def test_surrogate_value_at_z_2_by_hand():
+    keys = pd.DataFrame([{"related": "A", "when": "", "edge": "fall", "slew": 0.1, "load": 0.005, "quantity": "delay", "nominal": 1.0}])
+    quadratic = surrogate.Surrogate(keys, ("xn",), np.zeros(1), np.zeros((1, 1)), np.full((1, 1), 0.01), np.zeros(1))
+    assert quadratic.values(np.array([[2.0]]))[0, 0] == pytest.approx(1.04081, abs=1e-5)
+
+    # exp(0.03 * 2 + 0.01 * 4) less an offset of 0.2
+    both = surrogate.Surrogate(keys, ("xn",), np.zeros(1), np.full((1, 1), 0.03), np.full((1, 1), 0.01), np.full(1, 0.2))
+    assert both.values(np.array([[2.0], [-2.0]]))[0].tolist() == pytest.approx([math.exp(0.1) - 0.2, math.exp(-0.02) - 0.2], rel=1e-12)
 
 
 def test_input_offset_by_hand():
@@ -246,7 +261,7 @@ def bench(tmp_path_factory):
 
 def _hand_delays(setup, point: Point) -> dict[str, float]:
     runs = []
-    for name, shift_n, shift_p in (("np", SIGMA_N, 0), ("nm", -SIGMA_N, 0), ("pp", 0, SIGMA_P), ("pm", 0, -SIGMA_P)):
+    for name, shift_n, shift_p in (("nominal", 0, 0), ("np", SIGMA_N, 0), ("nm", -SIGMA_N, 0), ("pp", 0, SIGMA_P), ("pm", 0, -SIGMA_P)):
         runs += [
             f"alter @m.xdut.xn.msky130_fd_pr__nfet_01v8[delvto] = {shift_n}",
             f"alter @m.xdut.xp.msky130_fd_pr__pfet_01v8[delvto] = {shift_p}",
@@ -257,40 +272,82 @@ def _hand_delays(setup, point: Point) -> dict[str, float]:
     output = run_inverter(setup.root / "hand", setup.root / setup.models["nominal"], VDD, point.slew, point.load, runs, "delays",
                           setup.root / "cells" / f"{INVERTER}.spice")
     values = {name: float(value) / 1e-9 for name, value in re.findall(r"^((?:rise|fall)_\w+)\s*=\s*(\S+)", output, re.MULTILINE)}
-    assert len(values) == 8, output[-2000:]
+    assert len(values) == 10, output[-2000:]
     return values
 
 
-def test_hand_check_of_the_delay_sigma(bench):
-    """Early and late delay sigma of the surrogate against central differences from a second simulation."""
+def _second_order(measured: dict[str, float], edge: str) -> tuple[float, float]:
+    """Early and late of the hand delays as a quadratic in two independent standard normals."""
+    nominal = measured[f"{edge}_nominal"]
+    linear = np.array([(measured[f"{edge}_{kind}p"] - measured[f"{edge}_{kind}m"]) / 2 for kind in "np"])
+    curvature = np.array([(measured[f"{edge}_{kind}p"] + measured[f"{edge}_{kind}m"] - 2 * nominal) / 2 for kind in "np"])
+
+    # moments of a z + b z^2, then the one-sigma points about the median of the Cornish-Fisher
+    # expansion to first order in the skew: sigma (1 - skew / 6) below and sigma (1 + skew / 6) above
+    variance = np.sum(linear**2 + 2 * curvature**2)
+    skew = np.sum(6 * linear**2 * curvature + 8 * curvature**3) / variance**1.5
+    sigma = math.sqrt(variance)
+    return sigma * (1 - skew / 6), sigma * (1 + skew / 6)
+
+
+@pytest.fixture(scope="module")
+def middle(bench):
     setup, cell, paces = bench
     sigmas = lumped.lumped_sigmas(cell, read_threshold(CASES, Path("lumped_mismatch.toml")))
-    result = lumped.run(setup, cell, [MIDDLE], paces, sigmas, "hand check")
-    measured = _hand_delays(setup, MIDDLE)
+    return lumped.run(setup, cell, [MIDDLE], paces, sigmas, "hand check"), _hand_delays(setup, MIDDLE)
 
-    hand = {edge: math.hypot((measured[f"{edge}_np"] - measured[f"{edge}_nm"]) / 2, (measured[f"{edge}_pp"] - measured[f"{edge}_pm"]) / 2)
-            for edge in ("rise", "fall")}
+
+def test_raised_nfet_threshold_slows_the_fall(middle):
+    result, measured = middle
+    runs = result.runs[result.runs.edge == "fall"].set_index(["device", "z"]).delay
+    assert measured["fall_np"] > measured["fall_nominal"] > measured["fall_nm"]
+
+    # xn at z = +1 is the hand deck's delvto = +sigma_VT run, which is 9 % slower than its -sigma_VT run
+    assert runs[("xn", 1.0)] == pytest.approx(measured["fall_np"], rel=1e-3)
+    assert runs[("xn", -1.0)] == pytest.approx(measured["fall_nm"], rel=1e-3)
+    assert runs[("xn", 1.0)] > runs[("", 0.0)]
+
+    fitted = result.surrogate
+    row = ((fitted.keys.edge == "fall") & (fitted.keys.quantity == "delay")).to_numpy()
+    assert fitted.linear[row][0, fitted.devices.index("xn")] > 0
+
+
+def test_hand_check_of_the_delay_sigma(middle):
+    """Early and late delay sigma of the surrogate against a second-order hand figure from a second simulation."""
+    result, measured = middle
     table = result.sigma.set_index(["edge", "quantity"])
+    hand = {edge: _second_order(measured, edge) for edge in ("rise", "fall")}
     for edge in ("rise", "fall"):
         early, late = table.loc[(edge, "delay"), "early"], table.loc[(edge, "delay"), "late"]
-        assert early == pytest.approx(hand[edge], rel=TOLERANCE), (edge, early, hand)
-        assert late == pytest.approx(hand[edge], rel=TOLERANCE), (edge, late, hand)
-        assert (early + late) / 2 == pytest.approx(hand[edge], rel=MEAN_TOLERANCE), (edge, early, late, hand)
+        hand_early, hand_late = hand[edge]
+        assert early == pytest.approx(hand_early, rel=TOLERANCE), (edge, early, hand_early)
+        assert late == pytest.approx(hand_late, rel=TOLERANCE), (edge, late, hand_late)
 
-    # the fall edge leans on the nfet, so a swapped edge would miss by far more than the tolerance
-    assert hand["fall"] > (1 + 3 * TOLERANCE) * hand["rise"]
+        # the hand curvature decides which side is longer: late by 6 % of sigma for the fall delay and 4 % for the rise
+        assert (late - early) * (hand_late - hand_early) > 0, (edge, early, late, hand[edge])
+        assert late - early == pytest.approx(hand_late - hand_early, rel=0.2), (edge, early, late, hand[edge])
+
+    # the fall edge leans on the nfet, with about twice the rise edge's sigma
+    assert hand["fall"][0] > 1.5 * hand["rise"][1]
     assert result.counts == {"decks": 1, "runs": 5, "wide": 0, "wide_points": 0}
 
 
-def test_sigma_table_has_method_a_columns(bench):
-    setup, cell, paces = bench
-    sigmas = lumped.lumped_sigmas(cell, read_threshold(CASES, Path("lumped_mismatch.toml")))
-    result = lumped.run(setup, cell, [MIDDLE], paces, sigmas, "hand check")
+def test_sigma_table_has_method_a_columns(middle):
+    result, measured = middle
     samples = result.runs[result.runs.device == ""].drop(columns=["input_edge", "device", "z"])
     spread = [1 + 0.01 * np.sin(seed) for seed in range(1, 201)]
     sampled = pd.concat([samples.assign(delay=samples.delay * move, transition=samples.transition * move) for move in spread])
+
     # method a's columns, then the standard errors of early and late from the surrogate's own draws
     assert result.sigma.columns.tolist() == flow.spreads(sampled, samples).columns.tolist() + ["early_error", "late_error"]
+
+    # the nominal column is the hand deck's run with no delvto, and early and late sit near its second-order figure
+    table = result.sigma.set_index(["edge", "quantity"])
+    for edge in ("rise", "fall"):
+        assert table.loc[(edge, "delay"), "nominal"] == pytest.approx(measured[f"{edge}_nominal"], rel=1e-3)
+        hand_early, hand_late = _second_order(measured, edge)
+        assert table.loc[(edge, "delay"), "early"] == pytest.approx(hand_early, rel=0.02)
+        assert table.loc[(edge, "delay"), "late"] == pytest.approx(hand_late, rel=0.02)
 
 
 # large sigmas reach the z = 2 rule at both points
