@@ -1,4 +1,6 @@
+import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pandas as pd
@@ -6,7 +8,9 @@ import pytest
 from liberty.parser import parse_liberty
 
 from odspreadbench import verify
+from odspreadbench.characterise import load_cells
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
@@ -247,3 +251,88 @@ def test_score_difference_takes_the_corrected_estimates_of_both_sets():
 
     with pytest.raises(verify.CheckError, match="no seeds 1 to 200 reference"):
         verify.difference_half_widths(_scored(second, second).assign(slew=0.1), _scored(first, first))
+
+
+# reference and score
+
+KEY = {"related": "A", "when": "", "edge": "fall", "slew": 0.08, "load": 0.006}
+
+
+def _estimates(early, late, plain_early, plain_late):
+    row = {}
+    for sigma_type, value, plain_value in (("early", early, plain_early), ("late", late, plain_late)):
+        row |= {sigma_type: value, f"{sigma_type}_low": 0.9 * value, f"{sigma_type}_high": 1.1 * value,
+                f"plain_{sigma_type}": plain_value, f"plain_{sigma_type}_low": 0.8 * plain_value, f"plain_{sigma_type}_high": 1.2 * plain_value,
+                f"surrogate_{sigma_type}": 0.95 * value, f"exact_{sigma_type}": 1.05 * value}
+    return row
+
+
+def test_reference_is_the_corrected_estimate(monkeypatch):
+    [cell] = load_cells(ROOT, ["sky130_fd_sc_hd__inv_1"])
+    nominal = pd.DataFrame([KEY | {"delay": 0.05, "transition": 0.04}])
+    samples = pd.DataFrame(columns=list(KEY) + ["seed", "delay", "transition"])
+    corrected = pd.DataFrame([KEY | {"quantity": "delay"} | _estimates(0.010, 0.011, 0.012, 0.014),
+                              KEY | {"quantity": "transition"} | _estimates(0.020, 0.022, 0.024, 0.027)])
+    lumped = pd.DataFrame([KEY | {"quantity": "delay", "early": 0.0105, "late": 0.0115}, KEY | {"quantity": "transition", "early": 0.021, "late": 0.023}])
+    monkeypatch.setattr(verify.flow, "nominal", lambda *arguments, **keywords: (nominal, None))
+    monkeypatch.setattr(verify.flow, "pacing", lambda *arguments, **keywords: {})
+    monkeypatch.setattr(verify.flow, "monte_carlo", lambda *arguments, **keywords: (samples, pd.DataFrame()))
+    monkeypatch.setattr(verify.tables, "with_method_b", lambda *arguments, **keywords: (None, SimpleNamespace(sigma=lumped), corrected))
+
+    table = verify.reference(SimpleNamespace(), cell, [verify.CheckPoint(cell.name, "A", "fall", 0.08, 0.006, "stubbed runs")])
+    table = table.set_index(["quantity", "sigma_type"])
+    expected = {("delay", "early"): (0.010, 0.012, 0.0105), ("delay", "late"): (0.011, 0.014, 0.0115),
+                ("transition", "early"): (0.020, 0.024, 0.021), ("transition", "late"): (0.022, 0.027, 0.023)}
+    for key, (reference, plain, method_b) in expected.items():
+        row = table.loc[key]
+        assert (row.reference, row.plain, row.method_b) == pytest.approx((reference, plain, method_b), rel=1e-12), key
+        assert (row.low, row.high) == pytest.approx((0.9 * reference, 1.1 * reference), rel=1e-12), key
+        assert row.half_width_pct == pytest.approx(10.0, rel=1e-9) and row.plain_half_width_pct == pytest.approx(20.0, rel=1e-9)
+    assert table.nominal.tolist() == [0.05, 0.05, 0.04, 0.04]
+
+
+def test_score_class_takes_the_plain_error_against_the_plain_reference():
+    rows = pd.DataFrame([KEY | {"cell": "c", "quantity": "delay", "sigma_type": "early", "half_width_pct": 5.0, "plain_half_width_pct": 9.0,
+                                "liberty": 0.011, "reference": 0.010, "plain": 0.013}])
+    bounds = verify.class_bounds(rows)
+    judged = verify.judge(rows, bounds, 1000.0).assign(difference_half_width_pct=4.0)
+    classes = verify.score_classes(judged, bounds).iloc[0]
+
+    # 2 ps off the plain 13 ps, and 1 ps off the corrected 10 ps
+    assert classes.median_plain_error_pct == pytest.approx(15.38, abs=0.01)
+    assert classes.median_error_pct == pytest.approx(10.0, rel=1e-9)
+
+
+def _score_table(library, errors):
+    rows = []
+    for index, error in enumerate(errors):
+        rows.append({"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "when": "", "edge": "fall", "slew": 0.08 + index, "load": 0.006,
+                     "why": "stubbed", "quantity": "delay", "sigma_type": "late", "nominal": 0.05, "reference": 0.004, "low": 0.0038,
+                     "high": 0.0042, "half_width_pct": 5.0, "plain": 0.0041, "plain_low": 0.0037, "plain_high": 0.0045,
+                     "plain_half_width_pct": 9.8, "surrogate": 0.0042, "exact": 0.0041, "method_b": 0.0044, "liberty": 0.004 * (1 + error),
+                     "library": str(library), "samples": None, "at_draws": None})
+    return pd.DataFrame(rows)
+
+
+MISSED = "spec:sigma-seeds:sky130_fd_sc_hd__inv_1/A/fall/delay/late/1.08ns/0.006pF"
+INSIDE = "spec:sigma-seeds:sky130_fd_sc_hd__inv_1/A/fall/delay/late/0.08ns/0.006pF"
+
+
+@pytest.mark.parametrize("listed, code, reason", [
+    ((MISSED,), 0, "1 comparisons outside their class bound, each listed in signoff/pending"),
+    ((MISSED, INSIDE), 1, "0 comparisons outside their class bound are not in signoff/pending and 1 rows of it stand for comparisons inside"),
+])
+def test_score_verdict_fails_on_a_stale_pending_row(tmp_path, monkeypatch, listed, code, reason):
+    # a 30 % error on 4 ps is 1.2 ps, past both 10 % and 1 ps, and 5 % is inside
+    library = ROOT / "lib" / "odspreadbench__tt_025C_1v80.lib"
+    table = _score_table(library, (0.05, -0.3))
+    monkeypatch.setattr(verify, "reference", lambda *arguments, **keywords: table)
+    monkeypatch.setattr(verify, "check_library", lambda *arguments, **keywords: table)
+    monkeypatch.setattr(verify, "difference_half_widths", lambda table, gated: [4.0] * len(table))
+    monkeypatch.setattr(verify, "pending_rows", lambda path, prefix: {key: "stubbed" for key in listed})
+    arguments = SimpleNamespace(root=str(ROOT), points=str(ROOT / "verify" / "points.toml"), corner="tt_025C_1v80", build="build",
+                                libraries=[str(library)], sample=[], report=str(tmp_path / "sigma"), score=True, seeds="201-400")
+    assert verify.main(arguments) == code
+    recorded = json.loads((tmp_path / "sigma.json").read_text())
+    assert recorded["verdict"] == {"passed": code == 0, "reason": reason}
+    assert [row["key"] for row in recorded["outside"]] == [MISSED]
