@@ -1,4 +1,5 @@
 import copy
+import math
 
 import numpy as np
 import pandas as pd
@@ -128,17 +129,36 @@ def test_missing_inputs_fail(inputs, tmp_path):
     assert not out.exists()
 
 
+def eq_6(forward, reverse, area, n_oi, n_star, b_isq):
+    """sigma_I / I of Eq. 6 with the area in m^2, N_oi and N* in m^-2 and B_ISQ in m."""
+    if forward == reverse:
+        term = 1 / (1 + forward)
+    else:
+        term = math.log((1 + forward) / (1 + reverse)) / (forward - reverse)
+    return math.sqrt((n_oi / n_star**2 * term + b_isq**2) / area)
+
+
 def test_plotted_curve_passes_through_eq_6_at_the_points(inputs):
-    points, _, _, fitted = inputs
+    points, _, parameters, fitted = inputs
     points = fits._check_points(points)
     geometry = "nfet_01v8 0.65x0.15"
+    entry = parameters[geometry]
+    area = entry["w"] * entry["l"] * 1e-12
+
+    # N* of Eq. 4b with C'ox = epsilon_0 epsrox / toxe, as the report's geometry entry holds it
+    n_star = entry["slope"] * 8.8541878128e-12 * entry["epsrox"] / entry["toxe"] * entry["phi_t"] / 1.602176634e-19
+    assert n_star == pytest.approx(fitted["geometries"][geometry]["n_star"], rel=1e-6)
+
     n_oi = next(row["n_oi"] for row in fitted["impurities"] if row["geometry"] == geometry)
     b_isq = fitted["current_factor"]["types"]["nfet_01v8"]["b_isq"]
     for region in ("linear", "saturation"):
-        group = points[(points.geometry == geometry) & (points.region == region) & points.reachable]
+        group = points[(points.geometry == geometry) & (points.region == region) & points.reachable].sort_values("level_forward")
         level, model = report._curve(group, fitted["geometries"][geometry], n_oi, b_isq)
-        expected = [row["model"] for row in fitted["comparison"] if row["geometry"] == geometry and row["region"] == region]
-        assert np.interp(np.log(sorted(group.level_forward)), np.log(level), model) == pytest.approx(expected, rel=1e-3)
+        hand = [eq_6(row.level_forward, row.level_reverse, area, n_oi, n_star, b_isq) for row in group.itertuples()]
+        assert np.interp(np.log(group.level_forward), np.log(level), model) == pytest.approx(hand, rel=1e-3), region
+
+    # the weak-inversion plateau of about 49 % that the comparison table shows
+    assert eq_6(1e-3, 0.0, area, n_oi, n_star, 0.0) == pytest.approx(0.49, abs=0.01)
 
 
 # figures of a report written from the small case, each against a hand value
