@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -350,12 +350,112 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - The draw test drops repeated values and reports the pfet geometry as too few for a 2 % error, a listed miss until more cells draw it. Seeds stay 1 to 200 for every cell, because the corrected estimate leaves about 0.2 % of sampling error to correlate.
      - ``tests/test_methods_control.py::test_draw_check_on_inv_1_and_nand3`` (listed miss)
    * - Y9. The quadratic can turn back inside the draws.
-     - The z = ±2 rule never fires at 1.8 V (largest log move 0.049 at z = 1), but four small transitions have their turning point within |z| < 2.4, and there method b is up to 10.8 % off a spline through runs at z = ±0.5 to ±3 (inv_1 fall transition early at 0.08 ns, 6 fF, 0.145 against 0.163 ps).
+     - The z = ±2 rule never fires at 1.8 V (largest log move 0.049 at z = 1), but four small transitions have their turning point within ``|z| < 2.4``, and there method b is up to 10.8 % off a spline through runs at z = ±0.5 to ±3 (inv_1 fall transition early at 0.08 ns, 6 fF, 0.145 against 0.163 ps).
      - low
-     - A device also gets runs at z = ±2 where its quadratic turns within |z| < 3 and it moves by more than 0.001 in the logarithm.
+     - A device also gets runs at z = ±2 where its quadratic turns within ``|z| < 3`` and it moves by more than 0.001 in the logarithm.
      - ``tests/test_methods_lumped.py::test_wide_rule_where_the_quadratic_turns``
    * - Y10. The corrected reference was described at 24 check points.
      - ``verify/points.toml`` holds 40 points (16 of them restored points), and class medians would mix plain and corrected references if only some were corrected.
      - low
      - Every check point takes the corrected reference.
      - ``odspreadbench/verify.py`` reference, ``build/verify/sigma.csv``
+   * - Z1. Flipping the sign of method b's ``delvto`` shift passed every test.
+     - With the sign flipped in ``lumped._shifts`` the xn z = +1 run of inv_1 is the faster one. Early and late sigma cannot see it, because the flip only relabels the z = +1 and z = -1 runs.
+     - medium
+     - A test holds the xn z = +1 fall delay to a hand deck's run with the nfet threshold raised by its sigma_VT.
+     - ``tests/test_methods_lumped.py::test_raised_nfet_threshold_slows_the_fall``
+   * - Z2. Dropping the quadratic term of the surrogate passed every test.
+     - Centre 0, linear 0 and quadratic 0.01 at z = 2 must give exp(0.04) = 1.04081, and without the term gives 1.
+     - medium
+     - The hand value is tested, and the hand check of the delay sigma is now second order.
+     - ``tests/test_methods_lumped.py::test_surrogate_value_at_z_2_by_hand``, ``::test_hand_check_of_the_delay_sigma``
+   * - Z3. The wide-run rule passed with ``>=`` for ``>``.
+     - A log move of exactly 0.1 at z = ±1 must not ask for runs at z = ±2.
+     - low
+     - ``needs_wide({0: 0, 1: 0.1, -1: -0.1})`` is tested to be False.
+     - ``tests/test_methods_lumped.py::test_wide_rule_at_exactly_the_limit``
+   * - Z4. The late batch error taken from the early side passed, because the test allowed 30 %.
+     - For v = exp(N(0, 0.6)) at 100,000 draws the two errors are 3.608e-3 and 3.831e-3, 6 % apart.
+     - low
+     - ``batch_errors(-v)`` must be ``batch_errors(v)`` reversed, and the batch test requires late's error to exceed early's by more than 10 % on a skewed set.
+     - ``tests/test_methods_control.py::test_batch_errors_of_a_mirrored_sample_trade_sides``, ``::test_batch_errors_match_the_spread_of_independent_draws``
+   * - Z5. The methods report would accept a failed sigma check.
+     - Removing the verdict test from ``methods/report.py`` left every test passing.
+     - medium
+     - A test writes a ``sigma.json`` whose verdict is failed and requires an error that names the file.
+     - ``tests/test_methods_report.py::test_report_refuses_a_failed_sigma_check``
+   * - Z6. A comparison at exactly 10.0 % would count as outside in the methods report.
+     - Method a 0.625 ns against method 0.6875 ns is 10.0 % to the last bit, which the bound keeps inside.
+     - low
+     - Tested at exactly 10.0 % and just above.
+     - ``tests/test_methods_report.py::test_exactly_ten_percent_lies_inside``
+   * - Z7. The sigma check's reference could be the plain estimate.
+     - With the stages stubbed to give corrected early 0.010 ns and plain 0.012 ns, the row's reference must be 0.010 ns.
+     - high
+     - Tested with the stubbed stages.
+     - ``tests/test_verify.py::test_reference_is_the_corrected_estimate``
+   * - Z8. The score's plain error could be taken against the corrected reference.
+     - With Liberty 0.011, corrected 0.010 and plain 0.013 ns the plain error is 15.4 %, and the mutation gave 10.0 %.
+     - low
+     - Tested at that case.
+     - ``tests/test_verify.py::test_score_class_takes_the_plain_error_against_the_plain_reference``
+   * - Z9. A stale pending row could leave the score's recorded verdict passed.
+     - One extra ``spec:sigma-seeds`` row with no miss failed the exit code, but a mutation that ignored it in the JSON record passed.
+     - low
+     - The recorded verdict is tested with a stale row.
+     - ``tests/test_verify.py::test_score_verdict_fails_on_a_stale_pending_row``
+   * - Z10. Seven tests compared the code with itself or at a tolerance that could not see a swap.
+     - The nfet sigma test compared the function with itself, the table row by hand took its value from ``exact_spreads``, the delay sigma hand check was linear at 5 %, the method a columns test checked names only, ``DrawCheck.passed`` was reached only through a strict xfail, and the Eq. 6 curve test took its figures from the same ``acm`` code.
+     - medium
+     - Each now compares with a figure worked outside the code under test: the kit expression by hand, a lognormal surrogate's early and late by hand, a second-order hand figure from the hand deck within 1 %, the hand deck's nominal delay, direct tables for ``DrawCheck`` in both orders, and Eq. 6 in SI units by hand. Each was seen failing on a copy with a mutation.
+     - ``tests/test_methods_control.py::test_instance_sigmas_at_both_nfet_widths``, ``::test_table_row_by_hand``, ``::test_draw_check_passes_only_when_every_geometry_passes``, ``tests/test_methods_lumped.py::test_hand_check_of_the_delay_sigma``, ``::test_sigma_table_has_method_a_columns``, ``tests/test_device_report.py::test_plotted_curve_passes_through_eq_6_at_the_points``
+   * - Z11. The methods report blamed the area law for errors that the surrogate makes.
+     - At inv_1 fall transition early (0.0531 ns, 3.57 fF), the report's worst at +37.3 %, the quadratic surrogate under the kit's own sigma already gave 0.0805 ps against the corrected 0.0636 ps (+27 %), and the law added about +7 %.
+     - medium
+     - The report splits each error into the propagation error (the exact value against corrected method a, shared by methods b and c) and the model error (the method against the exact value), by class and by cell and edge, and writes its sentence on cause from those figures. A class that the propagation error puts outside 10 % or 1 ps stands in the pending list. The propagation study measures cubic and pair terms at the worst point.
+     - ``reports/methods_tt_025C_1v80.md``, ``reports/propagation_tt_025C_1v80.md``, ``tests/test_methods_report.py::test_model_error_of_a_one_device_delay_is_its_geometry_error``, ``tests/test_methods_propagation.py``
+   * - Z12. The corrected half-width was mostly the draw error of the exact value.
+     - At the same point 0.45 of the 0.47 % (fall delay early) and 0.59 of the 0.60 % (late) were 1.96 times the draw error of 100,000 draws with one fixed seed, common to every table point and the reference, against about 0.04 % from the Monte Carlo residual. About 13 million draws a key would bring it below the residual.
+     - medium
+     - The exact value is computed in closed form from the moments of the quadratic surrogate, so it carries no draw error, and the report gives the residual and exact-value parts of each median half-width.
+     - ``tests/test_methods_exact.py``, the half-width table of ``reports/methods_tt_025C_1v80.md``
+   * - Z13. The small-sample skew bias at 1.8 V was not stated.
+     - On the skewed inv_1 fall transition the corrected early of seeds 1 to 200 lay 3.9 % (0.003 ps, about 2.5 standard errors) above a plain 4,000-seed Monte Carlo of seeds 30001 to 34000.
+     - low
+     - The manual states it beside the low-supply bias, with its run.
+     - ``doc/manual.rst`` section Estimator
+   * - Z14. A bad worker count or a cell subset could overwrite the committed library.
+     - ``ODS_WORKERS=abc python -m odspreadbench lib --cells sky130_fd_sc_hd__inv_1`` with the runs cached wrote a Liberty of inv_1 alone over the committed one (602 lines gone) before it failed, and ``ODS_WORKERS=abc`` or ``WORKERS=0`` on a cached ``check-sigma`` exited 0.
+     - high
+     - The worker count is checked before every command that runs ngspice, and a subset of the cells is never written into the committed ``lib`` folder.
+     - ``tests/test_inputs.py::test_bad_worker_count_stops_lib_before_the_library_is_written``, ``::test_bad_worker_count_fails_a_command_whose_runs_are_cached``, ``::test_cell_subset_never_replaces_the_committed_library``, ``::test_cell_subset_goes_to_the_ci_sample_folder``
+   * - Z15. An empty cell list or ``--cells`` without names went ahead.
+     - An empty ``cells/cells.toml`` wrote a Liberty with no cell over the committed one, and ``lib --cells`` with no names built every cell.
+     - medium
+     - Both are refused with the file or option named.
+     - ``tests/test_inputs.py::test_cell_list_that_names_no_cell_is_refused``, ``::test_missing_cell_list_is_named``, ``::test_cells_option_without_names_is_refused``
+   * - Z16. The mismatch file took values that no fit writes.
+     - ``a_vt = true`` read as 1 mV um (method b sigma 0.020 against 0.196 ps, exit 0), ``device = "nfet_01v9"`` failed without naming the file, and 10980.1 ended in a traceback. A garbled file was found in ``lib`` only after 22,000 runs of inv_1.
+     - medium
+     - The file is read before the first run of ``lib`` and of the sigma check. A boolean, a foreign device type, a missing type and an A_VT outside 1 to 100 mV um (a value in V um or uV um) are refused, naming the file and the entry.
+     - ``tests/test_inputs.py::test_bad_threshold_entry_names_file_and_entry``, ``::test_threshold_at_its_limits_reads``, ``::test_lib_reads_the_mismatch_file_before_any_run``, ``::test_sigma_check_reads_the_mismatch_file_before_any_run``
+   * - Z17. The methods report mixed an edited mismatch file with runs of the old one.
+     - With the nfet A_VT at 13.0 over runs of 10.98, the geometry row moved to +29.3 % while the comparisons came from the old runs, exit 0, and the run name did not show the edit.
+     - medium
+     - Each cell's ``runs.json`` and the sigma check's record carry the SHA-256 of the mismatch file, and the report refuses another. An edited mismatch or corner file makes the run name of every command but the device stage say "with uncommitted changes".
+     - ``tests/test_methods_report.py::test_report_refuses_runs_of_another_mismatch_file``, ``::test_report_refuses_an_edited_mismatch_file``, ``tests/test_inputs.py::test_mismatch_hash_is_recorded_with_the_cell_runs``, ``::test_edited_mismatch_file_shows_in_the_run_name``
+   * - Z18. A bad method b cache entry ended in a traceback or blamed a run.
+     - A truncated entry, one without a measurement or with a string gave a ``LumpedError`` traceback, and one holding NaN an error that blamed the z = -1 run.
+     - low
+     - The command prints the project's own errors on one line, and a cache entry that does not read or holds a value that is not finite is named with its path.
+     - ``tests/test_inputs.py::test_bad_method_b_cache_entry_is_named``, ``::test_failed_method_b_run_names_its_delvto``
+   * - Z19. The path check ran at any load.
+     - ``check-paths --load 1000`` ran a 30 us transient with no word, and ``--load -0.006`` failed with "OpenSTA failed or warned".
+     - low
+     - A slew or load outside the index that every table of the libraries covers is refused before any run, naming the option and the range.
+     - ``tests/test_inputs.py::test_path_check_refuses_a_point_outside_the_index``, ``::test_path_check_index_edges_are_inside``, ``::test_path_check_index_is_the_range_every_table_covers``
+   * - Z20. The set-up order had to be pieced together from three sections of the README.
+     - A new user needed the clone beside the shared folder, ``PDK_ROOT``, ``make deps``, ``make test`` and ``make check`` in that order, and the tools make, git and rsync.
+     - low
+     - The README's Use section opens with that order and the tools, gives the measured times of ``.ci/run`` and ``make test``, names the listed misses, and says what ``make methods`` reads.
+     - ``README.md``
