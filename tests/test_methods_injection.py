@@ -89,6 +89,7 @@ def operating_deck(root, case, points):
     for index, (gate, drain) in enumerate(points):
         runs += [f"alter vg dc = {node_voltage(case, gate):.9g}", f"alter vd dc = {node_voltage(case, drain):.9g}", "op"]
         printed = {f"current_{index}_{label}": f"i(vm_{label})" for label in ("plain", *INSTANCES)}
+        printed.update({f"copy_{index}_{label}": f"i({injection.node_names(label)['channel_sense']})" for label in INSTANCES if label != "nominal"})
         printed[f"impurity_{index}"] = f"v({injection.node_names('impurity_up')['impurity']})"
         printed[f"forward_{index}"] = f"v({injection.node_names('impurity_up')['forward']})"
         printed[f"current_sigma_{index}"] = f"v({injection.node_names('current_up')['current']})"
@@ -123,15 +124,21 @@ def operating(request, root):
 
 # current ratios at operating points
 
-def test_impurity_term_scales_the_drain_current_by_exp_z_s(operating):
+def channel_log_ratio(values, index, label):
+    # the injection scales the channel current, the drain current less the copy's, so ln(1 + injected / channel) is z s
+    nominal = values[f"current_{index}_nominal"]
+    channel = nominal - values[f"copy_{index}_{label}"]
+    return math.log1p((values[f"current_{index}_{label}"] - nominal) / channel)
+
+
+def test_impurity_term_scales_the_channel_current_by_exp_z_s(operating):
     case, points, values = operating
     worst = 0.0
     for index, (gate, drain) in enumerate(points):
         forward, reverse = levels_of(case, gate, drain)
         expected, _ = injection.relative_sigma(forward, reverse, case.w, case.l, case.n_oi, case.parameters["n_star"], B_ISQ)
-        nominal = values[f"current_{index}_nominal"]
-        up = math.log(values[f"current_{index}_impurity_up"] / nominal)
-        down = math.log(values[f"current_{index}_impurity_down"] / nominal)
+        up = channel_log_ratio(values, index, "impurity_up")
+        down = channel_log_ratio(values, index, "impurity_down")
         assert values[f"forward_{index}"] == pytest.approx(forward, rel=1e-8)
         worst = max(worst, abs(up / expected - 1), abs(down / expected + 1), abs(values[f"impurity_{index}"] / expected - 1))
 
@@ -139,7 +146,7 @@ def test_impurity_term_scales_the_drain_current_by_exp_z_s(operating):
     assert worst < 1e-6
 
 
-def test_current_term_scales_the_drain_current_by_exp_z_b_isq_over_root_area(operating):
+def test_current_term_scales_the_channel_current_by_exp_z_b_isq_over_root_area(operating):
     case, points, values = operating
     _, expected = injection.relative_sigma(1.0, 0.0, case.w, case.l, case.n_oi, case.parameters["n_star"], B_ISQ)
 
@@ -148,9 +155,8 @@ def test_current_term_scales_the_drain_current_by_exp_z_b_isq_over_root_area(ope
         assert expected == pytest.approx(0.08064, rel=1e-4)
     worst = 0.0
     for index in range(len(points)):
-        nominal = values[f"current_{index}_nominal"]
-        up = math.log(values[f"current_{index}_current_up"] / nominal)
-        down = math.log(values[f"current_{index}_current_down"] / nominal)
+        up = channel_log_ratio(values, index, "current_up")
+        down = channel_log_ratio(values, index, "current_down")
         worst = max(worst, abs(up / expected - 1), abs(down / expected + 1), abs(values[f"current_sigma_{index}"] / expected - 1))
 
     # measured worst 2.1e-9 (nfet) and 5.9e-8 (pfet)
@@ -290,7 +296,7 @@ def inverter_job(root, z_nfet, z_pfet, plain=False, scale=None):
     if not plain and z_nfet != 0:
         # the nfet is off through the output rise, so all it senses there is capacitive
         measures += [
-            f"let off_injected = i(v.xdut.vn_sense) * (exp({z_nfet:g} * v(xdut.n_sigma_impurity)) - 1)",
+            "let off_injected = @b.xdut.bn_mismatch[i]",
             "let on_current = -i(v.xdut.vp_sense)",
             "meas tran off_injected find off_injected at=rise_time",
             "meas tran on_current find on_current at=rise_time",
@@ -309,6 +315,7 @@ def inverter_job(root, z_nfet, z_pfet, plain=False, scale=None):
         "cload y 0 10f",
         ".control",
         "set numdgt=12",
+        *(["save all @b.xdut.bn_mismatch[i]"] if not plain and z_nfet != 0 else []),
         "tran 1p 2n 0 1p",
         *measures,
         ".endc",
@@ -352,8 +359,9 @@ def test_inverter_speed_up_lies_between_constant_factors_at_the_ends_of_the_fall
     assert speed_up["lower"] < speed_up["nfet_up"] < speed_up["upper"]
 
 
-@pytest.mark.xfail(strict=True, reason="measured 3.3 %: the off nfet injects 4.6 uA of capacitive drain current against the pfet's 140 uA at the output rise crossing")
 def test_off_device_injects_practically_nothing(inverter):
     values = inverter["up"]
     assert values["off_gate"] < 0.01
+
+    # measured -1.99 nA against the pfet's 139.9 uA; scaling the sensed drain current gave 4.6 uA, 3.3 %
     assert abs(values["off_injected"]) < 0.01 * abs(values["on_current"])

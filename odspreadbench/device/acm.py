@@ -1,9 +1,10 @@
+import math
 import re
 from pathlib import Path
 from string import Template
 
 import numpy as np
-from scipy import constants, integrate
+from scipy import constants, integrate, optimize
 from scipy.special import lambertw, wrightomega
 
 DECK = Path(__file__).resolve().parent.parent.parent / "decks" / "acm_inverse.sp"
@@ -214,3 +215,138 @@ def relative_variance_total(i_f, i_r, area, n_oi, n_star, b_isq):
     b_isq = _values("B_ISQ", b_isq, 0.0)
     area = _values("gate area", area, 0.0, above=True)
     return (relative_variance(i_f, i_r, area, n_oi, n_star) + b_isq ** 2 / area)[()]
+
+
+# levels from a current, eq. 1 read backwards
+
+# i_f - i_r = c and F(i_f) - F(i_r) = u reduce to one unknown, t = ln(q_f/q_r) = u - (q_f - q_r), with
+# q_f - q_r = c / (1 + sqrt(1 + c / tanh(t/2))); newton runs on ln t, whose function is close to linear in
+# saturation and a power law in the linear region
+CURRENT_STEPS = 4
+CURRENT_FLOOR = 1e-20
+CURRENT_CEILING = 1e12
+DRAIN_FLOOR = 1e-9
+DRAIN_CEILING = 600.0
+RATIO_FLOOR = 1e-30
+
+
+def _current_pair(current, drain):
+    current = _values("normalised current", current)
+    drain = _values("normalised drain potential", drain)
+    current, drain = np.broadcast_arrays(current, drain)
+    if np.any(current * drain <= 0):
+        bad = (current * drain <= 0).ravel().argmax()
+        raise ValueError(f"no levels carry a current of {current.ravel()[bad]:g} I_S against a drain potential of {drain.ravel()[bad]:g} phi_t; "
+                         "both must be non-zero and of one sign")
+    return current, drain
+
+
+def _charges_from_current(current, drain):
+    # brentq on x = ln q_r, where a = q_f - q_r comes from i_f - i_r = c and the residual of the potentials falls with x
+    def residual(x):
+        charge = math.exp(x)
+        difference = current / (1.0 + charge + math.sqrt((1.0 + charge) ** 2 + current))
+        return difference + math.log1p(difference / charge) - drain
+
+    high = math.log(current / (2.0 * drain)) + 1e-6
+    while residual(high) > 0:
+        high += 1.0
+    low = high - 1.0
+    while residual(low) <= 0:
+        low = high - 2.0 * (high - low)
+    reverse = math.exp(optimize.brentq(residual, low, high, xtol=1e-300, rtol=1e-15, maxiter=1000))
+    return reverse + current / (1.0 + reverse + math.sqrt((1.0 + reverse) ** 2 + current)), reverse
+
+
+def levels_from_current(current, drain):
+    current, drain = _current_pair(current, drain)
+    forward = np.empty(current.shape)
+    reverse = np.empty(current.shape)
+    for index in np.ndindex(current.shape):
+        # a negative drain potential swaps the source and drain ends
+        sign = 1.0 if drain[index] > 0 else -1.0
+        high, low = _charges_from_current(sign * float(current[index]), sign * float(drain[index]))
+        if sign < 0:
+            high, low = low, high
+        forward[index] = high * (high + 2.0)
+        reverse[index] = low * (low + 2.0)
+    return forward[()], reverse[()]
+
+
+def _clamped_current(current, drain):
+    current = np.where(drain >= 0, current, -current)
+    return np.clip(current, CURRENT_FLOOR, CURRENT_CEILING), np.clip(np.abs(drain), DRAIN_FLOOR, DRAIN_CEILING)
+
+
+def levels_current_newton(current, drain, steps=CURRENT_STEPS):
+    steps = _steps(steps)
+    current = _values("normalised current", current)
+    drain = _values("normalised drain potential", drain)
+    c, u = _clamped_current(*np.broadcast_arrays(current, drain))
+
+    # start from the larger of the linear and the saturation limits, each one line of the ngspice form
+    linear = (2.0 * u / (np.sqrt(c / 2.0) + np.sqrt(c / 2.0 + 4.0 * u))) ** 2
+    saturation = u - c / (1.0 + np.sqrt(1.0 + c))
+    log_ratio = np.log(np.minimum(u, np.maximum(linear, saturation)))
+    for _ in range(steps):
+        ratio = np.exp(log_ratio)
+        slope = np.tanh(ratio / 2.0)
+        root = np.sqrt(1.0 + c / slope)
+        excess = u - ratio - c / (1.0 + root)
+        rise = c * c * (1.0 - slope * slope) / (4.0 * root * slope * slope * (1.0 + root) ** 2)
+        log_ratio = np.minimum(log_ratio + excess / ((1.0 + rise) * ratio), np.log(u))
+
+    ratio = np.exp(log_ratio)
+    difference = c / (1.0 + np.sqrt(1.0 + c / np.tanh(ratio / 2.0)))
+    low = difference / (2.0 * np.sinh(ratio / 2.0) * np.exp(ratio / 2.0))
+    high = low + difference
+    forward = np.where(drain >= 0, high * (high + 2.0), low * (low + 2.0))
+    reverse = np.where(drain >= 0, low * (low + 2.0), high * (high + 2.0))
+    return forward[()], reverse[()]
+
+
+def current_node_names(name):
+    return {"forward": level_node(f"{name}_forward"), "reverse": level_node(f"{name}_reverse")}
+
+
+def current_level_node_lines(name, current_node, drain_node, steps=CURRENT_STEPS):
+    steps = _steps(steps)
+    for label, text in (("name", name), ("current node", current_node), ("drain node", drain_node)):
+        if not isinstance(text, str) or not NODE_NAME.fullmatch(text):
+            raise ValueError(f"{label} is not a node name: {text!r}")
+
+    def node(suffix, expression):
+        return [f"b{name}_{suffix} 0 {name}_{suffix} i = {expression}", f"r{name}_{suffix} {name}_{suffix} 0 1"]
+
+    # between the circuit's newton iterations a node holds its linear prediction, not its own
+    # clamped value, so every use clamps again to keep exp, ln and the divisions finite
+    def clamped(suffix, low, high):
+        return f"min(max(v({name}_{suffix}), {low:.17g}), {high:.17g})"
+
+    # a current against the drain potential, or none at all, has no levels, so it is floored; its
+    # injection is then the small current itself times the weak-inversion factor
+    lines = node("solve_c", f"(v({drain_node}) >= 0 ? v({current_node}) : -v({current_node}))")
+    lines += node("solve_u", f"abs(v({drain_node}))")
+    c = clamped("solve_c", CURRENT_FLOOR, CURRENT_CEILING)
+    u = clamped("solve_u", DRAIN_FLOOR, DRAIN_CEILING)
+    low, high = math.log(RATIO_FLOOR), math.log(DRAIN_CEILING)
+    linear = f"(2 * {u} / (sqrt({c} / 2) + sqrt({c} / 2 + 4 * {u}))) ^ 2"
+    saturation = f"({u} - {c} / (1 + sqrt(1 + {c})))"
+    lines += node("solve_w0", f"ln(min({u}, max({linear}, {saturation})))")
+    for step in range(1, steps + 1):
+        w = clamped(f"solve_w{step - 1}", low, high)
+        t, slope = f"exp({w})", f"tanh(exp({w}) / 2)"
+        root = f"sqrt(1 + {c} / {slope})"
+        excess = f"({u} - {t} - {c} / (1 + {root}))"
+        rise = f"({c} * {c} * (1 - {slope} * {slope}) / (4 * {root} * {slope} * {slope} * (1 + {root}) * (1 + {root})))"
+        lines += node(f"solve_w{step}", f"min({w} + {excess} / ((1 + {rise}) * {t}), ln({u}))")
+
+    w = clamped(f"solve_w{steps}", low, high)
+    lines += node("solve_a", f"{c} / (1 + sqrt(1 + {c} / tanh(exp({w}) / 2)))")
+    lines += node("solve_q", f"v({name}_solve_a) / (2 * sinh(exp({w}) / 2) * exp(exp({w}) / 2))")
+    a, q = clamped("solve_a", 0.0, CURRENT_CEILING), clamped("solve_q", 0.0, CURRENT_CEILING)
+    lower, upper = f"{q} * ({q} + 2)", f"({q} + {a}) * ({q} + {a} + 2)"
+    names = current_node_names(name)
+    lines += node(names["forward"][len(name) + 1:], f"v({drain_node}) >= 0 ? {upper} : {lower}")
+    lines += node(names["reverse"][len(name) + 1:], f"v({drain_node}) >= 0 ? {lower} : {upper}")
+    return lines

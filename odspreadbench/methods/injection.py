@@ -6,9 +6,14 @@ import numpy as np
 from ..device import acm
 from ..device.sweeps import DEVICES
 
-FIELDS = ("vt0", "slope", "phi_t", "n_star")
+FIELDS = {"voltage": ("vt0", "slope", "phi_t", "n_star"), "current": ("specific_current", "phi_t", "n_star")}
 NODE = re.compile(r"[A-Za-z0-9_]+")
 SERIES_BELOW = acm.SERIES_BELOW
+
+# the channel-less copy takes this threshold shift on the kit's own nominal threshold parameter, which the
+# kit multiplies by its width and length factors (delvto about 15 V at the inverter's geometries)
+CHANNEL_OFF = 5.0
+THRESHOLD_PARAMETER = "sw_vth0_sky130_fd_pr__{device}"
 
 
 def _number(label, value, lower=None):
@@ -35,16 +40,13 @@ def _size(w, l):
     return _number("w", w, "positive"), _number("l", l, "positive")
 
 
-def _parameters(parameters):
+def _parameters(parameters, fields):
     if not hasattr(parameters, "get"):
         raise ValueError(f"acm parameters are not a mapping: {parameters!r}")
-    missing = [field for field in FIELDS if parameters.get(field) is None]
+    missing = [field for field in fields if parameters.get(field) is None]
     if missing:
         raise ValueError(f"acm parameters have no {', '.join(missing)}")
-    values = {"vt0": _number("vt0", parameters["vt0"])}
-    for field in FIELDS[1:]:
-        values[field] = _number(field, parameters[field], "positive")
-    return values
+    return {field: _number(field, parameters[field], None if field == "vt0" else "positive") for field in fields}
 
 
 def node_names(name):
@@ -56,6 +58,11 @@ def node_names(name):
         "reverse": acm.level_node(f"{name}_reverse"),
         "impurity": f"{name}_sigma_impurity",
         "current": f"{name}_sigma_current",
+        "channel": f"{name}_channel_current",
+        "sense": f"v{name}_sense",
+        "channel_sense": f"v{name}_channel_sense",
+        "injection": f"b{name}_mismatch",
+        "copy": f"x{name}_channel",
     }
 
 
@@ -79,7 +86,31 @@ def _bulk_referenced(node, bulk, polarity):
     return f"(v({node}) - v({bulk}))" if polarity > 0 else f"(v({bulk}) - v({node}))"
 
 
-def device_lines(name, device, w, l, nodes, parameters, n_oi, b_isq, z_impurity, z_current):
+def _channel_copy(name, device, w, l, nodes, polarity):
+    names = node_names(name)
+    wrapper = f"{name}_channel"
+
+    # the kit folds its agauss parameter into the instance line, so a delvto or swx_vth given on the
+    # instance is dropped without a word; a .param in a wrapper shadows the kit's global for the one
+    # instance inside it, and the shift holds in every run of the deck, alter or not
+    lines = [
+        f".subckt {wrapper} d g s b",
+        f".param {THRESHOLD_PARAMETER.format(device=device)} = {polarity * CHANNEL_OFF:g}",
+        f"xkit d g s b sky130_fd_pr__{device} w={w:g} l={l:g}",
+        ".ends",
+    ]
+
+    # unity sources drive the copy from the real terminals, so it loads none of them
+    terminals = []
+    for label, node in zip(("drain", "gate", "source", "bulk"), nodes):
+        terminals.append(f"{wrapper}_{label}")
+        lines.append(f"e{wrapper}_{label} {wrapper}_{label} 0 {node} 0 1")
+    lines.append(f"{names['channel_sense']} {wrapper}_drain {wrapper}_inner 0")
+    lines.append(f"{names['copy']} {wrapper}_inner {' '.join(terminals[1:])} {wrapper}")
+    return lines
+
+
+def device_lines(name, device, w, l, nodes, parameters, n_oi, b_isq, z_impurity, z_current, level="voltage"):
     polarity = _polarity(device)
     w, l = _size(w, l)
     area = w * l * 1e-12
@@ -90,26 +121,43 @@ def device_lines(name, device, w, l, nodes, parameters, n_oi, b_isq, z_impurity,
         if not isinstance(node, str) or not NODE.fullmatch(node):
             raise ValueError(f"{node!r} is not a node name")
     drain, gate, source, bulk = nodes
-    values = _parameters(parameters)
+    if level not in FIELDS:
+        raise ValueError(f"level must come from one of {', '.join(FIELDS)}, got {level!r}")
+    values = _parameters(parameters, FIELDS[level])
     n_oi = _number("N_oi", n_oi, "zero")
     b_isq = _number("B_ISQ", b_isq, "zero")
     z_impurity = _number("z of the N_oi term", z_impurity)
     z_current = _number("z of the B_ISQ term", z_current)
 
     lines = [
-        f"v{name}_sense {drain} {names['drain']} 0",
+        f"{names['sense']} {drain} {names['drain']} 0",
         f"x{name} {names['drain']} {gate} {source} {bulk} sky130_fd_pr__{device} w={w:g} l={l:g}",
     ]
+    impurity = z_impurity != 0 and n_oi > 0
+    current = z_current != 0 and b_isq > 0
+    if not (impurity or current):
+        return lines
+
+    # channel current, the sensed drain current less the copy's junction and overlap currents
+    lines += _channel_copy(name, device, w, l, nodes, polarity)
+    channel = f"(i({names['sense']}) - i({names['channel_sense']}))"
     exponent = []
 
     # n_oi term at the instantaneous inversion levels
-    if z_impurity != 0 and n_oi > 0:
-        vt0, slope, phi_t = (f"{values[field]:.17g}" for field in ("vt0", "slope", "phi_t"))
-        pinch = f"({_bulk_referenced(gate, bulk, polarity)} - {vt0}) / {slope}"
-        for label, terminal in (("forward", source), ("reverse", drain)):
-            potential = f"{name}_{label}_potential"
-            lines += _node(potential, f"({pinch} - {_bulk_referenced(terminal, bulk, polarity)}) / {phi_t}")
-            lines += acm.newton_node_lines(f"{name}_{label}", potential)
+    if impurity:
+        phi_t = f"{values['phi_t']:.17g}"
+        if level == "current":
+            potential = f"{name}_drain_potential"
+            lines += _node(potential, f"{_bulk_referenced(drain, source, polarity)} / {phi_t}")
+            lines += _node(names["channel"], f"{polarity:d} * {channel} / {values['specific_current']:.17g}")
+            lines += acm.current_level_node_lines(name, names["channel"], potential)
+        else:
+            vt0, slope = (f"{values[field]:.17g}" for field in ("vt0", "slope"))
+            pinch = f"({_bulk_referenced(gate, bulk, polarity)} - {vt0}) / {slope}"
+            for label, terminal in (("forward", source), ("reverse", drain)):
+                potential = f"{name}_{label}_potential"
+                lines += _node(potential, f"({pinch} - {_bulk_referenced(terminal, bulk, polarity)}) / {phi_t}")
+                lines += acm.newton_node_lines(f"{name}_{label}", potential)
 
         # ln((1 + i_f)/(1 + i_r))/(i_f - i_r) as ln(1 + d)/d/(1 + i_r), with a series near d = 0.
         # the levels are clamped at zero because newton iterates of q below zero give negative levels,
@@ -124,11 +172,10 @@ def device_lines(name, device, w, l, nodes, parameters, n_oi, b_isq, z_impurity,
         exponent.append(f"{z_impurity:.17g} * v({names['impurity']})")
 
     # b_isq term, constant for the instance
-    if z_current != 0 and b_isq > 0:
+    if current:
         lines += _node(names["current"], f"{b_isq / math.sqrt(area):.17g}")
         exponent.append(f"{z_current:.17g} * v({names['current']})")
 
-    # drain to source beside the sensed branch, so the external drain current is the device's times exp(z s)
-    if exponent:
-        lines.append(f"b{name}_mismatch {drain} {source} i = i(v{name}_sense) * (exp({' + '.join(exponent)}) - 1)")
+    # drain to source beside the sensed branch, so the external drain current gains the channel current times exp(z s) - 1
+    lines.append(f"{names['injection']} {drain} {source} i = {channel} * (exp({' + '.join(exponent)}) - 1)")
     return lines
