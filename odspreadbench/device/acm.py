@@ -8,6 +8,7 @@ from scipy import constants, integrate, optimize
 from scipy.special import lambertw, wrightomega
 
 DECK = Path(__file__).resolve().parent.parent.parent / "decks" / "acm_inverse.sp"
+CURRENT_DECK = DECK.with_name("acm_levels_from_current.sp")
 
 CELSIUS_ZERO = 273.15
 CLAMP_LOW = -40.0
@@ -228,6 +229,7 @@ CURRENT_CEILING = 1e12
 DRAIN_FLOOR = 1e-9
 DRAIN_CEILING = 600.0
 RATIO_FLOOR = 1e-30
+LOG_CHARGE_CEILING = 300.0
 
 
 def _current_pair(current, drain):
@@ -278,35 +280,49 @@ def _clamped_current(current, drain):
     return np.clip(current, CURRENT_FLOOR, CURRENT_CEILING), np.clip(np.abs(drain), DRAIN_FLOOR, DRAIN_CEILING)
 
 
-def levels_current_newton(current, drain, steps=CURRENT_STEPS):
+def charges_current_newton(current, drain, steps=CURRENT_STEPS):
+    """ln(q_f - q_r) and ln q_r of the smaller end, as the ngspice nodes hold them."""
     steps = _steps(steps)
     current = _values("normalised current", current)
     drain = _values("normalised drain potential", drain)
     c, u = _clamped_current(*np.broadcast_arrays(current, drain))
 
-    # start from the larger of the linear and the saturation limits, each one line of the ngspice form
+    # start from the larger of the linear and the saturation limits
     linear = (2.0 * u / (np.sqrt(c / 2.0) + np.sqrt(c / 2.0 + 4.0 * u))) ** 2
     saturation = u - c / (1.0 + np.sqrt(1.0 + c))
     log_ratio = np.log(np.minimum(u, np.maximum(linear, saturation)))
     for _ in range(steps):
-        ratio = np.exp(log_ratio)
+        held = np.clip(log_ratio, math.log(RATIO_FLOOR), math.log(DRAIN_CEILING))
+        ratio = np.exp(held)
         slope = np.tanh(ratio / 2.0)
         root = np.sqrt(1.0 + c / slope)
         excess = u - ratio - c / (1.0 + root)
         rise = c * c * (1.0 - slope * slope) / (4.0 * root * slope * slope * (1.0 + root) ** 2)
-        log_ratio = np.minimum(log_ratio + excess / ((1.0 + rise) * ratio), np.log(u))
+        log_ratio = np.minimum(held + excess / ((1.0 + rise) * ratio), np.log(u))
 
-    ratio = np.exp(log_ratio)
-    difference = c / (1.0 + np.sqrt(1.0 + c / np.tanh(ratio / 2.0)))
-    low = difference / (2.0 * np.sinh(ratio / 2.0) * np.exp(ratio / 2.0))
-    high = low + difference
-    forward = np.where(drain >= 0, high * (high + 2.0), low * (low + 2.0))
-    reverse = np.where(drain >= 0, low * (low + 2.0), high * (high + 2.0))
+    ratio = np.exp(np.clip(log_ratio, math.log(RATIO_FLOOR), math.log(DRAIN_CEILING)))
+    log_difference = np.log(c) - np.log(1.0 + np.sqrt(1.0 + c / np.tanh(ratio / 2.0)))
+    log_charge = log_difference - np.log(2.0 * np.sinh(ratio / 2.0)) - ratio / 2.0
+    return log_difference[()], log_charge[()]
+
+
+def levels_current_newton(current, drain, steps=CURRENT_STEPS):
+    log_difference, log_charge = charges_current_newton(current, drain, steps)
+    low = np.exp(log_charge)
+    high = low + np.exp(log_difference)
+    forward_end = np.asarray(_values("normalised drain potential", drain)) >= 0
+    forward = np.where(forward_end, high * (high + 2.0), low * (low + 2.0))
+    reverse = np.where(forward_end, low * (low + 2.0), high * (high + 2.0))
     return forward[()], reverse[()]
 
 
 def current_node_names(name):
-    return {"forward": level_node(f"{name}_forward"), "reverse": level_node(f"{name}_reverse")}
+    return {
+        "forward": level_node(f"{name}_forward"),
+        "reverse": level_node(f"{name}_reverse"),
+        "log_difference": f"{name}_solve_log_difference",
+        "log_charge": f"{name}_solve_log_charge",
+    }
 
 
 def current_level_node_lines(name, current_node, drain_node, steps=CURRENT_STEPS):
@@ -314,39 +330,84 @@ def current_level_node_lines(name, current_node, drain_node, steps=CURRENT_STEPS
     for label, text in (("name", name), ("current node", current_node), ("drain node", drain_node)):
         if not isinstance(text, str) or not NODE_NAME.fullmatch(text):
             raise ValueError(f"{label} is not a node name: {text!r}")
+    names = current_node_names(name)
 
-    def node(suffix, expression):
-        return [f"b{name}_{suffix} 0 {name}_{suffix} i = {expression}", f"r{name}_{suffix} {name}_{suffix} 0 1"]
+    def node(node_name, expression):
+        return [f"b{node_name} 0 {node_name} i = {expression}", f"r{node_name} {node_name} 0 1"]
 
-    # between the circuit's newton iterations a node holds its linear prediction, not its own
-    # clamped value, so every use clamps again to keep exp, ln and the divisions finite
-    def clamped(suffix, low, high):
-        return f"min(max(v({name}_{suffix}), {low:.17g}), {high:.17g})"
+    # between the circuit's newton iterations a node holds its linear prediction, not its own clamped
+    # value, so every use clamps again to keep exp, ln and the divisions finite. the charges are held as
+    # logarithms, because a node below vntol (1e-6) converges no further than that in absolute terms
+    def clamped(node_name, low, high):
+        return f"min(max(v({node_name}), {low:.17g}), {high:.17g})"
 
     # a current against the drain potential, or none at all, has no levels, so it is floored; its
     # injection is then the small current itself times the weak-inversion factor
-    lines = node("solve_c", f"(v({drain_node}) >= 0 ? v({current_node}) : -v({current_node}))")
-    lines += node("solve_u", f"abs(v({drain_node}))")
-    c = clamped("solve_c", CURRENT_FLOOR, CURRENT_CEILING)
-    u = clamped("solve_u", DRAIN_FLOOR, DRAIN_CEILING)
+    lines = node(f"{name}_solve_c", f"(v({drain_node}) >= 0 ? v({current_node}) : -v({current_node}))")
+    lines += node(f"{name}_solve_u", f"abs(v({drain_node}))")
+    c = clamped(f"{name}_solve_c", CURRENT_FLOOR, CURRENT_CEILING)
+    u = clamped(f"{name}_solve_u", DRAIN_FLOOR, DRAIN_CEILING)
     low, high = math.log(RATIO_FLOOR), math.log(DRAIN_CEILING)
     linear = f"(2 * {u} / (sqrt({c} / 2) + sqrt({c} / 2 + 4 * {u}))) ^ 2"
     saturation = f"({u} - {c} / (1 + sqrt(1 + {c})))"
-    lines += node("solve_w0", f"ln(min({u}, max({linear}, {saturation})))")
+    lines += node(f"{name}_solve_w0", f"ln(min({u}, max({linear}, {saturation})))")
     for step in range(1, steps + 1):
-        w = clamped(f"solve_w{step - 1}", low, high)
+        w = clamped(f"{name}_solve_w{step - 1}", low, high)
         t, slope = f"exp({w})", f"tanh(exp({w}) / 2)"
         root = f"sqrt(1 + {c} / {slope})"
         excess = f"({u} - {t} - {c} / (1 + {root}))"
         rise = f"({c} * {c} * (1 - {slope} * {slope}) / (4 * {root} * {slope} * {slope} * (1 + {root}) * (1 + {root})))"
-        lines += node(f"solve_w{step}", f"min({w} + {excess} / ((1 + {rise}) * {t}), ln({u}))")
+        lines += node(f"{name}_solve_w{step}", f"min({w} + {excess} / ((1 + {rise}) * {t}), ln({u}))")
 
-    w = clamped(f"solve_w{steps}", low, high)
-    lines += node("solve_a", f"{c} / (1 + sqrt(1 + {c} / tanh(exp({w}) / 2)))")
-    lines += node("solve_q", f"v({name}_solve_a) / (2 * sinh(exp({w}) / 2) * exp(exp({w}) / 2))")
-    a, q = clamped("solve_a", 0.0, CURRENT_CEILING), clamped("solve_q", 0.0, CURRENT_CEILING)
+    w = clamped(f"{name}_solve_w{steps}", low, high)
+    lines += node(names["log_difference"], f"ln({c}) - ln(1 + sqrt(1 + {c} / tanh(exp({w}) / 2)))")
+    lines += node(names["log_charge"], f"v({names['log_difference']}) - ln(2 * sinh(exp({w}) / 2)) - exp({w}) / 2")
+    a = f"exp({clamped(names['log_difference'], -LOG_CHARGE_CEILING, LOG_CHARGE_CEILING)})"
+    q = f"exp({clamped(names['log_charge'], -LOG_CHARGE_CEILING, LOG_CHARGE_CEILING)})"
     lower, upper = f"{q} * ({q} + 2)", f"({q} + {a}) * ({q} + {a} + 2)"
-    names = current_node_names(name)
-    lines += node(names["forward"][len(name) + 1:], f"v({drain_node}) >= 0 ? {upper} : {lower}")
-    lines += node(names["reverse"][len(name) + 1:], f"v({drain_node}) >= 0 ? {lower} : {upper}")
+    lines += node(names["forward"], f"v({drain_node}) >= 0 ? {upper} : {lower}")
+    lines += node(names["reverse"], f"v({drain_node}) >= 0 ? {lower} : {upper}")
     return lines
+
+
+def current_bracket_expression(name):
+    """ln((1 + i_f)/(1 + i_r))/(i_f - i_r) of eq. 4a from the log-charge nodes, as an ngspice expression."""
+    if not isinstance(name, str) or not NODE_NAME.fullmatch(name):
+        raise ValueError(f"name is not a node name: {name!r}")
+    names = current_node_names(name)
+
+    # with d = (q_f - q_r)/(1 + q_r) the bracket is 2 ln(1 + d) / (d (1 + q_r)^2 (2 + d)), which keeps its digits
+    # where i_f and i_r are large and close; ln(1 + d)/d takes a series below 1e-6, as in _bracket
+    a = f"exp(min(max(v({names['log_difference']}), {-LOG_CHARGE_CEILING:g}), {LOG_CHARGE_CEILING:g}))"
+    q = f"exp(min(max(v({names['log_charge']}), {-LOG_CHARGE_CEILING:g}), {LOG_CHARGE_CEILING:g}))"
+    d = f"({a} / (1 + {q}))"
+    series = f"1 - {d} / 2 + {d} * {d} / 3 - {d} * {d} * {d} / 4"
+    return f"2 * ({d} < {SERIES_BELOW:g} ? {series} : ln(1 + {d}) / {d}) / ((1 + {q}) * (1 + {q}) * (2 + {d}))"
+
+
+def current_bracket(current, drain, steps=CURRENT_STEPS):
+    log_difference, log_charge = charges_current_newton(current, drain, steps)
+    charge = np.exp(log_charge)
+    d = np.exp(log_difference) / (1.0 + charge)
+    small = d < SERIES_BELOW
+    safe = np.where(small, 1.0, d)
+    ratio = np.where(small, 1.0 - d / 2.0 + d * d / 3.0 - d ** 3 / 4.0, np.log1p(safe) / safe)
+    return (2.0 * ratio / ((1.0 + charge) ** 2 * (2.0 + d)))[()]
+
+
+def current_deck(currents, drains, steps=CURRENT_STEPS):
+    currents, drains = np.broadcast_arrays(np.atleast_1d(_values("normalised current", currents)), np.atleast_1d(_values("normalised drain potential", drains)))
+    names = current_node_names("acm")
+    runs = []
+    printed = []
+    for index, (current, drain) in enumerate(zip(currents.ravel(), drains.ravel())):
+        runs += [f"alter vcurrent dc = {current:.17g}", f"alter vdrain dc = {drain:.17g}", "op"]
+        for label in ("forward", "reverse"):
+            runs += [f"let {label}_{index} = v({names[label]})", f"print {label}_{index}"]
+            printed.append(f"{label}_{index}")
+    text = Template(CURRENT_DECK.read_text()).substitute(
+        steps=steps,
+        lines="\n".join(current_level_node_lines("acm", "current", "drain", steps)),
+        runs="\n".join(runs),
+    )
+    return text, tuple(printed)

@@ -163,10 +163,13 @@ def device_lines(name, device, w, l, nodes, parameters, n_oi, b_isq, z_impurity,
         # the levels are clamped at zero because newton iterates of q below zero give negative levels,
         # 1 + d below zero and a failed operating point. d stays inline, because on a node of its own
         # it left the operating point 5e-5 off in s
-        forward, reverse = (f"max(v({names[label]}), 0)" for label in ("forward", "reverse"))
-        d = f"(({forward} - {reverse}) / (1 + {reverse}))"
-        series = f"1 - {d} / 2 + {d} * {d} / 3 - {d} * {d} * {d} / 4"
-        bracket = f"(abs({d}) < {SERIES_BELOW:g} ? {series} : ln(1 + {d}) / {d}) / (1 + {reverse})"
+        if level == "current":
+            bracket = acm.current_bracket_expression(name)
+        else:
+            forward, reverse = (f"max(v({names[label]}), 0)" for label in ("forward", "reverse"))
+            d = f"(({forward} - {reverse}) / (1 + {reverse}))"
+            series = f"1 - {d} / 2 + {d} * {d} / 3 - {d} * {d} * {d} / 4"
+            bracket = f"(abs({d}) < {SERIES_BELOW:g} ? {series} : ln(1 + {d}) / {d}) / (1 + {reverse})"
         weak = float(acm.relative_variance_weak(area, n_oi, values["n_star"]))
         lines += _node(names["impurity"], f"sqrt({weak:.17g} * {bracket})")
         exponent.append(f"{z_impurity:.17g} * v({names['impurity']})")
