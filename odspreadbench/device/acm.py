@@ -229,7 +229,8 @@ CURRENT_CEILING = 1e12
 DRAIN_FLOOR = 1e-9
 DRAIN_CEILING = 600.0
 RATIO_FLOOR = 1e-30
-LOG_CHARGE_CEILING = 300.0
+LOG_CHARGE_FLOOR = -300.0
+LOG_CHARGE_CEILING = 30.0
 
 
 def _current_pair(current, drain):
@@ -303,7 +304,7 @@ def charges_current_newton(current, drain, steps=CURRENT_STEPS):
     ratio = np.exp(np.clip(log_ratio, math.log(RATIO_FLOOR), math.log(DRAIN_CEILING)))
     log_difference = np.log(c) - np.log(1.0 + np.sqrt(1.0 + c / np.tanh(ratio / 2.0)))
     log_charge = log_difference - np.log(2.0 * np.sinh(ratio / 2.0)) - ratio / 2.0
-    return log_difference[()], log_charge[()]
+    return tuple(np.clip(value, LOG_CHARGE_FLOOR, LOG_CHARGE_CEILING)[()] for value in (log_difference, log_charge))
 
 
 def levels_current_newton(current, drain, steps=CURRENT_STEPS):
@@ -348,7 +349,8 @@ def current_level_node_lines(name, current_node, drain_node, steps=CURRENT_STEPS
     c = clamped(f"{name}_solve_c", CURRENT_FLOOR, CURRENT_CEILING)
     u = clamped(f"{name}_solve_u", DRAIN_FLOOR, DRAIN_CEILING)
     low, high = math.log(RATIO_FLOOR), math.log(DRAIN_CEILING)
-    linear = f"(2 * {u} / (sqrt({c} / 2) + sqrt({c} / 2 + 4 * {u}))) ^ 2"
+    root_linear = f"(2 * {u} / (sqrt({c} / 2) + sqrt({c} / 2 + 4 * {u})))"
+    linear = f"{root_linear} * {root_linear}"
     saturation = f"({u} - {c} / (1 + sqrt(1 + {c})))"
     lines += node(f"{name}_solve_w0", f"ln(min({u}, max({linear}, {saturation})))")
     for step in range(1, steps + 1):
@@ -362,8 +364,8 @@ def current_level_node_lines(name, current_node, drain_node, steps=CURRENT_STEPS
     w = clamped(f"{name}_solve_w{steps}", low, high)
     lines += node(names["log_difference"], f"ln({c}) - ln(1 + sqrt(1 + {c} / tanh(exp({w}) / 2)))")
     lines += node(names["log_charge"], f"v({names['log_difference']}) - ln(2 * sinh(exp({w}) / 2)) - exp({w}) / 2")
-    a = f"exp({clamped(names['log_difference'], -LOG_CHARGE_CEILING, LOG_CHARGE_CEILING)})"
-    q = f"exp({clamped(names['log_charge'], -LOG_CHARGE_CEILING, LOG_CHARGE_CEILING)})"
+    a = f"exp({clamped(names['log_difference'], LOG_CHARGE_FLOOR, LOG_CHARGE_CEILING)})"
+    q = f"exp({clamped(names['log_charge'], LOG_CHARGE_FLOOR, LOG_CHARGE_CEILING)})"
     lower, upper = f"{q} * ({q} + 2)", f"({q} + {a}) * ({q} + {a} + 2)"
     lines += node(names["forward"], f"v({drain_node}) >= 0 ? {upper} : {lower}")
     lines += node(names["reverse"], f"v({drain_node}) >= 0 ? {lower} : {upper}")
@@ -378,8 +380,8 @@ def current_bracket_expression(name):
 
     # with d = (q_f - q_r)/(1 + q_r) the bracket is 2 ln(1 + d) / (d (1 + q_r)^2 (2 + d)), which keeps its digits
     # where i_f and i_r are large and close; ln(1 + d)/d takes a series below 1e-6, as in _bracket
-    a = f"exp(min(max(v({names['log_difference']}), {-LOG_CHARGE_CEILING:g}), {LOG_CHARGE_CEILING:g}))"
-    q = f"exp(min(max(v({names['log_charge']}), {-LOG_CHARGE_CEILING:g}), {LOG_CHARGE_CEILING:g}))"
+    a = f"exp(min(max(v({names['log_difference']}), {LOG_CHARGE_FLOOR:g}), {LOG_CHARGE_CEILING:g}))"
+    q = f"exp(min(max(v({names['log_charge']}), {LOG_CHARGE_FLOOR:g}), {LOG_CHARGE_CEILING:g}))"
     d = f"({a} / (1 + {q}))"
     series = f"1 - {d} / 2 + {d} * {d} / 3 - {d} * {d} * {d} / 4"
     return f"2 * ({d} < {SERIES_BELOW:g} ? {series} : ln(1 + {d}) / {d}) / ((1 + {q}) * (1 + {q}) * (2 + {d}))"
