@@ -9,7 +9,7 @@ from .corners import supply
 from .device import extract, nominal, sweeps
 from .device import flow as device_flow
 from .device import report as device_report
-from .methods import control, lumped, parameters, propagation, surrogate
+from .methods import control, injection, lumped, parameters, propagation, surrogate
 from .methods import report as methods_report
 from .series import report as series_report
 from .series import rules as series_rules
@@ -194,6 +194,10 @@ def main(argv=None) -> int:
     variants.add_argument("--corner", default="tt_025C_1v80")
     variants.add_argument("--out", default="reports/propagation_tt_025C_1v80.md")
     variants.set_defaults(handler=propagation.main, ngspice=True)
+
+    levels = commands.add_parser("injection", help="method c's inversion levels against BSIM's over the inverter's ranges, and the B_ISQ choice")
+    levels.add_argument("--out", default=str(injection.REPORT))
+    levels.set_defaults(handler=injection.main, ngspice=True)
 
     device = commands.add_parser("device", help="nominal sweeps, ACM parameters and single-device Monte Carlo")
     device.add_argument("--subset", choices=sorted(device_flow.SUBSETS), default="full")

@@ -272,13 +272,13 @@ def hand_sigma(case, gate, drain):
     return math.sqrt(weak * math.log((1 + forward) / (1 + reverse)) / (forward - reverse))
 
 
-def inverter_job(root, z_nfet, z_pfet, plain=False, scale=None):
+def inverter_job(root, z_nfet, z_pfet, plain=False, scale=None, level="voltage"):
     if plain:
         netlist = [f'.include "{CELL}"']
         cell = "sky130_fd_sc_hd__inv_1"
     else:
-        lines = injection.device_lines("N", NFET.device, NFET.w, NFET.l, ("Y", "A", "VGND", "VNB"), NFET.parameters, NFET.n_oi, 0.0, z_nfet, 0.0)
-        lines += injection.device_lines("P", PFET.device, PFET.w, PFET.l, ("Y", "A", "VPWR", "VPB"), PFET.parameters, PFET.n_oi, 0.0, z_pfet, 0.0)
+        lines = injection.device_lines("N", NFET.device, NFET.w, NFET.l, ("Y", "A", "VGND", "VNB"), NFET.parameters, NFET.n_oi, 0.0, z_nfet, 0.0, level)
+        lines += injection.device_lines("P", PFET.device, PFET.w, PFET.l, ("Y", "A", "VPWR", "VPB"), PFET.parameters, PFET.n_oi, 0.0, z_pfet, 0.0, level)
 
         # a constant factor on the nfet's current, by a current-controlled source beside it
         if scale is not None:
@@ -321,7 +321,7 @@ def inverter_job(root, z_nfet, z_pfet, plain=False, scale=None):
         ".endc",
         ".end",
     ])
-    label = f"injection inverter {z_nfet:g} {z_pfet:g}{' plain' if plain else ''}{f' scale {scale:.6g}' if scale is not None else ''}"
+    label = f"injection inverter {z_nfet:g} {z_pfet:g} {level}{' plain' if plain else ''}{f' scale {scale:.6g}' if scale is not None else ''}"
     return spice.Job(label, text, (str(CELL),), tuple(expect))
 
 
@@ -332,7 +332,7 @@ BOUNDS = {"lower": (1.8, 0.9), "upper": (1.3, 1.7)}
 @pytest.fixture(scope="module")
 def inverter(root):
     jobs = {"plain": inverter_job(root, 0.0, 0.0, plain=True), "zero": inverter_job(root, 0.0, 0.0), "up": inverter_job(root, 1.0, 1.0),
-            "nfet_up": inverter_job(root, 1.0, 0.0)}
+            "nfet_up": inverter_job(root, 1.0, 0.0), "up_current": inverter_job(root, 1.0, 1.0, level="current")}
     for name, (gate, drain) in BOUNDS.items():
         jobs[name] = inverter_job(root, 0.0, 0.0, scale=math.exp(hand_sigma(NFET, gate, drain)))
     return dict(zip(jobs, spice.run(list(jobs.values()), root, workers=2, quiet=True)))
@@ -359,9 +359,11 @@ def test_inverter_speed_up_lies_between_constant_factors_at_the_ends_of_the_fall
     assert speed_up["lower"] < speed_up["nfet_up"] < speed_up["upper"]
 
 
-def test_off_device_injects_practically_nothing(inverter):
-    values = inverter["up"]
+@pytest.mark.parametrize("run", ["up", "up_current"])
+def test_off_device_injects_practically_nothing(inverter, run):
+    values = inverter[run]
     assert values["off_gate"] < 0.01
 
-    # measured -1.99 nA against the pfet's 139.9 uA; scaling the sensed drain current gave 4.6 uA, 3.3 %
+    # measured -1.99 nA (levels from the voltages) and -1.57 nA (from the channel current) against the pfet's
+    # 139.9 uA; scaling the sensed drain current gave 4.6 uA, 3.3 %
     assert abs(values["off_injected"]) < 0.01 * abs(values["on_current"])
