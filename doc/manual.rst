@@ -216,7 +216,7 @@ Series consistency
 
 Each model is first judged on one ACM channel in Python, with one parameter set for all three devices, the long device at half the specific current and the middle node solved from current continuity. Eq. 6 reaches the pair through each device's current sensitivity, and the lumped threshold model through each device's d ln I_D / d V_T. A model is consistent where its pair over long ratio lies within 1e-3 of 1. Eq. 6 meets that everywhere, because each device carries a sensitivity of exactly one half and the logarithms of Eq. 4a add. The lumped model meets it in weak inversion and, to first order, in the linear region, and gives 1.031, 1.062 and 1.075 at i_f = 10, 100 and 1000 in saturation. Beside the sweep's levels each model is judged on a scan of eight levels a decade, which finds the lumped model's 1.0012 near i_f = 4 at 20 mV, between the sweep's levels 1 and 10.
 
-The kit circuits then take the same gate and drain voltages, set by the ACM parameters of the W/2L device at each target level, in both regions. The kit Monte Carlo runs 1000 pairs and 1000 long devices in decks of 200, and the kit ratio of pair to long-device sigma carries a 95 % bootstrap interval with each set resampled on its own. Method b takes each device's d ln I_D / d V_T from nominal runs with its ``delvto`` at plus and minus a twentieth of sigma_VT, and the runs at twice that step show the step error, which must stay below 0.1 %. Method c runs each device with the current injection of ``odspreadbench/methods/injection.py`` at z = +1 and -1 for each term of Eq. 6, with i_f and i_r from the device's own node voltages through Eq. 1. The cells take the levels from the channel current instead (section Method c), and ``reports/series.md`` was written before the injection subtracted its channel-less copy, which moves a DC operating point by the junction leakage alone. ``reports/series.md`` states where each method's ratio lies inside the kit ratio's interval, and where its pair and long-device sigma lie inside the kit's intervals of the same circuits. A weak-inversion hand check holds method c's pair to the long device's Eq. 5a sigma. The report and its plot are written to temporary names and renamed once their checks have passed.
+The kit circuits then take the same gate and drain voltages, set by the ACM parameters of the W/2L device at each target level, in both regions. The kit Monte Carlo runs 1000 pairs and 1000 long devices in decks of 200, and the kit ratio of pair to long-device sigma carries a 95 % bootstrap interval with each set resampled on its own. Method b takes each device's d ln I_D / d V_T from nominal runs with its ``delvto`` at plus and minus a twentieth of sigma_VT, and the runs at twice that step show the step error, which must stay below 0.1 %. Method c runs each device with the current injection of ``odspreadbench/methods/injection.py`` at z = +1 and -1 for each term of Eq. 6, with i_f and i_r from the device's own node voltages through Eq. 1. The cells take the levels from the channel current instead (section Method c), and ``reports/series.md`` was written before the injection subtracted its channel-less copy, which changes the injected current by the copy's own junction and gate current; the series study was not run again. ``reports/series.md`` states where each method's ratio lies inside the kit ratio's interval, and where its pair and long-device sigma lie inside the kit's intervals of the same circuits. A weak-inversion hand check holds method c's pair to the long device's Eq. 5a sigma. The report and its plot are written to temporary names and renamed once their checks have passed.
 
 Low supply
 ~~~~~~~~~~
