@@ -72,61 +72,61 @@ pin ("Y") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000179888, 0.000279725, 0.000519122, 0.001134209, 0.002756414, 0.004396080, 0.007073256, 0.008993538, 0.011449164, 0.014593171, 0.018605595", \
-        "0.000271507, 0.000306502, 0.000552951, 0.001173868, 0.002800638, 0.004442648, 0.007123020, 0.009043002, 0.011500150, 0.014636239, 0.018646962", \
-        "0.000550541, 0.000574049, 0.000634718, 0.001264506, 0.002900870, 0.004546606, 0.007230025, 0.009152816, 0.011610421, 0.014751049, 0.018761910", \
-        "0.001336472, 0.001271239, 0.001294692, 0.001478333, 0.003125677, 0.004779772, 0.007470353, 0.009396408, 0.011856157, 0.014999230, 0.019016356", \
-        "0.002237392, 0.002016864, 0.001928074, 0.002046967, 0.003328524, 0.004988205, 0.007685524, 0.009614647, 0.012077434, 0.015223109, 0.019241971", \
-        "0.003788280, 0.003336421, 0.002974595, 0.002979515, 0.003642053, 0.005301116, 0.008006470, 0.009940555, 0.012407886, 0.015557752, 0.019579995", \
-        "0.006319871, 0.005611609, 0.004779349, 0.004453741, 0.004753089, 0.005780898, 0.008486909, 0.010426287, 0.012900451, 0.016056933, 0.020085510", \
-        "0.010322611, 0.009360364, 0.007924387, 0.006873588, 0.006906183, 0.007266054, 0.009218211, 0.011156128, 0.013635433, 0.016800612, 0.020838864", \
-        "0.016551060, 0.015329953, 0.013259132, 0.011010915, 0.010283362, 0.010532041, 0.011125152, 0.012285736, 0.014748799, 0.017914200, 0.021962040", \
-        "0.026193802, 0.024674746, 0.021954010, 0.018181734, 0.015764510, 0.015632352, 0.016075510, 0.016491691, 0.017055427, 0.019624453, 0.023655033");
+      values ("0.000179968, 0.000279856, 0.000519405, 0.001134859, 0.002758004, 0.004398605, 0.007077318, 0.008998700, 0.011455735, 0.014601544, 0.018616263", \
+        "0.000271629, 0.000306660, 0.000553242, 0.001174526, 0.002802237, 0.004445194, 0.007127103, 0.009048182, 0.011506765, 0.014644651, 0.018657665", \
+        "0.000550717, 0.000574282, 0.000635053, 0.001265209, 0.002902511, 0.004549212, 0.007234152, 0.009158054, 0.011617061, 0.014759504, 0.018772664", \
+        "0.001336783, 0.001271505, 0.001295170, 0.001479116, 0.003127428, 0.004782464, 0.007474622, 0.009401749, 0.011862910, 0.015007786, 0.019027217", \
+        "0.002238927, 0.002017358, 0.001928614, 0.002047835, 0.003330376, 0.004990991, 0.007689857, 0.009620092, 0.012084295, 0.015231764, 0.019253004", \
+        "0.003793000, 0.003338472, 0.002975255, 0.002980607, 0.003644005, 0.005304046, 0.008010952, 0.009946177, 0.012414900, 0.015566565, 0.019591111", \
+        "0.006330476, 0.005617977, 0.004781113, 0.004455020, 0.004755130, 0.005784016, 0.008491616, 0.010432111, 0.012907723, 0.016066039, 0.020096890", \
+        "0.010342876, 0.009375125, 0.007930629, 0.006875241, 0.006908811, 0.007269202, 0.009223250, 0.011162278, 0.013643019, 0.016810088, 0.020850679", \
+        "0.016586844, 0.015358879, 0.013275906, 0.011015085, 0.010286523, 0.010536152, 0.011130020, 0.012292283, 0.014756848, 0.017924101, 0.021974288", \
+        "0.026253353, 0.024726368, 0.021990359, 0.018195711, 0.015768427, 0.015637335, 0.016081914, 0.016498658, 0.017062959, 0.019634995, 0.023668008");
     }
     ocv_sigma_rise_transition ("lvf_10x11") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000119746, 0.000240338, 0.000562174, 0.001421736, 0.003717059, 0.006043988, 0.009846313, 0.012573563, 0.016060189, 0.020516590, 0.026213642", \
-        "0.000020286, 0.000162676, 0.000562124, 0.001421646, 0.003716945, 0.006044203, 0.009846014, 0.012573488, 0.016059947, 0.020516761, 0.026214055", \
-        "0.000117759, 0.000058798, 0.000364264, 0.001421649, 0.003717095, 0.006043860, 0.009846100, 0.012573765, 0.016059581, 0.020517372, 0.026214765", \
-        "0.000613731, 0.000532718, 0.000349701, 0.000973282, 0.003716777, 0.006044276, 0.009846456, 0.012574053, 0.016059872, 0.020516556, 0.026213779", \
-        "0.000935482, 0.001011615, 0.000761426, 0.000696086, 0.003334041, 0.006043790, 0.009846525, 0.012573228, 0.016059561, 0.020516366, 0.026214141", \
-        "0.001173196, 0.001562292, 0.001513514, 0.000954219, 0.002745458, 0.005527363, 0.009845987, 0.012573423, 0.016059323, 0.020517293, 0.026214774", \
-        "0.001301716, 0.002032817, 0.002558098, 0.001944435, 0.002062325, 0.004632132, 0.009181188, 0.012460359, 0.016060863, 0.020516456, 0.026213479", \
-        "0.001329426, 0.002345157, 0.003688915, 0.003675550, 0.002254213, 0.003530319, 0.007815681, 0.011071608, 0.015259114, 0.020509284, 0.026214137", \
-        "0.001234458, 0.002491179, 0.004647567, 0.006096846, 0.004441640, 0.003413391, 0.006048708, 0.009070357, 0.013173018, 0.018506211, 0.025349034", \
-        "0.000980288, 0.002444758, 0.005293301, 0.008801451, 0.008399117, 0.006591112, 0.005358020, 0.006974021, 0.010369210, 0.015422116, 0.022171132");
+      values ("0.000119818, 0.000240482, 0.000562508, 0.001422576, 0.003719235, 0.006047556, 0.009852124, 0.012580975, 0.016069648, 0.020528699, 0.026229112", \
+        "0.000020374, 0.000162806, 0.000562459, 0.001422486, 0.003719143, 0.006047757, 0.009851830, 0.012580907, 0.016069402, 0.020528812, 0.026229430", \
+        "0.000117492, 0.000058675, 0.000364556, 0.001422487, 0.003719272, 0.006047412, 0.009851918, 0.012581107, 0.016069070, 0.020529359, 0.026230148", \
+        "0.000612783, 0.000531740, 0.000349104, 0.000973976, 0.003718973, 0.006047829, 0.009852247, 0.012581471, 0.016069359, 0.020528676, 0.026229235", \
+        "0.000934542, 0.001010069, 0.000759930, 0.000696200, 0.003336209, 0.006047326, 0.009852344, 0.012580567, 0.016068941, 0.020528501, 0.026229574", \
+        "0.001172510, 0.001560584, 0.001510995, 0.000952622, 0.002747387, 0.005530869, 0.009851746, 0.012580789, 0.016068696, 0.020529407, 0.026230221", \
+        "0.001301455, 0.002031373, 0.002554698, 0.001940997, 0.002063169, 0.004635286, 0.009187020, 0.012467984, 0.016070312, 0.020528554, 0.026228970", \
+        "0.001329724, 0.002344327, 0.003685243, 0.003669601, 0.002250643, 0.003531939, 0.007820857, 0.011078708, 0.015268809, 0.020521398, 0.026229504", \
+        "0.001235420, 0.002491143, 0.004644577, 0.006088747, 0.004433699, 0.003408896, 0.006052414, 0.009076425, 0.013181713, 0.018518026, 0.025364549", \
+        "0.000982160, 0.002445993, 0.005291645, 0.008792394, 0.008385337, 0.006579618, 0.005351936, 0.006975872, 0.010375646, 0.015432425, 0.022185706");
     }
     ocv_sigma_cell_rise ("lvf_10x11") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000185756, 0.000288830, 0.000536758, 0.001174261, 0.002855773, 0.004555188, 0.007330462, 0.009320312, 0.011865644, 0.015125054, 0.019283847", \
-        "0.000276177, 0.000316283, 0.000571029, 0.001214135, 0.002900114, 0.004602077, 0.007380418, 0.009370380, 0.011917955, 0.015168852, 0.019325482", \
-        "0.000554986, 0.000581044, 0.000653611, 0.001306048, 0.003001089, 0.004707228, 0.007488004, 0.009481018, 0.012028306, 0.015283987, 0.019441203", \
-        "0.001348576, 0.001276412, 0.001306822, 0.001521123, 0.003228762, 0.004942218, 0.007731234, 0.009726536, 0.012276093, 0.015533870, 0.019697187", \
-        "0.002284454, 0.002032181, 0.001938352, 0.002071256, 0.003434030, 0.005153100, 0.007947793, 0.009946790, 0.012499084, 0.015759306, 0.019926224", \
-        "0.003889916, 0.003397265, 0.002986964, 0.003004878, 0.003748517, 0.005469367, 0.008272376, 0.010276770, 0.012832910, 0.016097223, 0.020265723", \
-        "0.006481750, 0.005753941, 0.004829848, 0.004476419, 0.004809329, 0.005951869, 0.008758008, 0.010767559, 0.013331809, 0.016603170, 0.020776844", \
-        "0.010547131, 0.009601875, 0.008087654, 0.006901557, 0.006967589, 0.007353575, 0.009495375, 0.011504312, 0.014074014, 0.017355680, 0.021540251", \
-        "0.016846848, 0.015676429, 0.013595720, 0.011121485, 0.010339586, 0.010630303, 0.011262001, 0.012637678, 0.015195944, 0.018478585, 0.022673222", \
-        "0.026563002, 0.025138103, 0.022500373, 0.018539700, 0.015824874, 0.015723285, 0.016231734, 0.016676480, 0.017275871, 0.020196517, 0.024380619");
+      values ("0.000186696, 0.000290297, 0.000539531, 0.001180379, 0.002870680, 0.004578950, 0.007368695, 0.009368931, 0.011927535, 0.015203926, 0.019384399", \
+        "0.000277671, 0.000317943, 0.000573994, 0.001220454, 0.002915238, 0.004626088, 0.007418911, 0.009419248, 0.011980114, 0.015247972, 0.019426287", \
+        "0.000557978, 0.000584226, 0.000657092, 0.001312884, 0.003016753, 0.004731781, 0.007527060, 0.009530480, 0.012091036, 0.015363713, 0.019542609", \
+        "0.001353390, 0.001282595, 0.001313900, 0.001529235, 0.003245695, 0.004968065, 0.007771591, 0.009777296, 0.012340136, 0.015614895, 0.019799923", \
+        "0.002289551, 0.002039763, 0.001948327, 0.002082497, 0.003452155, 0.005180132, 0.007989346, 0.009998769, 0.012564361, 0.015841542, 0.020030188", \
+        "0.003895169, 0.003405616, 0.003000188, 0.003021013, 0.003768477, 0.005498229, 0.008315761, 0.010330582, 0.012900029, 0.016181307, 0.020371520", \
+        "0.006487288, 0.005762769, 0.004845667, 0.004499180, 0.004835374, 0.005983519, 0.008804200, 0.010824168, 0.013401699, 0.016690057, 0.020885443", \
+        "0.010553086, 0.009611264, 0.008105042, 0.006931879, 0.007005004, 0.007393350, 0.009545818, 0.011565178, 0.014148190, 0.017446826, 0.021653138", \
+        "0.016853399, 0.015686630, 0.013614464, 0.011158230, 0.010392741, 0.010687489, 0.011322868, 0.012705023, 0.015276563, 0.018576214, 0.022792622", \
+        "0.026570170, 0.025149312, 0.022520661, 0.018580656, 0.015896915, 0.015804776, 0.016319149, 0.016766621, 0.017369155, 0.020303993, 0.024509868");
     }
     ocv_sigma_rise_transition ("lvf_10x11") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000124861, 0.000250149, 0.000584582, 0.001477807, 0.003862417, 0.006281156, 0.010232459, 0.013066345, 0.016689456, 0.021321022, 0.027241342", \
-        "0.000020427, 0.000173652, 0.000584603, 0.001477648, 0.003863044, 0.006280781, 0.010232293, 0.013066528, 0.016688979, 0.021319307, 0.027238223", \
-        "0.000097590, 0.000044114, 0.000388562, 0.001477619, 0.003862547, 0.006280527, 0.010232428, 0.013064169, 0.016689636, 0.021317144, 0.027238579", \
-        "0.000585213, 0.000474629, 0.000307243, 0.001031429, 0.003862878, 0.006280697, 0.010231742, 0.013066460, 0.016689651, 0.021321025, 0.027240135", \
-        "0.000960758, 0.000963719, 0.000674272, 0.000716366, 0.003497953, 0.006279814, 0.010232605, 0.013064109, 0.016686436, 0.021321377, 0.027240093", \
-        "0.001288025, 0.001585472, 0.001403736, 0.000848124, 0.002899627, 0.005792814, 0.010230775, 0.013064916, 0.016686340, 0.021320769, 0.027240483", \
-        "0.001514029, 0.002191423, 0.002498424, 0.001742604, 0.002148326, 0.004883911, 0.009616718, 0.013010620, 0.016688968, 0.021320041, 0.027241391", \
-        "0.001630410, 0.002669403, 0.003806792, 0.003434407, 0.002022872, 0.003693731, 0.008229870, 0.011616144, 0.015973370, 0.021319210, 0.027238226", \
-        "0.001615665, 0.002978143, 0.005065043, 0.005964268, 0.003992209, 0.003118142, 0.006366366, 0.009571443, 0.013855651, 0.019400353, 0.026498917", \
-        "0.001400138, 0.003086968, 0.006066915, 0.009058595, 0.007804662, 0.005910150, 0.005071521, 0.007179835, 0.010930634, 0.016260383, 0.023300240");
+      values ("0.000125509, 0.000251450, 0.000587623, 0.001485497, 0.003882529, 0.006313849, 0.010285705, 0.013134335, 0.016776296, 0.021431986, 0.027383119", \
+        "0.000020524, 0.000174535, 0.000587643, 0.001485338, 0.003883147, 0.006313466, 0.010285542, 0.013134540, 0.016775858, 0.021430303, 0.027380050", \
+        "0.000097953, 0.000044125, 0.000390514, 0.001485309, 0.003882655, 0.006313221, 0.010285675, 0.013132197, 0.016776485, 0.021428164, 0.027380370", \
+        "0.000587332, 0.000476338, 0.000308441, 0.001036597, 0.003882981, 0.006313396, 0.010285001, 0.013134461, 0.016776516, 0.021431992, 0.027381885", \
+        "0.000964467, 0.000967217, 0.000676677, 0.000719542, 0.003516006, 0.006312507, 0.010285861, 0.013132124, 0.016773317, 0.021432339, 0.027381893", \
+        "0.001293267, 0.001591516, 0.001408792, 0.000851384, 0.002914280, 0.005822728, 0.010284029, 0.013132922, 0.016773208, 0.021431729, 0.027382252", \
+        "0.001520486, 0.002200202, 0.002507729, 0.001748991, 0.002158178, 0.004908676, 0.009666418, 0.013078206, 0.016775857, 0.021431006, 0.027383170", \
+        "0.001637742, 0.002680597, 0.003821574, 0.003446812, 0.002030748, 0.003711068, 0.008271846, 0.011676004, 0.016056034, 0.021430186, 0.027380029", \
+        "0.001623387, 0.002991156, 0.005085516, 0.005986497, 0.004006841, 0.003130832, 0.006396943, 0.009619462, 0.013926464, 0.019500532, 0.026636393", \
+        "0.001408064, 0.003101417, 0.006092441, 0.009093656, 0.007832941, 0.005932267, 0.005091751, 0.007212320, 0.010983910, 0.016342441, 0.023419857");
     }
     cell_fall ("nldm_10x11") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
@@ -160,61 +160,61 @@ pin ("Y") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000361063, 0.000501329, 0.000827687, 0.001640189, 0.003776210, 0.005928365, 0.009464603, 0.011984972, 0.015237605, 0.019378389, 0.024676278", \
-        "0.000739176, 0.000769096, 0.000987843, 0.001815627, 0.003960478, 0.006124075, 0.009654745, 0.012184529, 0.015441336, 0.019572281, 0.024849911", \
-        "0.001604682, 0.001661860, 0.001736551, 0.002213388, 0.004378649, 0.006548301, 0.010084836, 0.012620170, 0.015856892, 0.019991181, 0.025280763", \
-        "0.003367975, 0.003549201, 0.003769186, 0.003974706, 0.005323991, 0.007511915, 0.011061415, 0.013601197, 0.016843386, 0.020986178, 0.026278990", \
-        "0.004862523, 0.005132899, 0.005512642, 0.005867862, 0.006273232, 0.008380834, 0.011945812, 0.014490437, 0.017738270, 0.021885454, 0.027182170", \
-        "0.007040386, 0.007422679, 0.008007393, 0.008640968, 0.009169040, 0.009730369, 0.013271811, 0.015828538, 0.019085515, 0.023241800, 0.028545710", \
-        "0.010227742, 0.010762013, 0.011599539, 0.012651660, 0.013549108, 0.013952676, 0.015263747, 0.017833026, 0.021108510, 0.025280174, 0.030597094", \
-        "0.014919205, 0.015658414, 0.016824066, 0.018406417, 0.019984113, 0.020627830, 0.021249682, 0.021549792, 0.024136724, 0.028335763, 0.033679187", \
-        "0.021864836, 0.022869069, 0.024468407, 0.026714508, 0.029318330, 0.030441847, 0.031424995, 0.031896841, 0.032367302, 0.033348452, 0.038292264", \
-        "0.032187789, 0.033529364, 0.035699238, 0.038800427, 0.042740345, 0.044711160, 0.046403507, 0.047161357, 0.047890607, 0.048613022, 0.049272977");
+      values ("0.000360875, 0.000501083, 0.000827310, 0.001639458, 0.003774526, 0.005925721, 0.009460377, 0.011979537, 0.015230754, 0.019369662, 0.024665254", \
+        "0.000738589, 0.000768459, 0.000987309, 0.001814738, 0.003958635, 0.006121262, 0.009650318, 0.012178936, 0.015434346, 0.019563430, 0.024838704", \
+        "0.001603450, 0.001660524, 0.001735117, 0.002212148, 0.004376459, 0.006545142, 0.010080089, 0.012614304, 0.015849534, 0.019982005, 0.025269161", \
+        "0.003365809, 0.003546667, 0.003766187, 0.003971394, 0.005320986, 0.007507943, 0.011055863, 0.013594518, 0.016835237, 0.020976161, 0.026266593", \
+        "0.004859700, 0.005129551, 0.005508499, 0.005863048, 0.006269160, 0.008376135, 0.011939528, 0.014483004, 0.017729379, 0.021874716, 0.027169027", \
+        "0.007036723, 0.007418287, 0.008001873, 0.008634096, 0.009161372, 0.009724540, 0.013264399, 0.015819986, 0.019075509, 0.023229959, 0.028531497", \
+        "0.010223058, 0.010756279, 0.011592234, 0.012642220, 0.013537919, 0.013940977, 0.015254693, 0.017822783, 0.021096802, 0.025266620, 0.030581172", \
+        "0.014913295, 0.015651008, 0.016814436, 0.018393706, 0.019968156, 0.020610813, 0.021231832, 0.021532606, 0.024122468, 0.028319610, 0.033660665", \
+        "0.021857473, 0.022859591, 0.024455771, 0.026697643, 0.029296172, 0.030417392, 0.031399022, 0.031870182, 0.032340074, 0.033327102, 0.038269817", \
+        "0.032178741, 0.033517409, 0.035682853, 0.038778071, 0.042710329, 0.044677077, 0.046366081, 0.047122706, 0.047850907, 0.048572253, 0.049231400");
     }
     ocv_sigma_fall_transition ("lvf_10x11") {
       sigma_type : "early";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000111733, 0.000312382, 0.000707445, 0.001761332, 0.004579555, 0.007436060, 0.012104056, 0.015455053, 0.019735327, 0.025190072, 0.032170167", \
-        "0.000028851, 0.000053856, 0.000571881, 0.001761441, 0.004577783, 0.007432418, 0.012103334, 0.015446945, 0.019721264, 0.025184512, 0.032170242", \
-        "0.000058265, 0.000063816, 0.000065685, 0.001384018, 0.004579731, 0.007436627, 0.012102911, 0.015441313, 0.019728548, 0.025184948, 0.032186386", \
-        "0.000090884, 0.000160481, 0.000198058, 0.000267451, 0.003731515, 0.007338130, 0.012103221, 0.015439503, 0.019728232, 0.025197191, 0.032193354", \
-        "0.000064014, 0.000186929, 0.000312840, 0.000371712, 0.002635596, 0.006232753, 0.012021188, 0.015447245, 0.019723307, 0.025201148, 0.032182507", \
-        "0.000029335, 0.000167986, 0.000422941, 0.000558137, 0.001094700, 0.004586514, 0.010424642, 0.014683137, 0.019693098, 0.025187523, 0.032168896", \
-        "0.000071197, 0.000113126, 0.000468531, 0.000835178, 0.000981161, 0.002204754, 0.007952667, 0.012132373, 0.017516757, 0.024470056, 0.032191812", \
-        "0.000239420, 0.000070663, 0.000432035, 0.001108658, 0.001424218, 0.001548997, 0.004277661, 0.008392332, 0.013732023, 0.020563053, 0.029357813", \
-        "0.000577145, 0.000165793, 0.000322576, 0.001237978, 0.002100979, 0.002225306, 0.002399466, 0.003314265, 0.008137737, 0.014881466, 0.023606349", \
-        "0.001184810, 0.000540884, 0.000192308, 0.001188833, 0.002824994, 0.003275017, 0.003448599, 0.003577207, 0.003605041, 0.006790643, 0.015047680");
+      values ("0.000111841, 0.000312243, 0.000707135, 0.001760541, 0.004577557, 0.007432842, 0.012098836, 0.015448461, 0.019726903, 0.025178851, 0.032155621", \
+        "0.000028830, 0.000053993, 0.000571803, 0.001760654, 0.004575746, 0.007429107, 0.012098094, 0.015440134, 0.019712462, 0.025173180, 0.032155697", \
+        "0.000058179, 0.000063742, 0.000065847, 0.001383835, 0.004577731, 0.007433406, 0.012097640, 0.015434388, 0.019719948, 0.025173651, 0.032172256", \
+        "0.000090901, 0.000160288, 0.000197781, 0.000267804, 0.003730696, 0.007335395, 0.012097948, 0.015432552, 0.019719634, 0.025186167, 0.032179407", \
+        "0.000064154, 0.000186896, 0.000312435, 0.000371285, 0.002635725, 0.006231329, 0.012015968, 0.015440429, 0.019714569, 0.025190207, 0.032168278", \
+        "0.000029197, 0.000168165, 0.000422599, 0.000557401, 0.001096053, 0.004586728, 0.010421723, 0.014678635, 0.019684373, 0.025176316, 0.032154405", \
+        "0.000071365, 0.000113433, 0.000468543, 0.000834059, 0.000980118, 0.002206975, 0.007952635, 0.012130078, 0.017512240, 0.024462200, 0.032177787", \
+        "0.000240090, 0.000070149, 0.000432501, 0.001107756, 0.001422425, 0.001547308, 0.004280151, 0.008393738, 0.013731202, 0.020558583, 0.029349359", \
+        "0.000578889, 0.000166160, 0.000323369, 0.001237784, 0.002098245, 0.002222430, 0.002396680, 0.003317987, 0.008141865, 0.014882651, 0.023603697", \
+        "0.001188657, 0.000542234, 0.000191810, 0.001189795, 0.002822319, 0.003270534, 0.003443962, 0.003572845, 0.003600600, 0.006798415, 0.015052188");
     }
     ocv_sigma_cell_fall ("lvf_10x11") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000380104, 0.000531417, 0.000883832, 0.001762452, 0.004073141, 0.006403661, 0.010229793, 0.012944749, 0.016474143, 0.020953219, 0.026677731", \
-        "0.000744110, 0.000768705, 0.001043356, 0.001937749, 0.004257412, 0.006597717, 0.010415740, 0.013149767, 0.016675029, 0.021139453, 0.026842080", \
-        "0.001619530, 0.001673023, 0.001746109, 0.002334925, 0.004675607, 0.007022461, 0.010847716, 0.013588647, 0.017091660, 0.021563552, 0.027275731", \
-        "0.003424698, 0.003597344, 0.003799826, 0.003995520, 0.005621406, 0.007986695, 0.011825402, 0.014572059, 0.018079773, 0.022560752, 0.028286080", \
-        "0.004947489, 0.005217739, 0.005576322, 0.005904550, 0.006505342, 0.008855681, 0.012710030, 0.015462770, 0.018975700, 0.023461329, 0.029191126", \
-        "0.007156713, 0.007550505, 0.008125554, 0.008714237, 0.009214853, 0.010167926, 0.014037648, 0.016801910, 0.020324437, 0.024818422, 0.030555051", \
-        "0.010378733, 0.010938372, 0.011791866, 0.012796190, 0.013631749, 0.014021155, 0.016024749, 0.018808245, 0.022349345, 0.026858955, 0.032609214", \
-        "0.015105479, 0.015889085, 0.017105068, 0.018674840, 0.020141365, 0.020746682, 0.021352869, 0.022183651, 0.025380255, 0.029919462, 0.035695016", \
-        "0.022085914, 0.023158109, 0.024849514, 0.027148726, 0.029632454, 0.030673698, 0.031598239, 0.032057659, 0.032576853, 0.034638696, 0.040315035", \
-        "0.032431929, 0.033879084, 0.036195793, 0.039444176, 0.043336617, 0.045171736, 0.046738732, 0.047450089, 0.048145552, 0.048853383, 0.049855719");
+      values ("0.000381345, 0.000533165, 0.000886776, 0.001768395, 0.004087008, 0.006425525, 0.010264798, 0.012988996, 0.016530543, 0.021024991, 0.026769247", \
+        "0.000746414, 0.000771079, 0.001046788, 0.001944222, 0.004271826, 0.006620154, 0.010451242, 0.013194626, 0.016732072, 0.021211815, 0.026934036", \
+        "0.001624561, 0.001678219, 0.001751537, 0.002342617, 0.004691285, 0.007046171, 0.010884532, 0.013634893, 0.017149879, 0.021637166, 0.027368881", \
+        "0.003435296, 0.003608567, 0.003811662, 0.004007948, 0.005639966, 0.008013323, 0.011865164, 0.014621227, 0.018140953, 0.022637294, 0.028382236", \
+        "0.004962627, 0.005233894, 0.005593705, 0.005922928, 0.006526303, 0.008884975, 0.012752482, 0.015514620, 0.019039574, 0.023540572, 0.029289993", \
+        "0.007178277, 0.007573644, 0.008150852, 0.008741357, 0.009243536, 0.010201181, 0.014084143, 0.016857831, 0.020392392, 0.024901772, 0.030658040", \
+        "0.010409466, 0.010971400, 0.011828258, 0.012836100, 0.013674145, 0.014064802, 0.016077355, 0.018870301, 0.022423470, 0.026948492, 0.032718413", \
+        "0.015149368, 0.015936270, 0.017157172, 0.018732908, 0.020204088, 0.020811267, 0.021419337, 0.022252518, 0.025463649, 0.030018291, 0.035813577", \
+        "0.022148753, 0.023225662, 0.024924100, 0.027232462, 0.029724823, 0.030769175, 0.031696649, 0.032157457, 0.032678156, 0.034750749, 0.040447680", \
+        "0.032522668, 0.033976165, 0.036302718, 0.039564147, 0.043471347, 0.045312502, 0.046884233, 0.047597850, 0.048295483, 0.049005447, 0.050010149");
     }
     ocv_sigma_fall_transition ("lvf_10x11") {
       sigma_type : "late";
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001335170, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.000143795, 0.000338968, 0.000766784, 0.001909745, 0.004961290, 0.008055010, 0.013110465, 0.016736219, 0.021371618, 0.027298071, 0.034869920", \
-        "0.000026307, 0.000083818, 0.000658272, 0.001909791, 0.004961473, 0.008055067, 0.013111048, 0.016736901, 0.021371182, 0.027295831, 0.034870013", \
-        "0.000055866, 0.000062967, 0.000108390, 0.001572203, 0.004960984, 0.008054625, 0.013110218, 0.016736949, 0.021371923, 0.027296273, 0.034873003", \
-        "0.000106152, 0.000162471, 0.000191021, 0.000388938, 0.004212731, 0.008004805, 0.013110218, 0.016737173, 0.021370911, 0.027296684, 0.034871114", \
-        "0.000092626, 0.000209538, 0.000304414, 0.000367323, 0.003109060, 0.007004208, 0.013082624, 0.016736294, 0.021372374, 0.027295929, 0.034872696", \
-        "0.000054935, 0.000218815, 0.000441167, 0.000538559, 0.001493751, 0.005339983, 0.011694204, 0.016214847, 0.021364122, 0.027298385, 0.034874245", \
-        "0.000127287, 0.000180630, 0.000540174, 0.000823749, 0.000965904, 0.002885622, 0.009175145, 0.013720546, 0.019545108, 0.026832454, 0.034868142", \
-        "0.000348352, 0.000130710, 0.000566425, 0.001159323, 0.001377674, 0.001547368, 0.005430533, 0.009937030, 0.015726089, 0.023154076, 0.032668990", \
-        "0.000748337, 0.000299332, 0.000501710, 0.001420336, 0.002063000, 0.002163033, 0.002524478, 0.004517755, 0.010042676, 0.017403393, 0.026867407", \
-        "0.001434946, 0.000801822, 0.000361088, 0.001525352, 0.002923805, 0.003218716, 0.003367431, 0.003532712, 0.004260233, 0.008994113, 0.018217097");
+      values ("0.000144470, 0.000340131, 0.000769424, 0.001916296, 0.004978378, 0.008082782, 0.013155691, 0.016794018, 0.021445415, 0.027391813, 0.034989587", \
+        "0.000026408, 0.000084286, 0.000660682, 0.001916346, 0.004978522, 0.008082744, 0.013156217, 0.016794440, 0.021444575, 0.027389519, 0.034989673", \
+        "0.000056047, 0.000063164, 0.000108984, 0.001577983, 0.004978087, 0.008082398, 0.013155372, 0.016794426, 0.021445491, 0.027389997, 0.034993072", \
+        "0.000106614, 0.000163054, 0.000191612, 0.000390708, 0.004227905, 0.008032984, 0.013155400, 0.016794590, 0.021444521, 0.027390646, 0.034991251", \
+        "0.000093144, 0.000210421, 0.000305463, 0.000368470, 0.003120656, 0.007029427, 0.013127759, 0.016793855, 0.021445841, 0.027390009, 0.034992601", \
+        "0.000055122, 0.000219852, 0.000442846, 0.000540303, 0.001500283, 0.005360042, 0.011735764, 0.016272636, 0.021437605, 0.027392182, 0.034993855", \
+        "0.000126771, 0.000181751, 0.000542448, 0.000826566, 0.000969018, 0.002897979, 0.009209403, 0.013770269, 0.019615228, 0.026928145, 0.034988393", \
+        "0.000347253, 0.000130909, 0.000569106, 0.001163781, 0.001382180, 0.001552253, 0.005452242, 0.009974931, 0.015784331, 0.023237606, 0.032785618", \
+        "0.000746327, 0.000298099, 0.000504714, 0.001426156, 0.002070083, 0.002170044, 0.002532181, 0.004537679, 0.010082848, 0.017468996, 0.026966133", \
+        "0.001431668, 0.000799174, 0.000362752, 0.001532298, 0.002934626, 0.003229490, 0.003378210, 0.003543893, 0.004272098, 0.009033384, 0.018287654");
     }
   }
 }
