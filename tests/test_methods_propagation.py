@@ -2,6 +2,7 @@ import itertools
 import math
 
 import numpy as np
+import pandas as pd
 import pytest
 
 from odspreadbench.methods import propagation
@@ -92,3 +93,23 @@ def test_garbled_point_fails(text, message):
 
 def test_point_reads():
     assert propagation.Where.parse("c, A, fall, 0.0531329, 0.00356533") == propagation.Where("c", "A", "fall", 0.0531329, 0.00356533)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_larger_magnitude_and_the_closest_variant_in_either_order(order):
+    rows = []
+    errors = {"quadratic": (3.0, -5.0), "cubic": (-2.0, 1.0), "quadratic with pairs": (2.0, 2.0), "cubic with pairs": (-4.0, 0.5)}
+    for name, pair in errors.items():
+        for kind, error in zip(("early", "late")[::order], pair[::order]):
+            rows.append({"variant": name, "sigma_type": kind, "plain": 0.01, "surrogate": 0.01, "error_pct": error, "low_pct": 0.0, "high_pct": 0.0,
+                         "cell": "c", "related": "A", "when": "", "edge": "fall", "slew": 0.1, "load": 0.01, "quantity": "delay"})
+    found = propagation.worst(pd.DataFrame(rows)).iloc[0]
+    assert (found.quadratic, found.cubic, found.quadratic_with_pairs, found.cubic_with_pairs) == (-5.0, -2.0, 2.0, -4.0)
+    assert found.closest == "cubic"
+
+
+def test_equal_magnitudes_name_the_simpler_variant():
+    rows = [{"variant": name, "sigma_type": kind, "plain": 0.01, "surrogate": 0.01, "error_pct": 1.0, "low_pct": 0.0, "high_pct": 0.0,
+             "cell": "c", "related": "A", "when": "", "edge": "fall", "slew": 0.1, "load": 0.01, "quantity": "delay"}
+            for name in reversed(propagation.VARIANTS) for kind in ("early", "late")]
+    assert propagation.worst(pd.DataFrame(rows)).iloc[0].closest == "quadratic"

@@ -217,6 +217,25 @@ def study(setup: flow.Setup, cell: Cell, where: Where, seeds=flow.SEEDS, workers
     return pd.concat(tables, ignore_index=True)
 
 
+def worst(table: pd.DataFrame) -> pd.DataFrame:
+    """For each point and quantity, the signed error of larger magnitude of early and late for each variant, and the closest variant."""
+    rows = []
+    for key, group in table.groupby(["cell", "related", "edge", "slew", "load", "quantity"], sort=False):
+        row = dict(zip(["cell", "related", "edge", "slew", "load", "quantity"], key))
+        row["late"] = float(group[group.sigma_type == "late"].plain.iloc[0])
+        magnitudes = {}
+        for name in VARIANTS:
+            errors = group[group.variant == name].error_pct.to_numpy()
+            largest = float(errors[int(np.argmax(np.abs(errors)))])
+            row[name.replace(" ", "_")] = largest
+            magnitudes[name] = abs(largest)
+
+        # the first of equal magnitudes in the order of VARIANTS, the simplest
+        row["closest"] = min(VARIANTS, key=lambda name: (magnitudes[name], VARIANTS.index(name)))
+        rows.append(row)
+    return pd.DataFrame(rows)
+
+
 def text(corner: str, table: pd.DataFrame, run: str, time_scale_ps: float) -> str:
     lines = [f"# Surrogate variants at {corner}", "",
              "Methods b and c share one surrogate: the logarithm of each crossing time from the ramp start and of each slew, quadratic in each "
@@ -230,7 +249,14 @@ def text(corner: str, table: pd.DataFrame, run: str, time_scale_ps: float) -> st
              "| cubic | a cubic in each device through z = +-1, +-2 and +-3 by least squares |",
              "| quadratic with pairs | the quadratic with a cross term for every pair of devices |",
              "| cubic with pairs | the cubic with a cross term for every pair of devices |", "",
-             f"This file is written by `{run}`.", ""]
+             f"This file is written by `{run}`.", "",
+             "## Largest error of early and late", "",
+             "| cell | arc | edge | slew (ns) | load (pF) | quantity | Monte Carlo late (ps) | " + " | ".join(VARIANTS) + " | closest |",
+             "| --- | --- | --- | --- | --- | --- | --- | " + " | ".join("---" for _ in VARIANTS) + " | --- |"]
+    for row in worst(table).itertuples():
+        lines.append(f"| {row.cell} | {row.related} | {row.edge} | {row.slew:g} | {row.load:g} | {row.quantity} | {time_scale_ps * row.late:.4f} | "
+                     + " | ".join(f"{getattr(row, name.replace(' ', '_')):+.1f} %" for name in VARIANTS) + f" | {row.closest} |")
+    lines.append("")
     for (cell, related, edge, slew, load, quantity), group in table.groupby(["cell", "related", "edge", "slew", "load", "quantity"], sort=False):
         lines += [f"## {cell} {related} {edge} {quantity} at {slew:g} ns, {load:g} pF", "",
                   "| variant | sigma | Monte Carlo (ps) | surrogate (ps) | error | paired interval |", "| --- | --- | --- | --- | --- | --- |"]
