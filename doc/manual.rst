@@ -175,7 +175,7 @@ A class that the propagation error alone puts outside 10 % or 1 ps at any point 
 
 ``python -m odspreadbench propagation --point CELL,RELATED,EDGE,SLEW,LOAD`` measures at one point whether a richer surrogate would mend the propagation error. The cell is run at the point with every device alone at z = ±1, ±2 and ±3 and every pair of devices at (±1, ±1), and a Monte Carlo of the point alone gives seeds 1 to 200 with their drawn ``delvto``. Four surrogates are fitted (the project's quadratic, a cubic in each device, and each of those with a cross term for every pair) and evaluated at the drawn shifts, so that each is compared with the Monte Carlo on the same draws, with a paired bootstrap interval of the difference. The report is ``reports/propagation_<corner>.md``.
 
-The committed report takes the worst propagation error of each arc class in the methods report of commit c5625c1, where no class lies outside 10 % or 1 ps. At the inv_1 fall transition early (0.0531 ns, 3.57 fF, +32.4 % on 0.057 ps) the cubic term mends it to +1.8 %, because the quadratic turns within the draws. At the NAND3 B and C rise delays (0.43 and 0.65 ns, 0.5 fF, -2.4 and -1.8 %) the pair terms mend it to 0.1 %. At the NAND3 A fall transition late (0.0531 ns, 0.5 fF, -15.9 % on 0.37 ps) no variant comes within 9 %, so the cause there is neither of them. Each of these lies under the 1 ps floor, and the surrogate keeps its quadratic form without pair terms.
+The committed report takes the worst propagation error of each arc class in the methods report of commit c5625c1, where no class lies outside 10 % or 1 ps. At the inv_1 fall transition early (0.0531 ns, 3.57 fF, +32.4 % on 0.057 ps) the cubic term mends it to +1.8 %. At the NAND3 B and C rise delays (0.43 and 0.65 ns, 0.5 fF, -2.4 and -1.8 %) the pair terms mend it to 0.1 %. At the NAND3 A fall transition late (0.0531 ns, 0.5 fF, -15.9 % on 0.37 ps) no variant comes within 9 %, so the cause there is neither of them. Each of these lies under the 1 ps floor, and the surrogate keeps its quadratic form without pair terms.
 
 Liberty writer
 ~~~~~~~~~~~~~~
