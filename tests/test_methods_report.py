@@ -112,7 +112,7 @@ def test_pending_list_must_match_the_propagation_rows(tmp_path):
     report.check_pending({"spec:propagation:delay-late": "new figure"}, listed, pending)
     with pytest.raises(report.MethodsReportError, match="spec:propagation:delay-early"):
         report.check_pending({"spec:propagation:delay-late": "x", "spec:propagation:delay-early": "y"}, listed, pending)
-    with pytest.raises(report.MethodsReportError, match="delay-late stands in the list but its class is inside"):
+    with pytest.raises(report.MethodsReportError, match="delay-late stands in the list but no figure calls for it"):
         report.check_pending({}, listed, pending)
     with pytest.raises(report.MethodsReportError, match="is missing"):
         report.listed_rows(tmp_path / "absent")
@@ -193,38 +193,49 @@ def _inverter():
                 (("xn", "sky130_fd_pr__nfet_01v8"), ("xp", "sky130_fd_pr__pfet_01v8")), "cells/nokit_inv.spice", ((0.65, 0.15), (1.0, 0.15)))
 
 
-def _project(tmp_path, mismatch="[[threshold]]\ndevice = \"nfet_01v8\"\na_vt = 10.98\n"):
+def _project(tmp_path, mismatch="[[threshold]]\ndevice = \"nfet_01v8\"\na_vt = 10.98\n", method_c=0.0212):
     from odspreadbench import verdict
     from odspreadbench.methods import parameters
 
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "mismatch.toml").write_text(mismatch)
     (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "pending").write_text("# rows\n")
+    (tmp_path / "signoff" / "pending").write_text("# rows\nspec:method-c:choice:tt_025C_1v80  method a is chosen\n")
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / f"odspreadbench__{CORNER}.lib").write_text(
+        "/* ocv_sigma tables: early and late one-sigma distances, by method a with method b's control variate (kit Monte Carlo) */\nlibrary (x) {\n}\n")
     digest = parameters.mismatch_sha256(tmp_path)
     folder = tmp_path / "build" / "cells" / CORNER / "nokit_inv"
     folder.mkdir(parents=True)
-    corrected, lumped, checked = [], [], []
+    corrected, lumped, current, checked, scored = [], [], [], [], []
     for quantity in ("delay", "transition"):
         for edge in ("rise", "fall"):
-            key = {"related": "A", "when": "", "edge": edge, "slew": 0.1, "load": 0.005, "quantity": quantity}
-            corrected.append(key | {"early": 0.020, "late": 0.022, "exact_early": 0.0201, "exact_late": 0.0221, "plain_early": 0.021,
-                                    "plain_late": 0.023, "early_half": 0.006, "late_half": 0.007, "plain_early_half": 0.11, "plain_late_half": 0.12,
-                                    "early_residual_half": 0.006, "late_residual_half": 0.007, "early_exact_half": 0.0, "late_exact_half": 0.0})
-            lumped.append(key | {"early": 0.0215, "late": 0.0235})
+            for slew in (0.1, 0.3):
+                for load in (0.005, 0.009):
+                    key = {"related": "A", "when": "", "edge": edge, "slew": slew, "load": load, "quantity": quantity}
+                    corrected.append(key | {"early": 0.020, "late": 0.022, "exact_early": 0.0201, "exact_late": 0.0221, "plain_early": 0.021,
+                                            "plain_late": 0.023, "early_half": 0.006, "late_half": 0.007, "plain_early_half": 0.11, "plain_late_half": 0.12,
+                                            "early_residual_half": 0.006, "late_residual_half": 0.007, "early_exact_half": 0.0, "late_exact_half": 0.0})
+                    lumped.append(key | {"early": 0.0215, "late": 0.0235})
+                    current.append(key | {"early": method_c, "late": method_c + 0.002})
             for kind in ("early", "late"):
-                checked.append({"cell": "nokit_inv", "related": "A", "when": "", "edge": edge, "slew": 0.2, "load": 0.007,
-                                "quantity": quantity, "sigma_type": kind, "reference": 0.020, "exact": 0.0201, "method_b": 0.0215})
+                row = {"cell": "nokit_inv", "related": "A", "when": "", "edge": edge, "slew": 0.2, "load": 0.007, "quantity": quantity, "sigma_type": kind}
+                checked.append(row | {"reference": 0.020, "exact": 0.0201, "method_b": 0.0215, "method_c": method_c})
+                scored.append(row | {"reference": 0.0205 if kind == "early" else 0.0225, "bound_pct": 10.0, "bound_ps": 1.0,
+                                     "library": str(tmp_path / "lib" / f"odspreadbench__{CORNER}.lib")})
     pd.DataFrame(corrected).to_csv(folder / "sigma_a_corrected.csv", index=False)
     pd.DataFrame(lumped).to_csv(folder / "sigma_b.csv", index=False)
-    counts = {"cell": "nokit_inv", "run": "a test run", "points": 1, "method_a_runs": 200, "method_a_decks": 200,
-              "method_b_runs": 5, "method_b_decks": 1, "wide": 0, "mismatch_sha256": digest}
+    pd.DataFrame(current).to_csv(folder / "sigma_c.csv", index=False)
+    counts = {"cell": "nokit_inv", "run": "a test run", "points": 4, "method_a_runs": 800, "method_a_decks": 200,
+              "method_b_runs": 20, "method_b_decks": 4, "method_c_runs": 20, "method_c_decks": 12, "wide": 0, "mismatch_sha256": digest}
     (folder / "runs.json").write_text(json.dumps(counts))
     verify = tmp_path / "build" / "verify"
     verify.mkdir(parents=True)
     pd.DataFrame(checked).to_csv(verify / "sigma.csv", index=False)
+    pd.DataFrame(scored).to_csv(verify / "sigma_seeds.csv", index=False)
     record = {"seeds": [1, 200], "score": False, "run": "a test check", "mismatch_sha256": digest, "verdict": verdict.verdict(True, "passed")}
     verdict.write_json(verify / "sigma.json", record)
+    verdict.write_json(verify / "sigma_seeds.json", record | {"seeds": [201, 400], "score": True, "run": "a test score"})
     return tmp_path
 
 
@@ -237,8 +248,9 @@ def test_report_from_passed_runs_is_written(tmp_path):
     (root / "reports").mkdir()
     body = _write(root)
     assert (root / "reports" / "methods.md").read_text() == body
-    assert "## Propagation error" in body and "## Model error" in body and "## Cause" in body
-    assert "| delay early | 4 (2, 2) |" in body
+    assert "## Propagation error" in body and "## Model error of method b" in body and "## Model error of method c" in body and "## Cause" in body
+    assert "| delay early | 10 (8, 2) |" in body
+    assert "The choice is method a (plain, seeds 1 to 200), and the library at this corner carries method a with method b's control variate." in body
 
 
 def test_report_refuses_a_failed_sigma_check(tmp_path):
@@ -278,4 +290,30 @@ def test_report_refuses_a_pending_list_without_the_propagation_rows(tmp_path):
     table["exact_late"] = 0.030
     table.to_csv(folder / "sigma_a_corrected.csv", index=False)
     with pytest.raises(report.MethodsReportError, match=r"spec:propagation:delay-late .* \+36\.4 %"):
+        _write(root)
+
+
+def test_report_refuses_a_library_that_carries_another_method_than_the_choice(tmp_path):
+    # method c exact at every point wins, and the library still carries method a
+    root = _project(tmp_path)
+    verify = root / "build" / "verify"
+    scored = pd.read_csv(verify / "sigma_seeds.csv")
+    scored["reference"] = np.where(scored.sigma_type == "early", 0.0212, 0.0232)
+    scored.to_csv(verify / "sigma_seeds.csv", index=False)
+    with pytest.raises(report.MethodsReportError, match=r"the choice is method c, but .* carries method a with method b's control variate"):
+        _write(root)
+
+
+def test_report_refuses_a_score_of_other_seeds(tmp_path):
+    root = _project(tmp_path)
+    path = root / "build" / "verify" / "sigma_seeds.json"
+    path.write_text(json.dumps(json.loads(path.read_text()) | {"seeds": [1, 200]}))
+    with pytest.raises(report.MethodsReportError, match=r"sigma_seeds.json is not the score of seeds 201 to 400"):
+        _write(root)
+
+
+def test_report_refuses_a_library_that_names_no_source(tmp_path):
+    root = _project(tmp_path)
+    (root / "lib" / f"odspreadbench__{CORNER}.lib").write_text("library (x) {\n}\n")
+    with pytest.raises(report.MethodsReportError, match="names none of the sigma sources"):
         _write(root)

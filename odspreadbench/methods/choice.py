@@ -84,6 +84,7 @@ def pending_rows(table: pd.DataFrame, chosen: str, corner: str) -> dict[str, str
         raise ChoiceError("method c was not scored")
     row = mine.iloc[0]
     return {f"spec:method-c:choice:{corner}": (
-        f"built but not chosen: {NAMES[chosen]} meets the sigma bound on more arcs against the corrected Monte Carlo of seeds 201 to 400; "
+        f"built but not chosen: {NAMES[chosen]} is chosen by the arcs that meet the sigma bound against the corrected Monte Carlo of "
+        f"seeds 201 to 400, then by the median error; "
         f"method c meets it on {row.met} of {row.arcs} arcs, {row.outside} of {row.comparisons} comparisons outside, median error "
         f"{row.median_magnitude_pct:.1f} %, worst {row.worst_error_pct:+.1f} % at {row.worst_at}")}

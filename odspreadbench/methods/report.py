@@ -8,7 +8,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from ..device import fits
-from . import parameters
+from . import choice, parameters
 from .parameters import device_type
 
 BOUND_PCT = 10.0
@@ -16,11 +16,17 @@ BOUND_PS = 1.0
 DPI = 100
 CLASSES = (("delay", "early"), ("delay", "late"), ("transition", "early"), ("transition", "late"))
 COLUMNS = ("cell", "related", "when", "edge", "slew", "load", "quantity", "sigma_type", "where", "method_a", "exact", "method")
-METHOD_NAMES = {"b": "method b", "propagation": "propagation error"}
+METHOD_NAMES = {"b": "method b", "c": "method c", "propagation": "propagation error"}
 
 # compared value and its reference; the propagation error is the surrogate's own, whatever the method's sigma_VT
 PARTS = {"": ("method", "method_a"), "propagation_": ("exact", "method_a"), "model_": ("method", "exact")}
 PENDING_KEY = "spec:propagation"
+CHOICE_KEY = "spec:method-c:choice"
+
+# the sigma source that the library's opening comments name, and the method of the choice it stands for
+SOURCE_NAMES = {"corrected": "method a with method b's control variate", "plain": "method a (kit Monte Carlo, seeds 1 to 200)",
+                "b": "method b (lumped threshold mismatch)", "c": "method c (ACM current mismatch)"}
+SOURCE_METHOD = {"corrected": "a", "plain": "a", "b": "b", "c": "c"}
 
 
 class MethodsReportError(ValueError):
@@ -98,7 +104,7 @@ def listed_rows(path: Path) -> dict[str, str]:
     rows = {}
     for line in path.read_text().splitlines():
         words = line.split(None, 1)
-        if words and words[0].startswith(PENDING_KEY + ":"):
+        if words and words[0].startswith((PENDING_KEY + ":", CHOICE_KEY + ":")):
             rows[words[0]] = words[1] if len(words) > 1 else ""
     return rows
 
@@ -107,8 +113,8 @@ def check_pending(needed: dict[str, str], listed: dict[str, str], path: Path) ->
     unlisted = sorted(set(needed) - set(listed))
     stale = sorted(set(listed) - set(needed))
     if unlisted or stale:
-        lines = [f"{key}  {needed[key]}" for key in unlisted] + [f"{key} stands in the list but its class is inside the bound" for key in stale]
-        raise MethodsReportError(f"{path} does not match the propagation errors:\n" + "\n".join(lines))
+        lines = [f"{key}  {needed[key]}" for key in unlisted] + [f"{key} stands in the list but no figure calls for it" for key in stale]
+        raise MethodsReportError(f"{path} does not match the figures:\n" + "\n".join(lines))
 
 
 def geometry_errors(cells, a_vt: dict[str, float]) -> pd.DataFrame:
@@ -229,56 +235,94 @@ def _edge_outside(table: pd.DataFrame, prefix: str) -> list[str]:
     return _table(["cell", "output edge"] + [f"{quantity} {kind}" for quantity, kind in CLASSES], rows)
 
 
-def text(corner: str, compared: pd.DataFrame, geometries: pd.DataFrame, widths: pd.DataFrame, counts: list[dict], runs: dict[str, str], image: str) -> str:
-    classes = summary(compared)
-    propagation = summary(compared, "propagation_")
-    model = summary(compared, "model_")
-    lines = [f"# Methods at {corner}", "",
-             "Method b takes one A_VT for each device type from the device stage and gives each device sigma_VT = A_VT / sqrt(W L). "
-             "At every table point and side state the cell is run with mismatch off, once at nominal and once with each device's `delvto` at plus "
-             "and minus its sigma_VT, with runs at twice that where a logarithm moves by more than 0.1. The logarithm of the output crossing time "
-             "from the start of the input ramp, and of each slew, is fitted as a quadratic in the device's shift, the devices add independently, and "
-             "100,000 draws of that surrogate go through the same estimator as the Monte Carlo.",
-             "",
-             "Method a is the kit Monte Carlo of seeds 1 to 200 with method b's control variate: the sample estimate, less the surrogate's estimate over "
-             "the drawn `delvto` of the same samples, plus the surrogate's exact value under the kit's own sigma of each instance. The exact value is "
-             "the estimator's limit for infinitely many draws, computed in closed form from the surrogate's moments. Errors below are a sigma over "
-             "its reference, less one, and a comparison lies outside where it differs by more than 10 % or 1 ps.",
-             "",
-             "Method b's error against method a has two parts. The propagation error is the exact value against method a: it measures the quadratic "
-             "surrogate with independent devices, and it is the same for every method that shares the surrogate. The model error is method b's sigma "
-             "against the exact value: it measures the lumped sigma_VT against the kit's own sigma of each instance.",
-             "",
-             f"The table points come from `{runs['grid']}` and the check points from `{runs['check']}`. "
-             f"This file and `{image}` are written by `python -m odspreadbench methods` from those runs.",
-             "", "## Method b against method a", ""]
-    lines += _class_table(classes)
-    lines += ["", "The median error of each cell and output edge:", ""]
-    lines += _edge_table(by_edge(compared))
-    lines += ["", f"![Errors of method b against corrected method a]({image})", "",
+METHOD_TEXT = {
+    "b": "Method b takes one A_VT for each device type from the device stage and gives each device sigma_VT = A_VT / sqrt(W L). At every table "
+         "point and side state the cell is run with mismatch off, once at nominal and once with each device's `delvto` at plus and minus its "
+         "sigma_VT, with runs at twice that where a logarithm moves by more than 0.1.",
+    "c": "Method c runs the same points with each device's channel current scaled by exp(z s) at z = +1 and -1 (and twice that where a logarithm "
+         "moves by more than 0.1), where s is the relative sigma of Eq. 6 of \"MOSFET Mismatch Modeling: A New Approach\" at the device's "
+         "instantaneous inversion levels, with N_oi of its geometry from the device stage and B_ISQ at zero.",
+}
+
+
+def _model_paragraph(method: str) -> str:
+    if method == "b":
+        return "Method b's model error measures the lumped sigma_VT against the kit's own sigma of each instance."
+    return "Method c's model error measures Eq. 6 at the levels of the channel current against the kit's threshold mismatch, through the surrogate."
+
+
+def _choice_lines(choice_table: pd.DataFrame, chosen: str, source: str) -> list[str]:
+    lines = ["## Choice of method", "",
+             "Each method's grid tables are interpolated at the check points and compared with the corrected Monte Carlo of seeds 201 to 400, "
+             "which built no table, within the sigma check's class bound. An arc (cell, related pin, output edge and quantity) meets the bound "
+             "where both its early and its late sigma do at every check point. Method a enters with its plain tables of seeds 1 to 200, because "
+             "its corrected tables share the reference's surrogate.", ""]
+    lines += _table(["method", "arcs that meet the bound", "comparisons outside", "median error magnitude", "worst error", "worst at"],
+                    [[choice.NAMES[row.method], f"{row.met} of {row.arcs}", f"{row.outside} of {row.comparisons}", f"{row.median_magnitude_pct:.1f} %",
+                      f"{row.worst_error_pct:+.1f} %", row.worst_at] for row in choice_table.itertuples()])
+    sentence = f"The choice is {choice.NAMES[chosen]}, and the library at this corner carries {source}."
+    if chosen != "c":
+        sentence += " Method c is not chosen, and the pending list names it with its figures."
+    return lines + ["", sentence, ""]
+
+
+def text(corner: str, compared: dict[str, pd.DataFrame], geometries: pd.DataFrame, widths: pd.DataFrame, counts: list[dict], runs: dict[str, str],
+         image: str, chosen: tuple[pd.DataFrame, str, str]) -> str:
+    shared = next(iter(compared.values()))
+    propagation = summary(shared, "propagation_")
+    lines = [f"# Methods at {corner}", ""]
+    for method in compared:
+        lines += [METHOD_TEXT[method], ""]
+    lines += ["For each method the logarithm of the output crossing time from the start of the input ramp, and of each slew, is fitted as a quadratic "
+              "in each device's z, the devices add independently, and 100,000 draws of that surrogate go through the same estimator as the Monte Carlo.",
+              "",
+              "Method a is the kit Monte Carlo of seeds 1 to 200 with method b's control variate: the sample estimate, less the surrogate's estimate over "
+              "the drawn `delvto` of the same samples, plus the surrogate's exact value under the kit's own sigma of each instance. The exact value is "
+              "the estimator's limit for infinitely many draws, computed in closed form from the surrogate's moments. Errors below are a sigma over "
+              "its reference, less one, and a comparison lies outside where it differs by more than 10 % or 1 ps.",
+              "",
+              "Each method's error against method a has two parts. The propagation error is the exact value against method a: it measures the quadratic "
+              "surrogate with independent devices under the kit's threshold shifts, the same for every method. The model error is the method's sigma "
+              "against the exact value. " + " ".join(_model_paragraph(method) for method in compared),
+              "",
+              f"The table points come from `{runs['grid']}`, the check points from `{runs['check']}` and the choice from `{runs['score']}`. "
+              f"This file and `{image}` are written by `python -m odspreadbench methods` from those runs.", ""]
+    for method, frame in compared.items():
+        lines += [f"## Method {method} against method a", ""]
+        lines += _class_table(summary(frame))
+        lines += ["", "The median error of each cell and output edge:", ""]
+        lines += _edge_table(by_edge(frame))
+        lines += [""]
+    lines += [f"![Errors of each method and of the propagation against corrected method a]({image})", "",
               "## Propagation error", "",
               "The surrogate's exact value under the kit's own sigma of each instance against corrected method a.", ""]
     lines += _class_table(propagation)
     lines += ["", "The median propagation error of each cell and output edge:", ""]
-    lines += _edge_table(by_edge(compared, "propagation_"))
+    lines += _edge_table(by_edge(shared, "propagation_"))
     lines += ["", "Comparisons outside 10 % or 1 ps, by cell and output edge:", ""]
-    lines += _edge_outside(compared, "propagation_")
-    lines += ["", "## Model error", "",
-              "Method b's sigma against the surrogate's exact value.", ""]
-    lines += _class_table(model)
-    lines += ["", "The median model error of each cell and output edge:", ""]
-    model_edges = by_edge(compared, "model_")
-    lines += _edge_table(model_edges)
-    lines += ["", "Comparisons outside 10 % or 1 ps, by cell and output edge:", ""]
-    lines += _edge_outside(compared, "model_")
-    lines += ["", "## Cause", "",
+    lines += _edge_outside(shared, "propagation_")
+    lines += [""]
+    models = {}
+    for method, frame in compared.items():
+        models[method] = (summary(frame, "model_"), by_edge(frame, "model_"))
+        lines += [f"## Model error of method {method}", "", f"Method {method}'s sigma against the surrogate's exact value.", ""]
+        lines += _class_table(models[method][0])
+        lines += ["", "The median model error of each cell and output edge:", ""]
+        lines += _edge_table(models[method][1])
+        lines += ["", "Comparisons outside 10 % or 1 ps, by cell and output edge:", ""]
+        lines += _edge_outside(frame, "model_")
+        lines += [""]
+    lines += ["## Cause", "",
               "The kit draws each device's `delvto` with a sigma that carries width and length factors for the nfet, which the area law of method b "
               "does not follow, so its sigma_VT is off by the amounts below at the cell geometries. A delay that one device moves linearly carries "
               "that device's sigma_VT error exactly, so a falling output, which the nfets pull down, should carry the nfet's and a rising output the pfet's.", ""]
     lines += _table(["geometry", "A_VT / sqrt(W L) (mV)", "kit expression (mV)", "method b against the kit"],
                     [[row.geometry, f"{row.lumped_mv:.2f}", f"{row.kit_mv:.2f}", f"{row.error_pct:+.1f} %"] for row in geometries.itertuples()])
-    lines += ["", cause(model, propagation, model_edges, geometries)]
-    lines += ["", "## Plain and corrected Monte Carlo", "",
+    for method, (model, edges) in models.items():
+        lines += ["", f"Method {method}: " + cause(model, propagation, edges, geometries if method == "b" else geometries.iloc[0:0])]
+    lines += [""]
+    lines += _choice_lines(*chosen)
+    lines += ["## Plain and corrected Monte Carlo", "",
               "The median relative half-width of the 95 % bootstrap interval at the table points, its two parts, and the median change that the "
               "control variate makes. The residual part is the interval of the sample estimate less the surrogate's estimate on the same draws. "
               "The exact-value part is the draw error of the exact value, which is zero in closed form.", ""]
@@ -287,20 +331,27 @@ def text(corner: str, compared: pd.DataFrame, geometries: pd.DataFrame, widths: 
                       f"{row.residual_pct:.2f} %", f"{row.exact_pct:.2f} %", f"{row.shift_pct:+.1f} %"]
                      for row in widths.itertuples()])
     lines += ["", "## Transient runs", ""]
-    lines += _table(["cell", "table points", "method a runs (decks)", "method b runs (decks)", "method a over method b", "device and state sets with runs at twice sigma"],
-                    [[entry["cell"], str(entry["points"]), f"{entry['method_a_runs']} ({entry['method_a_decks']})",
-                      f"{entry['method_b_runs']} ({entry['method_b_decks']})", f"{entry['method_a_runs'] / entry['method_b_runs']:.1f}", str(entry["wide"])]
-                     for entry in counts])
+    header = ["cell", "table points", "method a runs (decks)"]
+    for method in compared:
+        header += [f"method {method} runs (decks)", f"method a over method {method}"]
+    rows = []
+    for entry in counts:
+        row = [entry["cell"], str(entry["points"]), f"{entry['method_a_runs']} ({entry['method_a_decks']})"]
+        for method in compared:
+            row += [f"{entry[f'method_{method}_runs']} ({entry[f'method_{method}_decks']})", f"{entry['method_a_runs'] / entry[f'method_{method}_runs']:.1f}"]
+        rows.append(row)
+    lines += _table(header, rows)
     return "\n".join(lines) + "\n"
 
 
 SIGMA_KEYS = ["related", "when", "edge", "slew", "load", "quantity"]
 CHECK_KEYS = ["cell", "related", "edge", "slew", "load", "quantity", "sigma_type"]
+METHODS = ("b", "c")
 
 
 def _read_csv(path: Path) -> pd.DataFrame:
     if not path.is_file():
-        raise MethodsReportError(f"{path} is missing; run make lib and make check-sigma first")
+        raise MethodsReportError(f"{path} is missing; run make lib, make check-sigma and make check-seeds first")
     table = pd.read_csv(path, dtype={"when": str})
     if "when" in table:
         table["when"] = table["when"].fillna("")
@@ -309,30 +360,31 @@ def _read_csv(path: Path) -> pd.DataFrame:
 
 def _read_json(path: Path) -> dict:
     if not path.is_file():
-        raise MethodsReportError(f"{path} is missing; run make lib and make check-sigma first")
+        raise MethodsReportError(f"{path} is missing; run make lib, make check-sigma and make check-seeds first")
     try:
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise MethodsReportError(f"{path} does not parse: {error}") from error
 
 
-def grid_rows(cell: str, corrected: pd.DataFrame, lumped: pd.DataFrame) -> pd.DataFrame:
-    merged = corrected.merge(lumped, on=SIGMA_KEYS, suffixes=("", "_b"), validate="one_to_one")
-    if len(merged) != len(corrected) or len(merged) != len(lumped):
-        raise MethodsReportError(f"{cell}: {len(corrected)} corrected estimates, {len(lumped)} method b estimates and {len(merged)} shared keys")
+def grid_rows(cell: str, corrected: pd.DataFrame, method: pd.DataFrame) -> pd.DataFrame:
+    merged = corrected.merge(method, on=SIGMA_KEYS, suffixes=("", "_method"), validate="one_to_one")
+    if len(merged) != len(corrected) or len(merged) != len(method):
+        raise MethodsReportError(f"{cell}: {len(corrected)} corrected estimates, {len(method)} method estimates and {len(merged)} shared keys")
     rows = []
     for kind in ("early", "late"):
         rows.append(merged[SIGMA_KEYS].assign(cell=cell, sigma_type=kind, where="grid", method_a=merged[kind], exact=merged[f"exact_{kind}"],
-                                              method=merged[f"{kind}_b"]))
+                                              method=merged[f"{kind}_method"]))
     return pd.concat(rows, ignore_index=True)
 
 
-def check_rows(table: pd.DataFrame) -> pd.DataFrame:
-    missing = [column for column in CHECK_KEYS + ["when", "reference", "exact", "method_b"] if column not in table.columns]
+def check_rows(table: pd.DataFrame, method: str = "b") -> pd.DataFrame:
+    column = f"method_{method}"
+    missing = [name for name in CHECK_KEYS + ["when", "reference", "exact", column] if name not in table.columns]
     if missing:
         raise MethodsReportError(f"the sigma check table has no column {', '.join(missing)}")
     table = table.drop_duplicates(subset=CHECK_KEYS)
-    return table[CHECK_KEYS + ["when"]].assign(where="check", method_a=table.reference, exact=table.exact, method=table.method_b)
+    return table[CHECK_KEYS + ["when"]].assign(where="check", method_a=table.reference, exact=table.exact, method=table[column])
 
 
 def _same_mismatch(what: str, recorded, current: str) -> None:
@@ -341,40 +393,80 @@ def _same_mismatch(what: str, recorded, current: str) -> None:
                                  "run make lib and make check-sigma again")
 
 
+def _gated(record: dict, path: Path, seeds: list[int], score: bool, current: str) -> None:
+    if bool(record.get("score")) != score or record.get("seeds") != seeds:
+        raise MethodsReportError(f"{path} is not the {'score' if score else 'gated check'} of seeds {seeds[0]} to {seeds[1]}")
+    if not record.get("verdict", {}).get("passed"):
+        raise MethodsReportError(f"{path} records a failed check, so its reference is not reported")
+    _same_mismatch(str(path), record.get("mismatch_sha256"), current)
+
+
+def library_source(path: Path) -> str:
+    """The method that the library's opening comments name."""
+    if not path.is_file():
+        raise MethodsReportError(f"library {path} is missing")
+    head = path.read_text()[:4000]
+    for name, text in SOURCE_NAMES.items():
+        if text in head:
+            return name
+    raise MethodsReportError(f"{path} names none of the sigma sources in its opening comments")
+
+
 def write(root: Path, corner: str, cells, a_vt: dict[str, float], time_scale_ps: float, out: Path, pending: Path | None = None) -> str:
     root = Path(root)
     current = parameters.mismatch_sha256(root)
     folder = root / "build" / "cells" / corner
-    grids, corrected_tables, counts, grid_runs = [], [], [], set()
+    grids = {method: [] for method in METHODS}
+    corrected_tables, counts, grid_runs, tables = [], [], set(), {"a": {}, "b": {}, "c": {}}
     for cell in cells:
         mine = folder / cell.name
         entry = _read_json(mine / "runs.json")
         _same_mismatch(str(mine / "runs.json"), entry.get("mismatch_sha256"), current)
         corrected = _read_csv(mine / "sigma_a_corrected.csv")
-        grids.append(grid_rows(cell.name, corrected, _read_csv(mine / "sigma_b.csv")))
+        tables["a"][cell.name] = corrected
+        for method in METHODS:
+            frame = _read_csv(mine / f"sigma_{method}.csv")
+            tables[method][cell.name] = frame
+            grids[method].append(grid_rows(cell.name, corrected, frame))
         corrected_tables.append(corrected)
         counts.append(entry)
         grid_runs.add(entry.get("run") or "an unrecorded run")
 
     verify = root / "build" / "verify"
     record = _read_json(verify / "sigma.json")
-    if record.get("score") or record.get("seeds") != [1, 200]:
-        raise MethodsReportError(f"{verify / 'sigma.json'} is not the gated check of seeds 1 to 200")
-    if not record.get("verdict", {}).get("passed"):
-        raise MethodsReportError(f"{verify / 'sigma.json'} records a failed check, so its reference is not reported")
-    _same_mismatch(str(verify / "sigma.json"), record.get("mismatch_sha256"), current)
-    checked = check_rows(_read_csv(verify / "sigma.csv"))
+    _gated(record, verify / "sigma.json", [1, 200], False, current)
+    checked = _read_csv(verify / "sigma.csv")
     checked = checked[checked.cell.isin([cell.name for cell in cells])]
+    compared = {method: errors(pd.concat(grids[method] + [check_rows(checked, method)], ignore_index=True), time_scale_ps) for method in METHODS}
 
-    compared = errors(pd.concat(grids + [checked], ignore_index=True), time_scale_ps)
+    # the choice against seeds that built no table
+    scored_record = _read_json(verify / "sigma_seeds.json")
+    _gated(scored_record, verify / "sigma_seeds.json", [201, 400], True, current)
+    library = root / "lib" / f"odspreadbench__{corner}.lib"
+    reference = _read_csv(verify / "sigma_seeds.csv")
+    reference = reference[reference.library.map(lambda name: Path(name).resolve() == library.resolve())].drop_duplicates(subset=CHECK_KEYS)
+    try:
+        choice_table = choice.summary(choice.score(reference, tables, time_scale_ps))
+        chosen = choice.winner(choice_table)
+        needed = choice.pending_rows(choice_table, chosen, corner)
+    except choice.ChoiceError as error:
+        raise MethodsReportError(f"choice of method: {error}") from error
+    source = library_source(library)
+    if SOURCE_METHOD[source] != chosen:
+        raise MethodsReportError(f"the choice is {choice.NAMES[chosen]}, but {library} carries {SOURCE_NAMES[source]}; write the library with that method")
+
     pending = pending or root / "signoff" / "pending"
-    check_pending(pending_rows(summary(compared, "propagation_")), listed_rows(pending), pending)
+    needed |= pending_rows(summary(compared["b"], "propagation_"))
+    check_pending(needed, listed_rows(pending), pending)
 
     image = out.with_suffix(".png")
     temporary_image = image.with_name(f".{image.name}.tmp")
-    histogram({"b": compared, "propagation": compared.assign(error_pct=compared.propagation_error_pct)}, temporary_image)
+    plotted = {method: frame for method, frame in compared.items()}
+    plotted["propagation"] = compared["b"].assign(error_pct=compared["b"].propagation_error_pct)
+    histogram(plotted, temporary_image)
     body = text(corner, compared, geometry_errors(cells, a_vt), half_widths(pd.concat(corrected_tables, ignore_index=True)), counts,
-                {"grid": " and ".join(sorted(grid_runs)), "check": record.get("run") or "an unrecorded run"}, image.name)
+                {"grid": " and ".join(sorted(grid_runs)), "check": record.get("run") or "an unrecorded run",
+                 "score": scored_record.get("run") or "an unrecorded run"}, image.name, (choice_table, chosen, SOURCE_NAMES[source]))
     temporary = out.with_name(f".{out.name}.tmp")
     temporary.write_text(body)
     temporary_image.replace(image)
