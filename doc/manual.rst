@@ -144,6 +144,27 @@ No correction by these ratios is applied. A ratio holds for one slew, load and e
 
 B_ISQ is zero for both device types. The kit draws a threshold shift and nothing else, so it holds no current-factor mismatch for B_ISQ to describe. The fit of the nfet type (1.17 % um) falls with size when each geometry is fitted alone (2.22, 0.907, 0.243 and 0 % um from 0.42/0.15 to 5/4), so it is no device constant, and the pfet's fit is zero at every geometry. At nfet 0.65/0.15 it moves Eq. 6 against the kit Monte Carlo only at the linear point of target level 100, from 0.951 at zero to 1.012 with the geometry's own value and 1.051 with the type's, while in saturation at target level 100 Eq. 6 is already 1.376 at zero and every B_ISQ raises it. These figures come from the device report of ``make device`` on commit 2c60dc7 (sections "B_ISQ (method c)" and "Eq. 6 against the kit Monte Carlo"), and the injection report sets them out. With B_ISQ at zero, the planted fault that drops it from Eq. 6 moves no sigma and stays in ``signoff/pending``.
 
+Method c on the cells (``odspreadbench/methods/current.py``) mirrors method b. At every point, with method a's step and settling time, the plain cell is run once, and each device is run at z = +1 and -1 with its instance replaced by its injection at z (``level="current"``). Its N_oi is that of its geometry in ``cells/mismatch.toml``, and its I_S, phi_t and N* come from the saturation-region set that the device stage extracts from its own nominal sweeps of that geometry, which the runner caches. A cell geometry without an N_oi entry stops the run before the first deck. The moved netlist is the cell netlist with that one device line replaced, written to ``build/cells/<corner>/<cell>/current/<instance>_z<z>.spice``. Each deck is a plain arc deck that includes it, and the job names it as an input, so its cache key follows the injection. One deck holds one moved device and z at one slew, with every load and side state of that slew, and a failed measurement names the device, z, side state and point. The wide rule of method b adds runs at z = +2 and -2. The surrogate is method b's. Since the injection's s is already the device's own relative sigma, each device's z is drawn as a unit normal. Only the N_oi term is run, because B_ISQ is zero, and a nonzero B_ISQ is refused with an error until its runs are built.
+
+At inv_1's point (0.0531 ns, 9.52 fF) the nfet at z = +1 and -1 moves the fall delay by -4.13 and +4.48 ps. With the nfet's drain current scaled by a constant exp(±s) instead, s worked by hand from Eq. 4a with the levels of its DC current, the fall moves by -4.27 and +4.90 ps at the bias early in the fall (V_GS 1.32 V, V_DS 1.7 V, s = 0.137) and by -3.40 and +3.79 ps at the output crossing (V_GS 1.8 V, V_DS 0.9 V, s = 0.107). The injected moves lie inside both brackets, whose ends differ by less than a factor of 2 (``tests/test_methods_current.py`` on commit 56a6992). Method c's sigma at that point is about twice method a's corrected estimate of the earlier ``make lib`` (fall delay early and late 4.13 and 4.50 ps against 2.21 and 2.34 ps, rise delay 2.50 and 2.58 ps against 1.27 and 1.31 ps), which follows from Eq. 4a lying above the kit in strong-inversion saturation (1.41 times at target level 100 in the device report).
+
+Method c is not yet part of ``lib`` or the sigma check, because the injection does not converge at many points. Where the moved device's drain potential crosses zero while its channel current still holds the device's own intrinsic charge current, the levels from that current jump between the weak-inversion floor and the clamp, and ngspice stops with a time step too small. The decks of ``current.py`` run one by one on inv_1's 110 grid points on commit 56a6992, three workers, took 435 s for the 50 narrow decks (550 transients), and 6 of them failed:
+
+.. list-table:: Narrow decks of method c that stop with a time step too small (inv_1, 1.8 V)
+   :header-rows: 1
+
+   * - Moved device
+     - Slew (ns)
+     - First failed load (pF)
+   * - xn at z = -1
+     - 0.186, 0.429, 0.651, 0.988, 1.5
+     - 0.0005
+   * - xn at z = +1
+     - 0.01
+     - 0.0415
+
+On NAND3 at (0.186 ns, 35.4 fF), xna and xnb at z = -1 stop the output rise of their own arcs the same way, and 11 of the point's 13 decks finish. Both cases stand as listed misses in ``tests/test_methods_current.py``. On the 44 inv_1 points whose decks all finished, the wide rule asked for runs at z = +2 and -2 for xn at 38 points.
+
 Control variate
 ~~~~~~~~~~~~~~~
 
