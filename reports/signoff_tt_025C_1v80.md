@@ -1,6 +1,6 @@
 # Sign-off figures at tt_025C_1v80
 
-These figures come from `make check` on commit 489e625, finished on 2026-12-20, and from `make check-seeds` on the committed library, finished on 2026-12-20. The signoff verdict of that run was: PASS. This file is written by `python -m odspreadbench report` from `build/verify/` and the signoff report.
+These figures come from `make check` on commit afb4d98, finished on 2026-12-21, and from `make check-seeds` on the committed library, finished on 2026-12-21. The signoff verdict of that run was: PASS. This file is written by `python -m odspreadbench report` from `build/verify/` and the signoff report.
 
 | figure | value | bound |
 | --- | --- | --- |
@@ -14,36 +14,36 @@ The sigma tables of the library are by method a with method b's control variate 
 
 | arc class | gated comparisons | gated worst share of the bound | gated bound | seeds 201 to 400: comparisons | median error against the corrected reference | median error against the plain reference | worst share of the bound | median half-width of the difference | outside the bound | bound |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| delay early | 40 | 35 % | 10 % or 1 ps | 40 | 0.1 % | 4.4 % | 35 % | 0.2 % | 0 | 10 % or 1 ps |
-| delay late | 40 | 35 % | 10 % or 1 ps | 40 | 0.1 % | 6.0 % | 34 % | 0.1 % | 0 | 10 % or 1 ps |
+| delay early | 40 | 35 % | 10 % or 1 ps | 40 | 0.1 % | 4.3 % | 35 % | 0.2 % | 0 | 10 % or 1 ps |
+| delay late | 40 | 35 % | 10 % or 1 ps | 40 | 0.1 % | 6.3 % | 34 % | 0.1 % | 0 | 10 % or 1 ps |
 | transition early | 40 | 30 % | 10 % or 1 ps | 40 | 0.3 % | 1.7 % | 30 % | 0.4 % | 0 | 10 % or 1 ps |
-| transition late | 40 | 30 % | 10 % or 1 ps | 40 | 0.2 % | 5.6 % | 30 % | 0.4 % | 0 | 10 % or 1 ps |
+| transition late | 40 | 30 % | 10 % or 1 ps | 40 | 0.2 % | 5.8 % | 30 % | 0.4 % | 0 | 10 % or 1 ps |
 
 | gated class | median bootstrap half-width of the plain reference | median bootstrap half-width of the corrected reference | bound |
 | --- | --- | --- | --- |
-| delay early | 11.1 % | 0.5 % | 10 % or 1 ps |
-| delay late | 10.8 % | 0.5 % | 10 % or 1 ps |
-| transition early | 13.3 % | 0.6 % | 10 % or 1 ps |
-| transition late | 12.5 % | 0.6 % | 10 % or 1 ps |
+| delay early | 11.1 % | 0.1 % | 10 % or 1 ps |
+| delay late | 10.8 % | 0.1 % | 10 % or 1 ps |
+| transition early | 13.3 % | 0.3 % | 10 % or 1 ps |
+| transition late | 12.5 % | 0.3 % | 10 % or 1 ps |
 
 | restored check point | slew (ns) | load (pF) | worst of its comparisons | Liberty and reference (ps) | result |
 | --- | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hd__inv_1 A fall | 1 | 0.12 | transition early, 1.0 % | 9.99 and 9.89 | pass |
-| sky130_fd_sc_hd__inv_1 A fall | 1.5 | 0.14 | transition early, 3.1 % | 6.60 and 6.40 | pass |
-| sky130_fd_sc_hd__inv_1 A rise | 1 | 0.12 | transition early, 0.1 % | 14.67 and 14.66 | pass |
-| sky130_fd_sc_hd__inv_1 A rise | 1.5 | 0.14 | delay early, 0.2 % | 19.47 and 19.44 | pass |
-| sky130_fd_sc_hd__nand3_1 A fall | 1 | 0.12 | transition early, 0.2 % | 34.30 and 34.24 | pass |
-| sky130_fd_sc_hd__nand3_1 A fall | 1.5 | 0.14 | transition late, 0.1 % | 39.28 and 39.24 | pass |
-| sky130_fd_sc_hd__nand3_1 A rise | 1 | 0.12 | transition late, 0.3 % | 15.64 and 15.60 | pass |
+| sky130_fd_sc_hd__inv_1 A fall | 1.5 | 0.14 | transition early, 3.1 % | 6.61 and 6.41 | pass |
+| sky130_fd_sc_hd__inv_1 A rise | 1 | 0.12 | transition early, 0.1 % | 14.68 and 14.67 | pass |
+| sky130_fd_sc_hd__inv_1 A rise | 1.5 | 0.14 | delay early, 0.2 % | 19.48 and 19.45 | pass |
+| sky130_fd_sc_hd__nand3_1 A fall | 1 | 0.12 | transition early, 0.2 % | 34.33 and 34.27 | pass |
+| sky130_fd_sc_hd__nand3_1 A fall | 1.5 | 0.14 | transition late, 0.1 % | 39.19 and 39.15 | pass |
+| sky130_fd_sc_hd__nand3_1 A rise | 1 | 0.12 | transition late, 0.3 % | 15.55 and 15.51 | pass |
 | sky130_fd_sc_hd__nand3_1 A rise | 1.5 | 0.14 | delay early, 0.2 % | 19.68 and 19.64 | pass |
-| sky130_fd_sc_hd__nand3_1 B fall | 1 | 0.12 | transition late, 0.1 % | 38.92 and 38.98 | pass |
-| sky130_fd_sc_hd__nand3_1 B fall | 1.5 | 0.14 | transition late, 0.2 % | 43.26 and 43.33 | pass |
-| sky130_fd_sc_hd__nand3_1 B rise | 1 | 0.12 | transition early, 0.2 % | 14.76 and 14.73 | pass |
-| sky130_fd_sc_hd__nand3_1 B rise | 1.5 | 0.14 | delay early, 0.2 % | 19.71 and 19.67 | pass |
-| sky130_fd_sc_hd__nand3_1 C fall | 1 | 0.12 | delay early, 0.1 % | 44.44 and 44.39 | pass |
-| sky130_fd_sc_hd__nand3_1 C fall | 1.5 | 0.14 | delay early, 0.2 % | 58.21 and 58.10 | pass |
-| sky130_fd_sc_hd__nand3_1 C rise | 1 | 0.12 | transition early, 0.1 % | 14.95 and 14.94 | pass |
-| sky130_fd_sc_hd__nand3_1 C rise | 1.5 | 0.14 | transition early, 0.3 % | 15.33 and 15.28 | pass |
+| sky130_fd_sc_hd__nand3_1 B fall | 1 | 0.12 | transition late, 0.2 % | 38.84 and 38.90 | pass |
+| sky130_fd_sc_hd__nand3_1 B fall | 1.5 | 0.14 | transition late, 0.2 % | 43.18 and 43.26 | pass |
+| sky130_fd_sc_hd__nand3_1 B rise | 1 | 0.12 | transition early, 0.2 % | 14.83 and 14.80 | pass |
+| sky130_fd_sc_hd__nand3_1 B rise | 1.5 | 0.14 | delay early, 0.2 % | 19.81 and 19.77 | pass |
+| sky130_fd_sc_hd__nand3_1 C fall | 1 | 0.12 | delay early, 0.1 % | 44.53 and 44.48 | pass |
+| sky130_fd_sc_hd__nand3_1 C fall | 1.5 | 0.14 | delay early, 0.2 % | 58.34 and 58.23 | pass |
+| sky130_fd_sc_hd__nand3_1 C rise | 1 | 0.12 | transition early, 0.1 % | 14.97 and 14.96 | pass |
+| sky130_fd_sc_hd__nand3_1 C rise | 1.5 | 0.14 | transition early, 0.3 % | 15.35 and 15.31 | pass |
 
 | signoff check | result |
 | --- | --- |
@@ -59,13 +59,13 @@ The sigma tables of the library are by method a with method b's control variate 
 
 | timed path | stages | OpenSTA (ps) | ngspice (ps) | error | late sigma, OpenSTA and Monte Carlo (ps) | early sigma, OpenSTA and Monte Carlo (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| small: b rise to y fall | 5 | 273.9 | 270.5 | 1.2 % | 4.43 and 4.75 (-6.6 %) | 4.27 and 4.62 (-7.5 %) |
-| small: b rise to z fall | 5 | 245.5 | 246.0 | 0.2 % | 3.96 and 4.28 (-7.7 %) | 3.76 and 4.29 (-12.4 %) |
-| chain: a fall to y rise | 1 | 70.8 | 72.2 | 1.9 % | 1.10 and 0.99 (+11.3 %) | 1.08 and 0.91 (+19.0 %) |
+| small: b rise to y fall | 5 | 273.9 | 270.5 | 1.2 % | 4.42 and 4.75 (-6.9 %) | 4.26 and 4.62 (-7.7 %) |
+| small: b rise to z fall | 5 | 245.5 | 246.0 | 0.2 % | 3.95 and 4.28 (-7.9 %) | 3.75 and 4.29 (-12.6 %) |
+| chain: a fall to y rise | 1 | 70.8 | 72.2 | 1.9 % | 1.11 and 0.99 (+11.9 %) | 1.08 and 0.91 (+19.1 %) |
 
 | library build, last run | cells | workers | seconds | ngspice runs made | taken from the cache |
 | --- | --- | --- | --- | --- | --- |
-| build/ci/lib | 1 | 8 | 51 | 0 | 331 |
-| lib | 2 | 8 | 1234 | 360 | 312 |
+| build/ci/lib | 1 | 6 | 46 | 0 | 331 |
+| lib | 2 | 6 | 215 | 0 | 672 |
 
 A build whose runs were taken from the cache times the reading of the cache and the writing of the library, not the simulation.
