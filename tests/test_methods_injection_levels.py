@@ -96,10 +96,24 @@ def test_four_newton_steps_against_the_python_solution():
     assert np.max(np.abs(short_forward / forward - 1)) > 1e-5
 
 
-def test_newton_floors_a_current_against_its_drain():
-    # no levels carry such a current, so it takes the floor and gives weak-inversion levels
-    forward, reverse = acm.levels_current_newton(-1e-3, 2.0)
-    assert forward < 1e-19 and reverse < forward
+def test_newton_takes_the_magnitude_of_a_current_against_its_drain():
+    # no levels carry such a current, so its magnitude stands in, in both senses of the drain potential
+    assert acm.levels_current_newton(-1e-3, 2.0) == pytest.approx(acm.levels_current_newton(1e-3, 2.0), rel=1e-12)
+    assert acm.levels_current_newton(1e-3, -2.0) == pytest.approx(acm.levels_current_newton(-1e-3, -2.0), rel=1e-12)
+    with pytest.raises(ValueError, match="of one sign"):
+        acm.levels_from_current(-1e-3, 2.0)
+
+
+def test_levels_rise_through_a_drain_potential_of_zero_from_either_side():
+    # the failed inverter deck: about 0.3 I_S of intrinsic charge current while the drain crosses zero;
+    # s must not jump from its weak-inversion plateau to zero there
+    for drain in (1e-4, -1e-4):
+        for current in (0.3, -0.3):
+            forward, reverse = acm.levels_current_newton(current, drain)
+            assert min(forward, reverse) > 1e3, (current, drain, forward, reverse)
+
+
+def test_newton_floors_no_current():
     forward, reverse = acm.levels_current_newton(1.0, 0.0)
     assert forward == pytest.approx(acm.levels_current_newton(1.0, acm.DRAIN_FLOOR)[0], rel=1e-12)
     assert np.isfinite(acm.levels_current_newton(1e15, 700.0)).all()

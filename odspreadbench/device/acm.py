@@ -277,7 +277,7 @@ def levels_from_current(current, drain):
 
 
 def _clamped_current(current, drain):
-    current = np.where(drain >= 0, current, -current)
+    current = np.abs(current)
     return np.clip(current, CURRENT_FLOOR, CURRENT_CEILING), np.clip(np.abs(drain), DRAIN_FLOOR, DRAIN_CEILING)
 
 
@@ -342,9 +342,11 @@ def current_level_node_lines(name, current_node, drain_node, steps=CURRENT_STEPS
     def clamped(node_name, low, high):
         return f"min(max(v({node_name}), {low:.17g}), {high:.17g})"
 
-    # a current against the drain potential, or none at all, has no levels, so it is floored; its
-    # injection is then the small current itself times the weak-inversion factor
-    lines = node(f"{name}_solve_c", f"(v({drain_node}) >= 0 ? v({current_node}) : -v({current_node}))")
+    # a current against the drain potential has no levels. it is the moved device's own intrinsic charge
+    # current near a drain potential of zero, so its magnitude is taken; the levels then rise as the
+    # potential falls through zero, from either side, and s stays continuous there. with the sign
+    # floored instead, s jumped from its weak-inversion value to zero and an inverter transient stopped
+    lines = node(f"{name}_solve_c", f"abs(v({current_node}))")
     lines += node(f"{name}_solve_u", f"abs(v({drain_node}))")
     c = clamped(f"{name}_solve_c", CURRENT_FLOOR, CURRENT_CEILING)
     u = clamped(f"{name}_solve_u", DRAIN_FLOOR, DRAIN_CEILING)
