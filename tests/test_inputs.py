@@ -543,7 +543,7 @@ def _judged_table(library, errors):
                      "why": "restored" if index == 0 else "test", "quantity": "delay", "sigma_type": "late", "nominal": 0.05, "median": 0.05,
                      "std": 0.004, "reference": 0.004, "low": 0.0038, "high": 0.0042, "half_width_pct": 5.0,
                      "plain": 0.0041, "plain_low": 0.0037, "plain_high": 0.0045, "plain_half_width_pct": 9.8, "surrogate": 0.0042,
-                     "exact": 0.0041, "method_b": 0.0044, "liberty": 0.004 * (1 + error), "library": str(library)})
+                     "exact": 0.0041, "method_b": 0.0044, "method_c": 0.0083, "liberty": 0.004 * (1 + error), "library": str(library)})
     return pd.DataFrame(rows)
 
 
@@ -824,6 +824,7 @@ def test_mismatch_hash_is_recorded_with_the_cell_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "monte_carlo", lambda *arguments: (empty, empty))
     monkeypatch.setattr(tables, "spreads", lambda *arguments: empty)
     monkeypatch.setattr(tables, "with_method_b", lambda *arguments: (empty, lumped, empty))
+    monkeypatch.setattr(tables, "with_method_c", lambda *arguments: SimpleNamespace(sigma=empty, counts={"runs": 7, "decks": 7, "wide": 1}))
     setup = SimpleNamespace(root=root, build=root / "build", corner=SimpleNamespace(name="tt_025C_1v80"))
     [cell] = load_cells(root, ["sky130_fd_sc_hd__inv_1"])
     tables.characterise(setup, cell, seeds=flow.SEEDS, run="a test")
