@@ -9,7 +9,7 @@ from .corners import supply
 from .device import extract, nominal, sweeps
 from .device import flow as device_flow
 from .device import report as device_report
-from .methods import control, injection, lumped, parameters, propagation, surrogate
+from .methods import control, current, injection, lumped, parameters, propagation, surrogate
 from .methods import report as methods_report
 from .series import report as series_report
 from .series import rules as series_rules
@@ -46,6 +46,8 @@ def _library(arguments) -> int:
     # every input is read before the first run
     cells = chosen_cells(root, arguments.cells, arguments.out)
     parameters.read_threshold(root)
+    for cell in cells:
+        current.read_devices(root, cell)
     setup = flow.prepare(root, arguments.corner, arguments.build)
     command = verdict.run_name(root)
     results = [tables.characterise(setup, cell, source=arguments.sigma, run=command) for cell in cells]

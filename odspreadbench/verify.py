@@ -9,7 +9,7 @@ from liberty.parser import parse_liberty
 
 from . import arcs as arcs_module
 from . import flow, interp, stats, tables, verdict
-from .methods import control, parameters
+from .methods import control, current, parameters
 from .characterise import Cell, CellError, Point, load_cells
 
 BOUND_PCT = 10.0
@@ -367,6 +367,8 @@ def main(arguments) -> int:
         points = read_points(root / arguments.points)
         known_cells(points, {cell.name for cell in load_cells(root)}, root / arguments.points)
         prepared = [(root / name, *library_points(root / name, points, name in samples)) for name in names]
+        for cell in load_cells(root, sorted({name for _, _, chosen in prepared for name in chosen})):
+            current.read_devices(root, cell)
         references: dict[str, pd.DataFrame] = {}
         if score:
             cells = {cell.name: cell for cell in load_cells(root, sorted({name for _, _, chosen in prepared for name in chosen}))}

@@ -793,6 +793,16 @@ def test_lib_reads_the_mismatch_file_before_any_run(tmp_path, capsys, characteri
     assert characterised == [] and _files(root / "lib") == before and not (root / "build" / "ci").exists()
 
 
+def test_lib_reads_method_c_parameters_of_every_cell_before_any_run(tmp_path, capsys, characterised):
+    # nand3_1, the second cell, has nfets of 0.65/0.15 as inv_1 does; without their N_oi neither cell may run
+    root = _project(tmp_path)
+    text = (root / "cells" / "mismatch.toml").read_text()
+    (root / "cells" / "mismatch.toml").write_text(text.replace("w = 0.65\nl = 0.15\nn_oi = 2.55514e+13", "w = 0.66\nl = 0.15\nn_oi = 2.55514e+13"))
+    assert _main("--root", root, "lib", "--out", "build/ci/lib") == 1
+    assert "0.65" in _one_line(capsys)
+    assert characterised == [] and not (root / "build" / "ci").exists()
+
+
 def test_sigma_check_reads_the_mismatch_file_before_any_run(tmp_path, monkeypatch, capsys):
     root = _project(tmp_path)
     _mismatch(root, "a_vt = 10.9801", "a_vt = true")
