@@ -73,12 +73,24 @@ def _methods(arguments) -> int:
     root = Path(arguments.root).resolve()
     setup = flow.prepare(root, arguments.corner)
     out = root / (arguments.out or f"reports/methods_{arguments.corner}.md")
+    cells = load_cells(root)
+    passing = []
     try:
-        text = methods_report.write(root, arguments.corner, load_cells(root), parameters.read_threshold(root), setup.header.time_scale / 1e-12, out)
+        text = methods_report.write(root, arguments.corner, cells, parameters.read_threshold(root), setup.header.time_scale / 1e-12, out,
+                                    passing=passing)
     except (methods_report.MethodsReportError, parameters.ParameterError) as error:
         print(f"odspreadbench: methods report: {verdict.one_line(error)}", file=sys.stderr)
         return 1
     print(text)
+
+    # method c's own library holds only the cells whose sigma meets the bound
+    if passing:
+        kept = [cell for cell in cells if cell.name in passing]
+        results = [tables.stored_result(setup, cell, "sigma_c.csv") for cell in kept]
+        note = f"written by odspreadbench ({' '.join(sys.argv[1:])}) from its own ngspice {spice.ngspice_version()} runs"
+        path = liberty.write_named(root / "lib", f"odspreadbench__{arguments.corner}__method_c", setup.header, arguments.corner, results,
+                                   tables.METHOD_C, note)
+        print(f"wrote {path.relative_to(root)} with {len(kept)} of {len(cells)} cells")
     return 0
 
 
@@ -148,7 +160,7 @@ def main(argv=None) -> int:
     lib.add_argument("--cells", nargs="*")
     lib.add_argument("--out", default="lib")
     lib.add_argument("--build", default="build")
-    lib.add_argument("--sigma", choices=sorted(tables.SOURCES), default="corrected", help="plain method a, or method a with method b's control variate")
+    lib.add_argument("--sigma", choices=sorted(tables.SOURCES), default="corrected", help="plain method a, method a with method b's control variate, or method b or c where the choice of method names it")
     lib.set_defaults(handler=_library, ngspice=True)
 
     check = commands.add_parser("check-sigma", help="hold Liberty sigma tables to Monte Carlo at the check points")

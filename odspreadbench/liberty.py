@@ -147,13 +147,13 @@ def _templates(results: list[CellResult]) -> list[str]:
 SIGMA_NOTE = "ocv_sigma tables: early and late one-sigma distances from the median of the fitted Monte Carlo distribution, by "
 
 
-def library(header: Header, corner_name: str, results: list[CellResult], method: str, note: str) -> str:
+def library(header: Header, corner_name: str, results: list[CellResult], method: str, note: str, name: str | None = None) -> str:
     thresholds = header.thresholds
     value, unit = header.capacitive_load_unit
     lines = [
         f"/* {note} */",
         f"/* {SIGMA_NOTE}{method} */",
-        f'library ("odspreadbench__{corner_name}") {{',
+        f'library ("{name or f"odspreadbench__{corner_name}"}") {{',
         '  technology ("cmos");',
         '  delay_model : "table_lookup";',
         f'  time_unit : "{header.time_unit}";',
@@ -202,4 +202,14 @@ def write(folder: Path, header: Header, corner_name: str, results: list[CellResu
         texts[cells / f"{result.cell.name}.lib"] = f"/* {note} */\n" + cell_group(result, method, indent="")
     for target, text in texts.items():
         _replace(target, text)
+    return path
+
+
+def write_named(folder: Path, name: str, header: Header, corner_name: str, results: list[CellResult], method: str, note: str) -> Path:
+    """A library of its own name beside the corner's, without the per-cell copies."""
+    if not results:
+        raise ValueError(f"no cell to write into {folder / name}.lib")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.lib"
+    _replace(path, library(header, corner_name, results, method, note, name))
     return path

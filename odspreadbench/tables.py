@@ -9,10 +9,15 @@ from .characterise import Cell
 from .flow import SEEDS, CellResult, Setup, monte_carlo, nominal, pacing, points, spreads, table_grid
 from .methods import control, current, lumped, parameters
 
+METHOD_C = ("method c (ACM current mismatch), Eq. 6 of \"MOSFET Mismatch Modeling: A New Approach\" at each device's instantaneous inversion "
+            "levels through its current injection, on the table grid")
+
 SOURCES = {
     "corrected": "method a with method b's control variate (kit Monte Carlo, seeds 1 to 200, less method b's surrogate at the same draws, "
                  "plus the surrogate's value under the kit's own sigma of each instance)",
     "plain": "method a (kit Monte Carlo, seeds 1 to 200)",
+    "b": "method b (lumped threshold mismatch), A_VT / sqrt(W L) through each device's delvto sensitivity, on the table grid",
+    "c": METHOD_C,
 }
 
 
@@ -20,10 +25,14 @@ class TableError(RuntimeError):
     pass
 
 
-def sigma_columns(corrected: pd.DataFrame, source: str) -> pd.DataFrame:
-    """The early and late columns that the Liberty carries, from the plain or the corrected estimate."""
+def sigma_columns(corrected: pd.DataFrame, source: str, methods: dict[str, pd.DataFrame] | None = None) -> pd.DataFrame:
+    """The early and late columns that the Liberty carries: the plain or the corrected estimate, or method b's or c's sigma."""
     if source not in SOURCES:
         raise TableError(f"sigma source {source!r} is not one of {', '.join(SOURCES)}")
+    if source in ("b", "c"):
+        if not methods or source not in methods:
+            raise TableError(f"no sigma of method {source} to write")
+        return methods[source].copy()
     table = corrected.copy()
     if source == "plain":
         table["early"], table["late"] = table.plain_early, table.plain_late
@@ -86,4 +95,17 @@ def characterise(setup: Setup, cell: Cell, seeds=SEEDS, source: str = "corrected
     print(current.count_line(cell, grid, method_b.counts, method_c.counts, seeds), file=sys.stderr, flush=True)
 
     print(f"{cell.name}: done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
-    return CellResult(cell, table_grid(setup, cell), sigma_grid, table, capacitance, sigma_columns(corrected, source), kit.twin_area(cell.name))
+    return CellResult(cell, table_grid(setup, cell), sigma_grid, table, capacitance, sigma_columns(corrected, source, {"b": method_b.sigma, "c": method_c.sigma}), kit.twin_area(cell.name))
+
+
+def stored_result(setup: Setup, cell: Cell, sigma_file: str) -> CellResult:
+    """A cell's tables as the last build left them under build/cells, with the sigma of the named file."""
+    folder = setup.build / "cells" / setup.corner.name / cell.name
+    frames = {}
+    for name in ("nominal.csv", "capacitance.csv", sigma_file):
+        path = folder / name
+        if not path.is_file():
+            raise TableError(f"{path} is missing; make lib writes it")
+        frames[name] = pd.read_csv(path, dtype={"when": str})
+    grid = table_grid(setup, cell)
+    return CellResult(cell, grid, grid, frames["nominal.csv"], frames["capacitance.csv"], frames[sigma_file], kit.twin_area(cell.name))

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pandas as pd
 import pytest
@@ -99,3 +101,35 @@ def test_liberty_sigma_columns_take_the_chosen_estimate():
     assert corrected.early.iloc[0] == 0.010
     with pytest.raises(tables.TableError, match="nokit"):
         tables.sigma_columns(corrected, "nokit")
+
+
+def test_liberty_sigma_columns_take_method_b_or_c_where_named():
+    from odspreadbench import tables
+    corrected = pd.DataFrame([{"early": 0.010, "late": 0.012, "plain_early": 0.011, "plain_late": 0.009}])
+    methods = {"b": pd.DataFrame([{"early": 0.013, "late": 0.014}]), "c": pd.DataFrame([{"early": 0.020, "late": 0.022}])}
+    assert tables.sigma_columns(corrected, "b", methods)[["early", "late"]].iloc[0].tolist() == [0.013, 0.014]
+    assert tables.sigma_columns(corrected, "c", methods)[["early", "late"]].iloc[0].tolist() == [0.020, 0.022]
+    with pytest.raises(tables.TableError, match="no sigma of method c"):
+        tables.sigma_columns(corrected, "c", {"b": methods["b"]})
+
+
+def test_named_library_carries_its_own_name(tmp_path):
+    from odspreadbench import tables
+    header = kit.read_header(kit.liberty_path("tt_025C_1v80"))
+    path = liberty.write_named(tmp_path, "odspreadbench__tt_025C_1v80__method_c", header, "tt_025C_1v80", [_result()], tables.METHOD_C, "a test")
+    text = path.read_text()
+    assert path.name == "odspreadbench__tt_025C_1v80__method_c.lib"
+    assert 'library ("odspreadbench__tt_025C_1v80__method_c")' in text and "method c (ACM current mismatch)" in text
+    assert not (tmp_path / "cells").exists()
+    with pytest.raises(ValueError, match="no cell"):
+        liberty.write_named(tmp_path, "empty", header, "tt_025C_1v80", [], tables.METHOD_C, "a test")
+
+
+def test_stored_result_needs_every_file(tmp_path):
+    from odspreadbench import flow, tables
+    from odspreadbench.characterise import load_cells
+
+    setup = flow.Setup(tmp_path, flow.Corner("tt_025C_1v80", "tt", 1.8, 25.0), None, {}, tmp_path / "build")
+    cell = load_cells(Path(__file__).resolve().parent.parent, ["sky130_fd_sc_hd__inv_1"])[0]
+    with pytest.raises(tables.TableError, match="nominal.csv is missing"):
+        tables.stored_result(setup, cell, "sigma_c.csv")

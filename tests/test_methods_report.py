@@ -317,3 +317,29 @@ def test_report_refuses_a_library_that_names_no_source(tmp_path):
     (root / "lib" / f"odspreadbench__{CORNER}.lib").write_text("library (x) {\n}\n")
     with pytest.raises(report.MethodsReportError, match="names none of the sigma sources"):
         _write(root)
+
+
+def _scored(cells_errors):
+    rows = []
+    for cell, errors in cells_errors:
+        for index, error in enumerate(errors):
+            rows.append({"cell": cell, "related": "A", "when": "", "edge": "fall", "slew": 0.1 * (index + 1), "load": 0.01, "quantity": "delay",
+                         "sigma_type": "late", "method": "c", "sigma": 0.0, "reference": 0.02, "error_pct": error, "error_ps": 0.2 * error,
+                         "passed": abs(error) <= 10})
+    return pd.DataFrame(rows)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_method_c_liberty_keeps_only_cells_inside_the_bound_in_either_order(order):
+    passing, rows = report.liberty_rows(_scored([("c1", [3.0, -9.0]), ("c2", [4.0, -40.0, 12.0])][::order]), "tt_025C_1v80")
+    assert passing == ["c1"]
+    assert list(rows) == ["spec:method-c:liberty:c2/tt_025C_1v80"]
+    assert "2 of 3 comparisons" in rows["spec:method-c:liberty:c2/tt_025C_1v80"] and "-40.0 %" in rows["spec:method-c:liberty:c2/tt_025C_1v80"]
+
+
+def test_method_c_liberty_with_no_cell_inside_is_listed():
+    passing, rows = report.liberty_rows(_scored([("c1", [10.5]), ("c2", [-11.0])]), "tt_025C_1v80")
+    assert passing == []
+    assert sorted(rows) == ["spec:method-c:liberty:c1/tt_025C_1v80", "spec:method-c:liberty:c2/tt_025C_1v80", "spec:method-c:liberty:tt_025C_1v80"]
+    with pytest.raises(report.MethodsReportError, match="not scored"):
+        report.liberty_rows(_scored([("c1", [1.0])]).assign(method="b"), "tt_025C_1v80")

@@ -22,6 +22,7 @@ METHOD_NAMES = {"b": "method b", "c": "method c", "propagation": "propagation er
 PARTS = {"": ("method", "method_a"), "propagation_": ("exact", "method_a"), "model_": ("method", "exact")}
 PENDING_KEY = "spec:propagation"
 CHOICE_KEY = "spec:method-c:choice"
+LIBERTY_KEY = "spec:method-c:liberty"
 
 # the sigma source that the library's opening comments name, and the method of the choice it stands for
 SOURCE_NAMES = {"corrected": "method a with method b's control variate", "plain": "method a (kit Monte Carlo, seeds 1 to 200)",
@@ -104,7 +105,7 @@ def listed_rows(path: Path) -> dict[str, str]:
     rows = {}
     for line in path.read_text().splitlines():
         words = line.split(None, 1)
-        if words and words[0].startswith((PENDING_KEY + ":", CHOICE_KEY + ":")):
+        if words and words[0].startswith((PENDING_KEY + ":", CHOICE_KEY + ":", LIBERTY_KEY + ":")):
             rows[words[0]] = words[1] if len(words) > 1 else ""
     return rows
 
@@ -401,6 +402,27 @@ def _gated(record: dict, path: Path, seeds: list[int], score: bool, current: str
     _same_mismatch(str(path), record.get("mismatch_sha256"), current)
 
 
+def liberty_rows(scored: pd.DataFrame, corner: str) -> tuple[list[str], dict[str, str]]:
+    """Cells whose method c sigma meets the bound at every check point, and a row for each that is left out of its Liberty."""
+    mine = scored[scored.method == "c"]
+    if mine.empty:
+        raise MethodsReportError("method c was not scored")
+    passing, rows = [], {}
+    for cell, group in mine.groupby("cell", sort=True):
+        if group.passed.all():
+            passing.append(cell)
+            continue
+        worst = group.iloc[int(np.argmax(group.error_pct.abs().to_numpy()))]
+        rows[f"{LIBERTY_KEY}:{cell}/{corner}"] = (
+            f"left out of the method c Liberty: its sigma misses the bound at {int((~group.passed).sum())} of {len(group)} comparisons with the "
+            f"corrected Monte Carlo of seeds 201 to 400, the worst {worst.error_pct:+.1f} % ({worst.error_ps:+.3f} ps) at {worst.related} {worst.edge} "
+            f"{worst.quantity} {worst.sigma_type}, {worst.slew:g} ns, {worst.load:g} pF")
+    if not passing:
+        rows[f"{LIBERTY_KEY}:{corner}"] = ("no cell's method c sigma meets the bound, so no method c Liberty is written and OpenSTA's "
+                                           "variation-aware report_checks has no method c library to read")
+    return passing, rows
+
+
 def library_source(path: Path) -> str:
     """The method that the library's opening comments name."""
     if not path.is_file():
@@ -412,7 +434,9 @@ def library_source(path: Path) -> str:
     raise MethodsReportError(f"{path} names none of the sigma sources in its opening comments")
 
 
-def write(root: Path, corner: str, cells, a_vt: dict[str, float], time_scale_ps: float, out: Path, pending: Path | None = None) -> str:
+def write(root: Path, corner: str, cells, a_vt: dict[str, float], time_scale_ps: float, out: Path, pending: Path | None = None,
+          passing: list | None = None) -> str:
+    """The methods report; the cells whose method c sigma meets the bound are added to passing, where it is given."""
     root = Path(root)
     current = parameters.mismatch_sha256(root)
     folder = root / "build" / "cells" / corner
@@ -446,11 +470,14 @@ def write(root: Path, corner: str, cells, a_vt: dict[str, float], time_scale_ps:
     reference = _read_csv(verify / "sigma_seeds.csv")
     reference = reference[reference.library.map(lambda name: Path(name).resolve() == library.resolve())].drop_duplicates(subset=CHECK_KEYS)
     try:
-        choice_table = choice.summary(choice.score(reference, tables, time_scale_ps))
+        scored = choice.score(reference, tables, time_scale_ps)
+        choice_table = choice.summary(scored)
         chosen = choice.winner(choice_table)
         needed = choice.pending_rows(choice_table, chosen, corner)
     except choice.ChoiceError as error:
         raise MethodsReportError(f"choice of method: {error}") from error
+    kept, left_out = liberty_rows(scored, corner)
+    needed |= left_out
     source = library_source(library)
     if SOURCE_METHOD[source] != chosen:
         raise MethodsReportError(f"the choice is {choice.NAMES[chosen]}, but {library} carries {SOURCE_NAMES[source]}; write the library with that method")
@@ -471,4 +498,6 @@ def write(root: Path, corner: str, cells, a_vt: dict[str, float], time_scale_ps:
     temporary.write_text(body)
     temporary_image.replace(image)
     temporary.replace(out)
+    if passing is not None:
+        passing.extend(kept)
     return body
