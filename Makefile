@@ -6,7 +6,7 @@ CORNER ?= tt_025C_1v80
 LIBRARY = odspreadbench__$(CORNER).lib
 ODS = ODS_WORKERS=$(WORKERS) $(PYTHON) -m odspreadbench
 
-.PHONY: deps lib device ci-device test check check-start ci-lib check-sigma check-seeds methods map check-paths signoff report lock clean
+.PHONY: deps lib method-c device ci-device test check check-start ci-lib check-sigma check-seeds methods map check-paths signoff report lock clean
 
 deps: $(VENV)/.deps
 
@@ -28,6 +28,10 @@ check-seeds: deps
 # method b against corrected method a, from the last make lib and make check-sigma
 methods: deps
 	$(ODS) methods --corner $(CORNER)
+
+# method c on the table grid of every cell, beside the tables of the last make lib
+method-c: deps
+	$(ODS) method-c --corner $(CORNER)
 
 # single-device sweeps, acm parameters, monte carlo, fits, series pairs and the low supply; nothing is renamed into place unless all pass
 device: deps

@@ -46,8 +46,6 @@ def _library(arguments) -> int:
     # every input is read before the first run
     cells = chosen_cells(root, arguments.cells, arguments.out)
     parameters.read_threshold(root)
-    for cell in cells:
-        current.read_devices(root, cell)
     setup = flow.prepare(root, arguments.corner, arguments.build)
     command = verdict.run_name(root)
     results = [tables.characterise(setup, cell, source=arguments.sigma, run=command) for cell in cells]
@@ -56,6 +54,20 @@ def _library(arguments) -> int:
     seconds = time.time() - started
     flow.write_timing(setup.build / "timing.jsonl", seconds, f"lib {arguments.out} {' '.join(cell.name for cell in cells)}")
     print(f"wrote {path.relative_to(root)} with {len(cells)} cells in {seconds:.0f} s")
+    return 0
+
+
+def _method_c(arguments) -> int:
+    root = Path(arguments.root).resolve()
+    cells = load_cells(root, arguments.cells or None)
+    parameters.read_threshold(root)
+    for cell in cells:
+        current.read_devices(root, cell)
+    setup = flow.prepare(root, arguments.corner)
+    command = verdict.run_name(root)
+    for cell in cells:
+        path = current.stage(setup, cell, command)
+        print(f"wrote {path.relative_to(root)}")
     return 0
 
 
@@ -202,6 +214,11 @@ def main(argv=None) -> int:
     compared.add_argument("--corner", default="tt_025C_1v80")
     compared.add_argument("--out", help="report path, reports/methods_<corner>.md by default")
     compared.set_defaults(handler=_methods)
+
+    injected = commands.add_parser("method-c", help="method c on the table grid of each cell, beside the tables of the last lib")
+    injected.add_argument("--corner", default="tt_025C_1v80")
+    injected.add_argument("--cells", nargs="+")
+    injected.set_defaults(handler=_method_c, ngspice=True)
 
     variants = commands.add_parser("propagation", help="surrogate variants against a Monte Carlo of one point on the same draws")
     variants.add_argument("--point", action="append", required=True, help="CELL,RELATED,EDGE,SLEW,LOAD; may be given more than once")

@@ -7,7 +7,7 @@ import pandas as pd
 from . import kit
 from .characterise import Cell
 from .flow import SEEDS, CellResult, Setup, monte_carlo, nominal, pacing, points, spreads, table_grid
-from .methods import control, current, lumped, parameters
+from .methods import control, lumped, parameters
 
 METHOD_C = ("method c (ACM current mismatch), Eq. 6 of \"MOSFET Mismatch Modeling: A New Approach\" at each device's instantaneous inversion "
             "levels through its current injection, on the table grid")
@@ -49,18 +49,10 @@ def with_method_b(setup: Setup, cell: Cell, grid, paces: dict, samples: pd.DataF
     return sigmas, method_b, control.correct_table(samples, draws, method_b.surrogate, sigmas, seeds)
 
 
-def with_method_c(setup: Setup, cell: Cell, grid, paces: dict, label: str, devices: list | None = None):
-    """Method c at the Monte Carlo's own points and pacing, with the devices read from the mismatch file unless given."""
-    return current.run(setup, cell, grid, paces, devices if devices is not None else current.read_devices(setup.root, cell), label)
-
-
 def characterise(setup: Setup, cell: Cell, seeds=SEEDS, source: str = "corrected", run: str = "") -> CellResult:
     started = time.time()
     folder = setup.build / "cells" / setup.corner.name / cell.name
     folder.mkdir(parents=True, exist_ok=True)
-
-    # method c's n_oi and b_isq are read before the first run
-    devices = current.read_devices(setup.root, cell)
 
     print(f"{cell.name}: nominal", file=sys.stderr, flush=True)
     table, capacitance = nominal(setup, cell, points(*table_grid(setup, cell)))
@@ -83,19 +75,14 @@ def characterise(setup: Setup, cell: Cell, seeds=SEEDS, source: str = "corrected
     method_b.sigma.to_csv(folder / "sigma_b.csv", index=False)
     sigmas.to_csv(folder / "instances.csv", index=False)
     corrected.to_csv(folder / "sigma_a_corrected.csv", index=False)
-
-    print(f"{cell.name}: method c sensitivities", file=sys.stderr, flush=True)
-    method_c = with_method_c(setup, cell, grid, paces, "grid", devices)
-    method_c.sigma.to_csv(folder / "sigma_c.csv", index=False)
     counts = {"cell": cell.name, "run": run, "sigma": source, "mismatch_sha256": mismatch, "points": len(grid),
               "method_a_runs": lumped.monte_carlo_runs(cell, grid, seeds), "method_a_decks": len(seeds),
-              "method_b_runs": method_b.counts["runs"], "method_b_decks": method_b.counts["decks"], "wide": method_b.counts["wide"],
-              "method_c_runs": method_c.counts["runs"], "method_c_decks": method_c.counts["decks"], "method_c_wide": method_c.counts["wide"]}
+              "method_b_runs": method_b.counts["runs"], "method_b_decks": method_b.counts["decks"], "wide": method_b.counts["wide"]}
     (folder / "runs.json").write_text(json.dumps(counts, indent=1) + "\n")
-    print(current.count_line(cell, grid, method_b.counts, method_c.counts, seeds), file=sys.stderr, flush=True)
+    print(lumped.count_line(cell, grid, method_b.counts, seeds), file=sys.stderr, flush=True)
 
     print(f"{cell.name}: done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
-    return CellResult(cell, table_grid(setup, cell), sigma_grid, table, capacitance, sigma_columns(corrected, source, {"b": method_b.sigma, "c": method_c.sigma}), kit.twin_area(cell.name))
+    return CellResult(cell, table_grid(setup, cell), sigma_grid, table, capacitance, sigma_columns(corrected, source, {"b": method_b.sigma}), kit.twin_area(cell.name))
 
 
 def stored_result(setup: Setup, cell: Cell, sigma_file: str) -> CellResult:

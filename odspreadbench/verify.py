@@ -9,7 +9,7 @@ from liberty.parser import parse_liberty
 
 from . import arcs as arcs_module
 from . import flow, interp, stats, tables, verdict
-from .methods import control, current, parameters
+from .methods import control, parameters
 from .characterise import Cell, CellError, Point, load_cells
 
 BOUND_PCT = 10.0
@@ -110,8 +110,6 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
 
     sigmas, method_b, corrected = tables.with_method_b(setup, cell, grid, paces, samples, draws, seeds, "check points")
     lumped_sigma = method_b.sigma.assign(when=method_b.sigma["when"].fillna("")).set_index(SIGMA_KEYS)
-    method_c = tables.with_method_c(setup, cell, grid, paces, "check points")
-    current_sigma = method_c.sigma.assign(when=method_c.sigma["when"].fillna("")).set_index(SIGMA_KEYS)
     corrected = corrected.assign(when=corrected["when"].fillna("")).set_index(SIGMA_KEYS)
     if keep_samples:
         index = {tuple(row[key] for key in SIGMA_KEYS): position for position, (_, row) in enumerate(method_b.surrogate.keys.assign(
@@ -128,8 +126,8 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
         chosen = samples[(samples.related == point.related) & (samples["when"].fillna("") == when) & (samples.edge == point.edge) & (samples.slew == point.slew) & (samples.load == point.load)]
         for quantity in flow.QUANTITIES:
             key = (point.related, when, point.edge, point.slew, point.load, quantity)
-            if key not in corrected.index or key not in lumped_sigma.index or key not in current_sigma.index:
-                raise CheckError(f"no corrected reference, method b or method c sigma at {dict(zip(SIGMA_KEYS, key))}")
+            if key not in corrected.index or key not in lumped_sigma.index:
+                raise CheckError(f"no corrected reference or method b sigma at {dict(zip(SIGMA_KEYS, key))}")
             estimate = corrected.loc[key]
             for sigma_type in ("early", "late"):
                 row = {
@@ -143,7 +141,7 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
                     "plain_half_width_pct": 100 * stats.relative_half_width((estimate[f"plain_{sigma_type}_low"], estimate[f"plain_{sigma_type}_high"]),
                                                                           estimate[f"plain_{sigma_type}"]),
                     "surrogate": float(estimate[f"surrogate_{sigma_type}"]), "exact": float(estimate[f"exact_{sigma_type}"]),
-                    "method_b": float(lumped_sigma.loc[key, sigma_type]), "method_c": float(current_sigma.loc[key, sigma_type]),
+                    "method_b": float(lumped_sigma.loc[key, sigma_type]),
                 }
                 if keep_samples:
                     row["samples"] = chosen.set_index("seed").loc[list(seeds), quantity].to_numpy(dtype=float)
@@ -332,15 +330,10 @@ def _clear(out: Path) -> None:
     for suffix in OUTPUTS:
         out.with_suffix(suffix).unlink(missing_ok=True)
     lumped_table(out).unlink(missing_ok=True)
-    current_table(out).unlink(missing_ok=True)
 
 
 def lumped_table(out: Path) -> Path:
     return out.with_name(f"{out.name}_b.csv")
-
-
-def current_table(out: Path) -> Path:
-    return out.with_name(f"{out.name}_c.csv")
 
 
 def unlisted_and_stale(misses: pd.DataFrame, listed: dict[str, str]) -> tuple[list[str], list[str]]:
@@ -367,8 +360,6 @@ def main(arguments) -> int:
         points = read_points(root / arguments.points)
         known_cells(points, {cell.name for cell in load_cells(root)}, root / arguments.points)
         prepared = [(root / name, *library_points(root / name, points, name in samples)) for name in names]
-        for cell in load_cells(root, sorted({name for _, _, chosen in prepared for name in chosen})):
-            current.read_devices(root, cell)
         references: dict[str, pd.DataFrame] = {}
         if score:
             cells = {cell.name: cell for cell in load_cells(root, sorted({name for _, _, chosen in prepared for name in chosen}))}
@@ -395,7 +386,6 @@ def main(arguments) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     judged.to_csv(out.with_suffix(".csv"), index=False)
     judged.drop_duplicates(subset=REFERENCE_KEYS)[REFERENCE_KEYS + ["when", "method_b"]].to_csv(lumped_table(out), index=False)
-    judged.drop_duplicates(subset=REFERENCE_KEYS)[REFERENCE_KEYS + ["when", "method_c"]].to_csv(current_table(out), index=False)
     classes = score_classes(judged, bounds) if score else bounds
     text = report(judged, classes)
     out.with_suffix(".md").write_text(text)

@@ -543,7 +543,7 @@ def _judged_table(library, errors):
                      "why": "restored" if index == 0 else "test", "quantity": "delay", "sigma_type": "late", "nominal": 0.05, "median": 0.05,
                      "std": 0.004, "reference": 0.004, "low": 0.0038, "high": 0.0042, "half_width_pct": 5.0,
                      "plain": 0.0041, "plain_low": 0.0037, "plain_high": 0.0045, "plain_half_width_pct": 9.8, "surrogate": 0.0042,
-                     "exact": 0.0041, "method_b": 0.0044, "method_c": 0.0083, "liberty": 0.004 * (1 + error), "library": str(library)})
+                     "exact": 0.0041, "method_b": 0.0044, "liberty": 0.004 * (1 + error), "library": str(library)})
     return pd.DataFrame(rows)
 
 
@@ -793,16 +793,6 @@ def test_lib_reads_the_mismatch_file_before_any_run(tmp_path, capsys, characteri
     assert characterised == [] and _files(root / "lib") == before and not (root / "build" / "ci").exists()
 
 
-def test_lib_reads_method_c_parameters_of_every_cell_before_any_run(tmp_path, capsys, characterised):
-    # nand3_1, the second cell, has nfets of 0.65/0.15 as inv_1 does; without their N_oi neither cell may run
-    root = _project(tmp_path)
-    text = (root / "cells" / "mismatch.toml").read_text()
-    (root / "cells" / "mismatch.toml").write_text(text.replace("w = 0.65\nl = 0.15\nn_oi = 2.55514e+13", "w = 0.66\nl = 0.15\nn_oi = 2.55514e+13"))
-    assert _main("--root", root, "lib", "--out", "build/ci/lib") == 1
-    assert "0.65" in _one_line(capsys)
-    assert characterised == [] and not (root / "build" / "ci").exists()
-
-
 def test_sigma_check_reads_the_mismatch_file_before_any_run(tmp_path, monkeypatch, capsys):
     root = _project(tmp_path)
     _mismatch(root, "a_vt = 10.9801", "a_vt = true")
@@ -834,7 +824,6 @@ def test_mismatch_hash_is_recorded_with_the_cell_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "monte_carlo", lambda *arguments: (empty, empty))
     monkeypatch.setattr(tables, "spreads", lambda *arguments: empty)
     monkeypatch.setattr(tables, "with_method_b", lambda *arguments: (empty, lumped, empty))
-    monkeypatch.setattr(tables, "with_method_c", lambda *arguments: SimpleNamespace(sigma=empty, counts={"runs": 7, "decks": 7, "wide": 1}))
     setup = SimpleNamespace(root=root, build=root / "build", corner=SimpleNamespace(name="tt_025C_1v80"))
     [cell] = load_cells(root, ["sky130_fd_sc_hd__inv_1"])
     tables.characterise(setup, cell, seeds=flow.SEEDS, run="a test")

@@ -407,3 +407,55 @@ def test_method_c_at_the_slowest_ramp_into_the_smallest_load(tmp_path):
 def test_method_c_at_one_nand3_point(tmp_path):
     result = _run_at(tmp_path, NAND3, NAND3_POINT)
     assert (result.sigma[["early", "late"]].to_numpy() > 0).all()
+
+
+# the stage of its own
+
+def test_stage_writes_the_grid_sigma_and_its_counts(tmp_path, monkeypatch):
+    import json
+
+    root = _project(tmp_path)
+    setup = SimpleNamespace(root=root, build=root / "build", corner=SimpleNamespace(name="tt_025C_1v80"))
+    cell = characterise.load_cells(root, [INVERTER])[0]
+    grid = ([0.01, 0.1], [0.001, 0.01])
+    sigma = pd.DataFrame([{"related": "A", "when": "", "edge": "fall", "slew": 0.01, "load": 0.001, "quantity": "delay", "early": 0.002, "late": 0.0021}])
+    asked = {}
+
+    def fake_run(setup, cell, points, paces, devices, label, workers=None):
+        asked["points"], asked["devices"] = points, [device.instance for device in devices]
+        return lumped.Result(None, pd.DataFrame(), sigma, {"runs": 9, "decks": 5, "wide": 2, "wide_points": 1})
+
+    monkeypatch.setattr(current.flow, "table_grid", lambda setup, cell: grid)
+    monkeypatch.setattr(current.flow, "nominal", lambda setup, cell, points: (pd.DataFrame(), pd.DataFrame()))
+    monkeypatch.setattr(current.flow, "pacing", lambda setup, table, margin: {})
+    monkeypatch.setattr(current, "run", fake_run)
+    path = current.stage(setup, cell, "a test run")
+    assert path == root / "build" / "cells" / "tt_025C_1v80" / INVERTER / "sigma_c.csv"
+    assert pd.read_csv(path).early.tolist() == [0.002]
+    counts = json.loads(path.with_name("runs_c.json").read_text())
+    assert (counts["method_c_runs"], counts["method_c_decks"], counts["points"], counts["run"]) == (9, 5, 4, "a test run")
+    assert len(counts["mismatch_sha256"]) == 64
+    assert len(asked["points"]) == 4 and sorted(asked["devices"]) == ["xn", "xp"]
+
+
+def test_command_reads_every_cell_before_any_run(tmp_path, monkeypatch, capsys):
+    from odspreadbench.__main__ import main
+
+    root = _project(tmp_path, "w = 0.65\nl = 0.15\nn_oi = 2.55514e+13", "w = 0.66\nl = 0.15\nn_oi = 2.55514e+13")
+    monkeypatch.setattr(current, "stage", lambda *arguments, **keywords: pytest.fail("a stage ran"))
+    assert main(["--root", str(root), "method-c"]) == 1
+    assert "0.65" in capsys.readouterr().err
+
+
+@pytest.mark.xfail(strict=True, raises=current.CurrentError, reason=(
+    "measured: xn at z = +1 stops at the corner of the falling input (1.52e-10 s) with a time step too small, while its drain potential "
+    "and channel current both vanish; with gmin at 1e-15 S this deck finished but a NAND3 deck at 0.186 ns, 35.4 fF stopped instead"))
+def test_method_c_at_the_fastest_ramp_into_the_smallest_load(tmp_path):
+    _run_at(tmp_path, INVERTER, Point(0.01, 0.0005))
+
+
+@pytest.mark.xfail(strict=True, raises=current.CurrentError, reason=(
+    "measured: the wide deck of xn at z = +2 at 0.122 ns, 1.34 fF stops the output rise with ngspice's error, under the default gmin "
+    "and under 1e-15 S alike"))
+def test_method_c_where_the_wide_run_stops(tmp_path):
+    _run_at(tmp_path, INVERTER, Point(0.122474, 0.00133517))

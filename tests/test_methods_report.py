@@ -227,8 +227,9 @@ def _project(tmp_path, mismatch="[[threshold]]\ndevice = \"nfet_01v8\"\na_vt = 1
     pd.DataFrame(lumped).to_csv(folder / "sigma_b.csv", index=False)
     pd.DataFrame(current).to_csv(folder / "sigma_c.csv", index=False)
     counts = {"cell": "nokit_inv", "run": "a test run", "points": 4, "method_a_runs": 800, "method_a_decks": 200,
-              "method_b_runs": 20, "method_b_decks": 4, "method_c_runs": 20, "method_c_decks": 12, "wide": 0, "mismatch_sha256": digest}
+              "method_b_runs": 20, "method_b_decks": 4, "wide": 0, "mismatch_sha256": digest}
     (folder / "runs.json").write_text(json.dumps(counts))
+    (folder / "runs_c.json").write_text(json.dumps({"cell": "nokit_inv", "method_c_runs": 20, "method_c_decks": 12, "mismatch_sha256": digest}))
     verify = tmp_path / "build" / "verify"
     verify.mkdir(parents=True)
     pd.DataFrame(checked).to_csv(verify / "sigma.csv", index=False)
@@ -249,7 +250,7 @@ def test_report_from_passed_runs_is_written(tmp_path):
     body = _write(root)
     assert (root / "reports" / "methods.md").read_text() == body
     assert "## Propagation error" in body and "## Model error of method b" in body and "## Model error of method c" in body and "## Cause" in body
-    assert "| delay early | 10 (8, 2) |" in body
+    assert "| delay early | 10 (8, 2) |" in body and "| delay early | 8 (8, 0) |" in body
     assert "The choice is method a (plain, seeds 1 to 200), and the library at this corner carries method a with method b's control variate." in body
 
 
@@ -265,10 +266,11 @@ def test_report_refuses_a_failed_sigma_check(tmp_path):
     assert not (root / "reports").exists()
 
 
-@pytest.mark.parametrize("where", ["runs", "check"])
+@pytest.mark.parametrize("where", ["runs", "method c", "check"])
 def test_report_refuses_runs_of_another_mismatch_file(tmp_path, where):
     root = _project(tmp_path)
-    path = root / "build" / "cells" / CORNER / "nokit_inv" / "runs.json" if where == "runs" else root / "build" / "verify" / "sigma.json"
+    folder = root / "build" / "cells" / CORNER / "nokit_inv"
+    path = {"runs": folder / "runs.json", "method c": folder / "runs_c.json", "check": root / "build" / "verify" / "sigma.json"}[where]
     record = json.loads(path.read_text())
     record["mismatch_sha256"] = "0" * 64
     path.write_text(json.dumps(record))

@@ -278,16 +278,14 @@ def test_reference_is_the_corrected_estimate(monkeypatch):
     monkeypatch.setattr(verify.flow, "pacing", lambda *arguments, **keywords: {})
     monkeypatch.setattr(verify.flow, "monte_carlo", lambda *arguments, **keywords: (samples, pd.DataFrame()))
     monkeypatch.setattr(verify.tables, "with_method_b", lambda *arguments, **keywords: (None, SimpleNamespace(sigma=lumped), corrected))
-    injected = pd.DataFrame([KEY | {"quantity": "delay", "early": 0.0205, "late": 0.0215}, KEY | {"quantity": "transition", "early": 0.041, "late": 0.043}])
-    monkeypatch.setattr(verify.tables, "with_method_c", lambda *arguments, **keywords: SimpleNamespace(sigma=injected))
 
     table = verify.reference(SimpleNamespace(), cell, [verify.CheckPoint(cell.name, "A", "fall", 0.08, 0.006, "stubbed runs")])
     table = table.set_index(["quantity", "sigma_type"])
-    expected = {("delay", "early"): (0.010, 0.012, 0.0105, 0.0205), ("delay", "late"): (0.011, 0.014, 0.0115, 0.0215),
-                ("transition", "early"): (0.020, 0.024, 0.021, 0.041), ("transition", "late"): (0.022, 0.027, 0.023, 0.043)}
-    for key, (reference, plain, method_b, method_c) in expected.items():
+    expected = {("delay", "early"): (0.010, 0.012, 0.0105), ("delay", "late"): (0.011, 0.014, 0.0115),
+                ("transition", "early"): (0.020, 0.024, 0.021), ("transition", "late"): (0.022, 0.027, 0.023)}
+    for key, (reference, plain, method_b) in expected.items():
         row = table.loc[key]
-        assert (row.reference, row.plain, row.method_b, row.method_c) == pytest.approx((reference, plain, method_b, method_c), rel=1e-12), key
+        assert (row.reference, row.plain, row.method_b) == pytest.approx((reference, plain, method_b), rel=1e-12), key
         assert (row.low, row.high) == pytest.approx((0.9 * reference, 1.1 * reference), rel=1e-12), key
         assert row.half_width_pct == pytest.approx(10.0, rel=1e-9) and row.plain_half_width_pct == pytest.approx(20.0, rel=1e-9)
     assert table.nominal.tolist() == [0.05, 0.05, 0.04, 0.04]
@@ -311,7 +309,7 @@ def _score_table(library, errors):
         rows.append({"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "when": "", "edge": "fall", "slew": 0.08 + index, "load": 0.006,
                      "why": "stubbed", "quantity": "delay", "sigma_type": "late", "nominal": 0.05, "reference": 0.004, "low": 0.0038,
                      "high": 0.0042, "half_width_pct": 5.0, "plain": 0.0041, "plain_low": 0.0037, "plain_high": 0.0045,
-                     "plain_half_width_pct": 9.8, "surrogate": 0.0042, "exact": 0.0041, "method_b": 0.0044, "method_c": 0.0083, "liberty": 0.004 * (1 + error),
+                     "plain_half_width_pct": 9.8, "surrogate": 0.0042, "exact": 0.0041, "method_b": 0.0044, "liberty": 0.004 * (1 + error),
                      "library": str(library), "samples": None, "at_draws": None})
     return pd.DataFrame(rows)
 

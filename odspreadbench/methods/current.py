@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -7,10 +8,10 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from .. import spice
+from .. import flow, spice
 from ..characterise import Cell, Point, Run, deck, tag
 from ..device import nominal, sweeps
-from . import injection, lumped, surrogate
+from . import injection, lumped, parameters, surrogate
 from .parameters import ParameterError, device_type
 
 NARROW = lumped.NARROW
@@ -248,3 +249,18 @@ def count_line(cell: Cell, points: list[Point], method_b: dict[str, int], method
     return (f"{cell.name}: transient runs, method a {sampled} in {len(seeds)} decks, method b {method_b['runs']} in {method_b['decks']} decks, "
             f"method c {method_c['runs']} in {method_c['decks']} decks; a over b {sampled / method_b['runs']:.1f}, "
             f"a over c {sampled / method_c['runs']:.1f}, c over b {method_c['runs'] / method_b['runs']:.2f}")
+
+
+def stage(setup, cell: Cell, run_name: str = "", workers: int | None = None) -> Path:
+    """Method c on a cell's table grid at method a's pacing, written beside the cell's other tables."""
+    devices = read_devices(setup.root, cell)
+    folder = setup.build / "cells" / setup.corner.name / cell.name
+    grid = flow.points(*flow.table_grid(setup, cell))
+    table, _ = flow.nominal(setup, cell, grid)
+    result = run(setup, cell, grid, flow.pacing(setup, table, margin=0.9), devices, "grid", workers=workers)
+    folder.mkdir(parents=True, exist_ok=True)
+    result.sigma.to_csv(folder / "sigma_c.csv", index=False)
+    counts = {"cell": cell.name, "run": run_name, "mismatch_sha256": parameters.mismatch_sha256(setup.root), "points": len(grid),
+              "method_c_runs": result.counts["runs"], "method_c_decks": result.counts["decks"], "method_c_wide": result.counts["wide"]}
+    (folder / "runs_c.json").write_text(json.dumps(counts, indent=1) + "\n")
+    return folder / "sigma_c.csv"

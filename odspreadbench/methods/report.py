@@ -446,6 +446,9 @@ def write(root: Path, corner: str, cells, a_vt: dict[str, float], time_scale_ps:
         mine = folder / cell.name
         entry = _read_json(mine / "runs.json")
         _same_mismatch(str(mine / "runs.json"), entry.get("mismatch_sha256"), current)
+        injected = _read_json(mine / "runs_c.json")
+        _same_mismatch(str(mine / "runs_c.json"), injected.get("mismatch_sha256"), current)
+        entry = entry | {key: injected.get(key) for key in ("method_c_runs", "method_c_decks")}
         corrected = _read_csv(mine / "sigma_a_corrected.csv")
         tables["a"][cell.name] = corrected
         for method in METHODS:
@@ -461,7 +464,9 @@ def write(root: Path, corner: str, cells, a_vt: dict[str, float], time_scale_ps:
     _gated(record, verify / "sigma.json", [1, 200], False, current)
     checked = _read_csv(verify / "sigma.csv")
     checked = checked[checked.cell.isin([cell.name for cell in cells])]
-    compared = {method: errors(pd.concat(grids[method] + [check_rows(checked, method)], ignore_index=True), time_scale_ps) for method in METHODS}
+    # method c runs in a stage of its own on the table grid alone, so its comparisons are at the table points
+    compared = {"b": errors(pd.concat(grids["b"] + [check_rows(checked, "b")], ignore_index=True), time_scale_ps),
+                "c": errors(pd.concat(grids["c"], ignore_index=True), time_scale_ps)}
 
     # the choice against seeds that built no table
     scored_record = _read_json(verify / "sigma_seeds.json")
