@@ -95,8 +95,11 @@ def _methods(arguments) -> int:
         return 1
     print(text)
 
-    # method c's own library holds only the cells whose sigma meets the bound
-    if passing:
+    # method c's own library holds only the cells whose sigma meets the bound, and none is left behind without one
+    named = root / "lib" / f"odspreadbench__{arguments.corner}__method_c.lib"
+    if not passing:
+        named.unlink(missing_ok=True)
+    else:
         kept = [cell for cell in cells if cell.name in passing]
         results = [tables.stored_result(setup, cell, "sigma_c.csv") for cell in kept]
         note = f"written by odspreadbench ({' '.join(sys.argv[1:])}) from its own ngspice {spice.ngspice_version()} runs"

@@ -249,7 +249,10 @@ def test_report_from_passed_runs_is_written(tmp_path):
     (root / "reports").mkdir()
     body = _write(root)
     assert (root / "reports" / "methods.md").read_text() == body
-    assert "## Propagation error" in body and "## Model error of method b" in body and "## Model error of method c" in body and "## Cause" in body
+    assert "## Propagation error" in body and "## Model error of method b" in body and "## Cause" in body
+
+    # method b's exact value does not split method c's error, which comes from a surrogate of its own
+    assert "## Model error of method c" not in body and "Method c: " not in body and "## Method c against method a" in body
     assert "| delay early | 10 (8, 2) |" in body and "| delay early | 8 (8, 0) |" in body
     assert "The choice is method a (plain, seeds 1 to 200), and the library at this corner carries method a with method b's control variate." in body
 
@@ -345,3 +348,18 @@ def test_method_c_liberty_with_no_cell_inside_is_listed():
     assert sorted(rows) == ["spec:method-c:liberty:c1/tt_025C_1v80", "spec:method-c:liberty:c2/tt_025C_1v80", "spec:method-c:liberty:tt_025C_1v80"]
     with pytest.raises(report.MethodsReportError, match="not scored"):
         report.liberty_rows(_scored([("c1", [1.0])]).assign(method="b"), "tt_025C_1v80")
+
+
+def test_methods_command_removes_a_method_c_library_that_no_cell_keeps(tmp_path, monkeypatch):
+    import shutil
+    from pathlib import Path as FilePath
+
+    from odspreadbench.__main__ import main
+
+    shutil.copytree(FilePath(__file__).resolve().parent.parent / "cells", tmp_path / "cells")
+    stale = tmp_path / "lib" / "odspreadbench__tt_025C_1v80__method_c.lib"
+    stale.parent.mkdir()
+    stale.write_text("library (stale) {\n}\n")
+    monkeypatch.setattr(report, "write", lambda *arguments, **keywords: "a report")
+    assert main(["--root", str(tmp_path), "methods"]) == 0
+    assert not stale.exists()

@@ -247,9 +247,7 @@ METHOD_TEXT = {
 
 
 def _model_paragraph(method: str) -> str:
-    if method == "b":
-        return "Method b's model error measures the lumped sigma_VT against the kit's own sigma of each instance."
-    return "Method c's model error measures Eq. 6 at the levels of the channel current against the kit's threshold mismatch, through the surrogate."
+    return "Method b's model error measures the lumped sigma_VT against the kit's own sigma of each instance."
 
 
 def _choice_lines(choice_table: pd.DataFrame, chosen: str, source: str) -> list[str]:
@@ -282,9 +280,10 @@ def text(corner: str, compared: dict[str, pd.DataFrame], geometries: pd.DataFram
               "the estimator's limit for infinitely many draws, computed in closed form from the surrogate's moments. Errors below are a sigma over "
               "its reference, less one, and a comparison lies outside where it differs by more than 10 % or 1 ps.",
               "",
-              "Each method's error against method a has two parts. The propagation error is the exact value against method a: it measures the quadratic "
-              "surrogate with independent devices under the kit's threshold shifts, the same for every method. The model error is the method's sigma "
-              "against the exact value. " + " ".join(_model_paragraph(method) for method in compared),
+              "Method b's error against method a has two parts. The propagation error is the exact value against method a: it measures the quadratic "
+              "surrogate of method b's threshold runs with independent devices under the kit's own sigma of each instance. The model error is "
+              "method b's sigma against that exact value. " + _model_paragraph("b") + " Method c's surrogate comes from its own injection runs, so "
+              "method b's exact value does not split method c's error, and method c is compared with method a alone.",
               "",
               f"The table points come from `{runs['grid']}`, the check points from `{runs['check']}` and the choice from `{runs['score']}`. "
               f"This file and `{image}` are written by `python -m odspreadbench methods` from those runs.", ""]
@@ -305,6 +304,8 @@ def text(corner: str, compared: dict[str, pd.DataFrame], geometries: pd.DataFram
     lines += [""]
     models = {}
     for method, frame in compared.items():
+        if method != "b":
+            continue
         models[method] = (summary(frame, "model_"), by_edge(frame, "model_"))
         lines += [f"## Model error of method {method}", "", f"Method {method}'s sigma against the surrogate's exact value.", ""]
         lines += _class_table(models[method][0])
