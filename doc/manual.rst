@@ -110,7 +110,7 @@ Method c moves a device by injecting, across its drain and source, a behavioural
 
 The sensed drain current also carries the device's junction and overlap currents, so the injection subtracts the current of a copy of the device that has no channel. The copy is the kit's own subcircuit at the same size, driven from the real terminals through unity voltage-controlled sources so that it loads none of them, with a zero-volt sense of its own. Only the moved device of a run gets a copy, and a run at z = 0 holds the plain instance and its sense alone. The copy's threshold cannot be given on its instance line: the kit folds its ``AGAUSS`` parameter ``swx_vth`` into the instance, and ngspice drops a ``delvto`` or ``swx_vth`` given there without a warning. The copy is therefore placed inside a wrapper subcircuit whose ``.param`` sets the kit's ``sw_vth0_sky130_fd_pr__<device>`` to +5 V (nfet) or -5 V (pfet). That value shadows the global one for the copy alone, and the kit's width and length factors take it to a ``delvto`` of 14.98 V and -15.27 V at the inverter's geometries. The shift is part of the netlist, so it holds in every run of a deck, whatever ``alter`` does to the real devices. With the copy, the off nfet of inv_1 at the output-rise crossing (10 fF, 1.8 V, z = +1) injects -1.57 nA against the on pfet's 139.9 uA, where the sensed drain current alone gave 4.6 uA (``tests/test_methods_injection.py`` on commit 886a47c).
 
-With ``level="current"``, which the cell runs use, i_f and i_r come from the channel current through Eq. 1: i_f - i_r = I_ch / I_S together with F(i_f) - F(i_r) = V_DS / phi_t, F(i) = sqrt(1 + i) - 2 + ln(sqrt(1 + i) - 1). In charges q = sqrt(1 + i) - 1 the pair reduces to one unknown, t = ln(q_f / q_r), with q_f - q_r = (I_ch / I_S) / (1 + sqrt(1 + (I_ch / I_S) / tanh(t/2))). Four Newton steps on ln t, each a behavioural node, start from the larger of the linear and saturation limits. The charges are held as logarithms and the Eq. 4a bracket is formed from them as 2 ln(1 + d) / (d (1 + q_r)^2 (2 + d)) with d = (q_f - q_r)/(1 + q_r), which keeps its digits where i_f and i_r are large and close. Every node is clamped where it is used, because between the circuit's Newton iterations a node holds its linear prediction, and an unclamped ``exp`` overflowed a derivative at the start of the input ramp. A channel current against the drain potential has no levels and takes a floor of 1e-20 I_S, so its small current is scaled by the weak-inversion s. The levels need only I_S and phi_t of the geometry's saturation-region set, and N_oi enters s as N_oi / N*^2 with the N* of the set that N_oi was fitted with, because weak-inversion s would otherwise move by the ratio of two slope factors. The ngspice form agrees with a Python solution of the same two equations within 3.4e-7 in i_f, a limit set by the operating point's own convergence, and four steps leave 2.8e-14 in i_f and 4.7e-13 in s in Python (``tests/test_methods_injection_levels.py`` on commit 886a47c). The earlier form, with the levels taken from the terminal voltages through Eq. 1 and the fitted V_T0 and n, remains as ``level="voltage"`` for the series study.
+With ``level="current"``, which the cell runs use, i_f and i_r come from the channel current through Eq. 1: i_f - i_r = I_ch / I_S together with F(i_f) - F(i_r) = V_DS / phi_t, F(i) = sqrt(1 + i) - 2 + ln(sqrt(1 + i) - 1). In charges q = sqrt(1 + i) - 1 the pair reduces to one unknown, t = ln(q_f / q_r), with q_f - q_r = (I_ch / I_S) / (1 + sqrt(1 + (I_ch / I_S) / tanh(t/2))). Four Newton steps on ln t, each a behavioural node, start from the larger of the linear and saturation limits. The charges are held as logarithms and the Eq. 4a bracket is formed from them as 2 ln(1 + d) / (d (1 + q_r)^2 (2 + d)) with d = (q_f - q_r)/(1 + q_r), which keeps its digits where i_f and i_r are large and close. Every node is clamped where it is used, because between the circuit's Newton iterations a node holds its linear prediction, and an unclamped ``exp`` overflowed a derivative at the start of the input ramp. A channel current against the drain potential has no levels. It is the moved device's own intrinsic charge current near a drain potential of zero, so its magnitude is taken, and the levels rise as the potential falls through zero from either side. With the current floored at 1e-20 I_S instead, s jumped from its weak-inversion value to zero there and six of inv_1's narrow decks stopped with a time step too small. The levels need only I_S and phi_t of the geometry's saturation-region set, and N_oi enters s as N_oi / N*^2 with the N* of the set that N_oi was fitted with, because weak-inversion s would otherwise move by the ratio of two slope factors. The ngspice form agrees with a Python solution of the same two equations within 3.4e-7 in i_f, a limit set by the operating point's own convergence, and four steps leave 2.8e-14 in i_f and 4.7e-13 in s in Python (``tests/test_methods_injection_levels.py`` on commit 886a47c). The earlier form, with the levels taken from the terminal voltages through Eq. 1 and the fitted V_T0 and n, remains as ``level="voltage"`` for the series study.
 
 ``python -m odspreadbench injection`` compares the levels and s of both forms with those that each inverter device's own BSIM current gives, on a grid over the inverter's input and output ranges at every supply of ``cells/corners.toml``, and writes the injection report. In the run that wrote the committed injection report, s from the channel current lay within 6.4e-7 of s from BSIM's current at every point at 1.8 V and 0.76 V. At V_GS = V_DS = 1.8 V the nfet 0.65/0.15 has i_f 372.1 from its current and 763 from its voltages, which put its s 26 % low, and over the grid the voltage form gave s down to 0.24 of BSIM's (pfet 1/0.15, V_SD 10 mV). The command fails when s from the channel current departs from BSIM's by more than 1e-4 anywhere.
 
@@ -148,22 +148,22 @@ Method c on the cells (``odspreadbench/methods/current.py``) mirrors method b. A
 
 At inv_1's point (0.0531 ns, 9.52 fF) the nfet at z = +1 and -1 moves the fall delay by -4.13 and +4.48 ps. With the nfet's drain current scaled by a constant exp(±s) instead, s worked by hand from Eq. 4a with the levels of its DC current, the fall moves by -4.27 and +4.90 ps at the bias early in the fall (V_GS 1.32 V, V_DS 1.7 V, s = 0.137) and by -3.40 and +3.79 ps at the output crossing (V_GS 1.8 V, V_DS 0.9 V, s = 0.107). The injected moves lie inside both brackets, whose ends differ by less than a factor of 2 (``tests/test_methods_current.py`` on commit 56a6992). Method c's sigma at that point is about twice method a's corrected estimate of the earlier ``make lib`` (fall delay early and late 4.13 and 4.50 ps against 2.21 and 2.34 ps, rise delay 2.50 and 2.58 ps against 1.27 and 1.31 ps), which follows from Eq. 4a lying above the kit in strong-inversion saturation (1.41 times at target level 100 in the device report).
 
-Method c is not yet part of ``lib`` or the sigma check, because the injection does not converge at many points. Where the moved device's drain potential crosses zero while its channel current still holds the device's own intrinsic charge current, the levels from that current jump between the weak-inversion floor and the clamp, and ngspice stops with a time step too small. The decks of ``current.py`` run one by one on inv_1's 110 grid points on commit 56a6992, three workers, took 435 s for the 50 narrow decks (550 transients), and 6 of them failed:
+Method c runs as a stage of its own (``make method-c``), after ``make lib``, on each cell's table grid at method a's pacing. It writes ``sigma_c.csv`` and ``runs_c.json`` beside the cell's other tables, and neither ``lib`` nor the sigma check runs it. The stage does not finish on inv_1 yet, because the injection still stops some decks with a time step too small. Taking the magnitude of a reversed channel current let the six narrow decks that had stopped finish (commit 41484d3), but two decks still stop. Both are listed misses in ``tests/test_methods_current.py``:
 
-.. list-table:: Narrow decks of method c that stop with a time step too small (inv_1, 1.8 V)
+.. list-table:: Decks of method c that stop (inv_1, 1.8 V, commit 5dc6bad)
    :header-rows: 1
 
    * - Moved device
-     - Slew (ns)
-     - First failed load (pF)
-   * - xn at z = -1
-     - 0.186, 0.429, 0.651, 0.988, 1.5
-     - 0.0005
+     - Point
+     - Where it stops
    * - xn at z = +1
-     - 0.01
-     - 0.0415
+     - 0.01 ns, 0.5 fF
+     - the corner of the falling input, while the drain potential and the channel current both vanish
+   * - xn at z = +2 (a wide run)
+     - 0.122 ns, 1.34 fF
+     - the output rise
 
-On NAND3 at (0.186 ns, 35.4 fF), xna and xnb at z = -1 stop the output rise of their own arcs the same way, and 11 of the point's 13 decks finish. Both cases stand as listed misses in ``tests/test_methods_current.py``. On the 44 inv_1 points whose decks all finished, the wide rule asked for runs at z = +2 and -2 for xn at 38 points.
+A gmin of 1e-15 S on every deck of the method let the first deck finish and stopped a NAND3 deck at 0.186 ns and 35.4 fF instead, and raising the current and the potential together below a drain potential of 1e-3 phi_t stopped another NAND3 deck at the first time point, so neither was kept. Where the decks ran, method c's sigma was about twice method a's (inv_1 at 0.0531 ns and 9.52 fF on commit 56a6992: fall delay early and late 4.13 and 4.50 ps against 2.21 and 2.34 ps), which follows from Eq. 4a lying above the kit in strong-inversion saturation.
 
 Control variate
 ~~~~~~~~~~~~~~~
@@ -190,13 +190,18 @@ The fit is moment-matched, so a skewed set of 200 carries a small-sample bias in
 Methods report
 ~~~~~~~~~~~~~~
 
-``make methods`` compares method b with corrected method a at every table point of ``build/cells/<corner>`` and at every check point of the last gated sigma check, which is whatever the last ``make lib`` and ``make check-sigma`` left there (the CI sample's inv_1 included). Each comparison is split in two. The propagation error is the surrogate's exact value under the kit's own sigma of each instance against corrected method a. It measures the quadratic surrogate with independent devices, and every method that shares the surrogate shares it. The model error is the method's sigma against that exact value, which for method b measures the lumped sigma_VT against the kit's. For every arc class, and for every cell and output edge, the report gives the median and worst of each error and the count outside 10 % or 1 ps, and its sentence on cause is written from those figures.
+``make methods`` compares method b with corrected method a at every table point of ``build/cells/<corner>`` and at every check point of the last gated sigma check, and method c at every table point, which is whatever the last ``make lib``, ``make method-c``, ``make check-sigma`` and ``make check-seeds`` left there (the CI sample's inv_1 included). It stops where method c's tables are missing. Each comparison of method b is split in two. The propagation error is the surrogate's exact value under the kit's own sigma of each instance against corrected method a. It measures the quadratic surrogate of method b's threshold runs with independent devices. Method c's surrogate comes from its own injection runs, so this split is not made for method c. The model error is the method's sigma against that exact value, which for method b measures the lumped sigma_VT against the kit's. For every arc class, and for every cell and output edge, the report gives the median and worst of each error and the count outside 10 % or 1 ps, and its sentence on cause is written from those figures.
 
 A class that the propagation error alone puts outside 10 % or 1 ps at any point must stand in ``signoff/pending`` as ``spec:propagation:<quantity>-<early or late>`` with its figures, and ``make methods`` stops, printing the rows it needs, when the list and the figures disagree. The runs record the SHA-256 of ``cells/mismatch.toml`` in each cell's ``runs.json`` and in the sigma check's record, and the report refuses runs of another mismatch file.
 
 ``python -m odspreadbench propagation --point CELL,RELATED,EDGE,SLEW,LOAD`` measures at one point whether a richer surrogate would mend the propagation error. The cell is run at the point with every device alone at z = ±1, ±2 and ±3 and every pair of devices at (±1, ±1), and a Monte Carlo of the point alone gives seeds 1 to 200 with their drawn ``delvto``. Four surrogates are fitted (the project's quadratic, a cubic in each device, and each of those with a cross term for every pair) and evaluated at the drawn shifts, so that each is compared with the Monte Carlo on the same draws, with a paired bootstrap interval of the difference. The report is ``reports/propagation_<corner>.md``.
 
 The committed report takes the worst propagation error of each arc class in the methods report of commit c5625c1, where no class lies outside 10 % or 1 ps. At the inv_1 fall transition early (0.0531 ns, 3.57 fF, +32.4 % on 0.057 ps) the cubic term mends it to +1.8 %. At the NAND3 B and C rise delays (0.43 and 0.65 ns, 0.5 fF, -2.4 and -1.8 %) the pair terms mend it to 0.1 %. At the NAND3 A fall transition late (0.0531 ns, 0.5 fF, -15.9 % on 0.37 ps) no variant comes within 9 %, so the cause there is neither of them. Each of these lies under the 1 ps floor, and the surrogate keeps its quadratic form without pair terms.
+
+Choice of method
+~~~~~~~~~~~~~~~~
+
+``make methods`` also chooses the method that the library carries (``odspreadbench/methods/choice.py``). Each method's grid tables are interpolated at the check points with OpenSTA's bilinear rule and compared with the corrected Monte Carlo of seeds 201 to 400 from ``make check-seeds``, which built no table, within the sigma check's class bound. An arc (cell, related pin, output edge and quantity) meets the bound where both early and late do at every check point. The method that meets it on the most arcs wins, and ties go to the smaller median error. Method a enters with its plain tables of seeds 1 to 200, because its corrected tables share the reference's surrogate and would win by construction. The report refuses a library whose opening comments name another method than the winner, and where method c loses, ``signoff/pending`` must name it under ``spec:method-c:choice:<corner>`` with its figures. ``lib --sigma b`` and ``lib --sigma c`` write method b's or c's tables when the choice names them. Method c's own Liberty, ``lib/odspreadbench__<corner>__method_c.lib``, holds only the cells whose method c sigma meets the bound at every check point, each other cell stands in the pending list under ``spec:method-c:liberty``, and the file is removed when no cell is kept. The choice has not been run, because method c has no full grid yet.
 
 Liberty writer
 ~~~~~~~~~~~~~~
@@ -515,4 +520,4 @@ Review row R4 names the C to Y arc as the one that the doubled device moves most
 Items not built
 ---------------
 
-The parts of the specification that are not built yet stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are method c at the cells and the choice between methods, the other four cells, the low supply, the error histograms of method c, the slew-correlated path sigma, the CharLib peer check and the items of the next release. Until the choice is built the library carries method a with method b's control variate, and the opening comments of the Liberty say so. Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand there too, because the parts they are planted in are not built.
+The parts of the specification that are not built or not met stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are method c on the cells' grids, its injected charge and the choice between methods, which waits for method c's tables, the other four cells, the low supply, the error histograms of method c, the slew-correlated path sigma, the CharLib peer check and the items of the next release. Until the choice has been run the library carries method a with method b's control variate, and the opening comments of the Liberty say so. Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand there too, because the parts they are planted in are not built.
