@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones, and rows G1 to G8 from a review of the changes that followed (the closed-form exact value, the split of the methods report, the choice of method, method c's levels and its Liberty) by a reviewer who had no part in them, with its own numpy trials, hand calculations and ngspice runs. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -459,3 +459,43 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - low
      - The README's Use section opens with that order and the tools, gives the measured times of ``.ci/run`` and ``make test``, names the listed misses, and says what ``make methods`` reads.
      - ``README.md``
+   * - G1. Method c's injection still stops some decks with a time step too small.
+     - After the reversed channel current took its magnitude, inv_1's deck of xn at z = +1 at 0.01 ns and 0.5 fF stopped at the corner of the falling input (1.5218e-10 s), with V_DS at 0.37 uV, the channel current at 3.3e-4 I_S, and i_f = i_r = 155.8. The wide deck of xn at z = +2 at 0.122 ns and 1.34 fF stops too.
+     - high
+     - Method c runs as a stage of its own (``make method-c``), out of ``lib`` and the sigma check, so the library and CI do not stand on it. Both decks are listed misses. A gmin of 1e-15 S and raising the current and potential together below 1e-3 phi_t were tried and each stopped a NAND3 deck instead.
+     - ``tests/test_methods_current.py::test_method_c_at_the_fastest_ramp_into_the_smallest_load``, ``::test_method_c_where_the_wide_run_stops`` (listed misses), ``spec:method-c:cells``
+   * - G2. Scoring method a by its plain tables makes the choice depend on the draw of seeds 1 to 200.
+     - Against the corrected reference of seeds 201 to 400 the plain tables met 15 of 16 arcs and method b 10. Over 300 bootstrap resamples of seeds 1 to 200, plain method a met a median of 9 arcs (5 to 15), and 10 or fewer in 60 % of them, while method b's count stays fixed.
+     - high
+     - None yet, because the choice cannot run without method c's tables. The fix to weigh is to score the tables the library would carry, with method a's measured propagation error added at each check point, or to score method a against the plain reference of seeds 201 to 400 with its own class bound.
+     - ``spec:method:choice``
+   * - G3. ``lib --sigma b`` or ``c`` writes every arc, including those that miss.
+     - Method b's tables against the gated reference give 19 misses (inv_1 fall delay +12.9 % early at 1.22 ns, 0.16 pF, and NAND3 fall arcs at +10.1 to +11.1 %), so a library written with them would fail the gated sigma check.
+     - medium
+     - None yet, because no choice has named method b or c. Such a library must leave each missing cell out and list it before the option is used.
+     - ``spec:method:choice``
+   * - G4. The propagation error of method b's surrogate was credited to method c.
+     - A one-device delay T0 (1 - dV/V_ov)^-1.3 with V_ov 0.20 V has a log-linear method c surrogate and so no propagation error of its own, but the report gave method c +7.7 % early and +0.6 % late of propagation error and a model error of +5.2 % and -12.6 %, against its whole error of +13.3 % and -12.1 %.
+     - medium
+     - The split is made for method b alone, and method c is compared with method a as a whole.
+     - ``tests/test_methods_report.py::test_report_from_passed_runs_is_written``
+   * - G5. Method c's own Liberty would be read by no tool, and a stale one would stay.
+     - ``make methods`` writes ``lib/odspreadbench__<corner>__method_c.lib``, but no ``map``, ``check-paths`` or signoff configuration names it, and a later run that keeps no cell left the earlier file in place.
+     - medium
+     - The methods command removes the file when no cell is kept. Reading it in OpenSTA and Yosys stands in the pending list until the choice writes it.
+     - ``tests/test_methods_report.py::test_methods_command_removes_a_method_c_library_that_no_cell_keeps``, ``spec:method-c:liberty``
+   * - G6. Methods b and c still take their sigma from 100,000 draws while the exact value is in closed form.
+     - With shared draws the model error carried 0.002 to 0.005 % of draw error. It now carries 0.25 to 0.39 % (one standard deviation), about the 0.29 points by which NAND3 C fall delay late misses in a choice trial.
+     - low
+     - None yet. The method's own sigma stays the estimator on draws, as the plan states, and the closed form at unit scale is the candidate when the choice is run.
+     - ``spec:method:choice``
+   * - G7. The choice interpolates the reference state's table where the Liberty takes the slowest state at each entry.
+     - On a two-state arc with 10 ps of sigma in the state slowest at 0.1 ns and 20 ps in the one slowest at 0.4 ns, the choice reads 20 ps at 0.3 ns and 10 fF while the Liberty interpolates 16.7 ps. Today's arcs have one state each.
+     - low
+     - None yet. The choice must apply the Liberty writer's slowest-state pick before it interpolates, before AOI21 and the mux are built.
+     - ``spec:method:choice``
+   * - G8. The manual and the pending list described code that had changed.
+     - The manual still floored a reversed current, called method c not part of ``lib``, and had no section on the choice or method c's Liberty, and ``signoff/pending`` called the choice not built.
+     - medium
+     - Both were rewritten from the code.
+     - ``doc/manual.rst`` sections Method c, Choice of method and Items not built, ``signoff/pending``
