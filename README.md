@@ -2,7 +2,7 @@
 
 odspreadbench measures how much timing margin local transistor mismatch takes in a small sky130A cell set, and which mismatch model predicts it. The cells are its own SPICE netlists, drawn from `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` and sized like their `sky130_fd_sc_hd` twins. Every number comes from its own ngspice runs. The nominal run gives the NLDM tables, and the kit's own local mismatch, sampled with seeds 1 to 200, gives early and late sigma, which are written as LVF `ocv_sigma_*` tables that OpenSTA reads. The sampling error of those 200 samples is taken out with a control variate from the lumped threshold model (method b).
 
-Today the library holds `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand3_1` at `tt_025C_1v80`, with sigma by kit Monte Carlo (method a) corrected by method b's control variate. Method b's own sigma is compared with it in `reports/methods_tt_025C_1v80.md`. The device layer fits the mismatch parameters of both other methods on single devices: A_VT of the lumped threshold model (method b), and N_oi and B_ISQ of the ACM current-mismatch model (method c), reported in `reports/device.md`, and tests both methods for the series association of devices in `reports/series.md`. Everything of the specification that is not built yet stands in `signoff/pending`, one row each.
+Today the library holds `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand3_1` at `tt_025C_1v80`, with sigma by kit Monte Carlo (method a) corrected by method b's control variate. Method b's own sigma is compared with it in `reports/methods_tt_025C_1v80.md`, with its error split into the propagation error of its surrogate and the model error of its lumped sigma_VT. Method c, the ACM current-mismatch model, injects a current beside each device that scales its channel current by Eq. 6 at the levels of that current (`reports/injection_tt_025C_1v80.md`), and runs as a stage of its own that does not finish on inv_1's grid yet, so the choice between the methods has not been run. The device layer fits the mismatch parameters of both other methods on single devices: A_VT of the lumped threshold model (method b), and N_oi and B_ISQ of the ACM current-mismatch model (method c), reported in `reports/device.md`, and tests both methods for the series association of devices in `reports/series.md`. Everything of the specification that is not built yet stands in `signoff/pending`, one row each.
 
 The package follows the data from the kit to the library. `odspreadbench/device/` holds the single-device sweeps, Monte Carlo and fits and imports only the kit reader, the ngspice runner and the statistics. `odspreadbench/methods/` holds the cell methods on top of it: method b's sensitivity runs and surrogate, the control variate and method c's current injection, `odspreadbench/series/` the series study on top of both, and `odspreadbench/corners/` the choice of the low supply, which also needs the cell flow. The cell flow (method a in `flow.py`, the per-cell tables with methods a and b in `tables.py`), the Liberty writer and the checks are the modules at the top of the package.
 
@@ -22,6 +22,7 @@ The project runs from a clone that lies beside the shared folder (`../shared`), 
 | `make test` | the unit tests (`pytest`) |
 | `make device` | single-device sweeps, ACM parameters, Monte Carlo and fits of A_VT, N_oi and B_ISQ, the series-consistency test and the choice of the low supply, written to `reports/device.md`, `reports/series.md`, `cells/corners.toml` and `cells/mismatch.toml` (the parameters that the cell methods read); nothing is renamed into place unless every step passed, and a low supply other than the one in `cells/corners.toml` stops the run unless `python -m odspreadbench device --replace-supply` is run |
 | `make lib` | characterises every cell of `cells/cells.toml`, overwrites the committed `lib/odspreadbench__tt_025C_1v80.lib` and `lib/cells/`, then runs `make check-seeds` |
+| `make method-c` | method c (the ACM current-mismatch model injected beside each device) on the table grid of every cell, written to `build/cells/<corner>/<cell>/sigma_c.csv` after a `make lib`; it stops today on two inv_1 decks, listed below |
 | `make methods` | writes `reports/methods_tt_025C_1v80.md` and its histogram, method b against corrected method a with the propagation and model errors apart, from whatever the last `make lib` and `make check-sigma` left under `build/cells` and `build/verify` (the CI sample's inv_1 included) |
 | `python -m odspreadbench propagation --point CELL,RELATED,EDGE,SLEW,LOAD` | the quadratic surrogate against cubic and pair-term variants at one point, on the draws of a Monte Carlo of that point, written to `reports/propagation_tt_025C_1v80.md` |
 | `python -m odspreadbench injection` | method c's inversion levels and s against BSIM's current over the inverter's ranges at both supplies, written to `reports/injection_tt_025C_1v80.md` |
@@ -42,6 +43,8 @@ Tests that fail stay in the suite as strict expected failures, each with its mea
 | --- | --- |
 | `tests/test_methods_control.py::test_close_quadratic_narrows_the_interval_and_holds_the_true_value[0.002]` | with a cubic term of 0.002 in the log that the quadratic surrogate lacks, the corrected late sigma misses the true value |
 | `tests/test_methods_control.py::test_draw_check_on_inv_1_and_nand3` | the pfet 1/0.15 geometry has 1,200 distinct draws of 1,600, because inv_1 and NAND3 share draws, which is too few for a 2 % standard error |
+| `tests/test_methods_current.py::test_method_c_at_the_fastest_ramp_into_the_smallest_load` | method c's deck of the inv_1 nfet at z = +1 at 0.01 ns and 0.5 fF stops with a time step too small |
+| `tests/test_methods_current.py::test_method_c_where_the_wide_run_stops` | method c's wide deck of the inv_1 nfet at z = +2 at 0.122 ns and 1.34 fF stops with a time step too small |
 | `tests/test_methods_injection_charge.py::test_injected_charge_to_the_crossing_against_the_dc_replay` (four cases) | method c's injected charge up to the output crossing falls 3 to 61 % short of a DC replay at inv_1's fastest point and a middle point, because the channel-less copy cannot remove the moved device's own intrinsic charge |
 
 ## Results and logs
