@@ -172,18 +172,7 @@ def _simulate(setup, cell: Cell, wanted: dict[tuple[str, float], list[tuple[lump
     except spice.SpiceError as error:
         raise _blame(error, cell, label, plans) from error
 
-    scale = setup.header.time_scale
-    rows = []
-    for plan, values in zip(plans, results):
-        for case, run in plan.runs:
-            for input_edge in ("rise", "fall"):
-                edge = case.state.output_edge(input_edge)
-                rows.append({
-                    "related": case.state.related, "when": case.state.when(), "edge": edge, "input_edge": input_edge,
-                    "slew": run.point.slew, "load": run.point.load, "device": case.device, "z": case.z,
-                    "delay": values[f"d{run.tag}{edge[0]}"] / scale, "transition": values[f"t{run.tag}{edge[0]}"] / scale,
-                })
-    return rows, len(plans), sum(len(plan.runs) for plan in plans)
+    return lumped.run_rows(plans, results, setup.header.time_scale), len(plans), sum(len(plan.runs) for plan in plans)
 
 
 def _check(cell: Cell, points: list[Point], paces: dict, devices: list[Device]) -> None:

@@ -130,7 +130,11 @@ def _simulate(setup, cell: Cell, wanted: dict[Point, list[Case]], paces: dict, s
     except spice.SpiceError as error:
         raise _blame(error, cell, label, plans, sigmas) from error
 
-    scale = setup.header.time_scale
+    return run_rows(plans, results, setup.header.time_scale), len(plans), sum(len(plan.runs) for plan in plans)
+
+
+def run_rows(plans, results, scale: float) -> list[dict]:
+    """One row a run and output edge from each plan's measured values, in the library's time unit."""
     rows = []
     for plan, values in zip(plans, results):
         for case, run in plan.runs:
@@ -138,10 +142,10 @@ def _simulate(setup, cell: Cell, wanted: dict[Point, list[Case]], paces: dict, s
                 edge = case.state.output_edge(input_edge)
                 rows.append({
                     "related": case.state.related, "when": case.state.when(), "edge": edge, "input_edge": input_edge,
-                    "slew": plan.point.slew, "load": plan.point.load, "device": case.device, "z": case.z,
+                    "slew": run.point.slew, "load": run.point.load, "device": case.device, "z": case.z,
                     "delay": values[f"d{run.tag}{edge[0]}"] / scale, "transition": values[f"t{run.tag}{edge[0]}"] / scale,
                 })
-    return rows, len(plans), sum(len(plan.runs) for plan in plans)
+    return rows
 
 
 def wide_cases(header, runs: pd.DataFrame) -> set[tuple[float, float, str, str, str]]:
