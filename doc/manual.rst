@@ -163,7 +163,7 @@ Method c runs as a stage of its own (``make method-c``), after ``make lib``, on 
      - 0.122 ns, 1.34 fF
      - the output rise
 
-A gmin of 1e-15 S on every deck of the method let the first deck finish and stopped a NAND3 deck at 0.186 ns and 35.4 fF instead, and raising the current and the potential together below a drain potential of 1e-3 phi_t stopped another NAND3 deck at the first time point, so neither was kept. Where the decks ran, method c's sigma was about twice method a's (inv_1 at 0.0531 ns and 9.52 fF on commit 56a6992: fall delay early and late 4.13 and 4.50 ps against 2.21 and 2.34 ps), which follows from Eq. 4a lying above the kit in strong-inversion saturation.
+A gmin of 1e-15 S on every deck of the method let the first deck finish and stopped a NAND3 deck at 0.186 ns and 35.4 fF instead, raising the current and the potential together below a drain potential of 1e-3 phi_t stopped another NAND3 deck at the first time point, and flooring the drain potential of the level solve at 1e-3 or 1e-2 phi_t let both inv_1 decks finish but stopped NAND3 decks (xnb at z = -1 at 0.186 ns and 35.4 fF under 1e-3, xna at z = -2 at 0.0531 ns and 0.5 fF under 1e-2), so none of them was kept. Where the decks ran, method c's sigma was about twice method a's (inv_1 at 0.0531 ns and 9.52 fF on commit 56a6992: fall delay early and late 4.13 and 4.50 ps against 2.21 and 2.34 ps), which follows from Eq. 4a lying above the kit in strong-inversion saturation.
 
 Control variate
 ~~~~~~~~~~~~~~~
