@@ -492,8 +492,8 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - G7. The choice interpolates the reference state's table where the Liberty takes the slowest state at each entry.
      - On a two-state arc with 10 ps of sigma in the state slowest at 0.1 ns and 20 ps in the one slowest at 0.4 ns, the choice reads 20 ps at 0.3 ns and 10 fF while the Liberty interpolates 16.7 ps. Today's arcs have one state each.
      - low
-     - None yet. The choice must apply the Liberty writer's slowest-state pick before it interpolates, before AOI21 and the mux are built.
-     - ``spec:method:choice``
+     - The choice takes, at each grid entry, the side state with the slowest nominal delay there, as the Liberty writer does, before it interpolates.
+     - ``tests/test_methods_choice.py::test_grid_value_takes_the_slowest_state_at_each_entry_as_the_liberty_does``
    * - G8. The manual and the pending list described code that had changed.
      - The manual still floored a reversed current, called method c not part of ``lib``, and had no section on the choice or method c's Liberty, and ``signoff/pending`` called the choice not built.
      - medium

@@ -201,7 +201,7 @@ The committed report takes the worst propagation error of each arc class in the 
 Choice of method
 ~~~~~~~~~~~~~~~~
 
-``make methods`` also chooses the method that the library carries (``odspreadbench/methods/choice.py``). Each method's grid tables are interpolated at the check points with OpenSTA's bilinear rule and compared with the corrected Monte Carlo of seeds 201 to 400 from ``make check-seeds``, which built no table, within the sigma check's class bound. An arc (cell, related pin, output edge and quantity) meets the bound where both early and late do at every check point. The method that meets it on the most arcs wins, and ties go to the smaller median error. Method a enters with its plain tables of seeds 1 to 200, because its corrected tables share the reference's surrogate and would win by construction. The report refuses a library whose opening comments name another method than the winner, and where method c loses, ``signoff/pending`` must name it under ``spec:method-c:choice:<corner>`` with its figures. ``lib --sigma b`` and ``lib --sigma c`` write method b's or c's tables when the choice names them. Method c's own Liberty, ``lib/odspreadbench__<corner>__method_c.lib``, holds only the cells whose method c sigma meets the bound at every check point, each other cell stands in the pending list under ``spec:method-c:liberty``, and the file is removed when no cell is kept. The choice has not been run, because method c has no full grid yet.
+``make methods`` also chooses the method that the library carries (``odspreadbench/methods/choice.py``). Each method's grid tables, at each entry in the side state with the slowest nominal delay there as the Liberty carries them, are interpolated at the check points with OpenSTA's bilinear rule and compared with the corrected Monte Carlo of seeds 201 to 400 from ``make check-seeds``, which built no table, within the sigma check's class bound. An arc (cell, related pin, output edge and quantity) meets the bound where both early and late do at every check point. The method that meets it on the most arcs wins, and ties go to the smaller median error. Method a enters with its plain tables of seeds 1 to 200, because its corrected tables share the reference's surrogate and would win by construction. The report refuses a library whose opening comments name another method than the winner, and where method c loses, ``signoff/pending`` must name it under ``spec:method-c:choice:<corner>`` with its figures. ``lib --sigma b`` and ``lib --sigma c`` write method b's or c's tables when the choice names them. Method c's own Liberty, ``lib/odspreadbench__<corner>__method_c.lib``, holds only the cells whose method c sigma meets the bound at every check point, each other cell stands in the pending list under ``spec:method-c:liberty``, and the file is removed when no cell is kept. The choice has not been run, because method c has no full grid yet.
 
 Liberty writer
 ~~~~~~~~~~~~~~

@@ -22,22 +22,40 @@ def plane(slew, load):
     return 0.001 + slew + 10 * load + 100 * slew * load
 
 
+def timing(delay=lambda slew, load: 0.05, when=""):
+    return pd.DataFrame([{"related": "A", "when": when, "edge": "fall", "slew": slew, "load": load, "delay": delay(slew, load)}
+                         for slew in SLEWS for load in LOADS])
+
+
+NOMINAL = timing()
+
+
 def test_grid_value_off_the_grid_in_both_axes_by_hand():
     # bilinear between 0.01 and 0.1 ns, 0.001 and 0.01 pF is exact for this plane
-    found = choice.grid_value(table(plane), "A", "", "fall", "delay", "early", 0.04, 0.004)
+    found = choice.grid_value(table(plane), NOMINAL, "A", "fall", "delay", "early", 0.04, 0.004)
     assert found == pytest.approx(plane(0.04, 0.004), rel=1e-12)
 
 
 def test_grid_value_in_the_last_interval_and_beyond():
-    assert choice.grid_value(table(plane), "A", "", "fall", "delay", "early", 0.7, 0.05) == pytest.approx(plane(0.7, 0.05), rel=1e-12)
+    assert choice.grid_value(table(plane), NOMINAL, "A", "fall", "delay", "early", 0.7, 0.05) == pytest.approx(plane(0.7, 0.05), rel=1e-12)
 
     # past the grid the last interval is extended, as OpenSTA does
-    assert choice.grid_value(table(plane), "A", "", "fall", "delay", "early", 1.5, 0.2) == pytest.approx(plane(1.5, 0.2), rel=1e-12)
+    assert choice.grid_value(table(plane), NOMINAL, "A", "fall", "delay", "early", 1.5, 0.2) == pytest.approx(plane(1.5, 0.2), rel=1e-12)
 
 
 def test_grid_value_keeps_slew_and_load_apart():
-    swapped = choice.grid_value(table(lambda slew, load: slew), "A", "", "fall", "delay", "early", 0.5, 0.005)
+    swapped = choice.grid_value(table(lambda slew, load: slew), NOMINAL, "A", "fall", "delay", "early", 0.5, 0.005)
     assert swapped == pytest.approx(0.5, rel=1e-12)
+
+
+def test_grid_value_takes_the_slowest_state_at_each_entry_as_the_liberty_does():
+    # 10 ps of sigma in the state slowest at 0.01 and 0.1 ns, 20 ps in the one slowest at 1 ns: at 0.3 ns the Liberty
+    # interpolates between 10 and 20 ps, 10 + 10 (0.3 - 0.1) / 0.9 = 12.2 ps, where the reference state's own table reads 20 ps
+    first = table(lambda slew, load: 0.010).assign(when="B")
+    second = table(lambda slew, load: 0.020).assign(when="!B")
+    nominal = pd.concat([timing(lambda slew, load: 0.05 if slew < 0.5 else 0.04, "B"), timing(lambda slew, load: 0.045, "!B")], ignore_index=True)
+    found = choice.grid_value(pd.concat([first, second], ignore_index=True), nominal, "A", "fall", "delay", "early", 0.3, 0.01)
+    assert found == pytest.approx(0.010 + 0.010 * (0.3 - 0.1) / 0.9, rel=1e-12)
 
 
 @pytest.mark.parametrize("change, message", [("edge", "no delay table"), ("hole", "not a full grid"), ("column", "no column")])
@@ -51,7 +69,7 @@ def test_grid_value_refuses_a_missing_or_partial_table(change, message):
     else:
         column = "late"
     with pytest.raises(choice.ChoiceError, match=message):
-        choice.grid_value(frame, "A", "", "fall", "delay", column, 0.04, 0.004)
+        choice.grid_value(frame, NOMINAL, "A", "fall", "delay", column, 0.04, 0.004)
 
 
 def reference(points, sigma_type="early"):
@@ -62,7 +80,7 @@ def reference(points, sigma_type="early"):
 def test_score_just_inside_and_just_past_the_bound():
     # 20 ps reference: 10 % is 2 ps; the plain column of method a is read for method a
     frame = table(lambda slew, load: 0.0219, "plain_early").assign(early=0.0221)
-    scored = choice.score(reference([(0.04, 0.004, 0.020)]), {"a": {"c": frame}, "b": {"c": frame}}, SCALE_PS).set_index("method")
+    scored = choice.score(reference([(0.04, 0.004, 0.020)]), {"a": {"c": frame}, "b": {"c": frame}}, {"c": NOMINAL}, SCALE_PS).set_index("method")
     assert scored.loc["a", "sigma"] == pytest.approx(0.0219) and bool(scored.loc["a", "passed"])
     assert scored.loc["b", "sigma"] == pytest.approx(0.0221) and not bool(scored.loc["b", "passed"])
     assert scored.loc["b", "error_pct"] == pytest.approx(10.5)
@@ -70,7 +88,7 @@ def test_score_just_inside_and_just_past_the_bound():
 
 def test_score_floor_governs_below_ten_picoseconds():
     frame = table(lambda slew, load: 0.0059)
-    scored = choice.score(reference([(0.04, 0.004, 0.005)]), {"b": {"c": frame}}, SCALE_PS)
+    scored = choice.score(reference([(0.04, 0.004, 0.005)]), {"b": {"c": frame}}, {"c": NOMINAL}, SCALE_PS)
     assert bool(scored.passed.iloc[0])
 
 
@@ -87,7 +105,7 @@ def test_score_refuses_a_garbled_reference(change):
     else:
         tables = {"b": {"other": table(plane)}}
     with pytest.raises(choice.ChoiceError):
-        choice.score(frame, tables, SCALE_PS)
+        choice.score(frame, tables, {"c": NOMINAL}, SCALE_PS)
 
 
 def scored(method, errors, arcs):

@@ -224,6 +224,8 @@ def _project(tmp_path, mismatch="[[threshold]]\ndevice = \"nfet_01v8\"\na_vt = 1
                 scored.append(row | {"reference": 0.0205 if kind == "early" else 0.0225, "bound_pct": 10.0, "bound_ps": 1.0,
                                      "library": str(tmp_path / "lib" / f"odspreadbench__{CORNER}.lib")})
     pd.DataFrame(corrected).to_csv(folder / "sigma_a_corrected.csv", index=False)
+    pd.DataFrame([{key: row[key] for key in ("related", "when", "edge", "slew", "load")} | {"delay": 0.05, "transition": 0.03}
+                  for row in corrected if row["quantity"] == "delay"]).to_csv(folder / "nominal.csv", index=False)
     pd.DataFrame(lumped).to_csv(folder / "sigma_b.csv", index=False)
     pd.DataFrame(current).to_csv(folder / "sigma_c.csv", index=False)
     counts = {"cell": "nokit_inv", "run": "a test run", "points": 4, "method_a_runs": 800, "method_a_decks": 200,

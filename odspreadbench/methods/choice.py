@@ -1,6 +1,7 @@
 import numpy as np
 import pandas as pd
 
+from .. import arcs as arcs_module
 from .. import interp
 
 # method a enters by its plain tables of seeds 1 to 200, because its corrected tables share the
@@ -16,20 +17,31 @@ class ChoiceError(ValueError):
     pass
 
 
-def grid_value(table: pd.DataFrame, related: str, when: str, edge: str, quantity: str, column: str, slew: float, load: float) -> float:
-    """A method's sigma at a check point, interpolated on its table grid as OpenSTA would."""
-    rows = table[(table.related == related) & (table["when"] == when) & (table.edge == edge) & (table.quantity == quantity)]
-    if rows.empty:
-        raise ChoiceError(f"no {quantity} table of {related} when '{when}' with a {edge} output")
-    if column not in rows:
-        raise ChoiceError(f"the table has no column {column}")
-    grid = rows.pivot_table(index="slew", columns="load", values=column, aggfunc="first")
-    if grid.isna().to_numpy().any():
-        raise ChoiceError(f"the {quantity} table of {related} {edge} is not a full grid")
-    return float(interp.lookup(grid.index.to_numpy(), grid.columns.to_numpy(), grid.to_numpy(), slew, load))
+def grid_value(table: pd.DataFrame, nominal: pd.DataFrame, related: str, edge: str, quantity: str, column: str, slew: float, load: float) -> float:
+    """A method's sigma at a check point as the Liberty would carry it: at each grid entry the side state with the
+    slowest nominal delay there, then OpenSTA's bilinear interpolation."""
+    delays, sigmas = {}, {}
+    for when in sorted(set(nominal[(nominal.related == related) & (nominal.edge == edge)]["when"])):
+        timing = nominal[(nominal.related == related) & (nominal["when"] == when) & (nominal.edge == edge)]
+        rows = table[(table.related == related) & (table["when"] == when) & (table.edge == edge) & (table.quantity == quantity)]
+        if rows.empty:
+            raise ChoiceError(f"no {quantity} table of {related} when '{when}' with a {edge} output")
+        if column not in rows:
+            raise ChoiceError(f"the table has no column {column}")
+        grid = rows.pivot_table(index="slew", columns="load", values=column, aggfunc="first")
+        delay = timing.pivot_table(index="slew", columns="load", values="delay", aggfunc="first").reindex(index=grid.index, columns=grid.columns)
+        if grid.isna().to_numpy().any() or delay.isna().to_numpy().any():
+            raise ChoiceError(f"the {quantity} table of {related} {edge} when '{when}' is not a full grid with its nominal delays")
+        delays[when], sigmas[when] = delay.to_numpy(dtype=float), grid
+    if not delays:
+        raise ChoiceError(f"no nominal delay of {related} with a {edge} output")
+    pick = arcs_module.slowest(delays)
+    first = next(iter(sigmas.values()))
+    values = np.vectorize(lambda when, i, j: sigmas[when].to_numpy(dtype=float)[i, j])(pick, *np.indices(pick.shape))
+    return float(interp.lookup(first.index.to_numpy(), first.columns.to_numpy(), values, slew, load))
 
 
-def score(reference: pd.DataFrame, tables: dict[str, dict[str, pd.DataFrame]], time_scale_ps: float) -> pd.DataFrame:
+def score(reference: pd.DataFrame, tables: dict[str, dict[str, pd.DataFrame]], nominal: dict[str, pd.DataFrame], time_scale_ps: float) -> pd.DataFrame:
     """Each method's interpolated sigma against the reference at every check point, with its class bound."""
     missing = [column for column in KEYS + REFERENCE if column not in reference.columns]
     if missing:
@@ -44,10 +56,10 @@ def score(reference: pd.DataFrame, tables: dict[str, dict[str, pd.DataFrame]], t
         if method not in COLUMNS:
             raise ChoiceError(f"unknown method {method!r}")
         for row in reference.itertuples():
-            if row.cell not in cells:
-                raise ChoiceError(f"{NAMES[method]} has no table of {row.cell}")
+            if row.cell not in cells or row.cell not in nominal:
+                raise ChoiceError(f"{NAMES[method]} has no table or nominal run of {row.cell}")
             column = COLUMNS[method].format(kind=row.sigma_type)
-            value = grid_value(cells[row.cell], row.related, row.when, row.edge, row.quantity, column, row.slew, row.load)
+            value = grid_value(cells[row.cell], nominal[row.cell], row.related, row.edge, row.quantity, column, row.slew, row.load)
             allowed = max(row.bound_pct / 100 * row.reference, row.bound_ps / time_scale_ps)
             rows.append({key: getattr(row, key) for key in KEYS} | {
                 "method": method, "sigma": value, "reference": row.reference, "error_pct": 100 * (value / row.reference - 1),

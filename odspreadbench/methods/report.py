@@ -442,7 +442,7 @@ def write(root: Path, corner: str, cells, a_vt: dict[str, float], time_scale_ps:
     current = parameters.mismatch_sha256(root)
     folder = root / "build" / "cells" / corner
     grids = {method: [] for method in METHODS}
-    corrected_tables, counts, grid_runs, tables = [], [], set(), {"a": {}, "b": {}, "c": {}}
+    corrected_tables, counts, grid_runs, tables, nominal = [], [], set(), {"a": {}, "b": {}, "c": {}}, {}
     for cell in cells:
         mine = folder / cell.name
         entry = _read_json(mine / "runs.json")
@@ -452,6 +452,7 @@ def write(root: Path, corner: str, cells, a_vt: dict[str, float], time_scale_ps:
         entry = entry | {key: injected.get(key) for key in ("method_c_runs", "method_c_decks")}
         corrected = _read_csv(mine / "sigma_a_corrected.csv")
         tables["a"][cell.name] = corrected
+        nominal[cell.name] = _read_csv(mine / "nominal.csv")
         for method in METHODS:
             frame = _read_csv(mine / f"sigma_{method}.csv")
             tables[method][cell.name] = frame
@@ -476,7 +477,7 @@ def write(root: Path, corner: str, cells, a_vt: dict[str, float], time_scale_ps:
     reference = _read_csv(verify / "sigma_seeds.csv")
     reference = reference[reference.library.map(lambda name: Path(name).resolve() == library.resolve())].drop_duplicates(subset=CHECK_KEYS)
     try:
-        scored = choice.score(reference, tables, time_scale_ps)
+        scored = choice.score(reference, tables, nominal, time_scale_ps)
         choice_table = choice.summary(scored)
         chosen = choice.winner(choice_table)
         needed = choice.pending_rows(choice_table, chosen, corner)
