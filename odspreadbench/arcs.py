@@ -222,3 +222,12 @@ def slowest(delays: dict[str, np.ndarray]) -> np.ndarray:
     index = np.argmax(np.stack(tables), axis=0)
     labels = np.array(names, dtype=object)
     return np.asarray(labels[index], dtype=object).reshape(shape)
+
+
+def slowest_state(nominal, related: str, edge: str, slew: float, load: float) -> str:
+    """The side state of an arc with the slowest nominal delay at one point, from a table of nominal runs."""
+    at = nominal[(nominal.related == related) & (nominal.edge == edge) & (nominal.slew == slew) & (nominal.load == load)]
+    if at.empty:
+        raise ValueError(f"no nominal run of {related} {edge} at {slew} ns, {load} pF")
+    delays = {row["when"] if isinstance(row["when"], str) else "": np.array(row["delay"]) for _, row in at.iterrows()}
+    return str(slowest(delays)[()])

@@ -52,3 +52,19 @@ def run_name(root: Path, generated: tuple[str, ...] = OUTPUTS) -> str:
 def one_line(error) -> str:
     """An error message on one line, its own line breaks turned into semicolons."""
     return "; ".join(line.strip() for line in str(error).splitlines() if line.strip())
+
+
+class PendingError(ValueError):
+    pass
+
+
+def pending_rows(path: Path, prefixes: tuple[str, ...]) -> dict[str, str]:
+    """Rows of the pending list whose key starts with one of the prefixes and a colon, with their reasons."""
+    if not Path(path).is_file():
+        raise PendingError(f"pending list {path} is missing")
+    rows = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith(tuple(f"{prefix}:" for prefix in prefixes)):
+            rows[words[0]] = words[1] if len(words) > 1 else ""
+    return rows

@@ -94,11 +94,10 @@ def library_cells(library) -> list[str]:
 # monte carlo side
 
 def choose_state(nominal: pd.DataFrame, related: str, edge: str, slew: float, load: float) -> str:
-    at = nominal[(nominal.related == related) & (nominal.edge == edge) & (nominal.slew == slew) & (nominal.load == load)]
-    if at.empty:
-        raise CheckError(f"no nominal run of {related} {edge} at {slew} ns, {load} pF")
-    delays = {row["when"] if isinstance(row["when"], str) else "": np.array(row["delay"]) for _, row in at.iterrows()}
-    return str(arcs_module.slowest(delays)[()])
+    try:
+        return arcs_module.slowest_state(nominal, related, edge, slew, load)
+    except ValueError as error:
+        raise CheckError(str(error)) from error
 
 
 def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flow.SEEDS, keep_samples: bool = False) -> pd.DataFrame:
@@ -281,14 +280,10 @@ def score_key(row) -> str:
 
 
 def pending_rows(path: Path, prefix: str) -> dict[str, str]:
-    if not path.is_file():
-        raise CheckError(f"pending list {path} is missing")
-    rows = {}
-    for line in path.read_text().splitlines():
-        words = line.split(None, 1)
-        if words and not words[0].startswith("#") and words[0].startswith(prefix + ":"):
-            rows[words[0]] = words[1] if len(words) > 1 else ""
-    return rows
+    try:
+        return verdict.pending_rows(path, (prefix,))
+    except verdict.PendingError as error:
+        raise CheckError(str(error)) from error
 
 
 def difference_half_widths(table: pd.DataFrame, gated: pd.DataFrame) -> list[float]:

@@ -8,6 +8,8 @@ from odspreadbench import kit, spice
 from odspreadbench.device import acm, extract
 from odspreadbench.methods import injection
 
+from hand_deck import operating_points
+
 CELL = Path(__file__).resolve().parent.parent / "cells" / "sky130_fd_sc_hd__inv_1.spice"
 SUPPLY = 1.8
 TEMPERATURE = 25
@@ -97,20 +99,7 @@ def operating_deck(root, case, points):
             runs += [f"let {name} = {vector}", f"print {name}"]
             expect.append(name)
 
-    text = "\n".join([
-        f"* method c injection, {case.device} {case.w:g}/{case.l:g} operating points",
-        f'.include "{models(root)}"',
-        f".temp {TEMPERATURE}",
-        f"vsupply vdd 0 {SUPPLY}",
-        "vd d 0 0",
-        "vg g 0 0",
-        *lines,
-        ".control",
-        "set numdgt=15",
-        *runs,
-        ".endc",
-        ".end",
-    ])
+    text = operating_points(f"method c injection, {case.device} {case.w:g}/{case.l:g} operating points", models(root), SUPPLY, TEMPERATURE, lines, runs)
     [values] = spice.run([spice.Job(f"injection {case.device} operating points", text, (), tuple(expect))], root, workers=1, quiet=True)
     return values
 

@@ -8,6 +8,8 @@ from odspreadbench import kit, spice
 from odspreadbench.device import acm
 from odspreadbench.methods import injection
 
+from hand_deck import operating_points
+
 SUPPLY = 1.8
 TEMPERATURE = 25
 
@@ -186,20 +188,8 @@ def device_deck(root, device, points):
     runs += [f"let delvto_first = {copy}", "print delvto_first", f"alter @m.xm.msky130_fd_pr__{device}[delvto] = 0.01", "op",
              f"let delvto_second = {copy}", "print delvto_second", "let moved_shift = @m.xm.msky130_fd_pr__" + device + "[delvto]", "print moved_shift"]
     expect += ["delvto_first", "delvto_second", "moved_shift"]
-    text = "\n".join([
-        f"* method c levels from the channel current, {device} {w:g}/{l:g}",
-        f'.include "{root / "models" / "tt_nominal.spice"}"',
-        f".temp {TEMPERATURE}",
-        f"vdd vdd 0 {SUPPLY}",
-        "vd d 0 0",
-        "vg g 0 0",
-        *lines,
-        ".control",
-        "set numdgt=15",
-        *runs,
-        ".endc",
-        ".end",
-    ])
+    text = operating_points(f"method c levels from the channel current, {device} {w:g}/{l:g}", root / "models" / "tt_nominal.spice", SUPPLY,
+                            TEMPERATURE, lines, runs)
     [values] = spice.run([spice.Job(f"levels from current {device}", text, (), tuple(expect))], root, workers=1, quiet=True)
     return values
 

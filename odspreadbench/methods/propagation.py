@@ -190,11 +190,10 @@ def study(setup: flow.Setup, cell: Cell, where: Where, seeds=flow.SEEDS, workers
     """Every variant at one point, both quantities, against a Monte Carlo of that point alone."""
     point = Point(where.slew, where.load)
     nominal, _ = flow.nominal(setup, cell, [point], "propagation nominal", charge=False)
-    at = nominal[(nominal.related == where.related) & (nominal.edge == where.edge)]
-    if at.empty:
-        raise PropagationError(f"{cell.name} has no {where.related} arc with a {where.edge} output")
-    delays = {(row["when"] if isinstance(row["when"], str) else ""): np.array(row["delay"]) for _, row in at.iterrows()}
-    when = str(arcs_module.slowest(delays)[()])
+    try:
+        when = arcs_module.slowest_state(nominal, where.related, where.edge, where.slew, where.load)
+    except ValueError as error:
+        raise PropagationError(f"{cell.name}: {error}") from error
     state = next(state for arc in cell.arcs() for state in arc.states if state.related == where.related and state.when() == when)
 
     paces = flow.pacing(setup, nominal, margin=0.9)

@@ -8,6 +8,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from ..device import fits
+from .. import verdict
 from . import choice, parameters
 from .parameters import device_type
 
@@ -100,14 +101,10 @@ def pending_rows(propagation: pd.DataFrame) -> dict[str, str]:
 
 
 def listed_rows(path: Path) -> dict[str, str]:
-    if not path.is_file():
-        raise MethodsReportError(f"pending list {path} is missing")
-    rows = {}
-    for line in path.read_text().splitlines():
-        words = line.split(None, 1)
-        if words and words[0].startswith((PENDING_KEY + ":", CHOICE_KEY + ":", LIBERTY_KEY + ":")):
-            rows[words[0]] = words[1] if len(words) > 1 else ""
-    return rows
+    try:
+        return verdict.pending_rows(path, (PENDING_KEY, CHOICE_KEY, LIBERTY_KEY))
+    except verdict.PendingError as error:
+        raise MethodsReportError(str(error)) from error
 
 
 def check_pending(needed: dict[str, str], listed: dict[str, str], path: Path) -> None:
