@@ -248,7 +248,8 @@ def _run_lines(cell: Cell, run: Run, header: Header, vdd: float) -> tuple[list[s
     return lines, expect
 
 
-def deck(cell: Cell, runs: list[Run], header: Header, corner: Corner, models: str, title: str, seed: int | None = None) -> tuple[str, list[str]]:
+def deck(cell: Cell, runs: list[Run], header: Header, corner: Corner, models: str, title: str, seed: int | None = None,
+         includes: tuple[str, ...] = ()) -> tuple[str, list[str]]:
     sources = [f"v{pin.lower()} in_{pin.lower()} 0 pulse(0 0 0 1p 1p 1n 2n)" for pin in cell.inputs]
     connections = []
     for port in cell.ports:
@@ -288,7 +289,7 @@ def deck(cell: Cell, runs: list[Run], header: Header, corner: Corner, models: st
         title=title,
         models=f"$ROOT/{models}",
         netlist=f"$ROOT/{cell.netlist}",
-        options=f".option seed={seed}" if seed is not None else "",
+        options="\n".join([*(f'.include "$ROOT/{path}"' for path in includes), *([f".option seed={seed}"] if seed is not None else [])]),
         temp=f"{corner.temp:g}",
         vdd=f"{corner.vdd:g}",
         sources="\n".join(sources),

@@ -203,14 +203,56 @@ def pruned_models(process: str = "tt", mismatch: bool = False, name: str = KIT) 
     return "\n".join(parts)
 
 
+# the static copy of each device: the kit's own subcircuit under another name, with BSIM4's intrinsic charge
+# turned off (a negative xpart) and every overlap, fringing and junction capacitance at zero, so in a transient
+# its drain current is the DC current at the instantaneous terminal voltages
+STATIC_SUFFIX = "__static"
+STATIC_CAPACITANCES = ("cgso", "cgdo", "cgbo", "cgsl", "cgdl", "cf", "cjs", "cjsws", "cjswgs")
+_MODEL_VALUE = r"\s*=\s*(\{[^}]*\}|[^\s]+)"
+
+
+def static_name(device: str) -> str:
+    return f"{device}{STATIC_SUFFIX}"
+
+
+def static_models(nominal: str) -> str:
+    """The devices' subcircuits of a pruned nominal model text as static copies, to be included after it."""
+    lines = nominal.splitlines(True)
+    parts = [f"* static copies of {', '.join(DEVICES)}, written by odspreadbench.kit from the pruned nominal models: "
+             "xpart below zero and no capacitance; include after the nominal models, whose parameters they use\n"]
+    for device in DEVICES:
+        text = _subcircuit(lines, device)
+        text, renamed = re.subn(rf"(?m)^(\.subckt\s+|\.ends\s+){device}(?=\s)", rf"\g<1>{static_name(device)}", text)
+        if renamed != 2:
+            raise KitError(f"device {device}'s subcircuit has {renamed} .subckt and .ends lines to rename, expected 2")
+        models = sorted(set(re.findall(r"(?m)^\.model\s+([A-Za-z_]+)\.\d+\s", text)))
+        if not models:
+            raise KitError(f"device {device}'s subcircuit holds no binned model")
+        for model in models:
+            text = re.sub(rf"(?<![A-Za-z0-9_.]){model}(?=[.\s])", f"{model}_static", text)
+        count = len(re.findall(r"(?m)^\.model\s", text))
+        text, parts_count = re.subn(r"(?i)(?<![A-Za-z0-9_])xpart" + _MODEL_VALUE, "xpart = -1", text)
+        if parts_count != count:
+            raise KitError(f"device {device}: {parts_count} of {count} models give xpart, so the static copy would keep a charge model")
+        for name in STATIC_CAPACITANCES:
+            text, found = re.subn(rf"(?i)(?<![A-Za-z0-9_]){name}" + _MODEL_VALUE, f"{name} = 0", text)
+            if found != count:
+                raise KitError(f"device {device}: {found} of {count} models give {name}, so the static copy would keep its default")
+        parts.append(text)
+    return "\n".join(parts)
+
+
 def write_models(folder: Path, process: str = "tt", name: str = KIT) -> dict[str, Path]:
     folder.mkdir(parents=True, exist_ok=True)
+    texts = {"nominal": pruned_models(process, False, name), "mismatch": pruned_models(process, True, name)}
+    texts["static"] = static_models(texts["nominal"])
     written = {}
-    for label, mismatch in (("nominal", False), ("mismatch", True)):
+    for label, text in texts.items():
         path = folder / f"{process}_{label}.spice"
-        text = pruned_models(process, mismatch, name)
         if not path.exists() or path.read_text() != text:
-            path.write_text(text)
+            temporary = path.with_name(f"{path.name}.{os.getpid()}.tmp")
+            temporary.write_text(text)
+            temporary.replace(path)
         written[label] = path
     return written
 

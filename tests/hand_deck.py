@@ -28,7 +28,8 @@ def run_inverter(folder: Path, models: Path, vdd: float, slew: float, load: floa
     return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True).stdout
 
 
-def operating_points(title: str, models: Path, supply: float, temperature: float, lines: list[str], runs: list[str]) -> str:
+def operating_points(title: str, models: Path, supply: float, temperature: float, lines: list[str], runs: list[str], static: Path | None = None) -> str:
     """A deck of devices between a drain source vd and a gate source vg, with its own control lines of operating points."""
-    return "\n".join([f"* {title}", f'.include "{models}"', f".temp {temperature}", f"vdd vdd 0 {supply}", "vd d 0 0", "vg g 0 0",
+    includes = [f'.include "{path}"' for path in (models, static) if path is not None]
+    return "\n".join([f"* {title}", *includes, f".temp {temperature}", f"vdd vdd 0 {supply}", "vd d 0 0", "vg g 0 0",
                       *lines, ".control", "set numdgt=15", *runs, ".endc", ".end"])

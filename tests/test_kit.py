@@ -96,3 +96,81 @@ def test_pruned_models_match_the_combined_library(tmp_path):
         assert pruned["dn"] != 0 and pruned["dp"] != 0
         for name in ("dn", "dp", "id"):
             assert pruned[name] == pytest.approx(full[name], rel=1e-6), (seed, name)
+
+
+# static copies for method c
+
+def _static_deck(folder, models, device, edges):
+    # a gate ramp up and down with the drain held at 0.9 V; the static copy and, beside it, the DC operating point at the same gate
+    rows = [f".include \"{path}\"" for path in models]
+    measures = []
+    for label, time in edges.items():
+        measures += [f"meas tran drain_{label} find i(vd) at={time}", f"meas tran gate_{label} find i(vg) at={time}"]
+    text = "\n".join([
+        "* static copy against the dc current",
+        *rows,
+        ".temp 25",
+        "vd d 0 0.9",
+        "vg g 0 pwl(0 0 100p 1.8 200p 1.8 300p 0)",
+        f"xn d g 0 0 {device} w=0.65 l=0.15",
+        ".control",
+        "set numdgt=12",
+        "tran 0.1p 300p 0 0.1p",
+        *measures,
+        "alter vg dc = 0.9",
+        "op",
+        "let dc = i(vd)",
+        "print dc",
+        ".endc",
+        ".end",
+    ])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.sp").write_text(text)
+    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True).stdout
+    values = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE))
+    names = [f"{kind}_{label}" for label in edges for kind in ("drain", "gate")] + ["dc"]
+    assert set(names) <= set(values), output[-2000:]
+    return {name: float(values[name]) for name in names}
+
+
+def test_static_copy_carries_the_dc_current_and_no_charge(tmp_path):
+    models = kit.write_models(tmp_path / "models")
+    edges = {"rising": "50p", "falling": "250p"}
+    static = _static_deck(tmp_path / "static", (models["nominal"], models["static"]), kit.static_name("sky130_fd_pr__nfet_01v8"), edges)
+    plain = _static_deck(tmp_path / "plain", (models["nominal"],), "sky130_fd_pr__nfet_01v8", edges)
+
+    # the gate passes 0.9 V at 50 ps on the way up and at 250 ps on the way down, at 18 V/ns. by hand the kit's own
+    # device charges a gate of the order of C'ox W L = 8.32e-3 F/m^2 * 0.65e-6 m * 0.15e-6 m = 0.81 fF, 14.6 uA at
+    # 18 V/ns; measured 14.6 uA on both edges. the static copy draws none
+    assert abs(plain["gate_rising"]) > 3e-6
+    for label in edges:
+        assert static[f"gate_{label}"] == 0.0
+    assert static["dc"] == pytest.approx(plain["dc"], rel=1e-12)
+
+    # on both edges the static copy's drain current is the dc current; measured 4.2e-5 and 3.9e-5 below it, the seven
+    # digits that meas prints. the kit's own device is 28.0 % low on the rising edge, as its drain gives up charge to
+    # the forming channel, and 28.1 % high on the falling one
+    for label in edges:
+        assert static[f"drain_{label}"] == pytest.approx(static["dc"], rel=2e-4), label
+    assert plain["drain_rising"] / plain["dc"] < 0.9 and plain["drain_falling"] / plain["dc"] > 1.1
+
+
+def test_static_models_refuse_a_model_without_xpart():
+    text = kit.pruned_models()
+    index = text.index("xpart = 0")
+    with pytest.raises(kit.KitError, match=r"47 of 48 models give xpart"):
+        kit.static_models(text[:index] + "xpartial = 0" + text[index + len("xpart = 0"):])
+
+
+def test_static_models_refuse_a_model_without_a_capacitance():
+    text = kit.pruned_models()
+    index = text.index("cgdo")
+    with pytest.raises(kit.KitError, match=r"47 of 48 models give cgdo"):
+        kit.static_models(text[:index] + "kgdo" + text[index + len("cgdo"):])
+
+
+def test_static_models_refuse_a_text_without_the_device():
+    text = kit.pruned_models().replace(".subckt  sky130_fd_pr__pfet_01v8 ", ".subckt  sky130_fd_pr__pfet_01v9 ")
+    with pytest.raises(kit.KitError, match=r"sky130_fd_pr__pfet_01v8 is defined 0 times"):
+        kit.static_models(text)

@@ -184,8 +184,9 @@ def test_deck_names_the_moved_netlist_and_its_key_follows_it(tmp_path):
     state = cell.arcs()[0].states[0]
     netlist = current.moved_netlist(setup, cell, device, 1.0, ENTRY)
     plan = current._plan(setup, cell, netlist, "xn z +1", [(lumped.Case(state, "xn", 1.0), MIDDLE)], {MIDDLE: (1e-12, 1e-9)}, "grid")
-    assert plan.job.files == (setup.models["nominal"], netlist)
+    assert plan.job.files == (setup.models["nominal"], setup.models["static"], netlist)
     assert f'.include "$ROOT/{netlist}"' in plan.job.deck
+    assert f'.include "$ROOT/{setup.models["static"]}"' in plan.job.deck
     assert plan.job.label == f"{INVERTER} method c grid xn z +1 slew 0.0531329"
 
     before = spice.job_key(plan.job, setup.root)
@@ -383,8 +384,9 @@ def test_nfet_injection_leaves_the_rise_nearly_alone(middle):
     assert rise < 0.2 * fall
 
 
-# listed misses: the injection's level jumps where the moved device's drain potential crosses zero while the
-# copy-subtracted current, which still holds the device's own intrinsic charge current, has the other sign
+# decks that stopped with 'timestep too small' in earlier forms of the injection: the first two while the levels
+# floored a current against its drain potential, the last two while the level solve read a channel current that
+# still held the moved device's own intrinsic charge current at a drain potential near zero
 
 FAR = Point(1.5, 0.0005)
 NAND3_POINT = Point(0.1859456, 0.0354085)
@@ -398,7 +400,6 @@ def _run_at(tmp_path, name, point):
     return current.run(setup, cell, [point], flow.pacing(setup, table, margin=0.9), current.read_devices(root, cell), "grid", workers=WORKERS)
 
 
-# these decks stopped with 'timestep too small' while the levels floored a current against its drain potential
 def test_method_c_at_the_slowest_ramp_into_the_smallest_load(tmp_path):
     result = _run_at(tmp_path, INVERTER, FAR)
     assert (result.sigma[["early", "late"]].to_numpy() > 0).all()
@@ -406,6 +407,16 @@ def test_method_c_at_the_slowest_ramp_into_the_smallest_load(tmp_path):
 
 def test_method_c_at_one_nand3_point(tmp_path):
     result = _run_at(tmp_path, NAND3, NAND3_POINT)
+    assert (result.sigma[["early", "late"]].to_numpy() > 0).all()
+
+
+def test_method_c_at_the_fastest_ramp_into_the_smallest_load(tmp_path):
+    result = _run_at(tmp_path, INVERTER, Point(0.01, 0.0005))
+    assert (result.sigma[["early", "late"]].to_numpy() > 0).all()
+
+
+def test_method_c_where_the_wide_run_stopped(tmp_path):
+    result = _run_at(tmp_path, INVERTER, Point(0.122474, 0.00133517))
     assert (result.sigma[["early", "late"]].to_numpy() > 0).all()
 
 
@@ -445,17 +456,3 @@ def test_command_reads_every_cell_before_any_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(current, "stage", lambda *arguments, **keywords: pytest.fail("a stage ran"))
     assert main(["--root", str(root), "method-c"]) == 1
     assert "0.65" in capsys.readouterr().err
-
-
-@pytest.mark.xfail(strict=True, raises=current.CurrentError, reason=(
-    "measured: xn at z = +1 stops at the corner of the falling input (1.52e-10 s) with a time step too small, while its drain potential "
-    "and channel current both vanish; with gmin at 1e-15 S this deck finished but a NAND3 deck at 0.186 ns, 35.4 fF stopped instead"))
-def test_method_c_at_the_fastest_ramp_into_the_smallest_load(tmp_path):
-    _run_at(tmp_path, INVERTER, Point(0.01, 0.0005))
-
-
-@pytest.mark.xfail(strict=True, raises=current.CurrentError, reason=(
-    "measured: the wide deck of xn at z = +2 at 0.122 ns, 1.34 fF stops the output rise with ngspice's error, under the default gmin "
-    "and under 1e-15 S alike"))
-def test_method_c_where_the_wide_run_stops(tmp_path):
-    _run_at(tmp_path, INVERTER, Point(0.122474, 0.00133517))

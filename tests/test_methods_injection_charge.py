@@ -37,6 +37,10 @@ def models(root):
     return root / "models" / "tt_nominal.spice"
 
 
+def static(root):
+    return root / "models" / "tt_static.spice"
+
+
 def ramp_of(slew):
     # the 20 to 80 % time is the slew, so the full swing takes slew/0.6
     return slew * 1e-9 / 0.6
@@ -58,6 +62,7 @@ def inverter_deck(root, point, edge, measures, save):
     return "\n".join([
         f"* method c injected charge, inv_1 output {edge}, slew {slew:g} ns, load {load:g} pF",
         f'.include "{models(root)}"',
+        f'.include "{static(root)}"',
         f".temp {TEMPERATURE}",
         ".subckt inverter A VGND VNB VPB VPWR Y",
         *lines,
@@ -88,7 +93,7 @@ def sample_job(root, point, edge, cross):
     names = injection.node_names(moved)
     measures = [
         f"let injected = @b.xdut.{names['injection']}[i]",
-        f"let channel = i(v.xdut.{names['sense']}) - i(v.xdut.{names['channel_sense']})",
+        f"let channel = i(v.xdut.{names['static_sense']}) - i(v.xdut.{names['channel_sense']})",
         f"meas tran cross when v(y)={SUPPLY / 2:g} {edge}=1",
         f"meas tran injected_charge integ injected from={START:.12g} to={cross:.12g}",
         f"meas tran channel_charge integ channel from={START:.12g} to={cross:.12g}",
@@ -173,35 +178,18 @@ def test_samples_hold_the_charge_that_ngspice_integrates(measured):
         assert values["channel_sampled"] == pytest.approx(values["channel"], rel=1e-3), key
 
 
-def test_channel_charge_shortfall_is_the_intrinsic_drain_charge_by_hand(measured):
-    # with xpart = 0 the drain holds 0.4 of the inversion charge in saturation, about 2/3 of C'ox W L (V_DD - V_T0),
-    # with C'ox = 3.9 eps0 / 4.148 nm = 8.32e-3 F/m^2: 0.4 * 2/3 * 8.32e-3 * 0.65e-6 * 0.15e-6 * (1.8 - 0.685) = 0.24 fC
-    # for the nfet and 0.4 * 2/3 * 8.32e-3 * 1e-6 * 0.15e-6 * (1.8 - 0.657) = 0.38 fC for the pfet. the copy has no
-    # channel and so none of it, and the gate is fully on by the crossing, so the shortfall is one charge at both points
-    hand = {"fall": 0.4 * 2 / 3 * 8.32e-3 * 0.65e-6 * 0.15e-6 * (1.8 - 0.685), "rise": 0.4 * 2 / 3 * 8.32e-3 * 1e-6 * 0.15e-6 * (1.8 - 0.657)}
-    for edge in EDGES:
-        shortfall = [measured[(point, edge)]["dc"] - measured[(point, edge)]["channel"] for point in POINTS]
-
-        # measured 0.222 and 0.173 fC (fall), 0.423 and 0.421 fC (rise)
-        for value in shortfall:
-            assert 0.5 * hand[edge] < value < 2 * hand[edge], edge
-        assert shortfall[0] == pytest.approx(shortfall[1], rel=0.3), edge
+def test_static_channel_charge_is_the_dc_replay(measured):
+    # the injection's channel current comes from the static copies, which carry no charge, so up to the crossing it
+    # holds the DC current at the run's own voltages; measured worst 1.6e-5 (middle point, rise), most of it the
+    # trapezoid over 241 samples. the former channel-less copy of the real device fell 2.0 to 26.9 % short here,
+    # by the moved device's intrinsic drain charge
+    for key, values in measured.items():
+        assert values["channel_sampled"] == pytest.approx(values["dc"], rel=2e-4), key
 
 
-# each point lies past the 2 % bound, so each stands as a listed miss with its figure. a correction by the ratio
-# would need a transient and a dc replay of every moved device at every table point, and the ratio runs from
-# 3 % to 61 % over these four cases alone; the shortfall is the moved device's own intrinsic drain charge, which the
-# channel-less copy cannot carry, and its share falls as the load's charge grows
-MISSES = {
-    ("fast", "fall"): "measured -24.8 %: 0.173 fC injected against 0.230 fC from the dc replay; channel charge -13.1 %",
-    ("fast", "rise"): "measured -61.4 %: 0.028 fC injected against 0.072 fC from the dc replay; channel charge -26.9 %",
-    ("middle", "fall"): "measured -3.0 %: 1.403 fC injected against 1.446 fC from the dc replay; channel charge -2.0 %",
-    ("middle", "rise"): "measured -6.6 %: 0.467 fC injected against 0.500 fC from the dc replay; channel charge -4.5 %",
-}
-
-
-@pytest.mark.parametrize("key", [pytest.param(key, marks=pytest.mark.xfail(strict=True, reason=reason), id=f"{key[0]}-{key[1]}")
-                                 for key, reason in MISSES.items()])
+# measured -0.0012 % (fast, fall), -0.0009 % (fast, rise), -0.0004 % (middle, fall) and +0.0007 % (middle, rise);
+# with the channel-less copy of the real device these four were listed misses at -24.8, -61.4, -3.0 and -6.6 %
+@pytest.mark.parametrize("key", [pytest.param(key, id=f"{key[0]}-{key[1]}") for key in [(point, edge) for point in POINTS for edge in EDGES]])
 def test_injected_charge_to_the_crossing_against_the_dc_replay(measured, key):
     values = measured[key]
     assert values["dc_injected"] > 0

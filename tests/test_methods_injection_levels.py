@@ -176,7 +176,8 @@ def device_deck(root, device, points):
     runs, expect = [], []
     for index, (gate, drain) in enumerate(points):
         runs += [f"alter vg dc = {gate if polarity > 0 else SUPPLY - gate:.9g}", f"alter vd dc = {drain if polarity > 0 else SUPPLY - drain:.9g}", "op"]
-        printed = {"plain": "i(vm_plain)", "moved": "i(vm_moved)", "sense": f"i({names['sense']})", "copy": f"i({names['channel_sense']})",
+        printed = {"plain": "i(vm_plain)", "moved": "i(vm_moved)", "sense": f"i({names['sense']})", "static": f"i({names['static_sense']})",
+                   "copy": f"i({names['channel_sense']})",
                    "channel": f"v({names['channel']})", "potential": "v(m_drain_potential)", "forward": f"v({names['forward']})",
                    "reverse": f"v({names['reverse']})", "sigma": f"v({names['impurity']})"}
         for label, vector in printed.items():
@@ -189,7 +190,7 @@ def device_deck(root, device, points):
              f"let delvto_second = {copy}", "print delvto_second", "let moved_shift = @m.xm.msky130_fd_pr__" + device + "[delvto]", "print moved_shift"]
     expect += ["delvto_first", "delvto_second", "moved_shift"]
     text = operating_points(f"method c levels from the channel current, {device} {w:g}/{l:g}", root / "models" / "tt_nominal.spice", SUPPLY,
-                            TEMPERATURE, lines, runs)
+                            TEMPERATURE, lines, runs, root / "models" / "tt_static.spice")
     [values] = spice.run([spice.Job(f"levels from current {device}", text, (), tuple(expect))], root, workers=1, quiet=True)
     return values
 
@@ -209,8 +210,11 @@ def test_device_levels_are_the_python_solution_of_the_channel_current(device):
     for index, (gate, drain) in enumerate(POINTS):
         assert values[f"potential_{index}"] == pytest.approx(drain / parameters["phi_t"], rel=1e-9)
         polarity = 1 if name == "nfet_01v8" else -1
-        channel = polarity * (values[f"sense_{index}"] - values[f"copy_{index}"]) / parameters["specific_current"]
+        channel = polarity * (values[f"static_{index}"] - values[f"copy_{index}"]) / parameters["specific_current"]
         assert values[f"channel_{index}"] == pytest.approx(channel, rel=1e-9)
+
+        # at rest the static copy carries the moved device's own drain current; measured worst 1.6e-8 (nfet) and 9.3e-10 (pfet)
+        assert values[f"static_{index}"] == pytest.approx(values[f"sense_{index}"], rel=1e-7)
         forward, reverse = acm.levels_from_current(values[f"channel_{index}"], values[f"potential_{index}"])
         worst = max(worst, abs(values[f"forward_{index}"] / forward - 1))
 
@@ -219,7 +223,7 @@ def test_device_levels_are_the_python_solution_of_the_channel_current(device):
         expected = math.sqrt(n_oi / (w * l * 1e-12 * parameters["n_star"] ** 2) * eq_6_bracket(forward, reverse))
         assert values[f"sigma_{index}"] == pytest.approx(expected, rel=1e-8)
         injected = values[f"moved_{index}"] - values[f"plain_{index}"]
-        assert math.log1p(injected / (values[f"sense_{index}"] - values[f"copy_{index}"])) == pytest.approx(expected, rel=1e-7)
+        assert math.log1p(injected / (values[f"static_{index}"] - values[f"copy_{index}"])) == pytest.approx(expected, rel=1e-7)
 
     # measured worst 1.0e-14 (nfet) and 3.9e-8 (pfet); s within 1.0e-11 and the injection within 8.8e-9 of it
     assert worst < 1e-7

@@ -323,6 +323,8 @@ def current_node_names(name):
         "reverse": level_node(f"{name}_reverse"),
         "log_difference": f"{name}_solve_log_difference",
         "log_charge": f"{name}_solve_log_charge",
+        "current": f"{name}_solve_c",
+        "drain": f"{name}_solve_u",
     }
 
 
@@ -342,14 +344,15 @@ def current_level_node_lines(name, current_node, drain_node, steps=CURRENT_STEPS
     def clamped(node_name, low, high):
         return f"min(max(v({node_name}), {low:.17g}), {high:.17g})"
 
-    # a current against the drain potential has no levels. it is the moved device's own intrinsic charge
-    # current near a drain potential of zero, so its magnitude is taken; the levels then rise as the
-    # potential falls through zero, from either side, and s stays continuous there. with the sign
+    # a current against the drain potential has no levels. a DC channel current takes the drain potential's
+    # sign, but near a potential of zero the two may disagree by roundoff (and a channel current that held
+    # the device's intrinsic charge current did so by far), so magnitudes are taken; the levels then rise as
+    # the potential falls through zero, from either side, and s stays continuous there. with the sign
     # floored instead, s jumped from its weak-inversion value to zero and an inverter transient stopped
-    lines = node(f"{name}_solve_c", f"abs(v({current_node}))")
-    lines += node(f"{name}_solve_u", f"abs(v({drain_node}))")
-    c = clamped(f"{name}_solve_c", CURRENT_FLOOR, CURRENT_CEILING)
-    u = clamped(f"{name}_solve_u", DRAIN_FLOOR, DRAIN_CEILING)
+    lines = node(names["current"], f"abs(v({current_node}))")
+    lines += node(names["drain"], f"abs(v({drain_node}))")
+    c = clamped(names["current"], CURRENT_FLOOR, CURRENT_CEILING)
+    u = clamped(names["drain"], DRAIN_FLOOR, DRAIN_CEILING)
     low, high = math.log(RATIO_FLOOR), math.log(DRAIN_CEILING)
     root_linear = f"(2 * {u} / (sqrt({c} / 2) + sqrt({c} / 2 + 4 * {u})))"
     linear = f"{root_linear} * {root_linear}"

@@ -134,8 +134,11 @@ def _plan(setup, cell: Cell, netlist: str, variant: str, wanted: list[tuple[lump
             names[f"d{run.tag}{edge}"] = (case, point)
             names[f"t{run.tag}{edge}"] = (case, point)
     title = f"method c {label} {variant} slew {wanted[0][1].slew:g}"
-    text, expect = deck(replace(cell, netlist=netlist), [run for _, run in runs], setup.header, setup.corner, setup.models["nominal"], title)
-    job = spice.Job(f"{cell.name} {title}", text, (setup.models["nominal"], netlist), tuple(expect))
+    # the moved device's static copies come from the static models, which use the nominal models' parameters
+    static = (setup.models["static"],) if netlist != cell.netlist else ()
+    text, expect = deck(replace(cell, netlist=netlist), [run for _, run in runs], setup.header, setup.corner, setup.models["nominal"], title,
+                        includes=static)
+    job = spice.Job(f"{cell.name} {title}", text, (setup.models["nominal"], *static, netlist), tuple(expect))
     return Plan(job, runs, names)
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import spice, verdict
+from .. import kit, spice, verdict
 from ..device import acm, nominal, sweeps
 from ..device.sweeps import DEVICES
 
@@ -13,7 +13,9 @@ FIELDS = {"voltage": ("vt0", "slope", "phi_t", "n_star"), "current": ("specific_
 NODE = re.compile(r"[A-Za-z0-9_]+")
 SERIES_BELOW = acm.SERIES_BELOW
 
-# the channel-less copy takes this threshold shift on the kit's own nominal threshold parameter, which the
+# the channel current that method c scales and reads its levels from is that of a static copy of the moved device
+# (kit.static_models: no intrinsic charge, no capacitance), less the junction leakage of a channel-less twin of the
+# copy. the twin takes this threshold shift on the kit's own nominal threshold parameter, which the
 # kit multiplies by its width and length factors (delvto about 15 V at the inverter's geometries)
 CHANNEL_OFF = 5.0
 THRESHOLD_PARAMETER = "sw_vth0_sky130_fd_pr__{device}"
@@ -66,6 +68,8 @@ def node_names(name):
         "channel_sense": f"v{name}_channel_sense",
         "injection": f"b{name}_mismatch",
         "copy": f"x{name}_channel",
+        "static_sense": f"v{name}_static_sense",
+        "static": f"x{name}_static",
     }
 
 
@@ -89,25 +93,28 @@ def _bulk_referenced(node, bulk, polarity):
     return f"(v({node}) - v({bulk}))" if polarity > 0 else f"(v({bulk}) - v({node}))"
 
 
-def _channel_copy(name, device, w, l, nodes, polarity):
+def _static_copies(name, device, w, l, nodes, polarity):
     names = node_names(name)
     wrapper = f"{name}_channel"
+    static = kit.static_name(f"sky130_fd_pr__{device}")
 
-    # the kit folds its agauss parameter into the instance line, so a delvto or swx_vth given on the
-    # instance is dropped without a word; a .param in a wrapper shadows the kit's global for the one
-    # instance inside it, and the shift holds in every run of the deck, alter or not
+    # the channel-less copy: the kit folds its agauss parameter into the instance line, so a delvto or swx_vth
+    # given on the instance is dropped without a word; a .param in a wrapper shadows the kit's global for the
+    # one instance inside it, and the shift holds in every run of the deck, alter or not
     lines = [
         f".subckt {wrapper} d g s b",
         f".param {THRESHOLD_PARAMETER.format(device=device)} = {polarity * CHANNEL_OFF:g}",
-        f"xkit d g s b sky130_fd_pr__{device} w={w:g} l={l:g}",
+        f"xkit d g s b {static} w={w:g} l={l:g}",
         ".ends",
     ]
 
-    # unity sources drive the copy from the real terminals, so it loads none of them
+    # unity sources drive both copies from the real terminals, so they load none of them
     terminals = []
     for label, node in zip(("drain", "gate", "source", "bulk"), nodes):
         terminals.append(f"{wrapper}_{label}")
         lines.append(f"e{wrapper}_{label} {wrapper}_{label} 0 {node} 0 1")
+    lines.append(f"{names['static_sense']} {wrapper}_drain {name}_static_inner 0")
+    lines.append(f"{names['static']} {name}_static_inner {' '.join(terminals[1:])} {static} w={w:g} l={l:g}")
     lines.append(f"{names['channel_sense']} {wrapper}_drain {wrapper}_inner 0")
     lines.append(f"{names['copy']} {wrapper}_inner {' '.join(terminals[1:])} {wrapper}")
     return lines
@@ -141,9 +148,9 @@ def device_lines(name, device, w, l, nodes, parameters, n_oi, b_isq, z_impurity,
     if not (impurity or current):
         return lines
 
-    # channel current, the sensed drain current less the copy's junction and overlap currents
-    lines += _channel_copy(name, device, w, l, nodes, polarity)
-    channel = f"(i({names['sense']}) - i({names['channel_sense']}))"
+    # channel current, the static copy's DC drain current less the junction leakage of its channel-less twin
+    lines += _static_copies(name, device, w, l, nodes, polarity)
+    channel = f"(i({names['static_sense']}) - i({names['channel_sense']}))"
     exponent = []
 
     # n_oi term at the instantaneous inversion levels
@@ -244,7 +251,7 @@ def grid(supply):
     return [(gate, drain) for gate in gates for drain in drains]
 
 
-def level_job(geometry, entry, n_oi, supply, models):
+def level_job(geometry, entry, n_oi, supply, models, static):
     polarity = geometry.polarity
     source = "0" if polarity > 0 else "vdd"
     lines = ["vm_plain d d_plain 0", f"xplain d_plain g {source} {source} {geometry.model} w={geometry.w:g} l={geometry.l:g}"]
@@ -265,6 +272,7 @@ def level_job(geometry, entry, n_oi, supply, models):
     text = "\n".join([
         f"* method c levels against bsim over the inverter's ranges, {geometry.label} at {supply:g} V",
         f'.include "$ROOT/{models}"',
+        f'.include "$ROOT/{static}"',
         f".temp {entry['temperature']:g}",
         f"vdd vdd 0 {supply:g}",
         "vd d 0 0",
@@ -276,7 +284,7 @@ def level_job(geometry, entry, n_oi, supply, models):
         ".endc",
         ".end",
     ])
-    return spice.Job(f"injection levels {geometry.label} {supply:g} V", text, (models,), tuple(expect))
+    return spice.Job(f"injection levels {geometry.label} {supply:g} V", text, (models, static), tuple(expect))
 
 
 def measure(root, workers):
@@ -287,7 +295,8 @@ def measure(root, workers):
     impurities, current_factors = read_mismatch(root)
     supplies = read_supplies(root)
     keys = [(corner, supply, geometry) for corner, supply in supplies.items() for geometry in geometries]
-    jobs = [level_job(geometry, entries[geometry.key], impurities[geometry.key], supply, models["nominal"]) for _, supply, geometry in keys]
+    jobs = [level_job(geometry, entries[geometry.key], impurities[geometry.key], supply, models["nominal"], models["static"])
+            for _, supply, geometry in keys]
     results = spice.run(jobs, root, workers=workers, quiet=True)
 
     rows = []
@@ -440,8 +449,10 @@ def report_text(measured, summaries, choice, own, run_name):
         f"Written by `{run_name}`.",
         "",
         "Method c injects, beside each moved device, a current that scales the device's channel current by exp(z s) - 1. The channel current is "
-        "the sensed drain current less that of a copy of the device without a channel, which carries the same junction and overlap currents "
-        "and is driven from the real terminals through unity voltage sources. The inversion levels of Eq. 6 of \"MOSFET Mismatch Modeling: "
+        "the drain current of a static copy of the device, whose models have BSIM4's intrinsic charge turned off (xpart below zero) and every "
+        "overlap, fringing and junction capacitance at zero, less that of a channel-less twin of the copy, which carries the same junction "
+        "leakage. Both copies are driven from the real terminals through unity voltage sources, so in a transient the channel current is the "
+        "DC current at the instantaneous voltages and holds none of the moved device's own charge currents. The inversion levels of Eq. 6 of \"MOSFET Mismatch Modeling: "
         "A New Approach\" are read from that current through Eq. 1: i_f - i_r = I_ch / I_S together with F(i_f) - F(i_r) = V_DS / phi_t, "
         f"which {acm.CURRENT_STEPS} Newton nodes solve in ngspice. The levels then need only I_S and phi_t of the saturation-region set, "
         "and the slope factor reaches s only through N_oi / N*^2, which is carried from the set that N_oi was fitted with.",
@@ -489,13 +500,13 @@ def report_text(measured, summaries, choice, own, run_name):
         "",
         f"Over both supplies and both devices, s from the channel current lies within {abs(furthest['current_sigma_ratio'] - 1):.1e} of s from "
         f"BSIM's current at every point (the furthest at {furthest['corner']}, {furthest['geometry']}), and the command fails past {SIGMA_LIMIT:.0e}. "
-        "The level itself departs from BSIM's only where the drain junction's leakage, which the copy takes out, is most of the drain current "
+        "The level itself departs from BSIM's only where the drain junction's leakage, which the channel-less twin takes out, is most of the drain current "
         "(gate at 0 V), and there s sits on its weak-inversion plateau. The voltage form gave s down to "
         f"{lowest['voltage_sigma_low']:.3f} of BSIM's ({lowest['corner']}, {lowest['geometry']}).",
         "",
-        "This tolerance holds for a device at rest. In a transient the channel current also carries the moved device's own intrinsic drain "
-        "charge, which the copy cannot hold, so the level and the injected current are low while the channel forms. That shortfall is bounded "
-        "by the injected-charge test against a DC replay of the run's waveforms, where each case past 2 % stands as a listed miss.",
+        "The comparison is made at rest. In a transient the static copy still gives the DC current, and the injected-charge test bounds the "
+        "charge that the injection carries up to the output crossing against a DC replay of the run's waveforms within 2 % at inv_1's fastest "
+        "and middle points.",
         "",
         "## Hand check",
         "",
