@@ -1,5 +1,6 @@
 * odspreadbench series nominal runs: $title
 .include "$models"
+.include "$static"
 .temp $temp
 
 * the default gmin of 1 pS carries 1.8 pA at 1.8 V, up to 2 % of the weakest

@@ -108,39 +108,39 @@ Method c: ACM current mismatch
 
 Method c moves a device by injecting, across its drain and source, a behavioural current of I_ch (exp(z s) - 1), where I_ch is the device's channel current and s the relative sigma of Eq. 6 of "MOSFET Mismatch Modeling: A New Approach" at the device's instantaneous inversion levels (``odspreadbench/methods/injection.py``). A weak-inversion device thus gets the lognormal current that a threshold shift gives it. The N_oi and B_ISQ terms are injected with z of their own, so that a change of B_ISQ scales stored results without a new run.
 
-The sensed drain current also carries the device's junction and overlap currents, so the injection subtracts the current of a copy of the device that has no channel. The copy is the kit's own subcircuit at the same size, driven from the real terminals through unity voltage-controlled sources so that it loads none of them, with a zero-volt sense of its own. Only the moved device of a run gets a copy, and a run at z = 0 holds the plain instance and its sense alone. The copy's threshold cannot be given on its instance line: the kit folds its ``AGAUSS`` parameter ``swx_vth`` into the instance, and ngspice drops a ``delvto`` or ``swx_vth`` given there without a warning. The copy is therefore placed inside a wrapper subcircuit whose ``.param`` sets the kit's ``sw_vth0_sky130_fd_pr__<device>`` to +5 V (nfet) or -5 V (pfet). That value shadows the global one for the copy alone, and the kit's width and length factors take it to a ``delvto`` of 14.98 V and -15.27 V at the inverter's geometries. The shift is part of the netlist, so it holds in every run of a deck, whatever ``alter`` does to the real devices. With the copy, the off nfet of inv_1 at the output-rise crossing (10 fF, 1.8 V, z = +1) injects -1.57 nA against the on pfet's 139.9 uA, where the sensed drain current alone gave 4.6 uA (``tests/test_methods_injection.py`` on commit 886a47c).
+The injection must move the channel current alone. The sensed drain current of the moved device also carries its junction and overlap currents and its own intrinsic charge current, so the channel current is taken from two copies of the device instead. The static copy is the kit's subcircuit under the name ``<device>__static`` in ``build/kit/models/tt_static.spice``, which ``kit.static_models`` writes from the pruned nominal models: every one of the 48 binned models of each device type gets ``xpart = -1``, which turns BSIM4's intrinsic charge off in ngspice, and ``cgso``, ``cgdo``, ``cgbo``, ``cgsl``, ``cgdl``, ``cf``, ``cjs``, ``cjsws`` and ``cjswgs`` at zero (the drain's junction parameters default to the source's). The writer fails where a model does not give one of these, since a default would keep a capacitance. Under a gate ramp of 18 V/ns past 0.9 V, with the drain at 0.9 V, the static nfet 0.65/0.15 draws no gate current and a drain current within 4.2e-5 of its DC operating point, where the kit's own device draws 14.6 uA of gate current and a drain current 28.0 % low on the rising edge and 28.1 % high on the falling one (``tests/test_kit.py``). Its channel-less twin is the static copy with the threshold moved out of reach, and carries the same junction leakage. Both are driven from the real terminals through unity voltage-controlled sources so that they load none of them, each with a zero-volt sense of its own, and the channel current is the static copy's current less the twin's. Only the moved device of a run gets the copies, and a run at z = 0 holds the plain instance and its sense alone. The twin's threshold cannot be given on its instance line: the kit folds its ``AGAUSS`` parameter ``swx_vth`` into the instance, and ngspice drops a ``delvto`` or ``swx_vth`` given there without a warning. The twin is therefore placed inside a wrapper subcircuit whose ``.param`` sets the kit's ``sw_vth0_sky130_fd_pr__<device>`` to +5 V (nfet) or -5 V (pfet). That value shadows the global one for the twin alone, and the kit's width and length factors take it to a ``delvto`` of 14.98 V and -15.27 V at the inverter's geometries. The shift is part of the netlist, so it holds in every run of a deck, whatever ``alter`` does to the real devices. With the copies, the off nfet of inv_1 at the output-rise crossing (10 fF, 1.8 V, z = +1) injects 0.060 pA against the on pfet's 139.9 uA. The sensed drain current alone gave 4.6 uA there, and an earlier channel-less copy of the real device, which left its intrinsic charge in, gave -1.57 nA (``tests/test_methods_injection.py``).
 
-With ``level="current"``, which the cell runs use, i_f and i_r come from the channel current through Eq. 1: i_f - i_r = I_ch / I_S together with F(i_f) - F(i_r) = V_DS / phi_t, F(i) = sqrt(1 + i) - 2 + ln(sqrt(1 + i) - 1). In charges q = sqrt(1 + i) - 1 the pair reduces to one unknown, t = ln(q_f / q_r), with q_f - q_r = (I_ch / I_S) / (1 + sqrt(1 + (I_ch / I_S) / tanh(t/2))). Four Newton steps on ln t, each a behavioural node, start from the larger of the linear and saturation limits. The charges are held as logarithms and the Eq. 4a bracket is formed from them as 2 ln(1 + d) / (d (1 + q_r)^2 (2 + d)) with d = (q_f - q_r)/(1 + q_r), which keeps its digits where i_f and i_r are large and close. Every node is clamped where it is used, because between the circuit's Newton iterations a node holds its linear prediction, and an unclamped ``exp`` overflowed a derivative at the start of the input ramp. A channel current against the drain potential has no levels. It is the moved device's own intrinsic charge current near a drain potential of zero, so its magnitude is taken, and the levels rise as the potential falls through zero from either side. With the current floored at 1e-20 I_S instead, s jumped from its weak-inversion value to zero there and six of inv_1's narrow decks stopped with a time step too small. The levels need only I_S and phi_t of the geometry's saturation-region set, and N_oi enters s as N_oi / N*^2 with the N* of the set that N_oi was fitted with, because weak-inversion s would otherwise move by the ratio of two slope factors. The ngspice form agrees with a Python solution of the same two equations within 3.4e-7 in i_f, a limit set by the operating point's own convergence, and four steps leave 2.8e-14 in i_f and 4.7e-13 in s in Python (``tests/test_methods_injection_levels.py`` on commit 886a47c). The earlier form, with the levels taken from the terminal voltages through Eq. 1 and the fitted V_T0 and n, remains as ``level="voltage"`` for the series study.
+With ``level="current"``, which the cell runs use, i_f and i_r come from the channel current through Eq. 1: i_f - i_r = I_ch / I_S together with F(i_f) - F(i_r) = V_DS / phi_t, F(i) = sqrt(1 + i) - 2 + ln(sqrt(1 + i) - 1). In charges q = sqrt(1 + i) - 1 the pair reduces to one unknown, t = ln(q_f / q_r), with q_f - q_r = (I_ch / I_S) / (1 + sqrt(1 + (I_ch / I_S) / tanh(t/2))). Four Newton steps on ln t, each a behavioural node, start from the larger of the linear and saturation limits. The charges are held as logarithms and the Eq. 4a bracket is formed from them as 2 ln(1 + d) / (d (1 + q_r)^2 (2 + d)) with d = (q_f - q_r)/(1 + q_r), which keeps its digits where i_f and i_r are large and close. Every node is clamped where it is used, because between the circuit's Newton iterations a node holds its linear prediction, and an unclamped ``exp`` overflowed a derivative at the start of the input ramp. A channel current against the drain potential has no levels. The static copy's DC current takes the drain potential's sign, but near a potential of zero the two may part by roundoff, so magnitudes are taken, and the levels rise as the potential falls through zero from either side. When the channel current still held the moved device's intrinsic charge current, which flows at a drain potential of zero, the current was floored at 1e-20 I_S at first, and then s jumped from its weak-inversion value to zero there and six of inv_1's narrow decks stopped with a time step too small. The levels need only I_S and phi_t of the geometry's saturation-region set, and N_oi enters s as N_oi / N*^2 with the N* of the set that N_oi was fitted with, because weak-inversion s would otherwise move by the ratio of two slope factors. The ngspice form agrees with a Python solution of the same two equations within 3.4e-7 in i_f, a limit set by the operating point's own convergence, and four steps leave 2.8e-14 in i_f and 4.7e-13 in s in Python (``tests/test_methods_injection_levels.py`` on commit 886a47c). The earlier form, with the levels taken from the terminal voltages through Eq. 1 and the fitted V_T0 and n, remains as ``level="voltage"`` for the series study.
 
 ``python -m odspreadbench injection`` compares the levels and s of both forms with those that each inverter device's own BSIM current gives, on a grid over the inverter's input and output ranges at every supply of ``cells/corners.toml``, and writes the injection report. In the run that wrote the committed injection report, s from the channel current lay within 6.4e-7 of s from BSIM's current at every point at 1.8 V and 0.76 V. At V_GS = V_DS = 1.8 V the nfet 0.65/0.15 has i_f 372.1 from its current and 763 from its voltages, which put its s 26 % low, and over the grid the voltage form gave s down to 0.24 of BSIM's (pfet 1/0.15, V_SD 10 mV). The command fails when s from the channel current departs from BSIM's by more than 1e-4 anywhere.
 
-The copy cannot hold the moved device's own intrinsic drain charge (the models use ``xpart = 0``), so while the channel forms the channel current is low by that charge, 0.17 to 0.22 fC for the nfet and 0.42 fC for the pfet of inv_1, against a hand figure of 0.4 x 2/3 x C'ox W L (V_DD - V_T0) = 0.24 and 0.38 fC. ``tests/test_methods_injection_charge.py`` bounds the charge injected up to the output crossing at z = +1 against a DC replay of the run's own voltages on a lone device, with s from Eq. 6 at the levels of its DC current. Every case lies past the 2 % bound and stands as a listed miss with its figure:
+``tests/test_methods_injection_charge.py`` bounds the charge injected up to the output crossing at z = +1 against a DC replay of the run's own voltages on a lone device, with s from Eq. 6 at the levels of its DC current, within 2 %:
 
-.. list-table:: Injected charge up to the output crossing against the DC replay (commit 886a47c)
+.. list-table:: Injected charge up to the output crossing against the DC replay, static copies (commit 45c672a) and the earlier channel-less copy of the real device (commit 886a47c)
    :header-rows: 1
 
    * - Point (slew, load)
      - Output edge (moved device)
-     - Injected charge
-     - Channel charge
+     - Static copies
+     - Channel-less copy
    * - 0.01 ns, 0.5 fF
      - fall (nfet)
+     - -0.0012 %
      - -24.8 %
-     - -13.1 %
    * - 0.01 ns, 0.5 fF
      - rise (pfet)
+     - -0.0009 %
      - -61.4 %
-     - -26.9 %
    * - 0.122 ns, 9.52 fF
      - fall (nfet)
+     - -0.0004 %
      - -3.0 %
-     - -2.0 %
    * - 0.122 ns, 9.52 fF
      - rise (pfet)
+     - +0.0007 %
      - -6.6 %
-     - -4.5 %
 
-No correction by these ratios is applied. A ratio holds for one slew, load and edge only, so correcting every table point would need a transient and a DC replay of every moved device at that point, and the shortfall is a fixed charge whose share falls as the load's charge grows. The injected charge falls short by more than the channel charge because the level taken from the low channel current gives the early part of the edge a larger s.
+The earlier copy was the kit's own device without a channel. It took out the junction and overlap currents but not the moved device's intrinsic drain charge, so while the channel formed the channel current was low by 0.17 to 0.22 fC for the nfet and 0.42 fC for the pfet, against a hand figure of 0.4 x 2/3 x C'ox W L (V_DD - V_T0) = 0.24 and 0.38 fC, and the four cases above were listed misses. The static copies' channel charge now lies within 1.6e-5 of the DC replay at all four.
 
 B_ISQ is zero for both device types. The kit draws a threshold shift and nothing else, so it holds no current-factor mismatch for B_ISQ to describe. The fit of the nfet type (1.17 % um) falls with size when each geometry is fitted alone (2.22, 0.907, 0.243 and 0 % um from 0.42/0.15 to 5/4), so it is no device constant, and the pfet's fit is zero at every geometry. At nfet 0.65/0.15 it moves Eq. 6 against the kit Monte Carlo only at the linear point of target level 100, from 0.951 at zero to 1.012 with the geometry's own value and 1.051 with the type's, while in saturation at target level 100 Eq. 6 is already 1.376 at zero and every B_ISQ raises it. These figures come from the device report of ``make device`` on commit 2c60dc7 (sections "B_ISQ (method c)" and "Eq. 6 against the kit Monte Carlo"), and the injection report sets them out. With B_ISQ at zero, the planted fault that drops it from Eq. 6 moves no sigma and stays in ``signoff/pending``.
 
@@ -244,7 +244,7 @@ Series consistency
 
 Each model is first judged on one ACM channel in Python, with one parameter set for all three devices, the long device at half the specific current and the middle node solved from current continuity. Eq. 6 reaches the pair through each device's current sensitivity, and the lumped threshold model through each device's d ln I_D / d V_T. A model is consistent where its pair over long ratio lies within 1e-3 of 1. Eq. 6 meets that everywhere, because each device carries a sensitivity of exactly one half and the logarithms of Eq. 4a add. The lumped model meets it in weak inversion and, to first order, in the linear region, and gives 1.031, 1.062 and 1.075 at i_f = 10, 100 and 1000 in saturation. Beside the sweep's levels each model is judged on a scan of eight levels a decade, which finds the lumped model's 1.0012 near i_f = 4 at 20 mV, between the sweep's levels 1 and 10.
 
-The kit circuits then take the same gate and drain voltages, set by the ACM parameters of the W/2L device at each target level, in both regions. The kit Monte Carlo runs 1000 pairs and 1000 long devices in decks of 200, and the kit ratio of pair to long-device sigma carries a 95 % bootstrap interval with each set resampled on its own. Method b takes each device's d ln I_D / d V_T from nominal runs with its ``delvto`` at plus and minus a twentieth of sigma_VT, and the runs at twice that step show the step error, which must stay below 0.1 %. Method c runs each device with the current injection of ``odspreadbench/methods/injection.py`` at z = +1 and -1 for each term of Eq. 6, with i_f and i_r from the device's own node voltages through Eq. 1. The cells take the levels from the channel current instead (section Method c), and ``reports/series.md`` was written before the injection subtracted its channel-less copy, which changes the injected current by the copy's own junction and gate current; the series study was not run again. ``reports/series.md`` states where each method's ratio lies inside the kit ratio's interval, and where its pair and long-device sigma lie inside the kit's intervals of the same circuits. A weak-inversion hand check holds method c's pair to the long device's Eq. 5a sigma. The report and its plot are written to temporary names and renamed once their checks have passed.
+The kit circuits then take the same gate and drain voltages, set by the ACM parameters of the W/2L device at each target level, in both regions. The kit Monte Carlo runs 1000 pairs and 1000 long devices in decks of 200, and the kit ratio of pair to long-device sigma carries a 95 % bootstrap interval with each set resampled on its own. Method b takes each device's d ln I_D / d V_T from nominal runs with its ``delvto`` at plus and minus a twentieth of sigma_VT, and the runs at twice that step show the step error, which must stay below 0.1 %. Method c runs each device with the current injection of ``odspreadbench/methods/injection.py`` at z = +1 and -1 for each term of Eq. 6, with i_f and i_r from the device's own node voltages through Eq. 1. The cells take the levels from the channel current instead (section Method c), and ``reports/series.md`` was written before the injection took its channel current from the static copies, which changes the injected current by the moved device's own junction, overlap and intrinsic charge currents; the series study was not run again. ``reports/series.md`` states where each method's ratio lies inside the kit ratio's interval, and where its pair and long-device sigma lie inside the kit's intervals of the same circuits. A weak-inversion hand check holds method c's pair to the long device's Eq. 5a sigma. The report and its plot are written to temporary names and renamed once their checks have passed.
 
 Low supply
 ~~~~~~~~~~

@@ -15,6 +15,7 @@ from odspreadbench.series import channel, decks, report, rules, study
 NFET, PFET = decks.PAIRINGS[0], decks.PAIRINGS[1]
 LEVELS = (1e-3, 1.0, 100.0)
 MODELS = "build/kit/models/tt_nominal.spice"
+STATIC = "build/kit/models/tt_static.spice"
 RUN = "python -m odspreadbench device --subset ci on commit 0000000"
 CASE = Path(__file__).parent / "cases" / "series_report"
 
@@ -329,7 +330,7 @@ def test_monte_carlo_deck_refuses_bad_requests(group, region, gates, instances, 
 def _nominal(group="pair", pairing=NFET, gates=(0.3, 0.6), twice=False):
     steps = {"upper": 0.0037, "lower": 0.0037, "long": 0.0026}
     parameters = {role: PARAMETERS for role in decks.ROLES[group]}
-    return decks.nominal_job(pairing, group, "saturation", list(gates), MODELS, steps, parameters, 2.72e17, 2.5e-8, twice), steps
+    return decks.nominal_job(pairing, group, "saturation", list(gates), MODELS, steps, parameters, 2.72e17, 2.5e-8, twice, STATIC), steps
 
 
 def test_nominal_deck_holds_every_copy_once():
@@ -364,6 +365,8 @@ def test_nominal_deck_refuses_a_missing_shift_or_parameter():
         decks.nominal_job(NFET, "pair", "linear", [0.3], MODELS, {"upper": 0.03}, parameters, 2.7e17, 0.0)
     with pytest.raises(rules.SeriesError, match="ACM parameters for the lower"):
         decks.nominal_job(NFET, "pair", "linear", [0.3], MODELS, {"upper": 0.03, "lower": 0.03}, {"upper": PARAMETERS}, 2.7e17, 0.0)
+    with pytest.raises(rules.SeriesError, match="no static models for the injected copies"):
+        decks.nominal_job(NFET, "pair", "linear", [0.3], MODELS, {"upper": 0.03, "lower": 0.03}, parameters, 2.7e17, 0.0)
 
 
 def _printed(job, shifts, group="pair", twice=False):

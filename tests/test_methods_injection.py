@@ -366,6 +366,7 @@ def test_off_device_injects_practically_nothing(inverter, run):
     values = inverter[run]
     assert values["off_gate"] < 0.01
 
-    # measured -1.99 nA (levels from the voltages) and -1.57 nA (from the channel current) against the pfet's
-    # 139.9 uA; scaling the sensed drain current gave 4.6 uA, 3.3 %
+    # measured 0.060 pA with the levels from the voltages and from the channel current alike, against the pfet's
+    # 139.9 uA; the channel-less copy of the real device left -1.99 and -1.57 nA, and scaling the sensed drain
+    # current gave 4.6 uA, 3.3 %
     assert abs(values["off_injected"]) < 0.01 * abs(values["on_current"])

@@ -217,7 +217,8 @@ def device_regions(group: str, region: str) -> dict[str, str]:
 
 
 def nominal_job(pairing: Pairing, group: str, region: str, gates: list[float], models: str, steps: dict[str, float],
-                acm_parameters: dict[str, dict], n_oi: float, b_isq: float, twice: bool = False) -> spice.Job:
+                acm_parameters: dict[str, dict], n_oi: float, b_isq: float, twice: bool = False, static: str | None = None) -> spice.Job:
+    """Operating points of every copy of a group; static names the static models that an injected copy needs."""
     _region(region)
     if group not in GROUPS:
         raise SeriesError(f"group {group!r} is not one of {', '.join(GROUPS)}")
@@ -228,6 +229,8 @@ def nominal_job(pairing: Pairing, group: str, region: str, gates: list[float], m
             raise SeriesError(f"{NOMINAL_DECK.name} {pairing.label} {group}: no positive threshold step for the {role} device")
         if role not in acm_parameters:
             raise SeriesError(f"{NOMINAL_DECK.name} {pairing.label} {group}: no ACM parameters for the {role} device")
+    if static is None:
+        raise SeriesError(f"{NOMINAL_DECK.name} {pairing.label} {group}: no static models for the injected copies")
     sign = pairing.polarity
 
     circuits, altered, runs, expect = [], [], [], []
@@ -273,6 +276,7 @@ def nominal_job(pairing: Pairing, group: str, region: str, gates: list[float], m
     text = Template(NOMINAL_DECK.read_text()).substitute(
         title=f"{pairing.label}, {group}, {region}, {len(listed)} copies",
         models=f"$ROOT/{models}",
+        static=f"$ROOT/{static}",
         temp=f"{TEMPERATURE:g}",
         drain=f"{sign * REGIONS[region]:g}",
         circuits="\n".join(circuits),
@@ -280,7 +284,7 @@ def nominal_job(pairing: Pairing, group: str, region: str, gates: list[float], m
         runs="\n".join(runs),
     )
     label = f"{NOMINAL_DECK.name} {pairing.label} {group} {region}" + (" at twice the threshold step" if twice else "")
-    return spice.Job(label, text, (models,), tuple(expect))
+    return spice.Job(label, text, (models, static), tuple(expect))
 
 
 @dataclass

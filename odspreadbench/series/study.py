@@ -134,7 +134,8 @@ def measure(root: Path, pairings, levels, fitted: dict, workers: int = 3, instan
                               for role, own_region in device_regions(group, region).items()}
                 settings[(pairing, region, group)] = {"sigmas": sigmas, "steps": steps, "parameters": parameters}
                 for twice in (False, True):
-                    jobs.append(nominal_job(pairing, group, region, gates, models["nominal"], steps, parameters, values["n_oi"], values["b_isq"], twice))
+                    jobs.append(nominal_job(pairing, group, region, gates, models["nominal"], steps, parameters, values["n_oi"], values["b_isq"], twice,
+                                            models["static"]))
                     keys.append((pairing, region, group, "twice" if twice else "nominal"))
     results = spice.run(jobs, root, workers=workers, quiet=True)
 

@@ -1,8 +1,8 @@
 # Method c injection levels
 
-Written by `python -m odspreadbench injection on commit 0d420b0`.
+Written by `python -m odspreadbench injection on commit 45c672a`.
 
-Method c injects, beside each moved device, a current that scales the device's channel current by exp(z s) - 1. The channel current is the sensed drain current less that of a copy of the device without a channel, which carries the same junction and overlap currents and is driven from the real terminals through unity voltage sources. The inversion levels of Eq. 6 of "MOSFET Mismatch Modeling: A New Approach" are read from that current through Eq. 1: i_f - i_r = I_ch / I_S together with F(i_f) - F(i_r) = V_DS / phi_t, which 4 Newton nodes solve in ngspice. The levels then need only I_S and phi_t of the saturation-region set, and the slope factor reaches s only through N_oi / N*^2, which is carried from the set that N_oi was fitted with.
+Method c injects, beside each moved device, a current that scales the device's channel current by exp(z s) - 1. The channel current is the drain current of a static copy of the device, whose models have BSIM4's intrinsic charge turned off (xpart below zero) and every overlap, fringing and junction capacitance at zero, less that of a channel-less twin of the copy, which carries the same junction leakage. Both copies are driven from the real terminals through unity voltage sources, so in a transient the channel current is the DC current at the instantaneous voltages and holds none of the moved device's own charge currents. The inversion levels of Eq. 6 of "MOSFET Mismatch Modeling: A New Approach" are read from that current through Eq. 1: i_f - i_r = I_ch / I_S together with F(i_f) - F(i_r) = V_DS / phi_t, which 4 Newton nodes solve in ngspice. The levels then need only I_S and phi_t of the saturation-region set, and the slope factor reaches s only through N_oi / N*^2, which is carried from the set that N_oi was fitted with.
 
 The comparison runs each inverter device alone on a grid of 10 gate-source by 10 drain-source voltages over the inverter's input and output ranges (V_DS from 10 mV to the supply), at every supply of the corner file. At each point the injection's levels and the N_oi term of its s are set against those that the device's own BSIM drain current gives through the same two equations and the same I_S. The earlier form, which took the levels from the terminal voltages through Eq. 1 with the fitted V_T0 and n, is given beside it.
 
@@ -24,9 +24,9 @@ The level column gives i_f at V_GS = V_DS = V_DD. Each ratio column gives the po
 | tt_025C_0v76 | nfet_01v8 0.65x0.15 | 100 | 5.137 | 5.137 | 9.043 | 1.0000002 | 0.169, 0.76 | 0.5249 to 1.0000 | 0.76, 0.01 | 0.04503 | 0, 0.676 |
 | tt_025C_0v76 | pfet_01v8 1x0.15 | 100 | 2.402 | 2.402 | 7.494 | 1.0000002 | 0, 0.76 | 0.4166 to 0.9999 | 0.76, 0.01 | 0.9351 | 0, 0.338 |
 
-Over both supplies and both devices, s from the channel current lies within 6.4e-07 of s from BSIM's current at every point (the furthest at tt_025C_1v80, pfet_01v8 1x0.15), and the command fails past 1e-04. The level itself departs from BSIM's only where the drain junction's leakage, which the copy takes out, is most of the drain current (gate at 0 V), and there s sits on its weak-inversion plateau. The voltage form gave s down to 0.237 of BSIM's (tt_025C_1v80, pfet_01v8 1x0.15).
+Over both supplies and both devices, s from the channel current lies within 6.4e-07 of s from BSIM's current at every point (the furthest at tt_025C_1v80, pfet_01v8 1x0.15), and the command fails past 1e-04. The level itself departs from BSIM's only where the drain junction's leakage, which the channel-less twin takes out, is most of the drain current (gate at 0 V), and there s sits on its weak-inversion plateau. The voltage form gave s down to 0.237 of BSIM's (tt_025C_1v80, pfet_01v8 1x0.15).
 
-This tolerance holds for a device at rest. In a transient the channel current also carries the moved device's own intrinsic drain charge, which the copy cannot hold, so the level and the injected current are low while the channel forms. That shortfall is bounded by the injected-charge test against a DC replay of the run's waveforms, where each case past 2 % stands as a listed miss.
+The comparison is made at rest. In a transient the static copy still gives the DC current, and the injected-charge test bounds the charge that the injection carries up to the output crossing against a DC replay of the run's waveforms within 2 % at inv_1's fastest and middle points.
 
 ## Hand check
 
