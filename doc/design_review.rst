@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones, and rows G1 to G8 from a review of the changes that followed (the closed-form exact value, the split of the methods report, the choice of method, method c's levels and its Liberty) by a reviewer who had no part in them, with its own numpy trials, hand calculations and ngspice runs. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones, and rows G1 to G8 from a review of the changes that followed (the closed-form exact value, the split of the methods report, the choice of method, method c's levels and its Liberty) by a reviewer who had no part in them, with its own numpy trials, hand calculations and ngspice runs, and rows H1 to H5 from an independent review of the static copies that method c's injection reads (commits 45c672a and ebb6917), with its own ngspice decks of single devices and of inv_1. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -499,3 +499,28 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - medium
      - Both were rewritten from the code.
      - ``doc/manual.rst`` sections Method c, Choice of method and Items not built, ``signoff/pending``
+   * - H1. The static copy carries the DC current, but its writer does not refuse the model terms that would break it.
+     - Under ramps of up to 0.47 V/ps on gate, drain and bulk, the static nfet 0.65/0.15 and pfet 1/0.15 stay within 6e-6 of an operating point at the same voltages. The residue falls with the square of the output step (1.3e-4 at 0.05 ps), so it comes from the output's interpolation, while the kit's own nfet departs from the same operating points by up to 8.8 times where its channel is on. BSIM4 forms no charge in an operating point, so a negative ``xpart`` drops nothing that DC needs, and the two devices agree there within 1e-13. Gate tunnelling (``igcmod``, ``igbmod``) and both NQS modes are off in all 96 binned models, and none gives ``cjd``, ``cjswd`` or ``cjswgd``. The off pfet's GIDL (1.35 pA at 1.8 V) and its drain junction's gmin current (1.81 pA) are the same in the copy and its twin, and their difference of 278.9 pA is BSIM4's own channel current there. ``kit.static_models`` checks only the ten parameters that it sets, so a kit that turned gate tunnelling or NQS on, or gave the drain junction capacitances values of their own, would be written without an error. Gate tunnelling moves with the threshold, so the twin would not cancel it.
+     - low
+     - Open. The writer should refuse a model with ``igcmod``, ``igbmod``, ``trnqsmod`` or ``acnqsmod`` other than zero, or with ``cjd``, ``cjswd`` or ``cjswgd`` given, as it refuses a model without ``xpart``. The present kit is unaffected.
+     - ``tests/test_kit.py::test_static_copy_carries_the_dc_current_and_no_charge`` for the present kit (nfet under gate ramps only). Nothing covers the unchecked parameters.
+   * - H2. Method c cannot see the charge that a threshold shift moves, about 3 % of the delay move at inv_1's fastest point.
+     - At inv_1's fastest point (0.01 ns, 0.5 fF, 1.8 V) a threshold shift of +32 mV and -32 mV on the nfet, given through the kit's ``sw_vth0`` parameter, moves the fall delay of 10.195 ps by +0.378 and -0.359 ps. The same shift given as its DC current change alone, the difference of two static copies with and without it, moves the delay by +0.390 and -0.370 ps, which is 3.1 % more. The pfet's rise moves 2.9 % more (+0.531 against +0.515 ps). The excess is 0.5 % at 0.122 ns and 9.52 fF and 0.05 % at 1.22 ns and 160 fF.
+     - low
+     - Open. Scaling the DC channel current and leaving the charge alone is a faithful reading of the specification's current sensitivities, as Eq. 4a of "MOSFET Mismatch Modeling: A New Approach" models the DC drain current only. The kit's mismatch is a threshold shift, which also lowers the channel charge, so against method a up to 3 % of method c's error at the fastest points is owed to the charge and not to Eq. 4a. The manual's section Method c and the methods report should say so with this figure. No correction is proposed, since the model gives no charge mismatch.
+     - None.
+   * - H3. At a drain potential near zero, s is right down to 26 pV and then climbs to its weak-inversion value.
+     - The nfet 0.65/0.15 at V_GS 1.8 V with z = +1 and ``level="current"`` was run to an operating point. At V_DS 1 uV the channel current is 713.7 pA (c = 8.968e-4, u = 3.892e-5), i_f and i_r are 155.758 and 155.757, and s is 0.064555. By hand, Eq. 1 at V_DS near zero gives c/u = 2 (sqrt(1 + i) - 1), so c/u = 23.04 gives i = 155.76. The bracket of Eq. 4a is then 1/(1 + i), and N_oi / (W L N*^2) = 0.6533 gives s = 0.06456. At 1 mV, i_f and i_r are 156.01 and 155.11 and s is 0.064596, and at the grid's 10 mV s is 0.06497. The Newton steps agree to 12 digits by the third. Below u = 1e-9 (``DRAIN_FLOOR``, 25.7 pV) the potential is clamped and the current is not, so c/u falls and s reads 0.066 at 25 pV, 0.147 at 10 pV and 0.558 at 1 pV, toward 0.808 at zero.
+     - low
+     - Open. The window carries less than 0.03 pA of injection at z = +1, and after the fall the nfet's drain settles at about 0.4 uV (the pfet's 282 pA of leakage over 0.71 mS), outside it. No fix is needed for the present decks. If a deck ever stops there, flooring c/u instead of u would hold s at its value for zero potential through the window.
+     - ``tests/test_methods_injection_levels.py::test_levels_rise_through_a_drain_potential_of_zero_from_either_side`` (continuity only). Nothing holds s at the floor.
+   * - H4. The manual, the pending list and row G1 still say that method c stops two inv_1 decks.
+     - The manual's section Method c says that the stage does not finish on inv_1 and lists xn at z = +1 at 0.01 ns, 0.5 fF and xn at z = +2 at 0.122 ns, 1.34 fF as listed misses, and ``spec:method-c:cells`` in ``signoff/pending`` gives the same two decks as the reason why method c has no table. Since 45c672a both are plain tests that must finish, and row G1 names ``::test_method_c_where_the_wide_run_stops``, which is now ``::test_method_c_where_the_wide_run_stopped``. Decks built with ``device_lines`` for this review, which are not the arc decks, finished at both points. At 0.01 ns and 0.5 fF the nfet at z = +1, +2 and -2 moved the fall delay by -0.722, -1.398 and +1.612 ps, and at 0.122 ns and 1.34 fF by -4.60, -9.36 and +8.98 ps.
+     - medium
+     - Open. The paragraph on the stopping decks, its table and the gmin trials, and the pending line, should be rewritten from a run of ``make method-c`` on the grid, which this review did not make.
+     - None.
+   * - H5. A twin whose threshold parameter took no effect would zero the injection without an error.
+     - In a deck whose wrapper set a misspelt ``sw_vth0`` parameter, the twin and the static copy both drew 296.15 uA at V_GS = V_DS = 1.8 V, the channel current was exactly zero, and s read 0.808, the weak-inversion value, with no warning from ngspice. The injection then vanishes and the device would get zero sigma. The other ways tried fail loudly or hold. A deck without the static models stops with an unknown subcircuit. The unity sources load no node. The pfet's sign holds, as z = +1 speeds its rise by 0.373 ps at 0.01 ns and 0.5 fF just as it speeds the nfet's fall by 0.722 ps, and the level nodes take the magnitude of both the current and the potential.
+     - low
+     - Open. The method-c stage could check at its first operating point that each twin carries less than 1e-6 of its static copy's current where the device is on, or refuse a moved device whose runs at z = +1 and -1 leave every delay unchanged.
+     - ``tests/test_methods_injection_levels.py::test_copy_holds_its_shift_in_every_run`` and the 1e-4 bound of ``python -m odspreadbench injection`` on s, neither of which the stage runs.
