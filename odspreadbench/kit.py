@@ -208,6 +208,16 @@ def pruned_models(process: str = "tt", mismatch: bool = False, name: str = KIT) 
 # its drain current is the DC current at the instantaneous terminal voltages
 STATIC_SUFFIX = "__static"
 STATIC_CAPACITANCES = ("cgso", "cgdo", "cgbo", "cgsl", "cgdl", "cf", "cjs", "cjsws", "cjswgs")
+
+# the drain's junction capacitances default to the source's, and are zeroed where a model gives them
+STATIC_DRAIN_CAPACITANCES = ("cjd", "cjswd", "cjswgd")
+
+# gate tunnelling moves with the threshold, so the channel-less twin would not take it out, and the
+# non-quasi-static and gate resistance models add charge of their own
+STATIC_SWITCHES = ("igcmod", "igbmod", "trnqsmod", "acnqsmod", "rgatemod")
+
+# the parameter that the channel-less twin shadows to move its threshold out of reach
+THRESHOLD_PARAMETER = "sw_vth0_{device}"
 _MODEL_VALUE = r"\s*=\s*(\{[^}]*\}|[^\s]+)"
 
 
@@ -238,6 +248,16 @@ def static_models(nominal: str) -> str:
             text, found = re.subn(rf"(?i)(?<![A-Za-z0-9_]){name}" + _MODEL_VALUE, f"{name} = 0", text)
             if found != count:
                 raise KitError(f"device {device}: {found} of {count} models give {name}, so the static copy would keep its default")
+        for name in STATIC_DRAIN_CAPACITANCES:
+            text = re.sub(rf"(?i)(?<![A-Za-z0-9_]){name}" + _MODEL_VALUE, f"{name} = 0", text)
+        for name in STATIC_SWITCHES:
+            values = re.findall(rf"(?i)(?<![A-Za-z0-9_]){name}" + _MODEL_VALUE, text)
+            if len(values) != count or any(value != "0" for value in values):
+                raise KitError(f"device {device}: {name} is not 0 in every one of its {count} models, so the static copy would carry "
+                               "a current or charge that is not the channel's DC current")
+        if not re.search(rf"(?<![A-Za-z0-9_]){THRESHOLD_PARAMETER.format(device=device)}(?![A-Za-z0-9_])", text):
+            raise KitError(f"device {device}'s subcircuit does not use {THRESHOLD_PARAMETER.format(device=device)}, "
+                           "so the channel-less twin could not move its threshold")
         parts.append(text)
     return "\n".join(parts)
 

@@ -174,3 +174,24 @@ def test_static_models_refuse_a_text_without_the_device():
     text = kit.pruned_models().replace(".subckt  sky130_fd_pr__pfet_01v8 ", ".subckt  sky130_fd_pr__pfet_01v9 ")
     with pytest.raises(kit.KitError, match=r"sky130_fd_pr__pfet_01v8 is defined 0 times"):
         kit.static_models(text)
+
+
+@pytest.mark.parametrize("switch", ["igcmod", "trnqsmod"])
+def test_static_models_refuse_a_model_with_a_charge_or_tunnelling_switch_on(switch):
+    text = kit.pruned_models()
+    index = text.index(f"{switch} = 0")
+    with pytest.raises(kit.KitError, match=rf"{switch} is not 0 in every one of its 48 models"):
+        kit.static_models(text[:index] + f"{switch} = 1" + text[index + len(switch) + 4:])
+
+
+def test_static_models_zero_a_drain_junction_capacitance_that_a_model_gives():
+    text = kit.pruned_models()
+    index = text.index("cjs = ")
+    static = kit.static_models(text[:index] + "cjd = 0.0011 " + text[index:])
+    assert "cjd = 0.0011" not in static and "cjd = 0 " in static
+
+
+def test_static_models_refuse_a_device_whose_threshold_the_twin_cannot_move():
+    text = kit.pruned_models().replace("(sw_vth0_sky130_fd_pr__pfet_01v8+", "(sw_vth0_sky130_fd_pr__pfet_01v8_other+")
+    with pytest.raises(kit.KitError, match=r"sky130_fd_pr__pfet_01v8's subcircuit does not use sw_vth0_sky130_fd_pr__pfet_01v8,"):
+        kit.static_models(text)

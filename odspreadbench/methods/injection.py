@@ -18,7 +18,6 @@ SERIES_BELOW = acm.SERIES_BELOW
 # copy. the twin takes this threshold shift on the kit's own nominal threshold parameter, which the
 # kit multiplies by its width and length factors (delvto about 15 V at the inverter's geometries)
 CHANNEL_OFF = 5.0
-THRESHOLD_PARAMETER = "sw_vth0_sky130_fd_pr__{device}"
 
 
 def _number(label, value, lower=None):
@@ -103,7 +102,7 @@ def _static_copies(name, device, w, l, nodes, polarity):
     # one instance inside it, and the shift holds in every run of the deck, alter or not
     lines = [
         f".subckt {wrapper} d g s b",
-        f".param {THRESHOLD_PARAMETER.format(device=device)} = {polarity * CHANNEL_OFF:g}",
+        f".param {kit.THRESHOLD_PARAMETER.format(device=f'sky130_fd_pr__{device}')} = {polarity * CHANNEL_OFF:g}",
         f"xkit d g s b {static} w={w:g} l={l:g}",
         ".ends",
     ]

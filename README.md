@@ -43,9 +43,7 @@ Tests that fail stay in the suite as strict expected failures, each with its mea
 | --- | --- |
 | `tests/test_methods_control.py::test_close_quadratic_narrows_the_interval_and_holds_the_true_value[0.002]` | with a cubic term of 0.002 in the log that the quadratic surrogate lacks, the corrected late sigma misses the true value |
 | `tests/test_methods_control.py::test_draw_check_on_inv_1_and_nand3` | the pfet 1/0.15 geometry has 1,200 distinct draws of 1,600, because inv_1 and NAND3 share draws, which is too few for a 2 % standard error |
-| `tests/test_methods_current.py::test_method_c_at_the_fastest_ramp_into_the_smallest_load` | method c's deck of the inv_1 nfet at z = +1 at 0.01 ns and 0.5 fF stops with a time step too small |
-| `tests/test_methods_current.py::test_method_c_where_the_wide_run_stops` | method c's wide deck of the inv_1 nfet at z = +2 at 0.122 ns and 1.34 fF stops with a time step too small |
-| `tests/test_methods_injection_charge.py::test_injected_charge_to_the_crossing_against_the_dc_replay` (four cases) | method c's injected charge up to the output crossing falls 3 to 61 % short of a DC replay at inv_1's fastest point and a middle point, because the channel-less copy cannot remove the moved device's own intrinsic charge |
+| `tests/test_methods_injection.py::test_zero_z_leaves_the_drain_current_of_the_plain_device[pfet]` | at the off point the pfet at z = 0 and the plain pfet in the same deck carry 2.2596180482e-10 and 2.2596180396e-10 A, 3.8e-9 apart against a bound of 1e-9, since the moved instances' static copies joined the deck |
 
 ## Results and logs
 
