@@ -502,8 +502,8 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - H1. The static copy carries the DC current, but its writer does not refuse the model terms that would break it.
      - Under ramps of up to 0.47 V/ps on gate, drain and bulk, the static nfet 0.65/0.15 and pfet 1/0.15 stay within 6e-6 of an operating point at the same voltages. The residue falls with the square of the output step (1.3e-4 at 0.05 ps), so it comes from the output's interpolation, while the kit's own nfet departs from the same operating points by up to 8.8 times where its channel is on. BSIM4 forms no charge in an operating point, so a negative ``xpart`` drops nothing that DC needs, and the two devices agree there within 1e-13. Gate tunnelling (``igcmod``, ``igbmod``) and both NQS modes are off in all 96 binned models, and none gives ``cjd``, ``cjswd`` or ``cjswgd``. The off pfet's GIDL (1.35 pA at 1.8 V) and its drain junction's gmin current (1.81 pA) are the same in the copy and its twin, and their difference of 278.9 pA is BSIM4's own channel current there. ``kit.static_models`` checks only the ten parameters that it sets, so a kit that turned gate tunnelling or NQS on, or gave the drain junction capacitances values of their own, would be written without an error. Gate tunnelling moves with the threshold, so the twin would not cancel it.
      - low
-     - Open. The writer should refuse a model with ``igcmod``, ``igbmod``, ``trnqsmod`` or ``acnqsmod`` other than zero, or with ``cjd``, ``cjswd`` or ``cjswgd`` given, as it refuses a model without ``xpart``. The present kit is unaffected.
-     - ``tests/test_kit.py::test_static_copy_carries_the_dc_current_and_no_charge`` for the present kit (nfet under gate ramps only). Nothing covers the unchecked parameters.
+     - Fixed. The writer refuses a model whose ``igcmod``, ``igbmod``, ``trnqsmod``, ``acnqsmod`` or ``rgatemod`` is not given as zero, and zeroes ``cjd``, ``cjswd`` and ``cjswgd`` wherever a model gives them. The static models of the present kit are unchanged.
+     - ``tests/test_kit.py::test_static_copy_carries_the_dc_current_and_no_charge``, ``::test_static_models_refuse_a_model_with_a_charge_or_tunnelling_switch_on``, ``::test_static_models_zero_a_drain_junction_capacitance_that_a_model_gives``
    * - H2. Method c cannot see the charge that a threshold shift moves, about 3 % of the delay move at inv_1's fastest point.
      - At inv_1's fastest point (0.01 ns, 0.5 fF, 1.8 V) a threshold shift of +32 mV and -32 mV on the nfet, given through the kit's ``sw_vth0`` parameter, moves the fall delay of 10.195 ps by +0.378 and -0.359 ps. The same shift given as its DC current change alone, the difference of two static copies with and without it, moves the delay by +0.390 and -0.370 ps, which is 3.1 % more. The pfet's rise moves 2.9 % more (+0.531 against +0.515 ps). The excess is 0.5 % at 0.122 ns and 9.52 fF and 0.05 % at 1.22 ns and 160 fF.
      - low
@@ -522,5 +522,5 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - H5. A twin whose threshold parameter took no effect would zero the injection without an error.
      - In a deck whose wrapper set a misspelt ``sw_vth0`` parameter, the twin and the static copy both drew 296.15 uA at V_GS = V_DS = 1.8 V, the channel current was exactly zero, and s read 0.808, the weak-inversion value, with no warning from ngspice. The injection then vanishes and the device would get zero sigma. The other ways tried fail loudly or hold. A deck without the static models stops with an unknown subcircuit. The unity sources load no node. The pfet's sign holds, as z = +1 speeds its rise by 0.373 ps at 0.01 ns and 0.5 fF just as it speeds the nfet's fall by 0.722 ps, and the level nodes take the magnitude of both the current and the potential.
      - low
-     - Open. The method-c stage could check at its first operating point that each twin carries less than 1e-6 of its static copy's current where the device is on, or refuse a moved device whose runs at z = +1 and -1 leave every delay unchanged.
-     - ``tests/test_methods_injection_levels.py::test_copy_holds_its_shift_in_every_run`` and the 1e-4 bound of ``python -m odspreadbench injection`` on s, neither of which the stage runs.
+     - Fixed. The twin's parameter name and the writer's check share one constant, the static models are refused for a device whose subcircuit does not use that parameter, and method c's sensitivity runs stop where a device's runs at z = +1 leave every delay and transition of the cell exactly as the plain runs.
+     - ``tests/test_kit.py::test_static_models_refuse_a_device_whose_threshold_the_twin_cannot_move``, ``tests/test_methods_current.py::test_device_whose_injection_moved_nothing_fails``

@@ -146,6 +146,33 @@ def test_missing_z_run_fails(drop):
             lumped.wide_cases(header, rows)
 
 
+def _devices():
+    return [current.Device("xn", "nfet_01v8", 0.65, 0.15, 1.0), current.Device("xp", "pfet_01v8", 1.0, 0.15, 1.0)]
+
+
+@pytest.mark.parametrize("still", ["xn", "xp"])
+def test_device_whose_injection_moved_nothing_fails(still):
+    # one device's runs at z = +1 copy the plain cell's, as a twin that kept its channel would leave them
+    rows = _rows()
+    plain = rows[rows.device == ""].set_index("edge")
+    moved = (rows.device == still) & (rows.z == 1.0)
+    for index in rows.index[moved]:
+        rows.loc[index, ["delay", "transition"]] = plain.loc[rows.loc[index, "edge"], ["delay", "transition"]].to_numpy()
+    with pytest.raises(current.CurrentError, match=rf"{still} at z = \+1 leaves every delay and transition of 2 runs exactly as the plain"):
+        current._check_moved(_cell(INVERTER), rows, _devices(), "grid")
+
+
+def test_device_that_moves_one_value_passes():
+    rows = _rows()
+    plain = rows[rows.device == ""].set_index("edge")
+    moved = (rows.device == "xp") & (rows.z == 1.0)
+    for index in rows.index[moved]:
+        rows.loc[index, "delay"] = plain.loc[rows.loc[index, "edge"], "delay"]
+    current._check_moved(_cell(INVERTER), rows, _devices(), "grid")
+    rows.loc[rows.index[moved][0], "transition"] = plain.loc[rows.loc[rows.index[moved][0], "edge"], "transition"]
+    current._check_moved(_cell(INVERTER), rows, _devices(), "grid")
+
+
 # netlists and decks
 
 def _setup(tmp_path):

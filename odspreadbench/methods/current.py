@@ -190,6 +190,20 @@ def _check(cell: Cell, points: list[Point], paces: dict, devices: list[Device]) 
         raise CurrentError(f"{cell.name}: no pacing for slew {point.slew:g}, load {point.load:g} ({len(unpaced)} points lack one)")
 
 
+def _check_moved(cell: Cell, runs: pd.DataFrame, devices: list[Device], label: str) -> None:
+    # a channel-less twin whose threshold did not move cancels the static copy, and the injection is then zero
+    keys = ["related", "when", "edge", "slew", "load"]
+    plain = runs[runs.device == ""].set_index(keys)
+    for device in devices:
+        moved = runs[(runs.device == device.instance) & (runs.z == 1.0)].set_index(keys)
+        if moved.empty:
+            raise CurrentError(f"{cell.name} method c {label}: no run of {device.instance} at z = +1")
+        shift = (moved[["delay", "transition"]] - plain.loc[moved.index, ["delay", "transition"]]).abs().to_numpy()
+        if not (shift > 0).any():
+            raise CurrentError(f"{cell.name} method c {label}: {device.instance} at z = +1 leaves every delay and transition of "
+                               f"{len(moved)} runs exactly as the plain cell's, so its injection carried no current")
+
+
 def sensitivity_runs(setup, cell: Cell, points: list[Point], paces: dict, devices: list[Device], label: str,
                      workers: int | None = None) -> tuple[pd.DataFrame, dict[str, int]]:
     """The plain cell and each device injected at z = +1 and -1, then at z = +2 and -2 where the rule asks."""
@@ -207,6 +221,7 @@ def sensitivity_runs(setup, cell: Cell, points: list[Point], paces: dict, device
         for z in NARROW:
             narrow[(device.instance, z)] = [(lumped.Case(state, device.instance, z), point) for point in points for state in states]
     rows, decks, count = _simulate(setup, cell, narrow, netlists, paces, label, workers)
+    _check_moved(cell, pd.DataFrame(rows, columns=COLUMNS), devices, label)
 
     # wide runs where a log value moves past the limit or turns within reach
     chosen = lumped.wide_cases(setup.header, pd.DataFrame(rows, columns=COLUMNS))
