@@ -239,7 +239,9 @@ METHOD_TEXT = {
          "sigma_VT, with runs at twice that where a logarithm moves by more than 0.1.",
     "c": "Method c runs the same points with each device's channel current scaled by exp(z s) at z = +1 and -1 (and twice that where a logarithm "
          "moves by more than 0.1), where s is the relative sigma of Eq. 6 of \"MOSFET Mismatch Modeling: A New Approach\" at the device's "
-         "instantaneous inversion levels, with N_oi of its geometry from the device stage and B_ISQ at zero.",
+         "instantaneous inversion levels, with N_oi of its geometry from the device stage and B_ISQ at zero. The scaled current is the DC "
+         "channel current of a static copy of the device, so the charge that the kit's threshold shift also moves is left out of method c, "
+         "which the design review (row H2) puts at about 3 % of the delay move at inv_1's fastest point and under 0.5 % from 0.122 ns on.",
 }
 
 
