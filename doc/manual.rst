@@ -146,24 +146,11 @@ B_ISQ is zero for both device types. The kit draws a threshold shift and nothing
 
 Method c on the cells (``odspreadbench/methods/current.py``) mirrors method b. At every point, with method a's step and settling time, the plain cell is run once, and each device is run at z = +1 and -1 with its instance replaced by its injection at z (``level="current"``). Its N_oi is that of its geometry in ``cells/mismatch.toml``, and its I_S, phi_t and N* come from the saturation-region set that the device stage extracts from its own nominal sweeps of that geometry, which the runner caches. A cell geometry without an N_oi entry stops the run before the first deck. The moved netlist is the cell netlist with that one device line replaced, written to ``build/cells/<corner>/<cell>/current/<instance>_z<z>.spice``. Each deck is a plain arc deck that includes it, and the job names it as an input, so its cache key follows the injection. One deck holds one moved device and z at one slew, with every load and side state of that slew, and a failed measurement names the device, z, side state and point. The wide rule of method b adds runs at z = +2 and -2. The surrogate is method b's. Since the injection's s is already the device's own relative sigma, each device's z is drawn as a unit normal. Only the N_oi term is run, because B_ISQ is zero, and a nonzero B_ISQ is refused with an error until its runs are built.
 
-At inv_1's point (0.0531 ns, 9.52 fF) the nfet at z = +1 and -1 moves the fall delay by -4.13 and +4.48 ps. With the nfet's drain current scaled by a constant exp(±s) instead, s worked by hand from Eq. 4a with the levels of its DC current, the fall moves by -4.27 and +4.90 ps at the bias early in the fall (V_GS 1.32 V, V_DS 1.7 V, s = 0.137) and by -3.40 and +3.79 ps at the output crossing (V_GS 1.8 V, V_DS 0.9 V, s = 0.107). The injected moves lie inside both brackets, whose ends differ by less than a factor of 2 (``tests/test_methods_current.py`` on commit 56a6992). Method c's sigma at that point is about twice method a's corrected estimate of the earlier ``make lib`` (fall delay early and late 4.13 and 4.50 ps against 2.21 and 2.34 ps, rise delay 2.50 and 2.58 ps against 1.27 and 1.31 ps), which follows from Eq. 4a lying above the kit in strong-inversion saturation (1.41 times at target level 100 in the device report).
+At inv_1's point (0.0531 ns, 9.52 fF) the nfet at z = +1 and -1 moves the fall delay by -4.26 and +4.59 ps. With the nfet's drain current scaled by a constant exp(±s) instead, s worked by hand from Eq. 4a with the levels of its DC current, the fall moves by -4.27 and +4.90 ps at the bias early in the fall (V_GS 1.32 V, V_DS 1.7 V, s = 0.137) and by -3.40 and +3.79 ps at the output crossing (V_GS 1.8 V, V_DS 0.9 V, s = 0.107). The injected moves lie inside both brackets, whose ends differ by less than a factor of 2, and the nfet moves the rise delay by 0.11 ps (``tests/test_methods_current.py``, run on commit 2a4a3d8). Method c's sigma at that point is about twice method a's corrected estimate (fall delay early and late 4.25 and 4.60 ps against 2.21 and 2.34 ps, rise delay 2.58 and 2.65 ps against 1.27 and 1.31 ps), which follows from Eq. 4a lying above the kit in strong-inversion saturation (1.41 times at target level 100 in the device report). Method c also leaves out the charge that the kit's threshold shift moves along with the current, which the design review (row H2) puts at about 3 % of the delay move at inv_1's fastest point and under 0.5 % from 0.122 ns on.
 
-Method c runs as a stage of its own (``make method-c``), after ``make lib``, on each cell's table grid at method a's pacing. It writes ``sigma_c.csv`` and ``runs_c.json`` beside the cell's other tables, and neither ``lib`` nor the sigma check runs it. The stage does not finish on inv_1 yet, because the injection still stops some decks with a time step too small. Taking the magnitude of a reversed channel current let the six narrow decks that had stopped finish (commit 41484d3), but two decks still stop. Both are listed misses in ``tests/test_methods_current.py``:
+Method c runs as a stage of its own (``make method-c``), after ``make lib``, on each cell's table grid at method a's pacing. It writes ``sigma_c.csv`` and ``runs_c.json`` beside the cell's other tables, and neither ``lib`` nor the sigma check runs it. The runs stop where a moved device's runs at z = +1 leave every delay and transition of the cell exactly as the plain runs, because a channel-less twin whose threshold did not move cancels the static copy and the injection is then zero without an error.
 
-.. list-table:: Decks of method c that stop (inv_1, 1.8 V, commit 5dc6bad)
-   :header-rows: 1
-
-   * - Moved device
-     - Point
-     - Where it stops
-   * - xn at z = +1
-     - 0.01 ns, 0.5 fF
-     - the corner of the falling input, while the drain potential and the channel current both vanish
-   * - xn at z = +2 (a wide run)
-     - 0.122 ns, 1.34 fF
-     - the output rise
-
-A gmin of 1e-15 S on every deck of the method let the first deck finish and stopped a NAND3 deck at 0.186 ns and 35.4 fF instead, raising the current and the potential together below a drain potential of 1e-3 phi_t stopped another NAND3 deck at the first time point, and flooring the drain potential of the level solve at 1e-3 or 1e-2 phi_t let both inv_1 decks finish but stopped NAND3 decks (xnb at z = -1 at 0.186 ns and 35.4 fF under 1e-3, xna at z = -2 at 0.0531 ns and 0.5 fF under 1e-2), so none of them was kept. Where the decks ran, method c's sigma was about twice method a's (inv_1 at 0.0531 ns and 9.52 fF on commit 56a6992: fall delay early and late 4.13 and 4.50 ps against 2.21 and 2.34 ps), which follows from Eq. 4a lying above the kit in strong-inversion saturation.
+Before the static copies, the stage did not finish on inv_1. Its level solve read a channel current that still held the moved device's intrinsic charge current, which flows at a drain potential near zero at the corner of an input ramp, so the level there was the ratio of that current to a vanishing potential. ngspice then cut its time step to 1e-25 s and stopped on inv_1's deck of xn at z = +1 at 0.01 ns and 0.5 fF and on the wide deck of xn at z = +2 at 0.122 ns and 1.34 fF. A gmin of 1e-15 S and floors of 1e-3 and 1e-2 phi_t on the drain potential each let these finish and stopped NAND3 decks instead (xnb at z = -1 at 0.186 ns and 35.4 fF, xna at z = -2 at 0.0531 ns and 0.5 fF). A capacitive lag of 1 fs on the solve's two inputs stopped three of inv_1's 80 decks and the same NAND3 deck, and which decks stopped changed with the lag and with the order of the netlist's lines, because the failure came from the level and not from the integration. With the static copies every deck of both cells finishes, the two former decks among them (``tests/test_methods_current.py``).
 
 Control variate
 ~~~~~~~~~~~~~~~

@@ -407,7 +407,7 @@ def test_nfet_injection_leaves_the_rise_nearly_alone(middle):
     runs = middle.runs.set_index(["edge", "device", "z"])
     fall = abs(runs.loc[("fall", "xn", 1.0), "delay"] - runs.loc[("fall", "", 0.0), "delay"])
     rise = abs(runs.loc[("rise", "xn", 1.0), "delay"] - runs.loc[("rise", "", 0.0), "delay"])
-    # measured 0.43 ps against 4.13 ps, because the nfet still fights the pfet early in the rise
+    # measured 0.11 ps against 4.26 ps, because the nfet still fights the pfet early in the rise
     assert rise < 0.2 * fall
 
 
