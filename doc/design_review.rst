@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones, and rows G1 to G8 from a review of the changes that followed (the closed-form exact value, the split of the methods report, the choice of method, method c's levels and its Liberty) by a reviewer who had no part in them, with its own numpy trials, hand calculations and ngspice runs, and rows H1 to H5 from an independent review of the static copies that method c's injection reads (commits 45c672a and ebb6917), with its own ngspice decks of single devices and of inv_1. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones, and rows G1 to G8 from a review of the changes that followed (the closed-form exact value, the split of the methods report, the choice of method, method c's levels and its Liberty) by a reviewer who had no part in them, with its own numpy trials, hand calculations and ngspice runs, and rows H1 to H5 from an independent review of the static copies that method c's injection reads (commits 45c672a and ebb6917), with its own ngspice decks of single devices and of inv_1, and rows I1 to I6 from a review of the side states, the check points and the CI budget for inv_4, NOR2, AOI21 and the mux before they are listed (commit 75f2d85), by a reviewer who had no part in the design, with nominal runs of the project's own decks on the full grids of the mux's arcs and AOI21's B1, 100 seeds of the mux's select arc at four points, one-seed decks of all six cells for their run times and a mux Liberty from the project's writer with made-up sigma read in OpenSTA and Yosys. No make target, test or ``.ci/run`` was run for rows I1 to I6. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -524,3 +524,33 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - low
      - Fixed. The twin's parameter name and the writer's check share one constant, the static models are refused for a device whose subcircuit does not use that parameter, and method c's sensitivity runs stop where a device's runs at z = +1 leave every delay and transition of the cell exactly as the plain runs.
      - ``tests/test_kit.py::test_static_models_refuse_a_device_whose_threshold_the_twin_cannot_move``, ``tests/test_methods_current.py::test_device_whose_injection_moved_nothing_fails``
+   * - I1. The select arc carries its slower S-fall edge for both output edges, so the S-rise edge's own delay and sigma stand in no table.
+     - ``arcs()`` gives inv_4 and NOR2 one side state an arc, AOI21's A1 and A2 one each and its B1 three (!A1&!A2, !A1&A2 and A1&!A2), all negative unate. The mux's A0 and A1 are positive unate with two states each, and S is non-unate with !A0&A1 (positive) and A0&!A1 (negative). The arc deck ramps S up and then down with A0 and A1 held at the state's levels, so X rises from S rising in !A0&A1 and from S falling in A0&!A1. Nominal runs of the project's decks on the mux's 10 by 11 grid put the S-fall state slowest at all 110 entries of each output edge, by 2.6 to 60.8 % for X rise and by 0.47 to 59.7 % for X fall. One timing group with ``timing_sense : "non_unate"`` and the slowest state for each output edge is thus what signoff's rule asks. A mux Liberty from the project's writer, with made-up sigma, was read by OpenSTA 3.1 without a warning and by Yosys, and OpenSTA gave S rise to X rise and S fall to X rise the same delay. In 100 seeds the faster edge has the larger sigma. At 0.08 ns and 6 fF, X rises from S rising in 107.5 ps with a late sigma of 5.15 ps, while the table's state gives 140.2 ps with 2.56 ps. At 1.0 ns and 0.12 pF the figures are 818.6 ps with 49.4 ps against 931.9 ps with 26.1 ps, and for X fall 582.4 ps with 45.4 ps against 770.7 ps with 30.7 ps. The table's nominal delay plus late sigma stayed above the faster state's at every point tried, also at 0.01 ns with 0.5 fF and 0.136 pF, where the two X fall states lie within 3.7 % and their 84.13 % points are 93.5 against 92.2 ps and 591.3 against 591.1 ps. A min path through S rising, however, gets 140.2 less 2.5 ps, or 137.7 ps, where the cell gives 107.5 less 4.9 ps, or 102.6 ps, which is 35 ps late. AOI21's B1 at 0.01 ns and 0.5 fF carries 39.95 ps (A1&!A2) where !A1&!A2 gives 20.04 ps.
+     - medium
+     - Open. The writer's pick meets signoff's rule and is safe for max analysis, so nothing in the sigma check needs to change. The manual's section Flow and the Liberty's opening comment should say that each arc's delay and early sigma belong to its slowest side state, so that a min analysis through S or B1 is optimistic by up to the figures above. If min analysis is wanted, each state needs a timing group of its own with ``when`` beside the group without it, and ``verify.sigma_table``, which refuses a second timing group for one related pin, must then take the group without ``when``.
+     - None.
+   * - I2. The transition tables follow the delay's pick, which for S and B1 is not the state with the largest slew.
+     - The writer takes each entry's transition from the state with the largest nominal delay there. At 1.5 ns and 0.5 fF the S-fall state gives X a rise transition of 17.9 ps, while X rises in 43.8 ps from S rising, so the table is 59 % short of the larger slew. At 1.5 ns and 9.3 fF the two are 84.4 and 105.9 ps. AOI21's B1 picks !A1&!A2 at the four X fall entries at 1.5 ns up to 6.09 fF, where the delays are negative (-4.84 ps against -5.01 and -12.05 ps), and the fall transition of that state is 24 % below the largest of the three there. Signoff's description of its arcs check names the slowest side state for delays only and does not say which state a slew is compared with. A comparison with the largest slew would miss its 5 % at both entries, and OpenSTA hands the next stage a slew 26 ps short at the mux entry.
+     - medium
+     - Open. A signoff run on the mux alone, before the full build, settles which state the slew check takes, from the arcs items of its ``report.json`` for S's ``rise_transition`` at that entry. If it takes the largest slew, each transition table and its sigma should come from the state with the largest nominal transition at each entry, and the plan's section Arcs and the manual's section Flow should say so.
+     - None.
+   * - I3. The two side states of each mux data input are one arc, and cost a third of the mux's Monte Carlo.
+     - The states of A0 (!A1&!S and A1&!S) differ in delay by at most 0.05 % (0.030 ps) over the 220 entries of the grid, and those of A1 by at most 0.008 % (0.013 ps), because the other data input only sets the far side of the gate that is off. The writer's pick flips between them at 14 of A0's and 25 of A1's 110 X fall entries on such differences, and the sigma check picks its state at a point in the same way. Two of the mux's six states thus add nothing, while the mux is already the dearest cell, with 6.1 s of one core a seed at five points against 0.49 s for inv_1.
+     - low
+     - Open. Either state meets signoff's rule within 0.05 %. A rule that characterises a side state once where another state of the same arc lies within 0.1 % in nominal delay and transition at every grid entry, with the merged states kept in ``runs.json``, would cut the mux's Monte Carlo and its share of the sigma check by a third. Otherwise the cost stands and the plan's section Budgets should count it.
+     - None.
+   * - I4. The first two cells' check loads lie outside NOR2's and AOI21's tables, so copying their points stops the sigma check.
+     - The table loads end at 0.0860695 pF for nor2_1 and at 0.0741677 pF for a21oi_1, so 0.12, 0.13, 0.14 and 0.16 pF lie beyond them, and ``library_points`` refuses the whole check before its first run. For inv_4, whose loads end at 0.563059 pF, 0.12 and 0.14 pF fall in the interval from 0.0972 to 0.1746 pF, which is split once, and not in its last interval from 0.4202 to 0.5631 pF. Its fourfold drive also moves the load at which the output edge stops following the ramp, the reason for the restored points, to roughly four times inv_1's. For mux2_1, whose loads end at 0.173045 pF, both loads stay in upper intervals. The off-grid load of 0.006 pF lies at 0.98 of a21oi_1's interval on a log scale, 1.5 % below its grid load of 0.00608965 pF, and at 0.90 of nor2_1's, so for those two cells it hardly tests interpolation. The slew of 0.08 ns lies at 0.49 of its interval for every cell.
+     - high
+     - Open. Each new cell's points should be placed on its own axes, with the off-grid point near the geometric middle of an inner interval in both axes, the last-interval points in its own last intervals, and the restored kind at the loads where its own nominal tables show the output edge leaving the ramp at 1.0 and 1.5 ns.
+     - None.
+   * - I5. On a non-unate arc the check points reach only the slower input edge.
+     - A check point names the cell, the related pin and the output edge, and the reference takes the state with the largest nominal delay there, so on S it always measures S falling, as the writer does at every grid entry. The sigma of X rising from S rising, 2.0 times the table's at 0.08 ns and 6 fF and 1.9 times at 1.0 ns and 0.12 pF (I1), is compared with nothing, though OpenSTA applies the table to that edge too. The list cannot name an input edge or a side state, and ``verify.sigma_table`` refuses a library with more than one timing group for a related pin, so the remedy of I1 would stop the check. The rest holds for S, namely the output edge as key, the one timing group and the slowest-state choice.
+     - medium
+     - Open. Either the manual's section Sigma check says that a non-unate arc is checked in its slowest state only, or a point gains an optional side state that is checked against a table of that state, which needs the groups of I1.
+     - None.
+   * - I6. Six cells in the committed library put ``make check`` past 60 minutes on two workers, and NOR2 cannot join the CI sample.
+     - The last clean-clone ``.ci/run`` on 8 workers (1677 s) spent about 521 s in ``make deps`` and ``make test``, 69 s in ``ci-device``, 258.5 s in ``ci-lib`` (331 decks), 95 s in ``check-sigma``, 89 s in ``map`` and ``check-paths`` and 634 s in ``signoff``. Of signoff's time, the Liberty and arcs checks took 3 s, the fault command on the clean copy 90 s, and the two faults, run at once with one worker each, 98 s and 534 s, since ``nand3_double_length`` re-runs NAND3's reference and finds the rest in the copied cache. The sigma check's reference runs every side state of a cell at every distinct slew and load of its points in each of 200 decks. At five distinct points a cell the runs of a seed go from 20 to 90, and one seed's deck took on one core 0.49 s for inv_1, 1.30 s for NAND3, 0.75 s for inv_4, 1.38 s for NOR2, 3.98 s for AOI21 and 6.12 s for the mux, 14.0 s in all against 1.8 s. Method b adds 1 + 2N runs a state and point, 750 for the mux. The inv_1 grid deck took 6.2 s here, 1,240 core-seconds for 200 seeds against the 1,650 that the plan measured on the CI machine, so this machine is about 1.33 times faster. The sigma check of six cells then needs about 3,700 core-seconds (200 seeds of 14.0 s, times 1.33) and a tenth more for method b, which is 34 minutes on two workers. Signoff's arcs check is one short deck a cell and grows by seconds, and the faults stay near 10 minutes. The rest of ``make check``, scaled by four where it simulates, comes to about 35 minutes on two workers, and ``make test`` adds at least 9. That gives some 78 minutes with six cells, against about 50 today. A NOR2 grid deck of two states at 110 points took 25.4 s, 4.1 times inv_1's, so NOR2's part of ``ci-lib`` alone is about 6,760 core-seconds (200 seeds of 25.4 s, times 1.33) and 1,980 runs of method b, or 58 minutes on two workers.
+     - high
+     - Open. A two-worker ``.ci/run`` should be timed before the cells are listed, which the README's section Use says has not been done since the CI sample gained method b. NOR2 stays out of the CI sample. The committed library's reference should either be made once by ``make lib`` and stored with the library's SHA-256 for CI to read, so that CI re-simulates only the sample and the faults, or be cut by I3 and by running at each point only the states that its points choose, which the nominal run settles first (four of the mux's six and three of AOI21's five). Whether the stored reference meets the specification's rule that CI runs ngspice on a fixed sample is for the plan's section CI sample to settle.
+     - The run time that ``.ci/run`` prints.
