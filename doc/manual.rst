@@ -188,7 +188,9 @@ The committed report takes the worst propagation error of each arc class in the 
 Choice of method
 ~~~~~~~~~~~~~~~~
 
-``make methods`` also chooses the method that the library carries (``odspreadbench/methods/choice.py``). Each method's grid tables, at each entry in the side state with the slowest nominal delay there as the Liberty carries them, are interpolated at the check points with OpenSTA's bilinear rule and compared with the corrected Monte Carlo of seeds 201 to 400 from ``make check-seeds``, which built no table, within the sigma check's class bound. An arc (cell, related pin, output edge and quantity) meets the bound where both early and late do at every check point. The method that meets it on the most arcs wins, and ties go to the smaller median error. Method a enters with its plain tables of seeds 1 to 200, because its corrected tables share the reference's surrogate and would win by construction. The report refuses a library whose opening comments name another method than the winner, and where method c loses, ``signoff/pending`` must name it under ``spec:method-c:choice:<corner>`` with its figures. ``lib --sigma b`` and ``lib --sigma c`` write method b's or c's tables when the choice names them. Method c's own Liberty, ``lib/odspreadbench__<corner>__method_c.lib``, holds only the cells whose method c sigma meets the bound at every check point, each other cell stands in the pending list under ``spec:method-c:liberty``, and the file is removed when no cell is kept. The choice has not been run, because method c has no full grid yet.
+``make methods`` also chooses the method that the library carries (``odspreadbench/methods/choice.py``). Each method's grid tables, at each entry in the side state with the slowest nominal delay there as the Liberty carries them, are interpolated at the check points with OpenSTA's bilinear rule and compared with the corrected Monte Carlo of seeds 201 to 400 from ``make check-seeds``, which built no table, within the sigma check's class bound. An arc (cell, related pin, output edge and quantity) meets the bound where both early and late do at every check point. The method that meets it on the most arcs wins, and ties go to the smaller median error. Method a enters with its plain tables of seeds 1 to 200, because its corrected tables share the reference's surrogate and would win by construction. The report refuses a library whose opening comments name another method than the winner, and where method c loses, ``signoff/pending`` must name it under ``spec:method-c:choice:<corner>`` with its figures. ``lib --sigma b`` and ``lib --sigma c`` write method b's or c's tables when the choice names them. Method c's own Liberty, ``lib/odspreadbench__<corner>__method_c.lib``, holds only the cells whose method c sigma meets the bound at every check point, each other cell stands in the pending list under ``spec:method-c:liberty``, and the file is removed when no cell is kept. At tt_025C_1v80 the choice was run on the tables of ``make lib``, ``make method-c``, ``make check-sigma`` and ``make check-seeds`` on commit 91e96fe, and the committed methods report gives its figures. Method a with its plain tables meets the bound on 15 of 16 arcs, method b on 10 and method c on none, so the library carries method a with method b's control variate. Method a's count rests on its plain tables, which depend on the draw of seeds 1 to 200 (design review row G2).
+
+Method c's sigma is a median 1.7 to 2.1 times corrected method a's on delays and 2.2 to 2.5 times on transitions over the table points of both cells, and up to 32 times on transitions. One case worked by hand shows where the transitions part. At inv_1's fall at 0.08 ns and 6 fF the output edge takes 36.45 ps, and the kit's Monte Carlo of seeds 201 to 400 gives it an early sigma of 0.16 ps, 0.43 %. The nfet's threshold shift moves its current along the input ramp, and the edge moves in time at nearly its own rate. Method c scales the nfet's channel current at each bias by exp(z s), with s = 0.107 at full gate drive and half the supply on the drain (the hand check above), and an edge that the nfet's current alone set would then shorten by 36.45 ps x (1 - exp(-0.107)) = 3.70 ps. Part of the edge is set by the input ramp and the pfet, and method c gives 1.85 ps, 5.1 %, inside that bound and 11.7 times the kit's. The error is that of the model, not of the runs.
 
 Liberty writer
 ~~~~~~~~~~~~~~
@@ -507,4 +509,4 @@ Review row R4 names the C to Y arc as the one that the doubled device moves most
 Items not built
 ---------------
 
-The parts of the specification that are not built or not met stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are method c on the cells' grids, its injected charge and the choice between methods, which waits for method c's tables, the other four cells, the low supply, the error histograms of method c, the slew-correlated path sigma, the CharLib peer check and the items of the next release. Until the choice has been run the library carries method a with method b's control variate, and the opening comments of the Liberty say so. Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand there too, because the parts they are planted in are not built.
+The parts of the specification that are not built or not met stand in ``signoff/pending``, one row each under a key of the form ``spec:AREA:ITEM``. They are method c at the corner, which the choice does not take and whose sigma no cell's own Liberty can carry, the other four cells, the low supply, the slew-correlated path sigma, the CharLib peer check and the items of the next release. The library carries method a with method b's control variate, which the choice takes, and the opening comments of the Liberty say so. Two of the planted faults (early and late swapped on NOR2, B_ISQ dropped from Eq. 6) stand there too, because the parts they are planted in are not built.

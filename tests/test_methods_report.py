@@ -254,7 +254,8 @@ def test_report_from_passed_runs_is_written(tmp_path):
     assert "## Propagation error" in body and "## Model error of method b" in body and "## Cause" in body
 
     # method b's exact value does not split method c's error, which comes from a surrogate of its own
-    assert "## Model error of method c" not in body and "Method c: " not in body and "## Method c against method a" in body
+    assert "## Model error of method c" not in body and "## Method c against method a" in body
+    assert "Method c: Its median error" in body and "Method c: The model's error" not in body
     assert "| delay early | 10 (8, 2) |" in body and "| delay early | 8 (8, 0) |" in body
     assert "The choice is method a (plain, seeds 1 to 200), and the library at this corner carries method a with method b's control variate." in body
 
@@ -365,3 +366,31 @@ def test_methods_command_removes_a_method_c_library_that_no_cell_keeps(tmp_path,
     monkeypatch.setattr(report, "write", lambda *arguments, **keywords: "a report")
     assert main(["--root", str(tmp_path), "methods"]) == 0
     assert not stale.exists()
+
+
+def test_method_c_cause_names_its_medians_and_worst():
+    classes = pd.DataFrame([
+        {"quantity": "delay", "sigma_type": "early", "median_error_pct": 79.8, "worst_error_pct": 136.1},
+        {"quantity": "delay", "sigma_type": "late", "median_error_pct": 84.3, "worst_error_pct": 142.5},
+        {"quantity": "transition", "sigma_type": "early", "median_error_pct": 140.6, "worst_error_pct": -3146.9},
+        {"quantity": "transition", "sigma_type": "late", "median_error_pct": 141.3, "worst_error_pct": 1946.8},
+    ])
+    text = report.current_cause(classes)
+    assert "+79.8 to +84.3 % on delays and +140.6 to +141.3 % on transitions" in text
+    assert "reaches -3146.9 % on a transition" in text
+    assert "above the kit's Monte Carlo" in text and "transitions carry the larger error" in text
+
+    # transitions no worse than delays, and delays below the kit: neither reason is given
+    lower = classes.assign(median_error_pct=[-5.0, -4.0, -4.5, -3.0])
+    text = report.current_cause(lower)
+    assert "above the kit" not in text and "larger error" not in text
+
+    # the larger worst in the other order
+    classes.loc[2, "worst_error_pct"], classes.loc[3, "worst_error_pct"] = 146.9, -1946.8
+    assert "reaches -1946.8 % on a transition" in report.current_cause(classes)
+
+
+def test_method_c_cause_without_a_transition_class_fails():
+    classes = pd.DataFrame([{"quantity": "delay", "sigma_type": "early", "median_error_pct": 79.8, "worst_error_pct": 136.1}])
+    with pytest.raises(report.MethodsReportError, match="lacks a delay or transition class"):
+        report.current_cause(classes)

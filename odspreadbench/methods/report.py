@@ -213,6 +213,25 @@ def cause(model: pd.DataFrame, propagation: pd.DataFrame, edges: pd.DataFrame, g
     return " ".join(sentences)
 
 
+def current_cause(classes: pd.DataFrame) -> str:
+    """The sentence on method c's error, from its median and worst error in each class."""
+    medians = {quantity: classes[classes.quantity == quantity].median_error_pct for quantity in ("delay", "transition")}
+    worst = classes[classes.quantity == "transition"].worst_error_pct
+    if any(values.empty for values in medians.values()) or worst.empty:
+        raise MethodsReportError("method c's summary lacks a delay or transition class")
+    spans = {quantity: (f"{values.min():+.1f} %" if values.min() == values.max() else f"{values.min():+.1f} to {values.max():+.1f} %")
+             for quantity, values in medians.items()}
+    text = (f"Its median error is {spans['delay']} on delays and {spans['transition']} on transitions, and reaches "
+            f"{worst.iloc[int(np.argmax(worst.abs().to_numpy()))]:+.1f} % on a transition.")
+    if medians["delay"].min() > 0:
+        text += " Eq. 4a lies above the kit's Monte Carlo in strong-inversion saturation, as the device report shows."
+    if medians["transition"].min() > medians["delay"].max():
+        text += (" The injection scales the channel current at each bias, which changes the rate of the output edge, while the kit's "
+                 "threshold shift moves the current along the input ramp and so moves the edge in time at nearly its own rate, so "
+                 "transitions carry the larger error.")
+    return text
+
+
 def _class_table(classes: pd.DataFrame) -> list[str]:
     return _table(["arc class", "comparisons (table, check)", "median error", "median magnitude", "worst error", "worst at", "outside 10 % or 1 ps"],
                   [[f"{row.quantity} {row.sigma_type}", f"{row.points} ({row.grid}, {row.check})", f"{row.median_error_pct:+.1f} %",
@@ -321,6 +340,8 @@ def text(corner: str, compared: dict[str, pd.DataFrame], geometries: pd.DataFram
                     [[row.geometry, f"{row.lumped_mv:.2f}", f"{row.kit_mv:.2f}", f"{row.error_pct:+.1f} %"] for row in geometries.itertuples()])
     for method, (model, edges) in models.items():
         lines += ["", f"Method {method}: " + cause(model, propagation, edges, geometries if method == "b" else geometries.iloc[0:0])]
+    if "c" in compared:
+        lines += ["", "Method c: " + current_cause(summary(compared["c"]))]
     lines += [""]
     lines += _choice_lines(*chosen)
     lines += ["## Plain and corrected Monte Carlo", "",
