@@ -480,6 +480,7 @@ def write(root: Path, corner: str, cells, a_vt: dict[str, float], time_scale_ps:
         corrected_tables.append(corrected)
         counts.append(entry)
         grid_runs.add(entry.get("run") or "an unrecorded run")
+        grid_runs.add(injected.get("run") or "an unrecorded run of method c")
 
     verify = root / "build" / "verify"
     record = _read_json(verify / "sigma.json")
