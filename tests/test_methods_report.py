@@ -394,3 +394,10 @@ def test_method_c_cause_without_a_transition_class_fails():
     classes = pd.DataFrame([{"quantity": "delay", "sigma_type": "early", "median_error_pct": 79.8, "worst_error_pct": 136.1}])
     with pytest.raises(report.MethodsReportError, match="lacks a delay or transition class"):
         report.current_cause(classes)
+
+
+def test_histogram_refuses_a_sigma_at_zero(tmp_path):
+    compared = report.errors(_every_class([(0.02, 0.021), (0.02, 0.0)]), SCALE_PS)
+    with pytest.raises(report.MethodsReportError, match="at or below zero"):
+        report.histogram({"b": compared}, tmp_path / "methods.png")
+    assert not (tmp_path / "methods.png").exists()

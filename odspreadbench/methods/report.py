@@ -132,19 +132,24 @@ def geometry_errors(cells, a_vt: dict[str, float]) -> pd.DataFrame:
 def histogram(methods: dict[str, pd.DataFrame], path: Path) -> Path:
     figure = Figure(figsize=(9.0, 5.6))
     FigureCanvasAgg(figure)
-    # bins of one percent over every method's errors and both bound lines
-    low = min([-BOUND_PCT] + [float(frame.error_pct.min()) for frame in methods.values()])
-    high = max([BOUND_PCT] + [float(frame.error_pct.max()) for frame in methods.values()])
-    edges = np.arange(math.floor(low) - 1.0, math.ceil(high) + 2.0, 1.0)
+    # the ratio of each sigma to its reference on a log axis, so that method b's few percent and method c's
+    # factors of several show in one plot; bins of one percent in the ratio
+    ratios = {name: 1.0 + frame.error_pct / 100.0 for name, frame in methods.items()}
+    if any(not (ratio > 0).all() for ratio in ratios.values()):
+        raise MethodsReportError("a sigma at or below zero has no ratio to plot")
+    low = min([1.0 - BOUND_PCT / 100.0] + [float(ratio.min()) for ratio in ratios.values()]) / 1.02
+    high = max([1.0 + BOUND_PCT / 100.0] + [float(ratio.max()) for ratio in ratios.values()]) * 1.02
+    edges = np.exp(np.arange(math.log(low), math.log(high) + 0.01, 0.01))
     for index, (quantity, kind) in enumerate(CLASSES):
         axis = figure.add_subplot(2, 2, index + 1)
         for name, frame in methods.items():
             group = frame[(frame.quantity == quantity) & (frame.sigma_type == kind)]
-            axis.hist(group.error_pct, bins=edges, histtype="step", label=METHOD_NAMES.get(name, name))
-        axis.axvline(-BOUND_PCT, color="grey", linestyle=":")
-        axis.axvline(BOUND_PCT, color="grey", linestyle=":")
+            axis.hist(1.0 + group.error_pct / 100.0, bins=edges, histtype="step", label=METHOD_NAMES.get(name, name))
+        axis.set_xscale("log")
+        axis.axvline(1.0 - BOUND_PCT / 100.0, color="grey", linestyle=":")
+        axis.axvline(1.0 + BOUND_PCT / 100.0, color="grey", linestyle=":")
         axis.set_title(f"{quantity} {kind}", fontsize=9)
-        axis.set_xlabel("error against corrected method a (%)", fontsize=8)
+        axis.set_xlabel("sigma over corrected method a", fontsize=8)
         axis.set_ylabel("points", fontsize=8)
         axis.tick_params(labelsize=7)
         axis.legend(fontsize=7)
