@@ -462,8 +462,8 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - G1. Method c's injection still stops some decks with a time step too small.
      - After the reversed channel current took its magnitude, inv_1's deck of xn at z = +1 at 0.01 ns and 0.5 fF stopped at the corner of the falling input (1.5218e-10 s), with V_DS at 0.37 uV, the channel current at 3.3e-4 I_S, and i_f = i_r = 155.8. The wide deck of xn at z = +2 at 0.122 ns and 1.34 fF stops too.
      - high
-     - Method c runs as a stage of its own (``make method-c``), out of ``lib`` and the sigma check, so the library and CI do not stand on it. Both decks are listed misses. A gmin of 1e-15 S and raising the current and potential together below 1e-3 phi_t were tried and each stopped a NAND3 deck instead.
-     - ``tests/test_methods_current.py::test_method_c_at_the_fastest_ramp_into_the_smallest_load``, ``::test_method_c_where_the_wide_run_stops`` (listed misses), ``spec:method-c:cells``
+     - Fixed. The injection reads and scales the DC channel current of a static copy of the moved device, which carries no intrinsic charge, so the level no longer divides a charge current by a vanishing drain potential. Both decks finish, and ``make method-c`` finished every deck of both cells' grids (70 for inv_1, 184 for NAND3) on commit 45c672a.
+     - ``tests/test_methods_current.py::test_method_c_at_the_fastest_ramp_into_the_smallest_load``, ``::test_method_c_where_the_wide_run_stopped``
    * - G2. Scoring method a by its plain tables makes the choice depend on the draw of seeds 1 to 200.
      - Against the corrected reference of seeds 201 to 400 the plain tables met 15 of 16 arcs and method b 10. Over 300 bootstrap resamples of seeds 1 to 200, plain method a met a median of 9 arcs (5 to 15), and 10 or fewer in 60 % of them, while method b's count stays fixed.
      - high
@@ -507,7 +507,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - H2. Method c cannot see the charge that a threshold shift moves, about 3 % of the delay move at inv_1's fastest point.
      - At inv_1's fastest point (0.01 ns, 0.5 fF, 1.8 V) a threshold shift of +32 mV and -32 mV on the nfet, given through the kit's ``sw_vth0`` parameter, moves the fall delay of 10.195 ps by +0.378 and -0.359 ps. The same shift given as its DC current change alone, the difference of two static copies with and without it, moves the delay by +0.390 and -0.370 ps, which is 3.1 % more. The pfet's rise moves 2.9 % more (+0.531 against +0.515 ps). The excess is 0.5 % at 0.122 ns and 9.52 fF and 0.05 % at 1.22 ns and 160 fF.
      - low
-     - Open. Scaling the DC channel current and leaving the charge alone is a faithful reading of the specification's current sensitivities, as Eq. 4a of "MOSFET Mismatch Modeling: A New Approach" models the DC drain current only. The kit's mismatch is a threshold shift, which also lowers the channel charge, so against method a up to 3 % of method c's error at the fastest points is owed to the charge and not to Eq. 4a. The manual's section Method c and the methods report should say so with this figure. No correction is proposed, since the model gives no charge mismatch.
+     - Noted in the manual's section Method c and in the methods report. Scaling the DC channel current and leaving the charge alone is a faithful reading of the specification's current sensitivities, as Eq. 4a of "MOSFET Mismatch Modeling: A New Approach" models the DC drain current only. The kit's mismatch is a threshold shift, which also lowers the channel charge, so against method a up to 3 % of method c's error at the fastest points is owed to the charge and not to Eq. 4a. The manual's section Method c and the methods report should say so with this figure. No correction is proposed, since the model gives no charge mismatch.
      - None.
    * - H3. At a drain potential near zero, s is right down to 26 pV and then climbs to its weak-inversion value.
      - The nfet 0.65/0.15 at V_GS 1.8 V with z = +1 and ``level="current"`` was run to an operating point. At V_DS 1 uV the channel current is 713.7 pA (c = 8.968e-4, u = 3.892e-5), i_f and i_r are 155.758 and 155.757, and s is 0.064555. By hand, Eq. 1 at V_DS near zero gives c/u = 2 (sqrt(1 + i) - 1), so c/u = 23.04 gives i = 155.76. The bracket of Eq. 4a is then 1/(1 + i), and N_oi / (W L N*^2) = 0.6533 gives s = 0.06456. At 1 mV, i_f and i_r are 156.01 and 155.11 and s is 0.064596, and at the grid's 10 mV s is 0.06497. The Newton steps agree to 12 digits by the third. Below u = 1e-9 (``DRAIN_FLOOR``, 25.7 pV) the potential is clamped and the current is not, so c/u falls and s reads 0.066 at 25 pV, 0.147 at 10 pV and 0.558 at 1 pV, toward 0.808 at zero.
@@ -517,8 +517,8 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - H4. The manual, the pending list and row G1 still say that method c stops two inv_1 decks.
      - The manual's section Method c says that the stage does not finish on inv_1 and lists xn at z = +1 at 0.01 ns, 0.5 fF and xn at z = +2 at 0.122 ns, 1.34 fF as listed misses, and ``spec:method-c:cells`` in ``signoff/pending`` gives the same two decks as the reason why method c has no table. Since 45c672a both are plain tests that must finish, and row G1 names ``::test_method_c_where_the_wide_run_stops``, which is now ``::test_method_c_where_the_wide_run_stopped``. Decks built with ``device_lines`` for this review, which are not the arc decks, finished at both points. At 0.01 ns and 0.5 fF the nfet at z = +1, +2 and -2 moved the fall delay by -0.722, -1.398 and +1.612 ps, and at 0.122 ns and 1.34 fF by -4.60, -9.36 and +8.98 ps.
      - medium
-     - Open. The paragraph on the stopping decks, its table and the gmin trials, and the pending line, should be rewritten from a run of ``make method-c`` on the grid, which this review did not make.
-     - None.
+     - Fixed. The manual's section Method c, row G1 and ``signoff/pending`` were rewritten after ``make method-c`` finished on both grids, and ``spec:method-c:cells`` left the pending list.
+     - ``doc/manual.rst`` section Method c, ``signoff/pending``
    * - H5. A twin whose threshold parameter took no effect would zero the injection without an error.
      - In a deck whose wrapper set a misspelt ``sw_vth0`` parameter, the twin and the static copy both drew 296.15 uA at V_GS = V_DS = 1.8 V, the channel current was exactly zero, and s read 0.808, the weak-inversion value, with no warning from ngspice. The injection then vanishes and the device would get zero sigma. The other ways tried fail loudly or hold. A deck without the static models stops with an unknown subcircuit. The unity sources load no node. The pfet's sign holds, as z = +1 speeds its rise by 0.373 ps at 0.01 ns and 0.5 fF just as it speeds the nfet's fall by 0.722 ps, and the level nodes take the magnitude of both the current and the potential.
      - low
