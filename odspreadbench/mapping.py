@@ -5,10 +5,13 @@ import sys
 from pathlib import Path
 
 SCRIPT = "synth/map.ys"
+LIBERTY_SCRIPT = "synth/map_liberty.ys"
+LIBERTY = "liberty"
 
-# each design, its top, the generic gates abc may use and the cells that those become
+# each design, its top, the generic gates abc may use (or the library itself) and the cells that the library must hold.
+# abc cannot map onto a library of fewer than three cell classes, so the ci sample's inverter takes the generic route
 DESIGNS = (
-    ("designs/small.v", "small", "NAND", {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1"}),
+    ("designs/small.v", "small", LIBERTY, {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__nor2_1"}),
     ("designs/chain.v", "chain", "NAND", {"sky130_fd_sc_hd__inv_1"}),
 )
 
@@ -41,7 +44,8 @@ def map_design(root: Path, liberty: Path, design: str, top: str, gates: str, out
         raise MappingError(f"Liberty {liberty} is missing")
     out.parent.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, LIBERTY=str(liberty), NETLIST=str(out), DESIGN=design, TOP=top, GATES=gates, TMPDIR="/tmp")
-    result = subprocess.run(["yosys", "-q", "-c", "/dev/stdin"], input=_tcl(root), cwd=root, env=environment,
+    script = LIBERTY_SCRIPT if gates == LIBERTY else SCRIPT
+    result = subprocess.run(["yosys", "-q", "-c", "/dev/stdin"], input=_tcl(root, script), cwd=root, env=environment,
                             capture_output=True, text=True, check=False)
     (out.with_suffix(".yosys.txt")).write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not out.is_file():
@@ -56,8 +60,8 @@ def map_design(root: Path, liberty: Path, design: str, top: str, gates: str, out
     return counts
 
 
-def _tcl(root: Path) -> str:
-    commands = [line.strip() for line in (root / SCRIPT).read_text().splitlines() if line.strip() and not line.startswith("#")]
+def _tcl(root: Path, script: str = SCRIPT) -> str:
+    commands = [line.strip() for line in (root / script).read_text().splitlines() if line.strip() and not line.startswith("#")]
     return "\n".join(f"yosys {command}" for command in commands) + "\n"
 
 

@@ -1,7 +1,9 @@
+import itertools
 from pathlib import Path
 from types import SimpleNamespace
 
-from odspreadbench import mapping
+from odspreadbench import mapping, paths
+from odspreadbench.characterise import load_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -13,8 +15,21 @@ def test_netlist_cells_counts_multi_line_instances():
 
 
 def test_small_design_maps_onto_the_committed_library(tmp_path):
-    counts = mapping.map_design(ROOT, ROOT / LIBRARY, "designs/small.v", "small", "NAND", tmp_path / "small.v")
-    assert set(counts) == {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1"}
+    counts = mapping.map_design(ROOT, ROOT / LIBRARY, "designs/small.v", "small", mapping.LIBERTY, tmp_path / "small.v")
+    assert set(counts) <= mapping.library_cells(ROOT / LIBRARY)
+
+    # the mapped netlist computes the design's two outputs at every input vector
+    cells = {cell.name: cell for cell in load_cells(ROOT)}
+    netlist = paths.read_netlist(tmp_path / "small.v")
+    for a, b, c, d in itertools.product((0, 1), repeat=4):
+        values = paths.evaluate(netlist, cells, {"a": a, "b": b, "c": c, "d": d})
+        assert values["y"] == 1 - (a & b & c & d), (a, b, c, d)
+        assert values["z"] == (1 - (b & c & d)) & (1 - a), (a, b, c, d)
+
+
+def test_inverter_chain_takes_the_generic_route(tmp_path):
+    counts = mapping.map_design(ROOT, ROOT / LIBRARY, "designs/chain.v", "chain", "NAND", tmp_path / "chain.v")
+    assert counts == {"sky130_fd_sc_hd__inv_1": 1}
 
 
 def test_missing_library_and_foreign_cells_fail(tmp_path, capsys):
