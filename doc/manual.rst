@@ -17,6 +17,14 @@ Each netlist carries the name, port order and device sizes of its ``sky130_fd_sc
    * - ``sky130_fd_sc_hd__nand3_1``
      - ``Y = !(A & B & C)``
      - three parallel pfets 1/0.15, a stack of three nfets 0.65/0.15 with A next to the output
+   * - ``sky130_fd_sc_hd__inv_4``
+     - ``Y = !A``
+     - four nfet fingers 0.65/0.15, four pfet fingers 1/0.15
+   * - ``sky130_fd_sc_hd__nor2_1``
+     - ``Y = !(A | B)``
+     - two parallel nfets 0.65/0.15, a stack of two pfets 1/0.15 with B next to the output
+
+The netlists of ``sky130_fd_sc_hd__a21oi_1`` and of a transmission-gate ``sky130_fd_sc_hd__mux2_1`` are in ``cells/`` with their tests (``tests/test_cells_netlists.py``), but the cells are not listed in ``cells/cells.toml`` and are not characterised yet. The mux uses transmission gates, as the specification asks, where its twin uses clocked inverters. Its select inverter, input inverters and gates are 0.42/0.15 and its output inverter is the twin's 0.65/0.15 and 1/0.15.
 
 The cell list, with output pins and functions, is ``cells/cells.toml``, and each netlist is ``cells/<cell>.spice``. Every device is a separate instance, so every device draws its own mismatch.
 
@@ -303,7 +311,7 @@ The score is not a gate. Every comparison outside its class bound stands in ``si
 Mapping
 -------
 
-``make map`` maps each design of ``designs/`` onto each listed Liberty with Yosys (``synth/map.ys``). ABC refuses a Liberty of fewer than three cell classes, so ``abc -g NAND`` maps onto generic two-input nand and inverter gates, and ``synth/cells.v`` places them as ``sky130_fd_sc_hd__inv_1`` and ``sky130_fd_sc_hd__nand3_1`` with C tied high. ``designs/small.v`` needs both cells and ``designs/chain.v`` the inverter alone. Each Liberty maps every design whose cells it holds. The mapping fails when Yosys fails, when a mapped cell is not in the Liberty, when the netlist holds no cell, or when no design fits the Liberty.
+``make map`` maps each design of ``designs/`` onto each listed Liberty with Yosys. ``designs/small.v`` needs inv_1, NAND3 and NOR2, and ABC maps it straight onto the Liberty's cells with ``abc -liberty`` (``synth/map_liberty.ys``). ABC refuses a Liberty of fewer than three cell classes, so ``designs/chain.v``, which the CI sample's inverter alone must map, takes the generic route of ``synth/map.ys``: ``abc -g NAND`` maps onto generic two-input nand and inverter gates, and ``synth/cells.v`` places them as ``sky130_fd_sc_hd__inv_1`` and ``sky130_fd_sc_hd__nand3_1`` with C tied high. Each Liberty maps every design whose cells it holds. The mapping fails when Yosys fails, when a mapped cell is not in the Liberty, when the netlist holds no cell, or when no design fits the Liberty.
 
 Timed paths
 -----------

@@ -2,7 +2,7 @@
 
 odspreadbench measures how much timing margin local transistor mismatch takes in a small sky130A cell set, and which mismatch model predicts it. The cells are its own SPICE netlists, drawn from `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` and sized like their `sky130_fd_sc_hd` twins. Every number comes from its own ngspice runs. The nominal run gives the NLDM tables, and the kit's own local mismatch, sampled with seeds 1 to 200, gives early and late sigma, which are written as LVF `ocv_sigma_*` tables that OpenSTA reads. The sampling error of those 200 samples is taken out with a control variate from the lumped threshold model (method b).
 
-Today the library holds `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand3_1` at `tt_025C_1v80`, with sigma by kit Monte Carlo (method a) corrected by method b's control variate. Method b's own sigma is compared with it in `reports/methods_tt_025C_1v80.md`, with its error split into the propagation error of its surrogate and the model error of its lumped sigma_VT. Method c, the ACM current-mismatch model, injects a current beside each device that scales its channel current by Eq. 6 at the levels of that current (`reports/injection_tt_025C_1v80.md`), and runs as a stage of its own that does not finish on inv_1's grid yet, so the choice between the methods has not been run. The device layer fits the mismatch parameters of both other methods on single devices: A_VT of the lumped threshold model (method b), and N_oi and B_ISQ of the ACM current-mismatch model (method c), reported in `reports/device.md`, and tests both methods for the series association of devices in `reports/series.md`. Everything of the specification that is not built yet stands in `signoff/pending`, one row each.
+Today the library holds `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__nand3_1`, `sky130_fd_sc_hd__inv_4` and `sky130_fd_sc_hd__nor2_1` at `tt_025C_1v80`, with sigma by kit Monte Carlo (method a) corrected by method b's control variate. The netlists of `sky130_fd_sc_hd__a21oi_1` and of a transmission-gate `sky130_fd_sc_hd__mux2_1` are built and tested but not characterised yet. Method b's own sigma and method c's are compared with corrected method a in `reports/methods_tt_025C_1v80.md`, with method b's error split into the propagation error of its surrogate and the model error of its lumped sigma_VT. Method c, the ACM current-mismatch model, injects a current beside each device that scales the DC channel current of a static copy of it by Eq. 6 at the levels of that current (`reports/injection_tt_025C_1v80.md`), and runs as a stage of its own. The choice between the methods keeps method a, and method c's sigma lies a median 1.7 to 2.5 times above it, so no cell has a method c Liberty. The device layer fits the mismatch parameters of both other methods on single devices: A_VT of the lumped threshold model (method b), and N_oi and B_ISQ of the ACM current-mismatch model (method c), reported in `reports/device.md`, and tests both methods for the series association of devices in `reports/series.md`. Everything of the specification that is not built yet stands in `signoff/pending`, one row each.
 
 The package follows the data from the kit to the library. `odspreadbench/device/` holds the single-device sweeps, Monte Carlo and fits and imports only the kit reader, the ngspice runner and the statistics. `odspreadbench/methods/` holds the cell methods on top of it: method b's sensitivity runs and surrogate, the control variate and method c's current injection, `odspreadbench/series/` the series study on top of both, and `odspreadbench/corners/` the choice of the low supply, which also needs the cell flow. The cell flow (method a in `flow.py`, the per-cell tables with methods a and b in `tables.py`), the Liberty writer and the checks are the modules at the top of the package.
 
@@ -22,8 +22,8 @@ The project runs from a clone that lies beside the shared folder (`../shared`), 
 | `make test` | the unit tests (`pytest`) |
 | `make device` | single-device sweeps, ACM parameters, Monte Carlo and fits of A_VT, N_oi and B_ISQ, the series-consistency test and the choice of the low supply, written to `reports/device.md`, `reports/series.md`, `cells/corners.toml` and `cells/mismatch.toml` (the parameters that the cell methods read); nothing is renamed into place unless every step passed, and a low supply other than the one in `cells/corners.toml` stops the run unless `python -m odspreadbench device --replace-supply` is run |
 | `make lib` | characterises every cell of `cells/cells.toml`, overwrites the committed `lib/odspreadbench__tt_025C_1v80.lib` and `lib/cells/`, then runs `make check-seeds` |
-| `make method-c` | method c (the ACM current-mismatch model injected beside each device) on the table grid of every cell, written to `build/cells/<corner>/<cell>/sigma_c.csv` after a `make lib`; it stops today on two inv_1 decks, listed below |
-| `make methods` | writes `reports/methods_tt_025C_1v80.md` and its histogram, method b against corrected method a with the propagation and model errors apart, from whatever the last `make lib` and `make check-sigma` left under `build/cells` and `build/verify` (the CI sample's inv_1 included) |
+| `make method-c` | method c (the ACM current-mismatch model injected beside each device) on the table grid of every cell, written to `build/cells/<corner>/<cell>/sigma_c.csv` after a `make lib` |
+| `make methods` | writes `reports/methods_tt_025C_1v80.md` and its histogram, methods b and c against corrected method a with method b's propagation and model errors apart, and the choice of method against seeds 201 to 400, from whatever the last `make lib`, `make method-c`, `make check-sigma` and `make check-seeds` left under `build/cells` and `build/verify` (the CI sample's inv_1 included) |
 | `python -m odspreadbench propagation --point CELL,RELATED,EDGE,SLEW,LOAD` | the quadratic surrogate against cubic and pair-term variants at one point, on the draws of a Monte Carlo of that point, written to `reports/propagation_tt_025C_1v80.md` |
 | `python -m odspreadbench injection` | method c's inversion levels and s against BSIM's current over the inverter's ranges at both supplies, written to `reports/injection_tt_025C_1v80.md` |
 | `make check-seeds` | the score of the committed library against a Monte Carlo with seeds 201 to 400 at the check points; every comparison outside its class bound must stand in `signoff/pending` |
@@ -33,7 +33,7 @@ The project runs from a clone that lies beside the shared folder (`../shared`), 
 | `make lock` | copies the locked sign-off limits into `signoff/` |
 | `bash .ci/run` | what CI runs on a fresh clone: checks that the tools are on PATH, then `make deps`, `make test` and `make check`, prints `signoff/pending` and fails when an accuracy check stands on it |
 
-`WORKERS=N` sets the number of parallel ngspice runs (default: every core). Make passes it on as `ODS_WORKERS`, which a direct `python -m odspreadbench` run reads and which must be a whole number of 1 or more. Each run is one ngspice process with one thread. A cold build of both cells (`python -m odspreadbench lib`, the simulation part of `make lib`) took 1066 s on 7 workers, on the working tree that became commit a1b2d79, and `make check-seeds` adds about 3 minutes. Method b adds 590 transient runs to inv_1 and 4,406 to NAND3, against 22,000 and 66,000 of method a. `make lib` on eb4e457 took 1234 s on 8 workers with the inv_1 runs taken from the cache of a CI sample build. `make device` on e6e5b53 took 268 s on 8 workers, with the device stage's Monte Carlo decks taken from the cache of an earlier attempt that stopped after them. A clean-clone `.ci/run` of commit f653908 with an empty HOME took 1820 s on 8 workers, of which `make test` took 496 s, with other ngspice runs sharing the machine for part of it. A two-worker `.ci/run` has not been timed since the CI sample gained method b. `make lib` on c5625c1 took 215 s for the library with every ngspice run taken from the cache, and `make check-seeds` after it about 4 minutes. The sign-off report gives the time of the last CI sample build.
+`WORKERS=N` sets the number of parallel ngspice runs (default: every core). Make passes it on as `ODS_WORKERS`, which a direct `python -m odspreadbench` run reads and which must be a whole number of 1 or more. Each run is one ngspice process with one thread. A cold build of both cells (`python -m odspreadbench lib`, the simulation part of `make lib`) took 1066 s on 7 workers, on the working tree that became commit a1b2d79, and `make check-seeds` adds about 3 minutes. Method b adds 590 transient runs to inv_1 and 4,406 to NAND3, against 22,000 and 66,000 of method a. `make lib` on eb4e457 took 1234 s on 8 workers with the inv_1 runs taken from the cache of a CI sample build. `make device` on e6e5b53 took 268 s on 8 workers, with the device stage's Monte Carlo decks taken from the cache of an earlier attempt that stopped after them. A clean-clone `.ci/run` of commit f653908 with an empty HOME took 1820 s on 8 workers, of which `make test` took 496 s, with other ngspice runs sharing the machine for part of it. A two-worker `.ci/run` has not been timed since the CI sample gained method b. `make lib` on c5625c1 took 215 s for the library with every ngspice run taken from the cache, and `make check-seeds` after it about 4 minutes. The sign-off report gives the time of the last CI sample build. The CI sample holds inv_1 alone. NOR2's build took 1086 s on 8 workers (about 8,700 core-seconds, `python -m odspreadbench lib` on the working tree of commit 91e96fe with the cell listed), which is about 72 minutes on two workers by itself, so it cannot join the sample within CI's 60 minutes.
 
 ## Listed misses
 
