@@ -542,7 +542,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - I4. The first two cells' check loads lie outside NOR2's and AOI21's tables, so copying their points stops the sigma check.
      - The table loads end at 0.0860695 pF for nor2_1 and at 0.0741677 pF for a21oi_1, so 0.12, 0.13, 0.14 and 0.16 pF lie beyond them, and ``library_points`` refuses the whole check before its first run. For inv_4, whose loads end at 0.563059 pF, 0.12 and 0.14 pF fall in the interval from 0.0972 to 0.1746 pF, which is split once, and not in its last interval from 0.4202 to 0.5631 pF. Its fourfold drive also moves the load at which the output edge stops following the ramp, the reason for the restored points, to roughly four times inv_1's. For mux2_1, whose loads end at 0.173045 pF, both loads stay in upper intervals. The off-grid load of 0.006 pF lies at 0.98 of a21oi_1's interval on a log scale, 1.5 % below its grid load of 0.00608965 pF, and at 0.90 of nor2_1's, so for those two cells it hardly tests interpolation. The slew of 0.08 ns lies at 0.49 of its interval for every cell.
      - high
-     - Open. Each new cell's points should be placed on its own axes, with the off-grid point near the geometric middle of an inner interval in both axes, the last-interval points in its own last intervals, and the restored kind at the loads where its own nominal tables show the output edge leaving the ramp at 1.0 and 1.5 ns.
+     - Partly fixed. The points of inv_4 and NOR2 lie on their own axes: the off-grid point at 0.08 ns and the geometric middle of the third load interval, the last-interval points at 1.22 and 1.5 ns and the geometric middle of the last load interval, and two points in upper load intervals (1.0 ns in the ninth, 1.5 ns in the eighth) in place of the restored ones. Those two are not placed where the cell's own nominal tables show the output edge leaving the ramp, which is still open. AOI21 and the mux have no points, since they are not listed.
      - None.
    * - I5. On a non-unate arc the check points reach only the slower input edge.
      - A check point names the cell, the related pin and the output edge, and the reference takes the state with the largest nominal delay there, so on S it always measures S falling, as the writer does at every grid entry. The sigma of X rising from S rising, 2.0 times the table's at 0.08 ns and 6 fF and 1.9 times at 1.0 ns and 0.12 pF (I1), is compared with nothing, though OpenSTA applies the table to that edge too. The list cannot name an input edge or a side state, and ``verify.sigma_table`` refuses a library with more than one timing group for a related pin, so the remedy of I1 would stop the check. The rest holds for S, namely the output edge as key, the one timing group and the slowest-state choice.
