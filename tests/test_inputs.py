@@ -76,7 +76,7 @@ def test_point_naming_an_unknown_cell_fails():
 
 def test_full_library_must_hold_every_cell_of_the_points(inverter_library):
     points = verify.read_points(ROOT / "verify" / "points.toml")
-    with pytest.raises(verify.CheckError, match="inv.lib has no cell sky130_fd_sc_hd__nand3_1, which the check points name"):
+    with pytest.raises(verify.CheckError, match="inv.lib has no cell sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nor2_1, which the check points name"):
         verify.library_points(inverter_library, points)
 
     # a sample is checked on the cells it holds
@@ -85,7 +85,7 @@ def test_full_library_must_hold_every_cell_of_the_points(inverter_library):
     assert len(chosen["sky130_fd_sc_hd__inv_1"]) == sum(point.cell == "sky130_fd_sc_hd__inv_1" for point in points)
 
     _, chosen = verify.library_points(LIBRARY, points)
-    assert sum(len(mine) for mine in chosen.values()) == len(points) == 40
+    assert sum(len(mine) for mine in chosen.values()) == len(points) == 70
 
 
 def _command(tmp_path, points, libraries, samples=()):
@@ -100,7 +100,7 @@ def test_command_fails_on_a_cell_missing_from_the_library(tmp_path, inverter_lib
     monkeypatch.setattr(verify, "reference", reached)
     points = ROOT / "verify" / "points.toml"
     assert verify.main(_command(tmp_path, points, [inverter_library])) == 1
-    assert "has no cell sky130_fd_sc_hd__nand3_1" in capsys.readouterr().err
+    assert "has no cell sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nor2_1," in capsys.readouterr().err
     assert verify.main(_command(tmp_path, points, [LIBRARY], [inverter_library])) == 1
     assert "reached the runs" in capsys.readouterr().err
 
@@ -607,7 +607,7 @@ def test_length_typo_passes_ngspice_without_an_error(tmp_path):
 
 # commands stop on their inputs before any run
 
-CELL_LIST = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1"]
+CELL_LIST = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nor2_1"]
 
 
 def _project(tmp_path) -> Path:
@@ -933,7 +933,7 @@ def test_failed_method_b_run_names_its_delvto(method_b_entry):
 # operating point of the path check
 
 @pytest.mark.parametrize("option, value, message", [
-    ("load", 1000.0, "--load 1000 pF lies outside the load index of lib/odspreadbench__tt_025C_1v80.lib (0.0005 to 0.146494 pF)"),
+    ("load", 1000.0, "--load 1000 pF lies outside the load index of lib/odspreadbench__tt_025C_1v80.lib (0.0005 to 0.0860695 pF)"),
     ("load", -0.006, "--load -0.006 pF lies outside"),
     ("load", 0.146495, "--load 0.146495 pF lies outside"),
     ("load", 0.000499, "--load 0.000499 pF lies outside"),
@@ -962,8 +962,8 @@ def test_path_check_refuses_a_point_outside_the_index(tmp_path, monkeypatch, cap
 
 def test_path_check_index_edges_are_inside():
     slews, loads = paths.index_range(LIBRARY)
-    assert slews == (0.01, 1.5) and loads == (0.0005, 0.146494)
-    paths.operating_point(LIBRARY, 1.5, 0.146494)
+    assert slews == (0.01, 1.5) and loads == (0.0005, 0.0860695)
+    paths.operating_point(LIBRARY, 1.5, 0.0860695)
     paths.operating_point(LIBRARY, 0.01, 0.0005)
 
 
