@@ -66,6 +66,6 @@ The sigma tables of the library are by method a with method b's control variate 
 | library build, last run | cells | workers | seconds | ngspice runs made | taken from the cache |
 | --- | --- | --- | --- | --- | --- |
 | build/ci/lib | 1 | 4 | 62 | 0 | 331 |
-| lib | 2 | 4 | 162 | 0 | 672 |
+| lib | 4 | 8 | 416 | 0 | 1379 |
 
 A build whose runs were taken from the cache times the reading of the cache and the writing of the library, not the simulation.
