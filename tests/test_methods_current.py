@@ -442,6 +442,17 @@ def test_method_c_at_the_fastest_ramp_into_the_smallest_load(tmp_path):
     assert (result.sigma[["early", "late"]].to_numpy() > 0).all()
 
 
+NOR2 = "sky130_fd_sc_hd__nor2_1"
+
+
+@pytest.mark.xfail(strict=True, raises=current.CurrentError, reason=(
+    "measured: NOR2's wide deck of xpb (the series pfet next to the output) at z = -2 at 1.5 ns, 0.5 fF stops with a time step too small "
+    "at 9.59 ns, after the input ramp, with ngspice naming the level solve's log-charge node, while the output settles at the supply and the "
+    "pfet's drain potential and DC channel current both vanish (make method-c on commit 53cb033)"))
+def test_method_c_where_the_series_pfet_settles(tmp_path):
+    _run_at(tmp_path, NOR2, Point(1.5, 0.0005))
+
+
 def test_method_c_where_the_wide_run_stopped(tmp_path):
     result = _run_at(tmp_path, INVERTER, Point(0.122474, 0.00133517))
     assert (result.sigma[["early", "late"]].to_numpy() > 0).all()

@@ -43,6 +43,7 @@ Tests that fail stay in the suite as strict expected failures, each with its mea
 | --- | --- |
 | `tests/test_methods_control.py::test_close_quadratic_narrows_the_interval_and_holds_the_true_value[0.002]` | with a cubic term of 0.002 in the log that the quadratic surrogate lacks, the corrected late sigma misses the true value |
 | `tests/test_methods_control.py::test_draw_check_on_inv_1_and_nand3` | the pfet 1/0.15 geometry has 1,200 distinct draws of 1,600, because inv_1 and NAND3 share draws, which is too few for a 2 % standard error |
+| `tests/test_methods_current.py::test_method_c_where_the_series_pfet_settles` | method c's wide deck of NOR2's pfet next to the output at z = -2 at 1.5 ns and 0.5 fF stops with a time step too small after the input ramp, where the pfet's drain potential and channel current both vanish |
 | `tests/test_methods_injection.py::test_zero_z_leaves_the_drain_current_of_the_plain_device[pfet]` | at the off point the pfet at z = 0 and the plain pfet in the same deck carry 2.2596180482e-10 and 2.2596180396e-10 A, 3.8e-9 apart against a bound of 1e-9, since the moved instances' static copies joined the deck |
 
 ## Results and logs
