@@ -158,7 +158,7 @@ At inv_1's point (0.0531 ns, 9.52 fF) the nfet at z = +1 and -1 moves the fall d
 
 Method c runs as a stage of its own (``make method-c``), after ``make lib``, on each cell's table grid at method a's pacing. It writes ``sigma_c.csv`` and ``runs_c.json`` beside the cell's other tables, and neither ``lib`` nor the sigma check runs it. The runs stop where a moved device's runs at z = +1 leave every delay and transition of the cell exactly as the plain runs, because a channel-less twin whose threshold did not move cancels the static copy and the injection is then zero without an error.
 
-Before the static copies, the stage did not finish on inv_1. Its level solve read a channel current that still held the moved device's intrinsic charge current, which flows at a drain potential near zero at the corner of an input ramp, so the level there was the ratio of that current to a vanishing potential. ngspice then cut its time step to 1e-25 s and stopped on inv_1's deck of xn at z = +1 at 0.01 ns and 0.5 fF and on the wide deck of xn at z = +2 at 0.122 ns and 1.34 fF. A gmin of 1e-15 S and floors of 1e-3 and 1e-2 phi_t on the drain potential each let these finish and stopped NAND3 decks instead (xnb at z = -1 at 0.186 ns and 35.4 fF, xna at z = -2 at 0.0531 ns and 0.5 fF). A capacitive lag of 1 fs on the solve's two inputs stopped three of inv_1's 80 decks and the same NAND3 deck, and which decks stopped changed with the lag and with the order of the netlist's lines, because the failure came from the level and not from the integration. With the static copies every deck of both cells finishes, the two former decks among them (``tests/test_methods_current.py``).
+Before the static copies, the stage did not finish on inv_1. Its level solve read a channel current that still held the moved device's intrinsic charge current, which flows at a drain potential near zero at the corner of an input ramp, so the level there was the ratio of that current to a vanishing potential. ngspice then cut its time step to 1e-25 s and stopped on inv_1's deck of xn at z = +1 at 0.01 ns and 0.5 fF and on the wide deck of xn at z = +2 at 0.122 ns and 1.34 fF. A gmin of 1e-15 S and floors of 1e-3 and 1e-2 phi_t on the drain potential each let these finish and stopped NAND3 decks instead (xnb at z = -1 at 0.186 ns and 35.4 fF, xna at z = -2 at 0.0531 ns and 0.5 fF). A capacitive lag of 1 fs on the solve's two inputs stopped three of inv_1's 80 decks and the same NAND3 deck, and which decks stopped changed with the lag and with the order of the netlist's lines, because the failure came from the level and not from the integration. With the static copies every deck of inv_1, NAND3 and inv_4 finishes, the two former decks among them (``tests/test_methods_current.py``). On NOR2 one wide deck still stops: the pfet next to the output (xpb) at z = -2 at 1.5 ns and 0.5 fF, at 9.59 ns, after the input ramp, where the output settles at the supply. The pfet's drain potential and its DC channel current then both vanish, so the level is again the ratio of two vanishing numbers, and ngspice names the level solve's log-charge node. The deck is a listed miss, NOR2 has no method c table, and ``make methods``, which reads every listed cell, does not run until it has one.
 
 Control variate
 ~~~~~~~~~~~~~~~
