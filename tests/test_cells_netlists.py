@@ -1,5 +1,4 @@
 import itertools
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -77,11 +76,8 @@ def inputs(name: str) -> list[str]:
 def simulate(folder: Path, models: Path, title: str, circuit: list[str], control: list[str]) -> dict[str, float]:
     text = "\n".join([f"* {title}", f'.include "{models}"', ".temp 25", f"vpwr vpwr 0 {SUPPLY}", "vgnd vgnd 0 0",
                       *circuit, ".control", *control, ".endc", ".end", ""])
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(text)
-    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True).stdout
-    return spice.parse_output(output)
+    [values] = spice.run([spice.Job(title, text)], folder, workers=1, quiet=True)
+    return values
 
 
 def delays(folder: Path, models: Path, pins: list[str], circuit: list[str], moving: str, levels: dict[str, int],

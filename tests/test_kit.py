@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from odspreadbench import kit
+from odspreadbench import kit, spice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -124,14 +124,9 @@ def _static_deck(folder, models, device, edges):
         ".endc",
         ".end",
     ])
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(text)
-    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True).stdout
-    values = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE))
     names = [f"{kind}_{label}" for label in edges for kind in ("drain", "gate")] + ["dc"]
-    assert set(names) <= set(values), output[-2000:]
-    return {name: float(values[name]) for name in names}
+    [values] = spice.run([spice.Job(f"static copy {device}", text, (), tuple(names))], folder, workers=1, quiet=True)
+    return values
 
 
 def test_static_copy_carries_the_dc_current_and_no_charge(tmp_path):
