@@ -63,6 +63,22 @@ def table_grid(setup: Setup, cell: Cell) -> tuple[list[float], list[float]]:
     return sorted(slews + _midpoints(slews, 3)), sorted(loads + _midpoints(loads, 2))
 
 
+def sigma_grid(setup: Setup, cell: Cell) -> tuple[list[float], list[float]]:
+    """The sigma tables' own grid: the twin's grid with the geometric middle of the last slew interval and, twice over, of the last load interval.
+
+    Those are the points that the sigma check between points needs: on subsets of the table grid, the twin's 7 by 7 grid put 25 of the 280
+    comparisons of inv_1, NAND3, inv_4 and NOR2 against seeds 201 to 400 outside their bound, all of them transitions at the upper slews
+    and loads, and this grid none. Each point is also a point of the table grid, so the nominal runs and the pacing serve both.
+    """
+    slews, loads = twin_grid(setup, cell)
+    loads = sorted(loads + _midpoints(loads, 1))
+    slews, loads = sorted(slews + _midpoints(slews, 1)), sorted(loads + _midpoints(loads, 1))
+    table_slews, table_loads = table_grid(setup, cell)
+    if not (set(slews) <= set(table_slews) and set(loads) <= set(table_loads)):
+        raise FlowError(f"{cell.name}: the sigma grid is not part of the table grid")
+    return slews, loads
+
+
 def points(slews: list[float], loads: list[float]) -> list[Point]:
     return [Point(slew, load) for slew in slews for load in loads]
 

@@ -6,7 +6,7 @@ import pandas as pd
 
 from . import kit
 from .characterise import Cell
-from .flow import SEEDS, CellResult, Setup, monte_carlo, nominal, pacing, points, spreads, table_grid
+from .flow import SEEDS, CellResult, Setup, monte_carlo, nominal, pacing, points, sigma_grid, spreads, table_grid
 from .methods import control, lumped, parameters
 
 METHOD_C = ("method c (ACM current mismatch), Eq. 6 of \"MOSFET Mismatch Modeling: A New Approach\" at each device's instantaneous inversion "
@@ -16,7 +16,7 @@ SOURCES = {
     "corrected": "method a with method b's control variate (kit Monte Carlo, seeds 1 to 200, less method b's surrogate at the same draws, "
                  "plus the surrogate's value under the kit's own sigma of each instance)",
     "plain": "method a (kit Monte Carlo, seeds 1 to 200)",
-    "b": "method b (lumped threshold mismatch), A_VT / sqrt(W L) through each device's delvto sensitivity, on the table grid",
+    "b": "method b (lumped threshold mismatch), A_VT / sqrt(W L) through each device's delvto sensitivity, on the sigma grid",
     "c": METHOD_C,
 }
 
@@ -60,8 +60,8 @@ def characterise(setup: Setup, cell: Cell, seeds=SEEDS, source: str = "corrected
     capacitance.to_csv(folder / "capacitance.csv", index=False)
 
     # method a
-    sigma_grid = table_grid(setup, cell)
-    grid = points(*sigma_grid)
+    sigmas_at = sigma_grid(setup, cell)
+    grid = points(*sigmas_at)
     paces = pacing(setup, table, margin=0.9)
     print(f"{cell.name}: monte carlo, {len(seeds)} samples", file=sys.stderr, flush=True)
     samples, draws = monte_carlo(setup, cell, grid, "grid", paces, seeds)
@@ -82,7 +82,7 @@ def characterise(setup: Setup, cell: Cell, seeds=SEEDS, source: str = "corrected
     print(lumped.count_line(cell, grid, method_b.counts, seeds), file=sys.stderr, flush=True)
 
     print(f"{cell.name}: done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
-    return CellResult(cell, table_grid(setup, cell), sigma_grid, table, capacitance, sigma_columns(corrected, source, {"b": method_b.sigma}), kit.twin_area(cell.name))
+    return CellResult(cell, table_grid(setup, cell), sigmas_at, table, capacitance, sigma_columns(corrected, source, {"b": method_b.sigma}), kit.twin_area(cell.name))
 
 
 def stored_result(setup: Setup, cell: Cell, sigma_file: str) -> CellResult:
@@ -94,5 +94,4 @@ def stored_result(setup: Setup, cell: Cell, sigma_file: str) -> CellResult:
         if not path.is_file():
             raise TableError(f"{path} is missing; make lib writes it")
         frames[name] = pd.read_csv(path, dtype={"when": str})
-    grid = table_grid(setup, cell)
-    return CellResult(cell, grid, grid, frames["nominal.csv"], frames["capacitance.csv"], frames[sigma_file], kit.twin_area(cell.name))
+    return CellResult(cell, table_grid(setup, cell), sigma_grid(setup, cell), frames["nominal.csv"], frames["capacitance.csv"], frames[sigma_file], kit.twin_area(cell.name))

@@ -819,6 +819,7 @@ def test_mismatch_hash_is_recorded_with_the_cell_runs(tmp_path, monkeypatch):
     empty = pd.DataFrame()
     lumped = SimpleNamespace(sigma=empty, counts={"runs": 5, "decks": 1, "wide": 0})
     monkeypatch.setattr(tables, "table_grid", lambda setup, cell: ([0.08], [0.006]))
+    monkeypatch.setattr(tables, "sigma_grid", lambda setup, cell: ([0.08], [0.006]))
     monkeypatch.setattr(tables, "nominal", lambda *arguments: (empty, empty))
     monkeypatch.setattr(tables, "pacing", lambda *arguments, **keywords: {})
     monkeypatch.setattr(tables, "monte_carlo", lambda *arguments: (empty, empty))

@@ -474,17 +474,22 @@ def test_stage_writes_the_grid_sigma_and_its_counts(tmp_path, monkeypatch):
         asked["points"], asked["devices"] = points, [device.instance for device in devices]
         return lumped.Result(None, pd.DataFrame(), sigma, {"runs": 9, "decks": 5, "wide": 2, "wide_points": 1})
 
+    nominal_points = []
     monkeypatch.setattr(current.flow, "table_grid", lambda setup, cell: grid)
-    monkeypatch.setattr(current.flow, "nominal", lambda setup, cell, points: (pd.DataFrame(), pd.DataFrame()))
+    # the sigma grid is part of the table grid: the nominal runs take the whole table grid, method c the sigma grid
+    monkeypatch.setattr(current.flow, "sigma_grid", lambda setup, cell: ([0.01], [0.001, 0.01]))
+    monkeypatch.setattr(current.flow, "nominal", lambda setup, cell, points: nominal_points.append(points) or (pd.DataFrame(), pd.DataFrame()))
     monkeypatch.setattr(current.flow, "pacing", lambda setup, table, margin: {})
     monkeypatch.setattr(current, "run", fake_run)
     path = current.stage(setup, cell, "a test run")
     assert path == root / "build" / "cells" / "tt_025C_1v80" / INVERTER / "sigma_c.csv"
     assert pd.read_csv(path).early.tolist() == [0.002]
     counts = json.loads(path.with_name("runs_c.json").read_text())
-    assert (counts["method_c_runs"], counts["method_c_decks"], counts["points"], counts["run"]) == (9, 5, 4, "a test run")
+    assert (counts["method_c_runs"], counts["method_c_decks"], counts["points"], counts["run"]) == (9, 5, 2, "a test run")
+    assert [(point.slew, point.load) for point in asked["points"]] == [(0.01, 0.001), (0.01, 0.01)]
+    assert len(nominal_points[0]) == 4
     assert len(counts["mismatch_sha256"]) == 64
-    assert len(asked["points"]) == 4 and sorted(asked["devices"]) == ["xn", "xp"]
+    assert len(asked["points"]) == 2 and sorted(asked["devices"]) == ["xn", "xp"]
 
 
 def test_command_reads_every_cell_before_any_run(tmp_path, monkeypatch, capsys):

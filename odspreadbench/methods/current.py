@@ -259,11 +259,11 @@ def count_line(cell: Cell, points: list[Point], method_b: dict[str, int], method
 
 
 def stage(setup, cell: Cell, run_name: str = "", workers: int | None = None) -> Path:
-    """Method c on a cell's table grid at method a's pacing, written beside the cell's other tables."""
+    """Method c on a cell's sigma grid at method a's pacing, written beside the cell's other tables."""
     devices = read_devices(setup.root, cell)
     folder = setup.build / "cells" / setup.corner.name / cell.name
-    grid = flow.points(*flow.table_grid(setup, cell))
-    table, _ = flow.nominal(setup, cell, grid)
+    grid = flow.points(*flow.sigma_grid(setup, cell))
+    table, _ = flow.nominal(setup, cell, flow.points(*flow.table_grid(setup, cell)))
     result = run(setup, cell, grid, flow.pacing(setup, table, margin=0.9), devices, "grid", workers=workers)
     folder.mkdir(parents=True, exist_ok=True)
     result.sigma.to_csv(folder / "sigma_c.csv", index=False)
