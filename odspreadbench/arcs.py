@@ -205,6 +205,25 @@ def arcs(function: str, output: str, inputs: list[str]) -> list[Arc]:
     return result
 
 
+def timing_groups(arc: Arc) -> list[Arc]:
+    """The timing groups that the Liberty carries for an arc.
+
+    A unate arc is one group. A non-unate arc is one group for each sense, holding the side states of that sense,
+    as the kit writes the select pin of its mux: the positive unate group's cell_rise is the output rising from the
+    input rising, the negative unate group's from the input falling, so each input edge keeps its own delay, slew
+    and sigma, and a min analysis sees the faster edge.
+    """
+    if arc.sense != "non_unate":
+        return [arc]
+    groups = []
+    for sense in ("positive_unate", "negative_unate"):
+        states = tuple(state for state in arc.states if state.sense == sense)
+        if not states:
+            raise ValueError(f"{arc.output}: the non-unate arc from {arc.related} has no {sense} side state")
+        groups.append(Arc(arc.output, arc.related, sense, states))
+    return groups
+
+
 def slowest(delays: dict[str, np.ndarray]) -> np.ndarray:
     if not delays:
         raise ValueError("no delays to compare")

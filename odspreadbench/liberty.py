@@ -110,7 +110,7 @@ def cell_group(result: CellResult, method: str, indent: str = "  ") -> str:
         f'{inner}  related_ground_pin : "VGND";',
     ]
     deep = inner + "    "
-    for arc in cell.arcs():
+    for arc in (group for whole in cell.arcs() for group in arcs_module.timing_groups(whole)):
         lines += [f"{inner}  timing () {{", f'{inner}    related_pin : "{arc.related}";', f'{inner}    timing_sense : "{arc.sense}";', f'{inner}    timing_type : "combinational";']
         for edge in ("rise", "fall"):
             tables = slowest_tables(result, arc, edge)

@@ -34,6 +34,8 @@ class CheckPoint:
     slew: float
     load: float
     why: str
+    # the timing group of a non-unate arc, which carries one for each sense; empty on a unate arc
+    sense: str = ""
 
 
 def read_points(path: Path) -> list[CheckPoint]:
@@ -46,11 +48,14 @@ def read_points(path: Path) -> list[CheckPoint]:
     points = []
     for number, entry in enumerate(entries, start=1):
         try:
-            point = CheckPoint(entry["cell"], entry["related"], entry["edge"], float(entry["slew"]), float(entry["load"]), entry["why"])
+            point = CheckPoint(entry["cell"], entry["related"], entry["edge"], float(entry["slew"]), float(entry["load"]), entry["why"],
+                               entry.get("sense", ""))
         except (KeyError, TypeError, ValueError) as error:
             raise CheckError(f"{path}: point {number} is incomplete or garbled ({error})") from error
         if point.edge not in ("rise", "fall") or point.slew <= 0 or point.load <= 0:
             raise CheckError(f"{path}: point {number} has edge {point.edge!r}, slew {point.slew} and load {point.load}")
+        if point.sense not in ("", "positive_unate", "negative_unate"):
+            raise CheckError(f"{path}: point {number} has sense {point.sense!r}, not positive_unate or negative_unate")
         points.append(point)
     if not points:
         raise CheckError(f"{path} lists no check points")
@@ -72,13 +77,17 @@ def _unquote(value) -> str:
     return str(value).strip('"')
 
 
-def sigma_table(library, cell: str, related: str, quantity: str, edge: str, sigma_type: str):
+def sigma_table(library, cell: str, related: str, quantity: str, edge: str, sigma_type: str, sense: str = ""):
     groups = library.get_groups("cell", cell)
     if len(groups) != 1:
         raise CheckError(f"cell {cell} appears {len(groups)} times in the Liberty")
     timings = [timing for pin in groups[0].get_groups("pin") for timing in pin.get_groups("timing") if _unquote(timing["related_pin"]) == related]
+    if sense:
+        timings = [timing for timing in timings if _unquote(timing["timing_sense"]) == sense]
     if len(timings) != 1:
-        raise CheckError(f"{cell}: {len(timings)} timing groups for related pin {related}")
+        named = f" with timing_sense {sense}" if sense else ""
+        hint = "" if sense or len(timings) < 2 else "; a point on a pin with a timing group for each sense names its sense"
+        raise CheckError(f"{cell}: {len(timings)} timing groups for related pin {related}{named}{hint}")
     name = TABLES[(quantity, edge)]
     tables = [table for table in timings[0].get_groups(name) if _unquote(table["sigma_type"]) == sigma_type]
     if len(tables) != 1:
@@ -93,11 +102,30 @@ def library_cells(library) -> list[str]:
 
 # monte carlo side
 
-def choose_state(nominal: pd.DataFrame, related: str, edge: str, slew: float, load: float) -> str:
+def choose_state(nominal: pd.DataFrame, related: str, edge: str, slew: float, load: float, states: list[str] | None = None) -> str:
+    """The slowest side state at a point, among the given states of a timing group where they are given."""
+    if states is not None:
+        nominal = nominal[nominal["when"].fillna("").isin(states)]
     try:
         return arcs_module.slowest_state(nominal, related, edge, slew, load)
     except ValueError as error:
         raise CheckError(str(error)) from error
+
+
+def point_group(cell: Cell, point: CheckPoint) -> arcs_module.Arc:
+    """The timing group that a check point judges: the arc's only one, or the one of the point's sense."""
+    arcs = [arc for arc in cell.arcs() if arc.related == point.related]
+    if not arcs:
+        raise CheckError(f"{cell.name} has no arc from {point.related}")
+    groups = arcs_module.timing_groups(arcs[0])
+    if point.sense:
+        groups = [group for group in groups if group.sense == point.sense]
+        if not groups:
+            raise CheckError(f"{cell.name} {point.related} has no timing group of sense {point.sense}")
+    if len(groups) != 1:
+        raise CheckError(f"{cell.name} {point.related} {point.edge} at {point.slew:g} ns, {point.load:g} pF: the arc has a timing group "
+                         f"for each sense, and the point names none")
+    return groups[0]
 
 
 def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flow.SEEDS, keep_samples: bool = False) -> pd.DataFrame:
@@ -117,9 +145,9 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
 
     rows = []
     for point in points:
-        if not any(arc.related == point.related for arc in cell.arcs()):
-            raise CheckError(f"{cell.name} has no arc from {point.related}")
-        when = choose_state(nominal, point.related, point.edge, point.slew, point.load)
+        group = point_group(cell, point)
+        states = [state.when() for state in group.states]
+        when = choose_state(nominal, point.related, point.edge, point.slew, point.load, states)
         centre = nominal[(nominal.related == point.related) & (nominal["when"].fillna("") == when) & (nominal.edge == point.edge)
                          & (nominal.slew == point.slew) & (nominal.load == point.load)].iloc[0]
         chosen = samples[(samples.related == point.related) & (samples["when"].fillna("") == when) & (samples.edge == point.edge) & (samples.slew == point.slew) & (samples.load == point.load)]
@@ -130,7 +158,7 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
             estimate = corrected.loc[key]
             for sigma_type in ("early", "late"):
                 row = {
-                    "cell": cell.name, "related": point.related, "when": when, "edge": point.edge,
+                    "cell": cell.name, "related": point.related, "sense": group.sense, "group": point.sense, "states": ";".join(states), "when": when, "edge": point.edge,
                     "slew": point.slew, "load": point.load, "why": point.why,
                     "quantity": quantity, "sigma_type": sigma_type, "nominal": float(centre[quantity]),
                     "reference": float(estimate[sigma_type]), "low": float(estimate[f"{sigma_type}_low"]), "high": float(estimate[f"{sigma_type}_high"]),
@@ -151,7 +179,7 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
 
 # judgement
 
-REFERENCE_KEYS = ["cell", "related", "edge", "slew", "load", "quantity", "sigma_type"]
+REFERENCE_KEYS = ["cell", "related", "sense", "edge", "slew", "load", "quantity", "sigma_type"]
 
 
 def class_bounds(table: pd.DataFrame) -> pd.DataFrame:
@@ -208,7 +236,7 @@ def library_points(path: Path, points: list[CheckPoint], sample: bool = False) -
         for point in mine:
             for quantity in flow.QUANTITIES:
                 for sigma_type in ("early", "late"):
-                    index_1, index_2, _ = sigma_table(library, name, point.related, quantity, point.edge, sigma_type)
+                    index_1, index_2, _ = sigma_table(library, name, point.related, quantity, point.edge, sigma_type, point.sense)
                     if not (index_1[0] <= point.slew <= index_1[-1] and index_2[0] <= point.load <= index_2[-1]):
                         raise CheckError(
                             f"{path}: check point {name} {point.related} {point.edge} at {point.slew:g} ns, {point.load:g} pF lies outside "
@@ -227,7 +255,7 @@ def check_library(setup: flow.Setup, path: Path, library, chosen: dict[str, list
         reference_table = references[name].copy()
         values = []
         for _, row in reference_table.iterrows():
-            index_1, index_2, grid = sigma_table(library, name, row.related, row.quantity, row.edge, row.sigma_type)
+            index_1, index_2, grid = sigma_table(library, name, row.related, row.quantity, row.edge, row.sigma_type, row.sense)
             values.append(interp.lookup(index_1, index_2, grid, row.slew, row.load))
         reference_table["liberty"] = values
         reference_table["library"] = str(path)
@@ -276,7 +304,10 @@ def parse_seeds(text: str) -> tuple[int, ...]:
 
 
 def score_key(row) -> str:
-    return f"{SCORE_KEY}:{row.cell}/{row.related}/{row.edge}/{row.quantity}/{row.sigma_type}/{row.slew:g}ns/{row.load:g}pF"
+    # a point on one of a non-unate arc's timing groups names its sense after the pin
+    named = getattr(row, "group", "")
+    pin = f"{row.related}({named})" if isinstance(named, str) and named else row.related
+    return f"{SCORE_KEY}:{row.cell}/{pin}/{row.edge}/{row.quantity}/{row.sigma_type}/{row.slew:g}ns/{row.load:g}pF"
 
 
 def pending_rows(path: Path, prefix: str) -> dict[str, str]:

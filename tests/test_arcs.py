@@ -3,7 +3,7 @@ import itertools
 import numpy as np
 import pytest
 
-from odspreadbench.arcs import SideState, arcs, parse, slowest, variables
+from odspreadbench.arcs import Arc, SideState, arcs, parse, slowest, timing_groups, variables
 
 A21OI = "!((A1 & A2) | B1)"
 MUX = "(A0 & !S) | (A1 & S)"
@@ -72,6 +72,21 @@ def test_mux_select_is_non_unate():
     assert found["A0"].sense == "positive_unate"
     assert found["A1"].sense == "positive_unate"
     assert [s.when() for s in found["A0"].states] == ["!A1&!S", "A1&!S"]
+
+
+def test_mux_select_carries_a_timing_group_for_each_sense():
+    found = by_related(MUX, ["A0", "A1", "S"])
+    positive, negative = timing_groups(found["S"])
+    assert (positive.sense, [s.when() for s in positive.states]) == ("positive_unate", ["!A0&A1"])
+    assert (negative.sense, [s.when() for s in negative.states]) == ("negative_unate", ["A0&!A1"])
+    # a unate arc is its own group
+    assert timing_groups(found["A0"]) == [found["A0"]]
+
+
+def test_non_unate_arc_without_one_sense_fails():
+    state = SideState("S", {"A0": 0, "A1": 1}, "positive_unate")
+    with pytest.raises(ValueError, match="no negative_unate side state"):
+        timing_groups(Arc("X", "S", "non_unate", (state,)))
 
 
 def test_arcs_follow_input_order():

@@ -70,6 +70,44 @@ def test_library_reads_back_with_its_tables():
     assert float(library.get_group("operating_conditions", "tt_025C_1v80")["voltage"]) == pytest.approx(1.8)
 
 
+MUX = Cell("nokit_mux2", "X", "((A0&!S)|(A1&S))", ("A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "X"), (("xn", "nfet"),), "cells/nokit_mux2.spice")
+
+
+def _mux_result() -> CellResult:
+    # the select pin's negative unate state is slower at every entry, so one group with the slowest state would carry it alone
+    nominal, sigma = [], []
+    for related, states in (("A0", {"!A1&!S": 1.0, "A1&!S": 1.01}), ("A1", {"!A0&S": 1.0, "A0&S": 1.01}), ("S", {"!A0&A1": 1.0, "A0&!A1": 1.5})):
+        for when, factor in states.items():
+            for i, slew in enumerate(SLEWS):
+                for j, load in enumerate(LOADS):
+                    for edge in ("rise", "fall"):
+                        delay = factor * DELAY["!A1&!A2"][i][j]
+                        nominal.append({"related": related, "when": when, "edge": edge, "slew": slew, "load": load, "delay": delay,
+                                        "transition": 3 * delay / factor ** 2})
+                        for quantity in ("delay", "transition"):
+                            sigma.append({"related": related, "when": when, "edge": edge, "slew": slew, "load": load, "quantity": quantity,
+                                          "early": 0.001 / factor, "late": 0.002 / factor})
+    capacitance = pd.DataFrame([{"pin": pin, "rise": 0.002, "fall": 0.0022} for pin in ("A0", "A1", "S")])
+    return CellResult(MUX, (SLEWS, LOADS), (SLEWS, LOADS), pd.DataFrame(nominal), capacitance, pd.DataFrame(sigma), 11.26)
+
+
+def test_select_pin_writes_each_sense_with_its_own_state():
+    header = kit.read_header(kit.liberty_path())
+    library = parse_liberty(liberty.library(header, "tt_025C_1v80", [_mux_result()], "method a", "test library"))
+    [output] = [pin for pin in library.get_group("cell", "nokit_mux2").get_groups("pin") if str(pin.args[0]).strip('"') == "X"]
+    select = {str(group["timing_sense"]).strip('"'): group for group in output.get_groups("timing") if str(group["related_pin"]).strip('"') == "S"}
+    assert sorted(select) == ["negative_unate", "positive_unate"]
+    fast, slow = np.array(DELAY["!A1&!A2"]), 1.5 * np.array(DELAY["!A1&!A2"])
+    assert np.allclose(select["positive_unate"].get_group("cell_rise").get_array("values"), fast)
+    assert np.allclose(select["negative_unate"].get_group("cell_rise").get_array("values"), slow)
+    # the faster state has the larger slew and sigma here, and keeps them
+    assert np.allclose(select["positive_unate"].get_group("rise_transition").get_array("values"), 3 * fast)
+    assert np.allclose(select["negative_unate"].get_group("rise_transition").get_array("values"), 3 * slow / 2.25)
+    late = [group for group in select["positive_unate"].get_groups("ocv_sigma_cell_fall") if str(group["sigma_type"]).strip('"') == "late"][0]
+    assert np.allclose(late.get_array("values"), 0.002)
+    assert len([group for group in output.get_groups("timing") if str(group["related_pin"]).strip('"') == "A0"]) == 1
+
+
 def test_missing_sigma_row_fails():
     result = _result()
     sigma = result.sigma

@@ -219,7 +219,7 @@ def _project(tmp_path, mismatch="[[threshold]]\ndevice = \"nfet_01v8\"\na_vt = 1
                     lumped.append(key | {"early": 0.0215, "late": 0.0235})
                     current.append(key | {"early": method_c, "late": method_c + 0.002})
             for kind in ("early", "late"):
-                row = {"cell": "nokit_inv", "related": "A", "when": "", "edge": edge, "slew": 0.2, "load": 0.007, "quantity": quantity, "sigma_type": kind}
+                row = {"cell": "nokit_inv", "related": "A", "sense": "negative_unate", "when": "", "edge": edge, "slew": 0.2, "load": 0.007, "quantity": quantity, "sigma_type": kind}
                 checked.append(row | {"reference": 0.020, "exact": 0.0201, "method_b": 0.0215, "method_c": method_c})
                 scored.append(row | {"reference": 0.0205 if kind == "early" else 0.0225, "bound_pct": 10.0, "bound_ps": 1.0,
                                      "library": str(tmp_path / "lib" / f"odspreadbench__{CORNER}.lib")})

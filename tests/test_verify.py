@@ -27,6 +27,7 @@ def test_points_list_reads(tmp_path):
     '[[point]]\ncell = "c"\nrelated = "A"\nedge = "up"\nslew = 0.08\nload = 0.006\nwhy = "bad edge"\n',
     '[[point]]\ncell = "c"\nrelated = "A"\nedge = "rise"\nslew = -1\nload = 0.006\nwhy = "negative"\n',
     '[[point]\ncell = ',
+    '[[point]]\ncell = "c"\nrelated = "S"\nedge = "rise"\nslew = 0.08\nload = 0.006\nwhy = "bad sense"\nsense = "non_unate"\n',
 ])
 def test_garbled_points_fail(tmp_path, text):
     path = tmp_path / "points.toml"
@@ -103,6 +104,50 @@ SMALL = """library (nokit) {
 """
 
 
+def _select_library():
+    from test_liberty import _mux_result
+
+    from odspreadbench import kit, liberty
+
+    return parse_liberty(liberty.library(kit.read_header(kit.liberty_path()), "tt_025C_1v80", [_mux_result()], "method a", "test library"))
+
+
+def test_select_pin_table_needs_the_point_sense():
+    library = _select_library()
+    with pytest.raises(verify.CheckError, match="2 timing groups for related pin S; a point on a pin with a timing group for each sense names its sense"):
+        verify.sigma_table(library, "nokit_mux2", "S", "delay", "rise", "late")
+    # the positive group carries the faster state's sigma (0.002), the negative group the slower one's (0.002 / 1.5)
+    _, _, positive = verify.sigma_table(library, "nokit_mux2", "S", "delay", "rise", "late", "positive_unate")
+    _, _, negative = verify.sigma_table(library, "nokit_mux2", "S", "delay", "rise", "late", "negative_unate")
+    assert np.allclose(positive, 0.002) and np.allclose(negative, 0.002 / 1.5)
+    with pytest.raises(verify.CheckError, match="0 timing groups for related pin A0 with timing_sense negative_unate"):
+        verify.sigma_table(library, "nokit_mux2", "A0", "delay", "rise", "late", "negative_unate")
+
+
+def test_point_group_of_a_select_pin():
+    from test_liberty import MUX
+
+    point = verify.CheckPoint("nokit_mux2", "S", "rise", 0.08, 0.006, "off the grid")
+    with pytest.raises(verify.CheckError, match="a timing group for each sense, and the point names none"):
+        verify.point_group(MUX, point)
+    for sense, when in (("positive_unate", "!A0&A1"), ("negative_unate", "A0&!A1")):
+        group = verify.point_group(MUX, verify.CheckPoint("nokit_mux2", "S", "rise", 0.08, 0.006, "off the grid", sense))
+        assert (group.sense, [state.when() for state in group.states]) == (sense, [when])
+    assert verify.point_group(MUX, verify.CheckPoint("nokit_mux2", "A0", "rise", 0.08, 0.006, "off the grid")).sense == "positive_unate"
+    with pytest.raises(verify.CheckError, match="no arc from B"):
+        verify.point_group(MUX, verify.CheckPoint("nokit_mux2", "B", "rise", 0.08, 0.006, "off the grid"))
+
+
+@pytest.mark.parametrize("delays, slowest", [((0.05, 0.08), "A0&!A1"), ((0.08, 0.05), "!A0&A1")])
+def test_state_is_the_slowest_of_its_group_in_both_orders(delays, slowest):
+    nominal = pd.DataFrame([{"related": "S", "when": when, "edge": "rise", "slew": 0.08, "load": 0.006, "delay": delay}
+                            for when, delay in zip(("!A0&A1", "A0&!A1"), delays)])
+    assert verify.choose_state(nominal, "S", "rise", 0.08, 0.006) == slowest
+    # within a group of one state the other state's delay does not count
+    for when in ("!A0&A1", "A0&!A1"):
+        assert verify.choose_state(nominal, "S", "rise", 0.08, 0.006, [when]) == when
+
+
 def test_sigma_table_lookup_and_missing_tables():
     library = parse_liberty(SMALL)
     index_1, index_2, values = verify.sigma_table(library, "c", "A", "delay", "rise", "early")
@@ -125,10 +170,18 @@ def test_unreadable_liberty_fails(tmp_path):
 
 
 def test_a_cell_in_two_libraries_counts_once():
-    row = {"cell": "c", "related": "A", "edge": "rise", "slew": 0.08, "load": 0.006, "quantity": "delay", "sigma_type": "late"}
+    row = {"cell": "c", "related": "A", "sense": "negative_unate", "edge": "rise", "slew": 0.08, "load": 0.006, "quantity": "delay", "sigma_type": "late"}
     row |= {"plain_half_width_pct": 12.0}
     twice = pd.DataFrame([row | {"half_width_pct": 15.0}] * 2 + [row | {"cell": "d", "half_width_pct": 5.0}, row | {"cell": "e", "half_width_pct": 6.0}])
     assert verify.class_bounds(twice).bound_pct.iloc[0] == 10.0
+
+
+def test_the_two_timing_groups_of_a_select_pin_count_twice():
+    row = {"cell": "c", "related": "S", "edge": "rise", "slew": 0.08, "load": 0.006, "quantity": "delay", "sigma_type": "late", "plain_half_width_pct": 12.0}
+    groups = pd.DataFrame([row | {"sense": "positive_unate", "half_width_pct": 15.0}, row | {"sense": "negative_unate", "half_width_pct": 15.0},
+                           row | {"cell": "d", "sense": "negative_unate", "half_width_pct": 5.0}])
+    # the median of 15, 15 and 5 is wide; counted once, the median of 15 and 5 would be 10, and narrow
+    assert verify.class_bounds(groups).bound_pct.iloc[0] == verify.WIDE_PCT
 
 
 def test_command_fails_on_a_missing_points_file(tmp_path, capsys):
@@ -306,7 +359,7 @@ def test_score_class_takes_the_plain_error_against_the_plain_reference():
 def _score_table(library, errors):
     rows = []
     for index, error in enumerate(errors):
-        rows.append({"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "when": "", "edge": "fall", "slew": 0.08 + index, "load": 0.006,
+        rows.append({"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "sense": "negative_unate", "when": "", "edge": "fall", "slew": 0.08 + index, "load": 0.006,
                      "why": "stubbed", "quantity": "delay", "sigma_type": "late", "nominal": 0.05, "reference": 0.004, "low": 0.0038,
                      "high": 0.0042, "half_width_pct": 5.0, "plain": 0.0041, "plain_low": 0.0037, "plain_high": 0.0045,
                      "plain_half_width_pct": 9.8, "surrogate": 0.0042, "exact": 0.0041, "method_b": 0.0044, "liberty": 0.004 * (1 + error),

@@ -17,11 +17,16 @@ class ChoiceError(ValueError):
     pass
 
 
-def grid_value(table: pd.DataFrame, nominal: pd.DataFrame, related: str, edge: str, quantity: str, column: str, slew: float, load: float) -> float:
+def grid_value(table: pd.DataFrame, nominal: pd.DataFrame, related: str, edge: str, quantity: str, column: str, slew: float, load: float,
+               states: list[str] | None = None) -> float:
     """A method's sigma at a check point as the Liberty would carry it: at each grid entry the side state with the
-    slowest nominal delay there, then OpenSTA's bilinear interpolation."""
+    slowest nominal delay there, among the states of the point's timing group where they are given, then OpenSTA's
+    bilinear interpolation."""
     delays, sigmas = {}, {}
-    for when in sorted(set(nominal[(nominal.related == related) & (nominal.edge == edge)]["when"])):
+    whens = set(nominal[(nominal.related == related) & (nominal.edge == edge)]["when"])
+    if states is not None:
+        whens &= set(states)
+    for when in sorted(whens):
         timing = nominal[(nominal.related == related) & (nominal["when"] == when) & (nominal.edge == edge)]
         rows = table[(table.related == related) & (table["when"] == when) & (table.edge == edge) & (table.quantity == quantity)]
         if rows.empty:
@@ -59,7 +64,10 @@ def score(reference: pd.DataFrame, tables: dict[str, dict[str, pd.DataFrame]], n
             if row.cell not in cells or row.cell not in nominal:
                 raise ChoiceError(f"{NAMES[method]} has no table or nominal run of {row.cell}")
             column = COLUMNS[method].format(kind=row.sigma_type)
-            value = grid_value(cells[row.cell], nominal[row.cell], row.related, row.edge, row.quantity, column, row.slew, row.load)
+            # the reference names the side states of a point's timing group; "" is the one state of a single-input cell
+            states = getattr(row, "states", None)
+            states = None if not isinstance(states, str) else states.split(";")
+            value = grid_value(cells[row.cell], nominal[row.cell], row.related, row.edge, row.quantity, column, row.slew, row.load, states)
             allowed = max(row.bound_pct / 100 * row.reference, row.bound_ps / time_scale_ps)
             rows.append({key: getattr(row, key) for key in KEYS} | {
                 "method": method, "sigma": value, "reference": row.reference, "error_pct": 100 * (value / row.reference - 1),

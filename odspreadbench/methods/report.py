@@ -372,7 +372,7 @@ def text(corner: str, compared: dict[str, pd.DataFrame], geometries: pd.DataFram
 
 
 SIGMA_KEYS = ["related", "when", "edge", "slew", "load", "quantity"]
-CHECK_KEYS = ["cell", "related", "edge", "slew", "load", "quantity", "sigma_type"]
+CHECK_KEYS = ["cell", "related", "sense", "edge", "slew", "load", "quantity", "sigma_type"]
 METHODS = ("b", "c")
 
 
