@@ -23,8 +23,14 @@ Each netlist carries the name, port order and device sizes of its ``sky130_fd_sc
    * - ``sky130_fd_sc_hd__nor2_1``
      - ``Y = !(A | B)``
      - two parallel nfets 0.65/0.15, a stack of two pfets 1/0.15 with B next to the output
+   * - ``sky130_fd_sc_hd__a21oi_1``
+     - ``Y = !((A1 & A2) | B1)``
+     - three nfets and three pfets 0.65/0.15 and 1/0.15, A1 and A2 in series to ground, B1's pfet in series with the A1, A2 pair
+   * - ``sky130_fd_sc_hd__mux2_1``
+     - ``X = (A0 & !S) | (A1 & S)``
+     - transmission gates, a select inverter and input inverters at 0.42/0.15, an output inverter 0.65/0.15 and 1/0.15
 
-The netlists of ``sky130_fd_sc_hd__a21oi_1`` and of a transmission-gate ``sky130_fd_sc_hd__mux2_1`` are in ``cells/`` with their tests (``tests/test_cells_netlists.py``), but the cells are not listed in ``cells/cells.toml`` and are not characterised yet. The mux uses transmission gates, as the specification asks, where its twin uses clocked inverters. Its select inverter, input inverters and gates are 0.42/0.15 and its output inverter is the twin's 0.65/0.15 and 1/0.15.
+The mux uses transmission gates, as the specification asks, where its twin uses clocked inverters, so its tables differ from the kit's more than the other cells' do. Each netlist has a test that holds one nominal delay to a second simulation (``tests/test_cells_netlists.py``).
 
 The cell list, with output pins and functions, is ``cells/cells.toml``, and each netlist is ``cells/<cell>.spice``. Every device is a separate instance, so every device draws its own mismatch.
 
@@ -93,16 +99,20 @@ Each transient run holds one rising and one falling input edge. The step limit a
 Nominal NLDM tables
 ~~~~~~~~~~~~~~~~~~~
 
-Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. At each table entry the Liberty arc carries the side state with the largest nominal delay, with the transition and sigma of that same state.
+Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. At each table entry the Liberty arc carries the side state with the largest nominal delay, with the transition and sigma of that same state. A non-unate arc (the mux's S) is written as one timing group for each sense, as the kit writes its own mux: the positive unate group holds the states in which the output follows the pin (!A0&A1) and the negative unate group the others (A0&!A1). Each input edge then keeps its own delay, slew and sigma. One group holding the slowest state would give S rising, at 0.08 ns and 6 fF, the 140.2 ps and 2.56 ps late sigma of S falling where the cell gives 107.5 ps and 5.15 ps, so a min path through S rising would be 35 ps late.
 
 The input is a straight ramp whose time between the header's lower and upper slew thresholds equals the table slew. The load is an ideal capacitor. Delays are measured between the header's input and output thresholds, and slews between its slew thresholds.
 
-The table grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals, and with geometric midpoints added twice over in the upper two load intervals (10 slews by 11 loads for both cells). The NLDM and the sigma tables share it. In these intervals the output edge turns from following the input ramp to charging the load, and the sigma of the transition bends sharply. The two points where coarser grids missed (1.0 ns with 0.12 pF, and 1.5 ns with 0.14 pF) stay in the check list on both edges of every arc, and their errors on this grid are in the sign-off report.
+The table grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals, and with geometric midpoints added twice over in the upper two load intervals (10 slews by 11 loads for every cell). In these intervals the output edge turns from following the input ramp to charging the load, and the nominal values bend sharply.
+
+The sigma tables have a grid of their own: the twin's 7 by 7 grid with the geometric midpoint of the last slew interval and, twice over, of the last load interval (8 slews by 9 loads). Every point of it is a point of the table grid. The grid was chosen on the sigma tables of inv_1, NAND3, inv_4 and NOR2 of the full table grid (``make lib`` on commit 53cb033), interpolated from subsets of their points and compared with the score of seeds 201 to 400 at the check points. The twin's 7 by 7 grid put 25 of the 280 comparisons outside the bound, all of them transitions at the upper slews and loads, the last load interval split once put 5 outside, and this grid none, the worst at 0.68 of its bound as on the full table grid. It holds 72 of the 110 points, so method a and b run about two thirds of the runs of the table grid.
+
+The two points where coarser grids missed (1.0 ns with 0.12 pF, and 1.5 ns with 0.14 pF) stay in inv_1's check list on both edges. Note that both lie close to points that the finer grids added (0.988 ns, 0.111 pF and 0.142 pF for inv_1), so they test the interpolation little.
 
 Method a: Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~
 
-A sample is one ngspice process with one seed from the fixed list 1 to 200. Its deck holds one cell and every arc, side state and point of the table grid. The source ramps and the load are changed with ``alter`` between transient runs. ``alter`` keeps the instance parameters, so every measurement of a sample sees the same mismatch draw. The deck also prints the drawn ``delvto`` of every instance, which is kept in ``delvto.csv``.
+A sample is one ngspice process with one seed from the fixed list 1 to 200. Its deck holds one cell and every arc, side state and point of the sigma grid. The source ramps and the load are changed with ``alter`` between transient runs. ``alter`` keeps the instance parameters, so every measurement of a sample sees the same mismatch draw. The deck also prints the drawn ``delvto`` of every instance, which is kept in ``delvto.csv``.
 
 Method b: lumped threshold mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -156,7 +166,7 @@ Method c on the cells (``odspreadbench/methods/current.py``) mirrors method b. A
 
 At inv_1's point (0.0531 ns, 9.52 fF) the nfet at z = +1 and -1 moves the fall delay by -4.26 and +4.59 ps. With the nfet's drain current scaled by a constant exp(±s) instead, s worked by hand from Eq. 4a with the levels of its DC current, the fall moves by -4.27 and +4.90 ps at the bias early in the fall (V_GS 1.32 V, V_DS 1.7 V, s = 0.137) and by -3.40 and +3.79 ps at the output crossing (V_GS 1.8 V, V_DS 0.9 V, s = 0.107). The injected moves lie inside both brackets, whose ends differ by less than a factor of 2, and the nfet moves the rise delay by 0.11 ps (``tests/test_methods_current.py``, run on commit 2a4a3d8). Method c's sigma at that point is about twice method a's corrected estimate (fall delay early and late 4.25 and 4.60 ps against 2.21 and 2.34 ps, rise delay 2.58 and 2.65 ps against 1.27 and 1.31 ps), which follows from Eq. 4a lying above the kit in strong-inversion saturation (1.41 times at target level 100 in the device report). Method c also leaves out the charge that the kit's threshold shift moves along with the current, which the design review (row H2) puts at about 3 % of the delay move at inv_1's fastest point and under 0.5 % from 0.122 ns on.
 
-Method c runs as a stage of its own (``make method-c``), after ``make lib``, on each cell's table grid at method a's pacing. It writes ``sigma_c.csv`` and ``runs_c.json`` beside the cell's other tables, and neither ``lib`` nor the sigma check runs it. The runs stop where a moved device's runs at z = +1 leave every delay and transition of the cell exactly as the plain runs, because a channel-less twin whose threshold did not move cancels the static copy and the injection is then zero without an error.
+Method c runs as a stage of its own (``make method-c``), after ``make lib``, on each cell's sigma grid at method a's pacing. Its committed figures come from runs on the table grid, before the sigma grid was split off, and the stage has not run on the sigma grid. It writes ``sigma_c.csv`` and ``runs_c.json`` beside the cell's other tables, and neither ``lib`` nor the sigma check runs it. The runs stop where a moved device's runs at z = +1 leave every delay and transition of the cell exactly as the plain runs, because a channel-less twin whose threshold did not move cancels the static copy and the injection is then zero without an error.
 
 Before the static copies, the stage did not finish on inv_1. Its level solve read a channel current that still held the moved device's intrinsic charge current, which flows at a drain potential near zero at the corner of an input ramp, so the level there was the ratio of that current to a vanishing potential. ngspice then cut its time step to 1e-25 s and stopped on inv_1's deck of xn at z = +1 at 0.01 ns and 0.5 fF and on the wide deck of xn at z = +2 at 0.122 ns and 1.34 fF. A gmin of 1e-15 S and floors of 1e-3 and 1e-2 phi_t on the drain potential each let these finish and stopped NAND3 decks instead (xnb at z = -1 at 0.186 ns and 35.4 fF, xna at z = -2 at 0.0531 ns and 0.5 fF). A capacitive lag of 1 fs on the solve's two inputs stopped three of inv_1's 80 decks and the same NAND3 deck, and which decks stopped changed with the lag and with the order of the netlist's lines, because the failure came from the level and not from the integration. With the static copies every deck of inv_1, NAND3 and inv_4 finishes, the two former decks among them (``tests/test_methods_current.py``). On NOR2 one wide deck still stops: the pfet next to the output (xpb) at z = -2 at 1.5 ns and 0.5 fF, at 9.59 ns, after the input ramp, where the output settles at the supply. The pfet's drain potential and its DC channel current then both vanish, so the level is again the ratio of two vanishing numbers, and ngspice names the level solve's log-charge node. The deck is a listed miss, NOR2 has no method c table, and ``make methods``, which reads every listed cell, does not run until it has one.
 
@@ -203,7 +213,7 @@ Method c's sigma is a median 1.7 to 2.1 times corrected method a's on delays and
 Liberty writer
 ~~~~~~~~~~~~~~
 
-One file is written for each corner. It contains the header values of the kit, ``pg_pin`` groups for VPWR, VGND, VPB and VNB, and for each cell its function, area, input capacitances and one ``timing`` group for each related pin (``timing_type`` combinational). Each timing group has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` on the table grid, and for each of them two ``ocv_sigma_*`` tables with ``sigma_type`` early and late on the same grid. All templates are ``lu_table_template`` groups (``nldm_<rows>x<columns>`` and ``lvf_<rows>x<columns>``), because OpenSTA looks LVF templates up there. The opening comments name the command, the ngspice version and the method, and say that the sigma is taken about the fitted Monte Carlo median. A copy of each cell group is written to ``lib/cells/<corner>/<cell>.lib``. Every file is written to a temporary name and renamed, so a killed build leaves the previous library whole.
+One file is written for each corner. It contains the header values of the kit, ``pg_pin`` groups for VPWR, VGND, VPB and VNB, and for each cell its function, area, input capacitances and one ``timing`` group for each related pin and sense (``timing_type`` combinational). Each timing group has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` on the table grid, and for each of them two ``ocv_sigma_*`` tables with ``sigma_type`` early and late on the sigma grid. All templates are ``lu_table_template`` groups (``nldm_<rows>x<columns>`` and ``lvf_<rows>x<columns>``), because OpenSTA looks LVF templates up there. The opening comments name the command, the ngspice version and the method, and say that the sigma is taken about the fitted Monte Carlo median. A copy of each cell group is written to ``lib/cells/<corner>/<cell>.lib``. Every file is written to a temporary name and renamed, so a killed build leaves the previous library whole.
 
 Device layer
 ------------
@@ -288,12 +298,14 @@ Sigma check
      - output load (pF)
    * - ``why``
      - where the point lies on the grid
+   * - ``sense``
+     - the timing group of a non-unate arc (``positive_unate`` or ``negative_unate``), required on the mux's S and left out elsewhere
 
-Each arc and output edge has five points: one between table grid points in both axes, one in the last interval of both axes, one at the last slew of the grid in the last load interval, and the two points where coarser grids once missed (1.0 ns with 0.12 pF, and 1.5 ns with 0.14 pF). A point that misses stays in the list. No point is used to build a table. The rules are:
+Each arc and output edge has five points: one between grid points in both axes (0.08 ns and the geometric middle of the third load interval of the twin's grid), one in the last interval of both axes, one at the last slew of the grid in the last load interval, and two in upper load intervals at 1.0 and 1.5 ns. For inv_1 and NAND3 the last two are the points where coarser grids once missed (1.0 ns with 0.12 pF, and 1.5 ns with 0.14 pF). The other cells place them on their own load axes, in the ninth and eighth load intervals of the table grid. The mux's S has these points for each sense. A point that misses stays in the list. No point is used to build a table. The rules are:
 
 #. Every point must name a cell of ``cells/cells.toml``. Every cell of a listed Liberty must have check points, and a full library must hold every cell that the points name. A sample library, listed after ``--sample`` (the CI sample in ``make check-sigma``), is checked on the cells it holds.
 #. Every point must lie within the index range of its tables. A point beyond the table is refused before any run, because its Liberty value would be an extrapolation.
-#. The reference is run on the netlist as it stands, with its own nominal run, a Monte Carlo with the seeds of the tables and method b's runs at the check points. Its side state is the one with the largest nominal delay at the point, and its early and late sigma are the corrected estimates of the control variate. The plain estimate, its interval and method b's own sigma are printed beside it.
+#. The reference is run on the netlist as it stands, with its own nominal run, a Monte Carlo with the seeds of the tables and method b's runs at the check points. Its side state is the one with the largest nominal delay at the point among the states of its timing group, and its early and late sigma are the corrected estimates of the control variate. The plain estimate, its interval and method b's own sigma are printed beside it.
 #. The Liberty value is the ``ocv_sigma`` table interpolated by the bilinear rule of OpenSTA, extrapolated from the last interval outside the grid (``odspreadbench/interp.py``).
 #. A comparison passes when the Liberty value lies within 10 % of the reference or 1 ps, whichever is larger.
 #. The comparisons fall into four classes: delay or transition, early or late. For each comparison the 95 % bootstrap interval of the corrected reference is taken over 2,000 resamples with a fixed seed, each resample taking the samples with their surrogate values. The median relative half-width of a class is taken over the comparisons of all listed libraries. Where it exceeds 10 %, that class takes 20 % or 1 ps. No other bound is widened, and no bound is set for a single point. The median half-width of the plain reference is printed beside it.
@@ -306,12 +318,12 @@ Score against unseen seeds
 
 The gated reference draws seeds 1 to 200 on the same instances as the tables, so the draws cancel and the check measures the tables and their interpolation. ``make check-seeds`` compares the committed library at the same check points with a Monte Carlo of seeds 201 to 400, which no table saw, and runs after every ``make lib``. Both sides carry the control variate, and the error against the plain estimate of seeds 201 to 400, which holds no surrogate, is printed beside the error against the corrected one. The error contains what is left of the sampling error of both seed sets. For each comparison the 95 % interval of the difference of the two corrected estimates is bootstrapped from both sets at once, and the report prints its median half-width for each class beside the class bound, which follows the rule of the gated check on the half-widths of the unseen-seed reference.
 
-The score is not a gate. Every comparison outside its class bound stands in ``signoff/pending`` under ``spec:sigma-seeds:<cell>/<pin>/<edge>/<quantity>/<sigma type>/<slew>ns/<load>pF`` with its error, and the command fails when the list and the score disagree in either direction.
+The score is not a gate. Every comparison outside its class bound stands in ``signoff/pending`` under ``spec:sigma-seeds:<cell>/<pin>/<edge>/<quantity>/<sigma type>/<slew>ns/<load>pF`` with its error (a point with a sense gives the pin as ``S(<sense>)``), and the command fails when the list and the score disagree in either direction.
 
 Mapping
 -------
 
-``make map`` maps each design of ``designs/`` onto each listed Liberty with Yosys. ``designs/small.v`` needs inv_1, NAND3 and NOR2, and ABC maps it straight onto the Liberty's cells with ``abc -liberty`` (``synth/map_liberty.ys``). ABC refuses a Liberty of fewer than three cell classes, so ``designs/chain.v``, which the CI sample's inverter alone must map, takes the generic route of ``synth/map.ys``: ``abc -g NAND`` maps onto generic two-input nand and inverter gates, and ``synth/cells.v`` places them as ``sky130_fd_sc_hd__inv_1`` and ``sky130_fd_sc_hd__nand3_1`` with C tied high. Each Liberty maps every design whose cells it holds. The mapping fails when Yosys fails, when a mapped cell is not in the Liberty, when the netlist holds no cell, or when no design fits the Liberty.
+``make map`` maps each design of ``designs/`` onto each listed Liberty with Yosys. ``designs/small.v`` needs inv_1, NAND3 and NOR2, and ``designs/select.v`` needs the mux, AOI21, NAND3 and NOR2. ABC maps them straight onto the Liberty's cells with ``abc -liberty`` (``synth/map_liberty.ys``). Given these six cells ABC builds every multiplexer from AOI21 cells and inverters and never picks the mux, so ``synth`` runs without its own ABC and ``synth/mux2.v`` places each of Yosys's ``$_MUX_`` cells as ``sky130_fd_sc_hd__mux2_1`` before ABC maps the rest. ABC refuses a Liberty of fewer than three cell classes, so ``designs/chain.v``, which the CI sample's inverter alone must map, takes the generic route of ``synth/map.ys``: ``abc -g NAND`` maps onto generic two-input nand and inverter gates, and ``synth/cells.v`` places them as ``sky130_fd_sc_hd__inv_1`` and ``sky130_fd_sc_hd__nand3_1`` with C tied high. Each Liberty maps every design whose cells it holds. The mapping fails when Yosys fails, when a mapped cell is not in the Liberty, when the netlist holds no cell, or when no design fits the Liberty.
 
 Timed paths
 -----------
