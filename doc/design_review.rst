@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones, and rows G1 to G8 from a review of the changes that followed (the closed-form exact value, the split of the methods report, the choice of method, method c's levels and its Liberty) by a reviewer who had no part in them, with its own numpy trials, hand calculations and ngspice runs, and rows H1 to H5 from an independent review of the static copies that method c's injection reads (commits 45c672a and ebb6917), with its own ngspice decks of single devices and of inv_1, and rows I1 to I6 from a review of the side states, the check points and the CI budget for inv_4, NOR2, AOI21 and the mux before they are listed (commit 75f2d85), by a reviewer who had no part in the design, with nominal runs of the project's own decks on the full grids of the mux's arcs and AOI21's B1, 100 seeds of the mux's select arc at four points, one-seed decks of all six cells for their run times and a mux Liberty from the project's writer with made-up sigma read in OpenSTA and Yosys. No make target, test or ``.ci/run`` was run for rows I1 to I6. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones, and rows G1 to G8 from a review of the changes that followed (the closed-form exact value, the split of the methods report, the choice of method, method c's levels and its Liberty) by a reviewer who had no part in them, with its own numpy trials, hand calculations and ngspice runs, and rows H1 to H5 from an independent review of the static copies that method c's injection reads (commits 45c672a and ebb6917), with its own ngspice decks of single devices and of inv_1, and rows I1 to I6 from a review of the side states, the check points and the CI budget for inv_4, NOR2, AOI21 and the mux before they are listed (commit 75f2d85), by a reviewer who had no part in the design, with nominal runs of the project's own decks on the full grids of the mux's arcs and AOI21's B1, 100 seeds of the mux's select arc at four points, one-seed decks of all six cells for their run times and a mux Liberty from the project's writer with made-up sigma read in OpenSTA and Yosys, and rows J1 to J5 from a review of the sigma grid, the select pin's timing group for each sense and the mapping through the mux (commits 3ca1908, 89f8c38 and c10c89e), by a reviewer who had no part in them, who read the three commits, the specification, the plan and the manual and ran numpy interpolation of the 56 sigma tables of the four-cell 10 by 11 library scored against seeds 201 to 400, nominal runs of the project's decks for the mux on its 10 by 11 grid with one ngspice process at a time, OpenSTA 3.1 on a mux Liberty with made-up numbers and on a six-cell Liberty from the project's writer with made-up sigma, Yosys on ``designs/small.v`` with the old and the new script and on ``designs/select.v``, and the path check's sensitisation and nominal ngspice decks on six paths of ``designs/select.v``, with no path Monte Carlo, make target, test or ``.ci/run``. No make target, test or ``.ci/run`` was run for rows I1 to I6. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -554,3 +554,28 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - high
      - Partly met. AOI21 and the mux were not listed, and NOR2 stays out of the CI sample. With inv_4 and NOR2 listed (70 check points), a clean-clone ``.ci/run`` of commit 94e7968 took 1894 s on 8 workers, with ``make test`` at 534 s and signoff's faults at 600 s. A two-worker .ci/run was not timed. Open: a two-worker ``.ci/run`` should be timed before the cells are listed, which the README's section Use says has not been done since the CI sample gained method b. NOR2 stays out of the CI sample. The committed library's reference should either be made once by ``make lib`` and stored with the library's SHA-256 for CI to read, so that CI re-simulates only the sample and the faults, or be cut by I3 and by running at each point only the states that its points choose, which the nominal run settles first (four of the mux's six and three of AOI21's five). Whether the stored reference meets the specification's rule that CI runs ngspice on a fixed sample is for the plan's section CI sample to settle.
      - The run time that ``.ci/run`` prints.
+   * - J1. The 8 by 9 sigma grid misses the sigma bound between its points.
+     - The 56 sigma tables of the four-cell library on the 10 by 11 grid, whose score against seeds 201 to 400 chose the new grid, were interpolated by OpenSTA's bilinear rule from their 8 by 9 subset at the 38 table points that the subset leaves out, and compared with the stored value there. Of these 2,128 comparisons, 22 lie outside 10 % or 1 ps, all of them transitions (7 of inv_1, 10 of NAND3, 5 of NOR2 and none of inv_4). Sixteen lie at the load that the table grid adds in the twin's fifth load interval (0.0415 pF for inv_1, 0.0354 pF for NAND3, 0.0238 pF for NOR2) at slews of 0.43 to 0.99 ns, two at inv_1's 0.988 ns and 0.0868 pF, and four at NOR2's 0.429 ns on a load of the sigma grid. The worst is inv_1's rise transition late at 0.988 ns and 0.0415 pF, where the table holds 3.13 ps and the 8 by 9 grid gives 4.91 ps (+57 %, 1.78 times the bound). The largest relative error is NOR2's B fall transition early at 0.429 ns and 0.0365 pF, 2.71 ps against 1.34 ps (+102 %). The inv_1 tables of a build of 3ca1908 that was still running matched the 10 by 11 values at the 72 shared points within 2e-5, and the written 8 by 9 tables therefore carry these errors. The twin's 7 by 7 grid misses 129 of its 3,416 such comparisons.
+     - high
+     - Open. The sigma tables should keep the table grid, or at least gain its slew point 0.429 ns and its loads in the twin's two upper load intervals. That 9 by 11 grid of 99 points missed none of the 616 comparisons at the points it leaves out, the worst at 0.61 of the bound. A grid should be chosen at points that none of the compared grids holds, and check points such as those of J2 should then guard it.
+     - None.
+   * - J2. The check list cannot tell the 8 by 9 grid from the 10 by 11 grid, and the study that chose the grid could not see J1.
+     - The grid study was repeated on the same tables against the score of seeds 201 to 400 and gave its figures again: 25 of 280 comparisons outside for the 7 by 7 grid, none for 8 by 9 and 10 by 11, and the worst at 0.676 of the bound. At 256 of the 280 comparisons the 8 by 9 value equals the 10 by 11 value to the last bit, because the point lies in an interpolation cell that both grids share. The other 24 are inv_4 at 1.5 ns and 0.27 pF and NOR2 at 1.5 ns and 0.05 pF, both on the last slew of the grid. Every check load of the six cells lies in the twin's third or last load interval, and every check slew is 0.08, 1.0, 1.22 or 1.5 ns. No point therefore lies where J1's misses are. Every cell's 1.0 ns points lie at 0.023 of the slew interval from 0.988 to 1.5 ns, and its 1.5 ns points on the last slew, which leaves three of each cell's five points with hardly any interpolation in slew. inv_1's point at 1.5 ns and 0.14 pF lies at 0.94 of its load interval, 1.3 % below the grid load of 0.1418 pF, and is practically a grid point in both axes.
+     - medium
+     - Open. Each arc and output edge should gain a check point at about 0.43 ns with a load in the middle of the twin's fifth load interval, where J1's misses lie. The points at 1.0 ns and at 1.5 ns with 0.14 pF should move off the points that the finer grids added, for example to 0.80 ns, in the middle of the interval from 0.651 to 0.988 ns.
+     - None.
+   * - J3. The path check times no path through the mux's select pin, and neither of its timing groups meets a transistor run or a path Monte Carlo.
+     - A mux Liberty with made-up numbers from the project's writer, read by OpenSTA 3.1 without a warning, showed that OpenSTA takes each S group's own delay and sigma for all four pairs of input and output edges on max and min paths, while the slew handed on from X is the larger of both groups' on a max path and the smaller on a min path. A six-cell Liberty was then written from the committed four cells, the AOI21's nominal tables of another build of the project's decks and the mux's nominal tables from the project's decks on its 10 by 11 grid, with made-up sigma. The new script maps ``designs/select.v`` onto it into two mux2_1, one a21oi_1, one nand3_1 and one nor2_1. At 0.08 ns and 6 fF, OpenSTA's worst max path to y runs from a1 through the mux's A1 and the AOI21's A2 (267.0 ps, against 266.8 ps in the path check's ngspice deck), and to z from a1 through the NAND3 and the mux's A0 (197.4 ps against 201.2 ps). The worst paths through S reach y in 252.8 ps and z in 154.3 ps, so the check, which takes the worst path to each output, times neither group. The worst S path to z (s fall to z fall) goes through the positive unate group and is false, because its state needs the NAND3 of a0, a1 and b low and the NOR2 of b and c high. The path check's sensitisation refuses it with "no input vector sensitises the path from s to z". The S paths that a vector sensitises take the one state of their group, as STA does, and agreed with ngspice within 1.5 % (s fall to y rise 252.8 against 252.5 ps, s rise to y fall 145.8 against 147.9 ps, s rise to z fall 146.8 against 148.4 ps and s fall to z rise 138.9 against 140.2 ps).
+     - medium
+     - Open. Besides the worst path to each output, the path check should time the worst path through each timing group of a non-unate pin that a vector sensitises, by ``report_path_through``, with Monte Carlo (here S to y in both groups and S to z in the negative unate group). An S path that no vector sensitises should be reported by name as false, never dropped.
+     - None.
+   * - J4. The new mapping script changes the netlist of ``designs/small.v``, and the committed path figures name a path that the flow no longer maps.
+     - ``designs/small.v`` was mapped onto the committed four-cell library with the script before c10c89e and with the new one. Both netlists hold three inv_1, two NOR2 and two NAND3, but the old one feeds y's NAND3 from b and a beside the NOR2 of the inverted d and c, and the new one from a and d beside the NOR2 of the inverted b and c. The worst path to y is now b rise through inv_1, NOR2 and NAND3 to y fall, while the committed sign-off report names d rise to y fall and the pending row ``spec:sta:path-sigma-slew`` gives that report's figures. OpenSTA's arrivals are unchanged (169.29 and 182.36 ps scalar, 173.22 and 184.65 ps with LVF), since the netlists differ only in which input takes which pin. The path Monte Carlo was not run on the new netlist, and its sigma figures are not known.
+     - low
+     - Open. The timed-path check with Monte Carlo should run again on the new mapping, and the sign-off report and the pending row should take its path names and figures.
+     - None.
+   * - J5. Method c's Liberty comment and its command's help still name the table grid.
+     - Since 3ca1908 the method c stage runs on the sigma grid and its stored result is read on the sigma grid, but the source text that the method c Liberty carries in its opening comments (``tables.METHOD_C``) ends with "on the table grid", and ``python -m odspreadbench --help`` gives method-c as "method c on the table grid of each cell". The manual's section Method c says that the committed figures of method c come from runs on the table grid and that the stage has not run on the sigma grid, so a method c Liberty written now holds the 8 by 9 subset of a 10 by 11 run.
+     - low
+     - Open. Both texts should name the sigma grid, and method c should run on the sigma grid before its Liberty is written again.
+     - None.
