@@ -64,19 +64,13 @@ def table_grid(setup: Setup, cell: Cell) -> tuple[list[float], list[float]]:
 
 
 def sigma_grid(setup: Setup, cell: Cell) -> tuple[list[float], list[float]]:
-    """The sigma tables' own grid: the twin's grid with the geometric middle of the last slew interval and, twice over, of the last load interval.
+    """The sigma tables' grid, which is the whole table grid.
 
-    Those are the points that the sigma check between points needs: on subsets of the table grid, the twin's 7 by 7 grid put 25 of the 280
-    comparisons of inv_1, NAND3, inv_4 and NOR2 against seeds 201 to 400 outside their bound, all of them transitions at the upper slews
-    and loads, and this grid none. Each point is also a point of the table grid, so the nominal runs and the pacing serve both.
+    Sigma bends where the nominal values do. Interpolated from subsets of the table grid's sigma of inv_1, NAND3, inv_4 and
+    NOR2, every smaller grid of twin points and added midpoints missed 10 % or 1 ps at some table point that it leaves out,
+    except the twin's slews with the upper two slew midpoints by every load (99 points), which saves a tenth of the runs.
     """
-    slews, loads = twin_grid(setup, cell)
-    loads = sorted(loads + _midpoints(loads, 1))
-    slews, loads = sorted(slews + _midpoints(slews, 1)), sorted(loads + _midpoints(loads, 1))
-    table_slews, table_loads = table_grid(setup, cell)
-    if not (set(slews) <= set(table_slews) and set(loads) <= set(table_loads)):
-        raise FlowError(f"{cell.name}: the sigma grid is not part of the table grid")
-    return slews, loads
+    return table_grid(setup, cell)
 
 
 def points(slews: list[float], loads: list[float]) -> list[Point]:
