@@ -557,8 +557,8 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - J1. The 8 by 9 sigma grid misses the sigma bound between its points.
      - The 56 sigma tables of the four-cell library on the 10 by 11 grid, whose score against seeds 201 to 400 chose the new grid, were interpolated by OpenSTA's bilinear rule from their 8 by 9 subset at the 38 table points that the subset leaves out, and compared with the stored value there. Of these 2,128 comparisons, 22 lie outside 10 % or 1 ps, all of them transitions (7 of inv_1, 10 of NAND3, 5 of NOR2 and none of inv_4). Sixteen lie at the load that the table grid adds in the twin's fifth load interval (0.0415 pF for inv_1, 0.0354 pF for NAND3, 0.0238 pF for NOR2) at slews of 0.43 to 0.99 ns, two at inv_1's 0.988 ns and 0.0868 pF, and four at NOR2's 0.429 ns on a load of the sigma grid. The worst is inv_1's rise transition late at 0.988 ns and 0.0415 pF, where the table holds 3.13 ps and the 8 by 9 grid gives 4.91 ps (+57 %, 1.78 times the bound). The largest relative error is NOR2's B fall transition early at 0.429 ns and 0.0365 pF, 2.71 ps against 1.34 ps (+102 %). The inv_1 tables of a build of 3ca1908 that was still running matched the 10 by 11 values at the 72 shared points within 2e-5, and the written 8 by 9 tables therefore carry these errors. The twin's 7 by 7 grid misses 129 of its 3,416 such comparisons.
      - high
-     - Open. The sigma tables should keep the table grid, or at least gain its slew point 0.429 ns and its loads in the twin's two upper load intervals. That 9 by 11 grid of 99 points missed none of the 616 comparisons at the points it leaves out, the worst at 0.61 of the bound. A grid should be chosen at points that none of the compared grids holds, and check points such as those of J2 should then guard it.
-     - None.
+     - Fixed. The sigma tables keep the whole table grid (commit 07dbb78). A search over every grid of twin points and added midpoints, on the same tables and by the same comparison, found none that met the bound at every point it leaves out but the 9 by 11 grid above, which saves a tenth of the runs, and the manual's section Nominal NLDM tables gives the figures.
+     - ``tests/test_flow_grid.py``, and the sigma check of ``make check``.
    * - J2. The check list cannot tell the 8 by 9 grid from the 10 by 11 grid, and the study that chose the grid could not see J1.
      - The grid study was repeated on the same tables against the score of seeds 201 to 400 and gave its figures again: 25 of 280 comparisons outside for the 7 by 7 grid, none for 8 by 9 and 10 by 11, and the worst at 0.676 of the bound. At 256 of the 280 comparisons the 8 by 9 value equals the 10 by 11 value to the last bit, because the point lies in an interpolation cell that both grids share. The other 24 are inv_4 at 1.5 ns and 0.27 pF and NOR2 at 1.5 ns and 0.05 pF, both on the last slew of the grid. Every check load of the six cells lies in the twin's third or last load interval, and every check slew is 0.08, 1.0, 1.22 or 1.5 ns. No point therefore lies where J1's misses are. Every cell's 1.0 ns points lie at 0.023 of the slew interval from 0.988 to 1.5 ns, and its 1.5 ns points on the last slew, which leaves three of each cell's five points with hardly any interpolation in slew. inv_1's point at 1.5 ns and 0.14 pF lies at 0.94 of its load interval, 1.3 % below the grid load of 0.1418 pF, and is practically a grid point in both axes.
      - medium
@@ -577,5 +577,5 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - J5. Method c's Liberty comment and its command's help still name the table grid.
      - Since 3ca1908 the method c stage runs on the sigma grid and its stored result is read on the sigma grid, but the source text that the method c Liberty carries in its opening comments (``tables.METHOD_C``) ends with "on the table grid", and ``python -m odspreadbench --help`` gives method-c as "method c on the table grid of each cell". The manual's section Method c says that the committed figures of method c come from runs on the table grid and that the stage has not run on the sigma grid, so a method c Liberty written now holds the 8 by 9 subset of a 10 by 11 run.
      - low
-     - Open. Both texts should name the sigma grid, and method c should run on the sigma grid before its Liberty is written again.
-     - None.
+     - Fixed. The sigma grid is the table grid again (commit 07dbb78), so both texts are right, and the manual says that method c runs on the table grid.
+     - None needed beyond the texts.

@@ -105,14 +105,14 @@ The input is a straight ramp whose time between the header's lower and upper sle
 
 The table grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals, and with geometric midpoints added twice over in the upper two load intervals (10 slews by 11 loads for every cell). In these intervals the output edge turns from following the input ramp to charging the load, and the nominal values bend sharply.
 
-The sigma tables have a grid of their own: the twin's 7 by 7 grid with the geometric midpoint of the last slew interval and, twice over, of the last load interval (8 slews by 9 loads). Every point of it is a point of the table grid. The grid was chosen on the sigma tables of inv_1, NAND3, inv_4 and NOR2 of the full table grid (``make lib`` on commit 53cb033), interpolated from subsets of their points and compared with the score of seeds 201 to 400 at the check points. The twin's 7 by 7 grid put 25 of the 280 comparisons outside the bound, all of them transitions at the upper slews and loads, the last load interval split once put 5 outside, and this grid none, the worst at 0.68 of its bound as on the full table grid. It holds 72 of the 110 points, so method a and b run about two thirds of the runs of the table grid.
+The sigma tables share this grid. The plan put them on the twin's 7 by 7 grid with points added only where the sigma check between points needs them, and that was tried on the sigma tables of inv_1, NAND3, inv_4 and NOR2 of the full grid (``make lib`` on commit 53cb033). Each smaller grid of twin points and added midpoints was interpolated at the table points it leaves out, and at the check points against the score of seeds 201 to 400. The twin's 7 by 7 grid put 25 of the 280 check comparisons outside the bound, all of them transitions at the upper slews and loads. A grid of 8 slews by 9 loads met the bound at every check point, but missed it at 22 of the 2,128 table comparisons it leaves out (inv_1's rise transition late at 0.988 ns and 0.0415 pF by 57 %, design review row J1). Only the twin's slews with the upper two slew midpoints, by all 11 loads, met it at both, and that saves a tenth of the runs, so the sigma tables keep the whole table grid.
 
-The two points where coarser grids missed (1.0 ns with 0.12 pF, and 1.5 ns with 0.14 pF) stay in inv_1's check list on both edges. Note that both lie close to points that the finer grids added (0.988 ns, 0.111 pF and 0.142 pF for inv_1), so they test the interpolation little.
+The two points where coarser grids missed (1.0 ns with 0.12 pF, and 1.5 ns with 0.14 pF) stay in the check list of inv_1 and NAND3 on both edges. Note that both lie close to points that the table grid added (0.988 ns, 0.111 pF and 0.142 pF for inv_1), so they test the interpolation little.
 
 Method a: Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~
 
-A sample is one ngspice process with one seed from the fixed list 1 to 200. Its deck holds one cell and every arc, side state and point of the sigma grid. The source ramps and the load are changed with ``alter`` between transient runs. ``alter`` keeps the instance parameters, so every measurement of a sample sees the same mismatch draw. The deck also prints the drawn ``delvto`` of every instance, which is kept in ``delvto.csv``.
+A sample is one ngspice process with one seed from the fixed list 1 to 200. Its deck holds one cell and every arc, side state and point of the table grid. The source ramps and the load are changed with ``alter`` between transient runs. ``alter`` keeps the instance parameters, so every measurement of a sample sees the same mismatch draw. The deck also prints the drawn ``delvto`` of every instance, which is kept in ``delvto.csv``.
 
 Method b: lumped threshold mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -166,7 +166,7 @@ Method c on the cells (``odspreadbench/methods/current.py``) mirrors method b. A
 
 At inv_1's point (0.0531 ns, 9.52 fF) the nfet at z = +1 and -1 moves the fall delay by -4.26 and +4.59 ps. With the nfet's drain current scaled by a constant exp(±s) instead, s worked by hand from Eq. 4a with the levels of its DC current, the fall moves by -4.27 and +4.90 ps at the bias early in the fall (V_GS 1.32 V, V_DS 1.7 V, s = 0.137) and by -3.40 and +3.79 ps at the output crossing (V_GS 1.8 V, V_DS 0.9 V, s = 0.107). The injected moves lie inside both brackets, whose ends differ by less than a factor of 2, and the nfet moves the rise delay by 0.11 ps (``tests/test_methods_current.py``, run on commit 2a4a3d8). Method c's sigma at that point is about twice method a's corrected estimate (fall delay early and late 4.25 and 4.60 ps against 2.21 and 2.34 ps, rise delay 2.58 and 2.65 ps against 1.27 and 1.31 ps), which follows from Eq. 4a lying above the kit in strong-inversion saturation (1.41 times at target level 100 in the device report). Method c also leaves out the charge that the kit's threshold shift moves along with the current, which the design review (row H2) puts at about 3 % of the delay move at inv_1's fastest point and under 0.5 % from 0.122 ns on.
 
-Method c runs as a stage of its own (``make method-c``), after ``make lib``, on each cell's sigma grid at method a's pacing. Its committed figures come from runs on the table grid, before the sigma grid was split off, and the stage has not run on the sigma grid. It writes ``sigma_c.csv`` and ``runs_c.json`` beside the cell's other tables, and neither ``lib`` nor the sigma check runs it. The runs stop where a moved device's runs at z = +1 leave every delay and transition of the cell exactly as the plain runs, because a channel-less twin whose threshold did not move cancels the static copy and the injection is then zero without an error.
+Method c runs as a stage of its own (``make method-c``), after ``make lib``, on each cell's table grid at method a's pacing. It writes ``sigma_c.csv`` and ``runs_c.json`` beside the cell's other tables, and neither ``lib`` nor the sigma check runs it. The runs stop where a moved device's runs at z = +1 leave every delay and transition of the cell exactly as the plain runs, because a channel-less twin whose threshold did not move cancels the static copy and the injection is then zero without an error.
 
 Before the static copies, the stage did not finish on inv_1. Its level solve read a channel current that still held the moved device's intrinsic charge current, which flows at a drain potential near zero at the corner of an input ramp, so the level there was the ratio of that current to a vanishing potential. ngspice then cut its time step to 1e-25 s and stopped on inv_1's deck of xn at z = +1 at 0.01 ns and 0.5 fF and on the wide deck of xn at z = +2 at 0.122 ns and 1.34 fF. A gmin of 1e-15 S and floors of 1e-3 and 1e-2 phi_t on the drain potential each let these finish and stopped NAND3 decks instead (xnb at z = -1 at 0.186 ns and 35.4 fF, xna at z = -2 at 0.0531 ns and 0.5 fF). A capacitive lag of 1 fs on the solve's two inputs stopped three of inv_1's 80 decks and the same NAND3 deck, and which decks stopped changed with the lag and with the order of the netlist's lines, because the failure came from the level and not from the integration. With the static copies every deck of inv_1, NAND3 and inv_4 finishes, the two former decks among them (``tests/test_methods_current.py``). On NOR2 one wide deck still stops: the pfet next to the output (xpb) at z = -2 at 1.5 ns and 0.5 fF, at 9.59 ns, after the input ramp, where the output settles at the supply. The pfet's drain potential and its DC channel current then both vanish, so the level is again the ratio of two vanishing numbers, and ngspice names the level solve's log-charge node. The deck is a listed miss, NOR2 has no method c table, and ``make methods``, which reads every listed cell, does not run until it has one.
 
@@ -213,7 +213,7 @@ Method c's sigma is a median 1.7 to 2.1 times corrected method a's on delays and
 Liberty writer
 ~~~~~~~~~~~~~~
 
-One file is written for each corner. It contains the header values of the kit, ``pg_pin`` groups for VPWR, VGND, VPB and VNB, and for each cell its function, area, input capacitances and one ``timing`` group for each related pin and sense (``timing_type`` combinational). Each timing group has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` on the table grid, and for each of them two ``ocv_sigma_*`` tables with ``sigma_type`` early and late on the sigma grid. All templates are ``lu_table_template`` groups (``nldm_<rows>x<columns>`` and ``lvf_<rows>x<columns>``), because OpenSTA looks LVF templates up there. The opening comments name the command, the ngspice version and the method, and say that the sigma is taken about the fitted Monte Carlo median. A copy of each cell group is written to ``lib/cells/<corner>/<cell>.lib``. Every file is written to a temporary name and renamed, so a killed build leaves the previous library whole.
+One file is written for each corner. It contains the header values of the kit, ``pg_pin`` groups for VPWR, VGND, VPB and VNB, and for each cell its function, area, input capacitances and one ``timing`` group for each related pin and sense (``timing_type`` combinational). Each timing group has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` on the table grid, and for each of them two ``ocv_sigma_*`` tables with ``sigma_type`` early and late on the same grid. All templates are ``lu_table_template`` groups (``nldm_<rows>x<columns>`` and ``lvf_<rows>x<columns>``), because OpenSTA looks LVF templates up there. The opening comments name the command, the ngspice version and the method, and say that the sigma is taken about the fitted Monte Carlo median. A copy of each cell group is written to ``lib/cells/<corner>/<cell>.lib``. Every file is written to a temporary name and renamed, so a killed build leaves the previous library whole.
 
 Device layer
 ------------

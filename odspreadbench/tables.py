@@ -16,7 +16,7 @@ SOURCES = {
     "corrected": "method a with method b's control variate (kit Monte Carlo, seeds 1 to 200, less method b's surrogate at the same draws, "
                  "plus the surrogate's value under the kit's own sigma of each instance)",
     "plain": "method a (kit Monte Carlo, seeds 1 to 200)",
-    "b": "method b (lumped threshold mismatch), A_VT / sqrt(W L) through each device's delvto sensitivity, on the sigma grid",
+    "b": "method b (lumped threshold mismatch), A_VT / sqrt(W L) through each device's delvto sensitivity, on the table grid",
     "c": METHOD_C,
 }
 

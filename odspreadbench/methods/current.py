@@ -259,7 +259,7 @@ def count_line(cell: Cell, points: list[Point], method_b: dict[str, int], method
 
 
 def stage(setup, cell: Cell, run_name: str = "", workers: int | None = None) -> Path:
-    """Method c on a cell's sigma grid at method a's pacing, written beside the cell's other tables."""
+    """Method c on a cell's sigma grid (the table grid) at method a's pacing, written beside the cell's other tables."""
     devices = read_devices(setup.root, cell)
     folder = setup.build / "cells" / setup.corner.name / cell.name
     grid = flow.points(*flow.sigma_grid(setup, cell))
