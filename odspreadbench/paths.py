@@ -23,6 +23,7 @@ SCRIPT = "sta/paths.tcl"
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 STEP = 0.5e-12
 SEEDS = flow.SEEDS
+GROUP_PATHS = 8
 
 
 class PathError(RuntimeError):
@@ -123,8 +124,31 @@ def sta_same_path(root: Path, liberty: Path, netlist: Path, top: str, slew: floa
     return same
 
 
+def group_requests(netlist: Netlist, cells: dict[str, Cell]) -> list[tuple[str, str, str, str, str]]:
+    """Pin, input edge, output pin, output edge and sense of each timing group of every non-unate pin in the netlist."""
+    requests = []
+    for name, (cell, pins) in sorted(netlist.instances.items()):
+        for arc in cells[cell].arcs():
+            if arc.sense != "non_unate" or arc.related not in pins:
+                continue
+            for group in arcs_module.timing_groups(arc):
+                for edge in ("rise", "fall"):
+                    requests.append((f"{name}/{arc.related}", edge, f"{name}/{arc.output}", group.states[0].output_edge(edge), group.sense))
+    return requests
+
+
+def sta_group_paths(root: Path, liberty: Path, netlist: Path, top: str, slew: float, load: float, request) -> list[list[Stage]]:
+    pin, edge, out, out_edge, _ = request
+    output = _sta(root, liberty, netlist, top, slew, load, "scalar", [f"report_group_paths {pin} {edge} {out} {out_edge} {GROUP_PATHS}"])
+    return read_paths(output, netlist.name)
+
+
 def parse_report(output: str, name: str) -> dict[str, list[Stage]]:
-    paths: dict[str, list[Stage]] = {}
+    return {stages[-1].pin: stages for stages in read_paths(output, name)}
+
+
+def read_paths(output: str, name: str) -> list[list[Stage]]:
+    paths: list[list[Stage]] = []
     for block in output.split("Startpoint:")[1:]:
         stages = []
         for line in block.splitlines():
@@ -134,7 +158,7 @@ def parse_report(output: str, name: str) -> dict[str, list[Stage]]:
                 stages.append(Stage(match.group(3), "rise" if match.group(2) == "^" else "fall", float(match.group(1)), None if kind in ("in", "out") else kind))
         if len(stages) < 3 or stages[-1].cell is not None or stages[0].cell is not None:
             raise PathError(f"OpenSTA path could not be read:\nStartpoint:{block[:800]}")
-        paths[stages[-1].pin] = stages
+        paths.append(stages)
     if not paths:
         raise PathError(f"OpenSTA reported no path on {name}:\n{output[-800:]}")
     return paths
@@ -214,6 +238,38 @@ def path_deck(setup: flow.Setup, netlist: Netlist, cells: dict[str, Cell], stage
     return "\n".join(lines) + "\n", ["path"]
 
 
+def group_paths(netlist: Netlist, cells: dict[str, Cell], planned: list, find) -> list[dict]:
+    """Adds to the planned paths the worst path of each timing group of a non-unate pin that a vector sensitises.
+
+    OpenSTA does not know the logic, so its worst path through a group can be false. Each false path that it
+    ranks above the first true one is returned by name. Where OpenSTA lists fewer paths than it was asked for
+    and all are false, the group has no true path in the design; where it lists as many, the rest is unknown,
+    and the check stops.
+    """
+    false_rows = []
+    for request in group_requests(netlist, cells):
+        pin, edge, _, _, sense = request
+        through = f"{pin} {edge} {sense}"
+        found = find(request)
+        for stages in found:
+            try:
+                side = sensitise(netlist, cells, stages)
+            except PathError:
+                false_rows.append({"design": netlist.top, "through": through, "path": " ".join(f"{stage.pin} {stage.edge}" for stage in stages)})
+                continue
+            if not any(_same(stages, other) for _, other, _ in planned):
+                planned.append((through, stages, side))
+            break
+        else:
+            if len(found) >= GROUP_PATHS:
+                raise PathError(f"no path through {through} that a vector sensitises among OpenSTA's worst {GROUP_PATHS}")
+    return false_rows
+
+
+def _same(stages: list[Stage], other: list[Stage]) -> bool:
+    return [(stage.pin, stage.edge) for stage in stages] == [(stage.pin, stage.edge) for stage in other]
+
+
 def judge_paths(rows: pd.DataFrame, time_scale_ps: float = 1000.0) -> pd.DataFrame:
     rows = rows.copy()
     rows["error_pct"] = 100 * (rows.sta_ns - rows.spice_ns).abs() / rows.spice_ns.abs()
@@ -236,23 +292,27 @@ def judge_paths(rows: pd.DataFrame, time_scale_ps: float = 1000.0) -> pd.DataFra
     return rows
 
 
-def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, monte_carlo: bool) -> pd.DataFrame:
+def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, monte_carlo: bool) -> tuple[pd.DataFrame, list[dict]]:
     setup = flow.prepare(root)
     netlist = read_netlist(mapped)
     cells = {cell.name: cell for cell in load_cells(root)}
     missing = sorted({cell for cell, _ in netlist.instances.values()} - set(cells))
     if missing:
         raise PathError(f"{mapped.name} uses cells without a netlist: {', '.join(missing)}")
-    nominal_paths = sta_paths(root, liberty, mapped, netlist.top, slew, load, "scalar")
+    planned = [("worst", stages, sensitise(netlist, cells, stages))
+               for _, stages in sorted(sta_paths(root, liberty, mapped, netlist.top, slew, load, "scalar").items())]
+
+    false_rows = group_paths(netlist, cells, planned, lambda request: sta_group_paths(root, liberty, mapped, netlist.top, slew, load, request))
+
     rows = []
-    for output, stages in sorted(nominal_paths.items()):
-        side = sensitise(netlist, cells, stages)
+    for through, stages, side in planned:
+        output = stages[-1].pin
         text, expect = path_deck(setup, netlist, cells, stages, side, slew, load, setup.models["nominal"], None)
         files = (setup.models["nominal"],) + tuple(sorted({cells[cell].netlist for cell, _ in netlist.instances.values()}))
-        value = spice.run([spice.Job(f"path to {output} nominal", text, files, tuple(expect))], root, quiet=True)[0]["path"]
+        value = spice.run([spice.Job(f"path {through} to {output} nominal", text, files, tuple(expect))], root, quiet=True)[0]["path"]
         scale = setup.header.time_scale
         row = {"liberty": str(liberty.relative_to(root)) if liberty.is_relative_to(root) else liberty.name,
-               "design": netlist.top, "start": stages[0].pin, "start_edge": stages[0].edge,
+               "design": netlist.top, "through": through, "start": stages[0].pin, "start_edge": stages[0].edge,
                "end": output, "end_edge": stages[-1].edge, "stages": sum(1 for stage in stages if stage.cell),
                "side": " ".join(f"{name}={level}" for name, level in sorted(side.items())),
                "sta_ns": stages[-1].arrival, "spice_ns": value / scale}
@@ -260,7 +320,7 @@ def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, mon
             jobs = []
             for seed in SEEDS:
                 text, expect = path_deck(setup, netlist, cells, stages, side, slew, load, setup.models["mismatch"], seed)
-                jobs.append(spice.Job(f"path to {output} seed {seed}", text, (setup.models["mismatch"],) + files[1:], tuple(expect)))
+                jobs.append(spice.Job(f"path {through} to {output} seed {seed}", text, (setup.models["mismatch"],) + files[1:], tuple(expect)))
             samples = [result["path"] / scale for result in spice.run(jobs, root, quiet=True)]
             spread = stats.fit_spread(samples)
 
@@ -276,7 +336,8 @@ def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, mon
                     "sta_early_ns": arrival[("min", "scalar")] - arrival[("min", "lvf")], "mc_early_ns": spread.early,
                     "sta_min_ns": arrival[("min", "scalar")]}
         rows.append(row)
-    return judge_paths(pd.DataFrame(rows))
+    liberty_name = str(liberty.relative_to(root)) if liberty.is_relative_to(root) else liberty.name
+    return judge_paths(pd.DataFrame(rows)), [entry | {"liberty": liberty_name} for entry in false_rows]
 
 
 def index_range(liberty: Path) -> tuple[tuple[float, float], tuple[float, float]]:
@@ -337,7 +398,7 @@ def main(arguments) -> int:
     for suffix in (".csv", ".json"):
         out.with_suffix(suffix).unlink(missing_ok=True)
     record = {"libraries": list(arguments.libraries), "library_sha256": verdict.library_hashes(root, arguments.libraries), "run": verdict.run_name(root)}
-    tables = []
+    tables, false_paths = [], []
     try:
         # every library, operating point and mapped design is read before the first run
         planned = []
@@ -350,7 +411,9 @@ def main(arguments) -> int:
             planned.append((liberty, designs))
         for liberty, designs in planned:
             for path in designs:
-                tables.append(check(root, liberty, path, arguments.slew, arguments.load, arguments.monte_carlo))
+                table, false = check(root, liberty, path, arguments.slew, arguments.load, arguments.monte_carlo)
+                tables.append(table)
+                false_paths += false
     except (PathError, spice.SpiceError, ValueError) as error:
         print(f"odspreadbench: paths: {verdict.one_line(error)}", file=sys.stderr)
         verdict.write_json(out.with_suffix(".json"), record | {"verdict": verdict.verdict(False, str(error))})
@@ -358,16 +421,18 @@ def main(arguments) -> int:
     table = pd.concat(tables, ignore_index=True)
     out.parent.mkdir(parents=True, exist_ok=True)
     table.to_csv(out.with_suffix(".csv"), index=False)
-    columns = ["liberty", "start", "start_edge", "end", "end_edge", "stages", "sta_ns", "spice_ns", "error_pct", "passed"]
+    columns = ["liberty", "through", "start", "start_edge", "end", "end_edge", "stages", "sta_ns", "spice_ns", "error_pct", "passed"]
     if "mc_late_ns" in table:
         columns[-1:-1] = ["sta_late_ns", "mc_late_ns", "late_error_pct", "sta_early_ns", "mc_early_ns", "early_error_pct"]
     print(table[columns].to_string(index=False))
+    for entry in false_paths:
+        print(f"false path, not timed: {entry['liberty']} {entry['design']} through {entry['through']}: {entry['path']}")
     misses = int((~table.passed).sum())
     passed = misses == 0
     reason = (f"{len(table)} paths, each within its bound" if passed else
               f"{misses} of {len(table)} paths miss {BOUND_PCT:g} % in delay or {SIGMA_BOUND_PCT:g} % or {SIGMA_BOUND_PS:g} ps in sigma")
     verdict.write_json(out.with_suffix(".json"), record | {"verdict": verdict.verdict(passed, reason), "paths": int(len(table)), "misses": misses,
-                                                           "worst_error_pct": float(table.error_pct.max())})
+                                                           "worst_error_pct": float(table.error_pct.max()), "false_paths": false_paths})
     if not passed:
         print(f"path check failed: {reason}")
         return 1

@@ -18,6 +18,12 @@ proc report_worst {} {
     }
 }
 
+# the worst paths through one timing group of an instance: an input edge at the pin, an output edge at the output
+proc report_group_paths {pin edge out out_edge count} {
+    report_checks -unconstrained -path_delay max -${edge}_through [get_pins $pin] -${out_edge}_through [get_pins $out] \
+        -group_path_count $count -endpoint_path_count $count -digits 6
+}
+
 # one path, pin by pin, with its edges
 proc report_path_through {delay start start_edge pins edges end end_edge} {
     set through {}

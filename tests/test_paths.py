@@ -46,6 +46,60 @@ def test_netlist_logic_and_sensitising_vector(cells):
     assert side == {"a": 0, "c": 1, "d": 1}
 
 
+def _select_path(edge, out_edge, out_pin_edge=None):
+    return [paths.Stage("s", edge, 0.0, None), paths.Stage("_1_/X", out_edge, 0.1, "sky130_fd_sc_hd__mux2_1"),
+            paths.Stage("x", out_pin_edge or out_edge, 0.1, None)]
+
+
+def test_group_requests_name_each_sense_and_input_edge(cells):
+    netlist = paths.read_netlist(CASES / "select_one_mux.v")
+    assert paths.group_requests(netlist, cells) == [
+        ("_1_/S", "rise", "_1_/X", "rise", "positive_unate"), ("_1_/S", "fall", "_1_/X", "fall", "positive_unate"),
+        ("_1_/S", "rise", "_1_/X", "fall", "negative_unate"), ("_1_/S", "fall", "_1_/X", "rise", "negative_unate")]
+
+
+def test_group_paths_skip_a_false_path_and_name_it(cells):
+    netlist = paths.read_netlist(CASES / "select_one_mux.v")
+
+    # the first candidate puts a rising mux output on a falling port, which no vector gives
+    def find(request):
+        _, edge, _, out_edge, _ = request
+        return [_select_path(edge, out_edge, "fall" if out_edge == "rise" else "rise"), _select_path(edge, out_edge)]
+
+    planned = []
+    false_rows = paths.group_paths(netlist, cells, planned, find)
+    assert [through for through, _, _ in planned] == ["_1_/S rise positive_unate", "_1_/S fall positive_unate",
+                                                     "_1_/S rise negative_unate", "_1_/S fall negative_unate"]
+    assert [side for _, _, side in planned] == [{"a0": 0, "a1": 1}, {"a0": 0, "a1": 1}, {"a0": 1, "a1": 0}, {"a0": 1, "a1": 0}]
+    assert len(false_rows) == 4 and false_rows[0]["path"] == "s rise _1_/X rise x fall"
+
+
+def test_group_path_already_planned_is_timed_once(cells):
+    netlist = paths.read_netlist(CASES / "select_one_mux.v")
+    planned = [("worst", _select_path("rise", "rise"), {"a0": 0, "a1": 1})]
+    paths.group_paths(netlist, cells, planned, lambda request: [_select_path(request[1], request[3])])
+    assert len(planned) == 4 and planned[0][0] == "worst"
+
+
+def test_group_whose_every_path_is_false_is_named_and_not_timed(cells):
+    netlist = paths.read_netlist(CASES / "select_tied_mux.v")
+    planned = []
+    false_rows = paths.group_paths(netlist, cells, planned, lambda request: [_select_path(request[1], request[3])])
+    assert planned == [] and [row["through"] for row in false_rows] == ["_1_/S rise positive_unate", "_1_/S fall positive_unate",
+                                                                      "_1_/S rise negative_unate", "_1_/S fall negative_unate"]
+
+
+def test_group_with_only_false_paths_among_as_many_as_asked_stops_the_check(cells):
+    netlist = paths.read_netlist(CASES / "select_tied_mux.v")
+    with pytest.raises(paths.PathError, match="no path through _1_/S rise positive_unate that a vector sensitises among OpenSTA's worst 8"):
+        paths.group_paths(netlist, cells, [], lambda request: [_select_path(request[1], request[3])] * paths.GROUP_PATHS)
+
+
+def test_report_keeps_every_path_to_one_endpoint():
+    report = (CASES / "sta_path_report.txt").read_text()
+    assert len(paths.read_paths(report + report, "small")) == 2 * len(paths.read_paths(report, "small"))
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(paths.PathError, match="missing"):
         paths.read_netlist(tmp_path / "absent.v")
