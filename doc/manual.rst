@@ -25,12 +25,9 @@ Each netlist carries the name, port order and device sizes of its ``sky130_fd_sc
      - two parallel nfets 0.65/0.15, a stack of two pfets 1/0.15 with B next to the output
    * - ``sky130_fd_sc_hd__a21oi_1``
      - ``Y = !((A1 & A2) | B1)``
-     - three nfets and three pfets 0.65/0.15 and 1/0.15, A1 and A2 in series to ground, B1's pfet in series with the A1, A2 pair
-   * - ``sky130_fd_sc_hd__mux2_1``
-     - ``X = (A0 & !S) | (A1 & S)``
-     - transmission gates, a select inverter and input inverters at 0.42/0.15, an output inverter 0.65/0.15 and 1/0.15
+     - nfets 0.65/0.15 (A1 over A2 in a stack, A1 next to the output, and B1 alone), pfets 1/0.15 (A1 and A2 in parallel from the supply, B1 between them and the output)
 
-The mux uses transmission gates, as the specification asks, where its twin uses clocked inverters, so its tables differ from the kit's more than the other cells' do. Each netlist has a test that holds one nominal delay to a second simulation (``tests/test_cells_netlists.py``).
+Each netlist has a test that holds one nominal delay to a second simulation (``tests/test_cells_netlists.py``). The netlist of a transmission-gate ``sky130_fd_sc_hd__mux2_1`` (``X = (A0 & !S) | (A1 & S)``) is built and tested the same way but is not listed, because its Monte Carlo on the table grid was not run. It uses transmission gates, as the specification asks, where its twin uses clocked inverters. Its select inverter, input inverters and gates are 0.42/0.15 and its output inverter is the twin's 0.65/0.15 and 1/0.15. The Liberty form of its select pin, the check points of a pin with a timing group for each sense and ``designs/select.v`` are ready for it. ``signoff run`` on a mux Liberty from the project's writer, with nominal tables of the project's runs and made-up sigma, passed its liberty and arcs checks for both groups of S.
 
 The cell list, with output pins and functions, is ``cells/cells.toml``, and each netlist is ``cells/<cell>.spice``. Every device is a separate instance, so every device draws its own mismatch.
 
@@ -301,7 +298,7 @@ Sigma check
    * - ``sense``
      - the timing group of a non-unate arc (``positive_unate`` or ``negative_unate``), required on the mux's S and left out elsewhere
 
-Each arc and output edge has five points: one between grid points in both axes (0.08 ns and the geometric middle of the third load interval of the twin's grid), one in the last interval of both axes, one at the last slew of the grid in the last load interval, and two in upper load intervals at 1.0 and 1.5 ns. For inv_1 and NAND3 the last two are the points where coarser grids once missed (1.0 ns with 0.12 pF, and 1.5 ns with 0.14 pF). The other cells place them on their own load axes, in the ninth and eighth load intervals of the table grid. The mux's S has these points for each sense. A point that misses stays in the list. No point is used to build a table. The rules are:
+Each arc and output edge has five points: one between grid points in both axes (0.08 ns and the geometric middle of the third load interval of the twin's grid), one in the last interval of both axes, one at the last slew of the grid in the last load interval, and two in upper load intervals at 1.0 and 1.5 ns. For inv_1 and NAND3 the last two are the points where coarser grids once missed (1.0 ns with 0.12 pF, and 1.5 ns with 0.14 pF). The other cells place them on their own load axes, in the ninth and eighth load intervals of the table grid. A pin with a timing group for each sense needs these points for each sense. A point that misses stays in the list. No point is used to build a table. The rules are:
 
 #. Every point must name a cell of ``cells/cells.toml``. Every cell of a listed Liberty must have check points, and a full library must hold every cell that the points name. A sample library, listed after ``--sample`` (the CI sample in ``make check-sigma``), is checked on the cells it holds.
 #. Every point must lie within the index range of its tables. A point beyond the table is refused before any run, because its Liberty value would be an extrapolation.
@@ -323,7 +320,7 @@ The score is not a gate. Every comparison outside its class bound stands in ``si
 Mapping
 -------
 
-``make map`` maps each design of ``designs/`` onto each listed Liberty with Yosys. ``designs/small.v`` needs inv_1, NAND3 and NOR2, and ``designs/select.v`` needs the mux, AOI21, NAND3 and NOR2. ABC maps them straight onto the Liberty's cells with ``abc -liberty`` (``synth/map_liberty.ys``). Given these six cells ABC builds every multiplexer from AOI21 cells and inverters and never picks the mux, so ``synth`` runs without its own ABC and ``synth/mux2.v`` places each of Yosys's ``$_MUX_`` cells as ``sky130_fd_sc_hd__mux2_1`` before ABC maps the rest. ABC refuses a Liberty of fewer than three cell classes, so ``designs/chain.v``, which the CI sample's inverter alone must map, takes the generic route of ``synth/map.ys``: ``abc -g NAND`` maps onto generic two-input nand and inverter gates, and ``synth/cells.v`` places them as ``sky130_fd_sc_hd__inv_1`` and ``sky130_fd_sc_hd__nand3_1`` with C tied high. Each Liberty maps every design whose cells it holds. The mapping fails when Yosys fails, when a mapped cell is not in the Liberty, when the netlist holds no cell, or when no design fits the Liberty.
+``make map`` maps each design of ``designs/`` onto each listed Liberty with Yosys. ``designs/small.v`` needs inv_1, NAND3 and NOR2, ``designs/aoi.v`` needs AOI21 as well, and ``designs/select.v`` needs the mux, which the library does not hold yet. ABC maps them straight onto the Liberty's cells with ``abc -liberty`` (``synth/map_liberty.ys``). Given these six cells ABC builds every multiplexer from AOI21 cells and inverters and never picks the mux, so ``synth`` runs without its own ABC and ``synth/mux2.v`` places each of Yosys's ``$_MUX_`` cells as ``sky130_fd_sc_hd__mux2_1`` before ABC maps the rest. ABC refuses a Liberty of fewer than three cell classes, so ``designs/chain.v``, which the CI sample's inverter alone must map, takes the generic route of ``synth/map.ys``: ``abc -g NAND`` maps onto generic two-input nand and inverter gates, and ``synth/cells.v`` places them as ``sky130_fd_sc_hd__inv_1`` and ``sky130_fd_sc_hd__nand3_1`` with C tied high. Each Liberty maps every design whose cells it holds. The mapping fails when Yosys fails, when a mapped cell is not in the Liberty, when the netlist holds no cell, or when no design fits the Liberty.
 
 Timed paths
 -----------

@@ -12,6 +12,7 @@ LIBERTY = "liberty"
 # abc cannot map onto a library of fewer than three cell classes, so the ci sample's inverter takes the generic route
 DESIGNS = (
     ("designs/small.v", "small", LIBERTY, {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__nor2_1"}),
+    ("designs/aoi.v", "aoi", LIBERTY, {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__nor2_1"}),
     ("designs/select.v", "select", LIBERTY, {"sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__nor2_1"}),
     ("designs/chain.v", "chain", "NAND", {"sky130_fd_sc_hd__inv_1"}),
 )

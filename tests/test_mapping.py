@@ -27,16 +27,16 @@ def test_small_design_maps_onto_the_committed_library(tmp_path):
         assert values["z"] == (1 - (b & c & d)) & (1 - a), (a, b, c, d)
 
 
-def test_select_design_maps_through_the_mux_and_the_aoi21(tmp_path):
-    counts = mapping.map_design(ROOT, ROOT / LIBRARY, "designs/select.v", "select", mapping.LIBERTY, tmp_path / "select.v")
-    assert counts.get("sky130_fd_sc_hd__mux2_1", 0) >= 1 and counts.get("sky130_fd_sc_hd__a21oi_1", 0) >= 1
+def test_aoi_design_maps_through_the_aoi21(tmp_path):
+    counts = mapping.map_design(ROOT, ROOT / LIBRARY, "designs/aoi.v", "aoi", mapping.LIBERTY, tmp_path / "aoi.v")
+    assert counts.get("sky130_fd_sc_hd__a21oi_1", 0) >= 2
     cells = {cell.name: cell for cell in load_cells(ROOT)}
-    netlist = paths.read_netlist(tmp_path / "select.v")
-    for a0, a1, s, b, c in itertools.product((0, 1), repeat=5):
-        values = paths.evaluate(netlist, cells, {"a0": a0, "a1": a1, "s": s, "b": b, "c": c})
-        picked = a1 if s else a0
-        assert values["y"] == 1 - ((picked & b) | c), (a0, a1, s, b, c)
-        assert values["z"] == ((1 - (b | c)) if s else (1 - (a0 & a1 & b))), (a0, a1, s, b, c)
+    netlist = paths.read_netlist(tmp_path / "aoi.v")
+    for a, b, c, d in itertools.product((0, 1), repeat=4):
+        values = paths.evaluate(netlist, cells, {"a": a, "b": b, "c": c, "d": d})
+        first = 1 - ((a & b) | c)
+        assert values["y"] == 1 - ((first & d) | b), (a, b, c, d)
+        assert values["z"] == 1 - ((c & d) | first), (a, b, c, d)
 
 
 def test_inverter_chain_takes_the_generic_route(tmp_path):
