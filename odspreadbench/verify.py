@@ -281,8 +281,10 @@ def report(judged: pd.DataFrame, bounds: pd.DataFrame) -> str:
               "| method b (ps) | error | result |",
               "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for _, row in judged.iterrows():
+        named = getattr(row, "group", "")
+        arc = f"{row.related} ({named})" if isinstance(named, str) and named else row.related
         lines.append(
-            f"| {Path(row.library).name} | {row.cell} | {row.related} | {row.edge} | {row.slew:.4g} | {row.load:.4g} | {row.quantity} | {row.sigma_type} | "
+            f"| {Path(row.library).name} | {row.cell} | {arc} | {row.edge} | {row.slew:.4g} | {row.load:.4g} | {row.quantity} | {row.sigma_type} | "
             f"{1000 * row.liberty:.3f} | {1000 * row.plain:.3f} ({1000 * row.plain_low:.3f} to {1000 * row.plain_high:.3f}) "
             f"| {1000 * row.reference:.3f} ({1000 * row.low:.3f} to {1000 * row.high:.3f}) | {1000 * row.method_b:.3f} "
             f"| {row.error_pct:.1f} % ({row.error_ps:.3f} ps) | {'pass' if row.passed else 'MISS'} |")
