@@ -527,17 +527,17 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - I1. The select arc carries its slower S-fall edge for both output edges, so the S-rise edge's own delay and sigma stand in no table.
      - ``arcs()`` gives inv_4 and NOR2 one side state an arc, AOI21's A1 and A2 one each and its B1 three (!A1&!A2, !A1&A2 and A1&!A2), all negative unate. The mux's A0 and A1 are positive unate with two states each, and S is non-unate with !A0&A1 (positive) and A0&!A1 (negative). The arc deck ramps S up and then down with A0 and A1 held at the state's levels, so X rises from S rising in !A0&A1 and from S falling in A0&!A1. Nominal runs of the project's decks on the mux's 10 by 11 grid put the S-fall state slowest at all 110 entries of each output edge, by 2.6 to 60.8 % for X rise and by 0.47 to 59.7 % for X fall. One timing group with ``timing_sense : "non_unate"`` and the slowest state for each output edge is thus what signoff's rule asks. A mux Liberty from the project's writer, with made-up sigma, was read by OpenSTA 3.1 without a warning and by Yosys, and OpenSTA gave S rise to X rise and S fall to X rise the same delay. In 100 seeds the faster edge has the larger sigma. At 0.08 ns and 6 fF, X rises from S rising in 107.5 ps with a late sigma of 5.15 ps, while the table's state gives 140.2 ps with 2.56 ps. At 1.0 ns and 0.12 pF the figures are 818.6 ps with 49.4 ps against 931.9 ps with 26.1 ps, and for X fall 582.4 ps with 45.4 ps against 770.7 ps with 30.7 ps. The table's nominal delay plus late sigma stayed above the faster state's at every point tried, also at 0.01 ns with 0.5 fF and 0.136 pF, where the two X fall states lie within 3.7 % and their 84.13 % points are 93.5 against 92.2 ps and 591.3 against 591.1 ps. A min path through S rising, however, gets 140.2 less 2.5 ps, or 137.7 ps, where the cell gives 107.5 less 4.9 ps, or 102.6 ps, which is 35 ps late. AOI21's B1 at 0.01 ns and 0.5 fF carries 39.95 ps (A1&!A2) where !A1&!A2 gives 20.04 ps.
      - medium
-     - Open. The writer's pick meets signoff's rule and is safe for max analysis, so nothing in the sigma check needs to change. The manual's section Flow and the Liberty's opening comment should say that each arc's delay and early sigma belong to its slowest side state, so that a min analysis through S or B1 is optimistic by up to the figures above. If min analysis is wanted, each state needs a timing group of its own with ``when`` beside the group without it, and ``verify.sigma_table``, which refuses a second timing group for one related pin, must then take the group without ``when``.
-     - None.
+     - Fixed for the select pin. The writer gives a non-unate arc a timing group for each sense, as the kit writes its own mux (commit 89f8c38), so S rising and S falling keep their own delay, slew and sigma, and signoff's liberty and arcs checks passed both groups of a mux Liberty with the project's nominal tables and made-up sigma. The mux is not listed yet (``spec:cells:sky130_fd_sc_hd__mux2_1``). AOI21's B1 has three negative unate states and keeps the slowest at each entry, so a min path through B1 can be optimistic by the figures above, and the manual's section Nominal NLDM tables says that each arc carries its slowest state.
+     - ``tests/test_arcs.py``, ``tests/test_liberty.py::test_select_pin_writes_each_sense_with_its_own_state``.
    * - I2. The transition tables follow the delay's pick, which for S and B1 is not the state with the largest slew.
      - The writer takes each entry's transition from the state with the largest nominal delay there. At 1.5 ns and 0.5 fF the S-fall state gives X a rise transition of 17.9 ps, while X rises in 43.8 ps from S rising, so the table is 59 % short of the larger slew. At 1.5 ns and 9.3 fF the two are 84.4 and 105.9 ps. AOI21's B1 picks !A1&!A2 at the four X fall entries at 1.5 ns up to 6.09 fF, where the delays are negative (-4.84 ps against -5.01 and -12.05 ps), and the fall transition of that state is 24 % below the largest of the three there. Signoff's description of its arcs check names the slowest side state for delays only and does not say which state a slew is compared with. A comparison with the largest slew would miss its 5 % at both entries, and OpenSTA hands the next stage a slew 26 ps short at the mux entry.
      - medium
-     - Open. A signoff run on the mux alone, before the full build, settles which state the slew check takes, from the arcs items of its ``report.json`` for S's ``rise_transition`` at that entry. If it takes the largest slew, each transition table and its sigma should come from the state with the largest nominal transition at each entry, and the plan's section Arcs and the manual's section Flow should say so.
-     - None.
+     - Settled. A signoff run on an AOI21 Liberty from the project's writer, with its nominal tables and made-up sigma, compared each slew with the range of the side states (B1's fall slew at 185.9 ps and 6.09 fF: table 65.26 ps, ngspice 59.69 to 65.45 ps) and passed, so the check takes any state's slew. Each entry keeps the transition and sigma of the state whose delay it carries, and the select pin's groups carry their own slews (row I1).
+     - Signoff's arcs check in ``make check``.
    * - I3. The two side states of each mux data input are one arc, and cost a third of the mux's Monte Carlo.
      - The states of A0 (!A1&!S and A1&!S) differ in delay by at most 0.05 % (0.030 ps) over the 220 entries of the grid, and those of A1 by at most 0.008 % (0.013 ps), because the other data input only sets the far side of the gate that is off. The writer's pick flips between them at 14 of A0's and 25 of A1's 110 X fall entries on such differences, and the sigma check picks its state at a point in the same way. Two of the mux's six states thus add nothing, while the mux is already the dearest cell, with 6.1 s of one core a seed at five points against 0.49 s for inv_1.
      - low
-     - Open. Either state meets signoff's rule within 0.05 %. A rule that characterises a side state once where another state of the same arc lies within 0.1 % in nominal delay and transition at every grid entry, with the merged states kept in ``runs.json``, would cut the mux's Monte Carlo and its share of the sigma check by a third. Otherwise the cost stands and the plan's section Budgets should count it.
+     - Open. The cost stands, and the mux is not listed until its Monte Carlo is run (``spec:cells:sky130_fd_sc_hd__mux2_1``).
      - None.
    * - I4. The first two cells' check loads lie outside NOR2's and AOI21's tables, so copying their points stops the sigma check.
      - The table loads end at 0.0860695 pF for nor2_1 and at 0.0741677 pF for a21oi_1, so 0.12, 0.13, 0.14 and 0.16 pF lie beyond them, and ``library_points`` refuses the whole check before its first run. For inv_4, whose loads end at 0.563059 pF, 0.12 and 0.14 pF fall in the interval from 0.0972 to 0.1746 pF, which is split once, and not in its last interval from 0.4202 to 0.5631 pF. Its fourfold drive also moves the load at which the output edge stops following the ramp, the reason for the restored points, to roughly four times inv_1's. For mux2_1, whose loads end at 0.173045 pF, both loads stay in upper intervals. The off-grid load of 0.006 pF lies at 0.98 of a21oi_1's interval on a log scale, 1.5 % below its grid load of 0.00608965 pF, and at 0.90 of nor2_1's, so for those two cells it hardly tests interpolation. The slew of 0.08 ns lies at 0.49 of its interval for every cell.
@@ -547,8 +547,8 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - I5. On a non-unate arc the check points reach only the slower input edge.
      - A check point names the cell, the related pin and the output edge, and the reference takes the state with the largest nominal delay there, so on S it always measures S falling, as the writer does at every grid entry. The sigma of X rising from S rising, 2.0 times the table's at 0.08 ns and 6 fF and 1.9 times at 1.0 ns and 0.12 pF (I1), is compared with nothing, though OpenSTA applies the table to that edge too. The list cannot name an input edge or a side state, and ``verify.sigma_table`` refuses a library with more than one timing group for a related pin, so the remedy of I1 would stop the check. The rest holds for S, namely the output edge as key, the one timing group and the slowest-state choice.
      - medium
-     - Open. Either the manual's section Sigma check says that a non-unate arc is checked in its slowest state only, or a point gains an optional side state that is checked against a table of that state, which needs the groups of I1.
-     - None.
+     - Fixed. A check point on a pin with a timing group for each sense names its sense (``sense`` in ``verify/points.toml``), the reference takes the slowest state of that group, the Liberty value comes from that group, and a point without a sense on such a pin is refused (commit 89f8c38).
+     - ``tests/test_verify.py::test_select_pin_table_needs_the_point_sense``, ``test_point_group_of_a_select_pin``, ``test_state_is_the_slowest_of_its_group_in_both_orders``.
    * - I6. Six cells in the committed library put ``make check`` past 60 minutes on two workers, and NOR2 cannot join the CI sample.
      - The last clean-clone ``.ci/run`` on 8 workers (1677 s) spent about 521 s in ``make deps`` and ``make test``, 69 s in ``ci-device``, 258.5 s in ``ci-lib`` (331 decks), 95 s in ``check-sigma``, 89 s in ``map`` and ``check-paths`` and 634 s in ``signoff``. Of signoff's time, the Liberty and arcs checks took 3 s, the fault command on the clean copy 90 s, and the two faults, run at once with one worker each, 98 s and 534 s, since ``nand3_double_length`` re-runs NAND3's reference and finds the rest in the copied cache. The sigma check's reference runs every side state of a cell at every distinct slew and load of its points in each of 200 decks. At five distinct points a cell the runs of a seed go from 20 to 90, and one seed's deck took on one core 0.49 s for inv_1, 1.30 s for NAND3, 0.75 s for inv_4, 1.38 s for NOR2, 3.98 s for AOI21 and 6.12 s for the mux, 14.0 s in all against 1.8 s. Method b adds 1 + 2N runs a state and point, 750 for the mux. The inv_1 grid deck took 6.2 s here, 1,240 core-seconds for 200 seeds against the 1,650 that the plan measured on the CI machine, so this machine is about 1.33 times faster. The sigma check of six cells then needs about 3,700 core-seconds (200 seeds of 14.0 s, times 1.33) and a tenth more for method b, which is 34 minutes on two workers. Signoff's arcs check is one short deck a cell and grows by seconds, and the faults stay near 10 minutes. The rest of ``make check``, scaled by four where it simulates, comes to about 35 minutes on two workers, and ``make test`` adds at least 9. That gives some 78 minutes with six cells, against about 50 today. A NOR2 grid deck of two states at 110 points took 25.4 s, 4.1 times inv_1's, so NOR2's part of ``ci-lib`` alone is about 6,760 core-seconds (200 seeds of 25.4 s, times 1.33) and 1,980 runs of method b, or 58 minutes on two workers.
      - high
@@ -562,13 +562,13 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - J2. The check list cannot tell the 8 by 9 grid from the 10 by 11 grid, and the study that chose the grid could not see J1.
      - The grid study was repeated on the same tables against the score of seeds 201 to 400 and gave its figures again: 25 of 280 comparisons outside for the 7 by 7 grid, none for 8 by 9 and 10 by 11, and the worst at 0.676 of the bound. At 256 of the 280 comparisons the 8 by 9 value equals the 10 by 11 value to the last bit, because the point lies in an interpolation cell that both grids share. The other 24 are inv_4 at 1.5 ns and 0.27 pF and NOR2 at 1.5 ns and 0.05 pF, both on the last slew of the grid. Every check load of the six cells lies in the twin's third or last load interval, and every check slew is 0.08, 1.0, 1.22 or 1.5 ns. No point therefore lies where J1's misses are. Every cell's 1.0 ns points lie at 0.023 of the slew interval from 0.988 to 1.5 ns, and its 1.5 ns points on the last slew, which leaves three of each cell's five points with hardly any interpolation in slew. inv_1's point at 1.5 ns and 0.14 pF lies at 0.94 of its load interval, 1.3 % below the grid load of 0.1418 pF, and is practically a grid point in both axes.
      - medium
-     - Open. Each arc and output edge should gain a check point at about 0.43 ns with a load in the middle of the twin's fifth load interval, where J1's misses lie. The points at 1.0 ns and at 1.5 ns with 0.14 pF should move off the points that the finer grids added, for example to 0.80 ns, in the middle of the interval from 0.651 to 0.988 ns.
+     - Open. With the table grid kept (row J1) 0.43 ns is a table point, so that remedy falls away. The check points stay where they are, because a point is never moved. Points at 0.80 ns, in the middle of the interval from 0.651 to 0.988 ns, on every arc and output edge would test the interpolation of the upper slew intervals, at the cost of one more slew and load in each cell's reference.
      - None.
    * - J3. The path check times no path through the mux's select pin, and neither of its timing groups meets a transistor run or a path Monte Carlo.
      - A mux Liberty with made-up numbers from the project's writer, read by OpenSTA 3.1 without a warning, showed that OpenSTA takes each S group's own delay and sigma for all four pairs of input and output edges on max and min paths, while the slew handed on from X is the larger of both groups' on a max path and the smaller on a min path. A six-cell Liberty was then written from the committed four cells, the AOI21's nominal tables of another build of the project's decks and the mux's nominal tables from the project's decks on its 10 by 11 grid, with made-up sigma. The new script maps ``designs/select.v`` onto it into two mux2_1, one a21oi_1, one nand3_1 and one nor2_1. At 0.08 ns and 6 fF, OpenSTA's worst max path to y runs from a1 through the mux's A1 and the AOI21's A2 (267.0 ps, against 266.8 ps in the path check's ngspice deck), and to z from a1 through the NAND3 and the mux's A0 (197.4 ps against 201.2 ps). The worst paths through S reach y in 252.8 ps and z in 154.3 ps, so the check, which takes the worst path to each output, times neither group. The worst S path to z (s fall to z fall) goes through the positive unate group and is false, because its state needs the NAND3 of a0, a1 and b low and the NOR2 of b and c high. The path check's sensitisation refuses it with "no input vector sensitises the path from s to z". The S paths that a vector sensitises take the one state of their group, as STA does, and agreed with ngspice within 1.5 % (s fall to y rise 252.8 against 252.5 ps, s rise to y fall 145.8 against 147.9 ps, s rise to z fall 146.8 against 148.4 ps and s fall to z rise 138.9 against 140.2 ps).
      - medium
-     - Open. Besides the worst path to each output, the path check should time the worst path through each timing group of a non-unate pin that a vector sensitises, by ``report_path_through``, with Monte Carlo (here S to y in both groups and S to z in the negative unate group). An S path that no vector sensitises should be reported by name as false, never dropped.
-     - None.
+     - Fixed in the code. The path check also times, for each timing group of a non-unate pin and each input edge, the worst path that a vector sensitises among up to eight that OpenSTA ranks, and names every false one ranked above it (commit 008dda5). A group whose every path is false, because OpenSTA lists fewer than eight, is named without figures, and eight false paths stop the check. It runs on a library with the mux, which is not listed yet.
+     - ``tests/test_paths.py`` (group requests, a false path skipped and named, a group without a true path).
    * - J4. The new mapping script changes the netlist of ``designs/small.v``, and the committed path figures name a path that the flow no longer maps.
      - ``designs/small.v`` was mapped onto the committed four-cell library with the script before c10c89e and with the new one. Both netlists hold three inv_1, two NOR2 and two NAND3, but the old one feeds y's NAND3 from b and a beside the NOR2 of the inverted d and c, and the new one from a and d beside the NOR2 of the inverted b and c. The worst path to y is now b rise through inv_1, NOR2 and NAND3 to y fall, while the committed sign-off report names d rise to y fall and the pending row ``spec:sta:path-sigma-slew`` gives that report's figures. OpenSTA's arrivals are unchanged (169.29 and 182.36 ps scalar, 173.22 and 184.65 ps with LVF), since the netlists differ only in which input takes which pin. The path Monte Carlo was not run on the new netlist, and its sigma figures are not known.
      - low
@@ -578,4 +578,4 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - Since 3ca1908 the method c stage runs on the sigma grid and its stored result is read on the sigma grid, but the source text that the method c Liberty carries in its opening comments (``tables.METHOD_C``) ends with "on the table grid", and ``python -m odspreadbench --help`` gives method-c as "method c on the table grid of each cell". The manual's section Method c says that the committed figures of method c come from runs on the table grid and that the stage has not run on the sigma grid, so a method c Liberty written now holds the 8 by 9 subset of a 10 by 11 run.
      - low
      - Fixed. The sigma grid is the table grid again (commit 07dbb78), so both texts are right, and the manual says that method c runs on the table grid.
-     - None needed beyond the texts.
+     - None.
