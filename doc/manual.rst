@@ -325,7 +325,7 @@ Mapping
 Timed paths
 -----------
 
-``make check-paths`` reads each mapped design into OpenSTA with an input slew of 0.08 ns and an output load of 0.006 pF (``sta/paths.tcl``), and reports the worst max path to each output. Each timing group of a non-unate pin (the mux's S) also gets its worst max path for each input edge, through the pin with that edge and through the cell's output with the group's output edge, from up to eight that OpenSTA ranks. OpenSTA does not know the logic, so such a path can be false. The first one that a vector sensitises is timed, and every false one ranked above it is printed and kept in the JSON record by name. Where OpenSTA lists fewer than eight paths and all are false, the group has no true path in the design (the positive unate group of the mux that drives z in ``designs/select.v``, whose A0 and A1 come from a NAND3 and a NOR2 of the same input). Where it lists eight and all are false, the check stops. The same mapped netlist is then run in ngspice with the project's cell netlists. The path's start input is ramped, and the other inputs are held at the first vector, in binary order, under which every net of the path switches in the reported direction. The path delay of ngspice and of OpenSTA must agree within 10 %.
+``make check-paths`` reads each mapped design into OpenSTA with an input slew of 0.08 ns and an output load of 0.006 pF (``sta/paths.tcl``), and reports the worst max path to each output. Each timing group of a non-unate pin (the mux's S) also gets its worst max path for each input edge, through the pin with that edge and through the cell's output with the group's output edge, from up to eight that OpenSTA ranks. OpenSTA does not know the logic, so such a path can be false. The first one that a vector sensitises is timed, and every false one ranked above it is printed and kept in the JSON record by name. Where OpenSTA lists fewer than eight paths and all are false, the group has no true path in the design (the positive unate group of the mux that drives z in ``designs/select.v``, whose A0 and A1 come from a NAND3 and a NOR2 of the same input). Where it lists eight and all are false, the check stops. The same mapped netlist is then run in ngspice with the project's cell netlists. The path's start input is ramped, and the other inputs are held at one of the vectors under which every net of the path switches in the reported direction. Each of them is run nominally, and the vector with the longest path delay is kept for the comparison and the Monte Carlo, because each Liberty arc carries its slowest side state. With the first vector in binary order instead, the path of ``designs/aoi.v`` from a rising to z rising ran through AOI21's B1 with both A1 and A2 low, its fastest state, and OpenSTA's 169.5 ps lay 28.4 % above ngspice's 132.0 ps (``make check`` on commit f95764f). The path delay of ngspice and of OpenSTA must agree within 10 %.
 
 With ``--monte-carlo`` the path is also run with seeds 1 to 200, and its early and late sigma, taken from the estimator, are compared with OpenSTA's. OpenSTA reports LVF-aware arrivals in ``pocv`` mode ``normal`` at a quantile of 1, where a max arrival is the mean plus one late sigma and a min arrival the mean less one early sigma. The late sigma is the difference of the same path's max arrivals in that mode and in the scalar mode, and the early sigma that of its min arrivals, because a min report merges the faster slews of every arc into a net. The sigma bound is 10 % or 1 ps, and a sigma type takes 20 % or 1 ps where the median bootstrap half-width of its path references exceeds 10 %, as in the sigma check. OpenSTA adds the stage variances as independent, and the measured error of this rule is in the report.
 

@@ -167,8 +167,17 @@ def read_paths(output: str, name: str) -> list[list[Stage]]:
 # transistor-level deck
 
 def sensitise(netlist: Netlist, cells: dict[str, Cell], stages: list[Stage]) -> dict[str, int]:
+    vectors = sensitising_vectors(netlist, cells, stages)
+    if not vectors:
+        raise PathError(f"no input vector sensitises the path from {stages[0].pin} to {stages[-1].pin}")
+    return vectors[0]
+
+
+def sensitising_vectors(netlist: Netlist, cells: dict[str, Cell], stages: list[Stage]) -> list[dict[str, int]]:
+    """Every vector of the other inputs, in binary order, under which each net of the path switches as reported."""
     start = stages[0]
     others = [name for name in netlist.inputs if name != start.pin]
+    vectors = []
     for levels in product((0, 1), repeat=len(others)):
         side = dict(zip(others, levels))
         before = evaluate(netlist, cells, side | {start.pin: 0 if start.edge == "rise" else 1})
@@ -185,8 +194,16 @@ def sensitise(netlist: Netlist, cells: dict[str, Cell], stages: list[Stage]) -> 
                 ok = False
                 break
         if ok:
-            return side
-    raise PathError(f"no input vector sensitises the path from {start.pin} to {stages[-1].pin}")
+            vectors.append(side)
+    return vectors
+
+
+def slowest_vector(vectors: list[dict[str, int]], delays: list[float]) -> tuple[dict[str, int], float]:
+    """The vector with the longest path delay, the first in binary order where two are equal."""
+    if not vectors or len(vectors) != len(delays):
+        raise PathError(f"{len(vectors)} vectors and {len(delays)} path delays")
+    index = max(range(len(delays)), key=lambda position: (delays[position], -position))
+    return vectors[index], delays[index]
 
 
 def _net_of(netlist: Netlist, pin: str) -> str:
@@ -304,17 +321,23 @@ def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, mon
 
     false_rows = group_paths(netlist, cells, planned, lambda request: sta_group_paths(root, liberty, mapped, netlist.top, slew, load, request))
 
+    # a liberty arc carries its slowest side state, so the max path is held to the slowest vector that sensitises it
     rows = []
-    for through, stages, side in planned:
+    files = (setup.models["nominal"],) + tuple(sorted({cells[cell].netlist for cell, _ in netlist.instances.values()}))
+    for through, stages, _ in planned:
         output = stages[-1].pin
-        text, expect = path_deck(setup, netlist, cells, stages, side, slew, load, setup.models["nominal"], None)
-        files = (setup.models["nominal"],) + tuple(sorted({cells[cell].netlist for cell, _ in netlist.instances.values()}))
-        value = spice.run([spice.Job(f"path {through} to {output} nominal", text, files, tuple(expect))], root, quiet=True)[0]["path"]
+        vectors = sensitising_vectors(netlist, cells, stages)
+        jobs = []
+        for side in vectors:
+            text, expect = path_deck(setup, netlist, cells, stages, side, slew, load, setup.models["nominal"], None)
+            label = " ".join(f"{name}={level}" for name, level in sorted(side.items()))
+            jobs.append(spice.Job(f"path {through} to {output} nominal, {label}", text, files, tuple(expect)))
+        side, value = slowest_vector(vectors, [result["path"] for result in spice.run(jobs, root, quiet=True)])
         scale = setup.header.time_scale
         row = {"liberty": str(liberty.relative_to(root)) if liberty.is_relative_to(root) else liberty.name,
                "design": netlist.top, "through": through, "start": stages[0].pin, "start_edge": stages[0].edge,
                "end": output, "end_edge": stages[-1].edge, "stages": sum(1 for stage in stages if stage.cell),
-               "side": " ".join(f"{name}={level}" for name, level in sorted(side.items())),
+               "side": " ".join(f"{name}={level}" for name, level in sorted(side.items())), "vectors": len(vectors),
                "sta_ns": stages[-1].arrival, "spice_ns": value / scale}
         if monte_carlo:
             jobs = []

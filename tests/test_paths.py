@@ -15,6 +15,16 @@ def cells():
     return {cell.name: cell for cell in load_cells(ROOT)}
 
 
+@pytest.fixture(scope="module")
+def mux_cells(cells):
+    # the mux is not listed yet, so it is read from its netlist with its function
+    from odspreadbench.characterise import Cell, read_sized_netlist
+
+    name = "sky130_fd_sc_hd__mux2_1"
+    ports, devices, sizes = read_sized_netlist(ROOT / "cells" / f"{name}.spice", name)
+    return cells | {name: Cell(name, "X", "((A0&!S)|(A1&S))", ports, devices, f"cells/{name}.spice", sizes)}
+
+
 def test_report_reads_every_stage():
     stages = paths.parse_report((CASES / "sta_path_report.txt").read_text(), "small")["z"]
     assert [stage.pin for stage in stages] == ["b", "_11_/Y", "_12_/Y", "_13_/Y", "_07_/Y", "_08_/Y", "z"]
@@ -51,14 +61,14 @@ def _select_path(edge, out_edge, out_pin_edge=None):
             paths.Stage("x", out_pin_edge or out_edge, 0.1, None)]
 
 
-def test_group_requests_name_each_sense_and_input_edge(cells):
+def test_group_requests_name_each_sense_and_input_edge(mux_cells):
     netlist = paths.read_netlist(CASES / "select_one_mux.v")
-    assert paths.group_requests(netlist, cells) == [
+    assert paths.group_requests(netlist, mux_cells) == [
         ("_1_/S", "rise", "_1_/X", "rise", "positive_unate"), ("_1_/S", "fall", "_1_/X", "fall", "positive_unate"),
         ("_1_/S", "rise", "_1_/X", "fall", "negative_unate"), ("_1_/S", "fall", "_1_/X", "rise", "negative_unate")]
 
 
-def test_group_paths_skip_a_false_path_and_name_it(cells):
+def test_group_paths_skip_a_false_path_and_name_it(mux_cells):
     netlist = paths.read_netlist(CASES / "select_one_mux.v")
 
     # the first candidate puts a rising mux output on a falling port, which no vector gives
@@ -67,37 +77,60 @@ def test_group_paths_skip_a_false_path_and_name_it(cells):
         return [_select_path(edge, out_edge, "fall" if out_edge == "rise" else "rise"), _select_path(edge, out_edge)]
 
     planned = []
-    false_rows = paths.group_paths(netlist, cells, planned, find)
+    false_rows = paths.group_paths(netlist, mux_cells, planned, find)
     assert [through for through, _, _ in planned] == ["_1_/S rise positive_unate", "_1_/S fall positive_unate",
                                                      "_1_/S rise negative_unate", "_1_/S fall negative_unate"]
     assert [side for _, _, side in planned] == [{"a0": 0, "a1": 1}, {"a0": 0, "a1": 1}, {"a0": 1, "a1": 0}, {"a0": 1, "a1": 0}]
     assert len(false_rows) == 4 and false_rows[0]["path"] == "s rise _1_/X rise x fall"
 
 
-def test_group_path_already_planned_is_timed_once(cells):
+def test_group_path_already_planned_is_timed_once(mux_cells):
     netlist = paths.read_netlist(CASES / "select_one_mux.v")
     planned = [("worst", _select_path("rise", "rise"), {"a0": 0, "a1": 1})]
-    paths.group_paths(netlist, cells, planned, lambda request: [_select_path(request[1], request[3])])
+    paths.group_paths(netlist, mux_cells, planned, lambda request: [_select_path(request[1], request[3])])
     assert len(planned) == 4 and planned[0][0] == "worst"
 
 
-def test_group_whose_every_path_is_false_is_named_and_not_timed(cells):
+def test_group_whose_every_path_is_false_is_named_and_not_timed(mux_cells):
     netlist = paths.read_netlist(CASES / "select_tied_mux.v")
     planned = []
-    false_rows = paths.group_paths(netlist, cells, planned, lambda request: [_select_path(request[1], request[3])])
+    false_rows = paths.group_paths(netlist, mux_cells, planned, lambda request: [_select_path(request[1], request[3])])
     assert planned == [] and [row["through"] for row in false_rows] == ["_1_/S rise positive_unate", "_1_/S fall positive_unate",
                                                                       "_1_/S rise negative_unate", "_1_/S fall negative_unate"]
 
 
-def test_group_with_only_false_paths_among_as_many_as_asked_stops_the_check(cells):
+def test_group_with_only_false_paths_among_as_many_as_asked_stops_the_check(mux_cells):
     netlist = paths.read_netlist(CASES / "select_tied_mux.v")
     with pytest.raises(paths.PathError, match="no path through _1_/S rise positive_unate that a vector sensitises among OpenSTA's worst 8"):
-        paths.group_paths(netlist, cells, [], lambda request: [_select_path(request[1], request[3])] * paths.GROUP_PATHS)
+        paths.group_paths(netlist, mux_cells, [], lambda request: [_select_path(request[1], request[3])] * paths.GROUP_PATHS)
 
 
 def test_report_keeps_every_path_to_one_endpoint():
     report = (CASES / "sta_path_report.txt").read_text()
     assert len(paths.read_paths(report + report, "small")) == 2 * len(paths.read_paths(report, "small"))
+
+
+def test_every_sensitising_vector_in_binary_order(mux_cells):
+    netlist = paths.read_netlist(CASES / "select_one_mux.v")
+    # s rising with x rising needs a0 low and a1 high; x falling needs the other way round
+    assert paths.sensitising_vectors(netlist, mux_cells, _select_path("rise", "rise")) == [{"a0": 0, "a1": 1}]
+    assert paths.sensitising_vectors(netlist, mux_cells, _select_path("rise", "fall")) == [{"a0": 1, "a1": 0}]
+    assert paths.sensitising_vectors(netlist, mux_cells, _select_path("rise", "rise", "fall")) == []
+    one_input = [paths.Stage("a0", "rise", 0.0, None), paths.Stage("_1_/X", "rise", 0.1, "sky130_fd_sc_hd__mux2_1"), paths.Stage("x", "rise", 0.1, None)]
+    assert paths.sensitising_vectors(netlist, mux_cells, one_input) == [{"a1": 0, "s": 0}, {"a1": 1, "s": 0}]
+
+
+@pytest.mark.parametrize("delays, chosen", [((0.10, 0.13), 1), ((0.13, 0.10), 0), ((0.12, 0.12), 0)])
+def test_slowest_vector_in_both_orders(delays, chosen):
+    vectors = [{"a": 0}, {"a": 1}]
+    assert paths.slowest_vector(vectors, list(delays)) == (vectors[chosen], delays[chosen])
+
+
+def test_slowest_vector_needs_a_delay_for_each_vector():
+    with pytest.raises(paths.PathError, match="2 vectors and 1 path delays"):
+        paths.slowest_vector([{"a": 0}, {"a": 1}], [0.1])
+    with pytest.raises(paths.PathError):
+        paths.slowest_vector([], [])
 
 
 def test_missing_netlist_fails(tmp_path):
