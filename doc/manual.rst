@@ -23,9 +23,8 @@ Each netlist carries the name, port order and device sizes of its ``sky130_fd_sc
    * - ``sky130_fd_sc_hd__nor2_1``
      - ``Y = !(A | B)``
      - two parallel nfets 0.65/0.15, a stack of two pfets 1/0.15 with B next to the output
-   * - ``sky130_fd_sc_hd__a21oi_1``
-     - ``Y = !((A1 & A2) | B1)``
-     - nfets 0.65/0.15 (A1 over A2 in a stack, A1 next to the output, and B1 alone), pfets 1/0.15 (A1 and A2 in parallel from the supply, B1 between them and the output)
+
+``sky130_fd_sc_hd__a21oi_1`` (``Y = !((A1 & A2) | B1)``, nfets 0.65/0.15 with A1 over A2 in a stack and B1 alone, pfets 1/0.15 with A1 and A2 in parallel from the supply and B1 between them and the output) is characterised but left out of the written library. Its sigma met the bound at every check point, but the timed path of ``designs/aoi.v`` from a rising to z rising misses the path bound by 0.5 %, because B1's tables carry its slowest side state, which that path's logic excludes (``signoff/pending`` gives the figures). Its cell group from the last ``make lib`` is kept in ``tests/cases/`` for the mapping test.
 
 Each netlist has a test that holds one nominal delay to a second simulation (``tests/test_cells_netlists.py``). The netlist of a transmission-gate ``sky130_fd_sc_hd__mux2_1`` (``X = (A0 & !S) | (A1 & S)``) is built and tested the same way but is not listed, because its Monte Carlo on the table grid was not run. It uses transmission gates, as the specification asks, where its twin uses clocked inverters. Its select inverter, input inverters and gates are 0.42/0.15 and its output inverter is the twin's 0.65/0.15 and 1/0.15. The Liberty form of its select pin, the check points of a pin with a timing group for each sense and ``designs/select.v`` are ready for it. ``signoff run`` on a mux Liberty from the project's writer, with nominal tables of the project's runs and made-up sigma, passed its liberty and arcs checks for both groups of S.
 
@@ -320,7 +319,7 @@ The score is not a gate. Every comparison outside its class bound stands in ``si
 Mapping
 -------
 
-``make map`` maps each design of ``designs/`` onto each listed Liberty with Yosys. ``designs/small.v`` needs inv_1, NAND3 and NOR2, ``designs/aoi.v`` needs AOI21 as well, and ``designs/select.v`` needs the mux, which the library does not hold yet. ABC maps them straight onto the Liberty's cells with ``abc -liberty`` (``synth/map_liberty.ys``). Given these six cells ABC builds every multiplexer from AOI21 cells and inverters and never picks the mux, so ``synth`` runs without its own ABC and ``synth/mux2.v`` places each of Yosys's ``$_MUX_`` cells as ``sky130_fd_sc_hd__mux2_1`` before ABC maps the rest. ABC refuses a Liberty of fewer than three cell classes, so ``designs/chain.v``, which the CI sample's inverter alone must map, takes the generic route of ``synth/map.ys``: ``abc -g NAND`` maps onto generic two-input nand and inverter gates, and ``synth/cells.v`` places them as ``sky130_fd_sc_hd__inv_1`` and ``sky130_fd_sc_hd__nand3_1`` with C tied high. Each Liberty maps every design whose cells it holds. The mapping fails when Yosys fails, when a mapped cell is not in the Liberty, when the netlist holds no cell, or when no design fits the Liberty.
+``make map`` maps each design of ``designs/`` onto each listed Liberty with Yosys. ``designs/small.v`` needs inv_1, NAND3 and NOR2, ``designs/aoi.v`` needs AOI21 as well, and ``designs/select.v`` needs the mux. The library holds neither of the last two cells yet, so only ``designs/small.v`` is mapped onto it. ABC maps them straight onto the Liberty's cells with ``abc -liberty`` (``synth/map_liberty.ys``). Given these six cells ABC builds every multiplexer from AOI21 cells and inverters and never picks the mux, so ``synth`` runs without its own ABC and ``synth/mux2.v`` places each of Yosys's ``$_MUX_`` cells as ``sky130_fd_sc_hd__mux2_1`` before ABC maps the rest. ABC refuses a Liberty of fewer than three cell classes, so ``designs/chain.v``, which the CI sample's inverter alone must map, takes the generic route of ``synth/map.ys``: ``abc -g NAND`` maps onto generic two-input nand and inverter gates, and ``synth/cells.v`` places them as ``sky130_fd_sc_hd__inv_1`` and ``sky130_fd_sc_hd__nand3_1`` with C tied high. Each Liberty maps every design whose cells it holds. The mapping fails when Yosys fails, when a mapped cell is not in the Liberty, when the netlist holds no cell, or when no design fits the Liberty.
 
 Timed paths
 -----------
