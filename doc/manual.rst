@@ -23,8 +23,9 @@ Each netlist carries the name, port order and device sizes of its ``sky130_fd_sc
    * - ``sky130_fd_sc_hd__nor2_1``
      - ``Y = !(A | B)``
      - two parallel nfets 0.65/0.15, a stack of two pfets 1/0.15 with B next to the output
-
-``sky130_fd_sc_hd__a21oi_1`` (``Y = !((A1 & A2) | B1)``, nfets 0.65/0.15 with A1 over A2 in a stack and B1 alone, pfets 1/0.15 with A1 and A2 in parallel from the supply and B1 between them and the output) is characterised but left out of the written library. Its sigma met the bound at every check point, but the timed path of ``designs/aoi.v`` from a rising to z rising misses the path bound by 0.5 %, because B1's tables carry its slowest side state, which that path's logic excludes (``signoff/pending`` gives the figures). Its cell group from the last ``make lib`` is kept in ``tests/cases/`` for the mapping test.
+   * - ``sky130_fd_sc_hd__a21oi_1``
+     - ``Y = !((A1 & A2) | B1)``
+     - nfets 0.65/0.15 (A1 over A2 in a stack, A1 next to the output, and B1 alone), pfets 1/0.15 (A1 and A2 in parallel from the supply, B1 between them and the output)
 
 Each netlist has a test that holds one nominal delay to a second simulation (``tests/test_cells_netlists.py``). The netlist of a transmission-gate ``sky130_fd_sc_hd__mux2_1`` (``X = (A0 & !S) | (A1 & S)``) is built and tested the same way but is not listed, because its Monte Carlo on the table grid was not run. It uses transmission gates, as the specification asks, where its twin uses clocked inverters. Its select inverter, input inverters and gates are 0.42/0.15 and its output inverter is the twin's 0.65/0.15 and 1/0.15. The Liberty form of its select pin, the check points of a pin with a timing group for each sense and ``designs/select.v`` are ready for it. ``signoff run`` on a mux Liberty from the project's writer, with nominal tables of the project's runs and made-up sigma, passed its liberty and arcs checks for both groups of S.
 
@@ -95,7 +96,7 @@ Each transient run holds one rising and one falling input edge. The step limit a
 Nominal NLDM tables
 ~~~~~~~~~~~~~~~~~~~
 
-Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. At each table entry the Liberty arc carries the side state with the largest nominal delay, with the transition and sigma of that same state. A non-unate arc (the mux's S) is written as one timing group for each sense, as the kit writes its own mux: the positive unate group holds the states in which the output follows the pin (!A0&A1) and the negative unate group the others (A0&!A1). Each input edge then keeps its own delay, slew and sigma. One group holding the slowest state would give S rising, at 0.08 ns and 6 fF, the 140.2 ps and 2.56 ps late sigma of S falling where the cell gives 107.5 ps and 5.15 ps, so a min path through S rising would be 35 ps late.
+Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. At each table entry the Liberty arc carries the side state with the largest nominal delay, with the transition and sigma of that same state. An arc of several side states (AOI21's B1) also carries each state in a timing group of its own, with ``when`` and ``sdf_cond``, whose tables are that state's alone. OpenSTA takes the group without ``when`` unless the side inputs are held by case analysis, and then the group whose ``when`` holds. The states of AOI21's B1 differ by up to 2 times (39.95 against 20.04 ps at 0.01 ns and 0.5 fF), so an analysis that knows the side inputs needs them. A non-unate arc (the mux's S) is written as one timing group for each sense, as the kit writes its own mux: the positive unate group holds the states in which the output follows the pin (!A0&A1) and the negative unate group the others (A0&!A1). Each input edge then keeps its own delay, slew and sigma. One group holding the slowest state would give S rising, at 0.08 ns and 6 fF, the 140.2 ps and 2.56 ps late sigma of S falling where the cell gives 107.5 ps and 5.15 ps, so a min path through S rising would be 35 ps late.
 
 The input is a straight ramp whose time between the header's lower and upper slew thresholds equals the table slew. The load is an ideal capacitor. Delays are measured between the header's input and output thresholds, and slews between its slew thresholds.
 
@@ -319,12 +320,12 @@ The score is not a gate. Every comparison outside its class bound stands in ``si
 Mapping
 -------
 
-``make map`` maps each design of ``designs/`` onto each listed Liberty with Yosys. ``designs/small.v`` needs inv_1, NAND3 and NOR2, ``designs/aoi.v`` needs AOI21 as well, and ``designs/select.v`` needs the mux. The library holds neither of the last two cells yet, so only ``designs/small.v`` is mapped onto it. ABC maps them straight onto the Liberty's cells with ``abc -liberty`` (``synth/map_liberty.ys``). Given these six cells ABC builds every multiplexer from AOI21 cells and inverters and never picks the mux, so ``synth`` runs without its own ABC and ``synth/mux2.v`` places each of Yosys's ``$_MUX_`` cells as ``sky130_fd_sc_hd__mux2_1`` before ABC maps the rest. ABC refuses a Liberty of fewer than three cell classes, so ``designs/chain.v``, which the CI sample's inverter alone must map, takes the generic route of ``synth/map.ys``: ``abc -g NAND`` maps onto generic two-input nand and inverter gates, and ``synth/cells.v`` places them as ``sky130_fd_sc_hd__inv_1`` and ``sky130_fd_sc_hd__nand3_1`` with C tied high. Each Liberty maps every design whose cells it holds. The mapping fails when Yosys fails, when a mapped cell is not in the Liberty, when the netlist holds no cell, or when no design fits the Liberty.
+``make map`` maps each design of ``designs/`` onto each listed Liberty with Yosys. ``designs/small.v`` needs inv_1, NAND3 and NOR2, ``designs/aoi.v`` needs AOI21 as well, and ``designs/select.v`` needs the mux, which the library does not hold yet. ABC maps them straight onto the Liberty's cells with ``abc -liberty`` (``synth/map_liberty.ys``). Given these six cells ABC builds every multiplexer from AOI21 cells and inverters and never picks the mux, so ``synth`` runs without its own ABC and ``synth/mux2.v`` places each of Yosys's ``$_MUX_`` cells as ``sky130_fd_sc_hd__mux2_1`` before ABC maps the rest. ABC refuses a Liberty of fewer than three cell classes, so ``designs/chain.v``, which the CI sample's inverter alone must map, takes the generic route of ``synth/map.ys``: ``abc -g NAND`` maps onto generic two-input nand and inverter gates, and ``synth/cells.v`` places them as ``sky130_fd_sc_hd__inv_1`` and ``sky130_fd_sc_hd__nand3_1`` with C tied high. Each Liberty maps every design whose cells it holds. The mapping fails when Yosys fails, when a mapped cell is not in the Liberty, when the netlist holds no cell, or when no design fits the Liberty.
 
 Timed paths
 -----------
 
-``make check-paths`` reads each mapped design into OpenSTA with an input slew of 0.08 ns and an output load of 0.006 pF (``sta/paths.tcl``), and reports the worst max path to each output. Each timing group of a non-unate pin (the mux's S) also gets its worst max path for each input edge, through the pin with that edge and through the cell's output with the group's output edge, from up to eight that OpenSTA ranks. OpenSTA does not know the logic, so such a path can be false. The first one that a vector sensitises is timed, and every false one ranked above it is printed and kept in the JSON record by name. Where OpenSTA lists fewer than eight paths and all are false, the group has no true path in the design (the positive unate group of the mux that drives z in ``designs/select.v``, whose A0 and A1 come from a NAND3 and a NOR2 of the same input). Where it lists eight and all are false, the check stops. The same mapped netlist is then run in ngspice with the project's cell netlists. The path's start input is ramped, and the other inputs are held at one of the vectors under which every net of the path switches in the reported direction. Each of them is run nominally, and the vector with the longest path delay is kept for the comparison and the Monte Carlo, because each Liberty arc carries its slowest side state. With the first vector in binary order instead, the path of ``designs/aoi.v`` from a rising to z rising ran through AOI21's B1 with both A1 and A2 low, its fastest state, and OpenSTA's 169.5 ps lay 28.4 % above ngspice's 132.0 ps (``make check`` on commit f95764f). The path delay of ngspice and of OpenSTA must agree within 10 %.
+``make check-paths`` reads each mapped design into OpenSTA with an input slew of 0.08 ns and an output load of 0.006 pF (``sta/paths.tcl``), and reports the worst max path to each output. Each timing group of a non-unate pin (the mux's S) also gets its worst max path for each input edge, through the pin with that edge and through the cell's output with the group's output edge, from up to eight that OpenSTA ranks. OpenSTA does not know the logic, so such a path can be false. The first one that a vector sensitises is timed, and every false one ranked above it is printed and kept in the JSON record by name. Where OpenSTA lists fewer than eight paths and all are false, the group has no true path in the design (the positive unate group of the mux that drives z in ``designs/select.v``, whose A0 and A1 come from a NAND3 and a NOR2 of the same input). Where it lists eight and all are false, the check stops. The same mapped netlist is then run in ngspice with the project's cell netlists. The path's start input is ramped, and the other inputs are held at one of the vectors under which every net of the path switches in the reported direction. Each of them is run nominally, and the vector with the longest path delay is kept for the comparison and the Monte Carlo. OpenSTA then times the same path again with that vector held by ``set_case_analysis``, so that each arc of several side states takes the state that the path holds, and this arrival is compared. The arrival without case analysis, which takes each arc's slowest state, is kept beside it in ``paths.csv``. On the path of ``designs/aoi.v`` from a rising to z rising, B1 of the second AOI21 sees A1 low, so its slowest state (A1&!A2) cannot occur. With the first sensitising vector in binary order and no case analysis, OpenSTA's 169.5 ps lay 28.4 % above ngspice's 132.0 ps (``make check`` on commit f95764f), and with the slowest vector 10.5 % above its 153.3 ps (on commit f1abaaa). The path delay of ngspice and of OpenSTA must agree within 10 %.
 
 With ``--monte-carlo`` the path is also run with seeds 1 to 200, and its early and late sigma, taken from the estimator, are compared with OpenSTA's. OpenSTA reports LVF-aware arrivals in ``pocv`` mode ``normal`` at a quantile of 1, where a max arrival is the mean plus one late sigma and a min arrival the mean less one early sigma. The late sigma is the difference of the same path's max arrivals in that mode and in the scalar mode, and the early sigma that of its min arrivals, because a min report merges the faster slews of every arc into a net. The sigma bound is 10 % or 1 ps, and a sigma type takes 20 % or 1 ps where the median bootstrap half-width of its path references exceeds 10 %, as in the sigma check. OpenSTA adds the stage variances as independent, and the measured error of this rule is in the report.
 

@@ -68,6 +68,10 @@ def slowest_tables(result: CellResult, arc: arcs_module.Arc, edge: str) -> dict:
     return tables
 
 
+def _sdf_condition(state: arcs_module.SideState) -> str:
+    return " && ".join(f"{pin} == 1'b{value}" for pin, value in state.values.items())
+
+
 def cell_group(result: CellResult, method: str, indent: str = "  ") -> str:
     cell = result.cell
     slews, loads = result.nldm_grid
@@ -111,16 +115,24 @@ def cell_group(result: CellResult, method: str, indent: str = "  ") -> str:
     ]
     deep = inner + "    "
     for arc in (group for whole in cell.arcs() for group in arcs_module.timing_groups(whole)):
-        lines += [f"{inner}  timing () {{", f'{inner}    related_pin : "{arc.related}";', f'{inner}    timing_sense : "{arc.sense}";', f'{inner}    timing_type : "combinational";']
-        for edge in ("rise", "fall"):
-            tables = slowest_tables(result, arc, edge)
-            delay_name, transition_name = TABLES[edge]
-            lines += _table(delay_name, nldm, slews, loads, tables["delay"], deep)
-            lines += _table(transition_name, nldm, slews, loads, tables["transition"], deep)
-            for sigma_type in SIGMA_TYPES:
-                lines += _table(f"ocv_sigma_{delay_name}", lvf, sigma_slews, sigma_loads, tables[("delay", sigma_type)], deep, sigma_type)
-                lines += _table(f"ocv_sigma_{transition_name}", lvf, sigma_slews, sigma_loads, tables[("transition", sigma_type)], deep, sigma_type)
-        lines.append(f"{inner}  }}")
+        # an arc of several side states carries the slowest at each entry, then each state under its own when,
+        # which an analysis with the side inputs held (case analysis) selects
+        conditions = [None] + (list(arc.states) if len(arc.states) > 1 else [])
+        for condition in conditions:
+            group = arc if condition is None else arcs_module.Arc(arc.output, arc.related, arc.sense, (condition,))
+            lines += [f"{inner}  timing () {{", f'{inner}    related_pin : "{arc.related}";', f'{inner}    timing_sense : "{arc.sense}";', f'{inner}    timing_type : "combinational";']
+            if condition is not None:
+                when = condition.when().replace("&", " & ")
+                lines += [f'{inner}    when : "{when}";', f'{inner}    sdf_cond : "{_sdf_condition(condition)}";']
+            for edge in ("rise", "fall"):
+                tables = slowest_tables(result, group, edge)
+                delay_name, transition_name = TABLES[edge]
+                lines += _table(delay_name, nldm, slews, loads, tables["delay"], deep)
+                lines += _table(transition_name, nldm, slews, loads, tables["transition"], deep)
+                for sigma_type in SIGMA_TYPES:
+                    lines += _table(f"ocv_sigma_{delay_name}", lvf, sigma_slews, sigma_loads, tables[("delay", sigma_type)], deep, sigma_type)
+                    lines += _table(f"ocv_sigma_{transition_name}", lvf, sigma_slews, sigma_loads, tables[("transition", sigma_type)], deep, sigma_type)
+            lines.append(f"{inner}  }}")
     lines += [f"{inner}}}", f"{indent}}}"]
     return "\n".join(lines) + "\n"
 

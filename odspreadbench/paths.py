@@ -112,12 +112,15 @@ def sta_paths(root: Path, liberty: Path, netlist: Path, top: str, slew: float, l
     return parse_report(_sta(root, liberty, netlist, top, slew, load, mode, ["report_worst"]), netlist.name)
 
 
-def sta_same_path(root: Path, liberty: Path, netlist: Path, top: str, slew: float, load: float, stages: list[Stage], delay: str, mode: str) -> list[Stage]:
+def sta_same_path(root: Path, liberty: Path, netlist: Path, top: str, slew: float, load: float, stages: list[Stage], delay: str, mode: str,
+                  case: dict[str, int] | None = None) -> list[Stage]:
+    """The same path again, with the side inputs held at the given levels (case analysis) where they are given."""
     inner = [stage for stage in stages if stage.cell]
     start, end = stages[0], stages[-1]
     command = (f"report_path_through {delay} {start.pin} {start.edge} {{{' '.join(stage.pin for stage in inner)}}} "
                f"{{{' '.join(stage.edge for stage in inner)}}} {end.pin} {end.edge}")
-    found = parse_report(_sta(root, liberty, netlist, top, slew, load, mode, [command]), netlist.name)
+    held = [f"set_case_analysis {level} [get_ports {name}]" for name, level in sorted((case or {}).items())]
+    found = parse_report(_sta(root, liberty, netlist, top, slew, load, mode, held + [command]), netlist.name)
     same = found.get(end.pin)
     if same is None or [stage.pin for stage in same] != [stage.pin for stage in stages] or [stage.edge for stage in same] != [stage.edge for stage in stages]:
         raise PathError(f"OpenSTA gave another path than {' '.join(stage.pin for stage in stages)} for the {delay} report")
@@ -321,7 +324,8 @@ def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, mon
 
     false_rows = group_paths(netlist, cells, planned, lambda request: sta_group_paths(root, liberty, mapped, netlist.top, slew, load, request))
 
-    # a liberty arc carries its slowest side state, so the max path is held to the slowest vector that sensitises it
+    # the slowest vector that sensitises the path is run, and opensta times it with that vector held, so that an arc
+    # of several side states takes the state the path holds; the arrival without it is kept beside
     rows = []
     files = (setup.models["nominal"],) + tuple(sorted({cells[cell].netlist for cell, _ in netlist.instances.values()}))
     for through, stages, _ in planned:
@@ -338,7 +342,8 @@ def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, mon
                "design": netlist.top, "through": through, "start": stages[0].pin, "start_edge": stages[0].edge,
                "end": output, "end_edge": stages[-1].edge, "stages": sum(1 for stage in stages if stage.cell),
                "side": " ".join(f"{name}={level}" for name, level in sorted(side.items())), "vectors": len(vectors),
-               "sta_ns": stages[-1].arrival, "spice_ns": value / scale}
+               "sta_ns": sta_same_path(root, liberty, mapped, netlist.top, slew, load, stages, "max", "scalar", side)[-1].arrival,
+               "sta_unheld_ns": stages[-1].arrival, "spice_ns": value / scale}
         if monte_carlo:
             jobs = []
             for seed in SEEDS:
@@ -351,7 +356,7 @@ def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, mon
             # taken against the same path's own scalar min arrival, never against the max one
             arrival = {}
             for delay, mode in (("max", "scalar"), ("max", "lvf"), ("min", "scalar"), ("min", "lvf")):
-                arrival[(delay, mode)] = sta_same_path(root, liberty, mapped, netlist.top, slew, load, stages, delay, mode)[-1].arrival
+                arrival[(delay, mode)] = sta_same_path(root, liberty, mapped, netlist.top, slew, load, stages, delay, mode, side)[-1].arrival
             early_interval, late_interval = stats.bootstrap_early_late(samples)
             row |= {"late_half_width_pct": 100 * stats.relative_half_width(late_interval, spread.late),
                     "early_half_width_pct": 100 * stats.relative_half_width(early_interval, spread.early)}

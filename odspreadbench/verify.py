@@ -84,6 +84,9 @@ def sigma_table(library, cell: str, related: str, quantity: str, edge: str, sigm
     timings = [timing for pin in groups[0].get_groups("pin") for timing in pin.get_groups("timing") if _unquote(timing["related_pin"]) == related]
     if sense:
         timings = [timing for timing in timings if _unquote(timing["timing_sense"]) == sense]
+
+    # the arc's tables are the group without when; the groups with when carry its side states one by one
+    timings = [timing for timing in timings if timing["when"] is None]
     if len(timings) != 1:
         named = f" with timing_sense {sense}" if sense else ""
         hint = "" if sense or len(timings) < 2 else "; a point on a pin with a timing group for each sense names its sense"

@@ -105,7 +105,27 @@ def test_select_pin_writes_each_sense_with_its_own_state():
     assert np.allclose(select["negative_unate"].get_group("rise_transition").get_array("values"), 3 * slow / 2.25)
     late = [group for group in select["positive_unate"].get_groups("ocv_sigma_cell_fall") if str(group["sigma_type"]).strip('"') == "late"][0]
     assert np.allclose(late.get_array("values"), 0.002)
-    assert len([group for group in output.get_groups("timing") if str(group["related_pin"]).strip('"') == "A0"]) == 1
+    # A0's two states each have a group under their when beside the group without
+    assert len([group for group in output.get_groups("timing") if str(group["related_pin"]).strip('"') == "A0"]) == 3
+
+
+def test_arc_of_several_states_carries_each_under_its_when():
+    header = kit.read_header(kit.liberty_path())
+    library = parse_liberty(liberty.library(header, "tt_025C_1v80", [_result()], "method a", "test library"))
+    [output] = [pin for pin in library.get_group("cell", "nokit_a21oi").get_groups("pin") if str(pin.args[0]).strip('"') == "Y"]
+    groups = {}
+    for group in output.get_groups("timing"):
+        if str(group["related_pin"]).strip('"') == "B1":
+            groups[str(group["when"]).strip('"') if group["when"] is not None else ""] = group
+    assert sorted(groups) == ["", "!A1 & !A2", "!A1 & A2", "A1 & !A2"]
+    assert str(groups["!A1 & A2"]["sdf_cond"]).strip('"') == "A1 == 1'b0 && A2 == 1'b1"
+    for when, state in (("!A1 & !A2", "!A1&!A2"), ("!A1 & A2", "!A1&A2"), ("A1 & !A2", "A1&!A2")):
+        assert np.allclose(groups[when].get_group("cell_rise").get_array("values"), DELAY[state])
+    # the group without when keeps the slowest state at each entry, and a pin of one state has no other group
+    assert np.allclose(groups[""].get_group("cell_rise").get_array("values"), [[0.030, 0.055], [0.045, 0.080]])
+    late = [table for table in groups["A1 & !A2"].get_groups("ocv_sigma_cell_rise") if str(table["sigma_type"]).strip('"') == "late"][0]
+    assert np.allclose(late.get_array("values"), 0.0022)
+    assert len([group for group in output.get_groups("timing") if str(group["related_pin"]).strip('"') == "A1"]) == 1
 
 
 def test_missing_sigma_row_fails():

@@ -28,18 +28,9 @@ def test_small_design_maps_onto_the_committed_library(tmp_path):
 
 
 def test_aoi_design_maps_through_the_aoi21(tmp_path):
-    from odspreadbench.characterise import Cell, read_sized_netlist
-
-    # AOI21 is left out of the committed library, so its cell group from the last make lib joins a copy of it
-    text = (ROOT / LIBRARY).read_text().rstrip()
-    library = tmp_path / "with_a21oi.lib"
-    library.write_text(text[:-1] + (CASES / "sky130_fd_sc_hd__a21oi_1.lib").read_text() + "}\n")
-    counts = mapping.map_design(ROOT, library, "designs/aoi.v", "aoi", mapping.LIBERTY, tmp_path / "aoi.v")
+    counts = mapping.map_design(ROOT, ROOT / LIBRARY, "designs/aoi.v", "aoi", mapping.LIBERTY, tmp_path / "aoi.v")
     assert counts.get("sky130_fd_sc_hd__a21oi_1", 0) >= 2
-
-    name = "sky130_fd_sc_hd__a21oi_1"
-    ports, devices, sizes = read_sized_netlist(ROOT / "cells" / f"{name}.spice", name)
-    cells = {cell.name: cell for cell in load_cells(ROOT)} | {name: Cell(name, "Y", "(!((A1&A2)|B1))", ports, devices, f"cells/{name}.spice", sizes)}
+    cells = {cell.name: cell for cell in load_cells(ROOT)}
     netlist = paths.read_netlist(tmp_path / "aoi.v")
     for a, b, c, d in itertools.product((0, 1), repeat=4):
         values = paths.evaluate(netlist, cells, {"a": a, "b": b, "c": c, "d": d})

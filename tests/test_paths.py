@@ -133,6 +133,20 @@ def test_slowest_vector_needs_a_delay_for_each_vector():
         paths.slowest_vector([], [])
 
 
+@pytest.mark.parametrize("case, delay", [(None, 0.030), ({"a1": 0, "a2": 0}, 0.030), ({"a1": 0, "a2": 1}, 0.020), ({"a1": 1, "a2": 0}, 0.010)])
+def test_held_side_inputs_select_the_state_of_the_arc(tmp_path, case, delay):
+    from test_liberty import _result
+
+    from odspreadbench import kit, liberty
+
+    # B1's states of the made-up AOI21 take 30, 20 and 10 ps at the first slew and load; the arc without when carries the slowest
+    library = tmp_path / "nokit.lib"
+    library.write_text(liberty.library(kit.read_header(kit.liberty_path()), "tt_025C_1v80", [_result()], "method a", "test library"))
+    stages = [paths.Stage("b1", "rise", 0.0, None), paths.Stage("_1_/Y", "fall", 0.0, "nokit_a21oi"), paths.Stage("y", "fall", 0.0, None)]
+    found = paths.sta_same_path(ROOT, library, CASES / "one_aoi.v", "one_aoi", 0.01, 0.001, stages, "max", "scalar", case)
+    assert found[-1].arrival == pytest.approx(delay, abs=1e-6)
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(paths.PathError, match="missing"):
         paths.read_netlist(tmp_path / "absent.v")

@@ -124,6 +124,17 @@ def test_select_pin_table_needs_the_point_sense():
         verify.sigma_table(library, "nokit_mux2", "A0", "delay", "rise", "late", "negative_unate")
 
 
+def test_sigma_table_of_an_arc_with_states_is_the_group_without_when():
+    from test_liberty import _result
+
+    from odspreadbench import kit, liberty
+
+    library = parse_liberty(liberty.library(kit.read_header(kit.liberty_path()), "tt_025C_1v80", [_result()], "method a", "test library"))
+    # at each entry the slowest of B1's states: the first state's sigma (0.002) then the second's (0.0021)
+    _, _, values = verify.sigma_table(library, "nokit_a21oi", "B1", "delay", "rise", "late")
+    assert np.allclose(values, [[0.002, 0.0021], [0.0021, 0.0021]])
+
+
 def test_point_group_of_a_select_pin():
     from test_liberty import MUX
 
