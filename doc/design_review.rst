@@ -527,8 +527,8 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - I1. The select arc carries its slower S-fall edge for both output edges, so the S-rise edge's own delay and sigma stand in no table.
      - ``arcs()`` gives inv_4 and NOR2 one side state an arc, AOI21's A1 and A2 one each and its B1 three (!A1&!A2, !A1&A2 and A1&!A2), all negative unate. The mux's A0 and A1 are positive unate with two states each, and S is non-unate with !A0&A1 (positive) and A0&!A1 (negative). The arc deck ramps S up and then down with A0 and A1 held at the state's levels, so X rises from S rising in !A0&A1 and from S falling in A0&!A1. Nominal runs of the project's decks on the mux's 10 by 11 grid put the S-fall state slowest at all 110 entries of each output edge, by 2.6 to 60.8 % for X rise and by 0.47 to 59.7 % for X fall. One timing group with ``timing_sense : "non_unate"`` and the slowest state for each output edge is thus what signoff's rule asks. A mux Liberty from the project's writer, with made-up sigma, was read by OpenSTA 3.1 without a warning and by Yosys, and OpenSTA gave S rise to X rise and S fall to X rise the same delay. In 100 seeds the faster edge has the larger sigma. At 0.08 ns and 6 fF, X rises from S rising in 107.5 ps with a late sigma of 5.15 ps, while the table's state gives 140.2 ps with 2.56 ps. At 1.0 ns and 0.12 pF the figures are 818.6 ps with 49.4 ps against 931.9 ps with 26.1 ps, and for X fall 582.4 ps with 45.4 ps against 770.7 ps with 30.7 ps. The table's nominal delay plus late sigma stayed above the faster state's at every point tried, also at 0.01 ns with 0.5 fF and 0.136 pF, where the two X fall states lie within 3.7 % and their 84.13 % points are 93.5 against 92.2 ps and 591.3 against 591.1 ps. A min path through S rising, however, gets 140.2 less 2.5 ps, or 137.7 ps, where the cell gives 107.5 less 4.9 ps, or 102.6 ps, which is 35 ps late. AOI21's B1 at 0.01 ns and 0.5 fF carries 39.95 ps (A1&!A2) where !A1&!A2 gives 20.04 ps.
      - medium
-     - Fixed for the select pin. The writer gives a non-unate arc a timing group for each sense, as the kit writes its own mux (commit 89f8c38), so S rising and S falling keep their own delay, slew and sigma, and signoff's liberty and arcs checks passed both groups of a mux Liberty with the project's nominal tables and made-up sigma. The mux is not listed yet (``spec:cells:sky130_fd_sc_hd__mux2_1``). AOI21's B1 has three negative unate states and keeps the slowest at each entry, so a min path through B1 can be optimistic by the figures above, and the manual's section Nominal NLDM tables says that each arc carries its slowest state.
-     - ``tests/test_arcs.py``, ``tests/test_liberty.py::test_select_pin_writes_each_sense_with_its_own_state``.
+     - Fixed. The writer gives a non-unate arc a timing group for each sense, as the kit writes its own mux (commit 89f8c38), so S rising and S falling keep their own delay, slew and sigma, and signoff's liberty and arcs checks passed both groups of a mux Liberty with the project's nominal tables and made-up sigma. The mux is not listed yet (``spec:cells:sky130_fd_sc_hd__mux2_1``). An arc of several side states, such as AOI21's B1, also carries each state in a group of its own with ``when`` (commit 114805f), which OpenSTA selects when the side inputs are held by case analysis. Without case analysis OpenSTA takes the group without ``when``, which carries the slowest state.
+     - ``tests/test_arcs.py``, ``tests/test_liberty.py`` (each sense, each state under its when), ``tests/test_paths.py::test_held_side_inputs_select_the_state_of_the_arc``.
    * - I2. The transition tables follow the delay's pick, which for S and B1 is not the state with the largest slew.
      - The writer takes each entry's transition from the state with the largest nominal delay there. At 1.5 ns and 0.5 fF the S-fall state gives X a rise transition of 17.9 ps, while X rises in 43.8 ps from S rising, so the table is 59 % short of the larger slew. At 1.5 ns and 9.3 fF the two are 84.4 and 105.9 ps. AOI21's B1 picks !A1&!A2 at the four X fall entries at 1.5 ns up to 6.09 fF, where the delays are negative (-4.84 ps against -5.01 and -12.05 ps), and the fall transition of that state is 24 % below the largest of the three there. Signoff's description of its arcs check names the slowest side state for delays only and does not say which state a slew is compared with. A comparison with the largest slew would miss its 5 % at both entries, and OpenSTA hands the next stage a slew 26 ps short at the mux entry.
      - medium
