@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones, and rows G1 to G8 from a review of the changes that followed (the closed-form exact value, the split of the methods report, the choice of method, method c's levels and its Liberty) by a reviewer who had no part in them, with its own numpy trials, hand calculations and ngspice runs, and rows H1 to H5 from an independent review of the static copies that method c's injection reads (commits 45c672a and ebb6917), with its own ngspice decks of single devices and of inv_1, and rows I1 to I6 from a review of the side states, the check points and the CI budget for inv_4, NOR2, AOI21 and the mux before they are listed (commit 75f2d85), by a reviewer who had no part in the design, with nominal runs of the project's own decks on the full grids of the mux's arcs and AOI21's B1, 100 seeds of the mux's select arc at four points, one-seed decks of all six cells for their run times and a mux Liberty from the project's writer with made-up sigma read in OpenSTA and Yosys, and rows J1 to J5 from a review of the sigma grid, the select pin's timing group for each sense and the mapping through the mux (commits 3ca1908, 89f8c38 and c10c89e), by a reviewer who had no part in them, who read the three commits, the specification, the plan and the manual and ran numpy interpolation of the 56 sigma tables of the four-cell 10 by 11 library scored against seeds 201 to 400, nominal runs of the project's decks for the mux on its 10 by 11 grid with one ngspice process at a time, OpenSTA 3.1 on a mux Liberty with made-up numbers and on a six-cell Liberty from the project's writer with made-up sigma, Yosys on ``designs/small.v`` with the old and the new script and on ``designs/select.v``, and the path check's sensitisation and nominal ngspice decks on six paths of ``designs/select.v``, with no path Monte Carlo, make target, test or ``.ci/run``. No make target, test or ``.ci/run`` was run for rows I1 to I6. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones, and rows G1 to G8 from a review of the changes that followed (the closed-form exact value, the split of the methods report, the choice of method, method c's levels and its Liberty) by a reviewer who had no part in them, with its own numpy trials, hand calculations and ngspice runs, and rows H1 to H5 from an independent review of the static copies that method c's injection reads (commits 45c672a and ebb6917), with its own ngspice decks of single devices and of inv_1, and rows I1 to I6 from a review of the side states, the check points and the CI budget for inv_4, NOR2, AOI21 and the mux before they are listed (commit 75f2d85), by a reviewer who had no part in the design, with nominal runs of the project's own decks on the full grids of the mux's arcs and AOI21's B1, 100 seeds of the mux's select arc at four points, one-seed decks of all six cells for their run times and a mux Liberty from the project's writer with made-up sigma read in OpenSTA and Yosys, and rows J1 to J5 from a review of the sigma grid, the select pin's timing group for each sense and the mapping through the mux (commits 3ca1908, 89f8c38 and c10c89e), by a reviewer who had no part in them, who read the three commits, the specification, the plan and the manual and ran numpy interpolation of the 56 sigma tables of the four-cell 10 by 11 library scored against seeds 201 to 400, nominal runs of the project's decks for the mux on its 10 by 11 grid with one ngspice process at a time, OpenSTA 3.1 on a mux Liberty with made-up numbers and on a six-cell Liberty from the project's writer with made-up sigma, Yosys on ``designs/small.v`` with the old and the new script and on ``designs/select.v``, and the path check's sensitisation and nominal ngspice decks on six paths of ``designs/select.v``, with no path Monte Carlo, make target, test or ``.ci/run``, and rows K1 to K5 from a review of the path check's slowest sensitising vector, the timing groups with ``when``, the path check's case analysis and AOI21's return to the cell list (commits f1abaaa and 114805f), by a reviewer who had no part in them, who read the two commits, the specification, the plan and the manual, ran OpenSTA 3.1 with and without case analysis, for max and min paths in the scalar and the LVF mode, on AOI21 and mux Liberty files with made-up numbers from the project's writer and on a five-cell Liberty that the writer made from the nominal tables and plain method a sigma that a running ``make lib`` had stored, each also with its groups with ``when`` taken out, mapped ``designs/aoi.v`` onto the latter with the project's Yosys script, ran ``signoff run`` with ``--only liberty,arcs`` on a copy holding that AOI21 alone and with ``--only liberty`` on a copy of the committed library under the commit's cell list, and ran the single test ``tests/test_mapping.py::test_aoi_design_maps_through_the_aoi21``, with no ngspice deck of its own, path Monte Carlo, make target, test suite or ``.ci/run``. No make target, test or ``.ci/run`` was run for rows I1 to I6. Row D4 comes from the first full run after that repair. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -578,4 +578,29 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - Since 3ca1908 the method c stage runs on the sigma grid and its stored result is read on the sigma grid, but the source text that the method c Liberty carries in its opening comments (``tables.METHOD_C``) ends with "on the table grid", and ``python -m odspreadbench --help`` gives method-c as "method c on the table grid of each cell". The manual's section Method c says that the committed figures of method c come from runs on the table grid and that the stage has not run on the sigma grid, so a method c Liberty written now holds the 8 by 9 subset of a 10 by 11 run.
      - low
      - Fixed. The sigma grid is the table grid again (commit 07dbb78), so both texts are right, and the manual says that method c runs on the table grid.
+     - None.
+   * - K1. The committed library does not hold AOI21, though the cell list, the signoff configuration, the check points and the mapping test now expect it.
+     - In commit 114805f ``cells/cells.toml``, ``signoff/odspreadbench.toml`` and 30 check points of ``verify/points.toml`` name ``sky130_fd_sc_hd__a21oi_1``, and its pending row was removed. The committed ``lib/odspreadbench__tt_025C_1v80.lib`` was last written in commit b0a0230 and holds inv_1, NAND3, inv_4 and NOR2, with no group with ``when``. ``signoff run --only liberty`` on a copy of that library under the commit's cell list failed with "sky130_fd_sc_hd__a21oi_1 is not in the lib of corner tt_025C_1v80". The test ``test_aoi_design_maps_through_the_aoi21`` now maps ``designs/aoi.v`` onto the committed library instead of the cell group that the commit removed from ``tests/cases/``, and it failed, because Yosys mapped the design onto six NOR2 and four inv_1 and no AOI21.
+     - high
+     - Open. The library of a finished ``make lib`` that holds AOI21, with its cell file under ``lib/cells/``, must land together with the change that lists the cell. Until it does, the cell stays out of the lists and its pending row stays.
+     - None.
+   * - K2. Without case analysis OpenSTA uses every timing group of B1, not only the group without ``when``, so a min path takes B1's fastest state and a max path the largest slew of all states.
+     - A made-up AOI21 Liberty from the project's writer gave B1 the states !A1&!A2 (30 ps, 20 ps transition), !A1&A2 (20 ps, 40 ps) and A1&!A2 (10 ps, 60 ps), and A1 and A2 5 ps each. On a path from one AOI21's B1 into the next one's B1 with no case analysis, OpenSTA took the first stage's max delay from the group without ``when`` (30 ps), but passed on 60 ps of slew, the transition of the fastest state, and took its min delay from the fastest state (10 ps). With the groups with ``when`` taken out, the same path gave 20 ps of slew, a max arrival of 70 ps instead of 110 ps and a min arrival of 55 ps instead of 15 ps. On the Liberty with the stored AOI21 tables, the path of ``designs/aoi.v`` from a rising to z rising keeps its max arrival of 169.46 ps, but its min arrival falls from 167.32 to 129.08 ps, because the second AOI21's B1 takes !A1&!A2 (72.87 ps against 111.12 ps), and its early sigma from 3.21 to 2.96 ps. The manual's sections Nominal NLDM tables and Timed paths, and row I1, say that OpenSTA takes the group without ``when`` unless the side inputs are held, and that the arrival without case analysis takes each arc's slowest state.
+     - medium
+     - Open. The manual and row I1 should say that without case analysis OpenSTA enables every group of the arc. A max path then takes the delay of the group without ``when`` and the largest slew of all groups, and a min path the fastest state's delay, slew and early sigma, which on the aoi path gives a min arrival 38 ps earlier than a library without these groups. Min figures and slews through AOI21 in any report must come from a library that holds these groups.
+     - None.
+   * - K3. Case analysis selects the held state's delay and sigma but not its slew, so a held stage hands the next stage the slew of arcs that cannot switch.
+     - In the made-up two-stage case of K2 with A1 low and A2 high held (state !A1&A2, 20 ps with a 40 ps transition), OpenSTA took the held state's delay (20 ps) and sigma (LVF arrivals of 24 ps at max and 17 ps at min, from its 4 ps late and 3 ps early sigma), but passed on 60 ps, the transition of A1&!A2, whose ``when`` is false there. The second stage then took 80 ps where the held state's slew gives 60 ps, so the held path was 100 ps against 80 ps. An A1 arc given a 100 ps transition likewise handed on 100 ps with A1 held low. On the ``designs/aoi.v`` path with b high, c low and d high held, which reproduces the 155.06 ps of the probe, the first AOI21 passes on 36.08 ps, the transition of its A1 arc from the held b, where its own A2 arc gives 33.55 ps, and at min 23.35 ps from its B1 groups on the held c. With those two arcs also disabled by ``set_disable_timing`` the path took 154.33 ps at both max and min, against 155.06 ps at max and 151.39 ps at min with case analysis alone. The late and early sigma moved by at most 0.01 ps.
+     - low
+     - Open. On the aoi path the effect is 0.5 % at max and 1.9 % at min, inside the bound. The path check can also disable, in each cell of the path, the arcs from pins that the vector holds, and the manual should say that case analysis leaves OpenSTA's merged slews in place, so that a held arrival is not that of the held states alone. A group with ``when`` whose condition is false in a cell of the path cannot be disabled by itself, and its slew stays merged.
+     - None.
+   * - K4. The sigma check compares no group with ``when``, while a held analysis and every min path through B1 take their sigma from them.
+     - ``verify.sigma_table`` takes the group without ``when``, and the reference at a check point uses the state with the largest nominal delay there. In the AOI21 tables that the running ``make lib`` stored, A1&!A2 is slowest at all 110 Y rise entries of B1 and at 106 of its 110 Y fall entries (the other four lie at 1.5 ns up to 6.09 fF), and none of B1's ten check points lies near those four. The 16 sigma tables of the groups for !A1&!A2 and !A1&A2 are thus compared with Monte Carlo at no point. The aoi path holds !A1&A2 at the vector of the probe, so its LVF sigma comes from these tables, and without case analysis a min path takes !A1&!A2 (row K2). The nominal tables of these groups are covered, because signoff's arcs check on the AOI21 copy passed all 51 of its items, among them the delay and slew of each group with ``when`` at a grid point and between points, and its liberty check passed all 7 items with the ``when`` and ``sdf_cond`` strings in place.
+     - medium
+     - Open. A check point of an arc with several side states should be able to name its state (``when``), with the reference taking that state and the Liberty value taken from its group, and each of B1's states should get points for both output edges. The reference already runs every side state at each point (row I6), so this needs no further Monte Carlo runs. Until then a pending row should name the tables that are not compared.
+     - None.
+   * - K5. The path check no longer judges the arrival that OpenSTA gives without case analysis, and the 10.5 % of the aoi path is kept with no bound.
+     - On the path of ``designs/aoi.v`` from a rising to z rising, with the stored AOI21 tables, OpenSTA gave 169.46 ps without case analysis and 155.06 ps with b high, c low and d high held, against the 153.3 ps of ngspice at the slowest sensitising vector that the manual's section Timed paths gives. The check compares the held figure (+1.1 %) and keeps the other in ``paths.csv`` as ``sta_unheld_ns`` with no bound, and the pending row that gave +10.5 % was removed. Holding can hide only pessimism. Without case analysis OpenSTA enables every group that the held analysis enables, with the same slews (row K3), so the unheld max arrival lay at or above the held one in every case tried (110 against 100 ps made up, and 169.46 against 155.06 and 133.32 ps on the aoi path).
+     - low
+     - Open. The check should also judge the unheld arrival on one side, so that it never lies below the slowest vector's ngspice delay by more than 10 %, and the path report should print its excess over ngspice beside the held figure. The manual should give the aoi path's 10.5 % as the pessimism of an analysis that does not know the side inputs.
      - None.
