@@ -77,7 +77,11 @@ def _unquote(value) -> str:
     return str(value).strip('"')
 
 
-def sigma_table(library, cell: str, related: str, quantity: str, edge: str, sigma_type: str, sense: str = ""):
+def _condition(timing) -> str:
+    return "" if timing["when"] is None else _unquote(timing["when"]).replace(" ", "")
+
+
+def sigma_table(library, cell: str, related: str, quantity: str, edge: str, sigma_type: str, sense: str = "", condition: str = ""):
     groups = library.get_groups("cell", cell)
     if len(groups) != 1:
         raise CheckError(f"cell {cell} appears {len(groups)} times in the Liberty")
@@ -86,9 +90,9 @@ def sigma_table(library, cell: str, related: str, quantity: str, edge: str, sigm
         timings = [timing for timing in timings if _unquote(timing["timing_sense"]) == sense]
 
     # the arc's tables are the group without when; the groups with when carry its side states one by one
-    timings = [timing for timing in timings if timing["when"] is None]
+    timings = [timing for timing in timings if _condition(timing) == condition]
     if len(timings) != 1:
-        named = f" with timing_sense {sense}" if sense else ""
+        named = (f" with timing_sense {sense}" if sense else "") + (f" and when {condition}" if condition else "")
         hint = "" if sense or len(timings) < 2 else "; a point on a pin with a timing group for each sense names its sense"
         raise CheckError(f"{cell}: {len(timings)} timing groups for related pin {related}{named}{hint}")
     name = TABLES[(quantity, edge)]
@@ -150,39 +154,52 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
     for point in points:
         group = point_group(cell, point)
         states = [state.when() for state in group.states]
-        when = choose_state(nominal, point.related, point.edge, point.slew, point.load, states)
-        centre = nominal[(nominal.related == point.related) & (nominal["when"].fillna("") == when) & (nominal.edge == point.edge)
-                         & (nominal.slew == point.slew) & (nominal.load == point.load)].iloc[0]
-        chosen = samples[(samples.related == point.related) & (samples["when"].fillna("") == when) & (samples.edge == point.edge) & (samples.slew == point.slew) & (samples.load == point.load)]
-        for quantity in flow.QUANTITIES:
-            key = (point.related, when, point.edge, point.slew, point.load, quantity)
-            if key not in corrected.index or key not in lumped_sigma.index:
-                raise CheckError(f"no corrected reference or method b sigma at {dict(zip(SIGMA_KEYS, key))}")
-            estimate = corrected.loc[key]
-            for sigma_type in ("early", "late"):
-                row = {
-                    "cell": cell.name, "related": point.related, "sense": group.sense, "group": point.sense, "states": ";".join(states), "when": when, "edge": point.edge,
-                    "slew": point.slew, "load": point.load, "why": point.why,
-                    "quantity": quantity, "sigma_type": sigma_type, "nominal": float(centre[quantity]),
-                    "reference": float(estimate[sigma_type]), "low": float(estimate[f"{sigma_type}_low"]), "high": float(estimate[f"{sigma_type}_high"]),
-                    "half_width_pct": 100 * stats.relative_half_width((estimate[f"{sigma_type}_low"], estimate[f"{sigma_type}_high"]), estimate[sigma_type]),
-                    "plain": float(estimate[f"plain_{sigma_type}"]), "plain_low": float(estimate[f"plain_{sigma_type}_low"]),
-                    "plain_high": float(estimate[f"plain_{sigma_type}_high"]),
-                    "plain_half_width_pct": 100 * stats.relative_half_width((estimate[f"plain_{sigma_type}_low"], estimate[f"plain_{sigma_type}_high"]),
-                                                                          estimate[f"plain_{sigma_type}"]),
-                    "surrogate": float(estimate[f"surrogate_{sigma_type}"]), "exact": float(estimate[f"exact_{sigma_type}"]),
-                    "method_b": float(lumped_sigma.loc[key, sigma_type]),
-                }
-                if keep_samples:
-                    row["samples"] = chosen.set_index("seed").loc[list(seeds), quantity].to_numpy(dtype=float)
-                    row["at_draws"] = at_draws[index[key]]
-                rows.append(row)
+        slowest = choose_state(nominal, point.related, point.edge, point.slew, point.load, states)
+
+        # the group without when carries the slowest state; each state of an arc of several also has a group of its own
+        conditions = [("", slowest)] + ([(state, state) for state in states] if len(states) > 1 else [])
+        for condition, when in conditions:
+            rows += _reference_rows(cell, point, group, states, condition, when, nominal, samples, corrected, lumped_sigma, seeds,
+                                    keep_samples and (index, at_draws))
     return pd.DataFrame(rows)
+
+
+def _reference_rows(cell, point, group, states, condition, when, nominal, samples, corrected, lumped_sigma, seeds, kept) -> list[dict]:
+    rows = []
+    centre = nominal[(nominal.related == point.related) & (nominal["when"].fillna("") == when) & (nominal.edge == point.edge)
+                     & (nominal.slew == point.slew) & (nominal.load == point.load)].iloc[0]
+    chosen = samples[(samples.related == point.related) & (samples["when"].fillna("") == when) & (samples.edge == point.edge) & (samples.slew == point.slew) & (samples.load == point.load)]
+    for quantity in flow.QUANTITIES:
+        key = (point.related, when, point.edge, point.slew, point.load, quantity)
+        if key not in corrected.index or key not in lumped_sigma.index:
+            raise CheckError(f"no corrected reference or method b sigma at {dict(zip(SIGMA_KEYS, key))}")
+        estimate = corrected.loc[key]
+        for sigma_type in ("early", "late"):
+            row = {
+                "cell": cell.name, "related": point.related, "sense": group.sense, "group": point.sense, "condition": condition,
+                "states": ";".join(states), "when": when, "edge": point.edge,
+                "slew": point.slew, "load": point.load, "why": point.why,
+                "quantity": quantity, "sigma_type": sigma_type, "nominal": float(centre[quantity]),
+                "reference": float(estimate[sigma_type]), "low": float(estimate[f"{sigma_type}_low"]), "high": float(estimate[f"{sigma_type}_high"]),
+                "half_width_pct": 100 * stats.relative_half_width((estimate[f"{sigma_type}_low"], estimate[f"{sigma_type}_high"]), estimate[sigma_type]),
+                "plain": float(estimate[f"plain_{sigma_type}"]), "plain_low": float(estimate[f"plain_{sigma_type}_low"]),
+                "plain_high": float(estimate[f"plain_{sigma_type}_high"]),
+                "plain_half_width_pct": 100 * stats.relative_half_width((estimate[f"plain_{sigma_type}_low"], estimate[f"plain_{sigma_type}_high"]),
+                                                                      estimate[f"plain_{sigma_type}"]),
+                "surrogate": float(estimate[f"surrogate_{sigma_type}"]), "exact": float(estimate[f"exact_{sigma_type}"]),
+                "method_b": float(lumped_sigma.loc[key, sigma_type]),
+            }
+            if kept:
+                index, at_draws = kept
+                row["samples"] = chosen.set_index("seed").loc[list(seeds), quantity].to_numpy(dtype=float)
+                row["at_draws"] = at_draws[index[key]]
+            rows.append(row)
+    return rows
 
 
 # judgement
 
-REFERENCE_KEYS = ["cell", "related", "sense", "edge", "slew", "load", "quantity", "sigma_type"]
+REFERENCE_KEYS = ["cell", "related", "sense", "condition", "edge", "slew", "load", "quantity", "sigma_type"]
 
 
 def class_bounds(table: pd.DataFrame) -> pd.DataFrame:
@@ -258,7 +275,7 @@ def check_library(setup: flow.Setup, path: Path, library, chosen: dict[str, list
         reference_table = references[name].copy()
         values = []
         for _, row in reference_table.iterrows():
-            index_1, index_2, grid = sigma_table(library, name, row.related, row.quantity, row.edge, row.sigma_type, row.sense)
+            index_1, index_2, grid = sigma_table(library, name, row.related, row.quantity, row.edge, row.sigma_type, row.sense, row.condition)
             values.append(interp.lookup(index_1, index_2, grid, row.slew, row.load))
         reference_table["liberty"] = values
         reference_table["library"] = str(path)
@@ -286,6 +303,8 @@ def report(judged: pd.DataFrame, bounds: pd.DataFrame) -> str:
     for _, row in judged.iterrows():
         named = getattr(row, "group", "")
         arc = f"{row.related} ({named})" if isinstance(named, str) and named else row.related
+        condition = getattr(row, "condition", "")
+        arc += f" when {condition}" if isinstance(condition, str) and condition else ""
         lines.append(
             f"| {Path(row.library).name} | {row.cell} | {arc} | {row.edge} | {row.slew:.4g} | {row.load:.4g} | {row.quantity} | {row.sigma_type} | "
             f"{1000 * row.liberty:.3f} | {1000 * row.plain:.3f} ({1000 * row.plain_low:.3f} to {1000 * row.plain_high:.3f}) "
@@ -312,6 +331,8 @@ def score_key(row) -> str:
     # a point on one of a non-unate arc's timing groups names its sense after the pin
     named = getattr(row, "group", "")
     pin = f"{row.related}({named})" if isinstance(named, str) and named else row.related
+    condition = getattr(row, "condition", "")
+    pin += f"[{condition}]" if isinstance(condition, str) and condition else ""
     return f"{SCORE_KEY}:{row.cell}/{pin}/{row.edge}/{row.quantity}/{row.sigma_type}/{row.slew:g}ns/{row.load:g}pF"
 
 

@@ -76,7 +76,7 @@ def test_point_naming_an_unknown_cell_fails():
 
 def test_full_library_must_hold_every_cell_of_the_points(inverter_library):
     points = verify.read_points(ROOT / "verify" / "points.toml")
-    with pytest.raises(verify.CheckError, match="inv.lib has no cell sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nor2_1, which the check points name"):
+    with pytest.raises(verify.CheckError, match="inv.lib has no cell sky130_fd_sc_hd__a21oi_1, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nor2_1, which the check points name"):
         verify.library_points(inverter_library, points)
 
     # a sample is checked on the cells it holds
@@ -85,7 +85,7 @@ def test_full_library_must_hold_every_cell_of_the_points(inverter_library):
     assert len(chosen["sky130_fd_sc_hd__inv_1"]) == sum(point.cell == "sky130_fd_sc_hd__inv_1" for point in points)
 
     _, chosen = verify.library_points(LIBRARY, points)
-    assert sum(len(mine) for mine in chosen.values()) == len(points) == 70
+    assert sum(len(mine) for mine in chosen.values()) == len(points) == 100
 
 
 def _command(tmp_path, points, libraries, samples=()):
@@ -100,7 +100,7 @@ def test_command_fails_on_a_cell_missing_from_the_library(tmp_path, inverter_lib
     monkeypatch.setattr(verify, "reference", reached)
     points = ROOT / "verify" / "points.toml"
     assert verify.main(_command(tmp_path, points, [inverter_library])) == 1
-    assert "has no cell sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nor2_1," in capsys.readouterr().err
+    assert "has no cell sky130_fd_sc_hd__a21oi_1, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nor2_1," in capsys.readouterr().err
     assert verify.main(_command(tmp_path, points, [LIBRARY], [inverter_library])) == 1
     assert "reached the runs" in capsys.readouterr().err
 
@@ -222,7 +222,7 @@ def _passed_check(root: Path) -> Path:
     _write_json(folder / "sigma_seeds.json", {"verdict": passed, "library_sha256": {COMMITTED: hashes[COMMITTED]}, "seeds": [201, 400],
                                               "classes": [score_class]})
     _write_json(folder / "paths.json", {"verdict": passed, "library_sha256": hashes, "paths": 1, "misses": 0})
-    pd.DataFrame([{"design": "chain", "start": "a", "start_edge": "rise", "end": "y", "end_edge": "fall", "stages": 4, "sta_ns": 0.1,
+    pd.DataFrame([{"design": "chain", "through": "worst", "start": "a", "start_edge": "rise", "end": "y", "end_edge": "fall", "stages": 4, "sta_ns": 0.1,
                    "spice_ns": 0.1, "error_pct": 1.0, "sta_late_ns": 0.002, "mc_late_ns": 0.002, "late_error_pct": 1.0, "sta_early_ns": 0.002,
                    "mc_early_ns": 0.002, "early_error_pct": 1.0}]).to_csv(folder / "paths.csv", index=False)
     _write_json(root / "build" / "signoff" / "odspreadbench" / "report.json",
@@ -358,11 +358,14 @@ def test_second_line_names_the_median():
 def test_every_fitting_design_must_be_mapped(tmp_path):
     from odspreadbench.mapping import mapped_name
 
-    with pytest.raises(paths.PathError, match="small.v is missing"):
+    with pytest.raises(paths.PathError, match=r"small\.v, .*aoi\.v is missing"):
         (tmp_path / mapped_name(ROOT, LIBRARY, "chain")).write_text("module chain(); endmodule\n")
         paths.expected_designs(ROOT, LIBRARY, tmp_path)
     (tmp_path / mapped_name(ROOT, LIBRARY, "small")).write_text("module small(); endmodule\n")
-    assert len(paths.expected_designs(ROOT, LIBRARY, tmp_path)) == 2
+    with pytest.raises(paths.PathError, match=r"aoi\.v is missing"):
+        paths.expected_designs(ROOT, LIBRARY, tmp_path)
+    (tmp_path / mapped_name(ROOT, LIBRARY, "aoi")).write_text("module aoi(); endmodule\n")
+    assert len(paths.expected_designs(ROOT, LIBRARY, tmp_path)) == 3
 
 
 def test_command_fails_on_a_missing_mapped_design(tmp_path, capsys):
@@ -374,7 +377,7 @@ def test_command_fails_on_a_missing_mapped_design(tmp_path, capsys):
     assert paths.main(arguments) == 1
     assert "is missing" in capsys.readouterr().err
     recorded = json.loads((tmp_path / "paths.json").read_text())
-    assert recorded["verdict"]["passed"] is False and "small.v is missing" in recorded["verdict"]["reason"]
+    assert recorded["verdict"]["passed"] is False and "small.v, " in recorded["verdict"]["reason"] and "aoi.v is missing" in recorded["verdict"]["reason"]
     assert recorded["library_sha256"] == {str(LIBRARY.relative_to(ROOT)): hashlib.sha256(LIBRARY.read_bytes()).hexdigest()}
 
 
@@ -422,7 +425,7 @@ def test_command_times_every_mapped_design(tmp_path):
                                 slew=0.08, load=0.006, monte_carlo=False, report=str(tmp_path / "paths"))
     assert paths.main(arguments) == 0
     table = pd.read_csv(tmp_path / "paths.csv")
-    assert set(table.design) == {"small", "chain"}
+    assert set(table.design) == {"small", "aoi", "chain"}
     recorded = json.loads((tmp_path / "paths.json").read_text())
     assert recorded["verdict"]["passed"] is True and recorded["paths"] == len(table)
 
@@ -539,8 +542,8 @@ def test_level_without_mismatch_names_geometry_and_level():
 def _judged_table(library, errors):
     rows = []
     for index, error in enumerate(errors):
-        rows.append({"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "when": "", "edge": "fall", "slew": 0.08 + index, "load": 0.006,
-                     "why": "restored" if index == 0 else "test", "quantity": "delay", "sigma_type": "late", "nominal": 0.05, "median": 0.05,
+        rows.append({"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "sense": "negative_unate", "condition": "", "when": "", "edge": "fall",
+                     "slew": 0.08 + index, "load": 0.006, "why": "restored" if index == 0 else "test", "quantity": "delay", "sigma_type": "late", "nominal": 0.05, "median": 0.05,
                      "std": 0.004, "reference": 0.004, "low": 0.0038, "high": 0.0042, "half_width_pct": 5.0,
                      "plain": 0.0041, "plain_low": 0.0037, "plain_high": 0.0045, "plain_half_width_pct": 9.8, "surrogate": 0.0042,
                      "exact": 0.0041, "method_b": 0.0044, "liberty": 0.004 * (1 + error), "library": str(library)})
@@ -607,7 +610,7 @@ def test_length_typo_passes_ngspice_without_an_error(tmp_path):
 
 # commands stop on their inputs before any run
 
-CELL_LIST = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nor2_1"]
+CELL_LIST = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__a21oi_1"]
 
 
 def _project(tmp_path) -> Path:
@@ -934,17 +937,18 @@ def test_failed_method_b_run_names_its_delvto(method_b_entry):
 # operating point of the path check
 
 @pytest.mark.parametrize("option, value, message", [
-    ("load", 1000.0, "--load 1000 pF lies outside the load index of lib/odspreadbench__tt_025C_1v80.lib (0.0005 to 0.0860695 pF)"),
+    ("load", 1000.0, "--load 1000 pF lies outside the load index of lib/odspreadbench__tt_025C_1v80.lib (0.0005 to 0.0741677 pF)"),
     ("load", -0.006, "--load -0.006 pF lies outside"),
     ("load", 0.146495, "--load 0.146495 pF lies outside"),
     ("load", 0.000499, "--load 0.000499 pF lies outside"),
+    ("load", 0.0741678, "--load 0.0741678 pF lies outside"),
     ("slew", 1.51, "--slew 1.51 ns lies outside the slew index of lib/odspreadbench__tt_025C_1v80.lib (0.01 to 1.5 ns)"),
     ("slew", math.nan, "--slew nan ns lies outside"),
 ])
 def test_path_check_refuses_a_point_outside_the_index(tmp_path, monkeypatch, capsys, option, value, message):
     from odspreadbench.mapping import mapped_name
 
-    for top in ("small", "chain"):
+    for top in ("small", "aoi", "chain"):
         (tmp_path / mapped_name(ROOT, LIBRARY, top)).write_text((CASES / "small_mapped.v").read_text())
 
     def reached(*arguments, **keywords):
@@ -963,8 +967,8 @@ def test_path_check_refuses_a_point_outside_the_index(tmp_path, monkeypatch, cap
 
 def test_path_check_index_edges_are_inside():
     slews, loads = paths.index_range(LIBRARY)
-    assert slews == (0.01, 1.5) and loads == (0.0005, 0.0860695)
-    paths.operating_point(LIBRARY, 1.5, 0.0860695)
+    assert slews == (0.01, 1.5) and loads == (0.0005, 0.0741677)
+    paths.operating_point(LIBRARY, 1.5, 0.0741677)
     paths.operating_point(LIBRARY, 0.01, 0.0005)
 
 

@@ -135,6 +135,20 @@ def test_sigma_table_of_an_arc_with_states_is_the_group_without_when():
     assert np.allclose(values, [[0.002, 0.0021], [0.0021, 0.0021]])
 
 
+def test_sigma_table_of_one_state_is_its_group_under_when():
+    from test_liberty import _result
+
+    from odspreadbench import kit, liberty
+
+    library = parse_liberty(liberty.library(kit.read_header(kit.liberty_path()), "tt_025C_1v80", [_result()], "method a", "test library"))
+    # the made-up states carry late sigma 0.002, 0.0021 and 0.0022 at every entry
+    for condition, late in (("!A1&!A2", 0.002), ("!A1&A2", 0.0021), ("A1&!A2", 0.0022)):
+        _, _, values = verify.sigma_table(library, "nokit_a21oi", "B1", "delay", "rise", "late", "", condition)
+        assert np.allclose(values, late)
+    with pytest.raises(verify.CheckError, match="0 timing groups for related pin B1 and when A1&A2"):
+        verify.sigma_table(library, "nokit_a21oi", "B1", "delay", "rise", "late", "", "A1&A2")
+
+
 def test_point_group_of_a_select_pin():
     from test_liberty import MUX
 
@@ -181,14 +195,15 @@ def test_unreadable_liberty_fails(tmp_path):
 
 
 def test_a_cell_in_two_libraries_counts_once():
-    row = {"cell": "c", "related": "A", "sense": "negative_unate", "edge": "rise", "slew": 0.08, "load": 0.006, "quantity": "delay", "sigma_type": "late"}
+    row = {"cell": "c", "related": "A", "sense": "negative_unate", "condition": "", "edge": "rise", "slew": 0.08, "load": 0.006, "quantity": "delay", "sigma_type": "late"}
     row |= {"plain_half_width_pct": 12.0}
     twice = pd.DataFrame([row | {"half_width_pct": 15.0}] * 2 + [row | {"cell": "d", "half_width_pct": 5.0}, row | {"cell": "e", "half_width_pct": 6.0}])
     assert verify.class_bounds(twice).bound_pct.iloc[0] == 10.0
 
 
 def test_the_two_timing_groups_of_a_select_pin_count_twice():
-    row = {"cell": "c", "related": "S", "edge": "rise", "slew": 0.08, "load": 0.006, "quantity": "delay", "sigma_type": "late", "plain_half_width_pct": 12.0}
+    row = {"cell": "c", "related": "S", "condition": "", "edge": "rise", "slew": 0.08, "load": 0.006, "quantity": "delay", "sigma_type": "late",
+           "plain_half_width_pct": 12.0}
     groups = pd.DataFrame([row | {"sense": "positive_unate", "half_width_pct": 15.0}, row | {"sense": "negative_unate", "half_width_pct": 15.0},
                            row | {"cell": "d", "sense": "negative_unate", "half_width_pct": 5.0}])
     # the median of 15, 15 and 5 is wide; counted once, the median of 15 and 5 would be 10, and narrow
@@ -370,7 +385,7 @@ def test_score_class_takes_the_plain_error_against_the_plain_reference():
 def _score_table(library, errors):
     rows = []
     for index, error in enumerate(errors):
-        rows.append({"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "sense": "negative_unate", "when": "", "edge": "fall", "slew": 0.08 + index, "load": 0.006,
+        rows.append({"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "sense": "negative_unate", "condition": "", "when": "", "edge": "fall", "slew": 0.08 + index, "load": 0.006,
                      "why": "stubbed", "quantity": "delay", "sigma_type": "late", "nominal": 0.05, "reference": 0.004, "low": 0.0038,
                      "high": 0.0042, "half_width_pct": 5.0, "plain": 0.0041, "plain_low": 0.0037, "plain_high": 0.0045,
                      "plain_half_width_pct": 9.8, "surrogate": 0.0042, "exact": 0.0041, "method_b": 0.0044, "liberty": 0.004 * (1 + error),

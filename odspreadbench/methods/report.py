@@ -405,12 +405,19 @@ def grid_rows(cell: str, corrected: pd.DataFrame, method: pd.DataFrame) -> pd.Da
     return pd.concat(rows, ignore_index=True)
 
 
+def _arcs_only(table: pd.DataFrame) -> pd.DataFrame:
+    # the groups with when hold single side states, and the choice of method is made on the arcs that a plain analysis reads
+    if "condition" not in table.columns:
+        return table
+    return table[table["condition"].fillna("") == ""]
+
+
 def check_rows(table: pd.DataFrame, method: str = "b") -> pd.DataFrame:
     column = f"method_{method}"
     missing = [name for name in CHECK_KEYS + ["when", "reference", "exact", column] if name not in table.columns]
     if missing:
         raise MethodsReportError(f"the sigma check table has no column {', '.join(missing)}")
-    table = table.drop_duplicates(subset=CHECK_KEYS)
+    table = _arcs_only(table).drop_duplicates(subset=CHECK_KEYS)
     return table[CHECK_KEYS + ["when"]].assign(where="check", method_a=table.reference, exact=table.exact, method=table[column])
 
 
@@ -501,7 +508,7 @@ def write(root: Path, corner: str, cells, a_vt: dict[str, float], time_scale_ps:
     _gated(scored_record, verify / "sigma_seeds.json", [201, 400], True, current)
     library = root / "lib" / f"odspreadbench__{corner}.lib"
     reference = _read_csv(verify / "sigma_seeds.csv")
-    reference = reference[reference.library.map(lambda name: Path(name).resolve() == library.resolve())].drop_duplicates(subset=CHECK_KEYS)
+    reference = _arcs_only(reference[reference.library.map(lambda name: Path(name).resolve() == library.resolve())]).drop_duplicates(subset=CHECK_KEYS)
     try:
         scored = choice.score(reference, tables, nominal, time_scale_ps)
         choice_table = choice.summary(scored)
