@@ -527,7 +527,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - I1. The select arc carries its slower S-fall edge for both output edges, so the S-rise edge's own delay and sigma stand in no table.
      - ``arcs()`` gives inv_4 and NOR2 one side state an arc, AOI21's A1 and A2 one each and its B1 three (!A1&!A2, !A1&A2 and A1&!A2), all negative unate. The mux's A0 and A1 are positive unate with two states each, and S is non-unate with !A0&A1 (positive) and A0&!A1 (negative). The arc deck ramps S up and then down with A0 and A1 held at the state's levels, so X rises from S rising in !A0&A1 and from S falling in A0&!A1. Nominal runs of the project's decks on the mux's 10 by 11 grid put the S-fall state slowest at all 110 entries of each output edge, by 2.6 to 60.8 % for X rise and by 0.47 to 59.7 % for X fall. One timing group with ``timing_sense : "non_unate"`` and the slowest state for each output edge is thus what signoff's rule asks. A mux Liberty from the project's writer, with made-up sigma, was read by OpenSTA 3.1 without a warning and by Yosys, and OpenSTA gave S rise to X rise and S fall to X rise the same delay. In 100 seeds the faster edge has the larger sigma. At 0.08 ns and 6 fF, X rises from S rising in 107.5 ps with a late sigma of 5.15 ps, while the table's state gives 140.2 ps with 2.56 ps. At 1.0 ns and 0.12 pF the figures are 818.6 ps with 49.4 ps against 931.9 ps with 26.1 ps, and for X fall 582.4 ps with 45.4 ps against 770.7 ps with 30.7 ps. The table's nominal delay plus late sigma stayed above the faster state's at every point tried, also at 0.01 ns with 0.5 fF and 0.136 pF, where the two X fall states lie within 3.7 % and their 84.13 % points are 93.5 against 92.2 ps and 591.3 against 591.1 ps. A min path through S rising, however, gets 140.2 less 2.5 ps, or 137.7 ps, where the cell gives 107.5 less 4.9 ps, or 102.6 ps, which is 35 ps late. AOI21's B1 at 0.01 ns and 0.5 fF carries 39.95 ps (A1&!A2) where !A1&!A2 gives 20.04 ps.
      - medium
-     - Fixed. The writer gives a non-unate arc a timing group for each sense, as the kit writes its own mux (commit 89f8c38), so S rising and S falling keep their own delay, slew and sigma, and signoff's liberty and arcs checks passed both groups of a mux Liberty with the project's nominal tables and made-up sigma. The mux is not listed yet (``spec:cells:sky130_fd_sc_hd__mux2_1``). An arc of several side states, such as AOI21's B1, also carries each state in a group of its own with ``when`` (commit 114805f), which OpenSTA selects when the side inputs are held by case analysis. Without case analysis OpenSTA takes the group without ``when``, which carries the slowest state.
+     - Fixed. The writer gives a non-unate arc a timing group for each sense, as the kit writes its own mux (commit 89f8c38), so S rising and S falling keep their own delay, slew and sigma, and signoff's liberty and arcs checks passed both groups of a mux Liberty with the project's nominal tables and made-up sigma. The mux is not listed yet (``spec:cells:sky130_fd_sc_hd__mux2_1``). An arc of several side states, such as AOI21's B1, also carries each state in a group of its own with ``when`` (commit 114805f). Without case analysis OpenSTA uses every group whose ``when`` can hold, so a min path takes the fastest state, and with the side inputs held it uses the group whose ``when`` holds (row K2).
      - ``tests/test_arcs.py``, ``tests/test_liberty.py`` (each sense, each state under its when), ``tests/test_paths.py::test_held_side_inputs_select_the_state_of_the_arc``.
    * - I2. The transition tables follow the delay's pick, which for S and B1 is not the state with the largest slew.
      - The writer takes each entry's transition from the state with the largest nominal delay there. At 1.5 ns and 0.5 fF the S-fall state gives X a rise transition of 17.9 ps, while X rises in 43.8 ps from S rising, so the table is 59 % short of the larger slew. At 1.5 ns and 9.3 fF the two are 84.4 and 105.9 ps. AOI21's B1 picks !A1&!A2 at the four X fall entries at 1.5 ns up to 6.09 fF, where the delays are negative (-4.84 ps against -5.01 and -12.05 ps), and the fall transition of that state is 24 % below the largest of the three there. Signoff's description of its arcs check names the slowest side state for delays only and does not say which state a slew is compared with. A comparison with the largest slew would miss its 5 % at both entries, and OpenSTA hands the next stage a slew 26 ps short at the mux entry.
@@ -582,12 +582,12 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - K1. The committed library does not hold AOI21, though the cell list, the signoff configuration, the check points and the mapping test now expect it.
      - In commit 114805f ``cells/cells.toml``, ``signoff/odspreadbench.toml`` and 30 check points of ``verify/points.toml`` name ``sky130_fd_sc_hd__a21oi_1``, and its pending row was removed. The committed ``lib/odspreadbench__tt_025C_1v80.lib`` was last written in commit b0a0230 and holds inv_1, NAND3, inv_4 and NOR2, with no group with ``when``. ``signoff run --only liberty`` on a copy of that library under the commit's cell list failed with "sky130_fd_sc_hd__a21oi_1 is not in the lib of corner tt_025C_1v80". The test ``test_aoi_design_maps_through_the_aoi21`` now maps ``designs/aoi.v`` onto the committed library instead of the cell group that the commit removed from ``tests/cases/``, and it failed, because Yosys mapped the design onto six NOR2 and four inv_1 and no AOI21.
      - high
-     - Open. The library of a finished ``make lib`` that holds AOI21, with its cell file under ``lib/cells/``, must land together with the change that lists the cell. Until it does, the cell stays out of the lists and its pending row stays.
-     - None.
+     - Fixed. The five-cell library of ``make lib`` on commit 114805f, every run taken from the cache, landed with its cell file in commit 7550676.
+     - ``tests/test_mapping.py::test_aoi_design_maps_through_the_aoi21`` and signoff's liberty check in ``make check``.
    * - K2. Without case analysis OpenSTA uses every timing group of B1, not only the group without ``when``, so a min path takes B1's fastest state and a max path the largest slew of all states.
      - A made-up AOI21 Liberty from the project's writer gave B1 the states !A1&!A2 (30 ps, 20 ps transition), !A1&A2 (20 ps, 40 ps) and A1&!A2 (10 ps, 60 ps), and A1 and A2 5 ps each. On a path from one AOI21's B1 into the next one's B1 with no case analysis, OpenSTA took the first stage's max delay from the group without ``when`` (30 ps), but passed on 60 ps of slew, the transition of the fastest state, and took its min delay from the fastest state (10 ps). With the groups with ``when`` taken out, the same path gave 20 ps of slew, a max arrival of 70 ps instead of 110 ps and a min arrival of 55 ps instead of 15 ps. On the Liberty with the stored AOI21 tables, the path of ``designs/aoi.v`` from a rising to z rising keeps its max arrival of 169.46 ps, but its min arrival falls from 167.32 to 129.08 ps, because the second AOI21's B1 takes !A1&!A2 (72.87 ps against 111.12 ps), and its early sigma from 3.21 to 2.96 ps. The manual's sections Nominal NLDM tables and Timed paths, and row I1, say that OpenSTA takes the group without ``when`` unless the side inputs are held, and that the arrival without case analysis takes each arc's slowest state.
      - medium
-     - Open. The manual and row I1 should say that without case analysis OpenSTA enables every group of the arc. A max path then takes the delay of the group without ``when`` and the largest slew of all groups, and a min path the fastest state's delay, slew and early sigma, which on the aoi path gives a min arrival 38 ps earlier than a library without these groups. Min figures and slews through AOI21 in any report must come from a library that holds these groups.
+     - Fixed in the text. The manual's section Nominal NLDM tables and row I1 now say that without case analysis OpenSTA uses every group whose ``when`` can hold, the largest delay and slew on a max path and the smallest on a min path.
      - None.
    * - K3. Case analysis selects the held state's delay and sigma but not its slew, so a held stage hands the next stage the slew of arcs that cannot switch.
      - In the made-up two-stage case of K2 with A1 low and A2 high held (state !A1&A2, 20 ps with a 40 ps transition), OpenSTA took the held state's delay (20 ps) and sigma (LVF arrivals of 24 ps at max and 17 ps at min, from its 4 ps late and 3 ps early sigma), but passed on 60 ps, the transition of A1&!A2, whose ``when`` is false there. The second stage then took 80 ps where the held state's slew gives 60 ps, so the held path was 100 ps against 80 ps. An A1 arc given a 100 ps transition likewise handed on 100 ps with A1 held low. On the ``designs/aoi.v`` path with b high, c low and d high held, which reproduces the 155.06 ps of the probe, the first AOI21 passes on 36.08 ps, the transition of its A1 arc from the held b, where its own A2 arc gives 33.55 ps, and at min 23.35 ps from its B1 groups on the held c. With those two arcs also disabled by ``set_disable_timing`` the path took 154.33 ps at both max and min, against 155.06 ps at max and 151.39 ps at min with case analysis alone. The late and early sigma moved by at most 0.01 ps.
@@ -597,10 +597,10 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - K4. The sigma check compares no group with ``when``, while a held analysis and every min path through B1 take their sigma from them.
      - ``verify.sigma_table`` takes the group without ``when``, and the reference at a check point uses the state with the largest nominal delay there. In the AOI21 tables that the running ``make lib`` stored, A1&!A2 is slowest at all 110 Y rise entries of B1 and at 106 of its 110 Y fall entries (the other four lie at 1.5 ns up to 6.09 fF), and none of B1's ten check points lies near those four. The 16 sigma tables of the groups for !A1&!A2 and !A1&A2 are thus compared with Monte Carlo at no point. The aoi path holds !A1&A2 at the vector of the probe, so its LVF sigma comes from these tables, and without case analysis a min path takes !A1&!A2 (row K2). The nominal tables of these groups are covered, because signoff's arcs check on the AOI21 copy passed all 51 of its items, among them the delay and slew of each group with ``when`` at a grid point and between points, and its liberty check passed all 7 items with the ``when`` and ``sdf_cond`` strings in place.
      - medium
-     - Open. A check point of an arc with several side states should be able to name its state (``when``), with the reference taking that state and the Liberty value taken from its group, and each of B1's states should get points for both output edges. The reference already runs every side state at each point (row I6), so this needs no further Monte Carlo runs. Until then a pending row should name the tables that are not compared.
-     - None.
+     - Fixed. At every check point of an arc with several side states the sigma check also compares each state's group under its ``when`` with that state's reference from the same Monte Carlo, and the rows carry the condition in their key.
+     - ``tests/test_verify.py::test_sigma_table_of_one_state_is_its_group_under_when`` and the sigma check of ``make check``.
    * - K5. The path check no longer judges the arrival that OpenSTA gives without case analysis, and the 10.5 % of the aoi path is kept with no bound.
      - On the path of ``designs/aoi.v`` from a rising to z rising, with the stored AOI21 tables, OpenSTA gave 169.46 ps without case analysis and 155.06 ps with b high, c low and d high held, against the 153.3 ps of ngspice at the slowest sensitising vector that the manual's section Timed paths gives. The check compares the held figure (+1.1 %) and keeps the other in ``paths.csv`` as ``sta_unheld_ns`` with no bound, and the pending row that gave +10.5 % was removed. Holding can hide only pessimism. Without case analysis OpenSTA enables every group that the held analysis enables, with the same slews (row K3), so the unheld max arrival lay at or above the held one in every case tried (110 against 100 ps made up, and 169.46 against 155.06 and 133.32 ps on the aoi path).
      - low
-     - Open. The check should also judge the unheld arrival on one side, so that it never lies below the slowest vector's ngspice delay by more than 10 %, and the path report should print its excess over ngspice beside the held figure. The manual should give the aoi path's 10.5 % as the pessimism of an analysis that does not know the side inputs.
-     - None.
+     - Fixed. The path check judges the unheld arrival on one side: it fails where the arrival lies more than 10 % below ngspice's delay of the slowest vector, and the sign-off report prints it beside the held one.
+     - ``tests/test_paths.py::test_unheld_arrival_may_lie_above_the_run_but_not_below_it``.

@@ -96,7 +96,7 @@ Each transient run holds one rising and one falling input edge. The step limit a
 Nominal NLDM tables
 ~~~~~~~~~~~~~~~~~~~
 
-Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. At each table entry the Liberty arc carries the side state with the largest nominal delay, with the transition and sigma of that same state. An arc of several side states (AOI21's B1) also carries each state in a timing group of its own, with ``when`` and ``sdf_cond``, whose tables are that state's alone. OpenSTA takes the group without ``when`` unless the side inputs are held by case analysis, and then the group whose ``when`` holds. The states of AOI21's B1 differ by up to 2 times (39.95 against 20.04 ps at 0.01 ns and 0.5 fF), so an analysis that knows the side inputs needs them. A non-unate arc (the mux's S) is written as one timing group for each sense, as the kit writes its own mux: the positive unate group holds the states in which the output follows the pin (!A0&A1) and the negative unate group the others (A0&!A1). Each input edge then keeps its own delay, slew and sigma. One group holding the slowest state would give S rising, at 0.08 ns and 6 fF, the 140.2 ps and 2.56 ps late sigma of S falling where the cell gives 107.5 ps and 5.15 ps, so a min path through S rising would be 35 ps late.
+Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. At each table entry the Liberty arc carries the side state with the largest nominal delay, with the transition and sigma of that same state. An arc of several side states (AOI21's B1) also carries each state in a timing group of its own, with ``when`` and ``sdf_cond``, whose tables are that state's alone. OpenSTA 3.1 uses every group whose ``when`` can hold: a max path takes the largest delay and slew of them and a min path the smallest, so a min path through B1 gets its fastest state. Where the side inputs are held by case analysis, only the group whose ``when`` holds is used. The states of AOI21's B1 differ by up to 2 times (39.95 against 20.04 ps at 0.01 ns and 0.5 fF). A non-unate arc (the mux's S) is written as one timing group for each sense, as the kit writes its own mux: the positive unate group holds the states in which the output follows the pin (!A0&A1) and the negative unate group the others (A0&!A1). Each input edge then keeps its own delay, slew and sigma. One group holding the slowest state would give S rising, at 0.08 ns and 6 fF, the 140.2 ps and 2.56 ps late sigma of S falling where the cell gives 107.5 ps and 5.15 ps, so a min path through S rising would be 35 ps late.
 
 The input is a straight ramp whose time between the header's lower and upper slew thresholds equals the table slew. The load is an ideal capacitor. Delays are measured between the header's input and output thresholds, and slews between its slew thresholds.
 
@@ -303,6 +303,7 @@ Each arc and output edge has five points: one between grid points in both axes (
 #. Every point must name a cell of ``cells/cells.toml``. Every cell of a listed Liberty must have check points, and a full library must hold every cell that the points name. A sample library, listed after ``--sample`` (the CI sample in ``make check-sigma``), is checked on the cells it holds.
 #. Every point must lie within the index range of its tables. A point beyond the table is refused before any run, because its Liberty value would be an extrapolation.
 #. The reference is run on the netlist as it stands, with its own nominal run, a Monte Carlo with the seeds of the tables and method b's runs at the check points. Its side state is the one with the largest nominal delay at the point among the states of its timing group, and its early and late sigma are the corrected estimates of the control variate. The plain estimate, its interval and method b's own sigma are printed beside it.
+#. On an arc of several side states, each state's group under its ``when`` is compared as well, with the reference of that state at the same point, which the same Monte Carlo already holds.
 #. The Liberty value is the ``ocv_sigma`` table interpolated by the bilinear rule of OpenSTA, extrapolated from the last interval outside the grid (``odspreadbench/interp.py``).
 #. A comparison passes when the Liberty value lies within 10 % of the reference or 1 ps, whichever is larger.
 #. The comparisons fall into four classes: delay or transition, early or late. For each comparison the 95 % bootstrap interval of the corrected reference is taken over 2,000 resamples with a fixed seed, each resample taking the samples with their surrogate values. The median relative half-width of a class is taken over the comparisons of all listed libraries. Where it exceeds 10 %, that class takes 20 % or 1 ps. No other bound is widened, and no bound is set for a single point. The median half-width of the plain reference is printed beside it.
@@ -325,7 +326,7 @@ Mapping
 Timed paths
 -----------
 
-``make check-paths`` reads each mapped design into OpenSTA with an input slew of 0.08 ns and an output load of 0.006 pF (``sta/paths.tcl``), and reports the worst max path to each output. Each timing group of a non-unate pin (the mux's S) also gets its worst max path for each input edge, through the pin with that edge and through the cell's output with the group's output edge, from up to eight that OpenSTA ranks. OpenSTA does not know the logic, so such a path can be false. The first one that a vector sensitises is timed, and every false one ranked above it is printed and kept in the JSON record by name. Where OpenSTA lists fewer than eight paths and all are false, the group has no true path in the design (the positive unate group of the mux that drives z in ``designs/select.v``, whose A0 and A1 come from a NAND3 and a NOR2 of the same input). Where it lists eight and all are false, the check stops. The same mapped netlist is then run in ngspice with the project's cell netlists. The path's start input is ramped, and the other inputs are held at one of the vectors under which every net of the path switches in the reported direction. Each of them is run nominally, and the vector with the longest path delay is kept for the comparison and the Monte Carlo. OpenSTA then times the same path again with that vector held by ``set_case_analysis``, so that each arc of several side states takes the state that the path holds, and this arrival is compared. The arrival without case analysis, which takes each arc's slowest state, is kept beside it in ``paths.csv``. On the path of ``designs/aoi.v`` from a rising to z rising, B1 of the second AOI21 sees A1 low, so its slowest state (A1&!A2) cannot occur. With the first sensitising vector in binary order and no case analysis, OpenSTA's 169.5 ps lay 28.4 % above ngspice's 132.0 ps (``make check`` on commit f95764f), and with the slowest vector 10.5 % above its 153.3 ps (on commit f1abaaa). The path delay of ngspice and of OpenSTA must agree within 10 %.
+``make check-paths`` reads each mapped design into OpenSTA with an input slew of 0.08 ns and an output load of 0.006 pF (``sta/paths.tcl``), and reports the worst max path to each output. Each timing group of a non-unate pin (the mux's S) also gets its worst max path for each input edge, through the pin with that edge and through the cell's output with the group's output edge, from up to eight that OpenSTA ranks. OpenSTA does not know the logic, so such a path can be false. The first one that a vector sensitises is timed, and every false one ranked above it is printed and kept in the JSON record by name. Where OpenSTA lists fewer than eight paths and all are false, the group has no true path in the design (the positive unate group of the mux that drives z in ``designs/select.v``, whose A0 and A1 come from a NAND3 and a NOR2 of the same input). Where it lists eight and all are false, the check stops. The same mapped netlist is then run in ngspice with the project's cell netlists. The path's start input is ramped, and the other inputs are held at one of the vectors under which every net of the path switches in the reported direction. Each of them is run nominally, and the vector with the longest path delay is kept for the comparison and the Monte Carlo. OpenSTA then times the same path again with that vector held by ``set_case_analysis``, so that each arc of several side states takes the state that the path holds, and this arrival is compared. The arrival without case analysis, which takes each arc's slowest state, is kept beside it in ``paths.csv`` and in the sign-off report. It may lie above ngspice's delay by any amount, but the path fails where it lies more than 10 % below. Note that a held stage still passes on the largest slew of its arcs, also of arcs whose inputs are held (0.5 % of the path of ``designs/aoi.v`` below, design review row K3). On the path of ``designs/aoi.v`` from a rising to z rising, B1 of the second AOI21 sees A1 low, so its slowest state (A1&!A2) cannot occur. With the first sensitising vector in binary order and no case analysis, OpenSTA's 169.5 ps lay 28.4 % above ngspice's 132.0 ps (``make check`` on commit f95764f), and with the slowest vector 10.5 % above its 153.3 ps (on commit f1abaaa). The path delay of ngspice and of OpenSTA must agree within 10 %.
 
 With ``--monte-carlo`` the path is also run with seeds 1 to 200, and its early and late sigma, taken from the estimator, are compared with OpenSTA's. OpenSTA reports LVF-aware arrivals in ``pocv`` mode ``normal`` at a quantile of 1, where a max arrival is the mean plus one late sigma and a min arrival the mean less one early sigma. The late sigma is the difference of the same path's max arrivals in that mode and in the scalar mode, and the early sigma that of its min arrivals, because a min report merges the faster slews of every arc into a net. The sigma bound is 10 % or 1 ps, and a sigma type takes 20 % or 1 ps where the median bootstrap half-width of its path references exceeds 10 %, as in the sigma check. OpenSTA adds the stage variances as independent, and the measured error of this rule is in the report.
 

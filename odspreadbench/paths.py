@@ -294,6 +294,11 @@ def judge_paths(rows: pd.DataFrame, time_scale_ps: float = 1000.0) -> pd.DataFra
     rows = rows.copy()
     rows["error_pct"] = 100 * (rows.sta_ns - rows.spice_ns).abs() / rows.spice_ns.abs()
     rows["passed"] = rows.error_pct <= BOUND_PCT
+
+    # without case analysis an arc takes its slowest state, so that arrival may lie above the run but never below it by the bound
+    if "sta_unheld_ns" in rows:
+        rows["unheld_error_pct"] = 100 * (rows.sta_unheld_ns - rows.spice_ns) / rows.spice_ns.abs()
+        rows["passed"] &= rows.unheld_error_pct >= -BOUND_PCT
     for sigma_type in ("late", "early"):
         if f"mc_{sigma_type}_ns" not in rows:
             continue
@@ -449,7 +454,7 @@ def main(arguments) -> int:
     table = pd.concat(tables, ignore_index=True)
     out.parent.mkdir(parents=True, exist_ok=True)
     table.to_csv(out.with_suffix(".csv"), index=False)
-    columns = ["liberty", "through", "start", "start_edge", "end", "end_edge", "stages", "sta_ns", "spice_ns", "error_pct", "passed"]
+    columns = ["liberty", "through", "start", "start_edge", "end", "end_edge", "stages", "sta_ns", "sta_unheld_ns", "spice_ns", "error_pct", "unheld_error_pct", "passed"]
     if "mc_late_ns" in table:
         columns[-1:-1] = ["sta_late_ns", "mc_late_ns", "late_error_pct", "sta_early_ns", "mc_early_ns", "early_error_pct"]
     print(table[columns].to_string(index=False))

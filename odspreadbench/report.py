@@ -182,10 +182,11 @@ def write(root: Path, corner: str, out: Path) -> str:
         lines.append(f"| {name} | {check.get('status', '?')} |")
 
     paths = pd.read_csv(verify / "paths.csv")
-    lines += ["", "| timed path | stages | OpenSTA (ps) | ngspice (ps) | error | late sigma, OpenSTA and Monte Carlo (ps) | early sigma, OpenSTA and Monte Carlo (ps) |",
-              "| --- | --- | --- | --- | --- | --- | --- |"]
+    lines += ["", "| timed path | stages | OpenSTA, side inputs held (ps) | OpenSTA, not held (ps) | ngspice (ps) | error | late sigma, OpenSTA and Monte Carlo (ps) "
+              "| early sigma, OpenSTA and Monte Carlo (ps) |", "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for _, row in paths.drop_duplicates(subset=["design", "through", "start", "start_edge", "end", "end_edge"]).iterrows():
-        lines.append(f"| {row.design}: {row.start} {row.start_edge} to {row.end} {row.end_edge} | {row.stages} | {1000 * row.sta_ns:.1f} | {1000 * row.spice_ns:.1f} | {row.error_pct:.1f} % "
+        unheld = f"{1000 * row.sta_unheld_ns:.1f}" if "sta_unheld_ns" in row and pd.notna(row.sta_unheld_ns) else "not recorded"
+        lines.append(f"| {row.design}: {row.start} {row.start_edge} to {row.end} {row.end_edge} | {row.stages} | {1000 * row.sta_ns:.1f} | {unheld} | {1000 * row.spice_ns:.1f} | {row.error_pct:.1f} % "
                      f"| {1000 * row.sta_late_ns:.2f} and {1000 * row.mc_late_ns:.2f} ({row.late_error_pct:+.1f} %) | {1000 * row.sta_early_ns:.2f} and {1000 * row.mc_early_ns:.2f} ({row.early_error_pct:+.1f} %) |")
 
     timing_path = root / "build" / "timing.jsonl"

@@ -152,6 +152,12 @@ def test_missing_netlist_fails(tmp_path):
         paths.read_netlist(tmp_path / "absent.v")
 
 
+@pytest.mark.parametrize("unheld, passed", [(0.0899, False), (0.0901, True), (0.13, True)])
+def test_unheld_arrival_may_lie_above_the_run_but_not_below_it(unheld, passed):
+    rows = pd.DataFrame([{"sta_ns": 0.1, "sta_unheld_ns": unheld, "spice_ns": 0.1}])
+    assert bool(paths.judge_paths(rows).passed.iloc[0]) is passed
+
+
 def test_path_bound_just_inside_and_just_past():
     rows = pd.DataFrame({"sta_ns": [0.1099, 0.1101, 0.0901, 0.0899], "spice_ns": [0.1] * 4})
     assert list(paths.judge_paths(rows).passed) == [True, False, True, False]
