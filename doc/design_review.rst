@@ -572,8 +572,8 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - J4. The new mapping script changes the netlist of ``designs/small.v``, and the committed path figures name a path that the flow no longer maps.
      - ``designs/small.v`` was mapped onto the committed four-cell library with the script before c10c89e and with the new one. Both netlists hold three inv_1, two NOR2 and two NAND3, but the old one feeds y's NAND3 from b and a beside the NOR2 of the inverted d and c, and the new one from a and d beside the NOR2 of the inverted b and c. The worst path to y is now b rise through inv_1, NOR2 and NAND3 to y fall, while the committed sign-off report names d rise to y fall and the pending row ``spec:sta:path-sigma-slew`` gives that report's figures. OpenSTA's arrivals are unchanged (169.29 and 182.36 ps scalar, 173.22 and 184.65 ps with LVF), since the netlists differ only in which input takes which pin. The path Monte Carlo was not run on the new netlist, and its sigma figures are not known.
      - low
-     - Open. The timed-path check with Monte Carlo should run again on the new mapping, and the sign-off report and the pending row should take its path names and figures.
-     - None.
+     - Fixed. ``make check`` on commit 7550676 timed the new mapping with its Monte Carlo, and the sign-off report and the pending row carry its path names and figures (b rise to y fall and c fall to z rise).
+     - ``make check``, ``reports/signoff_tt_025C_1v80.md``.
    * - J5. Method c's Liberty comment and its command's help still name the table grid.
      - Since 3ca1908 the method c stage runs on the sigma grid and its stored result is read on the sigma grid, but the source text that the method c Liberty carries in its opening comments (``tables.METHOD_C``) ends with "on the table grid", and ``python -m odspreadbench --help`` gives method-c as "method c on the table grid of each cell". The manual's section Method c says that the committed figures of method c come from runs on the table grid and that the stage has not run on the sigma grid, so a method c Liberty written now holds the 8 by 9 subset of a 10 by 11 run.
      - low
