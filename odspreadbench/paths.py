@@ -332,6 +332,7 @@ def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, mon
     # the slowest vector that sensitises the path is run, and opensta times it with that vector held, so that an arc
     # of several side states takes the state the path holds; the arrival without it is kept beside
     rows = []
+    liberty_name = str(liberty.relative_to(root)) if liberty.is_relative_to(root) else liberty.name
     files = (setup.models["nominal"],) + tuple(sorted({cells[cell].netlist for cell, _ in netlist.instances.values()}))
     for through, stages, _ in planned:
         output = stages[-1].pin
@@ -343,8 +344,7 @@ def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, mon
             jobs.append(spice.Job(f"path {through} to {output} nominal, {label}", text, files, tuple(expect)))
         side, value = slowest_vector(vectors, [result["path"] for result in spice.run(jobs, root, quiet=True)])
         scale = setup.header.time_scale
-        row = {"liberty": str(liberty.relative_to(root)) if liberty.is_relative_to(root) else liberty.name,
-               "design": netlist.top, "through": through, "start": stages[0].pin, "start_edge": stages[0].edge,
+        row = {"liberty": liberty_name, "design": netlist.top, "through": through, "start": stages[0].pin, "start_edge": stages[0].edge,
                "end": output, "end_edge": stages[-1].edge, "stages": sum(1 for stage in stages if stage.cell),
                "side": " ".join(f"{name}={level}" for name, level in sorted(side.items())), "vectors": len(vectors),
                "sta_ns": sta_same_path(root, liberty, mapped, netlist.top, slew, load, stages, "max", "scalar", side)[-1].arrival,
@@ -369,7 +369,6 @@ def check(root: Path, liberty: Path, mapped: Path, slew: float, load: float, mon
                     "sta_early_ns": arrival[("min", "scalar")] - arrival[("min", "lvf")], "mc_early_ns": spread.early,
                     "sta_min_ns": arrival[("min", "scalar")]}
         rows.append(row)
-    liberty_name = str(liberty.relative_to(root)) if liberty.is_relative_to(root) else liberty.name
     return judge_paths(pd.DataFrame(rows)), [entry | {"liberty": liberty_name} for entry in false_rows]
 
 
