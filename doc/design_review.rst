@@ -552,7 +552,7 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
    * - I6. Six cells in the committed library put ``make check`` past 60 minutes on two workers, and NOR2 cannot join the CI sample.
      - The last clean-clone ``.ci/run`` on 8 workers (1677 s) spent about 521 s in ``make deps`` and ``make test``, 69 s in ``ci-device``, 258.5 s in ``ci-lib`` (331 decks), 95 s in ``check-sigma``, 89 s in ``map`` and ``check-paths`` and 634 s in ``signoff``. Of signoff's time, the Liberty and arcs checks took 3 s, the fault command on the clean copy 90 s, and the two faults, run at once with one worker each, 98 s and 534 s, since ``nand3_double_length`` re-runs NAND3's reference and finds the rest in the copied cache. The sigma check's reference runs every side state of a cell at every distinct slew and load of its points in each of 200 decks. At five distinct points a cell the runs of a seed go from 20 to 90, and one seed's deck took on one core 0.49 s for inv_1, 1.30 s for NAND3, 0.75 s for inv_4, 1.38 s for NOR2, 3.98 s for AOI21 and 6.12 s for the mux, 14.0 s in all against 1.8 s. Method b adds 1 + 2N runs a state and point, 750 for the mux. The inv_1 grid deck took 6.2 s here, 1,240 core-seconds for 200 seeds against the 1,650 that the plan measured on the CI machine, so this machine is about 1.33 times faster. The sigma check of six cells then needs about 3,700 core-seconds (200 seeds of 14.0 s, times 1.33) and a tenth more for method b, which is 34 minutes on two workers. Signoff's arcs check is one short deck a cell and grows by seconds, and the faults stay near 10 minutes. The rest of ``make check``, scaled by four where it simulates, comes to about 35 minutes on two workers, and ``make test`` adds at least 9. That gives some 78 minutes with six cells, against about 50 today. A NOR2 grid deck of two states at 110 points took 25.4 s, 4.1 times inv_1's, so NOR2's part of ``ci-lib`` alone is about 6,760 core-seconds (200 seeds of 25.4 s, times 1.33) and 1,980 runs of method b, or 58 minutes on two workers.
      - high
-     - Partly met. AOI21 and the mux were not listed, and NOR2 stays out of the CI sample. With inv_4 and NOR2 listed (70 check points), a clean-clone ``.ci/run`` of commit 94e7968 took 1894 s on 8 workers, with ``make test`` at 534 s and signoff's faults at 600 s. A two-worker .ci/run was not timed. Open: a two-worker ``.ci/run`` should be timed before the cells are listed, which the README's section Use says has not been done since the CI sample gained method b. NOR2 stays out of the CI sample. The committed library's reference should either be made once by ``make lib`` and stored with the library's SHA-256 for CI to read, so that CI re-simulates only the sample and the faults, or be cut by I3 and by running at each point only the states that its points choose, which the nominal run settles first (four of the mux's six and three of AOI21's five). Whether the stored reference meets the specification's rule that CI runs ngspice on a fixed sample is for the plan's section CI sample to settle.
+     - Partly met. AOI21 is listed and the mux is not, and NOR2 stays out of the CI sample. With five cells (100 check points, 560 sigma comparisons) a clean-clone ``.ci/run`` of commit 92ae8a4 took 1593 s on 8 workers, with ``make test`` at 394 s and signoff's faults at 487 s. A two-worker ``.ci/run`` was not timed.
      - The run time that ``.ci/run`` prints.
    * - J1. The 8 by 9 sigma grid misses the sigma bound between its points.
      - The 56 sigma tables of the four-cell library on the 10 by 11 grid, whose score against seeds 201 to 400 chose the new grid, were interpolated by OpenSTA's bilinear rule from their 8 by 9 subset at the 38 table points that the subset leaves out, and compared with the stored value there. Of these 2,128 comparisons, 22 lie outside 10 % or 1 ps, all of them transitions (7 of inv_1, 10 of NAND3, 5 of NOR2 and none of inv_4). Sixteen lie at the load that the table grid adds in the twin's fifth load interval (0.0415 pF for inv_1, 0.0354 pF for NAND3, 0.0238 pF for NOR2) at slews of 0.43 to 0.99 ns, two at inv_1's 0.988 ns and 0.0868 pF, and four at NOR2's 0.429 ns on a load of the sigma grid. The worst is inv_1's rise transition late at 0.988 ns and 0.0415 pF, where the table holds 3.13 ps and the 8 by 9 grid gives 4.91 ps (+57 %, 1.78 times the bound). The largest relative error is NOR2's B fall transition early at 0.429 ns and 0.0365 pF, 2.71 ps against 1.34 ps (+102 %). The inv_1 tables of a build of 3ca1908 that was still running matched the 10 by 11 values at the 72 shared points within 2e-5, and the written 8 by 9 tables therefore carry these errors. The twin's 7 by 7 grid misses 129 of its 3,416 such comparisons.
