@@ -6,7 +6,7 @@ CORNER ?= tt_025C_1v80
 LIBRARY = odspreadbench__$(CORNER).lib
 ODS = ODS_WORKERS=$(WORKERS) $(PYTHON) -m odspreadbench
 
-.PHONY: deps lib method-c device ci-device test check check-start ci-lib check-sigma check-seeds methods map check-paths signoff report lock clean
+.PHONY: deps lib method-c device ci-device test check check-start ci-lib check-sigma check-between check-seeds methods map check-paths signoff report lock clean
 
 deps: $(VENV)/.deps
 
@@ -51,6 +51,10 @@ ci-lib: deps
 check-sigma: ci-lib
 	$(ODS) check-sigma lib/$(LIBRARY) --sample build/ci/lib/$(LIBRARY)
 
+# every nominal table of the committed library at the middle of every table cell and at the rows of verify/between.toml
+check-between: deps
+	$(ODS) check-between lib/$(LIBRARY)
+
 map: ci-lib
 	$(ODS) map lib/$(LIBRARY) build/ci/lib/$(LIBRARY)
 
@@ -64,7 +68,7 @@ signoff: deps
 check-start:
 	mkdir -p build/verify && (git describe --always --dirty 2>/dev/null || echo unknown) > build/verify/check.started
 
-check: check-start ci-device ci-lib check-sigma map check-paths signoff
+check: check-start ci-device ci-lib check-sigma check-between map check-paths signoff
 
 report: deps
 	$(ODS) report

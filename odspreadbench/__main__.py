@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import flow, kit, liberty, mapping, paths, report, spice, tables, verdict, verify
+from . import check_between, flow, kit, liberty, mapping, paths, report, spice, tables, verdict, verify
 from .characterise import CellError, load_cells, read_cell_list
 from .corners import supply
 from .device import extract, nominal, sweeps
@@ -20,7 +20,7 @@ COMMITTED_LIBRARY = Path("lib")
 # the project's own errors, each of which names its input; anything else keeps its traceback
 ERRORS = (kit.KitError, spice.SpiceError, flow.FlowError, tables.TableError, CellError, verify.CheckError, paths.PathError,
           mapping.MappingError, report.ReportError, parameters.ParameterError, lumped.LumpedError, surrogate.SurrogateError,
-          control.ControlError, methods_report.MethodsReportError, supply.SupplyError, series_rules.SeriesError,
+          control.ControlError, methods_report.MethodsReportError, check_between.BetweenCheckError, supply.SupplyError, series_rules.SeriesError,
           nominal.DeviceError, extract.ExtractionError, sweeps.SweepError, ValueError)
 
 
@@ -188,6 +188,14 @@ def main(argv=None) -> int:
     check.add_argument("--seeds", default="1-200", help="Monte Carlo seeds of the reference, FIRST-LAST")
     check.add_argument("--score", action="store_true", help="report against fresh seeds without gating; every point outside its bound must be in signoff/pending")
     check.set_defaults(handler=verify.main, ngspice=True)
+
+    held = commands.add_parser("check-between", help="hold every nominal table between its grid points to direct ngspice runs")
+    held.add_argument("library")
+    held.add_argument("--rows", default=check_between.ROWS)
+    held.add_argument("--corner", default="tt_025C_1v80")
+    held.add_argument("--report", default="build/verify/between")
+    held.add_argument("--build", default="build")
+    held.set_defaults(handler=check_between.main, ngspice=True)
 
     mapped = commands.add_parser("map", help="map the small designs onto each Liberty with Yosys")
     mapped.add_argument("libraries", nargs="+")

@@ -243,6 +243,26 @@ def slowest(delays: dict[str, np.ndarray]) -> np.ndarray:
     return np.asarray(labels[index], dtype=object).reshape(shape)
 
 
+def reference_state(delays: dict[str, np.ndarray]) -> str:
+    """The side state whose tables an arc's timing group without `when` carries for one output edge.
+
+    It is the state whose nominal delay summed over the whole table is largest, so the choice never turns on a tie of
+    delays at one entry; on an equal sum the key that sorts first is kept.
+    """
+    if not delays:
+        raise ValueError("no delays to compare")
+    names = sorted(delays)
+    tables = [np.asarray(delays[name], dtype=float) for name in names]
+    shape = tables[0].shape
+    for name, table in zip(names, tables):
+        if table.shape != shape:
+            raise ValueError(f"state {name!r} has shape {table.shape}, expected {shape}")
+        if table.size == 0 or not np.all(np.isfinite(table)):
+            raise ValueError(f"state {name!r} has no delays or non-finite ones")
+    sums = [float(table.sum()) for table in tables]
+    return names[int(np.argmax(sums))]
+
+
 def slowest_state(nominal, related: str, edge: str, slew: float, load: float) -> str:
     """The side state of an arc with the slowest nominal delay at one point, from a table of nominal runs."""
     at = nominal[(nominal.related == related) & (nominal.edge == edge) & (nominal.slew == slew) & (nominal.load == load)]

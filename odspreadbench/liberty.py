@@ -36,33 +36,37 @@ def _template_name(kind: str, index_1, index_2) -> str:
     return f"{kind}_{len(index_1)}x{len(index_2)}"
 
 
-def slowest_tables(result: CellResult, arc: arcs_module.Arc, edge: str) -> dict:
+def _state_table(result: CellResult, related: str, when: str, edge: str, quantity: str) -> np.ndarray:
     slews, loads = result.nldm_grid
-    nominal = result.nominal[(result.nominal.related == arc.related) & (result.nominal.edge == edge)]
-    delay = {}
-    transition = {}
-    for state in arc.states:
-        part = nominal[nominal["when"].fillna("") == state.when()].set_index(["slew", "load"])
-        delay[state.when()] = np.array([[part.loc[(slew, load), "delay"] for load in loads] for slew in slews])
-        transition[state.when()] = np.array([[part.loc[(slew, load), "transition"] for load in loads] for slew in slews])
-    pick = arcs_module.slowest(delay)
-    tables = {
-        "delay": np.vectorize(lambda key, i, j: delay[key][i, j])(pick, *np.indices(pick.shape)),
-        "transition": np.vectorize(lambda key, i, j: transition[key][i, j])(pick, *np.indices(pick.shape)),
-    }
+    nominal = result.nominal[(result.nominal.related == related) & (result.nominal.edge == edge) & (result.nominal["when"].fillna("") == when)]
+    part = nominal.set_index(["slew", "load"])
+    missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in part.index]
+    if missing:
+        raise ValueError(f"{result.cell.name} {related} {edge} when '{when}': no nominal run at {len(missing)} grid points, the first {missing[0]}")
+    return np.array([[part.loc[(slew, load), quantity] for load in loads] for slew in slews], dtype=float)
+
+
+def group_state(result: CellResult, arc: arcs_module.Arc, edge: str) -> str:
+    """The side state whose tables a timing group carries for one output edge: its only state, or the reference state of several."""
+    if len(arc.states) == 1:
+        return arc.states[0].when()
+    return arcs_module.reference_state({state.when(): _state_table(result, arc.related, state.when(), edge, "delay") for state in arc.states})
+
+
+def group_tables(result: CellResult, arc: arcs_module.Arc, edge: str) -> dict:
+    when = group_state(result, arc, edge)
+    tables = {quantity: _state_table(result, arc.related, when, edge, quantity) for quantity in ("delay", "transition")}
 
     sigma_slews, sigma_loads = result.sigma_grid
-    position = {(slew, load): (slews.index(slew), loads.index(load)) for slew in sigma_slews for load in sigma_loads}
-    sigma = result.sigma[(result.sigma.related == arc.related) & (result.sigma.edge == edge)]
+    sigma = result.sigma[(result.sigma.related == arc.related) & (result.sigma.edge == edge) & (result.sigma["when"].fillna("") == when)]
     for quantity in ("delay", "transition"):
         for sigma_type in SIGMA_TYPES:
             grid = np.zeros((len(sigma_slews), len(sigma_loads)))
             for i, slew in enumerate(sigma_slews):
                 for j, load in enumerate(sigma_loads):
-                    when = pick[position[(slew, load)]]
-                    row = sigma[(sigma["when"].fillna("") == when) & (sigma.quantity == quantity) & (sigma.slew == slew) & (sigma.load == load)]
+                    row = sigma[(sigma.quantity == quantity) & (sigma.slew == slew) & (sigma.load == load)]
                     if len(row) != 1:
-                        raise ValueError(f"{result.cell.name} {arc.related} {edge} {quantity}: {len(row)} sigma rows at {slew}, {load}")
+                        raise ValueError(f"{result.cell.name} {arc.related} {edge} {quantity} when '{when}': {len(row)} sigma rows at {slew}, {load}")
                     grid[i, j] = row[sigma_type].iloc[0]
             tables[(quantity, sigma_type)] = grid
     return tables
@@ -115,8 +119,7 @@ def cell_group(result: CellResult, method: str, indent: str = "  ") -> str:
     ]
     deep = inner + "    "
     for arc in (group for whole in cell.arcs() for group in arcs_module.timing_groups(whole)):
-        # an arc of several side states carries the slowest at each entry, then each state under its own when,
-        # which an analysis with the side inputs held (case analysis) selects
+        # an arc of several side states carries its reference state in the group without when, then each state under its own when
         conditions = [None] + (list(arc.states) if len(arc.states) > 1 else [])
         for condition in conditions:
             group = arc if condition is None else arcs_module.Arc(arc.output, arc.related, arc.sense, (condition,))
@@ -125,7 +128,7 @@ def cell_group(result: CellResult, method: str, indent: str = "  ") -> str:
                 when = condition.when().replace("&", " & ")
                 lines += [f'{inner}    when : "{when}";', f'{inner}    sdf_cond : "{_sdf_condition(condition)}";']
             for edge in ("rise", "fall"):
-                tables = slowest_tables(result, group, edge)
+                tables = group_tables(result, group, edge)
                 delay_name, transition_name = TABLES[edge]
                 lines += _table(delay_name, nldm, slews, loads, tables["delay"], deep)
                 lines += _table(transition_name, nldm, slews, loads, tables["transition"], deep)

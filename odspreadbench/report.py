@@ -111,7 +111,7 @@ def _class_worst(table: pd.DataFrame, classes: list[dict]) -> list[dict]:
 def write(root: Path, corner: str, out: Path) -> str:
     verify = root / "build" / "verify"
     signoff_path = root / "build" / "signoff" / "odspreadbench" / "report.json"
-    fresh(root, [verify / "sigma.json", verify / "sigma.csv", verify / "paths.json", verify / "paths.csv", signoff_path],
+    fresh(root, [verify / "sigma.json", verify / "sigma.csv", verify / "paths.json", verify / "paths.csv", verify / "between.json", signoff_path],
           root / STAMP, "run make check first")
     library = f"lib/odspreadbench__{corner}.lib"
     if not (root / library).is_file():
@@ -119,8 +119,12 @@ def write(root: Path, corner: str, out: Path) -> str:
 
     sigma = _load(verify / "sigma.json")
     score = _load(verify / "sigma_seeds.json", "make check-seeds")
-    for path, data in ((verify / "sigma.json", sigma), (verify / "sigma_seeds.json", score), (verify / "paths.json", _load(verify / "paths.json"))):
+    held = _load(verify / "between.json")
+    for path, data in ((verify / "sigma.json", sigma), (verify / "sigma_seeds.json", score), (verify / "paths.json", _load(verify / "paths.json")),
+                       (verify / "between.json", held)):
         accepted(root, path, data, library)
+    if not isinstance(held.get("comparisons"), int) or not isinstance(held.get("worst_share_of_bound"), (int, float)):
+        raise ReportError(f"{verify / 'between.json'} records no count of comparisons or worst share of the bound")
     signoff = _load(signoff_path)
     signoff_verdict = _signoff_verdict(signoff_path, signoff)
     figure = signoff.get("figures", {}).get(f"kit_median_error_{corner}_plain_pct")
@@ -149,6 +153,9 @@ def write(root: Path, corner: str, out: Path) -> str:
         f"| worst sigma error where the percentage bound lies above the 1 ps floor | {_figure(sigma.get('worst_error_pct_where_percent_governs'), '%')} | by class, below |",
         f"| worst sigma error where the 1 ps floor governs | {_figure(sigma.get('worst_error_ps_where_floor_governs'), 'ps', 3)} | 1 ps |",
         f"| worst sigma error as a share of its bound | {100 * sigma['worst_share_of_bound']:.0f} % | 100 % |",
+        f"| nominal table comparisons between grid points ({held['comparisons']}, of which {held.get('rows', 0)} listed rows) that miss 5 % or 2 ps "
+        f"| {held.get('misses', 0)} | 0 |",
+        f"| worst nominal table error between grid points as a share of its bound | {100 * held['worst_share_of_bound']:.0f} % | 100 % |",
         "",
         f"The sigma tables of the library are by {method}, as its opening comments say. "
         f"The gated comparison draws seeds 1 to 200, as the tables do. The score draws seeds {score['seeds'][0]} to {score['seeds'][1]}, which no table saw, "

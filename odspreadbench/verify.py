@@ -81,22 +81,37 @@ def _condition(timing) -> str:
     return "" if timing["when"] is None else _unquote(timing["when"]).replace(" ", "")
 
 
-def sigma_table(library, cell: str, related: str, quantity: str, edge: str, sigma_type: str, sense: str = "", condition: str = ""):
+DELAY_TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
+
+
+def timing_group(library, cell: str, related: str, sense: str = "", condition: str = ""):
     groups = library.get_groups("cell", cell)
     if len(groups) != 1:
         raise CheckError(f"cell {cell} appears {len(groups)} times in the Liberty")
     timings = [timing for pin in groups[0].get_groups("pin") for timing in pin.get_groups("timing") if _unquote(timing["related_pin"]) == related]
     if sense:
         timings = [timing for timing in timings if _unquote(timing["timing_sense"]) == sense]
-
-    # the arc's tables are the group without when; the groups with when carry its side states one by one
     timings = [timing for timing in timings if _condition(timing) == condition]
     if len(timings) != 1:
         named = (f" with timing_sense {sense}" if sense else "") + (f" and when {condition}" if condition else "")
         hint = "" if sense or len(timings) < 2 else "; a point on a pin with a timing group for each sense names its sense"
         raise CheckError(f"{cell}: {len(timings)} timing groups for related pin {related}{named}{hint}")
+    return timings[0]
+
+
+def nominal_table(library, cell: str, related: str, name: str, sense: str = "", condition: str = ""):
+    tables = timing_group(library, cell, related, sense, condition).get_groups(name)
+    if len(tables) != 1:
+        raise CheckError(f"{cell} {related}{' when ' + condition if condition else ''}: {len(tables)} {name} tables")
+    table = tables[0]
+    return table.get_array("index_1")[0], table.get_array("index_2")[0], table.get_array("values")
+
+
+def sigma_table(library, cell: str, related: str, quantity: str, edge: str, sigma_type: str, sense: str = "", condition: str = ""):
+    # the arc's tables are the group without when; the groups with when carry its side states one by one
+    timing = timing_group(library, cell, related, sense, condition)
     name = TABLES[(quantity, edge)]
-    tables = [table for table in timings[0].get_groups(name) if _unquote(table["sigma_type"]) == sigma_type]
+    tables = [table for table in timing.get_groups(name) if _unquote(table["sigma_type"]) == sigma_type]
     if len(tables) != 1:
         raise CheckError(f"{cell} {related}: {len(tables)} {name} tables with sigma_type {sigma_type}")
     table = tables[0]
@@ -108,16 +123,6 @@ def library_cells(library) -> list[str]:
 
 
 # monte carlo side
-
-def choose_state(nominal: pd.DataFrame, related: str, edge: str, slew: float, load: float, states: list[str] | None = None) -> str:
-    """The slowest side state at a point, among the given states of a timing group where they are given."""
-    if states is not None:
-        nominal = nominal[nominal["when"].fillna("").isin(states)]
-    try:
-        return arcs_module.slowest_state(nominal, related, edge, slew, load)
-    except ValueError as error:
-        raise CheckError(str(error)) from error
-
 
 def point_group(cell: Cell, point: CheckPoint) -> arcs_module.Arc:
     """The timing group that a check point judges: the arc's only one, or the one of the point's sense."""
@@ -154,10 +159,10 @@ def reference(setup: flow.Setup, cell: Cell, points: list[CheckPoint], seeds=flo
     for point in points:
         group = point_group(cell, point)
         states = [state.when() for state in group.states]
-        slowest = choose_state(nominal, point.related, point.edge, point.slew, point.load, states)
 
-        # the group without when carries the slowest state; each state of an arc of several also has a group of its own
-        conditions = [("", slowest)] + ([(state, state) for state in states] if len(states) > 1 else [])
+        # a group of one state has no when; each state of several has a group of its own, and the group without when
+        # takes the rows of the reference state that the library's own tables name (check_library)
+        conditions = [(state, state) for state in states] if len(states) > 1 else [("", states[0])]
         for condition, when in conditions:
             rows += _reference_rows(cell, point, group, states, condition, when, nominal, samples, corrected, lumped_sigma, seeds,
                                     keep_samples and (index, at_draws))
@@ -265,6 +270,30 @@ def library_points(path: Path, points: list[CheckPoint], sample: bool = False) -
     return library, chosen
 
 
+def library_reference_state(library, cell: str, related: str, sense: str, edge: str, states: list[str]) -> str:
+    """The side state that a timing group without when carries for one output edge, by the writer's rule on the library's own groups."""
+    delays = {}
+    for when in states:
+        index_1, index_2, values = nominal_table(library, cell, related, DELAY_TABLES[edge], sense, when)
+        delays[when] = np.asarray(values, dtype=float)
+    try:
+        return arcs_module.reference_state(delays)
+    except ValueError as error:
+        raise CheckError(f"{cell} {related} {edge}: {error}") from error
+
+
+def with_reference_states(library, cell: str, reference_table: pd.DataFrame) -> pd.DataFrame:
+    """The reference rows with those of each several-state group's own group without when, taken from its reference state."""
+    if reference_table.empty:
+        return reference_table.copy()
+    added = []
+    several = reference_table[reference_table.condition != ""]
+    for (related, sense, edge, states), rows in several.groupby(["related", "sense", "edge", "states"], sort=True):
+        when = library_reference_state(library, cell, related, sense, edge, states.split(";"))
+        added.append(rows[rows.condition == when].assign(condition=""))
+    return pd.concat([reference_table, *added], ignore_index=True)
+
+
 def check_library(setup: flow.Setup, path: Path, library, chosen: dict[str, list[CheckPoint]], references: dict[str, pd.DataFrame], seeds=flow.SEEDS) -> pd.DataFrame:
     cells = {cell.name: cell for cell in load_cells(setup.root, list(chosen))}
     tables = []
@@ -272,7 +301,7 @@ def check_library(setup: flow.Setup, path: Path, library, chosen: dict[str, list
         # a cell in two libraries shares one reference, measured once
         if name not in references:
             references[name] = reference(setup, cells[name], mine, seeds)
-        reference_table = references[name].copy()
+        reference_table = with_reference_states(library, name, references[name])
         values = []
         for _, row in reference_table.iterrows():
             index_1, index_2, grid = sigma_table(library, name, row.related, row.quantity, row.edge, row.sigma_type, row.sense, row.condition)
@@ -346,7 +375,7 @@ def pending_rows(path: Path, prefix: str) -> dict[str, str]:
 def difference_half_widths(table: pd.DataFrame, gated: pd.DataFrame) -> list[float]:
     # the tables carry the sampling error of seeds 1 to 200 and the score that of its own seeds, so the
     # difference of the two corrected estimates is resampled from both sets at once
-    keys = ["cell", "related", "edge", "slew", "load", "quantity"]
+    keys = ["cell", "related", "when", "edge", "slew", "load", "quantity"]
     own = {tuple(row[key] for key in keys): row for _, row in gated.iterrows()}
     exact = {(tuple(row[key] for key in keys), row.sigma_type): row.exact for _, row in gated.iterrows()}
     cache = {}

@@ -3,7 +3,7 @@ import itertools
 import numpy as np
 import pytest
 
-from odspreadbench.arcs import Arc, SideState, arcs, parse, slowest, timing_groups, variables
+from odspreadbench.arcs import Arc, SideState, arcs, parse, reference_state, slowest, timing_groups, variables
 
 A21OI = "!((A1 & A2) | B1)"
 MUX = "(A0 & !S) | (A1 & S)"
@@ -216,3 +216,37 @@ def test_slowest_tie_keeps_first_key():
 def test_slowest_rejects(delays):
     with pytest.raises(ValueError):
         slowest(delays)
+
+
+# reference state of a group without when
+
+@pytest.mark.parametrize("first, second, chosen", [(0.0101, 0.0100, "!A1&!A2"), (0.0100, 0.0101, "A1&!A2")])
+def test_reference_state_takes_the_largest_sum_in_both_orders(first, second, chosen):
+    # the other state is the slower at three entries of four, but by less than the one entry where it is faster
+    base = np.array([[0.010, 0.020], [0.030, 0.040]])
+    x = base.copy()
+    x[0, 0] += 0.001
+    y = base + 0.0002
+    assert reference_state({"!A1&!A2": x, "A1&!A2": y}) == "!A1&!A2"
+    assert reference_state({"!A1&!A2": y, "A1&!A2": x}) == "A1&!A2"
+    assert reference_state({"!A1&!A2": np.array([first]), "A1&!A2": np.array([second])}) == chosen
+
+
+def test_reference_state_tie_keeps_the_key_that_sorts_first():
+    tie = np.array([[0.01, 0.02]])
+    assert reference_state({"B&C": tie, "!B&C": tie}) == "!B&C"
+
+
+def test_reference_state_does_not_turn_on_a_tie_at_one_entry():
+    # a sub-picosecond change at one entry, which moves the slowest state at that entry, leaves the choice
+    x = np.array([[0.0100, 0.0500], [0.0800, 0.1200]])
+    y = np.array([[0.0101, 0.0300], [0.0500, 0.0900]])
+    assert slowest({"x": x, "y": y})[0, 0] == "y"
+    assert reference_state({"x": x, "y": y}) == "x"
+    assert reference_state({"x": x, "y": y - np.array([[0.0002, 0, 0, 0]]).reshape(2, 2)}) == "x"
+
+
+@pytest.mark.parametrize("delays", [{}, {"a": np.zeros((2, 2)), "b": np.zeros((2, 3))}, {"a": np.array([np.nan])}, {"a": np.zeros((0,))}])
+def test_reference_state_rejects(delays):
+    with pytest.raises(ValueError):
+        reference_state(delays)

@@ -160,7 +160,7 @@ def _figures(root: Path) -> list[Path]:
     signoff_folder = root / "build" / "signoff" / "odspreadbench"
     verify_folder.mkdir(parents=True)
     signoff_folder.mkdir(parents=True)
-    files = [verify_folder / name for name in ("sigma.json", "sigma.csv", "paths.json", "paths.csv")] + [signoff_folder / "report.json"]
+    files = [verify_folder / name for name in ("sigma.json", "sigma.csv", "paths.json", "paths.csv", "between.json")] + [signoff_folder / "report.json"]
     for path in files:
         path.write_text("{}\n")
     return files
@@ -222,6 +222,8 @@ def _passed_check(root: Path) -> Path:
     _write_json(folder / "sigma_seeds.json", {"verdict": passed, "library_sha256": {COMMITTED: hashes[COMMITTED]}, "seeds": [201, 400],
                                               "classes": [score_class]})
     _write_json(folder / "paths.json", {"verdict": passed, "library_sha256": hashes, "paths": 1, "misses": 0})
+    _write_json(folder / "between.json", {"verdict": passed, "library_sha256": {COMMITTED: hashes[COMMITTED]}, "comparisons": 4687, "misses": 0,
+                                          "rows": 7, "worst_share_of_bound": 0.93})
     pd.DataFrame([{"design": "chain", "through": "worst", "start": "a", "start_edge": "rise", "end": "y", "end_edge": "fall", "stages": 4, "sta_ns": 0.1,
                    "spice_ns": 0.1, "error_pct": 1.0, "sta_late_ns": 0.002, "mc_late_ns": 0.002, "late_error_pct": 1.0, "sta_early_ns": 0.002,
                    "mc_early_ns": 0.002, "early_error_pct": 1.0}]).to_csv(folder / "paths.csv", index=False)
@@ -248,10 +250,11 @@ def test_report_from_passed_checks_is_written(tmp_path):
     assert "are by method a with method b's control variate" in text
     assert "| delay late | 6.5 % | 0.5 % | 10 % or 1 ps |" in text
     assert "| 4.0 % | 5.0 % |" in text
+    assert "(4687, of which 7 listed rows) that miss 5 % or 2 ps | 0 | 0 |" in text and "share of its bound | 93 % | 100 % |" in text
     assert not list(out.parent.glob("*.tmp"))
 
 
-@pytest.mark.parametrize("name", ["sigma.json", "sigma_seeds.json", "paths.json"])
+@pytest.mark.parametrize("name", ["sigma.json", "sigma_seeds.json", "paths.json", "between.json"])
 def test_report_refuses_a_failed_check(tmp_path, name):
     out = _passed_check(tmp_path)
     _change(tmp_path, name, lambda data: data.update(verdict={"passed": False, "reason": "4 comparisons outside their class bound are not in signoff/pending"}))
@@ -260,7 +263,7 @@ def test_report_refuses_a_failed_check(tmp_path, name):
     assert out.read_text() == "earlier report\n"
 
 
-@pytest.mark.parametrize("name", ["sigma.json", "sigma_seeds.json", "paths.json"])
+@pytest.mark.parametrize("name", ["sigma.json", "sigma_seeds.json", "paths.json", "between.json"])
 def test_report_refuses_a_check_without_a_verdict(tmp_path, name):
     out = _passed_check(tmp_path)
     _change(tmp_path, name, lambda data: data.pop("verdict"))

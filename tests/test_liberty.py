@@ -14,7 +14,7 @@ LOADS = [0.001, 0.01]
 CELL = Cell("nokit_a21oi", "Y", "(!((A1&A2)|B1))", ("A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"),
             (("xn", "nfet"),), "cells/nokit_a21oi.spice")
 
-# b1 side states: x slower at the first entries, y at the last, z never
+# b1 side states: !A1&!A2 the slowest at the first entry, !A1&A2 at the other three and summed over the table, A1&!A2 never
 DELAY = {
     "!A1&!A2": [[0.030, 0.050], [0.040, 0.060]],
     "!A1&A2": [[0.020, 0.055], [0.045, 0.080]],
@@ -41,17 +41,42 @@ def _result() -> CellResult:
     return CellResult(CELL, (SLEWS, LOADS), (SLEWS, LOADS), pd.DataFrame(nominal), capacitance, pd.DataFrame(sigma), 4.5)
 
 
-def test_slowest_state_at_each_entry_in_both_orders():
+@pytest.mark.parametrize("swap", [False, True])
+def test_group_without_when_carries_the_reference_state_in_both_orders(swap):
+    # summed over the table !A1&A2 takes 0.200 ns and !A1&!A2 0.180 ns, though !A1&!A2 is the slower at the first entry;
+    # with the two states' tables swapped the other state carries the group
     result = _result()
+    if swap:
+        first, second = (result.nominal.related == "B1") & (result.nominal["when"] == "!A1&!A2"), (result.nominal.related == "B1") & (result.nominal["when"] == "!A1&A2")
+        result.nominal.loc[first, "when"], result.nominal.loc[second, "when"] = "!A1&A2", "!A1&!A2"
     arc = [arc for arc in CELL.arcs() if arc.related == "B1"][0]
-    tables = liberty.slowest_tables(result, arc, "rise")
-    assert np.allclose(tables["delay"], [[0.030, 0.055], [0.045, 0.080]])
-    assert np.allclose(tables["transition"], 2 * np.array([[0.030, 0.055], [0.045, 0.080]]))
+    tables = liberty.group_tables(result, arc, "rise")
+    chosen = "!A1&!A2" if swap else "!A1&A2"
+    assert liberty.group_state(result, arc, "rise") == chosen
+    delay = DELAY["!A1&A2"]
+    assert np.allclose(tables["delay"], delay)
+    assert np.allclose(tables["transition"], 2 * np.array(delay))
 
-    # sigma follows the state that was picked: first state 0.001, second 0.0011
-    assert np.allclose(tables[("delay", "early")], [[0.001, 0.0011], [0.0011, 0.0011]])
-    assert np.allclose(tables[("delay", "late")], [[0.002, 0.0021], [0.0021, 0.0021]])
-    assert np.allclose(tables[("transition", "late")], [[0.004, 0.0042], [0.0042, 0.0042]])
+    # every table of the group comes from that one state: sigma of the first state 0.001, of the second 0.0011
+    early = 0.001 if swap else 0.0011
+    assert np.allclose(tables[("delay", "early")], early)
+    assert np.allclose(tables[("delay", "late")], early + 0.001)
+    assert np.allclose(tables[("transition", "late")], 2 * (early + 0.001))
+
+
+def test_group_of_one_state_carries_it():
+    result = _result()
+    arc = [arc for arc in CELL.arcs() if arc.related == "A1"][0]
+    assert liberty.group_state(result, arc, "fall") == "A2&!B1"
+    assert np.allclose(liberty.group_tables(result, arc, "fall")["delay"], DELAY["!A1&!A2"])
+
+
+def test_missing_nominal_run_fails():
+    result = _result()
+    result.nominal = result.nominal[~((result.nominal.related == "B1") & (result.nominal["when"] == "A1&!A2") & (result.nominal.slew == 0.1))]
+    arc = [arc for arc in CELL.arcs() if arc.related == "B1"][0]
+    with pytest.raises(ValueError, match="no nominal run at 2 grid points"):
+        liberty.group_tables(result, arc, "rise")
 
 
 def test_library_reads_back_with_its_tables():
@@ -65,8 +90,8 @@ def test_library_reads_back_with_its_tables():
     timing = [group for group in pins["Y"].get_groups("timing") if str(group["related_pin"]).strip('"') == "B1"][0]
     assert str(timing["timing_sense"]).strip('"') == "negative_unate"
     late = [group for group in timing.get_groups("ocv_sigma_cell_fall") if str(group["sigma_type"]).strip('"') == "late"][0]
-    assert np.allclose(late.get_array("values"), [[0.002, 0.0021], [0.0021, 0.0021]])
-    assert np.allclose(timing.get_group("cell_fall").get_array("values"), [[0.030, 0.055], [0.045, 0.080]])
+    assert np.allclose(late.get_array("values"), 0.0021)
+    assert np.allclose(timing.get_group("cell_fall").get_array("values"), DELAY["!A1&A2"])
     assert float(library.get_group("operating_conditions", "tt_025C_1v80")["voltage"]) == pytest.approx(1.8)
 
 
@@ -121,8 +146,9 @@ def test_arc_of_several_states_carries_each_under_its_when():
     assert str(groups["!A1 & A2"]["sdf_cond"]).strip('"') == "A1 == 1'b0 && A2 == 1'b1"
     for when, state in (("!A1 & !A2", "!A1&!A2"), ("!A1 & A2", "!A1&A2"), ("A1 & !A2", "A1&!A2")):
         assert np.allclose(groups[when].get_group("cell_rise").get_array("values"), DELAY[state])
-    # the group without when keeps the slowest state at each entry, and a pin of one state has no other group
-    assert np.allclose(groups[""].get_group("cell_rise").get_array("values"), [[0.030, 0.055], [0.045, 0.080]])
+    # the group without when carries the reference state, and a pin of one state has no other group
+    assert np.allclose(groups[""].get_group("cell_rise").get_array("values"), DELAY["!A1&A2"])
+    assert np.allclose(groups[""].get_group("rise_transition").get_array("values"), 2 * np.array(DELAY["!A1&A2"]))
     late = [table for table in groups["A1 & !A2"].get_groups("ocv_sigma_cell_rise") if str(table["sigma_type"]).strip('"') == "late"][0]
     assert np.allclose(late.get_array("values"), 0.0022)
     assert len([group for group in output.get_groups("timing") if str(group["related_pin"]).strip('"') == "A1"]) == 1
@@ -135,7 +161,7 @@ def test_missing_sigma_row_fails():
                            & (sigma.edge == "rise") & (sigma.quantity == "delay"))]
     arc = [arc for arc in CELL.arcs() if arc.related == "B1"][0]
     with pytest.raises(ValueError, match="sigma rows"):
-        liberty.slowest_tables(result, arc, "rise")
+        liberty.group_tables(result, arc, "rise")
 
 
 def test_sign_off_report_reads_the_method_from_the_opening_comments(tmp_path):

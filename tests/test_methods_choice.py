@@ -48,14 +48,16 @@ def test_grid_value_keeps_slew_and_load_apart():
     assert swapped == pytest.approx(0.5, rel=1e-12)
 
 
-def test_grid_value_takes_the_slowest_state_at_each_entry_as_the_liberty_does():
-    # 10 ps of sigma in the state slowest at 0.01 and 0.1 ns, 20 ps in the one slowest at 1 ns: at 0.3 ns the Liberty
-    # interpolates between 10 and 20 ps, 10 + 10 (0.3 - 0.1) / 0.9 = 12.2 ps, where the reference state's own table reads 20 ps
+@pytest.mark.parametrize("other, expected", [(0.045, 0.010), (0.048, 0.020)])
+def test_grid_value_takes_the_reference_state_as_the_liberty_does(other, expected):
+    # state B takes 0.05 ns at 0.01 and 0.1 ns and 0.04 ns at 1 ns, 0.42 ns summed over the nine entries; !B takes 0.045 ns
+    # (0.405 ns summed) or 0.048 ns (0.432 ns) everywhere; the sum's larger state gives its own sigma, 10 or 20 ps, at 0.3 ns,
+    # though B is the slower at the two nearer slews
     first = table(lambda slew, load: 0.010).assign(when="B")
     second = table(lambda slew, load: 0.020).assign(when="!B")
-    nominal = pd.concat([timing(lambda slew, load: 0.05 if slew < 0.5 else 0.04, "B"), timing(lambda slew, load: 0.045, "!B")], ignore_index=True)
+    nominal = pd.concat([timing(lambda slew, load: 0.05 if slew < 0.5 else 0.04, "B"), timing(lambda slew, load: other, "!B")], ignore_index=True)
     found = choice.grid_value(pd.concat([first, second], ignore_index=True), nominal, "A", "fall", "delay", "early", 0.3, 0.01)
-    assert found == pytest.approx(0.010 + 0.010 * (0.3 - 0.1) / 0.9, rel=1e-12)
+    assert found == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("change, message", [("edge", "no delay table"), ("hole", "not a full grid"), ("column", "no column")])

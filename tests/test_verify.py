@@ -130,9 +130,9 @@ def test_sigma_table_of_an_arc_with_states_is_the_group_without_when():
     from odspreadbench import kit, liberty
 
     library = parse_liberty(liberty.library(kit.read_header(kit.liberty_path()), "tt_025C_1v80", [_result()], "method a", "test library"))
-    # at each entry the slowest of B1's states: the first state's sigma (0.002) then the second's (0.0021)
+    # the reference state of B1, !A1&A2, whose delay summed over the table is the largest, with its late sigma of 0.0021
     _, _, values = verify.sigma_table(library, "nokit_a21oi", "B1", "delay", "rise", "late")
-    assert np.allclose(values, [[0.002, 0.0021], [0.0021, 0.0021]])
+    assert np.allclose(values, 0.0021)
 
 
 def test_sigma_table_of_one_state_is_its_group_under_when():
@@ -161,16 +161,6 @@ def test_point_group_of_a_select_pin():
     assert verify.point_group(MUX, verify.CheckPoint("nokit_mux2", "A0", "rise", 0.08, 0.006, "off the grid")).sense == "positive_unate"
     with pytest.raises(verify.CheckError, match="no arc from B"):
         verify.point_group(MUX, verify.CheckPoint("nokit_mux2", "B", "rise", 0.08, 0.006, "off the grid"))
-
-
-@pytest.mark.parametrize("delays, slowest", [((0.05, 0.08), "A0&!A1"), ((0.08, 0.05), "!A0&A1")])
-def test_state_is_the_slowest_of_its_group_in_both_orders(delays, slowest):
-    nominal = pd.DataFrame([{"related": "S", "when": when, "edge": "rise", "slew": 0.08, "load": 0.006, "delay": delay}
-                            for when, delay in zip(("!A0&A1", "A0&!A1"), delays)])
-    assert verify.choose_state(nominal, "S", "rise", 0.08, 0.006) == slowest
-    # within a group of one state the other state's delay does not count
-    for when in ("!A0&A1", "A0&!A1"):
-        assert verify.choose_state(nominal, "S", "rise", 0.08, 0.006, [when]) == when
 
 
 def test_sigma_table_lookup_and_missing_tables():
@@ -283,37 +273,45 @@ def test_a_check_point_beyond_the_table_fails(two_cells, slew, load, inside):
             verify.library_points(two_cells, points)
 
 
-def _nominal(first, second):
-    rows = [{"related": "A", "edge": "rise", "slew": 0.1, "load": 0.01, "when": "B", "delay": first},
-            {"related": "A", "edge": "rise", "slew": 0.1, "load": 0.01, "when": "!B", "delay": second}]
-
-    # slower runs at other points must not decide this one
-    rows += [{"related": "A", "edge": "fall", "slew": 0.1, "load": 0.01, "when": "B", "delay": 9.0},
-             {"related": "A", "edge": "rise", "slew": 0.2, "load": 0.01, "when": "!B", "delay": 9.0},
-             {"related": "A", "edge": "rise", "slew": 0.1, "load": 0.02, "when": "B", "delay": 9.0},
-             {"related": "C", "edge": "rise", "slew": 0.1, "load": 0.01, "when": "!B", "delay": 9.0}]
-    return pd.DataFrame(rows)
+STATES = ["!A1&!A2", "!A1&A2", "A1&!A2"]
 
 
-@pytest.mark.parametrize("first, second, slowest", [(0.051, 0.05, "B"), (0.05, 0.051, "!B")])
-def test_reference_takes_the_slowest_side_state(first, second, slowest):
-    assert verify.choose_state(_nominal(first, second), "A", "rise", 0.1, 0.01) == slowest
+@pytest.mark.parametrize("swap, chosen", [(False, "!A1&A2"), (True, "!A1&!A2")])
+def test_library_names_the_reference_state_in_both_orders(swap, chosen):
+    from test_liberty import _result
+
+    from odspreadbench import kit, liberty
+
+    result = _result()
+    if swap:
+        nominal = result.nominal
+        first, second = (nominal.related == "B1") & (nominal["when"] == "!A1&!A2"), (nominal.related == "B1") & (nominal["when"] == "!A1&A2")
+        nominal.loc[first, "when"], nominal.loc[second, "when"] = "!A1&A2", "!A1&!A2"
+    library = parse_liberty(liberty.library(kit.read_header(kit.liberty_path()), "tt_025C_1v80", [result], "method a", "test library"))
+    assert verify.library_reference_state(library, "nokit_a21oi", "B1", "negative_unate", "fall", STATES) == chosen
+    with pytest.raises(verify.CheckError, match="0 timing groups for related pin B1 with timing_sense negative_unate and when A1&A2"):
+        verify.library_reference_state(library, "nokit_a21oi", "B1", "negative_unate", "fall", STATES + ["A1&A2"])
 
 
-def test_reference_side_state_without_a_when():
-    nominal = _nominal(0.05, 0.04).assign(when=[None, "!B", None, None, None, None])
-    assert verify.choose_state(nominal, "A", "rise", 0.1, 0.01) == ""
-    assert verify.choose_state(nominal.assign(delay=[0.04, 0.05, 9, 9, 9, 9]), "A", "rise", 0.1, 0.01) == "!B"
+def test_group_without_when_takes_the_rows_of_the_reference_state():
+    from test_liberty import _result
 
+    from odspreadbench import kit, liberty
 
-@pytest.mark.parametrize("related, edge, slew, load", [("A", "rise", 0.15, 0.01), ("A", "rise", 0.1, 0.015), ("B", "rise", 0.1, 0.01)])
-def test_reference_side_state_of_a_missing_point_fails(related, edge, slew, load):
-    with pytest.raises(verify.CheckError, match="no nominal run"):
-        verify.choose_state(_nominal(0.05, 0.06), related, edge, slew, load)
+    library = parse_liberty(liberty.library(kit.read_header(kit.liberty_path()), "tt_025C_1v80", [_result()], "method a", "test library"))
+    common = {"cell": "nokit_a21oi", "related": "B1", "sense": "negative_unate", "group": "", "states": ";".join(STATES), "edge": "rise",
+              "slew": 0.05, "load": 0.005, "quantity": "delay", "sigma_type": "late"}
+    rows = pd.DataFrame([common | {"condition": when, "when": when, "reference": 0.001 * (number + 1)} for number, when in enumerate(STATES)]
+                        + [common | {"related": "A1", "states": "A2&!B1", "condition": "", "when": "A2&!B1", "reference": 0.009}])
+    added = verify.with_reference_states(library, "nokit_a21oi", rows)
+    assert len(added) == len(rows) + 1
+    [row] = added[(added.related == "B1") & (added.condition == "")].itertuples()
+    assert (row.when, row.reference) == ("!A1&A2", 0.002)
+    assert len(added[(added.related == "A1")]) == 1
 
 
 def _scored(samples, at_draws, reference=0.01):
-    row = {"cell": "c", "related": "A", "edge": "rise", "slew": 0.08, "load": 0.006, "quantity": "delay", "exact": reference, "reference": reference}
+    row = {"cell": "c", "related": "A", "when": "", "edge": "rise", "slew": 0.08, "load": 0.006, "quantity": "delay", "exact": reference, "reference": reference}
     return pd.DataFrame([row | {"sigma_type": kind, "samples": samples, "at_draws": at_draws} for kind in ("early", "late")])
 
 

@@ -19,9 +19,9 @@ class ChoiceError(ValueError):
 
 def grid_value(table: pd.DataFrame, nominal: pd.DataFrame, related: str, edge: str, quantity: str, column: str, slew: float, load: float,
                states: list[str] | None = None) -> float:
-    """A method's sigma at a check point as the Liberty would carry it: at each grid entry the side state with the
-    slowest nominal delay there, among the states of the point's timing group where they are given, then OpenSTA's
-    bilinear interpolation."""
+    """A method's sigma at a check point as the Liberty's timing group carries it: the tables of the group's reference
+    side state (its only state, or of several the one whose nominal delay summed over the whole table is largest), among
+    the states of the point's timing group where they are given, then OpenSTA's bilinear interpolation."""
     delays, sigmas = {}, {}
     whens = set(nominal[(nominal.related == related) & (nominal.edge == edge)]["when"])
     if states is not None:
@@ -34,16 +34,18 @@ def grid_value(table: pd.DataFrame, nominal: pd.DataFrame, related: str, edge: s
         if column not in rows:
             raise ChoiceError(f"the table has no column {column}")
         grid = rows.pivot_table(index="slew", columns="load", values=column, aggfunc="first")
-        delay = timing.pivot_table(index="slew", columns="load", values="delay", aggfunc="first").reindex(index=grid.index, columns=grid.columns)
+        delay = timing.pivot_table(index="slew", columns="load", values="delay", aggfunc="first")
         if grid.isna().to_numpy().any() or delay.isna().to_numpy().any():
             raise ChoiceError(f"the {quantity} table of {related} {edge} when '{when}' is not a full grid with its nominal delays")
         delays[when], sigmas[when] = delay.to_numpy(dtype=float), grid
     if not delays:
         raise ChoiceError(f"no nominal delay of {related} with a {edge} output")
-    pick = arcs_module.slowest(delays)
-    first = next(iter(sigmas.values()))
-    values = np.vectorize(lambda when, i, j: sigmas[when].to_numpy(dtype=float)[i, j])(pick, *np.indices(pick.shape))
-    return float(interp.lookup(first.index.to_numpy(), first.columns.to_numpy(), values, slew, load))
+    try:
+        when = arcs_module.reference_state(delays)
+    except ValueError as error:
+        raise ChoiceError(f"{related} {edge}: {error}") from error
+    chosen = sigmas[when]
+    return float(interp.lookup(chosen.index.to_numpy(), chosen.columns.to_numpy(), chosen.to_numpy(dtype=float), slew, load))
 
 
 def score(reference: pd.DataFrame, tables: dict[str, dict[str, pd.DataFrame]], nominal: dict[str, pd.DataFrame], time_scale_ps: float) -> pd.DataFrame:
