@@ -96,7 +96,7 @@ Each transient run holds one rising and one falling input edge. The step limit a
 Nominal NLDM tables
 ~~~~~~~~~~~~~~~~~~~
 
-Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. At each table entry the Liberty arc carries the side state with the largest nominal delay, with the transition and sigma of that same state. An arc of several side states (AOI21's B1) also carries each state in a timing group of its own, with ``when`` and ``sdf_cond``, whose tables are that state's alone. OpenSTA 3.1 uses every group whose ``when`` can hold: a max path takes the largest delay and slew of them and a min path the smallest, so a min path through B1 gets its fastest state. Where the side inputs are held by case analysis, only the group whose ``when`` holds is used. The states of AOI21's B1 differ by up to 2 times (39.95 against 20.04 ps at 0.01 ns and 0.5 fF). A non-unate arc (the mux's S) is written as one timing group for each sense, as the kit writes its own mux: the positive unate group holds the states in which the output follows the pin (!A0&A1) and the negative unate group the others (A0&!A1). Each input edge then keeps its own delay, slew and sigma. One group holding the slowest state would give S rising, at 0.08 ns and 6 fF, the 140.2 ps and 2.56 ps late sigma of S falling where the cell gives 107.5 ps and 5.15 ps, so a min path through S rising would be 35 ps late.
+Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. At each table entry the Liberty arc carries the side state with the largest nominal delay, with the transition and sigma of that same state. An arc of several side states (AOI21's B1) also carries each state in a timing group of its own, with ``when`` and ``sdf_cond``, whose tables are that state's alone. OpenSTA 3.1 uses every group whose ``when`` can hold: a max path takes the largest delay and slew of them and a min path the smallest, so a min path through B1 gets its fastest state. Where the side inputs are held by case analysis, only the group whose ``when`` holds gives the delay, while the output slew is still the largest (max path) or the smallest (min path) of every group of the output and of the arcs from the held pins. The states of AOI21's B1 differ by up to 2 times (39.95 against 20.04 ps at 0.01 ns and 0.5 fF). A non-unate arc (the mux's S) is written as one timing group for each sense, as the kit writes its own mux: the positive unate group holds the states in which the output follows the pin (!A0&A1) and the negative unate group the others (A0&!A1). Each input edge then keeps its own delay, slew and sigma. One group holding the slowest state would give S rising, at 0.08 ns and 6 fF, the 140.2 ps of S falling where the cell gives 107.5 ps, so a min path through S rising would be over 30 ps late.
 
 The input is a straight ramp whose time between the header's lower and upper slew thresholds equals the table slew. The load is an ideal capacitor. Delays are measured between the header's input and output thresholds, and slews between its slew thresholds.
 

@@ -2,7 +2,7 @@
 
 odspreadbench measures how much timing margin local transistor mismatch takes in a small sky130A cell set, and which mismatch model predicts it. The cells are its own SPICE netlists, drawn from `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` and sized like their `sky130_fd_sc_hd` twins. Every number comes from its own ngspice runs. The nominal run gives the NLDM tables, and the kit's own local mismatch, sampled with seeds 1 to 200, gives early and late sigma, which are written as LVF `ocv_sigma_*` tables that OpenSTA reads. The sampling error of those 200 samples is taken out with a control variate from the lumped threshold model (method b).
 
-Today the library holds `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__nand3_1`, `sky130_fd_sc_hd__inv_4`, `sky130_fd_sc_hd__nor2_1` and `sky130_fd_sc_hd__a21oi_1` at `tt_025C_1v80`, with sigma by kit Monte Carlo (method a) corrected by method b's control variate, on the NLDM table grid. An arc of several side states (AOI21's B1) also carries each state under its own `when`, which OpenSTA selects under case analysis. The netlist of a transmission-gate `sky130_fd_sc_hd__mux2_1` is built and tested, and the Liberty form of its select pin (a timing group for each sense, as the kit writes its mux) is built, but the cell is not characterised yet. Method b's own sigma and method c's are compared with corrected method a in `reports/methods_tt_025C_1v80.md`, with method b's error split into the propagation error of its surrogate and the model error of its lumped sigma_VT. Method c, the ACM current-mismatch model, injects a current beside each device that scales the DC channel current of a static copy of it by Eq. 6 at the levels of that current (`reports/injection_tt_025C_1v80.md`), and runs as a stage of its own. The choice between the methods keeps method a, and method c's sigma lies a median 1.7 to 2.5 times above it, so no cell has a method c Liberty. The device layer fits the mismatch parameters of both other methods on single devices: A_VT of the lumped threshold model (method b), and N_oi and B_ISQ of the ACM current-mismatch model (method c), reported in `reports/device.md`, and tests both methods for the series association of devices in `reports/series.md`. Everything of the specification that is not built yet stands in `signoff/pending`, one row each.
+Today the library holds `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__nand3_1`, `sky130_fd_sc_hd__inv_4`, `sky130_fd_sc_hd__nor2_1` and `sky130_fd_sc_hd__a21oi_1` at `tt_025C_1v80`, with sigma by kit Monte Carlo (method a) corrected by method b's control variate, on the NLDM table grid. An arc of several side states (AOI21's B1) also carries each state under its own `when`, whose delay OpenSTA selects under case analysis. The netlist of a transmission-gate `sky130_fd_sc_hd__mux2_1` is built and tested, and the Liberty form of its select pin (a timing group for each sense, as the kit writes its mux) is built, but the cell is not characterised yet. Method b's own sigma and method c's are compared with corrected method a in `reports/methods_tt_025C_1v80.md`, with method b's error split into the propagation error of its surrogate and the model error of its lumped sigma_VT. Method c, the ACM current-mismatch model, injects a current beside each device that scales the DC channel current of a static copy of it by Eq. 6 at the levels of that current (`reports/injection_tt_025C_1v80.md`), and runs as a stage of its own. The choice between the methods keeps method a, and method c's sigma lies a median 1.7 to 2.5 times above it, so no cell has a method c Liberty. The device layer fits the mismatch parameters of both other methods on single devices: A_VT of the lumped threshold model (method b), and N_oi and B_ISQ of the ACM current-mismatch model (method c), reported in `reports/device.md`, and tests both methods for the series association of devices in `reports/series.md`. Everything of the specification that is not built yet stands in `signoff/pending`, one row each.
 
 The package follows the data from the kit to the library. `odspreadbench/device/` holds the single-device sweeps, Monte Carlo and fits and imports only the kit reader, the ngspice runner and the statistics. `odspreadbench/methods/` holds the cell methods on top of it: method b's sensitivity runs and surrogate, the control variate and method c's current injection, `odspreadbench/series/` the series study on top of both, and `odspreadbench/corners/` the choice of the low supply, which also needs the cell flow. The cell flow (method a in `flow.py`, the per-cell tables with methods a and b in `tables.py`), the Liberty writer and the checks are the modules at the top of the package.
 
