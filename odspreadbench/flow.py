@@ -6,7 +6,7 @@ from pathlib import Path
 import pandas as pd
 
 from . import arcs as arcs_module
-from . import kit, spice, stats
+from . import between, kit, spice, stats
 from .characterise import STEPS_PER_EDGE, Cell, Corner, Point, deck, state_runs
 
 SEEDS = tuple(range(1, 201))
@@ -71,6 +71,49 @@ def sigma_grid(setup: Setup, cell: Cell) -> tuple[list[float], list[float]]:
     except the twin's slews with the upper two slew midpoints by every load (99 points), which saves a tenth of the runs.
     """
     return table_grid(setup, cell)
+
+
+# rounds of added grid points, a limit by count
+REFINE_ROUNDS = 6
+
+
+def nldm_grid(setup: Setup, cell: Cell, table: pd.DataFrame) -> tuple[tuple[list[float], list[float]], pd.DataFrame, pd.DataFrame]:
+    """The nominal tables' grid, their runs on it and the last judgement of their middles.
+
+    It starts from the table grid, whose runs table holds, and runs every side state at the geometric middle of every
+    table cell. Where a table misses 5 % or 2 ps there, the cell's slew or load interval, or both (between.splits), gains
+    its geometric middle, and the new grid's middles are judged again, until none misses.
+    """
+    slews, loads = table_grid(setup, cell)
+    floor = between.BOUND_PS * 1e-12 / setup.header.time_scale
+    for number in range(1, REFINE_ROUNDS + 1):
+        centres = points(between.middles(slews, "slew"), between.middles(loads, "load"))
+        direct, _ = nominal(setup, cell, centres, f"middles round {number}", charge=False)
+        judged = between.compare(table, slews, loads, direct, floor)
+        missed = judged[judged.share_of_bound > 1]
+        if missed.empty:
+            return (slews, loads), table, judged
+        cells = {(between.interval(slews, slew), between.interval(loads, load)) for slew, load in set(zip(missed.slew, missed.load))}
+        sides, _ = nominal(setup, cell, [Point(*point) for point in between.sides(slews, loads, cells)], f"sides round {number}", charge=False)
+        slew_splits, load_splits = between.splits(judged, between.compare(table, slews, loads, sides, floor), slews, loads)
+        slews, loads = between.split(slews, slew_splits), between.split(loads, load_splits)
+        have = set(zip(table.slew, table.load))
+        added = [point for point in points(slews, loads) if (point.slew, point.load) not in have]
+        runs, _ = nominal(setup, cell, added, f"grid round {number}", charge=False)
+        table = pd.concat([table, runs], ignore_index=True)
+    worst = missed.loc[missed.share_of_bound.idxmax()]
+    raise FlowError(f"{cell.name}: after {REFINE_ROUNDS} rounds of added grid points the nominal tables still miss 5 % or 2 ps at "
+                    f"{len(missed)} middles, the worst {worst.related} {worst.edge} {worst.quantity} when '{worst['when']}' at "
+                    f"{worst.slew:g} ns, {worst.load:g} pF, {worst.error_pct:+.1f} %")
+
+
+def stored_grid(table: pd.DataFrame, name: str) -> tuple[list[float], list[float]]:
+    """The grid of a stored nominal table, which must hold every point of it for every state."""
+    slews, loads = sorted(set(table.slew)), sorted(set(table.load))
+    counts = table.groupby(["related", "when", "edge"], dropna=False).size()
+    if table.empty or (counts != len(slews) * len(loads)).any() or len(table.drop_duplicates(subset=["related", "when", "edge", "slew", "load"])) != len(table):
+        raise FlowError(f"{name} is not one full grid of slews and loads for every state")
+    return slews, loads
 
 
 def points(slews: list[float], loads: list[float]) -> list[Point]:

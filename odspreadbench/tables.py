@@ -6,7 +6,7 @@ import pandas as pd
 
 from . import kit
 from .characterise import Cell
-from .flow import SEEDS, CellResult, Setup, monte_carlo, nominal, pacing, points, sigma_grid, spreads, table_grid
+from .flow import SEEDS, CellResult, Setup, monte_carlo, nldm_grid, nominal, pacing, points, sigma_grid, spreads, stored_grid, table_grid
 from .methods import control, lumped, parameters
 
 METHOD_C = ("method c (ACM current mismatch), Eq. 6 of \"MOSFET Mismatch Modeling: A New Approach\" at each device's instantaneous inversion "
@@ -81,8 +81,16 @@ def characterise(setup: Setup, cell: Cell, seeds=SEEDS, source: str = "corrected
     (folder / "runs.json").write_text(json.dumps(counts, indent=1) + "\n")
     print(lumped.count_line(cell, grid, method_b.counts, seeds), file=sys.stderr, flush=True)
 
+    # the nominal tables gain grid points where they miss between them; the runs above keep the table grid
+    print(f"{cell.name}: nominal tables between grid points", file=sys.stderr, flush=True)
+    nldm_at, table, judged = nldm_grid(setup, cell, table)
+    table.to_csv(folder / "nominal.csv", index=False)
+    judged.to_csv(folder / "between.csv", index=False)
+    print(f"{cell.name}: nominal grid {len(nldm_at[0])} slews by {len(nldm_at[1])} loads, middles at most "
+          f"{100 * judged.share_of_bound.max():.0f} % of the bound", file=sys.stderr, flush=True)
+
     print(f"{cell.name}: done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
-    return CellResult(cell, table_grid(setup, cell), sigmas_at, table, capacitance, sigma_columns(corrected, source, {"b": method_b.sigma}), kit.twin_area(cell.name))
+    return CellResult(cell, nldm_at, sigmas_at, table, capacitance, sigma_columns(corrected, source, {"b": method_b.sigma}), kit.twin_area(cell.name))
 
 
 def stored_result(setup: Setup, cell: Cell, sigma_file: str) -> CellResult:
@@ -94,4 +102,5 @@ def stored_result(setup: Setup, cell: Cell, sigma_file: str) -> CellResult:
         if not path.is_file():
             raise TableError(f"{path} is missing; make lib writes it")
         frames[name] = pd.read_csv(path, dtype={"when": str})
-    return CellResult(cell, table_grid(setup, cell), sigma_grid(setup, cell), frames["nominal.csv"], frames["capacitance.csv"], frames[sigma_file], kit.twin_area(cell.name))
+    nldm_at = stored_grid(frames["nominal.csv"], str(folder / "nominal.csv"))
+    return CellResult(cell, nldm_at, sigma_grid(setup, cell), frames["nominal.csv"], frames["capacitance.csv"], frames[sigma_file], kit.twin_area(cell.name))

@@ -217,3 +217,29 @@ def test_committed_rows_read_and_name_listed_cells():
     from odspreadbench.characterise import read_cell_list
     assert {row.cell for row in rows} <= set(read_cell_list(root / "cells" / "cells.toml"))
     assert len(rows) >= 7
+
+
+def _arguments(tmp_path, library, rows):
+    from types import SimpleNamespace
+    return SimpleNamespace(root=str(tmp_path), library=library, rows=rows, corner="tt_025C_1v80", report="build/verify/between", build="build")
+
+
+def test_check_of_a_missing_library_fails_on_record(tmp_path):
+    import json
+    root = Path(__file__).resolve().parent.parent
+    (tmp_path / "verify").mkdir()
+    (tmp_path / "verify" / "between.toml").write_text((root / check_between.ROWS).read_text())
+    assert check_between.main(_arguments(tmp_path, "lib/none.lib", "verify/between.toml")) == 1
+    recorded = json.loads((tmp_path / "build" / "verify" / "between.json").read_text())
+    assert recorded["verdict"]["passed"] is False and "missing" in recorded["verdict"]["reason"]
+
+
+def test_check_of_rows_on_a_cell_that_the_library_lacks_fails(tmp_path):
+    import json
+    from test_liberty import _result
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "x.lib").write_text(liberty.library(kit.read_header(kit.liberty_path()), "tt_025C_1v80", [_result()], "method a", "test library"))
+    (tmp_path / "rows.toml").write_text('[[row]]\ncell = "nokit_inv"\nrelated = "A"\ntable = "cell_fall"\nslew = 0.05\nload = 0.005\nwhy = "x"\n')
+    assert check_between.main(_arguments(tmp_path, "lib/x.lib", "rows.toml")) == 1
+    recorded = json.loads((tmp_path / "build" / "verify" / "between.json").read_text())
+    assert "names cell nokit_inv, which lib/x.lib does not hold" in recorded["verdict"]["reason"]

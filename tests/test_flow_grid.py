@@ -1,6 +1,7 @@
 import math
 from types import SimpleNamespace
 
+import pandas as pd
 import pytest
 
 from odspreadbench import flow, kit
@@ -31,3 +32,78 @@ def test_sigma_takes_the_whole_table_grid_of_every_twin():
         cell = SimpleNamespace(name=name)
         assert flow.sigma_grid(_setup(), cell) == flow.table_grid(_setup(), cell)
         assert len(flow.points(*flow.sigma_grid(_setup(), cell))) == 110
+
+
+SLEWS = [0.01, 0.1, 1.0]
+LOADS = [0.001, 0.01, 0.1]
+
+
+def plane(slew, load):
+    return 0.001 + slew + 10 * load + 100 * slew * load
+
+
+def frame(points, delay, transition=lambda slew, load: 0.03 + 0 * slew, when="", related="A", edge="rise"):
+    return pd.DataFrame([{"related": related, "when": when, "edge": edge, "slew": slew, "load": load,
+                          "delay": delay(slew, load), "transition": transition(slew, load)} for slew, load in points])
+
+
+def grid_points(slews=SLEWS, loads=LOADS):
+    return [(slew, load) for slew in slews for load in loads]
+
+
+# the grid of the nominal tables
+
+class _Setup:
+    header = kit.read_header(kit.liberty_path())
+
+
+def _bent(slew, load):
+    # a delay that bends in load at slow slews, as a slow ramp into a light load does
+    return 0.01 + 5 * slew * math.sqrt(load) + 2 * load
+
+
+def test_grid_gains_points_where_the_middles_miss(monkeypatch):
+    calls = []
+
+    def nominal(setup, cell, points, label, charge=True):
+        calls.append(label)
+        return frame([(point.slew, point.load) for point in points], _bent), None
+
+    monkeypatch.setattr(flow, "nominal", nominal)
+    monkeypatch.setattr(flow, "table_grid", lambda setup, cell: (SLEWS, [0.001, 0.01, 0.1, 0.4]))
+    table = frame(grid_points(SLEWS, [0.001, 0.01, 0.1, 0.4]), _bent)
+    (slews, loads), grown, judged = flow.nldm_grid(_Setup(), None, table)
+    assert judged.share_of_bound.max() <= 1
+    assert slews[0] == 0.01 and slews[-1] == 1.0 and loads[0] == 0.001 and loads[-1] == 0.4
+    # the delay is straight in slew at each load, so only load intervals gain points
+    assert len(loads) > 4 and slews == SLEWS
+    assert set(zip(grown.slew, grown.load)) == set(grid_points(slews, loads))
+    # the middles of the final grid were judged, every one of them
+    assert len(judged) == 2 * (len(slews) - 1) * (len(loads) - 1)
+    assert calls[0] == "middles round 1" and calls[-1].startswith("middles round")
+
+
+def test_grid_that_still_misses_after_its_rounds_fails(monkeypatch):
+    def nominal(setup, cell, points, label, charge=True):
+        # a step that no grid of geometric middles follows
+        return frame([(point.slew, point.load) for point in points], lambda slew, load: 0.05 if load > 0.0123456 else 0.01), None
+
+    monkeypatch.setattr(flow, "nominal", nominal)
+    monkeypatch.setattr(flow, "table_grid", lambda setup, cell: (SLEWS, LOADS))
+    monkeypatch.setattr(flow, "REFINE_ROUNDS", 2)
+
+    class Named:
+        name = "nokit_inv"
+
+    table = frame(grid_points(), lambda slew, load: 0.05 if load > 0.0123456 else 0.01)
+    with pytest.raises(flow.FlowError, match="nokit_inv: after 2 rounds"):
+        flow.nldm_grid(_Setup(), Named(), table)
+
+
+def test_stored_grid_needs_a_full_grid():
+    table = frame(grid_points(), plane)
+    assert flow.stored_grid(table, "nominal.csv") == (SLEWS, LOADS)
+    with pytest.raises(flow.FlowError, match="not one full grid"):
+        flow.stored_grid(table.iloc[1:], "nominal.csv")
+    with pytest.raises(flow.FlowError, match="not one full grid"):
+        flow.stored_grid(pd.concat([table, table.iloc[:1]]), "nominal.csv")

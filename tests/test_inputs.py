@@ -275,6 +275,14 @@ def test_report_refuses_a_check_without_a_verdict(tmp_path, name):
     assert out.read_text() == "earlier report\n"
 
 
+def test_report_refuses_a_between_record_without_its_figures(tmp_path):
+    out = _passed_check(tmp_path)
+    _change(tmp_path, "between.json", lambda data: data.pop("worst_share_of_bound"))
+    with pytest.raises(report.ReportError, match="between.json records no count of comparisons or worst share"):
+        report.write(tmp_path, "tt_025C_1v80", out)
+    assert out.read_text() == "earlier report\n"
+
+
 def test_report_refuses_a_check_of_another_library(tmp_path):
     out = _passed_check(tmp_path)
 
@@ -831,6 +839,7 @@ def test_mismatch_hash_is_recorded_with_the_cell_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "monte_carlo", lambda *arguments: (empty, empty))
     monkeypatch.setattr(tables, "spreads", lambda *arguments: empty)
     monkeypatch.setattr(tables, "with_method_b", lambda *arguments: (empty, lumped, empty))
+    monkeypatch.setattr(tables, "nldm_grid", lambda *arguments: (([0.08], [0.006]), empty, pd.DataFrame({"share_of_bound": [0.1]})))
     setup = SimpleNamespace(root=root, build=root / "build", corner=SimpleNamespace(name="tt_025C_1v80"))
     [cell] = load_cells(root, ["sky130_fd_sc_hd__inv_1"])
     tables.characterise(setup, cell, seeds=flow.SEEDS, run="a test")
