@@ -604,6 +604,16 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - low
      - Fixed. The path check judges the unheld arrival on one side: it fails where the arrival lies more than 10 % below ngspice's delay of the slowest vector, and the sign-off report prints it beside the held one.
      - ``tests/test_paths.py::test_unheld_arrival_may_lie_above_the_run_but_not_below_it``.
+   * - L1. Nominal tables missed 5 % or 2 ps between grid points at slow slews.
+     - inv_4 A cell_fall, 1.217 ns, 9.34 fF: 55.08 against 59.39 ps.
+     - high
+     - Fixed: loads added where middles miss.
+     - ``make check-between``
+   * - L2. AOI21 B1's group without ``when`` mixed two states' transitions.
+     - 1.217 ns, 0.758 fF: 140.87 against A1&!A2's 160.19 ps.
+     - medium
+     - Fixed: one reference state per edge.
+     - ``make check-between``, ``tests/test_liberty.py``
    * - L3. Three document statements claimed too much.
      - Held inputs still merge slews; S's late sigmas are 3.28 and 4.18 ps, not 2.56 and 5.15; longer paths miss path sigma.
      - low

@@ -96,13 +96,15 @@ Each transient run holds one rising and one falling input edge. The step limit a
 Nominal NLDM tables
 ~~~~~~~~~~~~~~~~~~~
 
-Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. At each table entry the Liberty arc carries the side state with the largest nominal delay, with the transition and sigma of that same state. An arc of several side states (AOI21's B1) also carries each state in a timing group of its own, with ``when`` and ``sdf_cond``, whose tables are that state's alone. OpenSTA 3.1 uses every group whose ``when`` can hold: a max path takes the largest delay and slew of them and a min path the smallest, so a min path through B1 gets its fastest state. Where the side inputs are held by case analysis, only the group whose ``when`` holds gives the delay, while the output slew is still the largest (max path) or the smallest (min path) of every group of the output and of the arcs from the held pins. The states of AOI21's B1 differ by up to 2 times (39.95 against 20.04 ps at 0.01 ns and 0.5 fF). A non-unate arc (the mux's S) is written as one timing group for each sense, as the kit writes its own mux: the positive unate group holds the states in which the output follows the pin (!A0&A1) and the negative unate group the others (A0&!A1). Each input edge then keeps its own delay, slew and sigma. One group holding the slowest state would give S rising, at 0.08 ns and 6 fF, the 140.2 ps of S falling where the cell gives 107.5 ps, so a min path through S rising would be over 30 ps late.
+Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. The timing group without ``when`` carries, for each output edge, the delay, transition and sigma tables of one side state: the arc's only state, or of several its reference state, the one whose nominal delay summed over the whole table is largest (``arcs.reference_state``). A sum over the table does not change state on a tie of delays at one entry, where a choice entry by entry would mix one state's transition with another's between two rows. An arc of several side states (AOI21's B1) also carries each state in a timing group of its own, with ``when`` and ``sdf_cond``, whose tables are that state's alone, so its group without ``when`` repeats the group of the reference state. In the committed library (``make lib`` on commit 0a8dd90) B1's reference state is A1&!A2 on both output edges. It is the slowest state at all 120 Y rise entries and at 115 of the 120 Y fall entries, and at the other five another state is slower by at most 0.98 ps. OpenSTA 3.1 uses every group whose ``when`` can hold: a max path takes the largest delay and slew of them and a min path the smallest, so a min path through B1 gets its fastest state. Where the side inputs are held by case analysis, only the group whose ``when`` holds gives the delay, while the output slew is still the largest (max path) or the smallest (min path) of every group of the output and of the arcs from the held pins. The states of AOI21's B1 differ by up to 2 times (39.95 against 20.04 ps at 0.01 ns and 0.5 fF). A non-unate arc (the mux's S) is written as one timing group for each sense, as the kit writes its own mux: the positive unate group holds the states in which the output follows the pin (!A0&A1) and the negative unate group the others (A0&!A1). Each input edge then keeps its own delay, slew and sigma. One group holding the slowest state would give S rising, at 0.08 ns and 6 fF, the 140.2 ps of S falling where the cell gives 107.5 ps, so a min path through S rising would be over 30 ps late.
 
 The input is a straight ramp whose time between the header's lower and upper slew thresholds equals the table slew. The load is an ideal capacitor. Delays are measured between the header's input and output thresholds, and slews between its slew thresholds.
 
-The table grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals, and with geometric midpoints added twice over in the upper two load intervals (10 slews by 11 loads for every cell). In these intervals the output edge turns from following the input ramp to charging the load, and the nominal values bend sharply.
+The table grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals, and with geometric midpoints added twice over in the upper two load intervals (10 slews by 11 loads for every cell). In these intervals the output edge turns from following the input ramp to charging the load, and the nominal values bend sharply. The Monte Carlo, method b and the pin capacitance run on this grid.
 
-The sigma tables share this grid. The plan put them on the twin's 7 by 7 grid with points added only where the sigma check between points needs them, and that was tried on the sigma tables of inv_1, NAND3, inv_4 and NOR2 of the full grid (``make lib`` on commit 53cb033). Each smaller grid of twin points and added midpoints was interpolated at the table points it leaves out, and at the check points against the score of seeds 201 to 400. The twin's 7 by 7 grid put 25 of the 280 check comparisons outside the bound, all of them transitions at the upper slews and loads. A grid of 8 slews by 9 loads met the bound at every check point, but missed it at 22 of the 2,128 table comparisons it leaves out (inv_1's rise transition late at 0.988 ns and 0.0415 pF by 57 %, design review row J1). Only the twin's slews with the upper two slew midpoints, by all 11 loads, met it at both, and that saves a tenth of the runs, so the sigma tables keep the whole table grid.
+The nominal tables start from the table grid and gain points where the bound between points needs them (``flow.nldm_grid``). Every side state is run at the geometric middle of every table cell, and where one of its tables misses 5 % or 2 ps there, the middles of that cell's four sides are run as well. A side of constant load that misses half the bound or more splits the cell's slew interval at its geometric middle, a side of constant slew splits its load interval, and where neither side does the cell splits both. The grown grid's middles are judged again, for at most six rounds, and a cell whose tables still miss after them stops the build with its worst miss. With a slow input ramp into a light or middle load, the delay is set by the time at which the input crosses the switching device's threshold, and it bends in load faster than a straight line between two grid loads follows. Each cell's tables carry their own ``index_1`` and ``index_2``. In ``make lib`` on commit 0a8dd90 every added point was a light load, the middle of the table grid's second or third load interval (inv_1 2.18 fF, NOR2 1.81 fF, AOI21 1.75 fF, inv_4 9.34 and 30.1 fF), so the committed nominal tables are 10 slews by 12 loads for inv_1, NOR2 and AOI21, 10 by 13 for inv_4 and 10 by 11 for NAND3, and no slew was added.
+
+The sigma tables keep the table grid, on a template of their own. The plan put them on the twin's 7 by 7 grid with points added only where the sigma check between points needs them, and that was tried on the sigma tables of inv_1, NAND3, inv_4 and NOR2 of the full grid (``make lib`` on commit 53cb033). Each smaller grid of twin points and added midpoints was interpolated at the table points it leaves out, and at the check points against the score of seeds 201 to 400. The twin's 7 by 7 grid put 25 of the 280 check comparisons outside the bound, all of them transitions at the upper slews and loads. A grid of 8 slews by 9 loads met the bound at every check point, but missed it at 22 of the 2,128 table comparisons it leaves out (inv_1's rise transition late at 0.988 ns and 0.0415 pF by 57 %, design review row J1). Only the twin's slews with the upper two slew midpoints, by all 11 loads, met it at both, and that saves a tenth of the runs, so the sigma tables keep the whole table grid, which the nominal tables' added points do not change.
 
 The two points where coarser grids missed (1.0 ns with 0.12 pF, and 1.5 ns with 0.14 pF) stay in the check list of inv_1 and NAND3 on both edges. Note that both lie close to points that the table grid added (0.988 ns, 0.111 pF and 0.142 pF for inv_1), so they test the interpolation little.
 
@@ -203,7 +205,7 @@ The committed report takes the worst propagation error of each arc class in the 
 Choice of method
 ~~~~~~~~~~~~~~~~
 
-``make methods`` also chooses the method that the library carries (``odspreadbench/methods/choice.py``). Each method's grid tables, at each entry in the side state with the slowest nominal delay there as the Liberty carries them, are interpolated at the check points with OpenSTA's bilinear rule and compared with the corrected Monte Carlo of seeds 201 to 400 from ``make check-seeds``, which built no table, within the sigma check's class bound. An arc (cell, related pin, output edge and quantity) meets the bound where both early and late do at every check point. The method that meets it on the most arcs wins, and ties go to the smaller median error. Method a enters with its plain tables of seeds 1 to 200, because its corrected tables share the reference's surrogate and would win by construction. The report refuses a library whose opening comments name another method than the winner, and where method c loses, ``signoff/pending`` must name it under ``spec:method-c:choice:<corner>`` with its figures. ``lib --sigma b`` and ``lib --sigma c`` write method b's or c's tables when the choice names them. Method c's own Liberty, ``lib/odspreadbench__<corner>__method_c.lib``, holds only the cells whose method c sigma meets the bound at every check point, each other cell stands in the pending list under ``spec:method-c:liberty``, and the file is removed when no cell is kept. At tt_025C_1v80 the choice was run on the tables of ``make lib``, ``make method-c``, ``make check-sigma`` and ``make check-seeds`` on commit 91e96fe, and the committed methods report gives its figures. Method a with its plain tables meets the bound on 15 of 16 arcs, method b on 10 and method c on none, so the library carries method a with method b's control variate. Method a's count rests on its plain tables, which depend on the draw of seeds 1 to 200 (design review row G2).
+``make methods`` also chooses the method that the library carries (``odspreadbench/methods/choice.py``). Each method's grid tables, in the side state that the Liberty's timing group carries (see Nominal NLDM tables), are interpolated at the check points with OpenSTA's bilinear rule and compared with the corrected Monte Carlo of seeds 201 to 400 from ``make check-seeds``, which built no table, within the sigma check's class bound. An arc (cell, related pin, output edge and quantity) meets the bound where both early and late do at every check point. The method that meets it on the most arcs wins, and ties go to the smaller median error. Method a enters with its plain tables of seeds 1 to 200, because its corrected tables share the reference's surrogate and would win by construction. The report refuses a library whose opening comments name another method than the winner, and where method c loses, ``signoff/pending`` must name it under ``spec:method-c:choice:<corner>`` with its figures. ``lib --sigma b`` and ``lib --sigma c`` write method b's or c's tables when the choice names them. Method c's own Liberty, ``lib/odspreadbench__<corner>__method_c.lib``, holds only the cells whose method c sigma meets the bound at every check point, each other cell stands in the pending list under ``spec:method-c:liberty``, and the file is removed when no cell is kept. At tt_025C_1v80 the choice was run on the tables of ``make lib``, ``make method-c``, ``make check-sigma`` and ``make check-seeds`` on commit 91e96fe, and the committed methods report gives its figures. Method a with its plain tables meets the bound on 15 of 16 arcs, method b on 10 and method c on none, so the library carries method a with method b's control variate. Method a's count rests on its plain tables, which depend on the draw of seeds 1 to 200 (design review row G2).
 
 Method c's sigma is a median 1.7 to 2.1 times corrected method a's on delays and 2.2 to 2.5 times on transitions over the table points of both cells, and up to 32 times on transitions. One case worked by hand shows where the transitions part. At inv_1's fall at 0.08 ns and 6 fF the output edge takes 36.45 ps, and the kit's Monte Carlo of seeds 201 to 400 gives it an early sigma of 0.16 ps, 0.43 %. The nfet's threshold shift moves its current along the input ramp, and the edge moves in time at nearly its own rate. Method c scales the nfet's channel current at each bias by exp(z s), with s = 0.107 at full gate drive and half the supply on the drain (the hand check above), and an edge that the nfet's current alone set would then shorten by 36.45 ps x (1 - exp(-0.107)) = 3.70 ps. Part of the edge is set by the input ramp and the pfet, and method c gives 1.85 ps, 5.1 %, inside that bound and 11.7 times the kit's. The error is that of the model, not of the runs.
 
@@ -276,7 +278,7 @@ The command refuses fitted parameters that describe no device: a saturation-regi
 Sigma check
 -----------
 
-``make check-sigma`` holds the sigma tables of every listed Liberty to a fresh Monte Carlo reference at the fixed check points of ``verify/points.toml``. The nominal tables are judged by ``signoff run`` (see ``signoff help models``). The sigma tables are the project's own to check.
+``make check-sigma`` holds the sigma tables of every listed Liberty to a fresh Monte Carlo reference at the fixed check points of ``verify/points.toml``. The nominal tables are judged by ``signoff run`` (see ``signoff help models``) and between their grid points by the check below. The sigma tables are the project's own to check.
 
 .. list-table:: Fields of a check point
    :header-rows: 1
@@ -302,7 +304,7 @@ Each arc and output edge has five points: one between grid points in both axes (
 
 #. Every point must name a cell of ``cells/cells.toml``. Every cell of a listed Liberty must have check points, and a full library must hold every cell that the points name. A sample library, listed after ``--sample`` (the CI sample in ``make check-sigma``), is checked on the cells it holds.
 #. Every point must lie within the index range of its tables. A point beyond the table is refused before any run, because its Liberty value would be an extrapolation.
-#. The reference is run on the netlist as it stands, with its own nominal run, a Monte Carlo with the seeds of the tables and method b's runs at the check points. Its side state is the one with the largest nominal delay at the point among the states of its timing group, and its early and late sigma are the corrected estimates of the control variate. The plain estimate, its interval and method b's own sigma are printed beside it.
+#. The reference is run on the netlist as it stands, with its own nominal run, a Monte Carlo with the seeds of the tables and method b's runs at the check points. Its side state is the one that the point's timing group carries: the group's only state, or of several the reference state that the library's own groups name by the writer's rule (see Nominal NLDM tables), and its early and late sigma are the corrected estimates of the control variate. The plain estimate, its interval and method b's own sigma are printed beside it.
 #. On an arc of several side states, each state's group under its ``when`` is compared as well, with the reference of that state at the same point, which the same Monte Carlo already holds.
 #. The Liberty value is the ``ocv_sigma`` table interpolated by the bilinear rule of OpenSTA, extrapolated from the last interval outside the grid (``odspreadbench/interp.py``).
 #. A comparison passes when the Liberty value lies within 10 % of the reference or 1 ps, whichever is larger.
@@ -310,6 +312,17 @@ Each arc and output edge has five points: one between grid points in both axes (
 #. The check fails on any miss. It also fails when a Liberty, a sigma table, the point list or a field of a point is missing or garbled, when a measurement fails, or when the estimator finds too few samples on a side.
 
 The report prints each class with its measured half-width beside its bound, then one row for each comparison with the Liberty value, the reference, the error and the result. A miss is printed again on a line of its own starting ``MISS``, and the command exits with 1. Each run first deletes the figures of the run before. Its JSON record holds the verdict (passed or failed, with the reason) and the SHA-256 of every library it read, and it is written for a failed run as well, so that the failure is on record. The timed-path check writes the same two fields.
+
+Nominal tables between grid points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make check-between`` (``python -m odspreadbench check-between``) reads every nominal table (``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``) of every timing group of the committed library, the groups with ``when`` included, as OpenSTA reads it, bilinear in slew and load. It judges each table at the geometric middle of every table cell and at the rows of ``verify/between.toml``, against a direct ngspice run of the cell's netlist with the header's straight ramp into an ideal capacitor, the deck and the two passes of the nominal tables. A group with ``when`` is held to its own side state, and a group without ``when`` to the state that it carries (see Nominal NLDM tables), which the check names from the library's own groups by the writer's rule. A comparison passes within 5 % of the run or 2 ps, whichever is larger.
+
+The rows of ``verify/between.toml`` are points where the library written on the table grid of 10 slews by 11 loads missed. They stay in the list whatever the grid. A row must lie inside its table, and it names its timing group by ``condition`` (the ``when`` of a group of one side state, empty for the group without ``when``) and, on a pin with a timing group for each sense, by ``sense``.
+
+The check fails on any miss, and also where the library, a timing group, a table, the row list or a field of a row is missing or garbled, or where a run fails. Its report ``build/verify/between.md`` gives each cell's count of tables, middles and rows, with its worst share of the bound and its misses, then every row and every miss with the Liberty value, the run, the error and the result. Its JSON record holds the verdict and the SHA-256 of the library, as the sigma check's does.
+
+Note that the middles of the final grid also decided where the grid stops gaining points (see Nominal NLDM tables), so they test the nominal tables' values, which come from runs at the grid points alone, and not the choice of the grid. signoff's arcs check places its own point between grid points in each table.
 
 Score against unseen seeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -358,6 +371,8 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
      - rebuilds the CI sample (inv_1) with the same code into ``build/ci/lib``
    * - ``make check-sigma``
      - the sigma check on the committed ``lib/odspreadbench__<corner>.lib`` and, as a sample, on the CI sample in ``build/ci/lib``
+   * - ``make check-between``
+     - the check of every nominal table of the committed library between its grid points, at the middle of every table cell and at the rows of ``verify/between.toml``
    * - ``make map``
      - the mapping of ``designs/`` onto the committed library and the CI sample
    * - ``make check-paths``
@@ -365,7 +380,7 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
    * - ``make signoff``
      - ``signoff run signoff/odspreadbench.toml`` on the committed library
    * - ``make check``
-     - stamps ``build/verify/check.started``, then runs ``ci-device``, ``ci-lib``, ``check-sigma``, ``map``, ``check-paths`` and ``signoff``, in that order
+     - stamps ``build/verify/check.started``, then runs ``ci-device``, ``ci-lib``, ``check-sigma``, ``check-between``, ``map``, ``check-paths`` and ``signoff``, in that order
    * - ``make report``
      - writes ``reports/signoff_tt_025C_1v80.md`` from the results of the last ``make check`` and ``make check-seeds``, through a temporary name
    * - ``make lock``
@@ -393,7 +408,7 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
 
 Every command reads and checks its inputs before its first ngspice run, and a refusal is one line that starts with ``odspreadbench:`` and names the input. The worker count is checked first, also where every run is cached. ``cells/cells.toml`` must list at least one cell, and ``lib --cells`` must name at least one. A subset of the cells is never written into the committed ``lib`` folder, so the CI sample goes to ``build/ci/lib``. ``cells/mismatch.toml`` is read before the first run of ``lib`` and of the sigma check. It must give one A_VT for each of ``nfet_01v8`` and ``pfet_01v8`` as a number from 1 to 100 mV um, which refuses a value written in V um or uV um. The path check refuses a ``--slew`` or ``--load`` outside the index that every table of the libraries covers. A cache entry that is truncated, lacks a measurement, or holds a string or a value that is not finite stops the stage with its path. An edited ``cells/mismatch.toml`` or ``cells/corners.toml`` makes the run name of ``lib``, the sigma check and the path check say "with uncommitted changes", while the device stage, which writes both, leaves them out.
 
-``make report`` writes nothing unless every input holds. The figure files of ``make check`` must be newer than its stamp. The sigma check, the score and the timed-path check must each record a passed verdict and the SHA-256 of the committed library, and every library that such a record names must still have that SHA-256. The signoff verdict must be PASS or OPEN. A refusal names the file and the reason, and leaves the committed report as it was.
+``make report`` writes nothing unless every input holds. The figure files of ``make check`` must be newer than its stamp. The sigma check, the score, the check between grid points and the timed-path check must each record a passed verdict and the SHA-256 of the committed library, and every library that such a record names must still have that SHA-256. The signoff verdict must be PASS or OPEN. A refusal names the file and the reason, and leaves the committed report as it was.
 
 CI runs ``.ci/run``. It fails at once when ngspice, ``sta``, ``yosys``, ``signoff`` or ``make`` is missing or ``$PDK_ROOT`` does not hold ``sky130A``. It then runs ``make deps``, ``make test`` and ``make check``, prints ``signoff/pending``, and fails when a pending row key contains ``:reference``, ``:arcs``, ``spec:sigma-bound`` or ``spec:paths``, because those rows name an accuracy check. Its last line gives its run time.
 

@@ -49,33 +49,33 @@ pin ("Y") {
     related_pin : "A";
     timing_sense : "negative_unate";
     timing_type : "combinational";
-    cell_rise ("nldm_10x11") {
+    cell_rise ("nldm_10x12") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001179280, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
-      values ("0.034845350, 0.043510790, 0.063083390, 0.107661900, 0.211023100, 0.306712900, 0.453460800, 0.554053600, 0.678685800, 0.833086900, 1.024469000", \
-        "0.039259860, 0.047761840, 0.067243320, 0.112028400, 0.215759100, 0.311617300, 0.458507200, 0.559155000, 0.683829300, 0.838329900, 1.029643000", \
-        "0.048849550, 0.057380830, 0.076614870, 0.121238300, 0.225187900, 0.321239400, 0.468327100, 0.569074200, 0.693845400, 0.848396800, 1.039858000", \
-        "0.062228170, 0.073845030, 0.096893940, 0.142152100, 0.245981800, 0.342122700, 0.489385400, 0.590231400, 0.715104500, 0.869761800, 1.061323000", \
-        "0.070850470, 0.084712710, 0.111216600, 0.161363600, 0.265194600, 0.361320400, 0.508617900, 0.609501000, 0.734422700, 0.889130900, 1.080752000", \
-        "0.081068940, 0.097882930, 0.129331500, 0.186523100, 0.294625400, 0.390736400, 0.538025900, 0.638922600, 0.763869700, 0.918615600, 1.110284000", \
-        "0.094535720, 0.114438400, 0.152014300, 0.218710700, 0.338844700, 0.435767100, 0.583049900, 0.683932800, 0.808874300, 0.963626200, 1.155312000", \
-        "0.113317800, 0.136455100, 0.180724300, 0.259606900, 0.397057400, 0.503220100, 0.651877500, 0.752765400, 0.877687000, 1.032411000, 1.224072000", \
-        "0.139081800, 0.165984000, 0.217726100, 0.311064500, 0.471609300, 0.592145300, 0.754820100, 0.857720500, 0.982720000, 1.137445000, 1.329070000", \
-        "0.174245800, 0.205610900, 0.266033100, 0.375821300, 0.565762400, 0.705713600, 0.890592300, 1.005553000, 1.139729000, 1.297363000, 1.489109000");
+      index_2 ("0.000500000, 0.001179280, 0.001811100, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
+      values ("0.034845350, 0.043510790, 0.051329930, 0.063083390, 0.107661900, 0.211023100, 0.306712900, 0.453460800, 0.554053600, 0.678685800, 0.833086900, 1.024469000", \
+        "0.039259860, 0.047761840, 0.055507850, 0.067243320, 0.112028400, 0.215759100, 0.311617300, 0.458507200, 0.559155000, 0.683829300, 0.838329900, 1.029643000", \
+        "0.048849550, 0.057380830, 0.065019780, 0.076614870, 0.121238300, 0.225187900, 0.321239400, 0.468327100, 0.569074200, 0.693845400, 0.848396800, 1.039858000", \
+        "0.062228170, 0.073845030, 0.083442880, 0.096893940, 0.142152100, 0.245981800, 0.342122700, 0.489385400, 0.590231400, 0.715104500, 0.869761800, 1.061323000", \
+        "0.070850470, 0.084712710, 0.095874110, 0.111216600, 0.161363600, 0.265194600, 0.361320400, 0.508617900, 0.609501000, 0.734422700, 0.889130900, 1.080752000", \
+        "0.081068940, 0.097882930, 0.111272600, 0.129331500, 0.186523100, 0.294625400, 0.390736400, 0.538025900, 0.638922600, 0.763869700, 0.918615600, 1.110284000", \
+        "0.094535720, 0.114438400, 0.130441200, 0.152014300, 0.218710700, 0.338844700, 0.435767100, 0.583049900, 0.683932800, 0.808874300, 0.963626200, 1.155312000", \
+        "0.113317800, 0.136455100, 0.155216900, 0.180724300, 0.259606900, 0.397057400, 0.503220100, 0.651877500, 0.752765400, 0.877687000, 1.032411000, 1.224072000", \
+        "0.139081800, 0.165984000, 0.187854700, 0.217726100, 0.311064500, 0.471609300, 0.592145300, 0.754820100, 0.857720500, 0.982720000, 1.137445000, 1.329070000", \
+        "0.174245800, 0.205610900, 0.231133500, 0.266033100, 0.375821300, 0.565762400, 0.705713600, 0.890592300, 1.005553000, 1.139729000, 1.297363000, 1.489109000");
     }
-    rise_transition ("nldm_10x11") {
+    rise_transition ("nldm_10x12") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001179280, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
-      values ("0.026098710, 0.037311470, 0.063737800, 0.125928500, 0.272428400, 0.408646800, 0.617829100, 0.761289700, 0.939070300, 1.159388000, 1.432411000", \
-        "0.026161930, 0.037337190, 0.063741020, 0.125928700, 0.272429100, 0.408646800, 0.617828100, 0.761288500, 0.939069500, 1.159388000, 1.432414000", \
-        "0.028463650, 0.038500350, 0.063874170, 0.125929500, 0.272428900, 0.408647300, 0.617829700, 0.761288900, 0.939070500, 1.159388000, 1.432413000", \
-        "0.040214980, 0.049782210, 0.071009540, 0.127920200, 0.272429900, 0.408646500, 0.617829600, 0.761288800, 0.939069600, 1.159388000, 1.432414000", \
-        "0.049747480, 0.059528110, 0.081866100, 0.134163500, 0.273032800, 0.408647900, 0.617828100, 0.761289900, 0.939072200, 1.159388000, 1.432412000", \
-        "0.062715510, 0.073357380, 0.096810500, 0.147927600, 0.278931100, 0.409909100, 0.617829900, 0.761290400, 0.939072000, 1.159386000, 1.432409000", \
-        "0.078926060, 0.091020360, 0.117208400, 0.171737600, 0.294438500, 0.419032700, 0.619946200, 0.761411900, 0.939072100, 1.159385000, 1.432415000", \
-        "0.099138480, 0.112830900, 0.142969100, 0.203731700, 0.327282000, 0.442860700, 0.633884700, 0.770021400, 0.942330700, 1.159650000, 1.432415000", \
-        "0.125827200, 0.140906500, 0.175188400, 0.244993200, 0.379623100, 0.492652300, 0.670163400, 0.798921500, 0.963423300, 1.172528000, 1.437248000", \
-        "0.162480700, 0.178742000, 0.216985600, 0.297051500, 0.449370000, 0.571128400, 0.745389200, 0.864396100, 1.018371000, 1.216202000, 1.468962000");
+      index_2 ("0.000500000, 0.001179280, 0.001811100, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
+      values ("0.026098710, 0.037311470, 0.047739230, 0.063737800, 0.125928500, 0.272428400, 0.408646800, 0.617829100, 0.761289700, 0.939070300, 1.159388000, 1.432411000", \
+        "0.026161930, 0.037337190, 0.047750670, 0.063741020, 0.125928700, 0.272429100, 0.408646800, 0.617828100, 0.761288500, 0.939069500, 1.159388000, 1.432414000", \
+        "0.028463650, 0.038500350, 0.048237520, 0.063874170, 0.125929500, 0.272428900, 0.408647300, 0.617829700, 0.761288900, 0.939070500, 1.159388000, 1.432413000", \
+        "0.040214980, 0.049782210, 0.057762150, 0.071009540, 0.127920200, 0.272429900, 0.408646500, 0.617829600, 0.761288800, 0.939069600, 1.159388000, 1.432414000", \
+        "0.049747480, 0.059528110, 0.068437090, 0.081866100, 0.134163500, 0.273032800, 0.408647900, 0.617828100, 0.761289900, 0.939072200, 1.159388000, 1.432412000", \
+        "0.062715510, 0.073357380, 0.082829770, 0.096810500, 0.147927600, 0.278931100, 0.409909100, 0.617829900, 0.761290400, 0.939072000, 1.159386000, 1.432409000", \
+        "0.078926060, 0.091020360, 0.101719800, 0.117208400, 0.171737600, 0.294438500, 0.419032700, 0.619946200, 0.761411900, 0.939072100, 1.159385000, 1.432415000", \
+        "0.099138480, 0.112830900, 0.125135700, 0.142969100, 0.203731700, 0.327282000, 0.442860700, 0.633884700, 0.770021400, 0.942330700, 1.159650000, 1.432415000", \
+        "0.125827200, 0.140906500, 0.154778400, 0.175188400, 0.244993200, 0.379623100, 0.492652300, 0.670163400, 0.798921500, 0.963423300, 1.172528000, 1.437248000", \
+        "0.162480700, 0.178742000, 0.194065600, 0.216985600, 0.297051500, 0.449370000, 0.571128400, 0.745389200, 0.864396100, 1.018371000, 1.216202000, 1.468962000");
     }
     ocv_sigma_cell_rise ("lvf_10x11") {
       sigma_type : "early";
@@ -137,33 +137,33 @@ pin ("Y") {
         "0.003781729, 0.004232645, 0.004701869, 0.004235358, 0.003157267, 0.003946805, 0.007020363, 0.009281565, 0.012108981, 0.015627723, 0.019980038", \
         "0.004406532, 0.005149675, 0.006415776, 0.007255234, 0.005827447, 0.005120976, 0.006175822, 0.008076140, 0.010770108, 0.014240214, 0.018575396");
     }
-    cell_fall ("nldm_10x11") {
+    cell_fall ("nldm_10x12") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001179280, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
-      values ("0.014714490, 0.017375190, 0.023158430, 0.035925550, 0.065017010, 0.091791090, 0.132759500, 0.160787100, 0.195574100, 0.238562400, 0.291861700", \
-        "0.019669330, 0.022186750, 0.027919990, 0.040716070, 0.069847090, 0.096644300, 0.137648300, 0.165724900, 0.200489900, 0.243542300, 0.296867600", \
-        "0.028325380, 0.032001690, 0.039064970, 0.052082870, 0.081215510, 0.108026400, 0.149051000, 0.177142400, 0.211928900, 0.255011800, 0.308382200", \
-        "0.039162470, 0.044796720, 0.055737790, 0.075231870, 0.107824700, 0.134553700, 0.175533300, 0.203611800, 0.238391400, 0.281477000, 0.334855000", \
-        "0.045031980, 0.051975400, 0.065563440, 0.089907750, 0.130400600, 0.159080800, 0.199940900, 0.227975500, 0.262720800, 0.305779200, 0.359138900", \
-        "0.050695140, 0.059234720, 0.076038740, 0.106359700, 0.156928400, 0.192588900, 0.237264600, 0.265190600, 0.299844000, 0.342826800, 0.396124400", \
-        "0.055378140, 0.065871700, 0.086592400, 0.124196700, 0.187286200, 0.231790800, 0.287381500, 0.320095000, 0.356592500, 0.399401200, 0.452545300", \
-        "0.057779650, 0.070666630, 0.096179410, 0.142637400, 0.221066900, 0.276592000, 0.345933500, 0.386670700, 0.432034500, 0.482539700, 0.538761100", \
-        "0.055852520, 0.071626300, 0.102965200, 0.160224400, 0.257295700, 0.326362100, 0.412837200, 0.463649500, 0.520185200, 0.583052200, 0.652930700", \
-        "0.046405360, 0.065641450, 0.103980400, 0.174321200, 0.294093800, 0.379612100, 0.487087800, 0.550391100, 0.620879400, 0.699270500, 0.786355700");
+      index_2 ("0.000500000, 0.001179280, 0.001811100, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
+      values ("0.014714490, 0.017375190, 0.019711650, 0.023158430, 0.035925550, 0.065017010, 0.091791090, 0.132759500, 0.160787100, 0.195574100, 0.238562400, 0.291861700", \
+        "0.019669330, 0.022186750, 0.024483950, 0.027919990, 0.040716070, 0.069847090, 0.096644300, 0.137648300, 0.165724900, 0.200489900, 0.243542300, 0.296867600", \
+        "0.028325380, 0.032001690, 0.034994430, 0.039064970, 0.052082870, 0.081215510, 0.108026400, 0.149051000, 0.177142400, 0.211928900, 0.255011800, 0.308382200", \
+        "0.039162470, 0.044796720, 0.049421680, 0.055737790, 0.075231870, 0.107824700, 0.134553700, 0.175533300, 0.203611800, 0.238391400, 0.281477000, 0.334855000", \
+        "0.045031980, 0.051975400, 0.057706600, 0.065563440, 0.089907750, 0.130400600, 0.159080800, 0.199940900, 0.227975500, 0.262720800, 0.305779200, 0.359138900", \
+        "0.050695140, 0.059234720, 0.066307650, 0.076038740, 0.106359700, 0.156928400, 0.192588900, 0.237264600, 0.265190600, 0.299844000, 0.342826800, 0.396124400", \
+        "0.055378140, 0.065871700, 0.074586220, 0.086592400, 0.124196700, 0.187286200, 0.231790800, 0.287381500, 0.320095000, 0.356592500, 0.399401200, 0.452545300", \
+        "0.057779650, 0.070666630, 0.081382600, 0.096179410, 0.142637400, 0.221066900, 0.276592000, 0.345933500, 0.386670700, 0.432034500, 0.482539700, 0.538761100", \
+        "0.055852520, 0.071626300, 0.084774500, 0.102965200, 0.160224400, 0.257295700, 0.326362100, 0.412837200, 0.463649500, 0.520185200, 0.583052200, 0.652930700", \
+        "0.046405360, 0.065641450, 0.081720990, 0.103980400, 0.174321200, 0.294093800, 0.379612100, 0.487087800, 0.550391100, 0.620879400, 0.699270500, 0.786355700");
     }
-    fall_transition ("nldm_10x11") {
+    fall_transition ("nldm_10x12") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001179280, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
-      values ("0.009166982, 0.012198290, 0.019089800, 0.035063720, 0.072681850, 0.107700200, 0.161493500, 0.198403400, 0.244131600, 0.300788200, 0.371000500", \
-        "0.009784846, 0.012461760, 0.019006710, 0.035042100, 0.072681030, 0.107701000, 0.161497400, 0.198396900, 0.244123200, 0.300788400, 0.371008400", \
-        "0.015090260, 0.017865190, 0.023151490, 0.036537180, 0.072672650, 0.107704700, 0.161501800, 0.198404000, 0.244129700, 0.300789700, 0.371018300", \
-        "0.024778630, 0.028974180, 0.036783430, 0.050473370, 0.079188670, 0.110118300, 0.161598900, 0.198405400, 0.244131500, 0.300800500, 0.370997600", \
-        "0.032122460, 0.037357870, 0.047028040, 0.063708980, 0.091936550, 0.119022800, 0.165857900, 0.200194400, 0.244393100, 0.300796200, 0.371006900", \
-        "0.041906560, 0.048455480, 0.060494980, 0.081057140, 0.114744000, 0.139268900, 0.180083000, 0.210971200, 0.251396300, 0.303849300, 0.371518400", \
-        "0.055068200, 0.063282320, 0.078297740, 0.103772500, 0.145023200, 0.174171000, 0.211676900, 0.238129900, 0.273647400, 0.320756000, 0.382580800", \
-        "0.072955460, 0.083308660, 0.102085900, 0.133658000, 0.184501500, 0.220117000, 0.264912400, 0.291606500, 0.322287000, 0.362584000, 0.416856600", \
-        "0.097485830, 0.110628600, 0.134243300, 0.173435300, 0.236129500, 0.279929500, 0.334732700, 0.367120300, 0.403435200, 0.444331700, 0.491209000", \
-        "0.131511300, 0.148272300, 0.178148600, 0.227041800, 0.304282000, 0.358179200, 0.425564600, 0.465253200, 0.509643100, 0.559237200, 0.614885100");
+      index_2 ("0.000500000, 0.001179280, 0.001811100, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
+      values ("0.009166982, 0.012198290, 0.014942170, 0.019089800, 0.035063720, 0.072681850, 0.107700200, 0.161493500, 0.198403400, 0.244131600, 0.300788200, 0.371000500", \
+        "0.009784846, 0.012461760, 0.015010990, 0.019006710, 0.035042100, 0.072681030, 0.107701000, 0.161497400, 0.198396900, 0.244123200, 0.300788400, 0.371008400", \
+        "0.015090260, 0.017865190, 0.020107520, 0.023151490, 0.036537180, 0.072672650, 0.107704700, 0.161501800, 0.198404000, 0.244129700, 0.300789700, 0.371018300", \
+        "0.024778630, 0.028974180, 0.032309940, 0.036783430, 0.050473370, 0.079188670, 0.110118300, 0.161598900, 0.198405400, 0.244131500, 0.300800500, 0.370997600", \
+        "0.032122460, 0.037357870, 0.041500990, 0.047028040, 0.063708980, 0.091936550, 0.119022800, 0.165857900, 0.200194400, 0.244393100, 0.300796200, 0.371006900", \
+        "0.041906560, 0.048455480, 0.053624600, 0.060494980, 0.081057140, 0.114744000, 0.139268900, 0.180083000, 0.210971200, 0.251396300, 0.303849300, 0.371518400", \
+        "0.055068200, 0.063282320, 0.069737390, 0.078297740, 0.103772500, 0.145023200, 0.174171000, 0.211676900, 0.238129900, 0.273647400, 0.320756000, 0.382580800", \
+        "0.072955460, 0.083308660, 0.091403470, 0.102085900, 0.133658000, 0.184501500, 0.220117000, 0.264912400, 0.291606500, 0.322287000, 0.362584000, 0.416856600", \
+        "0.097485830, 0.110628600, 0.120840100, 0.134243300, 0.173435300, 0.236129500, 0.279929500, 0.334732700, 0.367120300, 0.403435200, 0.444331700, 0.491209000", \
+        "0.131511300, 0.148272300, 0.161245600, 0.178148600, 0.227041800, 0.304282000, 0.358179200, 0.425564600, 0.465253200, 0.509643100, 0.559237200, 0.614885100");
     }
     ocv_sigma_cell_fall ("lvf_10x11") {
       sigma_type : "early";
@@ -230,33 +230,33 @@ pin ("Y") {
     related_pin : "B";
     timing_sense : "negative_unate";
     timing_type : "combinational";
-    cell_rise ("nldm_10x11") {
+    cell_rise ("nldm_10x12") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001179280, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
-      values ("0.025628230, 0.034539070, 0.054450090, 0.099275920, 0.202712400, 0.298388400, 0.445096700, 0.545659900, 0.670232400, 0.824604100, 1.015940000", \
-        "0.028959330, 0.037451280, 0.057109520, 0.102178000, 0.206114400, 0.302012200, 0.448906800, 0.549546700, 0.674206500, 0.828641300, 1.019966000", \
-        "0.038702700, 0.047433290, 0.066265700, 0.110820800, 0.214904000, 0.311029100, 0.458166000, 0.558920800, 0.683690300, 0.838231200, 1.029672000", \
-        "0.052329530, 0.065526510, 0.089798760, 0.134170300, 0.237269200, 0.333243700, 0.480427300, 0.581251600, 0.706109500, 0.860748200, 1.052294000", \
-        "0.060989520, 0.076860910, 0.106309100, 0.156991000, 0.258988600, 0.354553000, 0.501484600, 0.602242300, 0.727065500, 0.881696500, 1.073253000", \
-        "0.071713450, 0.090359200, 0.125746200, 0.187234300, 0.293120700, 0.387943900, 0.534286500, 0.634824200, 0.759478400, 0.913985700, 1.105462000", \
-        "0.085661970, 0.107109800, 0.148783100, 0.223013500, 0.346107700, 0.440112800, 0.585387500, 0.685464100, 0.809719200, 0.963896200, 1.155104000", \
-        "0.104334800, 0.128804300, 0.176917400, 0.265199900, 0.414377100, 0.520698400, 0.664919900, 0.764189400, 0.887695200, 1.041194000, 1.231813000", \
-        "0.129753900, 0.157679200, 0.212702700, 0.315649700, 0.495119700, 0.624138700, 0.787479400, 0.886484300, 1.008755000, 1.161061000, 1.350569000", \
-        "0.164931800, 0.196797900, 0.259678800, 0.378012500, 0.590464000, 0.746431600, 0.944674000, 1.062590000, 1.195124000, 1.346975000, 1.534644000");
+      index_2 ("0.000500000, 0.001179280, 0.001811100, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
+      values ("0.025628230, 0.034539070, 0.042526210, 0.054450090, 0.099275920, 0.202712400, 0.298388400, 0.445096700, 0.545659900, 0.670232400, 0.824604100, 1.015940000", \
+        "0.028959330, 0.037451280, 0.045263140, 0.057109520, 0.102178000, 0.206114400, 0.302012200, 0.448906800, 0.549546700, 0.674206500, 0.828641300, 1.019966000", \
+        "0.038702700, 0.047433290, 0.054815850, 0.066265700, 0.110820800, 0.214904000, 0.311029100, 0.458166000, 0.558920800, 0.683690300, 0.838231200, 1.029672000", \
+        "0.052329530, 0.065526510, 0.075931970, 0.089798760, 0.134170300, 0.237269200, 0.333243700, 0.480427300, 0.581251600, 0.706109500, 0.860748200, 1.052294000", \
+        "0.060989520, 0.076860910, 0.089476160, 0.106309100, 0.156991000, 0.258988600, 0.354553000, 0.501484600, 0.602242300, 0.727065500, 0.881696500, 1.073253000", \
+        "0.071713450, 0.090359200, 0.105432600, 0.125746200, 0.187234300, 0.293120700, 0.387943900, 0.534286500, 0.634824200, 0.759478400, 0.913985700, 1.105462000", \
+        "0.085661970, 0.107109800, 0.124707300, 0.148783100, 0.223013500, 0.346107700, 0.440112800, 0.585387500, 0.685464100, 0.809719200, 0.963896200, 1.155104000", \
+        "0.104334800, 0.128804300, 0.148996100, 0.176917400, 0.265199900, 0.414377100, 0.520698400, 0.664919900, 0.764189400, 0.887695200, 1.041194000, 1.231813000", \
+        "0.129753900, 0.157679200, 0.180731000, 0.212702700, 0.315649700, 0.495119700, 0.624138700, 0.787479400, 0.886484300, 1.008755000, 1.161061000, 1.350569000", \
+        "0.164931800, 0.196797900, 0.223147300, 0.259678800, 0.378012500, 0.590464000, 0.746431600, 0.944674000, 1.062590000, 1.195124000, 1.346975000, 1.534644000");
     }
-    rise_transition ("nldm_10x11") {
+    rise_transition ("nldm_10x12") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001179280, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
-      values ("0.025964590, 0.037262880, 0.063731720, 0.125928500, 0.272428200, 0.408646900, 0.617827500, 0.761289100, 0.939068700, 1.159383000, 1.432407000", \
-        "0.025733780, 0.037169250, 0.063720370, 0.125928300, 0.272429100, 0.408646600, 0.617828500, 0.761289000, 0.939069800, 1.159387000, 1.432413000", \
-        "0.031220840, 0.040112590, 0.063989850, 0.125924600, 0.272428900, 0.408647100, 0.617829100, 0.761288200, 0.939069000, 1.159388000, 1.432413000", \
-        "0.043611050, 0.056076010, 0.076127200, 0.129022800, 0.272428900, 0.408647300, 0.617829700, 0.761289600, 0.939071200, 1.159386000, 1.432412000", \
-        "0.051294210, 0.065415580, 0.091698210, 0.139207300, 0.273098400, 0.408647400, 0.617829400, 0.761290100, 0.939067700, 1.159388000, 1.432413000", \
-        "0.061643200, 0.078080430, 0.108646900, 0.160468200, 0.282127500, 0.409991700, 0.617829200, 0.761290400, 0.939071300, 1.159388000, 1.432412000", \
-        "0.075449580, 0.094390100, 0.130578400, 0.193145400, 0.307125500, 0.424196200, 0.620123500, 0.761274300, 0.939069500, 1.159384000, 1.432415000", \
-        "0.094584160, 0.115828900, 0.158078300, 0.233035900, 0.356799300, 0.462541600, 0.642002200, 0.773454400, 0.942683100, 1.159394000, 1.432413000", \
-        "0.122000100, 0.145308300, 0.193217300, 0.282481500, 0.431168700, 0.537964300, 0.700381000, 0.820074200, 0.975955600, 1.177854000, 1.437824000", \
-        "0.162114300, 0.187315200, 0.240309700, 0.343795800, 0.523461000, 0.651039700, 0.814704200, 0.923478900, 1.064481000, 1.248426000, 1.488014000");
+      index_2 ("0.000500000, 0.001179280, 0.001811100, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
+      values ("0.025964590, 0.037262880, 0.047718800, 0.063731720, 0.125928500, 0.272428200, 0.408646900, 0.617827500, 0.761289100, 0.939068700, 1.159383000, 1.432407000", \
+        "0.025733780, 0.037169250, 0.047678310, 0.063720370, 0.125928300, 0.272429100, 0.408646600, 0.617828500, 0.761289000, 0.939069800, 1.159387000, 1.432413000", \
+        "0.031220840, 0.040112590, 0.049178260, 0.063989850, 0.125924600, 0.272428900, 0.408647100, 0.617829100, 0.761288200, 0.939069000, 1.159388000, 1.432413000", \
+        "0.043611050, 0.056076010, 0.064538410, 0.076127200, 0.129022800, 0.272428900, 0.408647300, 0.617829700, 0.761289600, 0.939071200, 1.159386000, 1.432412000", \
+        "0.051294210, 0.065415580, 0.076615290, 0.091698210, 0.139207300, 0.273098400, 0.408647400, 0.617829400, 0.761290100, 0.939067700, 1.159388000, 1.432413000", \
+        "0.061643200, 0.078080430, 0.091178840, 0.108646900, 0.160468200, 0.282127500, 0.409991700, 0.617829200, 0.761290400, 0.939071300, 1.159388000, 1.432412000", \
+        "0.075449580, 0.094390100, 0.109816700, 0.130578400, 0.193145400, 0.307125500, 0.424196200, 0.620123500, 0.761274300, 0.939069500, 1.159384000, 1.432415000", \
+        "0.094584160, 0.115828900, 0.133598000, 0.158078300, 0.233035900, 0.356799300, 0.462541600, 0.642002200, 0.773454400, 0.942683100, 1.159394000, 1.432413000", \
+        "0.122000100, 0.145308300, 0.165203800, 0.193217300, 0.282481500, 0.431168700, 0.537964300, 0.700381000, 0.820074200, 0.975955600, 1.177854000, 1.437824000", \
+        "0.162114300, 0.187315200, 0.209127600, 0.240309700, 0.343795800, 0.523461000, 0.651039700, 0.814704200, 0.923478900, 1.064481000, 1.248426000, 1.488014000");
     }
     ocv_sigma_cell_rise ("lvf_10x11") {
       sigma_type : "early";
@@ -318,33 +318,33 @@ pin ("Y") {
         "0.002973070, 0.004219207, 0.005981607, 0.006719804, 0.005273953, 0.004505813, 0.006097970, 0.008179180, 0.011079903, 0.014838339, 0.019589142", \
         "0.003103958, 0.004647297, 0.007338909, 0.010077584, 0.009642877, 0.008183110, 0.006958101, 0.007518671, 0.009362257, 0.012547721, 0.016999352");
     }
-    cell_fall ("nldm_10x11") {
+    cell_fall ("nldm_10x12") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001179280, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
-      values ("0.011575750, 0.014089420, 0.019604810, 0.032011180, 0.060768580, 0.087407640, 0.128266400, 0.156260400, 0.190994900, 0.234010900, 0.287208100", \
-        "0.015739500, 0.018754600, 0.024365620, 0.036893630, 0.065760260, 0.092445570, 0.133355600, 0.161390200, 0.196121500, 0.239144500, 0.292441300", \
-        "0.020817790, 0.025639610, 0.034171480, 0.048188850, 0.077133950, 0.103864400, 0.144819700, 0.172880000, 0.207638400, 0.250697000, 0.304040900", \
-        "0.025868340, 0.033399320, 0.046905190, 0.069050780, 0.103623900, 0.130305800, 0.171248200, 0.199311000, 0.234075200, 0.277145900, 0.330514300", \
-        "0.027807790, 0.037139680, 0.053934900, 0.081712070, 0.125039100, 0.154753700, 0.195592000, 0.223618900, 0.258357600, 0.301412300, 0.354766500", \
-        "0.028603670, 0.040179060, 0.060985830, 0.095596720, 0.149892100, 0.186990100, 0.232807400, 0.260763100, 0.295416000, 0.338400900, 0.391701000", \
-        "0.027173720, 0.041538240, 0.067320860, 0.110247800, 0.178059800, 0.224470100, 0.281604200, 0.314967900, 0.352024900, 0.394901100, 0.448055700", \
-        "0.021833700, 0.039603690, 0.071543270, 0.124721700, 0.209042800, 0.267024200, 0.338409800, 0.380010300, 0.426137000, 0.477309700, 0.534133500", \
-        "0.010030910, 0.031859040, 0.071298270, 0.137158400, 0.241711200, 0.313880900, 0.402987100, 0.454944400, 0.512504800, 0.576278100, 0.646949300", \
-        "-0.012088730, 0.014432210, 0.062845170, 0.144242600, 0.273778600, 0.363317900, 0.474181000, 0.538973500, 0.610813200, 0.690414900, 0.778540100");
+      index_2 ("0.000500000, 0.001179280, 0.001811100, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
+      values ("0.011575750, 0.014089420, 0.016309940, 0.019604810, 0.032011180, 0.060768580, 0.087407640, 0.128266400, 0.156260400, 0.190994900, 0.234010900, 0.287208100", \
+        "0.015739500, 0.018754600, 0.021028360, 0.024365620, 0.036893630, 0.065760260, 0.092445570, 0.133355600, 0.161390200, 0.196121500, 0.239144500, 0.292441300", \
+        "0.020817790, 0.025639610, 0.029348170, 0.034171480, 0.048188850, 0.077133950, 0.103864400, 0.144819700, 0.172880000, 0.207638400, 0.250697000, 0.304040900", \
+        "0.025868340, 0.033399320, 0.039248980, 0.046905190, 0.069050780, 0.103623900, 0.130305800, 0.171248200, 0.199311000, 0.234075200, 0.277145900, 0.330514300", \
+        "0.027807790, 0.037139680, 0.044398030, 0.053934900, 0.081712070, 0.125039100, 0.154753700, 0.195592000, 0.223618900, 0.258357600, 0.301412300, 0.354766500", \
+        "0.028603670, 0.040179060, 0.049169120, 0.060985830, 0.095596720, 0.149892100, 0.186990100, 0.232807400, 0.260763100, 0.295416000, 0.338400900, 0.391701000", \
+        "0.027173720, 0.041538240, 0.052683410, 0.067320860, 0.110247800, 0.178059800, 0.224470100, 0.281604200, 0.314967900, 0.352024900, 0.394901100, 0.448055700", \
+        "0.021833700, 0.039603690, 0.053406980, 0.071543270, 0.124721700, 0.209042800, 0.267024200, 0.338409800, 0.380010300, 0.426137000, 0.477309700, 0.534133500", \
+        "0.010030910, 0.031859040, 0.048883060, 0.071298270, 0.137158400, 0.241711200, 0.313880900, 0.402987100, 0.454944400, 0.512504800, 0.576278100, 0.646949300", \
+        "-0.012088730, 0.014432210, 0.035274080, 0.062845170, 0.144242600, 0.273778600, 0.363317900, 0.474181000, 0.538973500, 0.610813200, 0.690414900, 0.778540100");
     }
-    fall_transition ("nldm_10x11") {
+    fall_transition ("nldm_10x12") {
       index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001179280, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
-      values ("0.005426365, 0.008292866, 0.015058570, 0.031022700, 0.068673670, 0.103692500, 0.157472500, 0.194356500, 0.240065400, 0.296710300, 0.366906500", \
-        "0.007360225, 0.009411838, 0.015309970, 0.031021680, 0.068671490, 0.103692800, 0.157474100, 0.194354800, 0.240055900, 0.296711400, 0.366915000", \
-        "0.012174250, 0.015224080, 0.020850150, 0.033193440, 0.068672260, 0.103686900, 0.157468600, 0.194357000, 0.240064600, 0.296697300, 0.366914600", \
-        "0.021055400, 0.025732690, 0.034067880, 0.048181170, 0.076064990, 0.106504200, 0.157620900, 0.194355400, 0.240068900, 0.296712700, 0.366912500", \
-        "0.028086090, 0.033842280, 0.044086880, 0.061251280, 0.089573520, 0.115935500, 0.162245000, 0.196381700, 0.240397300, 0.296705000, 0.366914900", \
-        "0.037823860, 0.044896140, 0.057439220, 0.078444580, 0.112487300, 0.136956400, 0.177026100, 0.207600100, 0.247771300, 0.300012200, 0.367509200", \
-        "0.051460770, 0.060141090, 0.075475000, 0.101113500, 0.142633800, 0.171921000, 0.209382300, 0.235400300, 0.270543200, 0.317359000, 0.378902500", \
-        "0.070747310, 0.081351910, 0.100142300, 0.131370300, 0.182062300, 0.217731200, 0.262648500, 0.289422000, 0.319995800, 0.359825400, 0.413707400", \
-        "0.098311540, 0.111144500, 0.134165500, 0.172334000, 0.233995400, 0.277606600, 0.332371300, 0.364801400, 0.401164200, 0.442131100, 0.488910900", \
-        "0.138265600, 0.153432600, 0.181492700, 0.228346800, 0.303396300, 0.356439200, 0.423375600, 0.462985300, 0.507304200, 0.556936000, 0.612565500");
+      index_2 ("0.000500000, 0.001179280, 0.001811100, 0.002781400, 0.006560090, 0.015472400, 0.023761800, 0.036492400, 0.045223500, 0.056043600, 0.069452500, 0.086069500");
+      values ("0.005426365, 0.008292866, 0.010960330, 0.015058570, 0.031022700, 0.068673670, 0.103692500, 0.157472500, 0.194356500, 0.240065400, 0.296710300, 0.366906500", \
+        "0.007360225, 0.009411838, 0.011624390, 0.015309970, 0.031021680, 0.068671490, 0.103692800, 0.157474100, 0.194354800, 0.240055900, 0.296711400, 0.366915000", \
+        "0.012174250, 0.015224080, 0.017623140, 0.020850150, 0.033193440, 0.068672260, 0.103686900, 0.157468600, 0.194357000, 0.240064600, 0.296697300, 0.366914600", \
+        "0.021055400, 0.025732690, 0.029338030, 0.034067880, 0.048181170, 0.076064990, 0.106504200, 0.157620900, 0.194355400, 0.240068900, 0.296712700, 0.366912500", \
+        "0.028086090, 0.033842280, 0.038273320, 0.044086880, 0.061251280, 0.089573520, 0.115935500, 0.162245000, 0.196381700, 0.240397300, 0.296705000, 0.366914900", \
+        "0.037823860, 0.044896140, 0.050323300, 0.057439220, 0.078444580, 0.112487300, 0.136956400, 0.177026100, 0.207600100, 0.247771300, 0.300012200, 0.367509200", \
+        "0.051460770, 0.060141090, 0.066789390, 0.075475000, 0.101113500, 0.142633800, 0.171921000, 0.209382300, 0.235400300, 0.270543200, 0.317359000, 0.378902500", \
+        "0.070747310, 0.081351910, 0.089501990, 0.100142300, 0.131370300, 0.182062300, 0.217731200, 0.262648500, 0.289422000, 0.319995800, 0.359825400, 0.413707400", \
+        "0.098311540, 0.111144500, 0.121114600, 0.134165500, 0.172334000, 0.233995400, 0.277606600, 0.332371300, 0.364801400, 0.401164200, 0.442131100, 0.488910900", \
+        "0.138265600, 0.153432600, 0.165512900, 0.181492700, 0.228346800, 0.303396300, 0.356439200, 0.423375600, 0.462985300, 0.507304200, 0.556936000, 0.612565500");
     }
     ocv_sigma_cell_fall ("lvf_10x11") {
       sigma_type : "early";
