@@ -224,10 +224,9 @@ def timing_groups(arc: Arc) -> list[Arc]:
     return groups
 
 
-def slowest(delays: dict[str, np.ndarray]) -> np.ndarray:
+def _state_tables(delays: dict[str, np.ndarray]) -> tuple[list[str], list[np.ndarray]]:
     if not delays:
         raise ValueError("no delays to compare")
-
     names = sorted(delays)
     tables = [np.asarray(delays[name], dtype=float) for name in names]
     shape = tables[0].shape
@@ -236,11 +235,16 @@ def slowest(delays: dict[str, np.ndarray]) -> np.ndarray:
             raise ValueError(f"state {name!r} has shape {table.shape}, expected {shape}")
         if not np.all(np.isfinite(table)):
             raise ValueError(f"state {name!r} has non-finite delays")
+    return names, tables
+
+
+def slowest(delays: dict[str, np.ndarray]) -> np.ndarray:
+    names, tables = _state_tables(delays)
 
     # argmax keeps the first maximum, which is the key that sorts first
     index = np.argmax(np.stack(tables), axis=0)
     labels = np.array(names, dtype=object)
-    return np.asarray(labels[index], dtype=object).reshape(shape)
+    return np.asarray(labels[index], dtype=object).reshape(tables[0].shape)
 
 
 def reference_state(delays: dict[str, np.ndarray]) -> str:
@@ -249,16 +253,9 @@ def reference_state(delays: dict[str, np.ndarray]) -> str:
     It is the state whose nominal delay summed over the whole table is largest, so the choice never turns on a tie of
     delays at one entry; on an equal sum the key that sorts first is kept.
     """
-    if not delays:
-        raise ValueError("no delays to compare")
-    names = sorted(delays)
-    tables = [np.asarray(delays[name], dtype=float) for name in names]
-    shape = tables[0].shape
-    for name, table in zip(names, tables):
-        if table.shape != shape:
-            raise ValueError(f"state {name!r} has shape {table.shape}, expected {shape}")
-        if table.size == 0 or not np.all(np.isfinite(table)):
-            raise ValueError(f"state {name!r} has no delays or non-finite ones")
+    names, tables = _state_tables(delays)
+    if tables[0].size == 0:
+        raise ValueError("the states have no delays")
     sums = [float(table.sum()) for table in tables]
     return names[int(np.argmax(sums))]
 

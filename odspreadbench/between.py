@@ -1,8 +1,3 @@
-"""Nominal tables between their grid points: where they are judged, the bound, and the judgement.
-
-The specification bounds the nominal tables against direct transistor-level runs at points that the tables do not
-hold by 5 % or 2 ps, whichever is larger. The tables are read as OpenSTA reads them, bilinear in slew and load.
-"""
 import math
 
 import numpy as np
@@ -10,6 +5,7 @@ import pandas as pd
 
 from . import interp
 
+# nominal tables against direct runs off the grid, whichever is larger
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
 

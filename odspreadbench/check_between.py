@@ -1,12 +1,3 @@
-"""The written nominal tables between their grid points against direct ngspice runs.
-
-Every nominal table (cell_rise, rise_transition, cell_fall, fall_transition) of every timing group, the groups with
-`when` included, is read as OpenSTA reads it, bilinear in slew and load, at the geometric middle of every table cell and
-at the listed rows, and held to a direct run of the cell's netlist under the header's straight ramp into an ideal
-capacitor: 5 % or 2 ps, whichever is larger. A group with `when` is held to its own side state; a group without `when`
-to its arc's only state, or of several to the reference state that the library's own groups name (the state whose
-delay summed over the table is largest, arcs.reference_state).
-"""
 import math
 import sys
 import tomllib

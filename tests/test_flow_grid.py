@@ -3,6 +3,7 @@ from types import SimpleNamespace
 
 import pandas as pd
 import pytest
+from test_between import LOADS, SLEWS, frame, grid_points, plane
 
 from odspreadbench import flow, kit
 
@@ -32,23 +33,6 @@ def test_sigma_takes_the_whole_table_grid_of_every_twin():
         cell = SimpleNamespace(name=name)
         assert flow.sigma_grid(_setup(), cell) == flow.table_grid(_setup(), cell)
         assert len(flow.points(*flow.sigma_grid(_setup(), cell))) == 110
-
-
-SLEWS = [0.01, 0.1, 1.0]
-LOADS = [0.001, 0.01, 0.1]
-
-
-def plane(slew, load):
-    return 0.001 + slew + 10 * load + 100 * slew * load
-
-
-def frame(points, delay, transition=lambda slew, load: 0.03 + 0 * slew, when="", related="A", edge="rise"):
-    return pd.DataFrame([{"related": related, "when": when, "edge": edge, "slew": slew, "load": load,
-                          "delay": delay(slew, load), "transition": transition(slew, load)} for slew, load in points])
-
-
-def grid_points(slews=SLEWS, loads=LOADS):
-    return [(slew, load) for slew in slews for load in loads]
 
 
 # the grid of the nominal tables
