@@ -38,6 +38,11 @@ def middles(axis, name: str = "index") -> list[float]:
     return [middle(low, high) for low, high in zip(values, values[1:])]
 
 
+def arithmetic_middles(axis, name: str = "index") -> list[float]:
+    values = _axis(axis, name)
+    return [round((low + high) / 2, 7) for low, high in zip(values, values[1:])]
+
+
 def allowed(direct, floor: float):
     """The bound at a direct value: 5 % of it or the floor (2 ps in the table's time unit), whichever is larger."""
     return np.maximum(BOUND_PCT / 100 * np.abs(direct), floor)
@@ -83,15 +88,15 @@ def compare(grid: pd.DataFrame, slews, loads, direct: pd.DataFrame, floor: float
     return pd.DataFrame(rows)
 
 
-def splits(judged: pd.DataFrame, edges: pd.DataFrame, slews, loads) -> tuple[set[int], set[int]]:
-    """The slew and load intervals that gain a point, from the table cells whose middle misses the bound.
+def splits(judged: pd.DataFrame, edges: pd.DataFrame, slews, loads, share: float = 1.0) -> tuple[set[int], set[int]]:
+    """The slew and load intervals that gain a point, from the table cells whose middle lies past the share of the bound.
 
     edges judges the middles of the missed cells' sides: a side of constant load shows how the slew interval bends, a
-    side of constant slew how the load interval does. A cell splits each interval whose sides miss half the bound or
-    more, and both where neither does, because then the bend lies across the two axes.
+    side of constant slew how the load interval does. A cell splits each interval whose sides reach half that share of
+    the bound or more, and both where neither does, because then the bend lies across the two axes.
     """
     slews, loads = _axis(slews, "slew"), _axis(loads, "load")
-    missed = judged[judged.share_of_bound > 1]
+    missed = judged[judged.share_of_bound > share]
     on_slew = {round(value, 12) for value in slews}
     on_load = {round(value, 12) for value in loads}
     slew_splits, load_splits = set(), set()
@@ -102,8 +107,8 @@ def splits(judged: pd.DataFrame, edges: pd.DataFrame, slews, loads) -> tuple[set
         along_load = inside[inside.slew.round(12).isin(on_slew) & ~inside.load.round(12).isin(on_load)]
         if along_slew.empty or along_load.empty:
             raise BetweenError(f"no direct run on the sides of the table cell at {slew:g} ns, {load:g} pF")
-        slew_bends = along_slew.share_of_bound.max() >= 0.5
-        load_bends = along_load.share_of_bound.max() >= 0.5
+        slew_bends = along_slew.share_of_bound.max() >= share / 2
+        load_bends = along_load.share_of_bound.max() >= share / 2
         if slew_bends or not load_bends:
             slew_splits.add(i)
         if load_bends or not slew_bends:

@@ -93,11 +93,14 @@ def comparisons(library, cell: str, rows: list[Row]) -> list[Comparison]:
     for related, sense, condition in groups:
         for name in between.TABLES:
             index_1, index_2, _ = _table(library, cell, related, sense, condition, name)
+            # the geometric middles stop the grid's growth, and the arithmetic ones, where a smooth bend peaks, it never ran
             try:
-                slews, loads = between.middles(index_1, "index_1"), between.middles(index_2, "index_2")
+                places = {"middle": (between.middles(index_1, "index_1"), between.middles(index_2, "index_2")),
+                          "arithmetic middle": (between.arithmetic_middles(index_1, "index_1"), between.arithmetic_middles(index_2, "index_2"))}
             except between.BetweenError as error:
                 raise BetweenCheckError(f"{cell} {related} {name}: {error}") from error
-            chosen += [Comparison(cell, related, sense, condition, name, slew, load, "middle") for slew in slews for load in loads]
+            for source, (slews, loads) in places.items():
+                chosen += [Comparison(cell, related, sense, condition, name, slew, load, source) for slew in slews for load in loads]
     for row in (row for row in rows if row.cell == cell):
         senses = {sense for related, sense, condition in groups if related == row.related and condition == row.condition}
         if row.sense:
@@ -154,11 +157,13 @@ def judge(library, cell: Cell, chosen: list[Comparison], direct: pd.DataFrame, f
 
 
 def report(judged: pd.DataFrame, time_scale_ps: float) -> str:
-    lines = ["| cell | tables | middles | rows | worst share of the bound | misses |", "| --- | --- | --- | --- | --- | --- |"]
+    lines = ["| cell | tables | geometric middles | arithmetic middles | rows | worst share of the bound, geometric | worst, arithmetic | misses |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for cell, part in judged.groupby("cell", sort=False):
         tables = part.drop_duplicates(subset=["related", "sense", "condition", "table"])
-        lines.append(f"| {cell} | {len(tables)} | {int((part.source == 'middle').sum())} | {int((part.source == 'row').sum())} "
-                     f"| {100 * part.share_of_bound.max():.0f} % | {int((~part.passed).sum())} |")
+        geometric, arithmetic = part[part.source == "middle"], part[part.source == "arithmetic middle"]
+        lines.append(f"| {cell} | {len(tables)} | {len(geometric)} | {len(arithmetic)} | {int((part.source == 'row').sum())} "
+                     f"| {100 * geometric.share_of_bound.max():.0f} % | {100 * arithmetic.share_of_bound.max():.0f} % | {int((~part.passed).sum())} |")
     shown = judged[(judged.source == "row") | ~judged.passed]
     lines += ["", "Listed rows, and every middle that misses:", "",
               "| cell | related | when | state | table | slew (ns) | load (pF) | Liberty (ps) | ngspice (ps) | error | share of the bound | result |",
@@ -221,6 +226,7 @@ def main(arguments) -> int:
         "verdict": verdict.verdict(passed, reason), "comparisons": int(len(judged)), "misses": int(len(misses)),
         "rows": int((judged.source == "row").sum()), "row_misses": int(((judged.source == "row") & ~judged.passed).sum()),
         "worst_share_of_bound": float(worst.share_of_bound),
+        "worst_share_of_bound_arithmetic": float(judged[judged.source == "arithmetic middle"].share_of_bound.max()),
         "worst": {key: (worst[key].item() if hasattr(worst[key], "item") else worst[key]) for key in
                   ("cell", "related", "condition", "table", "slew", "load", "liberty", "ngspice", "error_pct")},
     })

@@ -76,13 +76,17 @@ def sigma_grid(setup: Setup, cell: Cell) -> tuple[list[float], list[float]]:
 # rounds of added grid points, a limit by count
 REFINE_ROUNDS = 6
 
+# the grid stops growing at 0.9 of the bound at the geometric middles, because in intervals of a load ratio of 2.3 to
+# 3.2 that middle reads down to 0.92 of the error at the arithmetic middle, where a smooth bend peaks
+REFINE_SHARE = 0.9
+
 
 def nldm_grid(setup: Setup, cell: Cell, table: pd.DataFrame) -> tuple[tuple[list[float], list[float]], pd.DataFrame, pd.DataFrame]:
     """The nominal tables' grid, their runs on it and the last judgement of their middles.
 
     It starts from the table grid, whose runs table holds, and runs every side state at the geometric middle of every
-    table cell. Where a table misses 5 % or 2 ps there, the cell's slew or load interval, or both (between.splits), gains
-    its geometric middle, and the new grid's middles are judged again, until none misses.
+    table cell. Where a table comes closer than REFINE_SHARE of 5 % or 2 ps to the run there, the cell's slew or load
+    interval, or both (between.splits), gains its geometric middle, and the new grid's middles are judged again.
     """
     slews, loads = table_grid(setup, cell)
     floor = between.BOUND_PS * 1e-12 / setup.header.time_scale
@@ -90,21 +94,43 @@ def nldm_grid(setup: Setup, cell: Cell, table: pd.DataFrame) -> tuple[tuple[list
         centres = points(between.middles(slews, "slew"), between.middles(loads, "load"))
         direct, _ = nominal(setup, cell, centres, f"middles round {number}", charge=False)
         judged = between.compare(table, slews, loads, direct, floor)
-        missed = judged[judged.share_of_bound > 1]
+        missed = judged[judged.share_of_bound > REFINE_SHARE]
         if missed.empty:
+            reference_gap(cell, table, floor)
             return (slews, loads), table, judged
         cells = {(between.interval(slews, slew), between.interval(loads, load)) for slew, load in set(zip(missed.slew, missed.load))}
         sides, _ = nominal(setup, cell, [Point(*point) for point in between.sides(slews, loads, cells)], f"sides round {number}", charge=False)
-        slew_splits, load_splits = between.splits(judged, between.compare(table, slews, loads, sides, floor), slews, loads)
+        slew_splits, load_splits = between.splits(judged, between.compare(table, slews, loads, sides, floor), slews, loads, REFINE_SHARE)
         slews, loads = between.split(slews, slew_splits), between.split(loads, load_splits)
         have = set(zip(table.slew, table.load))
         added = [point for point in points(slews, loads) if (point.slew, point.load) not in have]
         runs, _ = nominal(setup, cell, added, f"grid round {number}", charge=False)
         table = pd.concat([table, runs], ignore_index=True)
     worst = missed.loc[missed.share_of_bound.idxmax()]
-    raise FlowError(f"{cell.name}: after {REFINE_ROUNDS} rounds of added grid points the nominal tables still miss 5 % or 2 ps at "
-                    f"{len(missed)} middles, the worst {worst.related} {worst.edge} {worst.quantity} when '{worst['when']}' at "
+    raise FlowError(f"{cell.name}: after {REFINE_ROUNDS} rounds of added grid points the nominal tables still lie past {REFINE_SHARE:g} of "
+                    f"5 % or 2 ps at {len(missed)} middles, the worst {worst.related} {worst.edge} {worst.quantity} when '{worst['when']}' at "
                     f"{worst.slew:g} ns, {worst.load:g} pF, {worst.error_pct:+.1f} %")
+
+
+def reference_gap(cell: Cell, table: pd.DataFrame, floor: float) -> None:
+    """Stops where a group's reference state is faster than its slowest state by more than 5 % or 2 ps at a grid point."""
+    table = table.assign(when=table["when"].fillna(""))
+    for group in (group for arc in cell.arcs() for group in arcs_module.timing_groups(arc)):
+        if len(group.states) < 2:
+            continue
+        for edge in ("rise", "fall"):
+            delays = {}
+            for state in group.states:
+                part = table[(table.related == group.related) & (table["when"] == state.when()) & (table.edge == edge)]
+                delays[state.when()] = part.pivot_table(index="slew", columns="load", values="delay", aggfunc="first")
+            chosen = arcs_module.reference_state({when: frame.to_numpy(dtype=float) for when, frame in delays.items()})
+            slowest = pd.concat(delays.values()).groupby(level=0).max()
+            gap = slowest - delays[chosen]
+            over = gap > between.allowed(slowest, floor)
+            if over.to_numpy().any():
+                slew, load = next((slew, load) for slew in over.index for load in over.columns if over.loc[slew, load])
+                raise FlowError(f"{cell.name} {group.related} {edge}: the reference state {chosen} lies {gap.loc[slew, load] / floor * 2:.2f} ps "
+                                f"below the slowest state at {slew:g} ns, {load:g} pF, past 5 % or 2 ps")
 
 
 def stored_grid(table: pd.DataFrame, name: str) -> tuple[list[float], list[float]]:

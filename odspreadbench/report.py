@@ -156,6 +156,8 @@ def write(root: Path, corner: str, out: Path) -> str:
         f"| nominal table comparisons between grid points ({held['comparisons']}, of which {held.get('rows', 0)} listed rows) that miss 5 % or 2 ps "
         f"| {held.get('misses', 0)} | 0 |",
         f"| worst nominal table error between grid points as a share of its bound | {100 * held['worst_share_of_bound']:.0f} % | 100 % |",
+        f"| the same at the arithmetic middles of the table cells, which the grid's growth never ran | "
+        f"{_figure(None if held.get('worst_share_of_bound_arithmetic') is None else 100 * held['worst_share_of_bound_arithmetic'], '%', 0)} | 100 % |",
         "",
         f"The sigma tables of the library are by {method}, as its opening comments say. "
         f"The gated comparison draws seeds 1 to 200, as the tables do. The score draws seeds {score['seeds'][0]} to {score['seeds'][1]}, which no table saw, "

@@ -136,9 +136,11 @@ def test_comparisons_take_every_middle_of_every_table_and_the_rows():
     library = _library()
     rows = [check_between.Row("nokit_a21oi", "B1", "cell_fall", 0.05, 0.005, "a row", "!A1&A2")]
     chosen = check_between.comparisons(library, "nokit_a21oi", rows)
-    # A1, A2 and B1 without when, B1 under three whens: six groups of four tables of one middle each, and the row
-    assert len(chosen) == 6 * 4 + 1
-    assert chosen[0].slew == 0.0316228 and chosen[0].load == 0.0031623
+    # A1, A2 and B1 without when, B1 under three whens: six groups of four tables of one geometric and one arithmetic
+    # middle each, and the row
+    assert len(chosen) == 6 * 4 * 2 + 1
+    assert (chosen[0].slew, chosen[0].load, chosen[0].source) == (0.0316228, 0.0031623, "middle")
+    assert (chosen[1].slew, chosen[1].load, chosen[1].source) == (0.055, 0.0055, "arithmetic middle")
     assert chosen[-1].source == "row" and chosen[-1].sense == "negative_unate"
 
 
@@ -171,7 +173,7 @@ def test_group_without_when_is_held_to_the_reference_state_by_hand():
     # u = 0.2402556: 20 (1 - t)(1 - u) + 45 t (1 - u) + 80 t u + 55 (1 - t) u = 34.415 ps
     library = _library()
     chosen = [item for item in check_between.comparisons(library, "nokit_a21oi", []) if item.related == "B1" and item.condition == ""
-              and item.table == "cell_fall"]
+              and item.table == "cell_fall" and item.source == "middle"]
     judged = check_between.judge(library, _cell(), chosen, _direct(), FLOOR)
     [row] = judged.itertuples()
     assert row.state == "!A1&A2"
@@ -179,12 +181,23 @@ def test_group_without_when_is_held_to_the_reference_state_by_hand():
     assert row.passed and abs(row.error) < 1e-8
 
 
+def test_arithmetic_middle_by_hand():
+    # at (0.055 ns, 0.0055 pF) both weights are a half, so the table reads the mean of its corners, (20 + 55 + 45 + 80) / 4 = 50 ps
+    library = _library()
+    [item] = [item for item in check_between.comparisons(library, "nokit_a21oi", []) if item.related == "B1" and item.condition == "!A1&A2"
+              and item.table == "cell_fall" and item.source == "arithmetic middle"]
+    direct = _direct().assign(slew=0.055, load=0.0055, delay=0.0515)
+    [row] = check_between.judge(library, _cell(), [item], direct, FLOOR).itertuples()
+    assert row.liberty == pytest.approx(0.050, rel=1e-9)
+    assert row.error == pytest.approx(-0.0015, rel=1e-6) and row.passed
+
+
 @pytest.mark.parametrize("offset, passed", [(0.00199, True), (0.00201, False), (-0.00199, True), (-0.00201, False)])
 def test_judge_just_inside_and_just_past_the_bound(offset, passed):
     # at 34.4 ps 5 % is 1.72 ps, so the 2 ps floor governs
     library = _library()
     chosen = [item for item in check_between.comparisons(library, "nokit_a21oi", []) if item.related == "B1" and item.condition == "!A1&A2"
-              and item.table == "cell_fall"]
+              and item.table == "cell_fall" and item.source == "middle"]
     judged = check_between.judge(library, _cell(), chosen, _direct(offset), FLOOR)
     assert bool(judged.passed.iloc[0]) == passed
 
@@ -243,3 +256,50 @@ def test_check_of_rows_on_a_cell_that_the_library_lacks_fails(tmp_path):
     assert check_between.main(_arguments(tmp_path, "lib/x.lib", "rows.toml")) == 1
     recorded = json.loads((tmp_path / "build" / "verify" / "between.json").read_text())
     assert "names cell nokit_inv, which lib/x.lib does not hold" in recorded["verdict"]["reason"]
+
+
+@pytest.mark.parametrize("along_slew, expected", [(0.44, ({0}, {1})), (0.46, ({0}, set()))])
+def test_splits_at_a_share_of_the_bound(along_slew, expected):
+    # at nine tenths of the bound a side bends from 0.45 up, and a middle counts from past 0.9
+    slews, loads = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
+    judged = pd.DataFrame([{"slew": 0.0316228, "load": 0.0316228, "share_of_bound": 0.91}, {"slew": 0.316228, "load": 0.0031623, "share_of_bound": 0.89}])
+    edges = pd.DataFrame([{"slew": slew, "load": load, "share_of_bound": along_slew if load in loads else 0.1}
+                          for slew, load in between.sides(slews, loads, {(0, 1)})])
+    assert between.splits(judged, edges, slews, loads, 0.9) == expected
+
+
+@pytest.mark.parametrize("offset, code", [(0.00199, 0), (0.00201, 1)])
+def test_check_verdict_just_inside_and_just_past_the_bound(tmp_path, monkeypatch, offset, code):
+    # direct runs that follow the tables exactly, but for B1 !A1&A2's fall delay at its geometric middle, moved by the offset
+    import json
+    from types import SimpleNamespace
+
+    from test_liberty import CELL, DELAY, LOADS, SLEWS, _result
+
+    from odspreadbench import interp
+    tables = {"B1": DELAY, "A1": {"A2&!B1": DELAY["!A1&!A2"]}, "A2": {"A1&!B1": DELAY["!A1&!A2"]}}
+
+    def nominal(setup, cell, points, label, charge=True):
+        rows = []
+        for related, states in tables.items():
+            for when, table in states.items():
+                for point in points:
+                    for edge in ("rise", "fall"):
+                        delay = interp.lookup(SLEWS, LOADS, table, point.slew, point.load)
+                        if (related, when, edge, point.slew, point.load) == ("B1", "!A1&A2", "fall", 0.0316228, 0.0031623):
+                            delay += offset
+                        rows.append({"related": related, "when": when, "edge": edge, "slew": point.slew, "load": point.load,
+                                     "delay": delay, "transition": 2 * interp.lookup(SLEWS, LOADS, table, point.slew, point.load)})
+        return pd.DataFrame(rows), None
+
+    monkeypatch.setattr(check_between, "load_cells", lambda root, names: [CELL])
+    monkeypatch.setattr(check_between.flow, "prepare", lambda root, corner, build: SimpleNamespace(header=kit.read_header(kit.liberty_path())))
+    monkeypatch.setattr(check_between.flow, "nominal", nominal)
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "x.lib").write_text(liberty.library(kit.read_header(kit.liberty_path()), "tt_025C_1v80", [_result()], "method a", "test library"))
+    (tmp_path / "rows.toml").write_text('[[row]]\ncell = "nokit_a21oi"\nrelated = "B1"\ntable = "cell_rise"\nslew = 0.05\nload = 0.005\nwhy = "x"\n')
+    assert check_between.main(_arguments(tmp_path, "lib/x.lib", "rows.toml")) == code
+    recorded = json.loads((tmp_path / "build" / "verify" / "between.json").read_text())
+    assert recorded["verdict"]["passed"] is (code == 0)
+    # the group without when carries !A1&A2 as well, so the moved run misses in two groups
+    assert recorded["misses"] == 2 * code and recorded["comparisons"] == 6 * 4 * 2 + 1

@@ -6,6 +6,7 @@ import pytest
 from test_between import LOADS, SLEWS, frame, grid_points, plane
 
 from odspreadbench import flow, kit
+from odspreadbench.characterise import Cell
 
 INV_1 = SimpleNamespace(name="sky130_fd_sc_hd__inv_1")
 
@@ -37,6 +38,9 @@ def test_sigma_takes_the_whole_table_grid_of_every_twin():
 
 # the grid of the nominal tables
 
+INVERTER = Cell("nokit_inv", "Y", "(!A)", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), (("xn", "nfet"),), "cells/nokit_inv.spice")
+
+
 class _Setup:
     header = kit.read_header(kit.liberty_path())
 
@@ -56,7 +60,7 @@ def test_grid_gains_points_where_the_middles_miss(monkeypatch):
     monkeypatch.setattr(flow, "nominal", nominal)
     monkeypatch.setattr(flow, "table_grid", lambda setup, cell: (SLEWS, [0.001, 0.01, 0.1, 0.4]))
     table = frame(grid_points(SLEWS, [0.001, 0.01, 0.1, 0.4]), _bent)
-    (slews, loads), grown, judged = flow.nldm_grid(_Setup(), None, table)
+    (slews, loads), grown, judged = flow.nldm_grid(_Setup(), INVERTER, table)
     assert judged.share_of_bound.max() <= 1
     assert slews[0] == 0.01 and slews[-1] == 1.0 and loads[0] == 0.001 and loads[-1] == 0.4
     # the delay is straight in slew at each load, so only load intervals gain points
@@ -76,12 +80,9 @@ def test_grid_that_still_misses_after_its_rounds_fails(monkeypatch):
     monkeypatch.setattr(flow, "table_grid", lambda setup, cell: (SLEWS, LOADS))
     monkeypatch.setattr(flow, "REFINE_ROUNDS", 2)
 
-    class Named:
-        name = "nokit_inv"
-
     table = frame(grid_points(), lambda slew, load: 0.05 if load > 0.0123456 else 0.01)
     with pytest.raises(flow.FlowError, match="nokit_inv: after 2 rounds"):
-        flow.nldm_grid(_Setup(), Named(), table)
+        flow.nldm_grid(_Setup(), INVERTER, table)
 
 
 def test_stored_grid_needs_a_full_grid():
@@ -91,3 +92,55 @@ def test_stored_grid_needs_a_full_grid():
         flow.stored_grid(table.iloc[1:], "nominal.csv")
     with pytest.raises(flow.FlowError, match="not one full grid"):
         flow.stored_grid(pd.concat([table, table.iloc[:1]]), "nominal.csv")
+
+
+@pytest.mark.parametrize("share, grows", [(0.89, False), (0.91, True)])
+def test_grid_grows_just_past_nine_tenths_of_the_bound(monkeypatch, share, grows):
+    # a flat 10 ps table, whose bound is the 2 ps floor, with one middle off by the share of it
+    middle = (0.0316228, 0.0031623)
+
+    def value(slew, load):
+        return 0.010 + (0.002 * share if (slew, load) == middle else 0.0)
+
+    monkeypatch.setattr(flow, "nominal", lambda setup, cell, points, label, charge=True: (frame([(p.slew, p.load) for p in points], value), None))
+    monkeypatch.setattr(flow, "table_grid", lambda setup, cell: (SLEWS, LOADS))
+    monkeypatch.setattr(flow, "REFINE_ROUNDS", 1)
+
+    table = frame(grid_points(), value)
+    if grows:
+        with pytest.raises(flow.FlowError, match="past 0.9 of 5 % or 2 ps at 1 middles"):
+            flow.nldm_grid(_Setup(), INVERTER, table)
+    else:
+        (slews, loads), _, judged = flow.nldm_grid(_Setup(), INVERTER, table)
+        assert (slews, loads) == (SLEWS, LOADS)
+        assert judged.share_of_bound.max() == pytest.approx(0.89, rel=1e-6)
+
+
+def _states(first, second):
+    # B1 of a made-up AOI21 on a 2 by 2 grid, the third state always fastest
+    from test_liberty import CELL
+    rows = []
+    for when, values in (("!A1&!A2", first), ("!A1&A2", second), ("A1&!A2", [[0.001, 0.001], [0.001, 0.001]])):
+        for i, slew in enumerate([0.01, 0.1]):
+            for j, load in enumerate([0.001, 0.01]):
+                for edge in ("rise", "fall"):
+                    rows.append({"related": "B1", "when": when, "edge": edge, "slew": slew, "load": load, "delay": values[i][j], "transition": 0.02})
+    return CELL, pd.DataFrame(rows)
+
+
+X = [[0.010, 0.200], [0.012, 0.400]]
+Y = [[0.007, 0.204], [0.009, 0.408]]
+
+
+@pytest.mark.parametrize("first, second", [(X, Y), (Y, X)])
+def test_reference_state_past_the_bound_below_the_slowest_stops_in_both_orders(first, second):
+    # Y sums to 628 ps against X's 622 ps, but X is 3 ps slower at the two light loads, past the 2 ps floor
+    cell, table = _states(first, second)
+    with pytest.raises(flow.FlowError, match="B1 rise: the reference state .* lies 3.00 ps below the slowest state at 0.01 ns, 0.001 pF"):
+        flow.reference_gap(cell, table, 0.002)
+
+
+def test_reference_state_just_inside_the_bound_passes():
+    # 1.9 ps below at the light loads, inside the 2 ps floor
+    cell, table = _states(X, [[0.0081, 0.204], [0.0101, 0.408]])
+    flow.reference_gap(cell, table, 0.002)

@@ -223,7 +223,7 @@ def _passed_check(root: Path) -> Path:
                                               "classes": [score_class]})
     _write_json(folder / "paths.json", {"verdict": passed, "library_sha256": hashes, "paths": 1, "misses": 0})
     _write_json(folder / "between.json", {"verdict": passed, "library_sha256": {COMMITTED: hashes[COMMITTED]}, "comparisons": 4687, "misses": 0,
-                                          "rows": 7, "worst_share_of_bound": 0.93})
+                                          "rows": 7, "worst_share_of_bound": 0.93, "worst_share_of_bound_arithmetic": 0.91})
     pd.DataFrame([{"design": "chain", "through": "worst", "start": "a", "start_edge": "rise", "end": "y", "end_edge": "fall", "stages": 4, "sta_ns": 0.1,
                    "spice_ns": 0.1, "error_pct": 1.0, "sta_late_ns": 0.002, "mc_late_ns": 0.002, "late_error_pct": 1.0, "sta_early_ns": 0.002,
                    "mc_early_ns": 0.002, "early_error_pct": 1.0}]).to_csv(folder / "paths.csv", index=False)
@@ -250,7 +250,7 @@ def test_report_from_passed_checks_is_written(tmp_path):
     assert "are by method a with method b's control variate" in text
     assert "| delay late | 6.5 % | 0.5 % | 10 % or 1 ps |" in text
     assert "| 4.0 % | 5.0 % |" in text
-    assert "(4687, of which 7 listed rows) that miss 5 % or 2 ps | 0 | 0 |" in text and "share of its bound | 93 % | 100 % |" in text
+    assert "(4687, of which 7 listed rows) that miss 5 % or 2 ps | 0 | 0 |" in text and "share of its bound | 93 % | 100 % |" in text and "never ran | 91 % | 100 % |" in text
     assert not list(out.parent.glob("*.tmp"))
 
 
