@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones, and rows G1 to G8 from a review of the changes that followed (the closed-form exact value, the split of the methods report, the choice of method, method c's levels and its Liberty) by a reviewer who had no part in them, with its own numpy trials, hand calculations and ngspice runs, and rows H1 to H5 from an independent review of the static copies that method c's injection reads (commits 45c672a and ebb6917), with its own ngspice decks of single devices and of inv_1, and rows I1 to I6 from a review of the side states, the check points and the CI budget for inv_4, NOR2, AOI21 and the mux before they are listed (commit 75f2d85), by a reviewer who had no part in the design, with nominal runs of the project's own decks on the full grids of the mux's arcs and AOI21's B1, 100 seeds of the mux's select arc at four points, one-seed decks of all six cells for their run times and a mux Liberty from the project's writer with made-up sigma read in OpenSTA and Yosys, and rows J1 to J5 from a review of the sigma grid, the select pin's timing group for each sense and the mapping through the mux (commits 3ca1908, 89f8c38 and c10c89e), by a reviewer who had no part in them, who read the three commits, the specification, the plan and the manual and ran numpy interpolation of the 56 sigma tables of the four-cell 10 by 11 library scored against seeds 201 to 400, nominal runs of the project's decks for the mux on its 10 by 11 grid with one ngspice process at a time, OpenSTA 3.1 on a mux Liberty with made-up numbers and on a six-cell Liberty from the project's writer with made-up sigma, Yosys on ``designs/small.v`` with the old and the new script and on ``designs/select.v``, and the path check's sensitisation and nominal ngspice decks on six paths of ``designs/select.v``, with no path Monte Carlo, make target, test or ``.ci/run``, and rows K1 to K5 from a review of the path check's slowest sensitising vector, the timing groups with ``when``, the path check's case analysis and AOI21's return to the cell list (commits f1abaaa and 114805f), by a reviewer who had no part in them, who read the two commits, the specification, the plan and the manual, ran OpenSTA 3.1 with and without case analysis, for max and min paths in the scalar and the LVF mode, on AOI21 and mux Liberty files with made-up numbers from the project's writer and on a five-cell Liberty that the writer made from the nominal tables and plain method a sigma that a running ``make lib`` had stored, each also with its groups with ``when`` taken out, mapped ``designs/aoi.v`` onto the latter with the project's Yosys script, ran ``signoff run`` with ``--only liberty,arcs`` on a copy holding that AOI21 alone and with ``--only liberty`` on a copy of the committed library under the commit's cell list, and ran the single test ``tests/test_mapping.py::test_aoi_design_maps_through_the_aoi21``, with no ngspice deck of its own, path Monte Carlo, make target, test suite or ``.ci/run``. No make target, test or ``.ci/run`` was run for rows I1 to I6. Row D4 comes from the first full run after that repair. Rows L1 to L3 record faults that were filed as issues against main after row K5. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones, and rows G1 to G8 from a review of the changes that followed (the closed-form exact value, the split of the methods report, the choice of method, method c's levels and its Liberty) by a reviewer who had no part in them, with its own numpy trials, hand calculations and ngspice runs, and rows H1 to H5 from an independent review of the static copies that method c's injection reads (commits 45c672a and ebb6917), with its own ngspice decks of single devices and of inv_1, and rows I1 to I6 from a review of the side states, the check points and the CI budget for inv_4, NOR2, AOI21 and the mux before they are listed (commit 75f2d85), by a reviewer who had no part in the design, with nominal runs of the project's own decks on the full grids of the mux's arcs and AOI21's B1, 100 seeds of the mux's select arc at four points, one-seed decks of all six cells for their run times and a mux Liberty from the project's writer with made-up sigma read in OpenSTA and Yosys, and rows J1 to J5 from a review of the sigma grid, the select pin's timing group for each sense and the mapping through the mux (commits 3ca1908, 89f8c38 and c10c89e), by a reviewer who had no part in them, who read the three commits, the specification, the plan and the manual and ran numpy interpolation of the 56 sigma tables of the four-cell 10 by 11 library scored against seeds 201 to 400, nominal runs of the project's decks for the mux on its 10 by 11 grid with one ngspice process at a time, OpenSTA 3.1 on a mux Liberty with made-up numbers and on a six-cell Liberty from the project's writer with made-up sigma, Yosys on ``designs/small.v`` with the old and the new script and on ``designs/select.v``, and the path check's sensitisation and nominal ngspice decks on six paths of ``designs/select.v``, with no path Monte Carlo, make target, test or ``.ci/run``, and rows K1 to K5 from a review of the path check's slowest sensitising vector, the timing groups with ``when``, the path check's case analysis and AOI21's return to the cell list (commits f1abaaa and 114805f), by a reviewer who had no part in them, who read the two commits, the specification, the plan and the manual, ran OpenSTA 3.1 with and without case analysis, for max and min paths in the scalar and the LVF mode, on AOI21 and mux Liberty files with made-up numbers from the project's writer and on a five-cell Liberty that the writer made from the nominal tables and plain method a sigma that a running ``make lib`` had stored, each also with its groups with ``when`` taken out, mapped ``designs/aoi.v`` onto the latter with the project's Yosys script, ran ``signoff run`` with ``--only liberty,arcs`` on a copy holding that AOI21 alone and with ``--only liberty`` on a copy of the committed library under the commit's cell list, and ran the single test ``tests/test_mapping.py::test_aoi_design_maps_through_the_aoi21``, with no ngspice deck of its own, path Monte Carlo, make target, test suite or ``.ci/run``. No make target, test or ``.ci/run`` was run for rows I1 to I6. Row D4 comes from the first full run after that repair. Rows L1 to L3 record faults that were filed as issues against main after row K5. Rows M1 to M4 come from a review of the grid growth of the nominal tables, the check between grid points and the reference state of a group without ``when`` (commits 13f1421, 0a8dd90 and a391736), by a reviewer who had no part in them, who read the three commits, the specification, the plan and the manual's sections on them, matched the check's comparisons with the build's last round of growth, ran the project's nominal decks one process at a time at 137 points in four table cells of inv_1 and inv_4 and at the quarter points and arithmetic middles of every table cell of inv_1 A, inv_4 A and NOR2 B (6,120 comparisons), ran ``flow.nldm_grid`` on made-up delay functions and two one-line mutations of the check against the tests that ``-k "between or inputs or flow_grid"`` selects, with no make target, full test suite, ``signoff run`` or ``.ci/run``, and no scan of AOI21 or NAND3 away from the middles. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -619,3 +619,23 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - low
      - Fixed in manual, README, pending.
      - None.
+   * - M1. The check between grid points judged exactly the points where the grid stopped growing, so it could not find a miss that the growth had passed.
+     - All 5,076 middle comparisons of ``make check`` on a391736 equal the build's last round of growth in point, ngspice value and share (inv_1 A ``cell_fall`` at 1.217 ns and 5.83 fF, 0.961 in both). Six of the seven listed rows lie on a load that the growth added, so they test slew interpolation only.
+     - medium
+     - Fixed. The check also judges the arithmetic middle of every table cell, which the growth never runs, and reports its worst share apart.
+     - ``tests/test_between.py::test_arithmetic_middle_by_hand`` and ``make check-between``.
+   * - M2. A bend off the geometric middle passed the growth by more than the bound.
+     - With made-up runs, a kink at 0.9 of a load interval left the grid at a worst middle of 0.774 of the bound while the table missed by 2.86 times it, and a valley along a cell's diagonal read 0.826 at the middle and 1.118 near the arithmetic middle. In the real intervals (ratios of 2.3 to 3.2) the geometric middle reads 0.92 to 0.96 of the arithmetic middle's error. The committed library held: no miss in the reviewer's 6,120 off-middle comparisons, the worst 0.904 (inv_1 ``cell_fall`` at 1.372 ns and 5.05 fF).
+     - low
+     - Fixed. The grid grows until every geometric middle lies within 0.9 of the bound, and the arithmetic middles of M1 judge what the growth leaves. A kink inside an interval that neither middle sees is still not found.
+     - ``tests/test_flow_grid.py::test_grid_grows_just_past_nine_tenths_of_the_bound``.
+   * - M3. Nothing stopped a reference state that lies more than 5 % or 2 ps below the slowest state.
+     - For X = [[10, 200], [12, 400]] ps and Y = [[7, 204], [9, 408]] ps the whole-table sum picks Y, though X is 3 ps slower at two entries, past signoff's rule that a delay be the slowest state's. AOI21 B1 holds (at most 0.98 ps below at the grid, 0.26 ps at the middles).
+     - low
+     - Fixed. ``flow.reference_gap`` stops the build where a group's reference state lies past 5 % or 2 ps below its slowest state at a grid point. Between grid points signoff's arcs check judges this rule.
+     - ``tests/test_flow_grid.py::test_reference_state_past_the_bound_below_the_slowest_stops_in_both_orders``.
+   * - M4. The verdict of the check between grid points on a miss had no test.
+     - With ``passed = misses.empty`` replaced by ``passed = True``, all 209 tests that ``-k "between or inputs or flow_grid"`` selects passed.
+     - medium
+     - Fixed. A test runs the command with direct runs that follow the tables but for one moved by 1.99 or 2.01 ps, and expects exit 0 or 1 with the record to match.
+     - ``tests/test_between.py::test_check_verdict_just_inside_and_just_past_the_bound``.

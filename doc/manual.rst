@@ -102,7 +102,7 @@ The input is a straight ramp whose time between the header's lower and upper sle
 
 The table grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals, and with geometric midpoints added twice over in the upper two load intervals (10 slews by 11 loads for every cell). In these intervals the output edge turns from following the input ramp to charging the load, and the nominal values bend sharply. The Monte Carlo, method b and the pin capacitance run on this grid.
 
-The nominal tables start from the table grid and gain points where the bound between points needs them (``flow.nldm_grid``). Every side state is run at the geometric middle of every table cell, and where one of its tables misses 5 % or 2 ps there, the middles of that cell's four sides are run as well. A side of constant load that misses half the bound or more splits the cell's slew interval at its geometric middle, a side of constant slew splits its load interval, and where neither side does the cell splits both. The grown grid's middles are judged again, for at most six rounds, and a cell whose tables still miss after them stops the build with its worst miss. With a slow input ramp into a light or middle load, the delay is set by the time at which the input crosses the switching device's threshold, and it bends in load faster than a straight line between two grid loads follows. Each cell's tables carry their own ``index_1`` and ``index_2``. In ``make lib`` on commit 0a8dd90 every added point was a light load, the middle of the table grid's second or third load interval (inv_1 2.18 fF, NOR2 1.81 fF, AOI21 1.75 fF, inv_4 9.34 and 30.1 fF), so the committed nominal tables are 10 slews by 12 loads for inv_1, NOR2 and AOI21, 10 by 13 for inv_4 and 10 by 11 for NAND3, and no slew was added.
+The nominal tables start from the table grid and gain points where the bound between points needs them (``flow.nldm_grid``). Every side state is run at the geometric middle of every table cell, and where one of its tables lies past 0.9 of 5 % or 2 ps there, the middles of that cell's four sides are run as well. A side of constant load that reaches 0.45 of the bound splits the cell's slew interval at its geometric middle, a side of constant slew splits its load interval, and where neither side does the cell splits both. The grown grid's middles are judged again, for at most six rounds, and a cell whose tables still lie past 0.9 of the bound after them stops the build with its worst middle. The margin of a tenth is kept because in intervals of a ratio of 2.3 to 3.2 the geometric middle lies at 0.36 to 0.40 of the interval and reads down to 0.92 of the error at the arithmetic middle, where a smooth bend peaks. The build also stops where the reference state of a timing group (below) lies more than 5 % or 2 ps below the group's slowest state at a grid point. With a slow input ramp into a light or middle load, the delay is set by the time at which the input crosses the switching device's threshold, and it bends in load faster than a straight line between two grid loads follows. Each cell's tables carry their own ``index_1`` and ``index_2``. In ``make lib`` on commit 0a8dd90 every added point was a light load, the middle of the table grid's second or third load interval (inv_1 2.18 fF, NOR2 1.81 fF, AOI21 1.75 fF, inv_4 9.34 and 30.1 fF), so the committed nominal tables are 10 slews by 12 loads for inv_1, NOR2 and AOI21, 10 by 13 for inv_4 and 10 by 11 for NAND3, and no slew was added.
 
 The sigma tables keep the table grid, on a template of their own. The plan put them on the twin's 7 by 7 grid with points added only where the sigma check between points needs them, and that was tried on the sigma tables of inv_1, NAND3, inv_4 and NOR2 of the full grid (``make lib`` on commit 53cb033). Each smaller grid of twin points and added midpoints was interpolated at the table points it leaves out, and at the check points against the score of seeds 201 to 400. The twin's 7 by 7 grid put 25 of the 280 check comparisons outside the bound, all of them transitions at the upper slews and loads. A grid of 8 slews by 9 loads met the bound at every check point, but missed it at 22 of the 2,128 table comparisons it leaves out (inv_1's rise transition late at 0.988 ns and 0.0415 pF by 57 %, design review row J1). Only the twin's slews with the upper two slew midpoints, by all 11 loads, met it at both, and that saves a tenth of the runs, so the sigma tables keep the whole table grid, which the nominal tables' added points do not change.
 
@@ -316,13 +316,13 @@ The report prints each class with its measured half-width beside its bound, then
 Nominal tables between grid points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make check-between`` (``python -m odspreadbench check-between``) reads every nominal table (``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``) of every timing group of the committed library, the groups with ``when`` included, as OpenSTA reads it, bilinear in slew and load. It judges each table at the geometric middle of every table cell and at the rows of ``verify/between.toml``, against a direct ngspice run of the cell's netlist with the header's straight ramp into an ideal capacitor, the deck and the two passes of the nominal tables. A group with ``when`` is held to its own side state, and a group without ``when`` to the state that it carries (see Nominal NLDM tables), which the check names from the library's own groups by the writer's rule. A comparison passes within 5 % of the run or 2 ps, whichever is larger.
+``make check-between`` (``python -m odspreadbench check-between``) reads every nominal table (``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``) of every timing group of the committed library, the groups with ``when`` included, as OpenSTA reads it, bilinear in slew and load. It judges each table at the geometric and at the arithmetic middle of every table cell and at the rows of ``verify/between.toml``, against a direct ngspice run of the cell's netlist with the header's straight ramp into an ideal capacitor, the deck and the two passes of the nominal tables. A group with ``when`` is held to its own side state, and a group without ``when`` to the state that it carries (see Nominal NLDM tables), which the check names from the library's own groups by the writer's rule. A comparison passes within 5 % of the run or 2 ps, whichever is larger.
 
 The rows of ``verify/between.toml`` are points where the library written on the table grid of 10 slews by 11 loads missed. They stay in the list whatever the grid. A row must lie inside its table, and it names its timing group by ``condition`` (the ``when`` of a group of one side state, empty for the group without ``when``) and, on a pin with a timing group for each sense, by ``sense``.
 
 The check fails on any miss, and also where the library, a timing group, a table, the row list or a field of a row is missing or garbled, or where a run fails. Its report ``build/verify/between.md`` gives each cell's count of tables, middles and rows, with its worst share of the bound and its misses, then every row and every miss with the Liberty value, the run, the error and the result. Its JSON record holds the verdict and the SHA-256 of the library, as the sigma check's does.
 
-Note that the middles of the final grid also decided where the grid stops gaining points (see Nominal NLDM tables), so they test the nominal tables' values, which come from runs at the grid points alone, and not the choice of the grid. signoff's arcs check places its own point between grid points in each table.
+The geometric middles of the final grid also decided where the grid stopped growing (see Nominal NLDM tables), so they test only the runs at the grid points. The arithmetic middle of every table cell, where a smooth bend peaks under bilinear interpolation and where signoff places its own point between grid points, is judged as well, and the grid's growth never runs it. The report gives the worst share of the bound at each kind of middle apart.
 
 Score against unseen seeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -372,7 +372,7 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
    * - ``make check-sigma``
      - the sigma check on the committed ``lib/odspreadbench__<corner>.lib`` and, as a sample, on the CI sample in ``build/ci/lib``
    * - ``make check-between``
-     - the check of every nominal table of the committed library between its grid points, at the middle of every table cell and at the rows of ``verify/between.toml``
+     - the check of every nominal table of the committed library between its grid points, at the geometric and the arithmetic middle of every table cell and at the rows of ``verify/between.toml``
    * - ``make map``
      - the mapping of ``designs/`` onto the committed library and the CI sample
    * - ``make check-paths``
