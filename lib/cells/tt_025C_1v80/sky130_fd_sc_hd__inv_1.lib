@@ -40,33 +40,35 @@ pin ("Y") {
     related_pin : "A";
     timing_sense : "negative_unate";
     timing_type : "combinational";
-    cell_rise ("nldm_10x12") {
-      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.002181800, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.013167690, 0.018411700, 0.023510330, 0.031567910, 0.065009850, 0.152809500, 0.241514600, 0.386345800, 0.490272900, 0.623019300, 0.792893900, 1.010184000", \
-        "0.018174080, 0.023240150, 0.028156730, 0.036129620, 0.069705130, 0.157753400, 0.246584000, 0.391539600, 0.495443200, 0.628240500, 0.797961700, 1.014862000", \
-        "0.024969310, 0.033147430, 0.039533340, 0.047859440, 0.081089310, 0.169260400, 0.258211300, 0.403309000, 0.507299100, 0.640183500, 0.810004800, 1.027023000", \
-        "0.033877090, 0.046556120, 0.056564260, 0.069745940, 0.108726600, 0.196366300, 0.285291900, 0.430455100, 0.534498000, 0.667454400, 0.837366200, 1.054515000", \
-        "0.039569580, 0.054882860, 0.067242930, 0.083703010, 0.132419000, 0.221667400, 0.310397500, 0.455472900, 0.559504500, 0.692460800, 0.862388600, 1.079566000", \
-        "0.046674850, 0.064780850, 0.079708420, 0.099959070, 0.160859100, 0.260649100, 0.348943700, 0.493738700, 0.597685400, 0.730581200, 0.900479600, 1.117644000", \
-        "0.055780340, 0.076943890, 0.094616950, 0.119007900, 0.194445200, 0.317854500, 0.408181800, 0.552372200, 0.656092400, 0.788812900, 0.958583700, 1.175652000", \
-        "0.067677730, 0.092286340, 0.112984500, 0.141836300, 0.233720200, 0.387956400, 0.496770600, 0.642333400, 0.745587200, 0.877911200, 1.047359000, 1.264175000", \
-        "0.083584230, 0.112026600, 0.136145200, 0.169948200, 0.279815900, 0.471096600, 0.607301500, 0.778810800, 0.882856900, 1.014461000, 1.183238000, 1.399484000", \
-        "0.105445900, 0.137961200, 0.165929000, 0.205345900, 0.334932700, 0.568597100, 0.738692300, 0.953276700, 1.080459000, 1.223343000, 1.391475000, 1.606661000");
+    cell_rise ("nldm_11x13") {
+      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.080668400, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
+      index_2 ("0.000500000, 0.001335170, 0.002181800, 0.003565330, 0.005826200, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.013167690, 0.018411700, 0.023510330, 0.031567910, 0.044391990, 0.065009850, 0.152809500, 0.241514600, 0.386345800, 0.490272900, 0.623019300, 0.792893900, 1.010184000", \
+        "0.018174080, 0.023240150, 0.028156730, 0.036129620, 0.048983010, 0.069705130, 0.157753400, 0.246584000, 0.391539600, 0.495443200, 0.628240500, 0.797961700, 1.014862000", \
+        "0.024969310, 0.033147430, 0.039533340, 0.047859440, 0.060468710, 0.081089310, 0.169260400, 0.258211300, 0.403309000, 0.507299100, 0.640183500, 0.810004800, 1.027023000", \
+        "0.029120730, 0.039367750, 0.047363250, 0.057881710, 0.071485420, 0.091908860, 0.179938800, 0.268916900, 0.414067800, 0.518092400, 0.651018100, 0.820889000, 1.037985000", \
+        "0.033877090, 0.046556120, 0.056564260, 0.069745940, 0.086801180, 0.108726600, 0.196366300, 0.285291900, 0.430455100, 0.534498000, 0.667454400, 0.837366200, 1.054515000", \
+        "0.039569580, 0.054882860, 0.067242930, 0.083703010, 0.105073500, 0.132419000, 0.221667400, 0.310397500, 0.455472900, 0.559504500, 0.692460800, 0.862388600, 1.079566000", \
+        "0.046674850, 0.064780850, 0.079708420, 0.099959070, 0.126607300, 0.160859100, 0.260649100, 0.348943700, 0.493738700, 0.597685400, 0.730581200, 0.900479600, 1.117644000", \
+        "0.055780340, 0.076943890, 0.094616950, 0.119007900, 0.151747300, 0.194445200, 0.317854500, 0.408181800, 0.552372200, 0.656092400, 0.788812900, 0.958583700, 1.175652000", \
+        "0.067677730, 0.092286340, 0.112984500, 0.141836300, 0.181249600, 0.233720200, 0.387956400, 0.496770600, 0.642333400, 0.745587200, 0.877911200, 1.047359000, 1.264175000", \
+        "0.083584230, 0.112026600, 0.136145200, 0.169948200, 0.216588900, 0.279815900, 0.471096600, 0.607301500, 0.778810800, 0.882856900, 1.014461000, 1.183238000, 1.399484000", \
+        "0.105445900, 0.137961200, 0.165929000, 0.205345900, 0.260029800, 0.334932700, 0.568597100, 0.738692300, 0.953276700, 1.080459000, 1.223343000, 1.391475000, 1.606661000");
     }
-    rise_transition ("nldm_10x12") {
-      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.002181800, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.008651254, 0.015491430, 0.022415660, 0.033723190, 0.082368910, 0.212242700, 0.343892200, 0.559034200, 0.713342100, 0.910593900, 1.162739000, 1.485070000", \
-        "0.010855500, 0.016195320, 0.022465520, 0.033723530, 0.082369170, 0.212240800, 0.343897400, 0.559033200, 0.713332400, 0.910574600, 1.162732000, 1.485044000", \
-        "0.017918940, 0.023880540, 0.028231720, 0.036920180, 0.082368860, 0.212243000, 0.343897900, 0.559035700, 0.713332900, 0.910593600, 1.162727000, 1.485074000", \
-        "0.028523740, 0.037798390, 0.044925350, 0.054348890, 0.090168710, 0.212242200, 0.343892200, 0.559030600, 0.713329100, 0.910590800, 1.162749000, 1.485075000", \
-        "0.036053190, 0.047729780, 0.056755990, 0.068451320, 0.104272700, 0.214999500, 0.343897000, 0.559034200, 0.713335300, 0.910591700, 1.162736000, 1.485081000", \
-        "0.045940580, 0.060169840, 0.071578550, 0.086463640, 0.129583700, 0.227792500, 0.347085100, 0.559034000, 0.713339300, 0.910580300, 1.162751000, 1.485076000", \
-        "0.059568600, 0.076224370, 0.090188760, 0.108956400, 0.163342600, 0.258016400, 0.364844300, 0.562370400, 0.713382000, 0.910585900, 1.162742000, 1.485069000", \
-        "0.079012310, 0.097903990, 0.114330400, 0.137227100, 0.206245100, 0.315284600, 0.408584800, 0.586504200, 0.726188600, 0.913608700, 1.162736000, 1.485074000", \
-        "0.107437300, 0.128316500, 0.147071600, 0.173966700, 0.259793800, 0.397033500, 0.493496900, 0.649283300, 0.774424200, 0.945634300, 1.177220000, 1.487193000", \
-        "0.149819300, 0.172148300, 0.193036500, 0.223731900, 0.326950100, 0.501332100, 0.620969500, 0.774385000, 0.883602500, 1.034997000, 1.243765000, 1.528443000");
+    rise_transition ("nldm_11x13") {
+      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.080668400, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
+      index_2 ("0.000500000, 0.001335170, 0.002181800, 0.003565330, 0.005826200, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.008651254, 0.015491430, 0.022415660, 0.033723190, 0.052193810, 0.082368910, 0.212242700, 0.343892200, 0.559034200, 0.713342100, 0.910593900, 1.162739000, 1.485070000", \
+        "0.010855500, 0.016195320, 0.022465520, 0.033723530, 0.052193150, 0.082369170, 0.212240800, 0.343897400, 0.559033200, 0.713332400, 0.910574600, 1.162732000, 1.485044000", \
+        "0.017918940, 0.023880540, 0.028231720, 0.036920180, 0.053159680, 0.082368860, 0.212243000, 0.343897900, 0.559035700, 0.713332900, 0.910593600, 1.162727000, 1.485074000", \
+        "0.022567790, 0.029947610, 0.035766400, 0.043219490, 0.057368870, 0.083921880, 0.212240100, 0.343894700, 0.559034600, 0.713341700, 0.910589600, 1.162727000, 1.485081000", \
+        "0.028523740, 0.037798390, 0.044925350, 0.054348890, 0.066864050, 0.090168710, 0.212242200, 0.343892200, 0.559030600, 0.713329100, 0.910590800, 1.162749000, 1.485075000", \
+        "0.036053190, 0.047729780, 0.056755990, 0.068451320, 0.083604110, 0.104272700, 0.214999500, 0.343897000, 0.559034200, 0.713335300, 0.910591700, 1.162736000, 1.485081000", \
+        "0.045940580, 0.060169840, 0.071578550, 0.086463640, 0.105379600, 0.129583700, 0.227792500, 0.347085100, 0.559034000, 0.713339300, 0.910580300, 1.162751000, 1.485076000", \
+        "0.059568600, 0.076224370, 0.090188760, 0.108956400, 0.133079300, 0.163342600, 0.258016400, 0.364844300, 0.562370400, 0.713382000, 0.910585900, 1.162742000, 1.485069000", \
+        "0.079012310, 0.097903990, 0.114330400, 0.137227100, 0.167629400, 0.206245100, 0.315284600, 0.408584800, 0.586504200, 0.726188600, 0.913608700, 1.162736000, 1.485074000", \
+        "0.107437300, 0.128316500, 0.147071600, 0.173966700, 0.211058000, 0.259793800, 0.397033500, 0.493496900, 0.649283300, 0.774424200, 0.945634300, 1.177220000, 1.487193000", \
+        "0.149819300, 0.172148300, 0.193036500, 0.223731900, 0.267358600, 0.326950100, 0.501332100, 0.620969500, 0.774385000, 0.883602500, 1.034997000, 1.243765000, 1.528443000");
     }
     ocv_sigma_cell_rise ("lvf_10x11") {
       sigma_type : "early";
@@ -128,33 +130,35 @@ pin ("Y") {
         "0.001623387, 0.002991156, 0.005085516, 0.005986497, 0.004006841, 0.003130832, 0.006396943, 0.009619462, 0.013926464, 0.019500532, 0.026636393", \
         "0.001408064, 0.003101417, 0.006092441, 0.009093656, 0.007832941, 0.005932267, 0.005091751, 0.007212320, 0.010983910, 0.016342441, 0.023419857");
     }
-    cell_fall ("nldm_10x12") {
-      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.002181800, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.010194710, 0.013289240, 0.016245080, 0.020897410, 0.040287130, 0.091433970, 0.143147800, 0.227656800, 0.288184000, 0.365848500, 0.464978100, 0.591718600", \
-        "0.013761490, 0.017776150, 0.020883100, 0.025570600, 0.045096120, 0.096357630, 0.148148400, 0.232691700, 0.293294700, 0.370743300, 0.469762900, 0.596439900", \
-        "0.017904640, 0.024226340, 0.029203640, 0.035772840, 0.056362040, 0.107716500, 0.159559800, 0.244177300, 0.304837100, 0.382356700, 0.481416100, 0.608017800", \
-        "0.021999560, 0.031742720, 0.039492160, 0.049786700, 0.080399850, 0.134134200, 0.185959900, 0.270597000, 0.331279600, 0.408831200, 0.507957800, 0.634644400", \
-        "0.023525730, 0.035523380, 0.045091110, 0.057867230, 0.096107460, 0.158588200, 0.210286000, 0.294857900, 0.355524500, 0.433069600, 0.532198600, 0.658904600", \
-        "0.024109120, 0.038841050, 0.050603410, 0.066356500, 0.113909000, 0.191818900, 0.247496000, 0.331857200, 0.392459200, 0.469961600, 0.569057500, 0.695747800", \
-        "0.022972860, 0.040986830, 0.055406370, 0.074753260, 0.133537400, 0.230664900, 0.299646500, 0.388409700, 0.448829000, 0.526189800, 0.625181000, 0.751792100", \
-        "0.018952450, 0.040812590, 0.058421120, 0.082109390, 0.154414500, 0.275121100, 0.361100400, 0.469989800, 0.534958300, 0.612068100, 0.710787100, 0.837191500", \
-        "0.010301040, 0.036538640, 0.057896890, 0.086783850, 0.175422000, 0.324673700, 0.431742500, 0.567366700, 0.648125100, 0.739025700, 0.841638200, 0.967549200", \
-        "-0.005552017, 0.025468160, 0.051141710, 0.086139220, 0.194417900, 0.378101200, 0.510897900, 0.679783300, 0.780372800, 0.893481500, 1.020691000, 1.163867000");
+    cell_fall ("nldm_11x13") {
+      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.080668400, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
+      index_2 ("0.000500000, 0.001335170, 0.002181800, 0.003565330, 0.005826200, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.010194710, 0.013289240, 0.016245080, 0.020897410, 0.028316670, 0.040287130, 0.091433970, 0.143147800, 0.227656800, 0.288184000, 0.365848500, 0.464978100, 0.591718600", \
+        "0.013761490, 0.017776150, 0.020883100, 0.025570600, 0.033056030, 0.045096120, 0.096357630, 0.148148400, 0.232691700, 0.293294700, 0.370743300, 0.469762900, 0.596439900", \
+        "0.017904640, 0.024226340, 0.029203640, 0.035772840, 0.044312860, 0.056362040, 0.107716500, 0.159559800, 0.244177300, 0.304837100, 0.382356700, 0.481416100, 0.608017800", \
+        "0.020028800, 0.027906810, 0.034138600, 0.042377820, 0.053077290, 0.066845050, 0.118167100, 0.170023000, 0.254660500, 0.315336800, 0.392877700, 0.491981000, 0.618632200", \
+        "0.021999560, 0.031742720, 0.039492160, 0.049786700, 0.063186160, 0.080399850, 0.134134200, 0.185959900, 0.270597000, 0.331279600, 0.408831200, 0.507957800, 0.634644400", \
+        "0.023525730, 0.035523380, 0.045091110, 0.057867230, 0.074583460, 0.096107460, 0.158588200, 0.210286000, 0.294857900, 0.355524500, 0.433069600, 0.532198600, 0.658904600", \
+        "0.024109120, 0.038841050, 0.050603410, 0.066356500, 0.087078950, 0.113909000, 0.191818900, 0.247496000, 0.331857200, 0.392459200, 0.469961600, 0.569057500, 0.695747800", \
+        "0.022972860, 0.040986830, 0.055406370, 0.074753260, 0.100288600, 0.133537400, 0.230664900, 0.299646500, 0.388409700, 0.448829000, 0.526189800, 0.625181000, 0.751792100", \
+        "0.018952450, 0.040812590, 0.058421120, 0.082109390, 0.113452700, 0.154414500, 0.275121100, 0.361100400, 0.469989800, 0.534958300, 0.612068100, 0.710787100, 0.837191500", \
+        "0.010301040, 0.036538640, 0.057896890, 0.086783850, 0.125144300, 0.175422000, 0.324673700, 0.431742500, 0.567366700, 0.648125100, 0.739025700, 0.841638200, 0.967549200", \
+        "-0.005552017, 0.025468160, 0.051141710, 0.086139220, 0.132892900, 0.194417900, 0.378101200, 0.510897900, 0.679783300, 0.780372800, 0.893481500, 1.020691000, 1.163867000");
     }
-    fall_transition ("nldm_10x12") {
-      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
-      index_2 ("0.000500000, 0.001335170, 0.002181800, 0.003565330, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
-      values ("0.004368871, 0.007873091, 0.011449980, 0.017295770, 0.042453730, 0.109633400, 0.177736200, 0.289023800, 0.368843000, 0.470880000, 0.601335000, 0.768074600", \
-        "0.006770512, 0.009404749, 0.012271350, 0.017517970, 0.042454870, 0.109637500, 0.177742700, 0.289022900, 0.368854700, 0.470895600, 0.601333400, 0.768065900", \
-        "0.011309960, 0.015387370, 0.018616470, 0.022941620, 0.043579620, 0.109633900, 0.177741800, 0.289027900, 0.368857000, 0.470873700, 0.601337000, 0.768049400", \
-        "0.019520240, 0.025770460, 0.030658520, 0.037132740, 0.056936650, 0.112139600, 0.177739200, 0.289032300, 0.368851500, 0.470886600, 0.601306000, 0.768054000", \
-        "0.026060230, 0.033662970, 0.039660490, 0.047641000, 0.071739950, 0.121203700, 0.180997200, 0.289034100, 0.368855600, 0.470889400, 0.601336700, 0.768030400", \
-        "0.035250480, 0.044432160, 0.051705370, 0.061452580, 0.091027650, 0.141723800, 0.193986600, 0.292967200, 0.369445600, 0.470875500, 0.601305900, 0.768056200", \
-        "0.048316660, 0.059332270, 0.068119880, 0.079917640, 0.116129000, 0.177196200, 0.224020100, 0.311203400, 0.380915000, 0.475248900, 0.601652000, 0.768052200", \
-        "0.067114660, 0.080192320, 0.090782730, 0.105039800, 0.149022900, 0.223848000, 0.278406700, 0.354826900, 0.415731900, 0.500417600, 0.616118200, 0.772379900", \
-        "0.094608590, 0.109768700, 0.122441200, 0.139650800, 0.192856400, 0.284447700, 0.351133300, 0.437438900, 0.490856400, 0.563227900, 0.665198700, 0.806319200", \
-        "0.135650000, 0.152402400, 0.167264900, 0.187920200, 0.252273100, 0.363595000, 0.445515600, 0.550847700, 0.614571500, 0.687307900, 0.774377400, 0.896151800");
+    fall_transition ("nldm_11x13") {
+      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.080668400, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
+      index_2 ("0.000500000, 0.001335170, 0.002181800, 0.003565330, 0.005826200, 0.009520620, 0.025423200, 0.041544400, 0.067888300, 0.086783300, 0.110937200, 0.141813700, 0.181284000");
+      values ("0.004368871, 0.007873091, 0.011449980, 0.017295770, 0.026847900, 0.042453730, 0.109633400, 0.177736200, 0.289023800, 0.368843000, 0.470880000, 0.601335000, 0.768074600", \
+        "0.006770512, 0.009404749, 0.012271350, 0.017517970, 0.026847800, 0.042454870, 0.109637500, 0.177742700, 0.289022900, 0.368854700, 0.470895600, 0.601333400, 0.768065900", \
+        "0.011309960, 0.015387370, 0.018616470, 0.022941620, 0.030065920, 0.043579620, 0.109633900, 0.177741800, 0.289027900, 0.368857000, 0.470873700, 0.601337000, 0.768049400", \
+        "0.014797530, 0.019864660, 0.023816770, 0.029098070, 0.036127300, 0.047682460, 0.109643300, 0.177735600, 0.289032800, 0.368846300, 0.470886400, 0.601337200, 0.768043300", \
+        "0.019520240, 0.025770460, 0.030658520, 0.037132740, 0.045656040, 0.056936650, 0.112139600, 0.177739200, 0.289032300, 0.368851500, 0.470886600, 0.601306000, 0.768054000", \
+        "0.026060230, 0.033662970, 0.039660490, 0.047641000, 0.058091590, 0.071739950, 0.121203700, 0.180997200, 0.289034100, 0.368855600, 0.470889400, 0.601336700, 0.768030400", \
+        "0.035250480, 0.044432160, 0.051705370, 0.061452580, 0.074308960, 0.091027650, 0.141723800, 0.193986600, 0.292967200, 0.369445600, 0.470875500, 0.601305900, 0.768056200", \
+        "0.048316660, 0.059332270, 0.068119880, 0.079917640, 0.095585970, 0.116129000, 0.177196200, 0.224020100, 0.311203400, 0.380915000, 0.475248900, 0.601652000, 0.768052200", \
+        "0.067114660, 0.080192320, 0.090782730, 0.105039800, 0.123997900, 0.149022900, 0.223848000, 0.278406700, 0.354826900, 0.415731900, 0.500417600, 0.616118200, 0.772379900", \
+        "0.094608590, 0.109768700, 0.122441200, 0.139650800, 0.162576100, 0.192856400, 0.284447700, 0.351133300, 0.437438900, 0.490856400, 0.563227900, 0.665198700, 0.806319200", \
+        "0.135650000, 0.152402400, 0.167264900, 0.187920200, 0.215638600, 0.252273100, 0.363595000, 0.445515600, 0.550847700, 0.614571500, 0.687307900, 0.774377400, 0.896151800");
     }
     ocv_sigma_cell_fall ("lvf_10x11") {
       sigma_type : "early";

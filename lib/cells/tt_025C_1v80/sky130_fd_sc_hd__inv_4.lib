@@ -40,12 +40,13 @@ pin ("Y") {
     related_pin : "A";
     timing_sense : "negative_unate";
     timing_type : "combinational";
-    cell_rise ("nldm_10x13") {
-      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
+    cell_rise ("nldm_11x13") {
+      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.080668400, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001612750, 0.005201930, 0.009342500, 0.016778800, 0.030134200, 0.054120200, 0.097198200, 0.174565000, 0.233941000, 0.313513000, 0.420150300, 0.563059000");
       values ("0.010728710, 0.012542650, 0.018198720, 0.024419750, 0.035167200, 0.053950550, 0.087218810, 0.146620600, 0.253049600, 0.334662000, 0.444012800, 0.590603300, 0.787267500", \
         "0.014981080, 0.017422480, 0.023038450, 0.029047710, 0.039727070, 0.058590560, 0.092005690, 0.151554600, 0.258128300, 0.339817100, 0.449226600, 0.595810500, 0.792194400", \
         "0.019997130, 0.023802750, 0.032854720, 0.040571310, 0.051362170, 0.070004270, 0.103397800, 0.163049700, 0.269767100, 0.351536600, 0.461043000, 0.607730900, 0.804233900", \
+        "0.022946360, 0.027664890, 0.039000810, 0.048659740, 0.062021860, 0.080909060, 0.114127700, 0.173729200, 0.280478800, 0.362279200, 0.471823000, 0.618553800, 0.815116200", \
         "0.026421760, 0.032103510, 0.046097990, 0.058189390, 0.074921640, 0.097588190, 0.130760700, 0.190165100, 0.296854000, 0.378656600, 0.488223500, 0.634982400, 0.831593300", \
         "0.030788370, 0.037465550, 0.054321760, 0.069264640, 0.090187740, 0.118553700, 0.156485900, 0.215492400, 0.321944700, 0.403692600, 0.513230000, 0.659985700, 0.856613700", \
         "0.036453360, 0.044216430, 0.064110260, 0.082175250, 0.108017400, 0.143493900, 0.190933900, 0.254518000, 0.360456300, 0.442026600, 0.551442700, 0.698123700, 0.894708100", \
@@ -54,12 +55,13 @@ pin ("Y") {
         "0.068165660, 0.079815810, 0.110956900, 0.140192200, 0.183790100, 0.247364100, 0.337367400, 0.460075200, 0.622764900, 0.722462100, 0.837174300, 0.982267700, 1.177493000", \
         "0.088349060, 0.101211700, 0.136724300, 0.170636300, 0.221536900, 0.296349200, 0.404176400, 0.554906000, 0.758063900, 0.882877300, 1.025911000, 1.190065000, 1.385763000");
     }
-    rise_transition ("nldm_10x13") {
-      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
+    rise_transition ("nldm_11x13") {
+      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.080668400, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001612750, 0.005201930, 0.009342500, 0.016778800, 0.030134200, 0.054120200, 0.097198200, 0.174565000, 0.233941000, 0.313513000, 0.420150300, 0.563059000");
       values ("0.005581705, 0.007857319, 0.015207650, 0.023673270, 0.038865140, 0.066138950, 0.115113600, 0.203066300, 0.361015800, 0.482243600, 0.644703000, 0.862406800, 1.154165000", \
         "0.009175800, 0.010345950, 0.015952170, 0.023681450, 0.038865750, 0.066138960, 0.115112700, 0.203066600, 0.361021300, 0.482246200, 0.644698000, 0.862401800, 1.154160000", \
         "0.014263270, 0.017062130, 0.023729730, 0.029122950, 0.041249250, 0.066342110, 0.115113700, 0.203064100, 0.361019500, 0.482238000, 0.644697200, 0.862415000, 1.154164000", \
+        "0.018025650, 0.021506600, 0.029683850, 0.036726520, 0.046915280, 0.069261340, 0.115206700, 0.203065000, 0.361022200, 0.482246100, 0.644690000, 0.862402000, 1.154165000", \
         "0.022841270, 0.027188160, 0.037470050, 0.046079390, 0.058095860, 0.077162950, 0.118649300, 0.203064800, 0.361022200, 0.482242600, 0.644697600, 0.862398400, 1.154179000", \
         "0.029191180, 0.034410240, 0.047312650, 0.058207630, 0.073025480, 0.093149910, 0.129257200, 0.206421600, 0.361020300, 0.482239600, 0.644692100, 0.862402700, 1.154162000", \
         "0.038008820, 0.044011050, 0.059648910, 0.073427280, 0.092234630, 0.117260300, 0.151821000, 0.220025300, 0.363400500, 0.482241400, 0.644700100, 0.862407300, 1.154182000", \
@@ -128,12 +130,13 @@ pin ("Y") {
         "0.000611263, 0.000837870, 0.001465304, 0.002638083, 0.002802978, 0.002123329, 0.001643875, 0.002428276, 0.004003849, 0.006330153, 0.009515093", \
         "0.000749713, 0.000910789, 0.001624224, 0.003240104, 0.004632816, 0.004084476, 0.002971933, 0.002522884, 0.003034489, 0.004907921, 0.007939992");
     }
-    cell_fall ("nldm_10x13") {
-      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
+    cell_fall ("nldm_11x13") {
+      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.080668400, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001612750, 0.005201930, 0.009342500, 0.016778800, 0.030134200, 0.054120200, 0.097198200, 0.174565000, 0.233941000, 0.313513000, 0.420150300, 0.563059000");
       values ("0.008709467, 0.009818019, 0.013165120, 0.016770620, 0.022977130, 0.033861180, 0.053210940, 0.087826100, 0.149869300, 0.197518100, 0.261246000, 0.346910000, 0.461608900", \
         "0.011373400, 0.013195710, 0.017631760, 0.021410390, 0.027670310, 0.038637820, 0.058064410, 0.092745190, 0.154880300, 0.202524200, 0.266347200, 0.351844100, 0.466395600", \
         "0.014148140, 0.017014840, 0.023998380, 0.030012630, 0.038359710, 0.049893460, 0.069358740, 0.104097800, 0.166298700, 0.213983900, 0.277857900, 0.363424700, 0.478050700", \
+        "0.015368060, 0.018923830, 0.027621890, 0.035152240, 0.045621250, 0.059851700, 0.079820630, 0.114548300, 0.176762200, 0.224457200, 0.288350000, 0.373940800, 0.488614100", \
         "0.016242810, 0.020635450, 0.031390180, 0.040756380, 0.053847510, 0.071664890, 0.095594020, 0.130520900, 0.192699200, 0.240392300, 0.304286600, 0.389892100, 0.504589000", \
         "0.016428400, 0.021845030, 0.035088480, 0.046655720, 0.062924610, 0.085184490, 0.115079000, 0.154990400, 0.217015100, 0.264668500, 0.328538700, 0.414132800, 0.528830900", \
         "0.015400700, 0.022046370, 0.038305760, 0.052529720, 0.072613070, 0.100279300, 0.137603400, 0.187353500, 0.254199000, 0.301721600, 0.365496500, 0.451029300, 0.565688600", \
@@ -142,12 +145,13 @@ pin ("Y") {
         "-0.004617117, 0.006710373, 0.035574910, 0.061413900, 0.098323750, 0.149790800, 0.220400800, 0.316052100, 0.443947100, 0.522777300, 0.613464200, 0.717852400, 0.838299300", \
         "-0.022612210, -0.009717866, 0.024316890, 0.055389940, 0.100179200, 0.163027300, 0.249608500, 0.367436700, 0.526079700, 0.624236200, 0.737209600, 0.867140800, 1.016602000");
     }
-    fall_transition ("nldm_10x13") {
-      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
+    fall_transition ("nldm_11x13") {
+      index_1 ("0.010000000, 0.023050600, 0.053132900, 0.080668400, 0.122474000, 0.185945600, 0.282311000, 0.428616300, 0.650743000, 0.987985100, 1.500000000");
       index_2 ("0.000500000, 0.001612750, 0.005201930, 0.009342500, 0.016778800, 0.030134200, 0.054120200, 0.097198200, 0.174565000, 0.233941000, 0.313513000, 0.420150300, 0.563059000");
       values ("0.003014676, 0.004003045, 0.007726338, 0.012100450, 0.019954050, 0.034060440, 0.059390110, 0.104885700, 0.186593300, 0.249300000, 0.333334100, 0.445956600, 0.596900400", \
         "0.005152236, 0.006387416, 0.009297216, 0.012827700, 0.020037520, 0.034060150, 0.059391000, 0.104889000, 0.186601000, 0.249298000, 0.333342600, 0.445972700, 0.596902100", \
         "0.008804935, 0.010726980, 0.015240630, 0.019148260, 0.024786040, 0.036109990, 0.059562540, 0.104889400, 0.186593500, 0.249304200, 0.333341200, 0.445947300, 0.596904700", \
+        "0.011680640, 0.014070230, 0.019684260, 0.024460970, 0.031211140, 0.041195020, 0.062038500, 0.104946100, 0.186601000, 0.249307600, 0.333347400, 0.445972700, 0.596904400", \
         "0.015705720, 0.018628920, 0.025544970, 0.031454110, 0.039697980, 0.051169740, 0.069153660, 0.107815400, 0.186601500, 0.249298900, 0.333349500, 0.445972300, 0.596880600", \
         "0.021446520, 0.024981040, 0.033389400, 0.040640510, 0.050800110, 0.064772870, 0.084094770, 0.117361200, 0.189233600, 0.249515100, 0.333342100, 0.445963700, 0.596904600", \
         "0.029735360, 0.033952500, 0.044100510, 0.052895660, 0.065329420, 0.082518040, 0.105972700, 0.138484000, 0.201388600, 0.256352100, 0.335018800, 0.445972300, 0.596886600", \
