@@ -96,13 +96,13 @@ Each transient run holds one rising and one falling input edge. The step limit a
 Nominal NLDM tables
 ~~~~~~~~~~~~~~~~~~~
 
-Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. The timing group without ``when`` carries, for each output edge, the delay, transition and sigma tables of one side state: the arc's only state, or of several its reference state, the one whose nominal delay summed over the whole table is largest (``arcs.reference_state``). A sum over the table does not change state on a tie of delays at one entry, where a choice entry by entry would mix one state's transition with another's between two rows. An arc of several side states (AOI21's B1) also carries each state in a timing group of its own, with ``when`` and ``sdf_cond``, whose tables are that state's alone, so its group without ``when`` repeats the group of the reference state. In the committed library (``make lib`` on commit 0a8dd90) B1's reference state is A1&!A2 on both output edges. It is the slowest state at all 120 Y rise entries and at 115 of the 120 Y fall entries, and at the other five another state is slower by at most 0.98 ps. OpenSTA 3.1 uses every group whose ``when`` can hold: a max path takes the largest delay and slew of them and a min path the smallest, so a min path through B1 gets its fastest state. Where the side inputs are held by case analysis, only the group whose ``when`` holds gives the delay, while the output slew is still the largest (max path) or the smallest (min path) of every group of the output and of the arcs from the held pins. The states of AOI21's B1 differ by up to 2 times (39.95 against 20.04 ps at 0.01 ns and 0.5 fF). A non-unate arc (the mux's S) is written as one timing group for each sense, as the kit writes its own mux: the positive unate group holds the states in which the output follows the pin (!A0&A1) and the negative unate group the others (A0&!A1). Each input edge then keeps its own delay, slew and sigma. One group holding the slowest state would give S rising, at 0.08 ns and 6 fF, the 140.2 ps of S falling where the cell gives 107.5 ps, so a min path through S rising would be over 30 ps late.
+Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. The timing group without ``when`` carries, for each output edge, the delay, transition and sigma tables of one side state: the arc's only state, or of several its reference state, the one whose nominal delay summed over the whole table is largest (``arcs.reference_state``). A sum over the table does not change state on a tie of delays at one entry, where a choice entry by entry would mix one state's transition with another's between two rows. An arc of several side states (AOI21's B1) also carries each state in a timing group of its own, with ``when`` and ``sdf_cond``, whose tables are that state's alone, so its group without ``when`` repeats the group of the reference state. In the committed library (``make lib`` on commit 2e08a7e) B1's reference state is A1&!A2 on both output edges. It is the slowest state at all 120 Y rise entries and at 115 of the 120 Y fall entries, and at the other five another state is slower by at most 0.98 ps. OpenSTA 3.1 uses every group whose ``when`` can hold: a max path takes the largest delay and slew of them and a min path the smallest, so a min path through B1 gets its fastest state. Where the side inputs are held by case analysis, only the group whose ``when`` holds gives the delay, while the output slew is still the largest (max path) or the smallest (min path) of every group of the output and of the arcs from the held pins. The states of AOI21's B1 differ by up to 2 times (39.95 against 20.04 ps at 0.01 ns and 0.5 fF). A non-unate arc (the mux's S) is written as one timing group for each sense, as the kit writes its own mux: the positive unate group holds the states in which the output follows the pin (!A0&A1) and the negative unate group the others (A0&!A1). Each input edge then keeps its own delay, slew and sigma. One group holding the slowest state would give S rising, at 0.08 ns and 6 fF, the 140.2 ps of S falling where the cell gives 107.5 ps, so a min path through S rising would be over 30 ps late.
 
 The input is a straight ramp whose time between the header's lower and upper slew thresholds equals the table slew. The load is an ideal capacitor. Delays are measured between the header's input and output thresholds, and slews between its slew thresholds.
 
 The table grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals, and with geometric midpoints added twice over in the upper two load intervals (10 slews by 11 loads for every cell). In these intervals the output edge turns from following the input ramp to charging the load, and the nominal values bend sharply. The Monte Carlo, method b and the pin capacitance run on this grid.
 
-The nominal tables start from the table grid and gain points where the bound between points needs them (``flow.nldm_grid``). Every side state is run at the geometric middle of every table cell, and where one of its tables lies past 0.9 of 5 % or 2 ps there, the middles of that cell's four sides are run as well. A side of constant load that reaches 0.45 of the bound splits the cell's slew interval at its geometric middle, a side of constant slew splits its load interval, and where neither side does the cell splits both. The grown grid's middles are judged again, for at most six rounds, and a cell whose tables still lie past 0.9 of the bound after them stops the build with its worst middle. The margin of a tenth is kept because in intervals of a ratio of 2.3 to 3.2 the geometric middle lies at 0.36 to 0.40 of the interval and reads down to 0.92 of the error at the arithmetic middle, where a smooth bend peaks. The build also stops where the reference state of a timing group (below) lies more than 5 % or 2 ps below the group's slowest state at a grid point. With a slow input ramp into a light or middle load, the delay is set by the time at which the input crosses the switching device's threshold, and it bends in load faster than a straight line between two grid loads follows. Each cell's tables carry their own ``index_1`` and ``index_2``. In ``make lib`` on commit 0a8dd90 every added point was a light load, the middle of the table grid's second or third load interval (inv_1 2.18 fF, NOR2 1.81 fF, AOI21 1.75 fF, inv_4 9.34 and 30.1 fF), so the committed nominal tables are 10 slews by 12 loads for inv_1, NOR2 and AOI21, 10 by 13 for inv_4 and 10 by 11 for NAND3, and no slew was added.
+The nominal tables start from the table grid and gain points where the bound between points needs them (``flow.nldm_grid``). Every side state is run at the geometric middle of every table cell, and where one of its tables lies past 0.9 of 5 % or 2 ps there, the middles of that cell's four sides are run as well. A side of constant load that reaches 0.45 of the bound splits the cell's slew interval at its geometric middle, a side of constant slew splits its load interval, and where neither side does the cell splits both. The grown grid's middles are judged again, for at most six rounds, and a cell whose tables still lie past 0.9 of the bound after them stops the build with its worst middle. The margin of a tenth is kept because in intervals of a ratio of 2.3 to 3.2 the geometric middle lies at 0.36 to 0.40 of the interval and reads down to 0.92 of the error at the arithmetic middle, where a smooth bend peaks. The build also stops where the reference state of a timing group (below) lies more than 5 % or 2 ps below the group's slowest state at a grid point. With a slow input ramp into a light or middle load, the delay is set by the time at which the input crosses the switching device's threshold, and it bends in load faster than a straight line between two grid loads follows. Each cell's tables carry their own ``index_1`` and ``index_2``. In ``make lib`` on commit 2e08a7e the added loads were light ones, each the geometric middle of a table-grid interval (inv_1 2.18 and 5.83 fF, NOR2 1.81 fF, AOI21 1.75 fF, inv_4 9.34 and 30.1 fF), and inv_1 and inv_4 gained the slew 0.0807 ns, the middle of the third slew interval. The committed nominal tables are thus 11 slews by 13 loads for inv_1 and inv_4, 10 by 12 for NOR2 and AOI21, and 10 by 11 for NAND3.
 
 The sigma tables keep the table grid, on a template of their own. The plan put them on the twin's 7 by 7 grid with points added only where the sigma check between points needs them, and that was tried on the sigma tables of inv_1, NAND3, inv_4 and NOR2 of the full grid (``make lib`` on commit 53cb033). Each smaller grid of twin points and added midpoints was interpolated at the table points it leaves out, and at the check points against the score of seeds 201 to 400. The twin's 7 by 7 grid put 25 of the 280 check comparisons outside the bound, all of them transitions at the upper slews and loads. A grid of 8 slews by 9 loads met the bound at every check point, but missed it at 22 of the 2,128 table comparisons it leaves out (inv_1's rise transition late at 0.988 ns and 0.0415 pF by 57 %, design review row J1). Only the twin's slews with the upper two slew midpoints, by all 11 loads, met it at both, and that saves a tenth of the runs, so the sigma tables keep the whole table grid, which the nominal tables' added points do not change.
 
