@@ -85,7 +85,7 @@ def nldm_grid(setup: Setup, cell: Cell, table: pd.DataFrame) -> tuple[tuple[list
     """The nominal tables' grid, their runs on it and the last judgement of their middles.
 
     It starts from the table grid, whose runs table holds, and runs every side state at the geometric middle of every
-    table cell. Where a table comes closer than REFINE_SHARE of 5 % or 2 ps to the run there, the cell's slew or load
+    table cell. Where a table lies farther from the run there than REFINE_SHARE of 5 % or 2 ps, the cell's slew or load
     interval, or both (between.splits), gains its geometric middle, and the new grid's middles are judged again.
     """
     slews, loads = table_grid(setup, cell)
@@ -129,7 +129,7 @@ def reference_gap(cell: Cell, table: pd.DataFrame, floor: float) -> None:
             over = gap > between.allowed(slowest, floor)
             if over.to_numpy().any():
                 slew, load = next((slew, load) for slew in over.index for load in over.columns if over.loc[slew, load])
-                raise FlowError(f"{cell.name} {group.related} {edge}: the reference state {chosen} lies {gap.loc[slew, load] / floor * 2:.2f} ps "
+                raise FlowError(f"{cell.name} {group.related} {edge}: the reference state {chosen} lies {gap.loc[slew, load] * between.BOUND_PS / floor:.2f} ps "
                                 f"below the slowest state at {slew:g} ns, {load:g} pF, past 5 % or 2 ps")
 
 

@@ -275,9 +275,10 @@ def test_report_refuses_a_check_without_a_verdict(tmp_path, name):
     assert out.read_text() == "earlier report\n"
 
 
-def test_report_refuses_a_between_record_without_its_figures(tmp_path):
+@pytest.mark.parametrize("key", ["worst_share_of_bound", "worst_share_of_bound_arithmetic", "comparisons"])
+def test_report_refuses_a_between_record_without_its_figures(tmp_path, key):
     out = _passed_check(tmp_path)
-    _change(tmp_path, "between.json", lambda data: data.pop("worst_share_of_bound"))
+    _change(tmp_path, "between.json", lambda data: data.pop(key))
     with pytest.raises(report.ReportError, match="between.json records no count of comparisons or worst share"):
         report.write(tmp_path, "tt_025C_1v80", out)
     assert out.read_text() == "earlier report\n"
