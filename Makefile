@@ -51,7 +51,7 @@ ci-lib: deps
 check-sigma: ci-lib
 	$(ODS) check-sigma lib/$(LIBRARY) --sample build/ci/lib/$(LIBRARY)
 
-# every nominal table of the committed library at the middle of every table cell and at the rows of verify/between.toml
+# every nominal table of the committed library at the middles of every table cell and of its sides and at the rows of verify/between.toml
 check-between: deps
 	$(ODS) check-between lib/$(LIBRARY)
 

@@ -43,6 +43,13 @@ def arithmetic_middles(axis, name: str = "index") -> list[float]:
     return [round((low + high) / 2, 7) for low, high in zip(values, values[1:])]
 
 
+def side_middles(slews, loads, arithmetic: bool = False) -> list[tuple[float, float]]:
+    """The middle of every side of every table cell: each slew middle at each grid load, and each grid slew at each load middle."""
+    place = arithmetic_middles if arithmetic else middles
+    slews, loads = _axis(slews, "slew"), _axis(loads, "load")
+    return [(slew, load) for slew in place(slews, "slew") for load in loads] + [(slew, load) for slew in slews for load in place(loads, "load")]
+
+
 def allowed(direct, floor: float):
     """The bound at a direct value: 5 % of it or the floor (2 ps in the table's time unit), whichever is larger."""
     return np.maximum(BOUND_PCT / 100 * np.abs(direct), floor)

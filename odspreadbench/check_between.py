@@ -84,8 +84,12 @@ def _table(library, cell: str, related: str, sense: str, condition: str, name: s
         raise BetweenCheckError(str(error)) from error
 
 
+def _cells(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
+    return [(slew, load) for slew in slews for load in loads]
+
+
 def comparisons(library, cell: str, rows: list[Row]) -> list[Comparison]:
-    """The middle of every table cell of every nominal table of the cell, then the cell's rows, each checked to lie in its table."""
+    """The middles of every table cell and of its sides in every nominal table of the cell, then the cell's rows, each checked to lie in its table."""
     chosen = []
     groups = _groups(library, cell)
     if not groups:
@@ -93,14 +97,15 @@ def comparisons(library, cell: str, rows: list[Row]) -> list[Comparison]:
     for related, sense, condition in groups:
         for name in between.TABLES:
             index_1, index_2, _ = _table(library, cell, related, sense, condition, name)
-            # the geometric middles stop the grid's growth, and the arithmetic ones, where a smooth bend peaks, it never ran
+            # the geometric middles of cells and sides stop the grid's growth, and the arithmetic ones, where a smooth bend peaks, it never ran
             try:
-                places = {"middle": (between.middles(index_1, "index_1"), between.middles(index_2, "index_2")),
-                          "arithmetic middle": (between.arithmetic_middles(index_1, "index_1"), between.arithmetic_middles(index_2, "index_2"))}
+                places = {"middle": _cells(between.middles(index_1, "index_1"), between.middles(index_2, "index_2")),
+                          "arithmetic middle": _cells(between.arithmetic_middles(index_1, "index_1"), between.arithmetic_middles(index_2, "index_2")),
+                          "side": between.side_middles(index_1, index_2), "arithmetic side": between.side_middles(index_1, index_2, arithmetic=True)}
             except between.BetweenError as error:
                 raise BetweenCheckError(f"{cell} {related} {name}: {error}") from error
-            for source, (slews, loads) in places.items():
-                chosen += [Comparison(cell, related, sense, condition, name, slew, load, source) for slew in slews for load in loads]
+            for source, found in places.items():
+                chosen += [Comparison(cell, related, sense, condition, name, slew, load, source) for slew, load in found]
     for row in (row for row in rows if row.cell == cell):
         senses = {sense for related, sense, condition in groups if related == row.related and condition == row.condition}
         if row.sense:
@@ -156,14 +161,19 @@ def judge(library, cell: Cell, chosen: list[Comparison], direct: pd.DataFrame, f
     return pd.DataFrame(rows)
 
 
+# the places of the comparisons, as the report's columns name them
+PLACES = {"middle": "cell middles, geometric", "arithmetic middle": "cell middles, arithmetic", "side": "side middles, geometric",
+          "arithmetic side": "side middles, arithmetic"}
+
+
 def report(judged: pd.DataFrame, time_scale_ps: float) -> str:
-    lines = ["| cell | tables | geometric middles | arithmetic middles | rows | worst share of the bound, geometric | worst, arithmetic | misses |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines = ["| cell | tables | " + " | ".join(PLACES.values()) + " | rows | " + " | ".join(f"worst share of the bound, {name}" for name in PLACES.values())
+             + " | misses |", "| --- " * (4 + 2 * len(PLACES)) + "|"]
     for cell, part in judged.groupby("cell", sort=False):
         tables = part.drop_duplicates(subset=["related", "sense", "condition", "table"])
-        geometric, arithmetic = part[part.source == "middle"], part[part.source == "arithmetic middle"]
-        lines.append(f"| {cell} | {len(tables)} | {len(geometric)} | {len(arithmetic)} | {int((part.source == 'row').sum())} "
-                     f"| {100 * geometric.share_of_bound.max():.0f} % | {100 * arithmetic.share_of_bound.max():.0f} % | {int((~part.passed).sum())} |")
+        places = [part[part.source == source] for source in PLACES]
+        lines.append(f"| {cell} | {len(tables)} | " + " | ".join(str(len(place)) for place in places) + f" | {int((part.source == 'row').sum())} | "
+                     + " | ".join(f"{100 * place.share_of_bound.max():.0f} %" for place in places) + f" | {int((~part.passed).sum())} |")
     shown = judged[(judged.source == "row") | ~judged.passed]
     lines += ["", "Listed rows, and every middle that misses:", "",
               "| cell | related | when | state | table | slew (ns) | load (pF) | Liberty (ps) | ngspice (ps) | error | share of the bound | result |",
@@ -227,6 +237,7 @@ def main(arguments) -> int:
         "rows": int((judged.source == "row").sum()), "row_misses": int(((judged.source == "row") & ~judged.passed).sum()),
         "worst_share_of_bound": float(worst.share_of_bound),
         "worst_share_of_bound_arithmetic": float(judged[judged.source == "arithmetic middle"].share_of_bound.max()),
+        "worst_share_of_bound_sides": float(judged[judged.source.isin(["side", "arithmetic side"])].share_of_bound.max()),
         "worst": {key: (worst[key].item() if hasattr(worst[key], "item") else worst[key]) for key in
                   ("cell", "related", "condition", "table", "slew", "load", "liberty", "ngspice", "error_pct")},
     })

@@ -124,7 +124,8 @@ def write(root: Path, corner: str, out: Path) -> str:
                        (verify / "between.json", held)):
         accepted(root, path, data, library)
     if not isinstance(held.get("comparisons"), int) or not all(isinstance(held.get(key), (int, float))
-                                                               for key in ("worst_share_of_bound", "worst_share_of_bound_arithmetic")):
+                                                               for key in ("worst_share_of_bound", "worst_share_of_bound_arithmetic",
+                                                                           "worst_share_of_bound_sides")):
         raise ReportError(f"{verify / 'between.json'} records no count of comparisons or worst share of the bound")
     signoff = _load(signoff_path)
     signoff_verdict = _signoff_verdict(signoff_path, signoff)
@@ -159,6 +160,7 @@ def write(root: Path, corner: str, out: Path) -> str:
         f"| worst nominal table error between grid points as a share of its bound | {100 * held['worst_share_of_bound']:.0f} % | 100 % |",
         f"| the same at the arithmetic middles of the table cells, which the grid's growth never ran | "
         f"{100 * held['worst_share_of_bound_arithmetic']:.0f} % | 100 % |",
+        f"| the same at the geometric and arithmetic middles of the table cells' sides | {100 * held['worst_share_of_bound_sides']:.0f} % | 100 % |",
         "",
         f"The sigma tables of the library are by {method}, as its opening comments say. "
         f"The gated comparison draws seeds 1 to 200, as the tables do. The score draws seeds {score['seeds'][0]} to {score['seeds'][1]}, which no table saw, "

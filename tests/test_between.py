@@ -94,8 +94,11 @@ def test_compare_refuses_a_table_with_a_hole():
         between.compare(frame(grid_points(), plane), SLEWS, LOADS, frame([], plane), FLOOR)
 
 
-def test_sides_of_a_table_cell():
-    assert between.sides([0.01, 0.1], [0.001, 0.01], {(0, 0)}) == [(0.01, 0.0031623), (0.0316228, 0.001), (0.0316228, 0.01), (0.1, 0.0031623)]
+def test_side_middles_of_every_table_cell_by_hand():
+    assert between.side_middles([0.01, 0.1], [0.001, 0.01]) == [(0.0316228, 0.001), (0.0316228, 0.01), (0.01, 0.0031623), (0.1, 0.0031623)]
+    assert between.side_middles([0.01, 0.1, 1.0], [0.001, 0.01]) == [(0.0316228, 0.001), (0.0316228, 0.01), (0.3162278, 0.001), (0.3162278, 0.01),
+                                                                      (0.01, 0.0031623), (0.1, 0.0031623), (1.0, 0.0031623)]
+    assert between.side_middles([0.01, 0.1], [0.001, 0.01], arithmetic=True) == [(0.055, 0.001), (0.055, 0.01), (0.01, 0.0055), (0.1, 0.0055)]
 
 
 @pytest.mark.parametrize("along_slew, along_load, expected", [
@@ -136,11 +139,15 @@ def test_comparisons_take_every_middle_of_every_table_and_the_rows():
     library = _library()
     rows = [check_between.Row("nokit_a21oi", "B1", "cell_fall", 0.05, 0.005, "a row", "!A1&A2")]
     chosen = check_between.comparisons(library, "nokit_a21oi", rows)
-    # A1, A2 and B1 without when, B1 under three whens: six groups of four tables of one geometric and one arithmetic
-    # middle each, and the row
-    assert len(chosen) == 6 * 4 * 2 + 1
+    # A1, A2 and B1 without when, B1 under three whens: six groups of four tables of 2 by 2, each of one table cell whose
+    # geometric and arithmetic middles and four sides' middles of each kind are judged, and the row
+    assert len(chosen) == 6 * 4 * (2 + 2 * 4) + 1
     assert (chosen[0].slew, chosen[0].load, chosen[0].source) == (0.0316228, 0.0031623, "middle")
     assert (chosen[1].slew, chosen[1].load, chosen[1].source) == (0.055, 0.0055, "arithmetic middle")
+    assert [(item.slew, item.load) for item in chosen[2:6]] == [(0.0316228, 0.001), (0.0316228, 0.01), (0.01, 0.0031623), (0.1, 0.0031623)]
+    assert {item.source for item in chosen[2:6]} == {"side"}
+    assert [(item.slew, item.load) for item in chosen[6:10]] == [(0.055, 0.001), (0.055, 0.01), (0.01, 0.0055), (0.1, 0.0055)]
+    assert {item.source for item in chosen[6:10]} == {"arithmetic side"}
     assert chosen[-1].source == "row" and chosen[-1].sense == "negative_unate"
 
 
@@ -268,9 +275,11 @@ def test_splits_at_a_share_of_the_bound(along_slew, expected):
     assert between.splits(judged, edges, slews, loads, 0.9) == expected
 
 
+@pytest.mark.parametrize("moved", [(0.0316228, 0.0031623), (0.0316228, 0.001), (0.055, 0.001)])
 @pytest.mark.parametrize("offset, code", [(0.00199, 0), (0.00201, 1)])
-def test_check_verdict_just_inside_and_just_past_the_bound(tmp_path, monkeypatch, offset, code):
-    # direct runs that follow the tables exactly, but for B1 !A1&A2's fall delay at its geometric middle, moved by the offset
+def test_check_verdict_just_inside_and_just_past_the_bound(tmp_path, monkeypatch, offset, code, moved):
+    # direct runs that follow the tables exactly, but for B1 !A1&A2's fall delay at one place, moved by the offset: the
+    # geometric middle of the table cell, the geometric and the arithmetic middle of its side at the lightest load
     import json
     from types import SimpleNamespace
 
@@ -286,7 +295,7 @@ def test_check_verdict_just_inside_and_just_past_the_bound(tmp_path, monkeypatch
                 for point in points:
                     for edge in ("rise", "fall"):
                         delay = interp.lookup(SLEWS, LOADS, table, point.slew, point.load)
-                        if (related, when, edge, point.slew, point.load) == ("B1", "!A1&A2", "fall", 0.0316228, 0.0031623):
+                        if (related, when, edge, point.slew, point.load) == ("B1", "!A1&A2", "fall", *moved):
                             delay += offset
                         rows.append({"related": related, "when": when, "edge": edge, "slew": point.slew, "load": point.load,
                                      "delay": delay, "transition": 2 * interp.lookup(SLEWS, LOADS, table, point.slew, point.load)})
@@ -302,4 +311,4 @@ def test_check_verdict_just_inside_and_just_past_the_bound(tmp_path, monkeypatch
     recorded = json.loads((tmp_path / "build" / "verify" / "between.json").read_text())
     assert recorded["verdict"]["passed"] is (code == 0)
     # the group without when carries !A1&A2 as well, so the moved run misses in two groups
-    assert recorded["misses"] == 2 * code and recorded["comparisons"] == 6 * 4 * 2 + 1
+    assert recorded["misses"] == 2 * code and recorded["comparisons"] == 6 * 4 * (2 + 2 * 4) + 1

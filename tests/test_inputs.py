@@ -223,7 +223,8 @@ def _passed_check(root: Path) -> Path:
                                               "classes": [score_class]})
     _write_json(folder / "paths.json", {"verdict": passed, "library_sha256": hashes, "paths": 1, "misses": 0})
     _write_json(folder / "between.json", {"verdict": passed, "library_sha256": {COMMITTED: hashes[COMMITTED]}, "comparisons": 4687, "misses": 0,
-                                          "rows": 7, "worst_share_of_bound": 0.93, "worst_share_of_bound_arithmetic": 0.91})
+                                          "rows": 7, "worst_share_of_bound": 0.93, "worst_share_of_bound_arithmetic": 0.91,
+                                          "worst_share_of_bound_sides": 0.87})
     pd.DataFrame([{"design": "chain", "through": "worst", "start": "a", "start_edge": "rise", "end": "y", "end_edge": "fall", "stages": 4, "sta_ns": 0.1,
                    "spice_ns": 0.1, "error_pct": 1.0, "sta_late_ns": 0.002, "mc_late_ns": 0.002, "late_error_pct": 1.0, "sta_early_ns": 0.002,
                    "mc_early_ns": 0.002, "early_error_pct": 1.0}]).to_csv(folder / "paths.csv", index=False)
@@ -251,6 +252,7 @@ def test_report_from_passed_checks_is_written(tmp_path):
     assert "| delay late | 6.5 % | 0.5 % | 10 % or 1 ps |" in text
     assert "| 4.0 % | 5.0 % |" in text
     assert "(4687, of which 7 listed rows) that miss 5 % or 2 ps | 0 | 0 |" in text and "share of its bound | 93 % | 100 % |" in text and "never ran | 91 % | 100 % |" in text
+    assert "middles of the table cells' sides | 87 % | 100 % |" in text
     assert not list(out.parent.glob("*.tmp"))
 
 
@@ -275,7 +277,7 @@ def test_report_refuses_a_check_without_a_verdict(tmp_path, name):
     assert out.read_text() == "earlier report\n"
 
 
-@pytest.mark.parametrize("key", ["worst_share_of_bound", "worst_share_of_bound_arithmetic", "comparisons"])
+@pytest.mark.parametrize("key", ["worst_share_of_bound", "worst_share_of_bound_arithmetic", "worst_share_of_bound_sides", "comparisons"])
 def test_report_refuses_a_between_record_without_its_figures(tmp_path, key):
     out = _passed_check(tmp_path)
     _change(tmp_path, "between.json", lambda data: data.pop(key))

@@ -28,7 +28,7 @@ The project runs from a clone that lies beside the shared folder (`../shared`), 
 | `python -m odspreadbench injection` | method c's inversion levels and s against BSIM's current over the inverter's ranges at both supplies, written to `reports/injection_tt_025C_1v80.md` |
 | `make check-seeds` | the score of the committed library against a Monte Carlo with seeds 201 to 400 at the check points; every comparison outside its class bound must stand in `signoff/pending` |
 | `make check` | runs the device stage's CI subset, rebuilds the CI sample (inv_1) under `build/ci/lib`, runs the sigma check on it and on the committed library, holds the committed library's nominal tables between their grid points to ngspice, maps the small designs with Yosys, holds OpenSTA's timed paths to ngspice and Monte Carlo, and runs `signoff run signoff/odspreadbench.toml` |
-| `make check-between` | every nominal table of every timing group of the committed library at the geometric and the arithmetic middle of every table cell and at the rows of `verify/between.toml`, against direct ngspice runs of the netlist, with the bound 5 % or 2 ps, whichever is larger |
+| `make check-between` | every nominal table of every timing group of the committed library at the geometric and the arithmetic middle of every table cell and of each of its sides and at the rows of `verify/between.toml`, against direct ngspice runs of the netlist, with the bound 5 % or 2 ps, whichever is larger |
 | `make check-sigma` | the sigma check alone, against fresh Monte Carlo at the points of `verify/points.toml`, on the committed library and on the CI sample |
 | `make report` | writes `reports/signoff_tt_025C_1v80.md` from the last `make check` and `make check-seeds`, and refuses a check that failed or that was run on another library than the committed one |
 | `make lock` | copies the locked sign-off limits into `signoff/` |
