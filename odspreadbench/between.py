@@ -96,11 +96,12 @@ def compare(grid: pd.DataFrame, slews, loads, direct: pd.DataFrame, floor: float
 
 
 def splits(judged: pd.DataFrame, edges: pd.DataFrame, slews, loads, share: float = 1.0) -> tuple[set[int], set[int]]:
-    """The slew and load intervals that gain a point, from the table cells whose middle lies past the share of the bound.
+    """The slew and load intervals that gain a point, from the middles of table cells and of their sides past the share of the bound.
 
-    edges judges the middles of the missed cells' sides: a side of constant load shows how the slew interval bends, a
-    side of constant slew how the load interval does. A cell splits each interval whose sides reach half that share of
-    the bound or more, and both where neither does, because then the bend lies across the two axes.
+    edges judges the middles of the cells' sides: a side of constant load shows how the slew interval bends, a side of
+    constant slew how the load interval does. A side past the share splits the interval that it lies across. A cell
+    whose middle lies past the share splits each interval whose sides reach half that share or more, and both where
+    neither does, because then the bend lies across the two axes.
     """
     slews, loads = _axis(slews, "slew"), _axis(loads, "load")
     missed = judged[judged.share_of_bound > share]
@@ -120,17 +121,12 @@ def splits(judged: pd.DataFrame, edges: pd.DataFrame, slews, loads, share: float
             slew_splits.add(i)
         if load_bends or not slew_bends:
             load_splits.add(j)
+    for side in edges[edges.share_of_bound > share].itertuples():
+        if round(side.slew, 12) not in on_slew:
+            slew_splits.add(interval(slews, side.slew))
+        if round(side.load, 12) not in on_load:
+            load_splits.add(interval(loads, side.load))
     return slew_splits, load_splits
-
-
-def sides(slews, loads, cells: set[tuple[int, int]]) -> list[tuple[float, float]]:
-    """The middles of the four sides of each table cell (i, j)."""
-    slews, loads = _axis(slews, "slew"), _axis(loads, "load")
-    points = set()
-    for i, j in cells:
-        slew, load = middle(slews[i], slews[i + 1]), middle(loads[j], loads[j + 1])
-        points |= {(slew, loads[j]), (slew, loads[j + 1]), (slews[i], load), (slews[i + 1], load)}
-    return sorted(points)
 
 
 def split(axis, chosen: set[int]) -> list[float]:

@@ -82,25 +82,26 @@ REFINE_SHARE = 0.9
 
 
 def nldm_grid(setup: Setup, cell: Cell, table: pd.DataFrame) -> tuple[tuple[list[float], list[float]], pd.DataFrame, pd.DataFrame]:
-    """The nominal tables' grid, their runs on it and the last judgement of their middles.
+    """The nominal tables' grid, their runs on it and the last judgement of the middles of its table cells and their sides.
 
     It starts from the table grid, whose runs table holds, and runs every side state at the geometric middle of every
-    table cell. Where a table lies farther from the run there than REFINE_SHARE of 5 % or 2 ps, the cell's slew or load
-    interval, or both (between.splits), gains its geometric middle, and the new grid's middles are judged again.
+    table cell and of each of its sides. Where a table lies farther from the run than REFINE_SHARE of 5 % or 2 ps, the
+    intervals that between.splits names gain their geometric middles, and the new grid's middles are judged again.
     """
     slews, loads = table_grid(setup, cell)
     floor = between.BOUND_PS * 1e-12 / setup.header.time_scale
     for number in range(1, REFINE_ROUNDS + 1):
-        centres = points(between.middles(slews, "slew"), between.middles(loads, "load"))
-        direct, _ = nominal(setup, cell, centres, f"middles round {number}", charge=False)
-        judged = between.compare(table, slews, loads, direct, floor)
+        centres = [(slew, load) for slew in between.middles(slews, "slew") for load in between.middles(loads, "load")]
+        edges = between.side_middles(slews, loads)
+        direct, _ = nominal(setup, cell, [Point(*point) for point in centres + edges], f"middles round {number}", charge=False)
+        on_edge = pd.Series(list(zip(direct.slew, direct.load)), index=direct.index).isin(set(edges))
+        judged = pd.concat([between.compare(table, slews, loads, direct[~on_edge], floor).assign(place="cell"),
+                            between.compare(table, slews, loads, direct[on_edge], floor).assign(place="side")], ignore_index=True)
         missed = judged[judged.share_of_bound > REFINE_SHARE]
         if missed.empty:
             reference_gap(cell, table, floor)
             return (slews, loads), table, judged
-        cells = {(between.interval(slews, slew), between.interval(loads, load)) for slew, load in set(zip(missed.slew, missed.load))}
-        sides, _ = nominal(setup, cell, [Point(*point) for point in between.sides(slews, loads, cells)], f"sides round {number}", charge=False)
-        slew_splits, load_splits = between.splits(judged, between.compare(table, slews, loads, sides, floor), slews, loads, REFINE_SHARE)
+        slew_splits, load_splits = between.splits(judged[judged.place == "cell"], judged[judged.place == "side"], slews, loads, REFINE_SHARE)
         slews, loads = between.split(slews, slew_splits), between.split(loads, load_splits)
         have = set(zip(table.slew, table.load))
         added = [point for point in points(slews, loads) if (point.slew, point.load) not in have]

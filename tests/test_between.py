@@ -101,6 +101,19 @@ def test_side_middles_of_every_table_cell_by_hand():
     assert between.side_middles([0.01, 0.1], [0.001, 0.01], arithmetic=True) == [(0.055, 0.001), (0.055, 0.01), (0.01, 0.0055), (0.1, 0.0055)]
 
 
+@pytest.mark.parametrize("share, split", [(0.99, (set(), set())), (1.01, ({1}, set()))])
+def test_a_side_just_past_the_share_splits_the_interval_it_lies_across(share, split):
+    # no table cell's middle misses; a slew middle at a grid load splits its slew interval, a load middle its load interval
+    slews, loads = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
+    judged = pd.DataFrame([{"slew": 0.0316228, "load": 0.0316228, "share_of_bound": 0.5}])
+    edges = pd.DataFrame([{"slew": slew, "load": load, "share_of_bound": share if (slew, load) == (0.3162278, 0.001) else 0.1}
+                          for slew, load in between.side_middles(slews, loads)])
+    assert between.splits(judged, edges, slews, loads) == split
+    edges = pd.DataFrame([{"slew": slew, "load": load, "share_of_bound": share if (slew, load) == (1.0, 0.0316228) else 0.1}
+                          for slew, load in between.side_middles(slews, loads)])
+    assert between.splits(judged, edges, slews, loads) == split[::-1]
+
+
 @pytest.mark.parametrize("along_slew, along_load, expected", [
     (0.6, 0.1, ({0}, set())), (0.1, 0.6, (set(), {1})), (0.1, 0.1, ({0}, {1})), (0.6, 0.6, ({0}, {1})), (0.49, 0.51, (set(), {1})),
 ])
@@ -108,7 +121,7 @@ def test_splits_follow_the_side_that_bends(along_slew, along_load, expected):
     slews, loads = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
     judged = pd.DataFrame([{"slew": 0.0316228, "load": 0.0316228, "share_of_bound": 1.2}, {"slew": 0.316228, "load": 0.0031623, "share_of_bound": 0.9}])
     edges = pd.DataFrame([{"slew": slew, "load": load, "share_of_bound": along_slew if load in loads else along_load}
-                          for slew, load in between.sides(slews, loads, {(0, 1)})])
+                          for slew, load in between.side_middles(slews, loads)])
     assert between.splits(judged, edges, slews, loads) == expected
 
 
@@ -271,7 +284,7 @@ def test_splits_at_a_share_of_the_bound(along_slew, expected):
     slews, loads = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
     judged = pd.DataFrame([{"slew": 0.0316228, "load": 0.0316228, "share_of_bound": 0.91}, {"slew": 0.316228, "load": 0.0031623, "share_of_bound": 0.89}])
     edges = pd.DataFrame([{"slew": slew, "load": load, "share_of_bound": along_slew if load in loads else 0.1}
-                          for slew, load in between.sides(slews, loads, {(0, 1)})])
+                          for slew, load in between.side_middles(slews, loads)])
     assert between.splits(judged, edges, slews, loads, 0.9) == expected
 
 

@@ -66,8 +66,9 @@ def test_grid_gains_points_where_the_middles_miss(monkeypatch):
     # the delay is straight in slew at each load, so only load intervals gain points
     assert len(loads) > 4 and slews == SLEWS
     assert set(zip(grown.slew, grown.load)) == set(grid_points(slews, loads))
-    # the middles of the final grid were judged, every one of them
-    assert len(judged) == 2 * (len(slews) - 1) * (len(loads) - 1)
+    # the middles of the final grid's table cells and of their sides were judged, every one of them
+    assert (judged.place == "cell").sum() == 2 * (len(slews) - 1) * (len(loads) - 1)
+    assert (judged.place == "side").sum() == 2 * ((len(slews) - 1) * len(loads) + len(slews) * (len(loads) - 1))
     assert calls[0] == "middles round 1" and calls[-1].startswith("middles round")
 
 
@@ -114,6 +115,43 @@ def test_grid_grows_just_past_nine_tenths_of_the_bound(monkeypatch, share, grows
         (slews, loads), _, judged = flow.nldm_grid(_Setup(), INVERTER, table)
         assert (slews, loads) == (SLEWS, LOADS)
         assert judged.share_of_bound.max() == pytest.approx(0.89, rel=1e-6)
+
+
+def _ridge(slew, load):
+    # a flat 10 ps table with a 2.8 ps ridge at the slew 0.0316 ns, tallest at the lightest load: the side of the first
+    # table cell at 0.001 pF lies 1.4 times the 2 ps floor off, its middle 0.7 times
+    across = max(0.0, 1 - abs(math.log(slew / 0.0316228)) / math.log(math.sqrt(10)))
+    down = min(1.0, max(0.0, math.log(0.01 / load) / math.log(10)))
+    return 0.010 + 0.0028 * across * down
+
+
+def test_grid_gains_a_slew_where_only_a_side_misses(monkeypatch):
+    monkeypatch.setattr(flow, "nominal", lambda setup, cell, points, label, charge=True: (frame([(p.slew, p.load) for p in points], _ridge), None))
+    monkeypatch.setattr(flow, "table_grid", lambda setup, cell: (SLEWS, LOADS))
+    (slews, loads), _, judged = flow.nldm_grid(_Setup(), INVERTER, frame(grid_points(), _ridge))
+    assert slews == [0.01, 0.0316228, 0.1, 1.0] and loads == LOADS
+    assert judged.share_of_bound.max() <= 0.9
+
+
+@pytest.mark.parametrize("share, grows", [(0.89, False), (0.91, True)])
+def test_grid_grows_just_past_nine_tenths_of_the_bound_at_a_side(monkeypatch, share, grows):
+    # a flat 10 ps table with one side middle, a slew middle at a grid load, off by the share of the 2 ps floor
+    side = (0.0316228, 0.01)
+
+    def value(slew, load):
+        return 0.010 + (0.002 * share if (slew, load) == side else 0.0)
+
+    monkeypatch.setattr(flow, "nominal", lambda setup, cell, points, label, charge=True: (frame([(p.slew, p.load) for p in points], value), None))
+    monkeypatch.setattr(flow, "table_grid", lambda setup, cell: (SLEWS, LOADS))
+    monkeypatch.setattr(flow, "REFINE_ROUNDS", 1)
+    if grows:
+        with pytest.raises(flow.FlowError, match="past 0.9 of 5 % or 2 ps at 1 middles"):
+            flow.nldm_grid(_Setup(), INVERTER, frame(grid_points(), value))
+    else:
+        (slews, loads), _, judged = flow.nldm_grid(_Setup(), INVERTER, frame(grid_points(), value))
+        assert (slews, loads) == (SLEWS, LOADS)
+        worst = judged.loc[judged.share_of_bound.idxmax()]
+        assert (worst.place, worst.slew, worst.load, worst.share_of_bound) == ("side", *side, pytest.approx(0.89, rel=1e-6))
 
 
 def _states(first, second):
