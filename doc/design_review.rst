@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones, and rows G1 to G8 from a review of the changes that followed (the closed-form exact value, the split of the methods report, the choice of method, method c's levels and its Liberty) by a reviewer who had no part in them, with its own numpy trials, hand calculations and ngspice runs, and rows H1 to H5 from an independent review of the static copies that method c's injection reads (commits 45c672a and ebb6917), with its own ngspice decks of single devices and of inv_1, and rows I1 to I6 from a review of the side states, the check points and the CI budget for inv_4, NOR2, AOI21 and the mux before they are listed (commit 75f2d85), by a reviewer who had no part in the design, with nominal runs of the project's own decks on the full grids of the mux's arcs and AOI21's B1, 100 seeds of the mux's select arc at four points, one-seed decks of all six cells for their run times and a mux Liberty from the project's writer with made-up sigma read in OpenSTA and Yosys, and rows J1 to J5 from a review of the sigma grid, the select pin's timing group for each sense and the mapping through the mux (commits 3ca1908, 89f8c38 and c10c89e), by a reviewer who had no part in them, who read the three commits, the specification, the plan and the manual and ran numpy interpolation of the 56 sigma tables of the four-cell 10 by 11 library scored against seeds 201 to 400, nominal runs of the project's decks for the mux on its 10 by 11 grid with one ngspice process at a time, OpenSTA 3.1 on a mux Liberty with made-up numbers and on a six-cell Liberty from the project's writer with made-up sigma, Yosys on ``designs/small.v`` with the old and the new script and on ``designs/select.v``, and the path check's sensitisation and nominal ngspice decks on six paths of ``designs/select.v``, with no path Monte Carlo, make target, test or ``.ci/run``, and rows K1 to K5 from a review of the path check's slowest sensitising vector, the timing groups with ``when``, the path check's case analysis and AOI21's return to the cell list (commits f1abaaa and 114805f), by a reviewer who had no part in them, who read the two commits, the specification, the plan and the manual, ran OpenSTA 3.1 with and without case analysis, for max and min paths in the scalar and the LVF mode, on AOI21 and mux Liberty files with made-up numbers from the project's writer and on a five-cell Liberty that the writer made from the nominal tables and plain method a sigma that a running ``make lib`` had stored, each also with its groups with ``when`` taken out, mapped ``designs/aoi.v`` onto the latter with the project's Yosys script, ran ``signoff run`` with ``--only liberty,arcs`` on a copy holding that AOI21 alone and with ``--only liberty`` on a copy of the committed library under the commit's cell list, and ran the single test ``tests/test_mapping.py::test_aoi_design_maps_through_the_aoi21``, with no ngspice deck of its own, path Monte Carlo, make target, test suite or ``.ci/run``. No make target, test or ``.ci/run`` was run for rows I1 to I6. Row D4 comes from the first full run after that repair. Rows L1 to L3 record faults that were filed as issues against main after row K5. Rows M1 to M4 come from a review of the grid growth of the nominal tables, the check between grid points and the reference state of a group without ``when`` (commits 13f1421, 0a8dd90 and a391736), by a reviewer who had no part in them, who read the three commits, the specification, the plan and the manual's sections on them, matched the check's comparisons with the build's last round of growth, ran the project's nominal decks one process at a time at 137 points in four table cells of inv_1 and inv_4 and at the quarter points and arithmetic middles of every table cell of inv_1 A, inv_4 A and NOR2 B (6,120 comparisons), ran ``flow.nldm_grid`` on made-up delay functions and two one-line mutations of the check against the tests that ``-k "between or inputs or flow_grid"`` selects, with no make target, full test suite, ``signoff run`` or ``.ci/run``, and no scan of AOI21 or NAND3 away from the middles. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
+Each row below is a fault that was shown by working a concrete case through the design, with its severity, the fix or the reason for having none, and what covers it. Rows R1 to R15 come from the review of the plan, rows S1 to S6 from a second reading of the plan in which nothing was simulated, rows F1 to F4 from a review of the changes that the implementation made to the plan (sigma about the nominal value, the finer table grid, the transient pacing, the CI sample, the Yosys mapping and the timed paths), with its own ngspice and numpy runs, rows F5 to F8 from a review of main after that work, rows D1 to D3 from the first runs of the device stage, rows V1 to V11 from a review of the device layer, the series test and the low supply by a reviewer who had no part in them, with its own ngspice and numpy runs, rows W1 to W8 from a second review of the device layer, the series test, the low supply and method c's injection against the paper, with 31 mutations of the device code and 30 bad inputs, rows X1 to X7 from a review of the repair that followed, by a reviewer who had no part in it, with its own ngspice decks and numpy trials, and rows Y1 to Y10 from a review of method b's sensitivity runs and the control variate before the cell runs, by a reviewer who had no part in them, with its own ngspice runs (seeds 1 to 400 at nine points a cell, sensitivity sweeps to z = ±3, the NAND3 double-length fault on a copy) and numpy trials, and rows Z1 to Z20 from a review of main after method b and the control variate, with a clean-clone run of ``.ci/run``, 38 mutations of the code added since the device repair, its own ngspice decks at one inv_1 point, a plain 4,000-seed Monte Carlo and bad inputs tried on clones, and rows G1 to G8 from a review of the changes that followed (the closed-form exact value, the split of the methods report, the choice of method, method c's levels and its Liberty) by a reviewer who had no part in them, with its own numpy trials, hand calculations and ngspice runs, and rows H1 to H5 from an independent review of the static copies that method c's injection reads (commits 45c672a and ebb6917), with its own ngspice decks of single devices and of inv_1, and rows I1 to I6 from a review of the side states, the check points and the CI budget for inv_4, NOR2, AOI21 and the mux before they are listed (commit 75f2d85), by a reviewer who had no part in the design, with nominal runs of the project's own decks on the full grids of the mux's arcs and AOI21's B1, 100 seeds of the mux's select arc at four points, one-seed decks of all six cells for their run times and a mux Liberty from the project's writer with made-up sigma read in OpenSTA and Yosys, and rows J1 to J5 from a review of the sigma grid, the select pin's timing group for each sense and the mapping through the mux (commits 3ca1908, 89f8c38 and c10c89e), by a reviewer who had no part in them, who read the three commits, the specification, the plan and the manual and ran numpy interpolation of the 56 sigma tables of the four-cell 10 by 11 library scored against seeds 201 to 400, nominal runs of the project's decks for the mux on its 10 by 11 grid with one ngspice process at a time, OpenSTA 3.1 on a mux Liberty with made-up numbers and on a six-cell Liberty from the project's writer with made-up sigma, Yosys on ``designs/small.v`` with the old and the new script and on ``designs/select.v``, and the path check's sensitisation and nominal ngspice decks on six paths of ``designs/select.v``, with no path Monte Carlo, make target, test or ``.ci/run``, and rows K1 to K5 from a review of the path check's slowest sensitising vector, the timing groups with ``when``, the path check's case analysis and AOI21's return to the cell list (commits f1abaaa and 114805f), by a reviewer who had no part in them, who read the two commits, the specification, the plan and the manual, ran OpenSTA 3.1 with and without case analysis, for max and min paths in the scalar and the LVF mode, on AOI21 and mux Liberty files with made-up numbers from the project's writer and on a five-cell Liberty that the writer made from the nominal tables and plain method a sigma that a running ``make lib`` had stored, each also with its groups with ``when`` taken out, mapped ``designs/aoi.v`` onto the latter with the project's Yosys script, ran ``signoff run`` with ``--only liberty,arcs`` on a copy holding that AOI21 alone and with ``--only liberty`` on a copy of the committed library under the commit's cell list, and ran the single test ``tests/test_mapping.py::test_aoi_design_maps_through_the_aoi21``, with no ngspice deck of its own, path Monte Carlo, make target, test suite or ``.ci/run``. No make target, test or ``.ci/run`` was run for rows I1 to I6. Row D4 comes from the first full run after that repair. Rows L1 to L3 record faults that were filed as issues against main after row K5, and row L4 one filed after row M4. Rows M1 to M4 come from a review of the grid growth of the nominal tables, the check between grid points and the reference state of a group without ``when`` (commits 13f1421, 0a8dd90 and a391736), by a reviewer who had no part in them, who read the three commits, the specification, the plan and the manual's sections on them, matched the check's comparisons with the build's last round of growth, ran the project's nominal decks one process at a time at 137 points in four table cells of inv_1 and inv_4 and at the quarter points and arithmetic middles of every table cell of inv_1 A, inv_4 A and NOR2 B (6,120 comparisons), ran ``flow.nldm_grid`` on made-up delay functions and two one-line mutations of the check against the tests that ``-k "between or inputs or flow_grid"`` selects, with no make target, full test suite, ``signoff run`` or ``.ci/run``, and no scan of AOI21 or NAND3 away from the middles. Where the part is built, the last column names the test or run. Where it is not, it names the row key in ``signoff/pending``.
 
 The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are in its section Mismatch model for drain current, Eq. 5a to 5c in section Interpreting the mismatch model for particular operating regions, and Eq. 6 in section Measurements.
 
@@ -639,3 +639,8 @@ The paper cited is "MOSFET Mismatch Modeling: A New Approach". Eq. 4a to 4c are 
      - medium
      - Fixed. A test runs the command with direct runs that follow the tables but for one moved by 1.99 or 2.01 ps, and expects exit 0 or 1 with the record to match.
      - ``tests/test_between.py::test_check_verdict_just_inside_and_just_past_the_bound``.
+   * - L4. Light-load rise transitions missed between two grid slews.
+     - NOR2 B, 0.08 ns, 0.5 fF: 36.02 against 38.77 ps.
+     - high
+     - Fixed: growth and check judge every side's middle.
+     - ``make check-between``

@@ -96,13 +96,13 @@ Each transient run holds one rising and one falling input edge. The step limit a
 Nominal NLDM tables
 ~~~~~~~~~~~~~~~~~~~
 
-Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. The timing group without ``when`` carries, for each output edge, the delay, transition and sigma tables of one side state: the arc's only state, or of several its reference state, the one whose nominal delay summed over the whole table is largest (``arcs.reference_state``). A sum over the table does not change state on a tie of delays at one entry, where a choice entry by entry would mix one state's transition with another's between two rows. An arc of several side states (AOI21's B1) also carries each state in a timing group of its own, with ``when`` and ``sdf_cond``, whose tables are that state's alone, so its group without ``when`` repeats the group of the reference state. In the committed library (``make lib`` on commit 2e08a7e) B1's reference state is A1&!A2 on both output edges. It is the slowest state at all 120 Y rise entries and at 115 of the 120 Y fall entries, and at the other five another state is slower by at most 0.98 ps. OpenSTA 3.1 uses every group whose ``when`` can hold: a max path takes the largest delay and slew of them and a min path the smallest, so a min path through B1 gets its fastest state. Where the side inputs are held by case analysis, only the group whose ``when`` holds gives the delay, while the output slew is still the largest (max path) or the smallest (min path) of every group of the output and of the arcs from the held pins. The states of AOI21's B1 differ by up to 2 times (39.95 against 20.04 ps at 0.01 ns and 0.5 fF). A non-unate arc (the mux's S) is written as one timing group for each sense, as the kit writes its own mux: the positive unate group holds the states in which the output follows the pin (!A0&A1) and the negative unate group the others (A0&!A1). Each input edge then keeps its own delay, slew and sigma. One group holding the slowest state would give S rising, at 0.08 ns and 6 fF, the 140.2 ps of S falling where the cell gives 107.5 ps, so a min path through S rising would be over 30 ps late.
+Arcs are enumerated from the function string. For each related pin, every assignment of the other inputs under which the output follows that pin is a side state, and ``timing_sense`` follows from the function. The timing group without ``when`` carries, for each output edge, the delay, transition and sigma tables of one side state: the arc's only state, or of several its reference state, the one whose nominal delay summed over the whole table is largest (``arcs.reference_state``). A sum over the table does not change state on a tie of delays at one entry, where a choice entry by entry would mix one state's transition with another's between two rows. An arc of several side states (AOI21's B1) also carries each state in a timing group of its own, with ``when`` and ``sdf_cond``, whose tables are that state's alone, so its group without ``when`` repeats the group of the reference state. In the committed library (``make lib`` on commit a7c9db6) B1's reference state is A1&!A2 on both output edges. It is the slowest state at all 120 Y rise entries and at 115 of the 120 Y fall entries, and at the other five another state is slower by at most 0.98 ps. OpenSTA 3.1 uses every group whose ``when`` can hold: a max path takes the largest delay and slew of them and a min path the smallest, so a min path through B1 gets its fastest state. Where the side inputs are held by case analysis, only the group whose ``when`` holds gives the delay, while the output slew is still the largest (max path) or the smallest (min path) of every group of the output and of the arcs from the held pins. The states of AOI21's B1 differ by up to 2 times (39.95 against 20.04 ps at 0.01 ns and 0.5 fF). A non-unate arc (the mux's S) is written as one timing group for each sense, as the kit writes its own mux: the positive unate group holds the states in which the output follows the pin (!A0&A1) and the negative unate group the others (A0&!A1). Each input edge then keeps its own delay, slew and sigma. One group holding the slowest state would give S rising, at 0.08 ns and 6 fF, the 140.2 ps of S falling where the cell gives 107.5 ps, so a min path through S rising would be over 30 ps late.
 
 The input is a straight ramp whose time between the header's lower and upper slew thresholds equals the table slew. The load is an ideal capacitor. Delays are measured between the header's input and output thresholds, and slews between its slew thresholds.
 
 The table grid is the twin's grid with one geometric midpoint added in each of the upper three slew intervals, and with geometric midpoints added twice over in the upper two load intervals (10 slews by 11 loads for every cell). In these intervals the output edge turns from following the input ramp to charging the load, and the nominal values bend sharply. The Monte Carlo, method b and the pin capacitance run on this grid.
 
-The nominal tables start from the table grid and gain points where the bound between points needs them (``flow.nldm_grid``). Every side state is run at the geometric middle of every table cell, and where one of its tables lies past 0.9 of 5 % or 2 ps there, the middles of that cell's four sides are run as well. A side of constant load that reaches 0.45 of the bound splits the cell's slew interval at its geometric middle, a side of constant slew splits its load interval, and where neither side does the cell splits both. The grown grid's middles are judged again, for at most six rounds, and a cell whose tables still lie past 0.9 of the bound after them stops the build with its worst middle. The margin of a tenth is kept because in intervals of a ratio of 2.3 to 3.2 the geometric middle lies at 0.36 to 0.40 of the interval and reads down to 0.92 of the error at the arithmetic middle, where a smooth bend peaks. The build also stops where the reference state of a timing group (below) lies more than 5 % or 2 ps below the group's slowest state at a grid point. With a slow input ramp into a light or middle load, the delay is set by the time at which the input crosses the switching device's threshold, and it bends in load faster than a straight line between two grid loads follows. Each cell's tables carry their own ``index_1`` and ``index_2``. In ``make lib`` on commit 2e08a7e the added loads were light ones, each the geometric middle of a table-grid interval (inv_1 2.18 and 5.83 fF, NOR2 1.81 fF, AOI21 1.75 fF, inv_4 9.34 and 30.1 fF), and inv_1 and inv_4 gained the slew 0.0807 ns, the middle of the third slew interval. The committed nominal tables are thus 11 slews by 13 loads for inv_1 and inv_4, 10 by 12 for NOR2 and AOI21, and 10 by 11 for NAND3.
+The nominal tables start from the table grid and gain points where the bound between points needs them (``flow.nldm_grid``). In each round every side state is run at the geometric middle of every table cell and of each of its four sides. A side of constant load (a slew middle at a grid load) that lies past 0.9 of 5 % or 2 ps splits the slew interval that it lies across at its geometric middle, and a side of constant slew splits its load interval in the same way. A table cell whose middle lies past 0.9 of the bound splits the interval of each of its sides that reaches 0.45 of the bound, and both intervals where neither side does. The grown grid's middles are judged again, for at most six rounds, and a cell whose tables still lie past 0.9 of the bound after them stops the build with its worst middle. The margin of a tenth is kept because in intervals of a ratio of 2.3 to 3.2 the geometric middle lies at 0.36 to 0.40 of the interval and reads down to 0.92 of the error at the arithmetic middle, where a smooth bend peaks. The build also stops where the reference state of a timing group (below) lies more than 5 % or 2 ps below the group's slowest state at a grid point. With a slow input ramp into a light or middle load, the delay is set by the time at which the input crosses the switching device's threshold, and it bends in load faster than a straight line between two grid loads follows. With a ramp near 0.08 ns into the lightest loads, the output of a stack of two pfets whose switching pfet lies next to the output (NOR2's B, and AOI21's B1 with A1 low and A2 high) follows the input ramp, and its rise transition bends sharply in slew along the table's edge of the lightest load, where the middle of the table cell reads only part of the bend. Each cell's tables carry their own ``index_1`` and ``index_2``. In ``make lib`` on commit a7c9db6 the added loads were light ones, each the geometric middle of a table-grid interval (inv_1 2.18 and 5.83 fF, NOR2 1.81 fF, AOI21 1.75 fF, inv_4 9.34 and 30.1 fF), and inv_1, inv_4, NOR2 and AOI21 gained the slew 0.0807 ns, the middle of the third slew interval. For NOR2 and AOI21 the middles of that interval's table cells lie within 0.9 of the bound on the grid without it. The middles of its sides at the lightest load do not: ``make check-between`` on commit e7eef45, with the library of ``make lib`` on 2e08a7e, read NOR2 B's ``rise_transition`` there at 1.35 times the bound and AOI21 B1's under ``!A1&A2`` at 1.29 times. The committed nominal tables are thus 11 slews by 13 loads for inv_1 and inv_4, 11 by 12 for NOR2 and AOI21, and 10 by 11 for NAND3.
 
 The sigma tables keep the table grid, on a template of their own. The plan put them on the twin's 7 by 7 grid with points added only where the sigma check between points needs them, and that was tried on the sigma tables of inv_1, NAND3, inv_4 and NOR2 of the full grid (``make lib`` on commit 53cb033). Each smaller grid of twin points and added midpoints was interpolated at the table points it leaves out, and at the check points against the score of seeds 201 to 400. The twin's 7 by 7 grid put 25 of the 280 check comparisons outside the bound, all of them transitions at the upper slews and loads. A grid of 8 slews by 9 loads met the bound at every check point, but missed it at 22 of the 2,128 table comparisons it leaves out (inv_1's rise transition late at 0.988 ns and 0.0415 pF by 57 %, design review row J1). Only the twin's slews with the upper two slew midpoints, by all 11 loads, met it at both, and that saves a tenth of the runs, so the sigma tables keep the whole table grid, which the nominal tables' added points do not change.
 
@@ -316,13 +316,13 @@ The report prints each class with its measured half-width beside its bound, then
 Nominal tables between grid points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make check-between`` (``python -m odspreadbench check-between``) reads every nominal table (``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``) of every timing group of the committed library, the groups with ``when`` included, as OpenSTA reads it, bilinear in slew and load. It judges each table at the geometric and at the arithmetic middle of every table cell and at the rows of ``verify/between.toml``, against a direct ngspice run of the cell's netlist with the header's straight ramp into an ideal capacitor, the deck and the two passes of the nominal tables. A group with ``when`` is held to its own side state, and a group without ``when`` to the state that it carries (see Nominal NLDM tables), which the check names from the library's own groups by the writer's rule. A comparison passes within 5 % of the run or 2 ps, whichever is larger.
+``make check-between`` (``python -m odspreadbench check-between``) reads every nominal table (``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``) of every timing group of the committed library, the groups with ``when`` included, as OpenSTA reads it, bilinear in slew and load. It judges each table at the geometric and at the arithmetic middle of every table cell and of each of its sides (a slew middle at a grid load, and a grid slew at a load middle) and at the rows of ``verify/between.toml``, against a direct ngspice run of the cell's netlist with the header's straight ramp into an ideal capacitor, the deck and the two passes of the nominal tables. A group with ``when`` is held to its own side state, and a group without ``when`` to the state that it carries (see Nominal NLDM tables), which the check names from the library's own groups by the writer's rule. A comparison passes within 5 % of the run or 2 ps, whichever is larger.
 
-The rows of ``verify/between.toml`` are points where the library written on the table grid of 10 slews by 11 loads missed. They stay in the list whatever the grid. A row must lie inside its table, and it names its timing group by ``condition`` (the ``when`` of a group of one side state, empty for the group without ``when``) and, on a pin with a timing group for each sense, by ``sense``.
+The rows of ``verify/between.toml`` are points where an earlier library missed: the first seven on the table grid of 10 slews by 11 loads, and the last five (NOR2 B and AOI21 B1 under ``!A1&A2``, ``rise_transition`` at 0.079 to 0.088 ns and 0.5 to 0.7 fF) on the grown grid of commit 31a634f, where NOR2 and AOI21 held 10 slews by 12 loads. They stay in the list whatever the grid. A row must lie inside its table, and it names its timing group by ``condition`` (the ``when`` of a group of one side state, empty for the group without ``when``) and, on a pin with a timing group for each sense, by ``sense``.
 
-The check fails on any miss, and also where the library, a timing group, a table, the row list or a field of a row is missing or garbled, or where a run fails. Its report ``build/verify/between.md`` gives each cell's count of tables, middles and rows, with its worst share of the bound and its misses, then every row and every miss with the Liberty value, the run, the error and the result. Its JSON record holds the verdict and the SHA-256 of the library, as the sigma check's does.
+The check fails on any miss, and also where the library, a timing group, a table, the row list or a field of a row is missing or garbled, or where a run fails. Its report ``build/verify/between.md`` gives each cell's count of tables, rows and middles of each kind, with the worst share of the bound at each kind of middle and its misses, then every row and every miss with the Liberty value, the run, the error and the result. Its JSON record holds the verdict and the SHA-256 of the library, as the sigma check's does.
 
-The geometric middles of the final grid also decided where the grid stopped growing (see Nominal NLDM tables), so they test only the runs at the grid points. The arithmetic middle of every table cell, where a smooth bend peaks under bilinear interpolation and where signoff places its own point between grid points, is judged as well, and the grid's growth never runs it. The report gives the worst share of the bound at each kind of middle apart.
+The geometric middles of the final grid's table cells and sides also decided where the grid stopped growing (see Nominal NLDM tables), so they test only the runs at the grid points. The arithmetic middles of the table cells and of their sides, where a smooth bend peaks under bilinear interpolation and where signoff places its own point between grid points, are judged as well, and the grid's growth never runs them. The report gives the worst share of the bound at each kind of middle apart, and the sign-off report gives the worst of the cells' geometric middles, of their arithmetic middles and of the sides' middles of both kinds.
 
 Score against unseen seeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -372,7 +372,7 @@ The commands are run from the project's root. ``$PDK_ROOT`` must name the folder
    * - ``make check-sigma``
      - the sigma check on the committed ``lib/odspreadbench__<corner>.lib`` and, as a sample, on the CI sample in ``build/ci/lib``
    * - ``make check-between``
-     - the check of every nominal table of the committed library between its grid points, at the geometric and the arithmetic middle of every table cell and at the rows of ``verify/between.toml``
+     - the check of every nominal table of the committed library between its grid points, at the geometric and the arithmetic middle of every table cell and of each of its sides and at the rows of ``verify/between.toml``
    * - ``make map``
      - the mapping of ``designs/`` onto the committed library and the CI sample
    * - ``make check-paths``

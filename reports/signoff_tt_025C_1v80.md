@@ -1,17 +1,18 @@
 # Sign-off figures at tt_025C_1v80
 
-These figures come from `make check` on commit f9768bd, finished on 2026-12-21, and from `make check-seeds` on the committed library, finished on 2026-12-21. The signoff verdict of that run was: PASS. This file is written by `python -m odspreadbench report` from `build/verify/` and the signoff report.
+These figures come from `make check` on commit 9b63a6b, finished on 2026-12-22, and from `make check-seeds` on the committed library, finished on 2026-12-22. The signoff verdict of that run was: PASS. This file is written by `python -m odspreadbench report` from `build/verify/` and the signoff report.
 
 | figure | value | bound |
 | --- | --- | --- |
-| kit median error of delays and slews, plain netlists (signoff reference) | 11.3 % | 25 % |
+| kit median error of delays and slews, plain netlists (signoff reference) | 11.5 % | 25 % |
 | sigma comparisons at the check points (560, in lib/odspreadbench__tt_025C_1v80.lib and build/ci/lib/odspreadbench__tt_025C_1v80.lib) that miss their bound | 0 | 0 |
 | worst sigma error where the percentage bound lies above the 1 ps floor | 5.0 % | by class, below |
 | worst sigma error where the 1 ps floor governs | 0.857 ps | 1 ps |
 | worst sigma error as a share of its bound | 86 % | 100 % |
-| nominal table comparisons between grid points (10423, of which 7 listed rows) that miss 5 % or 2 ps | 0 | 0 |
+| nominal table comparisons between grid points (35524, of which 12 listed rows) that miss 5 % or 2 ps | 0 | 0 |
 | worst nominal table error between grid points as a share of its bound | 87 % | 100 % |
 | the same at the arithmetic middles of the table cells, which the grid's growth never ran | 83 % | 100 % |
+| the same at the geometric and arithmetic middles of the table cells' sides | 76 % | 100 % |
 
 The sigma tables of the library are by method a with method b's control variate (kit Monte Carlo, seeds 1 to 200, less method b's surrogate at the same draws, plus the surrogate's value under the kit's own sigma of each instance), as its opening comments say. The gated comparison draws seeds 1 to 200, as the tables do. The score draws seeds 201 to 400, which no table saw, at the same check points of the committed library. It is not a gate, and each of its comparisons outside the class bound stands in `signoff/pending`. Both references carry method b's control variate: the sample estimate, less method b's surrogate estimated over the same draws, plus the surrogate's value under the kit's own sigma of each instance. The error against the plain sample estimate, which holds no surrogate, is given beside it.
 
@@ -65,12 +66,12 @@ The sigma tables of the library are by method a with method b's control variate 
 | small: b rise to y fall | 3 | 171.1 | 171.1 | 173.2 | 1.2 % | 3.93 and 4.40 (-10.7 %) | 3.79 and 4.18 (-9.3 %) |
 | small: c fall to z rise | 3 | 182.8 | 182.8 | 179.9 | 1.6 % | 2.30 and 2.30 (-0.2 %) | 2.13 and 2.25 (-5.1 %) |
 | aoi: c rise to y rise | 2 | 142.3 | 142.3 | 140.7 | 1.1 % | 2.90 and 3.11 (-6.8 %) | 2.85 and 3.03 (-6.0 %) |
-| aoi: a rise to z rise | 2 | 155.2 | 169.6 | 153.3 | 1.2 % | 3.21 and 3.34 (-4.1 %) | 3.13 and 3.22 (-2.8 %) |
+| aoi: a rise to z rise | 2 | 155.8 | 170.2 | 153.3 | 1.6 % | 3.21 and 3.34 (-4.1 %) | 3.13 and 3.22 (-2.8 %) |
 | chain: a fall to y rise | 1 | 72.2 | 72.2 | 72.2 | 0.0 % | 1.11 and 0.99 (+11.9 %) | 1.08 and 0.91 (+19.1 %) |
 
 | library build, last run | cells | workers | seconds | ngspice runs made | taken from the cache |
 | --- | --- | --- | --- | --- | --- |
-| build/ci/lib | 1 | 8 | 18 | 0 | 339 |
-| lib | 5 | 8 | 260 | 12 | 1799 |
+| build/ci/lib | 1 | 8 | 16 | 0 | 337 |
+| lib | 5 | 7 | 3554 | 1358 | 435 |
 
 A build whose runs were taken from the cache times the reading of the cache and the writing of the library, not the simulation.
