@@ -322,7 +322,7 @@ The rows of ``verify/between.toml`` are points where an earlier library missed: 
 
 The check fails on any miss, and also where the library, a timing group, a table, the row list or a field of a row is missing or garbled, or where a run fails. Its report ``build/verify/between.md`` gives each cell's count of tables, rows and middles of each kind, with the worst share of the bound at each kind of middle and its misses, then every row and every miss with the Liberty value, the run, the error and the result. Its JSON record holds the verdict and the SHA-256 of the library, as the sigma check's does.
 
-The geometric middles of the final grid's table cells and sides also decided where the grid stopped growing (see Nominal NLDM tables), so they test only the runs at the grid points. The arithmetic middles of the table cells and of their sides, where a smooth bend peaks under bilinear interpolation and where signoff places its own point between grid points, are judged as well, and the grid's growth never runs them. The report gives the worst share of the bound at each kind of middle apart, and the sign-off report gives the worst of the cells' geometric middles, of their arithmetic middles and of the sides' middles of both kinds.
+The geometric middles of the final grid's table cells and sides also decided where the grid stopped growing (see Nominal NLDM tables), so they test only the runs at the grid points. The arithmetic middles of the table cells and of their sides, where a smooth bend peaks under bilinear interpolation and where signoff places its own point between grid points, are judged as well, and the grid's growth never runs them. The report gives the worst share of the bound at each kind of middle apart, and the sign-off report gives the worst of all comparisons, and apart from it the worst at the arithmetic middles of the table cells and the worst at the middles of their sides of both kinds.
 
 Score against unseen seeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

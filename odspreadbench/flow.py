@@ -91,10 +91,10 @@ def nldm_grid(setup: Setup, cell: Cell, table: pd.DataFrame) -> tuple[tuple[list
     slews, loads = table_grid(setup, cell)
     floor = between.BOUND_PS * 1e-12 / setup.header.time_scale
     for number in range(1, REFINE_ROUNDS + 1):
-        centres = [(slew, load) for slew in between.middles(slews, "slew") for load in between.middles(loads, "load")]
+        centres = points(between.middles(slews, "slew"), between.middles(loads, "load"))
         edges = between.side_middles(slews, loads)
-        direct, _ = nominal(setup, cell, [Point(*point) for point in centres + edges], f"middles round {number}", charge=False)
-        on_edge = pd.Series(list(zip(direct.slew, direct.load)), index=direct.index).isin(set(edges))
+        direct, _ = nominal(setup, cell, centres + [Point(*point) for point in edges], f"middles round {number}", charge=False)
+        on_edge = pd.MultiIndex.from_frame(direct[["slew", "load"]]).isin(edges)
         judged = pd.concat([between.compare(table, slews, loads, direct[~on_edge], floor).assign(place="cell"),
                             between.compare(table, slews, loads, direct[on_edge], floor).assign(place="side")], ignore_index=True)
         missed = judged[judged.share_of_bound > REFINE_SHARE]

@@ -95,26 +95,25 @@ def test_stored_grid_needs_a_full_grid():
         flow.stored_grid(pd.concat([table, table.iloc[:1]]), "nominal.csv")
 
 
+@pytest.mark.parametrize("place, point", [("cell", (0.0316228, 0.0031623)), ("side", (0.0316228, 0.01))])
 @pytest.mark.parametrize("share, grows", [(0.89, False), (0.91, True)])
-def test_grid_grows_just_past_nine_tenths_of_the_bound(monkeypatch, share, grows):
-    # a flat 10 ps table, whose bound is the 2 ps floor, with one middle off by the share of it
-    middle = (0.0316228, 0.0031623)
-
+def test_grid_grows_just_past_nine_tenths_of_the_bound(monkeypatch, share, grows, place, point):
+    # a flat 10 ps table, whose bound is the 2 ps floor, with one place off by the share of it: the middle of a table
+    # cell, or the middle of a side (a slew middle at a grid load)
     def value(slew, load):
-        return 0.010 + (0.002 * share if (slew, load) == middle else 0.0)
+        return 0.010 + (0.002 * share if (slew, load) == point else 0.0)
 
     monkeypatch.setattr(flow, "nominal", lambda setup, cell, points, label, charge=True: (frame([(p.slew, p.load) for p in points], value), None))
     monkeypatch.setattr(flow, "table_grid", lambda setup, cell: (SLEWS, LOADS))
     monkeypatch.setattr(flow, "REFINE_ROUNDS", 1)
-
-    table = frame(grid_points(), value)
     if grows:
         with pytest.raises(flow.FlowError, match="past 0.9 of 5 % or 2 ps at 1 middles"):
-            flow.nldm_grid(_Setup(), INVERTER, table)
+            flow.nldm_grid(_Setup(), INVERTER, frame(grid_points(), value))
     else:
-        (slews, loads), _, judged = flow.nldm_grid(_Setup(), INVERTER, table)
+        (slews, loads), _, judged = flow.nldm_grid(_Setup(), INVERTER, frame(grid_points(), value))
         assert (slews, loads) == (SLEWS, LOADS)
-        assert judged.share_of_bound.max() == pytest.approx(0.89, rel=1e-6)
+        worst = judged.loc[judged.share_of_bound.idxmax()]
+        assert (worst.place, worst.slew, worst.load, worst.share_of_bound) == (place, *point, pytest.approx(0.89, rel=1e-6))
 
 
 def _ridge(slew, load):
@@ -131,27 +130,6 @@ def test_grid_gains_a_slew_where_only_a_side_misses(monkeypatch):
     (slews, loads), _, judged = flow.nldm_grid(_Setup(), INVERTER, frame(grid_points(), _ridge))
     assert slews == [0.01, 0.0316228, 0.1, 1.0] and loads == LOADS
     assert judged.share_of_bound.max() <= 0.9
-
-
-@pytest.mark.parametrize("share, grows", [(0.89, False), (0.91, True)])
-def test_grid_grows_just_past_nine_tenths_of_the_bound_at_a_side(monkeypatch, share, grows):
-    # a flat 10 ps table with one side middle, a slew middle at a grid load, off by the share of the 2 ps floor
-    side = (0.0316228, 0.01)
-
-    def value(slew, load):
-        return 0.010 + (0.002 * share if (slew, load) == side else 0.0)
-
-    monkeypatch.setattr(flow, "nominal", lambda setup, cell, points, label, charge=True: (frame([(p.slew, p.load) for p in points], value), None))
-    monkeypatch.setattr(flow, "table_grid", lambda setup, cell: (SLEWS, LOADS))
-    monkeypatch.setattr(flow, "REFINE_ROUNDS", 1)
-    if grows:
-        with pytest.raises(flow.FlowError, match="past 0.9 of 5 % or 2 ps at 1 middles"):
-            flow.nldm_grid(_Setup(), INVERTER, frame(grid_points(), value))
-    else:
-        (slews, loads), _, judged = flow.nldm_grid(_Setup(), INVERTER, frame(grid_points(), value))
-        assert (slews, loads) == (SLEWS, LOADS)
-        worst = judged.loc[judged.share_of_bound.idxmax()]
-        assert (worst.place, worst.slew, worst.load, worst.share_of_bound) == ("side", *side, pytest.approx(0.89, rel=1e-6))
 
 
 def _states(first, second):
