@@ -34,7 +34,7 @@ The project runs from a clone that lies beside the shared folder (`../shared`), 
 | `make lock` | copies the locked sign-off limits into `signoff/` |
 | `bash .ci/run` | what CI runs on a fresh clone: checks that the tools are on PATH, then `make deps`, `make test` and `make check`, prints `signoff/pending` and fails when an accuracy check stands on it |
 
-`WORKERS=N` sets the number of parallel ngspice runs (default: every core). Make passes it on as `ODS_WORKERS`, which a direct `python -m odspreadbench` run reads and which must be a whole number of 1 or more. Each run is one ngspice process with one thread. A cold build of both cells (`python -m odspreadbench lib`, the simulation part of `make lib`) took 1066 s on 7 workers, on the working tree that became commit a1b2d79, and `make check-seeds` adds about 3 minutes. Method b adds 590 transient runs to inv_1 and 4,406 to NAND3, against 22,000 and 66,000 of method a. `make lib` on eb4e457 took 1234 s on 8 workers with the inv_1 runs taken from the cache of a CI sample build. `make device` on e6e5b53 took 268 s on 8 workers, with the device stage's Monte Carlo decks taken from the cache of an earlier attempt that stopped after them. A clean-clone `.ci/run` of commit 904c141 (five cells, the check between grid points included) with an empty HOME took 1040 s on 8 workers, of which `make test` took 221 s and signoff's planted faults 296 s. A two-worker `.ci/run` has not been timed since the CI sample gained method b. `make lib` on c5625c1 took 215 s for the library with every ngspice run taken from the cache, and `make check-seeds` after it about 4 minutes. The sign-off report gives the time of the last CI sample build. The CI sample holds inv_1 alone. NOR2's build took 1086 s on 8 workers (about 8,700 core-seconds, `python -m odspreadbench lib` on the working tree of commit 91e96fe with the cell listed), which is about 72 minutes on two workers by itself, so it cannot join the sample within CI's 60 minutes. AOI21's build took 3842 s on 8 workers (`python -m odspreadbench lib --cells sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__mux2_1` on commit 07dbb78, stopped after AOI21, with low-priority runs beside it for part of the time), with 7,352 runs of method b against 110,000 of method a. `make lib` of the five cells on commit 114805f then took 672 s on 8 workers with every run from the cache. `make lib` on commit 0a8dd90, whose nominal tables first grew their grid, took 3885 s on 8 workers with inv_1's runs and most of NAND3's Monte Carlo taken from the cache of an earlier attempt, and `make lib` on commit 2e08a7e, which grows the grid to 0.9 of the bound, took 260 s with every Monte Carlo and method b run from that cache. `make lib` on commit a7c9db6, whose growth also judges the middles of every table cell's sides, took 3554 s on 7 workers from an empty cache, and `make check-seeds` after it put 0 of 520 comparisons outside their class bound, the worst at 98 %. `make check` on the commit of that library (9b63a6b) passed the check between grid points with 35,524 comparisons (12 of them listed rows), the worst at 87 % of the bound at the geometric middles of the table cells, at 83 % at their arithmetic middles and at 76 % at the middles of their sides, and took 648 s on 8 workers. The mux, with six side states of twelve devices, needs about 1.5 times AOI21's build and was not run to the end.
+`WORKERS=N` sets the number of parallel ngspice runs (default: every core). Make passes it on as `ODS_WORKERS`, which a direct `python -m odspreadbench` run reads and which must be a whole number of 1 or more. Each run is one ngspice process with one thread. A cold build of both cells (`python -m odspreadbench lib`, the simulation part of `make lib`) took 1066 s on 7 workers, on the working tree that became commit a1b2d79, and `make check-seeds` adds about 3 minutes. Method b adds 590 transient runs to inv_1 and 4,406 to NAND3, against 22,000 and 66,000 of method a. `make lib` on eb4e457 took 1234 s on 8 workers with the inv_1 runs taken from the cache of a CI sample build. `make device` on e6e5b53 took 268 s on 8 workers, with the device stage's Monte Carlo decks taken from the cache of an earlier attempt that stopped after them. A clean-clone `.ci/run` of commit 26e5d39 (five cells, the check between grid points at the middles of every table cell and of its sides included) with an empty HOME took 1403 s on 8 workers, of which `make test` took 233 s and signoff's planted faults 295 s. A two-worker `.ci/run` has not been timed since the CI sample gained method b. `make lib` on c5625c1 took 215 s for the library with every ngspice run taken from the cache, and `make check-seeds` after it about 4 minutes. The sign-off report gives the time of the last CI sample build. The CI sample holds inv_1 alone. NOR2's build took 1086 s on 8 workers (about 8,700 core-seconds, `python -m odspreadbench lib` on the working tree of commit 91e96fe with the cell listed), which is about 72 minutes on two workers by itself, so it cannot join the sample within CI's 60 minutes. AOI21's build took 3842 s on 8 workers (`python -m odspreadbench lib --cells sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__mux2_1` on commit 07dbb78, stopped after AOI21, with low-priority runs beside it for part of the time), with 7,352 runs of method b against 110,000 of method a. `make lib` of the five cells on commit 114805f then took 672 s on 8 workers with every run from the cache. `make lib` on commit 0a8dd90, whose nominal tables first grew their grid, took 3885 s on 8 workers with inv_1's runs and most of NAND3's Monte Carlo taken from the cache of an earlier attempt, and `make lib` on commit 2e08a7e, which grows the grid to 0.9 of the bound, took 260 s with every Monte Carlo and method b run from that cache. `make lib` on commit a7c9db6, whose growth also judges the middles of every table cell's sides, took 3554 s on 7 workers from an empty cache, and `make check-seeds` after it put 0 of 520 comparisons outside their class bound, the worst at 98 %. `make check` on the commit of that library (9b63a6b) passed the check between grid points with 35,524 comparisons (12 of them listed rows), the worst at 87 % of the bound at the geometric middles of the table cells, at 83 % at their arithmetic middles and at 76 % at the middles of their sides, and took 648 s on 8 workers. The mux, with six side states of twelve devices, needs about 1.5 times AOI21's build and was not run to the end.
 
 ## Listed misses
 
