@@ -1,4 +1,5 @@
 import json
+import math
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -123,10 +124,11 @@ def write(root: Path, corner: str, out: Path) -> str:
     for path, data in ((verify / "sigma.json", sigma), (verify / "sigma_seeds.json", score), (verify / "paths.json", _load(verify / "paths.json")),
                        (verify / "between.json", held)):
         accepted(root, path, data, library)
-    if not isinstance(held.get("comparisons"), int) or not all(isinstance(held.get(key), (int, float))
-                                                               for key in ("worst_share_of_bound", "worst_share_of_bound_arithmetic",
-                                                                           "worst_share_of_bound_sides")):
-        raise ReportError(f"{verify / 'between.json'} records no count of comparisons or worst share of the bound")
+    counts = ("comparisons", "rows", "misses")
+    shares = ("worst_share_of_bound", "worst_share_of_bound_arithmetic", "worst_share_of_bound_sides")
+    if not all(isinstance(held.get(key), int) for key in counts) or not all(
+            isinstance(held.get(key), (int, float)) and math.isfinite(held[key]) for key in shares):
+        raise ReportError(f"{verify / 'between.json'} records no count of comparisons, rows or misses, or no finite worst share of the bound")
     signoff = _load(signoff_path)
     signoff_verdict = _signoff_verdict(signoff_path, signoff)
     figure = signoff.get("figures", {}).get(f"kit_median_error_{corner}_plain_pct")
@@ -155,8 +157,8 @@ def write(root: Path, corner: str, out: Path) -> str:
         f"| worst sigma error where the percentage bound lies above the 1 ps floor | {_figure(sigma.get('worst_error_pct_where_percent_governs'), '%')} | by class, below |",
         f"| worst sigma error where the 1 ps floor governs | {_figure(sigma.get('worst_error_ps_where_floor_governs'), 'ps', 3)} | 1 ps |",
         f"| worst sigma error as a share of its bound | {100 * sigma['worst_share_of_bound']:.0f} % | 100 % |",
-        f"| nominal table comparisons between grid points ({held['comparisons']}, of which {held.get('rows', 0)} listed rows) that miss 5 % or 2 ps "
-        f"| {held.get('misses', 0)} | 0 |",
+        f"| nominal table comparisons between grid points ({held['comparisons']}, of which {held['rows']} listed rows) that miss 5 % or 2 ps "
+        f"| {held['misses']} | 0 |",
         f"| worst nominal table error between grid points as a share of its bound | {100 * held['worst_share_of_bound']:.0f} % | 100 % |",
         f"| the same at the arithmetic middles of the table cells, which the grid's growth never ran | "
         f"{100 * held['worst_share_of_bound_arithmetic']:.0f} % | 100 % |",

@@ -277,11 +277,13 @@ def test_report_refuses_a_check_without_a_verdict(tmp_path, name):
     assert out.read_text() == "earlier report\n"
 
 
-@pytest.mark.parametrize("key", ["worst_share_of_bound", "worst_share_of_bound_arithmetic", "worst_share_of_bound_sides", "comparisons"])
-def test_report_refuses_a_between_record_without_its_figures(tmp_path, key):
+@pytest.mark.parametrize("key", ["worst_share_of_bound", "worst_share_of_bound_arithmetic", "worst_share_of_bound_sides", "comparisons", "rows", "misses"])
+@pytest.mark.parametrize("change", ["drop", "garble"])
+def test_report_refuses_a_between_record_without_its_figures(tmp_path, key, change):
     out = _passed_check(tmp_path)
-    _change(tmp_path, "between.json", lambda data: data.pop(key))
-    with pytest.raises(report.ReportError, match="between.json records no count of comparisons or worst share"):
+    # a dropped figure, or one garbled into a count that is no whole number or a share that is no finite number
+    _change(tmp_path, "between.json", lambda data: data.pop(key) if change == "drop" else data.update({key: float("nan") if key.startswith("worst") else 7.5}))
+    with pytest.raises(report.ReportError, match="between.json records no count of comparisons, rows or misses, or no finite worst share"):
         report.write(tmp_path, "tt_025C_1v80", out)
     assert out.read_text() == "earlier report\n"
 
